@@ -1,0 +1,62 @@
+# ustapll: fractional-N clock synthesizer with space-time averaging, SKY130 1.8 V.
+# `make help` lists the targets. Every simulation runs single-threaded with fixed seeds.
+
+SHELL      := bash
+.SHELLFLAGS := -e -o pipefail -c
+BUILD      ?= build
+CORNER     ?= tt
+CORNERS    := tt ss ff
+CONFIG     := signoff/ustapll.toml
+VENV       := $(BUILD)/venv
+PY         := $(VENV)/bin/python
+# The system interpreter that makes the virtual environment (pyenv's shims need HOME, so not those).
+PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3 /usr/local/bin/python3) python3)
+
+.PHONY: help setup tools loop blocks model budget layout flow sweeps datasheet test check-corner
+.DEFAULT_GOAL := help
+
+help:
+	@echo "ustapll make targets"
+	@echo "  make loop CORNER=tt|ss|ff  the whole transistor loop at one corner, with the logic co-simulated"
+	@echo "                             (prints its figures; at tt also writes docs/plots/lock-transient-tt.png)"
+	@echo "  make test                  the project's tests (measurement code, logic known answers, make checks)"
+	@echo "  make setup                 the Python environment in $(VENV) from requirements.txt"
+	@echo "  make cosim                 the logic's d_cosim library, built by Verilator through ngspice's vlnggen"
+	@echo "  make blocks CORNER=...     VCO band and gain, pump-slice and .noise benches        (not built yet)"
+	@echo "  make model                 the real-number model in Verilator                      (not built yet)"
+	@echo "  make budget                the jitter budget                                        (not built yet)"
+	@echo "  make layout                drawn phase_sel: DRC, LVS, extraction, loop rerun       (not built yet)"
+	@echo "  make flow                  the logic through the kit's stock OpenROAD flow          (not built yet)"
+	@echo "  make sweeps                the long recorded sweeps                                 (not built yet)"
+	@echo "  make datasheet             the datasheet                                            (not built yet)"
+	@echo "Sign-off is the machine's 'signoff' command: signoff run $(CONFIG); only SIGNOFF PASS is signed off."
+
+include mk/rtl.mk
+
+check-corner:
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "error: unknown CORNER '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
+
+tools:
+	@for t in ngspice verilator signoff; do command -v $$t >/dev/null || { echo "error: the tool '$$t' is missing from PATH; see README.md (Tools)" >&2; exit 2; }; done
+	@test -f /usr/local/share/ngspice/scripts/vlnggen || test -n "$$(command -v ngspice)" || { echo "error: ngspice's vlnggen script is missing" >&2; exit 2; }
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "error: the SKY130 kit is missing (PDK_ROOT=$${PDK_ROOT:-unset})" >&2; exit 2; }
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+# The main job: the loop bench through signoff's one-bench runner, which supplies the corner's models and the cells.
+loop: check-corner tools setup cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@if [ "$(CORNER)" = tt ]; then cp $(BUILD)/signoff/ustapll.sim.loop/spec/loop/tt/lock-transient.png docs/plots/lock-transient-tt.png && echo "wrote docs/plots/lock-transient-tt.png"; fi
+
+test: setup
+	@bash tests/make/test_make.sh
+	$(MAKE) --no-print-directory test-rtl
+	PYTHONPATH=python $(PY) -m pytest -q tests
+
+blocks model budget layout flow sweeps datasheet:
+	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 3

@@ -1,0 +1,459 @@
+#!/usr/bin/env python3
+"""The loop bench: the whole ustapll loop as transistors, with the logic co-simulated, at one corner.
+
+Run by signoff as a command bench (signoff sim signoff/ustapll.toml loop --corner tt, or `make loop CORNER=tt`).
+It reads $SIGNOFF_HEADER (models, temperature, vdd of the corner) and $SIGNOFF_NETLIST (every leaf block), works
+in $SIGNOFF_DIR, and prints its figures as `name = number`. It exits non-zero when a simulation or a measurement
+fails. What it does, in order:
+
+1. Builds the logic's d_cosim library from rtl/ with Verilator (make cosim, into this run's folder).
+2. Measures the VCO at the corner: bias, V2I and ring with clk_buf into 100 fF, the control node held by the
+   preset ladder through the loop filter exactly as at the loop's start, one run for each of the 16 bands. The start
+   band is the one whose frequency at the preset voltage is nearest N * f_ref = 930 MHz.
+3. Writes the loop deck of the corner: pll_core with every block as transistors, the reference from a pulse source
+   through 50 Ohm and a kit inverter (100 ps edges), clk_out into 100 fF, the logic (ustapll_logic) in d_cosim, its
+   clock inputs through kit buffers and adc_bridge, every output through dac_bridge and a kit buffer (sky130_fd_sc_hd
+   buf_2) onto the pll_core pins. The start codes reach the logic through its register port: the start band, and
+   N + alpha = 9.3 at step 1/4 is the registers' reset value (K = 37, f = 200, MOD = 1000). The loop starts with
+   cp and vctrl at the preset voltage (initial conditions equal to the ladder's voltage) and the preset switches on;
+   the logic releases them after its preset count.
+4. Places the reference phase: two short probe runs of the same deck find the channels' mean edge at the release,
+   and the reference is shifted so that the phase error at the release is START_ERROR_NS (channels late). The main run
+   measures the start error it really had and prints it; lock is claimed only if it is at least 1 ns.
+5. Runs the main deck for a fixed count of reference cycles (RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES), writes
+   the waveforms of the reference, the four channels, clk_out, cp, vctrl and the core's supply current, and measures
+   them with ustapll.loopmeas.
+
+Lock criterion (ustapll.loopmeas, written out in its module docstring): over the last HOLD_CYCLES = 20 reference
+cycles, the mean phase error (mean of the four channel edges minus the reference edge) lies within 150 ps, the means
+of the first and second halves of those cycles differ by no more than 30 ps, and the VCO's mean frequency (a
+least-squares fit of the clk_out edges) is within 0.1% of 930 MHz; and the start phase error was at least 1 ns.
+
+Figures printed: locked, static_phase_error_ps (magnitude of the mean offset at lock, before trim),
+ref_spur_dbc (from the time-interval error of clk_out at f_ref over the hold cycles), power_mw (the core's supply
+at lock, clk_buf into 100 fF included; the logic and the bench's reference and logic buffers are on another supply
+and not counted), and the start facts (start_band, start_vco_mhz, start_phase_error_ps, settle_ns). Every figure is
+from the schematic (no layout is drawn yet), and the run is noiseless: no jitter figure comes from it.
+
+Integration: trap, at most 50 steps a VCO cycle (max step 21.5 ps), one thread.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+from ustapll import loopmeas, wave  # noqa: E402
+
+F_REF = 100e6
+RATIO = 9.3                      # N + alpha
+F_TARGET = F_REF * RATIO
+T_REF = 1 / F_REF
+MAX_STEP = 1 / (F_TARGET * 50)   # 50 steps a VCO cycle
+HOLD_CYCLES = 20
+SETTLE_CYCLES = int(os.environ.get("USTAPLL_SETTLE_CYCLES", "110"))
+START_ERROR_NS = 1.6             # channels late at the release; at least 1 ns is required
+MIN_START_ERROR_NS = 1.0
+LOCK_WINDOW_PS = 150.0
+DRIFT_PS = 30.0
+FREQ_TOL = 1e-3
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVELS = ["mmd.sp", "vco.sp", "pll_core.sp"]
+# Preset code of the start (one-hot, the middle ladder voltage) and the logic's preset count after reset.
+PRESET_CODE = 0b010
+# Clock-pin input capacitance of mmd plus phase_sel on ck, and of phase_sel on ckb (benches/div, tt), as the
+# VCO scan's loads.
+CK_LOAD_F = 30e-15
+CKB_LOAD_F = 10e-15
+# The ring node that the initial condition pulls low to start the ring (vco.sp instance xring of vco_ring).
+RING_NODE = "xvco.xring.a0"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import start  # noqa: E402  (register writes, d_cosim instance, initial state)
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement of the bench failed; the bench exits non-zero."""
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff (make loop CORNER=tt)")
+    return value
+
+
+def run_ngspice(deck: Path, log: Path) -> str:
+    """Run one ngspice deck in batch mode in its folder; fail on a non-zero exit or an error line.
+    Its length is set by the deck's stop time (a count of cycles); signoff's bench time-out bounds the whole."""
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    log.write_text(proc.stdout)
+    bad = [line for line in proc.stdout.splitlines()
+           if re.search(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"
+                        r"failed to load|[Cc]annot open|[Cc]ould not find", line)
+           and "Warning" not in line]
+    if proc.returncode != 0 or bad:
+        tail = "\n".join(bad[:5] or proc.stdout.splitlines()[-10:])
+        raise BenchError(f"ngspice failed on {deck.name} (exit {proc.returncode}); see {log}:\n{tail}")
+    return proc.stdout
+
+
+def spiceinit(folder: Path) -> None:
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
+BEHAVIOURAL_DIR = Path(__file__).resolve().parent / "behavioural"
+# mmd and phase_sel have no behavioural view: a second d_cosim instance beside the logic's crashes ngspice 45
+# (docs/failures/loop-second-cosim-instance.md), and the logic must be co-simulated.
+BLOCKS = ["bias", "vco", "clk_buf", "pfd", "cp_slice", "lpf", "vctrl_preset"]
+
+
+def behavioural_blocks() -> list[str]:
+    """Blocks kept behavioural for development (USTAPLL_BEHAVIOURAL=a,b); empty, as in signoff, for transistors."""
+    names = [n for n in os.environ.get("USTAPLL_BEHAVIOURAL", "").replace(" ", "").split(",") if n]
+    unknown = sorted(set(names) - set(BLOCKS))
+    if unknown:
+        raise BenchError(f"USTAPLL_BEHAVIOURAL names unknown blocks {unknown}; known: {BLOCKS}")
+    return names
+
+
+def common_includes(header: Path, netlist: Path) -> str:
+    """The .include lines of a deck: models, the cells (less any behavioural ones), kit cells and the levels."""
+    beh = behavioural_blocks()
+    if beh:
+        text = netlist.read_text()
+        for name in beh:
+            text = re.sub(rf"^\.subckt {name}\s.*?^\.ends[^\n]*\n", "", text, flags=re.S | re.M)
+        netlist = netlist.with_name("cells-transistor-part.spice")
+        netlist.write_text(text)
+    lines = [f".include {header}", f".include {netlist}", f".include {KIT_CELLS}"]
+    levels = [n for n in LEVELS if n[:-3] not in beh]
+    lines += [f".include {ROOT / 'analog' / name}" for name in levels]
+    lines += [f".include {BEHAVIOURAL_DIR / (name + '.sp')}" for name in beh]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 2. The VCO at the corner
+# ---------------------------------------------------------------------------------------------------------------
+
+def code_bits(value: int, width: int) -> list[int]:
+    return [(value >> i) & 1 for i in range(width)]
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 2. The VCO at the corner
+# ---------------------------------------------------------------------------------------------------------------
+
+def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[int, float]:
+    """Frequency of ck (Hz) for each band at the preset voltage, with the start's kvco and cptrim codes.
+
+    One deck holds 16 copies of the oscillator's surroundings, one a band, each with its own bias, V2I, ring,
+    clk_buf into 100 fF, the clock input capacitance of the divider and the phase selector on ck/ckb, the pump
+    slices (switches off) on the bias lines, and the filter held by the preset ladder; the frequency is counted over
+    20 cycles after 20 of start-up.
+    """
+    deck = folder / "vco_scan.sp"
+    codes = start.RESET
+    kv = code_bits(codes["kvco"], 2)
+    ct = code_bits(codes["cptrim"], 4)
+    pr = code_bits(PRESET_CODE, 3)
+    vp = start.preset_voltage(vdd, PRESET_CODE)
+    beh = behavioural_blocks()
+    body = [
+        "* ustapll loop bench, step 2: the VCO at the corner, one copy a band (written by benches/loop/loop.py)",
+        common_includes(header, netlist),
+        f"vcore vdd 0 {vdd}",
+        f"vbench vddb 0 {vdd}",
+        "* codes from DC levels through kit buffers, as the logic's outputs reach the blocks",
+        f"vhi l_hi 0 {vdd}",
+        "vlo l_lo 0 0",
+        "xbhi l_hi 0 0 vddb vddb hi sky130_fd_sc_hd__buf_2",
+        "xblo l_lo 0 0 vddb vddb lo sky130_fd_sc_hd__buf_2",
+        ".subckt scan_env vdd vddb hi lo band0 band1 band2 band3 ck",
+    ]
+    lvl = {1: "hi", 0: "lo"}
+    en = "hi"
+    k = [lvl[b] for b in kv]
+    c = [lvl[b] for b in ct]
+    p = [lvl[b] for b in pr]
+    body += [
+        f"xbias vdd 0 {en} {c[0]} {c[1]} {c[2]} {c[3]} ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
+        "* pump slices present on the bias lines, switches held off (up low, upb high, dn low, dnb high)",
+    ]
+    for i in range(4):
+        body.append(f"xcp{i} vdd 0 ib_cp{i} lo hi lo hi cp cp_slice")
+    body += [
+        f"xvco vdd 0 vctrl ib_v2i {k[0]} {k[1]} band0 band1 band2 band3 ck ckb vco",
+        "xbuf vdd 0 ckb clk_out clk_buf",
+        "cload clk_out 0 100f",
+    ]
+    body += ["* the divider's and the phase selector's clock inputs as capacitors of their measured input",
+             "* capacitance (CK_LOAD_F, CKB_LOAD_F), which keeps 16 copies cheap",
+             f"c_in_ck ck 0 {CK_LOAD_F:.4g}", f"c_in_ckb ckb 0 {CKB_LOAD_F:.4g}"]
+    body += [
+        "xlpf 0 cp vctrl lpf",
+        f"xpre vdd 0 {p[0]} {p[1]} {p[2]} cp vctrl_preset",
+        "c_w_ck ck 0 20f", "c_w_ckb ckb 0 15f",
+        ".ends scan_env",
+    ]
+    ics = []
+    for band in range(16):
+        bits = [lvl[b] for b in code_bits(band, 4)]
+        body.append(f"xs{band} vdd vddb hi lo {' '.join(bits)} ck{band} scan_env")
+        ics += [f"v(xs{band}.cp)={vp:.4f}", f"v(xs{band}.vctrl)={vp:.4f}", f"v(xs{band}.xlpf.n1)={vp:.4f}"]
+        if "vco" not in beh:
+            ics.append(f"v(xs{band}.{RING_NODE})=0")
+    body += [
+        ".ic " + " ".join(ics),
+        ".option method=trap",
+        f".tran {MAX_STEP:.4g} 60n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "wrdata vco_scan.txt " + " ".join(f"v(ck{b})" for b in range(16)),
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(body) + "\n")
+    run_ngspice(deck, folder / "vco_scan.log")
+    data = wave.read_wrdata(folder / "vco_scan.txt")
+    freqs = {}
+    for band in range(16):
+        edges = wave.find_edges(data.time, data[f"v(ck{band})"], vdd / 2, 0.1 * vdd, "rising")
+        if len(edges) < 41:
+            raise BenchError(f"the VCO at band {band} gave {len(edges)} rising edges in 60 ns (41 needed)")
+        freqs[band] = 20 / (edges[40] - edges[20])
+    return freqs
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 3. The loop deck
+# ---------------------------------------------------------------------------------------------------------------
+
+LOGIC_IN = ["clk_ref", "clk_div", "rst_n", "reg_we"] + [f"reg_addr{i}" for i in range(4)] + \
+           [f"reg_wdata{i}" for i in range(8)]
+LOGIC_OUT = [f"ratio{i}" for i in range(4)] + [f"sel{i}" for i in range(4)] + [f"band{i}" for i in range(4)] + \
+            [f"kvco{i}" for i in range(2)] + [f"cptrim{i}" for i in range(4)] + [f"preset{i}" for i in range(3)] + \
+            ["en", "lock", "lol", "cal_done", "cal_fail"]
+TO_CORE = LOGIC_OUT[:-4]   # lock, lol, cal_done and cal_fail stay in the logic's domain
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def register_writes(band: int) -> list[tuple[int, int]]:
+    """(address, data) pairs that set the start codes; each is written in its own reference cycle."""
+    return start.writes(band=band)
+
+
+def reference_pwl(vdd: float, ref_delay: float, cycles: int, step: float, step_cycle: int) -> str:
+    """The reference source: inverted 100 MHz with 100 ps edges, so that ref (after the kit inverter) rises at
+    ref_delay + k T for k < step_cycle and at ref_delay + k T + step after; one cycle is T + step long."""
+    pts = [(0.0, vdd)]
+    half, edge = T_REF / 2, 100e-12
+    for k in range(cycles + 1):
+        t = ref_delay + k * T_REF + (step if k >= step_cycle else 0.0)
+        pts += [(t - edge / 2, vdd), (t + edge / 2, 0.0), (t + half - edge / 2, 0.0), (t + half + edge / 2, vdd)]
+    return pwl(pts)
+
+
+def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, band: int, ref_delay: float,
+              cycles: int, vpreset: float, name: str, step: float = 0.0) -> Path:
+    """Write the whole transistor loop deck. The reference rises at ref_delay + k T; from cycle STEP_CYCLE on
+    (after the register writes, before the release, while the preset holds cp) it is shifted by step."""
+    writes = register_writes(band)
+    # reset: low through the first falling edge (Verilator is two-state and sees no reset edge at time 0)
+    t_rst = ref_delay + 0.75 * T_REF
+    # Register writes: values change at the reference's rising edges, so they are steady around the falling
+    # edges on which the logic acts; write n is held during cycle n + 1.
+    # reg_we is high over the consecutive write cycles; address and data change at the rising edges between.
+    edge = 80e-12
+    t_first = ref_delay + T_REF
+    t_last = ref_delay + (len(writes) + 1) * T_REF
+    we = [(0, 0), (t_first, 0), (t_first + edge, vdd), (t_last, vdd), (t_last + edge, 0)]
+    addr = {i: [(0, 0)] for i in range(4)}
+    data = {i: [(0, 0)] for i in range(8)}
+    for n, (a, d) in enumerate(writes):
+        t0 = ref_delay + (n + 1) * T_REF
+        for bits, value, width in ((addr, a, 4), (data, d, 8)):
+            for i in range(width):
+                lvl = vdd if (value >> i) & 1 else 0
+                bits[i] += [(t0, bits[i][-1][1]), (t0 + edge, lvl)]
+    t_stop = ref_delay + (cycles + 0.6) * T_REF + step
+    lines = [
+        f"* ustapll loop bench: the whole loop as transistors at the corner, {name} (written by benches/loop/loop.py)",
+        common_includes(header, netlist),
+        f"vcore vdd 0 {vdd}",
+        "* the bench's own supply: the reference's kit inverter and the logic's kit buffers (not counted as power)",
+        f"vbench vddb 0 {vdd}",
+        "* reference: 100 MHz from a source through 50 Ohm, 100 ps edges, into a kit inverter; the source is",
+        f"* inverted so that ref rises at {ref_delay:.4g} + k * 10 ns, shifted by {step:.4g} s from cycle {start.STEP_CYCLE}",
+        f"vrefsrc refsrc 0 {reference_pwl(vdd, ref_delay, cycles + 1, step, start.STEP_CYCLE)}",
+        "rrefsrc refsrc refin 50",
+        "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2",
+        "* the logic's clock inputs: kit buffers (its input pins) and adc_bridge",
+        "xbclkref ref 0 0 vddb vddb l_clk_ref sky130_fd_sc_hd__buf_1",
+        "xbclkdiv lead 0 0 vddb vddb l_clk_div sky130_fd_sc_hd__buf_1",
+        f"vrstn l_rst_n 0 {pwl([(0, 0), (t_rst, 0), (t_rst + edge, vdd)])}",
+        f"vwe l_reg_we 0 {pwl(we)}",
+    ]
+    for i in range(4):
+        lines.append(f"vaddr{i} l_reg_addr{i} 0 {pwl(addr[i])}")
+    for i in range(8):
+        lines.append(f"vdata{i} l_reg_wdata{i} 0 {pwl(data[i])}")
+    lines += [
+        f".model adc_logic adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 "
+        "t_rise=50e-12 t_fall=50e-12)",
+        "aadc [" + " ".join(f"l_{n}" for n in LOGIC_IN) + "] [" + " ".join(f"d_{n}" for n in LOGIC_IN) + "] adc_logic",
+        start.cosim_instance(lib, [f"d_{n}" for n in LOGIC_IN], [f"d_{n}" for n in LOGIC_OUT]),
+        "adac [" + " ".join(f"d_{n}" for n in TO_CORE) + "] [" + " ".join(f"l_{n}" for n in TO_CORE) + "] dac_logic",
+        "* each logic output reaches the core through a kit buffer",
+    ]
+    for n in TO_CORE:
+        lines.append(f"xb_{n} l_{n} 0 0 vddb vddb {n} sky130_fd_sc_hd__buf_2")
+    ports = " ".join(["vdd", "0", "ref"] + TO_CORE[:4] + TO_CORE[4:8] + TO_CORE[8:12] + TO_CORE[12:14] +
+                     TO_CORE[14:18] + TO_CORE[18:21] + ["en", "lead", "clk_out", "vctrl"])
+    lines += [
+        f"xcore {ports} pll_core",
+        "cload clk_out 0 100f",
+        "* start: cp and the filter at the preset voltage, as the preset switches hold them",
+        start.initial_conditions(vpreset, "" if "vco" in behavioural_blocks() else "xcore." + RING_NODE),
+        ".option method=trap",
+        ".save v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) v(xcore.cp) "
+        "v(lead) v(preset1) i(vcore)",
+        f".tran {MAX_STEP:.4g} {t_stop:.6g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {name}.txt v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) "
+        "v(xcore.cp) v(lead) v(preset1) i(vcore)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+CH = "v(xcore.ch0),v(xcore.ch1),v(xcore.ch2),v(xcore.ch3)"
+
+
+def release_time(data, vdd: float) -> float:
+    falls = wave.find_edges(data.time, data["v(preset1)"], vdd / 2, 0.1 * vdd, "falling")
+    if len(falls) == 0:
+        raise BenchError("the preset was never released (preset1 never fell)")
+    return float(falls[0])
+
+
+def probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, tag) -> tuple[float, float]:
+    """Run the start of the loop and return (release time, phase error at the first reference edge after it)."""
+    cycles = start.RELEASE_CYCLES + 1
+    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, tag)
+    run_ngspice(deck, folder / f"{tag}.log")
+    data = wave.read_wrdata(folder / f"{tag}.txt")
+    t_rel = release_time(data, vdd)
+    t_ref = wave.find_edges(data.time, data["v(ref)"], vdd / 2, 0.1 * vdd, "rising")
+    t_lead = wave.find_edges(data.time, data["v(lead)"], vdd / 2, 0.1 * vdd, "rising")
+    t_ch = [wave.find_edges(data.time, data[c], vdd / 2, 0.1 * vdd, "rising") for c in CH.split(",")]
+    return t_rel, loopmeas.open_loop_phase(t_ref, t_lead, t_ch, t_rel, F_REF)
+
+
+def main() -> int:
+    header = Path(env("SIGNOFF_HEADER"))
+    netlist = Path(env("SIGNOFF_NETLIST"))
+    folder = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    spiceinit(folder)
+
+    # 1. the logic's co-simulation library, from the sources
+    build = folder / "build"
+    proc = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "cosim", f"BUILD={build}"],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "cosim.log").write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise BenchError(f"building the logic's d_cosim library failed; see {folder / 'cosim.log'}")
+    lib = start.cosim_library(build)
+    if behavioural_blocks():
+        print(f"note: development run, behavioural blocks: {','.join(behavioural_blocks())}")
+
+    # 2. the VCO at the corner
+    freqs = vco_scan(folder, header, netlist, vdd)
+    for band, f in freqs.items():
+        print(f"vco_band{band}_mhz = {f / 1e6:.2f}")
+    band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
+    print(f"start_band = {band}")
+    print(f"start_vco_mhz = {freqs[band] / 1e6:.2f}")
+    vpreset = start.preset_voltage(vdd, PRESET_CODE)
+
+    # 4. place the reference: a probe run of the start, then a phase step of the reference before the release
+    # that sets the start error; its sign opposes the drift that the start's frequency error will cause.
+    sign = 1.0 if freqs[band] >= F_TARGET else -1.0
+    target = sign * START_ERROR_NS * 1e-9
+    ref_delay = 2e-9
+    t_rel, err = probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, "probe")
+    if t_rel < ref_delay + (start.STEP_CYCLE + 1) * T_REF:
+        raise BenchError(f"the preset was released at {t_rel * 1e9:.1f} ns, before the reference's phase step")
+    step = err - target
+    step -= T_REF * round(step / T_REF)
+    print(f"probe_phase_error_ps = {err * 1e12:.1f}")
+    print(f"reference_step_ps = {step * 1e12:.1f}")
+
+    # 5. the main run
+    cycles = start.RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
+    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, "loop", step=step)
+    text = run_ngspice(deck, folder / "loop.log")
+    m = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+    if m:
+        print(f"loop_sim_seconds = {float(m.group(1)):.1f}")
+    data = wave.read_wrdata(folder / "loop.txt")
+    t_rel = release_time(data, vdd)
+    result, failures = loopmeas.measure_file(
+        folder / "loop.txt", f_ref=F_REF, ratio=RATIO, release=t_rel, ref="v(ref)", channels=CH.split(","),
+        out="v(clk_out)", ivdd="i(vcore)", vdd=vdd, hold=HOLD_CYCLES, window=LOCK_WINDOW_PS * 1e-12,
+        drift=DRIFT_PS * 1e-12, f_tol=FREQ_TOL)
+    for failure in failures:
+        print(f"note: {failure}")
+    start_ok = abs(result["start_phase_error_ps"]) >= MIN_START_ERROR_NS * 1e3
+    locked = int(result["locked"] == 1 and start_ok and not failures)
+    if not start_ok:
+        print(f"note: the start phase error {result['start_phase_error_ps']:.0f} ps is below 1 ns, so this run "
+              "does not show acquisition: locked = 0")
+    print(f"locked = {locked}")
+    for key in ("static_phase_error_ps", "static_phase_error_signed_ps", "start_phase_error_ps",
+                "start_phase_error_signed_ps", "settle_ns", "ref_spur_dbc", "power_mw", "vco_freq_mhz",
+                "phase_drift_ps", "cycles_measured"):
+        if key in result:
+            print(f"{key} = {result[key]:.6g}")
+    try:
+        import plot_lock
+        plot_lock.plot(data, folder / "lock-transient.png", corner=corner, release=t_rel, f_ref=F_REF,
+                       threshold=vdd / 2, channels=CH.split(","))
+    except Exception as error:  # the plot is a by-product; its failure is reported, not hidden
+        print(f"note: the lock-transient plot failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, wave.WaveError, loopmeas.MeasError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

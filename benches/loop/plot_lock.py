@@ -1,0 +1,43 @@
+"""The lock-transient plot of the loop bench: the control voltage and the phase error against time.
+
+The phase error of each reference cycle is the mean of the four channel edges minus the reference edge
+(ustapll.loopmeas.measure_cycles). The figure is from the schematic: no layout is drawn yet.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ustapll import loopmeas, wave  # noqa: E402
+
+
+def plot(data: dict, path: Path, corner: str, release: float, f_ref: float, threshold: float,
+         channels: list[str]) -> None:
+    t = data.time
+    hys = 0.2 * threshold
+    ref = wave.find_edges(t, data["v(ref)"], threshold, hys, "rising")
+    chans = [wave.find_edges(t, data[c], threshold, hys, "rising") for c in channels]
+    cycles = loopmeas.measure_cycles(ref, chans, f_ref, release)
+    t_ref, err = cycles.t, cycles.e
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=90)
+    a1.plot(t * 1e6, data["v(vctrl)"], lw=0.8, color="tab:blue")
+    a1.set_ylabel("vctrl (V)")
+    a1.axvline(release * 1e6, color="grey", lw=0.6, ls="--")
+    a1.set_title(f"ustapll loop, transistors (schematic), corner {corner}, N + alpha = 9.3, step 1/4", fontsize=9)
+    a2.plot(t_ref * 1e6, err * 1e12, ".", ms=2.5, color="tab:red", label="per reference cycle")
+    if len(err) >= 4:
+        avg = np.convolve(err, np.ones(4) / 4, mode="valid")
+        a2.plot(t_ref[3:] * 1e6, avg * 1e12, lw=0.9, color="black", label="mean of 4 cycles")
+    a2.axvline(release * 1e6, color="grey", lw=0.6, ls="--")
+    a2.axhline(0, color="grey", lw=0.5)
+    a2.set_ylabel("phase error (ps)")
+    a2.set_xlabel("time (us); dashed: preset released")
+    a2.legend(fontsize=7, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

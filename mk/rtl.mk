@@ -1,0 +1,64 @@
+# rtl.mk -- logic targets of ustapll (included by the project Makefile; usable alone:
+#   make -f mk/rtl.mk test-rtl    /    make -f mk/rtl.mk cosim).
+#   cosim     builds $(BUILD)/cosim/ustapll_cosim.so from rtl/ with ngspice's vlnggen (Verilator),
+#             for the d_cosim XSPICE model (wrapper rtl/cosim/ustapll_cosim.v).
+#   test-rtl  builds and runs the Verilator known-answer tests (tests/rtl/tb_ustapll_logic.sv);
+#             exits non-zero on any failure; the last line printed is "N passed, M failed".
+#   test-rtl-icarus  four-state reset check in Icarus (tests/rtl/tb_reset_icarus.sv), same output.
+#   lint-rtl  Verilator -Wall lint of rtl/*.sv (top ustapll_logic).
+# Build products go to $(BUILD)/rtl/ and $(BUILD)/cosim/ only.
+BUILD      ?= build
+RTL_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+RTL_SRC    := $(sort $(wildcard $(RTL_ROOT)/rtl/*.sv))
+RTL_COSIM  := $(RTL_ROOT)/rtl/cosim/ustapll_cosim.v
+RTL_TB     := $(RTL_ROOT)/tests/rtl/tb_ustapll_logic.sv
+VERILATOR  ?= verilator
+NGSPICE    ?= ngspice
+VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
+RTL_BUILD  := $(abspath $(BUILD))/rtl
+COSIM_DIR  := $(abspath $(BUILD))/cosim
+
+.PHONY: cosim test-rtl lint-rtl
+
+lint-rtl:
+	$(VERILATOR) --lint-only -Wall --top-module ustapll_logic $(RTL_SRC)
+
+$(RTL_BUILD)/tb/Vtb_ustapll_logic: $(RTL_SRC) $(RTL_TB)
+	@mkdir -p $(RTL_BUILD)/tb
+	$(VERILATOR) --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style \
+	  --top-module tb_ustapll_logic --Mdir $(RTL_BUILD)/tb -o Vtb_ustapll_logic \
+	  $(RTL_SRC) $(RTL_TB) >$(RTL_BUILD)/tb/build.log 2>&1 || { cat $(RTL_BUILD)/tb/build.log; exit 1; }
+
+# The recipes are safe under the project's `bash -e -o pipefail`: the bench's exit status is kept,
+# its log printed, and its summary line printed last.
+test-rtl: $(RTL_BUILD)/tb/Vtb_ustapll_logic
+	@cd $(RTL_BUILD)/tb && rc=0 && { ./Vtb_ustapll_logic >run.log 2>&1 || rc=$$?; } && \
+	  { grep -v '^[0-9]* passed, [0-9]* failed$$' run.log || true; } && \
+	  line=$$(grep '^[0-9]* passed, [0-9]* failed$$' run.log | tail -n 1 || true) && \
+	  if [ -z "$$line" ]; then echo "0 passed, 1 failed"; exit 1; fi && \
+	  echo "$$line" && \
+	  case "$$line" in *" 0 failed") [ "$$rc" = 0 ] || exit 1 ;; *) exit 1 ;; esac
+
+$(COSIM_DIR)/ustapll_cosim.so: $(RTL_SRC) $(RTL_COSIM)
+	@mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && rm -rf ustapll_cosim_obj_dir ustapll_cosim.so && \
+	  { $(NGSPICE) $(VLNGGEN) -- -Wno-fatal -Wno-lint -Wno-style --top-module ustapll_cosim \
+	    $(RTL_COSIM) $(RTL_SRC) >vlnggen.log 2>&1 || true; } && \
+	  { test -f ustapll_cosim.so || { cat vlnggen.log; exit 1; }; }
+
+cosim: $(COSIM_DIR)/ustapll_cosim.so
+
+# test-rtl-icarus: four-state reset check in Icarus Verilog (fails on any unknown output).
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+RTL_TB_IV  := $(RTL_ROOT)/tests/rtl/tb_reset_icarus.sv
+.PHONY: test-rtl-icarus
+test-rtl-icarus: $(RTL_SRC) $(RTL_TB_IV)
+	@mkdir -p $(RTL_BUILD)/iv
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/iv/tb_reset.vvp -s tb_reset_icarus $(RTL_SRC) $(RTL_TB_IV)
+	@cd $(RTL_BUILD)/iv && rc=0 && { $(VVP) -n tb_reset.vvp >run.log 2>&1 || rc=$$?; } && \
+	  { grep -v '^[0-9]* passed, [0-9]* failed$$' run.log || true; } && \
+	  line=$$(grep '^[0-9]* passed, [0-9]* failed$$' run.log | tail -n 1 || true) && \
+	  if [ -z "$$line" ]; then echo "0 passed, 1 failed"; exit 1; fi && \
+	  echo "$$line" && \
+	  case "$$line" in *" 0 failed") [ "$$rc" = 0 ] || exit 1 ;; *) exit 1 ;; esac

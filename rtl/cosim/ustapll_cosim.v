@@ -1,0 +1,105 @@
+// ustapll_cosim -- d_cosim wrapper of ustapll_logic for ngspice (Verilator library built by
+// ngspice's vlnggen script: `make -f mk/rtl.mk cosim` -> build/cosim/ustapll_cosim.so).
+//
+// The file is plain Verilog with a .v name because vlnggen names its library after the first
+// .v file on its command line; the logic itself is rtl/*.sv.
+// vlnggen reorders top-level ports, so the wrapper has exactly one input vector and one output
+// vector. Bit order (LSB = bit 0):
+//   din[15:0]                                  dout[25:0]
+//     din[0]      clk_ref                        dout[3:0]    ratio[3:0]
+//     din[1]      clk_div (pll_core `lead`)      dout[7:4]    sel[3:0]
+//     din[2]      rst_n                          dout[11:8]   band[3:0]
+//     din[3]      reg_we                         dout[13:12]  kvco[1:0]
+//     din[7:4]    reg_addr[3:0]                  dout[17:14]  cptrim[3:0]
+//     din[15:8]   reg_wdata[7:0]                 dout[20:18]  preset[2:0]
+//                                                dout[21]     en
+//                                                dout[22]     lock
+//                                                dout[23]     lol
+//                                                dout[24]     cal_done
+//                                                dout[25]     cal_fail
+//
+// IMPORTANT for the d_cosim instance: the shim that vlnggen compiles (verilator_shim.cpp) maps
+// the FIRST node of each [ ] list to the MOST significant bit (input index 0 -> din[15], index 15
+// -> din[0]; the first output node is dout[25]). List the nodes from MSB down to LSB.
+//
+// Syntax that worked (ngspice 45, `ngspice -b`, library from `make -f mk/rtl.mk cosim`):
+//
+//   * analog -> digital: one adc_bridge for all 16 inputs (node lists in any order, pairwise)
+//   a_in [ a_ref a_div a_rstn a_we a_ad0 a_ad1 a_ad2 a_ad3 a_wd0 a_wd1 a_wd2 a_wd3 a_wd4 a_wd5
+//   +      a_wd6 a_wd7 ]
+//   +    [ d_ref d_div d_rstn d_we d_ad0 d_ad1 d_ad2 d_ad3 d_wd0 d_wd1 d_wd2 d_wd3 d_wd4 d_wd5
+//   +      d_wd6 d_wd7 ] ulogic_in
+//   .model ulogic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
+//   * the logic: [ inputs MSB..LSB ] [ outputs MSB..LSB ] model  (no inout list)
+//   a_logic [ d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_ad3 d_ad2 d_ad1 d_ad0 d_we d_rstn
+//   +         d_div d_ref ]
+//   +       [ d_calfail d_caldone d_lol d_lock d_en d_pr2 d_pr1 d_pr0 d_cp3 d_cp2 d_cp1 d_cp0
+//   +         d_kv1 d_kv0 d_bd3 d_bd2 d_bd1 d_bd0 d_sl3 d_sl2 d_sl1 d_sl0 d_rt3 d_rt2 d_rt1
+//   +         d_rt0 ] ulogic
+//   .model ulogic d_cosim simulation="/abs/path/build/cosim/ustapll_cosim.so" delay=10p
+//   * digital -> analog: one dac_bridge for all 26 outputs
+//   a_out [ d_rt0 .. d_calfail ] [ rt0 .. calfail ] ulogic_out
+//   .model ulogic_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f
+//   +                            t_rise=50p t_fall=50p
+//
+// d_cosim parameters (devhelp d_cosim): delay (output delay, default 1 ns: set it), simulation
+// (the .so; an absolute path is safest), sim_args, lib_args, queue_size, irreversible. The
+// adc_bridge (rise_delay, fall_delay) and dac_bridge (t_rise, t_fall) defaults are 1 ns too.
+// In the loop every output must reach the analog through a kit buffer, never straight from the
+// dac_bridge; the check deck below loaded the bridge outputs with 1 fF only.
+//
+// Check (ngspice 45, deck under build/rtl/, not kept: 100 MHz clk_ref and clk_div pulse sources
+// with 50 ps edges through 100 ohm and 2 fF, rst_n rising at 22 ns, one register write of 0x2B to
+// address 6 at the falling edge at 65 ns, `tran 10p 2200n 0 50p`, trap, 1.7 s run):
+//   during reset ratio 9, sel 0, band 8, kvco 1, cptrim 8, preset 010, en 1;
+//   updates 1..8 (falling edges 25..95 ns) ratio 9 9 9 10 9 10 8 10, sel 0 1 3 7 0 1 0 7
+//   (the sequence of the RTL at N+alpha = 9.3, step 1/4); preset released at the 4th falling
+//   edge (55 ns); band 11 and kvco 2 after the write; lock rose at 1.935 us.
+//   Latency: clk_ref falling at 0.9 V (55.025 ns) to ratio's mid-swing 55.082 ns = 57 ps
+//   (adc 1 ps + d_cosim 10 ps + dac half edge).
+// A missing or unloadable library is NOT fatal: ngspice 45 prints "d_cosim failed to load
+// simulation binary ..." and "Cannot open shared library ...", runs on with every output at 0 and
+// `ngspice -b` still exits 0. A deck must check its log for that message (or that ratio leaves 0).
+// The library is built without --timing (the logic has no delays): d_cosim then evaluates the
+// logic after each input change. Verilator is two-state and starts every register at 0: inputs
+// start at 0 (rst_n = 0), there is no reset edge at t = 0, and the outputs read 0 until the first
+// falling edge of clk_ref with rst_n low applies the reset values (check deck: ratio 0 at 3 ns,
+// 9 at 7 ns). Hold rst_n low over at least one clk_ref cycle. An UNKNOWN input is ignored.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module ustapll_cosim (
+    input  wire [15:0] din,
+    output wire [25:0] dout
+);
+
+  wire [3:0] ratio, sel, band, cptrim;
+  wire [1:0] kvco;
+  wire [2:0] preset;
+  wire       en, lock, lol, cal_done, cal_fail;
+
+  ustapll_logic u_logic (
+      .clk_ref  (din[0]),
+      .clk_div  (din[1]),
+      .rst_n    (din[2]),
+      .reg_we   (din[3]),
+      .reg_addr (din[7:4]),
+      .reg_wdata(din[15:8]),
+      .ratio    (ratio),
+      .sel      (sel),
+      .band     (band),
+      .kvco     (kvco),
+      .cptrim   (cptrim),
+      .preset   (preset),
+      .en       (en),
+      .lock     (lock),
+      .lol      (lol),
+      .cal_done (cal_done),
+      .cal_fail (cal_fail)
+  );
+
+  assign dout = {cal_fail, cal_done, lol, lock, en, preset, cptrim, kvco, band, sel, ratio};
+
+endmodule
+
+`default_nettype wire

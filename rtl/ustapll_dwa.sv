@@ -1,0 +1,104 @@
+// ustapll_dwa -- data-weighted-averaging generator with XOR flags for single-divider space-time
+// averaging (M = 4 channels), after "A Fractional-N PLL With Space–Time Averaging for Quantization
+// Noise Reduction", Section IV, equations (12) to (14).
+//
+// Function (per update k)
+//   y[k] = K + c[k] in units of 1/Q.  Step 1/4 (q4 = 1): y = 4*d_inte + j, j = y mod 4 (0..3).
+//   Step 1 (q4 = 0): d_inte = y, j = 0.
+//   DWA: a pointer p (0..3, reset 0) marks the next channel to take an extra count; channels
+//   p, p+1, .., p+j-1 (mod 4) get N_DWA,i[k] = 1, the others 0, and p <- (p + j) mod 4. Starting
+//   at channel 0, channel M = 3 (the last) is the last to take each round of extra counts, so its
+//   accumulated phase is never ahead of another channel's: channel 3 is the lead phase.
+//   Divider ratio of period k:  R[k] = d_inte[k] + N_DWA,3[k]      (the single divider follows
+//   channel 3).
+//   Flags: F_i[k] = sum_{m<=k} (N_DWA,i[m] - N_DWA,3[m]), which DWA keeps in {0,1}; as N and F are
+//   single bits, F_i[k] = F_i[k-1] XOR N_DWA,i[k] XOR N_DWA,3[k]. F_3 is always 0.
+//   Channel i takes the lag edge (one VCO cycle after the lead edge) where F_i = 1: sel[i] = F_i.
+//   Channel i's effective division ratio is DivN_i[k] = R[k] + F_i[k] - F_i[k-1]
+//   = d_inte[k] + N_DWA,i[k], and sum_i DivN_i[k] = 4*d_inte[k] + j[k] = y[k] (spatial average
+//   y/4 at step 1/4).
+//   Every channel takes the extra count equally often (DWA); the lag edge is NOT shared equally:
+//   F_i[k] = 1 exactly when (sum of j up to k) mod 4 > i, so channel 0 lags most often and
+//   channel 3 never (it is the lead).
+//
+// Timing (fixed by the analog divider)
+//   Registers are clocked on the FALLING edge of clk_ref: at lock the lead and lag edges sit near
+//   the rising edge, so ratio and sel change in the window after the lag edge and before the next
+//   lead edge. The divider registers its ratio at the start of each division period (at a lead
+//   edge), so at update u the outputs are
+//       sel   = F[u-1]  for the lead/lag edge that ends the current period k = u-1, and
+//       ratio = R[u]    for the next period k+1 = u       (one-period look-ahead on ratio).
+//   Reset (and `clear`) values: sel = 0 (= F[0]), ratio = d_inte of K alone (R[0]; RATIO_RST for
+//   the asynchronous reset, which must equal the reset value of K divided by Q), pointer 0,
+//   flags 0. Update 1 is the first falling edge after rst_n rises (or after `clear`).
+//   `ratio` is y's integer part truncated to 4 bits: K must keep it within the divider's 4..15.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module ustapll_dwa #(
+    parameter logic [3:0] RATIO_RST = 4'd9
+) (
+    input  logic              clk_ref,
+    input  logic              rst_n,
+    input  logic              clear,
+    input  logic              q4,       // 1: step 1/4, 0: step 1
+    input  logic [7:0]        k_int,    // K
+    input  logic signed [3:0] c,        // modulator output, -3..+4
+    output logic [3:0]        ratio,    // R[u]
+    output logic [3:0]        sel,      // F[u-1]
+    output logic [3:0]        n_dwa     // N_DWA[k] of the step being taken (observation only)
+);
+
+  logic [1:0] ptr_q;
+  logic [3:0] f_q;      // F[u-1] held while step u is computed
+
+  logic signed [9:0] y;
+  logic [7:0]        d_inte;
+  logic [1:0]        j;
+  logic [3:0]        n;
+  logic [3:0]        f_next;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0]        r_next;     // truncated to the 4-bit ratio
+  logic [7:0]        d_inte_k;   // integer part of K alone (restart value of ratio)
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  logic signed [9:0] y_raw;
+  assign y_raw  = $signed({2'b00, k_int}) + {{6{c[3]}}, c};
+  assign y      = y_raw[9] ? 10'sd0 : y_raw;   // K below 3 is outside the documented range
+  assign d_inte = q4 ? y[9:2] : y[7:0];
+  assign j      = q4 ? y[1:0] : 2'd0;
+
+  // channel i takes an extra count when (i - p) mod 4 < j
+  assign n[0] = ((2'd0 - ptr_q) < j);
+  assign n[1] = ((2'd1 - ptr_q) < j);
+  assign n[2] = ((2'd2 - ptr_q) < j);
+  assign n[3] = ((2'd3 - ptr_q) < j);
+
+  assign f_next   = f_q ^ n ^ {4{n[3]}};
+  assign r_next   = d_inte + {7'd0, n[3]};
+  assign d_inte_k = q4 ? {2'b00, k_int[7:2]} : k_int;
+
+  assign n_dwa = n;
+
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      ptr_q <= 2'd0;
+      f_q   <= 4'd0;
+      sel   <= 4'd0;
+      ratio <= RATIO_RST;
+    end else if (clear) begin
+      ptr_q <= 2'd0;
+      f_q   <= 4'd0;
+      sel   <= 4'd0;
+      ratio <= d_inte_k[3:0];
+    end else begin
+      ptr_q <= ptr_q + j;
+      f_q   <= f_next;
+      sel   <= f_q;
+      ratio <= r_next[3:0];
+    end
+  end
+
+endmodule
+
+`default_nettype wire

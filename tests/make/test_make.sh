@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# Checks of the Makefile's guards: an unknown corner, a missing tool and a target not built yet must each
+# stop with a message and a non-zero exit. Prints 'N passed, N failed' and exits non-zero on any failure.
+set -u
+cd "$(dirname "$0")/../.."
+pass=0; fail=0
+expect_fail() {  # expect_fail NAME PATTERN COMMAND...
+  local name=$1 pattern=$2; shift 2
+  local out rc
+  out=$("$@" 2>&1); rc=$?
+  if [ $rc -ne 0 ] && grep -q -- "$pattern" <<<"$out"; then pass=$((pass+1)); echo "ok   $name"
+  else fail=$((fail+1)); echo "FAIL $name (exit $rc): $out"; fi
+}
+expect_fail "unknown corner stops"        "unknown CORNER 'nokit'" make --no-print-directory check-corner CORNER=nokit
+expect_fail "unknown corner stops loop"   "unknown CORNER 'xx'"   make --no-print-directory loop CORNER=xx
+# A PATH without ngspice and verilator: the tool guard must name the missing tool.
+bare=$(mktemp -d); for t in bash make sh env grep cat rm mkdir test; do p=$(command -v $t) && ln -s "$p" "$bare/$t"; done
+expect_fail "missing ngspice stops"       "'ngspice' is missing" env PATH="$bare" make --no-print-directory tools
+rm -rf "$bare"
+for t in blocks model budget layout flow sweeps datasheet; do
+  expect_fail "make $t says not built"     "not built yet" make --no-print-directory $t
+done
+# A known corner passes the guard (the guard itself must not reject everything).
+if make --no-print-directory check-corner CORNER=ss >/dev/null 2>&1; then pass=$((pass+1)); echo "ok   known corner accepted"
+else fail=$((fail+1)); echo "FAIL known corner rejected"; fi
+echo "guards: $pass passed, $fail failed"
+[ $fail -eq 0 ]

@@ -1,0 +1,494 @@
+// tb_ustapll_logic -- short Verilator known-answer tests of the ustapll logic (top ustapll_logic).
+//
+// Run: make -f mk/rtl.mk test-rtl   (Verilator 5, --binary --timing). Prints one PASS/FAIL line a
+// test and a final line "N passed, M failed"; exits non-zero ($fatal) on any failure.
+//
+// Tests
+//   (a) mean: over a full modulator period the quantized sequence averages exactly to N+alpha
+//       (9.3 at step 1/4 and at step 1, 10+2/3 at step 1/4, 8.0 at step 1/4), both for the
+//       modulator word y = K + c and for the four channel ratios rebuilt from the outputs ratio and
+//       sel; plus the period and the first 16 modulator outputs as known answers.
+//   (b) range: c in -3..+4, i.e. y/4 - K/4 in -0.75..+1.0 at step 1/4 and y - K in -3..+4 at
+//       step 1, with both extremes reached (f/MOD = 617/1000); y/Q - (N+alpha) stays strictly
+//       within (-1, +1) at step 1/4 and (-4, +4) at step 1 (its extremes are printed).
+//   (c) equal share: over a full period (modulator period times the DWA rotation) every channel
+//       takes the extra count equally often, every channel's mean ratio is N+alpha, the flags
+//       return to their start value, and the lagging channels always form the prefix 0..r-1
+//       (channel 3 is the lead). The lag-edge counts per channel are printed.
+//   (d) N+alpha = 3.25 at step 1/4: the barrel-shift pattern of Table I of "A Fractional-N PLL
+//       With Space–Time Averaging for Quantization Noise Reduction" (ratio 3,3,3,4; flags
+//       0000,0001,0011,0111 rotating), as a typed-in known answer of ratio and sel.
+//   (e) look-ahead: for every period k, 4*R[k] + sum_i F_i[k] - sum_i F_i[k-1] = y[k] with R[k]
+//       the ratio output at update k and F[k] the sel output at update k+1; each channel's ratio
+//       minus floor(y/4) is its DWA bit; ratio and sel change only at falling edges of clk_ref.
+//   (f) reset values (asynchronous, before any clock edge), and the preset release at the
+//       4th falling edge.
+//   (g) each checker fails on a wrong answer: sign-swapped and doubled modulator output (mean and
+//       range), thermometer channel choice (equal share), reversed channel order (Table I), ratio
+//       without look-ahead (look-ahead), wrong reset expectations.
+//   (h) register map: band, kvco, cptrim, preset code, preset cycles, en reach the outputs.
+//   (i) lock detector: lock after two 64-cycle windows at the reference frequency, loss of lock
+//       with a 10 % fast divider, lol_clear, no lock with the divider stopped.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tb_ustapll_logic;
+
+  // ---------------------------------------------------------------- DUT and clocks
+  logic       clk_ref = 1'b0;
+  logic       clk_div = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic [3:0] ratio, sel, band, cptrim;
+  logic [1:0] kvco;
+  logic [2:0] preset;
+  logic       en, lock, lol, cal_done, cal_fail;
+
+  ustapll_logic dut (.*);
+
+  always #5 clk_ref = ~clk_ref;    // 100 MHz: rising at 5, 15, ..; falling at 10, 20, ..
+
+  // clk_div generator for the lock test: period div_period (0 = stopped).
+  realtime div_period = 0.0;
+  initial begin
+    forever begin
+      if (div_period > 0.0) begin
+        #(div_period / 2.0) clk_div = ~clk_div;
+      end else begin
+        #1 clk_div = 1'b0;
+      end
+    end
+  end
+
+  int n_pass = 0, n_fail = 0;
+
+  // A negative check: the checker must reject the corrupted data.
+  bit neg_ok = 1'b1;
+  task automatic expect_reject(input string what, input bit checker_result);
+    $display("     negative: %-58s %s", what, checker_result ? "ACCEPTED (wrong)" : "rejected");
+    if (checker_result) neg_ok = 1'b0;
+  endtask
+
+  task automatic report(input string name, input bit ok);
+    if (ok) begin
+      n_pass++;
+      $display("PASS %s", name);
+    end else begin
+      n_fail++;
+      $display("FAIL %s", name);
+    end
+  endtask
+
+  // ---------------------------------------------------------------- register port
+  task automatic wr(input logic [3:0] a, input logic [7:0] d);
+    @(posedge clk_ref);
+    reg_we    <= 1'b1;
+    reg_addr  <= a;
+    reg_wdata <= d;
+    @(posedge clk_ref);
+    reg_we    <= 1'b0;
+  endtask
+
+  // ---------------------------------------------------------------- capture of a run
+  // Index u-1 of each queue holds update u (falling edge u after the restart edge).
+  int yq[$];   // y[u] = K + c used by update u
+  int rq[$];   // ratio after update u  (= R[u])
+  int sq[$];   // sel after update u    (= F[u-1])
+  int nq[$];   // DWA bits N[u] taken at update u
+  bit zq[$];   // modulator state all zero before update u
+  int r0, s0;  // ratio and sel after the restart edge (R[0], F[0])
+  int run_k, run_f, run_m;
+  bit run_q4;
+
+  task automatic start_run(input int K, input int f, input int M, input bit q4, input int n);
+    run_k = K; run_f = f; run_m = M; run_q4 = q4;
+    wr(4'h0, 8'(K));
+    wr(4'h1, 8'(f));
+    wr(4'h2, 8'(f >> 8));
+    wr(4'h3, 8'(M));
+    wr(4'h4, 8'(M >> 8));
+    wr(4'h5, {1'b1, 1'b0, 2'b00, 1'b1, 2'b00, q4});   // restart, en = 1, mode 0, step
+    @(negedge clk_ref);                               // restart edge (clear)
+    @(posedge clk_ref);
+    r0 = int'(ratio);
+    s0 = int'(sel);
+    yq.delete(); rq.delete(); sq.delete(); nq.delete(); zq.delete();
+    for (int u = 1; u <= n; u++) begin
+      yq.push_back(K + int'(dut.u_mash.c));
+      nq.push_back(int'(dut.u_dwa.n_dwa));
+      zq.push_back(dut.u_mash.acc1_q == 0 && dut.u_mash.acc2_q == 0 && dut.u_mash.acc3_q == 0);
+      @(posedge clk_ref);
+      rq.push_back(int'(ratio));
+      sq.push_back(int'(sel));
+    end
+  endtask
+
+  function automatic int pop4(input int v);
+    return int'(v[0]) + int'(v[1]) + int'(v[2]) + int'(v[3]);
+  endfunction
+
+  // Modulator period: smallest P >= 1 with the state back at zero (before update P+1).
+  function automatic int mash_period();
+    for (int p = 1; p < zq.size(); p++) if (zq[p]) return p;
+    return -1;
+  endfunction
+
+  // ---------------------------------------------------------------- checkers
+  // Exact mean: M * sum(q[s .. s+L-1]) == (K*M + f) * L.
+  function automatic bit check_mean(input int q[$], input int s, input int L, input int K,
+                                    input int f, input int M);
+    longint sum = 0;
+    if (L <= 0 || s + L > q.size()) return 1'b0;
+    for (int i = s; i < s + L; i++) sum += q[i];
+    return (sum * M) == (longint'(K) * M + f) * L;
+  endfunction
+
+  // Range of c = y - K over q[s ..]: lo <= c <= hi; need_ext requires both ends to be reached.
+  function automatic bit check_range(input int q[$], input int s, input int K, input int lo,
+                                     input int hi, input bit need_ext);
+    int mn = 1000, mx = -1000;
+    if (s >= q.size()) return 1'b0;
+    for (int i = s; i < q.size(); i++) begin
+      if (q[i] - K < mn) mn = q[i] - K;
+      if (q[i] - K > mx) mx = q[i] - K;
+    end
+    if (mn < lo || mx > hi) return 1'b0;
+    if (need_ext && (mn != lo || mx != hi)) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // Equal share over updates s+1 .. s+L (queue indices s .. s+L-1): n holds the DWA bits,
+  // ratio/sel the outputs. Every channel takes the same number of extra counts, every channel's
+  // summed ratio is equal, flags return, the lagging set is a prefix.
+  function automatic bit check_share(input int n[$], input int r[$], input int sl[$],
+                                     input int s, input int L, output int lag[4]);
+    int cnt[4], divsum[4];
+    bit ok = 1'b1;
+    if (L <= 0 || s + L + 1 > sl.size() || s < 1) return 1'b0;
+    for (int i = 0; i < 4; i++) begin cnt[i] = 0; divsum[i] = 0; lag[i] = 0; end
+    for (int x = s; x < s + L; x++) begin
+      // update u = x+1: N[u] = n[x], R[u] = r[x], F[u] = sl[x+1], F[u-1] = sl[x]
+      for (int i = 0; i < 4; i++) begin
+        cnt[i]    += int'(n[x][i]);
+        divsum[i] += r[x] + int'(sl[x+1][i]) - int'(sl[x][i]);
+        lag[i]    += int'(sl[x+1][i]);
+      end
+      if (!(sl[x+1] inside {4'b0000, 4'b0001, 4'b0011, 4'b0111})) ok = 1'b0;
+    end
+    for (int i = 1; i < 4; i++) begin
+      if (cnt[i] != cnt[0]) ok = 1'b0;
+      if (divsum[i] != divsum[0]) ok = 1'b0;
+    end
+    if (sl[s + L] != sl[s]) ok = 1'b0;
+    return ok;
+  endfunction
+
+  // Look-ahead: for k = 2 .. size-2 (update k), 4*R[k] + pop(F[k]) - pop(F[k-1]) == y[k] at
+  // step 1/4 (R[k] == y[k] and sel == 0 at step 1), with R[k] read at update k+shift
+  // (shift 0 is the documented relation). Also each channel's ratio minus floor(y/4) is N_i[k].
+  function automatic bit check_lookahead(input int y[$], input int r[$], input int sl[$],
+                                         input int n[$], input bit q4, input int shift);
+    bit ok = 1'b1;
+    int R, d, divn;
+    for (int k = 2; k + 1 < y.size() - 1; k++) begin
+      R = r[k - 1 + shift];
+      if (q4) begin
+        if (4 * R + pop4(sl[k]) - pop4(sl[k - 1]) != y[k - 1]) ok = 1'b0;
+        d = y[k - 1] >>> 2;
+        for (int i = 0; i < 4; i++) begin
+          divn = R + int'(sl[k][i]) - int'(sl[k - 1][i]);
+          if (divn - d != int'(n[k - 1][i])) ok = 1'b0;
+        end
+      end else begin
+        if (R != y[k - 1] || sl[k] != 0) ok = 1'b0;
+      end
+    end
+    return ok;
+  endfunction
+
+  // Table I known answer for N+alpha = 3.25: ratio and sel after updates 1..8 (typed in from
+  // the barrel-shift pattern: DivN_1..4 = 4,3,3,3 / 3,4,3,3 / 3,3,4,3 / 3,3,3,4; the divider
+  // follows channel 4 = channel 3 here, bit i = channel i+1).
+  function automatic bit check_table1(input int r[$], input int sl[$], input int r_0,
+                                      input bit reverse);
+    int exp_r[8] = '{3, 3, 3, 4, 3, 3, 3, 4};
+    int exp_s[8] = '{4'b0000, 4'b0001, 4'b0011, 4'b0111, 4'b0000, 4'b0001, 4'b0011, 4'b0111};
+    int divn, k;
+    bit ok = 1'b1;
+    int tab[4][4] = '{'{4, 3, 3, 3}, '{3, 4, 3, 3}, '{3, 3, 4, 3}, '{3, 3, 3, 4}};  // [k][i]
+    if (r.size() < 9 || r_0 != 3) return 1'b0;
+    for (int u = 0; u < 8; u++) begin
+      int s_exp = exp_s[u];
+      if (reverse) s_exp = {s_exp[0], s_exp[1], s_exp[2], s_exp[3]};
+      if (r[u] != exp_r[u] || sl[u] != s_exp) ok = 1'b0;
+    end
+    // Rebuilt channel ratios of periods 1..8 against Table I.
+    for (k = 1; k <= 8; k++) begin
+      for (int i = 0; i < 4; i++) begin
+        divn = r[k - 1] + int'(sl[k][i]) - int'(sl[k - 1][i]);
+        if (reverse) divn = r[k - 1] + int'(sl[k][3 - i]) - int'(sl[k - 1][3 - i]);
+        if (divn != tab[(k - 1) % 4][i]) ok = 1'b0;
+      end
+    end
+    return ok;
+  endfunction
+
+  // Reset values.
+  function automatic bit check_reset(input int e_ratio, input int e_preset);
+    return ratio == 4'(e_ratio) && sel == 4'd0 && band == 4'd8 && kvco == 2'd1 &&
+           cptrim == 4'd8 && preset == 3'(e_preset) && en == 1'b1 && lock == 1'b0 &&
+           lol == 1'b0 && cal_done == 1'b0 && cal_fail == 1'b0;
+  endfunction
+
+  // ---------------------------------------------------------------- edge-window monitor (e)
+  int  off_edge_changes = 0;
+  int  all_changes = 0;
+  bit  monitor_on = 1'b0;
+  always @(ratio or sel) begin
+    if (monitor_on) all_changes++;
+    if (monitor_on && !(clk_ref == 1'b0 && ($realtime - 10.0 * $floor($realtime / 10.0)) == 0.0))
+      off_edge_changes++;
+  end
+
+  // ---------------------------------------------------------------- the tests
+  int   P, L, m, sumy;
+  bit   ok, ok2;
+  int   lag[4];
+  int   cmin, cmax;
+  real  dmin, dmax;
+  int   yneg[$], ydbl[$], nthermo[$];
+  longint t0;
+
+  // All locals of the test sequence are automatic (a task automatic), so declarations with
+  // initializers inside loops are evaluated on every pass.
+  initial run_all();
+
+  task automatic run_all();
+    // ---------------- (f) reset values
+    #1 rst_n = 1'b0;                 // asynchronous reset, no clock edge before t = 5
+    #1 ok = check_reset(9, 3'b010);
+    #10 ok &= check_reset(9, 3'b010);   // still in reset after edges at 5 and 10
+    #21 rst_n = 1'b1;                // t = 33; update 1 is the falling edge at 40
+    #2 ok &= check_reset(9, 3'b010);    // t = 35
+    @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 1
+    @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 2
+    @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 3
+    @(negedge clk_ref); #1 ok &= (preset == 3'b000);   // edge 4: released
+    ok &= (en == 1'b1 && band == 4'd8 && kvco == 2'd1 && cptrim == 4'd8);
+    // (g) part: wrong reset expectations must fail.
+    rst_n = 1'b0;
+    #1 ok &= check_reset(9, 3'b010);
+    expect_reject("reset checker, ratio expected doubled (18)", check_reset(18, 3'b010));
+    expect_reject("reset checker, preset expected 001 instead of 010", check_reset(9, 3'b001));
+    rst_n = 1'b1;
+    report("(f) reset values and preset release at the 4th falling edge", ok);
+
+    // ---------------- (h) register map
+    wr(4'h6, 8'h2B);                 // band 11, kvco 2
+    wr(4'h7, 8'h05);                 // cptrim 5
+    wr(4'h8, 8'h04);                 // preset code 100
+    wr(4'h9, 8'd6);                  // 6 preset cycles
+    wr(4'h5, 8'b1000_0001);          // restart, en = 0, step 1/4
+    @(negedge clk_ref);              // restart edge: preset = code
+    #1 ok = (band == 4'd11 && kvco == 2'd2 && cptrim == 4'd5 && en == 1'b0 && preset == 3'b100);
+    for (int e = 1; e <= 6; e++) begin
+      @(negedge clk_ref);
+      #1 ok &= (preset == ((e < 6) ? 3'b100 : 3'b000));
+    end
+    wr(4'hA, 8'hFF);                 // reserved: ignored
+    #1 ok &= (band == 4'd11 && kvco == 2'd2 && cptrim == 4'd5 && ratio inside {[8:11]});
+    wr(4'h6, 8'h18); wr(4'h7, 8'h08); wr(4'h8, 8'h02); wr(4'h9, 8'd4);
+    wr(4'h5, 8'b0000_1001);          // en = 1, step 1/4, no restart
+    #1 ok &= (band == 4'd8 && kvco == 2'd1 && cptrim == 4'd8 && en == 1'b1);
+    report("(h) register map reaches the outputs", ok);
+
+    // ---------------- (d) Table I: N+alpha = 3.25 at step 1/4 (K = 13, f = 0, MOD = 1)
+    start_run(13, 0, 1, 1'b1, 12);
+    ok = check_table1(rq, sq, r0, 1'b0);
+    $display("     3.25: R[0]=%0d ratio[1..8]=%0d %0d %0d %0d %0d %0d %0d %0d sel[1..8]=%b %b %b %b %b %b %b %b",
+             r0, rq[0], rq[1], rq[2], rq[3], rq[4], rq[5], rq[6], rq[7],
+             4'(sq[0]), 4'(sq[1]), 4'(sq[2]), 4'(sq[3]), 4'(sq[4]), 4'(sq[5]), 4'(sq[6]), 4'(sq[7]));
+    expect_reject("Table I checker, channel order reversed", check_table1(rq, sq, r0, 1'b1));
+    report("(d) N+alpha = 3.25 gives the Table I barrel-shift pattern", ok);
+
+    // ---------------- (a) exact mean over a full period, with known answers
+    ok = 1'b1;
+    begin
+      // {K, f, MOD, step 1/4, expected period, first 16 c}
+      int cfg[4][4] = '{'{37, 200, 1000, 1}, '{9, 300, 1000, 0}, '{42, 2, 3, 1}, '{32, 0, 1, 1}};
+      int exp_p[4] = '{5, 20, 9, 1};
+      int exp_c[4][16] = '{
+        '{0, 0, 0, 0, 0, 2, -2, 1, 0, 0, 2, -2, 1, 0, 0, 2},
+        '{0, 0, 0, 0, 1, 0, 0, 0, 1, 1, -1, 0, 2, -2, 3, -2},
+        '{0, 0, 0, 0, 2, 0, 1, 0, 1, 1, 0, 1, 0, 2, 0, 1},
+        '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0}};
+      for (int t = 0; t < 4; t++) begin
+        int yr[$];
+        bit okt;
+        start_run(cfg[t][0], cfg[t][1], cfg[t][2], cfg[t][3][0], 120);
+        P = mash_period();
+        okt = (P == exp_p[t]);
+        for (int i = 0; i < 16; i++) okt &= (yq[i] - cfg[t][0] == exp_c[t][i]);
+        okt &= check_mean(yq, 3, P, cfg[t][0], cfg[t][1], cfg[t][2]);
+        // the four channel ratios rebuilt from the outputs: sum_i DivN_i[k] (or R[k] at step 1)
+        for (int k = 1; k + 1 < sq.size(); k++)
+          yr.push_back(cfg[t][3][0] ? 4 * rq[k - 1] + pop4(sq[k]) - pop4(sq[k - 1]) : rq[k - 1]);
+        sumy = 0;
+        for (int i = 3; i < 3 + P; i++) sumy += yq[i];
+        m = 1;
+        if (cfg[t][3][0]) while ((m * sumy) % 4 != 0) m *= 2;
+        L = m * P;
+        okt &= check_mean(yr, 3, L, cfg[t][0], cfg[t][1], cfg[t][2]);
+        $display("     K=%0d f=%0d MOD=%0d step=%s: period %0d, full period %0d, mean y/Q = %0.6f (N+alpha = %0.6f)",
+                 cfg[t][0], cfg[t][1], cfg[t][2], cfg[t][3][0] ? "1/4" : "1", P, L,
+                 real'(sumy) / P / (cfg[t][3][0] ? 4.0 : 1.0),
+                 (cfg[t][0] + real'(cfg[t][1]) / cfg[t][2]) / (cfg[t][3][0] ? 4.0 : 1.0));
+        ok &= okt;
+        if (t == 0) begin
+          // (g) part: sign-swapped and doubled modulator output must fail the mean check.
+          yneg.delete(); ydbl.delete();
+          foreach (yq[i]) begin
+            yneg.push_back(2 * cfg[t][0] - yq[i]);
+            ydbl.push_back(cfg[t][0] + 2 * (yq[i] - cfg[t][0]));
+          end
+          expect_reject("mean checker, 9.3 with the sign of c swapped",
+                        check_mean(yneg, 3, P, cfg[t][0], cfg[t][1], cfg[t][2]));
+          expect_reject("mean checker, 9.3 with c doubled",
+                        check_mean(ydbl, 3, P, cfg[t][0], cfg[t][1], cfg[t][2]));
+        end
+      end
+    end
+    report("(a) exact mean over a full period (9.3 at 1/4 and 1, 10+2/3, 8.0)", ok);
+
+    // ---------------- (b) range, and (c) equal share at 617/1000
+    ok = 1'b1;
+    for (int t = 0; t < 4; t++) begin
+      // 9.3 at step 1/4 and at step 1, then 617/1000 (reaches both ends) at both steps
+      int K = (t % 2 == 0) ? 37 : 9;
+      int f = (t == 0) ? 200 : (t == 1) ? 300 : 617;
+      bit q4 = (t % 2 == 0);
+      start_run(K, f, 1000, q4, (t < 2) ? 60 : 2100);
+      cmin = 1000; cmax = -1000; dmin = 1.0e9; dmax = -1.0e9;
+      for (int i = 3; i < yq.size(); i++) begin
+        real d = (real'(yq[i]) - (K + f / 1000.0)) / (q4 ? 4.0 : 1.0);
+        if (yq[i] - K < cmin) cmin = yq[i] - K;
+        if (yq[i] - K > cmax) cmax = yq[i] - K;
+        if (d < dmin) dmin = d;
+        if (d > dmax) dmax = d;
+      end
+      ok &= check_range(yq, 3, K, -3, 4, t >= 2);
+      ok &= (dmin > (q4 ? -1.0 : -4.0)) && (dmax < (q4 ? 1.0 : 4.0));
+      $display("     K=%0d f=%0d/1000 step=%s: c in %0d..%0d, y/Q-K/Q in %0.2f..%0.2f, y/Q-(N+alpha) in %0.4f..%0.4f",
+               K, f, q4 ? "1/4" : "1", cmin, cmax, cmin / (q4 ? 4.0 : 1.0),
+               cmax / (q4 ? 4.0 : 1.0), dmin, dmax);
+      if (t == 2) begin
+        // (g) part: doubled and sign-swapped c must fail the range check.
+        yneg.delete(); ydbl.delete();
+        foreach (yq[i]) begin
+          yneg.push_back(2 * K - yq[i]);
+          ydbl.push_back(K + 2 * (yq[i] - K));
+        end
+        expect_reject("range checker, 617/1000 with the sign of c swapped",
+                      check_range(yneg, 3, K, -3, 4, 1'b0));
+        expect_reject("range checker, 617/1000 with c doubled", check_range(ydbl, 3, K, -3, 4, 1'b0));
+      end
+    end
+    report("(b) modulator swing -0.75..+1.0 at step 1/4 and -3..+4 at step 1", ok);
+
+    // ---------------- (c) equal share over full periods: 617/1000, 9.3, 10+2/3 (step 1/4)
+    ok = 1'b1;
+    begin
+      int cfgc[3][3] = '{'{37, 617, 1000}, '{37, 200, 1000}, '{42, 2, 3}};
+      for (int t = 0; t < 3; t++) begin
+        start_run(cfgc[t][0], cfgc[t][1], cfgc[t][2], 1'b1, 30);
+        P = mash_period();
+        if (P < 0) begin
+          start_run(cfgc[t][0], cfgc[t][1], cfgc[t][2], 1'b1, 2100);
+          P = mash_period();
+        end
+        sumy = 0;
+        for (int i = 3; i < 3 + P; i++) sumy += yq[i];
+        m = 1;
+        while ((m * sumy) % 4 != 0) m *= 2;
+        L = m * P;
+        start_run(cfgc[t][0], cfgc[t][1], cfgc[t][2], 1'b1, 3 + L + 4);
+        ok &= check_share(nq, rq, sq, 3, L, lag);
+        $display("     K=%0d f=%0d MOD=%0d: full period %0d, lag-edge counts ch0..3 = %0d %0d %0d %0d",
+                 cfgc[t][0], cfgc[t][1], cfgc[t][2], L, lag[0], lag[1], lag[2], lag[3]);
+        if (t == 0) begin
+          // (g) part: a thermometer choice (channels 0..j-1, no rotation) must fail.
+          int rt[$], st[$];
+          int fth;
+          nthermo.delete();
+          fth = 0;
+          st.push_back(0);
+          foreach (yq[i]) begin
+            int j = yq[i] & 3;
+            int nv = (j >= 1 ? 1 : 0) | (j >= 2 ? 2 : 0) | (j >= 3 ? 4 : 0);
+            nthermo.push_back(nv);
+            rt.push_back(yq[i] >>> 2);
+            st.push_back(fth);          // flags would no longer be 0/1; keep them at 0
+          end
+          expect_reject("equal-share checker, thermometer choice (no rotation)",
+                        check_share(nthermo, rt, st, 3, L, lag));
+        end
+      end
+    end
+    report("(c) every channel takes the extra count equally often over a full period", ok);
+
+    // ---------------- (e) ratio / sel look-ahead and the edge window
+    start_run(37, 200, 1000, 1'b1, 4);
+    monitor_on = 1'b1;
+    off_edge_changes = 0;
+    all_changes = 0;
+    start_run(37, 617, 1000, 1'b1, 400);
+    monitor_on = 1'b0;
+    ok = check_lookahead(yq, rq, sq, nq, 1'b1, 0) && (off_edge_changes == 0) && (all_changes > 100);
+    expect_reject("look-ahead checker, ratio paired with the same update's sel",
+                  check_lookahead(yq, rq, sq, nq, 1'b1, 1));
+    expect_reject("look-ahead checker, ratio paired two updates late",
+                  check_lookahead(yq, rq, sq, nq, 1'b1, -1));
+    start_run(9, 617, 1000, 1'b0, 400);
+    ok &= check_lookahead(yq, rq, sq, nq, 1'b0, 0);
+    $display("     changes of ratio/sel: %0d, of which away from a falling edge of clk_ref: %0d",
+             all_changes, off_edge_changes);
+    report("(e) ratio = R[k+1] with sel = F[k]; changes only at falling edges", ok);
+
+    // ---------------- (g) every checker fails on a wrong answer
+    report("(g) every checker rejects its corrupted or wrong-expectation input", neg_ok);
+
+    // ---------------- (i) lock detector
+    div_period = 10.0;               // divider at the reference frequency, running before ..
+    repeat (10) @(posedge clk_ref);
+    wr(4'h5, 8'b1000_1001);          // .. the restart, which restarts the window
+    t0 = 0;
+    ok = 1'b1;
+    for (int cyc = 1; cyc <= 200; cyc++) begin
+      @(posedge clk_ref);
+      if (lock && t0 == 0) t0 = cyc;
+    end
+    $display("     lock seen %0d reference cycles after restart (two 64-cycle windows)", t0);
+    ok &= (t0 >= 128 && t0 <= 131) && lock && !lol;
+    div_period = 9.0;                // 11 % fast
+    repeat (140) @(posedge clk_ref);
+    $display("     after 140 cycles at 11 %% fast: lock=%0d lol=%0d", lock, lol);
+    ok &= !lock && lol;
+    ok2 = lol;
+    wr(4'h5, 8'b0100_1001);          // lol_clear: pulse after the writing edge, acts one edge later
+    @(negedge clk_ref);
+    #1 ok &= !lol && ok2;
+    div_period = 0.0;                // stopped
+    repeat (200) @(posedge clk_ref);
+    ok &= !lock;
+    report("(i) lock after two windows, loss of lock at 11 % fast, lol_clear, no lock when stopped", ok);
+
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    if (n_fail != 0) $fatal(1, "ustapll logic tests failed");
+    $finish;
+  endtask
+
+endmodule
+
+`default_nettype wire
