@@ -14,7 +14,7 @@
 //   out lock, lol          lock and sticky loss-of-lock (ustapll_lock.sv)
 //   out cal_done, cal_fail calibration status: calibration NOT BUILT, both constant 0
 //
-// Reset values: ratio = 9, sel = 0000, band = 8, kvco = 1, cptrim = 8, preset = 010, en = 1,
+// Reset values: ratio = 9, sel = 0000, band = 8, kvco = 2, cptrim = 8, preset = 010, en = 1,
 //   lock = lol = cal_done = cal_fail = 0; registers K = 37, f = 200, MOD = 1000, step 1/4
 //   (N+alpha = 9.3), preset cycles 4, mode 0 (manual).
 //

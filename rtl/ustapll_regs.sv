@@ -18,7 +18,7 @@
 //             [6]   lol_clear  write 1: clear the sticky `lol` flag (self-clearing pulse)
 //             [7]   restart    write 1: loop restart (self-clearing pulse): modulator, DWA,
 //                              start-up sequence and lock detector restart from their reset state
-//   0x6 [3:0] band, [5:4] kvco                                          band 8, kvco 1
+//   0x6 [3:0] band, [5:4] kvco                                          band 8, kvco 2 (gain 1.0)
 //   0x7 [3:0] cptrim                                                    8
 //   0x8 [2:0] preset code  one-hot ladder selection during start-up     3'b010 (middle voltage)
 //   0x9 [7:0] preset cycles  PRESET_CYCLES                              4
@@ -60,7 +60,7 @@ module ustapll_regs (
       lol_clear     <= 1'b0;
       restart       <= 1'b0;
       band_reg      <= 4'd8;
-      kvco_reg      <= 2'd1;
+      kvco_reg      <= 2'd2;
       cptrim_reg    <= 4'd8;
       preset_code   <= 3'b010;
       preset_cycles <= 8'd4;

@@ -8,8 +8,8 @@ fails. What it does, in order:
 
 1. Builds the logic's d_cosim library from rtl/ with Verilator (make cosim, into this run's folder).
 2. Measures the VCO at the corner: bias, V2I and ring with clk_buf into 100 fF, the control node held by the
-   preset ladder through the loop filter exactly as at the loop's start, one run for each of the 16 bands. The start
-   band is the one whose frequency at the preset voltage is nearest N * f_ref = 930 MHz.
+   preset ladder through the loop filter exactly as at the loop's start; bands 0 and 15, then the three bands
+   around 930 MHz. The start band is the one whose frequency at the preset voltage is nearest N * f_ref = 930 MHz.
 3. Writes the loop deck of the corner: pll_core with every block as transistors, the reference from a pulse source
    through 50 Ohm and a kit inverter (100 ps edges), clk_out into 100 fF, the logic (ustapll_logic) in d_cosim, its
    clock inputs through kit buffers and adc_bridge, every output through dac_bridge and a kit buffer (sky130_fd_sc_hd
@@ -151,23 +151,21 @@ def code_bits(value: int, width: int) -> list[int]:
 # 2. The VCO at the corner
 # ---------------------------------------------------------------------------------------------------------------
 
-def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[int, float]:
-    """Frequency of ck (Hz) for each band at the preset voltage, with the start's kvco and cptrim codes.
-
-    One deck holds 16 copies of the oscillator's surroundings, one a band, each with its own bias, V2I, ring,
-    clk_buf into 100 fF, the clock input capacitance of the divider and the phase selector on ck/ckb, the pump
-    slices (switches off) on the bias lines, and the filter held by the preset ladder; the frequency is counted over
-    20 cycles after 20 of start-up.
-    """
-    deck = folder / "vco_scan.sp"
+def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, bands: list[int], name: str) -> dict:
+    """Frequency of ck (Hz) at the preset voltage for each listed band, one copy of the oscillator's
+    surroundings a band in one deck: its own bias (en = 1, the start's cptrim), V2I and ring at the start's
+    kvco, clk_buf into 100 fF, the divider's and phase selector's clock-pin capacitance on ck and ckb, and the
+    filter held by the preset ladder. Frequency from rising edges 5 to 20 (15 cycles) after start-up."""
+    deck = folder / f"{name}.sp"
     codes = start.RESET
-    kv = code_bits(codes["kvco"], 2)
-    ct = code_bits(codes["cptrim"], 4)
-    pr = code_bits(PRESET_CODE, 3)
+    lvl = {1: "hi", 0: "lo"}
+    k = [lvl[b] for b in code_bits(codes["kvco"], 2)]
+    c = [lvl[b] for b in code_bits(codes["cptrim"], 4)]
+    p = [lvl[b] for b in code_bits(PRESET_CODE, 3)]
     vp = start.preset_voltage(vdd, PRESET_CODE)
     beh = behavioural_blocks()
     body = [
-        "* ustapll loop bench, step 2: the VCO at the corner, one copy a band (written by benches/loop/loop.py)",
+        f"* ustapll loop bench, step 2: the VCO at the corner, bands {bands} (written by benches/loop/loop.py)",
         common_includes(header, netlist),
         f"vcore vdd 0 {vdd}",
         f"vbench vddb 0 {vdd}",
@@ -176,63 +174,66 @@ def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[int,
         "vlo l_lo 0 0",
         "xbhi l_hi 0 0 vddb vddb hi sky130_fd_sc_hd__buf_2",
         "xblo l_lo 0 0 vddb vddb lo sky130_fd_sc_hd__buf_2",
-        ".subckt scan_env vdd vddb hi lo band0 band1 band2 band3 ck",
-    ]
-    lvl = {1: "hi", 0: "lo"}
-    en = "hi"
-    k = [lvl[b] for b in kv]
-    c = [lvl[b] for b in ct]
-    p = [lvl[b] for b in pr]
-    body += [
-        f"xbias vdd 0 {en} {c[0]} {c[1]} {c[2]} {c[3]} ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
-        "* pump slices present on the bias lines, switches held off (up low, upb high, dn low, dnb high)",
-    ]
-    for i in range(4):
-        body.append(f"xcp{i} vdd 0 ib_cp{i} lo hi lo hi cp cp_slice")
-    body += [
+        ".subckt scan_env vdd hi lo band0 band1 band2 band3 ck",
+        f"xbias vdd 0 hi {c[0]} {c[1]} {c[2]} {c[3]} ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
+        "* the pump slices' reference inputs (a diode-connected PMOS each) are left out: the pump lines are",
+        "* mirrored apart from the V2I's and do not move its current",
         f"xvco vdd 0 vctrl ib_v2i {k[0]} {k[1]} band0 band1 band2 band3 ck ckb vco",
         "xbuf vdd 0 ckb clk_out clk_buf",
         "cload clk_out 0 100f",
-    ]
-    body += ["* the divider's and the phase selector's clock inputs as capacitors of their measured input",
-             "* capacitance (CK_LOAD_F, CKB_LOAD_F), which keeps 16 copies cheap",
-             f"c_in_ck ck 0 {CK_LOAD_F:.4g}", f"c_in_ckb ckb 0 {CKB_LOAD_F:.4g}"]
-    body += [
+        "* the divider's and the phase selector's clock pins as their measured input capacitance",
+        f"c_in_ck ck 0 {CK_LOAD_F:.4g}", f"c_in_ckb ckb 0 {CKB_LOAD_F:.4g}",
         "xlpf 0 cp vctrl lpf",
         f"xpre vdd 0 {p[0]} {p[1]} {p[2]} cp vctrl_preset",
         "c_w_ck ck 0 20f", "c_w_ckb ckb 0 15f",
         ".ends scan_env",
     ]
     ics = []
-    for band in range(16):
+    for band in bands:
         bits = [lvl[b] for b in code_bits(band, 4)]
-        body.append(f"xs{band} vdd vddb hi lo {' '.join(bits)} ck{band} scan_env")
+        body.append(f"xs{band} vdd hi lo {' '.join(bits)} ck{band} scan_env")
         ics += [f"v(xs{band}.cp)={vp:.4f}", f"v(xs{band}.vctrl)={vp:.4f}", f"v(xs{band}.xlpf.n1)={vp:.4f}"]
         if "vco" not in beh:
             ics.append(f"v(xs{band}.{RING_NODE})=0")
     body += [
         ".ic " + " ".join(ics),
         ".option method=trap",
-        f".tran {MAX_STEP:.4g} 60n",
+        f".tran {MAX_STEP:.4g} 50n",
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata vco_scan.txt " + " ".join(f"v(ck{b})" for b in range(16)),
+        "wrdata " + name + ".txt " + " ".join(f"v(ck{b})" for b in bands),
         ".endc",
         ".end",
     ]
     deck.write_text("\n".join(body) + "\n")
-    run_ngspice(deck, folder / "vco_scan.log")
-    data = wave.read_wrdata(folder / "vco_scan.txt")
+    run_ngspice(deck, folder / f"{name}.log")
+    data = wave.read_wrdata(folder / f"{name}.txt")
     freqs = {}
-    for band in range(16):
+    for band in bands:
         edges = wave.find_edges(data.time, data[f"v(ck{band})"], vdd / 2, 0.1 * vdd, "rising")
-        if len(edges) < 41:
-            raise BenchError(f"the VCO at band {band} gave {len(edges)} rising edges in 60 ns (41 needed)")
-        freqs[band] = 20 / (edges[40] - edges[20])
+        if len(edges) < 21:
+            raise BenchError(f"the VCO at band {band} gave {len(edges)} rising edges in 50 ns (21 needed)")
+        freqs[band] = 15 / (edges[20] - edges[5])
+    return freqs
+
+
+def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[int, float]:
+    """The bands' frequencies at the preset voltage, enough of them to pick the start band: bands 0 and 15
+    first, then the three bands around the one that a straight line between them puts at 930 MHz (the band
+    current is linear in the code). Fails if 930 MHz lies outside bands 0..15."""
+    freqs = vco_scan_deck(folder, header, netlist, vdd, [0, 15], "vco_scan_ends")
+    lo, hi = freqs[0], freqs[15]
+    if not lo < F_TARGET < hi:
+        raise BenchError(f"930 MHz is outside the bands at the preset voltage: band 0 {lo / 1e6:.1f} MHz, "
+                         f"band 15 {hi / 1e6:.1f} MHz")
+    guess = round(15 * (F_TARGET - lo) / (hi - lo))
+    near = sorted({min(15, max(0, guess + d)) for d in (-1, 0, 1)} - {0, 15})
+    if near:
+        freqs.update(vco_scan_deck(folder, header, netlist, vdd, near, "vco_scan_near"))
     return freqs
 
 
@@ -395,7 +396,7 @@ def main() -> int:
 
     # 2. the VCO at the corner
     freqs = vco_scan(folder, header, netlist, vdd)
-    for band, f in freqs.items():
+    for band, f in sorted(freqs.items()):
         print(f"vco_band{band}_mhz = {f / 1e6:.2f}")
     band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
     print(f"start_band = {band}")

@@ -11,7 +11,7 @@ from __future__ import annotations
 from pathlib import Path
 
 # Reset values of the registers that the start uses (rtl/ustapll_regs.sv).
-RESET = {"band": 8, "kvco": 1, "cptrim": 8, "preset": 0b010, "preset_cycles": 4}
+RESET = {"band": 8, "kvco": 2, "cptrim": 8, "preset": 0b010, "preset_cycles": 4}
 # Reference cycles for which the preset switches hold cp after the restart.
 PRESET_CYCLES = 4
 # Reference cycles from the first edge to the release, with margin: reset (1), three writes (3), preset count.

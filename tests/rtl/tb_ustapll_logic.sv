@@ -237,7 +237,7 @@ module tb_ustapll_logic;
 
   // Reset values.
   function automatic bit check_reset(input int e_ratio, input int e_preset);
-    return ratio == 4'(e_ratio) && sel == 4'd0 && band == 4'd8 && kvco == 2'd1 &&
+    return ratio == 4'(e_ratio) && sel == 4'd0 && band == 4'd8 && kvco == 2'd2 &&
            cptrim == 4'd8 && preset == 3'(e_preset) && en == 1'b1 && lock == 1'b0 &&
            lol == 1'b0 && cal_done == 1'b0 && cal_fail == 1'b0;
   endfunction
@@ -276,7 +276,7 @@ module tb_ustapll_logic;
     @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 2
     @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 3
     @(negedge clk_ref); #1 ok &= (preset == 3'b000);   // edge 4: released
-    ok &= (en == 1'b1 && band == 4'd8 && kvco == 2'd1 && cptrim == 4'd8);
+    ok &= (en == 1'b1 && band == 4'd8 && kvco == 2'd2 && cptrim == 4'd8);
     // (g) part: wrong reset expectations must fail.
     rst_n = 1'b0;
     #1 ok &= check_reset(9, 3'b010);
@@ -286,22 +286,22 @@ module tb_ustapll_logic;
     report("(f) reset values and preset release at the 4th falling edge", ok);
 
     // ---------------- (h) register map
-    wr(4'h6, 8'h2B);                 // band 11, kvco 2
+    wr(4'h6, 8'h3B);                 // band 11, kvco 3 (the reset value is 2)
     wr(4'h7, 8'h05);                 // cptrim 5
     wr(4'h8, 8'h04);                 // preset code 100
     wr(4'h9, 8'd6);                  // 6 preset cycles
     wr(4'h5, 8'b1000_0001);          // restart, en = 0, step 1/4
     @(negedge clk_ref);              // restart edge: preset = code
-    #1 ok = (band == 4'd11 && kvco == 2'd2 && cptrim == 4'd5 && en == 1'b0 && preset == 3'b100);
+    #1 ok = (band == 4'd11 && kvco == 2'd3 && cptrim == 4'd5 && en == 1'b0 && preset == 3'b100);
     for (int e = 1; e <= 6; e++) begin
       @(negedge clk_ref);
       #1 ok &= (preset == ((e < 6) ? 3'b100 : 3'b000));
     end
     wr(4'hA, 8'hFF);                 // reserved: ignored
-    #1 ok &= (band == 4'd11 && kvco == 2'd2 && cptrim == 4'd5 && ratio inside {[8:11]});
-    wr(4'h6, 8'h18); wr(4'h7, 8'h08); wr(4'h8, 8'h02); wr(4'h9, 8'd4);
+    #1 ok &= (band == 4'd11 && kvco == 2'd3 && cptrim == 4'd5 && ratio inside {[8:11]});
+    wr(4'h6, 8'h28); wr(4'h7, 8'h08); wr(4'h8, 8'h02); wr(4'h9, 8'd4);
     wr(4'h5, 8'b0000_1001);          // en = 1, step 1/4, no restart
-    #1 ok &= (band == 4'd8 && kvco == 2'd1 && cptrim == 4'd8 && en == 1'b1);
+    #1 ok &= (band == 4'd8 && kvco == 2'd2 && cptrim == 4'd8 && en == 1'b1);
     report("(h) register map reaches the outputs", ok);
 
     // ---------------- (d) Table I: N+alpha = 3.25 at step 1/4 (K = 13, f = 0, MOD = 1)

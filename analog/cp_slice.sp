@@ -1,0 +1,100 @@
+* cp_slice: one current-steering charge-pump slice of ustapll (a quarter of the total pump current).
+*
+* Ports: vdd vss ib up upb dn dnb out
+*   ib   bias input. The bias SINKS the slice current (nominal 10 uA, 5..14.4 uA over the trim) out of
+*        ib, where the slice presents a self-cascoded diode-connected PMOS to vdd. Compliance: ib sits
+*        at vdd - 1.2..1.4 V (0.47 V tt, 0.48 V ss, 0.50 V ff at 10 uA; 0.40 V at 14.4 uA), so the
+*        bias's sink must stay saturated down to about 0.35 V.
+*   up/upb, dn/dnb  full-swing complementary steering drives from the pfd. up high (upb low) steers
+*        the UP source to out, up low to the dump node; dn high steers the DN sink to out.
+*   out  the shared pump node cp (four slices, loop filter, preset switches); 0.6..1.2 V.
+* The sources never turn off: each is steered between out and an internal dump node dmp.
+*
+* Topology. Every current device is a self-cascode pair with a common gate: a long rail device
+* (sets the current; long L and large area for matching and output resistance) under a short, 12x
+* wider upper device that holds the rail device's drain at ~70 mV and acts as its cascode; no
+* separate cascode bias is needed. PMOS reference MP0A/MP0B (diode at ib) -> UP source MPUA/MPUB and
+* PMOS copy MPMA/MPMB -> NMOS reference diode MN0A/MN0B (node nd) -> DN sink MNDA/MNDB. Steering
+* pairs MPSO/MPSD (UP) and MNSO/MNSD (DN). UP - DN depends on MPUA vs MPMA and MNDA vs MN0A only
+* (MP0A's error is common to both).
+* Dump node: both sources dump into one node dmp, held at out's voltage by a unity-gain follower
+* (NMOS-input five-transistor OTA MNI1/MNI2/MPL1/MPL2, tail MNTA/MNTB = 1.5 x the slice current)
+* and decoupled by XCD (230 fF MIM). While both sources are dumped the follower carries only their
+* difference; while one of them is on out it carries the other's full current (hence the 15 uA
+* tail). Keeping dmp at out's voltage means the switch nodes pus/nds see the same voltage in both
+* steering states, so steering shares little charge with out.
+*
+* Sizes (w/l in um; nf=1 everywhere; junctions ad=as=w*0.29 um^2, pd=ps=2*(w+0.29) um):
+*   PMOS rail 30/8 (240 um^2): per-device sigma(Vt) = 5.856 mV*um/sqrt(240) = 0.38 mV (kit matching
+*     constant); |Vgs| about 1.2 V at 10 uA; saturation to Vsd = 0.41 V (UP headroom at ss with
+*     out = 1.2 V is 0.51 V). PMOS upper 45/1.
+*   NMOS rail 8/8 (64 um^2): sigma(Vt) = 3.356 mV*um/8 = 0.42 mV; NMOS upper 12/1.
+*   Switches PMOS 2/0.15, NMOS 1/0.15: minimum L for speed, small W for little injected charge.
+*   Follower input pair 10/0.5 (gm for a few mV of tracking error), load 6/0.5, tail rail 12/8 and
+*     upper 18/1 (1.5 x the NMOS reference), XCD 10 x 10 um (holds dmp within ~20 mV during a 500 ps
+*     one-sided pulse).
+* Device count: 20 MOSFETs + 1 MIM capacitor. Supply current about 54 uA at 10 uA (reference 10,
+* UP 10, NMOS reference 10, DN 10, follower 15).
+* Wire-load estimates: C_w_* below (ib 5 fF, pus/nds 2 fF, dmp 3 fF, nd 3 fF, o1/tl 1 fF, out 3 fF,
+* 0.5 fF on the self-cascode midpoints).
+*
+* Figures (schematic):
+*   `python3 benches/pump/run_pump.py dc --corner C` (slice_dc deck: 10 uA bench sink on ib, out
+*   held by a source, UP alone then DN alone):
+*     corner  I_up (uA) at out 0.6/0.9/1.2 V   I_dn (uA) at 0.6/0.9/1.2 V   (UP-DN)/mean (%)
+*     tt      9.987 / 9.985 / 9.977            9.952 / 9.987 / 9.993        +0.35 / -0.02 / -0.16
+*     ss      9.988 / 9.985 / 9.970            9.948 / 9.976 / 9.980        +0.40 / +0.09 / -0.10
+*     ff      9.986 / 9.985 / 9.979            9.951 / 9.997 / 10.010       +0.35 / -0.12 / -0.31
+*     output resistance (0.8..1.0 V): UP 86 / 40 / 140 Mohm, DN 17 / 31 / 9 Mohm (tt/ss/ff);
+*     at the trim ends (5 and 14.4 uA) the systematic UP-DN stays within -0.61..+0.49 %.
+*     dump-node tracking (both dumped, dmp - out): +4 mV at 0.6 V, -2.5 mV at 0.9 V, -7.7 mV at 1.2 V.
+*   `python3 benches/pump/run_pump.py mm --corner C --seeds 30` (kit mismatch models,
+*   MC_MM_SWITCH=1, seeds 1..30): sigma of (UP-DN)/mean 0.54 / 0.45 / 0.64 % (tt/ss/ff, 0.9 V);
+*     worst |mean +- 3 sigma| over 0.6/0.9/1.2 V: 1.99 % (tt), 1.76 % (ss), 2.32 % (ff), against
+*     the specification's 5 %. Pelgrom cross-check: sigma = sqrt(2) * (gm/Id) * sqrt(0.38^2 + 0.42^2)
+*     mV matches 0.54 % for gm/Id of about 7 /V (strong inversion of the long rail devices).
+*   `python3 benches/pump/run_pump.py pfd --corner C` (with analog/pfd.sp): charge per cycle
+*     versus phase offset, see the pfd header; follower tracking at lock -2.4 mV (tt).
+.subckt cp_slice vdd vss ib up upb dn dnb out
+* ---- PMOS reference: self-cascoded diode at ib (the bias sinks the slice current out of ib)
+XMP0A p0m ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMP0B ib ib p0m vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* ---- UP source (copy of the reference); upb low steers it to out, up low to the dump node
+XMPUA pum ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPUB pus ib pum vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XMPSO out upb pus vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPSD dmp up pus vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- PMOS copy feeding the NMOS reference diode nd
+XMPMA pmm ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPMB nd ib pmm vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XMN0A n0m nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN0B nd nd n0m vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ---- DN sink (copy of nd); dn high steers it to out, dnb high to the dump node
+XMNDA ndm nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNDB nds nd ndm vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNSO out dn nds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSD dmp dnb nds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- dump-node follower: NMOS-input 5T OTA in unity gain, dmp follows out; tail 1.5x the slice current
+XMNTA tm nd vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNTB tl nd tm vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNI1 o1 out tl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNI2 dmp dmp tl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPL1 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPL2 dmp o1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* ---- wire-load estimates
+C_w_ib ib vss 5f
+C_w_pus pus vss 2f
+C_w_nds nds vss 2f
+C_w_dmp dmp vss 3f
+C_w_nd nd vss 3f
+C_w_o1 o1 vss 1f
+C_w_tl tl vss 1f
+C_w_p0m p0m vss 0.5f
+C_w_pum pum vss 0.5f
+C_w_pmm pmm vss 0.5f
+C_w_n0m n0m vss 0.5f
+C_w_ndm ndm vss 0.5f
+C_w_tm tm vss 0.5f
+C_w_out out vss 3f
+.ends cp_slice

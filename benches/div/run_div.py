@@ -1,0 +1,552 @@
+#!/usr/bin/env python3
+"""Runs the divider and phase-select benches (benches/div) and prints figures.
+
+Usage:
+  run_div.py ratios    --corner tt|ss|ff   every ratio 4..15 at 1.25 GHz
+  run_div.py sequence  --corner tt|ss|ff   ratio sequence changed in the window
+  run_div.py phase_sel --corner tt|ss|ff   lead/lag/channel timing and skew
+  run_div.py selftest                      checks of the measurement functions
+  run_div.py chain_model                   cycle model of the chain (no simulator)
+
+The corner header is $SIGNOFF_HEADER if set, else --header, else
+/tmp/ustapll_headers/<corner>.spice. Decks are the templates in this folder
+with their @NAME@ placeholders filled in; each run gets its own folder under
+build/div/ (or --rundir). Every figure prints as `name = number`; the exit
+status is non-zero when a simulation fails or a check fails. All figures are
+schematic.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+REUSE = False   # --reuse: analyse an existing output of the identical deck
+STDCELLS = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+# ---------------------------------------------------------------- measurement
+_trapezoid = getattr(np, "trapezoid", None) or getattr(np, "trapz")
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("crossings: t and v must be 1-D arrays of equal length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("crossings: non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("crossings: time is not increasing")
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
+    frac = a[idx] / (a[idx] - b[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def periods_in_cycles(rises, tck):
+    """Periods between successive rising edges, in clock cycles (float)."""
+    r = np.asarray(rises, dtype=float)
+    if r.size < 2:
+        raise ValueError("periods_in_cycles: fewer than two edges")
+    return np.diff(r) / tck
+
+
+def preceding(edges, times):
+    """For each time, the latest edge at or before it (nan if none)."""
+    edges = np.asarray(edges)
+    i = np.searchsorted(edges, times, side="right") - 1
+    out = np.full(len(times), np.nan)
+    ok = i >= 0
+    out[ok] = edges[i[ok]]
+    return out
+
+
+def charge_per_rise(t, i_src, ck_edges, window):
+    """Charge (C) the source delivers in [edge, edge+window] for each edge.
+    i_src is the ngspice branch current of the source (positive into its +
+    terminal), so the delivered charge is -integral(i)."""
+    q = []
+    for e in ck_edges:
+        m = (t >= e) & (t <= e + window)
+        if m.sum() < 3:
+            continue
+        q.append(-_trapezoid(i_src[m], t[m]))
+    if not q:
+        raise ValueError("charge_per_rise: no complete window")
+    return np.array(q)
+
+
+# ---------------------------------------------------------------- running
+def corner_header(corner, header_opt):
+    h = os.environ.get("SIGNOFF_HEADER") or header_opt or "/tmp/ustapll_headers/%s.spice" % corner
+    if not os.path.isfile(h):
+        raise SystemExit("no corner header: %s" % h)
+    txt = open(h).read()
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", txt, re.M)
+    if not m:
+        raise SystemExit("corner header sets no .param vdd: %s" % h)
+    return h, float(m.group(1))
+
+
+def pwl(points):
+    """points: list of (time, value); returns a PWL string."""
+    return " ".join("%.6gp %.6g" % (t * 1e12, v) for t, v in points)
+
+
+def bit_waveform(changes, bit, vdd, t_edge=100e-12):
+    """changes: list of (time, ratio); bit waveform with t_edge transitions."""
+    pts = [(0.0, vdd * ((changes[0][1] >> bit) & 1))]
+    cur = (changes[0][1] >> bit) & 1
+    for t, r in changes[1:]:
+        b = (r >> bit) & 1
+        if b != cur:
+            pts.append((t, vdd * cur))
+            pts.append((t + t_edge, vdd * b))
+            cur = b
+    return pwl(pts)
+
+
+MISMATCH_SEED = None   # --mismatch N: device mismatch on, ngspice seed N
+
+
+def run_deck(template, subs, rundir, header, tag):
+    os.makedirs(rundir, exist_ok=True)
+    htxt = open(header).read()
+    if MISMATCH_SEED is not None:
+        htxt, n1 = re.subn(r"(\.param\s+MC_MM_SWITCH\s*=\s*)0", r"\g<1>1", htxt)
+        htxt, n2 = re.subn(r"\.option\s+seed\s*=\s*\d+", ".option seed=%d" % MISMATCH_SEED, htxt)
+        if n1 != 1 or n2 != 1:
+            raise SystemExit("header: cannot switch mismatch on (MC_MM_SWITCH / seed not found)")
+        tag = tag + "_mm%d" % MISMATCH_SEED
+    open(os.path.join(rundir, "header.spice"), "w").write(htxt)
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    deck = open(os.path.join(HERE, template)).read()
+    subs = dict(subs)
+    subs.update(HEADER="header.spice", STDCELLS=STDCELLS,
+                ANALOG=os.path.join(ROOT, "analog"), OUT=tag + ".txt")
+    for k, v in subs.items():
+        deck = deck.replace("@%s@" % k, str(v))
+    left = re.findall(r"@[A-Z0-9_]+@", deck)
+    if left:
+        raise SystemExit("unfilled placeholders: %s" % left)
+    dname = os.path.join(rundir, tag + ".sp")
+    out = os.path.join(rundir, tag + ".txt")
+    if REUSE and os.path.isfile(out) and os.path.isfile(dname) and open(dname).read() == deck:
+        d = np.loadtxt(out)          # same deck already run: analyse its output again
+        return d[:, 0], d[:, 1::2]
+    open(dname, "w").write(deck)
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=rundir,
+                       stdout=open(os.path.join(rundir, tag + ".log"), "w"),
+                       stderr=subprocess.STDOUT)
+    dt = time.time() - t0
+    out = os.path.join(rundir, tag + ".txt")
+    log = open(os.path.join(rundir, tag + ".log")).read()
+    bad_log = re.search(r"simulation interrupted|^Error|could not find|no simulations run", log, re.M | re.I)
+    if p.returncode != 0 or not os.path.isfile(out) or bad_log:
+        raise SystemExit("simulation failed: %s (return code %s, see %s.log)" % (dname, p.returncode, tag))
+    d = np.loadtxt(out)
+    print("runtime_%s_s = %.1f" % (tag, dt))
+    return d[:, 0], d[:, 1::2]
+
+
+# ---------------------------------------------------------------- bench 1
+def bench_ratios(a):
+    header, vdd = corner_header(a.corner, a.header)
+    tck = a.tck
+    warm, per = [9] * 4, a.periods
+    seq = warm + sum(([k] * per for k in range(4, 16)), [])
+    # ratio held for a whole number of its periods, changed at fixed times;
+    # periods whose start is near a change are not judged
+    changes, t = [(0.0, 9)], 0.0
+    t = 4 * 9 * tck + 1.3e-9
+    for k in range(4, 16):
+        changes.append((t, k))
+        t += per * k * tck
+    tstop = t + 2e-9
+    subs = dict(TCK="%gn" % (tck * 1e9), TSTEP="%gp" % (tck / 50 * 1e12), TSTOP="%gn" % (tstop * 1e9))
+    for b in range(4):
+        subs["R%d" % b] = bit_waveform(changes, b, vdd)
+    rundir = a.rundir or os.path.join(ROOT, "build/div/ratios_%s" % a.corner)
+    tag = "ratios_%s" % a.corner + ("" if abs(tck - 0.8e-9) < 1e-15 else "_%gps" % (tck * 1e12))
+    print("tck_ps = %.1f" % (tck * 1e12))
+    t, s = run_deck("mmd_ratio.sp", subs, rundir, header, tag)
+    ck, div, lead = s[:, 0], s[:, 1], s[:, 2]
+    ckm = s[:, 10]
+    r_div = crossings(t, div, vdd / 2)
+    f_div = crossings(t, div, vdd / 2, rising=False)
+    r_lead = crossings(t, lead, vdd / 2)
+    f_lead = crossings(t, lead, vdd / 2, rising=False)
+    r_ckm = crossings(t, ckm, vdd / 2)
+    r_ck = crossings(t, ck, vdd / 2)
+    ch_t = np.array([c[0] for c in changes[1:]])
+    ch_r = [c[1] for c in changes]
+    fails = 0
+    for k in range(4, 16):
+        got, hd = [], []
+        for j in range(3, len(r_div) - 1):   # the first periods are power-up
+            st = r_div[j]
+            if np.any(np.abs(ch_t - st) < 1.0e-9):
+                continue
+            if ch_r[np.searchsorted(ch_t, st)] != k:
+                continue
+            got.append((r_div[j + 1] - st) / tck)
+            hd.append((f_div[f_div > st][0] - st) / tck)
+        got = np.array(got)
+        ok = int(got.size >= 2 and np.all(np.abs(got - k) < 0.1))
+        fails += 1 - ok
+        print("ratio_%d_ok = %d" % (k, ok))
+        print("ratio_%d_period_cycles = %.3f" % (k, got.mean() if got.size else float("nan")))
+        print("ratio_%d_periods_judged = %d" % (k, got.size))
+        if hd:
+            print("ratio_%d_div_high_cycles = %.2f" % (k, np.median(hd)))
+    # delays: ck (mmd pin) -> div rising, ck (phase_sel pin) -> lead rising
+    d_div = r_div - preceding(r_ckm, r_div)
+    d_lead = r_lead - preceding(r_ck, r_lead)
+    print("ck_to_div_rise_ps = %.1f" % (np.nanmedian(d_div) * 1e12))
+    print("ck_to_lead_rise_ps = %.1f" % (np.nanmedian(d_lead) * 1e12))
+    hl = [(f_lead[f_lead > r][0] - r) / tck for r in r_lead if np.any(f_lead > r) and r > r_div[2]]
+    print("lead_high_cycles_min = %.2f" % np.min(hl))
+    print("lead_high_cycles_max = %.2f" % np.max(hl))
+    # input capacitance of mmd (ck) and phase_sel (ck, ckb), charge per rising edge
+    qm = charge_per_rise(t, s[:, 11], r_ckm[r_ckm > 20e-9][:-2] - 0.1e-9, tck / 2)
+    qp = charge_per_rise(t, s[:, 8], r_ck[r_ck > 20e-9][:-2] - 0.1e-9, tck / 2)
+    r_ckb_f = crossings(t, s[:, 7], vdd / 2, rising=True)
+    qb = charge_per_rise(t, s[:, 9], r_ckb_f[r_ckb_f > 20e-9][:-2] - 0.1e-9, tck / 2)
+    for name, q in (("mmd_ck", qm), ("phase_sel_ck", qp), ("phase_sel_ckb", qb)):
+        c = q.mean() / vdd
+        print("cin_%s_fF = %.2f" % (name, c * 1e15))
+        print("cin_%s_tau200_ps = %.2f" % (name, 200 * c * 1e12))
+    print("ratio_fail_count = %d" % fails)
+    return 1 if fails else 0
+
+
+# ---------------------------------------------------------------- bench 2
+def predict_rises(r0, seq, tck):
+    """Div rising edges: r0 starts a period of seq[0], each next of seq[j]."""
+    r = [r0]
+    for n in seq:
+        r.append(r[-1] + n * tck)
+    return np.array(r)
+
+
+def bench_sequence(a):
+    header, vdd = corner_header(a.corner, a.header)
+    rundir = a.rundir or os.path.join(ROOT, "build/div/sequence_%s" % a.corner)
+    fails = 0
+    cases = []
+    # loop rate, changes at 5.0 and 6.5 ns after lead rises (the contract)
+    cases.append(("loop", 1 / 0.93e9, [9, 10, 8, 11, 9, 8, 11, 10, 9, 8, 8, 11, 11, 10, 9],
+                  lambda n, h, tck, dl, j: dl + (5.0e-9 if j % 2 == 0 else 6.5e-9)))
+    # 1.25 GHz, all the range and the 4..7 <-> 8..15 crossings, changed at the
+    # earliest (just after lag falls) and the latest (0.3 ns before the next
+    # div rise) times this design allows
+    fast = [9, 10, 8, 11, 9, 5, 14, 6, 13, 7, 8, 4, 15, 12, 5, 5, 5, 5, 5, 5, 5, 5, 14, 9, 15, 4, 11, 7, 9, 6, 12]
+
+    def fast_time(n, h, tck, dl, j):
+        early = dl + (h + 1) * tck + 0.1e-9
+        late = n * tck - 0.3e-9
+        if early > late or j % 2:
+            return late
+        return early
+    cases.append(("fast", 0.8e-9, fast, fast_time))
+    # cell 3 frozen for a long time: 40 periods of 6 (192 ns) before 12
+    cases.append(("hold", 0.8e-9, [9, 9] + [6] * 40 + [12, 12, 9, 13], fast_time))
+    cases = [c for c in cases if c[0] in a.cases.split(",")]
+    if not cases:
+        raise SystemExit("no such sequence case: %s" % a.cases)
+    for name, tck, seq, when in cases:
+        # pass 1: ratio 9 only, to find the div and lead phase
+        t_pre = 40e-9
+        subs = dict(TCK="%gp" % (tck * 1e12), TSTEP="%gp" % (tck / 50 * 1e12), TSTOP="%gn" % (t_pre * 1e9))
+        for b in range(4):
+            subs["R%d" % b] = bit_waveform([(0.0, 9)], b, vdd)
+        t, s = run_deck("mmd_ratio.sp", subs, rundir, header, "seq_%s_pre_%s" % (name, a.corner))
+        rd = crossings(t, s[:, 1], vdd / 2)
+        rl = crossings(t, s[:, 2], vdd / 2)
+        r0 = rd[rd > 20e-9][0]
+        dl = rl[rl > r0][0] - r0          # lead rise after div rise
+        # pass 2: same start; period j (from rise j, ratio seq[j]) gets its
+        # successor seq[j+1] applied at r_j + when(...)
+        full = [9] + list(seq) + [9, 9]
+        rises = predict_rises(r0, full, tck)
+        changes = [(0.0, 9)]
+        for j in range(len(full) - 1):
+            n = full[j]
+            h = 2 + (n % 2)
+            tc = rises[j] + when(n, h, tck, dl, j)
+            changes.append((tc, full[j + 1]))
+        tstop = rises[-1] + 3e-9
+        subs["TSTOP"] = "%gn" % (tstop * 1e9)
+        for b in range(4):
+            subs["R%d" % b] = bit_waveform(changes, b, vdd)
+        t, s = run_deck("mmd_ratio.sp", subs, rundir, header, "seq_%s_%s" % (name, a.corner))
+        rd = crossings(t, s[:, 1], vdd / 2)
+        rd = rd[rd > r0 - 0.2e-9]
+        got = np.round(np.diff(rd) / tck, 3)
+        exp = np.array(full[:len(got)])
+        n = min(len(got), len(full) - 2)
+        bad = int(np.sum(np.abs(got[:n] - exp[:n]) > 0.1))
+        fails += bad
+        print("seq_%s_periods_checked = %d" % (name, n))
+        print("seq_%s_period_errors = %d" % (name, bad))
+        if bad:
+            print("# expected: %s" % " ".join(str(x) for x in exp[:n]))
+            print("# measured: %s" % " ".join("%g" % x for x in got[:n]))
+        offs = [(c[0] - rises[j]) for j, c in enumerate(changes[1:])]
+        print("seq_%s_change_after_lead_min_ns = %.3f" % (name, (min(offs) - dl) * 1e9))
+        print("seq_%s_change_after_lead_max_ns = %.3f" % (name, (max(offs) - dl) * 1e9))
+        print("seq_%s_lead_after_div_ps = %.1f" % (name, dl * 1e12))
+    print("sequence_fail_count = %d" % fails)
+    return 1 if fails else 0
+
+
+# ---------------------------------------------------------------- bench 3
+def bench_phase_sel(a):
+    header, vdd = corner_header(a.corner, a.header)
+    rundir = a.rundir or os.path.join(ROOT, "build/div/phase_sel_%s" % a.corner)
+    tck = 0.8e-9
+    ratios = [9, 8, 9, 8, 4, 11, 10, 9, 8, 9, 8, 9, 10, 11, 8, 9, 8, 9, 6]
+    codes = list(range(16)) + [15, 0, 5]
+    # div: rises at ck edge + 0.1 ns (through a kit buffer), high 2 or 3 cycles
+    t0 = 4 * tck
+    dpts, t = [(0.0, 0.0)], t0
+    starts = []
+    for n in ratios:
+        h = 2 + n % 2
+        starts.append(t)
+        dpts += [(t + 0.1e-9, 0.0), (t + 0.2e-9, vdd), (t + h * tck + 0.1e-9, vdd), (t + h * tck + 0.2e-9, 0.0)]
+        t += n * tck
+    tstop = t + 4 * tck
+    # sel for the lead edge of period j set in period j-1: alternately just after
+    # lag falls and 0.2 ns before lead rises
+    sel_changes = [(0.0, codes[0])]
+    for j in range(1, len(ratios)):
+        n_prev = ratios[j - 1]
+        h_prev = 2 + n_prev % 2
+        lead_prev = starts[j - 1] + tck
+        early = lead_prev + (h_prev + 1) * tck + 0.15e-9
+        late = starts[j] + tck - 0.2e-9
+        tc = early if (j % 2 == 0 and early < late) else late
+        sel_changes.append((tc, codes[j % len(codes)]))
+    subs = dict(TCK="%gp" % (tck * 1e12), TSTEP="%gp" % (tck / 50 * 1e12), TSTOP="%gn" % (tstop * 1e9),
+                DIV=pwl(dpts))
+    for b in range(4):
+        subs["S%d" % b] = bit_waveform(sel_changes, b, vdd)
+    t, s = run_deck("phase_sel_tb.sp", subs, rundir, header, "phase_sel_" + a.corner)
+    ck = s[:, 0]
+    r_ck = crossings(t, ck, vdd / 2)
+    # edges before the first div pulse are the power-up state, not judged
+    r_lead = crossings(t, s[:, 2], vdd / 2)
+    r_lead = r_lead[r_lead > t0]
+    f_lead = crossings(t, s[:, 2], vdd / 2, rising=False)
+    fails = 0
+    if len(r_lead) != len(ratios):
+        print("# lead edges: %d, expected %d" % (len(r_lead), len(ratios)))
+        fails += 1
+    sc_t = np.array([c[0] for c in sel_changes])
+    sc_v = [c[1] for c in sel_changes]
+    delays, errs = [], 0
+    fall_delays = []
+    for i in range(4):
+        r_ch = crossings(t, s[:, 3 + i], vdd / 2)
+        r_ch = r_ch[r_ch > t0]
+        f_ch = crossings(t, s[:, 3 + i], vdd / 2, rising=False)
+        if len(r_ch) != len(r_lead):
+            print("# ch%d edges: %d, lead edges %d" % (i, len(r_ch), len(r_lead)))
+            errs += 1
+            continue
+        for j, rl in enumerate(r_lead):
+            code = sc_v[max(0, np.searchsorted(sc_t, rl) - 1)]
+            seli = (code >> i) & 1
+            cyc = (r_ch[j] - rl) / tck
+            # edge index of ck pin before ch rise, and before lead rise
+            e_ch = preceding(r_ck, [r_ch[j]])[0]
+            e_ld = preceding(r_ck, [rl])[0]
+            ncyc = int(round((e_ch - e_ld) / tck))
+            if ncyc != 1 + seli:
+                errs += 1
+                print("# ch%d period %d: %d cycles after lead, sel %d" % (i, j, ncyc, seli))
+            delays.append((i, j, seli, r_ch[j] - e_ch))
+            hl = f_lead[f_lead > rl][0] - rl
+            hc = f_ch[f_ch > r_ch[j]][0] - r_ch[j]
+            if abs(hc - hl) > tck / 4:
+                errs += 1
+                print("# ch%d period %d: high %.2f cycles, lead %.2f" % (i, j, hc / tck, hl / tck))
+            fall_delays.append(f_ch[f_ch > r_ch[j]][0] - preceding(r_ck, [f_ch[f_ch > r_ch[j]][0]])[0])
+    fails += errs
+    d = np.array([x[3] for x in delays])
+    print("phase_sel_check_errors = %d" % errs)
+    if d.size == 0:
+        print("phase_sel_fail_count = %d" % (fails + 1))
+        return 1
+    print("ck_to_lead_rise_ps = %.1f" % (np.median(r_lead - preceding(r_ck, r_lead)) * 1e12))
+    print("ck_to_lead_fall_ps = %.1f" % (np.median(f_lead - preceding(r_ck, f_lead)) * 1e12))
+    print("ck_to_ch_rise_ps = %.1f" % (np.median(d) * 1e12))
+    print("ck_to_ch_fall_ps = %.1f" % (np.median(fall_delays) * 1e12))
+    # skew: spread of ck->ch rising delay over the four channels, in one period
+    per = {}
+    for i, j, seli, dd in delays:
+        per.setdefault(j, []).append(dd)
+    sk = [max(v) - min(v) for v in per.values() if len(v) == 4]
+    print("ch_skew_max_ps = %.2f" % (max(sk) * 1e12 if sk else float("nan")))
+    print("ck_to_ch_rise_spread_ps = %.2f" % ((d.max() - d.min()) * 1e12))
+    print("lead_high_cycles_min = %.2f" % (np.min([(f_lead[f_lead > r][0] - r) / tck for r in r_lead])))
+    qp = charge_per_rise(t, s[:, 12], r_ck[r_ck > 5e-9][:-2] - 0.1e-9, tck / 2)
+    r_ckb = crossings(t, s[:, 11], vdd / 2)
+    qb = charge_per_rise(t, s[:, 13], r_ckb[r_ckb > 5e-9][:-2] - 0.1e-9, tck / 2)
+    for name, q in (("phase_sel_ck", qp), ("phase_sel_ckb", qb)):
+        c = q.mean() / vdd
+        print("cin_%s_fF = %.2f" % (name, c * 1e15))
+        print("cin_%s_tau200_ps = %.2f" % (name, 200 * c * 1e12))
+    print("phase_sel_fail_count = %d" % fails)
+    return 1 if fails else 0
+
+
+
+# ---------------------------------------------------------------- chain model
+def chain_periods(seq, latch_delay=1, gate_cell3=True, nmax=20000):
+    """Cycle model of the mmd chain, one step per ck rising edge. Each cell:
+    q' = NOR(q, m AND p), m' = modin AND q on its fin rising edge; cell 2's m is
+    div. The ratio register loads seq[j] at the j-th div rise and the chain sees it
+    from latch_delay ck edges later. gate_cell3 stops cell 3's clock while r3 = 0.
+    Returns the measured periods (ck cycles) between div rises; period j should be
+    seq[j+1]."""
+    q, m = [0, 0, 0], [0, 0, 0]
+    prev, rises, reg, pend, j, k = 0, [], seq[0], None, 1, 0
+    while j < len(seq) + 2 and k < nmax:
+        if pend and k >= pend[0]:
+            reg, pend = pend[1], None
+        p = [(reg >> b) & 1 for b in range(3)]
+        r3 = (reg >> 3) & 1
+        modin = [m[1], int(m[2] or not r3), 1]
+        clk = True
+        for c in range(3):
+            if not clk:
+                break
+            if c == 2 and gate_cell3 and not r3:
+                break
+            nq = int(not (q[c] or (m[c] and p[c])))
+            nm = int(modin[c] and q[c])
+            clk = nq == 1 and q[c] == 0
+            q[c], m[c] = nq, nm
+        if m[1] and not prev:
+            rises.append(k)
+            if j < len(seq):
+                pend = (k + latch_delay, seq[j])
+            j += 1
+        prev = m[1]
+        k += 1
+    return [b - a for a, b in zip(rises, rises[1:])]
+
+
+def chain_model(_a):
+    """Every pair of ratios (after a period of 9) and 3000 random ratios."""
+    import random
+    random.seed(1)
+    out = 0
+    for d in (1, 2):
+        bad = 0
+        for x in range(4, 16):
+            for y in range(4, 16):
+                seq = [9] * 3 + [x] * 6 + [y] * 6 + [x] * 6
+                per = chain_periods(seq, d)
+                if per[2:19] != seq[3:20]:
+                    bad += 1
+        seq = [random.randint(4, 15) for _ in range(3000)]
+        per = chain_periods(seq, d)
+        rbad = sum(1 for i in range(2, len(per)) if per[i] != seq[i + 1])
+        print("model_latch%d_pair_errors = %d" % (d, bad))
+        print("model_latch%d_random_errors = %d" % (d, rbad))
+        out += bad + rbad
+    # without the clock gate the first 8..15 period after 4..7 is wrong
+    bad = 0
+    for x in range(4, 8):
+        for y in range(8, 16):
+            seq = [9] * 3 + [x] * 5 + [y] * 6
+            if chain_periods(seq, 1, gate_cell3=False)[2:12] != seq[3:13]:
+                bad += 1
+    print("model_ungated_pair_errors = %d" % bad)
+    if bad == 0:       # the model must be able to see the failure it guards
+        out += 1
+    return 1 if out else 0
+
+
+# ---------------------------------------------------------------- self-test
+def selftest(_a):
+    bad = 0
+    t = np.linspace(0, 10e-9, 10001)
+    # square wave, period 2 ns, rising at 0.5, 2.5, ...; known answer
+    v = np.where(((t - 0.5e-9) % 2e-9) < 1e-9, 1.8, 0.0)
+    r = crossings(t, v, 0.9)
+    f = crossings(t, v, 0.9, rising=False)
+    if not (len(r) == 5 and abs(r[0] - 0.5e-9) < 2e-12 and np.allclose(np.diff(r), 2e-9, atol=2e-12)):
+        bad += 1
+        print("# selftest: rising crossings wrong")
+    if not (abs(f[0] - 1.5e-9) < 2e-12):   # a swapped edge would give 0.5 ns
+        bad += 1
+        print("# selftest: falling crossings wrong")
+    p = periods_in_cycles(r, 1e-9)
+    if not np.allclose(p, 2.0, atol=1e-3):  # a factor of 2 error would give 1 or 4
+        bad += 1
+        print("# selftest: periods wrong")
+    # charge: a source delivering 1 mA for 10 ps -> 10 fC (sign: into + is negative)
+    ti = np.linspace(0, 100e-12, 101)
+    ii = np.where((ti >= 20e-12) & (ti < 30e-12), -1e-3, 0.0)
+    q = charge_per_rise(ti, ii, [0.0], 100e-12)
+    if abs(q[0] - 10e-15) > 0.6e-15:
+        bad += 1
+        print("# selftest: charge wrong (%g)" % q[0])
+    # preceding edge, unequal values in both orders
+    if not np.allclose(preceding([1.0, 3.0], [2.0, 3.5]), [1.0, 3.0]):
+        bad += 1
+        print("# selftest: preceding wrong")
+    # garbled and missing inputs must fail
+    for args in ((t[:1], v[:1]), (t, v[:-1]), (t[::-1], v), (t, np.where(t > 5e-9, np.nan, v))):
+        try:
+            crossings(args[0], args[1], 0.9)
+            bad += 1
+            print("# selftest: garbled input accepted")
+        except ValueError:
+            pass
+    try:
+        periods_in_cycles([1.0], 1.0)
+        bad += 1
+        print("# selftest: single edge accepted")
+    except ValueError:
+        pass
+    print("selftest_failures = %d" % bad)
+    return 1 if bad else 0
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("bench", choices=["ratios", "sequence", "phase_sel", "selftest", "chain_model"])
+    ap.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    ap.add_argument("--header", default=None)
+    ap.add_argument("--rundir", default=None)
+    ap.add_argument("--periods", type=int, default=4, help="periods per ratio (ratios bench)")
+    ap.add_argument("--tck", type=float, default=0.8e-9, help="ck period in s (ratios bench; 0.8 ns = 1.25 GHz)")
+    ap.add_argument("--cases", default="loop,fast", help="sequence cases: loop,fast,hold")
+    ap.add_argument("--mismatch", type=int, default=None, help="device mismatch on, with this ngspice seed")
+    ap.add_argument("--reuse", action="store_true", help="re-analyse the output of an identical deck if present")
+    a = ap.parse_args()
+    global REUSE, MISMATCH_SEED
+    REUSE = a.reuse
+    MISMATCH_SEED = a.mismatch
+    fn = dict(ratios=bench_ratios, sequence=bench_sequence, phase_sel=bench_phase_sel, selftest=selftest, chain_model=chain_model)[a.bench]
+    sys.exit(fn(a))
+
+
+if __name__ == "__main__":
+    main()
