@@ -7,7 +7,7 @@
 *   cptrim0-3 pump trim code C (binary, LSB first), the same code for all four slices.
 *   ib_cp0-3  each SINKS the slice current from a pump slice's ib pin (the slice presents a
 *             diode-connected PMOS to vdd there). I = 10 uA * (8 + C)/16 nominal:
-*             C = 0 -> 5 uA, 8 -> 10 uA, 15 -> 14.4 uA. Cascoded; compliance 0.6..1.3 V.
+*             C = 0 -> 5 uA, 8 -> 10 uA, 15 -> 14.4 uA. Cascoded; compliance 0.40..1.3 V (0.45 V ss).
 *   ib_v2i    SINKS I_B = 10 uA nominal (not trimmed) from vco_v2i's ib_v2i pin, where vco_v2i
 *             presents a diode-connected PMOS to vdd (convention documented in both headers).
 *
@@ -17,7 +17,13 @@
 *   10 uA; it depends on R and K'n, not on vdd.
 *   Start-up: sg = NOR(vbn1, enb) (weak 0.42/4 PMOS pull-up, 1/0.5 NMOS pull-down); while en = 1 and
 *   the core is off (vbn1 low) mst pulls vbp down and injects current; once vbn1 is up, sg is low.
-*   Power-down: mdp ties vbp to vdd, mdn1..3 tie vbn1, vbn and vbc to vss when en = 0.
+*   mst is 2/0.5 um: it must discharge vbp (the gates of four 24/2 um PMOS, about 1.7 pF) within tens
+*   of ns; a first cut of 0.42/1 um took 185 ns (tt) to bring ib_v2i within 2 % (see Figures).
+*   Power-down: mdp ties vbp to vdd, mdn1..3 tie vbn1, vbn and vbc to vss when en = 0. They are
+*   0.42/2 um: they only hold the off state against leakage (power-down within about 0.3 us). A
+*   short low pulse on en (the loop bench's start, where en reaches the core about 50 ps after time 0)
+*   pulled vbn1 down by 195 mV with 0.42/0.15 um clamps, and the core took about 100 ns to recover;
+*   with 0.42/2 um clamps the dip is 13 mV (loop deck start, tt, schematic).
 *   Current DAC: m5 copies the core current into a 16-unit reference built exactly like an output
 *   branch (cascode mcr at vbc, one switch per unit, unit nfet 1/4 um), so each unit carries I/16
 *   = 0.625 uA and output branches copy it with the same drain voltage. Each ib_cp slice: cascode
@@ -30,7 +36,8 @@
 *   Unit nfet 1/4 um: long for output resistance and matching (area 4 um^2 a unit), overdrive about
 *   0.17 V at 0.625 uA. Core nfets L = 2 um and PMOS 24/2 um keep the core out of weak inversion and
 *   saturated at vdd = 1.71 V (a first cut with 8/2 um PMOS left the vbc branch in triode).
-*   Cascode devices 4/0.5 um with vbc from a 0.55/1 um diode: compliance down to 0.6 V at the pin.
+*   Cascode devices 4/0.5 um with vbc from a 0.55/1 um diode: the sink holds its current within
+*   0.1 % down to 0.40 V at the pin (tt, ff) and 0.45 V (ss); the pump slices' ib sits at 0.47..0.50 V.
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
@@ -46,6 +53,15 @@
 *   current change for pin 0.6..1.3 V: <= 0.13 % (tt), 0.11 % (ss), 0.18 % (ff) (at C = 15)
 *   ib_v2i 10.08 uA (tt), 10.42 uA (ss), 10.36 uA (ff); supply current of the block 40.4 uA (tt)
 *   en = 0: ib_cp 1.3 pA, ib_v2i 0.9 pA, supply 34 pA (tt); 79 pA / 73 pA / 1.2 nA (ss)
+*   Compliance (`python3 benches/bias/run_bias.py CORNER compliance`: DC sweep of ib_cp0, C = 8,
+*     the other pump pins at 1.0 V): 10.069 / 10.072 / 10.077 uA at 0.40 / 0.45 / 0.60 V (tt);
+*     10.391 / 10.408 / 10.419 uA (ss); 10.345 / 10.348 / 10.352 uA (ff).
+*   Cold start (`python3 benches/bias/run_bias.py CORNER cold`: en rising at 7 ns; loads = the four
+*     cp_slice ib pins with the pump idle and out at 0.9 V, and a 4/1 um PMOS diode on ib_v2i;
+*     cptrim 8): ib_v2i within 2 % of its final value at 61 / 79 / 47 ns (tt / ss / ff); the pump
+*     slices' ib within 10 mV of final at 354 / 442 / 305 ns, set by the slices' own reference gates
+*     (about 6 pF a slice, charged by the slice current). The loop bench therefore starts from the
+*     operating point (benches/loop/loop.py); cold start belongs to the model, which takes these times.
 *   Temperature (bias DC deck, cptrim 8, tt header with .temp changed): ib_cp 8.1 uA at -40 C,
 *   12.7 uA at 125 C; the pump trim (cptrim) takes this up.
 *
@@ -57,15 +73,15 @@ xm2 vbp vbn1 rs vss sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd=8.58 
 xr0 rs vss vss sky130_fd_pr__res_high_po_1p41 l=36
 xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=2.0 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm4 vbn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=2.0 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmdp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdn1 vbn1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdn2 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdn3 vbc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdn1 vbn1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdn2 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdn3 vbc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp1 su1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp2 sg vbn1 su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsn1 sg vbn1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn2 sg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmst vbp sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmst vbp sg vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=2.0 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmcr vbn vbc xr vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsr xr en yr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16

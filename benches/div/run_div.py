@@ -33,56 +33,10 @@ STDCELLS = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_s
 
 
 # ---------------------------------------------------------------- measurement
-_trapezoid = getattr(np, "trapezoid", None) or getattr(np, "trapz")
-
-
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation), rising or falling."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("crossings: t and v must be 1-D arrays of equal length >= 2")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("crossings: non-finite samples")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("crossings: time is not increasing")
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
-    frac = a[idx] / (a[idx] - b[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
-
-
-def periods_in_cycles(rises, tck):
-    """Periods between successive rising edges, in clock cycles (float)."""
-    r = np.asarray(rises, dtype=float)
-    if r.size < 2:
-        raise ValueError("periods_in_cycles: fewer than two edges")
-    return np.diff(r) / tck
-
-
-def preceding(edges, times):
-    """For each time, the latest edge at or before it (nan if none)."""
-    edges = np.asarray(edges)
-    i = np.searchsorted(edges, times, side="right") - 1
-    out = np.full(len(times), np.nan)
-    ok = i >= 0
-    out[ok] = edges[i[ok]]
-    return out
-
-
-def charge_per_rise(t, i_src, ck_edges, window):
-    """Charge (C) the source delivers in [edge, edge+window] for each edge.
-    i_src is the ngspice branch current of the source (positive into its +
-    terminal), so the delivered charge is -integral(i)."""
-    q = []
-    for e in ck_edges:
-        m = (t >= e) & (t <= e + window)
-        if m.sum() < 3:
-            continue
-        q.append(-_trapezoid(i_src[m], t[m]))
-    if not q:
-        raise ValueError("charge_per_rise: no complete window")
-    return np.array(q)
+# The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from ustapll import blockmeas as bm  # noqa: E402
+from ustapll.wave import WaveError  # noqa: E402
 
 
 # ---------------------------------------------------------------- running
@@ -141,9 +95,12 @@ def run_deck(template, subs, rundir, header, tag):
         raise SystemExit("unfilled placeholders: %s" % left)
     dname = os.path.join(rundir, tag + ".sp")
     out = os.path.join(rundir, tag + ".txt")
+    wr = re.search(r"^\s*wrdata\s+(.*)$", deck, re.M)
+    if not wr:
+        raise SystemExit("deck %s writes no wrdata file" % template)
+    nvec = len(wr.group(1).split()) - 1    # the vectors after the file name
     if REUSE and os.path.isfile(out) and os.path.isfile(dname) and open(dname).read() == deck:
-        d = np.loadtxt(out)          # same deck already run: analyse its output again
-        return d[:, 0], d[:, 1::2]
+        return bm.read_wrdata_pairs(out, nvec)   # same deck already run: analyse its output again
     open(dname, "w").write(deck)
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=rundir,
@@ -155,9 +112,9 @@ def run_deck(template, subs, rundir, header, tag):
     bad_log = re.search(r"simulation interrupted|^Error|could not find|no simulations run", log, re.M | re.I)
     if p.returncode != 0 or not os.path.isfile(out) or bad_log:
         raise SystemExit("simulation failed: %s (return code %s, see %s.log)" % (dname, p.returncode, tag))
-    d = np.loadtxt(out)
+    t, s = bm.read_wrdata_pairs(out, nvec)
     print("runtime_%s_s = %.1f" % (tag, dt))
-    return d[:, 0], d[:, 1::2]
+    return t, s
 
 
 # ---------------------------------------------------------------- bench 1
@@ -183,48 +140,41 @@ def bench_ratios(a):
     t, s = run_deck("mmd_ratio.sp", subs, rundir, header, tag)
     ck, div, lead = s[:, 0], s[:, 1], s[:, 2]
     ckm = s[:, 10]
-    r_div = crossings(t, div, vdd / 2)
-    f_div = crossings(t, div, vdd / 2, rising=False)
-    r_lead = crossings(t, lead, vdd / 2)
-    f_lead = crossings(t, lead, vdd / 2, rising=False)
-    r_ckm = crossings(t, ckm, vdd / 2)
-    r_ck = crossings(t, ck, vdd / 2)
-    ch_t = np.array([c[0] for c in changes[1:]])
-    ch_r = [c[1] for c in changes]
+    r_div = bm.edges(t, div, vdd)
+    f_div = bm.edges(t, div, vdd, "falling")
+    r_lead = bm.edges(t, lead, vdd)
+    f_lead = bm.edges(t, lead, vdd, "falling")
+    r_ckm = bm.edges(t, ckm, vdd)
+    r_ck = bm.edges(t, ck, vdd)
     fails = 0
     for k in range(4, 16):
-        got, hd = [], []
-        for j in range(3, len(r_div) - 1):   # the first periods are power-up
-            st = r_div[j]
-            if np.any(np.abs(ch_t - st) < 1.0e-9):
-                continue
-            if ch_r[np.searchsorted(ch_t, st)] != k:
-                continue
-            got.append((r_div[j + 1] - st) / tck)
-            hd.append((f_div[f_div > st][0] - st) / tck)
-        got = np.array(got)
-        ok = int(got.size >= 2 and np.all(np.abs(got - k) < 0.1))
+        # the first three periods are power-up; a period starting within 1 ns of a change is not judged
+        got, hd = bm.ratio_periods(r_div, f_div, changes, tck, k, guard=1.0e-9, skip=3)
+        ok = int(bm.ratio_ok(got, k, tol=0.1, min_periods=2))
         fails += 1 - ok
         print("ratio_%d_ok = %d" % (k, ok))
-        print("ratio_%d_period_cycles = %.3f" % (k, got.mean() if got.size else float("nan")))
+        if got.size:
+            print("ratio_%d_period_cycles = %.3f" % (k, got.mean()))
         print("ratio_%d_periods_judged = %d" % (k, got.size))
-        if hd:
+        if hd.size:
             print("ratio_%d_div_high_cycles = %.2f" % (k, np.median(hd)))
-    # delays: ck (mmd pin) -> div rising, ck (phase_sel pin) -> lead rising
-    d_div = r_div - preceding(r_ckm, r_div)
-    d_lead = r_lead - preceding(r_ck, r_lead)
-    print("ck_to_div_rise_ps = %.1f" % (np.nanmedian(d_div) * 1e12))
-    print("ck_to_lead_rise_ps = %.1f" % (np.nanmedian(d_lead) * 1e12))
-    hl = [(f_lead[f_lead > r][0] - r) / tck for r in r_lead if np.any(f_lead > r) and r > r_div[2]]
-    print("lead_high_cycles_min = %.2f" % np.min(hl))
-    print("lead_high_cycles_max = %.2f" % np.max(hl))
+    # delays: ck (mmd pin) -> div rising, ck (phase_sel pin) -> lead rising; edges before the first
+    # ck edge have no preceding ck edge and are not counted
+    rd = r_div[r_div >= r_ckm[0]]
+    rl = r_lead[r_lead >= r_ck[0]]
+    print("ck_to_div_rise_ps = %.1f" % (np.median(rd - bm.preceding(r_ckm, rd)) * 1e12))
+    print("ck_to_lead_rise_ps = %.1f" % (np.median(rl - bm.preceding(r_ck, rl)) * 1e12))
+    lo, hi = bm.min_max(bm.high_times(r_lead[r_lead > r_div[2]], f_lead, open_end_ok=True) / tck,
+                        "lead high time")
+    print("lead_high_cycles_min = %.2f" % lo)
+    print("lead_high_cycles_max = %.2f" % hi)
     # input capacitance of mmd (ck) and phase_sel (ck, ckb), charge per rising edge
-    qm = charge_per_rise(t, s[:, 11], r_ckm[r_ckm > 20e-9][:-2] - 0.1e-9, tck / 2)
-    qp = charge_per_rise(t, s[:, 8], r_ck[r_ck > 20e-9][:-2] - 0.1e-9, tck / 2)
-    r_ckb_f = crossings(t, s[:, 7], vdd / 2, rising=True)
-    qb = charge_per_rise(t, s[:, 9], r_ckb_f[r_ckb_f > 20e-9][:-2] - 0.1e-9, tck / 2)
+    qm = bm.charge_per_edge(t, s[:, 11], r_ckm[r_ckm > 20e-9][:-2] - 0.1e-9, tck / 2)
+    qp = bm.charge_per_edge(t, s[:, 8], r_ck[r_ck > 20e-9][:-2] - 0.1e-9, tck / 2)
+    r_ckb_f = bm.edges(t, s[:, 7], vdd)
+    qb = bm.charge_per_edge(t, s[:, 9], r_ckb_f[r_ckb_f > 20e-9][:-2] - 0.1e-9, tck / 2)
     for name, q in (("mmd_ck", qm), ("phase_sel_ck", qp), ("phase_sel_ckb", qb)):
-        c = q.mean() / vdd
+        c = bm.capacitance(q.mean(), vdd)
         print("cin_%s_fF = %.2f" % (name, c * 1e15))
         print("cin_%s_tau200_ps = %.2f" % (name, 200 * c * 1e12))
     print("ratio_fail_count = %d" % fails)
@@ -272,10 +222,10 @@ def bench_sequence(a):
         for b in range(4):
             subs["R%d" % b] = bit_waveform([(0.0, 9)], b, vdd)
         t, s = run_deck("mmd_ratio.sp", subs, rundir, header, "seq_%s_pre_%s" % (name, a.corner))
-        rd = crossings(t, s[:, 1], vdd / 2)
-        rl = crossings(t, s[:, 2], vdd / 2)
-        r0 = rd[rd > 20e-9][0]
-        dl = rl[rl > r0][0] - r0          # lead rise after div rise
+        rd = bm.edges(t, s[:, 1], vdd)
+        rl = bm.edges(t, s[:, 2], vdd)
+        r0 = bm.first_after(rd, 20e-9)
+        dl = bm.first_after(rl, r0) - r0  # lead rise after div rise
         # pass 2: same start; period j (from rise j, ratio seq[j]) gets its
         # successor seq[j+1] applied at r_j + when(...)
         full = [9] + list(seq) + [9, 9]
@@ -291,12 +241,16 @@ def bench_sequence(a):
         for b in range(4):
             subs["R%d" % b] = bit_waveform(changes, b, vdd)
         t, s = run_deck("mmd_ratio.sp", subs, rundir, header, "seq_%s_%s" % (name, a.corner))
-        rd = crossings(t, s[:, 1], vdd / 2)
+        rd = bm.edges(t, s[:, 1], vdd)
         rd = rd[rd > r0 - 0.2e-9]
-        got = np.round(np.diff(rd) / tck, 3)
-        exp = np.array(full[:len(got)])
-        n = min(len(got), len(full) - 2)
-        bad = int(np.sum(np.abs(got[:n] - exp[:n]) > 0.1))
+        exp = np.array(full[:len(full) - 2])
+        try:
+            bad, got = bm.period_errors(rd, tck, exp, tol=0.1)
+        except bm.BlockMeasError as e:     # fewer div periods than the sequence has
+            print("# seq_%s: %s" % (name, e))
+            got = np.round(np.diff(rd) / tck, 3) if rd.size > 1 else np.empty(0)
+            bad = max(1, int(np.sum(np.abs(got - exp[:got.size]) > 0.1)))
+        n = exp.size
         fails += bad
         print("seq_%s_periods_checked = %d" % (name, n))
         print("seq_%s_period_errors = %d" % (name, bad))
@@ -345,68 +299,56 @@ def bench_phase_sel(a):
         subs["S%d" % b] = bit_waveform(sel_changes, b, vdd)
     t, s = run_deck("phase_sel_tb.sp", subs, rundir, header, "phase_sel_" + a.corner)
     ck = s[:, 0]
-    r_ck = crossings(t, ck, vdd / 2)
+    r_ck = bm.edges(t, ck, vdd)
     # edges before the first div pulse are the power-up state, not judged
-    r_lead = crossings(t, s[:, 2], vdd / 2)
+    r_lead = bm.edges(t, s[:, 2], vdd)
     r_lead = r_lead[r_lead > t0]
-    f_lead = crossings(t, s[:, 2], vdd / 2, rising=False)
+    f_lead = bm.edges(t, s[:, 2], vdd, "falling")
     fails = 0
     if len(r_lead) != len(ratios):
         print("# lead edges: %d, expected %d" % (len(r_lead), len(ratios)))
         fails += 1
-    sc_t = np.array([c[0] for c in sel_changes])
-    sc_v = [c[1] for c in sel_changes]
     delays, errs = [], 0
     fall_delays = []
     for i in range(4):
-        r_ch = crossings(t, s[:, 3 + i], vdd / 2)
+        r_ch = bm.edges(t, s[:, 3 + i], vdd)
         r_ch = r_ch[r_ch > t0]
-        f_ch = crossings(t, s[:, 3 + i], vdd / 2, rising=False)
-        if len(r_ch) != len(r_lead):
-            print("# ch%d edges: %d, lead edges %d" % (i, len(r_ch), len(r_lead)))
-            errs += 1
-            continue
-        for j, rl in enumerate(r_lead):
-            code = sc_v[max(0, np.searchsorted(sc_t, rl) - 1)]
-            seli = (code >> i) & 1
-            cyc = (r_ch[j] - rl) / tck
-            # edge index of ck pin before ch rise, and before lead rise
-            e_ch = preceding(r_ck, [r_ch[j]])[0]
-            e_ld = preceding(r_ck, [rl])[0]
-            ncyc = int(round((e_ch - e_ld) / tck))
-            if ncyc != 1 + seli:
-                errs += 1
-                print("# ch%d period %d: %d cycles after lead, sel %d" % (i, j, ncyc, seli))
-            delays.append((i, j, seli, r_ch[j] - e_ch))
-            hl = f_lead[f_lead > rl][0] - rl
-            hc = f_ch[f_ch > r_ch[j]][0] - r_ch[j]
-            if abs(hc - hl) > tck / 4:
-                errs += 1
-                print("# ch%d period %d: high %.2f cycles, lead %.2f" % (i, j, hc / tck, hl / tck))
-            fall_delays.append(f_ch[f_ch > r_ch[j]][0] - preceding(r_ck, [f_ch[f_ch > r_ch[j]][0]])[0])
+        f_ch = bm.edges(t, s[:, 3 + i], vdd, "falling")
+        # each ch_i rise at the ck edge 1 + sel_i cycles after lead's, high as long as lead
+        msgs, dl_i, fd_i = bm.check_channel(r_ck, r_lead, f_lead, r_ch, f_ch, sel_changes, i, tck)
+        for m in msgs:
+            print("# " + m)
+        errs += len(msgs)
+        delays += [(i, j, seli, dd) for j, seli, dd in dl_i]
+        fall_delays += fd_i
     fails += errs
     d = np.array([x[3] for x in delays])
     print("phase_sel_check_errors = %d" % errs)
     if d.size == 0:
         print("phase_sel_fail_count = %d" % (fails + 1))
         return 1
-    print("ck_to_lead_rise_ps = %.1f" % (np.median(r_lead - preceding(r_ck, r_lead)) * 1e12))
-    print("ck_to_lead_fall_ps = %.1f" % (np.median(f_lead - preceding(r_ck, f_lead)) * 1e12))
+    print("ck_to_lead_rise_ps = %.1f" % (np.median(r_lead - bm.preceding(r_ck, r_lead)) * 1e12))
+    fl = f_lead[f_lead >= r_ck[0]]     # a power-up fall before the first ck edge has no ck edge before it
+    print("ck_to_lead_fall_ps = %.1f" % (np.median(fl - bm.preceding(r_ck, fl)) * 1e12))
     print("ck_to_ch_rise_ps = %.1f" % (np.median(d) * 1e12))
     print("ck_to_ch_fall_ps = %.1f" % (np.median(fall_delays) * 1e12))
     # skew: spread of ck->ch rising delay over the four channels, in one period
     per = {}
     for i, j, seli, dd in delays:
         per.setdefault(j, []).append(dd)
-    sk = [max(v) - min(v) for v in per.values() if len(v) == 4]
-    print("ch_skew_max_ps = %.2f" % (max(sk) * 1e12 if sk else float("nan")))
-    print("ck_to_ch_rise_spread_ps = %.2f" % ((d.max() - d.min()) * 1e12))
-    print("lead_high_cycles_min = %.2f" % (np.min([(f_lead[f_lead > r][0] - r) / tck for r in r_lead])))
-    qp = charge_per_rise(t, s[:, 12], r_ck[r_ck > 5e-9][:-2] - 0.1e-9, tck / 2)
-    r_ckb = crossings(t, s[:, 11], vdd / 2)
-    qb = charge_per_rise(t, s[:, 13], r_ckb[r_ckb > 5e-9][:-2] - 0.1e-9, tck / 2)
+    try:
+        print("ch_skew_max_ps = %.2f" % (bm.channel_skew_max(per, 4) * 1e12))
+    except bm.BlockMeasError as e:
+        print("# %s" % e)
+        fails += 1
+    lo, hi = bm.min_max(d, "ck -> ch delays")
+    print("ck_to_ch_rise_spread_ps = %.2f" % ((hi - lo) * 1e12))
+    print("lead_high_cycles_min = %.2f" % bm.min_max(bm.high_times(r_lead, f_lead) / tck, "lead high time")[0])
+    qp = bm.charge_per_edge(t, s[:, 12], r_ck[r_ck > 5e-9][:-2] - 0.1e-9, tck / 2)
+    r_ckb = bm.edges(t, s[:, 11], vdd)
+    qb = bm.charge_per_edge(t, s[:, 13], r_ckb[r_ckb > 5e-9][:-2] - 0.1e-9, tck / 2)
     for name, q in (("phase_sel_ck", qp), ("phase_sel_ckb", qb)):
-        c = q.mean() / vdd
+        c = bm.capacitance(q.mean(), vdd)
         print("cin_%s_fF = %.2f" % (name, c * 1e15))
         print("cin_%s_tau200_ps = %.2f" % (name, 200 * c * 1e12))
     print("phase_sel_fail_count = %d" % fails)
@@ -484,47 +426,65 @@ def chain_model(_a):
 
 # ---------------------------------------------------------------- self-test
 def selftest(_a):
+    """Known answers and bad inputs for the measurement functions this bench uses (ustapll.blockmeas);
+    tests/test_block_benches.py holds the same checks for pytest."""
+    import tempfile
     bad = 0
+
+    def check(ok, what):
+        nonlocal bad
+        if not ok:
+            bad += 1
+            print("# selftest: %s" % what)
+
+    def raises(fn, *args):
+        try:
+            fn(*args)
+        except (bm.BlockMeasError, WaveError):
+            return True
+        except Exception as e:  # noqa: BLE001 -- any other failure is a wrong kind of error
+            print("# selftest: %s raised %r" % (fn.__name__, e))
+            return False
+        return False
+
     t = np.linspace(0, 10e-9, 10001)
     # square wave, period 2 ns, rising at 0.5, 2.5, ...; known answer
     v = np.where(((t - 0.5e-9) % 2e-9) < 1e-9, 1.8, 0.0)
-    r = crossings(t, v, 0.9)
-    f = crossings(t, v, 0.9, rising=False)
-    if not (len(r) == 5 and abs(r[0] - 0.5e-9) < 2e-12 and np.allclose(np.diff(r), 2e-9, atol=2e-12)):
-        bad += 1
-        print("# selftest: rising crossings wrong")
-    if not (abs(f[0] - 1.5e-9) < 2e-12):   # a swapped edge would give 0.5 ns
-        bad += 1
-        print("# selftest: falling crossings wrong")
-    p = periods_in_cycles(r, 1e-9)
-    if not np.allclose(p, 2.0, atol=1e-3):  # a factor of 2 error would give 1 or 4
-        bad += 1
-        print("# selftest: periods wrong")
+    r = bm.edges(t, v, 1.8)
+    f = bm.edges(t, v, 1.8, "falling")
+    check(len(r) == 5 and abs(r[0] - 0.5e-9) < 2e-12 and np.allclose(np.diff(r), 2e-9, atol=2e-12),
+          "rising edges wrong")
+    check(len(f) == 5 and abs(f[0] - 1.5e-9) < 2e-12, "falling edges wrong")  # a swapped edge gives 0.5 ns
+    p = bm.periods_in_cycles(r, 1e-9)
+    check(np.allclose(p, 2.0, atol=1e-3), "periods wrong")  # a factor of 2 error would give 1 or 4
     # charge: a source delivering 1 mA for 10 ps -> 10 fC (sign: into + is negative)
     ti = np.linspace(0, 100e-12, 101)
     ii = np.where((ti >= 20e-12) & (ti < 30e-12), -1e-3, 0.0)
-    q = charge_per_rise(ti, ii, [0.0], 100e-12)
-    if abs(q[0] - 10e-15) > 0.6e-15:
-        bad += 1
-        print("# selftest: charge wrong (%g)" % q[0])
+    q = bm.charge_per_edge(ti, ii, [0.0], 100e-12)
+    check(abs(q[0] - 10e-15) < 0.01e-15, "charge wrong (%g)" % q[0])
+    check(raises(bm.charge_per_edge, ti, ii, [50e-12], 100e-12), "charge window past the end accepted")
     # preceding edge, unequal values in both orders
-    if not np.allclose(preceding([1.0, 3.0], [2.0, 3.5]), [1.0, 3.0]):
-        bad += 1
-        print("# selftest: preceding wrong")
+    check(np.allclose(bm.preceding([1.0, 3.0], [2.0, 3.5]), [1.0, 3.0]), "preceding wrong")
+    check(np.allclose(bm.preceding([1.0, 3.0], [3.5, 2.0]), [3.0, 1.0]), "preceding wrong (reversed)")
+    check(raises(bm.preceding, [1.0, 3.0], [0.5]), "time before the first edge accepted")
     # garbled and missing inputs must fail
     for args in ((t[:1], v[:1]), (t, v[:-1]), (t[::-1], v), (t, np.where(t > 5e-9, np.nan, v))):
-        try:
-            crossings(args[0], args[1], 0.9)
-            bad += 1
-            print("# selftest: garbled input accepted")
-        except ValueError:
-            pass
-    try:
-        periods_in_cycles([1.0], 1.0)
-        bad += 1
-        print("# selftest: single edge accepted")
-    except ValueError:
-        pass
+        check(raises(bm.edges, args[0], args[1], 1.8), "garbled input accepted")
+    check(raises(bm.periods_in_cycles, [1.0], 1.0), "single edge accepted")
+    # the wrdata reader: a good file, then an empty, a truncated and a non-numeric one
+    with tempfile.TemporaryDirectory() as d:
+        good = os.path.join(d, "good.txt")
+        with open(good, "w") as fh:
+            fh.write(" 0 0.1 0 -1e-3\n 1e-12 0.2 1e-12 -2e-3\n 2e-12 0.3 2e-12 -3e-3\n")
+        tt, ss = bm.read_wrdata_pairs(good, 2)
+        check(np.allclose(tt, [0, 1e-12, 2e-12]) and np.allclose(ss[:, 1], [-1e-3, -2e-3, -3e-3]),
+              "wrdata reader wrong")
+        for name, text in (("empty", ""), ("truncated", " 0 0.1 0 -1e-3\n 1e-12 0.2 1e-12\n"),
+                           ("garbled", " 0 0.1 0 -1e-3\n 1e-12 0.2x 1e-12 -2e-3\n")):
+            path = os.path.join(d, name + ".txt")
+            with open(path, "w") as fh:
+                fh.write(text)
+            check(raises(bm.read_wrdata_pairs, path, 2), "%s wrdata file accepted" % name)
     print("selftest_failures = %d" % bad)
     return 1 if bad else 0
 

@@ -10,17 +10,23 @@ fails. What it does, in order:
 2. Measures the VCO at the corner: bias, V2I and ring with clk_buf into 100 fF, the control node held by the
    preset ladder through the loop filter exactly as at the loop's start; bands 0 and 15, then the three bands
    around 930 MHz. The start band is the one whose frequency at the preset voltage is nearest N * f_ref = 930 MHz.
-3. Writes the loop deck of the corner: pll_core with every block as transistors, the reference from a pulse source
+3. Finds the operating point of the start: the bias, the V2I's reference input and the four pump slices at en = 1
+   with the start codes, the pump idle and cp at the preset voltage (a DC run). The pump's reference gates take
+   about 0.4 us to charge from a cold start (analog/bias.sp), which this bench does not spend: it starts near lock,
+   and cold start is the model's.
+4. Writes the loop deck of the corner: pll_core with every block as transistors, the reference from a pulse source
    through 50 Ohm and a kit inverter (100 ps edges), clk_out into 100 fF, the logic (ustapll_logic) in d_cosim, its
    clock inputs through kit buffers and adc_bridge, every output through dac_bridge and a kit buffer (sky130_fd_sc_hd
    buf_2) onto the pll_core pins. The start codes reach the logic through its register port: the start band, and
-   N + alpha = 9.3 at step 1/4 is the registers' reset value (K = 37, f = 200, MOD = 1000). The loop starts with
-   cp and vctrl at the preset voltage (initial conditions equal to the ladder's voltage) and the preset switches on;
-   the logic releases them after its preset count.
-4. Places the reference phase: two short probe runs of the same deck find the channels' mean edge at the release,
-   and the reference is shifted so that the phase error at the release is START_ERROR_NS (channels late). The main run
-   measures the start error it really had and prints it; lock is claimed only if it is at least 1 ns.
-5. Runs the main deck for a fixed count of reference cycles (RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES), writes
+   N + alpha = 9.3 at step 1/4 is the registers' reset value (K = 37, f = 200, MOD = 1000). The logic's reset
+   (rst_n falling at 20 ps) sets en and the reset codes at once. The loop starts with cp and vctrl at the preset
+   voltage (initial conditions equal to the ladder's voltage), the preset switches on, and the bias and pump nodes
+   at the operating point of step 3; the logic releases the preset after its preset count.
+5. Places the reference phase: a probe run of the same deck finds the channels' mean edge at the release, and the
+   reference is shifted so that the phase error at the release is START_ERROR_NS, its sign against the drift that
+   the start's frequency error causes. The main run measures the start error it really had and prints it; lock is
+   claimed only if it is at least 1 ns.
+6. Runs the main deck for a fixed count of reference cycles (RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES), writes
    the waveforms of the reference, the four channels, clk_out, cp, vctrl and the core's supply current, and measures
    them with ustapll.loopmeas.
 
@@ -139,10 +145,6 @@ def common_includes(header: Path, netlist: Path) -> str:
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 2. The VCO at the corner
-# ---------------------------------------------------------------------------------------------------------------
-
 def code_bits(value: int, width: int) -> list[int]:
     return [(value >> i) & 1 for i in range(width)]
 
@@ -238,7 +240,64 @@ def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[int,
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# 3. The loop deck
+# 3. The operating point of the start
+# ---------------------------------------------------------------------------------------------------------------
+
+# Nodes that the loop deck starts at their operating point: the bias's, the V2I's and the pump slices' own nodes and
+# the reference lines between them. The pump's reference gates take about 0.4 us to charge from a cold start
+# (analog/bias.sp, Figures), which the transistor loop does not spend; cold start is the model's.
+# Nodes inside devices (a resistor's own internal node) are taken too, and so is the V2I, whose reference mirror
+# sits on ib_v2i; the ring's nodes are not (their operating point is not the oscillation's).
+OP_NODE = re.compile(r"^(xcore\.(?:xbias|xcp[0-3]|xvco\.xv2i)\.[A-Za-z0-9_.]+|xcore\.ib_(?:v2i|cp[0-3]))$")
+
+
+def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band: int, vpreset: float) -> dict:
+    """Node voltages of the bias, the V2I's reference input and the four pump slices at the start: en = 1, the
+    start's band, kvco and cptrim, the pump idle (up and dn low) and cp at the preset voltage. The instance and
+    net names are pll_core's, under the loop deck's instance name xcore, so that they serve as its .ic."""
+    name = "start_op"
+    lvl = {1: "hi", 0: "lo"}
+    bits = ([lvl[b] for b in code_bits(band, 4)] + [lvl[b] for b in code_bits(start.RESET["kvco"], 2)] +
+            [lvl[b] for b in code_bits(start.RESET["cptrim"], 4)])
+    body = [
+        f"* ustapll loop bench, step 3: the operating point of the start (written by benches/loop/loop.py)",
+        common_includes(header, netlist),
+        f"vcore vdd 0 {vdd}",
+        f"vhi hi 0 {vdd}",
+        "vlo lo 0 0",
+        ".subckt op_env vdd hi lo band0 band1 band2 band3 kvco0 kvco1 cptrim0 cptrim1 cptrim2 cptrim3 cp",
+        "xbias vdd 0 hi cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
+        "xvco vdd 0 cp ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+    ]
+    body += [f"xcp{i} vdd 0 ib_cp{i} lo hi lo hi cp cp_slice" for i in range(4)]
+    body += [
+        ".ends op_env",
+        f"xcore vdd hi lo {' '.join(bits)} cp op_env",
+        f"vcp cp 0 {vpreset:.4f}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print all > {name}.txt",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(body) + "\n")
+    run_ngspice(deck, folder / f"{name}.log")
+    values = {}
+    for line in (folder / f"{name}.txt").read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and OP_NODE.match(parts[0].strip()):
+            values[parts[0].strip()] = float(parts[1])
+    needed = ["xcore.ib_v2i"] + [f"xcore.ib_cp{i}" for i in range(4)]
+    missing = [n for n in needed if n not in values]
+    if missing:
+        raise BenchError(f"the start's operating point lacks {missing}; see {folder / name}.log")
+    return values
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 4. The loop deck
 # ---------------------------------------------------------------------------------------------------------------
 
 LOGIC_IN = ["clk_ref", "clk_div", "rst_n", "reg_we"] + [f"reg_addr{i}" for i in range(4)] + \
@@ -270,11 +329,13 @@ def reference_pwl(vdd: float, ref_delay: float, cycles: int, step: float, step_c
 
 
 def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, band: int, ref_delay: float,
-              cycles: int, vpreset: float, name: str, step: float = 0.0) -> Path:
+              cycles: int, vpreset: float, op: dict, name: str, step: float = 0.0) -> Path:
     """Write the whole transistor loop deck. The reference rises at ref_delay + k T; from cycle STEP_CYCLE on
     (after the register writes, before the release, while the preset holds cp) it is shifted by step."""
     writes = register_writes(band)
-    # reset: low through the first falling edge (Verilator is two-state and sees no reset edge at time 0)
+    # reset: rst_n falls at time 0 in 2 ps (Verilator is two-state: an asynchronous reset needs an edge, and at
+    # time 0 its registers hold zeros), so that en and the reset codes reach the core within about 50 ps; it stays
+    # low through the first falling edge of clk_ref. Until then the core sees en = 0, as at the operating point.
     t_rst = ref_delay + 0.75 * T_REF
     # Register writes: values change at the reference's rising edges, so they are steady around the falling
     # edges on which the logic acts; write n is held during cycle n + 1.
@@ -306,7 +367,7 @@ def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, 
         "* the logic's clock inputs: kit buffers (its input pins) and adc_bridge",
         "xbclkref ref 0 0 vddb vddb l_clk_ref sky130_fd_sc_hd__buf_1",
         "xbclkdiv lead 0 0 vddb vddb l_clk_div sky130_fd_sc_hd__buf_1",
-        f"vrstn l_rst_n 0 {pwl([(0, 0), (t_rst, 0), (t_rst + edge, vdd)])}",
+        f"vrstn l_rst_n 0 {pwl([(0, vdd), (2e-12, 0), (t_rst, 0), (t_rst + edge, vdd)])}",
         f"vwe l_reg_we 0 {pwl(we)}",
     ]
     for i in range(4):
@@ -316,7 +377,7 @@ def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, 
     lines += [
         f".model adc_logic adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)",
         f".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 "
-        "t_rise=50e-12 t_fall=50e-12)",
+        "t_rise=10e-12 t_fall=10e-12)",
         "aadc [" + " ".join(f"l_{n}" for n in LOGIC_IN) + "] [" + " ".join(f"d_{n}" for n in LOGIC_IN) + "] adc_logic",
         start.cosim_instance(lib, [f"d_{n}" for n in LOGIC_IN], [f"d_{n}" for n in LOGIC_OUT]),
         "adac [" + " ".join(f"d_{n}" for n in TO_CORE) + "] [" + " ".join(f"l_{n}" for n in TO_CORE) + "] dac_logic",
@@ -329,8 +390,10 @@ def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, 
     lines += [
         f"xcore {ports} pll_core",
         "cload clk_out 0 100f",
-        "* start: cp and the filter at the preset voltage, as the preset switches hold them",
+        "* start: cp and the filter at the preset voltage, as the preset switches hold them; the bias and the",
+        "* pump slices at their operating point (step 3)",
         start.initial_conditions(vpreset, "" if "vco" in behavioural_blocks() else "xcore." + RING_NODE),
+        ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(op.items())),
         ".option method=trap",
         ".save v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) v(xcore.cp) "
         "v(lead) v(preset1) i(vcore)",
@@ -362,10 +425,10 @@ def release_time(data, vdd: float) -> float:
     return float(falls[0])
 
 
-def probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, tag) -> tuple[float, float]:
+def probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, op, tag) -> tuple[float, float]:
     """Run the start of the loop and return (release time, phase error at the first reference edge after it)."""
     cycles = start.RELEASE_CYCLES + 1
-    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, tag)
+    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, op, tag)
     run_ngspice(deck, folder / f"{tag}.log")
     data = wave.read_wrdata(folder / f"{tag}.txt")
     t_rel = release_time(data, vdd)
@@ -403,12 +466,16 @@ def main() -> int:
     print(f"start_vco_mhz = {freqs[band] / 1e6:.2f}")
     vpreset = start.preset_voltage(vdd, PRESET_CODE)
 
-    # 4. place the reference: a probe run of the start, then a phase step of the reference before the release
+    # 3. the operating point of the start
+    op = operating_point(folder, header, netlist, vdd, band, vpreset)
+    print(f"start_ib_cp0_v = {op['xcore.ib_cp0']:.4f}")
+
+    # 5. place the reference: a probe run of the start, then a phase step of the reference before the release
     # that sets the start error; its sign opposes the drift that the start's frequency error will cause.
     sign = 1.0 if freqs[band] >= F_TARGET else -1.0
     target = sign * START_ERROR_NS * 1e-9
     ref_delay = 2e-9
-    t_rel, err = probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, "probe")
+    t_rel, err = probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, op, "probe")
     if t_rel < ref_delay + (start.STEP_CYCLE + 1) * T_REF:
         raise BenchError(f"the preset was released at {t_rel * 1e9:.1f} ns, before the reference's phase step")
     step = err - target
@@ -416,9 +483,9 @@ def main() -> int:
     print(f"probe_phase_error_ps = {err * 1e12:.1f}")
     print(f"reference_step_ps = {step * 1e12:.1f}")
 
-    # 5. the main run
+    # 6. the main run
     cycles = start.RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
-    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, "loop", step=step)
+    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, op, "loop", step=step)
     text = run_ngspice(deck, folder / "loop.log")
     m = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
     if m:

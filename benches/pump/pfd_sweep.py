@@ -2,6 +2,8 @@
 import os
 import numpy as np
 
+from ustapll import blockmeas as bm  # run_pump.py puts the repository's python/ folder on sys.path
+
 STD = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                    'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 OFFSETS_PS = [-1000, -500, -300, -200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200, 300, 500, 1000]
@@ -17,21 +19,15 @@ def one(corner, hdr, run_deck, deck, offs_ps, vout=0.9, fbper_ns=10, tstop_ns=80
     if fbper_ns != 10:
         name += f'_per{fbper_ns:g}'.replace('.', 'p')
     vals = run_deck(name, txt)
-    for k in ('q_tot', 'tr5', 'tf5', 'qin_ref', 'qin_fb', 'up_r', 'dn_r'):
-        if k not in vals:
-            raise SystemExit(f'{name}: measurement {k} not found')
+    from run_pump import need
+    need(vals, ('q_tot', 'tr5', 'tf5', 'qin_ref', 'qin_fb', 'up_r', 'dn_r'), name)
     return vals
 
 
 def zero_cross(pin, q):
-    """Pin offset (ps) where the charge per cycle crosses zero (linear between neighbours)."""
-    order = np.argsort(pin)
-    pin, q = np.asarray(pin)[order], np.asarray(q)[order]
-    idx = np.where(np.sign(q[:-1]) != np.sign(q[1:]))[0]
-    if len(idx) != 1:
-        raise SystemExit(f'charge versus offset crosses zero {len(idx)} times (expected once)')
-    i = idx[0]
-    return pin[i] - q[i] * (pin[i + 1] - pin[i]) / (q[i + 1] - q[i])
+    """Pin offset (ps) where the charge per cycle crosses zero (linear between neighbours); see
+    ustapll.blockmeas.zero_cross. Anything but exactly one sign change raises."""
+    return bm.zero_cross(pin, q)
 
 
 def run(corner, hdr, run_deck, deck, pr):
@@ -41,11 +37,11 @@ def run(corner, hdr, run_deck, deck, pr):
     # the two bench inverters see different loads (ref drives four slices): measure the skew
     # they add at the pins and remove it, so that the offsets below are offsets at the pfd pins
     z0 = one(corner, hdr, run_deck, deck, 0)
-    skew = int(round((z0['tf5'] - z0['tr5']) * 1e12))
+    skew = int(round(bm.pin_offset_ps(z0['tr5'], z0['tf5'])))
     print(f'{corner}_bench_pin_skew_ps = {skew}')
     with ThreadPoolExecutor(2) as ex:
         res = list(ex.map(lambda o: one(corner, hdr, run_deck, deck, o - skew), OFFSETS_PS))
-    pin = np.array([(r['tf5'] - r['tr5']) * 1e12 for r in res])   # ref earlier -> positive
+    pin = np.array([bm.pin_offset_ps(r['tr5'], r['tf5']) for r in res])   # ref earlier -> positive
     q = np.array([r['q_tot'] / NCYC * 1e15 for r in res])          # fC per cycle into out
     for o, p, qq in zip(OFFSETS_PS, pin, q):
         tag = f'{o:+d}'.replace('+', 'p').replace('-', 'm')
@@ -57,30 +53,30 @@ def run(corner, hdr, run_deck, deck, pr):
     pin, q = pin[order], q[order]
     # gain and linearity: fit over |offset| <= 300 ps
     sel = np.abs(pin) <= 310
-    g, b = np.polyfit(pin[sel], q[sel], 1)
-    resid = q[sel] - (g * pin[sel] + b)
+    g, b, nonlin = bm.line_fit(pin[sel], q[sel])
     print(f'{corner}_pfd_gain_fc_per_ps = {g:.5g}')
     print(f'{corner}_pfd_gain_ideal_fc_per_ps = {10e-6 * 1e-12 * 1e15:.5g}')
-    print(f'{corner}_pfd_nonlin_max_fc = {np.max(np.abs(resid)):.4g}')
+    print(f'{corner}_pfd_nonlin_max_fc = {nonlin:.4g}')
     # small-offset gain (dead zone check): slope between -20 and +20 ps
     sm = np.abs(pin) <= 25
-    gs = np.polyfit(pin[sm], q[sm], 1)[0]
+    gs = bm.line_fit(pin[sm], q[sm])[0]
     print(f'{corner}_pfd_gain_small_fc_per_ps = {gs:.5g}')
     z = res[OFFSETS_PS.index(0)]
-    print(f'{corner}_pfd_up_width_at0_ps = {(z["up_f"] - z["up_r"]) * 1e12:.4g}')
-    print(f'{corner}_pfd_dn_width_at0_ps = {(z["dn_f"] - z["dn_r"]) * 1e12:.4g}')
+    print(f'{corner}_pfd_up_width_at0_ps = {bm.pulse_width(z["up_r"], z["up_f"]) * 1e12:.4g}')
+    print(f'{corner}_pfd_dn_width_at0_ps = {bm.pulse_width(z["dn_r"], z["dn_f"]) * 1e12:.4g}')
     print(f'{corner}_pfd_up_upb_skew_ps = {(z["upb_f"] - z["up_r"]) * 1e12:.4g}')
     print(f'{corner}_pfd_dn_dnb_skew_ps = {(z["dnb_f"] - z["dn_r"]) * 1e12:.4g}')
-    print(f'{corner}_pfd_cin_ref_ff = {z["qin_ref"] / v * 1e15:.4g}')
-    print(f'{corner}_pfd_cin_fb_ff = {z["qin_fb"] / v * 1e15:.4g}')
-    print(f'{corner}_pfd_slice_ivdd_ua = {-z["q_vdd"] / 50e-9 * 1e6:.4g}')
+    print(f'{corner}_pfd_cin_ref_ff = {bm.capacitance(z["qin_ref"], v) * 1e15:.4g}')
+    print(f'{corner}_pfd_cin_fb_ff = {bm.capacitance(z["qin_fb"], v) * 1e15:.4g}')
+    # q_vdd: the supply's branch charge from QFROM (30 ns) to TSTOP (80 ns)
+    print(f'{corner}_pfd_slice_ivdd_ua = {bm.supply_current(z["q_vdd"] / 50e-9) * 1e6:.4g}')
     print(f'{corner}_pfd_dmp_avg_minus_out_mv = {(z["dmp_avg"] - 0.9) * 1e3:.4g}')
     # static offset at the ends of the control-voltage window
     for vo in (0.6, 1.2):
         offs = [-40, -20, 0, 20, 40]
         with ThreadPoolExecutor(2) as ex:
             rr = list(ex.map(lambda o: one(corner, hdr, run_deck, deck, o - skew, vo), offs))
-        p2 = [(r['tf5'] - r['tr5']) * 1e12 for r in rr]
+        p2 = [bm.pin_offset_ps(r['tr5'], r['tf5']) for r in rr]
         q2 = [r['q_tot'] / NCYC * 1e15 for r in rr]
         tag = f'{vo:.1f}'.replace('.', 'p')
         print(f'{corner}_pfd_static_offset_vout{tag}_ps = {zero_cross(p2, q2):.4g}')

@@ -27,6 +27,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+# The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
+sys.path.insert(0, os.path.join(ROOT, 'python'))
+from ustapll import blockmeas as bm  # noqa: E402
 BENCH = os.path.join(ROOT, 'benches', 'pump')
 RUN = os.path.join(ROOT, 'build', 'pump')
 VDD = {'tt': 1.8, 'ss': 1.71, 'ff': 1.89}
@@ -60,11 +63,8 @@ def run_deck(name, text):
     open(path, 'w').write(text)
     p = subprocess.run(['ngspice', '-b', path], cwd=RUN, capture_output=True, text=True)
     open(os.path.join(RUN, name + '.log'), 'w').write(p.stdout + p.stderr)
-    vals = {}
-    for line in p.stdout.splitlines():
-        m = re.match(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)', line)
-        if m:
-            vals[m.group(1)] = float(m.group(2))
+    # name = value lines; a name missing, printed twice or not a number raises when it is looked up
+    vals = bm.parse_meas(p.stdout, path)
     if p.returncode != 0 or 'rror' in p.stderr and 'fatal' in p.stderr.lower():
         raise SystemExit(f'ngspice failed on {path} (rc={p.returncode})')
     return vals
@@ -79,9 +79,10 @@ def deck(template, **subs):
 
 
 def need(vals, keys, where):
-    miss = [k for k in keys if k not in vals]
-    if miss:
-        raise SystemExit(f'{where}: measurement(s) not found: {miss}')
+    try:
+        vals.need(keys)
+    except bm.MeasMissing as e:
+        raise SystemExit(f'{where}: measurement(s) not usable: {e}')
 
 
 def slice_dc(corner, mm=False, seed=1, ib=10e-6):
@@ -95,9 +96,10 @@ def slice_dc(corner, mm=False, seed=1, ib=10e-6):
         iu, idn = vals[f'iup_{vo}'], vals[f'idn_{vo}']
         r[f'i_up_{vo}_ua'] = iu * 1e6
         r[f'i_dn_{vo}_ua'] = idn * 1e6
-        r[f'mismatch_{vo}_pct'] = 200 * (iu - idn) / (iu + idn)
-    r['rout_up_mohm'] = 0.2 / (vals['iup_a'] - vals['iup_b']) / 1e6
-    r['rout_dn_mohm'] = 0.2 / (vals['idn_b'] - vals['idn_a']) / 1e6
+        r[f'mismatch_{vo}_pct'] = bm.mismatch_pct(iu, idn)
+    # out at 0.8 V (a) and 1.0 V (b): UP delivers iup into out, DN draws idn from it
+    r['rout_up_mohm'] = bm.rout_source(0.8, vals['iup_a'], 1.0, vals['iup_b']) / 1e6
+    r['rout_dn_mohm'] = bm.rout_sink(0.8, vals['idn_a'], 1.0, vals['idn_b']) / 1e6
     r['v_ib'] = vals['vib']
     r['v_nd'] = vals['vnd']
     r['v_dmp_up_on'] = vals['vdmp_up']
@@ -123,14 +125,14 @@ def lpf_check(corner):
         raise SystemExit('lpf.sp header does not state R1, C1, C2, R3, C3')
     r1, c1, c2, r3, c3 = [float(x) for x in m.groups()]
     p = (r1 * 1e3, c1 * 1e-12, c2 * 1e-12, r3 * 1e3, c3 * 1e-12, 30e-15)
-    worst = 0.0
+    ds = []
     for key, f in (('z_100k', 1e5), ('z_1m', 1e6), ('z_3m', 3e6), ('z_10m', 1e7)):
         z = abs(lf.zt(np.array([2j * np.pi * f]), *p)[0])
-        d = 100 * (vals[key] / z - 1)
-        worst = max(worst, abs(d))
+        d = bm.pct_error(vals[key], z)
+        ds.append(d)
         print(f'{corner}_lpf_{key}_kohm = {vals[key] / 1e3:.5g}')
         print(f'{corner}_lpf_{key}_vs_design_pct = {d:.3g}')
-    print(f'{corner}_lpf_worst_vs_design_pct = {worst:.3g}')
+    print(f'{corner}_lpf_worst_vs_design_pct = {bm.worst_abs(ds):.3g}')
 
 
 def pr(prefix, d):
@@ -156,14 +158,12 @@ def main():
         with ThreadPoolExecutor(MAXJOBS) as ex:
             res = list(ex.map(lambda s: slice_dc(c, True, s), seeds))
         for vo in ('0p6', '0p9', '1p2'):
-            x = np.array([r[f'mismatch_{vo}_pct'] for r in res])
-            mu, sd = x.mean(), x.std(ddof=1)
+            mu, sd, worst = bm.spread_3sigma([r[f'mismatch_{vo}_pct'] for r in res])
             print(f'{c}_mm_mean_{vo}_pct = {mu:.4g}')
             print(f'{c}_mm_sigma_{vo}_pct = {sd:.4g}')
-            print(f'{c}_mm_worst3sigma_{vo}_pct = {max(abs(mu + 3 * sd), abs(mu - 3 * sd)):.4g}')
-        iu = np.array([r['i_up_0p9_ua'] for r in res])
+            print(f'{c}_mm_worst3sigma_{vo}_pct = {worst:.4g}')
         print(f'{c}_mm_seeds = {len(seeds)}')
-        print(f'{c}_mm_iup_sigma_pct = {100 * iu.std(ddof=1) / iu.mean():.4g}')
+        print(f'{c}_mm_iup_sigma_pct = {bm.sigma_pct([r["i_up_0p9_ua"] for r in res]):.4g}')
     if a.what in ('pfd', 'all'):
         import pfd_sweep
         pfd_sweep.run(c, header(c), run_deck, deck, pr)

@@ -5,7 +5,8 @@ Runs bias + vco + clk_buf (analog/*.sp) in ngspice, one deck per band, three Vct
 (0.6, 0.9, 1.2 V), then a fine sweep (v930 -/+ 50 mV) on the band that puts 930 MHz nearest 0.9 V,
 where it also measures the supply currents of bias+vco and of clk_buf and the ck/ckb edges.
 Frequency is counted over NCYC ck cycles after NSTART start-up cycles. Prints `name = number`
-lines (GHz, MHz/V, percent, uA, mW, ps) and exits non-zero if any measurement is missing.
+lines (GHz, MHz/V, percent, uA, mW, ps) and exits non-zero if any measurement is missing or no
+band reaches 930 MHz.
 
 usage: python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE] [--bands 0-15] [--jobs 2]
 The corner header is FILE, else $SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; --temp
@@ -13,7 +14,10 @@ writes a copy with .temp changed. Simulations run in build/vco/.
 """
 import argparse, os, re, subprocess, sys
 from concurrent.futures import ThreadPoolExecutor
-import numpy as np
+
+# The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'python'))
+from ustapll import blockmeas as bm  # noqa: E402
 
 ap = argparse.ArgumentParser()
 ap.add_argument('corner')
@@ -70,20 +74,26 @@ def sim(band, vcs, fmin_guess, name):
     tstop = 2e-9 + (NSTART + NCYC + 2) / fmin_guess
     p = deck(band, vcs, tstop, name, 1.0 / (50 * 2.6 * fmin_guess))
     out = subprocess.run(['ngspice', '-b', p], cwd=run, capture_output=True, text=True).stdout
-    res = []
-    for blk in out.split('RESULT vc=')[1:]:
-        vc = float(blk.split()[0]); d = {'vc': vc}
-        for k in KEYS:
-            mm = re.search(rf'^{k} = ([-+0-9.eE]+)', blk, re.M)
-            d[k] = float(mm.group(1)) if mm else float('nan')
-        res.append(d)
-    if len(res) != len(vcs):
-        sys.stderr.write(f'simulation {name} failed\n' + out[-2000:])
-    bad = [d['vc'] for d in res if not np.isfinite(d['f'])]
-    if bad and fmin_guess > 0.1e9:
-        # too few cycles in the window (slow band): count again with a 3x longer window
-        redo = {d['vc']: d for d in sim(band, bad, fmin_guess / 3, name + '_slow')}
-        res = [redo.get(d['vc'], d) if not np.isfinite(d['f']) else d for d in res]
+    # one block per Vctrl point: the deck echoes 'RESULT vc=V' and prints KEYS (print prints all or none)
+    blocks = bm.result_blocks(out, 'RESULT vc=')
+    lost = [f'{v:g}' for v in vcs if f'{v:g}' not in blocks]
+    if lost:
+        sys.stderr.write(out[-2000:])
+        raise SystemExit(f'simulation {name} failed: no result for Vctrl {", ".join(lost)}')
+    res, redo = [], []
+    for v in vcs:
+        try:
+            d = bm.print_values(blocks[f'{v:g}'], KEYS, f'{name} Vctrl {v:g}')
+        except bm.BlockMeasError:
+            if fmin_guess <= 0.1e9:
+                raise
+            redo.append(v); res.append(None)  # too few cycles in the window (slow band)?
+            continue
+        d['vc'] = v; res.append(d)
+    if redo:
+        # count again with a 3x longer window
+        again = dict(zip(redo, sim(band, redo, fmin_guess / 3, name + '_slow')))
+        res = [again[v] if d is None else d for v, d in zip(vcs, res)]
     return res
 
 def bias_bench():
@@ -96,23 +106,18 @@ def bias_bench():
             s = s.replace(f'@C{b}@', f'{vdd if code >> b & 1 else 0:g}')
         p = os.path.join(run, f'biasdc_{tag}_c{code}.sp'); open(p, 'w').write(s)
         out = subprocess.run(['ngspice', '-b', p], cwd=run, capture_output=True, text=True).stdout
-        d = {}
-        for k in ('icp', 'iv', 'idd', 'ilo', 'ihi', 'off', 'offv', 'offdd'):
-            mm = re.search(rf'^{k} = ([-+0-9.eE]+)', out, re.M)
-            d[k] = float(mm.group(1)) if mm else float('nan')
-        res[code] = d
-    ok = all(np.isfinite(v) for d in res.values() for v in d.values())
+        res[code] = bm.print_values(out, ('icp', 'iv', 'idd', 'ilo', 'ihi', 'off', 'offv', 'offdd'), p)
     i8 = res[8]['icp']
     for code, d in res.items():
         print(f'ib_cp_c{code}_ua = {d["icp"]*1e6:.3f}')
-        print(f'ib_cp_c{code}_lin_err_pct = {100*(d["icp"]/i8/((8+code)/16) - 1):.2f}')
-        print(f'ib_cp_c{code}_compliance_pct = {100*abs(d["ihi"]-d["ilo"])/d["icp"]:.3f}')
+        print(f'ib_cp_c{code}_lin_err_pct = {bm.trim_lin_err_pct(d["icp"], i8, code, 8):.2f}')
+        print(f'ib_cp_c{code}_compliance_pct = {bm.compliance_pct(d["ilo"], d["ihi"], d["icp"]):.3f}')
     print(f'ib_v2i_ua = {res[8]["iv"]*1e6:.3f}')
     print(f'i_bias_supply_ua = {res[8]["idd"]*1e6:.2f}')
     print(f'off_ib_cp_na = {res[8]["off"]*1e9:.4f}')
     print(f'off_ib_v2i_na = {res[8]["offv"]*1e9:.4f}')
     print(f'off_supply_na = {res[8]["offdd"]*1e9:.4f}')
-    sys.exit(0 if ok else 1)
+    sys.exit(0)  # print_values raised if a value was missing
 
 if a.bias:
     bias_bench()
@@ -124,55 +129,52 @@ VC = [0.6, 0.9, 1.2]
 guess = lambda b: 0.45e9 + 0.03e9 * b
 with ThreadPoolExecutor(a.jobs) as ex:
     R = dict(zip(bands, ex.map(lambda b: sim(b, VC, guess(b), f'tune_{tag}_b{b}'), bands)))
-ok = True
 F = {}
 for b in bands:
     for d in R[b]:
         F[(b, d['vc'])] = d['f']
         print(f"f_b{b}_v{int(d['vc']*1000)} = {d['f']/1e9:.4f}")
-        if not np.isfinite(d['f']): ok = False
 for b in bands:
     span = F[(b, 1.2)] - F[(b, 0.6)]
     print(f'span_b{b} = {span/1e9:.4f}')
     if b + 1 in bands:
-        ov = (F[(b, 1.2)] - F[(b + 1, 0.6)]) / span
+        ov = bm.band_overlap(F[(b, 1.2)], F[(b + 1, 0.6)], F[(b, 0.6)])
         print(f'overlap_b{b}_b{b+1} = {100*ov:.1f}')
 if set(range(16)) <= set(bands):
-    ovs = [(F[(b, 1.2)] - F[(b + 1, 0.6)]) / (F[(b, 1.2)] - F[(b, 0.6)]) for b in range(15)]
-    print(f'overlap_min_pct = {100*min(ovs):.1f}')
+    ov_min = bm.min_max([bm.band_overlap(F[(b, 1.2)], F[(b + 1, 0.6)], F[(b, 0.6)]) for b in range(15)],
+                        'band overlaps')[0]
+    print(f'overlap_min_pct = {100*ov_min:.1f}')
     print(f'f_low_ghz = {F[(0, 0.6)]/1e9:.4f}')
     print(f'f_high_ghz = {F[(15, 1.2)]/1e9:.4f}')
-    print(f'coverage_ok = {int(F[(0,0.6)] <= 0.800e9 and F[(15,1.2)] >= 1.067e9 and min(ovs) >= 0.10)}')
+    print(f'coverage_ok = {int(bm.coverage_ok(F[(0, 0.6)], F[(15, 1.2)], ov_min))}')
 # band that puts 930 MHz nearest Vctrl 0.9 V
-cand = []
-for b in bands:
-    v = np.interp(0.93e9, [F[(b, 0.6)], F[(b, 0.9)], F[(b, 1.2)]], VC, left=np.nan, right=np.nan)
-    if np.isfinite(v): cand.append((abs(v - 0.9), b, v))
-if cand:
-    _, bs, v = min(cand)
-    fine = [round(v - 0.05, 3), round(v, 3), round(v + 0.05, 3)]
-    r = sim(bs, fine, 0.8e9, f'kvco_{tag}_b{bs}')
-    fs = np.array([d['f'] for d in r])
-    kv = (fs[2] - fs[0]) / 0.1
-    v930 = np.interp(0.93e9, fs, fine)
-    print(f'band_930 = {bs}')
-    print(f'vctrl_930 = {v930:.4f}')
-    print(f'kvco_mhz_per_v = {kv/1e6:.1f}')
-    d = r[1]
-    print(f'f_at_vctrl_930 = {d["f"]/1e9:.4f}')
-    print(f'i_bias_vco_ua = {-d["idd"]*1e6:.1f}')
-    print(f'i_clkbuf_ua = {-d["iddb"]*1e6:.1f}')
-    print(f'p_bias_vco_mw = {-d["idd"]*vdd*1e3:.3f}')
-    print(f'p_clkbuf_mw = {-d["iddb"]*vdd*1e3:.3f}')
-    print(f'vring = {d["vr"]:.3f}')
-    print(f'ck_min = {d["ckmin"]:.3f}')
-    print(f'ck_max = {d["ckmax"]:.3f}')
-    for k in ('tr', 'tf', 'trb', 'tfb', 'tro'):
-        print(f'{k}_ps = {d[k]*1e12:.1f}')
-    # Kvco across bands at 0.9 V from the coarse table
-    kb = [(F[(b, 1.2)] - F[(b, 0.6)]) / 0.6 / 1e6 for b in bands]
-    print(f'kvco_coarse_min = {min(kb):.1f}')
-    print(f'kvco_coarse_max = {max(kb):.1f}')
-else:
-    print('band_930 = nan'); ok = False
-sys.exit(0 if ok else 1)
+try:
+    bs, v = bm.pick_band(F, bands, VC, 0.93e9, 0.9)
+except bm.OutOfRange:
+    sys.stderr.write(f'run_vco: no band of {a.bands} reaches 930 MHz between {VC[0]} and {VC[-1]} V\n')
+    sys.exit(1)
+fine = [round(v - 0.05, 3), round(v, 3), round(v + 0.05, 3)]
+r = sim(bs, fine, 0.8e9, f'kvco_{tag}_b{bs}')
+fs = [d['f'] for d in r]
+kv = bm.line_fit(fine, fs)[0]      # least-squares slope over the three points
+v930 = bm.v_at_f(0.93e9, fine, fs)
+print(f'band_930 = {bs}')
+print(f'vctrl_930 = {v930:.4f}')
+print(f'kvco_mhz_per_v = {kv/1e6:.1f}')
+d = r[1]
+i_core, i_buf = bm.supply_current(d['idd']), bm.supply_current(d['iddb'])
+print(f'f_at_vctrl_930 = {d["f"]/1e9:.4f}')
+print(f'i_bias_vco_ua = {i_core*1e6:.1f}')
+print(f'i_clkbuf_ua = {i_buf*1e6:.1f}')
+print(f'p_bias_vco_mw = {i_core*vdd*1e3:.3f}')
+print(f'p_clkbuf_mw = {i_buf*vdd*1e3:.3f}')
+print(f'vring = {d["vr"]:.3f}')
+print(f'ck_min = {d["ckmin"]:.3f}')
+print(f'ck_max = {d["ckmax"]:.3f}')
+for k in ('tr', 'tf', 'trb', 'tfb', 'tro'):
+    print(f'{k}_ps = {d[k]*1e12:.1f}')
+# Kvco of each band from the coarse table (least-squares slope over 0.6, 0.9, 1.2 V)
+kb_lo, kb_hi = bm.min_max([bm.line_fit(VC, [F[(b, x)] for x in VC])[0] / 1e6 for b in bands], 'coarse Kvco')
+print(f'kvco_coarse_min = {kb_lo:.1f}')
+print(f'kvco_coarse_max = {kb_hi:.1f}')
+sys.exit(0)

@@ -32,6 +32,14 @@ python3 benches/div/run_div.py phase_sel --corner tt|ss|ff
 Each prints `name = number` lines and exits non-zero when a simulation or a check
 fails. `--reuse` re-analyses the output of an identical deck already run.
 
+Measurement: edges are `ustapll.wave.find_edges` at vdd/2 with a 0.1 vdd
+hysteresis band; the wrdata files, edge arithmetic, ratio and phase_sel checks
+and the charge per edge are functions in `python/ustapll/blockmeas.py`, tested by
+`make test` (`tests/test_block_benches.py`, which also runs `selftest`). A
+missing, truncated or garbled output file or too few edges stops the bench with
+an error; `ratio_K_period_cycles` is left out when no period of ratio K was
+judged (`ratio_K_ok = 0` then).
+
 What each bench checks:
 
 1. `ratios`: 1.25 GHz; ratio 9 for 4 periods, then each ratio 4..15 held for 4

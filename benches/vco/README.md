@@ -15,7 +15,10 @@
   Kvco, supply currents of bias+vco (vdd) and of clk_buf (its own supply), ck/ckb/clk_out edges.
 
 It prints `name = number` lines (GHz, MHz/V, percent, uA, mW, ps) and exits non-zero when a
-measurement is missing. `--bias` runs the bias DC bench instead (bias_dc.tpl: slice current at
-cptrim 0, 8, 15, linearity, compliance 0.6..1.3 V, power-down). The corner header is FILE, else
+measurement is missing or garbled or when no band reaches 930 MHz between 0.6 and 1.2 V. Kvco is
+the least-squares slope of f against Vctrl over the three points; the parsing and the figures are
+functions in python/ustapll/blockmeas.py, tested by `make test` (tests/test_block_benches.py).
+`--bias` runs the bias DC bench instead (bias_dc.tpl: slice current at cptrim 0, 8, 15,
+linearity, compliance 0.6..1.3 V, power-down). The corner header is FILE, else
 $SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; `--temp` writes a copy with .temp changed.
 One band (three Vctrl points) takes about 40 s of one core; a whole corner about 10.5 min.
