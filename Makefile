@@ -51,7 +51,7 @@ setup: $(VENV)/.done
 # The main job: the loop bench through signoff's one-bench runner, which supplies the corner's models and the cells.
 loop: check-corner tools setup cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	@if [ "$(CORNER)" = tt ]; then cp $(BUILD)/signoff/ustapll.sim.loop/spec/loop/tt/lock-transient.png docs/plots/lock-transient-tt.png && echo "wrote docs/plots/lock-transient-tt.png"; fi
+	@if [ "$(CORNER)" = tt ]; then mkdir -p docs/plots && cp $(BUILD)/signoff/ustapll.sim.loop/spec/loop/tt/lock-transient.png docs/plots/lock-transient-tt.png && echo "wrote docs/plots/lock-transient-tt.png"; fi
 
 test: setup
 	@bash tests/make/test_make.sh

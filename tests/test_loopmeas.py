@@ -512,3 +512,52 @@ def test_open_loop_phase_missing_channel_raises():
     t_ref, t_lead, chans, _ = _open_loop_trains(1e-9)
     with pytest.raises(lm.MeasError):
         lm.open_loop_phase(t_ref, t_lead, [chans[0], chans[1], chans[2], np.array([])], 0.0, 100e6)
+
+
+# ---- pfd_error -------------------------------------------------------------------------------------------
+
+def _slice(ref, ch, d_up=0.2e-9, d_dn=0.17e-9, overlap=0.18e-9, late_pairing=False):
+    """Edges of one tri-state PFD slice for one reference edge ``ref`` and a channel edge ``ch``: with the
+    channel first, DN rises at ch + d_dn and both fall when UP (ref + d_up) has been high for ``overlap``;
+    with the reference first, UP rises at ref + d_up and both fall ``overlap`` after DN rises."""
+    if ch < ref:
+        dn_r, up_r = ch + d_dn, ref + d_up
+        fall = up_r + overlap
+    else:
+        up_r, dn_r = ref + d_up, ch + d_dn
+        fall = dn_r + overlap
+    return (np.array([up_r]), np.array([fall]), np.array([dn_r]), np.array([fall + 2e-12]))
+
+
+def test_pfd_error_known_answers_and_sign():
+    r = 100e-9
+    early = _slice(r, r - 1.0e-9)
+    late = _slice(r, r + 1.0e-9)
+    e_early = lm.pfd_error(r, [early], 100e6)
+    e_late = lm.pfd_error(r, [late], 100e6)
+    # channel early by 1 ns: DN wins by 1 ns plus the delay difference (0.2 - 0.17 ns)
+    assert e_early == pytest.approx(-(1.0e-9 + 0.03e-9), abs=5e-12)
+    assert e_late == pytest.approx(1.0e-9 - 0.03e-9, abs=5e-12)
+    # a channel 8.7 ns after the reference edge: the PFD reports +8.7 ns, a whole period from -1.3 ns
+    wrapped = _slice(r, r + 8.7e-9)
+    assert lm.pfd_error(r, [wrapped], 100e6) == pytest.approx(8.7e-9 - 0.03e-9, abs=5e-12)
+    # the mean over slices, in both orders
+    assert lm.pfd_error(r, [early, late], 100e6) == pytest.approx(lm.pfd_error(r, [late, early], 100e6))
+    assert lm.pfd_error(r, [early, late], 100e6) == pytest.approx(-0.03e-9, abs=5e-12)
+
+
+def test_pfd_error_faults():
+    r = 100e-9
+    ok = _slice(r, r - 1e-9)
+    with pytest.raises(lm.MeasError):
+        lm.pfd_error(r, [], 100e6)
+    with pytest.raises(lm.MeasError):     # no UP pulse after the reference edge
+        lm.pfd_error(r + 5e-9, [ok], 100e6)
+    with pytest.raises(lm.MeasError):     # the DN pulse does not end with the UP pulse
+        lm.pfd_error(r, [(ok[0], ok[1], ok[2], ok[3] + 1e-9)], 100e6)
+    with pytest.raises(lm.MeasError):     # garbled edges
+        lm.pfd_error(r, [(ok[0], np.array([np.nan]), ok[2], ok[3])], 100e6)
+    with pytest.raises(lm.MeasError):
+        lm.pfd_error(r, [(ok[0], ok[1], ok[2])], 100e6)
+    with pytest.raises(lm.MeasError):
+        lm.pfd_error(r, [ok], 0.0)

@@ -8,24 +8,27 @@ fails. What it does, in order:
 
 1. Builds the logic's d_cosim library from rtl/ with Verilator (make cosim, into this run's folder).
 2. Measures the VCO at the corner: bias, V2I and ring with clk_buf into 100 fF, the control node held by the
-   preset ladder through the loop filter exactly as at the loop's start; bands 0 and 15, then the three bands
-   around 930 MHz. The start band is the one whose frequency at the preset voltage is nearest N * f_ref = 930 MHz.
-3. Finds the operating point of the start: the bias, the V2I's reference input and the four pump slices at en = 1
-   with the start codes, the pump idle and cp at the preset voltage (a DC run). The pump's reference gates take
-   about 0.4 us to charge from a cold start (analog/bias.sp), which this bench does not spend: it starts near lock,
-   and cold start is the model's.
+   preset ladder through the loop filter exactly as at the loop's start; bands 0 and 15 at the middle tap, then the
+   three bands around 930 MHz at each of the ladder's three taps. The start is the (band, preset code) whose
+   frequency is nearest N * f_ref = 930 MHz.
+3. Finds the operating point of the start: the bias, the V2I's reference input, the four pump slices, the filter
+   and the preset ladder at en = 1 with the start codes and the pump idle (a DC run). The pump's reference gates
+   take about 0.4 us to charge from a cold start (analog/bias.sp), which this bench does not spend: it starts near
+   lock, and cold start is the model's.
 4. Writes the loop deck of the corner: pll_core with every block as transistors, the reference from a pulse source
    through 50 Ohm and a kit inverter (100 ps edges), clk_out into 100 fF, the logic (ustapll_logic) in d_cosim, its
    clock inputs through kit buffers and adc_bridge, every output through dac_bridge and a kit buffer (sky130_fd_sc_hd
    buf_2) onto the pll_core pins. The start codes reach the logic through its register port: the start band, and
    N + alpha = 9.3 at step 1/4 is the registers' reset value (K = 37, f = 200, MOD = 1000). The logic's reset
-   (rst_n falling at 20 ps) sets en and the reset codes at once. The loop starts with cp and vctrl at the preset
-   voltage (initial conditions equal to the ladder's voltage), the preset switches on, and the bias and pump nodes
-   at the operating point of step 3; the logic releases the preset after its preset count.
-5. Places the reference phase: a probe run of the same deck finds the channels' mean edge at the release, and the
-   reference is shifted so that the phase error at the release is START_ERROR_NS, its sign against the drift that
-   the start's frequency error causes. The main run measures the start error it really had and prints it; lock is
-   claimed only if it is at least 1 ns.
+   (rst_n falling at time 0) sets en and the reset codes at once; the writes then set the start's preset code and
+   band. The loop starts with the bias, pump, filter and vctrl at the operating point of step 3 (cp and vctrl at the
+   voltage that the ladder holds) and the preset switches on; the logic releases the preset after its preset count.
+5. Places the reference phase: a probe run of the same deck gives the VCO's frequency and the PFDs' error (UP width
+   minus DN width, ustapll.loopmeas.pfd_error) at the release. A tri-state PFD pairs edges by their order, so the
+   error it acts on can be a whole period away from the channels' nearest edges; the reference is therefore
+   shifted, before the release, by the step that takes the PFDs' error to START_ERROR_NS with the sign of
+   start_target. The main run measures the start error it really had, from the PFDs and from the channels; lock
+   is claimed only if both are at least 1 ns.
 6. Runs the main deck for a fixed count of reference cycles (RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES), writes
    the waveforms of the reference, the four channels, clk_out, cp, vctrl and the core's supply current, and measures
    them with ustapll.loopmeas.
@@ -58,21 +61,22 @@ from ustapll import loopmeas, wave  # noqa: E402
 
 F_REF = 100e6
 RATIO = 9.3                      # N + alpha
-F_TARGET = F_REF * RATIO
+F_TARGET = float(round(F_REF * RATIO))   # 930 MHz exactly (9.3 has no exact binary form)
 T_REF = 1 / F_REF
 MAX_STEP = 1 / (F_TARGET * 50)   # 50 steps a VCO cycle
 HOLD_CYCLES = 20
-SETTLE_CYCLES = int(os.environ.get("USTAPLL_SETTLE_CYCLES", "110"))
-START_ERROR_NS = 1.6             # channels late at the release; at least 1 ns is required
+# Reference cycles from the release to the hold: the linear loop (budget/loop_filter.py, tt) meets the lock criterion
+# 0.49..0.63 us after a 1.3 ns start error with up to 3 MHz of start frequency error.
+SETTLE_CYCLES = int(os.environ.get("USTAPLL_SETTLE_CYCLES", "55"))
+START_ERROR_NS = 1.3             # magnitude at the release (sign: start_error_sign); at least 1 ns is required
 MIN_START_ERROR_NS = 1.0
+CROSS_NS = 3.0                   # a PFD error within this of zero may be stepped through zero
 LOCK_WINDOW_PS = 150.0
 DRIFT_PS = 30.0
 FREQ_TOL = 1e-3
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["mmd.sp", "vco.sp", "pll_core.sp"]
-# Preset code of the start (one-hot, the middle ladder voltage) and the logic's preset count after reset.
-PRESET_CODE = 0b010
 # Clock-pin input capacitance of mmd plus phase_sel on ck, and of phase_sel on ckb (benches/div, tt), as the
 # VCO scan's loads.
 CK_LOAD_F = 30e-15
@@ -129,14 +133,15 @@ def behavioural_blocks() -> list[str]:
     return names
 
 
-def common_includes(header: Path, netlist: Path) -> str:
-    """The .include lines of a deck: models, the cells (less any behavioural ones), kit cells and the levels."""
+def common_includes(header: Path, netlist: Path, folder: Path) -> str:
+    """The .include lines of a deck: models, the cells (less any behavioural ones, written to this run's folder),
+    kit cells and the levels."""
     beh = behavioural_blocks()
     if beh:
         text = netlist.read_text()
         for name in beh:
             text = re.sub(rf"^\.subckt {name}\s.*?^\.ends[^\n]*\n", "", text, flags=re.S | re.M)
-        netlist = netlist.with_name("cells-transistor-part.spice")
+        netlist = folder / "cells-transistor-part.spice"
         netlist.write_text(text)
     lines = [f".include {header}", f".include {netlist}", f".include {KIT_CELLS}"]
     levels = [n for n in LEVELS if n[:-3] not in beh]
@@ -153,22 +158,25 @@ def code_bits(value: int, width: int) -> list[int]:
 # 2. The VCO at the corner
 # ---------------------------------------------------------------------------------------------------------------
 
-def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, bands: list[int], name: str) -> dict:
-    """Frequency of ck (Hz) at the preset voltage for each listed band, one copy of the oscillator's
-    surroundings a band in one deck: its own bias (en = 1, the start's cptrim), V2I and ring at the start's
-    kvco, clk_buf into 100 fF, the divider's and phase selector's clock-pin capacitance on ck and ckb, and the
-    filter held by the preset ladder. Frequency from rising edges 5 to 20 (15 cycles) after start-up."""
+PRESET_CODES = (0b001, 0b010, 0b100)    # the ladder's three taps, one-hot
+
+
+def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, points: list[tuple[int, int]],
+                  name: str) -> dict:
+    """Frequency of ck (Hz) for each listed (band, preset code), one copy of the oscillator's surroundings a point
+    in one deck: its own bias (en = 1, the start's cptrim), V2I and ring at the start's kvco, clk_buf into 100 fF,
+    the divider's and phase selector's clock-pin capacitance on ck and ckb, and the filter held by the preset
+    ladder at that code. Frequency from rising edges 5 to 20 (15 cycles) after start-up."""
     deck = folder / f"{name}.sp"
     codes = start.RESET
     lvl = {1: "hi", 0: "lo"}
     k = [lvl[b] for b in code_bits(codes["kvco"], 2)]
     c = [lvl[b] for b in code_bits(codes["cptrim"], 4)]
-    p = [lvl[b] for b in code_bits(PRESET_CODE, 3)]
-    vp = start.preset_voltage(vdd, PRESET_CODE)
     beh = behavioural_blocks()
     body = [
-        f"* ustapll loop bench, step 2: the VCO at the corner, bands {bands} (written by benches/loop/loop.py)",
-        common_includes(header, netlist),
+        f"* ustapll loop bench, step 2: the VCO at the corner, (band, preset code) {points} "
+        "(written by benches/loop/loop.py)",
+        common_includes(header, netlist, folder),
         f"vcore vdd 0 {vdd}",
         f"vbench vddb 0 {vdd}",
         "* codes from DC levels through kit buffers, as the logic's outputs reach the blocks",
@@ -176,7 +184,7 @@ def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, bands: 
         "vlo l_lo 0 0",
         "xbhi l_hi 0 0 vddb vddb hi sky130_fd_sc_hd__buf_2",
         "xblo l_lo 0 0 vddb vddb lo sky130_fd_sc_hd__buf_2",
-        ".subckt scan_env vdd hi lo band0 band1 band2 band3 ck",
+        ".subckt scan_env vdd hi lo band0 band1 band2 band3 preset0 preset1 preset2 ck",
         f"xbias vdd 0 hi {c[0]} {c[1]} {c[2]} {c[3]} ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
         "* the pump slices' reference inputs (a diode-connected PMOS each) are left out: the pump lines are",
         "* mirrored apart from the V2I's and do not move its current",
@@ -186,17 +194,21 @@ def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, bands: 
         "* the divider's and the phase selector's clock pins as their measured input capacitance",
         f"c_in_ck ck 0 {CK_LOAD_F:.4g}", f"c_in_ckb ckb 0 {CKB_LOAD_F:.4g}",
         "xlpf 0 cp vctrl lpf",
-        f"xpre vdd 0 {p[0]} {p[1]} {p[2]} cp vctrl_preset",
+        "xpre vdd 0 preset0 preset1 preset2 cp vctrl_preset",
         "c_w_ck ck 0 20f", "c_w_ckb ckb 0 15f",
         ".ends scan_env",
     ]
     ics = []
-    for band in bands:
-        bits = [lvl[b] for b in code_bits(band, 4)]
-        body.append(f"xs{band} vdd hi lo {' '.join(bits)} ck{band} scan_env")
-        ics += [f"v(xs{band}.cp)={vp:.4f}", f"v(xs{band}.vctrl)={vp:.4f}", f"v(xs{band}.xlpf.n1)={vp:.4f}"]
+    tags = {}
+    for band, code in points:
+        tag = f"b{band}p{code}"
+        tags[(band, code)] = tag
+        bits = [lvl[b] for b in code_bits(band, 4)] + [lvl[b] for b in code_bits(code, 3)]
+        vp = start.preset_voltage(vdd, code)
+        body.append(f"xs{tag} vdd hi lo {' '.join(bits)} ck{tag} scan_env")
+        ics += [f"v(xs{tag}.cp)={vp:.4f}", f"v(xs{tag}.vctrl)={vp:.4f}", f"v(xs{tag}.xlpf.n1)={vp:.4f}"]
         if "vco" not in beh:
-            ics.append(f"v(xs{band}.{RING_NODE})=0")
+            ics.append(f"v(xs{tag}.{RING_NODE})=0")
     body += [
         ".ic " + " ".join(ics),
         ".option method=trap",
@@ -207,7 +219,7 @@ def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, bands: 
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata " + name + ".txt " + " ".join(f"v(ck{b})" for b in bands),
+        "wrdata " + name + ".txt " + " ".join(f"v(ck{t})" for t in tags.values()),
         ".endc",
         ".end",
     ]
@@ -215,28 +227,37 @@ def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, bands: 
     run_ngspice(deck, folder / f"{name}.log")
     data = wave.read_wrdata(folder / f"{name}.txt")
     freqs = {}
-    for band in bands:
-        edges = wave.find_edges(data.time, data[f"v(ck{band})"], vdd / 2, 0.1 * vdd, "rising")
+    for point, tag in tags.items():
+        edges = wave.find_edges(data.time, data[f"v(ck{tag})"], vdd / 2, 0.1 * vdd, "rising")
         if len(edges) < 21:
-            raise BenchError(f"the VCO at band {band} gave {len(edges)} rising edges in 50 ns (21 needed)")
-        freqs[band] = 15 / (edges[20] - edges[5])
+            raise BenchError(f"the VCO at band {point[0]}, preset code {point[1]:03b} gave {len(edges)} rising "
+                             "edges in 50 ns (21 needed)")
+        freqs[point] = 15 / (edges[20] - edges[5])
     return freqs
 
 
-def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[int, float]:
-    """The bands' frequencies at the preset voltage, enough of them to pick the start band: bands 0 and 15
-    first, then the three bands around the one that a straight line between them puts at 930 MHz (the band
-    current is linear in the code). Fails if 930 MHz lies outside bands 0..15."""
-    freqs = vco_scan_deck(folder, header, netlist, vdd, [0, 15], "vco_scan_ends")
-    lo, hi = freqs[0], freqs[15]
+def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[tuple[int, int], float]:
+    """The VCO's frequency at enough (band, preset code) points to pick the start: bands 0 and 15 at the middle
+    tap first, then the three bands around the one that a straight line between them puts at 930 MHz (the band
+    current is linear in the code), each at the ladder's three taps. Fails if 930 MHz lies outside bands 0..15."""
+    mid = 0b010
+    freqs = vco_scan_deck(folder, header, netlist, vdd, [(0, mid), (15, mid)], "vco_scan_ends")
+    lo, hi = freqs[(0, mid)], freqs[(15, mid)]
     if not lo < F_TARGET < hi:
-        raise BenchError(f"930 MHz is outside the bands at the preset voltage: band 0 {lo / 1e6:.1f} MHz, "
+        raise BenchError(f"930 MHz is outside the bands at the middle preset voltage: band 0 {lo / 1e6:.1f} MHz, "
                          f"band 15 {hi / 1e6:.1f} MHz")
     guess = round(15 * (F_TARGET - lo) / (hi - lo))
-    near = sorted({min(15, max(0, guess + d)) for d in (-1, 0, 1)} - {0, 15})
-    if near:
-        freqs.update(vco_scan_deck(folder, header, netlist, vdd, near, "vco_scan_near"))
+    bands = sorted({min(15, max(0, guess + d)) for d in (-1, 0, 1)})
+    near = [(b, code) for b in bands for code in PRESET_CODES if (b, code) not in freqs]
+    freqs.update(vco_scan_deck(folder, header, netlist, vdd, near, "vco_scan_near"))
     return freqs
+
+
+def pick_start(freqs: dict[tuple[int, int], float]) -> tuple[int, int]:
+    """The (band, preset code) whose frequency is nearest 930 MHz; of two equally near, the lower band."""
+    if not freqs:
+        raise BenchError("no VCO point was measured")
+    return min(sorted(freqs), key=lambda point: abs(freqs[point] - F_TARGET))
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -251,29 +272,32 @@ def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[int,
 OP_NODE = re.compile(r"^(xcore\.(?:xbias|xcp[0-3]|xvco\.xv2i)\.[A-Za-z0-9_.]+|xcore\.ib_(?:v2i|cp[0-3]))$")
 
 
-def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band: int, vpreset: float) -> dict:
-    """Node voltages of the bias, the V2I's reference input and the four pump slices at the start: en = 1, the
-    start's band, kvco and cptrim, the pump idle (up and dn low) and cp at the preset voltage. The instance and
-    net names are pll_core's, under the loop deck's instance name xcore, so that they serve as its .ic."""
+def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band: int, code: int) -> dict:
+    """Node voltages at the start: the bias, the V2I's reference input, the four pump slices, the filter and the
+    preset ladder at en = 1 with the start's band, kvco, cptrim and preset code, the pump idle (up and dn low). The
+    instance and net names are pll_core's, under the loop deck's instance name xcore, so that they serve as its
+    .ic; cp, the filter's node n1 and vctrl come out at the voltage that the ladder really holds."""
     name = "start_op"
     lvl = {1: "hi", 0: "lo"}
     bits = ([lvl[b] for b in code_bits(band, 4)] + [lvl[b] for b in code_bits(start.RESET["kvco"], 2)] +
-            [lvl[b] for b in code_bits(start.RESET["cptrim"], 4)])
+            [lvl[b] for b in code_bits(start.RESET["cptrim"], 4)] + [lvl[b] for b in code_bits(code, 3)])
     body = [
-        f"* ustapll loop bench, step 3: the operating point of the start (written by benches/loop/loop.py)",
-        common_includes(header, netlist),
+        "* ustapll loop bench, step 3: the operating point of the start (written by benches/loop/loop.py)",
+        common_includes(header, netlist, folder),
         f"vcore vdd 0 {vdd}",
         f"vhi hi 0 {vdd}",
         "vlo lo 0 0",
-        ".subckt op_env vdd hi lo band0 band1 band2 band3 kvco0 kvco1 cptrim0 cptrim1 cptrim2 cptrim3 cp",
+        ".subckt op_env vdd hi lo band0 band1 band2 band3 kvco0 kvco1 cptrim0 cptrim1 cptrim2 cptrim3 "
+        "preset0 preset1 preset2",
         "xbias vdd 0 hi cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
-        "xvco vdd 0 cp ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+        "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
     ]
     body += [f"xcp{i} vdd 0 ib_cp{i} lo hi lo hi cp cp_slice" for i in range(4)]
     body += [
+        "xlpf 0 cp vctrl lpf",
+        "xpre vdd 0 preset0 preset1 preset2 cp vctrl_preset",
         ".ends op_env",
-        f"xcore vdd hi lo {' '.join(bits)} cp op_env",
-        f"vcp cp 0 {vpreset:.4f}",
+        f"xcore vdd hi lo {' '.join(bits)} op_env",
         ".control",
         "set num_threads=1",
         "op",
@@ -287,13 +311,17 @@ def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band:
     values = {}
     for line in (folder / f"{name}.txt").read_text().splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and OP_NODE.match(parts[0].strip()):
+        if len(parts) == 2 and (OP_NODE.match(parts[0].strip()) or parts[0].strip() in FILTER_NODES):
             values[parts[0].strip()] = float(parts[1])
-    needed = ["xcore.ib_v2i"] + [f"xcore.ib_cp{i}" for i in range(4)]
+    needed = ["xcore.ib_v2i"] + [f"xcore.ib_cp{i}" for i in range(4)] + list(FILTER_NODES)
     missing = [n for n in needed if n not in values]
     if missing:
         raise BenchError(f"the start's operating point lacks {missing}; see {folder / name}.log")
     return values
+
+
+# The filter's nodes in the operating-point deck, and their names in the loop deck (vctrl is a pin of pll_core).
+FILTER_NODES = {"xcore.cp": "xcore.cp", "xcore.xlpf.n1": "xcore.xlpf.n1", "xcore.vctrl": "vctrl"}
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -312,9 +340,9 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def register_writes(band: int) -> list[tuple[int, int]]:
+def register_writes(band: int, code: int) -> list[tuple[int, int]]:
     """(address, data) pairs that set the start codes; each is written in its own reference cycle."""
-    return start.writes(band=band)
+    return start.writes(band=band, preset_code=code)
 
 
 def reference_pwl(vdd: float, ref_delay: float, cycles: int, step: float, step_cycle: int) -> str:
@@ -328,11 +356,11 @@ def reference_pwl(vdd: float, ref_delay: float, cycles: int, step: float, step_c
     return pwl(pts)
 
 
-def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, band: int, ref_delay: float,
-              cycles: int, vpreset: float, op: dict, name: str, step: float = 0.0) -> Path:
+def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, band: int, code: int,
+              ref_delay: float, cycles: int, op: dict, name: str, step: float = 0.0) -> Path:
     """Write the whole transistor loop deck. The reference rises at ref_delay + k T; from cycle STEP_CYCLE on
     (after the register writes, before the release, while the preset holds cp) it is shifted by step."""
-    writes = register_writes(band)
+    writes = register_writes(band, code)
     # reset: rst_n falls at time 0 in 2 ps (Verilator is two-state: an asynchronous reset needs an edge, and at
     # time 0 its registers hold zeros), so that en and the reset codes reach the core within about 50 ps; it stays
     # low through the first falling edge of clk_ref. Until then the core sees en = 0, as at the operating point.
@@ -355,7 +383,7 @@ def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, 
     t_stop = ref_delay + (cycles + 0.6) * T_REF + step
     lines = [
         f"* ustapll loop bench: the whole loop as transistors at the corner, {name} (written by benches/loop/loop.py)",
-        common_includes(header, netlist),
+        common_includes(header, netlist, folder),
         f"vcore vdd 0 {vdd}",
         "* the bench's own supply: the reference's kit inverter and the logic's kit buffers (not counted as power)",
         f"vbench vddb 0 {vdd}",
@@ -392,11 +420,11 @@ def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, 
         "cload clk_out 0 100f",
         "* start: cp and the filter at the preset voltage, as the preset switches hold them; the bias and the",
         "* pump slices at their operating point (step 3)",
-        start.initial_conditions(vpreset, "" if "vco" in behavioural_blocks() else "xcore." + RING_NODE),
-        ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(op.items())),
+        start.initial_conditions({FILTER_NODES.get(n, n): v for n, v in op.items()},
+                                 "" if "vco" in behavioural_blocks() else "xcore." + RING_NODE),
         ".option method=trap",
         ".save v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) v(xcore.cp) "
-        "v(lead) v(preset1) i(vcore)",
+        "v(lead) v(preset0) v(preset1) v(preset2) i(vcore) " + PFD_VECTORS,
         f".tran {MAX_STEP:.4g} {t_stop:.6g}",
         ".control",
         "set num_threads=1",
@@ -405,7 +433,7 @@ def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, 
         "set wr_vecnames",
         "option numdgt=12",
         f"wrdata {name}.txt v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) "
-        "v(xcore.cp) v(lead) v(preset1) i(vcore)",
+        "v(xcore.cp) v(lead) v(preset0) v(preset1) v(preset2) i(vcore) " + PFD_VECTORS,
         "rusage all",
         ".endc",
         ".end",
@@ -416,26 +444,83 @@ def loop_deck(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float, 
 
 
 CH = "v(xcore.ch0),v(xcore.ch1),v(xcore.ch2),v(xcore.ch3)"
+PFD_VECTORS = " ".join(f"v(xcore.up{i}) v(xcore.dn{i})" for i in range(4))
 
 
-def release_time(data, vdd: float) -> float:
-    falls = wave.find_edges(data.time, data["v(preset1)"], vdd / 2, 0.1 * vdd, "falling")
+def pfd_error_at(data, vdd: float, t_edge: float) -> float:
+    """The four PFD slices' mean (UP width - DN width) at the reference edge t_edge: the error the pump acts on."""
+    slices = []
+    for i in range(4):
+        up, dn = data[f"v(xcore.up{i})"], data[f"v(xcore.dn{i})"]
+        slices.append(tuple(wave.find_edges(data.time, v, vdd / 2, 0.1 * vdd, kind)
+                            for v, kind in ((up, "rising"), (up, "falling"), (dn, "rising"), (dn, "falling"))))
+    return loopmeas.pfd_error(t_edge, slices, F_REF)
+
+
+def release_time(data, vdd: float, code: int, after: float) -> float:
+    """The release: the first falling edge, after time `after` (the restart), of the preset line of the start's
+    one-hot code (that line rises at the code's write and falls when the logic releases the preset)."""
+    line = f"v(preset{code.bit_length() - 1})"
+    falls = wave.find_edges(data.time, data[line], vdd / 2, 0.1 * vdd, "falling")
+    falls = falls[falls > after]
     if len(falls) == 0:
-        raise BenchError("the preset was never released (preset1 never fell)")
+        raise BenchError(f"the preset was never released ({line} never fell after {after * 1e9:.1f} ns)")
     return float(falls[0])
 
 
-def probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, op, tag) -> tuple[float, float]:
-    """Run the start of the loop and return (release time, phase error at the first reference edge after it)."""
+def restart_time(ref_delay: float, writes: int) -> float:
+    """The falling reference edge at which the last register write (the restart) shows at the logic's outputs:
+    write n (from 0) is held during cycle n + 1 and its code reaches the outputs at the falling edge of cycle n + 2
+    (loop deck, the preset code's line rises at ref_delay + 2.5 T)."""
+    return ref_delay + (writes + 1.5) * T_REF
+
+
+def probe(folder, header, netlist, lib, vdd, band, code, ref_delay, op, tag) -> tuple[float, float, float, float]:
+    """Run the start of the loop and return (release time, the channels' phase error at the first reference edge
+    after it or None where it is undefined, the VCO's mean frequency over the two reference cycles before the
+    release, the PFDs' error at that edge)."""
     cycles = start.RELEASE_CYCLES + 1
-    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, op, tag)
+    deck = loop_deck(folder, header, netlist, lib, vdd, band, code, ref_delay, cycles, op, tag)
     run_ngspice(deck, folder / f"{tag}.log")
     data = wave.read_wrdata(folder / f"{tag}.txt")
-    t_rel = release_time(data, vdd)
+    t_rel = release_time(data, vdd, code, restart_time(ref_delay, len(register_writes(band, code))))
     t_ref = wave.find_edges(data.time, data["v(ref)"], vdd / 2, 0.1 * vdd, "rising")
     t_lead = wave.find_edges(data.time, data["v(lead)"], vdd / 2, 0.1 * vdd, "rising")
     t_ch = [wave.find_edges(data.time, data[c], vdd / 2, 0.1 * vdd, "rising") for c in CH.split(",")]
-    return t_rel, loopmeas.open_loop_phase(t_ref, t_lead, t_ch, t_rel, F_REF)
+    t_out = wave.find_edges(data.time, data["v(clk_out)"], vdd / 2, 0.1 * vdd, "rising")
+    f_rel = loopmeas.vco_frequency(t_out, t_rel - 2 * T_REF, t_rel)
+    first = t_ref[t_ref >= t_rel]
+    if first.size == 0:
+        raise BenchError("the probe run ends before the first reference edge after the release")
+    try:   # the channels' nearest-edge error, printed beside the PFDs'; near half a period it is undefined
+        nearest = loopmeas.open_loop_phase(t_ref, t_lead, t_ch, t_rel, F_REF)
+    except loopmeas.MeasError as error:
+        print(f"note: probe: no nearest-edge phase error ({error})")
+        nearest = None
+    return t_rel, nearest, f_rel, pfd_error_at(data, vdd, float(first[0]))
+
+
+def start_error_sign(f_release: float) -> float:
+    """Sign of the start phase error (mean channel edge minus reference edge) that settles fastest. A VCO fast at
+    the release needs vctrl lower, so the channels start early (error < 0): the pump's first pulses then lower
+    vctrl, and the filter's integrating capacitor takes the charge that the frequency error needs. With the other
+    sign the loop first drives vctrl the wrong way and settles through the filter's zero: `python3
+    budget/phase_step.py --kvco-mhz-per-v 284.3 --icp-ua 40.33 --n 9.3 --df-mhz 0.9 --step-ns S` gives the lock
+    criterion met 489 ns after the release for S = -1.3 and 1093 ns for S = +1.6 (linear model, tt)."""
+    if not f_release > 0:
+        raise BenchError(f"the VCO's frequency at the release is not a frequency: {f_release}")
+    return -1.0 if f_release > F_TARGET else 1.0
+
+
+def start_target(pfd_probe: float, f_release: float) -> float:
+    """The PFDs' error (seconds) that the reference step aims at for the release. A tri-state PFD pairs edges by
+    their order, so the step must move its error without carrying it past a whole period: the target keeps the
+    sign of the probe's PFD error, unless that error is within CROSS_NS of zero, where crossing zero is safe
+    and the sign that settles fastest (start_error_sign) is taken."""
+    if not abs(pfd_probe) < T_REF:
+        raise BenchError(f"the probe's PFD error {pfd_probe * 1e9:.3f} ns is not within one reference period")
+    sign = start_error_sign(f_release) if abs(pfd_probe) <= CROSS_NS * 1e-9 else (1.0 if pfd_probe > 0 else -1.0)
+    return sign * START_ERROR_NS * 1e-9
 
 
 def main() -> int:
@@ -457,52 +542,64 @@ def main() -> int:
     if behavioural_blocks():
         print(f"note: development run, behavioural blocks: {','.join(behavioural_blocks())}")
 
-    # 2. the VCO at the corner
+    # 2. the VCO at the corner, and the start: the (band, preset tap) nearest 930 MHz
     freqs = vco_scan(folder, header, netlist, vdd)
-    for band, f in sorted(freqs.items()):
-        print(f"vco_band{band}_mhz = {f / 1e6:.2f}")
-    band = min(freqs, key=lambda b: abs(freqs[b] - F_TARGET))
+    for (b, code), f in sorted(freqs.items()):
+        print(f"vco_band{b}_preset{code:03b}_mhz = {f / 1e6:.2f}")
+    band, code = pick_start(freqs)
     print(f"start_band = {band}")
-    print(f"start_vco_mhz = {freqs[band] / 1e6:.2f}")
-    vpreset = start.preset_voltage(vdd, PRESET_CODE)
+    print(f"start_preset_code = {code}")
+    print(f"start_vco_mhz = {freqs[(band, code)] / 1e6:.2f}")
 
     # 3. the operating point of the start
-    op = operating_point(folder, header, netlist, vdd, band, vpreset)
+    op = operating_point(folder, header, netlist, vdd, band, code)
+    print(f"start_vctrl_v = {op['xcore.vctrl']:.4f}")
     print(f"start_ib_cp0_v = {op['xcore.ib_cp0']:.4f}")
 
-    # 5. place the reference: a probe run of the start, then a phase step of the reference before the release
-    # that sets the start error; its sign opposes the drift that the start's frequency error will cause.
-    sign = 1.0 if freqs[band] >= F_TARGET else -1.0
-    target = sign * START_ERROR_NS * 1e-9
+    # 5. place the reference: a probe run of the start gives the phase error and the VCO's frequency at the
+    # release; a phase step of the reference before the release then sets the start error.
     ref_delay = 2e-9
-    t_rel, err = probe(folder, header, netlist, lib, vdd, band, ref_delay, vpreset, op, "probe")
+    t_rel, err, f_rel, pfd_probe = probe(folder, header, netlist, lib, vdd, band, code, ref_delay, op, "probe")
     if t_rel < ref_delay + (start.STEP_CYCLE + 1) * T_REF:
         raise BenchError(f"the preset was released at {t_rel * 1e9:.1f} ns, before the reference's phase step")
-    step = err - target
-    step -= T_REF * round(step / T_REF)
-    print(f"probe_phase_error_ps = {err * 1e12:.1f}")
+    target = start_target(pfd_probe, f_rel)
+    step = pfd_probe - target          # the reference moves later by step: the PFDs' error falls by step
+    if T_REF + step < 0.2 * T_REF:
+        raise BenchError(f"the reference step {step * 1e9:.3f} ns would leave a cycle shorter than 2 ns")
+    print(f"probe_vco_mhz_at_release = {f_rel / 1e6:.2f}")
+    if err is not None:
+        print(f"probe_phase_error_ps = {err * 1e12:.1f}")
+    print(f"probe_pfd_error_ps = {pfd_probe * 1e12:.1f}")
     print(f"reference_step_ps = {step * 1e12:.1f}")
 
     # 6. the main run
     cycles = start.RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
-    deck = loop_deck(folder, header, netlist, lib, vdd, band, ref_delay, cycles, vpreset, op, "loop", step=step)
+    deck = loop_deck(folder, header, netlist, lib, vdd, band, code, ref_delay, cycles, op, "loop", step=step)
     text = run_ngspice(deck, folder / "loop.log")
     m = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
     if m:
         print(f"loop_sim_seconds = {float(m.group(1)):.1f}")
     data = wave.read_wrdata(folder / "loop.txt")
-    t_rel = release_time(data, vdd)
+    t_rel = release_time(data, vdd, code, restart_time(ref_delay, len(register_writes(band, code))))
     result, failures = loopmeas.measure_file(
         folder / "loop.txt", f_ref=F_REF, ratio=RATIO, release=t_rel, ref="v(ref)", channels=CH.split(","),
         out="v(clk_out)", ivdd="i(vcore)", vdd=vdd, hold=HOLD_CYCLES, window=LOCK_WINDOW_PS * 1e-12,
         drift=DRIFT_PS * 1e-12, f_tol=FREQ_TOL)
     for failure in failures:
         print(f"note: {failure}")
-    start_ok = abs(result["start_phase_error_ps"]) >= MIN_START_ERROR_NS * 1e3
+    first = [t for t in wave.find_edges(data.time, data["v(ref)"], vdd / 2, 0.1 * vdd, "rising") if t >= t_rel]
+    if not first:
+        raise BenchError("the main run has no reference edge after the release")
+    pfd_start = pfd_error_at(data, vdd, float(first[0]))
+    print(f"start_pfd_error_ps = {pfd_start * 1e12:.1f}")
+    # the start error that counts is the one the pump acts on (the PFDs'), and the channels' must agree with it
+    start_ok = (abs(pfd_start) >= MIN_START_ERROR_NS * 1e-9 and
+                abs(result["start_phase_error_ps"]) >= MIN_START_ERROR_NS * 1e3)
     locked = int(result["locked"] == 1 and start_ok and not failures)
     if not start_ok:
-        print(f"note: the start phase error {result['start_phase_error_ps']:.0f} ps is below 1 ns, so this run "
-              "does not show acquisition: locked = 0")
+        print(f"note: the start phase error ({result['start_phase_error_ps']:.0f} ps from the channels, "
+              f"{abs(pfd_start) * 1e12:.0f} ps from the PFDs) is below 1 ns, so this run does not show "
+              "acquisition: locked = 0")
     print(f"locked = {locked}")
     for key in ("static_phase_error_ps", "static_phase_error_signed_ps", "start_phase_error_ps",
                 "start_phase_error_signed_ps", "settle_ns", "ref_spur_dbc", "power_mw", "vco_freq_mhz",

@@ -45,6 +45,15 @@ Settling time
 Start phase error
     ``e`` at the first measured cycle whose reference edge is at or after the release time.
 
+PFD error
+    What one PFD slice reports at a reference edge r: the width of its UP pulse minus the width of its DN
+    pulse in the pair that r closes or opens. The UP pulse is the one whose rising edge follows r within half a
+    reference period (r always raises UP unless UP is high already, and then the measurement fails); the DN
+    pulse is the one that falls with it (within 5% of a reference period: the two are reset together).
+    Positive means UP wins (the channel late, or the PFD pairing r with a channel edge up to a period after
+    it); a tri-state PFD pairs edges by their order, so this can differ from ``e`` by a whole period.
+    :func:`pfd_error` averages it over the slices given.
+
 Reference spur
     The ``clk_out`` rising edges ``t_i`` (index i) in the hold window are fitted by least squares with
     ``a + b*i + c*cos(w*(t_i - t0)) + d*sin(w*(t_i - t0))``, ``w = 2*pi*f_ref``: the line is the ideal edge
@@ -104,6 +113,7 @@ __all__ = [
     "static_phase_error",
     "settle_time",
     "start_phase_error",
+    "pfd_error",
     "supply_power",
     "measure_file",
     "main",
@@ -404,6 +414,51 @@ def open_loop_phase(t_ref, t_lead, channels, release: float, f_ref: float) -> fl
         raise MeasError(f"the nearest channel-mean edge is {abs(best - r) * 1e9:.3f} ns from the reference "
                         "edge, more than half a period: the channel edges do not cover the reference edge")
     return float(best - r)
+
+
+def _pulses(name: str, rises, falls) -> np.ndarray:
+    """(rise, fall) pairs: each rising edge with the first falling edge after it; a falling edge before the
+    first rising edge is dropped, and a pulse still high at the end has no pair."""
+    rises = _edges(f"{name} rising", rises)
+    falls = _edges(f"{name} falling", falls)
+    out = []
+    for r in rises:
+        j = np.searchsorted(falls, r, side="right")
+        if j < falls.size:
+            out.append((r, falls[j]))
+    return np.asarray(out, dtype=float).reshape(-1, 2)
+
+
+def pfd_error(t_ref_edge: float, slices, f_ref: float) -> float:
+    """Mean over the PFD slices of (UP width - DN width) in the pair at the reference edge ``t_ref_edge``
+    (seconds, signed; see PFD error in the module docstring). ``slices`` is a sequence of
+    (up_rises, up_falls, dn_rises, dn_falls) edge-time arrays, one tuple a slice."""
+    if not f_ref > 0:
+        raise MeasError("f_ref must be positive")
+    if not np.isfinite(t_ref_edge):
+        raise MeasError("the reference edge time is not finite")
+    period = 1.0 / f_ref
+    slices = list(slices)
+    if not slices:
+        raise MeasError("no PFD slice given")
+    values = []
+    for n, sl in enumerate(slices):
+        if len(sl) != 4:
+            raise MeasError(f"PFD slice {n}: expected up rises, up falls, dn rises, dn falls")
+        up = _pulses(f"slice {n} up", sl[0], sl[1])
+        dn = _pulses(f"slice {n} dn", sl[2], sl[3])
+        k = np.where((up[:, 0] >= t_ref_edge) & (up[:, 0] < t_ref_edge + period / 2))[0] if up.size else []
+        if len(k) != 1:
+            raise MeasError(f"PFD slice {n}: {len(k)} UP pulses start within half a period after the reference "
+                            f"edge at {t_ref_edge * 1e9:.3f} ns (one expected)")
+        u0, u1 = up[k[0]]
+        m = np.where(np.abs(dn[:, 1] - u1) <= 0.05 * period)[0] if dn.size else []
+        if len(m) != 1:
+            raise MeasError(f"PFD slice {n}: {len(m)} DN pulses end with the UP pulse that ends at "
+                            f"{u1 * 1e9:.3f} ns (one expected)")
+        d0, d1 = dn[m[0]]
+        values.append((u1 - u0) - (d1 - d0))
+    return float(np.mean(values))
 
 
 def supply_power(t, i, vdd: float, t0: float, t1: float, convention: str = "source") -> float:

@@ -1,0 +1,95 @@
+"""Tests of the loop bench's own choices (benches/loop/loop.py, benches/loop/start.py): the start point that it picks
+from the VCO scan, the sign of the start phase error, and the start's register writes and initial conditions."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = _load("loop_bench", ROOT / "benches" / "loop" / "loop.py")
+start = _load("loop_start", ROOT / "benches" / "loop" / "start.py")
+
+
+def test_pick_start_nearest_in_both_orders():
+    a = {(5, 0b010): 927.4e6, (6, 0b001): 931.0e6, (4, 0b100): 960.0e6}
+    assert loop.pick_start(a) == (6, 0b001)
+    b = dict(reversed(list(a.items())))
+    assert loop.pick_start(b) == (6, 0b001)
+    # the nearer point below 930 MHz wins over one above it, and the other way round
+    assert loop.pick_start({(5, 2): 929.0e6, (6, 2): 932.0e6}) == (5, 2)
+    assert loop.pick_start({(6, 2): 932.0e6, (5, 2): 926.0e6}) == (6, 2)
+
+
+def test_pick_start_tie_takes_the_lower_band():
+    assert loop.pick_start({(7, 1): 931.0e6, (6, 4): 929.0e6}) == (6, 4)
+    assert loop.pick_start({(6, 4): 929.0e6, (7, 1): 931.0e6}) == (6, 4)
+
+
+def test_pick_start_empty_fails():
+    with pytest.raises(loop.BenchError):
+        loop.pick_start({})
+
+
+def test_start_error_sign():
+    assert loop.start_error_sign(935e6) == -1.0     # fast VCO: channels start early
+    assert loop.start_error_sign(925e6) == 1.0      # slow VCO: channels start late
+    for bad in (0.0, -930e6, float("nan")):
+        with pytest.raises(loop.BenchError):
+            loop.start_error_sign(bad)
+
+
+def test_writes_put_the_preset_code_first_and_restart_last():
+    w = start.writes(band=5, preset_code=0b100)
+    assert w[0] == (0x8, 0b100)
+    assert w[1] == (0x6, 5 | (start.RESET["kvco"] << 4))
+    assert len(w) == 3
+    assert w[-1][0] == 0x5 and w[-1][1] & 0x80 and w[-1][1] & 0x08 and w[-1][1] & 0x01
+    assert start.RELEASE_CYCLES == 1 + len(w) + start.PRESET_CYCLES + 2
+    # the restart (write n at cycle n, acted on at that cycle's falling edge) comes before the reset's own preset
+    # count ends, at the PRESET_CYCLES-th falling edge after reset
+    assert len(w) < start.PRESET_CYCLES
+    for bad in (0b011, 0, 0b1000):
+        with pytest.raises(ValueError):
+            start.writes(band=5, preset_code=bad)
+    with pytest.raises(ValueError):
+        start.writes(band=16, preset_code=0b010)
+
+
+def test_preset_voltage_taps():
+    assert start.preset_voltage(1.8, 0b001) == pytest.approx(0.75)
+    assert start.preset_voltage(1.8, 0b010) == pytest.approx(0.90)
+    assert start.preset_voltage(1.8, 0b100) == pytest.approx(1.05)
+    with pytest.raises(ValueError):
+        start.preset_voltage(1.8, 0b110)
+
+
+def test_initial_conditions_line():
+    line = start.initial_conditions({"xcore.cp": 0.9061, "vctrl": 0.9}, "xcore.xvco.xring.a0")
+    assert line == ".ic v(vctrl)=0.9 v(xcore.cp)=0.9061 v(xcore.xvco.xring.a0)=0"
+    assert start.initial_conditions({"a": 1.0}, "") == ".ic v(a)=1"
+    with pytest.raises(ValueError):
+        start.initial_conditions({}, "")
+
+
+def test_start_target_keeps_a_far_sign_and_picks_a_near_one():
+    e = loop.START_ERROR_NS * 1e-9
+    # far from zero: the sign of the PFD error, whatever the frequency
+    assert loop.start_target(5.6e-9, 935e6) == pytest.approx(e)
+    assert loop.start_target(-5.6e-9, 925e6) == pytest.approx(-e)
+    assert loop.start_target(8.7e-9, 925e6) == pytest.approx(e)
+    # near zero: the sign that settles fastest (fast VCO: channels early)
+    assert loop.start_target(2.0e-9, 935e6) == pytest.approx(-e)
+    assert loop.start_target(-2.0e-9, 925e6) == pytest.approx(e)
+    with pytest.raises(loop.BenchError):
+        loop.start_target(10.5e-9, 930e6)

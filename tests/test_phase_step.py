@@ -1,0 +1,92 @@
+"""Known-answer tests of budget/phase_step.py against the second-order type-II loop, where the error has a closed
+form: with Zt = R1 + 1/(s C1), wn^2 = Icp Kvco / (N C1), 2 zeta wn = Icp Kvco R1 / N and
+    E(s) = s^2 / (s^2 + 2 zeta wn s + wn^2) * (e0 / s - df / (N f_ref s^2))."""
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("phase_step", ROOT / "budget" / "phase_step.py")
+ps = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ps)
+
+ICP, KV, N, FREF = 40e-6, 300e6, 9.3, 100e6
+R1, C1 = 6e3, 150e-12
+# the second-order limit: no C2, no R3-C3 pole (tiny values that do not move the answer)
+LPF2 = (R1, C1, 1e-17, 1.0, 1e-18)
+
+
+def closed_form(t, e0, df):
+    wn = math.sqrt(ICP * KV / (N * C1))
+    zeta = ICP * KV * R1 / N / (2 * wn)
+    a = zeta * wn
+    if zeta < 1:
+        wd = wn * math.sqrt(1 - zeta ** 2)
+        step = e0 * np.exp(-a * t) * (np.cos(wd * t) - a / wd * np.sin(wd * t))
+        freq = -df / (N * FREF) / wd * np.exp(-a * t) * np.sin(wd * t)
+    else:
+        r1, r2 = -a + wn * math.sqrt(zeta ** 2 - 1), -a - wn * math.sqrt(zeta ** 2 - 1)
+        step = e0 * (r1 * np.exp(r1 * t) - r2 * np.exp(r2 * t)) / (r1 - r2)
+        freq = -df / (N * FREF) * (np.exp(r1 * t) - np.exp(r2 * t)) / (r1 - r2)
+    return step + freq
+
+
+@pytest.mark.parametrize("e0,df", [(1.3e-9, 0.0), (-1.3e-9, 0.0), (0.0, 2e6), (0.0, -2e6), (1e-9, 3e6)])
+def test_second_order_known_answer(e0, df):
+    t = np.linspace(0, 2e-6, 20001)
+    e, ferr = ps.phase_error(t, LPF2, 0.0, ICP, KV, N, FREF, e0, df)
+    ref = closed_form(t, e0, df)
+    scale = max(abs(e0), abs(df) / (N * FREF) * 1e-7, 1e-12)
+    assert np.max(np.abs(e - ref)) < 2e-3 * scale
+    # the frequency error starts at df (the VCO's own offset) and is -N f_ref de/dt of the closed form
+    assert ferr[0] == pytest.approx(df, abs=1.0)
+    fref = -N * FREF * np.gradient(ref, t)
+    assert np.max(np.abs(ferr[10:-10] - fref[10:-10])) < 5e-3 * np.max(np.abs(fref))
+
+
+def test_factor_two_in_pump_current_is_seen():
+    t = np.linspace(0, 1e-6, 10001)
+    e1, _ = ps.phase_error(t, LPF2, 0.0, ICP, KV, N, FREF, 1e-9, 0.0)
+    e2, _ = ps.phase_error(t, LPF2, 0.0, 2 * ICP, KV, N, FREF, 1e-9, 0.0)
+    ref = closed_form(t, 1e-9, 0.0)
+    assert np.max(np.abs(e1 - ref)) < 2e-12
+    assert np.max(np.abs(e2 - ref)) > 50e-12
+
+
+def test_first_lock_window():
+    t_ref = 10e-9
+    t = np.arange(0, 1e-6, 0.1e-9)
+    f_out = 930e6
+    # constant 100 ps: met by the end of the first 20-cycle window; 200 ps: never; both orders of two levels
+    assert ps.first_lock(t, np.full(t.size, 100e-12), np.zeros(t.size), f_out, t_ref) == pytest.approx(
+        t[1999])
+    assert ps.first_lock(t, np.full(t.size, 200e-12), np.zeros(t.size), f_out, t_ref) is None
+    e = np.where(t < 0.5e-6, 400e-12, 50e-12)
+    k = ps.first_lock(t, e, np.zeros(t.size), f_out, t_ref)
+    assert k is not None and k > 0.5e-6
+    e_rev = np.where(t < 0.5e-6, 50e-12, 400e-12)
+    assert ps.first_lock(t, e_rev, np.zeros(t.size), f_out, t_ref) == pytest.approx(t[1999])
+    # a drift of 60 ps between halves fails; a frequency error of 0.2 % fails
+    ramp = 60e-12 * (t / 100e-9)
+    assert ps.first_lock(t, ramp - ramp.mean(), np.zeros(t.size), f_out, t_ref) is None
+    assert ps.first_lock(t, np.zeros(t.size), np.full(t.size, 2e-3 * f_out), f_out, t_ref) is None
+
+
+def test_bad_input_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        ps.phase_error(t[1:], LPF2, 0.0, ICP, KV, N, FREF, 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        ps.phase_error(t, LPF2, 0.0, -ICP, KV, N, FREF, 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        ps.first_lock(t, np.full(t.size, np.nan), np.zeros(t.size), 930e6, 10e-9)
+    with pytest.raises(ValueError):
+        ps.first_lock(t, np.zeros(t.size - 1), np.zeros(t.size), 930e6, 10e-9)
+    with pytest.raises(SystemExit):
+        ps.main(["--kvco-mhz-per-v", "284", "--icp-ua", "40", "--n", "9.3", "--step-ns", "1", "--df-mhz", "0",
+                 "--lpf", "1,2,x,4,5"])
+    with pytest.raises(SystemExit):
+        ps.main(["--kvco-mhz-per-v", "0", "--icp-ua", "40", "--n", "9.3", "--step-ns", "1", "--df-mhz", "0"])
