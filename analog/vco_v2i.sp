@@ -8,27 +8,43 @@
 *           this pin (10 uA nominal, not trimmed, 0 when bias en = 0); this block presents a
 *           diode-connected PMOS to vdd there (8 units of 1.0/0.5 um), so the pin sits at about
 *           vdd - 1.0 .. 1.2 V. One unit carries I_B/8.
-*   kvco0/1 gain code k = kvco0 + 2*kvco1 (full-swing CMOS). The Vctrl current is mirrored into vring
-*           with gain (2 + k)/4: k = 0..3 gives 0.5, 0.75, 1.0, 1.25. Default code k = 2
-*           (kvco1 = 1, kvco0 = 0), gain 1.0.
-*   band0-3 band code B = band0 + 2*band1 + 4*band2 + 8*band3 (full-swing CMOS, LSB first). Coarse
-*           current into vring I_band = I_B * (24 + 9*B) / 8 (band 0 = 3 I_B, one LSB = 1.125 I_B).
+*   kvco0/1 gain code k = kvco0 + 2*kvco1 (full-swing CMOS; each drives one 0.84/0.42 um inverter,
+*           gate load about 2 fF, estimate). The Vctrl current is mirrored into vring with gain (2 + k)/4:
+*           k = 0..3 gives 0.5, 0.75, 1.0, 1.25. Default code k = 2 (kvco1 = 1, kvco0 = 0), gain 1.0.
+*   band0-3 band code B = band0 + 2*band1 + 4*band2 + 8*band3 (full-swing CMOS, LSB first; each drives
+*           one 0.84/0.42 um inverter). Coarse current into vring I_band = I_B * (24 + 9*B) / 8
+*           (band 0 = 3 I_B, one LSB = 1.125 I_B).
 *   vring   output: sum of the Vctrl current and the band current, sourced from vdd by PMOS mirrors.
 *
 * Topology
 *   Vctrl path: NMOS mnv (4/1 um) with res_high_po_1p41 (l = 60 um) source degeneration into a PMOS
-*   diode of 4 units (8/0.5 um); output fingers of the same unit: 2 always on, 1 on kvco0, 2 on kvco1.
+*   diode of 4 units (8/0.5 um) on node dv; output units of the same size: 2 always on, 1 on kvco0,
+*   2 on kvco1.
 *   Band path: ib_v2i diode of 8 units (1/0.5 um); 24 output units always on, then 9, 18, 36, 72 units
 *   switched by band0..band3.
-*   Every switched group is switched at its gate: an NMOS pass device (gate = code bit) ties the group
-*   gate to the diode gate, a PMOS (gate = code bit) pulls the group gate to vdd when the bit is 0.
-*   No series switch sits in the output path, so the mirrors keep all of vdd - vring as headroom.
+*   Every switched group is switched in its drain path: the group's gates stay on their diode node
+*   all the time (ib_v2i for the band groups, dv for the kvco groups), its drains join on an own node
+*   (db0..db3, dk0, dk1), and a series PMOS switch (body vdd) connects that node to vring. The switch
+*   gate is the code bit through an own inverter (nb0..nb3, nk0, nk1): bit 1 -> gate at vss -> on.
+*   With the bit at 0 the group carries no current and its drain node rests at vdd.
+*   Why: the first cut switched each group at its gate (an NMOS pass device to the diode gate, a PMOS
+*   pull-up to vdd for bit 0). Turning a bit on then dumped the group's gate charge, precharged to
+*   vdd, onto the diode node, which only the 10 uA bias sink could remove, and the weak NMOS pass
+*   device left the group gate above the diode gate for tens of ns; the VCO ran far below its band
+*   for 40 ns and more after every band change (docs/failures/vco-band-switch-glitch.md). Now a code
+*   change no longer moves a group's gate: it moves the group's drain (vdd <-> vring) and its channel
+*   between triode at zero current and saturation. That still pulls the diode node, by 16..31 mV at
+*   tt and ss, but down (toward more current), which the diode's own gm restores: the period settles
+*   within 15..17 ns (see Figures). The first cut's gate charge could only leave through the pass
+*   device and the 10 uA bias sink.
 *
 * Sizes and why
-*   Output PMOS L = 0.5 um: output resistance with little headroom; the ring rail reaches about
-*   1.2..1.3 V at the top band, leaving 0.4..0.6 V across the mirror at vdd = 1.71..1.89 V.
+*   Output PMOS L = 0.5 um: output resistance with little headroom; the ring rail reaches
+*   1.29..1.37 V at band 15, Vctrl 1.2 V (run_vco.py --drops, tt/ss/ff and the temperature extremes),
+*   leaving 0.37..0.60 V across mirror and switch at vdd = 1.71..1.89 V.
 *   Unit widths set overdrive about 0.2..0.25 V at nominal current (pfet_01v8 K' about 21 uA/V^2
-*   from the bias bench), so the mirrors stay saturated up to vring = vdd - 0.35 V.
+*   from the bias bench), so the mirrors stay saturated up to vring = vdd - 0.35 V (less the switch
+*   drop for the switched groups).
 *   Degeneration 60 um of res_high_po_1p41 makes the Vctrl gain mostly resistive (less spread with
 *   process), and sets Kvco to about 200..400 MHz/V around 930 MHz at the default code (see vco.sp).
 *   mnv L = 1 um for low flicker; its threshold makes the gain small near vctrl = 0.6 V, where the
@@ -38,45 +54,112 @@
 *   close to the pfet threshold, and the bias core current rises with temperature). A first cut
 *   with 6 I_B + B * 0.625 I_B covered tt and ff but missed ss/-40 C (top 1.006 GHz) and
 *   ff/125 C (band 0 at 0.6 V: 1.000 GHz): docs/failures/vco-band-range-temperature.md.
-*   The LSB still keeps adjacent bands overlapping by 31..53% of the lower band's span (ss..ff).
+*   The LSB still keeps adjacent bands overlapping (see the vco.sp header for the measured overlap).
+*   Series switches: unit switch 4.5/0.15 um, one unit per 9 band units (b0 1, b1 2, b2 4, b3 8
+*   units in parallel) and one per 8/0.5 um kvco unit (k0 1, k1 2), so every band group sees the same
+*   drop. L = 0.15 um because the switch has little overdrive: its source sits at vring and its body at
+*   vdd, so |Vt| is about 0.90 V (tt) .. 1.06 V (ss/-40 C) against Vsg of about 1.22 V at vring = 1.2 V.
+*   Computed drop of b3 (72 units, 87 uA at tt) at vring = 1.2 V, from the triode resistance
+*   1/(K'p (W/L) (Vsg - |Vt|)) with W/L = 8*4.5/0.15 = 240, Vsg - |Vt| = 0.32 V and K'p about
+*   59 uA/V^2 (the switch's triode slope in an ngspice op at that bias, tt): 19 mV; at ss/-40 C
+*   (57 uA, 0.16 V, K'p about 70 uA/V^2): 21 mV. Against 0.37..0.6 V of headroom at the top band.
+*   Measured: see Figures (20..24 mV at vring = 1.2 V in the DC bench, 14..18 mV at band 15 in the
+*   VCO bench). The drop rises at low vring (less overdrive), where the mirror has 0.7 V or more of
+*   headroom: 77..303 mV at vring = 0.8 V (DC bench), 86 mV at most in the VCO tables (ff, band 1).
+*   Half the width (2.25 um a unit) gave 40 mV (tt) and 45 mV (ss/-40 C) at vring = 1.2 V; L = 0.3 um
+*   at twice the width removed most of the off-state leakage (below) but gave 67 mV at ff (-40 C)
+*   against 23 mV (edited copies of this netlist in the same DC circuit as run_v2i_dc.py, schematic).
+*   Off-state leakage of the switches adds current into vring while bits are 0: 1.5 uA at ff/125 C
+*   (2.8 % of the band-0 current), 38 nA at ss/125 C, below 1 nA at tt (see Figures).
+*   Inverters 0.84/0.42 um (L = 0.15 um) from vdd: the largest switch gate (b3, 36 um wide) is an
+*   estimated 60 fF; the switch needs no fast edge (the inverter edge was not measured).
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
-* Wire loads (estimates until drawn): 2 fF on dv, sv, ib_v2i; 1 fF on each switched gate node;
-*   5 fF on vring.
+* Wire loads (estimates until drawn): 2 fF on dv, sv, ib_v2i and on each group drain node
+*   (db0..db3, dk0, dk1); 1 fF on each switch gate node (nb0..nb3, nk0, nk1); 5 fF on vring.
 *
-* Figures (schematic): see the vco level (analog/vco.sp) header.
+* Figures (schematic):
+*   DC bench, `python3 benches/vco/run_v2i_dc.py CORNER` (band 15, kvco 3, Vctrl 1.2 V, vring held at
+*   0.8 / 1.0 / 1.2 / 1.3 V; bias cptrim 8): drop of every band group at vring = 1.2 V / 1.3 V, with the
+*   b3 group current at 1.2 V:
+*     tt 20.9 / 15.7 mV (87.2 uA); ss 20.1 / 16.2 mV (90.4 uA); ff 22.9 / 15.9 mV (89.4 uA);
+*     ss/-40 C (--temp -40) 24.1 / 14.4 mV (56.6 uA); ff/125 C (--temp 125) 23.9 / 20.1 mV (146.3 uA);
+*     kvco groups 10.9 mV (tt, vring 1.2 V). At vring = 0.8 V the band groups drop 180 (tt), 103 (ss),
+*     237 (ff), 303 (ss/-40 C), 77 mV (ff/125 C).
+*   Off-state leakage, `run_v2i_dc.py CORNER --band 0 --kvco 2 --vc 0.6 --vrings 0.9` (all band
+*   switches and k0 off): 1536 nA in all (b3 773 nA) into 54.3 uA at ff/125 C; 38 nA (ss); 0.6 nA (tt).
+*   VCO bench, `python3 benches/vco/run_vco.py CORNER --jobs 2 --drops` (tables in the vco.sp header):
+*     band 15 at Vctrl 1.2 V: drop 15.5 mV at vring 1.308 V (tt), 15.1 mV at 1.340 V (ss), 16.5 mV at
+*     1.289 V (ff), 13.8 mV at 1.312 V (ss/-40 C), 18.3 mV at 1.370 V (ff/125 C; --temp, --bands 0,15).
+*   Band-step settling, `python3 benches/vco/run_band_step.py CORNER` (Vctrl held at 0.9 V through
+*   5 kOhm / 2 pF, band code 0 -> 8 at 2 ns and 8 -> 5 at 40 ns through buf_2, 100 ns; settling =
+*   time until every ck period stays within 0.5 % of the mean over the segment's last 20 ns):
+*     this design   tt: 0 -> 8 16.0 ns, 8 -> 5 14.5 ns; ib_v2i moves -27.8 / -15.7 mV, the shortest
+*                       period is 721.7 ps (final 864.5 ps) / 815.6 ps (final 1078.2 ps)
+*                   ss: 0 -> 8 17.0 ns, 8 -> 5 15.0 ns; ib_v2i -30.6 / -17.1 mV, shortest period
+*                       792.2 ps (final 899.7 ps) / 837.4 ps (final 1110.7 ps)
+*     gate-switched first cut (commit 925e83b, run with --files V2I=<that file> --tag _old):
+*                   tt: 0 -> 8 not settled within its 38 ns (period still 64 % off inside 20..40 ns,
+*                       longest period 3527 ps), 8 -> 5 23.9 ns; ib_v2i +72.8 / +92.8 mV
+*                   ss: neither step settled within its segment (0 -> 8: 2338 ps, i.e. 428 MHz, over
+*                       20..40 ns against 900 ps final; 8 -> 5: still 16 % off over 80..100 ns)
+*     the first cut with longer segments (--steps 2e-9,202e-9 --tstop 400e-9): 0 -> 8 41.5 ns,
+*       8 -> 5 24.5 ns (tt); 162.7 ns and 83.8 ns (ss). This design settles in 14.5..17.0 ns at tt and
+*       ss, but its transient is now a short period (the VCO runs fast for a few ns, by up to 25 %
+*       against the final period at ss 8 -> 5) where the first cut's was a long one.
+*   Not run: gain-code (kvco) steps, the band-step bench at ff or at the temperature extremes.
 .subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring
+* Vctrl path
 xmnv dv vctrl sv vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrv sv vss vss sky130_fd_pr__res_high_po_1p41 l=60
 xmdv dv dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
 xmok vring dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmtk0 gk0 kvco0 dv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmuk0 gk0 kvco0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_gk0 gk0 vss 1e-15
-xmok0 vring gk0 vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtk1 gk1 kvco1 dv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmuk1 gk1 kvco1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_gk1 gk1 vss 1e-15
-xmok1 vring gk1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+* k0: 1 unit(s) on dv into dk0, 1 switch unit(s) dk0 -> vring, switch gate nk0 = not kvco0
+xmok0 dk0 dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsk0 vring nk0 dk0 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmipk0 nk0 kvco0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmink0 nk0 kvco0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C_w_dk0 dk0 vss 2e-15
+C_w_nk0 nk0 vss 1e-15
+* k1: 2 unit(s) on dv into dk1, 2 switch unit(s) dk1 -> vring, switch gate nk1 = not kvco1
+xmok1 dk1 dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xmsk1 vring nk1 dk1 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=2 m=2
+xmipk1 nk1 kvco1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmink1 nk1 kvco1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C_w_dk1 dk1 vss 2e-15
+C_w_nk1 nk1 vss 1e-15
+* band path
 xmdb ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 xmooff vring ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
-xmtb0 gb0 band0 ib_v2i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmub0 gb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_gb0 gb0 vss 1e-15
-xmob0 vring gb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
-xmtb1 gb1 band1 ib_v2i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmub1 gb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_gb1 gb1 vss 1e-15
-xmob1 vring gb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=18 m=18
-xmtb2 gb2 band2 ib_v2i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmub2 gb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_gb2 gb2 vss 1e-15
-xmob2 vring gb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36
-xmtb3 gb3 band3 ib_v2i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmub3 gb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_gb3 gb3 vss 1e-15
-xmob3 vring gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
+* b0: 9 unit(s) on ib_v2i into db0, 1 switch unit(s) db0 -> vring, switch gate nb0 = not band0
+xmob0 db0 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
+xmsb0 vring nb0 db0 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmipb0 nb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xminb0 nb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C_w_db0 db0 vss 2e-15
+C_w_nb0 nb0 vss 1e-15
+* b1: 18 unit(s) on ib_v2i into db1, 2 switch unit(s) db1 -> vring, switch gate nb1 = not band1
+xmob1 db1 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=18 m=18
+xmsb1 vring nb1 db1 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=2 m=2
+xmipb1 nb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xminb1 nb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C_w_db1 db1 vss 2e-15
+C_w_nb1 nb1 vss 1e-15
+* b2: 36 unit(s) on ib_v2i into db2, 4 switch unit(s) db2 -> vring, switch gate nb2 = not band2
+xmob2 db2 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36
+xmsb2 vring nb2 db2 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=4 m=4
+xmipb2 nb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xminb2 nb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C_w_db2 db2 vss 2e-15
+C_w_nb2 nb2 vss 1e-15
+* b3: 72 unit(s) on ib_v2i into db3, 8 switch unit(s) db3 -> vring, switch gate nb3 = not band3
+xmob3 db3 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
+xmsb3 vring nb3 db3 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=8 m=8
+xmipb3 nb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xminb3 nb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C_w_db3 db3 vss 2e-15
+C_w_nb3 nb3 vss 1e-15
 C_w_dv dv vss 2e-15
 C_w_sv sv vss 2e-15
 C_w_ib_v2i ib_v2i vss 2e-15

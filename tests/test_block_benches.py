@@ -674,6 +674,126 @@ def test_coverage_ok():
         bm.coverage_ok(math.nan, 1.07e9, 0.12)
 
 
+def clock_edges(t0, t1, period_of, first=None):
+    """Rising edges from t0 to t1 of a clock whose period starting at t is period_of(t)."""
+    e = [t0 if first is None else first]
+    while e[-1] < t1:
+        e.append(e[-1] + period_of(e[-1]))
+    return np.array(e)
+
+
+def exp_settle(ts=2 * NS, p0=1.6 * NS, p=1.0 * NS, a=0.2, tau=5 * NS):
+    """Period p0 before the step at ts, then p * (1 + a exp(-(t - ts)/tau))."""
+    return lambda t: p0 if t < ts else p * (1 + a * math.exp(-(t - ts) / tau))
+
+
+def test_settling_time_known_answer():
+    # |a| exp(-x/tau) = 0.5 % at x = tau ln(40) = 18.44 ns; the answer is the end of the last period off
+    # by more than 0.5 %, so it lies within one period (1.0..1.2 ns) after that
+    r = clock_edges(0.1 * NS, 62 * NS, exp_settle())
+    t, final, dev = bm.settling_time(r, 2 * NS, 60 * NS)
+    assert 18.44 * NS < t < 19.7 * NS
+    assert final == pytest.approx(1.0 * NS, rel=2e-4, abs=0)  # the tail left: 0.2 exp(-38/5) = 1e-4
+    assert 0 < dev < 2e-4
+    # twice the time constant: twice the time (a factor of 2 is seen)
+    t2, _, _ = bm.settling_time(clock_edges(0.1 * NS, 102 * NS, exp_settle(tau=10 * NS)), 2 * NS, 100 * NS)
+    assert 36.9 * NS < t2 < 38.2 * NS
+    # a step to a faster clock that first runs too fast (a < 0) settles the same way
+    t3, _, _ = bm.settling_time(clock_edges(0.1 * NS, 62 * NS, exp_settle(a=-0.2)), 2 * NS, 60 * NS)
+    assert 18.44 * NS < t3 < 19.7 * NS
+    # a looser tolerance: tau ln(0.2/0.02) = 11.5 ns
+    t4, _, _ = bm.settling_time(r, 2 * NS, 60 * NS, tol=0.02)
+    assert 11.51 * NS < t4 < 12.7 * NS
+    # no period off: the first edge after the step
+    steady = clock_edges(0.35 * NS, 62 * NS, lambda t: 1.0 * NS)
+    assert bm.settling_time(steady, 2 * NS, 60 * NS)[0] == pytest.approx(0.35 * NS, rel=1e-9, abs=0)
+
+
+def test_settling_time_picks_the_last_period_off_in_both_orders():
+    base = clock_edges(0.0, 62 * NS, lambda t: 1.0 * NS)
+    p = np.diff(base)
+    for first, second in ((1.01, 0.99), (0.99, 1.01)):  # one long and one short period, both orders
+        q = p.copy()
+        q[10], q[15] = first * NS, second * NS  # periods starting near 10 and 15 ns
+        r = np.concatenate([[0.0], np.cumsum(q)])
+        t, _, _ = bm.settling_time(r, 2 * NS, 60 * NS)
+        assert t == pytest.approx(r[16] - 2 * NS, rel=1e-9, abs=0)
+    # the worst deviation inside the window, both orders (0.3 % long and 0.4 % short, then swapped)
+    for a_, b_ in ((1.003, 0.996), (0.996, 1.003)):
+        q = p.copy()
+        q[50], q[52] = a_ * NS, b_ * NS
+        r = np.concatenate([[0.0], np.cumsum(q)])
+        _, final, dev = bm.settling_time(r, 2 * NS, 60 * NS)
+        assert dev == pytest.approx(abs(0.996 * NS - final) / final, rel=1e-6)
+        assert 0.0039 < dev < 0.0041
+
+
+def test_settling_time_not_settled_raises():
+    # still moving inside the window (time constant 20 ns): NotSettled, with the window's figures
+    r = clock_edges(0.1 * NS, 42 * NS, exp_settle(tau=20 * NS))
+    with pytest.raises(bm.NotSettled) as exc:
+        bm.settling_time(r, 2 * NS, 40 * NS)
+    # the mean of 1 + 0.2 exp(-x/20 ns) over x = 18..38 ns (the window, counted from the step)
+    mean = 1 + 0.2 * (math.exp(-18 / 20) - math.exp(-38 / 20))
+    assert exc.value.final == pytest.approx(1.0 * NS * mean, rel=0.003, abs=0)
+    assert exc.value.dev > 0.005
+    assert isinstance(exc.value, BlockMeasError)
+
+
+@pytest.mark.parametrize("case, match", [
+    ("swapped", "not after"),
+    ("window", "window"),
+    ("tol", "tol"),
+    ("few", "in the final window, 4 needed"),
+    ("stopped", "clock stopped"),
+    ("unsorted", "do not increase"),
+    ("nan", "NaN"),
+    ("empty", "at least 2"),
+])
+def test_settling_time_bad_input_raises(case, match):
+    r = clock_edges(0.1 * NS, 62 * NS, exp_settle())
+    args = {
+        "swapped": (r, 60 * NS, 2 * NS),  # step and end swapped
+        "window": (r, 2 * NS, 20 * NS, 20 * NS),  # window as long as the segment
+        "tol": (r, 2 * NS, 60 * NS, 20 * NS, 1.5),
+        "few": (r[r < 42 * NS], 2 * NS, 60 * NS, 20 * NS),  # edges stop 18 ns before the end
+        "stopped": (r[r < 57 * NS], 2 * NS, 60 * NS, 20 * NS),
+        "unsorted": (r[::-1], 2 * NS, 60 * NS),
+        "nan": (np.where(r > 30 * NS, np.nan, r), 2 * NS, 60 * NS),
+        "empty": ([], 2 * NS, 60 * NS),
+    }[case]
+    with pytest.raises(BlockMeasError, match=match):
+        bm.settling_time(*args)
+
+
+def test_window_mean_and_peak_excursion_known_answer():
+    t = np.linspace(0, 10 * NS, 1001)
+    v = 0.77 + 0.01 * t / NS  # a ramp: the mean over [2, 4] ns is the value at 3 ns
+    assert bm.window_mean(t, v, 2 * NS, 4 * NS) == pytest.approx(0.80)
+    assert bm.window_mean(t, v, 0.0, 10 * NS) == pytest.approx(0.82)
+    # a dip of 30 mV and a bump of 10 mV, and the other way round: the larger one, with its sign
+    dip = 0.77 - 0.030 * np.exp(-((t - 3 * NS) / (0.5 * NS)) ** 2) + 0.010 * np.exp(-((t - 7 * NS) / (0.5 * NS)) ** 2)
+    assert bm.peak_excursion(t, dip, 2 * NS, 10 * NS, 0.77) == pytest.approx(-0.030, abs=1e-5)
+    bump = 0.77 + 0.030 * np.exp(-((t - 7 * NS) / (0.5 * NS)) ** 2) - 0.010 * np.exp(-((t - 3 * NS) / (0.5 * NS)) ** 2)
+    assert bm.peak_excursion(t, bump, 2 * NS, 10 * NS, 0.77) == pytest.approx(0.030, abs=1e-5)
+    # only the window counts: the dip at 3 ns lies outside [5, 10] ns
+    assert bm.peak_excursion(t, dip, 5 * NS, 10 * NS, 0.77) == pytest.approx(0.010, abs=1e-5)
+
+
+@pytest.mark.parametrize("func", [bm.window_mean, bm.peak_excursion])
+def test_window_functions_bad_input_raise(func):
+    t = np.linspace(0, 10 * NS, 101)
+    v = np.full(t.size, 0.77)
+    extra = (0.77,) if func is bm.peak_excursion else ()
+    for args in ((t, v, 5 * NS, 11 * NS), (t, v, -1 * NS, 5 * NS),  # off the waveform
+                 (t, v, 5 * NS, 5 * NS), (t, v, 6 * NS, 5 * NS),  # empty or reversed window
+                 (t, v[:-1], 2 * NS, 5 * NS), (t[::-1], v, 2 * NS, 5 * NS),
+                 (t, np.where(t > 3 * NS, np.nan, v), 2 * NS, 5 * NS),
+                 (t, v, 2.01 * NS, 2.05 * NS)):  # no two samples inside
+        with pytest.raises(BlockMeasError):
+            func(*args, *extra)
+
+
 def test_supply_current_sign():
     assert bm.supply_current(-4.53748e-04) == pytest.approx(453.748e-6)
     with pytest.raises(BlockMeasError):

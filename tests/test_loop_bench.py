@@ -82,14 +82,43 @@ def test_initial_conditions_line():
         start.initial_conditions({}, "")
 
 
-def test_start_target_keeps_a_far_sign_and_picks_a_near_one():
-    e = loop.START_ERROR_NS * 1e-9
+def test_start_sign_keeps_a_far_sign_and_picks_a_near_one():
     # far from zero: the sign of the PFD error, whatever the frequency
-    assert loop.start_target(5.6e-9, 935e6) == pytest.approx(e)
-    assert loop.start_target(-5.6e-9, 925e6) == pytest.approx(-e)
-    assert loop.start_target(8.7e-9, 925e6) == pytest.approx(e)
+    assert loop.start_sign(5.6e-9, 935e6) == 1.0
+    assert loop.start_sign(-5.6e-9, 925e6) == -1.0
+    assert loop.start_sign(8.7e-9, 925e6) == 1.0
     # near zero: the sign that settles fastest (fast VCO: channels early)
-    assert loop.start_target(2.0e-9, 935e6) == pytest.approx(-e)
-    assert loop.start_target(-2.0e-9, 925e6) == pytest.approx(e)
+    assert loop.start_sign(2.0e-9, 935e6) == -1.0
+    assert loop.start_sign(-2.0e-9, 925e6) == 1.0
     with pytest.raises(loop.BenchError):
-        loop.start_target(10.5e-9, 930e6)
+        loop.start_sign(10.5e-9, 930e6)
+
+
+def test_choose_start_grows_with_the_frequency_error():
+    # the linear loop (tt Kvco): 1 MHz fast wants a small early start, 4.5 MHz fast a larger one
+    e_small, t_small = loop.choose_start(-1.0, 285e6, 1e6)
+    e_large, t_large = loop.choose_start(-1.0, 285e6, 4.5e6)
+    assert e_small < 0 and e_large < 0
+    assert abs(e_small) <= 2.0e-9 < abs(e_large)
+    assert t_small is not None and t_large is not None and t_small < 0.6e-6
+    # the sign is kept as given
+    e_pos, _ = loop.choose_start(1.0, 285e6, -1e6)
+    assert e_pos > 0
+    with pytest.raises(loop.BenchError):
+        loop.choose_start(0.5, 285e6, 0.0)
+
+
+def test_settle_cycles_bounds():
+    assert loop.settle_cycles(None) == loop.SETTLE_CYCLES_MAX
+    assert loop.settle_cycles(100e-9) == loop.SETTLE_CYCLES
+    assert loop.settle_cycles(1e-6) == 130
+    assert loop.settle_cycles(5e-6) == loop.SETTLE_CYCLES_MAX
+
+
+def test_start_kvco_from_the_outer_taps():
+    f = {(5, 0b001): 888.44e6, (5, 0b010): 927.79e6, (5, 0b100): 971.15e6}
+    assert loop.start_kvco(f, 5, 1.8) == pytest.approx((971.15e6 - 888.44e6) / 0.3)
+    with pytest.raises(loop.BenchError):
+        loop.start_kvco({(5, 0b010): 927.79e6}, 5, 1.8)
+    with pytest.raises(loop.BenchError):
+        loop.start_kvco({(5, 0b001): 971e6, (5, 0b100): 888e6}, 5, 1.8)

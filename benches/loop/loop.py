@@ -26,12 +26,14 @@ fails. What it does, in order:
 5. Places the reference phase: a probe run of the same deck gives the VCO's frequency and the PFDs' error (UP width
    minus DN width, ustapll.loopmeas.pfd_error) at the release. A tri-state PFD pairs edges by their order, so the
    error it acts on can be a whole period away from the channels' nearest edges; the reference is therefore
-   shifted, before the release, by the step that takes the PFDs' error to START_ERROR_NS with the sign of
-   start_target. The main run measures the start error it really had, from the PFDs and from the channels; lock
-   is claimed only if both are at least 1 ns.
-6. Runs the main deck for a fixed count of reference cycles (RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES), writes
-   the waveforms of the reference, the four channels, clk_out, cp, vctrl and the core's supply current, and measures
-   them with ustapll.loopmeas.
+   shifted, before the release, by the step that takes the PFDs' error to the start error: its sign from
+   start_sign, its size (1.3 to 3.5 ns) the one with which the linear loop (budget/phase_step.py, with the scan's
+   Kvco and the probe's frequency error) locks soonest. The main run measures the start error it really had, from
+   the PFDs and from the channels; lock is claimed only if both are at least 1 ns.
+6. Runs the main deck for a count of reference cycles: RELEASE_CYCLES, then settle_cycles (at least 55, or 1.3
+   times what the linear loop needs, at most 150), then HOLD_CYCLES; writes the waveforms of the reference, the four
+   channels, the PFD outputs, clk_out, cp, vctrl and the core's supply current, and measures them with
+   ustapll.loopmeas.
 
 Lock criterion (ustapll.loopmeas, written out in its module docstring): over the last HOLD_CYCLES = 20 reference
 cycles, the mean phase error (mean of the four channel edges minus the reference edge) lies within 150 ps, the means
@@ -48,6 +50,7 @@ Integration: trap, at most 50 steps a VCO cycle (max step 21.5 ps), one thread.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -57,6 +60,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
+import numpy as np  # noqa: E402
+
 from ustapll import loopmeas, wave  # noqa: E402
 
 F_REF = 100e6
@@ -65,9 +70,17 @@ F_TARGET = float(round(F_REF * RATIO))   # 930 MHz exactly (9.3 has no exact bin
 T_REF = 1 / F_REF
 MAX_STEP = 1 / (F_TARGET * 50)   # 50 steps a VCO cycle
 HOLD_CYCLES = 20
-# Reference cycles from the release to the hold: the linear loop (budget/loop_filter.py, tt) meets the lock criterion
-# 0.49..0.63 us after a 1.3 ns start error with up to 3 MHz of start frequency error.
+# Reference cycles from the release to the hold: at least SETTLE_CYCLES, else what the linear loop of the corner
+# (budget/phase_step.py with the scan's Kvco) needs to meet the lock criterion, times SETTLE_MARGIN; at most
+# SETTLE_CYCLES_MAX. At tt the linear loop meets it 0.49..0.63 us after a 1.3 ns start error with up to 3 MHz of
+# start frequency error.
 SETTLE_CYCLES = int(os.environ.get("USTAPLL_SETTLE_CYCLES", "55"))
+SETTLE_MARGIN = 1.3
+SETTLE_CYCLES_MAX = 150
+# Start error magnitudes (ns) that the bench may choose from; the linear loop picks the one that locks soonest.
+START_ERRORS_NS = (1.3, 1.6, 2.0, 2.5, 3.0, 3.5)
+# Total pump current at the start's cptrim 8 (analog/bias.sp, tt), for the linear loop.
+ICP_START = 40.33e-6
 START_ERROR_NS = 1.3             # magnitude at the release (sign: start_error_sign); at least 1 ns is required
 MIN_START_ERROR_NS = 1.0
 CROSS_NS = 3.0                   # a PFD error within this of zero may be stepped through zero
@@ -85,6 +98,8 @@ CKB_LOAD_F = 10e-15
 RING_NODE = "xvco.xring.a0"
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import start  # noqa: E402  (register writes, d_cosim instance, initial state)
+sys.path.insert(0, str(ROOT / "budget"))
+import phase_step  # noqa: E402  (the linear loop after the start)
 
 
 class BenchError(RuntimeError):
@@ -512,15 +527,58 @@ def start_error_sign(f_release: float) -> float:
     return -1.0 if f_release > F_TARGET else 1.0
 
 
-def start_target(pfd_probe: float, f_release: float) -> float:
-    """The PFDs' error (seconds) that the reference step aims at for the release. A tri-state PFD pairs edges by
-    their order, so the step must move its error without carrying it past a whole period: the target keeps the
-    sign of the probe's PFD error, unless that error is within CROSS_NS of zero, where crossing zero is safe
-    and the sign that settles fastest (start_error_sign) is taken."""
+def start_sign(pfd_probe: float, f_release: float) -> float:
+    """Sign of the PFDs' error that the reference step aims at for the release. A tri-state PFD pairs edges by
+    their order, so the step must move its error without carrying it past a whole period: the sign of the probe's
+    PFD error is kept, unless that error is within CROSS_NS of zero, where crossing zero is safe and the sign that
+    settles fastest (start_error_sign) is taken."""
     if not abs(pfd_probe) < T_REF:
         raise BenchError(f"the probe's PFD error {pfd_probe * 1e9:.3f} ns is not within one reference period")
-    sign = start_error_sign(f_release) if abs(pfd_probe) <= CROSS_NS * 1e-9 else (1.0 if pfd_probe > 0 else -1.0)
-    return sign * START_ERROR_NS * 1e-9
+    if abs(pfd_probe) <= CROSS_NS * 1e-9:
+        return start_error_sign(f_release)
+    return 1.0 if pfd_probe > 0 else -1.0
+
+
+def linear_lock_time(kvco: float, df: float, e0: float) -> float | None:
+    """When the linear loop (budget/phase_step.py: analog/lpf.sp, ICP_START, the corner's Kvco) meets the lock
+    criterion after a start error e0 (s) with the VCO df (Hz) above 930 MHz; None if not within 3 us."""
+    t = np.linspace(0.0, 3e-6, 15001)
+    e, ferr = phase_step.phase_error(t, phase_step.LPF, 30e-15, ICP_START, kvco, RATIO, F_REF, e0, df)
+    return phase_step.first_lock(t, e, ferr, F_TARGET, T_REF)
+
+
+def choose_start(sign: float, kvco: float, df: float) -> tuple[float, float | None]:
+    """(start error in s, its linear lock time in s or None): of START_ERRORS_NS with the given sign, the one
+    that the linear loop locks soonest; of equal times, the smaller error."""
+    if sign not in (1.0, -1.0) or not kvco > 0:
+        raise BenchError(f"bad start sign {sign} or Kvco {kvco}")
+    best = None
+    for mag in START_ERRORS_NS:
+        e0 = sign * mag * 1e-9
+        t_lock = linear_lock_time(kvco, df, e0)
+        key = (t_lock if t_lock is not None else float("inf"), mag)
+        if best is None or key < best[0]:
+            best = (key, e0, t_lock)
+    return best[1], best[2]
+
+
+def settle_cycles(t_lock: float | None) -> int:
+    """Reference cycles from the release to the hold (see SETTLE_CYCLES)."""
+    if t_lock is None:
+        return SETTLE_CYCLES_MAX
+    return int(min(SETTLE_CYCLES_MAX, max(SETTLE_CYCLES, math.ceil(SETTLE_MARGIN * t_lock / T_REF))))
+
+
+def start_kvco(freqs: dict[tuple[int, int], float], band: int, vdd: float) -> float:
+    """Kvco (Hz/V) of the start band from the scan: its frequencies at the ladder's outer taps."""
+    lo, hi = (band, 0b001), (band, 0b100)
+    if lo not in freqs or hi not in freqs:
+        raise BenchError(f"the scan lacks band {band} at the outer preset taps")
+    dv = start.preset_voltage(vdd, 0b100) - start.preset_voltage(vdd, 0b001)
+    k = (freqs[hi] - freqs[lo]) / dv
+    if not k > 0:
+        raise BenchError(f"the VCO's frequency does not rise with vctrl at band {band}: {k / 1e6:.1f} MHz/V")
+    return k
 
 
 def main() -> int:
@@ -562,18 +620,25 @@ def main() -> int:
     t_rel, err, f_rel, pfd_probe = probe(folder, header, netlist, lib, vdd, band, code, ref_delay, op, "probe")
     if t_rel < ref_delay + (start.STEP_CYCLE + 1) * T_REF:
         raise BenchError(f"the preset was released at {t_rel * 1e9:.1f} ns, before the reference's phase step")
-    target = start_target(pfd_probe, f_rel)
+    kvco = start_kvco(freqs, band, vdd)
+    target, t_lock = choose_start(start_sign(pfd_probe, f_rel), kvco, f_rel - F_TARGET)
     step = pfd_probe - target          # the reference moves later by step: the PFDs' error falls by step
     if T_REF + step < 0.2 * T_REF:
         raise BenchError(f"the reference step {step * 1e9:.3f} ns would leave a cycle shorter than 2 ns")
+    settle = settle_cycles(t_lock)
+    print(f"start_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"probe_vco_mhz_at_release = {f_rel / 1e6:.2f}")
     if err is not None:
         print(f"probe_phase_error_ps = {err * 1e12:.1f}")
     print(f"probe_pfd_error_ps = {pfd_probe * 1e12:.1f}")
+    print(f"start_target_ps = {target * 1e12:.1f}")
+    if t_lock is not None:
+        print(f"linear_lock_ns = {t_lock * 1e9:.0f}")
+    print(f"settle_cycles = {settle}")
     print(f"reference_step_ps = {step * 1e12:.1f}")
 
     # 6. the main run
-    cycles = start.RELEASE_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
+    cycles = start.RELEASE_CYCLES + settle + HOLD_CYCLES
     deck = loop_deck(folder, header, netlist, lib, vdd, band, code, ref_delay, cycles, op, "loop", step=step)
     text = run_ngspice(deck, folder / "loop.log")
     m = re.search(r"Total analysis time \(seconds\) = (\S+)", text)

@@ -8,9 +8,10 @@ Frequency is counted over NCYC ck cycles after NSTART start-up cycles. Prints `n
 lines (GHz, MHz/V, percent, uA, mW, ps) and exits non-zero if any measurement is missing or no
 band reaches 930 MHz.
 
-usage: python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE] [--bands 0-15] [--jobs 2]
+usage: python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE] [--bands 0-15] [--jobs 2] [--drops]
 The corner header is FILE, else $SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; --temp
-writes a copy with .temp changed. Simulations run in build/vco/.
+writes a copy with .temp changed. Each run gets its own folder, build/vco/tune_TAG/ (build/vco/bias_TAG/
+with --bias), TAG = CORNER[_tT][--tag].
 """
 import argparse, os, re, subprocess, sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,16 +30,19 @@ ap.add_argument('--kvco', type=int, default=2)
 ap.add_argument('--tag', default='')
 ap.add_argument('--header', default=None)
 ap.add_argument('--bias', action='store_true', help='run the bias DC bench only')
+ap.add_argument('--drops', action='store_true',
+                help="also the drop across each switched group's series switch in vco_v2i (nodes d<group> to vring)")
 a = ap.parse_args()
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, '..', '..'))
 assert os.path.isdir(os.path.join(root, 'analog')), 'run from the project tree'
-run = os.path.join(root, 'build', 'vco')
-os.makedirs(run, exist_ok=True)
-open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
 hpath = a.header or os.environ.get('SIGNOFF_HEADER') or f'/tmp/ustapll_headers/{a.corner}.spice'
 src = open(hpath).read()
 tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + a.tag
+# each run in its own folder (runs of other corners or temperatures may go on at the same time)
+run = os.path.join(root, 'build', 'vco', ('bias_' if a.bias else 'tune_') + tag)
+os.makedirs(run, exist_ok=True)
+open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
 if a.temp is not None:
     src = re.sub(r'^\.temp .*$', f'.temp {a.temp:g}', src, flags=re.M)
 hdr = os.path.join(run, f'hdr_{tag}.spice'); open(hdr, 'w').write(src)
@@ -66,10 +70,19 @@ def deck(band, vcs, tstop, name, tmax):
     s = tpl.replace('@HDR@', hdr).replace('@CODES@', codes).replace('@PUMPS@', pumps)
     s = s.replace('@TSTOP@', f'{tstop:.4g}').replace('@TMAX@', f'{tmax:.3g}').replace('@N0@', str(NSTART)).replace('@N1@', str(NSTART + NCYC)).replace('@NC@', str(NCYC)).replace('@VCS@', ' '.join(f'{v:g}' for v in vcs))
     for k, v in files.items(): s = s.replace(f'@{k}@', v)
+    on = switched_on(band)
+    s = s.replace('@DROPS@', '\n'.join(f'let dsw_{g} = v(xvco.xv2i.d{g}) - v(xvco.vring)\nmeas tran sw_{g} avg dsw_{g} from=$&t1 to=$&t2' for g in on))
+    s = s.replace('@DROPKEYS@', ''.join(f' sw_{g}' for g in on))
     s = s.replace('@VH@', f'{vdd/2:g}').replace('@V10@', f'{vdd*0.1:g}').replace('@V90@', f'{vdd*0.9:g}').replace('@CELLS@', cells)
     p = os.path.join(run, name + '.sp'); open(p, 'w').write(s); return p
 
 KEYS = ['f', 'idd', 'iddb', 'vr', 'ckmin', 'ckmax', 'tr', 'tf', 'trb', 'tfb', 'tro']
+def switched_on(band):
+    """--drops: the switched groups of vco_v2i that are on at this band and the kvco code (b0..b3, k0, k1)."""
+    if not a.drops:
+        return []
+    return [f'b{b}' for b in range(4) if band >> b & 1] + [f'k{k}' for k in range(2) if a.kvco >> k & 1]
+
 def sim(band, vcs, fmin_guess, name):
     tstop = 2e-9 + (NSTART + NCYC + 2) / fmin_guess
     p = deck(band, vcs, tstop, name, 1.0 / (50 * 2.6 * fmin_guess))
@@ -83,7 +96,7 @@ def sim(band, vcs, fmin_guess, name):
     res, redo = [], []
     for v in vcs:
         try:
-            d = bm.print_values(blocks[f'{v:g}'], KEYS, f'{name} Vctrl {v:g}')
+            d = bm.print_values(blocks[f'{v:g}'], KEYS + [f'sw_{g}' for g in switched_on(band)], f'{name} Vctrl {v:g}')
         except bm.BlockMeasError:
             if fmin_guess <= 0.1e9:
                 raise
@@ -134,6 +147,10 @@ for b in bands:
     for d in R[b]:
         F[(b, d['vc'])] = d['f']
         print(f"f_b{b}_v{int(d['vc']*1000)} = {d['f']/1e9:.4f}")
+        if a.drops:
+            print(f"vring_b{b}_v{int(d['vc']*1000)} = {d['vr']:.3f}")
+        for g in switched_on(b):
+            print(f"drop_{g}_b{b}_v{int(d['vc']*1000)}_mv = {d[f'sw_{g}']*1e3:.1f}")
 for b in bands:
     span = F[(b, 1.2)] - F[(b, 0.6)]
     print(f'span_b{b} = {span/1e9:.4f}')

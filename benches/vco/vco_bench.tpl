@@ -47,8 +47,9 @@ meas tran tf trig v(ck) val=@V90@ fall=@N0@ targ v(ck) val=@V10@ fall=@N0@
 meas tran trb trig v(ckb) val=@V10@ rise=@N0@ targ v(ckb) val=@V90@ rise=@N0@
 meas tran tfb trig v(ckb) val=@V90@ fall=@N0@ targ v(ckb) val=@V10@ fall=@N0@
 meas tran tro trig v(clko) val=@V10@ rise=@N0@ targ v(clko) val=@V90@ rise=@N0@
+@DROPS@
 echo "RESULT vc=$v"
-print f idd iddb vr ckmin ckmax tr tf trb tfb tro
+print f idd iddb vr ckmin ckmax tr tf trb tfb tro@DROPKEYS@
 end
 .endc
 .end

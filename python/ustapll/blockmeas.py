@@ -21,6 +21,11 @@ Waveform files without a header
     :func:`read_wrdata_pairs` reads what ``wrdata`` writes without ``wr_singlescale`` and ``wr_vecnames``:
     ``t v1 t v2 ...`` on each row.
 
+Settling
+    :func:`settling_time` is how long after a step the clock period stays within a tolerance of its final
+    value; :func:`window_mean` and :func:`peak_excursion` are a node's level before a step and its largest
+    move after it.
+
 Edges
     :func:`edges` is :func:`ustapll.wave.find_edges` at ``vdd/2`` with a ``0.1*vdd`` hysteresis band, after
     checking that the samples are finite and the time increases.
@@ -625,6 +630,95 @@ def supply_current(i_branch: float) -> float:
     if i >= 0:
         raise BlockMeasError(f"supply_current: branch current {i!r} A is not negative (the source delivers nothing)")
     return -i
+
+
+class NotSettled(BlockMeasError):
+    """A segment whose period still moves by more than the tolerance inside its own final window; ``final``
+    is the window's mean period (s) and ``dev`` the largest relative deviation found there."""
+
+    def __init__(self, message: str, final: float, dev: float):
+        super().__init__(message)
+        self.final = final
+        self.dev = dev
+
+
+def settling_time(rises, t_step: float, t_end: float, window: float = 20e-9,
+                  tol: float = 0.005) -> tuple[float, float, float]:
+    """How long after a step at ``t_step`` the clock period takes to stay within ``tol`` of its final value.
+
+    ``rises`` are the clock's rising edges. The periods counted are those between successive edges in
+    (``t_step``, ``t_end``]; the final period is the mean of those that start at or after ``t_end - window``.
+    Returns (settling time, final period, largest relative deviation inside the window); the settling time
+    is the end of the last period off by more than ``tol`` minus ``t_step``, or the first edge after the
+    step minus ``t_step`` when no period is off. A period inside the window off by more than ``tol`` raises
+    :class:`NotSettled`. Fewer than four periods in the window, edges that stop more than two final periods
+    before ``t_end`` (the clock died), ``t_end`` not after ``t_step``, or a window longer than the segment
+    raise :class:`BlockMeasError`."""
+    r = _sorted_edges(rises, "settling_time: edges", 2)
+    t_step = _num(t_step, "settling_time: t_step")
+    t_end = _num(t_end, "settling_time: t_end")
+    window = _num(window, "settling_time: window")
+    tol = _num(tol, "settling_time: tol")
+    if t_end <= t_step:
+        raise BlockMeasError(f"settling_time: t_end {t_end!r} is not after t_step {t_step!r}")
+    if not 0 < window < t_end - t_step:
+        raise BlockMeasError(f"settling_time: window {window!r} s must be positive and shorter than the segment")
+    if not 0 < tol < 1:
+        raise BlockMeasError(f"settling_time: tol {tol!r} must lie between 0 and 1")
+    seg = r[(r > t_step) & (r <= t_end)]
+    if seg.size < 2:
+        raise BlockMeasError(f"settling_time: {seg.size} edge(s) between {t_step!r} and {t_end!r} s")
+    p = np.diff(seg)
+    inwin = seg[:-1] >= t_end - window
+    if np.count_nonzero(inwin) < 4:
+        raise BlockMeasError(f"settling_time: {np.count_nonzero(inwin)} period(s) in the final window, 4 needed")
+    final = float(p[inwin].mean())
+    if t_end - seg[-1] > 2 * final:
+        raise BlockMeasError(f"settling_time: the last edge at {seg[-1]!r} s is more than two periods "
+                             f"before the end {t_end!r} s (the clock stopped)")
+    dev = np.abs(p - final) / final
+    dev_win = float(dev[inwin].max())
+    if dev_win > tol:
+        raise NotSettled(f"settling_time: the period moves by {100 * dev_win:.3f} % inside the final window",
+                         final, dev_win)
+    off = np.nonzero(dev > tol)[0]
+    t_set = (seg[off[-1] + 1] if off.size else seg[0]) - t_step
+    return float(t_set), final, dev_win
+
+
+def _window(t, v, t_from, t_to, name):
+    t = _arr(t, f"{name}: t", 2)
+    v = _arr(v, f"{name}: v", 2)
+    if t.shape != v.shape:
+        raise BlockMeasError(f"{name}: t and v differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise BlockMeasError(f"{name}: time does not increase")
+    t_from = _num(t_from, f"{name}: t_from")
+    t_to = _num(t_to, f"{name}: t_to")
+    if t_to <= t_from:
+        raise BlockMeasError(f"{name}: the window end {t_to!r} is not after its start {t_from!r}")
+    if t_from < t[0] or t_to > t[-1]:
+        raise BlockMeasError(f"{name}: the window [{t_from!r}, {t_to!r}] runs off the waveform "
+                             f"[{t[0]!r}, {t[-1]!r}]")
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 2:
+        raise BlockMeasError(f"{name}: fewer than two samples in [{t_from!r}, {t_to!r}]")
+    return t[sel], v[sel]
+
+
+def window_mean(t, v, t_from: float, t_to: float) -> float:
+    """Time average of ``v`` over the samples in [t_from, t_to] (trapezoidal); the window must lie inside
+    the waveform and hold at least two samples."""
+    ts, vs = _window(t, v, t_from, t_to, "window_mean")
+    return float(_trapezoid(vs, ts) / (ts[-1] - ts[0]))
+
+
+def peak_excursion(t, v, t_from: float, t_to: float, v_ref: float) -> float:
+    """The largest deviation of ``v`` from ``v_ref`` over the samples in [t_from, t_to], with its sign
+    (positive when the farthest sample lies above ``v_ref``)."""
+    ts, vs = _window(t, v, t_from, t_to, "peak_excursion")
+    d = vs - _num(v_ref, "peak_excursion: v_ref")
+    return float(d[np.argmax(np.abs(d))])
 
 
 # ---------------------------------------------------------------- pump, preset, bias

@@ -1,7 +1,8 @@
 # vco bench
 
 `python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE]` simulates bias + vco + clk_buf
-(analog/bias.sp, vco_v2i.sp, vco_ring.sp, vco.sp, clk_buf.sp) at one corner, in build/vco/:
+(analog/bias.sp, vco_v2i.sp, vco_ring.sp, vco.sp, clk_buf.sp) at one corner, each run in its own
+folder build/vco/tune_TAG/ (TAG = CORNER, then _tT with --temp, then --tag):
 
 - bias en = 1, cptrim = 8, default kvco code 2; every code pin driven by sky130_fd_sc_hd__buf_2
   from a DC source through 1 kOhm; the pump slices' ib pins loaded by diode-connected PMOS on
@@ -21,4 +22,43 @@ functions in python/ustapll/blockmeas.py, tested by `make test` (tests/test_bloc
 `--bias` runs the bias DC bench instead (bias_dc.tpl: slice current at cptrim 0, 8, 15,
 linearity, compliance 0.6..1.3 V, power-down). The corner header is FILE, else
 $SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; `--temp` writes a copy with .temp changed.
-One band (three Vctrl points) takes about 40 s of one core; a whole corner about 10.5 min.
+`--drops` also prints, per band and Vctrl point, vring and the mean drop across the series switch of
+each vco_v2i group that is on (nodes db0..db3, dk0, dk1 to vring, over the count window).
+`--jobs N` runs N bands at a time (one ngspice, one thread each).
+One band (three Vctrl points) takes about 25..40 s of one core; a whole corner about 6..10 min.
+
+## band-step settling
+
+`python3 benches/vco/run_band_step.py CORNER [--temp T] [--header FILE] [--files V2I=path]` runs
+band_step.tpl in build/vco/step_TAG/: the same bias + vco + clk_buf and loads as above, Vctrl held at
+0.9 V (`--vc`) through 5 kOhm with 2 pF, default kvco code, and the band code stepped 0 -> 8 at 2 ns
+and 8 -> 5 at 40 ns (`--codes`, `--steps`) through kit buf_2 cells (50 ps source edges), 100 ns
+(`--tstop`), trap, max step 5 ps (`--tmax`; 4 ps hit "timestep too small" at the 40 ns step, tt).
+It writes v(ck), ib_v2i, vring, dv and band3 with wrdata and prints per step:
+
+- `stepN_settle_ns`: time after the step until every ck period (rising edges at vdd/2) stays within
+  0.5 % (`--tol`) of the final period, the mean period over the last 20 ns (`--window`) before the
+  next step or the end (`blockmeas.settling_time`);
+- `stepN_period_final_ps`, `stepN_f_final_ghz`, `stepN_window_dev_pct` (largest deviation inside
+  that window); `stepN_period_min_ps`, `stepN_period_max_ps` (shortest and longest period after the
+  step);
+- `stepN_ib_v2i_before`, `stepN_vring_before` (mean over the 1 ns before the step),
+  `stepN_ib_v2i_excursion_mv` (largest move of ib_v2i after it, with its sign) and
+  `stepN_ib_v2i_final`, `stepN_vring_final` (means over the final window).
+
+A segment whose period still moves by more than the tolerance inside its own final window prints
+`stepN_settled = 0` with that window's period and deviation instead of a settling time; give it
+longer segments (`--steps 2e-9,202e-9 --tstop 400e-9`) to see where it settles. The exit status is
+non-zero when the simulation aborts, the waveform stops before `--tstop`, or a measurement fails.
+One 100 ns run takes about 2..4 min of one core.
+
+## vco_v2i DC: series-switch drop and leakage
+
+`python3 benches/vco/run_v2i_dc.py CORNER [--temp T] [--band 15] [--kvco 3] [--vc 1.2]
+[--vrings 0.8,1.0,1.2,1.3]` runs v2i_dc.tpl in build/vco/v2idc_TAG/: bias (en = 1, cptrim 8, pump pins
+at 1.0 V) + vco_v2i with the code pins at DC levels, Vctrl from a source and vring held by a source at
+each of `--vrings` (one op each). It prints the current delivered into vring, and for every switched
+group of vco_v2i the drop from its drain node to vring and its current (`drop_b3_vr1200_mv`,
+`i_b3_vr1200_ua`) when its bit is 1, or the current through its off switch (`leak_b3_vr1200_na`)
+when its bit is 0. It reads the internal nodes d<group> and the switch devices xms<group> of the
+drain-switched vco_v2i, so it does not run on other versions of that block.

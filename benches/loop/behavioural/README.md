@@ -14,4 +14,4 @@ variable unset, every block of the loop is transistors.
 | pfd.sp | pfd | XSPICE flip-flops with a 200 ps reset delay |
 | cp_slice.sp | cp_slice | B-source current, 10 uA a slice, steered by up and dn |
 | lpf.sp | lpf | ideal R and C of the same values as the transistor view's |
-| vctrl_preset.sp | vctrl_preset | B-source conductance of 1 mS to 0.5 vdd while preset1 is high |
+| vctrl_preset.sp | vctrl_preset | B-source conductance of 1 mS to the tap (5/12, 6/12 or 7/12 of vdd) of the preset line that is high |
