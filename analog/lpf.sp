@@ -12,6 +12,8 @@
 *   R1 = 6.397 kohm, C1 = 157.9 pF, C2 = 2.878 pF, R3 = 30.35 kohm, C3 = 0.9594 pF
 *   crossover 1.178 MHz, zero 0.158 MHz, second pole 8.80 MHz, third pole 5.30 MHz (4.5x crossover),
 *   phase margin 60.0 deg, closed-loop -3 dB bandwidth 2.00 MHz, peaking 1.00 dB.
+* The V2I's band switches were later moved into the drain paths; Kvco at band 5 then read 285.2 MHz/V (tt,
+* +0.3 %, analog/vco.sp), which moves the bandwidth by the same 0.3 %: the filter was not resized.
 * The geometry lines that the script prints are the w/l below. At ss (Kvco 220.7 MHz/V) and ff (321.3 MHz/V)
 * the same filter moves the bandwidth with Kvco; the pump-current trim is what holds it.
 * Geometry (kit models, nominal): cap_mim_m3_1 C = 2 fF/um^2 * (w+0.15)*(l+0.15);

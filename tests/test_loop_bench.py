@@ -82,24 +82,40 @@ def test_initial_conditions_line():
         start.initial_conditions({}, "")
 
 
-def test_start_sign_keeps_a_far_sign_and_picks_a_near_one():
-    # far from zero: the sign of the PFD error, whatever the frequency
-    assert loop.start_sign(5.6e-9, 935e6) == 1.0
-    assert loop.start_sign(-5.6e-9, 925e6) == -1.0
-    assert loop.start_sign(8.7e-9, 925e6) == 1.0
-    # near zero: the sign that settles fastest (fast VCO: channels early)
+def test_start_sign_is_the_fastest_one():
+    assert loop.start_sign(5.6e-9, 935e6) == -1.0
+    assert loop.start_sign(-5.6e-9, 925e6) == 1.0
     assert loop.start_sign(2.0e-9, 935e6) == -1.0
     assert loop.start_sign(-2.0e-9, 925e6) == 1.0
     with pytest.raises(loop.BenchError):
         loop.start_sign(10.5e-9, 930e6)
 
 
+def test_step_parts_and_reference_edges():
+    assert loop.step_parts(3.0e-9) == 1
+    assert loop.step_parts(-3.9e-9) == 1
+    assert loop.step_parts(-4.1e-9) == 2
+    assert loop.step_parts(-8.5e-9) == 3
+    # the rising edges of ref are the source's falling edges (an inverter follows): parse the PWL back
+    for step in (-8.5e-9, -2e-9, 6e-9):
+        text = loop.reference_pwl(1.8, 2e-9, 12, step, 5)
+        vals = [float(x) for x in text[4:-1].split()]
+        pts = list(zip(vals[0::2], vals[1::2]))
+        falls = [t0 for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v0 > 0.9 >= v1]
+        periods = [b - a for a, b in zip(falls, falls[1:])]
+        assert min(periods) >= 6e-9 - 1e-15
+        # before the step cycle the edges are unshifted; from the last part on they are shifted by the whole step
+        assert falls[4] == pytest.approx(2e-9 + 4 * loop.T_REF - 50e-12, abs=1e-13)
+        assert falls[11] - falls[0] == pytest.approx(11 * loop.T_REF + step, abs=1e-13)
+        assert len(falls) == 13
+
+
 def test_choose_start_grows_with_the_frequency_error():
-    # the linear loop (tt Kvco): 1 MHz fast wants a small early start, 4.5 MHz fast a larger one
+    # the linear loop (tt Kvco): 1 MHz fast wants the smallest early start, 4.5 MHz fast a larger one
     e_small, t_small = loop.choose_start(-1.0, 285e6, 1e6)
     e_large, t_large = loop.choose_start(-1.0, 285e6, 4.5e6)
-    assert e_small < 0 and e_large < 0
-    assert abs(e_small) <= 2.0e-9 < abs(e_large)
+    assert e_small == pytest.approx(-1.3e-9)
+    assert abs(e_large) > 2.0e-9
     assert t_small is not None and t_large is not None and t_small < 0.6e-6
     # the sign is kept as given
     e_pos, _ = loop.choose_start(1.0, 285e6, -1e6)
@@ -111,14 +127,17 @@ def test_choose_start_grows_with_the_frequency_error():
 def test_settle_cycles_bounds():
     assert loop.settle_cycles(None) == loop.SETTLE_CYCLES_MAX
     assert loop.settle_cycles(100e-9) == loop.SETTLE_CYCLES
-    assert loop.settle_cycles(1e-6) == 130
+    assert loop.settle_cycles(0.8e-6) == 104
     assert loop.settle_cycles(5e-6) == loop.SETTLE_CYCLES_MAX
 
 
 def test_start_kvco_from_the_outer_taps():
     f = {(5, 0b001): 888.44e6, (5, 0b010): 927.79e6, (5, 0b100): 971.15e6}
-    assert loop.start_kvco(f, 5, 1.8) == pytest.approx((971.15e6 - 888.44e6) / 0.3)
+    v = {(5, 0b001): 0.761, (5, 0b010): 0.906, (5, 0b100): 1.052}
+    assert loop.start_kvco(f, v, 5) == pytest.approx((971.15e6 - 888.44e6) / (1.052 - 0.761))
     with pytest.raises(loop.BenchError):
-        loop.start_kvco({(5, 0b010): 927.79e6}, 5, 1.8)
-    with pytest.raises(loop.BenchError):
-        loop.start_kvco({(5, 0b001): 971e6, (5, 0b100): 888e6}, 5, 1.8)
+        loop.start_kvco({(5, 0b010): 927.79e6}, v, 5)
+    with pytest.raises(loop.BenchError):     # frequency falling with vctrl
+        loop.start_kvco({(5, 0b001): 971e6, (5, 0b100): 888e6}, v, 5)
+    with pytest.raises(loop.BenchError):     # no vctrl difference
+        loop.start_kvco(f, {(5, 0b001): 0.9, (5, 0b100): 0.9}, 5)

@@ -31,7 +31,7 @@ fails. What it does, in order:
    Kvco and the probe's frequency error) locks soonest. The main run measures the start error it really had, from
    the PFDs and from the channels; lock is claimed only if both are at least 1 ns.
 6. Runs the main deck for a count of reference cycles: RELEASE_CYCLES, then settle_cycles (at least 55, or 1.3
-   times what the linear loop needs, at most 150), then HOLD_CYCLES; writes the waveforms of the reference, the four
+   times what the linear loop needs, at most 120), then HOLD_CYCLES; writes the waveforms of the reference, the four
    channels, the PFD outputs, clk_out, cp, vctrl and the core's supply current, and measures them with
    ustapll.loopmeas.
 
@@ -76,14 +76,14 @@ HOLD_CYCLES = 20
 # start frequency error.
 SETTLE_CYCLES = int(os.environ.get("USTAPLL_SETTLE_CYCLES", "55"))
 SETTLE_MARGIN = 1.3
-SETTLE_CYCLES_MAX = 150
+SETTLE_CYCLES_MAX = 120
 # Start error magnitudes (ns) that the bench may choose from; the linear loop picks the one that locks soonest.
 START_ERRORS_NS = (1.3, 1.6, 2.0, 2.5, 3.0, 3.5)
 # Total pump current at the start's cptrim 8 (analog/bias.sp, tt), for the linear loop.
 ICP_START = 40.33e-6
 START_ERROR_NS = 1.3             # magnitude at the release (sign: start_error_sign); at least 1 ns is required
 MIN_START_ERROR_NS = 1.0
-CROSS_NS = 3.0                   # a PFD error within this of zero may be stepped through zero
+MAX_EARLY_STEP = 4e-9           # the most that one reference cycle may be shortened by
 LOCK_WINDOW_PS = 150.0
 DRIFT_PS = 30.0
 FREQ_TOL = 1e-3
@@ -219,13 +219,12 @@ def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, points:
         tag = f"b{band}p{code}"
         tags[(band, code)] = tag
         bits = [lvl[b] for b in code_bits(band, 4)] + [lvl[b] for b in code_bits(code, 3)]
-        vp = start.preset_voltage(vdd, code)
+        # cp, n1 and vctrl start where the ladder holds them: the operating point, with the preset line on
         body.append(f"xs{tag} vdd hi lo {' '.join(bits)} ck{tag} scan_env")
-        ics += [f"v(xs{tag}.cp)={vp:.4f}", f"v(xs{tag}.vctrl)={vp:.4f}", f"v(xs{tag}.xlpf.n1)={vp:.4f}"]
         if "vco" not in beh:
             ics.append(f"v(xs{tag}.{RING_NODE})=0")
     body += [
-        ".ic " + " ".join(ics),
+        (".ic " + " ".join(ics)) if ics else "* no initial condition: the behavioural oscillator starts by itself",
         ".option method=trap",
         f".tran {MAX_STEP:.4g} 50n",
         ".control",
@@ -234,29 +233,32 @@ def vco_scan_deck(folder: Path, header: Path, netlist: Path, vdd: float, points:
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata " + name + ".txt " + " ".join(f"v(ck{t})" for t in tags.values()),
+        "wrdata " + name + ".txt " + " ".join(f"v(ck{t}) v(xs{t}.vctrl)" for t in tags.values()),
         ".endc",
         ".end",
     ]
     deck.write_text("\n".join(body) + "\n")
     run_ngspice(deck, folder / f"{name}.log")
     data = wave.read_wrdata(folder / f"{name}.txt")
-    freqs = {}
+    freqs, vctrl = {}, {}
     for point, tag in tags.items():
         edges = wave.find_edges(data.time, data[f"v(ck{tag})"], vdd / 2, 0.1 * vdd, "rising")
         if len(edges) < 21:
             raise BenchError(f"the VCO at band {point[0]}, preset code {point[1]:03b} gave {len(edges)} rising "
                              "edges in 50 ns (21 needed)")
         freqs[point] = 15 / (edges[20] - edges[5])
-    return freqs
+        sel = (data.time >= edges[5]) & (data.time <= edges[20])
+        vctrl[point] = float(np.mean(data[f"v(xs{tag}.vctrl)"][sel]))
+    return freqs, vctrl
 
 
-def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[tuple[int, int], float]:
-    """The VCO's frequency at enough (band, preset code) points to pick the start: bands 0 and 15 at the middle
-    tap first, then the three bands around the one that a straight line between them puts at 930 MHz (the band
-    current is linear in the code), each at the ladder's three taps. Fails if 930 MHz lies outside bands 0..15."""
+def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> tuple[dict, dict]:
+    """The VCO's frequency (and the vctrl it ran at) at enough (band, preset code) points to pick the start: bands
+    0 and 15 at the middle tap first, then the three bands around the one that a straight line between them puts
+    at 930 MHz (the band current is linear in the code), each at the ladder's three taps, and the next band out if
+    930 MHz lies beyond all of those. Fails if 930 MHz lies outside bands 0..15."""
     mid = 0b010
-    freqs = vco_scan_deck(folder, header, netlist, vdd, [(0, mid), (15, mid)], "vco_scan_ends")
+    freqs, vctrl = vco_scan_deck(folder, header, netlist, vdd, [(0, mid), (15, mid)], "vco_scan_ends")
     lo, hi = freqs[(0, mid)], freqs[(15, mid)]
     if not lo < F_TARGET < hi:
         raise BenchError(f"930 MHz is outside the bands at the middle preset voltage: band 0 {lo / 1e6:.1f} MHz, "
@@ -264,8 +266,21 @@ def vco_scan(folder: Path, header: Path, netlist: Path, vdd: float) -> dict[tupl
     guess = round(15 * (F_TARGET - lo) / (hi - lo))
     bands = sorted({min(15, max(0, guess + d)) for d in (-1, 0, 1)})
     near = [(b, code) for b in bands for code in PRESET_CODES if (b, code) not in freqs]
-    freqs.update(vco_scan_deck(folder, header, netlist, vdd, near, "vco_scan_near"))
-    return freqs
+    f2, v2 = vco_scan_deck(folder, header, netlist, vdd, near, "vco_scan_near")
+    freqs.update(f2)
+    vctrl.update(v2)
+    # 930 MHz below (above) every tap of the near bands: the band below (above) them, at its three taps, too
+    nearf = [f2[p] for p in near]
+    extra = None
+    if min(nearf) > F_TARGET and bands[0] > 0:
+        extra = bands[0] - 1
+    elif max(nearf) < F_TARGET and bands[-1] < 15:
+        extra = bands[-1] + 1
+    if extra is not None:
+        f3, v3 = vco_scan_deck(folder, header, netlist, vdd, [(extra, c) for c in PRESET_CODES], "vco_scan_next")
+        freqs.update(f3)
+        vctrl.update(v3)
+    return freqs, vctrl
 
 
 def pick_start(freqs: dict[tuple[int, int], float]) -> tuple[int, int]:
@@ -360,13 +375,22 @@ def register_writes(band: int, code: int) -> list[tuple[int, int]]:
     return start.writes(band=band, preset_code=code)
 
 
+def step_parts(step: float) -> int:
+    """Reference cycles over which the phase step is spread: a cycle must not be shorter than 6 ns (the source's
+    high time is 5 ns), so a step earlier than -4 ns is taken in equal parts of at most 4 ns."""
+    return max(1, math.ceil(-step / MAX_EARLY_STEP - 1e-9)) if step < 0 else 1
+
+
 def reference_pwl(vdd: float, ref_delay: float, cycles: int, step: float, step_cycle: int) -> str:
     """The reference source: inverted 100 MHz with 100 ps edges, so that ref (after the kit inverter) rises at
-    ref_delay + k T for k < step_cycle and at ref_delay + k T + step after; one cycle is T + step long."""
+    ref_delay + k T for k < step_cycle and at ref_delay + k T + step from cycle step_cycle + n - 1 on, where n is
+    step_parts(step); in between the step is taken in n equal parts, one a cycle."""
     pts = [(0.0, vdd)]
     half, edge = T_REF / 2, 100e-12
+    n = step_parts(step)
     for k in range(cycles + 1):
-        t = ref_delay + k * T_REF + (step if k >= step_cycle else 0.0)
+        shift = step * min(1.0, max(0.0, (k - step_cycle + 1) / n))
+        t = ref_delay + k * T_REF + shift
         pts += [(t - edge / 2, vdd), (t + edge / 2, 0.0), (t + half - edge / 2, 0.0), (t + half + edge / 2, vdd)]
     return pwl(pts)
 
@@ -528,15 +552,12 @@ def start_error_sign(f_release: float) -> float:
 
 
 def start_sign(pfd_probe: float, f_release: float) -> float:
-    """Sign of the PFDs' error that the reference step aims at for the release. A tri-state PFD pairs edges by
-    their order, so the step must move its error without carrying it past a whole period: the sign of the probe's
-    PFD error is kept, unless that error is within CROSS_NS of zero, where crossing zero is safe and the sign that
-    settles fastest (start_error_sign) is taken."""
+    """Sign of the PFDs' error that the reference step aims at: the one that settles fastest (start_error_sign).
+    The step is computed from the PFDs' own error, which a tri-state PFD keeps consistent with the order of the
+    edges, so it may take that error through zero; it must only start within one period."""
     if not abs(pfd_probe) < T_REF:
         raise BenchError(f"the probe's PFD error {pfd_probe * 1e9:.3f} ns is not within one reference period")
-    if abs(pfd_probe) <= CROSS_NS * 1e-9:
-        return start_error_sign(f_release)
-    return 1.0 if pfd_probe > 0 else -1.0
+    return start_error_sign(f_release)
 
 
 def linear_lock_time(kvco: float, df: float, e0: float) -> float | None:
@@ -548,18 +569,20 @@ def linear_lock_time(kvco: float, df: float, e0: float) -> float | None:
 
 
 def choose_start(sign: float, kvco: float, df: float) -> tuple[float, float | None]:
-    """(start error in s, its linear lock time in s or None): of START_ERRORS_NS with the given sign, the one
-    that the linear loop locks soonest; of equal times, the smaller error."""
+    """(start error in s, its linear lock time in s or None): of START_ERRORS_NS with the given sign, the smallest
+    whose linear lock time is within 10 % of the soonest (a larger error moves the transistor loop further from
+    the linear model for little gain)."""
     if sign not in (1.0, -1.0) or not kvco > 0:
         raise BenchError(f"bad start sign {sign} or Kvco {kvco}")
-    best = None
-    for mag in START_ERRORS_NS:
-        e0 = sign * mag * 1e-9
-        t_lock = linear_lock_time(kvco, df, e0)
-        key = (t_lock if t_lock is not None else float("inf"), mag)
-        if best is None or key < best[0]:
-            best = (key, e0, t_lock)
-    return best[1], best[2]
+    times = []
+    for mag in sorted(START_ERRORS_NS):
+        t_lock = linear_lock_time(kvco, df, sign * mag * 1e-9)
+        times.append((mag, t_lock if t_lock is not None else float("inf")))
+    best = min(t for _, t in times)
+    for mag, t_lock in times:
+        if t_lock <= 1.1 * best:
+            return sign * mag * 1e-9, (None if t_lock == float("inf") else t_lock)
+    raise BenchError("no start error was chosen")
 
 
 def settle_cycles(t_lock: float | None) -> int:
@@ -569,12 +592,15 @@ def settle_cycles(t_lock: float | None) -> int:
     return int(min(SETTLE_CYCLES_MAX, max(SETTLE_CYCLES, math.ceil(SETTLE_MARGIN * t_lock / T_REF))))
 
 
-def start_kvco(freqs: dict[tuple[int, int], float], band: int, vdd: float) -> float:
-    """Kvco (Hz/V) of the start band from the scan: its frequencies at the ladder's outer taps."""
+def start_kvco(freqs: dict[tuple[int, int], float], vctrl: dict[tuple[int, int], float], band: int) -> float:
+    """Kvco (Hz/V) of the start band from the scan: its frequencies at the ladder's outer taps over the vctrl
+    that each ran at."""
     lo, hi = (band, 0b001), (band, 0b100)
-    if lo not in freqs or hi not in freqs:
+    if any(p not in freqs or p not in vctrl for p in (lo, hi)):
         raise BenchError(f"the scan lacks band {band} at the outer preset taps")
-    dv = start.preset_voltage(vdd, 0b100) - start.preset_voltage(vdd, 0b001)
+    dv = vctrl[hi] - vctrl[lo]
+    if not dv > 0:
+        raise BenchError(f"the outer taps gave no vctrl difference at band {band}: {dv:.4f} V")
     k = (freqs[hi] - freqs[lo]) / dv
     if not k > 0:
         raise BenchError(f"the VCO's frequency does not rise with vctrl at band {band}: {k / 1e6:.1f} MHz/V")
@@ -601,7 +627,7 @@ def main() -> int:
         print(f"note: development run, behavioural blocks: {','.join(behavioural_blocks())}")
 
     # 2. the VCO at the corner, and the start: the (band, preset tap) nearest 930 MHz
-    freqs = vco_scan(folder, header, netlist, vdd)
+    freqs, vctrl = vco_scan(folder, header, netlist, vdd)
     for (b, code), f in sorted(freqs.items()):
         print(f"vco_band{b}_preset{code:03b}_mhz = {f / 1e6:.2f}")
     band, code = pick_start(freqs)
@@ -620,11 +646,11 @@ def main() -> int:
     t_rel, err, f_rel, pfd_probe = probe(folder, header, netlist, lib, vdd, band, code, ref_delay, op, "probe")
     if t_rel < ref_delay + (start.STEP_CYCLE + 1) * T_REF:
         raise BenchError(f"the preset was released at {t_rel * 1e9:.1f} ns, before the reference's phase step")
-    kvco = start_kvco(freqs, band, vdd)
+    kvco = start_kvco(freqs, vctrl, band)
     target, t_lock = choose_start(start_sign(pfd_probe, f_rel), kvco, f_rel - F_TARGET)
     step = pfd_probe - target          # the reference moves later by step: the PFDs' error falls by step
-    if T_REF + step < 0.2 * T_REF:
-        raise BenchError(f"the reference step {step * 1e9:.3f} ns would leave a cycle shorter than 2 ns")
+    if start.STEP_CYCLE + step_parts(step) > start.RELEASE_CYCLES - 3:
+        raise BenchError(f"the reference step {step * 1e9:.3f} ns does not fit before the release")
     settle = settle_cycles(t_lock)
     print(f"start_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"probe_vco_mhz_at_release = {f_rel / 1e6:.2f}")

@@ -14,3 +14,6 @@ with adjacent bands still overlapping by 31..53% of the lower band's span (tt, s
 (Vgs/R) core for ib_v2i, whose current falls with temperature, was tried to cancel the drift
 instead; in the bias DC deck it settled in its degenerate state at tt/-40 C, ss/27 C and ss/-40 C
 (its PMOS diode plus Vgs stack leaves almost no headroom at 1.71..1.8 V), so it was dropped.
+
+Later: with the band groups switched in their drain paths (docs/failures/vco-band-switch-glitch.md) the minimum
+overlap reads 47.1 / 36.0 / 53.6 % (tt / ss / ff, `python3 benches/vco/run_vco.py CORNER`, schematic).
