@@ -127,7 +127,7 @@ def test_choose_start_grows_with_the_frequency_error():
 def test_settle_cycles_bounds():
     assert loop.settle_cycles(None) == loop.SETTLE_CYCLES_MAX
     assert loop.settle_cycles(100e-9) == loop.SETTLE_CYCLES
-    assert loop.settle_cycles(0.8e-6) == 104
+    assert loop.settle_cycles(0.5e-6) == 65
     assert loop.settle_cycles(5e-6) == loop.SETTLE_CYCLES_MAX
 
 

@@ -31,7 +31,7 @@ fails. What it does, in order:
    Kvco and the probe's frequency error) locks soonest. The main run measures the start error it really had, from
    the PFDs and from the channels; lock is claimed only if both are at least 1 ns.
 6. Runs the main deck for a count of reference cycles: RELEASE_CYCLES, then settle_cycles (at least 55, or 1.3
-   times what the linear loop needs, at most 120), then HOLD_CYCLES; writes the waveforms of the reference, the four
+   times what the linear loop needs, at most 80), then HOLD_CYCLES; writes the waveforms of the reference, the four
    channels, the PFD outputs, clk_out, cp, vctrl and the core's supply current, and measures them with
    ustapll.loopmeas.
 
@@ -40,9 +40,9 @@ cycles, the mean phase error (mean of the four channel edges minus the reference
 of the first and second halves of those cycles differ by no more than 30 ps, and the VCO's mean frequency (a
 least-squares fit of the clk_out edges) is within 0.1% of 930 MHz; and the start phase error was at least 1 ns.
 
-Figures printed: locked, static_phase_error_ps (magnitude of the mean offset at lock, before trim),
-ref_spur_dbc (from the time-interval error of clk_out at f_ref over the hold cycles), power_mw (the core's supply
-at lock, clk_buf into 100 fF included; the logic and the bench's reference and logic buffers are on another supply
+Figures printed: locked, and only when locked = 1: static_phase_error_ps (magnitude of the mean offset at lock,
+before trim), ref_spur_dbc (from the time-interval error of clk_out at f_ref over the hold cycles), power_mw (the
+core's supply at lock, clk_buf into 100 fF included; the logic and the bench's reference and logic buffers are on another supply
 and not counted), and the start facts (start_band, start_vco_mhz, start_phase_error_ps, settle_ns). Every figure is
 from the schematic (no layout is drawn yet), and the run is noiseless: no jitter figure comes from it.
 
@@ -76,7 +76,7 @@ HOLD_CYCLES = 20
 # start frequency error.
 SETTLE_CYCLES = int(os.environ.get("USTAPLL_SETTLE_CYCLES", "55"))
 SETTLE_MARGIN = 1.3
-SETTLE_CYCLES_MAX = 120
+SETTLE_CYCLES_MAX = 80
 # Start error magnitudes (ns) that the bench may choose from; the linear loop picks the one that locks soonest.
 START_ERRORS_NS = (1.3, 1.6, 2.0, 2.5, 3.0, 3.5)
 # Total pump current at the start's cptrim 8 (analog/bias.sp, tt), for the linear loop.
@@ -692,10 +692,15 @@ def main() -> int:
               f"{abs(pfd_start) * 1e12:.0f} ps from the PFDs) is below 1 ns, so this run does not show "
               "acquisition: locked = 0")
     print(f"locked = {locked}")
-    for key in ("static_phase_error_ps", "static_phase_error_signed_ps", "start_phase_error_ps",
-                "start_phase_error_signed_ps", "settle_ns", "ref_spur_dbc", "power_mw", "vco_freq_mhz",
-                "phase_drift_ps", "cycles_measured"):
+    # the figures that the specification takes at lock are printed only when the loop is locked; the others always
+    at_lock = ("static_phase_error_ps", "static_phase_error_signed_ps", "ref_spur_dbc", "power_mw")
+    for key in at_lock + ("start_phase_error_ps", "start_phase_error_signed_ps", "settle_ns", "vco_freq_mhz",
+                          "phase_drift_ps", "cycles_measured"):
         if key in result:
+            if key in at_lock and not locked:
+                print(f"note: {key} is a figure at lock and the loop is not locked: hold-window value "
+                      f"{result[key]:.6g}, not given as the figure")
+                continue
             print(f"{key} = {result[key]:.6g}")
     try:
         import plot_lock
