@@ -31,7 +31,33 @@ oscillator is a three-stage cross-coupled ring, current-starved through a V2I, w
 
 ## Results
 
-RESULTS_TABLE
+Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff run signoff/ustapll.toml` of `.ci/run`
+judged it (its build/signoff/ustapll/spec/table.md). Every figure is from the schematic: no layout is drawn yet.
+The loop figures come from the loop bench (benches/loop/loop.py, every block as transistors with the logic
+co-simulated), run by signoff at each corner; `make loop CORNER=tt` runs the same bench. Pending rows are listed,
+with their reasons, in signoff/pending.
+
+| row | limit | worst figure (corner) | status | run |
+|---|---|---|---|---|
+| lock_tt: the loop reaches and holds lock at tt | at least 1 | 1 (tt) | met | loop bench, tt |
+| lock: the same at every corner | at least 1 | 0 (ss, ff) | pending | loop bench, tt / ss / ff |
+| static_phase_error at lock, before trim | at most 150 ps | 19.3 ps (tt); no figure at ss, ff (not locked) | pending | loop bench, tt / ss / ff |
+| ref_spur at lock | at most -32 dBc | -79.6 dBc (tt); no figure at ss, ff (not locked) | pending | loop bench, tt / ss / ff |
+| power of the whole loop at lock, buffer into 100 fF | at most 20 mW | 2.32 mW (tt) | met | loop bench, tt |
+| band_low, band_high, band_overlap | 0.800 GHz at 0.6 V, 1.067 GHz at 1.2 V, 10 % | not judged | pending (no vco bench in the configuration) | - |
+| pump_mismatch (3 sigma, 30 samples) | -5..+5 % | not judged | pending (no pump bench in the configuration) | - |
+| bandwidth, peaking, cal_window, model_assertions, cold_start | 1.5..2.5 MHz, 1.5 dB, 0.6..1.2 V, 0, 1 | not judged | pending (model not built) | - |
+| jitter (estimate) | at most 10 ps | not judged | pending (budget not built) | - |
+| model_settling, model_overshoot | at most 20 % | not judged | pending (model not built) | - |
+| logic_bench, logic_reset | 0, 0 | not judged | pending (benches not in the configuration) | - |
+| flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not judged | pending (flow not built) | - |
+| qn_step_gain, frac_spur, lock_time (stretch) | 10 dB, -40 dBc, no limit | not judged | stretch, gates nothing | - |
+
+Block figures (schematic, from the block benches named in each block's header): VCO 930 MHz at band 5,
+Kvco 285.2 / 222.1 / 325.8 MHz/V (tt / ss / ff, `python3 benches/vco/run_vco.py CORNER`); pump slice UP-DN
+mismatch, worst mean +- 3 sigma over 0.6 / 0.9 / 1.2 V, 1.99 / 1.76 / 2.32 % (tt / ss / ff, 30 kit mismatch samples,
+`python3 benches/pump/run_pump.py mm --corner C --seeds 30`, not yet a signoff bench). The lock transient at tt:
+docs/plots/lock-transient-tt.png.
 
 ## Set-up and run
 
