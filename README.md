@@ -40,9 +40,9 @@ with their reasons, in signoff/pending.
 | row | limit | worst figure (corner) | status | run |
 |---|---|---|---|---|
 | lock_tt: the loop reaches and holds lock at tt | at least 1 | 1 (tt) | met | loop bench, tt |
-| lock: the same at every corner | at least 1 | 0 (ss, ff) | pending | loop bench, tt / ss / ff |
-| static_phase_error at lock, before trim | at most 150 ps | 19.3 ps (tt); no figure at ss, ff (not locked) | pending | loop bench, tt / ss / ff |
-| ref_spur at lock | at most -32 dBc | -79.6 dBc (tt); no figure at ss, ff (not locked) | pending | loop bench, tt / ss / ff |
+| lock: the same at every corner | at least 1 | 0 (ss); ff still running when this table was written | pending | loop bench, tt / ss / ff |
+| static_phase_error at lock, before trim | at most 150 ps | 19.3 ps (tt); no figure at ss (not locked); ff not yet in | pending | loop bench, tt / ss / ff |
+| ref_spur at lock | at most -32 dBc | -79.6 dBc (tt); no figure at ss (not locked); ff not yet in | pending | loop bench, tt / ss / ff |
 | power of the whole loop at lock, buffer into 100 fF | at most 20 mW | 2.32 mW (tt) | met | loop bench, tt |
 | band_low, band_high, band_overlap | 0.800 GHz at 0.6 V, 1.067 GHz at 1.2 V, 10 % | not judged | pending (no vco bench in the configuration) | - |
 | pump_mismatch (3 sigma, 30 samples) | -5..+5 % | not judged | pending (no pump bench in the configuration) | - |
