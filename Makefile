@@ -22,8 +22,8 @@ help:
 	@echo "  make test                  the project's tests (measurement code, logic known answers, make checks)"
 	@echo "  make setup                 the Python environment in $(VENV) from requirements.txt"
 	@echo "  make cosim                 the logic's d_cosim library, built by Verilator through ngspice's vlnggen"
-	@echo "  make blocks CORNER=...     VCO band and gain, pump-slice and .noise benches        (not built yet)"
-	@echo "  make model                 the real-number model in Verilator                      (not built yet)"
+	@echo "  make blocks CORNER=...     VCO band and gain, pump-slice benches at one corner"
+	@echo "  make model CORNER=...      the real-number model in Verilator, parameters measured at the corner"
 	@echo "  make budget                the jitter budget                                        (not built yet)"
 	@echo "  make layout                drawn phase_sel: DRC, LVS, extraction, loop rerun       (not built yet)"
 	@echo "  make flow                  the logic through the kit's stock OpenROAD flow          (not built yet)"
@@ -55,8 +55,17 @@ loop: check-corner tools setup cosim
 
 test: setup
 	@bash tests/make/test_make.sh
-	$(MAKE) --no-print-directory test-rtl
+	$(MAKE) --no-print-directory test-logic
 	PYTHONPATH=python $(PY) -m pytest -q tests
 
-blocks model budget layout flow sweeps datasheet:
+# The block benches at one corner: VCO band and gain (both temperature ends), one pump slice (30 mismatch samples).
+blocks: check-corner tools setup
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+	signoff sim $(CONFIG) pump --corner $(CORNER)
+
+# The real-number model, with its parameters measured at the corner by the model bench's own block decks.
+model: check-corner tools setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+budget layout flow sweeps datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 3

@@ -62,3 +62,7 @@ test-rtl-icarus: $(RTL_SRC) $(RTL_TB_IV)
 	  if [ -z "$$line" ]; then echo "0 passed, 1 failed"; exit 1; fi && \
 	  echo "$$line" && \
 	  case "$$line" in *" 0 failed") [ "$$rc" = 0 ] || exit 1 ;; *) exit 1 ;; esac
+
+# test-logic: everything `make test` runs for the logic (lint, Verilator known answers, Icarus reset check).
+.PHONY: test-logic
+test-logic: test-rtl
