@@ -23,6 +23,7 @@ help:
 	@echo "  make setup                 the Python environment in $(VENV) from requirements.txt"
 	@echo "  make cosim                 the logic's d_cosim library, built by Verilator through ngspice's vlnggen"
 	@echo "  make blocks CORNER=...     VCO band and gain, pump-slice benches at one corner"
+	@echo "                             (at tt also writes docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png)"
 	@echo "  make model CORNER=...      the real-number model in Verilator, parameters measured at the corner"
 	@echo "  make budget                the jitter budget                                        (not built yet)"
 	@echo "  make layout                drawn phase_sel: DRC, LVS, extraction, loop rerun       (not built yet)"
@@ -61,6 +62,10 @@ test: setup
 # The block benches at one corner: VCO band and gain (both temperature ends), one pump slice (30 mismatch samples).
 blocks: check-corner tools setup
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+	@if [ "$(CORNER)" = tt ]; then mkdir -p docs/plots && \
+	  cp $(BUILD)/signoff/ustapll.sim.vco/spec/vco/tt_temp_-40/tuning.png docs/plots/tuning-tt-m40c.png && \
+	  cp $(BUILD)/signoff/ustapll.sim.vco/spec/vco/tt_temp_125/tuning.png docs/plots/tuning-tt-125c.png && \
+	  echo "wrote docs/plots/tuning-tt-m40c.png and docs/plots/tuning-tt-125c.png"; fi
 	signoff sim $(CONFIG) pump --corner $(CORNER)
 
 # The real-number model, with its parameters measured at the corner by the model bench's own block decks.

@@ -1,4 +1,5 @@
-* bias: resistor-referenced (res_high_po) self-biased mirror bias with start-up and power-down;
+* bias: resistor-referenced (res_high_po) self-biased mirror bias with start-up and power-down, plus a
+* Vgs/R branch that flattens its temperature coefficient;
 * charge-pump reference per slice scaled by cptrim, and the VCO's V2I reference.
 *
 * Ports: vdd vss en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3
@@ -24,6 +25,14 @@
 *   short low pulse on en (the loop bench's start, where en reaches the core about 50 ps after time 0)
 *   pulled vbn1 down by 195 mV with 0.42/0.15 um clamps, and the core took about 100 ns to recover;
 *   with 0.42/2 um clamps the dip is 13 mV (loop deck start, tt, schematic).
+*   Temperature: the core current rises with temperature (mobility, about T^1.5; res_high_po +0.05 %/K):
+*   8.1 -> 12.7 uA over -40..125 C (tt). A falling current is added to the DAC's reference: mpa (pfet 3/2 um
+*   on vbp, 1.25 uA) feeds mca (nfet 40/0.5 um, weak inversion), whose gate gc sits on R_c (res_high_po_1p41,
+*   l = 300 um, about 69 kOhm); mcb (nfet 8/0.5 um, gate on mca's drain dc) closes the loop, so the current
+*   through R_c is I_c = Vgs(mca) / R_c, about 5.8 uA at tt/27 C, falling with Vgs (about -1.5 mV/K). mpc
+*   (pfet_01v8_lvt 24/2 um diode) and mpd (pfet_01v8_lvt 16.2/2 um) copy it into the reference node vbn.
+*   The branch has no zero-current state while the core runs: at I_c = 0, gc = 0, mca is off, mpa pulls dc
+*   up and mcb conducts. Power-down: mdn4 (0.42/2 um) holds dc at vss, so mcb and the mirror carry nothing.
 *   Current DAC: m5 copies the core current into a 16-unit reference built exactly like an output
 *   branch (cascode mcr at vbc, one switch per unit, unit nfet 1/4 um), so each unit carries I/16
 *   = 0.625 uA and output branches copy it with the same drain voltage. Each ib_cp slice: cascode
@@ -33,6 +42,16 @@
 *   vbc: m6 current into a diode nfet 0.55/1 um, sets the unit drain voltage about 0.2..0.3 V.
 *
 * Sizes and why
+*   Temperature branch: m5 11.8/2 um (was 24/2) gives about 4.3 uA of the core's current, mpd about 5.8 uA
+*   of I_c: 10.06 uA at tt/27 C (10.08 uA before) and +5.6 % from -40 to 125 C, set so on purpose: the ring at
+*   a fixed current slows by about 7 % over that range (the band tables before this change: +57 % current,
+*   +46 % frequency). mca W/L = 80 at 1.25 uA puts it in weak inversion, where Vgs falls with temperature; at
+*   4/1 um and 2.5 uA its Vgs barely moved and the sum still rose 20 % (failure note "bias: output current
+*   rises by 57 % over -40..125 C"). mpc/mpd are low-threshold PMOS because a pfet_01v8 diode needs 1.24 V
+*   at ss/-40 C, which left mcb in triode (10 mV across it) and the current 9 % low there; with
+*   pfet_01v8_lvt mcb keeps 0.2 V or more. mpa 3/2 um and mcb 8/0.5 um: L = 2 um like the core mirror;
+*   mcb wide enough that dc stays below vdd - 0.3 V at ss/-40 C. R_c 300 um: 69 kOhm sets I_c for the
+*   0.4 : 0.6 share between the two currents.
 *   Unit nfet 1/4 um: long for output resistance and matching (area 4 um^2 a unit), overdrive about
 *   0.17 V at 0.625 uA. Core nfets L = 2 um and PMOS 24/2 um keep the core out of weak inversion and
 *   saturated at vdd = 1.71 V (a first cut with 8/2 um PMOS left the vbc branch in triode).
@@ -41,29 +60,39 @@
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
-* Wire loads (estimates until drawn): 2 fF on vbn1, vbp, vbn, vbc, rs, sg, xr; 1 fF on each slice's
+* Wire loads (estimates until drawn): 2 fF on vbn1, vbp, vbn, vbc, rs, sg, xr, dc, gc, ec; 1 fF on each slice's
 *   cascode source; 5 fF on each output pin.
 *
-* Figures (schematic), from python3 benches/vco/run_vco.py CORNER --bias (DC; pump pins at 1.0 V,
-* ib_v2i pin at 0.7 V):
-*   ib_cp at cptrim 0 / 8 / 15:  tt 5.067 / 10.083 / 14.434 uA;  ss 5.235 / 10.424 / 14.932 uA;
-*                                ff 5.213 / 10.361 / 14.813 uA
-*   linearity against I(8) * (8 + C)/16: +0.50 / -0.42 % (tt), +0.44 / -0.35 % (ss),
-*                                        +0.62 / -0.54 % (ff) at C = 0 / 15
-*   current change for pin 0.6..1.3 V: <= 0.13 % (tt), 0.11 % (ss), 0.18 % (ff) (at C = 15)
-*   ib_v2i 10.08 uA (tt), 10.42 uA (ss), 10.36 uA (ff); supply current of the block 40.4 uA (tt)
-*   en = 0: ib_cp 1.3 pA, ib_v2i 0.9 pA, supply 34 pA (tt); 79 pA / 73 pA / 1.2 nA (ss)
-*   Compliance (`python3 benches/bias/run_bias.py CORNER compliance`: DC sweep of ib_cp0, C = 8,
-*     the other pump pins at 1.0 V): 10.069 / 10.072 / 10.077 uA at 0.40 / 0.45 / 0.60 V (tt);
-*     10.391 / 10.408 / 10.419 uA (ss); 10.345 / 10.348 / 10.352 uA (ff).
-*   Cold start (`python3 benches/bias/run_bias.py CORNER cold`: en rising at 7 ns; loads = the four
-*     cp_slice ib pins with the pump idle and out at 0.9 V, and a 4/1 um PMOS diode on ib_v2i;
-*     cptrim 8): ib_v2i within 2 % of its final value at 61 / 79 / 47 ns (tt / ss / ff); the pump
-*     slices' ib within 10 mV of final at 354 / 442 / 305 ns, set by the slices' own reference gates
-*     (about 6 pF a slice, charged by the slice current). The loop bench therefore starts from the
+* Figures (schematic), from python3 benches/vco/run_vco.py CORNER --bias --header H --temp T (DC; pump pins
+* at 1.0 V, ib_v2i pin at 0.7 V; H the corner's signoff header, vdd 1.8 / 1.71 / 1.89 V at tt / ss / ff):
+*   ib_cp at cptrim 0 / 8 / 15 and ib_v2i [uA]; supply current of the block:
+*     tt  -40 C  4.953 / 9.817 / 13.991, ib_v2i 9.808;   43.8 uA
+*     tt   27 C  5.04 / 10.068 / 14.413, ib_v2i 10.064;  49.2 uA  (first cut without the temperature
+*                branch: 5.067 / 10.083 / 14.434, ib_v2i 10.08, 40.4 uA)
+*     tt  125 C  5.197 / 10.359 / 14.854, ib_v2i 10.356; 56.3 uA
+*     ss  -40 C  4.267 / 8.454 / 12.045, ib_v2i 8.447;   37.1 uA
+*     ss   27 C  8.605 at cptrim 8 / 12.315 at 15, ib_v2i 8.602; 41.3 uA
+*     ss  125 C  4.389 / 8.747 / 12.540, ib_v2i 8.745;   46.7 uA
+*     ff  -40 C  5.980 / 11.867 / 16.934, ib_v2i 11.858; 54.3 uA
+*     ff   27 C  12.341 at cptrim 8 / 17.678 at 15, ib_v2i 12.336; 61.8 uA
+*     ff  125 C  6.506 / 12.973 / 18.610, ib_v2i 12.970; 72.2 uA
+*   Temperature: +5.6 % from -40 to 125 C at tt (+57 % before), +3.5 % (ss), +9.3 % (ff). Process: the
+*   Vgs/R branch follows Vth and R, so ss reads 15 % low and ff 23 % high at 27 C (the beta multiplier alone
+*   held them within 4 %). The pump trim reaches its 10 uA slice target everywhere: I(8) * (8 + C)/16 spans
+*   10 uA for I(8) from 6.96 to 20 uA, and I(8) reads 8.45 .. 12.97 uA over the six corner/temperature
+*   pairs (code about 11 at ss/-40 C, 4 at ff/125 C).
+*   Linearity against I(8) * (8 + C)/16 at C = 15: -0.42 % (tt), -0.45 % (ss), -0.35 % (ff), 27 C.
+*   Current change for pin 0.6..1.3 V at C = 15: 0.128 % (tt), 0.134 % (ss), 0.110 % (ff), 27 C.
+*   en = 0 (27 C): ib_cp 1.3 pA, ib_v2i 0.9 pA, supply 58 pA (tt); 1.2 / 0.8 / 32 pA (ss); 1.4 / 1.0 / 279 pA
+*   (ff).
+*   Cold start (`python3 benches/bias/run_bias.py CORNER cold --header H`: en rising at 7 ns; loads = the four
+*     cp_slice ib pins with the pump idle and out at 0.9 V, and a 4/1 um PMOS diode on ib_v2i; cptrim 8):
+*     tt/27 C: ib_v2i within 2 % of final at 181 ns (61 ns without the temperature branch), the pump slices'
+*     ib within 10 mV of final at 558 ns (354 ns); ss/-40 C: 240 ns and 584 ns. The added branch starts from
+*     the core's current (1.25 uA into mca's drain) and slows the start. The loop bench starts from the
 *     operating point (benches/loop/loop.py); cold start belongs to the model, which takes these times.
-*   Temperature (bias DC deck, cptrim 8, tt header with .temp changed): ib_cp 8.1 uA at -40 C,
-*   12.7 uA at 125 C; the pump trim (cptrim) takes this up.
+*     At ss/-40 C the cp_slice ib pin settles at 0.32 V there, below this sink's 0.45 V compliance at ss.
+*   Not rerun on this version: the compliance sweep (run_bias.py compliance), ff cold start.
 *
 .subckt bias vdd vss en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3
 xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,7 +111,18 @@ xmsp2 sg vbn1 su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 p
 xmsn1 sg vbn1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn2 sg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmst vbp sg vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=2.0 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm5 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=2.0 ad=3.422 as=3.422 pd=24.18 ps=24.18
+* CTAT branch: I_c = Vgs(mca at I_a) / R_c, mirrored into vbn by mpd
+xmpa dc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmca dc gc vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcb ec dc gc vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrc gc vss vss sky130_fd_pr__res_high_po_1p41 l=300
+xmpc ec ec vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24.0 l=2.0 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmpd vbn ec vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.2 l=2.0 ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmdn4 dc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C_w_dc dc vss 2e-15
+C_w_gc gc vss 2e-15
+C_w_ec ec vss 2e-15
 xmcr vbn vbc xr vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsr xr en yr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
 xmur yr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16

@@ -18,11 +18,17 @@
 * pairs MPSO/MPSD (UP) and MNSO/MNSD (DN). UP - DN depends on MPUA vs MPMA and MNDA vs MN0A only
 * (MP0A's error is common to both).
 * Dump node: both sources dump into one node dmp, held at out's voltage by a unity-gain follower
-* (NMOS-input five-transistor OTA MNI1/MNI2/MPL1/MPL2, tail MNTA/MNTB = 1.5 x the slice current)
 * and decoupled by XCD (230 fF MIM). While both sources are dumped the follower carries only their
-* difference; while one of them is on out it carries the other's full current (hence the 15 uA
-* tail). Keeping dmp at out's voltage means the switch nodes pus/nds see the same voltage in both
-* steering states, so steering shares little charge with out.
+* difference; while one of them is on out it carries the other's full current. Keeping dmp at out's
+* voltage means the switch nodes pus/nds see the same voltage in both steering states, so steering
+* shares little charge with out. The follower is two five-transistor OTAs in parallel on dmp, both in
+* unity gain (dmp on the inverting input of each, out on the other): an NMOS-input one (MNI1/MNI2,
+* PMOS mirror MPL1/MPL2, tail MNT) that works for out above about 0.8 V, and a PMOS-input one
+* (MPI1/MPI2, NMOS mirror MNL1/MNL2, tail MPT) that works below about 1.0 V; together they cover
+* 0.6..1.2 V at every corner. Their tails come from two wide diodes: a PMOS copy of the reference
+* (MPBA/MPBB) into the NMOS diode MNB (vbn), and an NMOS copy of nd (MNBA/MNBB) into the PMOS diode
+* MPB (vbp). (The first follower, one NMOS-input OTA with a 1.5x tail, left dmp 0.56 V below out at
+* out = 0.6 V with UP on out: its tail was in triode there.)
 *
 * Sizes (w/l in um; nf=1 everywhere; junctions ad=as=w*0.29 um^2, pd=ps=2*(w+0.29) um):
 *   PMOS rail 30/8 (240 um^2): per-device sigma(Vt) = 5.856 mV*um/sqrt(240) = 0.38 mV (kit matching
@@ -30,15 +36,35 @@
 *     out = 1.2 V is 0.51 V). PMOS upper 45/1.
 *   NMOS rail 8/8 (64 um^2): sigma(Vt) = 3.356 mV*um/8 = 0.42 mV; NMOS upper 12/1.
 *   Switches PMOS 2/0.15, NMOS 1/0.15: minimum L for speed, small W for little injected charge.
-*   Follower input pair 10/0.5 (gm for a few mV of tracking error), load 6/0.5, tail rail 12/8 and
-*     upper 18/1 (1.5 x the NMOS reference), XCD 10 x 10 um (holds dmp within ~20 mV during a 500 ps
-*     one-sided pulse).
-* Device count: 20 MOSFETs + 1 MIM capacitor. Supply current about 54 uA at 10 uA (reference 10,
-* UP 10, NMOS reference 10, DN 10, follower 15).
-* Wire-load estimates: C_w_* below (ib 5 fF, pus/nds 2 fF, dmp 3 fF, nd 3 fF, o1/tl 1 fF, out 3 fF,
-* 0.5 fF on the self-cascode midpoints).
+*   Follower: tail bias copies as the slice's own (30/8 + 45/1 PMOS, 8/8 + 12/1 NMOS, one slice
+*     current each); diodes MNB 20/2 and MPB 20/1 are wide so that the tails need little headroom
+*     (the NMOS tail must stay saturated with its source node about 0.2 V at out = 0.8 V). Tails MNT
+*     90/2 and MPT 90/1 (4.5 x their diodes, 45 uA at 10 uA): with one source on out the follower
+*     supplies or sinks a whole slice current, and a tail of 4.5x keeps the pair's split near
+*     27 : 18 uA, so the input difference stays at tens of mV (a 3x tail gave up to 50 mV). Input
+*     pairs 40/0.5 (wide for gm; 20/0.5 gave 7 mV more), mirrors PMOS 12/0.5 and NMOS 6/0.5 (longer
+*     mirrors, 24/1 and 12/1, changed nothing: the error is the pair's split). XCD 10 x 10 um (holds
+*     dmp within ~20 mV during a 500 ps one-sided pulse).
+* Device count: 30 MOSFETs + 1 MIM capacitor. Supply current 107 / 115 / 104 uA at 10 uA (tt / ss /
+* ff; slice_dc deck, UP on, out 0.9 V): reference 10, NMOS reference 10, UP and DN 10 each, two
+* tail-bias copies 20, follower tails 2 x 45 (the first follower's slice drew 54 uA).
+* Wire-load estimates: C_w_* below (ib 5 fF, pus/nds 2 fF, dmp 3 fF, nd 3 fF, vbn/vbp 2 fF,
+* o1/o2/tl/tp 1 fF, out 3 fF, 0.5 fF on the self-cascode midpoints).
 *
 * Figures (schematic):
+*   `signoff sim signoff/ustapll.toml pump --corner tt,ss,ff -j 1` (benches/pump/pump_bench.py: the
+*   slice fed by the bias at cptrim 8, three more slices on the bias, out held at 0.6 / 0.9 / 1.2 V,
+*   DC in the four steering states, 30 kit mismatch samples a point; analog/bias.sp with its
+*   temperature-compensating branch):
+*     corner  (UP-DN)/mean, worst mean +- 3 sigma     dump node - out, worst over samples (mV)
+*             (%, over 0.6 / 0.9 / 1.2 V)              UP on out / DN on out / both on / both dumped
+*     tt      1.55 (1.2 V)                             -34.8 / +27.0 / -11.6 / -11.6 (UP 1.2 V; DN 0.6 V)
+*     ss      1.45 (0.6 V)                             -39.3 / +26.7 / -11.8 / -11.9
+*     ff      1.76 (1.2 V)                             -31.7 / +28.7 / -11.0 / -11.1
+*     (signoff judges the row pump_mismatch: met, worst 1.76 %, ff, 1.2 V); sigma of (UP-DN)/mean
+*     0.43 / 0.39 / 0.47 % (tt / ss / ff, 0.9 V); the slice current with the bias 9.6..10.5 uA (tt),
+*     8.4..9.1 uA (ss), 11.3..12.4 uA (ff) over the samples. With the bias before its temperature
+*     change (same command): worst 2.11 / 1.83 / 2.43 %, dump node within 39.4 mV.
 *   `python3 benches/pump/run_pump.py dc --corner C` (slice_dc deck: 10 uA bench sink on ib, out
 *   held by a source, UP alone then DN alone):
 *     corner  I_up (uA) at out 0.6/0.9/1.2 V   I_dn (uA) at 0.6/0.9/1.2 V   (UP-DN)/mean (%)
@@ -46,15 +72,20 @@
 *     ss      9.988 / 9.985 / 9.970            9.948 / 9.976 / 9.980        +0.40 / +0.09 / -0.10
 *     ff      9.986 / 9.985 / 9.979            9.951 / 9.997 / 10.010       +0.35 / -0.12 / -0.31
 *     output resistance (0.8..1.0 V): UP 86 / 40 / 140 Mohm, DN 17 / 31 / 9 Mohm (tt/ss/ff);
-*     at the trim ends (5 and 14.4 uA) the systematic UP-DN stays within -0.61..+0.49 %.
-*     dump-node tracking (both dumped, dmp - out): +4 mV at 0.6 V, -2.5 mV at 0.9 V, -7.7 mV at 1.2 V.
+*     at the trim ends (5 and 14.4 uA) the systematic UP-DN stays within -0.61..+0.50 %.
+*     dump-node tracking (both dumped, dmp - out): +2.0 mV at 0.6 V, -3.2 mV at 0.9 V, -8.4 mV at 1.2 V
+*     (tt; ss and ff within 0.5 mV of these). The currents above are unchanged from the first follower
+*     (same run before and after the follower change).
 *   `python3 benches/pump/run_pump.py mm --corner C --seeds 30` (kit mismatch models,
-*   MC_MM_SWITCH=1, seeds 1..30): sigma of (UP-DN)/mean 0.54 / 0.45 / 0.64 % (tt/ss/ff, 0.9 V);
+*   MC_MM_SWITCH=1, seeds 1..30; run with the first follower, not rerun: the sources and their
+*   steering are the same devices, and the signoff bench above gives the same sigma): sigma of (UP-DN)/mean 0.54 / 0.45 / 0.64 % (tt/ss/ff, 0.9 V);
 *     worst |mean +- 3 sigma| over 0.6/0.9/1.2 V: 1.99 % (tt), 1.76 % (ss), 2.32 % (ff), against
 *     the specification's 5 %. Pelgrom cross-check: sigma = sqrt(2) * (gm/Id) * sqrt(0.38^2 + 0.42^2)
 *     mV matches 0.54 % for gm/Id of about 7 /V (strong inversion of the long rail devices).
 *   `python3 benches/pump/run_pump.py pfd --corner C` (with analog/pfd.sp): charge per cycle
-*     versus phase offset, see the pfd header; follower tracking at lock -2.4 mV (tt).
+*     versus phase offset, see the pfd header; with this follower (tt): static offset +23.6 / +9.6 /
+*     +8.1 ps at out 0.6 / 0.9 / 1.2 V (the first follower: +21.6 / +9.2 / +6.6 ps), gain
+*     0.0107 fC/ps, dump node at lock 3.1 mV below out on average (the first: 2.4 mV); ss, ff not rerun.
 .subckt cp_slice vdd vss ib up upb dn dnb out
 * ---- PMOS reference: self-cascoded diode at ib (the bias sinks the slice current out of ib)
 XMP0A p0m ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -74,13 +105,26 @@ XMNDA ndm nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.
 XMNDB nds nd ndm vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNSO out dn nds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSD dmp dnb nds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- dump-node follower: NMOS-input 5T OTA in unity gain, dmp follows out; tail 1.5x the slice current
-XMNTA tm nd vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNTB tl nd tm vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMNI1 o1 out tl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNI2 dmp dmp tl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPL1 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPL2 dmp o1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ---- dump-node follower: two 5T OTAs in parallel, both in unity gain on dmp (complementary input)
+* local tail bias: a PMOS copy of ib into the wide NMOS diode vbn, an NMOS copy of nd into the wide PMOS diode vbp
+XMPBA pbm ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPBB vbn ib pbm vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XMNB vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNBA nbm nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNBB vbp nd nbm vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* NMOS-input OTA (works for out above about 0.8 V)
+XMNT tl vbn vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMNI1 o1 out tl vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNI2 dmp dmp tl vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPL1 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPL2 dmp o1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* PMOS-input OTA (works for out below about 1.0 V)
+XMPT tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMPI1 o2 out tp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPI2 dmp dmp tp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNL1 o2 o2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNL2 dmp o2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---- wire-load estimates
 C_w_ib ib vss 5f
@@ -95,6 +139,11 @@ C_w_pum pum vss 0.5f
 C_w_pmm pmm vss 0.5f
 C_w_n0m n0m vss 0.5f
 C_w_ndm ndm vss 0.5f
-C_w_tm tm vss 0.5f
+C_w_pbm pbm vss 0.5f
+C_w_nbm nbm vss 0.5f
+C_w_vbn vbn vss 2f
+C_w_vbp vbp vss 2f
+C_w_tp tp vss 1f
+C_w_o2 o2 vss 1f
 C_w_out out vss 3f
 .ends cp_slice

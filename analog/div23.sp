@@ -27,10 +27,17 @@
 *   complement of the flop's D; a static inverter restores fout and modout.
 *   q flop stage 1:  qa = NOT( qb AND (mb OR pb) )   (pb = NOT p, local inverter)
 *   m flop stage 1:  ma = NAND(modin, fout)
-*   Devices: 30 (2 p inverter, 13 q flop, 2 fout inverter, 11 m flop,
-*   2 modout inverter). fin loads 8 gates (4 per flop).
+*   Keepers: a weak inverter from fout back to qb (Xqk_p/Xqk_n) and one from
+*   modout back to mb (Xmk_p/Xmk_n) make each stage-3 output a static latch with
+*   its output inverter. Without them qb and mb float while fin is low, which is
+*   how mmd freezes cell 3 (ratios 4..7, and the calibration's ratio 4 for its
+*   whole length): at ff, 125 C mb leaked 895 mV in a 180 ns freeze and cell 3
+*   resumed one period wrong (`python3 benches/div/run_div.py hold --corner ff
+*   --temp 125 --freeze-ns 200`, the cell without keepers, schematic).
+*   Devices: 34 (2 p inverter, 13 q flop, 2 fout inverter, 2 q keeper,
+*   11 m flop, 2 modout inverter, 2 m keeper). fin loads 8 gates (4 per flop).
 *
-* Sizes (L = 0.15 um minimum everywhere: the cell is speed-limited, not
+* Sizes (L = 0.15 um minimum everywhere but the keepers: the cell is speed-limited, not
 * matching-limited; its timing errors are removed by the retiming flops):
 *   clocked pMOS in stage 1: 1.26 um (in series with two data pMOS, sized so
 *     that stage 1 recharges within the 400 ps low half-cycle at 1.25 GHz, ss)
@@ -48,10 +55,16 @@
 *     pair, and in cell 2 of mmd the div net (kit flop clocks, the phase_sel
 *     lead flop, wire)
 *   p inverter n 0.42 / p 0.42 (static, not timing critical)
+*   keepers n 0.42/1, p 0.42/1: long and narrow, so that stage 3 (n stack
+*     0.64/0.15 x 2, p 1.26/0.15) overrides them at once when it evaluates
+*     (by square-law estimate the keeper's on current is about a twentieth of
+*     stage 3's), while they
+*     still supply many times the nA of leakage at ff, 125 C
 * Junction rule (every device, nf = 1): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
 * Wire-load estimates (schematic, until drawn): 0.3 fF on each flop-internal
-*   node (qa qx ma mx pb), 0.5 fF on the stage-3 outputs (qb mb), 1 fF local
+*   node (qa qx ma mx pb), 0.5 fF on the stage-3 outputs (qb mb; the keepers'
+*   drains sit next to them), 1 fF local
 *   stub on fout and modout; inter-cell wires are estimated in the level (mmd).
 * Figures: measured through mmd (see the header of analog/mmd.sp; schematic).
 
@@ -79,6 +92,9 @@ Xq3_nc q3d fin vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856
 * fout inverter
 Xfo_p fout qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xfo_n fout qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* q keeper: weak inverter fout -> qb (with the fout inverter a static latch while fin is low)
+Xqk_p qb fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xqk_n qb fout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * m flop, stage 1: ma = NAND(modin, fout), pull-up through the clocked pMOS
 Xm1_pc ma fin m1u vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xm1_pi m1u modin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -96,6 +112,9 @@ Xm3_nc m3d fin vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856
 * modout inverter
 Xmo_p modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xmo_n modout mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* m keeper: weak inverter modout -> mb
+Xmk_p mb modout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmk_n mb modout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire-load estimates
 C_w_pb pb vss 0.3f
 C_w_qa qa vss 0.3f

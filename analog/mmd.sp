@@ -29,31 +29,41 @@
 * kit clock gate dlclkp_1 (latch transparent while fout2 is low) stops fin3
 * while r3 = 0, so cell 3 is frozen in the state it has at a period boundary
 * and resumes in step. r3 changes just after div rises, while fout2 is low.
-* Cell 3 holds its state dynamically while frozen (TSPC): 192 ns at ss, 125 C
-* resumed in step (run_div.py sequence --corner ss --cases hold); longer stays
-* in 4..7 are not tested.
+* Cell 3 holds its state while frozen through the keepers in div23 (its
+* stage-3 outputs qb and mb are static latches while fin is low), so a stay in
+* 4..7 of any length, such as the calibration's ratio 4, resumes in step.
+* Without the keepers mb leaked 895 mV in a 180 ns freeze at ff, 125 C and the
+* first period after it was 8 instead of 12 (see the hold figures below).
 * The first period after power-up that uses cell 3 may be wrong if the divider
 * started in 4..7 (cell 3's power-up state is arbitrary).
 *
-* Devices: 3 x 30 (div23) + 3 x 24 (dfxtp_1) + 28 (dfxbp_1) + 20 (dlclkp_1)
-*   + 6 (or2_1) = 216.
+* Devices: 3 x 34 (div23) + 3 x 24 (dfxtp_1) + 28 (dfxbp_1) + 20 (dlclkp_1)
+*   + 6 (or2_1) = 228.
 * Wire-load estimates (schematic): 2 fF on each inter-cell clock net (f1 f2
 * f3g), 1 fF on the modulus nets (mi2 mo3) and the register outputs, 3 fF on
 * div (inside mmd; the wire to phase_sel is the parent's).
 *
 * Timing (schematic; `python3 benches/div/run_div.py ratios|sequence --corner
 * tt|ss|ff`, 1.25 GHz unless named; ck through 200 Ohm, div loaded by phase_sel):
-*   every ratio 4..15 divides correctly at tt, ss and ff at 1.25 GHz, and at ss
-*   at 0.8 GHz (longest dynamic hold at 125 C)
-*   ck (mmd pin) -> div rising: 314 ps tt, 405 ps ss, 253 ps ff
+*   every ratio 4..15 divides correctly at tt, ss and ff at 1.25 GHz (with the
+*   keepers in div23; before them also at ss at 0.8 GHz)
+*   ck (mmd pin) -> div rising: 404 ps tt, 525 ps ss, 322 ps ff (the keepers
+*   added 90 / 120 / 70 ps: their gates load fout and modout)
+*   cell 3 frozen (`python3 benches/div/run_div.py hold --corner C [--temp T]`,
+*   0.8 GHz, ratio 4 for 400 ns then 5, 6, 7 for 100 ns each): qb and mb move
+*   by at most 0.07 mV, 0 period errors of 131 at ff 125 C, ss -40 C and tt;
+*   without the keepers 895 mV and 6 period errors of 72 at ff 125 C
 *   div high time: 2 ck cycles (ratio even) or 3 ck cycles (ratio odd)
 *   ratio latching edge: div rising edge (all four bits). Safe window for a
 *   ratio change at the pins, measured from the lead rising edge of phase_sel
-*   (lead rises 0.61 to 0.67 ns after div at 1.25 GHz, one ck cycle later less
+*   (lead rises 0.61 to 0.67 ns after div at 1.25 GHz before the keepers, 0.49 ns
+*   at ss with them: one ck cycle later less
 *   the delay difference): from the lead rising edge to (N-1) T - 0.2 ns, N the
 *   ratio of the period in progress, T the ck period. Tested: changes 0.3 ns
 *   before the next div rise and just after lag falls at 1.25 GHz, and 5.0 and
-*   6.5 ns after lead at 930 MHz (ratios 8..11), every period right at tt, ss, ff.
+*   6.5 ns after lead at 930 MHz (ratios 8..11), every period right at tt, ss, ff
+*   (sequence bench, run before the keepers; with them rerun at ss: 0 errors,
+*   lead rises 759 ps after div at 930 MHz, 485 ps at 1.25 GHz).
 *   With ratio 7 or less at 930 MHz the window closes before 6.5 ns: a change
 *   made that late applies one period later.
 *   ck input: 9.5 fF (tt, charge per rising edge / vdd), 1.9 ps as 200 Ohm x C.

@@ -2,95 +2,109 @@
 * cross-coupled ring with full-swing outputs). Ports as the leaves; vring is internal.
 *   vctrl 0.6..1.2 V, frequency rises with vctrl; ib_v2i: bias sinks 10 uA nominal from this pin
 *   (vco_v2i's PMOS diode to vdd); kvco default code 2 (kvco1 = 1, kvco0 = 0); band 0..15 LSB first.
-*   ck: 40 fF load assumed (divider + phase selector estimate); ckb: clk_buf input + 25 fF.
+*   ck: 50 fF load (divider and phase selector clock pins 30 fF + 20 fF wire); ckb: clk_buf input + 25 fF.
 *
-* Figures (schematic), from python3 benches/vco/run_vco.py CORNER --jobs 2 --drops (bias en = 1,
-* cptrim = 8, default kvco code, Vctrl through 5 kOhm with 2 pF bypass, codes from sky130_fd_sc_hd__buf_2,
-* ck 40 fF, ckb clk_buf + 25 fF, clk_buf 100 fF; 20 cycles counted after 8), with the drain-switched
-* vco_v2i (series PMOS switch per group; the gate-switched first cut is in
-* docs/failures/vco-band-switch-glitch.md). "drop" is the mean of d<group> - vring over the count window.
-*   tt (run_vco.py tt --jobs 2 --drops): f [GHz] at Vctrl 0.6 / 0.9 / 1.2 V, band 0..15:
-*     b0  0.3766 0.4677 0.5837
-*     b1  0.4861 0.5702 0.6793
-*     b2  0.5876 0.6666 0.7698
-*     b3  0.6832 0.7579 0.8560
-*     b4  0.7738 0.8448 0.9384
-*     b5  0.8600 0.9277 1.0173
-*     b6  0.9424 1.0072 1.0931
-*     b7  1.0214 1.0835 1.1662
-*     b8  1.0973 1.1570 1.2367
-*     b9  1.1705 1.2280 1.3049
-*     b10 1.2411 1.2966 1.3710
-*     b11 1.3094 1.3630 1.4350
-*     b12 1.3755 1.4274 1.4972
-*     b13 1.4396 1.4899 1.5576
-*     b14 1.5019 1.5507 1.6165
-*     b15 1.5624 1.6098 1.6737
-*     band 0 at 0.6 V 0.3766 GHz, band 15 at 1.2 V 1.6737 GHz, min overlap 47.1% of span
-*     930 MHz: band 5 at Vctrl 0.9072 V, Kvco 285.2 MHz/V (+-50 mV); coarse Kvco over bands 185.5..345.2 MHz/V
-*     at 930 MHz: bias+vco 462.4 uA (0.832 mW), clk_buf 306.9 uA (0.552 mW), vring 1.101 V
-*     ck 10-90% rise/fall 60.1/53.5 ps (40 fF), ckb 51.2/46.4 ps, clk_out rise 84.7 ps (100 fF)
-*     band 15 at 1.2 V: vring 1.308 V, series-switch drop 15.5 mV
-*   ss (run_vco.py ss --jobs 2 --drops): f [GHz] at Vctrl 0.6 / 0.9 / 1.2 V, band 0..15:
-*     b0  0.3844 0.4604 0.5521
-*     b1  0.4918 0.5611 0.6458
-*     b2  0.5901 0.6543 0.7333
-*     b3  0.6814 0.7413 0.8155
-*     b4  0.7668 0.8231 0.8932
-*     b5  0.8472 0.9005 0.9670
-*     b6  0.9234 0.9740 1.0373
-*     b7  0.9959 1.0441 1.1045
-*     b8  1.0651 1.1111 1.1690
-*     b9  1.1312 1.1753 1.2309
-*     b10 1.1947 1.2370 1.2904
-*     b11 1.2557 1.2964 1.3478
-*     b12 1.3144 1.3536 1.4032
-*     b13 1.3711 1.4089 1.4567
-*     b14 1.4258 1.4622 1.5084
-*     b15 1.4786 1.5138 1.5585
-*     band 0 at 0.6 V 0.3844 GHz, band 15 at 1.2 V 1.5585 GHz, min overlap 36.0% of span
-*     930 MHz: band 5 at Vctrl 1.0344 V, Kvco 222.1 MHz/V (+-50 mV); coarse Kvco over bands 133.1..279.4 MHz/V
-*     at 930 MHz: bias+vco 468.8 uA (0.802 mW), clk_buf 296.4 uA (0.507 mW), vring 1.106 V
-*     ck 10-90% rise/fall 74.5/68.1 ps (40 fF), ckb 64.6/58.9 ps, clk_out rise 102.0 ps (100 fF)
-*     band 15 at 1.2 V: vring 1.340 V, series-switch drop 15.1 mV
-*   ff (run_vco.py ff --jobs 2 --drops): f [GHz] at Vctrl 0.6 / 0.9 / 1.2 V, band 0..15:
-*     b0  0.3467 0.4530 0.6015
-*     b1  0.4635 0.5642 0.7058
-*     b2  0.5744 0.6703 0.8056
-*     b3  0.6803 0.7718 0.9014
-*     b4  0.7815 0.8690 0.9934
-*     b5  0.8786 0.9624 1.0819
-*     b6  0.9718 1.0522 1.1672
-*     b7  1.0614 1.1388 1.2495
-*     b8  1.1477 1.2222 1.3291
-*     b9  1.2311 1.3029 1.4064
-*     b10 1.3117 1.3812 1.4814
-*     b11 1.3899 1.4572 1.5542
-*     b12 1.4657 1.5308 1.6250
-*     b13 1.5393 1.6025 1.6939
-*     b14 1.6109 1.6722 1.7610
-*     b15 1.6806 1.7401 1.8265
-*     band 0 at 0.6 V 0.3467 GHz, band 15 at 1.2 V 1.8265 GHz, min overlap 53.6% of span
-*     930 MHz: band 5 at Vctrl 0.8095 V, Kvco 325.8 MHz/V (+-50 mV); coarse Kvco over bands 243.1..424.8 MHz/V
-*     at 930 MHz: bias+vco 467.5 uA (0.884 mW), clk_buf 315.0 uA (0.595 mW), vring 1.096 V
-*     ck 10-90% rise/fall 49.9/43.7 ps (40 fF), ckb 42.9/39.0 ps, clk_out rise 71.2 ps (100 fF)
-*     band 15 at 1.2 V: vring 1.289 V, series-switch drop 16.5 mV
-*   ss at -40 C (run_vco.py ss --temp -40 --bands 0,15 --jobs 2 --drops): band 0 0.2017/0.2742/0.3854, band 15 1.0910/1.1376/1.2101 GHz;
-*     band 15 at 1.2 V: vring 1.312 V, series-switch drop 13.8 mV
-*   ff at 125 C (run_vco.py ff --temp 125 --bands 0,15 --jobs 2 --drops): band 0 0.6209/0.7149/0.8258, band 15 2.1734/2.2130/2.2621 GHz;
-*     band 15 at 1.2 V: vring 1.370 V, series-switch drop 18.3 mV
-*   tt at -40 C (run_vco.py tt --temp -40 --bands 0,15 --jobs 1 --drops): band 0 0.2517/0.3389/0.4662, band 15 1.3267/1.3801/1.4600 GHz;
-*     band 15 at 1.2 V: vring 1.294 V, series-switch drop 15.3 mV
-*   tt at 125 C (run_vco.py tt --temp 125 --bands 0,15 --jobs 1 --drops): band 0 0.4759/0.5609/0.6623, band 15 1.7674/1.8055/1.8532 GHz;
-*     band 15 at 1.2 V: vring 1.339 V, series-switch drop 16.5 mV
-*   Coverage (0.800..1.067 GHz needed, bands overlapping by >= 10 %): met at tt, ss, ff (coverage_ok = 1)
-*   and, from bands 0 and 15 only, at ss/-40 C and ff/125 C. Against the gate-switched first cut (same
-*   commands) the table moved by -0.29..-0.04 % (tt), -0.91..+0.02 % (ss), -0.26..-0.03 % (ff); Kvco at
-*   930 MHz by +0.3 % (tt, was 284.3), +0.6 % (ss, 220.7), +1.4 % (ff, 321.3 MHz/V); the smallest overlap
-*   rose from 46.3 / 30.6 / 53.3 % to 47.1 / 36.0 / 53.6 % (tt / ss / ff; the old tt and ss minimum
-*   was at bands 7/8, where band3 switched at its gate). At ff/125 C band 0 rose by 2.5 % (0.6057 -> 0.6209 GHz
-*   at 0.6 V): off-state leakage of the series switches into vring (about 1.5 uA at ff/125 C, see the
-*   vco_v2i header); band 15 at 1.2 V fell by 0.25 % at ss/-40 C (1.2131 -> 1.2101 GHz).
+* Figures (schematic), from the vco bench: `signoff sim signoff/ustapll.toml vco --corner CORNER` (it runs
+* benches/vco/vco_bench.py at both temperature ends of the band rows; one deck, benches/vco/curves.py: bias
+* en = 1, cptrim 8, default kvco code 2, vctrl from a DC source through 5 kOhm with 2 pF at the pin, codes from
+* sky130_fd_sc_hd__buf_2 through 1 kOhm, ck 30 fF of clock pins + 20 fF wire, ckb 10 fF + 15 fF + clk_buf,
+* clk_buf into 100 fF; frequency from ck rising edges 4..12 after start-up, duty cycle of clk_out at vdd/2
+* over the same eight periods; Kvco = least-squares slope over 0.6 / 0.9 / 1.2 V).
+*   Summary (band 0 at 0.6 V, band 15 at 1.2 V, worst adjacent-band overlap as a share of the lower band's
+*   span, clk_out duty cycle over all bands and the three vctrl points, Kvco over the bands):
+*     tt/-40 C  0.2667 .. 1.4569 GHz, overlap 48.0 %, duty 49.3 .. 49.9 %, Kvco 180 .. 306 MHz/V
+*     tt/125 C  0.3584 .. 1.4767 GHz, overlap 42.1 %, duty 49.9 .. 50.9 %, Kvco 142 .. 290 MHz/V
+*     ss/-40 C  0.2234 .. 1.2466 GHz, overlap 48.8 %, duty 49.3 .. 49.9 %, Kvco 159 .. 262 MHz/V
+*     ss/125 C  0.2970 .. 1.2614 GHz, overlap 45.3 %, duty 50.1 .. 51.3 %, Kvco 130 .. 258 MHz/V
+*     ff/-40 C  0.3451 .. 1.7525 GHz, overlap 45.7 %, duty 48.6 .. 49.7 %, Kvco 200 .. 362 MHz/V
+*     ff/125 C  0.4568 .. 1.7727 GHz, overlap 36.7 %, duty 49.7 .. 50.0 %, Kvco 152 .. 322 MHz/V
+*   933 MHz lies in band 8 / 6 (tt -40 / 125 C), 10 / 9 (ss), 5 / 4 (ff), with Kvco there 222 / 201,
+*   183 / 160, 285 / 245 MHz/V. Coverage of 0.800..1.067 GHz with at least 10 % overlap: met at all six.
+*   tt/-40 C, f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
+*     b0  0.2667 0.3410 0.4500   Kvco 305.6
+*     b1  0.3591 0.4301 0.5346   Kvco 292.5
+*     b2  0.4475 0.5155 0.6157   Kvco 280.4
+*     b3  0.5326 0.5977 0.6936   Kvco 268.3
+*     b4  0.6142 0.6765 0.7687   Kvco 257.6
+*     b5  0.6925 0.7524 0.8412   Kvco 247.8
+*     b6  0.7681 0.8256 0.9110   Kvco 238.3
+*     b7  0.8409 0.8963 0.9788   Kvco 229.8
+*     b8  0.9112 0.9650 1.0443   Kvco 221.9
+*     b9  0.9793 1.0309 1.1079   Kvco 214.4
+*     b10 1.0453 1.0951 1.1698   Kvco 207.5
+*     b11 1.1093 1.1576 1.2301   Kvco 201.4
+*     b12 1.1715 1.2184 1.2891   Kvco 196.0
+*     b13 1.2322 1.2779 1.3462   Kvco 190.1
+*     b14 1.2914 1.3357 1.4022   Kvco 184.7
+*     b15 1.3491 1.3922 1.4569   Kvco 179.7
+*   tt/125 C:
+*     b0  0.3584 0.4380 0.5324   Kvco 290.0
+*     b1  0.4571 0.5304 0.6182   Kvco 268.6
+*     b2  0.5483 0.6166 0.6988   Kvco 250.8
+*     b3  0.6335 0.6974 0.7750   Kvco 235.7
+*     b4  0.7136 0.7739 0.8473   Kvco 222.8
+*     b5  0.7894 0.8464 0.9160   Kvco 211.1
+*     b6  0.8613 0.9154 0.9818   Kvco 200.9
+*     b7  0.9298 0.9814 1.0450   Kvco 192.0
+*     b8  0.9954 1.0456 1.1057   Kvco 183.9
+*     b9  1.0583 1.1056 1.1641   Kvco 176.4
+*     b10 1.1188 1.1642 1.2205   Kvco 169.5
+*     b11 1.1771 1.2208 1.2751   Kvco 163.3
+*     b12 1.2333 1.2754 1.3278   Kvco 157.5
+*     b13 1.2877 1.3283 1.3789   Kvco 152.1
+*     b14 1.3403 1.3795 1.4285   Kvco 147.0
+*     b15 1.3913 1.4293 1.4767   Kvco 142.2
+*   ss/-40 C (vdd 1.71 V):
+*     b0  0.2234 0.2855 0.3803   Kvco 261.5
+*     b1  0.3014 0.3609 0.4523   Kvco 251.5
+*     b2  0.3763 0.4337 0.5215   Kvco 241.9
+*     b3  0.4488 0.5038 0.5881   Kvco 232.2
+*     b4  0.5184 0.5712 0.6525   Kvco 223.4
+*     b5  0.5854 0.6363 0.7145   Kvco 215.1
+*     b6  0.6501 0.6990 0.7746   Kvco 207.4
+*     b7  0.7125 0.7599 0.8328   Kvco 200.4
+*     b8  0.7730 0.8189 0.8891   Kvco 193.6
+*     b9  0.8316 0.8756 0.9442   Kvco 187.7
+*     b10 0.8883 0.9312 0.9978   Kvco 182.5
+*     b11 0.9436 0.9853 1.0498   Kvco 177.1
+*     b12 0.9976 1.0379 1.1007   Kvco 171.9
+*     b13 1.0500 1.0893 1.1504   Kvco 167.4
+*     b14 1.1012 1.1394 1.1990   Kvco 163.0
+*     b15 1.1513 1.1885 1.2466   Kvco 158.8
+*   ff/125 C (vdd 1.89 V):
+*     b0  0.4568 0.5455 0.6501   Kvco 322.2
+*     b1  0.5744 0.6561 0.7532   Kvco 298.0
+*     b2  0.6832 0.7592 0.8499   Kvco 277.8
+*     b3  0.7847 0.8559 0.9412   Kvco 260.7
+*     b4  0.8803 0.9470 1.0275   Kvco 245.4
+*     b5  0.9704 1.0334 1.1097   Kvco 232.2
+*     b6  1.0559 1.1156 1.1882   Kvco 220.5
+*     b7  1.1373 1.1941 1.2633   Kvco 210.1
+*     b8  1.2149 1.2700 1.3354   Kvco 200.7
+*     b9  1.2895 1.3413 1.4046   Kvco 191.9
+*     b10 1.3609 1.4105 1.4713   Kvco 183.9
+*     b11 1.4297 1.4773 1.5356   Kvco 176.5
+*     b12 1.4959 1.5416 1.5978   Kvco 169.8
+*     b13 1.5599 1.6039 1.6579   Kvco 163.5
+*     b14 1.6216 1.6640 1.7161   Kvco 157.5
+*     b15 1.6814 1.7223 1.7727   Kvco 152.1
+*   (ss/125 C and ff/-40 C: the same command; tables in its output.)
+*   Temperature range of a calibrated loop (`build/venv/bin/python benches/vco/lock_range.py --header H
+*   --netlist N --dir D --vdd 1.8` with H the tt header, N the four leaf netlists; band picked at 27 C as the
+*   one that puts the speed bin nearest vctrl 0.9 V, its curve then measured at -40, -20, 0, 27, 50, 75, 100,
+*   125 C): tt, 0.800 GHz in band 5 needs vctrl 1.061 / 0.812 / 0.656 V at -40 / 27 / 125 C; 0.9333 GHz in
+*   band 7 1.035 / 0.774 / 0.620 V; 1.0667 GHz in band 9 1.039 / 0.791 / 0.653 V: all three stay inside
+*   0.6..1.2 V from -40 to 125 C. vctrl moves by about +0.26 V from 27 to -40 C and -0.15 V from 27 to 125 C,
+*   so a loop calibrated at 27 C with vctrl between 0.75 and 0.94 V keeps the window over -40..125 C.
+*   Before the bias's temperature branch and the output latch (same bench, first version of these blocks):
+*   duty 35.1..45.3 % (tt/-40 C), 26.2..49.7 % (tt/125 C), 36.5..46.3 % (ss/-40 C), 34.1..52.1 %
+*   (ss/125 C), 32.7..44.2 % (ff/-40 C), 18.3..46.4 % (ff/125 C); band 0 / 15 0.2519 / 1.4733 GHz (tt/-40 C),
+*   0.4760 / 1.8624 GHz (tt/125 C), 0.2020 / 1.2201 (ss/-40 C), 0.6210 / 2.2789 GHz (ff/125 C). The heavier
+*   restorer NMOS (3.0 um, vco_ring) lowered the frequency at a code by about 10 %, and Kvco with it (933 MHz
+*   at tt/27 C was band 5 at 285 MHz/V; now band 7, per lock_range.py at 27 C, whose Kvco it does not print;
+*   bands 6..8 read 201..238 MHz/V at tt/-40 and 125 C).
+*   Not run: the band-step settling and vco_v2i DC benches (run_band_step.py, run_v2i_dc.py) on these blocks;
+*   gain codes other than 2; mismatch.
 .subckt vco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb
 xv2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring vco_v2i
 xring vdd vss vring ck ckb vco_ring

@@ -4,9 +4,11 @@
 * Ports: vdd vss vring ck ckb
 *   vring  starved supply of the ring inverters; vco_v2i sources the current into it (the ring is
 *          its only load, so the current sets the rail voltage and the frequency).
-*   ck     full-swing clock; rises at the falling edge of ring node a2. Designed for 40 fF load
-*          (divider input + phase selector, estimate incl. wire).
-*   ckb    complement of ck; designed for clk_buf's input plus 25 fF (phase selector, estimate).
+*   ck     full-swing clock; rises after ring node a2 rises (through x1 falling and the output latch).
+*          Designed for 50 fF (divider and phase selector clock pins 30 fF, measured in their benches at tt,
+*          plus 20 fF of wire, estimate).
+*   ckb    complement of ck (rises after b2 rises); designed for clk_buf's input plus 25 fF (phase selector
+*          10 fF plus 15 fF of wire, estimate).
 *
 * Topology
 *   Ring A: a0 -> a1 -> a2 -> a0 and ring B: b0 -> b1 -> b2 -> b0, each three inverters between vring
@@ -16,7 +18,17 @@
 *   (lsi*), with a weak cross-coupled PMOS pair (lsp*) that finishes the pull-up and shuts the PMOS
 *   off when the ring node sits at vring < vdd. Dummy gate loads (dm*, dp*) of the same size sit on
 *   a0, a1, b0, b1 so that all six ring nodes see the same load and the stages have equal delay.
-*   Each restorer output drives two inverters from vdd (o1*, o2*) into ck / ckb.
+*   Output latch: two cross-coupled NAND2 gates from vdd, y1 = NAND(x1, y2), y2 = NAND(x2, y1), then one
+*   inverter (om1*) and the output inverter (o2*) each: y1 -> w1 -> ck, y2 -> w2 -> ckb.
+*   Why the latch: a ring node is high for 2 tpHL + tpLH of a period of 3 (tpHL + tpLH); the ring inverters
+*   are starved only in their PMOS, so tpLH > tpHL and the node is high for 34..47 % of the period (less at
+*   low bands). The restorer passes that share to x1 (x1 falls as a2 rises and rises as a2 falls), and clk_out
+*   read 18..52 % over corners and temperature ends. Only the rising edges of a2 and b2 are half a period apart
+*   by symmetry. x1 falls just after a2 rises and x2 just after b2 rises, and each is low for less than half a
+*   period, so the latch sets y1 high when x1 falls and y1 low when x2 falls (y2 rising): both edges of y1,
+*   y2, ck and ckb now follow a2 rising or b2 rising. What is left is a fixed offset of about 50 ps (the
+*   latch's second edge, y2 rising -> y1 falling), which clk_buf's skewed stages take back (failure note
+*   "clkbuf: clk_out's duty cycle follows the starved ring's slow edge").
 *
 * Sizes and why
 *   Ring inverters Wn/Wp = 1.0/3.0 um at L = 0.15 um. Twice minimum length (0.3 um) was simulated
@@ -28,18 +40,27 @@
 *   and fall at vring of about 1.1 V.
 *   Latch inverters 0.42/1.2 um: about 0.4 of the ring inverter, enough to hold antiphase, weak enough
 *   not to stall the ring.
-*   Restorer: NMOS 1.5 um, gated PMOS 1.0 um, cross PMOS 0.6 um (L = 0.15). A latch-only restorer
+*   Restorer: NMOS 3.0 um, gated PMOS 1.0 um, cross PMOS 0.6 um (L = 0.15). A latch-only restorer
 *   (NMOS plus cross-coupled PMOS) was simulated first and its output stopped at 0.58 V at ss
-*   (band 0, Vctrl 0.6 V): see docs/failures/vco-level-restorer.md.
-*   Output inverters 1.4/2.8 then 6.0/14.0 um (L = 0.15): a 4.0/10.0 um last stage gave 89 ps rise
-*   into 40 fF at ss (run_vco.py ss); this size is for edges below 80 ps at every corner.
+*   (band 0, Vctrl 0.6 V): failure note "vco: latch-only level restorer stalls at the slow corner".
+*   NMOS 3.0 um (1.5 um before): at ff/125 C, band 0, vctrl 0.6 V the ring swings only to vring = 0.84 V
+*   and the gated PMOS (1.03 V source-gate) held x1 at 0.82 V or more with 1.5 um, below the old output
+*   inverter's threshold but above the NAND2 latch's, so ck stopped; with 3.0 um x1 reaches 0.15 V there,
+*   also at vctrl 0.3 V (curves.py, ff/125 C, schematic). The dummies follow (3.0 um NMOS).
+*   Output latch NAND2: PMOS 2.0 um each, NMOS 2.8 um each (two in series), L = 0.15 um; it drives only the
+*   2.0/4.5 um inverter and the other NAND's input (about 10 fF with wire), because its second edge sets
+*   clk_out's duty offset: driving the 6/14 um output inverter directly gave about 70 ps there (53..64 % at
+*   tt), with the 2.0/4.5 um stage about 50 ps (tt/27 C, curves.py on edited copies, schematic).
+*   Middle inverter 2.0/4.5 um: fanout about 3 into the output inverter.
+*   Output inverters 6.0/14.0 um (L = 0.15): a 4.0/10.0 um last stage gave 89 ps rise into 40 fF at ss
+*   (run_vco.py ss, earlier output stage); this size is for edges below 80 ps at every corner.
 *
 * Junction areas on every device (nf = 1): ad = as = w*0.29 um^2, pd = ps = 2*(w+0.29) um.
-* Wire loads (estimates until drawn): 1 fF on each ring node and internal output node (C_w_*),
-*   2 fF on ck and ckb inside the block.
+* Wire loads (estimates until drawn): 1 fF on each ring node and internal output node (C_w_*), 0.5 fF on
+*   the latch's stack nodes na / nb, 2 fF on ck and ckb inside the block.
 *
-* Figures (schematic): see the vco level (analog/vco.sp) header; they come from
-*   python3 benches/vco/run_vco.py CORNER.
+* Figures (schematic): see the vco level (analog/vco.sp) header; they come from the vco bench
+*   (signoff sim signoff/ustapll.toml vco --corner CORNER, benches/vco/vco_bench.py).
 .subckt vco_ring vdd vss vring ck ckb
 xra0p a1 a0 vring vring sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xra0n a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,28 +86,40 @@ xxab2p b2 a2 vring vring sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 
 xxab2n b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxba2p a2 b2 vring vring sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xxba2n a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlsna x1 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlsnb x2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlsna x1 a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlsnb x2 b2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlspa x1 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xlspb x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xlsia x1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlsib x2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdma0 vss a0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdpa0 vdd a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdma1 vss a1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdpa1 vdd a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdmb0 vss b0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdpb0 vdd b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdmb1 vss b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdpb1 vdd b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1ap y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xo1an y1 x1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xo2ap ckb y1 vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xo2an ckb y1 vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xo1bp y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xo1bn y2 x2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xo2bp ck y2 vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xo2bn ck y2 vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlsia x1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsib x2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdma0 vss a0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdpa0 vdd a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdma1 vss a1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdpa1 vdd a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdmb0 vss b0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdpb0 vdd b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdmb1 vss b1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdpb1 vdd b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1apa y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo1apb y1 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo1ana y1 x1 na vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xo1anb na y2 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+C_w_na na vss 0.5e-15
+xom1ap w1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xom1an w1 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+C_w_w1 w1 vss 1e-15
+xo2ap ck w1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xo2an ck w1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xo1bpa y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo1bpb y2 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo1bna y2 x2 nb vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xo1bnb nb y1 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+C_w_nb nb vss 0.5e-15
+xom1bp w2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xom1bn w2 y2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+C_w_w2 w2 vss 1e-15
+xo2bp ckb w2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xo2bn ckb w2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 C_w_a0 a0 vss 1e-15
 C_w_a1 a1 vss 1e-15
 C_w_a2 a2 vss 1e-15

@@ -2,10 +2,16 @@
 #   make -f mk/rtl.mk test-rtl    /    make -f mk/rtl.mk cosim).
 #   cosim     builds $(BUILD)/cosim/ustapll_cosim.so from rtl/ with ngspice's vlnggen (Verilator),
 #             for the d_cosim XSPICE model (wrapper rtl/cosim/ustapll_cosim.v).
+#             COSIM_PARAMS="-GBandRst=5 -GModeRst=0 -GPresetCodeRst=0" hands -G overrides of the
+#             wrapper's reset-value parameters (the names of ustapll_logic) to Verilator; the library
+#             is rebuilt whenever COSIM_PARAMS differs from the last build in the same BUILD
+#             ($(BUILD)/cosim/params.txt records it).
 #   test-rtl  builds and runs the Verilator known-answer tests (tests/rtl/tb_ustapll_logic.sv);
 #             exits non-zero on any failure; the last line printed is "N passed, M failed".
-#   test-rtl-icarus  four-state reset check in Icarus (tests/rtl/tb_reset_icarus.sv), same output.
-#   lint-rtl  Verilator -Wall lint of rtl/*.sv (top ustapll_logic).
+#   test-rtl-icarus  four-state reset check in Icarus (tests/rtl/tb_reset_icarus.sv), same output,
+#             plus "reset_unknown_outputs = N".
+#   lint-rtl  Verilator -Wall lint of rtl/*.sv (top ustapll_logic); fails on any warning.
+#   test-logic  lint-rtl, test-rtl and test-rtl-icarus (what `make test` runs for the logic).
 # Build products go to $(BUILD)/rtl/ and $(BUILD)/cosim/ only.
 BUILD      ?= build
 RTL_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
@@ -39,11 +45,22 @@ test-rtl: $(RTL_BUILD)/tb/Vtb_ustapll_logic
 	  echo "$$line" && \
 	  case "$$line" in *" 0 failed") [ "$$rc" = 0 ] || exit 1 ;; *) exit 1 ;; esac
 
-$(COSIM_DIR)/ustapll_cosim.so: $(RTL_SRC) $(RTL_COSIM)
+COSIM_PARAMS ?=
+# params.txt holds the last COSIM_PARAMS; its recipe runs every time (FORCE) but rewrites it only when
+# they differ, and make compares its time stamp after the recipe, so the library is rebuilt only then.
+.PHONY: cosim-params-force
+cosim-params-force:
+$(COSIM_DIR)/params.txt: cosim-params-force
+	@mkdir -p $(COSIM_DIR)
+	@printf '%s\n' '$(strip $(COSIM_PARAMS))' >$(COSIM_DIR)/params.new && \
+	  if cmp -s $(COSIM_DIR)/params.new $(COSIM_DIR)/params.txt; then rm -f $(COSIM_DIR)/params.new; \
+	  else mv -f $(COSIM_DIR)/params.new $(COSIM_DIR)/params.txt; fi
+
+$(COSIM_DIR)/ustapll_cosim.so: $(RTL_SRC) $(RTL_COSIM) $(COSIM_DIR)/params.txt
 	@mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && rm -rf ustapll_cosim_obj_dir ustapll_cosim.so && \
 	  { $(NGSPICE) $(VLNGGEN) -- -Wno-fatal -Wno-lint -Wno-style --top-module ustapll_cosim \
-	    $(RTL_COSIM) $(RTL_SRC) >vlnggen.log 2>&1 || true; } && \
+	    $(COSIM_PARAMS) $(RTL_COSIM) $(RTL_SRC) >vlnggen.log 2>&1 || true; } && \
 	  { test -f ustapll_cosim.so || { cat vlnggen.log; exit 1; }; }
 
 cosim: $(COSIM_DIR)/ustapll_cosim.so
@@ -65,4 +82,4 @@ test-rtl-icarus: $(RTL_SRC) $(RTL_TB_IV)
 
 # test-logic: everything `make test` runs for the logic (lint, Verilator known answers, Icarus reset check).
 .PHONY: test-logic
-test-logic: test-rtl
+test-logic: lint-rtl test-rtl test-rtl-icarus

@@ -28,19 +28,32 @@
 //   edge), so at update u the outputs are
 //       sel   = F[u-1]  for the lead/lag edge that ends the current period k = u-1, and
 //       ratio = R[u]    for the next period k+1 = u       (one-period look-ahead on ratio).
-//   Reset (and `clear`) values: sel = 0 (= F[0]), ratio = d_inte of K alone (R[0]; RATIO_RST for
+//   Reset (and `clear`) values: sel = 0 (= F[0]), ratio = d_inte of K alone (R[0]; RatioRst for
 //   the asynchronous reset, which must equal the reset value of K divided by Q), pointer 0,
-//   flags 0. Update 1 is the first falling edge after rst_n rises (or after `clear`).
-//   `ratio` is y's integer part truncated to 4 bits: K must keep it within the divider's 4..15.
+//   flags 0. Update 1 is the first falling edge after `clear` falls (clear is high while the
+//   synchronised reset release holds the domain, so update 1 is the third falling edge of
+//   clk_ref after rst_ni rises).
+//   hold_i = 1 (calibration, ustapll_seq.sv): ratio = CountRatio and sel = 0000 at every edge,
+//   pointer and flags cleared; the sequencer clears the DWA when it releases the loop.
+//
+// Range: the analog divider takes 4..15. The ratio output is SATURATED to 4..15 (also the
+//   restart value d_inte of K), never wrapped; sat_o is a sticky flag set at every update whose
+//   ratio was saturated, cleared by reset, by sat_clear_i (ctrl bit 4) and by a restart (ctrl bit
+//   7, also in sat_clear_i). A saturated ratio breaks the fractional mean (the divider runs off
+//   its ratio): the flag tells that K and the step put N+alpha out of the divider's range.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module ustapll_dwa #(
-    parameter logic [3:0] RATIO_RST = 4'd9
+    parameter logic [3:0] RatioRst   = 4'd9,
+    parameter logic [3:0] CountRatio = 4'd4
 ) (
     input  logic              clk_ref,
-    input  logic              rst_n,
+    input  logic              rst_ni,
     input  logic              clear,
+    input  logic              hold_i,   // calibration: fixed ratio, no flags
+    input  logic              sat_clear_i,
+    output logic              sat_o,    // sticky: a ratio was saturated to 4..15
     input  logic              q4,       // 1: step 1/4, 0: step 1
     input  logic [7:0]        k_int,    // K
     input  logic signed [3:0] c,        // modulator output, -3..+4
@@ -57,10 +70,10 @@ module ustapll_dwa #(
   logic [1:0]        j;
   logic [3:0]        n;
   logic [3:0]        f_next;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [7:0]        r_next;     // truncated to the 4-bit ratio
+  logic [7:0]        r_next;     // saturated to the divider's 4..15
   logic [7:0]        d_inte_k;   // integer part of K alone (restart value of ratio)
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [3:0]        r_sat, k_sat;
+  logic              r_out, k_out;
 
   logic signed [9:0] y_raw;
   assign y_raw  = $signed({2'b00, k_int}) + {{6{c[3]}}, c};
@@ -80,22 +93,37 @@ module ustapll_dwa #(
 
   assign n_dwa = n;
 
-  always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
+  // Saturation to the divider's range 4..15.
+  assign r_out = (r_next < 8'd4) || (r_next > 8'd15);
+  assign r_sat = (r_next < 8'd4) ? 4'd4 : (r_next > 8'd15) ? 4'd15 : r_next[3:0];
+  assign k_out = (d_inte_k < 8'd4) || (d_inte_k > 8'd15);
+  assign k_sat = (d_inte_k < 8'd4) ? 4'd4 : (d_inte_k > 8'd15) ? 4'd15 : d_inte_k[3:0];
+
+  always_ff @(negedge clk_ref or negedge rst_ni) begin
+    if (!rst_ni) begin
       ptr_q <= 2'd0;
       f_q   <= 4'd0;
       sel   <= 4'd0;
-      ratio <= RATIO_RST;
+      ratio <= RatioRst;
+      sat_o <= 1'b0;
     end else if (clear) begin
       ptr_q <= 2'd0;
       f_q   <= 4'd0;
       sel   <= 4'd0;
-      ratio <= d_inte_k[3:0];
+      ratio <= k_sat;
+      sat_o <= (sat_o && !sat_clear_i) || k_out;
+    end else if (hold_i) begin
+      ptr_q <= 2'd0;
+      f_q   <= 4'd0;
+      sel   <= 4'd0;
+      ratio <= CountRatio;
+      if (sat_clear_i) sat_o <= 1'b0;
     end else begin
       ptr_q <= ptr_q + j;
       f_q   <= f_next;
       sel   <= f_q;
-      ratio <= r_next[3:0];
+      ratio <= r_sat;
+      sat_o <= (sat_o && !sat_clear_i) || r_out;
     end
   end
 

@@ -16,20 +16,22 @@
 //   difference terms telescope to zero and sum(c) = (number of stage-1 carries) = f * P / MOD
 //   exactly. The first two updates after reset use the reset value 0 of the delayed carries.
 //
-// Constraints (documented, not checked in hardware)
-//   1 <= modulus <= 4095 and frac < modulus. A write that breaks this gives a wrong mean but the
-//   output stays within -3..+4. Writing frac or modulus over two register addresses is not atomic.
+// Constraints
+//   1 <= modulus <= 4095 and frac < modulus: the register block (ustapll_regs.sv) only ever hands
+//   over words that meet them, both at once (shadow registers, committed by the write of MOD's
+//   high nibble), and `clear` pulses at that commit, so no accumulator is left above a new MOD.
 //
 // Timing
 //   Registers are clocked on the FALLING edge of clk_ref (the loop's update edge; see
-//   ustapll_logic). Asynchronous active-low reset rst_n, synchronous `clear` (loop restart): both
+//   ustapll_logic). Asynchronous active-low reset rst_ni, synchronous `clear` (the synchronised
+//   reset release, a restart, the sequencer's release of the loop, a commit of f and MOD): both
 //   bring every accumulator and carry to 0.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module ustapll_mash111 (
     input  logic              clk_ref,
-    input  logic              rst_n,
+    input  logic              rst_ni,
     input  logic              clear,
     input  logic [11:0]       frac,
     input  logic [11:0]       modulus,
@@ -60,8 +62,8 @@ module ustapll_mash111 (
     r3 = k3 ? (s3 - {1'b0, modulus}) : s3;
   end
 
-  always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk_ref or negedge rst_ni) begin
+    if (!rst_ni) begin
       acc1_q <= '0; acc2_q <= '0; acc3_q <= '0;
       {c1_q, c1_q1, c1_q2} <= '0;
       {c2_q, c2_q1, c2_q2} <= '0;

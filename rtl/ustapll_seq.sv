@@ -1,64 +1,445 @@
-// ustapll_seq -- start-up sequencer of the ustapll logic (manual mode).
+// ustapll_seq -- start-up sequencer of the ustapll logic: manual start, band search by counting,
+// pump-current trim against VCO gain, release, lock watch and recalibration.
 //
-// Function
-//   After reset the analog is enabled (en follows the ctrl register's en bit, reset 1), the
-//   control-voltage preset switch selected by the one-hot `preset_code` register (reset 3'b010,
-//   the middle ladder voltage) is on, and the modulator runs from the first update. The preset is
-//   released (preset = 3'b000) at the PRESET_CYCLES-th falling edge of clk_ref after rst_n rises
-//   (PRESET_CYCLES from register 0x9, reset 4; 0 behaves as 1: release at the first edge). While
-//   the preset is held, `preset` follows the code register. A loop restart (ctrl bit 7) re-runs
-//   the same sequence.
+// Modes (ctrl[2:1], read at the synchronised reset release and at every restart)
+//   0 manual: no calibration. band and cptrim come straight from their registers (0x6, 0x7), the
+//     preset code register (0x8) is on for PRESET_CYCLES falling edges (0x9; 0 acts as 1) and
+//     then released (preset = 3'b000), and the modulator and DWA run from update 1 on. With
+//     PresetCodeRst = 3'b000 the preset is never on. Loss of lock sets lol only.
+//   1 band search, 2 pump trim, 3 both (the product's default, ModeRst = 3): the calibration
+//     below; band comes from the search in modes 1 and 3 (from register 0x6 in mode 2), cptrim
+//     from the trim in modes 2 and 3 (from register 0x7 in mode 1). The gain measurement and the
+//     reach check run in every calibrating mode.
 //
-// Calibration: NOT BUILT. Modes 1 (band search by counting), 2 (pump-current trim against VCO
-//   gain) and 3 (both) are accepted and behave exactly as mode 0 (manual): band, kvco and cptrim
-//   come straight from their registers, and cal_done = 0, cal_fail = 0 at all times.
+// Counting (every measurement)
+//   During calibration the divider runs at the fixed ratio CountRatio = 4 with sel = 0000 (the
+//   DWA is held, ustapll_dwa.sv), so clk_div = f_vco/4: at least 190 MHz over the VCO's range, so
+//   the PFDs see the channels faster than the reference at every tap and the pump pulls the held
+//   node the same way at all three taps. A measurement is a settling time for the node and the
+//   VCO (SettleCycles = 32 reference cycles in the band search; GainSettleCycles = 224 for the
+//   gain, two time constants of the filter's C1 branch, below), then a window of Wm reference
+//   cycles (BandCycles = 128 in the band search, GainCycles = 256 for the gain), in which the
+//   sequencer adds up
+//     cnt = clk_div edges (ustapll_divcnt.sv: exact edge count, lagging by 2..3 cycles), and
+//     sy  = y = K + c over the same Wm updates (the modulator keeps running: sy = Wm*Q*(N+alpha)
+//           within the few units that the third-order shaped error leaves at a window's ends).
+//   err = Q*CountRatio*cnt - sy is, in units of 1/Q VCO cycle, the VCO cycles counted minus the
+//   target Wm*(N+alpha): the target count of the band search is N+alpha VCO cycles a reference
+//   cycle. err > 0: the VCO is fast. Resolution: one clk_div edge = 4 VCO cycles, i.e. 4/(Wm*(N+alpha))
+//   = 0.34 % (3.1 MHz at 930 MHz) in a band window, 0.17 % in a gain window.
 //
-// Timing: FALLING edge of clk_ref, asynchronous active-low reset rst_n. During reset
-//   preset = 3'b010, matching the reset value of the code register.
+// Sequence (all counts in reference cycles, falling edges of clk_ref; 100 MHz reference)
+//   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 6/12 of vdd, 0.9 V,
+//           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): the pump's reference
+//           gates charge in about 0.4 us from a cold start (analog/bias.sp), and the filter's C1
+//           (157.9 pF through R1 = 6.4 kohm, analog/lpf.sp: time constant about 1.1 us) charges
+//           from 0 V through the preset switch; while it charges, its current through the switch's
+//           resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off the tap
+//           by (tap - v_C1)*520/6920, 68 mV at a cold start and 7 mV after these 2.56 us.
+//   BAND    (modes 1, 3) successive approximation over the 4-bit band, MSB first, preset 010:
+//           trial band = found | bit; one band measurement (32 + 128); err > 0 clears the bit
+//           again. The result b is the highest band with err <= 0 (bands rise monotonically at a
+//           fixed vctrl); the last trial that was too fast is b + 1. Choice rule: the band of b
+//           and b + 1 whose |err| is the smaller (b on a tie); b = 15 when no trial was too fast,
+//           band 0 when every trial was (band 0 is then the slowest, so the nearest).
+//           4 x 160 = 640 cycles (6.4 us).
+//   GAIN    at the chosen band: one gain measurement at preset 3'b100 (7/12 of vdd, 1.05 V) and
+//           one at 3'b001 (5/12, 0.75 V): cnt_hi, sy_hi, cnt_lo, sy_lo, each after 224 cycles of
+//           settling (the node moves by 0.15 and 0.29 V, and C1's charging current would pull it
+//           back by 11 and 22 mV at first, decaying with 1.1 us; after 2.24 us, 1.2 and 2.4 mV).
+//           2 x 480 = 960 cycles (9.6 us). A first version settled for 32 cycles and its trim came
+//           out two codes above the rule at 10.67 (the logic bench around the model).
+//   TRIM    (1 cycle to set up + at most 16) the pump trim and the reach check, preset 010:
+//           Reach: with e_lo = err at 0.75 V, e_hi = err at 1.05 V and de = e_hi - e_lo, the loop
+//           locks where err = 0, at vctrl = 0.75 V - 0.3 V * e_lo/de (linear between the taps).
+//           The chosen band reaches the target when de > 0 and that point lies within the
+//           window 0.6..1.2 V, i.e. -0.5 <= -e_lo/de <= 1.5: 2*e_lo <= de and -2*e_lo <= 3*de.
+//           Otherwise (no band reaches the target: the nearest band at 0.9 V cannot put vctrl at
+//           lock within the window, or the VCO does not respond to vctrl) the calibration FAILS.
+//           Trim: the loop's bandwidth goes with Icp*Kvco/N. The pump slice current is
+//           10 uA*(8 + cptrim)/16 (analog/bias.sp) and the filter (analog/lpf.sp) was sized for
+//           Kvco0 = 284.3 MHz/V with 40.33 uA (cptrim 8) at N0 = 9.3 for 2 MHz. The trim holds
+//           (8 + cptrim)*Kvco/(N+alpha) = 16*Kvco0/N0. With the counts, Kvco/(N+alpha) =
+//           Q*Dc/(sy*T_ref*dV) where Dc = CountRatio*(cnt_hi - cnt_lo) is the VCO-cycle
+//           difference of one gain window, sy that window's sum of y and dV the ladder's tap
+//           difference (0.291 V: taps 0.761 and 1.052 V at tt, analog/vctrl_preset.sp, schematic,
+//           `python3 benches/pump/run_pump.py preset --corner tt`). So the trim is the code c
+//           whose (8 + c)*1024*A is nearest 729*(sy_hi + sy_lo), with A = Q*CountRatio*(cnt_hi -
+//           cnt_lo) and 729/512 = 16*Kvco0*dV/(N0*f_ref) = 1.4238 (1.4233 exactly; -0.03 %). The
+//           search steps c up from 0 while (8 + c + 1/2)*1024*A < 729*(sy_hi + sy_lo).
+//           Resolution: one code is 1/(8 + c) of the current (6.3 % at 8); the count gives Kvco
+//           within 1/(cnt_hi - cnt_lo) (about 1.9 % at 284 MHz/V, 53 counts).
+//           A SATURATED trim (the code wanted is below 0 or above 15: Kvco/(N+alpha) more than
+//           2.13 times or less than 0.68 times the design's) is clamped to 0 or 15 and does NOT
+//           set cal_fail: the loop still locks, with its bandwidth off by the clamped ratio, which
+//           the bandwidth row judges. Against the filter's design figures (Kvco 220.7 to 321.3
+//           MHz/V at ss and ff, analog/lpf.sp) the trim covers N+alpha 8 to 10.67 but the top speed
+//           bin at ss (c = 15 leaves the product 3 % low). With the VCO of the logic bench's tt
+//           parameter file (benches/logic/model_params_tt.txt, measured from the schematic; Kvco
+//           236.7, 218.0 and 202.4 MHz/V between the outer taps at bands 5, 7 and 9) the rule asks
+//           8 + c = 16.5, 20.9 and 25.8 at 8, 9.33 and 10.67: the top bin saturates at 15 and its
+//           product is 11 % low (the logic bench, `signoff sim signoff/ustapll.toml logic`).
+//   FAIL    cal_fail = 1, cal_done = 0, preset 010 held, divider at CountRatio, the found band on
+//           the output; it stays so until a restart (ctrl bit 7) or a reset.
+//   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (158 pF
+//           through 6.4 kohm, time constant about 1.1 us) comes back to the middle tap after the
+//           gain measurement, so the loop starts near its operating point.
+//   RELEASE (1 cycle) preset = 3'b000, cal_done = 1, the DWA leaves its hold, and release_o
+//           pulses: modulator, DWA and lock detector restart (update 1 of the loop is the next
+//           falling edge but one).
+//   ACQ     wait for lock (ustapll_lock.sv: two exact 64-cycle windows); AcqCycles = 2048
+//           (20.48 us) without lock starts a recalibration.
+//   LOCKED  lock = 1; when lock falls (any window that is not exact: loss of lock, lol is set)
+//           the sequencer recalibrates.
+//   Recalibration: cal_done = 0, preset 010, divider at CountRatio, then BAND (modes 1, 3) or
+//           GAIN (mode 2); no BIAS wait.
+//   Duration of a calibration from the synchronised reset release or a restart (mode 3): 256 +
+//   640 + 960 + (1..17) + 256 + 1 = 2114..2130 reference cycles (21.3 us), then the loop's own
+//   acquisition; a recalibration takes 256 cycles less (no BIAS).
+//
+// Outputs: preset, hold_o (to the DWA: fixed ratio), release_o (pulse), cal_done and cal_fail are
+//   registers; band_o (the trial band during the search, then the found band) and cptrim_o (the
+//   trim) select between registers of this block and of the register block by the mode latched at
+//   the start, with no logic between them and the outputs but that selection.
+// Timing: FALLING edge of clk_ref, asynchronous active-low reset rst_ni, synchronous restart:
+//   start_i = 1 (the synchronised reset release, ustapll_rst_sync.sv, or ctrl bit 7) puts the
+//   sequencer at the start of the mode in `mode` (the reset values: preset = PresetCodeRst,
+//   band = BandRst, cptrim = CptrimRst).
 `timescale 1ns / 1ps
 `default_nettype none
 
-module ustapll_seq (
-    input  logic       clk_ref,
-    input  logic       rst_n,
-    input  logic       restart,
-    input  logic [1:0] mode,           // unused until calibration is built
-    input  logic [2:0] preset_code,
-    input  logic [7:0] preset_cycles,
-    output logic [2:0] preset,
-    output logic       cal_done,
-    output logic       cal_fail
+module ustapll_seq #(
+    parameter logic [3:0] BandRst      = 4'd8,
+    parameter logic [3:0] CptrimRst    = 4'd8,
+    parameter logic [2:0] PresetCodeRst = 3'b010,
+    parameter int         CountRatio   = 4,
+    parameter int         BiasCycles   = 256,
+    parameter int         SettleCycles = 32,
+    parameter int         GainSettleCycles = 224,
+    parameter int         BandCycles   = 128,
+    parameter int         GainCycles   = 256,
+    parameter int         FinalCycles  = 256,
+    parameter int         AcqCycles    = 2048,
+    parameter int         TrimNum      = 729    // 512 * 16 * Kvco0 * dV / (N0 * f_ref)
+) (
+    input  logic        clk_ref,
+    input  logic        rst_ni,
+    input  logic        start_i,         // synchronised reset hold or ctrl restart
+    input  logic        reset_hold_i,    // synchronised reset hold alone (reset values)
+    input  logic [1:0]  mode,
+    input  logic [2:0]  preset_code,
+    input  logic [7:0]  preset_cycles,
+    input  logic [3:0]  band_reg,
+    input  logic [3:0]  cptrim_reg,
+    input  logic        step_q4,
+    input  logic [7:0]  k_int,
+    input  logic signed [3:0] c,
+    input  logic [2:0]  delta_i,
+    input  logic        lock_i,
+    output logic [2:0]  preset,
+    output logic [3:0]  band_o,
+    output logic [3:0]  cptrim_o,
+    output logic        hold_o,
+    output logic        release_o,
+    output logic        cal_done,
+    output logic        cal_fail
 );
 
-  logic [7:0] cnt_q;     // falling edges counted since reset release or restart
-  logic       hold_q;    // preset still held
+  typedef enum logic [3:0] {
+    SManHold, SManRun, SBias, SBand, SGainHi, SGainLo, STrim, SFail, SFinal, SAcq, SLocked
+  } state_e;
 
-  always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      cnt_q  <= 8'd0;
-      hold_q <= 1'b1;
-      preset <= 3'b010;
-    end else if (restart) begin
-      cnt_q  <= 8'd0;
-      hold_q <= 1'b1;
-      preset <= preset_code;
-    end else if (hold_q) begin
-      if ({1'b0, cnt_q} + 9'd1 >= {1'b0, preset_cycles}) begin
-        hold_q <= 1'b0;
-        preset <= 3'b000;
+  localparam int CycW = 12;
+  localparam int CntW = 12;   // up to 7 * GainCycles = 1792 edges
+  localparam int SyW  = 18;   // up to GainCycles * 263
+  localparam int ErrW = 20;
+  localparam int ScaleQ4 = 4 * CountRatio;   // Q * CountRatio at step 1/4
+  localparam int Scale1  = CountRatio;       // Q * CountRatio at step 1
+
+  state_e          state_q;
+  logic [1:0]      mode_q;
+  logic [CycW-1:0] cyc_q;
+  logic [7:0]      man_cnt_q;
+  logic [CntW-1:0] cnt_q, cnt_d, cnt_hi_q, cnt_lo_q;
+  logic [SyW-1:0]  sy_q, sy_d, sy_hi_q, sy_lo_q;
+  logic [3:0]      found_q, trial_q, band_q, cptrim_q;
+  logic            have_ok_q, have_fail_q;
+  logic signed [ErrW-1:0] err_ok_q, err_fail_q;
+  logic [4:0]      trim_q;
+  logic            trim_init_q;
+  logic [35:0]     acc_q;
+
+  // ---------------------------------------------------------------- modulator word y = K + c
+  logic signed [9:0] y_raw;
+  logic [8:0]        y;
+  assign y_raw = $signed({2'b00, k_int}) + {{6{c[3]}}, c};
+  assign y     = y_raw[9] ? 9'd0 : y_raw[8:0];
+
+  // ---------------------------------------------------------------- measurement
+  logic            in_meas, meas_last, counting;
+  logic [CycW-1:0] win;
+  assign in_meas   = (state_q == SBand) || (state_q == SGainHi) || (state_q == SGainLo);
+  logic [CycW-1:0] settle;
+  assign win       = (state_q == SBand) ? CycW'(BandCycles) : CycW'(GainCycles);
+  assign settle    = (state_q == SBand) ? CycW'(SettleCycles) : CycW'(GainSettleCycles);
+  assign counting  = in_meas && (cyc_q >= settle);
+  assign meas_last = in_meas && (cyc_q == settle + win - CycW'(1));
+  assign cnt_d     = cnt_q + CntW'(delta_i);
+  assign sy_d      = sy_q + SyW'(y);
+
+  // err = Q*CountRatio*cnt - sy of the window that ends at this edge.
+  logic signed [ErrW-1:0] err, cnt_scaled;
+  assign cnt_scaled = step_q4 ? ErrW'($signed({1'b0, cnt_d}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_d}) * Scale1);
+  assign err        = cnt_scaled - ErrW'($signed({1'b0, sy_d}));
+
+  // Band choice after the last trial (uses this edge's result).
+  logic [3:0]  found_d;
+  logic        have_ok_d, have_fail_d;
+  logic signed [ErrW-1:0] err_ok_d, err_fail_d, abs_ok, abs_fail;
+  logic [3:0]  chosen;
+  always_comb begin
+    found_d     = found_q;
+    have_ok_d   = have_ok_q;
+    have_fail_d = have_fail_q;
+    err_ok_d    = err_ok_q;
+    err_fail_d  = err_fail_q;
+    if (err > 0) begin
+      have_fail_d = 1'b1;
+      err_fail_d  = err;
+    end else begin
+      found_d   = found_q | trial_q;
+      have_ok_d = 1'b1;
+      err_ok_d  = err;
+    end
+    abs_ok   = (err_ok_d < 0) ? -err_ok_d : err_ok_d;
+    abs_fail = (err_fail_d < 0) ? -err_fail_d : err_fail_d;
+    if (!have_ok_d)                              chosen = 4'd0;
+    else if (!have_fail_d)                       chosen = found_d;
+    else if (abs_fail < abs_ok && found_d != 4'd15) chosen = found_d + 4'd1;
+    else                                         chosen = found_d;
+  end
+
+  // ---------------------------------------------------------------- trim and reach check
+  logic signed [ErrW-1:0] e_hi, e_lo, de, a_cnt;
+  logic signed [ErrW+1:0] two_elo, de3;
+  logic                   reach_ok;
+  logic [35:0]            a_val, t_val;
+  logic                   trim_up;
+  assign e_hi = (step_q4 ? ErrW'($signed({1'b0, cnt_hi_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_hi_q}) * Scale1))
+              - ErrW'($signed({1'b0, sy_hi_q}));
+  assign e_lo = (step_q4 ? ErrW'($signed({1'b0, cnt_lo_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_lo_q}) * Scale1))
+              - ErrW'($signed({1'b0, sy_lo_q}));
+  assign de       = e_hi - e_lo;
+  assign two_elo  = (ErrW+2)'(e_lo) * 2;
+  assign de3      = (ErrW+2)'(de) * 3;
+  assign reach_ok = (de > 0) && (two_elo <= (ErrW+2)'(de)) && (-two_elo <= de3);
+  // A = Q*CountRatio*(cnt_hi - cnt_lo) (positive when reach_ok), scaled by 1024.
+  assign a_cnt = (step_q4 ? ErrW'($signed({1'b0, cnt_hi_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_hi_q}) * Scale1))
+               - (step_q4 ? ErrW'($signed({1'b0, cnt_lo_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_lo_q}) * Scale1));
+  assign a_val = (a_cnt > 0) ? (36'(a_cnt) << 10) : 36'd0;
+  assign t_val = 36'(TrimNum) * (36'(sy_hi_q) + 36'(sy_lo_q));
+  // Step up while (8 + c + 1/2)*A < T, i.e. 2*acc + A < 2*T with acc = (8 + c)*A.
+  assign trim_up     = ((acc_q << 1) + a_val) < (t_val << 1);
+
+  // ---------------------------------------------------------------- state machine
+  always_ff @(negedge clk_ref or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q     <= SManHold;
+      mode_q      <= 2'd0;
+      cyc_q       <= '0;
+      man_cnt_q   <= 8'd0;
+      cnt_q       <= '0;
+      sy_q        <= '0;
+      cnt_hi_q    <= '0;
+      cnt_lo_q    <= '0;
+      sy_hi_q     <= '0;
+      sy_lo_q     <= '0;
+      found_q     <= 4'd0;
+      trial_q     <= 4'd0;
+      band_q      <= BandRst;
+      cptrim_q    <= CptrimRst;
+      have_ok_q   <= 1'b0;
+      have_fail_q <= 1'b0;
+      err_ok_q    <= '0;
+      err_fail_q  <= '0;
+      trim_q      <= 5'd0;
+      trim_init_q <= 1'b0;
+      acc_q       <= '0;
+      preset      <= PresetCodeRst;
+      hold_o      <= 1'b0;
+      release_o   <= 1'b0;
+      cal_done    <= 1'b0;
+      cal_fail    <= 1'b0;
+    end else if (start_i) begin
+      // Start of the sequence of `mode` (during the reset hold: the reset values).
+      mode_q      <= mode;
+      cyc_q       <= '0;
+      man_cnt_q   <= 8'd0;
+      cnt_q       <= '0;
+      sy_q        <= '0;
+      found_q     <= 4'd0;
+      trial_q     <= 4'd0;
+      have_ok_q   <= 1'b0;
+      have_fail_q <= 1'b0;
+      trim_init_q <= 1'b0;
+      release_o   <= 1'b0;
+      cal_done    <= 1'b0;
+      cal_fail    <= 1'b0;
+      band_q      <= reset_hold_i ? BandRst : band_reg;
+      cptrim_q    <= reset_hold_i ? CptrimRst : cptrim_reg;
+      if (reset_hold_i) begin
+        if (mode == 2'd0) state_q <= SManHold;
+        else              state_q <= SBias;
+        preset  <= PresetCodeRst;
+        hold_o  <= 1'b0;
+      end else if (mode == 2'd0) begin
+        state_q <= SManHold;
+        preset  <= preset_code;
+        hold_o  <= 1'b0;
       end else begin
-        cnt_q  <= cnt_q + 8'd1;
-        preset <= preset_code;
+        state_q <= SBias;
+        preset  <= 3'b010;
+        hold_o  <= 1'b1;
       end
+    end else begin
+      release_o <= 1'b0;
+      case (state_q)
+        // ---------------- manual start
+        SManHold: begin
+          if ({1'b0, man_cnt_q} + 9'd1 >= {1'b0, preset_cycles}) begin
+            state_q <= SManRun;
+            preset  <= 3'b000;
+          end else begin
+            man_cnt_q <= man_cnt_q + 8'd1;
+            preset    <= preset_code;
+          end
+        end
+        SManRun: ;
+        // ---------------- calibration
+        SBias: begin
+          hold_o <= 1'b1;
+          preset <= 3'b010;
+          if (cyc_q >= CycW'(BiasCycles - 1)) begin
+            cyc_q <= '0;
+            if (mode_q[0]) begin
+              state_q     <= SBand;
+              found_q     <= 4'd0;
+              trial_q     <= 4'b1000;
+              have_ok_q   <= 1'b0;
+              have_fail_q <= 1'b0;
+            end else begin
+              state_q <= SGainHi;
+              preset  <= 3'b100;
+            end
+          end else begin
+            cyc_q <= cyc_q + CycW'(1);
+          end
+        end
+        SBand, SGainHi, SGainLo: begin
+          cnt_q <= counting ? cnt_d : '0;
+          sy_q  <= counting ? sy_d : '0;
+          cyc_q <= cyc_q + CycW'(1);
+          if (meas_last) begin
+            cyc_q <= '0;
+            cnt_q <= '0;
+            sy_q  <= '0;
+            if (state_q == SBand) begin
+              found_q     <= found_d;
+              have_ok_q   <= have_ok_d;
+              have_fail_q <= have_fail_d;
+              err_ok_q    <= err_ok_d;
+              err_fail_q  <= err_fail_d;
+              if (trial_q == 4'b0001) begin
+                trial_q <= 4'd0;
+                band_q  <= chosen;
+                state_q <= SGainHi;
+                preset  <= 3'b100;
+              end else begin
+                trial_q <= trial_q >> 1;
+              end
+            end else if (state_q == SGainHi) begin
+              cnt_hi_q <= cnt_d;
+              sy_hi_q  <= sy_d;
+              state_q  <= SGainLo;
+              preset   <= 3'b001;
+            end else begin
+              cnt_lo_q    <= cnt_d;
+              sy_lo_q     <= sy_d;
+              state_q     <= STrim;
+              preset      <= 3'b010;
+              trim_init_q <= 1'b1;
+            end
+          end
+        end
+        STrim: begin
+          if (trim_init_q) begin
+            trim_init_q <= 1'b0;
+            trim_q      <= 5'd0;
+            acc_q       <= a_val << 3;
+          end else if (!reach_ok) begin
+            state_q  <= SFail;
+            cal_fail <= 1'b1;
+          end else if (trim_up && trim_q < 5'd15) begin
+            trim_q <= trim_q + 5'd1;
+            acc_q  <= acc_q + a_val;
+          end else begin
+            if (mode_q[1]) cptrim_q <= trim_q[3:0];
+            state_q <= SFinal;
+            cyc_q   <= '0;
+          end
+        end
+        SFail: begin
+          preset <= 3'b010;
+          hold_o <= 1'b1;
+        end
+        SFinal: begin
+          if (cyc_q >= CycW'(FinalCycles - 1)) begin
+            cyc_q     <= '0;
+            preset    <= 3'b000;
+            hold_o    <= 1'b0;
+            release_o <= 1'b1;
+            cal_done  <= 1'b1;
+            state_q   <= SAcq;
+          end else begin
+            cyc_q <= cyc_q + CycW'(1);
+          end
+        end
+        SAcq, SLocked: begin
+          if (state_q == SAcq && lock_i) begin
+            state_q <= SLocked;
+          end else if ((state_q == SLocked && !lock_i) ||
+                       (state_q == SAcq && cyc_q >= CycW'(AcqCycles - 1))) begin
+            // recalibrate
+            cal_done    <= 1'b0;
+            hold_o      <= 1'b1;
+            preset      <= 3'b010;
+            cyc_q       <= '0;
+            found_q     <= 4'd0;
+            have_ok_q   <= 1'b0;
+            have_fail_q <= 1'b0;
+            if (mode_q[0]) begin
+              state_q <= SBand;
+              trial_q <= 4'b1000;
+            end else begin
+              state_q <= SGainHi;
+              preset  <= 3'b100;
+            end
+          end else if (state_q == SAcq) begin
+            cyc_q <= cyc_q + CycW'(1);
+          end
+        end
+        default: state_q <= SManHold;
+      endcase
     end
   end
 
-  // Calibration not built: defined constant outputs.
-  assign cal_done = 1'b0;
-  assign cal_fail = 1'b0;
-
-  logic unused_mode;
-  assign unused_mode = ^mode;
+  // ---------------------------------------------------------------- outputs
+  // Registered sources, selected by the latched mode (mode_q changes only at a start).
+  logic cal_mode;
+  assign cal_mode = (mode_q != 2'd0);
+  assign band_o   = !(cal_mode && mode_q[0]) ? band_reg :
+                    (trial_q != 4'd0)        ? (found_q | trial_q) : band_q;
+  assign cptrim_o = (cal_mode && mode_q[1]) ? cptrim_q : cptrim_reg;
 
 endmodule
 

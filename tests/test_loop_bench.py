@@ -1,13 +1,20 @@
-"""Tests of the loop bench's own choices (benches/loop/loop.py, benches/loop/start.py): the start point that it picks
-from the VCO scan, the sign of the start phase error, and the start's register writes and initial conditions."""
+"""Tests of the loop bench's own code (benches/loop/loop.py): the printed verdict and its gate on the figures at
+lock (report), the lock criterion's constants as the bench passes them to ustapll.loopmeas, the PFD error read from
+a waveform (rising, falling, pfd_error_at), the logic's reset codes (cosim_params, code_bits), the operating
+point's node filter (OP_NODE) and the deck's start include (write_start). Pure Python: no simulation is run."""
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "loop"))
+sys.path.insert(0, str(ROOT / "python"))
+
+from ustapll import loopmeas as lm  # noqa: E402
+from ustapll import wave  # noqa: E402
 
 
 def _load(name, path):
@@ -18,126 +25,259 @@ def _load(name, path):
 
 
 loop = _load("loop_bench", ROOT / "benches" / "loop" / "loop.py")
-start = _load("loop_start", ROOT / "benches" / "loop" / "start.py")
+
+NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+T = loop.T_REF
+FOUT = loop.F_TARGET
 
 
-def test_pick_start_nearest_in_both_orders():
-    a = {(5, 0b010): 927.4e6, (6, 0b001): 931.0e6, (4, 0b100): 960.0e6}
-    assert loop.pick_start(a) == (6, 0b001)
-    b = dict(reversed(list(a.items())))
-    assert loop.pick_start(b) == (6, 0b001)
-    # the nearer point below 930 MHz wins over one above it, and the other way round
-    assert loop.pick_start({(5, 2): 929.0e6, (6, 2): 932.0e6}) == (5, 2)
-    assert loop.pick_start({(6, 2): 932.0e6, (5, 2): 926.0e6}) == (6, 2)
+def figures(lines):
+    """name -> number of the `name = number` lines; any other line must be a note."""
+    out = {}
+    for line in lines:
+        m = re.fullmatch(r"([a-z0-9_]+) = (-?[0-9.]+)", line)
+        if m:
+            assert m.group(1) not in out, f"{m.group(1)} printed twice"
+            out[m.group(1)] = float(m.group(2))
+        else:
+            assert line.startswith("note: "), line
+    return out
 
 
-def test_pick_start_tie_takes_the_lower_band():
-    assert loop.pick_start({(7, 1): 931.0e6, (6, 4): 929.0e6}) == (6, 4)
-    assert loop.pick_start({(6, 4): 929.0e6, (7, 1): 931.0e6}) == (6, 4)
+def lock_result(mean_error=-37 * PS, locked=True):
+    return lm.LockResult(locked=locked, mean_error=mean_error, half_difference=4 * PS, f_vco=930.1e6,
+                         f_target=FOUT, error_ok=locked, drift_ok=True, freq_ok=True)
 
 
-def test_pick_start_empty_fails():
+def spur(dbc):
+    return lm.SpurResult(dbc=dbc, tie_amplitude=1e-13, f_out=FOUT, edges=372)
+
+
+AT_LOCK = ("static_phase_error_ps", "ref_spur_dbc", "ref_spur_measured_dbc", "ref_spur_floor_dbc", "power_mw")
+
+
+# ---------------------------------------------------------------- report: the verdict and its gate
+
+
+def test_report_locked_gives_the_figures_at_lock():
+    lines = loop.report(True, [], lock_result(-37 * PS), 1.21 * NS, 1.25 * NS, 0, spur(-58.0), spur(-71.5),
+                        2.345e-3)
+    fig = figures(lines)
+    assert fig["locked"] == 1
+    assert fig["static_phase_error_ps"] == 37.00                   # the magnitude of a -37 ps mean
+    assert fig["hold_mean_error_ps"] == -37.00                      # signed
+    assert fig["ref_spur_dbc"] == -58.00 and fig["ref_spur_measured_dbc"] == -58.00
+    assert fig["ref_spur_floor_dbc"] == -71.50
+    assert fig["power_mw"] == 2.345
+    assert fig["start_pfd_error_ps"] == 1210.0 and fig["start_phase_error_ps"] == 1250.0
+    assert fig["vco_freq_mhz"] == 930.1 and fig["hold_half_difference_ps"] == 4.00
+    assert fig["pump_pulses_missing"] == 0
+    assert not any(line.startswith("note:") for line in lines)
+
+
+@pytest.mark.parametrize("measured, floor, given", [(-75.0, -70.0, -70.0), (-70.0, -75.0, -70.0),
+                                                    (-60.2, -60.1, -60.1)])
+def test_report_spur_is_never_below_the_floor_in_both_orders(measured, floor, given):
+    lines = loop.report(True, [], lock_result(), 1.2 * NS, 1.2 * NS, 0, spur(measured), spur(floor), 2e-3)
+    fig = figures(lines)
+    assert fig["ref_spur_dbc"] == given
+    assert fig["ref_spur_measured_dbc"] == measured and fig["ref_spur_floor_dbc"] == floor
+    below = any("below the method's floor" in line for line in lines)
+    assert below is (measured < floor)
+
+
+@pytest.mark.parametrize("with_figures", [True, False])
+def test_report_not_locked_gives_no_figure_at_lock(with_figures):
+    reasons = ["the hold's mean phase error 400.0 ps is outside the window",
+               "3 UP or DN pulses missing from the hold's cycles (a slice in a dead zone)"]
+    extra = (spur(-58.0), spur(-71.0), 2e-3) if with_figures else (None, None, None)
+    lines = loop.report(False, reasons, lock_result(400 * PS, locked=False), 1.2 * NS, 1.2 * NS, 3, *extra)
+    fig = figures(lines)
+    assert fig["locked"] == 0
+    assert fig["hold_mean_error_ps"] == 400.0 and fig["pump_pulses_missing"] == 3
+    assert not set(AT_LOCK) & set(fig)
+    assert [line for line in lines if line.startswith("note: not locked: ")] == [
+        f"note: not locked: {r}" for r in reasons]
+
+
+@pytest.mark.parametrize("missing", ["spur", "floor", "power"])
+def test_report_locked_without_a_figure_at_lock_fails(missing):
+    args = {"spur": spur(-58.0), "floor": spur(-71.0), "power": 2e-3}
+    args[missing] = None
     with pytest.raises(loop.BenchError):
-        loop.pick_start({})
+        loop.report(True, [], lock_result(), 1.2 * NS, 1.2 * NS, 0, **args)
 
 
-def test_start_error_sign():
-    assert loop.start_error_sign(935e6) == -1.0     # fast VCO: channels start early
-    assert loop.start_error_sign(925e6) == 1.0      # slow VCO: channels start late
-    for bad in (0.0, -930e6, float("nan")):
+# ---------------------------------------------------------------- the bench's lock criterion as it passes it
+
+
+def bench_lock(t_out, e):
+    e = np.asarray(e, dtype=float)
+    t = 1 * NS + T * np.arange(e.size + 1)
+    cyc = lm.Cycles(t=t[:-1], e=e, t_close=float(t[-1]))
+    return lm.lock_check(cyc, t_out, f_target=loop.F_TARGET, hold=loop.HOLD_CYCLES, window=loop.LOCK_WINDOW,
+                         drift=loop.DRIFT, f_tol=loop.FREQ_TOL)
+
+
+def clk_out(f, t_stop=700e-9):
+    return np.arange(int(t_stop * f) + 1) / f
+
+
+@pytest.mark.parametrize("rel, ok", [(+1.5e-3, False), (-1.5e-3, False), (+0.7e-3, True), (-0.7e-3, True)])
+def test_bench_frequency_tolerance(rel, ok):
+    res = bench_lock(clk_out(930e6 * (1 + rel)), np.full(60, 20 * PS))
+    assert res.freq_ok is ok and res.locked is ok
+
+
+@pytest.mark.parametrize("mean, ok", [(140 * PS, True), (-140 * PS, True), (160 * PS, False), (-160 * PS, False)])
+def test_bench_error_window(mean, ok):
+    assert bench_lock(clk_out(930e6), np.full(60, mean)).locked is ok
+
+
+@pytest.mark.parametrize("step, ok", [(25 * PS, True), (-25 * PS, True), (35 * PS, False), (-35 * PS, False)])
+def test_bench_drift_and_hold(step, ok):
+    # 60 cycles, the hold the last 40: a 1 ns error in the first 20 is outside it; the hold's second half moves
+    e = np.concatenate([np.full(20, 1 * NS), np.zeros(20), np.full(20, step)])
+    res = bench_lock(clk_out(930e6), e)
+    assert res.half_difference == pytest.approx(step, abs=1e-16)
+    assert res.locked is ok
+
+
+def test_bench_start_rules():
+    # the start error is a phase step the linear loop and the PFDs can see: 1.25 ns, at least 1 ns, agreeing within
+    # 150 ps; 930 MHz exactly
+    assert loop.F_TARGET == 930e6
+    assert loop.MIN_START_ERROR <= abs(loop.START_ERROR) < T / 2
+    ok = lock_result()
+    assert lm.lock_decision(ok, 1.25 * NS, 1.14 * NS, 0, min_start=loop.MIN_START_ERROR,
+                            agree=loop.START_AGREE) == (True, [])
+    assert lm.lock_decision(ok, 1.25 * NS, 1.09 * NS, 0, min_start=loop.MIN_START_ERROR,
+                            agree=loop.START_AGREE)[0] is False
+    assert lm.lock_decision(ok, 1.05 * NS, 0.98 * NS, 0, min_start=loop.MIN_START_ERROR,
+                            agree=loop.START_AGREE)[0] is False
+
+
+# ---------------------------------------------------------------- the PFD error from a waveform
+
+TR = 60e-12
+
+
+def pulse_column(grid, rises, widths):
+    tt, vv = [0.0], [0.0]
+    for r, w in zip(rises, widths):
+        tt += [r - TR / 2, r + TR / 2, r + w - TR / 2, r + w + TR / 2]
+        vv += [0.0, VDD, VDD, 0.0]
+    tt.append(grid[-1])
+    vv.append(0.0)
+    return np.interp(grid, tt, vv)
+
+
+def pfd_wave(up_widths, dn_widths, ref=20 * NS):
+    """A Wave with the four slices' up and dn: UP rises 0.2 ns after the reference edge `ref` and lasts its width;
+    DN lasts its own width and falls with UP (the two are reset together)."""
+    grid = np.linspace(0.0, 40 * NS, 40001)
+    names, cols = ["time"], [grid]
+    for i, (wu, wd) in enumerate(zip(up_widths, dn_widths)):
+        up_rise = ref + 0.2 * NS
+        fall = up_rise + wu
+        names += [loop.UP[i], loop.DN[i]]
+        cols += [pulse_column(grid, [up_rise], [wu]), pulse_column(grid, [fall - wd], [wd])]
+    return wave.Wave(names, np.column_stack(cols))
+
+
+def test_pfd_error_at_known_answer_and_sign():
+    # UP 1.2 ns and DN 0.2 ns in every slice: +1.0 ns (the channels late); swapped: -1.0 ns
+    late = pfd_wave([1.2 * NS] * 4, [0.2 * NS] * 4)
+    assert loop.pfd_error_at(late, VDD, 20 * NS) == pytest.approx(1.0 * NS, abs=2 * PS)
+    early = pfd_wave([0.2 * NS] * 4, [1.2 * NS] * 4)
+    assert loop.pfd_error_at(early, VDD, 20 * NS) == pytest.approx(-1.0 * NS, abs=2 * PS)
+
+
+def test_pfd_error_at_is_the_mean_of_the_four_slices():
+    data = pfd_wave([1.2 * NS, 1.0 * NS, 0.8 * NS, 1.6 * NS], [0.2 * NS] * 4)
+    assert loop.pfd_error_at(data, VDD, 20 * NS) == pytest.approx(0.95 * NS, abs=2 * PS)
+    assert loop.rising(data, loop.UP[3], VDD) == pytest.approx([20.2 * NS], abs=1e-15)
+    assert loop.falling(data, loop.UP[3], VDD) == pytest.approx([21.8 * NS], abs=1e-15)
+
+
+def test_pfd_error_at_fails_without_a_pulse_or_a_column():
+    data = pfd_wave([1.2 * NS] * 4, [0.2 * NS] * 4)
+    with pytest.raises(lm.MeasError):
+        loop.pfd_error_at(data, VDD, 30 * NS)                       # no UP pulse after this edge
+    bad = wave.Wave(["time", *loop.UP], np.column_stack([data.time] + [data[c] for c in loop.UP]))
+    with pytest.raises(wave.WaveColumnMissing):
+        loop.pfd_error_at(bad, VDD, 20 * NS)
+
+
+# ---------------------------------------------------------------- the logic's codes and the operating point
+
+
+def test_code_bits_lsb_first():
+    assert loop.code_bits(9, 4) == [1, 0, 0, 1]
+    assert loop.code_bits(2, 2) == [0, 1]
+    assert loop.code_bits(6, 4) == [0, 1, 1, 0]
+
+
+def test_cosim_params_carry_the_band_and_the_reset_codes():
+    assert loop.cosim_params(5) == ("-GBandRst=5 -GKvcoRst=2 -GCptrimRst=8 -GModeRst=0 -GPresetCodeRst=0")
+    assert "-GBandRst=15 " in loop.cosim_params(15)
+    for bad in (-1, 16):
         with pytest.raises(loop.BenchError):
-            loop.start_error_sign(bad)
+            loop.cosim_params(bad)
 
 
-def test_writes_put_the_preset_code_first_and_restart_last():
-    w = start.writes(band=5, preset_code=0b100)
-    assert w[0] == (0x8, 0b100)
-    assert w[1] == (0x6, 5 | (start.RESET["kvco"] << 4))
-    assert len(w) == 3
-    assert w[-1][0] == 0x5 and w[-1][1] & 0x80 and w[-1][1] & 0x08 and w[-1][1] & 0x01
-    assert start.RELEASE_CYCLES == 1 + len(w) + start.PRESET_CYCLES + 2
-    # the restart (write n at cycle n, acted on at that cycle's falling edge) comes before the reset's own preset
-    # count ends, at the PRESET_CYCLES-th falling edge after reset
-    assert len(w) < start.PRESET_CYCLES
-    for bad in (0b011, 0, 0b1000):
-        with pytest.raises(ValueError):
-            start.writes(band=5, preset_code=bad)
-    with pytest.raises(ValueError):
-        start.writes(band=16, preset_code=0b010)
+@pytest.mark.parametrize("node, kept", [("xcore.xbias.n3", True), ("xcore.xcp2.x1.g", True),
+                                        ("xcore.xvco.xv2i.vs", True), ("xcore.ib_cp0", True),
+                                        ("xcore.ib_v2i", True), ("xcore.xvco.xring.a0", False),
+                                        ("xcore.xcp4.g", False), ("xcore.cp", False), ("xcore.ib_cp", False),
+                                        ("v(xcore.ib_cp0)", False)])
+def test_operating_point_keeps_only_the_bias_v2i_and_pump_nodes(node, kept):
+    assert bool(loop.OP_NODE.match(node)) is kept
 
 
-def test_preset_voltage_taps():
-    assert start.preset_voltage(1.8, 0b001) == pytest.approx(0.75)
-    assert start.preset_voltage(1.8, 0b010) == pytest.approx(0.90)
-    assert start.preset_voltage(1.8, 0b100) == pytest.approx(1.05)
-    with pytest.raises(ValueError):
-        start.preset_voltage(1.8, 0b110)
+# ---------------------------------------------------------------- the deck's start include
 
 
-def test_initial_conditions_line():
-    line = start.initial_conditions({"xcore.cp": 0.9061, "vctrl": 0.9}, "xcore.xvco.xring.a0")
-    assert line == ".ic v(vctrl)=0.9 v(xcore.cp)=0.9061 v(xcore.xvco.xring.a0)=0"
-    assert start.initial_conditions({"a": 1.0}, "") == ".ic v(a)=1"
-    with pytest.raises(ValueError):
-        start.initial_conditions({}, "")
+def test_write_start(tmp_path):
+    header, netlist, lib = Path("/x/header.spice"), Path("/x/cells.spice"), Path("/x/ustapll_cosim.so")
+    deck = loop.write_start(tmp_path, header=header, netlist=netlist, lib=lib, vdd=1.62,
+                            ic={"xcore.cp": 0.93, "vctrl": 0.93, "xcore.up0": 0.0}, ref_source="0", t_stop=14e-9,
+                            what="the start run")
+    assert deck == tmp_path / "loop.sp"
+    assert deck.read_text() == loop.DECK.read_text()
+    lines = (tmp_path / "start.inc").read_text().splitlines()
+    assert lines[0].startswith("* start.inc of the loop deck: the start run")
+    assert lines[1:4] == [f".include {header}", f".include {netlist}", f".include {loop.KIT_CELLS}"]
+    assert lines[4:7] == [f".include {ROOT / 'analog' / n}" for n in ("mmd.sp", "vco.sp", "pll_core.sp")]
+    assert ".param vdd_v=1.62" in lines
+    assert f'.model ulogic d_cosim simulation="{lib}" delay=1e-12' in lines
+    assert "vrefsrc refsrc 0 0" in lines
+    assert ".ic v(vctrl)=0.93 v(xcore.cp)=0.93 v(xcore.up0)=0" in lines
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1
+    step, stop = (float(x) for x in tran[0].split()[1:])
+    assert stop == 14e-9
+    assert step <= 1 / (930e6 * 50) * 1.001                          # at least 50 steps a VCO cycle
+    assert step >= 1 / (930e6 * 50) * 0.99
 
 
-def test_start_sign_is_the_fastest_one():
-    assert loop.start_sign(5.6e-9, 935e6) == -1.0
-    assert loop.start_sign(-5.6e-9, 925e6) == 1.0
-    assert loop.start_sign(2.0e-9, 935e6) == -1.0
-    assert loop.start_sign(-2.0e-9, 925e6) == 1.0
-    with pytest.raises(loop.BenchError):
-        loop.start_sign(10.5e-9, 930e6)
+# ---------------------------------------------------------------- the PFD error from a waveform file
+
+CASES = ROOT / "tests" / "cases" / "loop"
 
 
-def test_step_parts_and_reference_edges():
-    assert loop.step_parts(3.0e-9) == 1
-    assert loop.step_parts(-3.9e-9) == 1
-    assert loop.step_parts(-4.1e-9) == 2
-    assert loop.step_parts(-8.5e-9) == 3
-    # the rising edges of ref are the source's falling edges (an inverter follows): parse the PWL back
-    for step in (-8.5e-9, -2e-9, 6e-9):
-        text = loop.reference_pwl(1.8, 2e-9, 12, step, 5)
-        vals = [float(x) for x in text[4:-1].split()]
-        pts = list(zip(vals[0::2], vals[1::2]))
-        falls = [t0 for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v0 > 0.9 >= v1]
-        periods = [b - a for a, b in zip(falls, falls[1:])]
-        assert min(periods) >= 6e-9 - 1e-15
-        # before the step cycle the edges are unshifted; from the last part on they are shifted by the whole step
-        assert falls[4] == pytest.approx(2e-9 + 4 * loop.T_REF - 50e-12, abs=1e-13)
-        assert falls[11] - falls[0] == pytest.approx(11 * loop.T_REF + step, abs=1e-13)
-        assert len(falls) == 13
+def test_pfd_error_at_from_a_file():
+    data = wave.read_wrdata(CASES / "pfd_four_slices.txt", loop.UP + loop.DN)
+    assert loop.pfd_error_at(data, VDD, 20 * NS) == pytest.approx(0.9 * NS, abs=1 * PS)
+    assert loop.rising(data, loop.DN[3], VDD) == pytest.approx([20.8 * NS], abs=1e-15)
+    assert loop.falling(data, loop.DN[3], VDD) == pytest.approx([21.4 * NS], abs=1e-15)
 
 
-def test_choose_start_grows_with_the_frequency_error():
-    # the linear loop (tt Kvco): 1 MHz fast wants the smallest early start, 4.5 MHz fast a larger one
-    e_small, t_small = loop.choose_start(-1.0, 285e6, 1e6)
-    e_large, t_large = loop.choose_start(-1.0, 285e6, 4.5e6)
-    assert e_small == pytest.approx(-1.3e-9)
-    assert abs(e_large) > 2.0e-9
-    assert t_small is not None and t_large is not None and t_small < 0.6e-6
-    # the sign is kept as given
-    e_pos, _ = loop.choose_start(1.0, 285e6, -1e6)
-    assert e_pos > 0
-    with pytest.raises(loop.BenchError):
-        loop.choose_start(0.5, 285e6, 0.0)
-
-
-def test_settle_cycles_bounds():
-    assert loop.settle_cycles(None) == loop.SETTLE_CYCLES_MAX
-    assert loop.settle_cycles(100e-9) == loop.SETTLE_CYCLES
-    assert loop.settle_cycles(0.5e-6) == 65
-    assert loop.settle_cycles(5e-6) == loop.SETTLE_CYCLES_MAX
-
-
-def test_start_kvco_from_the_outer_taps():
-    f = {(5, 0b001): 888.44e6, (5, 0b010): 927.79e6, (5, 0b100): 971.15e6}
-    v = {(5, 0b001): 0.761, (5, 0b010): 0.906, (5, 0b100): 1.052}
-    assert loop.start_kvco(f, v, 5) == pytest.approx((971.15e6 - 888.44e6) / (1.052 - 0.761))
-    with pytest.raises(loop.BenchError):
-        loop.start_kvco({(5, 0b010): 927.79e6}, v, 5)
-    with pytest.raises(loop.BenchError):     # frequency falling with vctrl
-        loop.start_kvco({(5, 0b001): 971e6, (5, 0b100): 888e6}, v, 5)
-    with pytest.raises(loop.BenchError):     # no vctrl difference
-        loop.start_kvco(f, {(5, 0b001): 0.9, (5, 0b100): 0.9}, 5)
+def test_pfd_error_at_from_a_file_fails_on_a_missing_or_garbled_column():
+    data = wave.read_wrdata(CASES / "pfd_no_dn3.txt")
+    with pytest.raises(wave.WaveColumnMissing):
+        loop.pfd_error_at(data, VDD, 20 * NS)
+    with pytest.raises(wave.WaveFormatError):
+        wave.read_wrdata(CASES / "pfd_garbled.txt")

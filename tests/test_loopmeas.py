@@ -1,7 +1,8 @@
-"""Tests of ustapll.loopmeas: known-answer edge trains and a synthetic wrdata file."""
+"""Tests of ustapll.loopmeas: the phase error, the clk_out frequency, the start error, the reference spur, the
+power and the PFD error from known-answer edge trains, and the loop bench's measuring chain on a synthetic wrdata
+file. The verdict's functions (lock_check, lock_decision, pump_activity, spur_floor, step_response, mismatch_pct)
+are in tests/test_loopmeas_lock.py."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,9 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from ustapll import loopmeas as lm  # noqa: E402
-from ustapll.loopmeas import Cycles, MeasError, NotSettled  # noqa: E402
-
-CASES = ROOT / "tests" / "cases" / "meas"
+from ustapll.loopmeas import Cycles, MeasError  # noqa: E402
+from ustapll.wave import find_edges, read_wrdata  # noqa: E402
 
 FREF = 100e6
 T = 1 / FREF
@@ -122,7 +122,7 @@ def test_release_drops_earlier_cycles():
 # ---------------------------------------------------------------- frequency and lock
 
 
-@pytest.mark.parametrize("rel, ok", [(+0.002, False), (-0.002, False), (+0.0005, True), (-0.0005, True)])
+@pytest.mark.parametrize("rel, ok", [(+0.0015, False), (-0.0015, False), (+0.0007, True), (-0.0007, True)])
 def test_lock_frequency_tolerance(rel, ok):
     cyc = cycles_from(np.full(30, 10 * PS))
     t_out = out_train(0, 400e-9, f=FOUT * (1 + rel))
@@ -160,47 +160,6 @@ def test_clk_out_gap_raises():
     t_out = np.delete(out_train(0, 400e-9), 100)
     with pytest.raises(MeasError, match="missing or extra clk_out edge"):
         lm.vco_frequency(t_out, 50e-9, 250e-9)
-
-
-def test_static_phase_error_uses_only_the_hold_window():
-    e = np.concatenate([np.full(10, 900 * PS), np.full(20, -37 * PS)])
-    assert lm.static_phase_error(cycles_from(e), 20) == pytest.approx(-37 * PS, abs=1e-16)
-    e = np.concatenate([np.full(10, -900 * PS), np.full(20, +37 * PS)])
-    assert lm.static_phase_error(cycles_from(e), 20) == pytest.approx(+37 * PS, abs=1e-16)
-
-
-# ---------------------------------------------------------------- settling
-
-
-@pytest.mark.parametrize("first, second", [(400 * PS, 200 * PS), (200 * PS, 400 * PS), (-400 * PS, -200 * PS)])
-def test_settle_is_set_by_the_last_excursion_not_the_largest(first, second):
-    # Excursions at cycles 5 and 15 (each alone, over a 4-cycle average: 100 ps and 50 ps), window 40 ps.
-    e = np.zeros(30)
-    e[5], e[15] = first, second
-    cyc = cycles_from(e, t0=1e-9)
-    # The trailing average is outside while it holds cycle 15: cycles 15..18. Settled from cycle 19.
-    ts = lm.settle_time(cyc, 40 * PS, t_start=0.5e-9)
-    assert ts == pytest.approx(1e-9 + 19 * T - 0.5e-9, abs=1e-15)
-
-
-def test_settle_when_always_inside_is_the_first_full_average():
-    cyc = cycles_from(np.full(10, 5 * PS), t0=0.0)
-    assert lm.settle_time(cyc, 40 * PS, t_start=0.0) == pytest.approx(3 * T, abs=1e-15)
-
-
-def test_not_settled_raises():
-    e = np.zeros(30)
-    e[-1] = 400 * PS
-    with pytest.raises(NotSettled):
-        lm.settle_time(cycles_from(e), 40 * PS, t_start=0.0)
-
-
-def test_settle_counts_from_the_start_time():
-    e = np.concatenate([np.full(8, 900 * PS), np.zeros(20)])
-    cyc = cycles_from(e, t0=0.0)
-    # cycles 8..11 are the first all-zero average: settled at cycle 11
-    assert lm.settle_time(cyc, 40 * PS, t_start=0.0) == pytest.approx(11 * T, abs=1e-15)
-    assert lm.settle_time(cyc, 40 * PS, t_start=20e-9) == pytest.approx(11 * T - 20e-9, abs=1e-15)
 
 
 def test_start_phase_error_is_the_first_cycle_after_release():
@@ -272,9 +231,12 @@ def test_power_is_a_time_average_not_a_sample_average():
     # -10 mA for 0..50 ns sampled densely, -2 mA for 50..100 ns sampled sparsely: the mean is -6 mA.
     t = np.concatenate([np.linspace(0, 50e-9, 501), np.linspace(50.001e-9, 100e-9, 6)])
     i = np.where(t <= 50e-9, -10e-3, -2e-3)
-    p = lm.supply_power(t, i, 1.8, 0.0, 100e-9)
-    assert p == pytest.approx(1.8 * 6e-3, rel=1e-3)
-    assert abs(-1.8 * i.mean() - p) > 1e-3  # the sample mean is far off
+    assert lm.supply_power(t, i, 1.8, 0.0, 100e-9) == pytest.approx(1.8 * 6e-3, rel=1e-3)
+    # the other order: -2 mA densely sampled first, -10 mA sparsely after; the sample means would be 2.1 / 9.5 mA
+    i = np.where(t <= 50e-9, -2e-3, -10e-3)
+    assert lm.supply_power(t, i, 1.8, 0.0, 100e-9) == pytest.approx(1.8 * 6e-3, rel=1e-3)
+    # a window over one part only
+    assert lm.supply_power(t, i, 1.8, 60e-9, 90e-9) == pytest.approx(1.8 * 10e-3, rel=1e-9)
 
 
 def test_power_window_outside_the_data_raises():
@@ -283,7 +245,7 @@ def test_power_window_outside_the_data_raises():
         lm.supply_power(t, np.full_like(t, -1e-3), 1.8, 50e-9, 150e-9)
 
 
-# ---------------------------------------------------------------- the command line on a synthetic file
+# ---------------------------------------------------------------- the bench's chain on a synthetic wrdata file
 
 TR = 60e-12  # edge time of every synthetic signal (10 to 90 % over 48 ps)
 VDD = 1.8
@@ -329,12 +291,23 @@ ARGS = ["--fref", "100e6", "--ratio", "9.3", "--hold", "20", "--release-ns", "20
         "--ivdd", "i(vdd)"]
 
 
-def parse(text):
-    out = {}
-    for line in text.strip().splitlines():
-        k, v = line.split(" = ")
-        out[k] = float(v)
-    return out
+LOOP_COLUMNS = ["v(ref)", "v(ch0)", "v(ch1)", "v(ch2)", "v(ch3)", "v(clk_out)", "i(vdd)"]
+
+
+def measure_loop_file(path, release=20e-9, hold=20):
+    """The loop bench's chain on one wrdata file: edges at vdd/2 with 10 % of vdd hysteresis, the cycles from the
+    release, the lock criterion, the start error, the spur and the power over the hold."""
+    w = read_wrdata(path, LOOP_COLUMNS)
+
+    def rising(col):
+        return find_edges(w.time, w[col], VDD / 2, 0.1 * VDD, "rising")
+
+    t_out = rising("v(clk_out)")
+    cyc = lm.measure_cycles(rising("v(ref)"), [rising(f"v(ch{c})") for c in range(4)], FREF, release)
+    t0, t1 = lm.hold_window(cyc, hold)
+    return {"cycles": cyc, "lock": lm.lock_check(cyc, t_out, f_target=FOUT, hold=hold),
+            "start": lm.start_phase_error(cyc, release), "spur": lm.ref_spur(t_out, t0, t1, FREF),
+            "power": lm.supply_power(w.time, w["i(vdd)"], VDD, t0, t1)}
 
 
 @pytest.fixture(scope="module")
@@ -344,91 +317,38 @@ def loop_file(tmp_path_factory):
     return p, power
 
 
-def test_cli_known_answers(loop_file, capsys):
+def test_file_known_answers(loop_file):
     path, power = loop_file
-    assert lm.main([str(path)] + ARGS) == 0
-    fig = parse(capsys.readouterr().out)
-    assert fig["locked"] == 1
-    assert fig["static_phase_error_signed_ps"] == pytest.approx(37.0, abs=0.01)
-    assert fig["static_phase_error_ps"] == pytest.approx(37.0, abs=0.01)
-    assert fig["start_phase_error_ps"] == pytest.approx(1000.0, abs=0.01)  # first cycle at 21 ns
-    # Cycles at 21, 31, 41, 51 ns have 1 ns of error; the average of 61..91 is the first inside: 91 - 20 ns.
-    assert fig["settle_ns"] == pytest.approx(71.0, abs=1e-6)
-    assert fig["vco_freq_mhz"] == pytest.approx(930.0, rel=1e-5)  # the 2 ps TIE moves a plain line fit by 1e-6
-    assert fig["ref_spur_dbc"] == pytest.approx(expected_dbc(2e-12), abs=0.5)
-    assert fig["power_mw"] == pytest.approx(power * 1e3, rel=1e-6)
-    assert fig["cycles_measured"] == 27  # reference edges at 21..291 ns
+    m = measure_loop_file(path)
+    assert m["lock"].locked
+    assert m["lock"].mean_error == pytest.approx(37 * PS, abs=0.01 * PS)
+    assert m["start"] == pytest.approx(1000 * PS, abs=0.01 * PS)        # the first cycle at 21 ns
+    assert m["lock"].f_vco == pytest.approx(FOUT, rel=1e-5)           # the 2 ps TIE moves a plain line fit by 1e-6
+    assert m["spur"].dbc == pytest.approx(expected_dbc(2e-12), abs=0.5)
+    assert m["power"] == pytest.approx(power, rel=1e-6)
+    assert m["cycles"].n == 27                                         # reference edges at 21..291 ns
 
 
-def test_cli_module_entry_point(loop_file):
-    path, _ = loop_file
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
-    r = subprocess.run([sys.executable, "-m", "ustapll.loopmeas", str(path)] + ARGS,
-                       capture_output=True, text=True, env=env, timeout=60)
-    assert r.returncode == 0, r.stderr
-    assert parse(r.stdout)["locked"] == 1
-
-
-def test_cli_off_frequency_is_not_locked(tmp_path, capsys):
+def test_file_off_frequency_is_not_locked(tmp_path):
     p = tmp_path / "off.txt"
-    write_loop_file(p, f_out=FOUT * 1.002)
-    assert lm.main([str(p)] + ARGS) == 0
-    fig = parse(capsys.readouterr().out)
-    assert fig["locked"] == 0
-    assert fig["vco_freq_mhz"] == pytest.approx(930 * 1.002, rel=1e-5)
+    write_loop_file(p, f_out=FOUT * 1.0015)
+    lock = measure_loop_file(p)["lock"]
+    assert not lock.freq_ok and not lock.locked
+    assert lock.f_vco == pytest.approx(FOUT * 1.0015, rel=1e-5)
 
 
-def test_cli_load_convention(tmp_path, capsys):
-    p = tmp_path / "load.txt"
-    power = write_loop_file(p, i_supply=+5e-3)
-    assert lm.main([str(p)] + ARGS + ["--ivdd-convention", "load"]) == 0
-    assert parse(capsys.readouterr().out)["power_mw"] == pytest.approx(power * 1e3, rel=1e-6)
-    assert lm.main([str(p)] + ARGS) == 2  # the default (source) convention on this column fails
-    err = capsys.readouterr()
-    assert "wrong current convention" in err.err and err.out == ""
+def test_file_early_channels_give_a_negative_error(tmp_path):
+    p = tmp_path / "early.txt"
+    write_loop_file(p, early_offset=-1e-9, late_offset=-37e-12)
+    m = measure_loop_file(p)
+    assert m["lock"].mean_error == pytest.approx(-37 * PS, abs=0.01 * PS)
+    assert m["start"] == pytest.approx(-1000 * PS, abs=0.01 * PS)
+    assert m["lock"].locked
 
 
-def test_cli_not_settled_prints_no_settle_time(tmp_path, capsys):
-    p = tmp_path / "unsettled.txt"
-    write_loop_file(p, settle_at=1e-6)  # 1 ns of error to the end
-    assert lm.main([str(p)] + ARGS) == 1
-    cap = capsys.readouterr()
-    fig = parse(cap.out)
-    assert "settle_ns" not in fig
-    assert fig["locked"] == 0
-    assert "did not settle" in cap.err
-
-
-@pytest.mark.parametrize("name", ["empty.txt", "header_only.txt", "truncated.txt", "nonnumeric.txt",
-                                  "garbled_word.txt", "time_backwards.txt", "nan_value.txt",
-                                  "missing_column.txt", "no_such_file.txt"])
-def test_cli_bad_input_exits_nonzero(name, capsys):
-    code = lm.main([str(CASES / name)] + ARGS)
-    cap = capsys.readouterr()
-    assert code == 2
-    assert cap.out == ""  # no figure, no zero, no pass
-    assert cap.err.startswith("loopmeas: error:")
-
-
-def test_cli_missing_column_in_a_good_file(loop_file, capsys):
-    path, _ = loop_file
-    args = list(ARGS)
-    args[args.index("--out") + 1] = "v(clkout)"
-    assert lm.main([str(path)] + args) == 2
-    assert "no column 'v(clkout)'" in capsys.readouterr().err
-
-
-def test_cli_needs_four_channels(loop_file, capsys):
-    path, _ = loop_file
-    args = list(ARGS)
-    args[args.index("--ch") + 1] = "v(ch0),v(ch1),v(ch2)"
-    assert lm.main([str(path)] + args) == 2
-    assert "four column names" in capsys.readouterr().err
-
-
-def test_cli_falling_reference_is_caught(tmp_path, capsys):
-    # The reference column inverted: its rising edges are the true falling ones, half a period later.
-    # The channels then read about 5 ns early: not locked, never settled, and no 37 ps figure.
+def test_file_falling_reference_is_caught(tmp_path):
+    # The reference column inverted: its rising edges are the true falling ones, half a period later. The
+    # channels then read about 5 ns early: not locked, and no 37 ps figure.
     p = tmp_path / "inv.txt"
     write_loop_file(p)
     text = p.read_text().splitlines()
@@ -438,85 +358,14 @@ def test_cli_falling_reference_is_caught(tmp_path, capsys):
         v[1] = f"{VDD - float(v[1]):.8e}"
         rows.append(" ".join(v))
     p.write_text("\n".join(rows) + "\n")
-    assert lm.main([str(p)] + ARGS) == 1
-    cap = capsys.readouterr()
-    fig = parse(cap.out)
-    assert fig["locked"] == 0
-    assert fig["static_phase_error_signed_ps"] == pytest.approx(37.0 - 5000.0, abs=0.01)
-    assert "did not settle" in cap.err
-
-
-@pytest.mark.parametrize("flag, value", [("--fref", "0"), ("--window-ps", "-150"), ("--vdd", "nan"),
-                                         ("--hold", "1"), ("--ratio", "-9.3")])
-def test_cli_bad_parameters_exit_nonzero(loop_file, capsys, flag, value):
-    path, _ = loop_file
-    args = list(ARGS)
-    if flag in args:
-        args[args.index(flag) + 1] = value
-    else:
-        args += [flag, value]
-    assert lm.main([str(path)] + args) == 2
-    cap = capsys.readouterr()
-    assert cap.out == "" and cap.err.startswith("loopmeas: error:")
-
-
-def test_cli_early_channels_give_a_negative_signed_error_and_a_positive_magnitude(tmp_path, capsys):
-    p = tmp_path / "early.txt"
-    write_loop_file(p, early_offset=-1e-9, late_offset=-37e-12)
-    assert lm.main([str(p)] + ARGS) == 0
-    fig = parse(capsys.readouterr().out)
-    assert fig["static_phase_error_signed_ps"] == pytest.approx(-37.0, abs=0.01)
-    assert fig["static_phase_error_ps"] == pytest.approx(37.0, abs=0.01)
-    assert fig["start_phase_error_signed_ps"] == pytest.approx(-1000.0, abs=0.01)
-    assert fig["start_phase_error_ps"] == pytest.approx(1000.0, abs=0.01)
-    assert fig["locked"] == 1
-
-
-# ---- open_loop_phase: the start's phase before the loop is closed -------------------------------------------
-
-def _open_loop_trains(offset, lag=(0, 0, 0, 1), tvco=1.0e-9, n=12, period_cycles=9):
-    """Lead edges every period_cycles VCO cycles; channel i one (or two if lag[i]) VCO cycles after lead."""
-    t_lead = np.arange(n) * period_cycles * tvco + 0.3e-9
-    chans = [t_lead + (1 + lag[i]) * tvco for i in range(4)]
-    mean_after = np.mean([1 + x for x in lag]) * tvco
-    # reference edge r5 lies `offset` before the channel mean of lead edge 5 (so e = +offset there)
-    r5 = t_lead[5] + mean_after - offset
-    t_ref = r5 + np.arange(-5, 6) * 10e-9
-    return t_ref, t_lead, chans, r5
-
-
-@pytest.mark.parametrize("offset", [1.6e-9, -1.6e-9, 0.25e-9, -4.4e-9])
-def test_open_loop_phase_known_offset_and_sign(offset):
-    t_ref, t_lead, chans, r5 = _open_loop_trains(offset)
-    e = lm.open_loop_phase(t_ref, t_lead, chans, r5 - 1e-12, 100e6)
-    assert abs(e - offset) < 1e-14
-
-
-def test_open_loop_phase_groups_channels_by_lead_edge():
-    # ch0 lags by one VCO cycle: the mean is 1.25 VCO cycles after lead, not 1 or 2
-    t_ref, t_lead, chans, r5 = _open_loop_trains(0.0, lag=(1, 0, 0, 0))
-    assert abs(lm.open_loop_phase(t_ref, t_lead, chans, r5 - 1e-12, 100e6)) < 1e-14
-    _, t_lead2, chans2, _ = _open_loop_trains(0.0, lag=(0, 0, 0, 0))
-    # the same reference against an all-lead pattern: the channels are 0.25 VCO cycles (250 ps) earlier
-    e = lm.open_loop_phase(t_ref, t_lead2, chans2, r5 - 1e-12, 100e6)
-    assert abs(e - (-0.25e-9)) < 1e-14
-
-
-def test_open_loop_phase_needs_a_reference_edge_after_release():
-    t_ref, t_lead, chans, _ = _open_loop_trains(1e-9)
-    with pytest.raises(lm.MeasError):
-        lm.open_loop_phase(t_ref, t_lead, chans, t_ref[-1] + 1e-9, 100e6)
-
-
-def test_open_loop_phase_missing_channel_raises():
-    t_ref, t_lead, chans, _ = _open_loop_trains(1e-9)
-    with pytest.raises(lm.MeasError):
-        lm.open_loop_phase(t_ref, t_lead, [chans[0], chans[1], chans[2], np.array([])], 0.0, 100e6)
+    lock = measure_loop_file(p)["lock"]
+    assert not lock.locked and not lock.error_ok
+    assert lock.mean_error == pytest.approx(37 * PS - 5e-9, abs=0.01 * PS)
 
 
 # ---- pfd_error -------------------------------------------------------------------------------------------
 
-def _slice(ref, ch, d_up=0.2e-9, d_dn=0.17e-9, overlap=0.18e-9, late_pairing=False):
+def _slice(ref, ch, d_up=0.2e-9, d_dn=0.17e-9, overlap=0.18e-9):
     """Edges of one tri-state PFD slice for one reference edge ``ref`` and a channel edge ``ch``: with the
     channel first, DN rises at ch + d_dn and both fall when UP (ref + d_up) has been high for ``overlap``;
     with the reference first, UP rises at ref + d_up and both fall ``overlap`` after DN rises."""
@@ -541,9 +390,10 @@ def test_pfd_error_known_answers_and_sign():
     # a channel 8.7 ns after the reference edge: the PFD reports +8.7 ns, a whole period from -1.3 ns
     wrapped = _slice(r, r + 8.7e-9)
     assert lm.pfd_error(r, [wrapped], 100e6) == pytest.approx(8.7e-9 - 0.03e-9, abs=5e-12)
-    # the mean over slices, in both orders
-    assert lm.pfd_error(r, [early, late], 100e6) == pytest.approx(lm.pfd_error(r, [late, early], 100e6))
-    assert lm.pfd_error(r, [early, late], 100e6) == pytest.approx(-0.03e-9, abs=5e-12)
+    # the mean over slices of unequal errors, in both orders (each DN falls 2 ps after its UP, which the known
+    # answers above leave within their 5 ps): (-1.032 + 0.968 + 0.968 + 8.668) / 4 ns
+    for slices in ([early, late, late, wrapped], [wrapped, late, early, late]):
+        assert lm.pfd_error(r, slices, 100e6) == pytest.approx(2.393e-9, abs=1e-13)
 
 
 def test_pfd_error_faults():

@@ -64,15 +64,56 @@ def test_first_lock_window():
     assert ps.first_lock(t, np.full(t.size, 100e-12), np.zeros(t.size), f_out, t_ref) == pytest.approx(
         t[1999])
     assert ps.first_lock(t, np.full(t.size, 200e-12), np.zeros(t.size), f_out, t_ref) is None
+    # 400 ps to 0.5 us, then 50 ps: a 200 ns window (2000 samples) may hold x samples at 400 ps with a mean of
+    # 50 + 350 x / 2000 <= 150 ps (x <= 571) and halves 350 x / 1000 <= 30 ps apart (x <= 85): the first window
+    # starts at sample 5000 - 85 and ends at sample 4915 + 1999
     e = np.where(t < 0.5e-6, 400e-12, 50e-12)
-    k = ps.first_lock(t, e, np.zeros(t.size), f_out, t_ref)
-    assert k is not None and k > 0.5e-6
+    assert ps.first_lock(t, e, np.zeros(t.size), f_out, t_ref) == pytest.approx(t[6914])
     e_rev = np.where(t < 0.5e-6, 50e-12, 400e-12)
     assert ps.first_lock(t, e_rev, np.zeros(t.size), f_out, t_ref) == pytest.approx(t[1999])
     # a drift of 60 ps between halves fails; a frequency error of 0.2 % fails
     ramp = 60e-12 * (t / 100e-9)
     assert ps.first_lock(t, ramp - ramp.mean(), np.zeros(t.size), f_out, t_ref) is None
     assert ps.first_lock(t, np.zeros(t.size), np.full(t.size, 2e-3 * f_out), f_out, t_ref) is None
+
+
+@pytest.mark.parametrize("rel, ok", [(1.5e-3, False), (-1.5e-3, False), (0.7e-3, True), (-0.7e-3, True)])
+def test_first_lock_frequency_tolerance(rel, ok):
+    # the default tolerance is 0.1 %: 0.15 % fails, 0.07 % passes
+    t = np.arange(0, 1e-6, 0.1e-9)
+    got = ps.first_lock(t, np.zeros(t.size), np.full(t.size, rel * 930e6), 930e6, 10e-9)
+    assert (got is not None) is ok
+
+
+def test_load_adds_to_c3():
+    # the load on vctrl is in parallel with C3: (C3, load) gives the response of (C3 + load, no load)
+    t = np.linspace(0, 1e-6, 10001)
+    r1, c1, c2, r3, c3 = ps.LPF
+    with_load, _ = ps.phase_error(t, ps.LPF, 30e-15, ICP, KV, N, FREF, 1e-9, 0.0)
+    merged, _ = ps.phase_error(t, (r1, c1, c2, r3, c3 + 30e-15), 0.0, ICP, KV, N, FREF, 1e-9, 0.0)
+    bare, _ = ps.phase_error(t, ps.LPF, 0.0, ICP, KV, N, FREF, 1e-9, 0.0)
+    assert np.max(np.abs(with_load - merged)) < 1e-16
+    assert np.max(np.abs(with_load - bare)) > 1e-12
+    # ten times the load moves the response ten times as far (in this small-change range)
+    big, _ = ps.phase_error(t, ps.LPF, 300e-15, ICP, KV, N, FREF, 1e-9, 0.0)
+    ratio = np.max(np.abs(big - bare)) / np.max(np.abs(with_load - bare))
+    assert 7 < ratio < 13
+
+
+def test_main_prints_the_lock_time(capsys):
+    assert ps.main(["--kvco-mhz-per-v", "275", "--icp-ua", "40", "--n", "9.3", "--step-ns", "0.6048",
+                    "--df-mhz", "0", "--t-us", "1.1"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    # the units of the command line (MHz/V, uA, ns, fF) reach the model as Hz/V, A, s and F
+    t = np.linspace(0.0, 1.1e-6, 11001)
+    e, ferr = ps.phase_error(t, ps.LPF, 30e-15, 40e-6, 275e6, 9.3, 100e6, 0.6048e-9, 0.0)
+    t_lock = ps.first_lock(t, e, ferr, 930e6, 10e-9)
+    assert float(out["lock_criterion_met_ns"]) == pytest.approx(t_lock * 1e9, abs=0.5)
+    assert 300e-9 < t_lock < 617e-9          # before the loop bench's 40-cycle window (61.7 cycles)
+    assert float(out["peak_phase_error_ps"]) == pytest.approx(604.8, abs=0.1)
+    # a loop that cannot lock within the time given exits 1
+    assert ps.main(["--kvco-mhz-per-v", "20", "--icp-ua", "2", "--n", "9.3", "--step-ns", "1",
+                    "--df-mhz", "0", "--t-us", "1"]) == 1
 
 
 def test_bad_input_fails():

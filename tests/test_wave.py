@@ -1,6 +1,5 @@
 """Tests of ustapll.wave: the wrdata reader and the edge finder."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -138,7 +137,8 @@ def test_hysteresis_suppresses_double_edges():
     t = np.linspace(0.0, 1e-9, 2001)
     v = 1.8 * t / 1e-9 + 0.02 * np.sin(2 * np.pi * t / 10e-12)
     raw = np.nonzero((v[:-1] < 0.9) & (v[1:] >= 0.9))[0]
-    assert raw.size > 1  # the input really has repeated crossings
+    # with a band narrower than the wiggle every crossing counts; with 0.1 V only one edge is left
+    assert find_edges(t, v, 0.9, 0.001).size == raw.size == 3
     edges = find_edges(t, v, 0.9, 0.1)
     assert edges.size == 1
     assert abs(edges[0] - 0.5e-9) < 15e-12
@@ -171,10 +171,3 @@ def test_edge_finder_rejects_bad_arguments():
     with pytest.raises(ValueError):
         find_edges(t, v[:1], 0.5, 0.1)
 
-
-def test_cases_folder_is_complete():
-    names = {p.name for p in CASES.iterdir()}
-    for n in ["good.txt", "empty.txt", "truncated.txt", "nonnumeric.txt", "missing_column.txt",
-              "time_backwards.txt"]:
-        assert n in names
-    assert os.path.getsize(CASES / "empty.txt") == 0

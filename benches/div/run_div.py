@@ -5,11 +5,14 @@ Usage:
   run_div.py ratios    --corner tt|ss|ff   every ratio 4..15 at 1.25 GHz
   run_div.py sequence  --corner tt|ss|ff   ratio sequence changed in the window
   run_div.py phase_sel --corner tt|ss|ff   lead/lag/channel timing and skew
+  run_div.py hold      --corner C [--temp T] [--freeze-ns F]
+                                           cell 3 frozen (ratios 4..7): state kept, period check
   run_div.py selftest                      checks of the measurement functions
   run_div.py chain_model                   cycle model of the chain (no simulator)
 
-The corner header is $SIGNOFF_HEADER if set, else --header, else
-/tmp/ustapll_headers/<corner>.spice. Decks are the templates in this folder
+The corner header is $SIGNOFF_HEADER if set, else --header, else the kit's
+combined models at the corner (benches/pump/corner_header.py; --temp moves the
+temperature). Decks are the templates in this folder
 with their @NAME@ placeholders filled in; each run gets its own folder under
 build/div/ (or --rundir). Every figure prints as `name = number`; the exit
 status is non-zero when a simulation fails or a check fails. All figures are
@@ -30,6 +33,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 REUSE = False   # --reuse: analyse an existing output of the identical deck
 STDCELLS = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+ANALOG = os.path.join(ROOT, "analog")   # --analog: another folder of the same cells (a candidate)
 
 
 # ---------------------------------------------------------------- measurement
@@ -40,8 +44,19 @@ from ustapll.wave import WaveError  # noqa: E402
 
 
 # ---------------------------------------------------------------- running
-def corner_header(corner, header_opt):
-    h = os.environ.get("SIGNOFF_HEADER") or header_opt or "/tmp/ustapll_headers/%s.spice" % corner
+def corner_header(corner, header_opt, temp=None):
+    """$SIGNOFF_HEADER, else --header, else a header of the kit's combined models at the corner (and at
+    --temp when given) written by benches/pump/corner_header.py into build/div/."""
+    h = os.environ.get("SIGNOFF_HEADER") or header_opt
+    if not h:
+        sys.path.insert(0, os.path.join(ROOT, "benches", "pump"))
+        import corner_header as chd
+        os.makedirs(os.path.join(ROOT, "build", "div"), exist_ok=True)
+        h = os.path.join(ROOT, "build", "div", "hdr_%s_%s.spice" % (corner, "nom" if temp is None else "%g" % temp))
+        with open(h, "w") as f:
+            f.write(chd.header_text(corner, temp))
+    elif temp is not None:
+        raise SystemExit("--temp needs the corner header made here (no --header, no $SIGNOFF_HEADER)")
     if not os.path.isfile(h):
         raise SystemExit("no corner header: %s" % h)
     txt = open(h).read()
@@ -87,7 +102,7 @@ def run_deck(template, subs, rundir, header, tag):
     deck = open(os.path.join(HERE, template)).read()
     subs = dict(subs)
     subs.update(HEADER="header.spice", STDCELLS=STDCELLS,
-                ANALOG=os.path.join(ROOT, "analog"), OUT=tag + ".txt")
+                ANALOG=ANALOG, OUT=tag + ".txt")
     for k, v in subs.items():
         deck = deck.replace("@%s@" % k, str(v))
     left = re.findall(r"@[A-Z0-9_]+@", deck)
@@ -119,7 +134,7 @@ def run_deck(template, subs, rundir, header, tag):
 
 # ---------------------------------------------------------------- bench 1
 def bench_ratios(a):
-    header, vdd = corner_header(a.corner, a.header)
+    header, vdd = corner_header(a.corner, a.header, a.temp)
     tck = a.tck
     warm, per = [9] * 4, a.periods
     seq = warm + sum(([k] * per for k in range(4, 16)), [])
@@ -191,7 +206,7 @@ def predict_rises(r0, seq, tck):
 
 
 def bench_sequence(a):
-    header, vdd = corner_header(a.corner, a.header)
+    header, vdd = corner_header(a.corner, a.header, a.temp)
     rundir = a.rundir or os.path.join(ROOT, "build/div/sequence_%s" % a.corner)
     fails = 0
     cases = []
@@ -265,9 +280,92 @@ def bench_sequence(a):
     return 1 if fails else 0
 
 
+# ---------------------------------------------------------------- bench 4
+def frozen_drift(t, v, windows):
+    """Largest |v - v(window start)| over the windows [(t0, t1), ...] of a frozen node, in V. A window that
+    runs off the waveform or holds fewer than two samples raises (blockmeas window rules)."""
+    if not windows:
+        raise bm.BlockMeasError("frozen_drift: no windows")
+    worst = 0.0
+    for t0, t1 in windows:
+        v0 = float(np.interp(t0, t, v))
+        worst = max(worst, abs(bm.peak_excursion(t, v, t0, t1, v0)))
+    return worst
+
+
+def freeze_sequence(freeze_ns, tck):
+    """Ratio sequence with cell 3 frozen: ratio 4 for freeze_ns (the calibration's ratio), then 5, 6, 7 for a
+    quarter of that each, every freeze followed by two periods of 12..15 that use cell 3 again. Returns
+    (sequence, [(first index, last index) of each frozen run])."""
+    seq, runs = [9, 9], []
+    for k, frac in ((4, 1.0), (5, 0.25), (6, 0.25), (7, 0.25)):
+        n = max(4, int(round(freeze_ns * 1e-9 * frac / (k * tck))))
+        runs.append((len(seq), len(seq) + n - 1))
+        seq += [k] * n + [k + 8, k + 8]
+    return seq, runs
+
+
+def bench_hold(a):
+    """Cell 3 frozen for ratios 4..7 (0.8 GHz, the longest ck half period): every period must equal the
+    ratio applied, and the frozen cell's dynamic nodes qb and mb must keep their levels."""
+    header, vdd = corner_header(a.corner, a.header, a.temp)
+    tck = a.tck if a.tck != 0.8e-9 else 1.25e-9
+    tag0 = "hold_%s%s" % (a.corner, "" if a.temp is None else "_T%g" % a.temp)
+    rundir = a.rundir or os.path.join(ROOT, "build/div/%s" % tag0)
+    seq, runs = freeze_sequence(a.freeze_ns, tck)
+
+    def when(n, h, tck_, dl, j):
+        early = dl + (h + 1) * tck_ + 0.1e-9
+        late = n * tck_ - 0.3e-9
+        return late if (early > late or j % 2) else early
+    t_pre = 40e-9
+    subs = dict(TCK="%gp" % (tck * 1e12), TSTEP="%gp" % (tck / 50 * 1e12), TSTOP="%gn" % (t_pre * 1e9))
+    for b in range(4):
+        subs["R%d" % b] = bit_waveform([(0.0, 9)], b, vdd)
+    t, s = run_deck("mmd_hold.sp", subs, rundir, header, tag0 + "_pre")
+    rd = bm.edges(t, s[:, 1], vdd)
+    rl = bm.edges(t, s[:, 2], vdd)
+    r0 = bm.first_after(rd, 20e-9)
+    dl = bm.first_after(rl, r0) - r0
+    full = [9] + list(seq) + [9, 9]
+    rises = predict_rises(r0, full, tck)
+    changes = [(0.0, 9)]
+    for j in range(len(full) - 1):
+        n = full[j]
+        changes.append((rises[j] + when(n, 2 + (n % 2), tck, dl, j), full[j + 1]))
+    subs["TSTOP"] = "%gn" % ((rises[-1] + 3e-9) * 1e9)
+    for b in range(4):
+        subs["R%d" % b] = bit_waveform(changes, b, vdd)
+    t, s = run_deck("mmd_hold.sp", subs, rundir, header, tag0)
+    rd = bm.edges(t, s[:, 1], vdd)
+    rd = rd[rd > r0 - 0.2e-9]
+    exp = np.array(full[:len(full) - 2])
+    try:
+        bad, got = bm.period_errors(rd, tck, exp, tol=0.1)
+    except bm.BlockMeasError as e:
+        print("# hold: %s" % e)
+        bad = exp.size
+    # frozen windows: from 3 periods after the first frozen period starts (the clock gate has closed) to the
+    # start of the last frozen period (index in `full` = index in seq + 1)
+    wins = [(rises[i0 + 1] + 3 * full[i0 + 1] * tck, rises[i1 + 1]) for i0, i1 in runs]
+    print("hold_tck_ps = %.1f" % (tck * 1e12))
+    for (i0, i1), (w0, w1) in zip(runs, wins):
+        print("hold_freeze_ratio%d_ns = %.1f" % (full[i0 + 1], (w1 - w0) * 1e9))
+    print("hold_freeze_longest_ns = %.1f" % (max(w1 - w0 for w0, w1 in wins) * 1e9))
+    print("hold_qb_drift_mv = %.2f" % (frozen_drift(t, s[:, 7], wins) * 1e3))
+    print("hold_mb_drift_mv = %.2f" % (frozen_drift(t, s[:, 8], wins) * 1e3))
+    print("hold_f3g_max_v = %.3f" % max(bm.peak_excursion(t, s[:, 9], w0, w1, 0.0) for w0, w1 in wins))
+    print("hold_periods_checked = %d" % exp.size)
+    print("hold_period_errors = %d" % bad)
+    if bad and got is not None:
+        print("# expected: %s" % " ".join(str(x) for x in exp))
+        print("# measured: %s" % " ".join("%g" % x for x in got))
+    return 1 if bad else 0
+
+
 # ---------------------------------------------------------------- bench 3
 def bench_phase_sel(a):
-    header, vdd = corner_header(a.corner, a.header)
+    header, vdd = corner_header(a.corner, a.header, a.temp)
     rundir = a.rundir or os.path.join(ROOT, "build/div/phase_sel_%s" % a.corner)
     tck = 0.8e-9
     ratios = [9, 8, 9, 8, 4, 11, 10, 9, 8, 9, 8, 9, 10, 11, 8, 9, 8, 9, 6]
@@ -491,7 +589,7 @@ def selftest(_a):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("bench", choices=["ratios", "sequence", "phase_sel", "selftest", "chain_model"])
+    ap.add_argument("bench", choices=["ratios", "sequence", "phase_sel", "hold", "selftest", "chain_model"])
     ap.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     ap.add_argument("--header", default=None)
     ap.add_argument("--rundir", default=None)
@@ -500,11 +598,17 @@ def main():
     ap.add_argument("--cases", default="loop,fast", help="sequence cases: loop,fast,hold")
     ap.add_argument("--mismatch", type=int, default=None, help="device mismatch on, with this ngspice seed")
     ap.add_argument("--reuse", action="store_true", help="re-analyse the output of an identical deck if present")
+    ap.add_argument("--analog", default=None, help="folder with div23.sp, mmd.sp, phase_sel.sp (default analog/)")
+    ap.add_argument("--temp", type=float, default=None, help="temperature in C (header made from the kit)")
+    ap.add_argument("--freeze-ns", type=float, default=400.0, help="hold bench: ratio 4 frozen this long")
     a = ap.parse_args()
-    global REUSE, MISMATCH_SEED
+    global REUSE, MISMATCH_SEED, ANALOG
     REUSE = a.reuse
+    if a.analog:
+        ANALOG = os.path.abspath(a.analog)
     MISMATCH_SEED = a.mismatch
-    fn = dict(ratios=bench_ratios, sequence=bench_sequence, phase_sel=bench_phase_sel, selftest=selftest, chain_model=chain_model)[a.bench]
+    fn = dict(ratios=bench_ratios, sequence=bench_sequence, phase_sel=bench_phase_sel, hold=bench_hold,
+              selftest=selftest, chain_model=chain_model)[a.bench]
     sys.exit(fn(a))
 
 

@@ -1,7 +1,9 @@
-"""The lock-transient plot of the loop bench: the control voltage and the phase error against time.
+"""The lock-transient plot of the loop bench: the control voltage and the phase error against time, with the
+real-number model's phase error from the same start where it is given.
 
 The phase error of each reference cycle is the mean of the four channel edges minus the reference edge
-(ustapll.loopmeas.measure_cycles). The figure is from the schematic: no layout is drawn yet.
+(ustapll.loopmeas.measure_cycles), the same definition for the model (ustapll.rnm, scenario step). The
+transistor figures are from the schematic: no layout is drawn yet.
 """
 from __future__ import annotations
 
@@ -17,7 +19,7 @@ from ustapll import loopmeas, wave  # noqa: E402
 
 
 def plot(data: dict, path: Path, corner: str, release: float, f_ref: float, threshold: float,
-         channels: list[str]) -> None:
+         channels: list[str], model: tuple | None = None) -> None:
     t = data.time
     hys = 0.2 * threshold
     ref = wave.find_edges(t, data["v(ref)"], threshold, hys, "rising")
@@ -33,10 +35,19 @@ def plot(data: dict, path: Path, corner: str, release: float, f_ref: float, thre
     if len(err) >= 4:
         avg = np.convolve(err, np.ones(4) / 4, mode="valid")
         a2.plot(t_ref[3:] * 1e6, avg * 1e12, lw=0.9, color="black", label="mean of 4 cycles")
+    if model is not None:
+        t_m, e_m = (np.asarray(x, dtype=float) for x in model)
+        if len(e_m) >= 10:
+            avg_m = np.convolve(e_m, np.ones(10) / 10, mode="valid")
+            avg_t = np.convolve(err[:len(e_m)], np.ones(10) / 10, mode="valid")
+            a2.plot(t_m[5:5 + len(avg_m)] * 1e6, avg_m * 1e12, lw=1.0, color="tab:green",
+                    label="model, mean of 10 cycles")
+            a2.plot(t_ref[5:5 + len(avg_t)] * 1e6, avg_t * 1e12, lw=1.0, color="tab:orange", ls="--",
+                    label="transistors, mean of 10 cycles")
     a2.axvline(release * 1e6, color="grey", lw=0.6, ls="--")
     a2.axhline(0, color="grey", lw=0.5)
     a2.set_ylabel("phase error (ps)")
-    a2.set_xlabel("time (us); dashed: preset released")
+    a2.set_xlabel("time (us); dashed: first reference edge")
     a2.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(path)

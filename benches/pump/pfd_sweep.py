@@ -39,7 +39,7 @@ def run(corner, hdr, run_deck, deck, pr):
     z0 = one(corner, hdr, run_deck, deck, 0)
     skew = int(round(bm.pin_offset_ps(z0['tr5'], z0['tf5'])))
     print(f'{corner}_bench_pin_skew_ps = {skew}')
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(1) as ex:
         res = list(ex.map(lambda o: one(corner, hdr, run_deck, deck, o - skew), OFFSETS_PS))
     pin = np.array([bm.pin_offset_ps(r['tr5'], r['tf5']) for r in res])   # ref earlier -> positive
     q = np.array([r['q_tot'] / NCYC * 1e15 for r in res])          # fC per cycle into out
@@ -74,7 +74,7 @@ def run(corner, hdr, run_deck, deck, pr):
     # static offset at the ends of the control-voltage window
     for vo in (0.6, 1.2):
         offs = [-40, -20, 0, 20, 40]
-        with ThreadPoolExecutor(2) as ex:
+        with ThreadPoolExecutor(1) as ex:
             rr = list(ex.map(lambda o: one(corner, hdr, run_deck, deck, o - skew, vo), offs))
         p2 = [bm.pin_offset_ps(r['tr5'], r['tf5']) for r in rr]
         q2 = [r['q_tot'] / NCYC * 1e15 for r in rr]
@@ -86,7 +86,7 @@ def freq_detect(corner, hdr, run_deck, deck, pr):
     """fb 10 % slow and 10 % fast: the average current must push the right way (tri-state PFD)."""
     from concurrent.futures import ThreadPoolExecutor
     cases = [(11.0, 'slow'), (9.0, 'fast')]
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(1) as ex:
         rr = list(ex.map(lambda c: one(corner, hdr, run_deck, deck, 0, 0.9, c[0], 230), cases))
     for (per, tag), r in zip(cases, rr):
         iavg = r['q_tot'] / 200e-9

@@ -17,9 +17,10 @@ Usage: python3 benches/pump/run_pump.py {dc|mm|pfd|freq|preset|lpf|all} [--corne
   lpf     lpf_ac.sp: transimpedance of analog/lpf.sp against budget/loop_filter.py's model.
 
 The corner header (models, .temp, .param vdd) is read from $SIGNOFF_HEADER when set, else from
-build/pump/<corner>.spice (a copy of the signoff corner headers), else /tmp/ustapll_headers.
+build/pump/<corner>.spice when present, else made by benches/pump/corner_header.py (the kit's combined
+models at the corner, as signoff's headers include them).
 Every deck runs in build/pump/ with ngspice -b, one thread (.spiceinit and `set num_threads=1`),
-fixed seeds, trap integration, a 10 ps maximum step; at most two ngspice processes at once.
+fixed seeds, trap integration, a 10 ps maximum step; one ngspice process at a time.
 Results print as `name = number` lines. Exits non-zero when a simulation or a measurement fails.
 """
 import os, re, sys, subprocess, argparse, shutil
@@ -33,14 +34,16 @@ from ustapll import blockmeas as bm  # noqa: E402
 BENCH = os.path.join(ROOT, 'benches', 'pump')
 RUN = os.path.join(ROOT, 'build', 'pump')
 VDD = {'tt': 1.8, 'ss': 1.71, 'ff': 1.89}
-MAXJOBS = 2
+MAXJOBS = 1
 
 
 def header(corner, mm=False, seed=1):
     src = os.environ.get('SIGNOFF_HEADER') or os.path.join(RUN, f'{corner}.spice')
-    if not os.path.exists(src):
-        src = f'/tmp/ustapll_headers/{corner}.spice'
-    txt = open(src).read()
+    if os.path.exists(src):
+        txt = open(src).read()
+    else:  # the kit's combined models at the corner, as signoff's headers include them
+        import corner_header
+        txt = corner_header.header_text(corner)
     if mm:
         txt = re.sub(r'MC_MM_SWITCH\s*=\s*0', 'MC_MM_SWITCH=1', txt)
     txt = re.sub(r'\.option\s+seed\s*=\s*\d+', f'.option seed={seed}', txt)

@@ -34,13 +34,8 @@ Lock (the criterion, by definition)
        ``ratio * f_ref`` (9.3 x 100 MHz = 930 MHz).
 
 Static phase error
-    ``mean(e)`` over the hold window, signed; its magnitude is what the specification's row limits.
-
-Settling time
-    ``m[k]`` = trailing average of e over 4 cycles (``e[k-3] .. e[k]``, cycles at or after the start time).
-    The settle cycle is the first k from which ``|m[j]| <= window`` for every later j to the end of the
-    file; the settle time is ``t_ref[k] - t_start``. If the last ``m`` is outside the window the loop has
-    not settled and the measurement fails (:class:`NotSettled`); no settle time is given.
+    ``mean(e)`` over the hold window (``LockResult.mean_error``), signed; its magnitude is what the
+    specification's row limits.
 
 Start phase error
     ``e`` at the first measured cycle whose reference edge is at or after the release time.
@@ -72,31 +67,14 @@ Power
     reads positive when current flows into the circuit (for example a 0 V ammeter with + on the supply
     side): power = +vdd * mean(i). A power that comes out zero or negative means the wrong convention or
     the wrong column, and the measurement fails.
-
-Command line (``PYTHONPATH=python``)::
-
-    python3 -m ustapll.loopmeas FILE --fref 100e6 --ratio 9.3 --hold 20 --release-ns T --window-ps 150 \\
-        --vdd 1.8 --ref COL --ch COL,COL,COL,COL --out COL --ivdd COL
-
-prints ``name = number`` lines: ``locked`` (1/0), ``static_phase_error_ps`` (magnitude),
-``static_phase_error_signed_ps``, ``start_phase_error_ps`` (magnitude), ``start_phase_error_signed_ps``,
-``settle_ns`` (from the release time), ``ref_spur_dbc``, ``power_mw``, ``vco_freq_mhz``,
-``phase_drift_ps`` (second-half mean minus first-half mean of e), ``cycles_measured`` (cycles at or after
-the release), and exits 0. Edges are taken at ``vdd/2`` with a hysteresis band of ``0.1*vdd`` unless
-``--threshold``/``--hysteresis`` say otherwise. On any fault in the input or in a measurement it prints
-``loopmeas: error: ...`` on stderr and exits non-zero (2 for an input fault, 1 for a loop that did not
-settle, after printing the figures that could be measured). It never prints a figure it could not measure.
 """
 
 from __future__ import annotations
 
-import argparse
-import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from ustapll.wave import WaveError, find_edges, read_wrdata
 
 __all__ = [
     "MeasError",
@@ -110,17 +88,17 @@ __all__ = [
     "vco_frequency",
     "ref_spur",
     "lock_check",
-    "static_phase_error",
-    "settle_time",
+    "tone_amplitude",
+    "spur_floor",
+    "pump_activity",
+    "lock_decision",
+    "step_response",
+    "mismatch_pct",
     "start_phase_error",
     "pfd_error",
     "supply_power",
-    "measure_file",
-    "main",
 ]
 
-#: Cycles in the trailing average used for the settling time.
-SETTLE_AVERAGE = 4
 #: Allowed deviation of a measured reference interval from 1/f_ref.
 REF_PERIOD_TOL = 0.01
 
@@ -308,6 +286,150 @@ def ref_spur(t_out, t0: float, t1: float, f_ref: float) -> SpurResult:
     return SpurResult(dbc=20.0 * np.log10(np.pi * f_out * amp), tie_amplitude=amp, f_out=f_out, edges=sel.size)
 
 
+def tone_amplitude(t_out, t0: float, t1: float, f_tone: float) -> float:
+    """TIE amplitude (s) of the clk_out rising edges in ``[t0, t1)`` at the frequency ``f_tone``: the same
+    least-squares fit as :func:`ref_spur` (line plus sinusoid), at any frequency."""
+    if not f_tone > 0:
+        raise MeasError("the tone frequency must be positive")
+    sel = _out_edges_in(t_out, t0, t1)
+    idx = np.arange(sel.size, dtype=float)
+    w = 2.0 * np.pi * f_tone
+    x = sel - t0
+    basis = np.column_stack([np.ones_like(idx), idx, np.cos(w * x), np.sin(w * x)])
+    coef, *_ = np.linalg.lstsq(basis, x, rcond=None)
+    return float(np.hypot(coef[2], coef[3]))
+
+
+#: Offsets from f_ref, in units of the window's resolution 1/(t1 - t0), at which the spur method's floor is read:
+#: odd multiples, orthogonal over the window to f_ref itself and to every line at an even multiple.
+FLOOR_OFFSETS = (-5.0, -3.0, -1.0, 1.0, 3.0, 5.0)
+
+
+def spur_floor(t_out, t0: float, t1: float, f_ref: float, offsets=FLOOR_OFFSETS) -> SpurResult:
+    """The method's measured floor: the largest TIE amplitude that the fit of :func:`ref_spur` finds at
+    ``f_ref + n / (t1 - t0)`` for the odd n of ``offsets``, over the same edges, in dBc. These frequencies are
+    orthogonal over the window to a line at f_ref and to every line at an even multiple of the resolution; with a
+    40-cycle window (2.5 MHz resolution) no line of a pattern that repeats within 20 reference cycles (lines at
+    multiples of 5 MHz) falls there. What the fit finds there is the edge interpolation's error and what is left
+    of the settling. The largest is taken, so a line that does fall there raises the floor (and with it the spur
+    that is reported), never lowers it."""
+    span = t1 - t0
+    if not span > 0:
+        raise MeasError("the floor window must have a positive length")
+    offs = [float(n) for n in offsets]
+    if not offs or any(abs(n) % 2 != 1 for n in offs):
+        raise MeasError("the floor offsets must be odd multiples of the window's resolution")
+    amps = [tone_amplitude(t_out, t0, t1, f_ref + n / span) for n in offs]
+    sel = _out_edges_in(t_out, t0, t1)
+    idx = np.arange(sel.size, dtype=float)
+    f_out = 1.0 / np.polyfit(idx, sel - sel[0], 1)[0]
+    amp = max(amps)
+    if amp == 0.0:
+        raise MeasError("the TIE is exactly zero at every floor frequency; no floor can be given in dBc")
+    return SpurResult(dbc=20.0 * np.log10(np.pi * f_out * amp), tie_amplitude=amp, f_out=f_out, edges=sel.size)
+
+
+def pump_activity(t_ref, slices, f_ref: float) -> tuple[int, int, int]:
+    """Whether every PFD slice fired both UP and DN in every reference cycle of the hold.
+
+    ``t_ref``: the hold's reference edges (each opens one cycle; the last one closes the last cycle).
+    ``slices``: per slice (up_rises, dn_rises). Returns (missing, slice, cycle): the count of (slice, cycle,
+    output) cases with no rising edge within ``[t_ref[k] - T/2, t_ref[k] + T/2)``, and the first one's slice and
+    cycle (-1, -1 when none is missing). A tri-state PFD with a reset delay raises both outputs at every reference
+    edge in lock; a slice that stops raising one of them is in a dead zone or lost its pairing."""
+    if not f_ref > 0:
+        raise MeasError("f_ref must be positive")
+    t_ref = _edges("reference", t_ref)
+    if t_ref.size < 2:
+        raise MeasError("the hold needs at least two reference edges")
+    slices = list(slices)
+    if not slices:
+        raise MeasError("no PFD slice given")
+    half = 0.5 / f_ref
+    missing, first = 0, (-1, -1)
+    for n, sl in enumerate(slices):
+        if len(sl) != 2:
+            raise MeasError(f"PFD slice {n}: expected (up rises, dn rises)")
+        for edges in (_edges(f"slice {n} up", sl[0]), _edges(f"slice {n} dn", sl[1])):
+            lo = np.searchsorted(edges, t_ref[:-1] - half, side="left")
+            hi = np.searchsorted(edges, t_ref[:-1] + half, side="left")
+            none = np.nonzero(hi - lo == 0)[0]
+            if none.size:
+                if missing == 0:
+                    first = (n, int(none[0]))
+                missing += int(none.size)
+    return missing, first[0], first[1]
+
+
+def lock_decision(lock: "LockResult", start_pfd: float, start_channels: float, activity_missing: int, *,
+                  min_start: float, agree: float) -> tuple[bool, list[str]]:
+    """The loop bench's verdict: locked only if the lock criterion holds over the hold (``lock``), the start
+    error that the PFDs saw and the one the channels show are both at least ``min_start`` in magnitude and agree
+    within ``agree`` (a PFD that paired edges a period off, or a start that was no phase step, fails here), and
+    every pump slice fired both UP and DN in every hold cycle (``activity_missing`` = 0). Returns (locked, the
+    reasons it is not)."""
+    for name, v in (("start_pfd", start_pfd), ("start_channels", start_channels), ("min_start", min_start),
+                    ("agree", agree)):
+        if not np.isfinite(v):
+            raise MeasError(f"{name} is not a finite number: {v!r}")
+    if not (min_start > 0 and agree > 0):
+        raise MeasError("min_start and agree must be positive")
+    reasons = []
+    if not lock.error_ok:
+        reasons.append(f"the hold's mean phase error {lock.mean_error * 1e12:.1f} ps is outside the window")
+    if not lock.drift_ok:
+        reasons.append(f"the hold's two halves differ by {lock.half_difference * 1e12:.1f} ps: still settling")
+    if not lock.freq_ok:
+        reasons.append(f"the VCO runs {lock.f_rel_error * 100:+.4f} % off target over the hold")
+    if abs(start_pfd) < min_start:
+        reasons.append(f"the PFDs' start error {start_pfd * 1e12:.0f} ps is below {min_start * 1e12:.0f} ps")
+    if abs(start_channels) < min_start:
+        reasons.append(f"the channels' start error {start_channels * 1e12:.0f} ps is below {min_start * 1e12:.0f} ps")
+    if abs(start_pfd - start_channels) > agree:
+        reasons.append(f"the PFDs' start error {start_pfd * 1e12:.0f} ps and the channels' "
+                       f"{start_channels * 1e12:.0f} ps differ by more than {agree * 1e12:.0f} ps")
+    if activity_missing:
+        reasons.append(f"{activity_missing} UP or DN pulses missing from the hold's cycles (a slice in a dead zone)")
+    return (not reasons), reasons
+
+
+def step_response(e, e_start: float, navg: int = 10, band: float = 0.1) -> tuple[int, float]:
+    """Settling and overshoot of the phase error after a phase step, from one value a reference cycle.
+
+    ``e``: phase error of each cycle from the step on (s); ``e_start``: the step (s, signed, non-zero).
+    The error is first averaged over ``navg`` cycles (a centred moving average, which removes the modulator's
+    pattern when its period divides ``navg``: 10 cycles at alpha = 0.3). Returns (settle_cycles, overshoot_pct):
+    the cycle index (in ``e``) from which the average stays within ``band`` times ``|e_start|`` to the end, and the
+    largest excursion of the average on the other side of zero as a percentage of ``|e_start|`` (0 if none).
+    Fails if the average has not entered the band by the end."""
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1 or not np.isfinite(e).all():
+        raise MeasError("the step response must be a finite one-dimensional array")
+    if not (np.isfinite(e_start) and e_start != 0):
+        raise MeasError("the step must be a finite, non-zero error")
+    if navg < 1 or e.size < navg + 2:
+        raise MeasError(f"only {e.size} cycles for a {navg}-cycle average")
+    if not 0 < band < 1:
+        raise MeasError("the settling band must lie between 0 and 1")
+    m = np.convolve(e, np.ones(navg) / navg, mode="valid")   # m[j] averages e[j .. j+navg-1]
+    lead = navg // 2                                           # m[j] is centred on cycle j + lead
+    out = np.nonzero(np.abs(m) > band * abs(e_start))[0]
+    if out.size and out[-1] == m.size - 1:
+        raise NotSettled(f"the {navg}-cycle average is {m[-1] * 1e12:.1f} ps at the end, outside "
+                         f"{band * 100:.0f} % of the {e_start * 1e12:.0f} ps step")
+    settle = (0 if out.size == 0 else int(out[-1]) + 1) + lead
+    other = -np.sign(e_start) * m
+    overshoot = max(0.0, float(other.max())) / abs(e_start) * 100.0
+    return settle, overshoot
+
+
+def mismatch_pct(model: float, transistors: float) -> float:
+    """|model - transistors| / |transistors| in %; fails on a zero or non-finite transistor figure."""
+    if not (np.isfinite(model) and np.isfinite(transistors)) or transistors == 0:
+        raise MeasError(f"cannot compare model {model!r} with transistors {transistors!r}")
+    return abs(model - transistors) / abs(transistors) * 100.0
+
+
 def lock_check(
     cycles: Cycles,
     t_out,
@@ -340,80 +462,12 @@ def lock_check(
     )
 
 
-def static_phase_error(cycles: Cycles, hold: int = 20) -> float:
-    """Mean phase error over the last ``hold`` cycles (seconds, signed; positive = channels late)."""
-    hold_window(cycles, hold)
-    return float(cycles.e[cycles.n - hold :].mean())
-
-
-def settle_time(cycles: Cycles, window: float, t_start: float, navg: int = SETTLE_AVERAGE) -> float:
-    """Settling time (seconds from ``t_start``) by the trailing ``navg``-cycle average (module text).
-
-    Raises :class:`NotSettled` if the last average is outside the window.
-    """
-    keep = cycles.t >= t_start
-    t, e = cycles.t[keep], cycles.e[keep]
-    if e.size < navg:
-        raise MeasError(f"only {e.size} cycles after the start time; the settling average needs {navg}")
-    m = np.convolve(e, np.ones(navg) / navg, mode="valid")  # m[j] averages e[j .. j+navg-1]
-    out = np.nonzero(np.abs(m) > window)[0]
-    if out.size and out[-1] == m.size - 1:
-        raise NotSettled(
-            f"the {navg}-cycle average phase error is {m[-1] * 1e12:.1f} ps at the end of the run, outside "
-            f"+-{window * 1e12:.1f} ps: the loop did not settle"
-        )
-    first = 0 if out.size == 0 else int(out[-1]) + 1
-    k = first + navg - 1  # the cycle at which that average ends
-    return float(t[k] - t_start)
-
-
 def start_phase_error(cycles: Cycles, release: float) -> float:
     """Phase error (seconds, signed) of the first cycle at or after ``release``."""
     k = np.nonzero(cycles.t >= release)[0]
     if k.size == 0:
         raise MeasError("no measured cycle at or after the release time")
     return float(cycles.e[k[0]])
-
-
-def open_loop_phase(t_ref, t_lead, channels, release: float, f_ref: float) -> float:
-    """Phase error (seconds, signed, in (-T/2, T/2]) at the first reference edge at or after ``release``,
-    when the loop has not been closed yet and the channels may lie anywhere against the reference.
-
-    The channel edges are grouped by the lead edge that they follow: for lead edge m, the channel-mean edge
-    ``c_m`` is the mean over the channels of each one's first rising edge after ``t_lead[m]`` (one or two VCO
-    cycles later). The result is ``c_m - t_ref`` for the ``c_m`` nearest that reference edge. Fails if no
-    reference edge follows ``release``, or no complete group of channel edges lies around it.
-    """
-    if not f_ref > 0:
-        raise MeasError("f_ref must be positive")
-    t_ref = _edges("reference", t_ref)
-    t_lead = _edges("lead", t_lead)
-    chans = [_edges(f"channel {c}", tc) for c, tc in enumerate(channels)]
-    if not chans:
-        raise MeasError("no channel edges given")
-    after = t_ref[t_ref >= release]
-    if after.size == 0:
-        raise MeasError("no reference edge at or after the release time")
-    r = float(after[0])
-    means = []
-    for m in range(t_lead.size - 1):
-        firsts = []
-        for tc in chans:
-            j = np.searchsorted(tc, t_lead[m], side="right")
-            if j >= tc.size or tc[j] >= t_lead[m + 1]:
-                break
-            firsts.append(tc[j])
-        else:
-            means.append(float(np.mean(firsts)))
-    if not means:
-        raise MeasError("no lead edge is followed by an edge of every channel before the next lead edge")
-    means = np.asarray(means)
-    best = means[np.argmin(np.abs(means - r))]
-    half = 0.5 / f_ref
-    if abs(best - r) > half:
-        raise MeasError(f"the nearest channel-mean edge is {abs(best - r) * 1e9:.3f} ns from the reference "
-                        "edge, more than half a period: the channel edges do not cover the reference edge")
-    return float(best - r)
 
 
 def _pulses(name: str, rises, falls) -> np.ndarray:
@@ -491,156 +545,3 @@ def supply_power(t, i, vdd: float, t0: float, t1: float, convention: str = "sour
             f"'{convention}'): wrong current convention or not the supply current"
         )
     return power
-
-
-def measure_file(
-    path,
-    *,
-    f_ref: float,
-    ratio: float,
-    release: float,
-    ref: str,
-    channels: list[str],
-    out: str,
-    ivdd: str,
-    vdd: float,
-    hold: int = 20,
-    window: float = 150e-12,
-    drift: float = 30e-12,
-    f_tol: float = 1e-3,
-    threshold: float | None = None,
-    hysteresis: float | None = None,
-    convention: str = "source",
-) -> tuple[dict, list[str]]:
-    """Every figure of the command line from one wrdata file.
-
-    Returns (figures, failures): figures maps the printed names to numbers (ps, ns, dBc, mW, MHz);
-    failures lists figures that could not be measured (only a loop that did not settle ends up here; every
-    other fault raises :class:`MeasError` or :class:`ustapll.wave.WaveError`).
-    """
-    for name, value in (("f_ref", f_ref), ("ratio", ratio), ("window", window), ("drift", drift),
-                        ("f_tol", f_tol), ("vdd", vdd)):
-        if not (np.isfinite(value) and value > 0):
-            raise MeasError(f"{name} must be a positive number, not {value!r}")
-    if not np.isfinite(release):
-        raise MeasError(f"release must be a finite time, not {release!r}")
-    wave = read_wrdata(path, [ref, *channels, out, ivdd])
-    thr = vdd / 2.0 if threshold is None else threshold
-    hys = 0.1 * vdd if hysteresis is None else hysteresis
-    t = wave.time
-
-    def rising(col):
-        edges = find_edges(t, wave[col], thr, hys, "rising")
-        if edges.size == 0:
-            raise MeasError(f"column '{col}' has no rising edge through {thr:.3g} V")
-        return edges
-
-    t_ref = rising(ref)
-    t_ch = [rising(c) for c in channels]
-    t_out = rising(out)
-    cycles = measure_cycles(t_ref, t_ch, f_ref, release)
-    t0, t1 = hold_window(cycles, hold)
-    lock = lock_check(
-        cycles, t_out, f_target=ratio * f_ref, hold=hold, window=window, drift=drift, f_tol=f_tol
-    )
-    spe = static_phase_error(cycles, hold)
-    start = start_phase_error(cycles, release)
-    spur = ref_spur(t_out, t0, t1, f_ref)
-    power = supply_power(t, wave[ivdd], vdd, t0, t1, convention)
-
-    figures: dict[str, float] = {}
-    failures: list[str] = []
-    figures["locked"] = 1 if lock.locked else 0
-    figures["static_phase_error_ps"] = abs(spe) * 1e12
-    figures["static_phase_error_signed_ps"] = spe * 1e12
-    figures["start_phase_error_ps"] = abs(start) * 1e12
-    figures["start_phase_error_signed_ps"] = start * 1e12
-    try:
-        figures["settle_ns"] = settle_time(cycles, window, release) * 1e9
-    except NotSettled as exc:
-        failures.append(f"settle_ns: {exc}")
-    figures["ref_spur_dbc"] = spur.dbc
-    figures["power_mw"] = power * 1e3
-    figures["vco_freq_mhz"] = lock.f_vco * 1e-6
-    figures["phase_drift_ps"] = lock.half_difference * 1e12
-    figures["cycles_measured"] = cycles.n
-    return figures, failures
-
-
-def _format(value) -> str:
-    """Integers as they are; other figures to 1e-6 of their unit (ps, ns, dBc, mW, MHz), no '-0'."""
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    v = round(float(value), 6)
-    return f"{v + 0.0 if v != 0 else 0.0:.9g}"
-
-
-def _parser() -> argparse.ArgumentParser:
-    p = argparse.ArgumentParser(
-        prog="python3 -m ustapll.loopmeas",
-        description="Lock, phase error, settling, reference spur and power of the transistor loop, "
-        "from an ngspice wrdata file (wr_singlescale, wr_vecnames).",
-    )
-    p.add_argument("file", help="waveform file written by wrdata")
-    p.add_argument("--fref", type=float, required=True, help="reference frequency, Hz")
-    p.add_argument("--ratio", type=float, required=True, help="N + alpha; target f_out = ratio * fref")
-    p.add_argument("--hold", type=int, default=20, help="cycles in the hold window (default 20)")
-    p.add_argument("--release-ns", type=float, required=True, help="release time, ns (start of measurement)")
-    p.add_argument("--window-ps", type=float, default=150.0, help="phase-error window, ps (default 150)")
-    p.add_argument("--drift-ps", type=float, default=30.0, help="half-window drift bound, ps (default 30)")
-    p.add_argument("--freq-tol", type=float, default=1e-3, help="relative frequency tolerance (default 1e-3)")
-    p.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
-    p.add_argument("--ref", required=True, help="reference column (at the PFD input)")
-    p.add_argument("--ch", required=True, help="the four channel columns, comma-separated")
-    p.add_argument("--out", required=True, help="clk_out column")
-    p.add_argument("--ivdd", required=True, help="supply current column")
-    p.add_argument(
-        "--ivdd-convention",
-        choices=("source", "load"),
-        default="source",
-        help="'source': ngspice current of the supply source, negative when it delivers (default); "
-        "'load': positive into the circuit",
-    )
-    p.add_argument("--threshold", type=float, default=None, help="edge threshold, V (default vdd/2)")
-    p.add_argument("--hysteresis", type=float, default=None, help="edge hysteresis band, V (default 0.1*vdd)")
-    return p
-
-
-def main(argv: list[str] | None = None) -> int:
-    args = _parser().parse_args(argv)
-    channels = [c.strip() for c in args.ch.split(",")]
-    prog = "loopmeas"
-    if len(channels) != 4 or any(not c for c in channels):
-        print(f"{prog}: error: --ch needs four column names, got {args.ch!r}", file=sys.stderr)
-        return 2
-    try:
-        figures, failures = measure_file(
-            args.file,
-            f_ref=args.fref,
-            ratio=args.ratio,
-            release=args.release_ns * 1e-9,
-            ref=args.ref,
-            channels=channels,
-            out=args.out,
-            ivdd=args.ivdd,
-            vdd=args.vdd,
-            hold=args.hold,
-            window=args.window_ps * 1e-12,
-            drift=args.drift_ps * 1e-12,
-            f_tol=args.freq_tol,
-            threshold=args.threshold,
-            hysteresis=args.hysteresis,
-            convention=args.ivdd_convention,
-        )
-    except (WaveError, MeasError, ValueError) as exc:
-        print(f"{prog}: error: {exc}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {_format(value)}")
-    for msg in failures:
-        print(f"{prog}: error: {msg}", file=sys.stderr)
-    return 1 if failures else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -48,15 +48,20 @@
 // In the loop every output must reach the analog through a kit buffer, never straight from the
 // dac_bridge; the check deck below loaded the bridge outputs with 1 fF only.
 //
-// Check (ngspice 45, deck under build/rtl/, not kept: 100 MHz clk_ref and clk_div pulse sources
-// with 50 ps edges through 100 ohm and 2 fF, rst_n rising at 22 ns, one register write of 0x2B to
-// address 6 at the falling edge at 65 ns, `tran 10p 2200n 0 50p`, trap, 1.7 s run):
-//   during reset ratio 9, sel 0, band 8, kvco 1, cptrim 8, preset 010, en 1;
-//   updates 1..8 (falling edges 25..95 ns) ratio 9 9 9 10 9 10 8 10, sel 0 1 3 7 0 1 0 7
-//   (the sequence of the RTL at N+alpha = 9.3, step 1/4); preset released at the 4th falling
-//   edge (55 ns); band 11 and kvco 2 after the write; lock rose at 1.935 us.
-//   Latency: clk_ref falling at 0.9 V (55.025 ns) to ratio's mid-swing 55.082 ns = 57 ps
-//   (adc 1 ps + d_cosim 10 ps + dac half edge).
+// Parameters: the reset values of ustapll_logic (BandRst, KvcoRst, CptrimRst, PresetCodeRst,
+// PresetCyclesRst, ModeRst), passed through unchanged; `make cosim BUILD=DIR COSIM_PARAMS="-GBandRst=5
+// -GModeRst=0 -GPresetCodeRst=0"` builds the library with them (mk/rtl.mk). ratio_sat of the logic is
+// not in the vectors (their layout is fixed).
+//
+// Check (ngspice 45, `ngspice -b` deck under /tmp, not kept: clk_ref a 100 MHz pulse source rising at
+// 5 ns with 50 ps edges, clk_div a pulse source, rst_n falling at 2 ps and rising at 7.5 ns, no write,
+// adc_bridge 1 ps, d_cosim delay 10 ps, dac_bridge 10 ps edges, `tran 10p 120n`):
+//   library built with COSIM_PARAMS="-GBandRst=5 -GModeRst=0 -GPresetCodeRst=0": from 0.05 ns ratio 9,
+//   sel 0, band 5, kvco 2, cptrim 8, preset 000, en 1; the falling edges at 10 and 20 ns are the
+//   synchronised release, update 1 is the edge at 30 ns, and after updates 1..8 ratio reads
+//   9 9 9 10 9 10 8 10 and sel 0 1 3 7 0 1 0 7 (the sequence of the RTL at N+alpha = 9.3, step 1/4);
+//   library built with the defaults (ModeRst = 3): band 8, preset 010 from 0.05 ns, ratio 9 until the
+//   calibration's hold sets ratio 4 and sel 0 at the edge at 40 ns.
 // A missing or unloadable library is NOT fatal: ngspice 45 prints "d_cosim failed to load
 // simulation binary ..." and "Cannot open shared library ...", runs on with every output at 0 and
 // `ngspice -b` still exits 0. A deck must check its log for that message (or that ratio leaves 0).
@@ -68,7 +73,14 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
-module ustapll_cosim (
+module ustapll_cosim #(
+    parameter [3:0] BandRst         = 4'd8,
+    parameter [1:0] KvcoRst         = 2'd2,
+    parameter [3:0] CptrimRst       = 4'd8,
+    parameter [2:0] PresetCodeRst   = 3'b010,
+    parameter [7:0] PresetCyclesRst = 8'd4,
+    parameter [1:0] ModeRst         = 2'd3
+) (
     input  wire [15:0] din,
     output wire [25:0] dout
 );
@@ -77,8 +89,12 @@ module ustapll_cosim (
   wire [1:0] kvco;
   wire [2:0] preset;
   wire       en, lock, lol, cal_done, cal_fail;
+  wire       ratio_sat;   // not in the vectors (the layout is fixed)
 
-  ustapll_logic u_logic (
+  ustapll_logic #(
+      .BandRst(BandRst), .KvcoRst(KvcoRst), .CptrimRst(CptrimRst), .PresetCodeRst(PresetCodeRst),
+      .PresetCyclesRst(PresetCyclesRst), .ModeRst(ModeRst)
+  ) u_logic (
       .clk_ref  (din[0]),
       .clk_div  (din[1]),
       .rst_n    (din[2]),
@@ -95,7 +111,8 @@ module ustapll_cosim (
       .lock     (lock),
       .lol      (lol),
       .cal_done (cal_done),
-      .cal_fail (cal_fail)
+      .cal_fail (cal_fail),
+      .ratio_sat(ratio_sat)
   );
 
   assign dout = {cal_fail, cal_done, lol, lock, en, preset, cptrim, kvco, band, sel, ratio};

@@ -15,20 +15,40 @@
 //       takes the extra count equally often, every channel's mean ratio is N+alpha, the flags
 //       return to their start value, and the lagging channels always form the prefix 0..r-1
 //       (channel 3 is the lead). The lag-edge counts per channel are printed.
-//   (d) N+alpha = 3.25 at step 1/4: the barrel-shift pattern of Table I of "A Fractional-N PLL
-//       With Space–Time Averaging for Quantization Noise Reduction" (ratio 3,3,3,4; flags
-//       0000,0001,0011,0111 rotating), as a typed-in known answer of ratio and sel.
+//   (d) N+alpha = 7.25 at step 1/4: the barrel-shift pattern of Table I of "A Fractional-N PLL
+//       With Space–Time Averaging for Quantization Noise Reduction" (the paper's 3.25 plus 4, as
+//       its ratio 3 lies below the divider's 4..15: ratio 7,7,7,8; flags 0000,0001,0011,0111
+//       rotating), as a typed-in known answer of ratio and sel.
 //   (e) look-ahead: for every period k, 4*R[k] + sum_i F_i[k] - sum_i F_i[k-1] = y[k] with R[k]
 //       the ratio output at update k and F[k] the sel output at update k+1; each channel's ratio
 //       minus floor(y/4) is its DWA bit; ratio and sel change only at falling edges of clk_ref.
-//   (f) reset values (asynchronous, before any clock edge), and the preset release at the
-//       4th falling edge.
+//   (f) reset values (asynchronous, before any clock edge); the synchronised release at the 2nd
+//       falling edge after rst_n rises, update 1 at the 3rd (sel = 0000 then 0001), the preset
+//       released at the 4th edge after the release.
 //   (g) each checker fails on a wrong answer: sign-swapped and doubled modulator output (mean and
-//       range), thermometer channel choice (equal share), reversed channel order (Table I), ratio
-//       without look-ahead (look-ahead), wrong reset expectations.
+//       range), thermometer channel choice (equal share), reversed channel order and a missing
+//       offset (Table I), ratio without look-ahead (look-ahead), wrong reset expectations;
+//       (g2) a wrong band and a wrong trim (calibration).
 //   (h) register map: band, kvco, cptrim, preset code, preset cycles, en reach the outputs.
 //   (i) lock detector: lock after two 64-cycle windows at the reference frequency, loss of lock
-//       with a 10 % fast divider, lol_clear, no lock with the divider stopped.
+//       with a 10 % fast divider, lol_clear, no lock with the divider stopped; (i2) no lock at a
+//       1.5 % frequency error (exact count), lock held over 20 windows at the exact frequency.
+//   (j) ratio saturation: at N+alpha = 15.375 the ratio stays within 4..15 (149 of 399 updates
+//       saturated at 15, none 0), each equal to the saturated floor(y/4) + N_3; ratio_sat sticky,
+//       cleared by sat_clear; 3.25 saturates at 4; a restart clears the flag.
+//   (k) shadow registers: f and MOD written at 0x1..0x3 leave the modulator's words alone until
+//       the write of 0x4, which changes both at one edge (no mixed pair seen) with no accumulator
+//       ever at or above MOD (reducing MOD from 1000 to 3); f >= MOD is taken as MOD - 1.
+//   (l) reset release synchronised in each domain: the clk_ref domain runs after its 2nd
+//       falling edge, the clk_div domain after its 2nd rising edge; a write at the held edge is
+//       lost, the next one lands.
+//   (m) the calibrating product default (dut_cal, ModeRst = 3) with a behavioural VCO: (m1) at
+//       9.3 the nearest band at 0.906 V (6) and the trim (8) for Kvco 284.3 MHz/V, ratio 4 and
+//       sel 0000 during calibration, the preset order 010, 100, 001, 010, 000, cal_done after
+//       2120 cycles, lock, then a 2 % frequency disturbance: loss of lock, lol, recalibration and
+//       lock again; (m2) 10+2/3 with Kvco 200 MHz/V (trim saturated at 15), 8.0 with 400 MHz/V
+//       (trim 2), mode 1 keeps the register trim; (m3) bands that cannot reach the target:
+//       cal_fail, cal_done = 0, preset 010 held, then manual mode after a restart.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -44,9 +64,10 @@ module tb_ustapll_logic;
   logic [3:0] ratio, sel, band, cptrim;
   logic [1:0] kvco;
   logic [2:0] preset;
-  logic       en, lock, lol, cal_done, cal_fail;
+  logic       en, lock, lol, cal_done, cal_fail, ratio_sat;
 
-  ustapll_logic dut (.*);
+  // Manual start (ModeRst = 0), the loop bench's mode; the calibrating product default is dut_cal.
+  ustapll_logic #(.ModeRst(2'd0)) dut (.*);
 
   always #5 clk_ref = ~clk_ref;    // 100 MHz: rising at 5, 15, ..; falling at 10, 20, ..
 
@@ -212,13 +233,14 @@ module tb_ustapll_logic;
   // the barrel-shift pattern: DivN_1..4 = 4,3,3,3 / 3,4,3,3 / 3,3,4,3 / 3,3,3,4; the divider
   // follows channel 4 = channel 3 here, bit i = channel i+1).
   function automatic bit check_table1(input int r[$], input int sl[$], input int r_0,
-                                      input bit reverse);
-    int exp_r[8] = '{3, 3, 3, 4, 3, 3, 3, 4};
+                                      input bit reverse, input int off);
+    int exp_r[8] = '{3 + off, 3 + off, 3 + off, 4 + off, 3 + off, 3 + off, 3 + off, 4 + off};
     int exp_s[8] = '{4'b0000, 4'b0001, 4'b0011, 4'b0111, 4'b0000, 4'b0001, 4'b0011, 4'b0111};
     int divn, k;
     bit ok = 1'b1;
-    int tab[4][4] = '{'{4, 3, 3, 3}, '{3, 4, 3, 3}, '{3, 3, 4, 3}, '{3, 3, 3, 4}};  // [k][i]
-    if (r.size() < 9 || r_0 != 3) return 1'b0;
+    int tab[4][4] = '{'{4 + off, 3 + off, 3 + off, 3 + off}, '{3 + off, 4 + off, 3 + off, 3 + off},
+                      '{3 + off, 3 + off, 4 + off, 3 + off}, '{3 + off, 3 + off, 3 + off, 4 + off}};  // [k][i]
+    if (r.size() < 9 || r_0 != 3 + off) return 1'b0;
     for (int u = 0; u < 8; u++) begin
       int s_exp = exp_s[u];
       if (reverse) s_exp = {s_exp[0], s_exp[1], s_exp[2], s_exp[3]};
@@ -252,6 +274,121 @@ module tb_ustapll_logic;
       off_edge_changes++;
   end
 
+
+  // ---------------------------------------------------------------- calibrating DUT (product default)
+  // dut_cal has the product's reset values (ModeRst = 3: band search and pump trim). Its clk_div
+  // comes from a behavioural VCO: f = vco_f0 + vco_step*band + vco_kvco*(v - 0.906 V), with v the
+  // ladder tap of the preset (0.761, 0.906, 1.052 V: the taps of analog/vctrl_preset.sp at tt),
+  // divided by the ratio output. When the preset is released the bench stands in for a locked loop:
+  // one clk_div edge a reference period (times 1 + lock_err), 0.3 ns after the reference's rising
+  // edge, as at lock.
+  logic       c_clk_div = 1'b0, c_rst_n = 1'b1, c_we = 1'b0;
+  logic [3:0] c_addr = 4'd0;
+  logic [7:0] c_wdata = 8'd0;
+  logic [3:0] c_ratio, c_sel, c_band, c_cptrim;
+  logic [1:0] c_kvco;
+  logic [2:0] c_preset;
+  logic       c_en, c_lock, c_lol, c_done, c_fail, c_sat;
+
+  ustapll_logic dut_cal (
+      .clk_ref, .clk_div(c_clk_div), .rst_n(c_rst_n), .reg_we(c_we), .reg_addr(c_addr),
+      .reg_wdata(c_wdata), .ratio(c_ratio), .sel(c_sel), .band(c_band), .kvco(c_kvco),
+      .cptrim(c_cptrim), .preset(c_preset), .en(c_en), .lock(c_lock), .lol(c_lol),
+      .cal_done(c_done), .cal_fail(c_fail), .ratio_sat(c_sat)
+  );
+
+  real vco_f0 = 770.0, vco_step = 25.0, vco_kvco = 284.3;   // MHz, MHz, MHz/V
+  real lock_err = 0.0;
+  bit  vco_on = 1'b0;
+
+  function automatic real tap_v(input logic [2:0] p);
+    case (p)
+      3'b001:  return 0.761;
+      3'b100:  return 1.052;
+      default: return 0.906;
+    endcase
+  endfunction
+
+  function automatic real vco_mhz(input int b, input real v);
+    return vco_f0 + vco_step * b + vco_kvco * (v - 0.906);
+  endfunction
+
+  initial begin
+    forever begin
+      if (!vco_on) begin
+        #1 c_clk_div = 1'b0;
+      end else if (c_preset != 3'b000) begin
+        #(0.5e3 * real'(c_ratio) / vco_mhz(int'(c_band), tap_v(c_preset))) c_clk_div = ~c_clk_div;
+      end else begin
+        @(posedge clk_ref);
+        #0.3;
+        while (vco_on && c_preset == 3'b000) begin
+          c_clk_div = 1'b1;
+          #(5.0 * (1.0 + lock_err));
+          c_clk_div = 1'b0;
+          #(5.0 * (1.0 + lock_err));
+        end
+      end
+    end
+  end
+
+  task automatic c_wr(input logic [3:0] a, input logic [7:0] d);
+    @(posedge clk_ref);
+    c_we <= 1'b1; c_addr <= a; c_wdata <= d;
+    @(posedge clk_ref);
+    c_we <= 1'b0;
+  endtask
+
+  // Expected band: the nearest at 0.906 V to N+alpha * 100 MHz (the bench's VCO is monotonic).
+  function automatic int exp_band(input real target_mhz);
+    int  best = 0;
+    real e, be = 1.0e9;
+    for (int b = 0; b < 16; b++) begin
+      e = vco_mhz(b, 0.906) - target_mhz;
+      if (e < 0) e = -e;
+      if (e < be) begin be = e; best = b; end
+    end
+    return best;
+  endfunction
+
+  // Expected trim: (8 + c) = 16 * (284.3 / Kvco) * (N+alpha / 9.3), nearest, within 0..15.
+  function automatic int exp_trim(input real nalpha);
+    real x = 16.0 * 284.3 / vco_kvco * nalpha / 9.3 - 8.0;
+    int  c = $rtoi(x + 0.5);  // nearest (x > 0 here)
+    if (x < 0) c = 0;
+    if (c > 15) c = 15;
+    return c;
+  endfunction
+
+  // One calibration from reset (or restart) to release; returns the reference cycles to cal_done
+  // (-1: cal_fail or no end within max_cycles), and checks ratio = 4, sel = 0 during it and the
+  // preset order 010 -> 100 -> 001 -> 010 -> 000.
+  int  cal_seq[$];
+  bit  cal_hold_ok;
+  task automatic run_cal(input int max_cycles, output int cycles);
+    logic [2:0] last = 3'b111;
+    cal_seq.delete();
+    cal_hold_ok = 1'b1;
+    cycles = -1;
+    for (int cyc = 1; cyc <= max_cycles; cyc++) begin
+      @(posedge clk_ref);
+      if (c_preset != last) begin cal_seq.push_back(int'(c_preset)); last = c_preset; end
+      if (!c_done && c_preset != 3'b000 && cyc > 5 && (c_ratio != 4'd4 || c_sel != 4'd0)) cal_hold_ok = 1'b0;
+      if (c_fail) begin cycles = -1; return; end
+      if (c_done) begin cycles = cyc; return; end
+    end
+  endtask
+
+  function automatic bit check_cal(input int got_band, input int got_trim, input int e_band,
+                                   input int e_trim);
+    return got_band == e_band && got_trim == e_trim;
+  endfunction
+
+  function automatic bit seq_is(input int q[$], input int a0, input int a1, input int a2,
+                                input int a3, input int a4);
+    return q.size() == 5 && q[0] == a0 && q[1] == a1 && q[2] == a2 && q[3] == a3 && q[4] == a4;
+  endfunction
+
   // ---------------------------------------------------------------- the tests
   int   P, L, m, sumy;
   bit   ok, ok2;
@@ -266,14 +403,17 @@ module tb_ustapll_logic;
   initial run_all();
 
   task automatic run_all();
-    // ---------------- (f) reset values
+    // ---------------- (f) reset values, synchronised release
     #1 rst_n = 1'b0;                 // asynchronous reset, no clock edge before t = 5
     #1 ok = check_reset(9, 3'b010);
     #10 ok &= check_reset(9, 3'b010);   // still in reset after edges at 5 and 10
-    #21 rst_n = 1'b1;                // t = 33; update 1 is the falling edge at 40
+    #21 rst_n = 1'b1;                // t = 33: the falling edges at 40 and 50 release the domain
     #2 ok &= check_reset(9, 3'b010);    // t = 35
-    @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 1
-    @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 2
+    @(negedge clk_ref); #1 ok &= check_reset(9, 3'b010) && !dut.run_ref;  // 40: first flop
+    @(negedge clk_ref); #1 ok &= check_reset(9, 3'b010) && dut.run_ref;   // 50: released
+    // update 1 at 60: sel = F[0] = 0000; update 2 at 70: sel = F[1] = 0001 (K = 37: j = 1)
+    @(negedge clk_ref); #1 ok &= (preset == 3'b010) && (sel == 4'b0000);  // edge 1
+    @(negedge clk_ref); #1 ok &= (preset == 3'b010) && (sel == 4'b0001);  // edge 2
     @(negedge clk_ref); #1 ok &= (preset == 3'b010);   // edge 3
     @(negedge clk_ref); #1 ok &= (preset == 3'b000);   // edge 4: released
     ok &= (en == 1'b1 && band == 4'd8 && kvco == 2'd2 && cptrim == 4'd8);
@@ -283,7 +423,8 @@ module tb_ustapll_logic;
     expect_reject("reset checker, ratio expected doubled (18)", check_reset(18, 3'b010));
     expect_reject("reset checker, preset expected 001 instead of 010", check_reset(9, 3'b001));
     rst_n = 1'b1;
-    report("(f) reset values and preset release at the 4th falling edge", ok);
+    repeat (2) @(negedge clk_ref);   // synchronised release
+    report("(f) reset values, release at the 2nd falling edge, update 1 at the 3rd, preset at the 6th", ok);
 
     // ---------------- (h) register map
     wr(4'h6, 8'h3B);                 // band 11, kvco 3 (the reset value is 2)
@@ -304,14 +445,16 @@ module tb_ustapll_logic;
     #1 ok &= (band == 4'd8 && kvco == 2'd2 && cptrim == 4'd8 && en == 1'b1);
     report("(h) register map reaches the outputs", ok);
 
-    // ---------------- (d) Table I: N+alpha = 3.25 at step 1/4 (K = 13, f = 0, MOD = 1)
-    start_run(13, 0, 1, 1'b1, 12);
-    ok = check_table1(rq, sq, r0, 1'b0);
-    $display("     3.25: R[0]=%0d ratio[1..8]=%0d %0d %0d %0d %0d %0d %0d %0d sel[1..8]=%b %b %b %b %b %b %b %b",
+    // ---------------- (d) Table I pattern: N+alpha = 3.25 + 4 = 7.25 at step 1/4 (K = 29, f = 0, MOD = 1);
+    // the paper's 3.25 needs ratio 3, below the divider's 4..15 (it saturates: test (j)).
+    start_run(29, 0, 1, 1'b1, 12);
+    ok = check_table1(rq, sq, r0, 1'b0, 4);
+    $display("     7.25: R[0]=%0d ratio[1..8]=%0d %0d %0d %0d %0d %0d %0d %0d sel[1..8]=%b %b %b %b %b %b %b %b",
              r0, rq[0], rq[1], rq[2], rq[3], rq[4], rq[5], rq[6], rq[7],
              4'(sq[0]), 4'(sq[1]), 4'(sq[2]), 4'(sq[3]), 4'(sq[4]), 4'(sq[5]), 4'(sq[6]), 4'(sq[7]));
-    expect_reject("Table I checker, channel order reversed", check_table1(rq, sq, r0, 1'b1));
-    report("(d) N+alpha = 3.25 gives the Table I barrel-shift pattern", ok);
+    expect_reject("Table I checker, channel order reversed", check_table1(rq, sq, r0, 1'b1, 4));
+    expect_reject("Table I checker, pattern without the offset of 4", check_table1(rq, sq, r0, 1'b0, 0));
+    report("(d) N+alpha = 7.25 gives the Table I barrel-shift pattern (offset by 4)", ok);
 
     // ---------------- (a) exact mean over a full period, with known answers
     ok = 1'b1;
@@ -483,6 +626,200 @@ module tb_ustapll_logic;
     repeat (200) @(posedge clk_ref);
     ok &= !lock;
     report("(i) lock after two windows, loss of lock at 11 % fast, lol_clear, no lock when stopped", ok);
+
+
+    // ---------------- (i2) exact-count lock: no lock at 1.5 % slow, lock held over 20 windows
+    div_period = 10.15;              // 1.5 % slow
+    wr(4'h5, 8'b1100_1001);          // restart, lol_clear
+    t0 = 0;
+    for (int cyc = 1; cyc <= 640; cyc++) begin
+      @(posedge clk_ref);
+      if (lock) t0 = cyc;
+    end
+    ok = (t0 == 0);
+    $display("     1.5 %% slow divider over 10 windows: last cycle with lock = %0d (0: never)", t0);
+    div_period = 10.0;
+    wr(4'h5, 8'b1100_1001);
+    repeat (140) @(posedge clk_ref);
+    ok2 = lock;
+    for (int cyc = 1; cyc <= 1280; cyc++) begin
+      @(posedge clk_ref);
+      if (!lock || lol) ok2 = 1'b0;
+    end
+    ok &= ok2;
+    div_period = 0.0;
+    report("(i2) no lock at 1.5 % frequency error; lock held over 20 exact windows", ok);
+
+    // ---------------- (j) ratio saturated to 4..15, sticky flag
+    begin
+      int n_zero = 0, n_out = 0, n_sat = 0, n_bad = 0;
+      start_run(61, 500, 1000, 1'b1, 400);     // N+alpha = 15.375
+      for (int u = 0; u < rq.size(); u++) begin
+        if (rq[u] == 0) n_zero++;
+        if (rq[u] < 4 || rq[u] > 15) n_out++;
+      end
+      // R[u] from y[u]: floor(y/4) + N_3, saturated (look-ahead pairing of test (e))
+      for (int k = 1; k < yq.size(); k++) begin
+        int r_raw = (yq[k - 1] >>> 2) + int'(nq[k - 1][3]);
+        int r_exp = (r_raw > 15) ? 15 : (r_raw < 4) ? 4 : r_raw;
+        if (r_raw > 15) n_sat++;
+        if (rq[k - 1] != r_exp) n_bad++;
+      end
+      ok = (n_zero == 0) && (n_out == 0) && (n_bad == 0) && (n_sat > 0) && ratio_sat;
+      $display("     15.375: %0d of %0d updates saturated to 15, ratio 0: %0d, outside 4..15: %0d, mismatches: %0d, ratio_sat=%0d",
+               n_sat, rq.size() - 1, n_zero, n_out, n_bad, ratio_sat);
+      wr(4'h0, 8'd37);                         // back in range, no restart
+      wr(4'h5, 8'b0001_1001);                  // sat_clear
+      repeat (3) @(negedge clk_ref);
+      #1 ok &= !ratio_sat;
+      repeat (50) @(negedge clk_ref);
+      #1 ok &= !ratio_sat;
+      start_run(13, 0, 1, 1'b1, 12);           // 3.25: ratio 3 wanted, saturated to 4
+      ok2 = ratio_sat;
+      foreach (rq[u]) if (rq[u] != 4) ok2 = 1'b0;
+      ok &= ok2 && (r0 == 4);
+      start_run(37, 200, 1000, 1'b1, 8);       // restart clears the flag
+      ok &= !ratio_sat;
+    end
+    report("(j) ratio saturated to 4..15 (15.375 and 3.25), never 0; sticky ratio_sat, sat_clear", ok);
+
+    // ---------------- (k) f and MOD taken atomically at the commit (write of 0x4)
+    begin
+      int n_mixed = 0, n_above = 0;
+      bit staged_ok;
+      start_run(37, 200, 1000, 1'b1, 50);
+      fork
+        begin : mon
+          forever begin
+            @(negedge clk_ref); #0.1;
+            if (!((dut.frac == 12'd200 && dut.modulus == 12'd1000) ||
+                  (dut.frac == 12'd1 && dut.modulus == 12'd3))) n_mixed++;
+            if (dut.u_mash.acc1_q >= dut.modulus || dut.u_mash.acc2_q >= dut.modulus ||
+                dut.u_mash.acc3_q >= dut.modulus) n_above++;
+          end
+        end
+        begin
+          wr(4'h1, 8'd1); wr(4'h2, 8'd0); wr(4'h3, 8'd3);
+          repeat (5) @(negedge clk_ref);
+          staged_ok = (dut.frac == 12'd200 && dut.modulus == 12'd1000);
+          wr(4'h4, 8'd0);                      // commit: f = 1, MOD = 3
+          repeat (2000) @(negedge clk_ref);
+        end
+      join_any
+      disable mon;
+      ok = staged_ok && (n_mixed == 0) && (n_above == 0) && dut.frac == 12'd1 && dut.modulus == 12'd3;
+      $display("     staged words kept until the commit: %0d; mixed (f, MOD) pairs seen: %0d; accumulator >= MOD: %0d",
+               staged_ok, n_mixed, n_above);
+      wr(4'h1, 8'd5); wr(4'h2, 8'd0); wr(4'h3, 8'd3); wr(4'h4, 8'd0);   // f = 5 >= MOD = 3
+      repeat (2) @(negedge clk_ref);
+      ok &= (dut.frac == 12'd2 && dut.modulus == 12'd3);
+      wr(4'h1, 8'd200); wr(4'h2, 8'd0); wr(4'h3, 8'hE8); wr(4'h4, 8'h03);
+      repeat (2) @(negedge clk_ref);
+      ok &= (dut.frac == 12'd200 && dut.modulus == 12'd1000);
+    end
+    report("(k) f and MOD change together at the commit; no accumulator above MOD; f < MOD enforced", ok);
+
+    // ---------------- (l) synchronised release in each domain; writes during the release ignored
+    begin
+      int e_ref = 0, e_div = 0;
+      div_period = 7.0;
+      #0.7 rst_n = 1'b0;
+      #7 ok = !dut.run_ref && !dut.run_div && check_reset(9, 3'b010);
+      @(posedge clk_ref);
+      reg_we <= 1'b1; reg_addr <= 4'h6; reg_wdata <= 8'h23;   // band 3, at the edge of the release
+      rst_n <= 1'b1;
+      fork
+        begin repeat (2) @(negedge clk_ref); #0.1 e_ref = dut.run_ref; end
+        begin @(negedge clk_ref); #0.1 ok &= !dut.run_ref; end
+        begin @(posedge clk_div); #0.1 ok &= !dut.run_div; @(posedge clk_div); #0.1 e_div = dut.run_div; end
+      join
+      reg_we <= 1'b0;
+      ok &= (e_ref == 1) && (e_div == 1) && (band == 4'd8);   // the write at the held edges is lost
+      wr(4'h6, 8'h23);
+      ok &= (band == 4'd3);
+      wr(4'h6, 8'h28);
+      div_period = 0.0;
+    end
+    report("(l) reset release at the 2nd edge of clk_ref (falling) and of clk_div (rising)", ok);
+
+    // ---------------- (m) calibration: band search, trim, release, lock, loss and recalibration
+    begin
+      int cyc_done, t_lock, b_exp, c_exp;
+      // case 1: 9.3 (reset registers), bands 770 + 25 b MHz, Kvco 284.3 MHz/V
+      vco_f0 = 770.0; vco_step = 25.0; vco_kvco = 284.3; lock_err = 0.0;
+      vco_on = 1'b1;
+      c_rst_n = 1'b0;
+      #20 c_rst_n = 1'b1;
+      run_cal(3500, cyc_done);
+      b_exp = exp_band(930.0); c_exp = exp_trim(9.3);
+      ok = (cyc_done > 2100 && cyc_done < 2150) && check_cal(int'(c_band), int'(c_cptrim), b_exp, c_exp)
+           && cal_hold_ok && seq_is(cal_seq, 3'b010, 3'b100, 3'b001, 3'b010, 3'b000) && !c_fail;
+      $display("     9.3: cal_done after %0d cycles, band %0d (expected %0d), cptrim %0d (expected %0d), presets %0d entries, hold ok %0d",
+               cyc_done, c_band, b_exp, c_cptrim, c_exp, cal_seq.size(), cal_hold_ok);
+      expect_reject("calibration checker, band one higher", check_cal(int'(c_band), int'(c_cptrim), b_exp + 1, c_exp));
+      expect_reject("calibration checker, trim one lower", check_cal(int'(c_band), int'(c_cptrim), b_exp, c_exp - 1));
+      t_lock = 0;
+      for (int cyc = 1; cyc <= 400; cyc++) begin
+        @(posedge clk_ref);
+        if (c_lock && t_lock == 0) t_lock = cyc;
+      end
+      ok &= (t_lock > 0) && c_lock && c_done && (c_ratio inside {[8:11]});
+      $display("     lock %0d cycles after cal_done", t_lock);
+      // disturbance: the loop's frequency 2 % off -> loss of lock -> recalibration
+      lock_err = 0.02;
+      t0 = 0;
+      for (int cyc = 1; cyc <= 300; cyc++) begin
+        @(posedge clk_ref);
+        if (!c_done && t0 == 0) t0 = cyc;
+      end
+      ok &= (t0 > 0) && c_lol && !c_lock && (c_preset == 3'b010) && (c_ratio == 4'd4);
+      $display("     2 %% disturbance: recalibration started %0d cycles later, lol=%0d", t0, c_lol);
+      lock_err = 0.0;
+      run_cal(3500, cyc_done);
+      ok &= (cyc_done > 0) && check_cal(int'(c_band), int'(c_cptrim), b_exp, c_exp) && c_lol;
+      repeat (300) @(posedge clk_ref);
+      ok &= c_lock;
+      report("(m1) 9.3: band and trim as expected, cal_done, lock, loss of lock and recalibration", ok);
+
+      // case 2: 10+2/3 (K = 42, f = 2, MOD = 3), Kvco 200 MHz/V: trim saturates at 15, not a failure
+      vco_kvco = 200.0;
+      c_wr(4'h0, 8'd42); c_wr(4'h1, 8'd2); c_wr(4'h2, 8'd0); c_wr(4'h3, 8'd3); c_wr(4'h4, 8'd0);
+      c_wr(4'h5, 8'b1000_1111);                // restart, mode 3, en, step 1/4
+      run_cal(3500, cyc_done);
+      b_exp = exp_band(1066.667); c_exp = exp_trim(10.0 + 2.0 / 3.0);
+      ok = (cyc_done > 1800) && check_cal(int'(c_band), int'(c_cptrim), b_exp, c_exp) && !c_fail && !c_lol;
+      $display("     10.67: band %0d (expected %0d), cptrim %0d (expected %0d, saturated)", c_band, b_exp, c_cptrim, c_exp);
+      // case 3: 8.0 (K = 32, f = 0, MOD = 1), Kvco 400 MHz/V
+      vco_kvco = 400.0;
+      c_wr(4'h0, 8'd32); c_wr(4'h1, 8'd0); c_wr(4'h3, 8'd1); c_wr(4'h4, 8'd0);
+      c_wr(4'h5, 8'b1000_1111);
+      run_cal(3500, cyc_done);
+      b_exp = exp_band(800.0); c_exp = exp_trim(8.0);
+      ok &= (cyc_done > 1800) && check_cal(int'(c_band), int'(c_cptrim), b_exp, c_exp) && !c_fail;
+      $display("     8.0: band %0d (expected %0d), cptrim %0d (expected %0d)", c_band, b_exp, c_cptrim, c_exp);
+      // mode 1 (band search only): cptrim from its register (8)
+      c_wr(4'h5, 8'b1000_1011);
+      run_cal(3500, cyc_done);
+      ok &= (cyc_done > 1800) && (c_band == 4'(b_exp)) && (c_cptrim == 4'd8);
+      report("(m2) 10.67 (trim saturated at 15) and 8.0: band and trim; mode 1 keeps the register trim", ok);
+
+      // case 4: bands that cannot reach 9.3 (500 + 10 b MHz): cal_fail, preset held, no release
+      vco_f0 = 500.0; vco_step = 10.0; vco_kvco = 284.3;
+      c_wr(4'h0, 8'd37); c_wr(4'h1, 8'd200); c_wr(4'h3, 8'hE8); c_wr(4'h4, 8'h03);
+      c_wr(4'h5, 8'b1000_1111);
+      run_cal(3500, cyc_done);
+      ok = (cyc_done == -1) && c_fail && !c_done && (c_band == 4'd15);
+      repeat (2000) @(posedge clk_ref);
+      ok &= c_fail && !c_done && (c_preset == 3'b010) && (c_ratio == 4'd4);
+      $display("     unreachable bands: cal_fail=%0d cal_done=%0d band=%0d preset=%b", c_fail, c_done, c_band, c_preset);
+      // manual mode on the same logic: no calibration, register codes
+      c_wr(4'h6, 8'h25); c_wr(4'h5, 8'b1000_1001);
+      repeat (8) @(posedge clk_ref);
+      ok &= !c_fail && !c_done && (c_band == 4'd5) && (c_preset == 3'b000);
+      vco_on = 1'b0;
+      report("(m3) calibration that cannot succeed: cal_fail, preset held; manual mode after it", ok);
+    end
+    report("(g2) the calibration checker rejects a wrong band and a wrong trim", neg_ok);
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail != 0) $fatal(1, "ustapll logic tests failed");

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""The model bench: ustapll's blocks measured as transistors at one corner, then the real-number model around
+the logic in Verilator, at the three speed bins.
+
+Run by signoff as a command bench (`signoff sim signoff/ustapll.toml model --corner tt`, or `make model
+CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, and exits
+non-zero when a simulation, a build, a run or a figure fails. In order:
+
+1. The model's parameters: benches/model/measure.py (measure()) runs the block decks at the corner (transistors,
+   schematic) and writes model_params.txt in $SIGNOFF_DIR.
+2. The model: python/ustapll/rnm.py builds model/*.sv with rtl/*.sv (product reset values: the logic calibrates).
+3. At each speed bin (N + alpha = 8, 9 + 1/3, 10 + 2/3 at step 1/4: K/f/MOD = 32/0/1, 37/1/3, 42/2/3):
+   a. scenario cold, COLD_CYCLES reference cycles from reset: band search, pump trim, release, lock. Figures
+      cal_vctrl_v, cold_start_locked and lock_time_us (python/ustapll/rnm.py, the loop bench's lock criterion).
+   b. scenario resp: the same start, then from cycle TONE_START the reference is phase-modulated by one tone
+      after another (TONES_MHZ, amplitude TONE_AMP_S, each SETTLE cycles then MEASURE cycles, a whole number of
+      the tone's periods); H(f) by lock-in over the MEASURE cycles (python/ustapll/modelfig.py). Figures
+      bw_mhz (-3 dB) and peaking_db, after the calibration set band and cptrim.
+   c. the linear loop of the same parameters (python-control): L(s) = Kpd Kvco Zt(s) / (N f_ref s), Kpd = 4
+      f_ref dQ/doff (the measured PFD + pump charge slope over +-0.5 ns, scaled by the slice current at the
+      trimmed code over cptrim 8), Kvco the model's own local gain at the end of the run, Zt the filter's
+      transimpedance; its bw and peaking, and the differences, printed (bw_linear_mhz, bw_diff_pct,
+      peaking_linear_db, peaking_diff_db). The bench fails when |bw_diff_pct| > BW_TOL_PCT or |peaking_diff_db|
+      > PEAK_TOL_DB: the two are the same loop, and differ only by the sampling of the PFD and the quantization
+      noise that the lock-in leaves.
+4. Once: assertion_failures (summed over every run), qn_inband_gain_db (scenario cold at alpha = 0.3 with step 1
+   and with step 1/4, prime modulus, see QN_RUNS; the oscillator's phase at the reference edges over the last
+   QN_CYCLES cycles; power of its spectrum in (QN_F_LO, QN_F_HI] at step 1 over that at step 1/4, dB),
+   frac_spur_dbc (the largest spur above SPUR_F_MIN of the same record at N + alpha = 9.3 exactly, step 1/4,
+   python/ustapll/modelfig.py).
+Every figure is from the model (parameters from the schematic at this corner). The model is noiseless: the phase
+spectra hold quantization noise only.
+"""
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np  # noqa: E402
+
+from ustapll import modelfig, paramfile, rnm  # noqa: E402
+
+BINS = (("8", 32, 0, 1), ("9+1/3", 37, 1, 3), ("10+2/3", 42, 2, 3))
+COLD_CYCLES = 4000
+TONE_START = 3500
+TONE_AMP_S = 200e-12
+SETTLE = 200
+MEASURE = 800                   # tones at multiples of f_ref / MEASURE = 125 kHz: whole periods in the window
+TONES_MHZ = (0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
+BW_TOL_PCT = 10.0
+PEAK_TOL_DB = 0.5
+QN_CYCLES = 8192
+QN_START = 3500
+QN_F_LO = 50e3
+QN_F_HI = 2e6
+SPUR_F_MIN = 200e3
+# Quantization-noise runs at alpha = 0.3 with a prime modulus (MOD = 4093, alpha within 3e-5 of 0.3): with
+# f/MOD = 3/10 or 1/5 exactly the modulator's sequence repeats every 10 or 5 cycles, its error is a few tones at
+# multiples of 10 or 20 MHz and nothing in band; a prime modulus spreads it into noise. The spur run uses
+# alpha = 0.3 exactly (the reset registers, f = 200, MOD = 1000, step 1/4).
+QN_RUNS = (("step1", 9, 1228, 4093, 0), ("step1/4", 37, 819, 4093, 1))
+SPUR_RUN = ("spur", 37, 200, 1000, 1)
+
+
+class BenchError(RuntimeError):
+    """A run or a figure of the bench failed; the bench exits non-zero."""
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff (make model CORNER=tt)")
+    return value
+
+
+def tones_file(folder: Path, f_ref: float) -> tuple[Path, list[float]]:
+    freqs = []
+    lines = []
+    for f_mhz in TONES_MHZ:
+        f = f_mhz * 1e6
+        periods = f * MEASURE / f_ref
+        if abs(periods - round(periods)) > 1e-9:
+            raise BenchError(f"tone {f_mhz} MHz has no whole number of periods in {MEASURE} cycles")
+        freqs.append(f)
+        lines.append(f"{f:.6e} {TONE_AMP_S:.6e} {SETTLE + MEASURE}")
+    path = folder / "tones.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path, freqs
+
+
+def response(rec: rnm.Record, err: np.ndarray, f_ref: float) -> tuple[np.ndarray, np.ndarray]:
+    """|H| (dB) at each tone of the record, by lock-in over the last MEASURE cycles of its segment."""
+    fs, mags = [], []
+    for seg, k0, f, amp in rec.segments:
+        if not f > 0:
+            continue
+        k = np.arange(k0 + SETTLE, k0 + SETTLE + MEASURE)
+        if k[-1] >= err.size:
+            raise BenchError(f"the resp run ends inside the tone at {f / 1e6:.3f} MHz")
+        t_ideal = rec.t_ref[0] + k / f_ref
+        phi = amp * np.sin(2 * np.pi * f * (k - k0) / f_ref)
+        e = err[k]
+        if np.isnan(e).any():
+            raise BenchError(f"a cycle without a defined phase error in the tone at {f / 1e6:.3f} MHz")
+        h = modelfig.tone_response(t_ideal, e, phi, f)
+        fs.append(f)
+        mags.append(20 * math.log10(abs(h)))
+    if len(fs) < 5:
+        raise BenchError(f"only {len(fs)} tones in the resp record")
+    return np.array(fs), np.array(mags)
+
+
+def pfd_slope(p: dict) -> float:
+    """dQ/doff (C/s) of one PFD + pump slice: least-squares slope of the measured charge over |off| <= 0.5 ns."""
+    n = p["pfd_noff"]
+    off = np.array(paramfile.curve(p, "pfd_offset_s_", n))
+    q = np.array(paramfile.curve(p, "pfd_charge_c_", n))
+    sel = np.abs(off) <= 0.5e-9 + 1e-15
+    if sel.sum() < 2:
+        raise BenchError("fewer than two PFD offsets within +-0.5 ns")
+    return float(np.polyfit(off[sel], q[sel], 1)[0])
+
+
+def linear_loop(p: dict, kvco: float, n_ratio: float, i_slice: float) -> tuple[float, float]:
+    """(bw Hz, peaking dB) of the linear loop with the model's parameters (see the module docstring)."""
+    import control
+    f_ref = p["f_ref_hz"]
+    jm = p["pump_nv"] // 2
+    i8 = 0.5 * (p[f"pump_i_up_a_c8_{jm}"] + p[f"pump_i_dn_a_c8_{jm}"])
+    kpd = 4 * f_ref * pfd_slope(p) * (i_slice / i8)
+    r1, c1, c2, r3, c3 = (p[k] for k in ("lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f"))
+    s = control.tf("s")
+    y_cp = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    zt = 1 / (y_cp * (1 + s * r3 * c3))
+    loop = kpd * kvco * zt / (n_ratio * f_ref * s)
+    h = control.feedback(loop, 1)
+    f = np.logspace(4, 8, 2000)
+    mag = np.abs(np.asarray(control.frequency_response(h, 2 * np.pi * f).magnitude)).ravel()
+    return modelfig.bandwidth_peaking(f, 20 * np.log10(mag))
+
+
+def vco_phase_rad(rec: rnm.Record, k0: int, n: int, ratio: float) -> np.ndarray:
+    """The oscillator's phase deviation (rad) at reference edges k0 .. k0+n-1 (line removed by modelfig)."""
+    if k0 + n > rec.phase.size:
+        raise BenchError(f"the record holds {rec.phase.size} reference edges, {k0 + n} needed")
+    ph = rec.phase[k0:k0 + n]
+    return 2 * np.pi * (ph - ratio * np.arange(n))
+
+
+def main() -> int:
+    header = Path(env("SIGNOFF_HEADER"))
+    netlist = Path(env("SIGNOFF_NETLIST"))
+    folder = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    import measure
+    params = Path(measure.measure(header, netlist, folder, vdd, corner))
+    return figures(params, folder)
+
+
+def figures(params: Path, folder: Path) -> int:
+    """Steps 2 to 4 of the module docstring with the parameter file `params`, in `folder`."""
+    p = paramfile.read(params)
+    f_ref = p["f_ref_hz"]
+    print(f"note: model parameters {params} (corner {p['corner']}, source {p['source']})")
+    exe = rnm.build(folder / "rnm")
+    tones, _ = tones_file(folder, f_ref)
+    failures = 0
+    bad_cross = []
+    for name, k, fr, md in BINS:
+        ratio = (k + fr / md) / 4
+        tag = name.replace("+", "p").replace("/", "_")
+        args = {"k": k, "frac": fr, "mod": md, "quarter": 1}
+        cold = rnm.run(exe, params, "cold", folder / f"cold_{tag}.csv", dict(args, cycles=COLD_CYCLES))
+        failures += int(cold["assertion_failures"])
+        cycles = TONE_START + len(TONES_MHZ) * (SETTLE + MEASURE) + 10
+        resp = rnm.run(exe, params, "resp", folder / f"resp_{tag}.csv",
+                       dict(args, cycles=cycles, tones=tones, tone_start=TONE_START))
+        failures += int(resp["assertion_failures"])
+        rec = rnm.record(folder / f"resp_{tag}.csv")
+        err = rec.errors(f_ref, strict=False)
+        f, mag = response(rec, err, f_ref)
+        bw, pk = modelfig.bandwidth_peaking(f, mag)
+        i_slice = 0.5 * (resp["i_up_end_a"] + resp["i_dn_end_a"])
+        bw_lin, pk_lin = linear_loop(p, resp["kvco_end_hz_per_v"], ratio, i_slice)
+        diff = 100 * (bw - bw_lin) / bw_lin
+        print(f"note: speed bin N + alpha = {name} ({ratio * f_ref / 1e6:.1f} MHz): band {int(cold['band'])}, "
+              f"cptrim {int(cold['cptrim'])}, cal_done {int(cold['cal_done'])}, cal_fail {int(cold['cal_fail'])}")
+        print(f"note: response " + ", ".join(f"{x / 1e6:g} MHz {m:+.2f} dB" for x, m in zip(f, mag)))
+        print(f"cal_vctrl_v = {cold['cal_vctrl_v']:.4f}")
+        print(f"cold_start_locked = {int(cold['cold_start_locked'])}")
+        if "lock_time_us" in cold:
+            print(f"lock_time_us = {cold['lock_time_us']:.3f}")
+        else:
+            print(f"note: no lock within {COLD_CYCLES} cycles at N + alpha = {name}: no lock_time_us")
+        print(f"bw_mhz = {bw / 1e6:.4f}")
+        print(f"peaking_db = {pk:.3f}")
+        print(f"bw_linear_mhz = {bw_lin / 1e6:.4f}")
+        print(f"bw_diff_pct = {diff:.2f}")
+        print(f"peaking_linear_db = {pk_lin:.3f}")
+        print(f"peaking_diff_db = {pk - pk_lin:.3f}")
+        print(f"kvco_mhz_per_v = {resp['kvco_end_hz_per_v'] / 1e6:.2f}")
+        if abs(diff) > BW_TOL_PCT or abs(pk - pk_lin) > PEAK_TOL_DB:
+            bad_cross.append(name)
+    qn = {}
+    for name, k, fr, md, q4 in QN_RUNS + (SPUR_RUN,):
+        ratio = (k + fr / md) / (4 if q4 else 1)
+        run = rnm.run(exe, params, "cold", folder / f"qn_{name.replace('/', '_')}.csv",
+                      {"k": k, "frac": fr, "mod": md, "quarter": q4, "cycles": QN_START + QN_CYCLES + 2})
+        failures += int(run["assertion_failures"])
+        if run["cal_done"] != 1 or run["lock"] != 1:
+            raise BenchError(f"the quantization-noise run at {name} did not calibrate and lock")
+        rec = rnm.record(folder / f"qn_{name.replace('/', '_')}.csv")
+        qn[name] = vco_phase_rad(rec, QN_START, QN_CYCLES, ratio)
+    f1, s1 = modelfig.psd(qn["step1"], f_ref)
+    f4, s4 = modelfig.psd(qn["step1/4"], f_ref)
+    gain = modelfig.inband_ratio_db(f1, s1, s4, QN_F_LO, QN_F_HI)
+    spur, f_spur = modelfig.largest_spur_dbc(qn["spur"], f_ref, SPUR_F_MIN)
+    print(f"assertion_failures = {failures}")
+    print(f"qn_inband_gain_db = {gain:.2f}")
+    print(f"frac_spur_dbc = {spur:.2f}")
+    print(f"note: largest spur at {f_spur / 1e6:.3f} MHz (N + alpha = 9.3, step 1/4)")
+    if bad_cross:
+        raise BenchError(f"the model's closed-loop response differs from the linear loop's beyond {BW_TOL_PCT} % "
+                         f"(bandwidth) or {PEAK_TOL_DB} dB (peaking) at N + alpha = {', '.join(bad_cross)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, rnm.RnmError, modelfig.FigureError, paramfile.ParamFileError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

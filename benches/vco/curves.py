@@ -1,0 +1,377 @@
+"""VCO frequency and clk_out duty cycle at a list of (band, kvco, vctrl) points, from one ngspice deck.
+
+Used by the vco bench (benches/vco/vco_bench.py), the loop bench and the model's measurement:
+
+    sys.path.insert(0, str(ROOT / "benches/vco")); import curves
+    res = curves.vco_points(header, netlist, folder, vdd, [(5, 2, 0.9), ...], "vco_tt")
+    res[(5, 2, 0.9)] -> {"f_hz": ..., "duty_pct": ...}
+
+The deck (`folder`/`name`.sp) holds the VCO level (analog/vco.sp: vco_v2i + vco_ring) with its own bias
+(en = 1, the cptrim code), the four pump-slice reference pins of the bias loaded by a diode-connected PMOS each
+(the slice's ib input), ck loaded by the divider's and the phase selector's clock pins (30 fF) plus 20 fF of wire,
+ckb by the phase selector (10 fF) plus 15 fF of wire and clk_buf, clk_buf into 100 fF. vctrl comes from a DC
+source through 5 kOhm (the loop filter's R3) with 2 pF at the pin; every code pin (en, cptrim, kvco, band) is
+driven by a kit sky130_fd_sc_hd__buf_2 from a DC level through 1 kOhm. The .control section runs every point in
+turn: `alter` of the band, kvco and vctrl sources, then one transient (trap, maximum step a fiftieth of the
+period at the point's highest guessed frequency, started from the operating point with one ring node pulled
+low), and `wrdata` of ck and clk_out.
+
+Measurement (functions below, tested in tests/test_vco_curves.py): the frequency is NCOUNT over the time from
+rising edge NSETTLE to rising edge NSETTLE + NCOUNT of ck (edges at vdd/2 with 10 % of vdd hysteresis); the duty
+cycle is the time clk_out spends above vdd/2 over the same count of whole clk_out periods that start at or after
+ck's edge NSETTLE, as a share of their length. Every step inside the counted window must be at most a fiftieth
+of the measured period. A point whose run held too few edges or too long steps is run once more in a
+second deck (`name`_again.sp) sized by the frequency that the first run measured, and once more (`name`_last.sp)
+if that still misses; a point still short, a failed run, or a missing or garbled waveform raises CurvesError.
+With more than SCOUT_MIN_POINTS points a single point is run first (`name`_scout.sp) to scale the first
+deck's frequency guesses to the corner and temperature.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+NSETTLE = 4          # ck cycles left for the ring to start and settle
+NCOUNT = 8           # ck cycles counted
+# The first run of a point is sized by a guess of its frequency, from the tt/27 C band table at kvco code 2
+# (Hz at vctrl 0.6 / 0.9 / 1.2 V, analog/vco.sp header): the run lasts NSETTLE + NCOUNT + 2 cycles at GUESS_LOW
+# times the guess, with a maximum step of a fiftieth of a cycle at GUESS_HIGH times the guess. A point that ran
+# outside that window (too few edges, or fewer than STEPS_PER_CYCLE steps a cycle) is run again in a second
+# deck sized by the frequency the first run measured, and once more (third deck) if that still misses.
+F_TABLE = (
+    (0.3766e9, 0.4677e9, 0.5837e9), (0.4861e9, 0.5702e9, 0.6793e9), (0.5876e9, 0.6666e9, 0.7698e9),
+    (0.6832e9, 0.7579e9, 0.8560e9), (0.7738e9, 0.8448e9, 0.9384e9), (0.8600e9, 0.9277e9, 1.0173e9),
+    (0.9424e9, 1.0072e9, 1.0931e9), (1.0214e9, 1.0835e9, 1.1662e9), (1.0973e9, 1.1570e9, 1.2367e9),
+    (1.1705e9, 1.2280e9, 1.3049e9), (1.2411e9, 1.2966e9, 1.3710e9), (1.3094e9, 1.3630e9, 1.4350e9),
+    (1.3755e9, 1.4274e9, 1.4972e9), (1.4396e9, 1.4899e9, 1.5576e9), (1.5019e9, 1.5507e9, 1.6165e9),
+    (1.5624e9, 1.6098e9, 1.6737e9))
+GUESS_LOW, GUESS_HIGH = 0.85, 1.15
+# With more than SCOUT_MIN_POINTS points, one point (band 8, vctrl 0.9 V, the first point's gain code) is run
+# first in its own deck (`name`_scout.sp), and every guess is scaled by its frequency over its guess.
+SCOUT_MIN_POINTS = 8
+SCOUT = (8, 0.9)
+STEPS_PER_CYCLE = 50
+# Loads (see the module text): clock-pin capacitance of the divider and the phase selector, wire estimates.
+CK_LOAD = "30f"
+CK_WIRE = "20f"
+CKB_LOAD = "10f"
+CKB_WIRE = "15f"
+CLK_OUT_LOAD = "100f"
+R_VCTRL = "5k"
+C_VCTRL = "2p"
+
+
+class CurvesError(RuntimeError):
+    """A simulation or a measurement of the VCO points failed."""
+
+
+# ------------------------------------------------------------------------------------------------ measurement
+
+def edges(t, v, threshold: float, hysteresis: float, kind: str) -> np.ndarray:
+    """Crossing times of `threshold` (linear interpolation), with hysteresis: a rising edge counts once the signal
+    has been at or below threshold - hysteresis/2 and then reaches threshold + hysteresis/2; its time is the last
+    crossing of the threshold on that way. `kind` is "rising" or "falling"."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise CurvesError(f"edges: time and value must be 1-D arrays of the same length >= 2 ({t.shape}, {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise CurvesError("edges: a time or value is not a finite number")
+    if np.any(np.diff(t) <= 0):
+        raise CurvesError("edges: time does not increase")
+    if kind == "falling":
+        v, threshold = -v, -threshold
+    elif kind != "rising":
+        raise CurvesError(f"edges: kind must be 'rising' or 'falling', not {kind!r}")
+    lo, hi = threshold - hysteresis / 2, threshold + hysteresis / 2
+    out = []
+    armed = False
+    last_cross = None
+    for i in range(1, t.size):
+        if v[i - 1] <= lo:
+            armed = True
+        if v[i - 1] < threshold <= v[i]:
+            last_cross = t[i - 1] + (threshold - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+        if armed and v[i] >= hi and last_cross is not None:
+            out.append(last_cross)
+            armed = False
+            last_cross = None
+        elif v[i] < threshold:
+            last_cross = None
+    return np.array(out)
+
+
+def frequency(rises, nsettle: int = NSETTLE, ncount: int = NCOUNT) -> float:
+    """ncount over the time from rising edge `nsettle` to rising edge `nsettle + ncount` (0-based)."""
+    r = np.asarray(rises, dtype=float)
+    if r.size < nsettle + ncount + 1:
+        raise CurvesError(f"frequency: {r.size} rising edges, {nsettle + ncount + 1} needed")
+    span = r[nsettle + ncount] - r[nsettle]
+    if not span > 0:
+        raise CurvesError("frequency: the rising edges do not increase")
+    return ncount / span
+
+
+def duty_pct(rises, falls, t_from: float, ncount: int = NCOUNT) -> float:
+    """Share (percent) of `ncount` whole periods, rising edge to rising edge, starting at the first rising edge at or
+    after t_from, that the signal spends high (rising edge to the next falling edge)."""
+    r = np.asarray(rises, dtype=float)
+    f = np.asarray(falls, dtype=float)
+    r = r[r >= t_from]
+    if r.size < ncount + 1:
+        raise CurvesError(f"duty: {r.size} rising edges after {t_from:.4g} s, {ncount + 1} needed")
+    high = 0.0
+    for k in range(ncount):
+        nxt = f[(f > r[k]) & (f < r[k + 1])]
+        if nxt.size != 1:
+            raise CurvesError(f"duty: {nxt.size} falling edges inside the period from {r[k]:.6g} s (one needed)")
+        high += nxt[0] - r[k]
+    return 100.0 * high / (r[ncount] - r[0])
+
+
+def measure(t, ck, clk_out, vdd: float, nsettle: int = NSETTLE, ncount: int = NCOUNT) -> dict:
+    """{"f_hz", "duty_pct"} of one point from its ck and clk_out waveforms (see the module text)."""
+    th, hy = vdd / 2, 0.1 * vdd
+    rck = edges(t, ck, th, hy, "rising")
+    f = frequency(rck, nsettle, ncount)
+    ro = edges(t, clk_out, th, hy, "rising")
+    fo = edges(t, clk_out, th, hy, "falling")
+    return {"f_hz": f, "duty_pct": duty_pct(ro, fo, rck[nsettle], ncount)}
+
+
+def steps_ok(t, ck, vdd: float, f_hz: float, nsettle: int = NSETTLE, ncount: int = NCOUNT) -> None:
+    """Raise unless every time step inside the counted window is at most a STEPS_PER_CYCLE-th of a cycle."""
+    rck = edges(t, ck, vdd / 2, 0.1 * vdd, "rising")
+    t = np.asarray(t, dtype=float)
+    sel = (t >= rck[nsettle]) & (t <= rck[nsettle + ncount])
+    dt = np.diff(t[sel])
+    if dt.size == 0 or dt.max() > 1.001 / (STEPS_PER_CYCLE * f_hz):
+        raise CurvesError(f"a time step of {dt.max() if dt.size else 0:.4g} s is longer than a "
+                          f"{STEPS_PER_CYCLE}th of the {1 / f_hz:.4g} s cycle")
+
+
+def rough_frequency(t, ck, vdd: float) -> float | None:
+    """Mean frequency over the rising edges after the first one, or None with fewer than three edges."""
+    r = edges(t, ck, vdd / 2, 0.1 * vdd, "rising")
+    if r.size < 3:
+        return None
+    return (r.size - 2) / (r[-1] - r[1])
+
+
+def read_wave(path: Path, columns: list[str]) -> dict:
+    """The columns of an ngspice wrdata file (wr_singlescale, wr_vecnames): {"time": array, name: array}."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as exc:
+        raise CurvesError(f"waveform {path} cannot be read: {exc}") from exc
+    lines = [ln for ln in lines if ln.strip()]
+    if len(lines) < 3:
+        raise CurvesError(f"waveform {path} holds no data")
+    names = lines[0].split()
+    if len(set(names)) != len(names) or names[:1] != ["time"]:
+        raise CurvesError(f"waveform {path}: bad header {names[:6]}")
+    try:
+        rows = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
+    except ValueError as exc:
+        raise CurvesError(f"waveform {path}: a value is not a number ({exc})") from exc
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise CurvesError(f"waveform {path}: rows do not have {len(names)} columns")
+    if not np.all(np.isfinite(rows)):
+        raise CurvesError(f"waveform {path}: a value is not finite")
+    out = {"time": rows[:, 0]}
+    for c in columns:
+        if c not in names:
+            raise CurvesError(f"waveform {path}: no column {c} (has {names})")
+        out[c] = rows[:, names.index(c)]
+    return out
+
+
+# ------------------------------------------------------------------------------------------------ the deck
+
+def _bits(value: int, width: int) -> list[int]:
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def _kit_buf(folder: Path) -> Path:
+    """sky130_fd_sc_hd__buf_2 copied out of the kit's cell netlist (the whole library parses slowly)."""
+    txt = KIT_CELLS.read_text()
+    i = txt.find(".subckt sky130_fd_sc_hd__buf_2 ")
+    if i < 0:
+        raise CurvesError(f"no sky130_fd_sc_hd__buf_2 in {KIT_CELLS}")
+    j = txt.index(".ends", i)
+    out = folder / "kit_buf_2.spice"
+    out.write_text("* copied from the kit's sky130_fd_sc_hd.spice by benches/vco/curves.py\n" + txt[i:j] + ".ends\n")
+    return out
+
+
+def f_guess(band: int, kvco: int, vc: float) -> float:
+    """Frequency guess (Hz) of a point: the tt/27 C table, its gain scaled by (2 + kvco)/4, linear beyond
+    0.6..1.2 V (half the slope below 0.6 V, where the V2I's input device turns off)."""
+    lo, mid, hi = F_TABLE[band]
+    g = (2 + kvco) / 4
+    if vc <= 0.9:
+        f = mid - g * (mid - lo) * min(0.9 - vc, 0.3) / 0.3 - g * 0.5 * (mid - lo) * max(0.6 - vc, 0.0) / 0.3
+    else:
+        f = mid + g * (hi - mid) * (vc - 0.9) / 0.3
+    return max(f, 0.1e9)
+
+
+def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: str, cptrim: int,
+          windows: list[tuple[float, float]]) -> tuple[Path, list[str]]:
+    """The deck for `points`; windows[i] = (lowest, highest) frequency that point i's run is sized for."""
+    codes = {"en": 1}
+    codes.update({f"cptrim{i}": b for i, b in enumerate(_bits(cptrim, 4))})
+    codes.update({f"kvco{i}": 0 for i in range(2)})
+    codes.update({f"band{i}": 0 for i in range(4)})
+    lines = [
+        f"* VCO points {name}: written by benches/vco/curves.py (generated; do not edit)",
+        "* Include",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {_kit_buf(folder)}",
+        f".include {ROOT / 'analog' / 'vco.sp'}",
+        "* Options",
+        ".option method=trap",
+        "* Parameters",
+        f".param vc0={points[0][2]:g}",
+        "* Sources: core (bias + vco), clk_buf, code buffers; codes through 1 kOhm into kit buf_2",
+        f"vcore vdd 0 {vdd:g}",
+        f"vbuf vddb 0 {vdd:g}",
+        f"vlog vddl 0 {vdd:g}",
+    ]
+    for pin, bit in codes.items():
+        lines += [f"vs_{pin} s_{pin} 0 {vdd * bit:g}", f"rs_{pin} s_{pin} a_{pin} 1k",
+                  f"xb_{pin} a_{pin} 0 0 vddl vddl {pin} sky130_fd_sc_hd__buf_2"]
+    lines += [
+        f"vvc vcs 0 {points[0][2]:g}",
+        f"r3 vcs vctrl {R_VCTRL}",
+        f"cvc vctrl 0 {C_VCTRL}",
+        "* DUT",
+        "xbias vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias",
+        "* the pump slices' ib inputs: a diode-connected PMOS each on its own supply",
+        f"vpump vddp 0 {vdd:g}",
+    ]
+    lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+              for c in range(4)]
+    lines += [
+        "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+        f"c_in_ck ck 0 {CK_LOAD}", f"c_w_ck ck 0 {CK_WIRE}",
+        f"c_in_ckb ckb 0 {CKB_LOAD}", f"c_w_ckb ckb 0 {CKB_WIRE}",
+        "xbuf vddb 0 ckb clk_out clk_buf",
+        f"c_out clk_out 0 {CLK_OUT_LOAD}",
+        f".ic v(xvco.xring.a0)=0 v(xvco.xring.b0)={vdd:g}",
+        "* Measures: in Python (benches/vco/curves.py) from the wrdata files",
+        "* Control",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+    ]
+    files = []
+    for i, ((band, kvco, vc), (f_lo, f_hi)) in enumerate(zip(points, windows)):
+        tstop = 1e-9 + (NSETTLE + NCOUNT + 2) / f_lo
+        tmax = 1.0 / (STEPS_PER_CYCLE * f_hi)
+        lines.append(f"echo POINT {i} band {band} kvco {kvco} vctrl {vc:g}")
+        for b, bit in enumerate(_bits(band, 4)):
+            lines.append(f"alter vs_band{b} dc = {vdd * bit:g}")
+        for b, bit in enumerate(_bits(kvco, 2)):
+            lines.append(f"alter vs_kvco{b} dc = {vdd * bit:g}")
+        lines.append(f"alter vvc dc = {vc:g}")
+        fname = f"{name}_p{i}.txt"
+        files.append(fname)
+        lines += [f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}", f"wrdata {fname} v(ck) v(clk_out)", "destroy all"]
+    lines += ["echo POINTS DONE", "quit", ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, files
+
+
+def _run(deck: Path) -> str:
+    init = deck.parent / ".spiceinit"
+    if not init.exists():  # a caller's own .spiceinit stays; the deck sets num_threads itself as well
+        init.write_text("set num_threads=1\n")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    log = deck.with_suffix(".log")
+    log.write_text(proc.stdout)
+    bad = [ln for ln in proc.stdout.splitlines()
+           if re.search(r"(^|\s)(error|Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"[Cc]annot open|[Cc]ould not find|no such (vector|device)", ln) and "Warning" not in ln]
+    if proc.returncode != 0 or bad or "POINTS DONE" not in proc.stdout:
+        tail = "\n".join(bad[:5] or proc.stdout.splitlines()[-10:])
+        raise CurvesError(f"ngspice failed on {deck} (exit {proc.returncode}); see {log}:\n{tail}")
+    return proc.stdout
+
+
+def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
+               points: list[tuple[int, int, float]], name: str, cptrim: int = 8) -> dict:
+    """One ngspice deck in `folder` (named `name`.sp): the VCO (vco_v2i + vco_ring, analog/vco.sp) with its
+    own bias (en = 1, cptrim code), the divider's and phase selector's clock-pin load on ck/ckb, clk_buf into
+    100 fF; vctrl from a DC source through the bench's source resistance; codes through kit buffers. A
+    .control loop runs every (band, kvco, vctrl_v) point (alter of the code and vctrl sources), each a short
+    transient at >= 50 steps a VCO cycle, frequency from a fixed count of rising edges after a fixed count of
+    settling cycles. Returns {(band, kvco, vctrl_v): {"f_hz": float, "duty_pct": float}}. Raises
+    RuntimeError (or a subclass) on a failed run, a missing edge or a missing measure."""
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
+    points = [(int(b), int(k), float(v)) for b, k, v in points]
+    if not points:
+        raise CurvesError("vco_points: no points")
+    for b, k, v in points:
+        if not (0 <= b <= 15 and 0 <= k <= 3 and 0.0 <= v <= vdd):
+            raise CurvesError(f"vco_points: point {(b, k, v)} is out of range")
+    if not 0 <= int(cptrim) <= 15:
+        raise CurvesError(f"vco_points: cptrim {cptrim} is out of range")
+    if len(set(points)) != len(points):
+        raise CurvesError("vco_points: a point is listed twice")
+    for p in (header, netlist):
+        if not p.is_file():
+            raise CurvesError(f"vco_points: {p} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    result = {}
+    scale = 1.0
+    if len(points) > SCOUT_MIN_POINTS:
+        # one point first (its own deck), to scale the guesses to the corner and temperature
+        sp = (SCOUT[0], points[0][1], SCOUT[1])
+        deck, files = _deck(header, netlist, folder, vdd, [sp], name + "_scout", int(cptrim),
+                            [(0.5 * f_guess(*sp), 2.0 * f_guess(*sp))])
+        _run(deck)
+        w = read_wave(folder / files[0], ["v(ck)", "v(clk_out)"])
+        try:
+            r = measure(w["time"], w["v(ck)"], w["v(clk_out)"], vdd)
+            steps_ok(w["time"], w["v(ck)"], vdd, r["f_hz"])
+            scale = r["f_hz"] / f_guess(*sp)
+            if sp in points:
+                result[sp] = r
+        except CurvesError:
+            f_seen = rough_frequency(w["time"], w["v(ck)"], vdd)
+            scale = f_seen / f_guess(*sp) if f_seen else 1.0
+    windows = {p: (GUESS_LOW * scale * f_guess(*p), GUESS_HIGH * scale * f_guess(*p)) for p in points}
+    todo = [p for p in points if p not in result]
+    for attempt, tag in enumerate((name, name + "_again", name + "_last")):
+        deck, files = _deck(header, netlist, folder, vdd, todo, tag, int(cptrim), [windows[p] for p in todo])
+        _run(deck)
+        missed = []
+        for p, fname in zip(todo, files):
+            w = read_wave(folder / fname, ["v(ck)", "v(clk_out)"])
+            try:
+                result[p] = measure(w["time"], w["v(ck)"], w["v(clk_out)"], vdd)
+                steps_ok(w["time"], w["v(ck)"], vdd, result[p]["f_hz"])
+            except CurvesError as exc:
+                if attempt == 2:
+                    raise CurvesError(f"VCO point band {p[0]} kvco {p[1]} vctrl {p[2]:g}: {exc}") from exc
+                f_seen = rough_frequency(w["time"], w["v(ck)"], vdd)
+                windows[p] = (0.9 * f_seen, 1.1 * f_seen) if f_seen else (windows[p][0] / 3, windows[p][1])
+                missed.append(p)
+        if not missed:
+            break
+        todo = missed
+    return {p: {k: float(v) for k, v in result[p].items()} for p in points}

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""vco bench (signoff command bench): band range, band overlap, Kvco of each band and clk_out's duty cycle.
+
+One deck (benches/vco/curves.py): bias + vco (vco_v2i, vco_ring) + clk_buf into 100 fF, ck and ckb loaded by the
+divider's and phase selector's clock pins, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9
+and 1.2 V, at the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C).
+It prints, as `name = number`:
+
+    band_fmin_ghz        band 0 at vctrl 0.6 V
+    band_fmax_ghz        band 15 at vctrl 1.2 V
+    band_overlap_pct     worst adjacent pair B, B+1: (f(B, 1.2 V) - f(B+1, 0.6 V)) / (f(B, 1.2 V) - f(B, 0.6 V))
+    kvco_b<B>_mhz_per_v  least-squares slope of f against vctrl over the three points, band B
+    duty_min_pct, duty_max_pct   clk_out's duty cycle (vdd/2 crossings), worst over bands and the three points
+    f_b<B>_v<mV>_ghz     the table itself
+
+It exits non-zero when the simulation or a measurement fails, or when a band's frequency does not rise with vctrl.
+
+usage (signoff): build/venv/bin/python benches/vco/vco_bench.py
+usage (by hand): build/venv/bin/python benches/vco/vco_bench.py --header H --netlist N --dir D --vdd 1.8
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import curves  # noqa: E402
+
+BANDS = list(range(16))
+VCTRL = (0.6, 0.9, 1.2)
+KVCO = 2          # the logic's reset gain code
+
+
+class BenchError(RuntimeError):
+    """A figure of the bench cannot be computed from its table."""
+
+
+def _check_table(table: dict, bands, vcs) -> None:
+    for b in bands:
+        for v in vcs:
+            if (b, v) not in table:
+                raise BenchError(f"no frequency for band {b} at vctrl {v:g} V")
+            f = table[(b, v)]
+            if not isinstance(f, (int, float)) or isinstance(f, bool) or not math.isfinite(f) or f <= 0:
+                raise BenchError(f"band {b} at vctrl {v:g} V: bad frequency {f!r}")
+        fs = [table[(b, v)] for v in vcs]
+        if any(b2 <= b1 for b1, b2 in zip(fs, fs[1:])):
+            raise BenchError(f"band {b}: frequency does not rise with vctrl ({fs})")
+
+
+def overlap_pct(f_lo_bottom: float, f_lo_top: float, f_hi_bottom: float) -> float:
+    """Overlap of the upper band's range with the lower band's, as a share (percent) of the lower band's span:
+    (f_lo_top - f_hi_bottom) / (f_lo_top - f_lo_bottom). Negative for a gap."""
+    span = f_lo_top - f_lo_bottom
+    if not span > 0:
+        raise BenchError(f"lower band span {span!r} is not positive")
+    return 100.0 * (f_lo_top - f_hi_bottom) / span
+
+
+def worst_overlap(table: dict, bands=BANDS, vcs=VCTRL) -> tuple[float, int]:
+    """Smallest overlap (percent) over adjacent pairs, and the lower band of that pair."""
+    _check_table(table, bands, vcs)
+    lo, hi = vcs[0], vcs[-1]
+    pairs = [(overlap_pct(table[(b, lo)], table[(b, hi)], table[(b + 1, lo)]), b) for b in bands[:-1]]
+    if not pairs:
+        raise BenchError("fewer than two bands")
+    return min(pairs)
+
+
+def slope(x, y) -> float:
+    """Least-squares slope of y against x."""
+    n = len(x)
+    if n < 2 or len(y) != n:
+        raise BenchError("slope needs two or more (x, y) pairs")
+    mx, my = sum(x) / n, sum(y) / n
+    sxx = sum((a - mx) ** 2 for a in x)
+    if sxx <= 0:
+        raise BenchError("slope: the x values are all equal")
+    return sum((a - mx) * (b - my) for a, b in zip(x, y)) / sxx
+
+
+def duty_range(duties) -> tuple[float, float]:
+    """Lowest and highest duty cycle (percent); fails on an empty list or a value outside 0..100."""
+    d = list(duties)
+    if not d:
+        raise BenchError("no duty cycle")
+    for x in d:
+        if not isinstance(x, (int, float)) or isinstance(x, bool) or not math.isfinite(x) or not 0 < x < 100:
+            raise BenchError(f"bad duty cycle {x!r}")
+    return min(d), max(d)
+
+
+def figures(res: dict, bands=BANDS, vcs=VCTRL, kvco: int = KVCO) -> dict:
+    """All printed figures from vco_points' result {(band, kvco, vctrl): {"f_hz", "duty_pct"}}."""
+    table, duties = {}, []
+    for b in bands:
+        for v in vcs:
+            p = res.get((b, kvco, v))
+            if p is None or "f_hz" not in p or "duty_pct" not in p:
+                raise BenchError(f"no result for band {b}, kvco {kvco}, vctrl {v:g} V")
+            table[(b, v)] = p["f_hz"]
+            duties.append(p["duty_pct"])
+    ov, _ = worst_overlap(table, bands, vcs)
+    out = {"band_fmin_ghz": table[(bands[0], vcs[0])] / 1e9,
+           "band_fmax_ghz": table[(bands[-1], vcs[-1])] / 1e9,
+           "band_overlap_pct": ov}
+    for b in bands:
+        out[f"kvco_b{b}_mhz_per_v"] = slope(list(vcs), [table[(b, v)] for v in vcs]) / 1e6
+    out["duty_min_pct"], out["duty_max_pct"] = duty_range(duties)
+    for b in bands:
+        for v in vcs:
+            out[f"f_b{b}_v{round(v * 1000)}_ghz"] = table[(b, v)] / 1e9
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or "nan"))
+    a = ap.parse_args(argv)
+    if not (a.header and a.netlist and a.dir) or not math.isfinite(a.vdd):
+        sys.stderr.write("vco_bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD "
+                         "(or --header, --netlist, --dir, --vdd) are needed\n")
+        return 2
+    points = [(b, KVCO, v) for b in BANDS for v in VCTRL]
+    try:
+        res = curves.vco_points(Path(a.header), Path(a.netlist), Path(a.dir), a.vdd, points, "vco_bands")
+        figs = figures(res)
+    except (RuntimeError, BenchError) as exc:
+        sys.stderr.write(f"vco_bench: {exc}\n")
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.4f}")
+    plot_tuning(res, Path(a.dir) / "tuning.png", os.environ.get("SIGNOFF_CORNER", "?"),
+                os.environ.get("SIGNOFF_TEMP", "?"))
+    return 0
+
+
+def plot_tuning(res: dict, path: Path, corner: str, temp: str, bands=BANDS, vcs=VCTRL, kvco: int = KVCO) -> None:
+    """The tuning curves of the table (every band at the three control voltages) as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.6, 4.0), dpi=90)
+    for b in bands:
+        ax.plot(vcs, [res[(b, kvco, v)]["f_hz"] / 1e9 for v in vcs], marker=".", lw=0.8)
+    ax.axhspan(0.800, 1.067, color="grey", alpha=0.15, lw=0)
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("f (GHz)")
+    ax.set_title(f"ustapll VCO, bands 0..15, gain code {kvco}, {corner} {temp} C (schematic; shaded: "
+                 "0.800..1.067 GHz)", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

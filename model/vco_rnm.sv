@@ -1,0 +1,145 @@
+// vco_rnm -- real-number model of the oscillator (analog/vco.sp: vco_v2i + vco_ring).
+//
+// Ports (analog/vco.sp: vdd vss vctrl ib_v2i kvco0 kvco1 band0..3 ck ckb): vctrl_v the control voltage;
+// ib_v2i_rel the bias's V2I reference current over its value in the measurement (bias_rnm: 1 with
+// en = 1, 0 with en = 0; the ring stops at 0); kvco, band the codes; ck, ckb the outputs.
+//
+// Frequency (the measured curves of the parameter file, monotone cubic in vctrl, rnm_pkg::pchip):
+//     f(v) = f_band[band](v) + f_gain[kvco](v) - f_gain[vco_kvco_code](v)
+// f_band: band 0..15 at the gain code vco_kvco_code; f_gain: the four gain codes at vco_gain_band. The
+// gain code scales the V2I's control current and leaves the band current alone, so its effect is taken
+// as the change it makes at the gain band, added to the band's curve. With a parameter file that holds
+// no VCO curves (the loop's subset), the plusargs vco_f0_hz, vco_v0_v and vco_kvco_hz_per_v give the
+// straight line f(v) = f0 + kvco (v - v0) at the bench's band.
+// Phase (cycles): phase += f(vctrl) dt, integrated over steps of at most StepS with the control
+// voltage and the codes read at each step; an edge is placed where the phase crosses 0.5 (ck falls)
+// or 1 (ck rises) at the present frequency, so edge times carry no step error. A stopped ring (bias
+// off) starts at the instant its bias comes on.
+// Assertions: vctrl within the measured curves' range (outside it the curve's end value is used); the
+// frequency is positive.
+`timescale 1ns / 1fs
+
+module vco_rnm #(
+    parameter real StepS = 100e-12
+) (
+    input  real        vctrl_v,
+    input  real        ib_v2i_rel,
+    input  logic [1:0] kvco,
+    input  logic [3:0] band,
+    output logic       ck,
+    output logic       ckb
+);
+  import rnm_pkg::*;
+
+  bit  curves;                 // 1: band and gain curves from the file; 0: straight line
+  real vv[];                   // vctrl axis
+  real fb[16][];               // band curves at the reference gain code
+  real fk[4][];                // gain-code curves at the gain band
+  int  kvco_code, gain_band;
+  real f0_hz, v0_v, kvco_hz_per_v;
+
+  real phase_cyc;              // phase within the cycle, 0..1 (ck rises at 1)
+  real t_phase_s;              // time of phase_cyc
+  real f_now_hz;               // frequency in force since t_phase_s
+  longint unsigned n_cyc;      // rising edges so far
+
+  function automatic real freq_hz(real v, int b, int k);
+    if (!curves) return f0_hz + kvco_hz_per_v * (v - v0_v);
+    return pchip(v, vv, fb[b]) + pchip(v, vv, fk[k]) - pchip(v, vv, fk[kvco_code]);
+  endfunction
+
+  // Local gain df/dv (Hz/V) at v for the codes, by a central difference over the curves.
+  function automatic real kvco_at(real v, int b, int k);
+    real dv = 1e-3;
+    return (freq_hz(v + dv, b, k) - freq_hz(v - dv, b, k)) / (2.0 * dv);
+  endfunction
+
+  // The oscillator's phase (cycles since time 0, rising edges counted) at time t_s >= the last step.
+  function automatic real phase_at(real t_s);
+    return real'(n_cyc) + phase_cyc + f_now_hz * (t_s - t_phase_s);
+  endfunction
+
+  // Initial phase (the bench's, at time 0): a rising edge of ck falls at t_edge_s.
+  function automatic void set_edge_at(real t_edge_s, real f_hz);
+    real p = -t_edge_s * f_hz;
+    phase_cyc = p - $floor(p);
+    if (phase_cyc >= 1.0) phase_cyc = 0.0;
+  endfunction
+
+  function automatic real present_freq();
+    real f;
+    real vmin, vmax;
+    if (ib_v2i_rel <= 0.0) return 0.0;
+    if (curves) begin
+      vmin = vv[0]; vmax = vv[vv.size()-1];
+      if (bad(vctrl_v >= vmin && vctrl_v <= vmax)) fail("vco",
+            $sformatf("vctrl %.4f V outside the measured curves (%.3f..%.3f V)", vctrl_v, vmin, vmax));
+    end
+    f = freq_hz(vctrl_v, int'(band), int'(kvco)) * ib_v2i_rel;
+    if (bad(f > 0.0)) fail("vco", $sformatf("frequency %.4g Hz is not positive", f));
+    return (f > 0.0) ? f : 0.0;
+  endfunction
+
+  initial begin
+    int nv;
+    curves = has("vco_nv");
+    if (curves) begin
+      nv = get_int("vco_nv");
+      kvco_code = get_int("vco_kvco_code");
+      gain_band = get_int("vco_gain_band");
+      vv = table_of("vco_vctrl_v_", nv);
+      for (int b = 0; b < 16; b++) fb[b] = table_of($sformatf("vco_f_hz_b%0d_", b), nv);
+      for (int k = 0; k < 4; k++) fk[k] = table_of($sformatf("vco_f_hz_k%0d_", k), nv);
+    end else begin
+      if (!(plus_given("vco_f0_hz") && plus_given("vco_v0_v") && plus_given("vco_kvco_hz_per_v")))
+        $fatal(1, "vco_rnm: the parameter file has no VCO curves and the plusargs vco_f0_hz, vco_v0_v, vco_kvco_hz_per_v are not all given");
+      f0_hz = plus_real("vco_f0_hz", 0.0);
+      v0_v = plus_real("vco_v0_v", 0.0);
+      kvco_hz_per_v = plus_real("vco_kvco_hz_per_v", 0.0);
+      if (!(f0_hz > 0.0 && kvco_hz_per_v > 0.0)) $fatal(1, "vco_rnm: vco_f0_hz and vco_kvco_hz_per_v must be positive");
+    end
+    phase_cyc = 0.0;
+    t_phase_s = 0.0;
+    f_now_hz = 0.0;
+    n_cyc = 0;
+    ck = 1'b0;
+    ckb = 1'b1;
+  end
+
+  // phase += f dt; the edge where the phase reaches the next threshold (0.5: ck falls, 1: ck rises),
+  // planned from the present frequency; the control voltage and the codes are read again after at
+  // most StepS. A stopped ring (bias off) waits for its bias or codes to change.
+  initial begin
+    real f, target, dt_edge, elapsed;
+    #(2e-6);
+    t_phase_s = `RNM_NOW_S;
+    forever begin
+      f = present_freq();
+      f_now_hz = f;
+      t_phase_s = `RNM_NOW_S;
+      if (f <= 0.0) begin
+        @(band or kvco or ib_v2i_rel);
+      end else begin
+        target = (phase_cyc < 0.5) ? 0.5 : 1.0;
+        dt_edge = (target - phase_cyc) / f;
+        if (dt_edge <= StepS) begin
+          #(dt_edge * 1e9);
+          if (target == 1.0) begin
+            phase_cyc = 0.0;
+            n_cyc++;
+            ck = 1'b1; ckb = 1'b0;
+          end else begin
+            phase_cyc = 0.5;
+            ck = 1'b0; ckb = 1'b1;
+          end
+        end else begin
+          #(StepS * 1e9);
+          elapsed = `RNM_NOW_S - t_phase_s;
+          phase_cyc += f * elapsed;
+          if (phase_cyc > target) phase_cyc = target;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,235 @@
+"""The model's parameter file: one `key = value` a line, written by the model's measurement
+(benches/model/measure.py) from block simulations at one corner, read by the real-number model.
+
+Format: plain text; `#` starts a comment (a whole line or the rest of one); every other non-blank line is
+`key = value`. Values are numbers in SI units (the unit is in the key's name), except `corner` and `source`,
+which are words. Keys (N, M, P are counts written in the file itself):
+
+    corner, source, vdd_v, temp_c, f_ref_hz
+    vco_kvco_code                      the gain code of the band curves (the logic's reset gain code)
+    vco_nv, vco_vctrl_v_0..N-1         the control voltages of every VCO curve: rising, covering 0.3..1.5 V
+    vco_f_hz_b<B>_<i>                  band B = 0..15 at vco_kvco_code, control voltage i
+    vco_gain_band                      the band at which the four gain codes are measured
+    vco_f_hz_k<K>_<i>                  gain code K = 0..3 at vco_gain_band, control voltage i
+    pump_nv, pump_vout_v_0..M-1        output voltages of the pump currents, rising
+    pump_i_up_a_c<C>_<j>               one slice's UP current sourced into cp (> 0), cptrim C = 0..15, voltage j
+    pump_i_dn_a_c<C>_<j>               one slice's DN current sunk from cp (magnitude, > 0), same
+    pfd_reset_delay_s                  UP/DN overlap of one PFD slice with its pump at zero offset (> 0)
+    pfd_noff, pfd_offset_s_0..P-1      channel edge minus reference edge: rising, covering -1.5..+1.5 ns
+    pfd_charge_c_<i>                   net charge of one PFD + pump slice into cp per reference cycle
+    lpf_r1_ohm, lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f    the loop filter at the corner (> 0)
+    preset_v_c1, preset_v_c2, preset_v_c4                   cp held by each one-hot preset code
+    lead_delay_s, ch_delay_s           ck rising -> lead rising, ck rising -> channel rising (> 0)
+
+A file of subset "loop" (what the transistor loop's comparison needs) holds every key but the VCO curves
+(vco_*), and the pump at cptrim 8 only. `read` fails (ParamFileError) on a missing key, a value that is not a
+number (or not a whole number where a count or code is meant), a non-rising or short axis, a duplicate key, an
+unknown key, an unparsed line, and a current, delay or filter element that is not positive.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+WORD_KEYS = ("corner", "source")
+SOURCES = ("schematic", "extracted")
+CORNERS = ("tt", "ss", "ff")
+N_BANDS = 16
+N_KVCO = 4
+N_CPTRIM = 16
+LOOP_CPTRIM = 8
+PRESET_CODES = (1, 2, 4)
+# Ranges that the axes must cover (I2): control voltage 0.3..1.5 V; PFD offset -1.5..+1.5 ns. A measured
+# offset axis lands within a few ps of its request, hence the 20 ps of slack on the offset ends.
+VCTRL_COVER = (0.3, 1.5)
+OFFSET_COVER = (-1.5e-9 + 20e-12, 1.5e-9 - 20e-12)
+COUNT_KEYS = ("vco_nv", "pump_nv", "pfd_noff", "vco_kvco_code", "vco_gain_band")
+SUBSETS = ("all", "loop")
+
+
+class ParamFileError(ValueError):
+    """The parameter file is missing, unreadable, incomplete or inconsistent."""
+
+
+def _fmt(value) -> str:
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (int,)) and not isinstance(value, bool):
+        return str(value)
+    return f"{float(value):.9g}"
+
+
+def _scalar_keys(subset: str) -> list[str]:
+    keys = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz"]
+    if subset == "all":
+        keys += ["vco_kvco_code", "vco_nv", "vco_gain_band"]
+    keys += ["pump_nv", "pfd_reset_delay_s", "pfd_noff",
+             "lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f"]
+    keys += [f"preset_v_c{c}" for c in PRESET_CODES]
+    keys += ["lead_delay_s", "ch_delay_s"]
+    return keys
+
+
+def expected_keys(values: dict, subset: str = "all") -> list[str]:
+    """Every key a file of this subset must hold, in the order `write` puts them, given its counts (vco_nv,
+    pump_nv, pfd_noff) as read from `values`."""
+    if subset not in SUBSETS:
+        raise ParamFileError(f"unknown subset {subset!r} (known: {SUBSETS})")
+    keys = _scalar_keys(subset)
+    counts = {}
+    for k in ("vco_nv", "pump_nv", "pfd_noff") if subset == "all" else ("pump_nv", "pfd_noff"):
+        if k not in values:
+            raise ParamFileError(f"missing key {k}")
+        counts[k] = _count(k, values[k])
+    out = list(keys)
+    if subset == "all":
+        nv = counts["vco_nv"]
+        out += [f"vco_vctrl_v_{i}" for i in range(nv)]
+        out += [f"vco_f_hz_b{b}_{i}" for b in range(N_BANDS) for i in range(nv)]
+        out += [f"vco_f_hz_k{k}_{i}" for k in range(N_KVCO) for i in range(nv)]
+    npv = counts["pump_nv"]
+    out += [f"pump_vout_v_{j}" for j in range(npv)]
+    codes = range(N_CPTRIM) if subset == "all" else (LOOP_CPTRIM,)
+    for c in codes:
+        out += [f"pump_i_up_a_c{c}_{j}" for j in range(npv)]
+        out += [f"pump_i_dn_a_c{c}_{j}" for j in range(npv)]
+    nof = counts["pfd_noff"]
+    out += [f"pfd_offset_s_{i}" for i in range(nof)]
+    out += [f"pfd_charge_c_{i}" for i in range(nof)]
+    return out
+
+
+def _count(key: str, value) -> int:
+    if isinstance(value, str):
+        raise ParamFileError(f"{key} = {value!r} is not a number")
+    v = float(value)
+    if not math.isfinite(v) or v != int(v) or v < 0:
+        raise ParamFileError(f"{key} = {value!r} is not a whole number")
+    return int(v)
+
+
+def _positive(key: str) -> bool:
+    return (key.startswith(("pump_i_", "lpf_")) or key in ("pfd_reset_delay_s", "lead_delay_s", "ch_delay_s",
+                                                            "f_ref_hz", "vdd_v")
+            or key.startswith("vco_f_hz_"))
+
+
+def _axis(values: dict, stem: str, n: int) -> list[float]:
+    return [values[f"{stem}{i}"] for i in range(n)]
+
+
+def check(values: dict, subset: str = "all") -> dict:
+    """Check a parameter set (as `read` returns it or `write` takes it); return it with counts as ints.
+    Raises ParamFileError on the first fault found."""
+    keys = expected_keys(values, subset)
+    missing = [k for k in keys if k not in values]
+    if missing:
+        raise ParamFileError(f"missing key(s): {', '.join(missing[:8])}{' ...' if len(missing) > 8 else ''}")
+    extra = sorted(set(values) - set(keys))
+    if extra:
+        raise ParamFileError(f"unknown key(s) for subset {subset!r}: {', '.join(extra[:8])}")
+    out = {}
+    for k in keys:
+        v = values[k]
+        if k in WORD_KEYS:
+            if not isinstance(v, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", v):
+                raise ParamFileError(f"{k} = {v!r} is not a word")
+            out[k] = v
+            continue
+        if isinstance(v, str) or isinstance(v, bool):
+            raise ParamFileError(f"{k} = {v!r} is not a number")
+        try:
+            f = float(v)
+        except (TypeError, ValueError):
+            raise ParamFileError(f"{k} = {v!r} is not a number") from None
+        if not math.isfinite(f):
+            raise ParamFileError(f"{k} = {v!r} is not a finite number")
+        if k in COUNT_KEYS:
+            out[k] = _count(k, f)
+        else:
+            out[k] = f
+            if _positive(k) and not f > 0:
+                raise ParamFileError(f"{k} = {v!r} must be positive")
+    if out["corner"] not in CORNERS:
+        raise ParamFileError(f"corner = {out['corner']!r} is not one of {CORNERS}")
+    if out["source"] not in SOURCES:
+        raise ParamFileError(f"source = {out['source']!r} is not one of {SOURCES}")
+    if subset == "all":
+        if not 0 <= out["vco_kvco_code"] < N_KVCO:
+            raise ParamFileError(f"vco_kvco_code = {out['vco_kvco_code']} is outside 0..{N_KVCO - 1}")
+        if not 0 <= out["vco_gain_band"] < N_BANDS:
+            raise ParamFileError(f"vco_gain_band = {out['vco_gain_band']} is outside 0..{N_BANDS - 1}")
+        _rising(out, "vco_vctrl_v_", out["vco_nv"], VCTRL_COVER, "V")
+    if out["pump_nv"] < 1:
+        raise ParamFileError("pump_nv must be at least 1")
+    _rising(out, "pump_vout_v_", out["pump_nv"], None, "V")
+    _rising(out, "pfd_offset_s_", out["pfd_noff"], OFFSET_COVER, "s")
+    return out
+
+
+def _rising(values: dict, stem: str, n: int, cover: tuple[float, float] | None, unit: str) -> None:
+    if n < 2 and cover is not None:
+        raise ParamFileError(f"the axis {stem}* has {n} point(s); at least 2 are needed")
+    ax = _axis(values, stem, n)
+    for i in range(1, n):
+        if not ax[i] > ax[i - 1]:
+            raise ParamFileError(f"the axis {stem}* is not rising at point {i}: {ax[i - 1]:g} then {ax[i]:g} {unit}")
+    if cover is not None and (ax[0] > cover[0] or ax[-1] < cover[1]):
+        raise ParamFileError(f"the axis {stem}* ({ax[0]:g}..{ax[-1]:g} {unit}) does not cover "
+                             f"{cover[0]:g}..{cover[1]:g} {unit}")
+
+
+def write(path: Path, values: dict, subset: str = "all", comments: list[str] | tuple[str, ...] = ()) -> Path:
+    """Check `values` and write them to `path` in I2's order, `comments` as `#` lines at the top."""
+    path = Path(path)
+    vals = check(values, subset)
+    lines = [f"# {c}" if c else "#" for c in comments]
+    lines.append(f"# subset = {subset} (a comment: the reader is told the subset by its caller)")
+    for k in expected_keys(vals, subset):
+        lines.append(f"{k} = {_fmt(vals[k])}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+_LINE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse(text: str, where: str = "parameter file") -> dict:
+    """Parse `key = value` lines (no checks beyond the syntax and duplicates)."""
+    values: dict = {}
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0]
+        if not line.strip():
+            continue
+        m = _LINE.match(line)
+        if not m:
+            raise ParamFileError(f"{where}:{n}: not a `key = value` line: {raw.strip()!r}")
+        key, val = m.groups()
+        if key in values:
+            raise ParamFileError(f"{where}:{n}: duplicate key {key}")
+        if key in WORD_KEYS:
+            values[key] = val
+            continue
+        try:
+            f = float(val)
+        except ValueError:
+            raise ParamFileError(f"{where}:{n}: {key} = {val!r} is not a number") from None
+        values[key] = f
+    return values
+
+
+def read(path: Path, subset: str = "all") -> dict:
+    """Read and check a parameter file. Counts and codes come back as int, other numbers as float, corner and
+    source as str."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise ParamFileError(f"cannot read {path}: {e}") from None
+    return check(parse(text, str(path)), subset)
+
+
+def curve(values: dict, stem: str, n: int) -> list[float]:
+    """Values `stem`0 .. `stem`(n-1), e.g. curve(p, 'vco_f_hz_b5_', p['vco_nv'])."""
+    return _axis(values, stem, n)

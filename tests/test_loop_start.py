@@ -1,0 +1,449 @@
+"""Tests of the loop bench's start rules (benches/loop/startpoint.py): the band, the control voltage, the initial
+state, the first channel and reference edges, the reference's pwl, the pump current, the effective start and the
+run's cycle count through the linear loop (budget/phase_step.py). Pure Python: no simulation is run."""
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "budget"))
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+sp = _load("loop_startpoint", ROOT / "benches" / "loop" / "startpoint.py")
+ps = sp.phase_step
+NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+
+
+# ---------------------------------------------------------------- pick_band
+
+
+def test_pick_band_nearest_in_both_orders():
+    f = {4: 880e6, 5: 927e6, 6: 934e6, 7: 990e6}
+    assert sp.pick_band(f, 930e6) == 5
+    assert sp.pick_band(dict(reversed(list(f.items()))), 930e6) == 5
+    # the nearer band above the target wins over one below it
+    assert sp.pick_band({5: 925e6, 6: 932e6}, 930e6) == 6
+    assert sp.pick_band({6: 932e6, 5: 925e6}, 930e6) == 6
+
+
+def test_pick_band_tie_takes_the_lower_band_in_both_orders():
+    assert sp.pick_band({6: 928e6, 7: 932e6}, 930e6) == 6
+    assert sp.pick_band({7: 928e6, 6: 932e6}, 930e6) == 6
+
+
+@pytest.mark.parametrize("bad", [{}, {5: 0.0, 6: 931e6}, {5: float("nan")}, {5: -930e6}, {5: float("inf")}])
+def test_pick_band_fails_on_no_band_or_a_bad_frequency(bad):
+    with pytest.raises(sp.StartError):
+        sp.pick_band(bad, 930e6)
+
+
+# ---------------------------------------------------------------- vctrl_at
+
+V = (0.6, 0.75, 0.9, 1.05, 1.2)
+F = (850e6, 880e6, 915e6, 955e6, 1000e6)      # segments of 30, 35, 40 and 45 MHz
+
+
+def test_vctrl_at_interpolates_between_the_points_around_the_target():
+    vc, k = sp.vctrl_at(V, F, 930e6)
+    assert k == pytest.approx(40e6 / 0.15, rel=1e-12)           # the 915..955 MHz segment
+    assert vc == pytest.approx(0.95625, abs=1e-12)              # 0.9 V + 15 MHz / (40 MHz / 0.15 V)
+    vc, k = sp.vctrl_at(V, F, 870e6)
+    assert k == pytest.approx(30e6 / 0.15, rel=1e-12)
+    assert vc == pytest.approx(0.6 + 20e6 / (30e6 / 0.15), abs=1e-12)   # 0.7 V
+    # a target on a point takes the segment above it
+    vc, k = sp.vctrl_at(V, F, 915e6)
+    assert vc == pytest.approx(0.9, abs=1e-12) and k == pytest.approx(40e6 / 0.15, rel=1e-12)
+    vc, k = sp.vctrl_at(V, F, 1000e6)                            # the last point: the last segment
+    assert vc == pytest.approx(1.2, abs=1e-12) and k == pytest.approx(45e6 / 0.15, rel=1e-12)
+
+
+@pytest.mark.parametrize("v, f, target", [
+    (V, F, 840e6),                                               # below the curve
+    (V, F, 1010e6),                                              # above it
+    (V, (850e6, 880e6, 870e6, 960e6, 1000e6), 930e6),            # the curve falls between two points
+    ((0.6, 0.9, 0.9, 1.05, 1.2), F, 930e6),                      # vctrl does not rise
+    (V[:4], F, 930e6),                                           # lengths differ
+    (V[:1], F[:1], 850e6),                                       # one point
+    ((0.6, 0.75, 0.9, 1.05, float("nan")), F, 930e6),
+    ((0.9, 1.05, 1.2, 1.35, 1.5), F, 990e6),                     # 930 MHz... at 1.425 V: outside 0.6..1.2 V
+    ((0.3, 0.45, 0.6, 0.75, 0.9), F, 860e6),                     # at 0.35 V: outside the window
+])
+def test_vctrl_at_fails(v, f, target):
+    with pytest.raises(sp.StartError):
+        sp.vctrl_at(v, f, target)
+
+
+# ---------------------------------------------------------------- state_ic
+
+
+def test_state_ic_known_state():
+    ic = sp.state_ic(VDD, 0.93)
+    for node in ("xcore.cp", "xcore.xlpf.n1", "vctrl"):
+        assert ic[node] == 0.93
+    assert ic["xcore.xvco.xring.a0"] == 0.0
+    # the divider's ratio register at 9 = 0b1001: p0 high, p1 and p2 low, r3 high (and its complement low)
+    assert (ic["xcore.xmmd.p0"], ic["xcore.xmmd.p1"], ic["xcore.xmmd.p2"]) == (VDD, 0.0, 0.0)
+    assert (ic["xcore.xmmd.r3q"], ic["xcore.xmmd.r3n"]) == (VDD, 0.0)
+    assert ic["xcore.div"] == 0.0
+    for cell in ("xc1", "xc2", "xc3"):
+        assert ic[f"xcore.xmmd.{cell}.qb"] == VDD and ic[f"xcore.xmmd.{cell}.mb"] == VDD
+    for node in ("f1", "f2", "f3", "mo1", "mo3"):
+        assert ic[f"xcore.xmmd.{node}"] == 0.0
+    assert (ic["lead"], ic["xcore.xsel.leadb"], ic["xcore.xsel.lag"]) == (0.0, VDD, 0.0)
+
+
+@pytest.mark.parametrize("i", range(4))
+def test_state_ic_every_slice_idle_and_every_channel_low(i):
+    ic = sp.state_ic(VDD, 0.93)
+    assert (ic[f"xcore.up{i}"], ic[f"xcore.upb{i}"]) == (0.0, VDD)
+    assert (ic[f"xcore.dn{i}"], ic[f"xcore.dnb{i}"]) == (0.0, VDD)
+    # the PFD's state: the reference half disarmed (xu low, yu high: the reference starts high), the feedback half
+    # armed (xd high, yd high); q = inv(y) low, t follows y, the reset NAND's output high and its inverse low
+    pfd = {n: ic[f"xcore.xpfd{i}.{n}"] for n in ("xu", "yu", "qu", "tu", "xd", "yd", "qd", "td", "rn", "rst")}
+    assert pfd == {"xu": 0.0, "yu": VDD, "qu": 0.0, "tu": VDD, "xd": VDD, "yd": VDD, "qd": 0.0, "td": VDD,
+                   "rn": VDD, "rst": 0.0}
+    assert (ic[f"xcore.ch{i}"], ic[f"xcore.xsel.chb{i}"]) == (0.0, VDD)
+
+
+def test_state_ic_reads_vdd_and_vctrl():
+    ic = sp.state_ic(1.62, 0.81)
+    assert ic["vctrl"] == 0.81 and ic["xcore.upb0"] == 1.62 and ic["xcore.xmmd.p0"] == 1.62
+    assert all(v in (0.0, 1.62, 0.81) for v in ic.values())
+
+
+def _netlist():
+    """Subcircuits of analog/*.sp and the loop deck's top level: name -> (ports, nodes, instances)."""
+    def cards(text):
+        out = []
+        for line in text.splitlines():
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and out:
+                out[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                out.append(line)
+        return out
+
+    subckts = {}
+
+    def element(body, card):
+        tok = card.split()
+        kind = tok[0][0].lower()
+        if kind == "x":
+            k = next((j for j, t in enumerate(tok) if "=" in t), len(tok))
+            body[2][tok[0].lower()] = tok[k - 1].lower()
+            body[1].update(t.lower() for t in tok[1:k - 1])
+        elif kind in "mcrvilqdb":
+            body[1].update(t.lower() for t in tok[1:3 if kind in "crvil" else 5])
+
+    for path in sorted((ROOT / "analog").glob("*.sp")):
+        current = None
+        for card in cards(path.read_text()):
+            tok = card.split()
+            if tok[0].lower() == ".subckt":
+                current = (set(t.lower() for t in tok[2:]), set(), {})
+                subckts[tok[1].lower()] = current
+            elif tok[0].lower() == ".ends":
+                current = None
+            elif current is not None and not tok[0].startswith("."):
+                element(current, card)
+    top = (set(), set(), {})
+    for card in cards((ROOT / "benches" / "loop" / "loop.sp").read_text()):
+        if not card.startswith("."):
+            element(top, card)
+    return subckts, top
+
+
+def _resolve(name, subckts, top):
+    """True if `name` (an .ic node: instance path, then a node) is a node that ngspice names so: a top-level
+    node, or an internal (non-port) node of the subcircuit the path leads to."""
+    *path, node = name.lower().split(".")
+    ports, nodes, inst = top
+    for p in path:
+        if p not in inst or inst[p] not in subckts:
+            return False
+        ports, nodes, inst = subckts[inst[p]]
+    return node in nodes and (not path or node not in ports)
+
+
+def test_state_ic_names_nodes_of_the_loop_deck():
+    subckts, top = _netlist()
+    assert _resolve("xcore.xpfd0.yu", subckts, top) and not _resolve("xcore.xpfd0.up", subckts, top)
+    assert not _resolve("xcore.xpfd4.yu", subckts, top)
+    missing = [n for n in sp.state_ic(VDD, 0.93) if not _resolve(n, subckts, top)]
+    assert missing == []
+
+
+@pytest.mark.parametrize("vdd, vctrl", [(0.0, 0.9), (1.8, 0.0), (1.8, 1.8), (1.8, -0.1), (float("nan"), 0.9)])
+def test_state_ic_fails_on_bad_levels(vdd, vctrl):
+    with pytest.raises(sp.StartError):
+        sp.state_ic(vdd, vctrl)
+
+
+# ---------------------------------------------------------------- first channel edge and reference edge
+
+
+def test_first_channel_edge_is_the_mean_of_the_four_first_edges():
+    chans = [np.array([10.00, 20.7]) * NS, np.array([10.01, 20.8]) * NS, np.array([10.02, 21.9]) * NS,
+             np.array([10.03, 20.0 + 0.9]) * NS]
+    assert sp.first_channel_edge(chans) == pytest.approx(10.015 * NS, abs=1e-15)
+    assert sp.first_channel_edge(chans[::-1]) == pytest.approx(10.015 * NS, abs=1e-15)
+
+
+def test_first_channel_edge_fails():
+    good = [np.array([10.0 * NS])] * 3
+    with pytest.raises(sp.StartError):
+        sp.first_channel_edge(good + [np.array([])])              # a channel with no edge
+    with pytest.raises(sp.StartError):
+        sp.first_channel_edge(good + [np.array([10.06 * NS])])     # 60 ps apart
+    with pytest.raises(sp.StartError):
+        sp.first_channel_edge([np.array([10.06 * NS])] + good)     # the same, the other order
+    with pytest.raises(sp.StartError):
+        sp.first_channel_edge([])
+
+
+def test_first_reference_edge_channels_late_puts_the_reference_earlier():
+    # start error = channel edge - reference edge: +1.25 ns (channels late) puts the reference 1.25 ns before
+    assert sp.first_reference_edge(10.0 * NS, 1.25 * NS) == pytest.approx(8.75 * NS, abs=1e-15)
+    assert sp.first_reference_edge(10.0 * NS, -1.25 * NS) == pytest.approx(11.25 * NS, abs=1e-15)
+    assert sp.first_reference_edge(4.0 * NS, 1.5 * NS) == pytest.approx(2.5 * NS, abs=1e-15)   # the earliest
+
+
+@pytest.mark.parametrize("t_ch, err", [(10.0 * NS, 5.0 * NS), (12.0 * NS, -5.2 * NS), (3.0 * NS, 1.25 * NS),
+                                       (10.0 * NS, float("nan"))])
+def test_first_reference_edge_fails(t_ch, err):
+    with pytest.raises(sp.StartError):
+        sp.first_reference_edge(t_ch, err)
+
+
+# ---------------------------------------------------------------- reference_pwl
+
+
+def pwl_points(text):
+    assert text.startswith("pwl(") and text.endswith(")")
+    vals = [float(x) for x in text[4:-1].split()]
+    assert len(vals) % 2 == 0
+    return list(zip(vals[0::2], vals[1::2]))
+
+
+def crossings(pts, level, falling):
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if (v0 > level >= v1) if falling else (v0 < level <= v1):
+            out.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return out
+
+
+def test_reference_pwl_source_falls_at_each_rising_edge_of_ref():
+    # the kit inverter turns the source over: ref rises where the source falls, at t_ref0 + k T
+    t_ref0, cycles = 8.75 * NS, 12
+    pts = pwl_points(sp.reference_pwl(VDD, t_ref0, cycles))
+    assert pts[0] == (0.0, 0.0)                                   # the source starts low: ref starts high
+    times = [t for t, _ in pts]
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    assert {v for _, v in pts} == {0.0, VDD}
+    falls = crossings(pts, VDD / 2, True)
+    rises = crossings(pts, VDD / 2, False)
+    assert len(falls) == cycles + 1 and len(rises) == cycles + 1
+    np.testing.assert_allclose(falls, t_ref0 + sp.T_REF * np.arange(cycles + 1), atol=1e-16)
+    # ref falls first at 1.5 ns (after the reset release), then half a period before each rising edge
+    assert rises[0] == pytest.approx(1.5 * NS, abs=1e-16)
+    np.testing.assert_allclose(rises[1:], t_ref0 - 5 * NS + sp.T_REF * np.arange(1, cycles + 1), atol=1e-16)
+    # 100 ps edges
+    assert falls[0] - [t for t, v in pts if t < falls[0]][-1] == pytest.approx(50 * PS, abs=1e-16)
+
+
+def test_reference_pwl_first_low_time_after_the_reset_release():
+    # a first rising edge of ref at 3 ns: ref falls at 1.5 ns (not at -2 ns) and stays low 1.5 ns; later cycles
+    # are half a period low
+    pts = pwl_points(sp.reference_pwl(VDD, 3.0 * NS, 3))
+    np.testing.assert_allclose(crossings(pts, VDD / 2, False), [1.5 * NS, 8.0 * NS, 18.0 * NS, 28.0 * NS],
+                               atol=1e-16)
+    np.testing.assert_allclose(crossings(pts, VDD / 2, True), [3.0 * NS, 13.0 * NS, 23.0 * NS, 33.0 * NS],
+                               atol=1e-16)
+
+
+def test_held_reference_falls_once_at_the_same_time_as_in_the_main_run():
+    held = pwl_points(sp.held_reference_pwl(VDD))
+    main = pwl_points(sp.reference_pwl(VDD, 8.75 * NS, 3))
+    assert held[0] == (0.0, 0.0) and held[-1][1] == VDD            # the source ends high: ref held low
+    assert crossings(held, VDD / 2, True) == []
+    assert crossings(held, VDD / 2, False) == pytest.approx([1.5 * NS], abs=1e-16)
+    assert crossings(main, VDD / 2, False)[0] == pytest.approx(crossings(held, VDD / 2, False)[0], abs=1e-16)
+
+
+@pytest.mark.parametrize("t_ref0, cycles", [(8.75 * NS, 0), (2.4 * NS, 10), (float("nan"), 10)])
+def test_reference_pwl_fails(t_ref0, cycles):
+    with pytest.raises(sp.StartError):
+        sp.reference_pwl(VDD, t_ref0, cycles)
+
+
+# ---------------------------------------------------------------- pump current and effective start
+
+
+def test_pump_current_is_four_slices_at_the_mean_in_both_orders():
+    assert sp.pump_current(10e-6, 12e-6) == pytest.approx(44e-6, rel=1e-12)
+    assert sp.pump_current(12e-6, 10e-6) == pytest.approx(44e-6, rel=1e-12)
+    for up, dn in ((0.0, 10e-6), (10e-6, -1e-6), (float("nan"), 10e-6)):
+        with pytest.raises(sp.StartError):
+            sp.pump_current(up, dn)
+
+
+def test_effective_start_moves_the_channels_earlier_by_two_periods_at_ratio_9():
+    # two division periods at 9 instead of 9.3: the channels come 2 x 0.3 VCO cycles (at 930 MHz) earlier
+    early = 2 * 0.3 / 930e6
+    assert early == pytest.approx(645.16 * PS, abs=0.01 * PS)
+    assert sp.effective_start(1.25 * NS) == pytest.approx(1.25 * NS - early, abs=1e-16)
+    assert sp.effective_start(-1.25 * NS) == pytest.approx(-1.25 * NS - early, abs=1e-16)
+
+
+# ---------------------------------------------------------------- run_cycles through the linear loop
+
+KVCO, ICP = 275e6, 40e-6      # a Kvco and a total pump current at which the 30 fF load moves the count by one
+
+
+def linear_count(kvco, icp, start, hold, load):
+    t = np.linspace(0.0, sp.CYCLES_MAX * sp.T_REF, sp.CYCLES_MAX * 100 + 1)
+    e, ferr = ps.phase_error(t, ps.LPF, load, icp, kvco, sp.RATIO, sp.F_REF, sp.effective_start(start), 0.0)
+    t_end = ps.first_lock(t, e, ferr, sp.F_TARGET, sp.T_REF, cycles=hold)
+    return t_end, math.ceil(sp.SETTLE_MARGIN * t_end / sp.T_REF)
+
+
+def test_run_cycles_is_the_linear_loops_lock_with_the_filters_load():
+    t_load, n_load = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
+    t_bare, n_bare = linear_count(KVCO, ICP, 1.25 * NS, 40, 0.0)
+    assert (n_load, n_bare) == (71, 72)                           # the load is seen in the count
+    assert t_load == pytest.approx(61.66 * sp.T_REF, abs=0.2 * sp.T_REF)
+    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n_load
+    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40, load=0.0) == n_bare
+
+
+def test_run_cycles_passes_the_load_the_filter_and_the_effective_start(monkeypatch):
+    seen = {}
+    real = ps.phase_error
+
+    def spy(t, lpf, cl, icp, kvco, n, f_ref, e0, df):
+        seen.update(lpf=lpf, cl=cl, icp=icp, kvco=kvco, n=n, f_ref=f_ref, e0=e0, df=df)
+        return real(t, lpf, cl, icp, kvco, n, f_ref, e0, df)
+
+    monkeypatch.setattr(ps, "phase_error", spy)
+    sp.run_cycles(KVCO, ICP, 1.25 * NS, 40)
+    assert seen["cl"] == 30e-15 and seen["lpf"] == ps.LPF
+    assert seen["e0"] == pytest.approx(1.25 * NS - 2 * 0.3 / 930e6, abs=1e-16)
+    assert (seen["icp"], seen["kvco"], seen["n"], seen["f_ref"], seen["df"]) == (ICP, KVCO, 9.3, 100e6, 0.0)
+
+
+def test_run_cycles_counts_the_hold_once():
+    # the first 40-cycle window ends later than the first 20-cycle one, by at most 20 cycles: the hold is the last
+    # part of the window, and the count is that window's end times the margin (71), not the end plus a hold
+    t20, _ = linear_count(KVCO, ICP, 1.25 * NS, 20, 30e-15)
+    t40, n40 = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
+    assert 0 < t40 - t20 <= 20 * sp.T_REF
+    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n40 < math.ceil(sp.SETTLE_MARGIN * t40 / sp.T_REF + 40)
+
+
+def test_run_cycles_bounds():
+    assert sp.run_cycles(400e6, 60e-6, 1.25 * NS, 40) == sp.CYCLES_MIN == 60    # a fast loop: the least count
+    assert sp.run_cycles(20e6, 2e-6, 1.25 * NS, 40) == sp.CYCLES_MAX == 110     # no lock in 110 cycles: the most
+    for kvco, icp, hold in ((0.0, ICP, 40), (KVCO, -ICP, 40), (KVCO, ICP, 1)):
+        with pytest.raises(sp.StartError):
+            sp.run_cycles(kvco, icp, 1.25 * NS, hold)
+
+
+# ---------------------------------------------------------------- the start runs' measurements
+
+
+def test_code_ic_known_codes_on_both_sides_of_the_buffers():
+    ic = sp.code_ic(VDD, 7)
+    # band 7 = 0111, ratio 9 = 1001, kvco 2 = 10, cptrim 8 = 1000, sel and preset 0, en 1
+    assert [ic[f"band{i}"] for i in range(4)] == [VDD, VDD, VDD, 0.0]
+    assert [ic[f"l_band{i}"] for i in range(4)] == [VDD, VDD, VDD, 0.0]
+    assert [ic[f"ratio{i}"] for i in range(4)] == [VDD, 0.0, 0.0, VDD]
+    assert [ic[f"kvco{i}"] for i in range(2)] == [0.0, VDD]
+    assert [ic[f"cptrim{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]
+    assert all(ic[f"sel{i}"] == 0.0 for i in range(4)) and all(ic[f"preset{i}"] == 0.0 for i in range(3))
+    assert ic["en"] == VDD and ic["l_en"] == VDD
+    assert len(ic) == 2 * (4 + 4 + 4 + 2 + 4 + 3 + 1)
+    # another band gives other levels (the band is not ignored)
+    assert [sp.code_ic(VDD, 8)[f"band{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]
+
+
+@pytest.mark.parametrize("vdd, band", [(0.0, 5), (VDD, -1), (VDD, 16)])
+def test_code_ic_fails(vdd, band):
+    with pytest.raises(sp.StartError):
+        sp.code_ic(vdd, band)
+
+
+def test_window_frequency_counts_whole_periods_inside_the_window():
+    rises = np.arange(40) * 1.0 * NS + 0.3 * NS        # 1 GHz
+    assert sp.window_frequency(rises, 5 * NS, 20 * NS) == pytest.approx(1e9, rel=1e-12)
+    # a period of 2 ns over the second half: the window there reads 500 MHz, not the whole run's mean
+    r2 = np.concatenate([np.arange(20) * NS, 19 * NS + np.arange(1, 20) * 2 * NS])
+    assert sp.window_frequency(r2, 25 * NS, 55 * NS) == pytest.approx(0.5e9, rel=1e-12)
+    with pytest.raises(sp.StartError):
+        sp.window_frequency(rises, 5 * NS, 8.5 * NS)        # four edges only
+
+
+def test_window_mean_is_a_time_average():
+    t = np.array([0.0, 1.0, 1.1, 4.0]) * NS
+    v = np.array([1.0, 1.0, 2.0, 2.0])
+    # over 0..4 ns: 1 V for 1 ns, the ramp to 2 V over 0.1 ns (1.5 V), 2 V for 2.9 ns
+    assert sp.window_mean(t, v, 0.0, 4 * NS) == pytest.approx((1.0 + 0.15 + 5.8) / 4.0, rel=1e-12)
+    with pytest.raises(sp.StartError):
+        sp.window_mean(t, v, 0.0, 5 * NS)
+
+
+def test_corrected_vctrl_moves_along_the_slope_both_ways():
+    k = 250e6
+    assert sp.corrected_vctrl(0.9, 927.5e6, k) == pytest.approx(0.9 + 2.5e6 / k, rel=1e-12)   # slow: up
+    assert sp.corrected_vctrl(0.9, 932.5e6, k) == pytest.approx(0.9 - 2.5e6 / k, rel=1e-12)   # fast: down
+    with pytest.raises(sp.StartError):
+        sp.corrected_vctrl(0.9, 900e6, k)              # 120 mV: a fault, not a correction
+    with pytest.raises(sp.StartError):
+        sp.corrected_vctrl(0.9, float("nan"), k)
+
+
+def test_first_reference_edge_takes_the_reference_path_delay_off():
+    t = sp.first_reference_edge(4.8 * NS, 1.25 * NS, 0.13 * NS)
+    assert t == pytest.approx(4.8 * NS - 1.25 * NS - 0.13 * NS, rel=1e-12)
+    for bad in (-1e-12, 1.2 * NS):
+        with pytest.raises(sp.StartError):
+            sp.first_reference_edge(4.8 * NS, 1.25 * NS, bad)
+
+
+def test_held_reference_with_one_late_edge():
+    text = sp.held_reference_pwl(VDD, 13.3 * NS)
+    vals = [float(x) for x in text[4:-1].split()]
+    pts = list(zip(vals[0::2], vals[1::2]))
+    # the source rises at EARLIEST_FALL (ref falls) and falls at 13.3 ns (ref rises), then holds
+    assert pts[-1][0] == pytest.approx(13.3 * NS + 50e-12) and pts[-1][1] == 0.0
+    assert pts[2][1] == VDD and pts[2][0] == pytest.approx(sp.EARLIEST_FALL + 50e-12)
+    with pytest.raises(sp.StartError):
+        sp.held_reference_pwl(VDD, 1.0 * NS)
+
+
+def test_vctrl_at_ignores_the_flat_curve_below_the_window():
+    # ff at -40 C: below 0.6 V the V2I's control path is off and the curve is flat, even falling by 0.1 MHz
+    v = [round(0.3 + 0.1 * i, 1) for i in range(13)]
+    f = [852.70e6, 852.58e6, 852.94e6, 856.85e6, 871.95e6, 897.10e6, 927.24e6, 959.85e6, 993.69e6, 1028.1e6,
+         1062.5e6, 1096.6e6, 1127.5e6]
+    vc, k = sp.vctrl_at(v, f, 930e6)
+    assert k == pytest.approx((959.85e6 - 927.24e6) / 0.1, rel=1e-9)
+    assert vc == pytest.approx(0.9 + (930e6 - 927.24e6) / k, rel=1e-9)
+    # a fall inside the window still fails
+    g = list(f)
+    g[7] = 920e6
+    with pytest.raises(sp.StartError):
+        sp.vctrl_at(v, g, 930e6)

@@ -1,0 +1,101 @@
+"""The model's parameter file (python/ustapll/paramfile.py): round trip, and each way a file must fail."""
+from pathlib import Path
+
+import pytest
+
+from ustapll import paramfile as pf
+
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+
+
+def full_set() -> dict:
+    """A complete subset-"all" parameter set with distinct values (a test input, not a measurement)."""
+    v = pf.parse((CASES / "good_loop.txt").read_text())
+    vctrl = [0.3, 0.6, 0.9, 1.2, 1.5]
+    v.update({"vco_kvco_code": 2, "vco_nv": len(vctrl), "vco_gain_band": 5})
+    for i, x in enumerate(vctrl):
+        v[f"vco_vctrl_v_{i}"] = x
+        for b in range(16):
+            v[f"vco_f_hz_b{b}_{i}"] = 7e8 + 2e7 * b + 2.8e8 * x
+        for k in range(4):
+            v[f"vco_f_hz_k{k}_{i}"] = 8e8 + (0.15e9 + 0.05e9 * k) * x
+    for c in range(16):
+        for j in range(3):
+            v[f"pump_i_up_a_c{c}_{j}"] = 10e-6 * (8 + c) / 16 * (1 - 0.001 * j)
+            v[f"pump_i_dn_a_c{c}_{j}"] = 10e-6 * (8 + c) / 16 * (1 + 0.001 * j)
+    return v
+
+
+def test_round_trip_loop(tmp_path):
+    v = pf.read(CASES / "good_loop.txt", subset="loop")
+    assert v["corner"] == "tt" and v["source"] == "schematic"
+    assert v["pfd_noff"] == 5 and isinstance(v["pfd_noff"], int)
+    assert v["lpf_c2_f"] == pytest.approx(2.878e-12, rel=1e-12)   # trailing comment stripped
+    out = pf.write(tmp_path / "p.txt", v, subset="loop", comments=["made by a test"])
+    back = pf.read(out, subset="loop")
+    assert back == v
+    assert out.read_text().startswith("# made by a test\n")
+
+
+def test_round_trip_all_keeps_every_digit(tmp_path):
+    v = full_set()
+    v["pump_i_up_a_c3_1"] = 6.87654321e-06
+    out = pf.write(tmp_path / "all.txt", v, subset="all")
+    back = pf.read(out, subset="all")
+    assert back["pump_i_up_a_c3_1"] == pytest.approx(6.87654321e-06, rel=1e-9)
+    assert back["vco_f_hz_b15_4"] == pytest.approx(7e8 + 3e8 + 4.2e8, rel=1e-9)
+    assert pf.curve(back, "vco_f_hz_k3_", back["vco_nv"]) == [pytest.approx(8e8 + 0.3e9 * x)
+                                                             for x in (0.3, 0.6, 0.9, 1.2, 1.5)]
+    assert back.keys() == v.keys()
+    # I2's order: a band curve comes before the gain curves, the pump's codes in order
+    keys = [ln.split(" = ")[0] for ln in out.read_text().splitlines() if not ln.startswith("#")]
+    assert keys.index("vco_f_hz_b15_4") < keys.index("vco_f_hz_k0_0")
+    assert keys.index("pump_i_up_a_c2_0") < keys.index("pump_i_up_a_c10_0")
+
+
+def test_all_subset_needs_the_vco_curves():
+    with pytest.raises(pf.ParamFileError, match="missing key"):
+        pf.read(CASES / "good_loop.txt", subset="all")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bad_missing_key.txt", "missing key.*lpf_r3_ohm"),
+    ("bad_nonnumber.txt", "lpf_c1_f = '158p' is not a number"),
+    ("bad_not_rising.txt", "pfd_offset_s_.* not rising at point 3"),
+    ("bad_duplicate.txt", "duplicate key preset_v_c2"),
+    ("bad_short_axis.txt", "does not cover"),
+    ("bad_garbled.txt", "not a `key = value` line"),
+    ("bad_negative.txt", "pump_i_dn_a_c8_1 .* must be positive"),
+])
+def test_bad_files_fail(case, message):
+    with pytest.raises(pf.ParamFileError, match=message):
+        pf.read(CASES / case, subset="loop")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(pf.ParamFileError, match="cannot read"):
+        pf.read(tmp_path / "nowhere.txt", subset="loop")
+
+
+def test_write_refuses_what_read_would_refuse(tmp_path):
+    v = full_set()
+    v["vco_vctrl_v_2"] = 0.5          # below point 1 (0.6 V)
+    with pytest.raises(pf.ParamFileError, match="vco_vctrl_v_.* not rising at point 2"):
+        pf.write(tmp_path / "x.txt", v)
+    assert not (tmp_path / "x.txt").exists()
+    v = full_set()
+    v["vco_vctrl_v_4"] = 1.4          # rising, but short of 1.5 V
+    with pytest.raises(pf.ParamFileError, match="does not cover"):
+        pf.write(tmp_path / "x.txt", v)
+    v = full_set()
+    v["vco_nv"] = 4.5
+    with pytest.raises(pf.ParamFileError, match="not a whole number"):
+        pf.write(tmp_path / "x.txt", v)
+    v = full_set()
+    v["vco_f_hz_b16_0"] = 1e9         # a band that does not exist
+    with pytest.raises(pf.ParamFileError, match="unknown key"):
+        pf.write(tmp_path / "x.txt", v)
+    v = full_set()
+    v["lpf_r1_ohm"] = float("nan")
+    with pytest.raises(pf.ParamFileError, match="not a finite number"):
+        pf.write(tmp_path / "x.txt", v)

@@ -1,0 +1,107 @@
+"""Figures of the vco bench (benches/vco/vco_bench.py): band overlap, worst pair, Kvco slope, duty range.
+
+Known answers are small hand-made band tables; unequal values are tried in both orders where a worst is picked.
+"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "vco"))
+import vco_bench as vb  # noqa: E402
+
+VC = (0.6, 0.9, 1.2)
+
+
+def table(bottoms, span=0.3e9):
+    """Bands with the given bottoms (Hz at 0.6 V), each spanning `span` linearly up to 1.2 V."""
+    return {(b, v): f0 + span * (v - 0.6) / 0.6 for b, f0 in enumerate(bottoms) for v in VC}
+
+
+def result(tab, duty=50.0, kvco=2):
+    return {(b, kvco, v): {"f_hz": f, "duty_pct": duty} for (b, v), f in tab.items()}
+
+
+def test_overlap_known_answer():
+    # lower band 1.0..1.3 GHz, upper band bottom 1.2 GHz: overlap 0.1 GHz of a 0.3 GHz span
+    assert vb.overlap_pct(1.0e9, 1.3e9, 1.2e9) == pytest.approx(100 / 3)
+    # a gap gives a negative overlap
+    assert vb.overlap_pct(1.0e9, 1.3e9, 1.4e9) == pytest.approx(-100 / 3)
+
+
+def test_overlap_of_a_band_without_span_fails():
+    with pytest.raises(vb.BenchError):
+        vb.overlap_pct(1.0e9, 1.0e9, 1.2e9)
+
+
+@pytest.mark.parametrize("steps,worst_pair,worst", [((0.20e9, 0.27e9), 1, 10.0), ((0.27e9, 0.20e9), 0, 10.0)])
+def test_worst_overlap_both_orders(steps, worst_pair, worst):
+    bottoms = [1.0e9, 1.0e9 + steps[0], 1.0e9 + steps[0] + steps[1]]
+    ov, pair = vb.worst_overlap(table(bottoms), bands=[0, 1, 2])
+    assert pair == worst_pair
+    assert ov == pytest.approx(worst)
+
+
+def test_slope_known_answer():
+    assert vb.slope([0.6, 0.9, 1.2], [1.0e9, 1.1e9, 1.2e9]) == pytest.approx(1e9 / 3)
+    assert vb.slope([0.6, 0.9, 1.2], [1.2e9, 1.1e9, 1.0e9]) == pytest.approx(-1e9 / 3)
+
+
+@pytest.mark.parametrize("duties", [[45.0, 52.0], [52.0, 45.0]])
+def test_duty_range_both_orders(duties):
+    assert vb.duty_range(duties) == (45.0, 52.0)
+
+
+@pytest.mark.parametrize("bad", [[], [float("nan")], [0.0], [100.0], ["50"], [True]])
+def test_duty_range_bad_input(bad):
+    with pytest.raises(vb.BenchError):
+        vb.duty_range(bad)
+
+
+def test_figures_known_answer():
+    bottoms = [0.7e9 + 0.2e9 * b for b in range(16)]
+    res = result(table(bottoms))
+    res[(3, 2, 0.9)]["duty_pct"] = 47.5
+    res[(9, 2, 1.2)]["duty_pct"] = 52.5
+    f = vb.figures(res)
+    assert f["band_fmin_ghz"] == pytest.approx(0.7)
+    assert f["band_fmax_ghz"] == pytest.approx(0.7 + 3.0 + 0.3)
+    assert f["band_overlap_pct"] == pytest.approx(100 / 3)
+    assert f["kvco_b7_mhz_per_v"] == pytest.approx(500.0)
+    assert (f["duty_min_pct"], f["duty_max_pct"]) == (47.5, 52.5)
+    assert f["f_b2_v900_ghz"] == pytest.approx(1.25)
+
+
+def test_figures_missing_point_fails():
+    res = result(table([0.7e9 + 0.2e9 * b for b in range(16)]))
+    del res[(15, 2, 1.2)]
+    with pytest.raises(vb.BenchError):
+        vb.figures(res)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, "1e9", None])
+def test_figures_garbled_frequency_fails(bad):
+    res = result(table([0.7e9 + 0.2e9 * b for b in range(16)]))
+    res[(4, 2, 0.9)]["f_hz"] = bad
+    with pytest.raises(vb.BenchError):
+        vb.figures(res)
+
+
+def test_band_not_rising_with_vctrl_fails():
+    res = result(table([0.7e9 + 0.2e9 * b for b in range(16)]))
+    res[(6, 2, 1.2)]["f_hz"] = res[(6, 2, 0.6)]["f_hz"] * 0.99
+    with pytest.raises(vb.BenchError):
+        vb.figures(res)
+
+
+def test_main_without_environment_fails(monkeypatch):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(k, raising=False)
+    assert vb.main([]) != 0
+
+
+def test_main_with_missing_header_fails(tmp_path):
+    assert vb.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none2.spice"),
+                    "--dir", str(tmp_path), "--vdd", "1.8"]) != 0

@@ -1,0 +1,114 @@
+"""Measurement code of benches/vco/curves.py: edges, frequency, duty cycle, the step check, the waveform reader.
+
+Known answers are synthetic clocks (trapezoids with 20 ps edges, sampled every 2 ps) whose frequency and duty
+cycle are set here; garbled waveform files are in tests/cases/vco/.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "vco"))
+import curves  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "vco"
+VDD = 1.8
+
+
+def clock(f, duty, t_end, t0=0.3e-9, dt=2e-12, edge=20e-12, vdd=VDD):
+    """A trapezoid clock: rising edges (mid-swing) at t0 + k/f, high for duty/f (mid-swing to mid-swing)."""
+    t = np.arange(0.0, t_end, dt)
+    T = 1.0 / f
+    ph = np.mod(t - t0 + edge / 2, T)          # 0 at the start of a rising ramp
+    hi = duty * T
+    v = np.where(ph < edge, ph / edge,
+                 np.where(ph < hi, 1.0, np.where(ph < hi + edge, 1.0 - (ph - hi) / edge, 0.0)))
+    v = np.where(t < t0 - edge / 2, 0.0, v)
+    return t, vdd * v
+
+
+def test_frequency_and_duty_known_answer():
+    t, ck = clock(1.25e9, 0.5, 20e-9)
+    _, out = clock(1.25e9, 0.45, 20e-9, t0=0.4e-9)
+    r = curves.measure(t, ck, out, VDD)
+    assert r["f_hz"] == pytest.approx(1.25e9, rel=1e-3)
+    assert r["duty_pct"] == pytest.approx(45.0, abs=0.1)
+
+
+def test_duty_of_inverted_clock_is_the_complement():
+    # a swapped edge (falling taken for rising) would give 45 again
+    t, ck = clock(0.8e9, 0.5, 30e-9)
+    _, out = clock(0.8e9, 0.45, 30e-9, t0=0.4e-9)
+    r = curves.measure(t, ck, VDD - out, VDD)
+    assert r["duty_pct"] == pytest.approx(55.0, abs=0.1)
+
+
+def test_frequency_counts_from_the_settling_edge():
+    # the first five periods are 20 % long; the count starts at rising edge NSETTLE (4) and spans NCOUNT cycles
+    edges = np.concatenate([np.arange(5) * 1.2e-9, 4.8e-9 + np.arange(1, 12) * 1.0e-9])
+    assert curves.frequency(edges, 4, 8) == pytest.approx(1.0e9, rel=1e-9)
+    assert curves.frequency(edges, 0, 4) == pytest.approx(1 / 1.2e-9, rel=1e-9)
+
+
+def test_missing_edge_fails():
+    t, ck = clock(1.0e9, 0.5, 10e-9)          # 10 rising edges, 13 needed
+    with pytest.raises(curves.CurvesError):
+        curves.measure(t, ck, ck, VDD)
+
+
+def test_missing_falling_edge_fails():
+    rises = np.arange(10) * 1e-9
+    falls = np.delete(rises + 0.5e-9, 3)
+    with pytest.raises(curves.CurvesError):
+        curves.duty_pct(rises, falls, 0.0, 8)
+
+
+def test_flat_output_fails():
+    t, ck = clock(1.0e9, 0.5, 20e-9)
+    with pytest.raises(curves.CurvesError):
+        curves.measure(t, ck, np.full_like(t, VDD), VDD)
+
+
+def test_hysteresis_ignores_a_glitch():
+    t, v = clock(1.0e9, 0.5, 5e-9)
+    v = v.copy()
+    v[(t > 0.7e-9) & (t < 0.72e-9)] = 0.85  # a dip inside the hysteresis band (0.81..0.99 V) while high
+    assert len(curves.edges(t, v, 0.9, 0.18, "falling")) == len(curves.edges(*clock(1.0e9, 0.5, 5e-9), 0.9, 0.18,
+                                                                              "falling"))
+
+
+def test_step_check():
+    t, ck = clock(1.0e9, 0.5, 20e-9, dt=10e-12)   # 100 steps a cycle
+    curves.steps_ok(t, ck, VDD, 1.0e9)
+    t, ck = clock(1.0e9, 0.5, 20e-9, dt=25e-12)   # 40 steps a cycle: fewer than 50
+    with pytest.raises(curves.CurvesError):
+        curves.steps_ok(t, ck, VDD, 1.0e9)
+
+
+def test_guess_rises_with_vctrl_and_gain():
+    assert curves.f_guess(5, 2, 0.9) == pytest.approx(0.9277e9)
+    assert curves.f_guess(5, 2, 0.6) < curves.f_guess(5, 2, 0.9) < curves.f_guess(5, 2, 1.2)
+    assert curves.f_guess(5, 3, 1.2) > curves.f_guess(5, 0, 1.2)
+
+
+def test_read_wave(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("time v(ck) v(clk_out)\n0 0 1.8\n1e-12 0.1 1.7\n2e-12 0.2 1.6\n")
+    w = curves.read_wave(p, ["v(ck)", "v(clk_out)"])
+    assert list(w["v(clk_out)"]) == [1.8, 1.7, 1.6]
+
+
+@pytest.mark.parametrize("case", ["garbled_value.txt", "short_row.txt", "no_header.txt", "empty.txt"])
+def test_garbled_wave_fails(case):
+    with pytest.raises(curves.CurvesError):
+        curves.read_wave(CASES / case, ["v(ck)", "v(clk_out)"])
+
+
+def test_missing_wave_and_column_fail(tmp_path):
+    with pytest.raises(curves.CurvesError):
+        curves.read_wave(tmp_path / "none.txt", ["v(ck)"])
+    with pytest.raises(curves.CurvesError):
+        curves.read_wave(CASES / "ok_two_columns.txt", ["v(ck)", "v(clk_out)"])

@@ -11,13 +11,16 @@ folder per run under `build/div/`):
   div loaded by the real phase_sel (sel low through kit buf_2), lead loaded by kit
   buf_1 + 10 fF, each ch_i by 10 fF. Separate 200 Ohm sources feed mmd's and
   phase_sel's ck so that each block's charge per edge is measured on its own.
+- `mmd_hold.sp`: `mmd_ratio.sp` that also records cell 3's stage-3 outputs
+  (qb, mb), its gated clock f3g and its fout.
 - `phase_sel_tb.sp`: phase_sel alone; div from a PWL pattern (periods 4..11 ck,
   high 2 or 3 cycles) through kit buf_2, sel0..3 through kit buf_2 with 5 fF wire,
   lead -> kit buf_1 + 10 fF, ch_i -> 5 fF (PFD input) + 5 fF (wire).
 
 All runs: `.option method=trap`, max step T/50 (16 ps at 1.25 GHz, 21.5 ps at
 930 MHz), `set num_threads=1`, no random sources. Corner header:
-`$SIGNOFF_HEADER`, else `--header`, else `/tmp/ustapll_headers/<corner>.spice`.
+`$SIGNOFF_HEADER`, else `--header`, else the kit's combined models at the corner
+written by `benches/pump/corner_header.py` (`--temp T` moves the temperature).
 
 Commands (from the repository root):
 
@@ -27,6 +30,7 @@ python3 benches/div/run_div.py chain_model           # cycle model of the chain,
 python3 benches/div/run_div.py ratios    --corner tt|ss|ff
 python3 benches/div/run_div.py sequence  --corner tt|ss|ff
 python3 benches/div/run_div.py phase_sel --corner tt|ss|ff
+python3 benches/div/run_div.py hold      --corner tt|ss|ff [--temp T] [--freeze-ns F]
 ```
 
 Each prints `name = number` lines and exits non-zero when a simulation or a check
@@ -67,6 +71,14 @@ What each bench checks:
    that ch_i's high time equals lead's. Prints ck->lead, ck->ch (rise, fall), the
    largest channel-to-channel skew within one period, the spread of ck->ch over the
    whole run, and ck/ckb input capacitance.
+4. `hold`: 0.8 GHz (the lowest VCO clock); ratio 9, then ratio 4 for F ns (400 by
+   default: the calibration runs at ratio 4), 5, 6 and 7 for F/4 each, every stay
+   followed by two periods of 12..15 that use cell 3 again. Every period must
+   equal the ratio applied (`hold_period_errors`), and the frozen cell's qb and
+   mb must keep their levels: `hold_qb_drift_mv`, `hold_mb_drift_mv` are the
+   largest moves over the frozen windows (from three periods after a stay starts
+   to the start of its last period). `--analog DIR` runs another copy of the
+   cells (how the earlier div23 was measured).
 
 Results: see the table in `RESULTS.md` in this folder (figures with the run that
 made them; schematic).

@@ -3,9 +3,25 @@
 Every figure below is schematic (junction areas and wire-load estimates, no
 extraction) and comes from the command named with it, run from the repository
 root on the corner headers tt (1.8 V, 27 C), ss (1.71 V, 125 C, res/cap high),
-ff (1.89 V, -40 C, res/cap low). ck: pulse source, 50 ps edges, 200 Ohm.
+ff (1.89 V, -40 C, res/cap low), and where named at another temperature. ck: pulse source, 50 ps edges, 200 Ohm.
 
 ## mmd, every ratio: `python3 benches/div/run_div.py ratios --corner C`
+
+With the keepers in div23 (current cell; corner headers from benches/pump/corner_header.py):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ratio_K_ok, K = 4..15 (1.25 GHz) | all 1 | all 1 | all 1 |
+| div high time, ratio even / odd (ck cycles) | 2 / 3 | 2 / 3 | 2 / 3 |
+| ck -> div rising (ps) | 404 | 525 | 322 |
+| ck -> lead rising (ps) | 157 | 206 | 123 |
+| lead high time (ck cycles) | 2 .. 3 | 2 .. 3 | 2 .. 3 |
+| mmd ck input (fF; 200 Ohm x C in ps) | 9.5; 1.9 | 9.5; 1.9 | 9.7; 1.9 |
+| run time (s) | 187 | 202 | 173 |
+
+The keepers' gates load fout and modout (about 8 fF each, estimate) and slow ck -> div by 90, 120 and
+70 ps (tt, ss, ff); ck -> lead, which phase_sel retimes on ck, is unchanged. Before the keepers
+(div23 without them):
 
 | figure | tt | ss | ff | ss, 0.8 GHz (`--tck 1.25e-9`) |
 |---|---|---|---|---|
@@ -19,6 +35,9 @@ ff (1.89 V, -40 C, res/cap low). ck: pulse source, 50 ps edges, 200 Ohm.
 
 ## mmd, ratio sequences: `python3 benches/div/run_div.py sequence --corner C`
 
+Run before the keepers were added to div23; with the keepers rerun at ss only: loop 0 of 16, fast 0 of
+32 period errors, lead rise after div rise 759 / 485 ps (run time 88 / 130 s with the first passes).
+
 | case | tt | ss | ff |
 |---|---|---|---|
 | loop: 930 MHz, 15 changes at lead + 5.0 / 6.5 ns, period errors | 0 of 16 | 0 of 16 | 0 of 16 |
@@ -28,7 +47,21 @@ ff (1.89 V, -40 C, res/cap low). ck: pulse source, 50 ps edges, 200 Ohm.
 
 `python3 benches/div/run_div.py sequence --corner ss --cases hold` (1.25 GHz,
 ratio 6 for 40 periods = 192 ns with cell 3 frozen at 125 C, then 12 12 9 13):
-0 period errors of 47 (run time 224 s).
+0 period errors of 47 (run time 224 s; before the keepers).
+
+## mmd, cell 3 frozen: `python3 benches/div/run_div.py hold --corner C [--temp T]`
+
+0.8 GHz; ratio 4 for 400 ns, then 5, 6, 7 for 100 ns each, each stay followed by
+two periods of 12..15 (frozen windows: 380 / 75 / 67.5 / 61.3 ns). Drift = largest
+move of cell 3's qb / mb over the frozen windows.
+
+| cell | corner | qb drift (mV) | mb drift (mV) | period errors | run time (s) |
+|---|---|---|---|---|---|
+| with keepers | ff, 125 C | 0.06 | 0.03 | 0 of 131 | 323 |
+| with keepers | ss, -40 C | 0.07 | 0.02 | 0 of 131 | 301 |
+| with keepers | tt, 27 C | 0.06 | 0.02 | 0 of 131 | 310 |
+| without (`--freeze-ns 200 --analog` a copy of the earlier cells) | ff, 125 C | 176 | 895 | 6 of 72 (8 cycles in place of 12 after the stay at 4) | 194 |
+
 
 Ratio latching edge: the rising edge of div (all four bits, kit flops).
 Safe window for a ratio change at the pins, from the lead rising edge: 0 to
@@ -63,6 +96,9 @@ dummy gives 41.8 fF (tt), so the VCO's two outputs are loaded within 1%.
   at 930 MHz this is the case for ratios 7 and below with the logic's 5..6.5 ns
   timing (step-1 mode uses 5..14).
 - The first period that uses cell 3 after power-up may be wrong if the divider
-  started in 4..7. Cell 3 holds its frozen state dynamically: 192 ns at 125 C
-  (ss) was tested; a longer stay in 4..7 was not.
+  started in 4..7. A frozen cell 3 holds its state statically (keepers); the
+  hold bench ran 380 ns at ratio 4 (ff 125 C, ss -40 C, tt), not ss at 125 C
+  or ff at -40 C.
+- The sequence bench was rerun with the keepers at ss only (the phase_sel
+  bench does not include div23).
 - No extraction (phase_sel is to be drawn); mismatch only on phase_sel at tt.

@@ -1,5 +1,32 @@
 # vco bench
 
+## the signoff bench: band range, overlap, Kvco, clk_out duty cycle
+
+`signoff sim signoff/ustapll.toml vco --corner CORNER` runs `build/venv/bin/python benches/vco/vco_bench.py`
+(signoff/parts/vco.toml) at the corner and at both temperature ends of the rows band_low, band_high and
+band_overlap. It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST (bias, vco_v2i, vco_ring, clk_buf), $SIGNOFF_VDD and
+works in $SIGNOFF_DIR; by hand: `vco_bench.py --header H --netlist N --dir D --vdd V`. One deck
+(benches/vco/curves.py, `vco_points`): every band at vctrl 0.6, 0.9 and 1.2 V at the default gain code. It
+prints `band_fmin_ghz` (band 0 at 0.6 V), `band_fmax_ghz` (band 15 at 1.2 V), `band_overlap_pct` (worst
+adjacent pair, overlap over 0.6..1.2 V as a share of the lower band's span), `kvco_b<B>_mhz_per_v`,
+`duty_min_pct` / `duty_max_pct` (clk_out, worst over bands and the three points) and the table
+`f_b<B>_v<mV>_ghz`, and exits non-zero when a simulation or measurement fails. A run takes about 1.5..2.5 min
+of one core.
+
+`curves.vco_points(header, netlist, folder, vdd, points, name, cptrim=8)` is the frequency helper that the
+loop bench and the model's measurement use too: bias + vco + clk_buf with the loads above, one transient a
+(band, kvco, vctrl) point in a `.control` sequence (alter of the code and vctrl sources), frequency from ck
+rising edges 4..12, duty cycle of clk_out over the same periods, at least 50 steps a cycle (checked); a point
+whose run was sized wrongly is run again in a second deck, and a run of more than eight points starts with one
+scout point that scales the guesses. Tests: tests/test_vco_curves.py, tests/test_vco_bench.py.
+
+`build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd V [--cal 27]
+[--temps ...]`: the band table at the calibration temperature, the band that puts each speed bin (0.800,
+0.9333, 1.0667 GHz) nearest vctrl 0.9 V, that band's curve at each temperature, the vctrl it needs there and
+the temperature range over which vctrl stays inside 0.6..1.2 V (tests/test_vco_lock_range.py). About 7 min.
+
+## run_vco.py (first tuning bench)
+
 `python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE]` simulates bias + vco + clk_buf
 (analog/bias.sp, vco_v2i.sp, vco_ring.sp, vco.sp, clk_buf.sp) at one corner, each run in its own
 folder build/vco/tune_TAG/ (TAG = CORNER, then _tT with --temp, then --tag):

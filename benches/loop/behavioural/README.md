@@ -1,9 +1,9 @@
 # Behavioural views of the loop's blocks
 
-The loop was first closed on these views, with the blocks' own ports, and then each block was swapped for its
-transistors one at a time (`USTAPLL_BEHAVIOURAL=vco,pfd ... make loop CORNER=tt` keeps the named blocks behavioural;
-the failures met on the way are in docs/failures/). The signoff bench and `make loop` use none of them: with the
-variable unset, every block of the loop is transistors.
+The loop was first closed on behavioural views of its blocks, with the blocks' own ports, and then each block was
+swapped for its transistors one at a time (the failures met on the way are in docs/failures/). The views (.sp files)
+and the variable that selected them were removed once every block of the loop was transistors: the loop bench has no
+way to select a behavioural block. The tables below are the record of the views and of the swaps made with them.
 
 | view | stands for | how |
 |---|---|---|
