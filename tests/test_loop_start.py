@@ -275,14 +275,6 @@ def test_reference_pwl_first_low_time_after_the_reset_release():
                                atol=1e-16)
 
 
-def test_held_reference_falls_once_at_the_same_time_as_in_the_main_run():
-    held = pwl_points(sp.held_reference_pwl(VDD))
-    main = pwl_points(sp.reference_pwl(VDD, 8.75 * NS, 3))
-    assert held[0] == (0.0, 0.0) and held[-1][1] == VDD            # the source ends high: ref held low
-    assert crossings(held, VDD / 2, True) == []
-    assert crossings(held, VDD / 2, False) == pytest.approx([1.5 * NS], abs=1e-16)
-    assert crossings(main, VDD / 2, False)[0] == pytest.approx(crossings(held, VDD / 2, False)[0], abs=1e-16)
-
 
 @pytest.mark.parametrize("t_ref0, cycles", [(8.75 * NS, 0), (2.4 * NS, 10), (float("nan"), 10)])
 def test_reference_pwl_fails(t_ref0, cycles):
@@ -311,7 +303,7 @@ def test_effective_start_moves_the_channels_earlier_by_two_periods_at_ratio_9():
 
 # ---------------------------------------------------------------- run_cycles through the linear loop
 
-KVCO, ICP = 275e6, 40e-6      # a Kvco and a total pump current at which the 30 fF load moves the count by one
+KVCO, ICP = 265e6, 40e-6      # a Kvco and a total pump current at which the 30 fF load moves the count by one
 
 
 def linear_count(kvco, icp, start, hold, load):
@@ -324,8 +316,8 @@ def linear_count(kvco, icp, start, hold, load):
 def test_run_cycles_is_the_linear_loops_lock_with_the_filters_load():
     t_load, n_load = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
     t_bare, n_bare = linear_count(KVCO, ICP, 1.25 * NS, 40, 0.0)
-    assert (n_load, n_bare) == (71, 72)                           # the load is seen in the count
-    assert t_load == pytest.approx(61.66 * sp.T_REF, abs=0.2 * sp.T_REF)
+    assert (n_load, n_bare) == (63, 64)                           # the load is seen in the count
+    assert t_load == pytest.approx(62.97 * sp.T_REF, abs=0.02 * sp.T_REF)
     assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n_load
     assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40, load=0.0) == n_bare
 
@@ -423,16 +415,6 @@ def test_first_reference_edge_takes_the_reference_path_delay_off():
             sp.first_reference_edge(4.8 * NS, 1.25 * NS, bad)
 
 
-def test_held_reference_with_one_late_edge():
-    text = sp.held_reference_pwl(VDD, 13.3 * NS)
-    vals = [float(x) for x in text[4:-1].split()]
-    pts = list(zip(vals[0::2], vals[1::2]))
-    # the source rises at EARLIEST_FALL (ref falls) and falls at 13.3 ns (ref rises), then holds
-    assert pts[-1][0] == pytest.approx(13.3 * NS + 50e-12) and pts[-1][1] == 0.0
-    assert pts[2][1] == VDD and pts[2][0] == pytest.approx(sp.EARLIEST_FALL + 50e-12)
-    with pytest.raises(sp.StartError):
-        sp.held_reference_pwl(VDD, 1.0 * NS)
-
 
 def test_vctrl_at_ignores_the_flat_curve_below_the_window():
     # ff at -40 C: below 0.6 V the V2I's control path is off and the curve is flat, even falling by 0.1 MHz
@@ -447,3 +429,14 @@ def test_vctrl_at_ignores_the_flat_curve_below_the_window():
     g[7] = 920e6
     with pytest.raises(sp.StartError):
         sp.vctrl_at(v, g, 930e6)
+
+
+def test_loop_kvco_from_the_two_start_runs():
+    k = sp.loop_kvco(0.78, 926.3e6, 0.80, 930.3e6, 193e6)
+    assert k == pytest.approx(4.0e6 / 0.02, rel=1e-9)
+    assert sp.loop_kvco(0.80, 930.3e6, 0.78, 926.3e6, 193e6) == pytest.approx(k, rel=1e-12)   # either order
+    assert sp.loop_kvco(0.78, 926.3e6, 0.781, 926.6e6, 193e6) == 193e6                       # within 2 mV
+    with pytest.raises(sp.StartError):
+        sp.loop_kvco(0.78, 930.3e6, 0.80, 926.3e6, 193e6)                                    # falls
+    with pytest.raises(sp.StartError):
+        sp.loop_kvco(0.78, 926.3e6, 0.80, 936.3e6, 193e6)                                    # 2.6 x the scan

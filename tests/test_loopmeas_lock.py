@@ -349,7 +349,7 @@ def test_step_response_decaying_cosine(a, period, sign):
     # G = (1 - z^10) / (10 (1 - z)), z = exp(-a + i w); the lowest value is at w j = pi - atan(a / w) - arg G.
     e0 = sign * 1.25 * NS
     w = 2 * np.pi / period
-    k = np.arange(160)
+    k = np.arange(500)                       # long enough that the final value (last 20 cycles) is zero
     e = e0 * np.exp(-a * k) * np.cos(w * k)
     z = np.exp(-a + 1j * w)
     g = (1 - z ** 10) / (10 * (1 - z))
@@ -368,8 +368,21 @@ def test_step_response_that_never_settles_fails():
     k = np.arange(120)
     with pytest.raises(NotSettled):
         lm.step_response(e0 * np.cos(2 * np.pi * k / 40), e0)        # no decay
-    with pytest.raises(NotSettled):
-        lm.step_response(np.full(120, 0.2 * e0), e0)                 # a standing error of 20 %
+    with pytest.raises(MeasError):                                   # ends at 80 % of the step: no settled state
+        lm.step_response(np.concatenate([np.full(10, e0), np.full(110, 0.8 * e0)]), e0)
+
+
+def test_step_response_settles_to_its_static_offset():
+    # the loop settles to a static offset, not to zero: a step of 1 ns that decays to +0.1 ns has no overshoot,
+    # and its band is 10 % of the 0.9 ns that it moves, around +0.1 ns
+    e0 = 1.0 * NS
+    e = np.concatenate([np.full(8, e0), np.full(60, 0.1 * e0)])
+    settle, over = lm.step_response(e, e0)
+    assert over == 0.0
+    assert settle == 12                      # the average reaches the band when at most one step cycle is in it
+    # the same response dipping to 0 before it settles at +0.1 ns: 0.1 / 0.9 of the step is overshoot
+    e2 = np.concatenate([np.full(8, e0), np.zeros(20), np.full(60, 0.1 * e0)])
+    assert lm.step_response(e2, e0)[1] == pytest.approx(100 * 0.1 / 0.9, abs=1e-6)
 
 
 def test_step_response_fails_on_garbled_input():
@@ -378,7 +391,7 @@ def test_step_response_fails_on_garbled_input():
         with pytest.raises(MeasError):
             lm.step_response(e, bad)
     with pytest.raises(MeasError):
-        lm.step_response(np.zeros(11), 1 * NS)                       # fewer than navg + 2 cycles
+        lm.step_response(np.zeros(29), 1 * NS)                       # fewer than navg + nfinal cycles
     with pytest.raises(MeasError):
         lm.step_response(np.append(e, np.nan), 1 * NS)
     with pytest.raises(MeasError):

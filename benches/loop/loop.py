@@ -21,11 +21,13 @@ Steps:
 3. The operating point of the bias, the V2I and the four pump slices at en = 1 with the start's codes (a DC run).
 4. Two start runs of the same deck with vctrl held by a source (start.inc), from a defined state: the divider,
    the phase selector and the PFDs (.ic on every flop's output and the divider cells' storage nodes), the logic's
-   outputs on both sides of their kit buffers (startpoint.state_ic, startpoint.code_ic). Run A (3.5 reference
-   cycles) gives the VCO's frequency in the running loop (its real loads, the PFDs and the pump at work), which
-   is about 0.3 % below the scan's at tt, the ring's rail there and the reference path's delay (the kit inverter);
-   the control voltage is moved along the band's slope to 930 MHz. Run B, from that voltage, gives the first
-   channel edge, which the main run, from the same state, repeats.
+   outputs on both sides of their kit buffers (startpoint.state_ic, startpoint.code_ic), each running the loop for
+   6 reference cycles. Run A gives the VCO's frequency in the running loop over its cycles 3 to 6 (its real
+   loads, the PFDs and the pump at work; about 0.3 % below the scan's at tt), the ring's rail there and the
+   reference path's delay (the kit inverter); the control voltage is moved along the band's slope to 930 MHz.
+   Run B, from that voltage, gives the first channel edge, which the main run, from the same state, repeats (the
+   edge comes before the held vctrl or the reference could move it), and the frequency once more, which corrects
+   the main run's control voltage (by much less than the first correction).
 5. The main run: the same deck with the reference's first rising edge START_ERROR before that channel edge, for a
    count of reference cycles from the linear loop (startpoint.run_cycles: the end of the first hold that meets the
    lock criterion in the linear loop of the corner's Kvco, pump current and filter, times a margin; the hold is in
@@ -294,12 +296,14 @@ def pfd_error_at(data, vdd: float, t_edge: float) -> float:
 
 def model_comparison(folder: Path, header: Path, netlist: Path, vdd: float, corner: str, band: int,
                      vctrl: float, kvco: float, t_ref0: float, t_fall0: float, e_tran: np.ndarray,
-                     e_start: float) -> tuple[dict, tuple]:
+                     e_start: float) -> tuple[dict, list, tuple]:
     """Measure the model's parameters at the corner (benches/model/measure.py, the loop's subset: pump, PFD,
     filter, preset and delays), run the model's step scenario from the same start (the VCO as the start band's
-    line through 930 MHz at the start's control voltage with the slope measured in step 1), and compare settling
-    and overshoot (loopmeas.step_response) with the transistors' per-cycle phase error. Returns the figures and
-    the model's (reference edge times, phase errors) for the plot."""
+    line through 930 MHz at the start's control voltage, with the slope that the two start runs measured in the
+    running loop), and compare settling and overshoot (loopmeas.step_response, from the second reference edge
+    on) with the transistors' per-cycle phase error. Returns the figures, the
+    notes on any comparison that cannot be made (a transistor figure of zero has no relative difference; that
+    row then has no figure and fails), and the model's (reference edge times, phase errors) for the plot."""
     sys.path.insert(0, str(ROOT / "benches/model"))
     import measure  # noqa: E402  (the model's parameters at the corner)
     from ustapll import rnm  # noqa: E402
@@ -321,14 +325,23 @@ def model_comparison(folder: Path, header: Path, netlist: Path, vdd: float, corn
     if e_model.size < e_tran.size or not np.isfinite(e_model[:e_tran.size]).all():
         raise BenchError(f"the model gave {e_model.size} cycles (finite: {int(np.isfinite(e_model).sum())}), "
                          f"the transistors {e_tran.size}")
-    s_tr, o_tr = loopmeas.step_response(e_tran, e_start)
-    s_md, o_md = loopmeas.step_response(e_model[:e_tran.size], e_start)
     t_model = np.atleast_1d(np.asarray(rows["t_ref_s"], dtype=float))[:e_tran.size]
-    return {"model_start_phase_error_ps": e_model[0] * 1e12,
-            "settle_cycles_transistors": s_tr, "settle_cycles_model": s_md,
-            "overshoot_pct_transistors": o_tr, "overshoot_pct_model": o_md,
-            "settle_mismatch_pct": loopmeas.mismatch_pct(s_md, s_tr),
-            "overshoot_mismatch_pct": loopmeas.mismatch_pct(o_md, o_tr)}, (t_model, e_model[:e_tran.size])
+    # From the second reference edge on, each against its own error there: in its first reference cycle the
+    # transistor VCO still runs about 1 % fast from its start (the ring's nodes leave their operating point), which
+    # the model, started at 930 MHz, has no parameter for.
+    e_md = e_model[:e_tran.size]
+    s_tr, o_tr = loopmeas.step_response(e_tran[1:], float(e_tran[1]))
+    s_md, o_md = loopmeas.step_response(e_md[1:], float(e_md[1]))
+    figures = {"model_start_phase_error_ps": e_model[0] * 1e12,
+               "settle_cycles_transistors": s_tr, "settle_cycles_model": s_md,
+               "overshoot_pct_transistors": o_tr, "overshoot_pct_model": o_md}
+    notes = []
+    for key, model, tran in (("settle_mismatch_pct", s_md, s_tr), ("overshoot_mismatch_pct", o_md, o_tr)):
+        try:
+            figures[key] = loopmeas.mismatch_pct(model, tran)
+        except loopmeas.MeasError as error:      # the transistors' figure is zero: no relative difference
+            notes.append(f"{key} is not given: {error}")
+    return figures, notes, (t_model, e_model[:e_tran.size])
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -399,31 +412,43 @@ def main() -> int:
     ic.update(startpoint.state_ic(vdd, vctrl))
     ic.update(startpoint.code_ic(vdd, band))
 
-    # 4. two start runs: the loop deck with vctrl held by a source. Run A (3.5 reference cycles, the reference
-    # running from 3 ns) gives the VCO's frequency in the running loop (its loads, the PFDs and the pump at work;
-    # cycles 1 to 3), the ring's rail there and the reference path's delay; the control voltage is then moved
-    # along the band's slope to 930 MHz. Run B, from that voltage and rail with the reference held after its
-    # first falling edge, gives the first channel edge of the main run.
+    # 4. two start runs: the loop deck with vctrl held by a source, the loop running for a few reference cycles.
+    # Run A, at the scan's control voltage, gives the VCO's frequency in the running loop (its real loads, the PFDs
+    # and the pump at work), the ring's rail there and the reference path's delay; the control voltage is moved
+    # along the band's slope to 930 MHz. Run B, there, gives the first channel edge and the frequency again, and
+    # the main run starts from the control voltage corrected once more.
+    def start_run(what: str, hold: float):
+        data, _ = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic, hold_vctrl=hold,
+                           ref_source=startpoint.reference_pwl(vdd, startpoint.RUN_REF, startpoint.RUN_CYCLES),
+                           t_stop=startpoint.RUN_REF + (startpoint.RUN_CYCLES + 0.3) * T_REF, what=what)
+        t_r = rising(data, "v(ref)", vdd)
+        k0, k1 = startpoint.RUN_WINDOW
+        if t_r.size <= k1:
+            raise BenchError(f"{what}: {t_r.size} reference edges, {k1 + 1} needed")
+        f = startpoint.window_frequency(rising(data, "v(clk_out)", vdd), t_r[k0], t_r[k1])
+        vring = startpoint.window_mean(data.time, data["v(xcore.xvco.vring)"], t_r[k0], t_r[k1])
+        return data, t_r, f, vring
+
     ic["xcore.xvco.vring"] = op_vring
-    run_a, _ = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic, hold_vctrl=vctrl,
-                        ref_source=startpoint.reference_pwl(vdd, startpoint.RUN_A_REF, 4),
-                        t_stop=startpoint.RUN_A, what="start run A: the VCO in the running loop, vctrl held")
-    t_ref_a = rising(run_a, "v(ref)", vdd)
+    run_a, t_ref_a, f_a, vring_a = start_run("start run A: the VCO in the running loop, vctrl held", vctrl)
     t_fall0 = float(falling(run_a, "v(ref)", vdd)[0])       # ref's first falling edge at the PFDs
-    f_a = startpoint.window_frequency(rising(run_a, "v(clk_out)", vdd), t_ref_a[1], t_ref_a[-1])
-    vring_a = startpoint.window_mean(run_a.time, run_a["v(xcore.xvco.vring)"], t_ref_a[1], t_ref_a[-1])
-    path_delay = float(t_ref_a[0]) - startpoint.RUN_A_REF
-    vctrl_main = startpoint.corrected_vctrl(vctrl, f_a, kvco)
-    ic.update(startpoint.state_ic(vdd, vctrl_main))
+    path_delay = float(t_ref_a[0]) - startpoint.RUN_REF
+    vctrl_b = startpoint.corrected_vctrl(vctrl, f_a, kvco)
+    ic.update(startpoint.state_ic(vdd, vctrl_b))
     ic["xcore.xvco.vring"] = vring_a
-    run_b, _ = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic, hold_vctrl=vctrl_main,
-                        ref_source=startpoint.held_reference_pwl(vdd), t_stop=startpoint.RUN_B,
-                        what="start run B: the first channel edge")
+    run_b, _, f_b, vring_b = start_run("start run B: the first channel edge, vctrl held", vctrl_b)
     t_ch1 = startpoint.first_channel_edge([rising(run_b, c, vdd) for c in CH])
+    vctrl_main = startpoint.corrected_vctrl(vctrl_b, f_b, kvco)
+    kvco_loop = startpoint.loop_kvco(vctrl, f_a, vctrl_b, f_b, kvco)
+    ic.update(startpoint.state_ic(vdd, vctrl_main))
+    ic["xcore.xvco.vring"] = vring_b
     t_ref0 = startpoint.first_reference_edge(t_ch1, START_ERROR, path_delay)
     print(f"start_run_a_vco_mhz = {f_a / 1e6:.3f}")
-    print(f"start_vring_v = {vring_a:.4f}")
+    print(f"start_run_b_vco_mhz = {f_b / 1e6:.3f}")
+    print(f"start_vring_v = {vring_b:.4f}")
+    print(f"start_vctrl_run_b_v = {vctrl_b:.4f}")
     print(f"start_vctrl_main_v = {vctrl_main:.4f}")
+    print(f"start_kvco_running_loop_mhz_per_v = {kvco_loop / 1e6:.1f}")
     print(f"reference_path_delay_ps = {path_delay * 1e12:.1f}")
     print(f"start_first_channel_edge_ns = {t_ch1 * 1e9:.4f}")
 
@@ -463,11 +488,13 @@ def main() -> int:
         print(line)
 
     # 7. the model from the same start
-    cmp_, model_curve = model_comparison(folder, header, netlist, vdd, corner, band, vctrl_main, kvco,
+    cmp_, cmp_notes, model_curve = model_comparison(folder, header, netlist, vdd, corner, band, vctrl_main, kvco_loop,
                                          t_ref0 + path_delay, t_fall0, cyc.e,
                                          start_ch)
     for key, value in cmp_.items():
         print(f"{key} = {value:.4g}")
+    for note in cmp_notes:
+        print(f"note: {note}")
 
     import plot_lock
     plot_lock.plot(data, folder / "lock-transient.png", corner=corner, release=release, f_ref=F_REF,

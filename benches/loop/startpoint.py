@@ -23,14 +23,15 @@ KVCO = 2                                     # the logic's reset gain code (rtl/
 CPTRIM = 8                                   # the logic's reset pump trim (rtl/ustapll_regs.sv)
 RESET_RATIO = 9                              # the divider ratio that the logic gives before its first update
 RESET_PERIODS = 2                            # division periods at RESET_RATIO after the first channel edge
-# The start runs hold vctrl by a source (start.inc). Run A runs the loop for RUN_A with the reference's first
-# rising edge at RUN_A_REF (its source edge) and measures the VCO over its cycles 1 to 3, once the start has
-# settled, with the PFDs and the pump at work (their activity slows the VCO by about 0.3 % against a quiet loop,
-# development runs at tt); run B, from the corrected control voltage with the reference held after its first
-# falling edge, gives the first channel edge (before the second, about 14.5 ns).
-RUN_A = 36e-9
-RUN_A_REF = 3.0e-9
-RUN_B = 14e-9
+# The start runs hold vctrl by a source (start.inc) and run the loop for RUN_CYCLES reference cycles with the
+# reference's first rising edge at RUN_REF (its source edge). The VCO is measured over cycles RUN_WINDOW, once
+# its start has settled (about 3 cycles at ss, 125 C), with the PFDs and the pump at work (their activity slows
+# the VCO by about 0.3 % against a quiet loop, development runs at tt). Run A, at the scan's control voltage,
+# gives the frequency, the ring's rail and the reference path's delay; run B, at the corrected control voltage,
+# gives the first channel edge and the frequency once more, which corrects the main run's control voltage.
+RUN_CYCLES = 6
+RUN_REF = 3.0e-9
+RUN_WINDOW = (3, 6)
 # The reference starts high and first falls at EARLIEST_FALL (after the reset release at 1.08 ns, loop.sp), the
 # logic's first falling clk_ref edge, in the start run and in the main run alike; it then stays low for at least
 # MIN_LOW before its first rising edge (the start run has none), and runs at 100 MHz from that edge on.
@@ -38,7 +39,7 @@ EARLIEST_FALL = 1.5e-9
 MIN_LOW = 1.0e-9
 EARLIEST_REF = EARLIEST_FALL + MIN_LOW
 VCTRL_WINDOW = (0.6, 1.2)
-SETTLE_MARGIN = 1.15
+SETTLE_MARGIN = 1.0
 CYCLES_MIN = 60
 CYCLES_MAX = 110
 # The filter's load on vctrl beyond its own 10 fF of wire: pll_core's 10 fF and the V2I's gate (about 20 fF),
@@ -197,17 +198,6 @@ def reference_pwl(vdd: float, t_ref0: float, cycles: int, edge: float = 100e-12)
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
 
 
-def held_reference_pwl(vdd: float, t_rise: float | None = None, edge: float = 100e-12) -> str:
-    """A start run's reference source: ref high, falling at EARLIEST_FALL as in the main run, then held low, or
-    rising once more at `t_rise` (the source's edge; the reference path's delay is measured on it) and held high."""
-    pts = [(0.0, 0.0), (EARLIEST_FALL - edge / 2, 0.0), (EARLIEST_FALL + edge / 2, vdd)]
-    if t_rise is not None:
-        if not t_rise >= EARLIEST_REF:
-            raise StartError(f"the start run's reference edge at {t_rise} s comes before {EARLIEST_REF} s")
-        pts += [(t_rise - edge / 2, vdd), (t_rise + edge / 2, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
-
-
 def window_frequency(rises, t0: float, t1: float) -> float:
     """Mean frequency (Hz) of the rising edges within [t0, t1]: whole periods from the first to the last there.
     Fails with fewer than 5 edges."""
@@ -228,6 +218,21 @@ def window_mean(t, v, t0: float, t1: float) -> float:
     tt = np.concatenate([[t0], t[inner], [t1]])
     vv = np.concatenate([[np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]])
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def loop_kvco(v_a: float, f_a: float, v_b: float, f_b: float, kvco_scan: float) -> float:
+    """The VCO's gain in the running loop, from the two start runs (A at v_a, B at v_b); the scan's where the two
+    control voltages lie within 2 mV (the difference would be the measurement's noise). Fails on a gain that
+    differs from the scan's by more than a factor of 1.5 or does not rise."""
+    if not (kvco_scan > 0 and f_a > 0 and f_b > 0):
+        raise StartError(f"bad frequencies {f_a}, {f_b} or Kvco {kvco_scan}")
+    if abs(v_b - v_a) < 2e-3:
+        return float(kvco_scan)
+    k = (f_b - f_a) / (v_b - v_a)
+    if not kvco_scan / 1.5 <= k <= 1.5 * kvco_scan:
+        raise StartError(f"the start runs give a VCO gain of {k / 1e6:.1f} MHz/V against the scan's "
+                         f"{kvco_scan / 1e6:.1f} MHz/V")
+    return float(k)
 
 
 def corrected_vctrl(vctrl: float, f_measured: float, kvco: float, target: float = F_TARGET) -> float:

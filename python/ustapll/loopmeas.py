@@ -393,33 +393,39 @@ def lock_decision(lock: "LockResult", start_pfd: float, start_channels: float, a
     return (not reasons), reasons
 
 
-def step_response(e, e_start: float, navg: int = 10, band: float = 0.1) -> tuple[int, float]:
+def step_response(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: int = 20) -> tuple[int, float]:
     """Settling and overshoot of the phase error after a phase step, from one value a reference cycle.
 
-    ``e``: phase error of each cycle from the step on (s); ``e_start``: the step (s, signed, non-zero).
-    The error is first averaged over ``navg`` cycles (a centred moving average, which removes the modulator's
-    pattern when its period divides ``navg``: 10 cycles at alpha = 0.3). Returns (settle_cycles, overshoot_pct):
-    the cycle index (in ``e``) from which the average stays within ``band`` times ``|e_start|`` to the end, and the
-    largest excursion of the average on the other side of zero as a percentage of ``|e_start|`` (0 if none).
-    Fails if the average has not entered the band by the end."""
+    ``e``: phase error of each cycle from the step on (s); ``e_start``: the step (s, signed, non-zero). The error
+    is first averaged over ``navg`` cycles (a centred moving average, which removes the modulator's pattern when
+    its period divides ``navg``: 10 cycles at alpha = 0.3). The final value is the mean of the last ``nfinal``
+    cycles (the loop's static offset, to which it settles). Returns (settle_cycles, overshoot_pct): the cycle
+    index (in ``e``) from which the average stays within ``band`` times ``|e_start - final|`` of the final value to
+    the end, and the largest excursion of the average beyond the final value on the other side from the step, as
+    a percentage of ``|e_start - final|`` (0 if none). Fails if the average has not entered the band by the end."""
     e = np.asarray(e, dtype=float)
     if e.ndim != 1 or not np.isfinite(e).all():
         raise MeasError("the step response must be a finite one-dimensional array")
     if not (np.isfinite(e_start) and e_start != 0):
         raise MeasError("the step must be a finite, non-zero error")
-    if navg < 1 or e.size < navg + 2:
-        raise MeasError(f"only {e.size} cycles for a {navg}-cycle average")
+    if navg < 1 or nfinal < 1 or e.size < navg + nfinal:
+        raise MeasError(f"only {e.size} cycles for a {navg}-cycle average and a {nfinal}-cycle final value")
     if not 0 < band < 1:
         raise MeasError("the settling band must lie between 0 and 1")
+    final = float(e[-nfinal:].mean())
+    step = e_start - final
+    if abs(step) < 0.5 * abs(e_start):
+        raise MeasError(f"the final value {final * 1e12:.0f} ps is not a settled state after a "
+                        f"{e_start * 1e12:.0f} ps step")
     m = np.convolve(e, np.ones(navg) / navg, mode="valid")   # m[j] averages e[j .. j+navg-1]
     lead = navg // 2                                           # m[j] is centred on cycle j + lead
-    out = np.nonzero(np.abs(m) > band * abs(e_start))[0]
+    out = np.nonzero(np.abs(m - final) > band * abs(step))[0]
     if out.size and out[-1] == m.size - 1:
-        raise NotSettled(f"the {navg}-cycle average is {m[-1] * 1e12:.1f} ps at the end, outside "
-                         f"{band * 100:.0f} % of the {e_start * 1e12:.0f} ps step")
+        raise NotSettled(f"the {navg}-cycle average is {(m[-1] - final) * 1e12:.1f} ps from the final value at "
+                         f"the end, outside {band * 100:.0f} % of the {step * 1e12:.0f} ps step")
     settle = (0 if out.size == 0 else int(out[-1]) + 1) + lead
-    other = -np.sign(e_start) * m
-    overshoot = max(0.0, float(other.max())) / abs(e_start) * 100.0
+    other = -np.sign(step) * (m - final)
+    overshoot = max(0.0, float(other.max())) / abs(step) * 100.0
     return settle, overshoot
 
 

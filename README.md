@@ -31,33 +31,79 @@ oscillator is a three-stage cross-coupled ring, current-starved through a V2I, w
 
 ## Results
 
-Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff run signoff/ustapll.toml` of `.ci/run`
-judged it (its build/signoff/ustapll/spec/table.md). Every figure is from the schematic: no layout is drawn yet.
-The loop figures come from the loop bench (benches/loop/loop.py, every block as transistors with the logic
-co-simulated), run by signoff at each corner; `make loop CORNER=tt` runs the same bench. Pending rows are listed,
-with their reasons, in signoff/pending.
+Every row of the locked limits (signoff/ustapll.limits.toml). Every transistor figure is from the schematic (no
+layout is drawn yet); model figures come from the real-number model with parameters measured at the same corner
+from the schematic. Pending rows, with their reasons and attempts, are in signoff/pending.
 
-| row | limit | worst figure (corner) | status | run |
+The figures below are from the development runs named in the last column, made with the committed code and
+circuits: the loop bench (benches/loop/loop.py) through a driver that gives it signoff's header and netlist of the
+corner, one corner a process; `signoff sim signoff/ustapll.toml BENCH --corner C` for the others.
+
+| row | limit | figure (corner) | status | source, run |
 |---|---|---|---|---|
-| lock_tt: the loop reaches and holds lock at tt | at least 1 | 1 (tt) | met | loop bench, tt |
-| lock: the same at every corner | at least 1 | 0 (ss); ff still running when this table was written | pending | loop bench, tt / ss / ff |
-| static_phase_error at lock, before trim | at most 150 ps | 19.3 ps (tt); no figure at ss (not locked); ff not yet in | pending | loop bench, tt / ss / ff |
-| ref_spur at lock | at most -32 dBc | -79.6 dBc (tt); no figure at ss (not locked); ff not yet in | pending | loop bench, tt / ss / ff |
-| power of the whole loop at lock, buffer into 100 fF | at most 20 mW | 2.32 mW (tt) | met | loop bench, tt |
-| band_low, band_high, band_overlap | 0.800 GHz at 0.6 V, 1.067 GHz at 1.2 V, 10 % | not judged | pending (no vco bench in the configuration) | - |
-| pump_mismatch (3 sigma, 30 samples) | -5..+5 % | not judged | pending (no pump bench in the configuration) | - |
-| bandwidth, peaking, cal_window, model_assertions, cold_start | 1.5..2.5 MHz, 1.5 dB, 0.6..1.2 V, 0, 1 | not judged | pending (model not built) | - |
-| jitter (estimate) | at most 10 ps | not judged | pending (budget not built) | - |
-| model_settling, model_overshoot | at most 20 % | not judged | pending (model not built) | - |
-| logic_bench, logic_reset | 0, 0 | not judged | pending (benches not in the configuration) | - |
-| flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not judged | pending (flow not built) | - |
-| qn_step_gain, frac_spur, lock_time (stretch) | 10 dB, -40 dBc, no limit | not judged | stretch, gates nothing | - |
+| lock_tt, lock | at least 1 | 1 (tt), 1 (ss), 1 (ff) | met | schematic, loop bench at tt / ss / ff |
+| static_phase_error at lock, before trim | at most 150 ps | 7.77 (tt), 19.67 (ss), 32.57 ps (ff) | met | schematic, loop bench |
+| ref_spur at lock | at most -32 dBc | -71.35 (tt), -79.98 (ss), -68.13 dBc (ff; the method's floor, the spur read -76.96) | met | schematic, loop bench |
+| power of the core at lock | at most 20 mW | 3.007 mW (tt) | met | schematic, loop bench at tt |
+| band_low, band_high, band_overlap | 0.800 GHz at 0.6 V, 1.067 GHz at 1.2 V, 10 % | 0.457 GHz (ff, 125 C), 1.247 GHz (ss, -40 C), 36.7 % (ff, 125 C) | met | schematic, vco bench at tt / ss / ff, -40 and 125 C |
+| pump_mismatch (3 sigma, 30 samples) | -5..+5 % | 1.76 % (ff, 1.2 V) | met | schematic, pump bench |
+| bandwidth after trim | 1.5..2.5 MHz | 1.492 MHz (ss, N + alpha = 10 + 2/3); tt 1.993..2.312, ff 1.706..1.771 | pending | model, model bench |
+| peaking | at most 1.5 dB | 1.385 dB (ss) | met | model, model bench |
+| cal_window | 0.6..1.2 V | 0.724..0.911 V | met | model, model bench |
+| model_assertions | 0 | 0 | met | model, model bench |
+| cold_start | at least 1 | 1 at every corner and speed bin | met | model, model bench |
+| model_settling, model_overshoot | at most 20 % | 28.6 %, 26.0 % (ss, second comparison) | pending | model and schematic, loop bench |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | met | model around the RTL, and Icarus; logic bench |
+| jitter (estimate) | at most 10 ps | not built | pending | - |
+| flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not built | pending | - |
+| qn_step_gain (stretch) | at least 10 dB | 14.56..14.88 dB | met | model, model bench |
+| frac_spur (stretch) | at most -40 dBc | -51.72 dBc (ff) | met | model, model bench |
+| lock_time (stretch, no limit) | - | 22.2..25.3 us | recorded | model, model bench |
 
-Block figures (schematic, from the block benches named in each block's header): VCO 930 MHz at band 5,
-Kvco 285.2 / 222.1 / 325.8 MHz/V (tt / ss / ff, `python3 benches/vco/run_vco.py CORNER`); pump slice UP-DN
-mismatch, worst mean +- 3 sigma over 0.6 / 0.9 / 1.2 V, 1.99 / 1.76 / 2.32 % (tt / ss / ff, 30 kit mismatch samples,
-`python3 benches/pump/run_pump.py mm --corner C --seeds 30`, not yet a signoff bench). The lock transient at tt:
-docs/plots/lock-transient-tt.png.
+Loop bench at each corner (development runs, schematic): start band 7 / 9 / 5 (tt / ss / ff), the filter started
+at 0.7963 / 0.8805 / 0.9160 V, start error +1250 / +1248 / +1250 ps from the channels and +1223 / +1215 / +1227 ps from the PFDs;
+76 / 92 / 60 reference cycles run, the main deck 1583 / 1535 / 1559 s of ngspice time (five simulations sharing the
+machine), about 35 minutes for the whole bench at each corner, against the aim of 25. Lock transient at tt with the
+model from the same start: docs/plots/lock-transient-tt.png.
+
+Block figures (schematic; each from the bench named):
+- VCO (`signoff sim signoff/ustapll.toml vco --corner C`, every band at vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim
+  8, the divider's and phase selector's clock load and clk_buf into 100 fF, at -40 and 125 C): band 0 at 0.6 V
+  0.223..0.457 GHz and band 15 at 1.2 V 1.247..1.773 GHz over tt / ss / ff at both ends; worst adjacent-band overlap
+  36.7 % (ff, 125 C); Kvco 130..362 MHz/V over all bands; clk_out's duty cycle 48.6..51.3 %. Tuning curves at tt:
+  docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png.
+- Pump slice (`signoff sim signoff/ustapll.toml pump --corner C`, 30 kit mismatch samples at vctrl 0.6 / 0.9 /
+  1.2 V): UP-DN mismatch, worst mean +- 3 sigma, 1.55 / 1.45 / 1.76 % (tt / ss / ff); dump node within 34.8 /
+  39.3 / 31.7 mV of the output in every steering state.
+- Preset ladder released (`python3 benches/pump/preset_release.py C --temp T`): at most 0.29 nA into cp at ff,
+  125 C and 0.015 nA at ss, 125 C, 16 to 17 fF on cp; held (`python3 benches/pump/run_pump.py preset --corner C`),
+  cp moves at most 4.3 mV for +-57.6 uA.
+- Divider (`python3 benches/div/run_div.py hold --corner C --temp T`): the frozen third cell keeps its state, 0
+  period errors of 131 and at most 0.07 mV drift over 380 ns at ratio 4 (ff 125 C, ss -40 C, tt).
+- Bias (`python3 benches/vco/run_vco.py C --bias --header H --temp T`): ib_v2i 10.064 uA and ib_cp 10.068 uA at
+  cptrim 8 (tt, 27 C), +5.6 % over -40..125 C at tt; ib_cp at cptrim 8 8.45..12.97 uA over the corners and both
+  temperature ends, so the trim reaches 10 uA everywhere.
+- Model parameters at tt (benches/model/measure.py in the model bench): R1 6.388 kOhm, C1 157.87 pF, C2 3.378 pF
+  (0.45 pF of it the idle pumps), R3 30.31 kOhm, C3 1.001 pF; 10.04 uA a pump slice at cptrim 8; PFD reset delay
+  189.8 ps.
+
+Calibration and temperature (model around the RTL, parameters measured at tt from the schematic; logic bench,
+`signoff sim signoff/ustapll.toml logic`): band 5 / 7 / 9 and cptrim 8 / 12 / 15 at N + alpha = 8 / 9.33 / 10.67,
+vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.3 us after the restart and lock 1.93 us later; a case whose bands
+cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to
+125 C at 0.800, 0.933 and 1.067 GHz at tt and ss (`build/venv/bin/python benches/vco/lock_range.py --header H
+--netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run.
+
+What the loop bench shows and what its figures include: phase-error settling from a preset state (the band that
+band search picks, the reset gain and trim codes, the filter charged by `.ic` to the control voltage that gives
+930 MHz in the running loop, a reference phase error of +1.25 ns at the first edge, the same at every corner); the
+logic runs co-simulated, in manual mode. Acquisition from reset is the model's cold-start row. power_mw is the
+core's supply (every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the 40-cycle hold; the
+logic, the reference's kit inverter and the logic's kit buffers are not in it. The run is noiseless: no jitter
+figure comes from it. The reference spur is printed no lower than the method's floor measured on the same edges.
+
+Not run in this state of the project: the jitter budget, the logic's OpenROAD flow, the layout of phase_sel, the
+long sweeps and the datasheet (each a pending row); the loop at the other start sign only at tt (benches/loop/README.md).
 
 ## Set-up and run
 
@@ -68,9 +114,12 @@ make loop CORNER=tt     # the main job: the whole transistor loop at the typical
 make test               # the project's tests
 ```
 
-`make help` lists every target; those not built yet say so and exit non-zero. CI (`bash .ci/run`) installs what it
-uses, builds the logic's co-simulation library from source, runs `make test`, then `signoff run
-signoff/ustapll.toml`, and prints `signoff/pending`.
+Other targets: `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
+samples), `make model CORNER=C` (the blocks measured at the corner, then the real-number model in Verilator at the
+three speed bins), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help`
+lists every target; those not built yet say so and exit non-zero. CI (`bash .ci/run`) installs what it uses,
+builds the logic's co-simulation library from source, runs `make test`, then `signoff run signoff/ustapll.toml`,
+and prints `signoff/pending`.
 
 ## Tools
 
@@ -87,9 +136,11 @@ signoff/ustapll.toml`, and prints `signoff/pending`.
 |---|---|
 | analog/ | one SPICE subcircuit a block; the levels mmd, vco and pll_core instantiate the leaves |
 | rtl/ | the logic, one SystemVerilog module a file; rtl/cosim/ the d_cosim wrapper |
-| benches/ | ngspice benches; benches/loop/loop.py is the loop bench that signoff runs |
-| python/ustapll/ | the loop's measurements (edges, phase error, lock, spur, power) |
-| tests/ | tests of the measurements, the logic's known answers and the Makefile's guards |
-| signoff/ | the locked limits (a copy of the shared lock), the configuration, and the pending list |
+| model/ | the real-number model, one SystemVerilog module a block (NAME_rnm), pll_rnm around the logic, tb_rnm's scenarios |
+| benches/ | ngspice benches and their drivers: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model's parameter measurement and the model bench), logic/ (the logic bench) |
+| python/ustapll/ | measurements (loopmeas: edges, phase error, lock, spur, power, step response; blockmeas; wave), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile) |
+| budget/ | the loop filter's design and the linear loop after a phase step |
+| tests/ | tests of the measurements, the logic's known answers and the Makefile's guards; tests/faults/ the planted faults |
+| signoff/ | the locked limits (a copy of the shared lock), the configuration with its fragments (signoff/parts/), and the pending list |
 | docs/failures/ | one short note for each design failure met: what failed, its cause, the fix |
 | docs/plots/ | the few committed plots, each with the command that made it |

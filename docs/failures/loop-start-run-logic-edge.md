@@ -8,5 +8,6 @@ run, from the same initial state, at about 4.653 ns: the start error came out 11
 fell at 1.5 ns, before its first rising edge; in the start run it stayed high. The logic acts on the falling edge,
 so only the main run's logic changed its outputs before the first channel edge.
 
-**Fix.** The start run's reference falls at the same time as the main run's (startpoint.held_reference_pwl) and
-is then held low; the first falling edge of the main run is always at that time (startpoint.reference_pwl).
+**Fix.** Every run of the loop deck (the start runs and the main run) takes its reference from
+startpoint.reference_pwl, whose first falling edge is always at the same time (1.5 ns), before the first rising
+edge; the start runs then give the logic the same clock up to the first channel edge as the main run.
