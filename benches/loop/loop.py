@@ -52,8 +52,8 @@ Steps:
 The start error: START_ERROR = +1.25 ns at the first reference edge (channels late), the same at every corner. The
 logic's first two division periods run at its reset ratio 9 (its reset release is synchronised to clk_ref), which
 moves the channels about 0.32 ns earlier each before the modulator's first value is used; the other sign
-(-1.25 ns, which those periods enlarge) was run once at tt and is recorded in benches/loop/README.md; both signs are
-in `make sweeps`.
+(-1.25 ns, which those periods enlarge to about -2 ns) was run once at tt and did not lock within 110 cycles
+(benches/loop/README.md); both signs belong to `make sweeps`, which is not built yet.
 
 Every figure is from the schematic (no layout is drawn yet). The run is noiseless: no jitter figure comes from it.
 Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.

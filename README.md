@@ -31,40 +31,48 @@ oscillator is a three-stage cross-coupled ring, current-starved through a V2I, w
 
 ## Results
 
-Every row of the locked limits (signoff/ustapll.limits.toml). Every transistor figure is from the schematic (no
-layout is drawn yet); model figures come from the real-number model with parameters measured at the same corner
-from the schematic. Pending rows, with their reasons and attempts, are in signoff/pending.
+Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff run signoff/ustapll.toml` of `.ci/run`
+judged it on a clean clone at commit 3b0eeac (its build/signoff/ustapll/spec/table.md, copied here; the run ended
+SIGNOFF OPEN). "on the schematic" means transistor figures from the schematic (no layout is drawn yet) and model figures
+from parameters measured at the same corner from the schematic. Pending rows, with their reasons and attempts, are in
+signoff/pending; the loop bench's figures at every corner are below the table.
 
-The figures below are from the development runs named in the last column, made with the committed code and
-circuits: the loop bench (benches/loop/loop.py) through a driver that gives it signoff's header and netlist of the
-corner, one corner a process; `signoff sim signoff/ustapll.toml BENCH --corner C` for the others.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest band at Vctrl 0.6 V reaches 0.800 GHz (transistors) | at most 0.8 | 0.4568 | GHz | ff temp=125 | 0.2234 | 0.4568 | met on the schematic |
+| Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2466 | GHz | ss temp=-40 | 1.2466 | 1.7727 | met on the schematic |
+| Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 36.735 | % | ff temp=125 | 36.735 | 48.794 | met on the schematic |
+| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.4922 | MHz | ss | 1.4922 | 2.3186 | missed on the schematic |
+| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 1.385 | dB | ss | 0.999 | 1.385 | met on the schematic |
+| Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.7244 | V | ss | 0.7244 | 0.9109 | met on the schematic |
+| Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 |  | ps |  |  |  | not measured |
+| Reference spur at lock (transistors) | at most -32 | -68.13 | dBc | ff | -79.98 | -68.13 | met on the schematic |
+| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 32.57 | ps | ff | 7.77 | 32.57 | met on the schematic |
+| One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
+| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.007 | mW | tt | 3.007 | 3.007 | met on the schematic |
+| Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 28.57 | % | ss | 8.333 | 28.57 | missed on the schematic |
+| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 25.73 | % | ss | 5.5 | 25.73 | missed on the schematic |
+| Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
+| Violations left after detailed routing of the logic (routed logic) | at most 0 |  |  |  |  |  | not measured |
+| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.56 | dB | ss | 14.56 | 14.88 | met on the schematic (stretch) |
+| Largest fractional spur (model) | at most -40 | -51.72 | dBc | ff | -58.89 | -51.72 | met on the schematic (stretch) |
+| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 22.21 | us | tt | 22.17 | 25.33 | measured on the schematic (stretch) |
 
-| row | limit | figure (corner) | status | source, run |
-|---|---|---|---|---|
-| lock_tt, lock | at least 1 | 1 (tt), 1 (ss), 1 (ff) | met | schematic, loop bench at tt / ss / ff |
-| static_phase_error at lock, before trim | at most 150 ps | 7.77 (tt), 19.67 (ss), 32.57 ps (ff) | met | schematic, loop bench |
-| ref_spur at lock | at most -32 dBc | -71.35 (tt), -79.98 (ss), -68.13 dBc (ff; the method's floor, the spur read -76.96) | met | schematic, loop bench |
-| power of the core at lock | at most 20 mW | 3.007 mW (tt) | met | schematic, loop bench at tt |
-| band_low, band_high, band_overlap | 0.800 GHz at 0.6 V, 1.067 GHz at 1.2 V, 10 % | 0.457 GHz (ff, 125 C), 1.247 GHz (ss, -40 C), 36.7 % (ff, 125 C) | met | schematic, vco bench at tt / ss / ff, -40 and 125 C |
-| pump_mismatch (3 sigma, 30 samples) | -5..+5 % | 1.76 % (ff, 1.2 V) | met | schematic, pump bench |
-| bandwidth after trim | 1.5..2.5 MHz | 1.492 MHz (ss, N + alpha = 10 + 2/3); tt 1.993..2.312, ff 1.706..1.771 | pending | model, model bench |
-| peaking | at most 1.5 dB | 1.385 dB (ss) | met | model, model bench |
-| cal_window | 0.6..1.2 V | 0.724..0.911 V | met | model, model bench |
-| model_assertions | 0 | 0 | met | model, model bench |
-| cold_start | at least 1 | 1 at every corner and speed bin | met | model, model bench |
-| model_settling, model_overshoot | at most 20 % | 28.6 %, 26.0 % (ss, second comparison) | pending | model and schematic, loop bench |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | met | model around the RTL, and Icarus; logic bench |
-| jitter (estimate) | at most 10 ps | not built | pending | - |
-| flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not built | pending | - |
-| qn_step_gain (stretch) | at least 10 dB | 14.56..14.88 dB | met | model, model bench |
-| frac_spur (stretch) | at most -40 dBc | -51.72 dBc (ff) | met | model, model bench |
-| lock_time (stretch, no limit) | - | 22.2..25.3 us | recorded | model, model bench |
-
-Loop bench at each corner (development runs, schematic): start band 7 / 9 / 5 (tt / ss / ff), the filter started
-at 0.7963 / 0.8805 / 0.9160 V, start error +1250 / +1248 / +1250 ps from the channels and +1223 / +1215 / +1227 ps from the PFDs;
-76 / 92 / 60 reference cycles run, the main deck 1583 / 1535 / 1559 s of ngspice time (five simulations sharing the
-machine), about 35 minutes for the whole bench at each corner, against the aim of 25. Lock transient at tt with the
-model from the same start: docs/plots/lock-transient-tt.png.
+Loop bench at each corner (the same CI run, schematic): start band 7 / 9 / 5 (tt / ss / ff), the filter started
+at 0.7963 / 0.8805 / 0.9160 V (930 MHz in the running loop), start error +1250 / +1248 / +1250 ps from the channels
+and +1223 / +1215 / +1227 ps from the PFDs; 76 / 92 / 60 reference cycles run (the linear loop's count), the main
+deck 1754 / 1698 / 1614 s of ngspice time, and about 38 minutes for the whole bench at each corner with the rest of
+CI sharing the machine, against the aim of 25; locked at every corner with a 40-cycle hold mean of -7.77 / -19.67 /
+-32.57 ps and halves within 4.2 / 8.2 / 15.4 ps. Model from the same start: settling 18 / 21 / 12 cycles on the
+transistors and 22 / 27 / 13 on the model, overshoot 0.62 / 1.22 / 2.04 % and 0.59 / 0.91 / 1.69 %. The whole of
+CI took 3384 s. Lock transient at tt with the model from the same start: docs/plots/lock-transient-tt.png.
 
 Block figures (schematic; each from the bench named):
 - VCO (`signoff sim signoff/ustapll.toml vco --corner C`, every band at vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim
