@@ -47,7 +47,7 @@ def test_round_trip_all_keeps_every_digit(tmp_path):
     assert pf.curve(back, "vco_f_hz_k3_", back["vco_nv"]) == [pytest.approx(8e8 + 0.3e9 * x)
                                                              for x in (0.3, 0.6, 0.9, 1.2, 1.5)]
     assert back.keys() == v.keys()
-    # I2's order: a band curve comes before the gain curves, the pump's codes in order
+    # the file's order: a band curve comes before the gain curves, the pump's codes in order
     keys = [ln.split(" = ")[0] for ln in out.read_text().splitlines() if not ln.startswith("#")]
     assert keys.index("vco_f_hz_b15_4") < keys.index("vco_f_hz_k0_0")
     assert keys.index("pump_i_up_a_c2_0") < keys.index("pump_i_up_a_c10_0")

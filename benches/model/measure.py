@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The model's parameters measured from the blocks as transistors at one corner (writes I2, model_params.txt).
+"""The model's parameters measured from the blocks as transistors at one corner (writes model_params.txt, the format of python/ustapll/paramfile.py).
 
 measure(header, netlist, folder, vdd, corner, subset) runs the block decks of benches/model/ in `folder` with the
 corner's header and the leaf netlist that signoff gives a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; the
@@ -72,7 +72,7 @@ LEVELS = ["mmd.sp", "vco.sp"]
 F_REF = 100e6
 KVCO_RESET = 2            # the logic's reset gain code (vco_kvco_code)
 CPTRIM_LOOP = 8           # the pump code of the loop bench's start and of the PFD deck
-# Control voltages of the VCO curves: I2's 0.3..1.5 V at 0.3 V steps (five points, 95 VCO runs in all: the
+# Control voltages of the VCO curves: the parameter file's 0.3..1.5 V at 0.3 V steps (five points, 95 VCO runs in all: the
 # curves are most of the measurement's time).
 VCTRL_POINTS = (0.3, 0.6, 0.9, 1.2, 1.5)
 PUMP_VOUT = (0.6, 0.9, 1.2)
@@ -82,7 +82,7 @@ F_GAIN_BAND = 930e6       # the gain codes are measured at the band nearest this
 T_REF = 1 / F_REF
 PFD_T_Q0 = 8e-9
 PFD_NCYC = 2
-# Offsets at the PFD pins (channel minus reference): the ends of I2's range, the linear region, and the points
+# Offsets at the PFD pins (channel minus reference): the ends of the parameter file's range, the linear region, and the points
 # near zero where the reset overlap and the switches' charge set the curve.
 PFD_OFFSETS_NS = (-1.5, -0.5, -0.1, -0.03, 0.0, 0.03, 0.1, 0.5, 1.5)
 # Cycle-to-cycle agreement the PFD charge must show to count as settled: 0.2 fC or 2 % of the largest.
@@ -487,7 +487,7 @@ def measure_vco(run: Runner) -> dict:
     """VCO curves through benches/vco/curves.py: every band at the reset gain code at VCTRL_POINTS, then the
     other gain codes at the band nearest F_GAIN_BAND at 0.9 V (the reset code's curve there is the band's)."""
     sys.path.insert(0, str(ROOT / "benches" / "vco"))
-    import curves  # noqa: E402  (the VCO part's helper, I1)
+    import curves  # noqa: E402  (benches/vco/curves.py: the VCO at (band, kvco, vctrl) points)
     folder = run.folder / "vco"
     t0 = time.monotonic()
     pts = [(b, KVCO_RESET, v) for b in range(paramfile.N_BANDS) for v in VCTRL_POINTS]
@@ -509,7 +509,7 @@ def measure_vco(run: Runner) -> dict:
 
 
 def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, subset: str = "all") -> Path:
-    """Measure the model's parameters at the corner and write `folder`/model_params.txt (I2); return its path."""
+    """Measure the model's parameters at the corner and write `folder`/model_params.txt; return its path."""
     if subset not in paramfile.SUBSETS:
         raise MeasureError(f"unknown subset {subset!r}")
     run = Runner(header, netlist, folder, vdd)

@@ -40,7 +40,7 @@ N_KVCO = 4
 N_CPTRIM = 16
 LOOP_CPTRIM = 8
 PRESET_CODES = (1, 2, 4)
-# Ranges that the axes must cover (I2): control voltage 0.3..1.5 V; PFD offset -1.5..+1.5 ns. A measured
+# Ranges that the axes must cover: control voltage 0.3..1.5 V; PFD offset -1.5..+1.5 ns. A measured
 # offset axis lands within a few ps of its request, hence the 20 ps of slack on the offset ends.
 VCTRL_COVER = (0.3, 1.5)
 OFFSET_COVER = (-1.5e-9 + 20e-12, 1.5e-9 - 20e-12)
@@ -181,7 +181,7 @@ def _rising(values: dict, stem: str, n: int, cover: tuple[float, float] | None, 
 
 
 def write(path: Path, values: dict, subset: str = "all", comments: list[str] | tuple[str, ...] = ()) -> Path:
-    """Check `values` and write them to `path` in I2's order, `comments` as `#` lines at the top."""
+    """Check `values` and write them to `path` in the file's order (the key list above), `comments` as `#` lines at the top."""
     path = Path(path)
     vals = check(values, subset)
     lines = [f"# {c}" if c else "#" for c in comments]
