@@ -12,7 +12,7 @@ PY         := $(VENV)/bin/python
 # The system interpreter that makes the virtual environment (pyenv's shims need HOME, so not those).
 PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3 /usr/local/bin/python3) python3)
 
-.PHONY: help setup tools loop blocks model budget layout flow sweeps datasheet test check-corner
+.PHONY: help setup tools loop blocks model budget layout layout-cell layout-png flow sweeps datasheet test check-corner
 .DEFAULT_GOAL := help
 
 help:
@@ -26,7 +26,10 @@ help:
 	@echo "                             (at tt also writes docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png)"
 	@echo "  make model CORNER=...      the real-number model in Verilator, parameters measured at the corner"
 	@echo "  make budget                the jitter budget                                        (not built yet)"
-	@echo "  make layout                drawn phase_sel: DRC, LVS, extraction, loop rerun       (not built yet)"
+	@echo "  make layout CORNER=...     drawn phase_sel: the layout (Magic), its PNG, DRC, LVS, extraction and the"
+	@echo "                             block's step bench (signoff run signoff/phase_sel.toml), then the loop at"
+	@echo "                             the corner with the extracted block"
+	@echo "  make layout-cell           only draws build/layout/phase_sel.mag (and .gds) from layout/phase_sel.tcl"
 	@echo "  make flow                  the logic through the kit's stock OpenROAD flow          (not built yet)"
 	@echo "  make sweeps                the long recorded sweeps                                 (not built yet)"
 	@echo "  make datasheet             the datasheet                                            (not built yet)"
@@ -72,5 +75,21 @@ blocks: check-corner tools setup
 model: check-corner tools setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-budget layout flow sweeps datasheet:
+# The drawn block: Magic runs the layout script from the project's root and writes build/layout/ (never committed).
+MAGICRC := $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
+layout-cell:
+	@command -v magic >/dev/null || { echo "error: the tool 'magic' is missing from PATH" >&2; exit 2; }
+	mkdir -p $(BUILD)/layout && rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/phase_sel.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1 || { tail -n 30 $(BUILD)/layout/magic.log >&2; exit 1; }
+	@test -s $(BUILD)/layout/phase_sel.mag || { echo "error: Magic wrote no build/layout/phase_sel.mag; see $(BUILD)/layout/magic.log" >&2; exit 1; }
+
+# The committed picture of the layout, rendered from the GDS that Magic wrote.
+layout-png: layout-cell
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/render.py $(BUILD)/layout/phase_sel.gds docs/plots/layout-phase_sel.png
+
+layout: check-corner tools setup cosim layout-png
+	signoff run signoff/phase_sel.toml
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+budget flow sweeps datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 3

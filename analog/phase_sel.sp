@@ -40,19 +40,53 @@
 *   (stacks of three), stage-1 nMOS 0.64 um, stage 2 n 1.26 stack / p 0.84
 *   (fast discharge keeps the stage-3 dip at the clock edge short), stage 3
 *   n 0.64 stack with the data nMOS at the output / p 1.26 (lag: p 1.68, it
-*   drives four channel gates and wire directly),
-*   lead inverter n 1.26 / p 2.52 (buf_1 input, 10 fF wire, four channel
-*   gate pairs), channel output inverters n 0.84 / p 1.68 (one PFD input,
-*   about 10 fF), sel inverters n 0.42 / p 0.42 (static).
-* Devices: 96 + 2 dummy (ckb) = 98.
+*   drives four channel gates and wire directly; lead flop: n 1.68 stack;
+*   channel flops: n 1.26 stack, see below), lead inverter n 2.52 / p 5.04 as two parallel inverters of
+*   n 1.26 / p 2.52 (one drawn slot each; buf_1 input, 10 fF wire, four
+*   channel gate pairs), channel output inverters n 0.84 / p 1.68 (one PFD
+*   input, about 10 fF), sel inverters n 0.42 / p 0.42 (static).
+* Lead path: lead rises through the lead flop's stage-3 nMOS stack (leadb falls)
+*   and the lead inverter; lag rises through the lag flop's stage 2 (n 1.26
+*   stack) and its stage-3 pMOS. With the stack at 0.64 and the inverter at
+*   1.26 / 2.52, the drawn block's lead (about 24 fF of wire, leadb 6 fF) rose
+*   418 ps after ck at ss, -40 C against 254 ps for lag, and a lead-selected
+*   channel then sampled its stage-1 node still falling: its edge came 8 ps
+*   later than a lag-selected one (step bench, 1.25 GHz, ratio 9). The stack at
+*   1.68 and the inverter doubled bring ck -> lead to 232 ps and that
+*   difference to 1.9 ps (docs/failures/phase_sel-lead-late.md).
+* Channel stage 3: each ck edge draws a different charge from ck in a channel
+*   that fires (stage 3 discharges chb) and in one whose input is low (stage 2
+*   discharges x, stage 3 dips): through the clock's source impedance this moved a
+*   channel's edge by 1.1 ps for each other channel whose input was low (drawn
+*   block, tt, -40 C), so a lead-selected edge among lag-selected channels came
+*   late and the lag step error read 4.9 ps. The stage-3 stack at 1.26 (as
+*   stage 2's) evens the two charges (0.7 ps a channel) and shortens ck -> ch
+*   from 145 to 108 ps: step error 3.3 ps there, 4.5 ps at ss, -40 C
+*   (docs/failures/phase_sel-clock-load-pattern.md).
+* Devices: 98 + 2 dummy (ckb) = 100.
 * Junction rule (every device, nf = 1): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
-* Wire-load estimates (schematic, until drawn): 4 fF on ck and on ckb
-*   (equal), 2 fF on lead and lag inside the block (the route to the channels),
-*   1 fF on leadb, 0.3 fF on each flop-internal node, 0.5 fF on each stage-3
-*   output, 1 fF local stub on each ch_i; loads outside the block (10 fF on
-*   lead, 5 fF on each ch_i) belong to the parent.
-* Figures (schematic; `python3 benches/div/run_div.py phase_sel --corner
+* Wire loads: none in this schematic. The block is drawn (layout/phase_sel.tcl)
+*   and LVS compares the layout with this netlist, which therefore holds
+*   devices only; the benches that hold phase_sel simulate its extracted
+*   netlist (C only), whose wiring capacitance replaces the estimates that
+*   stood here before it was drawn (4 fF on ck and ckb, 2 fF on lead and lag,
+*   1 fF on leadb and on each ch_i, 0.5 fF on each stage-3 output, 0.3 fF on
+*   each flop-internal node). Loads outside the block (10 fF on lead, 5 fF on
+*   each ch_i) belong to the parent.
+* Figures of the drawn block (extracted, C only; `signoff run signoff/phase_sel.toml`,
+* bench step: ck at 1.25 GHz from a kit inv_16, ratios 9 and 10, sel counting
+* through 0..15, each channel into a PFD slice; at -40 / 125 C):
+*   lag step error 2.65 / 2.07 ps tt, 3.49 / 2.77 ps ss, 1.93 / 1.57 ps ff
+*   ck -> ch_i rising 104.6 / 102.8 ps tt, 140.4 / 132.0 ps ss, 83.4 / 85.2 ps ff
+*   area 1458.1 um^2; wiring 242.9 fF in all: ck 28.1, ckb 4.6, lead 26.5,
+*   lag 22.4, leadb 8.4 fF, each ch_i 1.68 fF and each chb_i 3.53 fF
+*   (build/extracted/phase_sel.spice, every capacitor on the net summed).
+*   The extracted ck now carries 23 fF more wiring than ckb; the ckb dummy
+*   still balances only the gate charge (a difference left as it is).
+* Figures (schematic with the wire-load estimates above, before the block was
+* drawn, and before the lead flop's stage 3, the lead inverter and the channels'
+* stage 3 were widened; `python3 benches/div/run_div.py phase_sel --corner
 * tt|ss|ff`, 1.25 GHz, ck through 200 Ohm, loads as above; benches/div/RESULTS.md):
 *   ck -> lead rising 157 ps tt, 207 ps ss, 123 ps ff
 *   ck -> ch_i rising 105 ps tt, 136 ps ss, 84 ps ff (falling 112 / 149 / 88 ps)
@@ -73,11 +107,13 @@ Xld2_na ldx lda ld2d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 Xld2_nc ld2d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * ld stage 3: leadb = NOT ldx while ck high, holds while ck low
 Xld3_p leadb ldx vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xld3_nx leadb ldx ld3d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xld3_nc ld3d ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* lead output inverter (drives the logic's clock buffer, the wire and four channel gates)
+Xld3_nx leadb ldx ld3d vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xld3_nc ld3d ck vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* lead output inverter, two in parallel (drives the logic's clock buffer, the wire and four channel gates)
 Xlo_p lead leadb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xlo_n lead leadb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xlo2_p lead leadb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xlo2_n lead leadb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * lag flop (D = leadb, so its stage-3 node is lag itself)
 Xlg1_pc lga ck lg1u vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xlg1_pd lg1u leadb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -108,8 +144,8 @@ Xc02_na c0x c0a c02d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 Xc02_nc c02d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * c0 stage 3: chb0 = NOT c0x while ck high, holds while ck low
 Xc03_p chb0 c0x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xc03_nx chb0 c0x c03d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xc03_nc c03d ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xc03_nx chb0 c0x c03d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xc03_nc c03d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * channel 0 output inverter (drives one PFD input)
 Xc0o_p ch0 chb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xc0o_n ch0 chb0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -131,8 +167,8 @@ Xc12_na c1x c1a c12d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 Xc12_nc c12d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * c1 stage 3: chb1 = NOT c1x while ck high, holds while ck low
 Xc13_p chb1 c1x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xc13_nx chb1 c1x c13d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xc13_nc c13d ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xc13_nx chb1 c1x c13d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xc13_nc c13d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * channel 1 output inverter (drives one PFD input)
 Xc1o_p ch1 chb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xc1o_n ch1 chb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -154,8 +190,8 @@ Xc22_na c2x c2a c22d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 Xc22_nc c22d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * c2 stage 3: chb2 = NOT c2x while ck high, holds while ck low
 Xc23_p chb2 c2x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xc23_nx chb2 c2x c23d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xc23_nc c23d ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xc23_nx chb2 c2x c23d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xc23_nc c23d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * channel 2 output inverter (drives one PFD input)
 Xc2o_p ch2 chb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xc2o_n ch2 chb2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -177,8 +213,8 @@ Xc32_na c3x c3a c32d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 Xc32_nc c32d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * c3 stage 3: chb3 = NOT c3x while ck high, holds while ck low
 Xc33_p chb3 c3x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xc33_nx chb3 c3x c33d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xc33_nc c33d ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xc33_nx chb3 c3x c33d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xc33_nc c33d ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * channel 3 output inverter (drives one PFD input)
 Xc3o_p ch3 chb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xc3o_n ch3 chb3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -189,34 +225,4 @@ Xc3o_n ch3 chb3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * cell (n 3.36 um, p 4.2 um))
 Xdum_n vss ckb vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=0.15 ad=4.234 as=4.234 pd=29.78 ps=29.78
 Xdum_p vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=18.2 l=0.15 ad=5.278 as=5.278 pd=36.98 ps=36.98
-* wire-load estimates
-C_w_ck ck vss 4f
-C_w_ckb ckb vss 4f
-C_w_lda lda vss 0.3f
-C_w_ldx ldx vss 0.3f
-C_w_leadb leadb vss 1f
-C_w_lead lead vss 2f
-C_w_lga lga vss 0.3f
-C_w_lgx lgx vss 0.3f
-C_w_lag lag vss 2f
-C_w_selb0 selb0 vss 0.3f
-C_w_c0a c0a vss 0.3f
-C_w_c0x c0x vss 0.3f
-C_w_chb0 chb0 vss 0.5f
-C_w_ch0 ch0 vss 1f
-C_w_selb1 selb1 vss 0.3f
-C_w_c1a c1a vss 0.3f
-C_w_c1x c1x vss 0.3f
-C_w_chb1 chb1 vss 0.5f
-C_w_ch1 ch1 vss 1f
-C_w_selb2 selb2 vss 0.3f
-C_w_c2a c2a vss 0.3f
-C_w_c2x c2x vss 0.3f
-C_w_chb2 chb2 vss 0.5f
-C_w_ch2 ch2 vss 1f
-C_w_selb3 selb3 vss 0.3f
-C_w_c3a c3a vss 0.3f
-C_w_c3x c3x vss 0.3f
-C_w_chb3 chb3 vss 0.5f
-C_w_ch3 ch3 vss 1f
 .ends phase_sel

@@ -1,0 +1,80 @@
+"""Tests of the step deck's measurement (benches/phase_sel/step.sp, its control section): the deck's own
+Parameters and control sections around a stand-in of ideal sources (tests/cases/phase_sel/step_known.sp) whose
+lag step error is known per channel. The deck must print the worst magnitude, read rising edges, and end
+ngspice with a non-zero status when an edge is missing or lead is absent."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/phase_sel/step.sp"
+CASE = ROOT / "tests/cases/phase_sel/step_known.sp"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def section(text, start, end):
+    """The lines of the deck from the first line that starts with `start` up to (not including) `end`."""
+    a = text.index(start)
+    b = text.index(end, a)
+    return text[a:b]
+
+
+def run(tmp_path, err_ps=(0, 0, 0, 0), drop1=0, nolead=0):
+    deck = DECK.read_text()
+    params = section(deck, "* ---------------------------------------------------------------- Parameters",
+                     "* ---------------------------------------------------------------- Sources")
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    own = "".join(".param err%d=%gp\n" % (i, e) for i, e in enumerate(err_ps))
+    own += ".param drop1=%d nolead=%d\n" % (drop1, nolead)
+    text = "* step deck measurement on a known-answer stand-in\n" + params + own + CASE.read_text() + \
+        control + "\n.end\n"
+    (tmp_path / "t.sp").write_text(text)
+    p = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    got = re.findall(r"^lag_step_error_ps = (\S+)", p.stdout, re.M)
+    return p.returncode, (float(got[0]) if got else None), p.stdout
+
+
+def test_known_step_worst_magnitude(tmp_path):
+    # channel 1 +2 ps, channel 2 -3 ps: the worst magnitude is 3 ps (a halved or doubled figure misses by 1.5 ps)
+    rc, v, out = run(tmp_path, (0, 2, -3, 0))
+    assert rc == 0, out[-2000:]
+    assert v == pytest.approx(3.0, abs=0.05)
+    assert "channel_edges = 136" in out
+
+
+def test_known_step_other_order(tmp_path):
+    # the same two values on the other channels, in the other order: still 3 ps
+    rc, v, out = run(tmp_path, (-2, 0, 0, 3))
+    assert rc == 0, out[-2000:]
+    assert v == pytest.approx(3.0, abs=0.05)
+
+
+def test_known_step_single_channel(tmp_path):
+    # one channel of 1.5 ps: 1.5 ps (falling edges carry no step, so a measure of them would read 0)
+    rc, v, out = run(tmp_path, (0, 0, 1.5, 0))
+    assert rc == 0, out[-2000:]
+    assert v == pytest.approx(1.5, abs=0.05)
+
+
+def test_no_step_reads_zero(tmp_path):
+    rc, v, out = run(tmp_path)
+    assert rc == 0, out[-2000:]
+    assert v == pytest.approx(0.0, abs=0.05)
+
+
+def test_missing_channel_edge_fails(tmp_path):
+    rc, v, out = run(tmp_path, (0, 2, 0, 0), drop1=1)
+    assert rc != 0
+    assert v is None
+    assert "missing" in out
+
+
+def test_missing_lead_fails(tmp_path):
+    rc, v, out = run(tmp_path, nolead=1)
+    assert rc != 0
+    assert v is None

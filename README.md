@@ -110,8 +110,27 @@ core's supply (every analog block of pll_core, clk_buf into the PHY's 100 fF inc
 logic, the reference's kit inverter and the logic's kit buffers are not in it. The run is noiseless: no jitter
 figure comes from it. The reference spur is printed no lower than the method's floor measured on the same edges.
 
-Not run in this state of the project: the jitter budget, the logic's OpenROAD flow, the layout of phase_sel, the
-long sweeps and the datasheet (each a pending row); the loop at the other start sign only at tt (benches/loop/README.md).
+Not run in this state of the project: the jitter budget, the logic's OpenROAD flow, the long sweeps and the
+datasheet (each a pending row); the loop at the other start sign only at tt (benches/loop/README.md).
+
+### The drawn block: phase_sel
+
+phase_sel (the lead and lag flops, the four multiplexing retiming flops and the ckb dummy load) is drawn by one
+Magic script, layout/phase_sel.tcl, from the kit's device generators and hand-written wiring (`make layout-cell`;
+its floorplan, matched paths, shielding, wells and taps are in the script's header). Its configuration
+signoff/phase_sel.toml (kind analog) holds DRC in the kit's KLayout deck and in Magic's full rules, LVS against
+analog/phase_sel.sp, C-only extraction, the bench step (benches/phase_sel/step.sp) and the layout fault. In
+signoff/ustapll.toml the cell carries its layout, so that every bench that holds phase_sel (the loop bench, the
+model bench's delay deck) simulates the extracted netlist at every corner.
+
+Figures of `signoff run signoff/phase_sel.toml` (extracted layout; development run of this commit's tree, SIGNOFF
+PASS): area 1458.1 um^2, wiring capacitance 242.9 fF (ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each
+channel output 1.68 fF); lag step error at 1.25 GHz, at -40 / 125 C: tt 2.65 / 2.07 ps, ss 3.49 / 2.77 ps, ff 1.93 /
+1.57 ps (limit 5 ps); ck -> channel rising 104.6 / 102.8, 140.4 / 132.0 and 83.4 / 85.2 ps. The first drawing
+missed the row (up to 32.9 ps at ss, -40 C); the lead flop's stage 3, its output inverter and the channels' stage
+3 were widened on the way (docs/failures/phase_sel-lead-late.md, phase_sel-clock-load-pattern.md,
+layout-ckb-via-enclosure.md). Layout: docs/plots/layout-phase_sel.png (`make layout-png`, rendered from the GDS
+that Magic writes, which is not committed).
 
 ## Set-up and run
 
@@ -122,18 +141,21 @@ make loop CORNER=tt     # the main job: the whole transistor loop at the typical
 make test               # the project's tests
 ```
 
-Other targets: `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
+Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
+then the loop bench at the corner with the extracted block; `make layout-cell` only draws it), `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
 samples), `make model CORNER=C` (the blocks measured at the corner, then the real-number model in Verilator at the
 three speed bins), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help`
 lists every target; those not built yet say so and exit non-zero. CI (`bash .ci/run`) installs what it uses,
-builds the logic's co-simulation library from source, runs `make test`, then `signoff run signoff/ustapll.toml`,
-and prints `signoff/pending`.
+builds the logic's co-simulation library from source and draws phase_sel, runs `make test`, then `signoff run
+signoff/phase_sel.toml` and `signoff run signoff/ustapll.toml`, and prints `signoff/pending`.
 
 ## Tools
 
 - `signoff`, the machine's tested sign-off command (`signoff help`). Its last line is the verdict, and only
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and its `vlnggen` script; Verilator 5; Icarus Verilog; GNU make.
+- Magic 8.3 with the kit's sky130A technology (the layout; signoff runs Magic, Netgen and KLayout for DRC, LVS
+  and extraction), and `$PYTHON_EXE`'s klayout module for the layout's PNG.
 - The SKY130 kit at `$PDK_ROOT/sky130A` (devices sky130_fd_pr, standard cells sky130_fd_sc_hd).
 - Python 3 with the packages of `requirements.txt` (numpy, scipy, matplotlib, control, pytest), installed by
   `make setup` into `build/venv`.
@@ -143,12 +165,13 @@ and prints `signoff/pending`.
 | path | what |
 |---|---|
 | analog/ | one SPICE subcircuit a block; the levels mmd, vco and pll_core instantiate the leaves |
+| layout/ | the drawn block: phase_sel.tcl (Magic) and render.py (its PNG) |
 | rtl/ | the logic, one SystemVerilog module a file; rtl/cosim/ the d_cosim wrapper |
 | model/ | the real-number model, one SystemVerilog module a block (NAME_rnm), pll_rnm around the logic, tb_rnm's scenarios |
-| benches/ | ngspice benches and their drivers: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model's parameter measurement and the model bench), logic/ (the logic bench) |
+| benches/ | ngspice benches and their drivers: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model's parameter measurement and the model bench), logic/ (the logic bench), phase_sel/ (the drawn block's step deck) |
 | python/ustapll/ | measurements (loopmeas: edges, phase error, lock, spur, power, step response; blockmeas; wave), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile) |
 | budget/ | the loop filter's design and the linear loop after a phase step |
 | tests/ | tests of the measurements, the logic's known answers and the Makefile's guards; tests/faults/ the planted faults |
-| signoff/ | the locked limits (a copy of the shared lock), the configuration with its fragments (signoff/parts/), and the pending list |
+| signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |
 | docs/failures/ | one short note for each design failure met: what failed, its cause, the fix |
 | docs/plots/ | the few committed plots, each with the command that made it |
