@@ -26,14 +26,21 @@ def result(tab, duty=50.0, kvco=2):
 
 def test_overlap_known_answer():
     # lower band 1.0..1.3 GHz, upper band bottom 1.2 GHz: overlap 0.1 GHz of a 0.3 GHz span
-    assert vb.overlap_pct(1.0e9, 1.3e9, 1.2e9) == pytest.approx(100 / 3)
+    assert vb.overlap_pct(1.0e9, 1.3e9, 1.2e9, 1.5e9) == pytest.approx(100 / 3)
     # a gap gives a negative overlap
-    assert vb.overlap_pct(1.0e9, 1.3e9, 1.4e9) == pytest.approx(-100 / 3)
+    assert vb.overlap_pct(1.0e9, 1.3e9, 1.4e9, 1.7e9) == pytest.approx(-100 / 3)
+
+
+def test_overlap_of_a_band_below_its_lower_neighbour_is_negative():
+    # band B+1 at 0.7..0.85 GHz below band B at 0.93..1.04 GHz (a band group short of units): no overlap at all
+    assert vb.overlap_pct(0.93e9, 1.04e9, 0.70e9, 0.85e9) == pytest.approx(-100 * 0.08 / 0.11)
+    # and one that starts lower but reaches into band B overlaps by the intersection only
+    assert vb.overlap_pct(1.0e9, 1.3e9, 0.9e9, 1.1e9) == pytest.approx(100 / 3)
 
 
 def test_overlap_of_a_band_without_span_fails():
     with pytest.raises(vb.BenchError):
-        vb.overlap_pct(1.0e9, 1.0e9, 1.2e9)
+        vb.overlap_pct(1.0e9, 1.0e9, 1.2e9, 1.5e9)
 
 
 @pytest.mark.parametrize("steps,worst_pair,worst", [((0.20e9, 0.27e9), 1, 10.0), ((0.27e9, 0.20e9), 0, 10.0)])

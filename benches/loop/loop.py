@@ -55,7 +55,7 @@ moves the channels about 0.32 ns earlier each before the modulator's first value
 (-1.25 ns, which those periods enlarge to about -2 ns) was run once at tt and did not lock within 110 cycles
 (benches/loop/README.md); both signs belong to `make sweeps`, which is not built yet.
 
-Every figure is from the schematic (no layout is drawn yet). The run is noiseless: no jitter figure comes from it.
+Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is noiseless: no jitter figure comes from it.
 Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
 """
 from __future__ import annotations

@@ -8,7 +8,9 @@ It prints, as `name = number`:
 
     band_fmin_ghz        band 0 at vctrl 0.6 V
     band_fmax_ghz        band 15 at vctrl 1.2 V
-    band_overlap_pct     worst adjacent pair B, B+1: (f(B, 1.2 V) - f(B+1, 0.6 V)) / (f(B, 1.2 V) - f(B, 0.6 V))
+    band_overlap_pct     worst adjacent pair B, B+1: the intersection of their ranges over 0.6..1.2 V over band B's span,
+                         (f(B, 1.2 V) - f(B+1, 0.6 V)) / (f(B, 1.2 V) - f(B, 0.6 V)) where bands rise with the code;
+                         negative for a gap and for a band B+1 wholly below band B
     kvco_b<B>_mhz_per_v  least-squares slope of f against vctrl over the three points, band B
     duty_min_pct, duty_max_pct   clk_out's duty cycle (vdd/2 crossings), worst over bands and the three points
     f_b<B>_v<mV>_ghz     the table itself
@@ -53,20 +55,23 @@ def _check_table(table: dict, bands, vcs) -> None:
             raise BenchError(f"band {b}: frequency does not rise with vctrl ({fs})")
 
 
-def overlap_pct(f_lo_bottom: float, f_lo_top: float, f_hi_bottom: float) -> float:
-    """Overlap of the upper band's range with the lower band's, as a share (percent) of the lower band's span:
-    (f_lo_top - f_hi_bottom) / (f_lo_top - f_lo_bottom). Negative for a gap."""
+def overlap_pct(f_lo_bottom: float, f_lo_top: float, f_hi_bottom: float, f_hi_top: float) -> float:
+    """Overlap of band B+1's range with band B's, as a share (percent) of band B's span: the length of the two
+    ranges' intersection, min(f_lo_top, f_hi_top) - max(f_lo_bottom, f_hi_bottom), over f_lo_top - f_lo_bottom.
+    For bands that rise with the code this is (f_lo_top - f_hi_bottom) / span. Negative for a gap, and for a band
+    B+1 that lies wholly below band B (the code no longer raising the frequency)."""
     span = f_lo_top - f_lo_bottom
     if not span > 0:
         raise BenchError(f"lower band span {span!r} is not positive")
-    return 100.0 * (f_lo_top - f_hi_bottom) / span
+    return 100.0 * (min(f_lo_top, f_hi_top) - max(f_lo_bottom, f_hi_bottom)) / span
 
 
 def worst_overlap(table: dict, bands=BANDS, vcs=VCTRL) -> tuple[float, int]:
     """Smallest overlap (percent) over adjacent pairs, and the lower band of that pair."""
     _check_table(table, bands, vcs)
     lo, hi = vcs[0], vcs[-1]
-    pairs = [(overlap_pct(table[(b, lo)], table[(b, hi)], table[(b + 1, lo)]), b) for b in bands[:-1]]
+    pairs = [(overlap_pct(table[(b, lo)], table[(b, hi)], table[(b + 1, lo)], table[(b + 1, hi)]), b)
+             for b in bands[:-1]]
     if not pairs:
         raise BenchError("fewer than two bands")
     return min(pairs)
