@@ -65,14 +65,18 @@ signoff/pending; the loop bench's figures at every corner are below the table.
 | Largest fractional spur (model) | at most -40 | -51.72 | dBc | ff | -58.89 | -51.72 | met on the schematic (stretch) |
 | From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 22.21 | us | tt | 22.17 | 25.33 | measured on the schematic (stretch) |
 
-Loop bench at each corner (the same CI run, schematic): start band 7 / 9 / 5 (tt / ss / ff), the filter started
-at 0.7963 / 0.8805 / 0.9160 V (930 MHz in the running loop), start error +1250 / +1248 / +1250 ps from the channels
-and +1223 / +1215 / +1227 ps from the PFDs; 76 / 92 / 60 reference cycles run (the linear loop's count), the main
-deck 1754 / 1698 / 1614 s of ngspice time, and about 38 minutes for the whole bench at each corner with the rest of
-CI sharing the machine, against the aim of 25; locked at every corner with a 40-cycle hold mean of -7.77 / -19.67 /
--32.57 ps and halves within 4.2 / 8.2 / 15.4 ps. Model from the same start: settling 18 / 21 / 12 cycles on the
-transistors and 22 / 27 / 13 on the model, overshoot 0.62 / 1.22 / 2.04 % and 0.59 / 0.91 / 1.69 %. The whole of
-CI took 3384 s. Lock transient at tt with the model from the same start: docs/plots/lock-transient-tt.png.
+Loop bench at each corner (the clean-clone CI of commit b1a8ad4, whose ustapll sign-off ended in an error: the vco
+bench passed its time-out at tt, -40 C while the machine was full, so the table above is still the earlier run's;
+every block as transistors from its schematic except phase_sel, whose extracted layout is simulated): start band 7 / 9 / 5 (tt / ss / ff), the filter started at 0.7962 / 0.8807 /
+0.9160 V (930 MHz in the running loop), start error +1250 / +1248 / +1249 ps from the channels and +1224 / +1216 /
++1227 ps from the PFDs; 76 / 92 / 60 reference cycles run (the linear loop's count), the main deck 2267 / 2180 /
+2158 s of ngspice time; locked at every corner with a 40-cycle hold mean of -9.16 / -20.17 / -31.35 ps and halves
+within 4.5 / 8.6 / 16.0 ps, the VCO at 929.98 / 929.96 / 929.93 MHz over the hold; reference spur -77.51 / -75.39
+dBc and, at ff, the method's floor -67.67 dBc (the spur read -76.44); power 3.261 / 2.971 / 3.559 mW (the widened
+lead and channel stages of phase_sel and its extracted wiring: 3.007 mW at tt before it was drawn). Model from the
+same start: settling 18 / 21 / 12 cycles on the transistors and 22 / 27 / 13 on the model, overshoot 0.65 / 1.31 /
+2.11 % and 0.59 / 0.95 / 1.60 %. Lock transient at tt with the model from the same start:
+docs/plots/lock-transient-tt.png (from the run before phase_sel was drawn; `make loop CORNER=tt` renews it).
 
 Block figures (schematic; each from the bench named):
 - VCO (`signoff sim signoff/ustapll.toml vco --corner C`, every band at vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim
@@ -109,6 +113,13 @@ logic runs co-simulated, in manual mode. Acquisition from reset is the model's c
 core's supply (every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the 40-cycle hold; the
 logic, the reference's kit inverter and the logic's kit buffers are not in it. The run is noiseless: no jitter
 figure comes from it. The reference spur is printed no lower than the method's floor measured on the same edges.
+
+Planted faults (each a patch that signoff applies to a copy of the project; its row must fail there): the logic's
+band-search compare with the wrong sign (tests/faults/logic_band_sign.patch, row logic_bench); the filter's R1 drawn
+with the 0.69 um poly cell (circuit_lpf_r1_width, row peaking of the model); the V2I's band-3 group with band 2's
+unit count (circuit_v2i_band3_units, row band_overlap of the vco bench, whose overlap is the intersection of two
+bands' ranges so that a band below its lower neighbour reads negative); in the layout, channel 1's lag track run
+on into sel1's (layout_lag_sel_short, LVS of phase_sel).
 
 Not run in this state of the project: the jitter budget, the logic's OpenROAD flow, the long sweeps and the
 datasheet (each a pending row); the loop at the other start sign only at tt (benches/loop/README.md).
