@@ -202,10 +202,18 @@ proc block {sx sy y0 ypp ynp yvss slots tracks spine} {
     return $spans
 }
 
+# ---- slots: centres at XS0 + j SP from slot j0 outward, one {pMOS nMOS} pair each ----
+proc slots {j0 devs} {
+    global XS0 SP
+    set s {}
+    set j $j0
+    foreach e $devs { lappend s [list [expr {$XS0 + $j * $SP}] {*}$e]; incr j }
+    return $s
+}
+
 # ---- the channel: sel inverter, AOI22 stage 1 with its clocked pMOS, stages 2 and 3, output inverter ----
 # slot list: {x pMOS nMOS}, a device as {name w gate left right}; ch1 is drawn at sx = +1.
 proc chslots {} {
-    global XS0 SP
     set d {
         {{c1_pc 1.26 ck c1u c1a} -}
         {{c2_p 0.84 ck vdd c2x} {c2_nc 1.26 ck c2d vss}}
@@ -222,10 +230,7 @@ proc chslots {} {
         {{c1_psb 1.26 selb vdd c1v} {c1_nsb 0.64 selb c1d vss}}
         {{s_p 0.42 sel vdd selb} {s_n 0.42 sel vss selb}}
     }
-    set s {}
-    set j 0
-    foreach e $d { lappend s [list [expr {$XS0 + $j * $SP}] {*}$e]; incr j }
-    return $s
+    return [slots 0 $d]
 }
 proc chtracks {} {
     return [list [list [YT 0] ck chb c1v] [list [YT 1] c2d c3d c1e] [list [YT 2] lag sel] [list [YT 3] c1u] \
@@ -252,9 +257,7 @@ channel 2 -1 [expr {-2*$H}]
 
 # row M: local y from the shared vdd rail (y = 0) down; its tracks are row T's moved down by H
 proc YM {k} { global H; return [expr {$H - [YT $k]}] }
-set ldslots {}
-set j 0
-foreach e {
+set ldslots [slots 0 {
     {{lo_p 2.52 leadb vdd lead} {lo_n 1.26 leadb vss lead}}
     {{lo2_p 2.52 leadb vdd lead} {lo2_n 1.26 leadb vss lead}}
     {- {l3_nc 1.68 ck l3d vss}}
@@ -263,17 +266,15 @@ foreach e {
     {- {l2_na 1.26 la l2d lx}}
     {{l1_pc 1.26 ck l1u la} -}
     {{l1_pd 1.26 div vdd l1u} {l1_nd 0.64 div la vss}}
-} { lappend ldslots [list [expr {$XS0 + $j * $SP}] {*}$e]; incr j }
-set lgslots {}
-set j 2
-foreach e {
+}]
+set lgslots [slots 2 {
     {- {g3_nc 0.64 ck g3d vss}}
     {{g3_p 1.68 gx vdd lag} {g3_nx 0.64 gx g3d lag}}
     {{g2_p 0.84 ck vdd gx} {g2_nc 1.26 ck g2d vss}}
     {- {g2_na 1.26 ga g2d gx}}
     {{g1_pc 1.26 ck g1u ga} -}
     {{g1_pd 1.26 leadb vdd g1u} {g1_nd 0.64 leadb ga vss}}
-} { lappend lgslots [list [expr {$XS0 + $j * $SP}] {*}$e]; incr j }
+}]
 set spl [block -1 -1 0 $YPM $YNM $H $ldslots \
     [list [list [YM 0] ck] [list [YM 2] l3d] [list [YM 4] leadb la] [list [YM 5] lead l2d l1u] [list [YM 6] lx]] \
     [list {ck 0} {leadb 0} [list lead $DL]]]
