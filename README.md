@@ -134,8 +134,8 @@ analog/phase_sel.sp, C-only extraction, the bench step (benches/phase_sel/step.s
 signoff/ustapll.toml the cell carries its layout, so that every bench that holds phase_sel (the loop bench, the
 model bench's delay deck) simulates the extracted netlist at every corner.
 
-Figures of `signoff run signoff/phase_sel.toml` (extracted layout; development run of this commit's tree, SIGNOFF
-PASS): area 1458.1 um^2, wiring capacitance 242.9 fF (ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each
+Figures of `signoff run signoff/phase_sel.toml` (extracted layout; the clean-clone CI of commit b1a8ad4, SIGNOFF
+PASS, and a development run before it with the same figures): area 1458.1 um^2, wiring capacitance 242.9 fF (ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each
 channel output 1.68 fF); lag step error at 1.25 GHz, at -40 / 125 C: tt 2.65 / 2.07 ps, ss 3.49 / 2.77 ps, ff 1.93 /
 1.57 ps (limit 5 ps); ck -> channel rising 104.6 / 102.8, 140.4 / 132.0 and 83.4 / 85.2 ps. The first drawing
 missed the row (up to 32.9 ps at ss, -40 C); the lead flop's stage 3, its output inverter and the channels' stage
