@@ -25,14 +25,17 @@ help:
 	@echo "  make blocks CORNER=...     VCO band and gain, pump-slice benches at one corner"
 	@echo "                             (at tt also writes docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png)"
 	@echo "  make model CORNER=...      the real-number model in Verilator, parameters measured at the corner"
-	@echo "  make budget                the jitter budget                                        (not built yet)"
+	@echo "  make budget CORNER=...     the jitter budget at one corner, an estimate from .noise and impulse"
+	@echo "                             sensitivities (at tt also writes docs/plots/phase-noise-tt.png)"
 	@echo "  make layout CORNER=...     drawn phase_sel: the layout (Magic), its PNG, DRC, LVS, extraction and the"
 	@echo "                             block's step bench (signoff run signoff/phase_sel.toml), then the loop at"
 	@echo "                             the corner with the extracted block"
 	@echo "  make layout-cell           only draws build/layout/phase_sel.mag (and .gds) from layout/phase_sel.tcl"
-	@echo "  make flow                  the logic through the kit's stock OpenROAD flow          (not built yet)"
-	@echo "  make sweeps                the long recorded sweeps                                 (not built yet)"
-	@echo "  make datasheet             the datasheet                                            (not built yet)"
+	@echo "  make flow                  the logic through the kit's stock OpenROAD flow, routed at the slow and fast"
+	@echo "                             corners (build/flow/; prints slack, violations, cells, area, power)"
+	@echo "  make sweeps                the long recorded sweeps (hours of ngspice; writes docs/sweeps.md)"
+	@echo "  make datasheet RUN=\"...\"   docs/datasheet.md from the last full sign-off run in build/signoff/ (both"
+	@echo "                             configurations); RUN names that run, e.g. \"clean-clone CI of commit abc1234\""
 	@echo "Sign-off is the machine's 'signoff' command: signoff run $(CONFIG); only SIGNOFF PASS is signed off."
 
 include mk/rtl.mk
@@ -91,5 +94,29 @@ layout: check-corner tools setup cosim layout-png
 	signoff run signoff/phase_sel.toml
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-budget flow sweeps datasheet:
-	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 3
+# The long recorded sweeps (not in CI): the model over process, supply and temperature with the blocks measured
+# at each point, held codes across temperature, the transistor loop from the other start sign; writes
+# build/sweeps/results.json and docs/sweeps.md. SWEEPS_ARGS passes options (--jobs, --deadline, --points).
+SWEEPS_ARGS ?=
+sweeps: tools setup
+	$(PY) benches/sweeps/run.py $(SWEEPS_ARGS)
+
+# The jitter budget at one corner: device noise (.noise) and the ring's impulse sensitivity through the model's
+# closed loop, an estimate (benches/budget/budget.py).
+budget: check-corner tools setup
+	signoff sim $(CONFIG) budget --corner $(CORNER)
+	@if [ "$(CORNER)" = tt ]; then mkdir -p docs/plots && cp $(BUILD)/signoff/ustapll.sim.budget/spec/budget/tt/phase-noise.png docs/plots/phase-noise-tt.png && echo "wrote docs/plots/phase-noise-tt.png"; fi
+
+# The logic through the kit's stock OpenROAD flow (flow/run.sh, flow/config.mk, flow/constraint.sdc): synthesis to
+# routing in build/flow/, then setup and hold slack at the slow and fast corners and the violations left after
+# routing, from the flow's own reports (python/ustapll/flowreport.py).
+flow: setup
+	bash flow/run.sh
+
+# The datasheet from the last full sign-off run (signoff run of both configurations, as .ci/run makes them): every
+# row with its limit, figure, corner, source and run, and the pins, modes, register map and sequence quoted from
+# the sources' headers (docs/datasheet.py). RUN names the run; DATASHEET_BUILD is the build folder that holds it.
+DATASHEET_BUILD ?= $(BUILD)
+datasheet:
+	@test -n "$(RUN)" || { echo "error: RUN is not set: name the sign-off run, e.g. make datasheet RUN=\"clean-clone CI of commit abc1234\"" >&2; exit 2; }
+	$(PY) docs/datasheet.py --run "$(RUN)" --build $(DATASHEET_BUILD)

@@ -53,7 +53,8 @@ The start error: START_ERROR = +1.25 ns at the first reference edge (channels la
 logic's first two division periods run at its reset ratio 9 (its reset release is synchronised to clk_ref), which
 moves the channels about 0.32 ns earlier each before the modulator's first value is used; the other sign
 (-1.25 ns, which those periods enlarge to about -2 ns) was run once at tt and did not lock within 110 cycles
-(benches/loop/README.md); both signs belong to `make sweeps`, which is not built yet.
+(benches/loop/README.md). The environment variable LOOP_START_ERROR_S (seconds) sets another start error for a
+development run (`make sweeps`, benches/sweeps/run.py, runs -1.25 ns); unset, the bench runs +1.25 ns.
 
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is noiseless: no jitter figure comes from it.
 Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
@@ -84,7 +85,9 @@ RATIO = startpoint.RATIO
 F_TARGET = startpoint.F_TARGET
 T_REF = startpoint.T_REF
 HOLD_CYCLES = 40
-START_ERROR = 1.25e-9
+# LOOP_START_ERROR_S (seconds), when set, replaces the start error for a development run (the other sign, make
+# sweeps: benches/sweeps/run.py); unset, the bench is unchanged.
+START_ERROR = float(os.environ["LOOP_START_ERROR_S"]) if os.environ.get("LOOP_START_ERROR_S") else 1.25e-9
 MIN_START_ERROR = 1.0e-9
 START_AGREE = 150e-12
 LOCK_WINDOW = 150e-12

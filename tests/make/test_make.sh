@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Checks of the Makefile's guards: an unknown corner, a missing tool and a target not built yet must each
+# Checks of the Makefile's guards: an unknown corner, a missing tool and a datasheet without its run must each
 # stop with a message and a non-zero exit. Prints 'N passed, N failed' and exits non-zero on any failure.
 set -u
 cd "$(dirname "$0")/../.."
@@ -17,13 +17,13 @@ expect_fail "unknown corner stops loop"   "unknown CORNER 'xx'"   make --no-prin
 bare=$(mktemp -d); for t in bash make sh env grep cat rm mkdir test; do p=$(command -v $t) && ln -s "$p" "$bare/$t"; done
 expect_fail "missing ngspice stops"       "'ngspice' is missing" env PATH="$bare" make --no-print-directory tools
 rm -rf "$bare"
-for t in budget flow sweeps datasheet; do
-  expect_fail "make $t says not built"     "not built yet" make --no-print-directory $t
-done
+# The datasheet names the run its figures come from: without RUN it stops before reading anything.
+expect_fail "datasheet needs RUN"         "RUN is not set"        make --no-print-directory datasheet
 # The built block and model targets check their corner before they run anything.
 expect_fail "unknown corner stops blocks" "unknown CORNER 'xx'"   make --no-print-directory blocks CORNER=xx
 expect_fail "unknown corner stops model"  "unknown CORNER 'xx'"   make --no-print-directory model CORNER=xx
 expect_fail "unknown corner stops layout" "unknown CORNER 'xx'"   make --no-print-directory layout CORNER=xx
+expect_fail "unknown corner stops budget" "unknown CORNER 'xx'"   make --no-print-directory budget CORNER=xx
 # A known corner passes the guard (the guard itself must not reject everything).
 if make --no-print-directory check-corner CORNER=ss >/dev/null 2>&1; then pass=$((pass+1)); echo "ok   known corner accepted"
 else fail=$((fail+1)); echo "FAIL known corner rejected"; fi

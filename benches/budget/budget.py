@@ -1,0 +1,847 @@
+#!/usr/bin/env python3
+"""The jitter budget: ustapll's integrated jitter, 10 kHz to 50 MHz at N + alpha = 9.3 (alpha = 0.3, step 1/4),
+an ESTIMATE from simulated sensitivities and device noise combined through the closed loop of the model's
+parameters at one corner. ngspice has no periodic noise analysis and its devices are silent in a transient: every
+figure here is an estimate, not a simulation of a noisy loop.
+
+Run by signoff as a command bench (`signoff sim signoff/ustapll.toml budget --corner tt`, or `make budget
+CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, prints its
+figures as `name = number`, and exits non-zero when a simulation, a measurement or a figure fails. At tt it also
+writes phase-noise.png (the phase noise by source) in $SIGNOFF_DIR.
+
+Steps (transistors, schematic, at the corner; one ngspice run at a time, one thread):
+1. The loop's parameters as the model's measurement takes them (benches/model/measure.py's functions): the pump
+   slices' currents and the preset ladder's taps (pump_dc.sp), the filter (lpf_ac.sp), the PFD and pump slice's
+   charge against offset (pfd_tran.sp). The VCO (benches/vco/curves.py): every band at the middle tap (where band
+   search holds vctrl), the band that band search picks (the nearest 930 MHz there), its curve over 0.6..1.2 V and
+   at the outer taps; the lock's control voltage and Kvco there (benches/loop/startpoint.vctrl_at); the pump trim
+   by the sequencer's rule (rtl/ustapll_seq.sv, TRIM, with the counts as the taps' frequencies give them), and the
+   pump currents at that code. Kpd = 4 f_ref dQ/doff (the slope over +-0.5 ns, benches/model/model.py's
+   pfd_slope) scaled by the slice current at the trim over that at cptrim 8, at the lock's control voltage. The
+   closed loop: python/ustapll/noisebudget.py (Loop, python-control).
+2. The ring's impulse sensitivity: ONE transient of the VCO level (vco_v2i + vco_ring, the clock loads and clk_buf
+   of the VCO bench; the V2I's reference from a DC sink of the bias's current at the corner, taken from an operating
+   point of the bias; codes from DC sources) at the lock's band and control voltage, trap, 200 steps a cycle:
+   N_KICK_RING small charge kicks (current pulses of KICK_Q_RING) into ring node a0 and N_KICK_RAIL (KICK_Q_RAIL)
+   into the starved rail vring, each later one a little further into the cycle (by the period that the same deck
+   without kicks shows over its cycles FIT_FROM..START_CYCLES, a short run before), so that together they spread
+   over one period (checked: no gap above two steps); each kick's lasting shift of the ck edges, measured SETTLE
+   cycles and more after it, from one least-squares fit of every edge (noisebudget.edge_shifts). Gamma = shift /
+   charge (s/C) against the kick's phase after a0's rising crossing. The other five ring nodes take a0's function
+   shifted by their measured delay from a0 (the ring's symmetry: the same stages and, by the dummies, the same
+   loads; a2 and b2 drive the level restorer).
+3. Device noise of the ring, the V2I and the bias: `.noise` (no KLU) at N_STATES frozen states spread over one
+   period of the same transient (its node voltages before the first kick): the six ring nodes and vring held at
+   the state's voltages through 1 ohm each, the bias as a circuit (en = 1, the trim code), vctrl held; for each held
+   node the noise across its 1 ohm is the short-circuit noise current that each device injects there. A device
+   reaching a ring node and vring (a ring PMOS) injects the same current into both with opposite signs; its
+   effective sensitivity is the ring node's Gamma less vring's. The noise of dx/dt at each offset follows
+   noisebudget.cyclo_rate_psd (flicker through the cycle's mean of Gamma, white noise through its rms, the
+   noise at the carrier standing for the harmonics); S_x = S(dx/dt) / (2 pi f)^2, and the loop takes 1 - H of it.
+4. The pump: `.noise` of the bias (trim code) and four slices with UP and DN both steered to cp (the reset
+   overlap), cp held at the lock's voltage through 1 ohm; the slices reach cp only while a pulse is on, a share
+   D = f_ref (t_overlap + mean channel offset / 2) of the cycle (the offsets from the averaging generator's flags):
+   the noise above its level at 10 MHz scaled by D^2, that level by D (noisebudget.gated_psd). Referred to the
+   PFD input by Kpd; the loop takes H of it.
+   The filter: `.noise` of lpf with its released preset switches, cp through 10 Mohm to the lock's voltage, vctrl
+   loaded by the V2I (bias and vco_v2i at the lock's codes, vring held); its noise at vctrl times Kvco / f0 is a
+   frequency noise of the VCO, and the loop takes 1 - H of it.
+   The reference's buffer (the kit inverter inv_2 that drives the four PFDs and 15 fF of wire): a transient of its
+   rising edge (a 100 MHz pulse with 80 ps edges through 100 ohm, as the model's PFD deck) gives the slew rate and
+   the charging current at vdd/2; `.noise` with its input low and its output held at vdd/2 gives the noise current
+   that charges the output. Each edge moves by the charge that noise adds over the time to reach vdd/2 (t_w =
+   (vdd/2) / slew) over the charging current: white noise S_w t_w / (2 I^2) a sample (white over 0..f_ref/2), the
+   slow part (S - S_w) t_w^2 / I^2. The reference source itself is ideal.
+5. The modulator's quantization noise after the four channels' averaging, COMPUTED FROM THE MODEL'S EQUATIONS
+   (noisebudget.mash111 and dwa: rtl/ustapll_mash111.sv, rtl/ustapll_dwa.sv): the mean channel edge against the
+   ideal edge over QN_CYCLES reference cycles at K = 37 with f/MOD = 200/1000 (alpha = 0.3 exactly, the registers'
+   reset values: a periodic sequence, tones) and with 819/4093 (the model bench's prime modulus: noise); the larger
+   of the two in the band is the budget's. The slices' mismatch shaped by the averaging generator, FROM THE MODEL'S
+   EQUATIONS (noisebudget.mismatch_time_error: the PFD and pump slices' charge of model/pfd_rnm.sv and
+   model/cp_slice_rnm.sv with one current a slice and direction, the flags of the same sequence) with the slices'
+   currents from the kit's mismatch models: MM_SETS sets of the bias and four slices in one DC deck (fixed seed,
+   the header's MC_MM_SWITCH set to 1 in a copy), UP and DN currents into cp held at the lock's voltage; the worst
+   set's contribution is the budget's. Both are time errors at the PFD input, through H.
+6. The budget (noisebudget.combine): jitter_ps over 10 kHz..50 MHz; period_jitter_ps and cc_jitter_ps from the
+   output's time-deviation PSD weighted by |1 - z^-1|^2 and |1 - z^-1|^4 (z at the output's period) from 10 kHz to
+   ten times the carrier (the sampled sources to f_ref / 2); share_<source>_pct of each source in the band's
+   variance, sources ring, v2i, bias (the VCO's), pump (the slices and the bias's pump lines), filter (R1, R3 and
+   the released preset switches), refbuf, quant, mismatch.
+Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
+the VCO clock), the level restorer's, the output latch's and clk_buf's noise (not accumulated), the bias's
+correlation between its VCO and pump lines, the reference source's own noise.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "vco"))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+
+import numpy as np  # noqa: E402
+
+import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
+import measure  # noqa: E402  (the model's parameter measurement: its block decks and functions)
+import startpoint  # noqa: E402  (the loop bench's band pick and lock voltage)
+from ustapll import noisebudget as nb  # noqa: E402
+from ustapll import wave  # noqa: E402
+
+F_REF = 100e6
+K_INT, FRAC, MOD = 37, 200, 1000         # N + alpha = 9.3 at step 1/4 (the registers' reset values)
+QN_PRIME = (37, 819, 4093)               # the model bench's prime modulus at alpha within 3e-5 of 0.3
+N_ALPHA = (K_INT + FRAC / MOD) / 4
+F_TARGET = startpoint.F_TARGET           # 930 MHz
+KVCO_CODE = startpoint.KVCO              # the reset gain code
+BAND_POINTS = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+# the impulse-sensitivity transient
+STEPS_PER_CYCLE = 200
+N_KICK_RING, SPACING_RING, SETTLE_RING, KICK_Q_RING = 36, 6, 2, 0.5e-15
+N_KICK_RAIL, SPACING_RAIL, SETTLE_RAIL, KICK_Q_RAIL = 8, 20, 14, 1.0e-15
+START_CYCLES = 30                        # cycles before the first kick: the ring starts and its rail settles
+FIT_FROM = 22                            # the edge fit and the frozen states start after this many cycles
+KICK_RISE, KICK_FLAT = 5e-12, 10e-12     # trapezoid current pulse: rise, flat top, fall (charge = amp (rise+flat))
+RESIDUAL_MAX = 0.2e-12                   # the edge fit's rms residual allowed
+N_STATES = 24
+RING = ("a0", "a1", "a2", "b0", "b1", "b2")
+HELD = RING + ("vring",)
+R_HOLD = 1.0
+NOISE_SWEEP = "dec 5 1e3 1e10 1"          # the trailing 1: per-device contributions
+# the budget
+BAND = (10e3, 50e6)
+QN_CYCLES = 1 << 17
+MM_SETS = 4
+PUMP_FLOOR_F = 10e6                      # the pump's white level is read here
+REF_FLOOR_F = 1e9                        # the reference buffer's white level is read here
+GRID = np.logspace(3, 10, 7 * 40 + 1)
+CLOCK_LOADS = [f"c_in_ck ck 0 {curves.CK_LOAD}", f"c_w_ck ck 0 {curves.CK_WIRE}",
+               f"c_in_ckb ckb 0 {curves.CKB_LOAD}", f"c_w_ckb ckb 0 {curves.CKB_WIRE}",
+               "xbuf vddb 0 ckb clk_out clk_buf", f"c_out clk_out 0 {curves.CLK_OUT_LOAD}"]
+KIT_CELLS = measure.KIT_CELLS
+
+
+class BenchError(RuntimeError):
+    """A run, a measurement or a figure of the budget failed; the bench exits non-zero."""
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff (make budget CORNER=tt)")
+    return value
+
+
+def bits(value: int, width: int) -> list[int]:
+    return [(value >> i) & 1 for i in range(width)]
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------------------------------------------
+
+class Decks:
+    """The bench's own decks in one folder: includes, one ngspice run at a time, the log checked."""
+
+    def __init__(self, folder: Path, header: Path, netlist: Path, vdd: float):
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), Path(header), Path(netlist), vdd
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        self.seconds: dict[str, float] = {}
+        txt = KIT_CELLS.read_text()
+        i = txt.find(".subckt sky130_fd_sc_hd__inv_2 ")
+        if i < 0:
+            raise BenchError(f"no sky130_fd_sc_hd__inv_2 in {KIT_CELLS}")
+        j = txt.index(".ends", i)
+        self.kit_inv = self.folder / "kit_inv_2.spice"
+        self.kit_inv.write_text("* copied from the kit's sky130_fd_sc_hd.spice by benches/budget/budget.py\n"
+                                + txt[i:j] + ".ends\n")
+
+    def includes(self, header: Path | None = None) -> list[str]:
+        return [f".include {(header or self.header).resolve()}", f".include {self.netlist.resolve()}",
+                f".include {self.kit_inv.resolve()}", f".include {ROOT / 'analog' / 'vco.sp'}"]
+
+    def run(self, name: str, lines: list[str]) -> str:
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        t0 = time.monotonic()
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+        self.seconds[name] = time.monotonic() - t0
+        (self.folder / f"{name}.log").write_text(proc.stdout)
+        bad = [ln for ln in proc.stdout.splitlines()
+               if re.search(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"
+                            r"failed to load|[Cc]annot open|[Cc]ould not find|no such (vector|device)|"
+                            r"unknown subckt|singular matrix", ln) and "Warning" not in ln]
+        if proc.returncode != 0 or bad or "BUDGET DONE" not in proc.stdout:
+            tail = "\n".join(bad[:5] or proc.stdout.splitlines()[-10:])
+            raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}); see its log:\n{tail}")
+        return proc.stdout
+
+
+CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+CONTROL_TAIL = ["echo BUDGET DONE", "quit", ".endc", ".end"]
+
+
+def code_sources(vdd: float, band: int, cptrim: int) -> list[str]:
+    out = []
+    for i, b in enumerate(bits(band, 4)):
+        out.append(f"vband{i} band{i} 0 {vdd * b:g}")
+    for i, b in enumerate(bits(KVCO_CODE, 2)):
+        out.append(f"vkvco{i} kvco{i} 0 {vdd * b:g}")
+    for i, b in enumerate(bits(cptrim, 4)):
+        out.append(f"vcptrim{i} cptrim{i} 0 {vdd * b:g}")
+    out.append(f"ven en 0 {vdd:g}")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# noise files
+# ---------------------------------------------------------------------------------------------------------------
+
+_MOS = re.compile(r"^onoise\.m\.(.+)\.m(sky130\w+)$")
+_RES = re.compile(r"^onoise_r\.(.+)\.x0\.(rbody|rhead)$")
+
+
+def read_noise(path: Path, keep) -> tuple[np.ndarray, dict]:
+    """(f, {device: S}) from a wrdata file of a noise1 plot: each device's total output noise density squared
+    (V^2/Hz; across 1 ohm, A^2/Hz), MOSFETs (onoise.m.PATH.mMODEL) and the kit resistors (their body and heads,
+    onoise_r.PATH.x0.*); keep(path) picks the devices. Raises BenchError on a missing, short or garbled file, or
+    a picked device's density that is not a finite number (the bench's own loads are not picked: at ff, -40 C the
+    kit gives clk_buf's output NMOS a channel noise of nan in some frozen states)."""
+    try:
+        lines = [ln for ln in Path(path).read_text().split("\n") if ln.strip()]
+    except OSError as e:
+        raise BenchError(f"noise file {path}: {e}") from None
+    if len(lines) < 3:
+        raise BenchError(f"noise file {path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
+    except ValueError as e:
+        raise BenchError(f"noise file {path}: {e}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"noise file {path}: rows do not match the {len(names)} names")
+    f = data[:, 0]
+    if not (np.isfinite(f).all() and np.all(f > 0) and np.all(np.diff(f) > 0)):
+        raise BenchError(f"noise file {path}: the frequencies are not positive, finite and rising")
+    out: dict = {}
+    totals = []
+    for i, n in enumerate(names):
+        m = _MOS.match(n) or _RES.match(n)
+        if m and keep(m.group(1)):
+            totals.append(n)
+            out[m.group(1)] = out.get(m.group(1), 0.0) + data[:, i] ** 2
+    # a picked device's total and each of its generators (NAME.id, NAME.1overf, NAME_thermal, ...) must be finite
+    picked = tuple(totals)
+    for i, n in enumerate(names):
+        if n.startswith(picked) and not np.isfinite(data[:, i]).all():
+            raise BenchError(f"noise file {path}: {n} is not a finite number at every frequency")
+    if not out:
+        raise BenchError(f"noise file {path}: no device of the block found")
+    return f, out
+
+
+def block_of(device: str) -> str:
+    for prefix, name in (("xvco.xring.", "ring"), ("xvco.xv2i.", "v2i"), ("xbias.", "bias")):
+        if device.startswith(prefix):
+            return name
+    raise BenchError(f"device {device} belongs to no VCO block")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 1. the loop's parameters
+# ---------------------------------------------------------------------------------------------------------------
+
+def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float) -> int:
+    """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
+    taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
+    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < 729 (sy_hi + sy_lo), i.e. while 8.5 + c <
+    1458 (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15 (the counts' quantization is left out)."""
+    df = f_hi_tap - f_lo_tap
+    if not df > 0:
+        raise BenchError(f"the VCO does not rise between the gain taps ({f_lo_tap:g} -> {f_hi_tap:g} Hz)")
+    x = 1458.0 * n_alpha * f_ref / (1024.0 * df)
+    c = 0
+    while c < 15 and 8.5 + c < x:
+        c += 1
+    return c
+
+
+def pump_at(values: dict, code: int, v: float) -> tuple[float, float]:
+    """One slice's UP and DN current at `code`, linear in the output voltage between the measured points."""
+    vs = [values[f"pump_vout_v_{j}"] for j in range(values["pump_nv"])]
+    up = [values[f"pump_i_up_a_c{code}_{j}"] for j in range(values["pump_nv"])]
+    dn = [values[f"pump_i_dn_a_c{code}_{j}"] for j in range(values["pump_nv"])]
+    return float(np.interp(v, vs, up)), float(np.interp(v, vs, dn))
+
+
+COARSE_BANDS = (3, 8, 13)
+
+
+def band_scan(header: Path, netlist: Path, folder: Path, vdd: float, v_mid: float) -> dict:
+    """The bands' frequencies at the middle tap, as many as it takes to bracket 930 MHz: COARSE_BANDS first, a
+    quadratic through them for the nearest band, then that band's neighbours until a measured band at or below the
+    target sits next to a measured band above it (or the target lies beyond band 0 or band 15)."""
+    got: dict = {}
+
+    def measure_bands(bands, tag):
+        todo = [b for b in sorted(set(bands)) if b not in got and 0 <= b <= 15]
+        if todo:
+            res = curves.vco_points(header, netlist, folder, vdd, [(b, KVCO_CODE, v_mid) for b in todo], tag,
+                                    cptrim=measure.CPTRIM_LOOP)
+            got.update({b: res[(b, KVCO_CODE, v_mid)]["f_hz"] for b in todo})
+
+    measure_bands(COARSE_BANDS, "bands")
+    b = np.array(sorted(got), dtype=float)
+    fit = np.polyfit(b, [got[int(x)] for x in b], 2)
+    grid = np.arange(16)
+    guess = int(grid[np.argmin(np.abs(np.polyval(fit, grid) - F_TARGET))])
+    for attempt in range(4):
+        measure_bands([guess - 1, guess, guess + 1], f"bands_near{attempt}")
+        below = [x for x in got if got[x] <= F_TARGET]
+        above = [x for x in got if got[x] > F_TARGET]
+        lo = max(below) if below else None
+        hi = min(above) if above else None
+        if (lo is None and 0 in got) or (hi is None and 15 in got) or (lo is not None and hi == lo + 1):
+            return got
+        guess = hi - 1 if lo is None else (lo + 1 if hi is None else (lo + hi) // 2)
+    raise BenchError(f"the band scan did not bracket {F_TARGET / 1e6:.0f} MHz: {got}")
+
+
+def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Path, vdd: float) -> dict:
+    p8 = measure.measure_pump_preset(run, [measure.CPTRIM_LOOP])
+    lpf = measure.measure_lpf(run)
+    pfd = measure.measure_pfd(run)
+    taps = (p8["preset_v_c1"], p8["preset_v_c2"], p8["preset_v_c4"])
+    at_mid = band_scan(header, netlist, folder / "vco", vdd, taps[1])
+    band = startpoint.pick_band(at_mid, F_TARGET)
+    pts = sorted(set(BAND_POINTS) | {round(taps[0], 6), round(taps[2], 6)})
+    curve = curves.vco_points(header, netlist, folder / "vco", vdd, [(band, KVCO_CODE, v) for v in pts],
+                              "curve", cptrim=measure.CPTRIM_LOOP)
+    fc = {v: curve[(band, KVCO_CODE, v)]["f_hz"] for v in pts}
+    vlock, kvco = startpoint.vctrl_at(BAND_POINTS, [fc[v] for v in BAND_POINTS], F_TARGET)
+    code = trim_code(fc[round(taps[0], 6)], fc[round(taps[2], 6)], N_ALPHA, F_REF)
+    values = dict(p8)
+    if code != measure.CPTRIM_LOOP:
+        values.update(measure.measure_pump_preset(run, [code]))
+    values.update(pfd)
+    values.update(lpf)
+    import model  # benches/model/model.py: the PFD slope of its linear loop
+    slope = model.pfd_slope(values)
+    up8, dn8 = pump_at(values, measure.CPTRIM_LOOP, values["pump_vout_v_1"])
+    upc, dnc = pump_at(values, code, vlock)
+    i8, ic = 0.5 * (up8 + dn8), 0.5 * (upc + dnc)
+    kpd = 4 * F_REF * slope * ic / i8
+    return {"values": values, "taps": taps, "at_mid": at_mid, "band": band, "curve": fc, "vlock": vlock,
+            "kvco": kvco, "code": code, "i_slice": ic, "i_up": upc, "i_dn": dnc, "slope": slope, "kpd": kpd}
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 2. the impulse sensitivity
+# ---------------------------------------------------------------------------------------------------------------
+
+def bias_current(decks: Decks, vdd: float, band: int, code: int, vlock: float) -> float:
+    """The bias's ib_v2i sink current into the V2I at the lock's codes (an operating point)."""
+    lines = ["* budget: the bias's V2I reference at the lock's codes (written by benches/budget/budget.py)"]
+    lines += decks.includes() + [f"vdd vdd 0 {vdd:g}"] + code_sources(vdd, band, code)
+    lines += [f"vvc vctrl 0 {vlock:.6f}",
+              "xbias vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ibb cp0 cp1 cp2 cp3 bias",
+              "vib ib_v2i ibb 0",
+              f"vpump vddp 0 {vdd:g}"]
+    lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+              for c in range(4)]
+    lines += ["xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+              f".ic v(xvco.xring.a0)=0 v(xvco.xring.b0)={vdd:g}"]
+    lines += CONTROL_HEAD + ["op", "print i(vib)"] + CONTROL_TAIL
+    log = decks.run("ib_v2i_op", lines)
+    m = re.search(r"^i\(vib\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not m:
+        raise BenchError("ib_v2i_op: no current printed")
+    i = float(m.group(1))
+    if not 1e-6 < i < 100e-6:
+        raise BenchError(f"ib_v2i_op: the bias's V2I current {i:g} A is implausible")
+    return i
+
+
+def kick_pwl(times, q: float) -> str:
+    amp = q / (KICK_RISE + KICK_FLAT)
+    pts = [(0.0, 0.0)]
+    for t in times:
+        pts += [(t, 0.0), (t + KICK_RISE, amp), (t + KICK_RISE + KICK_FLAT, amp), (t + 2 * KICK_RISE + KICK_FLAT, 0.0)]
+    return " ".join(f"{a:.6e} {b:.6e}" for a, b in pts)
+
+
+def isf_deck(decks: Decks, vdd: float, band: int, vlock: float, ib: float) -> list[str]:
+    """The VCO level with the clock loads of the VCO bench, codes and vctrl from DC sources, the V2I's reference
+    from a DC sink of the bias's current; trap (KLU: a transient only)."""
+    lines = decks.includes() + [".option method=trap klu", f"vdd vdd 0 {vdd:g}", f"vbuf vddb 0 {vdd:g}"]
+    lines += [ln for ln in code_sources(vdd, band, 8) if not ln.startswith(("vcptrim", "ven"))]
+    lines += [f"vvc vctrl 0 {vlock:.6f}", f"ibv ib_v2i 0 {ib:.6e}",
+              "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco"] + CLOCK_LOADS
+    lines += [f".ic v(xvco.xring.a0)=0 v(xvco.xring.b0)={vdd:g}"]
+    return lines
+
+
+def isf_period(decks: Decks, vdd: float, band: int, vlock: float, ib: float) -> float:
+    """The period of the kick deck without kicks (edges FIT_FROM .. START_CYCLES), so that the kicks' times can
+    walk through the cycle by a known step."""
+    t = 1.0 / F_TARGET
+    step = t / STEPS_PER_CYCLE
+    lines = ["* budget: the kick deck's period without kicks (benches/budget/budget.py)"]
+    lines += isf_deck(decks, vdd, band, vlock, ib) + [".save v(ck)"] + CONTROL_HEAD
+    lines += [f"tran {step:.5e} {(START_CYCLES + 2) * t:.5e} 0 {step:.5e}", "wrdata isf_period.txt v(ck)"]
+    lines += CONTROL_TAIL
+    decks.run("isf_period", lines)
+    w = wave.read_wrdata(decks.folder / "isf_period.txt")
+    e = curves.edges(w.time, w["v(ck)"], vdd / 2, 0.1 * vdd, "rising")
+    e = e[e > FIT_FROM * t]
+    if e.size < 4:
+        raise BenchError(f"isf_period: {e.size} ck edges after cycle {FIT_FROM}")
+    return float((e[-1] - e[0]) / (e.size - 1))
+
+
+def coverage_gap(phases) -> float:
+    """The largest gap (share of the cycle) between the sorted phases, around the circle."""
+    p = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
+    return float(np.max(np.diff(np.concatenate((p, [p[0] + 1.0])))))
+
+
+def isf_run(decks: Decks, vdd: float, band: int, vlock: float, ib: float, t: float) -> dict:
+    t_ring = [START_CYCLES * t + k * SPACING_RING * t + k * t / N_KICK_RING for k in range(N_KICK_RING)]
+    t0 = t_ring[-1] + SPACING_RING * t
+    t_rail = [t0 + k * SPACING_RAIL * t + k * t / N_KICK_RAIL for k in range(N_KICK_RAIL)]
+    t_stop = t_rail[-1] + SPACING_RAIL * t
+    step = t / STEPS_PER_CYCLE
+    lines = ["* budget: the ring's impulse sensitivity, charge kicks into a0 and vring (benches/budget/budget.py)"]
+    lines += isf_deck(decks, vdd, band, vlock, ib)
+    lines += [f"ika 0 xvco.xring.a0 pwl({kick_pwl(t_ring, KICK_Q_RING)})",
+              f"ikv 0 xvco.vring pwl({kick_pwl(t_rail, KICK_Q_RAIL)})",
+              ".save v(ck) " + " ".join(f"v(xvco.xring.{n})" for n in RING) + " v(xvco.vring)"]
+    lines += CONTROL_HEAD
+    lines += [f"tran {step:.5e} {t_stop:.5e} 0 {step:.5e}",
+              "wrdata isf.txt v(ck) " + " ".join(f"v(xvco.xring.{n})" for n in RING) + " v(xvco.vring)"]
+    lines += CONTROL_TAIL
+    decks.run("isf_tran", lines)
+    w = wave.read_wrdata(decks.folder / "isf.txt")
+    tt = w.time
+    if np.diff(tt).max() > 1.001 * step:
+        raise BenchError(f"isf_tran: a time step of {np.diff(tt).max():g} s is longer than a {STEPS_PER_CYCLE}th "
+                         "of the cycle")
+    ck_edges = curves.edges(tt, w["v(ck)"], vdd / 2, 0.1 * vdd, "rising")
+    centre = KICK_RISE + 0.5 * KICK_FLAT
+    kicks = [x + centre for x in t_ring] + [x + centre for x in t_rail]
+    settle = [SETTLE_RING] * N_KICK_RING + [SETTLE_RAIL] * N_KICK_RAIL
+    shifts, period, resid = nb.edge_shifts(ck_edges, kicks, settle, FIT_FROM * t)
+    if resid > RESIDUAL_MAX:
+        raise BenchError(f"isf_tran: the edge fit's rms residual {resid * 1e12:.3f} ps exceeds "
+                         f"{RESIDUAL_MAX * 1e12:.2f} ps")
+    # a0's rising crossings at its mid level: the phase reference; each node's delay from a0
+    clean = (tt > FIT_FROM * t) & (tt < t_ring[0])
+    mids, rises = {}, {}
+    for n in RING:
+        v = w[f"v(xvco.xring.{n})"]
+        mids[n] = 0.5 * (v[clean].min() + v[clean].max())
+        rises[n] = curves.edges(tt, v, mids[n], 0.1 * (v[clean].max() - v[clean].min()), "rising")
+    ra = rises["a0"]
+    phases = []
+    for k in kicks:
+        before = ra[ra < k]
+        if before.size == 0:
+            raise BenchError("isf_tran: a kick before a0's first rising edge")
+        phases.append(((k - before[-1]) / period) % 1.0)
+    phases = np.array(phases)
+    for what, ph, n_k in (("a0", phases[:N_KICK_RING], N_KICK_RING), ("vring", phases[N_KICK_RING:], N_KICK_RAIL)):
+        if coverage_gap(ph) > 2.0 / n_k:
+            raise BenchError(f"isf_tran: the kicks into {what} leave {coverage_gap(ph):.3f} of the cycle between "
+                             "two of them (they must spread over the period)")
+    ref = ra[(ra > FIT_FROM * t) & (ra < t_ring[0] - 1.5 * t)]
+    if ref.size < 3:
+        raise BenchError("isf_tran: too few clean cycles before the first kick")
+    delay = {}
+    for n in RING:
+        d = []
+        for r0 in ref:
+            later = rises[n][rises[n] >= r0 - 1e-15]
+            if later.size == 0:
+                raise BenchError(f"isf_tran: node {n} has no rising edge after a0's")
+            d.append(((later[0] - r0) / period) % 1.0)
+        ang = np.angle(np.mean(np.exp(2j * np.pi * np.array(d))))
+        delay[n] = float((ang / (2 * np.pi)) % 1.0)
+    # the frozen states: one clean cycle from a0's rising crossing
+    t_s = ref[-1] + period * np.arange(N_STATES) / N_STATES
+    states = [{n: float(np.interp(ts, tt, w[f"v(xvco.xring.{n})"])) for n in RING} for ts in t_s]
+    for s, ts in zip(states, t_s):
+        s["vring"] = float(np.interp(ts, tt, w["v(xvco.vring)"]))
+    gam_ring = shifts[:N_KICK_RING] / KICK_Q_RING
+    gam_rail = shifts[N_KICK_RING:] / KICK_Q_RAIL
+    return {"period": period, "resid": resid, "ph_ring": phases[:N_KICK_RING], "g_ring": gam_ring,
+            "ph_rail": phases[N_KICK_RING:], "g_rail": gam_rail, "delay": delay, "states": states,
+            "vring_mean": float(np.mean(w["v(xvco.vring)"][clean]))}
+
+
+def gamma(isf: dict, node: str, phase) -> np.ndarray:
+    """Gamma (s/C) of a held node at the cycle's phase (0 = a0's rising crossing)."""
+    if node == "vring":
+        return nb.periodic_interp(isf["ph_rail"], isf["g_rail"], phase)
+    return nb.periodic_interp(isf["ph_ring"], isf["g_ring"], np.asarray(phase) - isf["delay"][node])
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 3. the VCO's device noise at frozen states
+# ---------------------------------------------------------------------------------------------------------------
+
+def node_path(n: str) -> str:
+    return "xvco.vring" if n == "vring" else f"xvco.xring.{n}"
+
+
+def vco_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, isf: dict):
+    states = isf["states"]
+    lines = ["* budget: the VCO's device noise at frozen states of its cycle (benches/budget/budget.py); no KLU"]
+    lines += decks.includes() + [f"vdd vdd 0 {vdd:g}", f"vbuf vddb 0 {vdd:g}"] + code_sources(vdd, band, code)
+    lines += [f"vvc vctrl 0 dc {vlock:.6f} ac 1",
+              "xbias vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias", f"vpump vddp 0 {vdd:g}"]
+    lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+              for c in range(4)]
+    lines += ["xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco"] + CLOCK_LOADS
+    for n in HELD:
+        lines += [f"vh_{n} hs_{n} 0 dc {states[0][n]:.6f}", f"rh_{n} hs_{n} {node_path(n)} {R_HOLD:g}"]
+    lines += CONTROL_HEAD
+    for s, st in enumerate(states):
+        lines += [f"alter vh_{n} dc = {st[n]:.6f}" for n in HELD]
+        for n in HELD:
+            lines += [f"noise v({node_path(n)},hs_{n}) vvc {NOISE_SWEEP}", "setplot noise1",
+                      f"wrdata vco_noise_{s}_{n}.txt all", "destroy all"]
+    lines += CONTROL_TAIL
+    decks.run("vco_noise", lines)
+    keep = lambda d: d.startswith(("xvco.", "xbias."))  # noqa: E731
+    spectra = {}
+    f = None
+    for s in range(N_STATES):
+        for n in HELD:
+            fs, dev = read_noise(decks.folder / f"vco_noise_{s}_{n}.txt", keep)
+            if f is None:
+                f = fs
+            elif fs.shape != f.shape or np.any(np.abs(fs / f - 1) > 1e-9):
+                raise BenchError("vco_noise: the noise files have different frequencies")
+            spectra[(s, n)] = dev
+    devices = sorted(spectra[(0, "vring")])
+    for key, dev in spectra.items():
+        if sorted(dev) != devices:
+            raise BenchError(f"vco_noise: state {key} lists other devices")
+    return f, devices, spectra
+
+
+def vco_rate_psd(f, devices, spectra, isf: dict, f0: float) -> dict:
+    """{block: S(dx/dt)(f)} of the VCO's devices (noisebudget.cyclo_rate_psd, see the module text)."""
+    phase = np.arange(N_STATES) / N_STATES
+    g = {n: gamma(isf, n, phase) for n in HELD}
+    i_hf = int(np.argmin(np.abs(np.log(f / f0))))
+    out: dict = {}
+    for d in devices:
+        a = np.zeros((N_STATES, f.size))
+        for s in range(N_STATES):
+            sd = {n: spectra[(s, n)][d] for n in HELD}
+            tot = {n: float(sd[n].sum()) for n in HELD}
+            ring = max(RING, key=lambda n: tot[n])
+            if tot[ring] > 1e-3 * max(tot.values()):
+                # the device injects into ring node `ring` what it takes out of the others (vring, a gate node)
+                a[s] = np.sqrt(sd[ring]) * g[ring][s]
+                for n in HELD:
+                    if n != ring:
+                        a[s] -= np.sqrt(sd[n]) * g[n][s]
+            else:
+                a[s] = np.sqrt(sd["vring"]) * g["vring"][s]
+        rate = nb.cyclo_rate_psd(a, a[:, i_hf])
+        b = block_of(d)
+        out[b] = out.get(b, 0.0) + rate
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 4. pump, filter, reference buffer
+# ---------------------------------------------------------------------------------------------------------------
+
+def pump_noise(decks: Decks, vdd: float, code: int, vlock: float) -> tuple[np.ndarray, np.ndarray]:
+    lines = ["* budget: the pump's noise with UP and DN on cp (benches/budget/budget.py); no KLU"]
+    lines += decks.includes() + [f"vdd vdd 0 {vdd:g}"]
+    lines += [ln for ln in code_sources(vdd, 0, code) if ln.startswith(("vcptrim", "ven"))]
+    lines += [f"vup up 0 {vdd:g}", "vupb upb 0 0", f"vdn dn 0 {vdd:g}", "vdnb dnb 0 0",
+              "xbias vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib0 ib1 ib2 ib3 bias",
+              "xv2id ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+    lines += [f"xcp{i} vdd 0 ib{i} up upb dn dnb cp cp_slice" for i in range(4)]
+    lines += [f"vh hs 0 dc {vlock:.6f} ac 1", f"rh hs cp {R_HOLD:g}"]
+    lines += CONTROL_HEAD + [f"noise v(cp,hs) vh {NOISE_SWEEP}", "setplot noise1", "wrdata pump_noise.txt all"]
+    lines += CONTROL_TAIL
+    decks.run("pump_noise", lines)
+    f, dev = read_noise(decks.folder / "pump_noise.txt", lambda d: d.startswith(("xcp", "xbias.")))
+    return f, sum(dev.values())
+
+
+def filter_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, vring: float):
+    lines = ["* budget: the loop filter's noise at vctrl, cp undriven (benches/budget/budget.py); no KLU"]
+    lines += decks.includes() + [f"vdd vdd 0 {vdd:g}"] + code_sources(vdd, band, code)
+    lines += [f"vcps cps 0 dc {vlock:.6f} ac 1", "rcp cps cp 10e6", "xlpf 0 cp vctrl lpf",
+              "vlo lo 0 0", "xpre vdd 0 lo lo lo cp vctrl_preset",
+              "xbias vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias",
+              f"vpump vddp 0 {vdd:g}",
+              "xv2i vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring vco_v2i",
+              f"vring vring 0 {vring:.6f}"]
+    lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+              for c in range(4)]
+    lines += CONTROL_HEAD + ["op", "print v(vctrl)", f"noise v(vctrl) vcps {NOISE_SWEEP}", "setplot noise1",
+                             "wrdata filter_noise.txt all"] + CONTROL_TAIL
+    log = decks.run("filter_noise", lines)
+    m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not m or abs(float(m.group(1)) - vlock) > 0.02:
+        raise BenchError(f"filter_noise: vctrl does not sit at the lock's {vlock:.4f} V")
+    f, dev = read_noise(decks.folder / "filter_noise.txt", lambda d: d.startswith(("xlpf.", "xpre.")))
+    return f, sum(dev.values())
+
+
+def refbuf(decks: Decks, vdd: float) -> dict:
+    """The reference buffer's rising edge (slew, charging current at vdd/2) and its output noise current there."""
+    lines = ["* budget: the reference's kit inverter, its edge and its noise (benches/budget/budget.py); no KLU"]
+    lines += decks.includes() + [f"vdd vdd 0 {vdd:g}", "vlo lo 0 0"]
+    # copy A: the transient, into the four PFDs' reference pins; copy B: input low, output held at vdd/2 (the
+    # state at the crossing: the held output needs no load)
+    lines += [f"vinv vinv 0 {vdd:g}", f"vrs rsrc 0 pulse({vdd:g} 0 3n 80p 80p 4.92n 10n)", "rrs rsrc rin 100",
+              "xrefa rin 0 0 vinv vinv refa sky130_fd_sc_hd__inv_2", "c_w_refa refa 0 15f"]
+    lines += [f"xpa{i} vdd 0 refa lo ua{i} uba{i} da{i} dba{i} pfd" for i in range(4)]
+    lines += [f"vinb vinb 0 {vdd:g}", "vinlow rinb 0 dc 0 ac 1",
+              "xrefb rinb 0 0 vinb vinb refb sky130_fd_sc_hd__inv_2", "c_w_refb refb 0 15f",
+              f"vhb hsb 0 {vdd / 2:g}", f"rhb hsb refb {R_HOLD:g}"]
+    lines += CONTROL_HEAD + ["tran 4p 14n 0 4p", "wrdata refbuf_tran.txt v(refa) i(vinv)", "destroy all",
+                             f"noise v(refb,hsb) vinlow {NOISE_SWEEP}", "setplot noise1",
+                             "wrdata refbuf_noise.txt all"] + CONTROL_TAIL
+    decks.run("refbuf", lines)
+    w = wave.read_wrdata(decks.folder / "refbuf_tran.txt")
+    t, v, i = w.time, w["v(refa)"], w["i(vinv)"]
+    r = curves.edges(t, v, vdd / 2, 0.1 * vdd, "rising")
+    r = r[r > 10e-9]
+    if r.size < 1:
+        raise BenchError("refbuf: no rising edge of the buffer's output after 10 ns")
+    tc = float(r[0])
+    dv = np.gradient(v, t)
+    slew = float(np.interp(tc, t, dv))
+    icharge = abs(float(np.interp(tc, t, i)))
+    if not (slew > 0 and icharge > 0):
+        raise BenchError(f"refbuf: slew {slew:g} V/s or charging current {icharge:g} A not positive")
+    f, dev = read_noise(decks.folder / "refbuf_noise.txt", lambda d: d.startswith("xrefb."))
+    return {"slew": slew, "i": icharge, "t_w": 0.5 * vdd / slew, "f": f, "s": sum(dev.values())}
+
+
+def mismatch_currents(decks: Decks, vdd: float, code: int, vlock: float) -> tuple[np.ndarray, np.ndarray]:
+    """UP and DN currents of MM_SETS x 4 slices, each set with its own bias, kit mismatch models on."""
+    text = decks.header.read_text()
+    if not re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*[01]\s*$", text, re.M):
+        raise BenchError(f"the header {decks.header} sets no MC_MM_SWITCH")
+    hdr = decks.folder / "header_mismatch.spice"
+    hdr.write_text("* the corner's header with the kit's mismatch models on (benches/budget/budget.py)\n"
+                   + re.sub(r"^\.param\s+MC_MM_SWITCH\s*=\s*[01]\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M))
+    lines = ["* budget: slice currents with the kit's mismatch models (benches/budget/budget.py)"]
+    lines += decks.includes(hdr) + [f"vdd vdd 0 {vdd:g}"]
+    lines += [ln for ln in code_sources(vdd, 0, code) if ln.startswith(("vcptrim", "ven"))]
+    lines += [f"vup up 0 {vdd:g}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}", "vv2i v2i 0 0.7"]
+    for s in range(MM_SETS):
+        lines.append(f"xb{s} vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 v2i ib{s}_0 ib{s}_1 ib{s}_2 ib{s}_3 bias")
+        for i in range(4):
+            lines += [f"xc{s}_{i} vdd 0 ib{s}_{i} up upb dn dnb o{s}_{i} cp_slice", f"vo{s}_{i} o{s}_{i} 0 {vlock:.6f}"]
+    names = [f"i(vo{s}_{i})" for s in range(MM_SETS) for i in range(4)]
+    lines += CONTROL_HEAD + ["op", "echo MM UP", "print " + " ".join(names),
+                             "alter vup dc=0", f"alter vupb dc={vdd:g}", f"alter vdn dc={vdd:g}", "alter vdnb dc=0",
+                             "op", "echo MM DN", "print " + " ".join(names)] + CONTROL_TAIL
+    log = decks.run("mismatch_dc", lines)
+    out = {}
+    for tag in ("UP", "DN"):
+        part = log.split(f"MM {tag}", 1)[1] if f"MM {tag}" in log else ""
+        got = []
+        for nm in names:
+            m = re.search(r"^" + re.escape(nm) + r"\s*=\s*([-+0-9.eE]+)", part, re.M)
+            if not m:
+                raise BenchError(f"mismatch_dc: no {nm} in the {tag} state")
+            got.append(float(m.group(1)))
+        out[tag] = np.array(got).reshape(MM_SETS, 4)
+    i_up = out["UP"]       # sourced into the held node: positive through its source
+    i_dn = -out["DN"]
+    if not (np.all(i_up > 0) and np.all(i_dn > 0)):
+        raise BenchError(f"mismatch_dc: UP {i_up.ravel()} / DN {i_dn.ravel()} A not all sourced / sunk")
+    return i_up, i_dn
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 5., 6. the budget
+# ---------------------------------------------------------------------------------------------------------------
+
+def sampled_source(name: str, f, s_in, loop: nb.Loop) -> nb.Source:
+    f = np.asarray(f, dtype=float)
+    return nb.Source(name, f, np.asarray(s_in) * np.abs(loop.h(f)) ** 2, sampled=True)
+
+
+def plot(path: Path, sources: list[nb.Source], f0: float, corner: str, title_extra: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(8, 5.2))
+    total = np.zeros_like(GRID)
+    top = GRID <= F_REF / 2
+    for s in sources:
+        if s.sampled:
+            y = np.interp(GRID[top], s.f, s.s_x)
+            total[top] += y
+        else:
+            total += nb.interp_loglog(GRID, s.f, s.s_x)
+        with np.errstate(divide="ignore"):
+            ax.semilogx(s.f, nb.phase_noise_dbc(f0, s.s_x), lw=1.0, label=s.name)
+    ax.semilogx(GRID, nb.phase_noise_dbc(f0, total), "k", lw=2.0, label="total")
+    ax.axvspan(BAND[0], BAND[1], color="0.93", zorder=0)
+    ax.set_xlim(1e3, 1e9)
+    ax.set_ylim(-200, -40)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) at the output (dBc/Hz)")
+    ax.set_title(f"ustapll phase noise by source, {corner}, N + alpha = 9.3 (estimate: .noise and impulse "
+                 f"sensitivity)\n{title_extra}", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8, ncol=3, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def main() -> int:
+    t_start = time.monotonic()
+    header = Path(env("SIGNOFF_HEADER"))
+    netlist = Path(env("SIGNOFF_NETLIST"))
+    folder = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    folder.mkdir(parents=True, exist_ok=True)
+    print("note: every figure of this bench is an ESTIMATE: ngspice has no periodic noise analysis; the VCO's noise "
+          "is .noise at frozen states of its cycle through impulse sensitivities from charge kicks in a transient, "
+          "the sampled sources are sequences of the model's equations")
+
+    # 1. the loop
+    run = measure.Runner(header, netlist, folder / "params", vdd)
+    lp = loop_parameters(run, header, netlist, folder, vdd)
+    v = lp["values"]
+    loop = nb.Loop(kpd=lp["kpd"], kvco=lp["kvco"], r1=v["lpf_r1_ohm"], c1=v["lpf_c1_f"], c2=v["lpf_c2_f"],
+                   r3=v["lpf_r3_ohm"], c3=v["lpf_c3_f"], n=N_ALPHA, f_ref=F_REF)
+    bw, peak = loop.bandwidth_peaking()
+    print(f"note: band {lp['band']} (band search at the middle tap {lp['taps'][1]:.4f} V), lock at vctrl "
+          f"{lp['vlock']:.4f} V, Kvco {lp['kvco'] / 1e6:.1f} MHz/V, pump trim {lp['code']} (taps "
+          f"{lp['taps'][0]:.4f} / {lp['taps'][2]:.4f} V), slice {lp['i_slice'] * 1e6:.3f} uA, Kpd "
+          f"{lp['kpd'] * 1e-9 * 1e6:.3f} uA/ns")
+    print(f"lock_band = {lp['band']}")
+    print(f"lock_vctrl_v = {lp['vlock']:.4f}")
+    print(f"kvco_mhz_per_v = {lp['kvco'] / 1e6:.2f}")
+    print(f"pump_trim = {lp['code']}")
+    print(f"loop_bw_mhz = {bw / 1e6:.4f}")
+    print(f"loop_peaking_db = {peak:.3f}")
+
+    decks = Decks(folder / "decks", header, netlist, vdd)
+    # 2. impulse sensitivity
+    ib = bias_current(decks, vdd, lp["band"], lp["code"], lp["vlock"])
+    isf = isf_run(decks, vdd, lp["band"], lp["vlock"], ib, isf_period(decks, vdd, lp["band"], lp["vlock"], ib))
+    f0 = 1.0 / isf["period"]
+    g = isf["g_ring"]
+    print(f"note: impulse sensitivity from {N_KICK_RING} kicks of {KICK_Q_RING * 1e15:g} fC into a0 and "
+          f"{N_KICK_RAIL} of {KICK_Q_RAIL * 1e15:g} fC into vring; fit residual {isf['resid'] * 1e15:.1f} fs; node "
+          "delays from a0 (periods): " + ", ".join(f"{n} {isf['delay'][n]:.3f}" for n in RING))
+    print(f"isf_vco_mhz = {f0 / 1e6:.3f}")
+    print(f"isf_ring_rms_ps_per_fc = {math.sqrt(np.mean(g ** 2)) * 1e-3:.4f}")
+    print(f"isf_ring_mean_ps_per_fc = {np.mean(g) * 1e-3:.4f}")
+    print(f"isf_rail_mean_ps_per_fc = {np.mean(isf['g_rail']) * 1e-3:.4f}")
+    # 3. the VCO's device noise
+    fn, devices, spectra = vco_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf)
+    rates = vco_rate_psd(fn, devices, spectra, isf, f0)
+    sources: list[nb.Source] = []
+    e2 = np.abs(loop.e(GRID)) ** 2
+    vco_open = np.zeros_like(GRID)
+    for b in ("ring", "v2i", "bias"):
+        s_x = nb.interp_loglog(GRID, fn, rates[b]) / (2 * np.pi * GRID) ** 2
+        vco_open += s_x
+        sources.append(nb.Source(b, GRID, s_x * e2))
+    for fo in (1e5, 1e6, 1e7):
+        val = float(nb.phase_noise_dbc(f0, nb.interp_loglog([fo], GRID, vco_open))[0])
+        print(f"vco_open_loop_pn_{int(fo / 1e3)}khz_dbc = {val:.2f}")
+    # 4. pump, filter, reference buffer
+    e_q, flags = nb.averaged_time_error(K_INT, FRAC, MOD, QN_CYCLES, 1.0 / f0)
+    td = v["pfd_reset_delay_s"]
+    off = e_q[:, None] + (flags - flags.mean(axis=1, keepdims=True)) / f0
+    duty = F_REF * (td + 0.5 * float(np.mean(np.abs(off))))
+    fp, sp = pump_noise(decks, vdd, lp["code"], lp["vlock"])
+    floor = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp)[0])
+    s_pump = nb.gated_psd(fp, sp, floor, duty) / lp["kpd"] ** 2
+    sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, s_pump) * np.abs(loop.h(GRID)) ** 2))
+    ff, sf = filter_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf["vring_mean"])
+    s_filt = nb.interp_loglog(GRID, ff, sf) * (lp["kvco"] / f0) ** 2 / (2 * np.pi * GRID) ** 2
+    sources.append(nb.Source("filter", GRID, s_filt * e2))
+    rb = refbuf(decks, vdd)
+    s_w = float(nb.interp_loglog([REF_FLOOR_F], rb["f"], rb["s"])[0])
+    fr = np.concatenate((rb["f"][rb["f"] < F_REF / 2], [F_REF / 2]))
+    sr = nb.interp_loglog(fr, rb["f"], rb["s"])
+    s_ref = s_w * rb["t_w"] / (rb["i"] ** 2 * F_REF) + np.clip(sr - s_w, 0, None) * rb["t_w"] ** 2 / rb["i"] ** 2
+    sources.append(sampled_source("refbuf", fr, s_ref, loop))
+    print(f"note: pump share of the cycle {duty:.4f} (overlap {td * 1e12:.1f} ps); reference buffer slew "
+          f"{rb['slew'] * 1e-9:.2f} V/ns, charging current {rb['i'] * 1e6:.1f} uA, window {rb['t_w'] * 1e12:.1f} ps")
+    # 5. quantization and mismatch
+    fq, sq = nb.sequence_psd(e_q, F_REF)
+    e_p, _ = nb.averaged_time_error(*QN_PRIME, QN_CYCLES, 1.0 / f0)
+    fq2, sq2 = nb.sequence_psd(e_p, F_REF)
+    qa = sampled_source("quant", fq, sq, loop)
+    qb = sampled_source("quant", fq2, sq2, loop)
+    va, vb = (nb.integrate(q.f, q.s_x, *BAND) for q in (qa, qb))
+    print(f"note: quantization after averaging, from the model's equations: {math.sqrt(va) * 1e12:.4f} ps at f/MOD "
+          f"= {FRAC}/{MOD}, {math.sqrt(vb) * 1e12:.4f} ps at {QN_PRIME[1]}/{QN_PRIME[2]} (the larger is the budget's)")
+    sources.append(qa if va >= vb else qb)
+    i_up, i_dn = mismatch_currents(decks, vdd, lp["code"], lp["vlock"])
+    worst, mm_var = None, []
+    for s in range(MM_SETS):
+        e_mm = nb.mismatch_time_error(e_q, flags, 1.0 / f0, i_up[s], i_dn[s])
+        fm, sm = nb.sequence_psd(e_mm, F_REF)
+        src = sampled_source("mismatch", fm, sm, loop)
+        var = nb.integrate(src.f, src.s_x, *BAND)
+        mm_var.append(var)
+        if worst is None or var > nb.integrate(worst.f, worst.s_x, *BAND):
+            worst = src
+    sources.append(worst)
+    allc = np.concatenate((i_up.ravel(), i_dn.ravel()))
+    print(f"note: slice currents with mismatch ({MM_SETS} sets of four): UP {i_up.mean() * 1e6:.3f} uA, DN "
+          f"{i_dn.mean() * 1e6:.3f} uA, sigma within a set {np.mean(np.std(i_up, axis=1) / i_up.mean()) * 100:.3f} % "
+          f"(UP); jitter of each set " + ", ".join(f"{math.sqrt(x) * 1e15:.1f} fs" for x in mm_var)
+          + f"; all {allc.size} currents positive")
+    # 6. the budget
+    res = nb.combine(sources, f0, BAND, 10 * f0)
+    for s in sources:
+        print(f"share_{s.name}_pct = {res['share_pct'][s.name]:.3f}")
+    for s in sources:
+        print(f"jitter_{s.name}_fs = {math.sqrt(res['var_s2'][s.name]) * 1e15:.2f}")
+    print(f"period_jitter_ps = {res['period_jitter_s'] * 1e12:.4f}")
+    print(f"cc_jitter_ps = {res['cc_jitter_s'] * 1e12:.4f}")
+    print(f"jitter_ps = {res['jitter_s'] * 1e12:.4f}")
+    if corner == "tt":
+        png = folder / "phase-noise.png"
+        plot(png, sources, f0, corner, f"integrated 10 kHz..50 MHz {res['jitter_s'] * 1e12:.2f} ps, "
+             f"loop {bw / 1e6:.2f} MHz, band {lp['band']}, trim {lp['code']}")
+        print(f"note: wrote {png}")
+    secs = dict(run.seconds)
+    secs.update(decks.seconds)
+    print("note: ngspice seconds: " + ", ".join(f"{k} {x:.0f}" for k, x in secs.items())
+          + f"; the bench {time.monotonic() - t_start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, nb.BudgetError, measure.MeasureError, curves.CurvesError, startpoint.StartError,
+            wave.WaveError, RuntimeError, ValueError) as error:
+        print(f"budget bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

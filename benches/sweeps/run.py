@@ -1,0 +1,689 @@
+#!/usr/bin/env python3
+"""The long recorded sweeps (`make sweeps`; not in CI): the real-number model over process, supply and
+temperature with the blocks measured at each point, a temperature change after calibration, and the transistor
+loop from the other sign of the start error.
+
+    build/venv/bin/python benches/sweeps/run.py [--jobs 6] [--deadline 2026-12-19T16:20Z] [--netlist CELLS]
+                                                [--points all|extremes] [--no-loop]
+
+Every run writes its folder under build/sweeps/ and its result into build/sweeps/results.json as it ends
+(failures too, each with the command that made it); benches/sweeps/record.py turns that file into docs/sweeps.md.
+
+1. Model sweeps. Points: process tt / ss / ff (the kit's fet section, with the resistor and capacitor sections
+   that the specification's corner of that process uses: nominal, high, low) x supply 1.71 / 1.80 / 1.89 V x
+   temperature -40 / 27 / 125 C. At each point the header is written from the kit's sections as signoff's
+   headers are (benches/pump/corner_header.py), and benches/model/measure.py (measure(), subset all: pump, PFD,
+   filter, preset taps, delays, every VCO band and gain code) measures the blocks as transistors with it and the
+   netlist of signoff's model or loop bench; then the model around the logic (python/ustapll/rnm.py, the product's
+   reset values) runs the cold scenario (COLD_CYCLES reference cycles from reset: band search, pump trim, release,
+   lock) at each speed bin (N + alpha = 8, 9 + 1/3, 10 + 2/3). A point costs minutes of ngspice; the points run in
+   POINT_ORDER (the corners' extremes first: ss at 1.71 V / 125 C, ff at 1.89 V / -40 C, tt at 1.8 V at the three
+   temperatures, then the points that complete a temperature set) and a point whose estimated time would pass the
+   deadline is not started (recorded as not run, with the reason).
+2. Temperature change after calibration. For each process and supply whose 27 C point calibrated: the codes that
+   calibration left at 27 C (band, gain code, pump trim) are held with the parameters of -40 C and of 125 C at the
+   same process and supply. The model reads one parameter file a run and cannot ramp its parameters: the change is
+   a step between parameter sets, run as the logic's manual start (ModeRst = 0, the held codes as reset values,
+   the preset ladder's middle tap 3'b010 for PRESET_CYCLES reference cycles, then the loop closes) with the other
+   temperature's parameters; the end state with held codes is set by where the held band reaches the target, not
+   by the path to it. Judged over the last rnm.HOLD cycles: the lock criterion (rnm.lock_window_ok), the logic's
+   lock output, vctrl (mean over that window) within 0.6..1.2 V, and no model assertion.
+3. The transistor loop (benches/loop/loop.py, signoff's tt header and netlist copied into the run's folder) with
+   the start error LOOP_START_ERROR_S = -1.25 ns (the bench's own run is +1.25 ns). The other speed bins are not
+   run: the logic's K, f and MOD reset values are not parameters of rtl/ustapll_logic.sv or rtl/ustapll_regs.sv
+   (37 / 200 / 1000 fixed), so the co-simulated logic cannot be started at another bin without a change to the
+   RTL.
+Single-threaded ngspice, fixed seeds; at most --jobs processes at a time.
+"""
+from __future__ import annotations
+
+import argparse
+import datetime as dt
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "pump"))
+
+from ustapll import rnm  # noqa: E402
+
+PY = ROOT / "build" / "venv" / "bin" / "python"
+OUT = ROOT / "build" / "sweeps"
+RESULTS = OUT / "results.json"
+PROCESSES = ("tt", "ss", "ff")
+VDDS = (1.71, 1.80, 1.89)
+TEMPS = (-40.0, 27.0, 125.0)
+CAL_TEMP = 27.0
+# The speed bins of the model bench (benches/model/model.py BINS): name, K, f, MOD at step 1/4.
+BINS = (("8", 32, 0, 1), ("9+1/3", 37, 1, 3), ("10+2/3", 42, 2, 3))
+COLD_CYCLES = 4000
+HOLD_CYCLES = 4000
+PRESET_CYCLES = 255
+VCTRL_WINDOW = (0.6, 1.2)
+EXTREMES = (("ss", 1.71, 125.0), ("ff", 1.89, -40.0), ("tt", 1.80, -40.0), ("tt", 1.80, 27.0),
+            ("tt", 1.80, 125.0))
+# Next, the rest of the temperature sets of the two extreme corners' process and supply.
+COMPLETE_EXTREMES = (("ss", 1.71, 27.0), ("ff", 1.89, 27.0), ("ss", 1.71, -40.0), ("ff", 1.89, 125.0))
+# The model bench's cells (signoff/parts/model.toml): the netlist must hold each as a subcircuit.
+CELLS = ("bias", "vco_v2i", "vco_ring", "clk_buf", "div23", "phase_sel", "pfd", "cp_slice", "lpf", "vctrl_preset")
+# Time estimates (s of one core) before a run of the kind has been seen; then the longest seen, times MARGIN.
+EST_POINT_S = 660.0
+EST_LOOP_S = 3000.0     # 110 reference cycles (the cap that the linear loop count reaches at -1.25 ns)
+EST_HOLD_S = 90.0
+MARGIN = 1.15
+LOOP_START_ERROR_S = -1.25e-9
+NETLIST_CANDIDATES = ("build/signoff/ustapll/spec/model/tt/cells.spice", "build/signoff/ustapll/spec/loop/tt/cells.spice",
+                      "build/signoff/ustapll.sim.model/spec/model/tt/cells.spice",
+                      "build/signoff/ustapll.sim.loop/spec/loop/tt/cells.spice")
+
+
+class SweepError(RuntimeError):
+    """A sweep's input is missing or garbled, or a run's output cannot be read."""
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Points, names, order, deadline (tests/test_sweeps.py)
+# ---------------------------------------------------------------------------------------------------------------
+
+def point_name(process: str, vdd: float, temp: float) -> str:
+    """tt_1v80_27c, ss_1v71_125c, ff_1v89_m40c."""
+    if process not in PROCESSES:
+        raise SweepError(f"process {process!r} is not one of {PROCESSES}")
+    if not (1.0 < vdd < 2.5 and -100 <= temp <= 200):
+        raise SweepError(f"supply {vdd} V or temperature {temp} C out of range")
+    mv = int(round(vdd * 100))
+    t = int(round(temp))
+    return f"{process}_{mv // 100}v{mv % 100:02d}_{'m' if t < 0 else ''}{abs(t)}c"
+
+
+def point_order(points: str = "all") -> list[tuple[str, float, float]]:
+    """The points to run, in order: the corners' extremes first, then the rest of the extreme corners' temperature
+    sets (COMPLETE_EXTREMES), then by process and supply (nearest 1.8 V first) the 27 C point and the two
+    temperature ends, so that each temperature set completes before the next begins. 'extremes': only EXTREMES."""
+    if points not in ("all", "extremes"):
+        raise SweepError(f"points {points!r}: all or extremes")
+    order = list(EXTREMES)
+    if points == "extremes":
+        return order
+    order += list(COMPLETE_EXTREMES)
+    for proc in PROCESSES:
+        for vdd in sorted(VDDS, key=lambda v: abs(v - 1.8)):
+            for temp in (CAL_TEMP, -40.0, 125.0):
+                p = (proc, vdd, temp)
+                if p not in order:
+                    order.append(p)
+    return order
+
+
+def parse_deadline(text: str) -> dt.datetime:
+    """An ISO time (UTC when no zone is given) or HH:MM (today, UTC)."""
+    m = re.fullmatch(r"(\d{1,2}):(\d{2})", text.strip())
+    if m:
+        now = dt.datetime.now(dt.timezone.utc)
+        h, mi = int(m.group(1)), int(m.group(2))
+        if h > 23 or mi > 59:
+            raise SweepError(f"deadline {text!r} is not a time of day")
+        return now.replace(hour=h, minute=mi, second=0, microsecond=0)
+    try:
+        t = dt.datetime.fromisoformat(text.strip().replace("Z", "+00:00"))
+    except ValueError:
+        raise SweepError(f"deadline {text!r}: HH:MM or an ISO time") from None
+    return t if t.tzinfo else t.replace(tzinfo=dt.timezone.utc)
+
+
+def fits(now: float, estimate_s: float, deadline: float | None) -> bool:
+    """A run may start when its estimated end is not after the deadline (epoch seconds; None: no deadline)."""
+    if not (estimate_s > 0 and math.isfinite(estimate_s)):
+        raise SweepError(f"bad time estimate {estimate_s!r}")
+    return deadline is None or now + estimate_s <= deadline
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Inputs: header and netlist
+# ---------------------------------------------------------------------------------------------------------------
+
+def subckts(text: str) -> set[str]:
+    """Names of the .subckt definitions in a SPICE text."""
+    return {m.group(1) for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def check_netlist(path: Path) -> Path:
+    """The netlist must exist and define every cell of CELLS, else SweepError."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"netlist {path} is missing")
+    missing = [c for c in CELLS if c not in subckts(path.read_text())]
+    if missing:
+        raise SweepError(f"netlist {path} defines no subcircuit {', '.join(missing)}")
+    return path
+
+
+def find_netlist() -> Path:
+    """The newest netlist that signoff wrote for the model or the loop bench at tt (see NETLIST_CANDIDATES)."""
+    found = [ROOT / c for c in NETLIST_CANDIDATES if (ROOT / c).is_file()]
+    if not found:
+        raise SweepError("no netlist of signoff's model or loop bench under build/signoff/ (run `make model "
+                         "CORNER=tt` or `make loop CORNER=tt` first, or give --netlist)")
+    return max(found, key=lambda p: p.stat().st_mtime)
+
+
+def write_header(path: Path, process: str, vdd: float, temp: float) -> Path:
+    import corner_header  # benches/pump/corner_header.py: the kit's sections in signoff's form
+    text = corner_header.header_text(process, temp=temp, vdd=vdd)
+    if f".param vdd={vdd:g}" not in text or f".temp {temp:g}" not in text:
+        raise SweepError(f"the header for {process} {vdd} V {temp} C does not set its supply and temperature")
+    Path(path).write_text(text)
+    return Path(path)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Judging the model's runs
+# ---------------------------------------------------------------------------------------------------------------
+
+def held_lock(rec: "rnm.Record", f_ref: float, f_target: float, hold: int = rnm.HOLD) -> dict:
+    """The lock criterion over the record's last `hold` reference cycles (rnm.lock_window_ok) and the mean control
+    voltage there: {'end_ok', 'vctrl_v', 'mean_error_ps'}. Fewer cycles than the window fails."""
+    err = rec.errors(f_ref, strict=False)
+    n = err.size
+    if n < hold + 1:
+        raise SweepError(f"the record holds {n} reference cycles, fewer than the {hold}-cycle window")
+    last = n - hold
+    ok = rnm.lock_window_ok(err[last:], rec.phase[last:n + 1], rec.t_ref[last:n + 1], f_target)
+    w = err[last:]
+    mean = float(w.mean() * 1e12) if not any(math.isnan(x) for x in w) else math.nan
+    return {"end_ok": bool(ok), "vctrl_v": float(rec.vctrl[last:n].mean()), "mean_error_ps": mean}
+
+
+def hold_verdict(fig: dict, judged: dict) -> dict:
+    """Held codes at another temperature: locked (criterion and the logic's lock), vctrl inside the window, no
+    assertion. Missing figures fail."""
+    for k in ("lock", "assertion_failures"):
+        if k not in fig:
+            raise SweepError(f"the held run printed no {k}")
+    v = judged["vctrl_v"]
+    in_win = VCTRL_WINDOW[0] <= v <= VCTRL_WINDOW[1]
+    locked = bool(judged["end_ok"] and int(fig["lock"]) == 1)
+    return {"locked": int(locked), "vctrl_v": v, "in_window": int(in_win),
+            "assertion_failures": int(fig["assertion_failures"]),
+            "ok": int(locked and in_win and int(fig["assertion_failures"]) == 0)}
+
+
+_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def parse_bench_output(text: str, need=("locked",)) -> tuple[dict, list[str]]:
+    """The `name = number` lines and the `note:` lines of a bench's stdout. Any other non-empty line, a value that
+    is not a number, or a missing figure of `need` fails."""
+    figs, notes = {}, []
+    for line in text.splitlines():
+        s = line.strip()
+        if not s:
+            continue
+        if s.startswith("note:"):
+            notes.append(s[5:].strip())
+            continue
+        m = _LINE.match(s)
+        if not m:
+            raise SweepError(f"unparsed line of the bench's output: {s!r}")
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise SweepError(f"not a number: {s!r}") from None
+        figs[m.group(1)] = v
+    missing = [k for k in need if k not in figs]
+    if missing:
+        raise SweepError(f"the bench printed no {', '.join(missing)}")
+    return figs, notes
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# One point (a subprocess of the driver): header, measurement, the cold runs
+# ---------------------------------------------------------------------------------------------------------------
+
+def bin_ratio(k: int, fr: int, md: int) -> float:
+    return (k + fr / md) / 4
+
+
+def run_point(process: str, vdd: float, temp: float, netlist: Path, folder: Path, exe: Path) -> dict:
+    import measure
+    folder.mkdir(parents=True, exist_ok=True)
+    out = {"process": process, "vdd": vdd, "temp": temp, "name": point_name(process, vdd, temp)}
+    header = write_header(folder / "header.spice", process, vdd, temp)
+    t0 = time.monotonic()
+    try:
+        params = measure.measure(header, check_netlist(netlist), folder, vdd, process, "all")
+    except Exception as e:     # noqa: BLE001  (every failure of the measurement is recorded)
+        out.update(status="failed", reason=f"measurement: {e}", measure_s=time.monotonic() - t0)
+        return out
+    out["measure_s"] = time.monotonic() - t0
+    out["params"] = str(params)
+    from ustapll import paramfile
+    p = paramfile.read(params)
+    out["measured"] = {k: p[k] for k in ("lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f",
+                                         "pfd_reset_delay_s", "vco_gain_band", "ch_delay_s")}
+    out["measured"]["pump_i_up_a_c8"] = p["pump_i_up_a_c8_1"]
+    out["measured"]["vco_f_hz_b0_0v6"] = p["vco_f_hz_b0_1"]
+    out["measured"]["vco_f_hz_b15_1v2"] = p["vco_f_hz_b15_3"]
+    bins = []
+    for name, k, fr, md in BINS:
+        tag = name.replace("+", "p").replace("/", "_")
+        csv = folder / f"cold_{tag}.csv"
+        b = {"bin": name, "k": k, "frac": fr, "mod": md,
+             "command": f"{exe} +params={params} +scenario=cold +events={csv.with_suffix('.events')} "
+                        f"+k={k} +frac={fr} +mod={md} +quarter=1 +cycles={COLD_CYCLES}"}
+        t1 = time.monotonic()
+        try:
+            fig = rnm.run(exe, params, "cold", csv, {"k": k, "frac": fr, "mod": md, "quarter": 1,
+                                                     "cycles": COLD_CYCLES})
+            b.update(status="done", **{x: fig.get(x) for x in (
+                "band", "kvco", "cptrim", "cal_done", "cal_fail", "lock", "lol", "cold_start_locked",
+                "cal_vctrl_v", "lock_time_us", "assertion_failures", "end_phase_error_ps",
+                "kvco_end_hz_per_v")})
+        except (rnm.RnmError, OSError, ValueError) as e:
+            b.update(status="failed", reason=str(e))
+        b["seconds"] = time.monotonic() - t1
+        bins.append(b)
+    out.update(status="done", bins=bins)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Held codes at another temperature (in the driver's threads)
+# ---------------------------------------------------------------------------------------------------------------
+
+_build_locks: dict[str, threading.Lock] = {}
+_build_guard = threading.Lock()
+
+
+def manual_exe(band: int, kvco: int, cptrim: int) -> Path:
+    """The model built for a manual start with these codes (one build a code set, shared)."""
+    key = f"b{band}_k{kvco}_c{cptrim}"
+    with _build_guard:
+        lock = _build_locks.setdefault(key, threading.Lock())
+    folder = OUT / "rnm_manual" / key
+    with lock:
+        exe = folder / rnm.EXE
+        if exe.exists():
+            return exe
+        return rnm.build(folder, {"ModeRst": "0", "BandRst": str(band), "KvcoRst": str(kvco),
+                                  "CptrimRst": str(cptrim), "PresetCodeRst": "3'b010",
+                                  "PresetCyclesRst": str(PRESET_CYCLES)})
+
+
+def run_hold(cal: dict, b27: dict, other: dict) -> dict:
+    """The codes of b27 (a bin of the 27 C point `cal`) held with the parameters of the point `other`."""
+    name, k, fr, md = b27["bin"], b27["k"], b27["frac"], b27["mod"]
+    res = {"process": cal["process"], "vdd": cal["vdd"], "bin": name, "cal_temp": cal["temp"],
+           "temp": other["temp"], "cal_point": cal["name"], "point": other["name"]}
+    codes = {c: int(b27[c]) for c in ("band", "kvco", "cptrim")}
+    res["codes"] = codes
+    res["cal_vctrl_v"] = b27.get("cal_vctrl_v")
+    t0 = time.monotonic()
+    try:
+        exe = manual_exe(codes["band"], codes["kvco"], codes["cptrim"])
+        folder = OUT / "runs" / other["name"]
+        tag = name.replace("+", "p").replace("/", "_")
+        csv = folder / f"hold_{tag}_from_{cal['name']}.csv"
+        params = Path(other["params"])
+        res["command"] = (f"{exe} +params={params} +scenario=cold +events={csv.with_suffix('.events')} +k={k} "
+                          f"+frac={fr} +mod={md} +quarter=1 +cycles={HOLD_CYCLES}")
+        fig = rnm.run(exe, params, "cold", csv, {"k": k, "frac": fr, "mod": md, "quarter": 1,
+                                                 "cycles": HOLD_CYCLES})
+        rec = rnm.record(csv)
+        judged = held_lock(rec, rnm.read_f_ref(params), bin_ratio(k, fr, md) * rnm.read_f_ref(params))
+        res.update(hold_verdict(fig, judged))
+        res["lock_time_us"] = fig.get("lock_time_us")
+        res["mean_error_ps"] = judged["mean_error_ps"]
+        res["status"] = "done"
+        for c in ("band", "kvco", "cptrim"):
+            if int(fig[c]) != codes[c]:
+                res.update(status="failed", reason=f"the held run ended with {c} {int(fig[c])}, not {codes[c]}")
+    except (rnm.RnmError, SweepError, OSError, ValueError, KeyError) as e:
+        res.update(status="failed", reason=str(e))
+    res["seconds"] = time.monotonic() - t0
+    return res
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The transistor loop from the other start sign
+# ---------------------------------------------------------------------------------------------------------------
+
+def loop_inputs(folder: Path, source: Path | None = None) -> tuple[Path, Path]:
+    """signoff's tt header and netlist of the loop bench (from `source`, else the newest under build/signoff/),
+    copied into the run's folder."""
+    dirs = [Path(source)] if source else [ROOT / "build/signoff/ustapll/spec/loop/tt",
+                                          ROOT / "build/signoff/ustapll.sim.loop/spec/loop/tt"]
+    cands = [d for d in dirs if (d / "header.spice").is_file() and (d / "cells.spice").is_file()]
+    if not cands:
+        raise SweepError("no header.spice and cells.spice of signoff's loop bench at tt under build/signoff/ (run "
+                         "`make loop CORNER=tt` first)")
+    d = max(cands, key=lambda p: (p / "cells.spice").stat().st_mtime)
+    folder.mkdir(parents=True, exist_ok=True)
+    h, n = folder / "header.spice", folder / "cells.spice"
+    shutil.copyfile(d / "header.spice", h)
+    shutil.copyfile(d / "cells.spice", n)
+    check_netlist(n)
+    return h, n
+
+
+def loop_command(folder: Path, start_error: float) -> tuple[list[str], dict]:
+    env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+               SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",
+               LOOP_START_ERROR_S=f"{start_error:.6g}")
+    return [str(PY), str(ROOT / "benches/loop/loop.py")], env
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The driver
+# ---------------------------------------------------------------------------------------------------------------
+
+class Results:
+    """build/sweeps/results.json, rewritten after every change."""
+
+    def __init__(self, path: Path, meta: dict):
+        self.path = path
+        self.data = dict(meta, points=[], holds=[], loop=[])
+        self.lock = threading.Lock()
+
+    def add(self, kind: str, item: dict) -> None:
+        with self.lock:
+            self.data[kind].append(item)
+            self.save()
+
+    def save(self) -> None:
+        tmp = self.path.with_suffix(".tmp")
+        tmp.write_text(json.dumps(self.data, indent=1, sort_keys=True, default=str) + "\n")
+        tmp.replace(self.path)
+
+
+def now_iso() -> str:
+    return dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+
+
+def drive(a) -> int:
+    OUT.mkdir(parents=True, exist_ok=True)
+    deadline = parse_deadline(a.deadline).timestamp() if a.deadline else None
+    netlist = check_netlist(Path(a.netlist) if a.netlist else find_netlist())
+    cmdline = "build/venv/bin/python benches/sweeps/run.py " + " ".join(sys.argv[1:])
+    res = Results(RESULTS, {"command": cmdline.strip(), "started": now_iso(), "netlist": str(netlist),
+                            "netlist_mtime": dt.datetime.fromtimestamp(netlist.stat().st_mtime, dt.timezone.utc)
+                            .strftime("%Y-%m-%d %H:%M UTC"),
+                            "deadline": (dt.datetime.fromtimestamp(deadline, dt.timezone.utc)
+                                         .strftime("%Y-%m-%d %H:%M UTC") if deadline else None),
+                            "netlist_source": ((netlist.parent / "SOURCE").read_text().strip()
+                                               if (netlist.parent / "SOURCE").is_file() else None),
+                            "jobs": a.jobs})
+    res.save()
+    print(f"sweeps: netlist {netlist}; results {RESULTS}", flush=True)
+    exe = rnm.build(OUT / "rnm")
+    order = point_order(a.points)
+    pending = list(order)
+    if a.points == "extremes":
+        for p in point_order("all"):
+            if p not in order:
+                res.add("points", {"process": p[0], "vdd": p[1], "temp": p[2], "name": point_name(*p),
+                                   "status": "not run", "reason": "not asked (--points extremes)"})
+    running: dict = {}      # pid -> (kind, item, Popen, t0, log)
+    est = {"point": EST_POINT_S, "loop": EST_LOOP_S}
+    done_points: dict[str, dict] = {}
+
+    # the loop first (the longest run)
+    loop_todo = not a.no_loop
+    res.add("loop", {"name": "tt, N + alpha = 8 and 10 + 2/3", "status": "not run",
+                     "reason": "the logic's K, f and MOD reset values (37 / 200 / 1000) are not parameters of "
+                               "ustapll_logic or ustapll_regs, so COSIM_PARAMS cannot start the co-simulated "
+                               "logic at N + alpha = 8 or 10 + 2/3 without a change to the RTL"})
+    if a.no_loop:
+        res.add("loop", {"name": f"tt, start error {LOOP_START_ERROR_S * 1e9:+.2f} ns", "status": "not run",
+                         "reason": "not asked (--no-loop)"})
+
+    def start(kind, item, argv, env, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        log = open(folder / f"{kind}.stdout", "w")
+        err = open(folder / f"{kind}.stderr", "w")
+        p = subprocess.Popen(argv, cwd=ROOT, env=env, stdout=log, stderr=err, stdin=subprocess.DEVNULL,
+                             start_new_session=True)
+        running[p.pid] = (kind, item, p, time.time(), folder, log, err)
+        item["started"] = now_iso()
+        item["command"] = " ".join(f"{k}={v}" for k, v in env.items() if k.startswith(("SIGNOFF_", "LOOP_"))) + \
+            (" " if kind == "loop" else "") + " ".join(str(x) for x in argv)
+        print(f"sweeps: started {kind} {item.get('name')} (pid {p.pid})", flush=True)
+
+    def finish(pid):
+        kind, item, p, t0, folder, log, err = running.pop(pid)
+        log.close()
+        err.close()
+        secs = time.time() - t0
+        if p.returncode == 0:
+            est[kind] = secs * MARGIN if kind not in seen else max(est[kind], secs * MARGIN)
+            seen.add(kind)
+        item["seconds"] = secs
+        if kind == "point":
+            rj = folder / "point.json"
+            try:
+                got = json.loads(rj.read_text())
+                item.update(got)
+            except (OSError, ValueError) as e:
+                item.update(status="failed", reason=f"exit {p.returncode}, no point.json ({e}); see "
+                                                    f"{folder / 'point.stderr'}")
+            if item.get("status") == "done":
+                done_points[item["name"]] = item
+                if item["temp"] == CAL_TEMP:      # build the held runs' models while the sweep goes on
+                    for b in item.get("bins", []):
+                        if b.get("status") == "done" and b.get("cal_done") == 1:
+                            builds.append(builder.submit(manual_exe, int(b["band"]), int(b["kvco"]),
+                                                         int(b["cptrim"])))
+            res.add("points", item)
+        else:
+            text = (folder / "loop.stdout").read_text()
+            try:
+                figs, notes = parse_bench_output(text)
+                item.update(status="done" if p.returncode == 0 else "failed", figures=figs, notes=notes)
+                if p.returncode != 0:
+                    item["reason"] = f"exit {p.returncode}; see {folder / 'loop.stderr'}"
+            except SweepError as e:
+                tail = (folder / "loop.stderr").read_text().strip().splitlines()[-3:]
+                item.update(status="failed", reason=f"exit {p.returncode}: {e}; " + " | ".join(tail))
+            res.add("loop", item)
+        print(f"sweeps: finished {kind} {item.get('name')}: {item.get('status')} in {secs:.0f} s", flush=True)
+
+    seen: set = set()
+    from concurrent.futures import ThreadPoolExecutor
+    builder = ThreadPoolExecutor(max_workers=max(1, a.jobs // 2))
+    builds: list = []
+    # the points must end HOLD_RESERVE_S before the deadline, to leave the held runs their time
+    deadline_pts = None if deadline is None else deadline - a.hold_reserve * 60
+
+    def busy() -> int:
+        return len(running) + sum(1 for f in builds if not f.done())
+
+    while pending or loop_todo or running:
+        now = time.time()
+        late = [pid for pid in running if deadline is not None and
+                now >= (deadline if running[pid][0] == "loop" else deadline_pts)]
+        if late:
+            for pid in late:
+                kind, item, p, t0, folder, log, err = running.pop(pid)
+                os.killpg(p.pid, 15)
+                p.wait()
+                log.close()
+                err.close()
+                item.update(status="not run", reason=f"not finished by the deadline (stopped after "
+                                                     f"{time.time() - t0:.0f} s)")
+                res.add("points" if kind == "point" else "loop", item)
+            continue
+        if loop_todo and busy() < a.jobs:
+            loop_todo = False
+            item = {"name": f"tt, start error {LOOP_START_ERROR_S * 1e9:+.2f} ns"}
+            if not fits(now, est["loop"], deadline):
+                item.update(status="not run", reason=f"its estimated {est['loop'] / 60:.0f} minutes would pass "
+                                                     f"the deadline")
+                res.add("loop", item)
+            else:
+                folder = OUT / "loop_tt_m1p25ns"
+                try:
+                    h, n = loop_inputs(folder, a.loop_inputs)
+                    item["inputs"] = f"{h} and {n}, copied from {a.loop_inputs or 'build/signoff'}"
+                    argv, env = loop_command(folder, LOOP_START_ERROR_S)
+                    start("loop", item, argv, env, folder)
+                except SweepError as e:
+                    item.update(status="failed", reason=str(e))
+                    res.add("loop", item)
+            continue
+        if pending and busy() < a.jobs:
+            proc, vdd, temp = pending.pop(0)
+            item = {"process": proc, "vdd": vdd, "temp": temp, "name": point_name(proc, vdd, temp)}
+            if not fits(now, est["point"], deadline_pts):
+                item.update(status="not run", reason=f"its estimated {est['point'] / 60:.0f} minutes would pass "
+                                                     "the deadline")
+                res.add("points", item)
+                continue
+            folder = OUT / "runs" / item["name"]
+            argv = [str(PY), str(Path(__file__).resolve().relative_to(ROOT)), "point", "--process", proc,
+                    "--vdd", f"{vdd:g}", "--temp", f"{temp:g}", "--netlist", str(netlist), "--exe", str(exe)]
+            start("point", item, argv, dict(os.environ), folder)
+            continue
+        for pid in list(running):
+            if running[pid][2].poll() is not None:
+                finish(pid)
+        time.sleep(2)
+
+    # temperature change after calibration: every process and supply with a calibrated 27 C point
+    jobs = []
+    for cal in list(done_points.values()):
+        if cal["temp"] != CAL_TEMP:
+            continue
+        for other_t in (t for t in TEMPS if t != CAL_TEMP):
+            oname = point_name(cal["process"], cal["vdd"], other_t)
+            for b in cal["bins"]:
+                base = {"process": cal["process"], "vdd": cal["vdd"], "bin": b["bin"], "cal_temp": CAL_TEMP,
+                        "temp": other_t, "cal_point": cal["name"], "point": oname}
+                if oname not in done_points:
+                    res.add("holds", dict(base, status="not run", reason=f"no parameters of {oname}"))
+                elif b.get("status") != "done" or b.get("cal_done") != 1 or b.get("cal_fail") != 0:
+                    res.add("holds", dict(base, status="not run", reason=f"bin {b['bin']} did not calibrate at "
+                                                                       f"{cal['name']}"))
+                else:
+                    jobs.append((cal, b, done_points[oname]))
+    for p in point_order("all"):
+        n27 = point_name(p[0], p[1], CAL_TEMP)
+        if p[2] == CAL_TEMP and n27 not in done_points:
+            for other_t in (t for t in TEMPS if t != CAL_TEMP):
+                res.add("holds", {"process": p[0], "vdd": p[1], "bin": "every bin", "cal_temp": CAL_TEMP,
+                                  "temp": other_t, "cal_point": n27, "point": point_name(p[0], p[1], other_t),
+                                  "status": "not run", "reason": f"no calibration at 27 C: {n27} was not "
+                                                                 "measured"})
+    builder.shutdown(wait=True)
+    if jobs:
+        est_h = EST_HOLD_S
+
+        def one(job):
+            cal, b, other = job
+            if not fits(time.time(), est_h, deadline):
+                return dict(process=cal["process"], vdd=cal["vdd"], bin=b["bin"], cal_temp=CAL_TEMP,
+                            temp=other["temp"], cal_point=cal["name"], point=other["name"], status="not run",
+                            reason="it would pass the deadline")
+            return run_hold(cal, b, other)
+
+        with ThreadPoolExecutor(max_workers=max(1, a.jobs // 2)) as pool:
+            for r in pool.map(one, jobs):
+                res.add("holds", r)
+    res.data["finished"] = now_iso()
+    res.save()
+    print(f"sweeps: done; {RESULTS}", flush=True)
+    proc = subprocess.run([str(PY), str(ROOT / "benches/sweeps/record.py"), str(RESULTS)], cwd=ROOT)
+    return proc.returncode
+
+
+def close(reason: str) -> int:
+    """Close the results of a driver that was stopped before its end: every point, held run and loop run that the
+    results do not hold is added as not run, with `reason`; then docs/sweeps.md is written."""
+    if not reason.strip():
+        raise SweepError("close needs a reason")
+    data = json.loads(RESULTS.read_text())
+    res = Results(RESULTS, {})
+    res.data = data
+    have = {p["name"] for p in data["points"]}
+    done = {p["name"]: p for p in data["points"] if p.get("status") == "done"}
+    for p in point_order("all"):
+        n = point_name(*p)
+        if n not in have:
+            res.add("points", {"process": p[0], "vdd": p[1], "temp": p[2], "name": n, "status": "not run",
+                               "reason": f"{reason} (what it had done is in build/sweeps/runs/{n}/)"
+                               if (OUT / "runs" / n).is_dir() else reason})
+    for p in point_order("all"):
+        if p[2] != CAL_TEMP:
+            continue
+        n27 = point_name(*p)
+        for other_t in (t for t in TEMPS if t != CAL_TEMP):
+            base = {"process": p[0], "vdd": p[1], "cal_temp": CAL_TEMP, "temp": other_t, "cal_point": n27,
+                    "point": point_name(p[0], p[1], other_t), "status": "not run"}
+            if n27 not in done:
+                res.add("holds", dict(base, bin="every bin", reason=f"no calibration at 27 C: {n27} was not "
+                                                                      "measured"))
+                continue
+            for b in done[n27]["bins"]:
+                if not any(h.get("cal_point") == n27 and h.get("bin") == b["bin"] and h.get("temp") == other_t
+                           for h in data["holds"]):
+                    why = reason if base["point"] in done else f"no parameters of {base['point']}"
+                    res.add("holds", dict(base, bin=b["bin"], reason=why))
+    res.data["finished"] = f"{now_iso()} (closed: {reason})"
+    res.save()
+    return subprocess.run([str(PY), str(ROOT / "benches/sweeps/record.py"), str(RESULTS)], cwd=ROOT).returncode
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd")
+    pt = sub.add_parser("point", help="one point (the driver's subprocess)")
+    pt.add_argument("--process", required=True, choices=PROCESSES)
+    pt.add_argument("--vdd", required=True, type=float)
+    pt.add_argument("--temp", required=True, type=float)
+    pt.add_argument("--netlist", required=True)
+    pt.add_argument("--exe", required=True)
+    ap.add_argument("--jobs", type=int, default=6)
+    ap.add_argument("--deadline", help="HH:MM (UTC, today) or an ISO time: no run starts that would end after it")
+    ap.add_argument("--netlist", help="cells of signoff's model or loop bench (default: the newest under build/signoff)")
+    ap.add_argument("--points", default="all", choices=("all", "extremes"))
+    ap.add_argument("--no-loop", action="store_true", help="do not run the transistor loop")
+    ap.add_argument("--loop-inputs", help="folder with header.spice and cells.spice of signoff's loop bench at tt")
+    ap.add_argument("--hold-reserve", type=float, default=4.0,
+                    help="minutes before the deadline by which the points must end (the held runs' time)")
+    cl = sub.add_parser("close", help="close the results of a driver stopped before its end")
+    cl.add_argument("--reason", required=True)
+    a = ap.parse_args(argv)
+    if a.cmd == "close":
+        try:
+            return close(a.reason)
+        except (SweepError, OSError, ValueError) as e:
+            print(f"sweeps close failed: {e}", file=sys.stderr)
+            return 1
+    if a.cmd == "point":
+        folder = OUT / "runs" / point_name(a.process, a.vdd, a.temp)
+        try:
+            out = run_point(a.process, a.vdd, a.temp, Path(a.netlist), folder, Path(a.exe))
+        except Exception as e:     # noqa: BLE001  (recorded as the point's failure)
+            out = {"status": "failed", "reason": f"{type(e).__name__}: {e}"}
+        (folder / "point.json").write_text(json.dumps(out, indent=1, default=str) + "\n")
+        return 0 if out.get("status") == "done" else 1
+    if a.jobs < 1:
+        ap.error("--jobs must be at least 1")
+    try:
+        return drive(a)
+    except (SweepError, rnm.RnmError) as e:
+        print(f"sweeps failed: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

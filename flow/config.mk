@@ -1,0 +1,40 @@
+# The logic (rtl/, top ustapll_logic) through the stock OpenROAD flow on sky130hd. flow/run.sh runs the flow's
+# Makefile from the project's root with DESIGN_CONFIG = flow/config.mk and WORK_HOME = build/flow, so every path
+# here is relative to the project's root and every product lands under build/flow/.
+export DESIGN_NAME     = ustapll_logic
+export DESIGN_NICKNAME = ustapll_logic
+export PLATFORM        = sky130hd
+
+# The logic's modules, one a file; rtl/cosim/ (the d_cosim wrapper) is not part of it.
+export VERILOG_FILES = $(sort $(wildcard rtl/ustapll_*.sv))
+export SDC_FILE      = flow/constraint.sdc
+
+# Timing and repair at the kit's slow and fast Liberty (sky130_fd_sc_hd, as the kit ships it): ss at 1.60 V and
+# 100 C, ff at 1.95 V and -40 C. They bracket the design's corners (ss 1.71 V at 125 C, ff 1.89 V at -40 C): the
+# kit's slow view is 0.11 V lower, which slows the cells more than the 25 C it lacks; its fast view is 0.06 V
+# higher at the same temperature. Synthesis maps with the platform's typical view.
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Repair past zero: the flow's last timing is estimated before the final extraction.
+export HOLD_SLACK_MARGIN  = 0.10
+export SETUP_SLACK_MARGIN = 0.05
+# The figures are worst slacks: timing repair works on the worst 5 % of the failing endpoints (the flow's own
+# setting for run time); the worst endpoint is always among them, and hold repair takes every endpoint.
+export TNS_END_PERCENT = 5
+
+# Floorplan: a square core at 35 % utilisation of the synthesised cells (about 3,700, 34,000 um^2; timing repair
+# adds about 2,400 more), 2 um margin to the die.
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.55
+
+# The machine is shared: two threads.
+export NUM_CORES = 2
+
+# ABC's delay target in ps (the flow would read the first -period of the SDC, which is in ns): the reference's
+# period; the shorter paths (the ports, clk_div) are the timing repair's.
+export ABC_CLOCK_PERIOD_IN_PS = 10000

@@ -105,7 +105,7 @@ Block figures (schematic; each from the bench named):
 
 Calibration and temperature (model around the RTL, parameters measured at tt from the schematic; logic bench,
 `signoff sim signoff/ustapll.toml logic`): band 5 / 7 / 9 and cptrim 8 / 12 / 15 at N + alpha = 8 / 9.33 / 10.67,
-vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.3 us after the restart and lock 1.93 us later; a case whose bands
+vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.42 / 21.46 / 21.49 us after the restart (2142 / 2146 / 2149 reference cycles) and lock 1.93 us later; a case whose bands
 cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to
 125 C at 0.800, 0.933 and 1.067 GHz at tt and ss (`build/venv/bin/python benches/vco/lock_range.py --header H
 --netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run.
@@ -125,8 +125,64 @@ unit count (circuit_v2i_band3_units, row band_overlap of the vco bench, whose ov
 bands' ranges so that a band below its lower neighbour reads negative); in the layout, channel 1's lag track run
 on into sel1's (layout_lag_sel_short, LVS of phase_sel).
 
-Not run in this state of the project: the jitter budget, the logic's OpenROAD flow, the long sweeps and the
-datasheet (each a pending row); the loop at the other start sign only at tt (benches/loop/README.md).
+### The logic through the OpenROAD flow
+
+`make flow` (flow/run.sh, flow/config.mk, flow/constraint.sdc) takes ustapll_logic through the stock flow of
+`$FLOW_HOME` on sky130hd: synthesis, floorplan, placement, clock tree, routing and the final report, timed at the
+kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty in one session with a 5 % derate, a hold
+margin of 0.10 ns and a setup margin of 0.05 ns. The constraints name both clocks, clk_ref (10 ns, the whole
+reference domain on its falling edge) and clk_div (2.25 ns: the divider at ratio 4 in calibration at the fastest
+band), and give the ports their budgets (register port, ratio and sel against the divider's and phase selector's
+window at 0.800 GHz, the analog codes, the status outputs, the reset's release). flow/power.tcl then reports the
+routed logic's power at the top speed bin, locked (clk_div at its mean 10 ns) and calibrating (clk_div at
+1.0667 GHz / 4). python/ustapll/flowreport.py reads the flow's own reports (tests/test_flowreport.py); the bench
+`flow` of the sign-off prints setup_slack_ns, hold_slack_ns and route_violations.
+
+Figures (routed and extracted logic; `bash flow/run.sh` as the bench runs it, a development run of the RTL now in
+rtl/): worst setup slack -3.35 ns at the slow corner (missed; the trim's remainder register), hold +0.110 ns, 0
+violations after detailed routing; 5444 cells, cell area 44137.3 um^2 in a core of 103792 um^2; report_power
+at the constraints' clocks 6.39 mW (slow) and 9.33 mW (fast). The power at the top speed bin (flow/power.tcl) was
+measured on the RTL before its pipelining (`make flow`, development run): locked 4.62 / 6.73 mW and calibrating
+4.74 / 6.90 mW at slow / fast, the tool's default activity on the inputs, which is an estimate and not a
+simulation of the logic; this power is not in the analog core's power row. What still misses setup, and the
+three attempts made: signoff/pending and docs/failures/flow-logic-slow-corner.md.
+
+### Jitter budget (an estimate)
+
+`make budget CORNER=C` (the bench `budget`, benches/budget/budget.py, python/ustapll/noisebudget.py with its
+known-answer tests) estimates the integrated jitter from 10 kHz to 50 MHz at N + alpha = 9.3, step 1/4: the loop's
+parameters measured at the corner as the model's measurement takes them, the ring's impulse sensitivity from
+charge kicks spread over one period in one transient, the device noise of the ring, the V2I and the bias from
+`.noise` at frozen states of the cycle, of the pump, the filter and the reference's kit inverter from `.noise` of
+those blocks, the modulator's quantization noise after the four channels' averaging and the slices' mismatch
+shaped by the averaging generator from the model's equations, all through the closed loop (python-control). It is
+an estimate: ngspice has no periodic noise analysis, and no noisy loop is simulated.
+
+Figures (development runs of the bench with the corner headers, schematic): 77.66 / 82.05 / 68.45 ps at tt / ss /
+ff against the 10 ps maximum (missed); period jitter 1.85 / 1.77 / 1.84 ps and cycle-to-cycle jitter 1.42 / 1.33 /
+1.56 ps; the VCO's open-loop phase noise -72.8 dBc/Hz at 1 MHz (tt). 87 to 89 % of the estimate is the bias's
+reference-current noise, which the V2I's band mirror copies into the ring's current, 10 % the V2I and 1 to 2 % the
+ring; the pump, the filter, the reference's buffer, the quantization noise after averaging and the slices'
+mismatch are each below 0.1 %. A filter on the band mirror's gates was tried in a copy of the project: 11.76 ps at
+tt, not adopted because the band current then settles far slower than the calibration waits
+(docs/failures/budget-vco-bias-noise.md). Phase noise by source at tt: docs/plots/phase-noise-tt.png.
+
+### Sweeps (not in CI)
+
+`make sweeps` (benches/sweeps/run.py; benches/sweeps/record.py writes docs/sweeps.md, generated, with its
+command and dates): the model around the logic at every speed bin over tt / ss / ff, 1.71 / 1.80 / 1.89 V and
+-40 / 27 / 125 C, each point's blocks measured as transistors first; the codes calibrated at 27 C held at -40 and
+125 C; the transistor loop at tt from the other sign of the start error. The record lists every point with its
+result, failures and runs not made included.
+
+SWEEPS_FIGURES
+
+### Datasheet
+
+`make datasheet RUN="..."` (docs/datasheet.py, tests/test_datasheet.py) writes docs/datasheet.md from the last
+full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/):
+every row with its limit, figure, corner, source and run, the pins, modes, register map and start-up sequence
+quoted from the sources' headers, the drawn block's area, and the plots.
 
 ### The drawn block: phase_sel
 
@@ -157,12 +213,16 @@ make test               # the project's tests
 ```
 
 Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
-then the loop bench at the corner with the extracted block; `make layout-cell` only draws it), `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
+then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
+renders its PNG), `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
 samples), `make model CORNER=C` (the blocks measured at the corner, then the real-number model in Verilator at the
-three speed bins), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help`
-lists every target; those not built yet say so and exit non-zero. CI (`bash .ci/run`) installs what it uses,
-builds the logic's co-simulation library from source and draws phase_sel, runs `make test`, then `signoff run
-signoff/phase_sel.toml` and `signoff run signoff/ustapll.toml`, and prints `signoff/pending`.
+three speed bins), `make budget CORNER=C` (the jitter budget; at tt it renews docs/plots/phase-noise-tt.png),
+`make flow` (the logic through the OpenROAD flow), `make sweeps` (the long recorded sweeps, hours; not in CI;
+SWEEPS_ARGS passes --jobs or --points), `make datasheet RUN="..."` (docs/datasheet.md from the last full sign-off
+run), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help` lists every
+target. CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws
+phase_sel, runs `make test`, then `signoff run signoff/phase_sel.toml` and `signoff run signoff/ustapll.toml`
+(whose benches include the flow and the jitter budget), and prints `signoff/pending`.
 
 ## Tools
 
@@ -171,6 +231,8 @@ signoff/phase_sel.toml` and `signoff run signoff/ustapll.toml`, and prints `sign
 - ngspice 45 with XSPICE and d_cosim, and its `vlnggen` script; Verilator 5; Icarus Verilog; GNU make.
 - Magic 8.3 with the kit's sky130A technology (the layout; signoff runs Magic, Netgen and KLayout for DRC, LVS
   and extraction), and `$PYTHON_EXE`'s klayout module for the layout's PNG.
+- OpenROAD, Yosys and the stock OpenROAD flow scripts at `$FLOW_HOME` with their sky130hd platform (the logic's
+  flow).
 - The SKY130 kit at `$PDK_ROOT/sky130A` (devices sky130_fd_pr, standard cells sky130_fd_sc_hd).
 - Python 3 with the packages of `requirements.txt` (numpy, scipy, matplotlib, control, pytest), installed by
   `make setup` into `build/venv`.
@@ -183,10 +245,12 @@ signoff/phase_sel.toml` and `signoff run signoff/ustapll.toml`, and prints `sign
 | layout/ | the drawn block: phase_sel.tcl (Magic) and render.py (its PNG) |
 | rtl/ | the logic, one SystemVerilog module a file; rtl/cosim/ the d_cosim wrapper |
 | model/ | the real-number model, one SystemVerilog module a block (NAME_rnm), pll_rnm around the logic, tb_rnm's scenarios |
-| benches/ | ngspice benches and their drivers: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model's parameter measurement and the model bench), logic/ (the logic bench), phase_sel/ (the drawn block's step deck) |
-| python/ustapll/ | measurements (loopmeas: edges, phase error, lock, spur, power, step response; blockmeas; wave), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile) |
+| benches/ | ngspice benches and their drivers: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model's parameter measurement and the model bench), logic/ (the logic bench), phase_sel/ (the drawn block's step deck), budget/ (the jitter budget), sweeps/ (the long sweeps and their record) |
+| python/ustapll/ | measurements (loopmeas: edges, phase error, lock, spur, power, step response; blockmeas; wave), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile), the flow's report reader (flowreport), the noise budget's combination (noisebudget) |
 | budget/ | the loop filter's design and the linear loop after a phase step |
+| flow/ | the logic's OpenROAD flow: run.sh, config.mk, constraint.sdc, power.tcl |
 | tests/ | tests of the measurements, the logic's known answers and the Makefile's guards; tests/faults/ the planted faults |
 | signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |
 | docs/failures/ | one short note for each design failure met: what failed, its cause, the fix |
 | docs/plots/ | the few committed plots, each with the command that made it |
+| docs/ | datasheet.py and the datasheet it writes (datasheet.md), the sweeps' record (sweeps.md) |

@@ -17,4 +17,4 @@ early: the error per cycle went -1250, -1637, -1958, -1992, -2010 ps over the fi
 the filter's zero (about 1 us). The linear loop
 (budget/phase_step.py) gives the same shape for a step of about -1.9 ns. With +1.25 ns the same periods bring the
 error down to about +0.6 ns before the modulator's first value is used, and the loop settled within the 76 cycles
-that the linear loop counted. Both signs belong to `make sweeps`, which is not built yet.
+that the linear loop counted. `make sweeps` runs the other sign again (benches/sweeps/run.py; its result is in docs/sweeps.md).

@@ -1,0 +1,93 @@
+# Flow: the routed logic misses setup at the slow corner
+
+**What failed.** The logic was taken through the stock OpenROAD flow (`make flow`) at the kit's slow Liberty (ss,
+1.60 V, 100 C) and fast Liberty (ff, 1.95 V, -40 C), with a 5 % derate. It routed with no violations. Hold was met
+at both corners (0.105 ns), and setup was met at the fast corner (0.31 ns, ratio[0] against the divider's window).
+At the slow corner the worst setup slack was -13.88 ns. The routed layout, timed at that corner alone, missed in
+these places:
+- Inside the reference period, 178 register endpoints. The sequencer's pump-trim step (trim_up into acc_q,
+  trim_q, cyc_q and the state) missed by up to -13.9 ns, and needs about 24 ns from one falling edge of clk_ref
+  to the next.
+  The band choice (band_q, found_q, err_ok_q) missed by -13.0 to -7.3 ns. The count sums sy_q, sy_hi_q and
+  sy_lo_q missed by -4.8 ns. The MASH accumulators missed by -1.8 to -0.5 ns.
+- The register port, by -2.7 ns. A write to 0x4 commits f and MOD through the check f >= MOD, which it takes
+  straight from reg_wdata. That check must fit in the half period after the chip's logic launches the write.
+- ratio against the analog window at 0.800 GHz, by -1.7 ns, and sel by -0.5 ns. From clk_ref to the pin the
+  logic takes about 3.1 ns for ratio and 2.7 ns for sel, its clock tree (1.5 to 1.7 ns) included. The header of
+  ustapll_logic.sv gives 1.5 and 2.4 ns.
+- The status outputs cal_fail, lock and lol at the chip logic's rising edge, by -0.4 ns. The divided-clock
+  counter (clk_div at 2.25 ns), by -0.03 ns.
+
+**Cause.** The RTL puts long arithmetic in front of single registers of the 10 ns domain:
+- The trim compares (acc << 1) + a_val with t_val << 1, where t_val = 729*(sy_hi + sy_lo) is a 36-bit
+  constant product.
+- The band choice chains the modulator's output, the window sum, the subtraction err, an absolute value and a
+  compare.
+- The MASH accumulators do a modular add.
+The slow view's cells are about 2.2 times slower than the typical view's. The flow's own remedies did not
+close the gap. At floorplan, faster adder architectures (SWAP_ARITH_OPERATORS) moved the worst slack from -14.8
+to -13.2 ns, and a tighter ABC delay target did not move it at all. An output path is the clock tree plus one
+flop and one buffer, and at the slow corner that is longer than the window at 0.800 GHz.
+
+**Fix.** Not made yet. The RTL needs changes:
+- Register the trim's operands. t_val and a_val do not change through STrim, so the cycle that trim_init_q
+  already spends can capture them.
+- Register err at meas_last, and form the band choice one cycle later.
+- Pipeline the window sums and the modular add, or give the domain two edges for them.
+- Take the commit's check from the staged registers instead of reg_wdata.
+- For ratio and sel at the slow corner: an earlier launch, or more room on the analog side.
+
+## The sequencer pipelined, the register port's check split (RTL)
+
+**What failed.** The first four fixes above were made in the RTL, and each one was timed with the stock flow
+(`bash flow/run.sh`; the slow corner is ss, 1.60 V, 100 C). Setup still fails at the slow corner, by less.
+The first version formed T = 729*(sy_hi + sy_lo) as two products by 27. Its routed worst setup slack was
+-3.15 ns, on the product registers t1_q and t2_q. The routed layout, timed at that corner alone, also
+missed on a_q (-2.95 ns), the reach check (-2.27 ns), lhs_q (-2.26 ns), the MASH accumulators (-1.74 to
+-0.89 ns), ratio (-1.86 ns), sel (-0.83 ns) and the status outputs (-0.30 to -0.03 ns). The band choice and
+the register port no longer missed. The version that is in rtl/ now has its figures at the end of this
+section.
+
+**Cause.** The flow maps every + and - to a carry chain of the kit's full-adder cells (fa_1, fa_2). At the
+slow corner each cell is about 0.75 to 0.9 ns a bit. The chain shows up in the routed paths as one COUT after
+another. So one add or compare of more than about 12 bits fills the 10 ns reference period by itself:
+- A 20-bit accumulator add (err_q) alone was -2.6 ns after clock-tree synthesis.
+- The 32-bit subtraction 2*T - 17*A was -3.4 ns.
+A Kogge-Stone adder written out in gates did not help. The synthesis's full-adder extraction (extract_fa)
+finds the three-input majority in the carry tree and builds the ripple chain again: one 20-bit subtraction
+went from -2.6 to -8.1 ns before placement. That version was not kept.
+
+**Fix made.**
+- The sums are pipelined (y and delta registered, then the term Q*CountRatio*delta - y, then the add).
+- The band choice reads registered results: the trial band stays on for 3 cycles while err completes, and
+  the choice takes 1 cycle after the last trial.
+- The trim's operands are registered over 6 set-up cycles: cnt_hi - cnt_lo and de in two halves, T as
+  three x9 steps, and the reach check over two cycles. Each trim step then tests the sign of a remainder and
+  subtracts 2*A.
+- The commit's f >= MOD check takes the low byte's compare and decrement from the staged registers. Only
+  4-bit compares and a 4-bit decrement lie after reg_wdata.
+- A calibration takes 18 reference cycles more than before. The RTL test gives 2143 at 9.3. The logic bench
+  gives 2142, 2146 and 2149 at the three bins (2124, 2128 and 2131 before), with the same band, cptrim and
+  cal_fail.
+
+**Not fixed.**
+- Every remaining add wider than about 12 bits:
+  - the remainder, the product steps and err_q in the sequencer;
+  - 3*de and |err|;
+  - the MASH accumulators (13 bits, an add then a compare).
+  Each would have to be split into halves with a registered carry, or the flow's adder mapping changed.
+- A MASH rewrite (acc + in - MOD formed beside acc + in) was bit-exact but no faster, and was not kept.
+- ratio and sel against the analog window, and the status outputs: unchanged.
+
+**Figures of the version in rtl/** (`bash flow/run.sh`, routed and extracted, both corners, 2124 s):
+- setup_slack_ns -3.35 (slow corner, on rem_q) and hold_slack_ns +0.110;
+- route_violations 0, cells 5444, cell_area_um2 44137.3, core_area_um2 103792;
+- power_slow_mw 6.39, power_fast_mw 9.33;
+- finish-stage TNS -133.1 ns (-183.5 ns for the first version).
+
+The routed layout, timed at the slow corner alone with its extraction, still misses on:
+- rem_q -3.35 ns, 3*de -2.64 ns, err_q -2.47 ns and the x9 steps (u_q) -1.60 ns;
+- ratio -2.00 ns and sel -0.63 ns;
+- the MASH accumulators and carries, -1.95 to -1.06 ns;
+- cnt_hi - cnt_lo -0.76 ns;
+- the status outputs, -0.45 to -0.04 ns.
