@@ -81,26 +81,10 @@ module ustapll_regs #(
   logic [11:0] mod_new, mod_safe, frac_safe;
 
   // The MOD written at 0x4 (its high nibble from this write), sanitised with the staged f.
-  // MOD = 0 is taken as 1 (and then f as 0); f >= MOD as MOD - 1. The staged registers give the
-  // low byte's parts of the check ahead of the write (lo_ge: f[7:0] >= MOD[7:0]; the low byte of
-  // MOD - 1 and its borrow), so that only 4-bit compares and a 4-bit decrement of the written
-  // nibble lie between reg_wdata and the modulator's words.
-  logic [3:0]  mod_hi, frac_hi;
-  logic        lo_ge, lo_zero, hi_zero, f_ge;
-  logic [7:0]  mod_lo_dec;
-  assign mod_hi     = reg_wdata[3:0];
-  assign frac_hi    = frac_stage_q[11:8];
-  assign mod_new    = {mod_hi, mod_stage_q};
-  assign commit_o   = run_i && reg_we && (reg_addr == 4'h4);
-  assign lo_ge      = (frac_stage_q[7:0] >= mod_stage_q);
-  assign lo_zero    = (mod_stage_q == 8'd0);
-  assign mod_lo_dec = mod_stage_q - 8'd1;
-  assign hi_zero    = (mod_hi == 4'd0);
-  assign f_ge       = (frac_hi > mod_hi) || ((frac_hi == mod_hi) && lo_ge);
-  assign mod_safe   = (hi_zero && lo_zero) ? 12'd1 : mod_new;
-  assign frac_safe  = (hi_zero && lo_zero) ? 12'd0 :
-                      !f_ge                ? frac_stage_q :
-                      lo_zero              ? {mod_hi - 4'd1, 8'hFF} : {mod_hi, mod_lo_dec};
+  assign mod_new   = {reg_wdata[3:0], mod_stage_q};
+  assign commit_o  = run_i && reg_we && (reg_addr == 4'h4);
+  assign mod_safe  = (mod_new == 12'd0) ? 12'd1 : mod_new;
+  assign frac_safe = (frac_stage_q >= mod_safe) ? (mod_safe - 12'd1) : frac_stage_q;
 
   always_ff @(negedge clk_ref or negedge rst_ni) begin
     if (!rst_ni) begin

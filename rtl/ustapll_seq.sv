@@ -27,12 +27,6 @@
 //   target Wm*(N+alpha): the target count of the band search is N+alpha VCO cycles a reference
 //   cycle. err > 0: the VCO is fast. Resolution: one clk_div edge = 4 VCO cycles, i.e. 4/(Wm*(N+alpha))
 //   = 0.34 % (3.1 MHz at 930 MHz) in a band window, 0.17 % in a gain window.
-//   The sums are pipelined: each update's y and clk_div count are registered at its edge, its term
-//   Q*CountRatio*delta - y of err is formed at the next, and all are added at the one after, so a
-//   window's cnt and err are complete two edges after its last update and read by the state
-//   machine at the edge after that (3 cycles after the window's end). The step (ctrl bit 0) is
-//   read at each update. The sum of y runs over both gain windows together (sy_hi + sy_lo, the
-//   trim's only use of it): the low window continues the high window's sum.
 //
 // Sequence (all counts in reference cycles, falling edges of clk_ref; 100 MHz reference)
 //   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 6/12 of vdd, 0.9 V,
@@ -43,27 +37,19 @@
 //           resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off the tap
 //           by (tap - v_C1)*520/6920, 68 mV at a cold start and 7 mV after these 2.56 us.
 //   BAND    (modes 1, 3) successive approximation over the 4-bit band, MSB first, preset 010:
-//           trial band = found | bit; one band measurement (32 + 128), then 3 cycles in which the
-//           trial band stays on while err completes; err > 0 clears the bit
+//           trial band = found | bit; one band measurement (32 + 128); err > 0 clears the bit
 //           again. The result b is the highest band with err <= 0 (bands rise monotonically at a
 //           fixed vctrl); the last trial that was too fast is b + 1. Choice rule: the band of b
 //           and b + 1 whose |err| is the smaller (b on a tie); b = 15 when no trial was too fast,
-//           band 0 when every trial was (band 0 is then the slowest, so the nearest). The choice
-//           takes 1 cycle after the last trial's result (from the registered |err| of b and b + 1).
-//           4 x 163 + 1 = 653 cycles (6.5 us).
+//           band 0 when every trial was (band 0 is then the slowest, so the nearest).
+//           4 x 160 = 640 cycles (6.4 us).
 //   GAIN    at the chosen band: one gain measurement at preset 3'b100 (7/12 of vdd, 1.05 V) and
 //           one at 3'b001 (5/12, 0.75 V): cnt_hi, sy_hi, cnt_lo, sy_lo, each after 224 cycles of
 //           settling (the node moves by 0.15 and 0.29 V, and C1's charging current would pull it
 //           back by 11 and 22 mV at first, decaying with 1.1 us; after 2.24 us, 1.2 and 2.4 mV).
-//           2 x 480 = 960 cycles (9.6 us); the high window's sums are taken during the low
-//           window's settling. A first version settled for 32 cycles and its trim came
+//           2 x 480 = 960 cycles (9.6 us). A first version settled for 32 cycles and its trim came
 //           out two codes above the rule at 10.67 (the logic bench around the model).
-//   TRIM    (6 cycles to set up + at most 16) the pump trim and the reach check, preset 010:
-//           set-up: the low window's sums complete (2 cycles); then cnt_hi - cnt_lo, the low half
-//           of e_hi - e_lo, e_lo and 9*(sy_hi + sy_lo) are registered; then A and de; then
-//           T = 729*(sy_hi + sy_lo) (x 9 a cycle), 17*A and the reach check's terms; then the
-//           reach check and the remainder 2*T - 17*A. Each step then only tests the remainder's
-//           sign and subtracts 2*A.
+//   TRIM    (1 cycle to set up + at most 16) the pump trim and the reach check, preset 010:
 //           Reach: with e_lo = err at 0.75 V, e_hi = err at 1.05 V and de = e_hi - e_lo, the loop
 //           locks where err = 0, at vctrl = 0.75 V - 0.3 V * e_lo/de (linear between the taps).
 //           The chosen band reaches the target when de > 0 and that point lies within the
@@ -108,7 +94,7 @@
 //   Recalibration: cal_done = 0, preset 010, divider at CountRatio, then BAND (modes 1, 3) or
 //           GAIN (mode 2); no BIAS wait.
 //   Duration of a calibration from the synchronised reset release or a restart (mode 3): 256 +
-//   653 + 960 + (6..22) + 256 + 1 = 2132..2148 reference cycles (21.4 us), then the loop's own
+//   640 + 960 + (1..17) + 256 + 1 = 2114..2130 reference cycles (21.3 us), then the loop's own
 //   acquisition; a recalibration takes 256 cycles less (no BIAS).
 //
 // Outputs: preset, hold_o (to the DWA: fixed ratio), release_o (pulse), cal_done and cal_fail are
@@ -133,9 +119,8 @@ module ustapll_seq #(
     parameter int         BandCycles   = 128,
     parameter int         GainCycles   = 256,
     parameter int         FinalCycles  = 256,
-    parameter int         AcqCycles    = 2048
-    // The trim's constant 729 = 512 * 16 * Kvco0 * dV / (N0 * f_ref) is fixed: 9 * 9 * 9, one factor
-    // a cycle (x * 9 = (x << 3) + x).
+    parameter int         AcqCycles    = 2048,
+    parameter int         TrimNum      = 729    // 512 * 16 * Kvco0 * dV / (N0 * f_ref)
 ) (
     input  logic        clk_ref,
     input  logic        rst_ni,
@@ -161,13 +146,12 @@ module ustapll_seq #(
 );
 
   typedef enum logic [3:0] {
-    SManHold, SManRun, SBias, SBand, SBandDec, SBandSel, SGainHi, SGainLo, STrim, SFail, SFinal,
-    SAcq, SLocked
+    SManHold, SManRun, SBias, SBand, SGainHi, SGainLo, STrim, SFail, SFinal, SAcq, SLocked
   } state_e;
 
   localparam int CycW = 12;
   localparam int CntW = 12;   // up to 7 * GainCycles = 1792 edges
-  localparam int SyW  = 18;   // up to 2 * GainCycles * 263 (both gain windows)
+  localparam int SyW  = 18;   // up to GainCycles * 263
   localparam int ErrW = 20;
   localparam int ScaleQ4 = 4 * CountRatio;   // Q * CountRatio at step 1/4
   localparam int Scale1  = CountRatio;       // Q * CountRatio at step 1
@@ -176,22 +160,14 @@ module ustapll_seq #(
   logic [1:0]      mode_q;
   logic [CycW-1:0] cyc_q;
   logic [7:0]      man_cnt_q;
-  logic [CntW-1:0] cnt_q, cnt_hi_q;
-  logic [SyW-1:0]  syt_q;
-  logic signed [ErrW-1:0] err_q, e_hi_q;
+  logic [CntW-1:0] cnt_q, cnt_d, cnt_hi_q, cnt_lo_q;
+  logic [SyW-1:0]  sy_q, sy_d, sy_hi_q, sy_lo_q;
   logic [3:0]      found_q, trial_q, band_q, cptrim_q;
   logic            have_ok_q, have_fail_q;
-  logic [ErrW-1:0] abs_ok_q, abs_fail_q;
+  logic signed [ErrW-1:0] err_ok_q, err_fail_q;
   logic [4:0]      trim_q;
-  logic [2:0]      tph_q;
-  logic [ErrW-1:0] a_q;
-  logic signed [CntW:0]   adif_q;   // cnt_hi - cnt_lo
-  logic [10:0]     dlo_q;           // low 10 bits of e_hi - e_lo and the borrow (inverted)
-  logic signed [31:0] rem_q;        // 2*T - (2*acc + A)
-  logic signed [ErrW-1:0] de_q, elo_q;
-  logic signed [ErrW+1:0] de3_q, nte_q;
-  logic            dpos_q, le_q, reach_q;
-  logic [31:0]     u_q, lhs_q;   // 9*, 81*(sy_hi + sy_lo), then 2*T; 2*acc + A
+  logic            trim_init_q;
+  logic [35:0]     acc_q;
 
   // ---------------------------------------------------------------- modulator word y = K + c
   logic signed [9:0] y_raw;
@@ -200,104 +176,70 @@ module ustapll_seq #(
   assign y     = y_raw[9] ? 9'd0 : y_raw[8:0];
 
   // ---------------------------------------------------------------- measurement
-  logic            in_meas, meas_last, counting, count_first;
+  logic            in_meas, meas_last, counting;
   logic [CycW-1:0] win;
   assign in_meas   = (state_q == SBand) || (state_q == SGainHi) || (state_q == SGainLo);
   logic [CycW-1:0] settle;
-  assign win         = (state_q == SBand) ? CycW'(BandCycles) : CycW'(GainCycles);
-  assign settle      = (state_q == SBand) ? CycW'(SettleCycles) : CycW'(GainSettleCycles);
-  assign counting    = in_meas && (cyc_q >= settle);
-  assign count_first = in_meas && (cyc_q == settle);
-  assign meas_last   = in_meas && (cyc_q == settle + win - CycW'(1));
+  assign win       = (state_q == SBand) ? CycW'(BandCycles) : CycW'(GainCycles);
+  assign settle    = (state_q == SBand) ? CycW'(SettleCycles) : CycW'(GainSettleCycles);
+  assign counting  = in_meas && (cyc_q >= settle);
+  assign meas_last = in_meas && (cyc_q == settle + win - CycW'(1));
+  assign cnt_d     = cnt_q + CntW'(delta_i);
+  assign sy_d      = sy_q + SyW'(y);
 
-  // Three-stage pipeline of the sums. Stage 1 registers this edge's y, clk_div edge count delta_i
-  // and the window flags; stage 2 forms the term Q*CountRatio*delta - y; stage 3 adds them, two
-  // edges after the update, into
-  //   cnt_q = clk_div edges, err_q = Q*CountRatio*cnt - sum of y (summed term by term),
-  // over the same Wm updates as the window's cycles. The sums hold their values after the window
-  // (until the first update of the next one), and are complete two edges after meas_last: fin_q is
-  // high for the edge after that, at which the state machine reads them. syt_q = sum of y, over
-  // both gain windows together (sy_hi + sy_lo): the low gain window continues the high one's sum.
-  logic [8:0]      y_q, y2_q;
-  logic [2:0]      d_q, d2_q;
-  logic            acc_en_q, acc_first_q, lo_q, done_q;
-  logic            en2_q, first2_q, lo2_q, done2_q, fin_q;
-  logic signed [ErrW-1:0] inc, inc_q;
-  assign inc = (step_q4 ? ErrW'($signed({1'b0, d_q}) * ScaleQ4) : ErrW'($signed({1'b0, d_q}) * Scale1))
-             - ErrW'($signed({1'b0, y_q}));
+  // err = Q*CountRatio*cnt - sy of the window that ends at this edge.
+  logic signed [ErrW-1:0] err, cnt_scaled;
+  assign cnt_scaled = step_q4 ? ErrW'($signed({1'b0, cnt_d}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_d}) * Scale1);
+  assign err        = cnt_scaled - ErrW'($signed({1'b0, sy_d}));
 
-  always_ff @(negedge clk_ref or negedge rst_ni) begin
-    if (!rst_ni) begin
-      y_q         <= '0;
-      d_q         <= '0;
-      acc_en_q    <= 1'b0;
-      acc_first_q <= 1'b0;
-      lo_q        <= 1'b0;
-      done_q      <= 1'b0;
-      y2_q        <= '0;
-      d2_q        <= '0;
-      inc_q       <= '0;
-      en2_q       <= 1'b0;
-      first2_q    <= 1'b0;
-      lo2_q       <= 1'b0;
-      done2_q     <= 1'b0;
-      fin_q       <= 1'b0;
-      cnt_q       <= '0;
-      syt_q       <= '0;
-      err_q       <= '0;
-    end else begin
-      y_q         <= y;
-      d_q         <= delta_i;
-      acc_en_q    <= counting && !start_i;
-      acc_first_q <= count_first && !start_i;
-      lo_q        <= (state_q == SGainLo);
-      done_q      <= meas_last && !start_i;
-      y2_q        <= y_q;
-      d2_q        <= d_q;
-      inc_q       <= inc;
-      en2_q       <= acc_en_q && !start_i;
-      first2_q    <= acc_first_q;
-      lo2_q       <= lo_q;
-      done2_q     <= done_q && !start_i;
-      fin_q       <= done2_q && !start_i;
-      if (en2_q) begin
-        cnt_q <= first2_q ? CntW'(d2_q) : cnt_q + CntW'(d2_q);
-        syt_q <= (first2_q && !lo2_q) ? SyW'(y2_q) : syt_q + SyW'(y2_q);
-        err_q <= first2_q ? inc_q : err_q + inc_q;
-      end
-    end
-  end
-
-  // Band choice after the last trial, from the registered results of the four trials.
+  // Band choice after the last trial (uses this edge's result).
+  logic [3:0]  found_d;
+  logic        have_ok_d, have_fail_d;
+  logic signed [ErrW-1:0] err_ok_d, err_fail_d, abs_ok, abs_fail;
   logic [3:0]  chosen;
-  logic        err_pos;
-  assign err_pos = !err_q[ErrW-1] && (err_q != '0);
   always_comb begin
-    if (!have_ok_q)                                     chosen = 4'd0;
-    else if (!have_fail_q)                              chosen = found_q;
-    else if (abs_fail_q < abs_ok_q && found_q != 4'd15) chosen = found_q + 4'd1;
-    else                                                chosen = found_q;
+    found_d     = found_q;
+    have_ok_d   = have_ok_q;
+    have_fail_d = have_fail_q;
+    err_ok_d    = err_ok_q;
+    err_fail_d  = err_fail_q;
+    if (err > 0) begin
+      have_fail_d = 1'b1;
+      err_fail_d  = err;
+    end else begin
+      found_d   = found_q | trial_q;
+      have_ok_d = 1'b1;
+      err_ok_d  = err;
+    end
+    abs_ok   = (err_ok_d < 0) ? -err_ok_d : err_ok_d;
+    abs_fail = (err_fail_d < 0) ? -err_fail_d : err_fail_d;
+    if (!have_ok_d)                              chosen = 4'd0;
+    else if (!have_fail_d)                       chosen = found_d;
+    else if (abs_fail < abs_ok && found_d != 4'd15) chosen = found_d + 4'd1;
+    else                                         chosen = found_d;
   end
 
   // ---------------------------------------------------------------- trim and reach check
-  // The operands, from the registered sums (set-up cycles of STrim, below):
-  //   de = e_hi - e_lo, e_lo, A = Q*CountRatio*(cnt_hi - cnt_lo) (0 when not positive),
-  //   T = 729*(sy_hi + sy_lo), one factor 9 a cycle; the reach check in two cycles.
-  logic signed [ErrW-1:0] a_cnt;
-  logic signed [ErrW+1:0] two_elo;
-  logic [31:0]            a_val;
+  logic signed [ErrW-1:0] e_hi, e_lo, de, a_cnt;
+  logic signed [ErrW+1:0] two_elo, de3;
+  logic                   reach_ok;
+  logic [35:0]            a_val, t_val;
   logic                   trim_up;
-  logic [9:0]             de_hi;
-  assign two_elo  = (ErrW+2)'(elo_q) * 2;
-  // A = Q*CountRatio*(cnt_hi - cnt_lo): the difference of the counts, then the scale.
-  assign a_cnt = step_q4 ? ErrW'(adif_q * ScaleQ4) : ErrW'(adif_q * Scale1);
-  // A scaled by 1024.
-  assign a_val = {2'd0, a_q, 10'd0};
-  // de = e_hi - e_lo in two halves: the low 10 bits and their borrow first, then the high ones.
-  assign de_hi = e_hi_q[ErrW-1:10] - err_q[ErrW-1:10] - {9'd0, !dlo_q[10]};
-  // Step up while (8 + c + 1/2)*A < T, i.e. 2*acc + A < 2*T with acc = (8 + c)*A: rem_q holds
-  // 2*T - (2*acc + A) (2*T - 17*A at c = 0, 2*A less a step), lhs_q holds 17*A.
-  assign trim_up = !rem_q[31] && (rem_q != '0);
+  assign e_hi = (step_q4 ? ErrW'($signed({1'b0, cnt_hi_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_hi_q}) * Scale1))
+              - ErrW'($signed({1'b0, sy_hi_q}));
+  assign e_lo = (step_q4 ? ErrW'($signed({1'b0, cnt_lo_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_lo_q}) * Scale1))
+              - ErrW'($signed({1'b0, sy_lo_q}));
+  assign de       = e_hi - e_lo;
+  assign two_elo  = (ErrW+2)'(e_lo) * 2;
+  assign de3      = (ErrW+2)'(de) * 3;
+  assign reach_ok = (de > 0) && (two_elo <= (ErrW+2)'(de)) && (-two_elo <= de3);
+  // A = Q*CountRatio*(cnt_hi - cnt_lo) (positive when reach_ok), scaled by 1024.
+  assign a_cnt = (step_q4 ? ErrW'($signed({1'b0, cnt_hi_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_hi_q}) * Scale1))
+               - (step_q4 ? ErrW'($signed({1'b0, cnt_lo_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_lo_q}) * Scale1));
+  assign a_val = (a_cnt > 0) ? (36'(a_cnt) << 10) : 36'd0;
+  assign t_val = 36'(TrimNum) * (36'(sy_hi_q) + 36'(sy_lo_q));
+  // Step up while (8 + c + 1/2)*A < T, i.e. 2*acc + A < 2*T with acc = (8 + c)*A.
+  assign trim_up     = ((acc_q << 1) + a_val) < (t_val << 1);
 
   // ---------------------------------------------------------------- state machine
   always_ff @(negedge clk_ref or negedge rst_ni) begin
@@ -306,31 +248,23 @@ module ustapll_seq #(
       mode_q      <= 2'd0;
       cyc_q       <= '0;
       man_cnt_q   <= 8'd0;
+      cnt_q       <= '0;
+      sy_q        <= '0;
       cnt_hi_q    <= '0;
-      e_hi_q      <= '0;
+      cnt_lo_q    <= '0;
+      sy_hi_q     <= '0;
+      sy_lo_q     <= '0;
       found_q     <= 4'd0;
       trial_q     <= 4'd0;
       band_q      <= BandRst;
       cptrim_q    <= CptrimRst;
       have_ok_q   <= 1'b0;
       have_fail_q <= 1'b0;
-      abs_ok_q    <= '0;
-      abs_fail_q  <= '0;
+      err_ok_q    <= '0;
+      err_fail_q  <= '0;
       trim_q      <= 5'd0;
-      tph_q       <= 3'd0;
-      adif_q      <= '0;
-      dlo_q       <= '0;
-      rem_q       <= '0;
-      a_q         <= '0;
-      de_q        <= '0;
-      elo_q       <= '0;
-      de3_q       <= '0;
-      nte_q       <= '0;
-      dpos_q      <= 1'b0;
-      le_q        <= 1'b0;
-      reach_q     <= 1'b0;
-      u_q         <= '0;
-      lhs_q       <= '0;
+      trim_init_q <= 1'b0;
+      acc_q       <= '0;
       preset      <= PresetCodeRst;
       hold_o      <= 1'b0;
       release_o   <= 1'b0;
@@ -341,11 +275,13 @@ module ustapll_seq #(
       mode_q      <= mode;
       cyc_q       <= '0;
       man_cnt_q   <= 8'd0;
+      cnt_q       <= '0;
+      sy_q        <= '0;
       found_q     <= 4'd0;
       trial_q     <= 4'd0;
       have_ok_q   <= 1'b0;
       have_fail_q <= 1'b0;
-      tph_q       <= 3'd0;
+      trim_init_q <= 1'b0;
       release_o   <= 1'b0;
       cal_done    <= 1'b0;
       cal_fail    <= 1'b0;
@@ -400,99 +336,57 @@ module ustapll_seq #(
           end
         end
         SBand, SGainHi, SGainLo: begin
+          cnt_q <= counting ? cnt_d : '0;
+          sy_q  <= counting ? sy_d : '0;
           cyc_q <= cyc_q + CycW'(1);
-          // The high gain window's count and err, complete two edges after its end (the low
-          // window's settling has just begun, so they still hold).
-          if (state_q == SGainLo && fin_q) begin
-            cnt_hi_q <= cnt_q;
-            e_hi_q   <= err_q;
-          end
           if (meas_last) begin
             cyc_q <= '0;
+            cnt_q <= '0;
+            sy_q  <= '0;
             if (state_q == SBand) begin
-              state_q <= SBandDec;
+              found_q     <= found_d;
+              have_ok_q   <= have_ok_d;
+              have_fail_q <= have_fail_d;
+              err_ok_q    <= err_ok_d;
+              err_fail_q  <= err_fail_d;
+              if (trial_q == 4'b0001) begin
+                trial_q <= 4'd0;
+                band_q  <= chosen;
+                state_q <= SGainHi;
+                preset  <= 3'b100;
+              end else begin
+                trial_q <= trial_q >> 1;
+              end
             end else if (state_q == SGainHi) begin
+              cnt_hi_q <= cnt_d;
+              sy_hi_q  <= sy_d;
               state_q  <= SGainLo;
               preset   <= 3'b001;
             end else begin
-              state_q  <= STrim;
-              preset   <= 3'b010;
-              tph_q    <= 3'd0;
+              cnt_lo_q    <= cnt_d;
+              sy_lo_q     <= sy_d;
+              state_q     <= STrim;
+              preset      <= 3'b010;
+              trim_init_q <= 1'b1;
             end
           end
-        end
-        // The trial band stays on the output while its result completes (2 cycles).
-        SBandDec: begin
-          if (fin_q) begin
-            if (err_pos) begin
-              have_fail_q <= 1'b1;
-              abs_fail_q  <= err_q;
-            end else begin
-              found_q   <= found_q | trial_q;   // band_o = found_q | trial_q does not change
-              have_ok_q <= 1'b1;
-              abs_ok_q  <= -err_q;
-            end
-            if (trial_q == 4'b0001) begin
-              state_q <= SBandSel;
-            end else begin
-              trial_q <= trial_q >> 1;
-              state_q <= SBand;
-            end
-          end
-        end
-        SBandSel: begin
-          trial_q <= 4'd0;
-          band_q  <= chosen;
-          state_q <= SGainHi;
-          preset  <= 3'b100;
         end
         STrim: begin
-          case (tph_q)
-            3'd0: begin
-              // The low window's sums are complete (fin_q): register the trim's operands.
-              if (fin_q) begin
-                u_q    <= (32'(syt_q) << 3) + 32'(syt_q);
-                adif_q <= $signed({1'b0, cnt_hi_q}) - $signed({1'b0, cnt_q});
-                dlo_q  <= {1'b1, e_hi_q[9:0]} - {1'b0, err_q[9:0]};
-                elo_q  <= err_q;
-                tph_q  <= 3'd1;
-              end
-            end
-            3'd1: begin
-              u_q   <= (u_q << 3) + u_q;
-              a_q   <= (!a_cnt[ErrW-1] && (a_cnt != '0)) ? a_cnt : '0;
-              de_q  <= {de_hi, dlo_q[9:0]};
-              tph_q <= 3'd2;
-            end
-            3'd2: begin
-              u_q    <= ((u_q << 3) + u_q) << 1;
-              lhs_q  <= (a_val << 4) + a_val;
-              dpos_q <= !de_q[ErrW-1] && (de_q != '0);
-              le_q   <= (two_elo <= (ErrW+2)'(de_q));
-              de3_q  <= ((ErrW+2)'(de_q) << 1) + (ErrW+2)'(de_q);
-              nte_q  <= -two_elo;
-              tph_q  <= 3'd3;
-            end
-            3'd3: begin
-              rem_q   <= $signed(u_q) - $signed(lhs_q);
-              reach_q <= dpos_q && le_q && (nte_q <= de3_q);
-              trim_q  <= 5'd0;
-              tph_q   <= 3'd4;
-            end
-            default: begin
-              if (!reach_q) begin
-                state_q  <= SFail;
-                cal_fail <= 1'b1;
-              end else if (trim_up && trim_q < 5'd15) begin
-                trim_q <= trim_q + 5'd1;
-                rem_q  <= rem_q - $signed(a_val << 1);
-              end else begin
-                if (mode_q[1]) cptrim_q <= trim_q[3:0];
-                state_q <= SFinal;
-                cyc_q   <= '0;
-              end
-            end
-          endcase
+          if (trim_init_q) begin
+            trim_init_q <= 1'b0;
+            trim_q      <= 5'd0;
+            acc_q       <= a_val << 3;
+          end else if (!reach_ok) begin
+            state_q  <= SFail;
+            cal_fail <= 1'b1;
+          end else if (trim_up && trim_q < 5'd15) begin
+            trim_q <= trim_q + 5'd1;
+            acc_q  <= acc_q + a_val;
+          end else begin
+            if (mode_q[1]) cptrim_q <= trim_q[3:0];
+            state_q <= SFinal;
+            cyc_q   <= '0;
+          end
         end
         SFail: begin
           preset <= 3'b010;
@@ -538,6 +432,7 @@ module ustapll_seq #(
       endcase
     end
   end
+
   // ---------------------------------------------------------------- outputs
   // Registered sources, selected by the latched mode (mode_q changes only at a start).
   logic cal_mode;

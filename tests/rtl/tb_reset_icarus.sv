@@ -96,7 +96,7 @@ module tb_reset_icarus;
     #40 n_during = popcount54(ever_unknown);
     report("(b) no unknown output during reset with the clocks running", n_during == 0);
     rst_n = 1'b1;
-    repeat (2300) @(posedge clk_ref);     // the whole calibration of dut (about 2145 cycles)
+    repeat (2300) @(posedge clk_ref);     // the whole calibration of dut (about 2130 cycles)
     ok = cal_done || cal_fail;            // it ends one way or the other (clk_div is not locked)
     wr(4'h6, 8'h2B);
     wr(4'h0, 8'd38);

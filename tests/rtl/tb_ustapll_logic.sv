@@ -45,7 +45,7 @@
 //   (m) the calibrating product default (dut_cal, ModeRst = 3) with a behavioural VCO: (m1) at
 //       9.3 the nearest band at 0.906 V (6) and the trim (8) for Kvco 284.3 MHz/V, ratio 4 and
 //       sel 0000 during calibration, the preset order 010, 100, 001, 010, 000, cal_done after
-//       about 2145 cycles, lock, then a 2 % frequency disturbance: loss of lock, lol, recalibration and
+//       2120 cycles, lock, then a 2 % frequency disturbance: loss of lock, lol, recalibration and
 //       lock again; (m2) 10+2/3 with Kvco 200 MHz/V (trim saturated at 15), 8.0 with 400 MHz/V
 //       (trim 2), mode 1 keeps the register trim; (m3) bands that cannot reach the target:
 //       cal_fail, cal_done = 0, preset 010 held, then manual mode after a restart.

@@ -35,10 +35,12 @@ Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff ru
 judged it on a clean clone (its build/signoff/ustapll/spec/table.md). The rows marked "transistor loop" are the loop
 bench's, from the clean-clone CI of commit b1a8ad4 with phase_sel's extracted layout and every other block from its
 schematic: the transistor loop at N + alpha = 9.3, from the reset gain and trim codes (kvco 2, cptrim 8), one speed
-bin only. The other rows are from the clean-clone CI of commit 3b0eeac (that run ended SIGNOFF OPEN); there "on the
-schematic" means transistor figures from the schematic and model figures from parameters measured at the same corner
-from the schematic. Pending rows, with their reasons and attempts, are in signoff/pending; the loop bench's figures
-at each corner are below the table.
+bin only. The jitter row is the budget bench's in the clean-clone CI of commit c66c546; the
+three rows of the routed logic are from a development run of `make flow` on the RTL now in rtl/. The other rows
+are from the clean-clone CI of commit 3b0eeac (that run ended SIGNOFF OPEN); there "on the schematic" means
+transistor figures from the schematic and model figures from parameters measured at the same corner from the
+schematic. Pending rows, with their reasons and attempts, are in signoff/pending; the loop bench's figures at each
+corner are below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +52,7 @@ at each corner are below the table.
 | Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.7244 | V | ss | 0.7244 | 0.9109 | met on the schematic |
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 |  | ps |  |  |  | not measured |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 82.045 | ps | ss | 68.451 | 82.045 | missed on the schematic; budget bench, clean-clone CI of commit c66c546 |
 | Reference spur at lock (transistors) | at most -32 | -67.67 | dBc | ff | -77.51 | -67.67 | met, transistor loop (at ff the method's floor; the spur read -76.44) |
 | Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 31.35 | ps | ff | 9.16 | 31.35 | met, transistor loop |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
@@ -61,9 +63,9 @@ at each corner are below the table.
 | Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 27.2 | % | ss | 10.5 | 27.2 | missed, transistor loop |
 | Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
-| Violations left after detailed routing of the logic (routed logic) | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | -13.88 | ns | slow |  |  | missed; make flow, development run of the RTL in rtl/ |
+| Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.105 | ns |  |  |  | met; make flow, development run of the RTL in rtl/ |
+| Violations left after detailed routing of the logic (routed logic) | at most 0 | 0 |  |  |  |  | met; make flow, development run of the RTL in rtl/ |
 | In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.56 | dB | ss | 14.56 | 14.88 | met on the schematic (stretch) |
 | Largest fractional spur (model) | at most -40 | -51.72 | dBc | ff | -58.89 | -51.72 | met on the schematic (stretch) |
 | From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 22.21 | us | tt | 22.17 | 25.33 | measured on the schematic (stretch) |
@@ -105,7 +107,7 @@ Block figures (schematic; each from the bench named):
 
 Calibration and temperature (model around the RTL, parameters measured at tt from the schematic; logic bench,
 `signoff sim signoff/ustapll.toml logic`): band 5 / 7 / 9 and cptrim 8 / 12 / 15 at N + alpha = 8 / 9.33 / 10.67,
-vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.42 / 21.46 / 21.49 us after the restart (2142 / 2146 / 2149 reference cycles) and lock 1.93 us later; a case whose bands
+vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.3 us after the restart and lock 1.93 us later; a case whose bands
 cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to
 125 C at 0.800, 0.933 and 1.067 GHz at tt and ss (`build/venv/bin/python benches/vco/lock_range.py --header H
 --netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run.
@@ -138,14 +140,14 @@ routed logic's power at the top speed bin, locked (clk_div at its mean 10 ns) an
 1.0667 GHz / 4). python/ustapll/flowreport.py reads the flow's own reports (tests/test_flowreport.py); the bench
 `flow` of the sign-off prints setup_slack_ns, hold_slack_ns and route_violations.
 
-Figures (routed and extracted logic; `bash flow/run.sh` as the bench runs it, a development run of the RTL now in
-rtl/): worst setup slack -3.35 ns at the slow corner (missed; the trim's remainder register), hold +0.110 ns, 0
-violations after detailed routing; 5444 cells, cell area 44137.3 um^2 in a core of 103792 um^2; report_power
-at the constraints' clocks 6.39 mW (slow) and 9.33 mW (fast). The power at the top speed bin (flow/power.tcl) was
-measured on the RTL before its pipelining (`make flow`, development run): locked 4.62 / 6.73 mW and calibrating
-4.74 / 6.90 mW at slow / fast, the tool's default activity on the inputs, which is an estimate and not a
-simulation of the logic; this power is not in the analog core's power row. What still misses setup, and the
-three attempts made: signoff/pending and docs/failures/flow-logic-slow-corner.md.
+Figures (routed and extracted logic; `make flow` on the RTL now in rtl/, a development run, 3643 s of flow on a
+loaded machine): worst setup slack -13.88 ns at the slow corner (missed; the sequencer's pump-trim step), hold
++0.105 ns, 0 violations after detailed routing; 6077 cells, cell area 44425.1 um^2 in a core of 96707.8 um^2;
+report_power at the constraints' clocks 7.6 mW (slow) and 11 mW (fast). The logic's power at the top speed bin
+(flow/power.tcl): locked 4.62 / 6.73 mW and calibrating 4.74 / 6.90 mW at slow / fast, with the tool's default
+activity on the inputs, an estimate and not a simulation of the logic; it is not in the analog core's power row.
+A pipelined sequencer reached -3.35 ns but changed a calibration result and was not kept. What misses setup, and
+the attempts made: signoff/pending and docs/failures/flow-logic-slow-corner.md.
 
 ### Jitter budget (an estimate)
 
@@ -158,7 +160,7 @@ those blocks, the modulator's quantization noise after the four channels' averag
 shaped by the averaging generator from the model's equations, all through the closed loop (python-control). It is
 an estimate: ngspice has no periodic noise analysis, and no noisy loop is simulated.
 
-Figures (development runs of the bench with the corner headers, schematic): 77.66 / 82.05 / 68.45 ps at tt / ss /
+Figures (the bench budget in the clean-clone CI of commit c66c546, schematic): 77.66 / 82.05 / 68.45 ps at tt / ss /
 ff against the 10 ps maximum (missed); period jitter 1.85 / 1.77 / 1.84 ps and cycle-to-cycle jitter 1.42 / 1.33 /
 1.56 ps; the VCO's open-loop phase noise -72.8 dBc/Hz at 1 MHz (tt). 87 to 89 % of the estimate is the bias's
 reference-current noise, which the V2I's band mirror copies into the ring's current, 10 % the V2I and 1 to 2 % the

@@ -37,7 +37,7 @@ flop and one buffer, and at the slow corner that is longer than the window at 0.
 - Take the commit's check from the staged registers instead of reg_wdata.
 - For ratio and sel at the slow corner: an earlier launch, or more room on the analog side.
 
-## The sequencer pipelined, the register port's check split (RTL)
+## Attempt: the sequencer pipelined, the register port's check split (RTL; not kept)
 
 **What failed.** The first four fixes above were made in the RTL, and each one was timed with the stock flow
 (`bash flow/run.sh`; the slow corner is ss, 1.60 V, 100 C). Setup still fails at the slow corner, by less.
@@ -45,8 +45,7 @@ The first version formed T = 729*(sy_hi + sy_lo) as two products by 27. Its rout
 -3.15 ns, on the product registers t1_q and t2_q. The routed layout, timed at that corner alone, also
 missed on a_q (-2.95 ns), the reach check (-2.27 ns), lhs_q (-2.26 ns), the MASH accumulators (-1.74 to
 -0.89 ns), ratio (-1.86 ns), sel (-0.83 ns) and the status outputs (-0.30 to -0.03 ns). The band choice and
-the register port no longer missed. The version that is in rtl/ now has its figures at the end of this
-section.
+the register port no longer missed. The second version's figures are at the end of this section.
 
 **Cause.** The flow maps every + and - to a carry chain of the kit's full-adder cells (fa_1, fa_2). At the
 slow corner each cell is about 0.75 to 0.9 ns a bit. The chain shows up in the routed paths as one COUT after
@@ -79,7 +78,7 @@ went from -2.6 to -8.1 ns before placement. That version was not kept.
 - A MASH rewrite (acc + in - MOD formed beside acc + in) was bit-exact but no faster, and was not kept.
 - ratio and sel against the analog window, and the status outputs: unchanged.
 
-**Figures of the version in rtl/** (`bash flow/run.sh`, routed and extracted, both corners, 2124 s):
+**Figures of the second version** (`bash flow/run.sh`, routed and extracted, both corners, 2124 s):
 - setup_slack_ns -3.35 (slow corner, on rem_q) and hold_slack_ns +0.110;
 - route_violations 0, cells 5444, cell_area_um2 44137.3, core_area_um2 103792;
 - power_slow_mw 6.39, power_fast_mw 9.33;
@@ -91,3 +90,16 @@ The routed layout, timed at the slow corner alone with its extraction, still mis
 - the MASH accumulators and carries, -1.95 to -1.06 ns;
 - cnt_hi - cnt_lo -0.76 ns;
 - the status outputs, -0.45 to -0.04 ns.
+
+**Why it was not kept.** The logic bench (its committed tt parameters) gave the same bands, trims and cal_fail
+as the first RTL; no other corner's parameters were run before it was committed. The clean-clone CI of commit c66c546, which held the
+pipelined RTL, ran the model bench at ss: at N + alpha = 8 the calibration's pump trim came out 14, where the
+first RTL gives 15 with the same parameters (the model's cold scenario, build/signoff/ustapll/spec/model/ss/
+model_params.txt of that run, both RTLs built by python/ustapll/rnm.py: band 7 in both, cptrim 14 against 15).
+With the lower trim the model's acquisition after the release took cp below the pump's measured compliance
+(0.564 V against 0.60 V), and the row model_assertions counted 696 at ss (0 before). So the pipelined trim is
+not the same arithmetic as the first RTL's: one of the split sums, the x9 steps or the remainder differs at
+some operands. The RTL in rtl/ is the first version again, and flow_setup stays at -13.88 ns.
+Next: the pipelined sequencer checked against the first RTL value for value (the trim's operands and result over
+random and boundary sums in Verilator, and the model bench at every corner) before it replaces it; then the
+remaining adds wider than about 12 bits split with a registered carry.
