@@ -81,8 +81,8 @@ dBc and, at ff, the method's floor -67.67 dBc (the spur read -76.44); power 3.26
 (more at the trim code that calibration picks). Model from the
 same start: settling 18 / 21 / 12 cycles on the transistors and 22 / 27 / 13 on the model, overshoot 0.65 / 1.31 /
 2.11 % and 0.59 / 0.95 / 1.60 %. Lock transient at tt with the model from the same start:
-docs/plots/lock-transient-tt.png (`make loop CORNER=tt`; the plot was made before phase_sel was drawn, from the
-schematic of every block).
+docs/plots/lock-transient-tt.png (`make loop CORNER=tt`; the committed copy is from the clean-clone CI of commit
+c66c546, phase_sel extracted).
 
 Block figures (schematic; each from the bench named):
 - VCO (`signoff sim signoff/ustapll.toml vco --corner C`, every band at vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim
@@ -177,7 +177,19 @@ command and dates): the model around the logic at every speed bin over tt / ss /
 125 C; the transistor loop at tt from the other sign of the start error. The record lists every point with its
 result, failures and runs not made included.
 
-SWEEPS_FIGURES
+Record of `make sweeps` (docs/sweeps.md; model around the logic of commit dc6d5d9, which is the RTL in rtl/, each
+point's blocks measured from the schematic with phase_sel extracted; run 2026-12-19 23:28 to 2026-12-20 03:35 UTC,
+held for a sign-off run in between). Of the 27 points, 26 were measured; ss 1.71 V -40 C failed its measurement (the
+filter deck read the idle pumps' load on cp as not a capacitance). Of their 78 cold starts, every one calibrated
+(cal_done, no cal_fail); 76 locked within 4000 reference cycles, and ff 1.89 V 125 C and ff 1.71 V 27 C at N + alpha =
+9 + 1/3 did not. Model assertions fired in 7 of the 78: the pump's compliance bracket, cp below 0.6 V in acquisition
+(docs/failures/model-acquisition-cp-below-compliance.md). The codes calibrated at 27 C and held at -40 and 125 C:
+51 runs, 21 ok (locked, vctrl within 0.6..1.2 V, no assertion); vctrl left the window at -40 C with 1.89 V at tt and
+ss (up to 1.241 V), ff 1.71 V held at 125 C lost lock at 9 + 1/3, and most of the others fired the same compliance
+bracket in their re-acquisition. The transistor loop at tt from -1.25 ns did not lock within 110 cycles (hold mean
++277 ps, still settling; the model from the same start settles in 32 cycles against the transistors' 33). The
+transistor loop at the other two speed bins was not run: the logic's K, f and MOD reset values are not parameters.
+These are findings of the record, not rows of the sign-off.
 
 ### Datasheet
 
