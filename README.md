@@ -196,7 +196,9 @@ These are findings of the record, not rows of the sign-off.
 `make datasheet RUN="..."` (docs/datasheet.py, tests/test_datasheet.py) writes docs/datasheet.md from the last
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/):
 every row with its limit, figure, corner, source and run, the pins, modes, register map and start-up sequence
-quoted from the sources' headers, the drawn block's area, and the plots.
+quoted from the sources' headers, the drawn block's area, and the plots. The committed docs/datasheet.md is from the clean-clone CI of
+commit c66c546, whose ustapll sign-off ended SIGNOFF FAIL on model_assertions (696 at ss) with the pipelined
+sequencer that was then reverted; its logic, model and flow rows are that RTL's, not the one in rtl/.
 
 ### The drawn block: phase_sel
 
