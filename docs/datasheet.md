@@ -270,6 +270,7 @@ ustapll:spec:jitter               the estimate (bench budget, schematic, clean-c
 ustapll:spec:model_settling       the model settles slower than the transistors after the phase step: 22.2 / 28.6 / 8.3 % at tt / ss / ff (CI's signoff run, loop bench, transistors with phase_sel extracted, and model; settling to 10 % of the step from the second reference edge: 18 / 21 / 12 cycles on the transistors, 22 / 27 / 13 on the model). Attempts: 1. from the first edge with the scan's Kvco (37.5 / 38.9 / 9.1 %, development runs); 2. from the second edge (the transistor VCO runs about 1 % fast in its first cycle, which the model has no parameter for) with the gain measured in the running loop (CI); C2 less the idle pumps' load and a higher Kvco were tried on the ss records and did not close it (a higher gain speeds the model but deepens its undershoot). Left: the model's tail undershoots about 40 ps further than the transistors'
 ustapll:spec:model_overshoot      overshoot after the phase step is 0.6 to 2 % of the step in both; the difference over the transistors' figure is 10.5 / 27.2 / 24.5 % at tt / ss / ff (CI's signoff run with phase_sel extracted; 0.65 / 1.31 / 2.11 % transistors, 0.59 / 0.95 / 1.60 % model), so ss and ff miss (before phase_sel was drawn: 5.5 / 25.7 / 17.1 %); the first comparison gave 55 / 22 / 0.9 %; same attempts as model_settling
 ustapll:spec:flow_setup           the routed logic misses setup at the slow corner (ss 1.60 V 100 C): -13.88 ns (bench flow; make flow, development run of the RTL in rtl/; hold +0.105 ns and 0 routing violations met). Attempts (docs/failures/flow-logic-slow-corner.md): 1. the RTL as written, -13.88 ns (the sequencer's trim step, the band choice, the window sums, the register port); 2. the flow's own remedies, faster adders at floorplan (-14.8 to -13.2 ns before placement) and a tighter ABC target (no change); 3. the sequencer's sums, band choice and trim operands pipelined and the commit check from the staged registers: -3.35 ns (clean-clone CI of commit c66c546), not kept: its trim gave cptrim 14 for 15 at ss, N + alpha = 8, and the model's acquisition then left the pump's measured compliance (model_assertions 696 at ss). Left: that pipelining made value-exact, then every add wider than about 12 bits (the MASH accumulators -1.95 ns) split, which the flow maps to ripple chains of full adders (0.75 to 0.9 ns a bit at ss); ratio -2.00 ns and sel -0.63 ns against the analog window at 0.800 GHz; the status outputs -0.45 ns
+sweeps-loop-bins                  not built yet: the transistor loop at N + alpha = 8 and 10 + 2/3 in make sweeps; the logic's K, f and MOD reset values (37 / 200 / 1000) are not parameters of ustapll_logic, so the co-simulated logic starts at 9.3 only (docs/sweeps.md)
 ```
 
 ## Plots (docs/plots/)
