@@ -20,7 +20,13 @@ help:
 	@echo "  make loop CORNER=tt|ss|ff  the whole transistor loop at one corner, with the logic co-simulated"
 	@echo "                             (prints its figures; at tt also writes docs/plots/lock-transient-tt.png)"
 	@echo "  make test                  the project's tests (measurement code, logic known answers, make checks)"
+	@echo "  make test-logic            the logic's tests alone: lint-rtl, test-rtl and test-rtl-icarus"
+	@echo "  make lint-rtl              Verilator -Wall lint of rtl/*.sv (top ustapll_logic); fails on any warning"
+	@echo "  make test-rtl              the Verilator known-answer tests of the logic (tests/rtl/tb_ustapll_logic.sv)"
+	@echo "  make test-rtl-icarus       the four-state reset check in Icarus (tests/rtl/tb_reset_icarus.sv)"
 	@echo "  make setup                 the Python environment in $(VENV) from requirements.txt"
+	@echo "  make tools                 checks ngspice, verilator, signoff, ngspice's vlnggen and the SKY130 kit"
+	@echo "  make check-corner CORNER=  checks that CORNER is one of $(CORNERS)"
 	@echo "  make cosim                 the logic's d_cosim library, built by Verilator through ngspice's vlnggen"
 	@echo "  make blocks CORNER=...     VCO band and gain, pump-slice benches at one corner"
 	@echo "                             (at tt also writes docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png)"
@@ -31,11 +37,14 @@ help:
 	@echo "                             block's step bench (signoff run signoff/phase_sel.toml), then the loop at"
 	@echo "                             the corner with the extracted block"
 	@echo "  make layout-cell           only draws build/layout/phase_sel.mag (and .gds) from layout/phase_sel.tcl"
+	@echo "  make layout-png            layout-cell, then renders docs/plots/layout-phase_sel.png from the GDS"
 	@echo "  make flow                  the logic through the kit's stock OpenROAD flow, routed at the slow and fast"
 	@echo "                             corners (build/flow/; prints slack, violations, cells, area, power)"
-	@echo "  make sweeps                the long recorded sweeps (hours of ngspice; writes docs/sweeps.md)"
+	@echo "  make sweeps                the long recorded sweeps (hours of ngspice; writes docs/sweeps.md);"
+	@echo "                             SWEEPS_ARGS passes the driver's options (SWEEPS_ARGS=--help lists them)"
 	@echo "  make datasheet RUN=\"...\"   docs/datasheet.md from the last full sign-off run in build/signoff/ (both"
 	@echo "                             configurations); RUN names that run, e.g. \"clean-clone CI of commit abc1234\""
+	@echo "  make help                  this list"
 	@echo "Sign-off is the machine's 'signoff' command: signoff run $(CONFIG); only SIGNOFF PASS is signed off."
 
 include mk/rtl.mk
@@ -45,7 +54,7 @@ check-corner:
 
 tools:
 	@for t in ngspice verilator signoff; do command -v $$t >/dev/null || { echo "error: the tool '$$t' is missing from PATH; see README.md (Tools)" >&2; exit 2; }; done
-	@test -f /usr/local/share/ngspice/scripts/vlnggen || test -n "$$(command -v ngspice)" || { echo "error: ngspice's vlnggen script is missing" >&2; exit 2; }
+	@test -n "$(VLNGGEN)" && test -f "$(VLNGGEN)" || { echo "error: ngspice's vlnggen script is missing (VLNGGEN='$(VLNGGEN)'): make cosim runs it with ngspice; mk/rtl.mk looks for it in /usr/local/share/ngspice/scripts and /usr/share/ngspice/scripts, or set VLNGGEN to its path" >&2; exit 2; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "error: the SKY130 kit is missing (PDK_ROOT=$${PDK_ROOT:-unset})" >&2; exit 2; }
 
 $(VENV)/.done: requirements.txt
@@ -119,4 +128,5 @@ flow: setup
 DATASHEET_BUILD ?= $(BUILD)
 datasheet:
 	@test -n "$(RUN)" || { echo "error: RUN is not set: name the sign-off run, e.g. make datasheet RUN=\"clean-clone CI of commit abc1234\"" >&2; exit 2; }
+	@for c in ustapll phase_sel; do test -f $(DATASHEET_BUILD)/signoff/$$c/report.json || { echo "error: no sign-off run in $(DATASHEET_BUILD)/signoff/ ($(DATASHEET_BUILD)/signoff/$$c/report.json is missing): run \`signoff run signoff/$$c.toml\` (or bash .ci/run, which runs both configurations) first" >&2; exit 2; }; done
 	$(PY) docs/datasheet.py --run "$(RUN)" --build $(DATASHEET_BUILD)

@@ -92,7 +92,8 @@
 *     the core's current (1.25 uA into mca's drain) and slows the start. The loop bench starts from the
 *     operating point (benches/loop/loop.py); cold start belongs to the model, which takes these times.
 *     At ss/-40 C the cp_slice ib pin settles at 0.32 V there, below this sink's 0.45 V compliance at ss.
-*   Not rerun on this version: the compliance sweep (run_bias.py compliance), ff cold start.
+*   Not rerun on this version, and no reason was recorded: the compliance sweep (run_bias.py compliance), ff
+*   cold start.
 *
 .subckt bias vdd vss en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3
 xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

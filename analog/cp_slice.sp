@@ -85,7 +85,8 @@
 *   `python3 benches/pump/run_pump.py pfd --corner C` (with analog/pfd.sp): charge per cycle
 *     versus phase offset, see the pfd header; with this follower (tt): static offset +23.6 / +9.6 /
 *     +8.1 ps at out 0.6 / 0.9 / 1.2 V (the first follower: +21.6 / +9.2 / +6.6 ps), gain
-*     0.0107 fC/ps, dump node at lock 3.1 mV below out on average (the first: 2.4 mV); ss, ff not rerun.
+*     0.0107 fC/ps, dump node at lock 3.1 mV below out on average (the first: 2.4 mV); ss, ff not rerun with
+*     this follower, and no reason was recorded.
 .subckt cp_slice vdd vss ib up upb dn dnb out
 * ---- PMOS reference: self-cascoded diode at ib (the bias sinks the slice current out of ib)
 XMP0A p0m ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -12,7 +12,10 @@
 *
 * Function (the cell of "A family of low-power truly modular programmable
 * dividers in standard 0.35-um CMOS technology", JSSC 2000, recast as two
-* edge-triggered flops; q = fout, m = modout, values after each fin rise):
+* edge-triggered flops; "A Fractional-N PLL With Space-Time Averaging for
+* Quantization Noise Reduction", IEEE JSSC 2020, Section V (Circuit
+* implementation), builds its only divider from five such divide-2/3
+* modules; q = fout, m = modout, values after each fin rise):
 *   q' = NOR(q, m AND p)        m' = modin AND q
 * m rises one fin cycle after q rises when modin is high, and stays high for
 * exactly one fin cycle; in that cycle p = 1 holds q low for one extra fin

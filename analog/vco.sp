@@ -103,8 +103,9 @@
 *   restorer NMOS (3.0 um, vco_ring) lowered the frequency at a code by about 10 %, and Kvco with it (933 MHz
 *   at tt/27 C was band 5 at 285 MHz/V; now band 7, per lock_range.py at 27 C, whose Kvco it does not print;
 *   bands 6..8 read 201..238 MHz/V at tt/-40 and 125 C).
-*   Not run: the band-step settling and vco_v2i DC benches (run_band_step.py, run_v2i_dc.py) on these blocks;
-*   gain codes other than 2; mismatch.
+*   Not run, and no reason was recorded: the band-step settling and vco_v2i DC benches (run_band_step.py,
+*   run_v2i_dc.py) on these blocks; gain codes other than 2 in this bench (benches/model/measure.py measures
+*   codes 0..3 at the gain band for the model); mismatch.
 .subckt vco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb
 xv2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring vco_v2i
 xring vdd vss vring ck ckb vco_ring

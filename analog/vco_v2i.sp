@@ -108,7 +108,8 @@
 *       8 -> 5 24.5 ns (tt); 162.7 ns and 83.8 ns (ss). This design settles in 14.5..17.0 ns at tt and
 *       ss, but its transient is now a short period (the VCO runs fast for a few ns, by up to 25 %
 *       against the final period at ss 8 -> 5) where the first cut's was a long one.
-*   Not run: gain-code (kvco) steps, the band-step bench at ff or at the temperature extremes.
+*   Not run, and no reason was recorded: gain-code (kvco) steps, the band-step bench at ff or at the
+*   temperature extremes.
 .subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring
 * Vctrl path
 xmnv dv vctrl sv vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58

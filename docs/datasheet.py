@@ -3,7 +3,7 @@
 
     python3 docs/datasheet.py --run "TEXT" [--build build] [--out docs/datasheet.md]     (make datasheet)
 
-Reads, and fails (exit 1) when any of them is missing or has no rows:
+Reads, and fails (exit 1, naming the sign-off run that writes it) when any of them is missing or has no rows:
   build/signoff/ustapll/spec/table.md and values.csv, build/signoff/ustapll/report.json   (signoff run signoff/ustapll.toml)
   build/signoff/phase_sel/spec/table.md and values.csv, build/signoff/phase_sel/report.json (signoff run signoff/phase_sel.toml)
   signoff/ustapll.limits.toml (the corners), signoff/pending (what is open)
@@ -107,9 +107,13 @@ def main(argv=None):
         parts = {}
         for cfg in ("ustapll", "phase_sel"):
             d = b / "signoff" / cfg
-            rows = table_rows(need(d / "spec/table.md"), d / "spec/table.md")
-            vals = values(need(d / "spec/values.csv"), d / "spec/values.csv")
-            rep = json.loads(need(d / "report.json"))
+            try:
+                rows = table_rows(need(d / "spec/table.md"), d / "spec/table.md")
+                vals = values(need(d / "spec/values.csv"), d / "spec/values.csv")
+                rep = json.loads(need(d / "report.json"))
+            except DatasheetError as e:
+                raise DatasheetError("%s: run `signoff run signoff/%s.toml` (or bash .ci/run, which runs both "
+                                     "configurations) first" % (e, cfg)) from None
             lim = tomllib.loads(need(ROOT / "signoff" / ("%s.limits.toml" % cfg)))
             parts[cfg] = (attach_names(rows, vals, lim), vals, rep, lim)
         pending = need(ROOT / "signoff/pending")

@@ -5,7 +5,8 @@
 // Assembly (the blocks page): ref_in goes to four pfd_rnm slices; vco_rnm makes ck/ckb from vctrl with
 // the band and gain codes and the bias's V2I reference; ck clocks mmd_rnm (ratio 4..15) and
 // phase_sel_rnm, which makes lead and the four channels (sel picks lead or lag per channel); channel
-// i's PFD drives pump slice i (a quarter of the current); the four slice currents sum into cp, where
+// i's PFD drives pump slice i (a quarter of the current; the PFD reads cp's voltage for its measured
+// charge table, the slice for its current); the four slice currents sum into cp, where
 // lpf_rnm and the preset switches (vctrl_preset_rnm) act; bias_rnm gives the slices' reference from
 // cptrim and turns everything off with en = 0. The logic takes clk_ref = ref_in and clk_div = lead.
 // clk_buf (an inverter chain to the PHY) carries no loop function and is not modelled; ck is the
@@ -81,10 +82,10 @@ module pll_rnm #(
 
   phase_sel_rnm u_sel (.ck, .ckb, .div, .sel, .lead, .ch);
 
-  pfd_rnm u_pfd0 (.ref_in, .fb(ch[0]), .up(up[0]), .upb(upb[0]), .dn(dn[0]), .dnb(dnb[0]));
-  pfd_rnm u_pfd1 (.ref_in, .fb(ch[1]), .up(up[1]), .upb(upb[1]), .dn(dn[1]), .dnb(dnb[1]));
-  pfd_rnm u_pfd2 (.ref_in, .fb(ch[2]), .up(up[2]), .upb(upb[2]), .dn(dn[2]), .dnb(dnb[2]));
-  pfd_rnm u_pfd3 (.ref_in, .fb(ch[3]), .up(up[3]), .upb(upb[3]), .dn(dn[3]), .dnb(dnb[3]));
+  pfd_rnm u_pfd0 (.ref_in, .fb(ch[0]), .v_cp_v, .up(up[0]), .upb(upb[0]), .dn(dn[0]), .dnb(dnb[0]));
+  pfd_rnm u_pfd1 (.ref_in, .fb(ch[1]), .v_cp_v, .up(up[1]), .upb(upb[1]), .dn(dn[1]), .dnb(dnb[1]));
+  pfd_rnm u_pfd2 (.ref_in, .fb(ch[2]), .v_cp_v, .up(up[2]), .upb(upb[2]), .dn(dn[2]), .dnb(dnb[2]));
+  pfd_rnm u_pfd3 (.ref_in, .fb(ch[3]), .v_cp_v, .up(up[3]), .upb(upb[3]), .dn(dn[3]), .dnb(dnb[3]));
 
   cp_slice_rnm #(.MismatchUpRel(SliceUpRel0), .MismatchDnRel(SliceDnRel0)) u_cp0 (
       .ib_a(ib_cp0_a), .up(up[0]), .upb(upb[0]), .dn(dn[0]), .dnb(dnb[0]), .v_out_v(v_cp_v), .i_out_a(i_cp0_a));

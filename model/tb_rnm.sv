@@ -16,7 +16,10 @@
 //         t_ref0_s, t_rst_s (before the first falling reference edge), cycles. The oscillator runs from
 //         the reset edge at f(vctrl0_v) with its phase set so that the divider's first period ends with
 //         the first channel edge start_error_s after the first reference edge; ratio 9 and sel 0 come
-//         from the logic's reset until its first update.
+//         from the logic's reset until its first update. With ref_step_cycle = L (>= 1) and ref_step_s = S,
+//         the reference rising edges k >= L come S earlier (t_ref0_s + k T - S): a reference phase step
+//         that makes the error (channel minus reference) S larger; plusargs vco_start_df_hz and
+//         vco_start_tau_s give the oscillator's start transient (model/vco_rnm.sv).
 //   cold  from reset with the product's calibration: the filter discharged (0 V), plusargs k, frac, mod
 //         (register values of K, f and MOD), quarter (1: step 1/4, 0: step 1; default 1), t_rst_s
 //         (default 25 ns), t_ref0_s (default 5 ns), cycles. From the fourth reference cycle after the
@@ -79,6 +82,9 @@ module tb_rnm #(
   real   tone_f[$], tone_a[$];
   int    tone_n[$];
   int    tone_start;
+  // reference phase step (step scenario)
+  int    ref_step_k;
+  real   ref_step_s;
 
   localparam real TEn = 2e-12;      // the reset edge: the logic's reset codes (en = 1) from here
 
@@ -115,6 +121,11 @@ module tb_rnm #(
     fd_ev = $fopen(events_file, "w");
     if (fd_ev == 0) $fatal(1, "tb_rnm: cannot write %s", events_file);
     tone_start = -1;
+    ref_step_k = plus_int("ref_step_cycle", -1);
+    ref_step_s = plus_real("ref_step_s", 0.0);
+    if (plus_given("ref_step_cycle") && !(ref_step_k >= 1 && ref_step_k < cycles && ref_step_s > -0.5 * t_ref_s
+                                          && ref_step_s < 0.5 * t_ref_s))
+      $fatal(1, "tb_rnm: ref_step_cycle must lie in 1..cycles-1 and ref_step_s within half a reference period");
     #(1e-6);
     if (scenario == "step") begin
       vctrl0 = need_real("vctrl0_v");
@@ -132,7 +143,7 @@ module tb_rnm #(
       t_ck = t_ch0 - u_pll.u_sel.ch_delay_s;
       // the oscillator runs from the reset edge: rising edges at t_ck - j / f0 after TEn
       u_pll.u_vco.set_edge_at(t_ck - TEn, f0);
-      k0 = int'($floor((t_ck - TEn) * f0)) + 1;   // rising edges up to and including t_ck
+      k0 = int'($floor((t_ck - TEn) * f0 + u_pll.u_vco.start_phase(t_ck - TEn))) + 1;   // rising edges up to and including t_ck, the start transient's phase in
       m0 = k0 - 2;                                // div rises there, lead one edge later
       if (m0 < 1) $fatal(1, "tb_rnm: the first channel edge (%.3f ns) is too early for the divider to reach it", t_ch0 * 1e9);
       u_pll.u_mmd.set_first_rise(m0, 9);
@@ -202,6 +213,7 @@ module tb_rnm #(
           seg_left--;
         end
       end
+      if (scenario == "step" && ref_step_k >= 1 && k_ref >= ref_step_k) phi -= ref_step_s;
       t_next = t_ref0_s + k_ref * t_ref_s + phi;
       #((t_next - `RNM_NOW_S) * 1e9);
       ref_clk = 1'b1;

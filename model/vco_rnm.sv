@@ -11,8 +11,13 @@
 // as the change it makes at the gain band, added to the band's curve. With a parameter file that holds
 // no VCO curves (the loop's subset), the plusargs vco_f0_hz, vco_v0_v and vco_kvco_hz_per_v give the
 // straight line f(v) = f0 + kvco (v - v0) at the bench's band.
+// Start transient (the loop bench's step scenario only; plusargs vco_start_df_hz and vco_start_tau_s,
+// default 0): the transistor ring leaves its `.ic` state running fast, and the frequency carries
+//     f_start(t) = vco_start_df_hz * exp(-t / vco_start_tau_s)      (t from time 0, the deck's start)
+// on top of f(v), with the two figures fitted to the ring's first periods in the loop bench's pre-run
+// (benches/loop/startpoint.start_transient).
 // Phase (cycles): phase += f(vctrl) dt, integrated over steps of at most StepS with the control
-// voltage and the codes read at each step; an edge is placed where the phase crosses 0.5 (ck falls)
+// voltage and the codes read at each step (the start transient at the middle of the step); an edge is placed where the phase crosses 0.5 (ck falls)
 // or 1 (ck rises) at the present frequency, so edge times carry no step error. A stopped ring (bias
 // off) starts at the instant its bias comes on.
 // Assertions: vctrl within the measured curves' range (outside it the curve's end value is used); the
@@ -37,6 +42,7 @@ module vco_rnm #(
   real fk[4][];                // gain-code curves at the gain band
   int  kvco_code, gain_band;
   real f0_hz, v0_v, kvco_hz_per_v;
+  real start_df_hz, start_tau_s;   // start transient (0: none)
 
   real phase_cyc;              // phase within the cycle, 0..1 (ck rises at 1)
   real t_phase_s;              // time of phase_cyc
@@ -59,9 +65,21 @@ module vco_rnm #(
     return real'(n_cyc) + phase_cyc + f_now_hz * (t_s - t_phase_s);
   endfunction
 
-  // Initial phase (the bench's, at time 0): a rising edge of ck falls at t_edge_s.
+  // The start transient's frequency at t_s (Hz), and the phase it adds from time 0 to t_s (cycles).
+  function automatic real start_freq(real t_s);
+    if (start_df_hz == 0.0 || start_tau_s <= 0.0 || t_s < 0.0) return 0.0;
+    return start_df_hz * $exp(-t_s / start_tau_s);
+  endfunction
+
+  function automatic real start_phase(real t_s);
+    if (start_df_hz == 0.0 || start_tau_s <= 0.0 || t_s <= 0.0) return 0.0;
+    return start_df_hz * start_tau_s * (1.0 - $exp(-t_s / start_tau_s));
+  endfunction
+
+  // Initial phase (the bench's, at time 0): a rising edge of ck falls at t_edge_s, the ring running at
+  // f_hz from time 0 with the start transient on top.
   function automatic void set_edge_at(real t_edge_s, real f_hz);
-    real p = -t_edge_s * f_hz;
+    real p = -(t_edge_s * f_hz + start_phase(t_edge_s));
     phase_cyc = p - $floor(p);
     if (phase_cyc >= 1.0) phase_cyc = 0.0;
   endfunction
@@ -75,7 +93,7 @@ module vco_rnm #(
       if (bad(vctrl_v >= vmin && vctrl_v <= vmax)) fail("vco",
             $sformatf("vctrl %.4f V outside the measured curves (%.3f..%.3f V)", vctrl_v, vmin, vmax));
     end
-    f = freq_hz(vctrl_v, int'(band), int'(kvco)) * ib_v2i_rel;
+    f = freq_hz(vctrl_v, int'(band), int'(kvco)) * ib_v2i_rel + start_freq(`RNM_NOW_S + 0.5 * StepS);
     if (bad(f > 0.0)) fail("vco", $sformatf("frequency %.4g Hz is not positive", f));
     return (f > 0.0) ? f : 0.0;
   endfunction
@@ -98,6 +116,10 @@ module vco_rnm #(
       kvco_hz_per_v = plus_real("vco_kvco_hz_per_v", 0.0);
       if (!(f0_hz > 0.0 && kvco_hz_per_v > 0.0)) $fatal(1, "vco_rnm: vco_f0_hz and vco_kvco_hz_per_v must be positive");
     end
+    start_df_hz = plus_real("vco_start_df_hz", 0.0);
+    start_tau_s = plus_real("vco_start_tau_s", 0.0);
+    if (start_df_hz != 0.0 && !(start_tau_s > 0.0 && start_tau_s < 100e-9))
+      $fatal(1, "vco_rnm: vco_start_tau_s must lie between 0 and 100 ns with a start transient");
     phase_cyc = 0.0;
     t_phase_s = 0.0;
     f_now_hz = 0.0;

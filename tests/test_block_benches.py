@@ -4,8 +4,8 @@ Each measurement gets a known answer tight enough to catch a factor of 2, a swap
 every function that picks a worst (max, min) gets unequal values in both orders; and missing or garbled input
 (an empty text, a non-numeric value, a truncated table or waveform, too few edges) must raise.
 
-The files in tests/cases/blocks/ are ngspice-45's own output of the bench decks at tt (corner header
-/tmp/ustapll_headers/tt.spice), copied as written except where "trimmed": there the operating-point listings and
+The files in tests/cases/blocks/ are ngspice-45's own output of the bench decks at tt (a corner header of the kit's
+combined models at tt, written outside the project when they were made), copied as written except where "trimmed": there the operating-point listings and
 the progress lines ("Reference value") are taken out. vco_kvco_tt_b5.out (trimmed): run_vco.py's fine sweep on
 band 5; vco_biasdc_tt_c8.out: run_vco.py --bias, cptrim 8; bias_compliance_tt.log, bias_cold_tt.log (trimmed):
 run_bias.py; pump_slice_dc_tt.log, pump_preset_hold_tt.log, pump_lpf_ac_tt.log, pump_pfd_tt_p0.log (trimmed):

@@ -66,5 +66,13 @@ def test_missing_run_files_fail(tmp_path, capsys):
     shutil.copy(CASES / "table.md", tmp_path / "signoff/ustapll/spec/table.md")
     rc = ds.main(["--run", "test", "--build", str(tmp_path), "--out", str(tmp_path / "d.md")])
     assert rc == 1
-    assert "missing" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert "missing" in err and "run `signoff run signoff/ustapll.toml`" in err   # names the run to make
+    assert not (tmp_path / "d.md").exists()
+    # the whole IP's run complete, phase_sel's missing: the message names phase_sel's run
+    shutil.copy(CASES / "values.csv", tmp_path / "signoff/ustapll/spec/values.csv")
+    (tmp_path / "signoff/ustapll/report.json").write_text(json.dumps({"figures": {}}))
+    assert ds.main(["--run", "test", "--build", str(tmp_path), "--out", str(tmp_path / "d.md")]) == 1
+    err = capsys.readouterr().err
+    assert "phase_sel" in err and "run `signoff run signoff/phase_sel.toml`" in err
     assert not (tmp_path / "d.md").exists()

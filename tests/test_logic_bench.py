@@ -1,6 +1,6 @@
 """Tests of the logic bench's Python (benches/logic/run.py, benches/logic/make_params.py).
 
-Run: cd /work/main && PYTHONPATH=python build/venv/bin/python -m pytest -q tests/test_logic_bench.py
+Run from the repository's root: PYTHONPATH=python build/venv/bin/python -m pytest -q tests/test_logic_bench.py
 Inputs: tests/cases/logic/ (a case log, a garbled parameter file) and the committed benches/logic/model_params_tt.txt.
 """
 from __future__ import annotations

@@ -293,65 +293,52 @@ def test_pump_current_is_four_slices_at_the_mean_in_both_orders():
             sp.pump_current(up, dn)
 
 
-def test_effective_start_moves_the_channels_earlier_by_two_periods_at_ratio_9():
-    # two division periods at 9 instead of 9.3: the channels come 2 x 0.3 VCO cycles (at 930 MHz) earlier
-    early = 2 * 0.3 / 930e6
-    assert early == pytest.approx(645.16 * PS, abs=0.01 * PS)
-    assert sp.effective_start(1.25 * NS) == pytest.approx(1.25 * NS - early, abs=1e-16)
-    assert sp.effective_start(-1.25 * NS) == pytest.approx(-1.25 * NS - early, abs=1e-16)
+# ---------------------------------------------------------------- lead-in and post-step counts, linear loop
+
+KVCO, ICP = 213e6, 50e-6      # a Kvco and a total pump current near the trimmed loop at tt
 
 
-# ---------------------------------------------------------------- run_cycles through the linear loop
-
-KVCO, ICP = 265e6, 40e-6      # a Kvco and a total pump current at which the 30 fF load moves the count by one
-
-
-def linear_count(kvco, icp, start, hold, load):
-    t = np.linspace(0.0, sp.CYCLES_MAX * sp.T_REF, sp.CYCLES_MAX * 100 + 1)
-    e, ferr = ps.phase_error(t, ps.LPF, load, icp, kvco, sp.RATIO, sp.F_REF, sp.effective_start(start), 0.0)
-    t_end = ps.first_lock(t, e, ferr, sp.F_TARGET, sp.T_REF, cycles=hold)
-    return t_end, math.ceil(sp.SETTLE_MARGIN * t_end / sp.T_REF)
-
-
-def test_run_cycles_is_the_linear_loops_lock_with_the_filters_load():
-    t_load, n_load = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
-    t_bare, n_bare = linear_count(KVCO, ICP, 1.25 * NS, 40, 0.0)
-    assert (n_load, n_bare) == (63, 64)                           # the load is seen in the count
-    assert t_load == pytest.approx(62.97 * sp.T_REF, abs=0.02 * sp.T_REF)
-    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n_load
-    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40, load=0.0) == n_bare
-
-
-def test_run_cycles_passes_the_load_the_filter_and_the_effective_start(monkeypatch):
-    seen = {}
-    real = ps.phase_error
-
-    def spy(t, lpf, cl, icp, kvco, n, f_ref, e0, df):
-        seen.update(lpf=lpf, cl=cl, icp=icp, kvco=kvco, n=n, f_ref=f_ref, e0=e0, df=df)
-        return real(t, lpf, cl, icp, kvco, n, f_ref, e0, df)
-
-    monkeypatch.setattr(ps, "phase_error", spy)
-    sp.run_cycles(KVCO, ICP, 1.25 * NS, 40)
-    assert seen["cl"] == 30e-15 and seen["lpf"] == ps.LPF
-    assert seen["e0"] == pytest.approx(1.25 * NS - 2 * 0.3 / 930e6, abs=1e-16)
-    assert (seen["icp"], seen["kvco"], seen["n"], seen["f_ref"], seen["df"]) == (ICP, KVCO, 9.3, 100e6, 0.0)
-
-
-def test_run_cycles_counts_the_hold_once():
-    # the first 40-cycle window ends later than the first 20-cycle one, by at most 20 cycles: the hold is the last
-    # part of the window, and the count is that window's end times the margin (71), not the end plus a hold
-    t20, _ = linear_count(KVCO, ICP, 1.25 * NS, 20, 30e-15)
-    t40, n40 = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
-    assert 0 < t40 - t20 <= 20 * sp.T_REF
-    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n40 < math.ceil(sp.SETTLE_MARGIN * t40 / sp.T_REF + 40)
-
-
-def test_run_cycles_bounds():
-    assert sp.run_cycles(400e6, 60e-6, 1.25 * NS, 40) == sp.CYCLES_MIN == 60    # a fast loop: the least count
-    assert sp.run_cycles(20e6, 2e-6, 1.25 * NS, 40) == sp.CYCLES_MAX == 110     # no lock in 110 cycles: the most
-    for kvco, icp, hold in ((0.0, ICP, 40), (KVCO, -ICP, 40), (KVCO, ICP, 1)):
+def test_linear_step_starts_at_the_step_and_crosses_zero():
+    e, ferr = sp.linear_step(KVCO, ICP, cycles=100)
+    assert e.size == ferr.size == 101
+    assert e[0] == pytest.approx(sp.STEP, rel=1e-12)
+    assert e.min() < -0.1 * sp.STEP                     # the zero's tail: more than 10 % past zero
+    e2, _ = sp.linear_step(KVCO, ICP, cycles=100, step=-sp.STEP)
+    assert np.allclose(e2, -e, atol=1e-18)               # linear in the step, sign kept
+    for bad in ((0.0, ICP), (KVCO, -ICP)):
         with pytest.raises(sp.StartError):
-            sp.run_cycles(kvco, icp, 1.25 * NS, hold)
+            sp.linear_step(*bad)
+
+
+def test_lead_cycles_is_the_first_cycle_within_the_fraction():
+    e = sp.linear_step(KVCO, ICP)[0] / sp.STEP
+    first = int(np.nonzero(np.abs(e) <= sp.LEAD_FRACTION)[0][0])
+    assert e[first - 1] > sp.LEAD_FRACTION >= abs(e[first])
+    assert sp.lead_cycles(KVCO, ICP) == min(sp.LEAD_MAX, max(sp.LEAD_MIN, first)) == 20
+    # a loop twice as fast reaches the fraction earlier: the least count; ten times slower: the most
+    assert sp.lead_cycles(2 * KVCO, 2 * ICP) == sp.LEAD_MIN
+    assert sp.lead_cycles(KVCO / 10, ICP / 10) == sp.LEAD_MAX
+
+
+def test_post_cycles_is_the_later_of_settling_and_the_linear_lock():
+    n = sp.post_cycles(KVCO, ICP, 40)
+    e, ferr = sp.linear_step(KVCO, ICP, cycles=sp.POST_MAX + 40)
+
+    def drift(p):
+        w = e[p - 40:p]
+        return abs(w[20:].mean() - w[:20].mean())
+
+    # every run at least n long meets the criterion with a third of the drift limit to spare; one cycle shorter does not
+    assert all(drift(p) <= sp.DRIFT_SHARE * sp.LOCK_DRIFT and abs(e[p - 40:p].mean()) <= sp.LOCK_WINDOW
+               for p in range(n, sp.POST_MAX + 41))
+    assert drift(n - 1) > sp.DRIFT_SHARE * sp.LOCK_DRIFT
+    out = np.nonzero(np.abs(e) > sp.SETTLE_BAND * sp.STEP)[0]
+    assert n > int(out[-1]) + 1 + sp.SETTLE_MARGIN_CYCLES        # here the hold's drift sets the count
+    assert n == 121
+    assert sp.post_cycles(KVCO / 10, ICP / 10, 40) == sp.POST_MAX
+    assert sp.POST_MIN <= sp.post_cycles(4 * KVCO, ICP, 40) < n    # a faster loop: fewer cycles
+    with pytest.raises(sp.StartError):
+        sp.post_cycles(KVCO, ICP, 1)
 
 
 # ---------------------------------------------------------------- the start runs' measurements
@@ -431,12 +418,128 @@ def test_vctrl_at_ignores_the_flat_curve_below_the_window():
         sp.vctrl_at(v, g, 930e6)
 
 
-def test_loop_kvco_from_the_two_start_runs():
-    k = sp.loop_kvco(0.78, 926.3e6, 0.80, 930.3e6, 193e6)
-    assert k == pytest.approx(4.0e6 / 0.02, rel=1e-9)
-    assert sp.loop_kvco(0.80, 930.3e6, 0.78, 926.3e6, 193e6) == pytest.approx(k, rel=1e-12)   # either order
-    assert sp.loop_kvco(0.78, 926.3e6, 0.781, 926.6e6, 193e6) == 193e6                       # within 2 mV
+def test_loop_kvco_from_a_known_line_and_its_slope_sign():
+    # a VCO at 930 MHz + 200 MHz/V (v - 0.8) with vctrl swinging 20 mV: the line is read back
+    t = np.linspace(0, 400e-9, 400001)
+    for k_true in (200e6, 300e6):
+        v = 0.8 + 0.02 * np.sin(2 * np.pi * t / 200e-9)
+        ph = np.cumsum(930e6 + k_true * (v - 0.8)) * (t[1] - t[0])
+        t_out = np.interp(np.arange(1, int(ph[-1])), ph, t)
+        t_ref = 5e-9 + np.arange(39) * sp.T_REF
+        k, f0, vm = sp.loop_kvco(t_out, t_ref, t, v)
+        assert k == pytest.approx(k_true, rel=0.01)
+        assert f0 == pytest.approx(930e6 + k_true * (vm - 0.8), rel=2e-5)
+    with pytest.raises(sp.StartError):                   # vctrl flat: no gain to read
+        sp.loop_kvco(t_out, t_ref, t, np.full_like(t, 0.8))
+    with pytest.raises(sp.StartError):                   # too few cycles
+        sp.loop_kvco(t_out, t_ref[:12], t, v)
+    ph = np.cumsum(930e6 - 200e6 * (v - 0.8)) * (t[1] - t[0])     # a falling gain fails
     with pytest.raises(sp.StartError):
-        sp.loop_kvco(0.78, 930.3e6, 0.80, 926.3e6, 193e6)                                    # falls
+        sp.loop_kvco(np.interp(np.arange(1, int(ph[-1])), ph, t), t_ref, t, v)
+
+
+def test_start_transient_reads_back_a_known_exponential():
+    t = np.linspace(0, 40e-9, 400001)
+    for df, tau in ((50e6, 4e-9), (20e6, 2e-9)):
+        ph = 930e6 * t + df * tau * (1 - np.exp(-t / tau))
+        t_out = np.interp(np.arange(1, int(ph[-1])), ph, t)
+        got_df, got_tau = sp.start_transient(t_out, 930e6)
+        assert got_df == pytest.approx(df, rel=0.05) and got_tau == pytest.approx(tau, rel=0.05)
+    t_out = np.arange(1, 37) / 930e6                              # no transient: none modelled
+    assert sp.start_transient(t_out, 930e6) == (0.0, 0.0)
     with pytest.raises(sp.StartError):
-        sp.loop_kvco(0.78, 926.3e6, 0.80, 936.3e6, 193e6)                                    # 2.6 x the scan
+        sp.start_transient(t_out[:5], 930e6)
+
+
+def test_edge_and_channel_positions_in_vco_cycles():
+    t_out = np.arange(100) * 1e-9
+    assert sp.edge_positions([2.5e-9, 10e-9], t_out) == pytest.approx([2.5, 10.0])
+    with pytest.raises(sp.StartError):
+        sp.edge_positions([200e-9], t_out)
+    # four channels, two on the lead edge and two one VCO cycle later: the mean is half a cycle after the lead
+    lead = np.array([10.2, 19.2, 28.2]) * 1e-9
+    ch = [lead, lead, lead + 1e-9, lead + 1e-9]
+    assert sp.channel_positions(ch, t_out, 3) == pytest.approx([10.7, 19.7, 28.7])
+    with pytest.raises(sp.StartError):
+        sp.channel_positions(ch, t_out, 4)                        # fewer edges than asked
+
+
+def test_placement_of_the_reset_periods_and_the_pattern():
+    # two periods at 9, then 9.25 / 9.25 / 9.5 / 9.25 / 9.25 (mean 9.3): the steady mean against the grid
+    p = np.cumsum([10.0, 9, 9, 9.25, 9.25, 9.5, 9.25, 9.25])
+    k = np.arange(p.size)
+    want = ((p - p[0]) / 930e6 - k * sp.T_REF)[2:].mean()
+    assert sp.placement(p) == pytest.approx(want, rel=1e-12)
+    assert sp.placement(p) < -2 * 0.3 / 930e6 + 100e-12         # about two reset periods early
+    with pytest.raises(sp.StartError):
+        sp.placement(p[:3])                                       # fewer than two steady edges
+    with pytest.raises(sp.StartError):
+        sp.placement(np.cumsum([10.0, 9, 9, 19, 9]))              # a 19-cycle period: a missed edge
+
+
+def test_vctrl_estimate_on_a_parabola_in_both_orders_of_curvature():
+    v = (0.75, 0.9, 1.05)
+    for a in (-1e8, 1e8):
+        f = [930e6 + 200e6 * (x - 0.85) + a * (x - 0.85) ** 2 for x in v]
+        vc, k = sp.vctrl_estimate(v, f)
+        assert vc == pytest.approx(0.85, abs=1e-9) and k == pytest.approx(200e6, rel=1e-6)
+    with pytest.raises(sp.StartError):
+        sp.vctrl_estimate(v, [850e6, 860e6, 870e6])               # 930 MHz only beyond the control window
+    with pytest.raises(sp.StartError):
+        sp.vctrl_estimate(v, [930e6, 920e6, 940e6])               # does not rise
+
+
+def test_trim_code_steps_up_with_a_smaller_gain():
+    # x = 1458 N f_ref / (1024 df): with df = 30 MHz over the taps, x = 44.1: clamped to 15
+    assert sp.trim_code(900e6, 930e6, 9.3, 100e6) == 15
+    df = 1458.0 * 9.3 * 100e6 / (1024.0 * 20.0)                   # x = 20: 8.5 + c < 20 while c <= 11
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6) == 12
+    assert sp.trim_code(900e6, 900e6 + 2 * df, 9.3, 100e6) == 2   # twice the gain: x = 10, c = 2
+    with pytest.raises(sp.StartError):
+        sp.trim_code(930e6, 900e6, 9.3, 100e6)
+
+
+def test_band_scan_brackets_the_target_in_either_direction():
+    for slope in (60e6, 80e6):
+        freq = {b: 400e6 + slope * b for b in range(16)}
+        asked = []
+
+        def meas(bands, tag):
+            asked.append(tuple(bands))
+            return {b: freq[b] for b in bands}
+
+        got = sp.band_scan(meas, 930e6)
+        band = sp.pick_band(got, 930e6)
+        assert band == min(range(16), key=lambda b: abs(freq[b] - 930e6))
+        assert asked[0] == sp.COARSE_BANDS and len(got) < 16
+    with pytest.raises(sp.StartError):
+        sp.band_scan(lambda bands, tag: {}, 930e6)                # no frequency returned
+
+
+def test_reference_edges_with_a_step():
+    t = sp.reference_edges(5e-9, 10, step_cycle=4, step=1.25e-9)
+    assert t.size == 11 and t[3] == pytest.approx(5e-9 + 3 * sp.T_REF)
+    assert t[4] == pytest.approx(5e-9 + 4 * sp.T_REF - 1.25e-9) and t[10] == pytest.approx(5e-9 + 10 * sp.T_REF - 1.25e-9)
+    for bad in ((0, 1e-9), (11, 1e-9), (4, 3e-9)):
+        with pytest.raises(sp.StartError):
+            sp.reference_edges(5e-9, 10, *bad)
+
+
+def test_post_from_model_counts_the_drift_and_the_settling():
+    lead = 20
+    e, _ = sp.linear_step(KVCO, ICP, cycles=sp.POST_MAX + 60)
+    seq = np.concatenate([np.full(lead, 7e-12), e + 7e-12])
+    n = sp.post_from_model(seq, lead, 40)
+    # the same rule as post_cycles on the same response (the linear loop): the same count
+    assert n == sp.post_cycles(KVCO, ICP, 40)
+    # a response with half the tail meets the drift sooner
+    half_tail = np.where(e < 0, 0.5 * e, e)
+    assert sp.post_from_model(np.concatenate([np.full(lead, 7e-12), half_tail + 7e-12]), lead, 40) < n
+    with pytest.raises(sp.StartError):
+        sp.post_from_model(seq[:lead + 100], lead, 40)          # too short to size the run
+    with pytest.raises(sp.StartError):
+        sp.post_from_model(np.zeros(lead + sp.POST_MAX + 60), lead, 40)   # no step in it
+    bad = seq.copy()
+    bad[30] = np.nan
+    with pytest.raises(sp.StartError):
+        sp.post_from_model(bad, lead, 40)

@@ -415,3 +415,45 @@ def test_mismatch_pct_both_orders():
 def test_mismatch_pct_fails_on_a_zero_or_garbled_reference(model, transistors):
     with pytest.raises(MeasError):
         lm.mismatch_pct(model, transistors)
+
+
+# ---------------------------------------------------------------- step_response against a given final value
+
+def test_step_response_with_a_given_final_value():
+    # a step of 1 ns settling linearly to a static error of +20 ps over 30 cycles, then a 15 % tail the other way
+    e0, fin = 1 * NS, 20 * PS
+    k = np.arange(120)
+    e = fin + (e0 - fin) * np.clip(1 - k / 30, 0, None) - 0.15 * (e0 - fin) * np.clip((k - 30) / 10, 0, 1) * \
+        np.clip(1 - (k - 40) / 60, 0, 1)
+    settle, over = lm.step_response(e, e0, final=fin)
+    m = np.convolve(e, np.ones(10) / 10, mode="valid")
+    assert over == pytest.approx(100 * (fin - m.min()) / (e0 - fin), rel=1e-9)   # the tail, against the settled value
+    assert 13 < over < 15                                        # the 10-cycle mean of a 15 % tail
+    assert 60 < settle < 100                                     # it leaves the 10 % band and comes back late
+    # the mean of the last 20 cycles would be the settled value here; a final value 50 ps off moves both figures
+    s2, o2 = lm.step_response(e, e0, final=fin - 50 * PS)
+    assert o2 < over and s2 != settle
+    with pytest.raises(lm.MeasError):
+        lm.step_response(e, e0, final=float("nan"))
+    with pytest.raises(lm.MeasError):
+        lm.step_response(e, e0, final=0.9 * NS)                  # not a settled state after the step
+
+
+def test_measure_cycles_with_a_reference_step():
+    t_ref = 5 * NS + np.arange(31) * 10 * NS
+    t_ref[12:] -= 1.25 * NS
+    ch = [t_ref + 0.1 * NS] * 4
+    cyc = lm.measure_cycles(t_ref, ch, 100e6, step_edge=t_ref[12], step=1.25 * NS)
+    assert cyc.n == 30 and np.allclose(cyc.e, 0.1 * NS)
+    with pytest.raises(lm.MeasError):                            # the step not declared: a glitch
+        lm.measure_cycles(t_ref, ch, 100e6)
+    with pytest.raises(lm.MeasError):                            # declared with the other sign
+        lm.measure_cycles(t_ref, ch, 100e6, step_edge=t_ref[12], step=-1.25 * NS)
+    with pytest.raises(lm.MeasError):                            # declared at another edge
+        lm.measure_cycles(t_ref, ch, 100e6, step_edge=t_ref[20], step=1.25 * NS)
+
+
+def test_moving_mean_known_answer_and_bad_input():
+    assert np.allclose(lm.moving_mean(np.arange(12.0), 10), [4.5, 5.5, 6.5])
+    with pytest.raises(lm.MeasError):
+        lm.moving_mean(np.arange(5.0), 10)

@@ -231,3 +231,169 @@ def test_runner_needs_a_matching_header(tmp_path):
 def test_measure_refuses_an_unknown_subset(tmp_path):
     with pytest.raises(m.MeasureError, match="unknown subset"):
         m.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, "tt", subset="fast")
+
+
+# ---- the pump codes of a measurement -------------------------------------------------------------------------
+
+def test_trim_codes():
+    assert m.trim_codes("all") == list(range(16))
+    assert m.trim_codes("all", [3]) == list(range(16))
+    assert m.trim_codes("loop") == [8]
+    assert m.trim_codes("loop", None) == [8]
+    assert m.trim_codes("loop", [11, 8, 11]) == [8, 11]          # 8 always, each code once, rising
+    assert m.trim_codes("loop", (c for c in (0, 15))) == [0, 8, 15]
+    assert m.trim_codes("loop", [np.int64(5)]) == [5, 8]
+
+
+@pytest.mark.parametrize("codes", [[16], [-1], [2.5], [True], "8", 8, [None]])
+def test_trim_codes_refuses_a_bad_code(codes):
+    with pytest.raises(m.MeasureError, match="cptrim code|iterable"):
+        m.trim_codes("loop", codes)
+
+
+def test_measure_refuses_a_bad_code_before_running(tmp_path):
+    with pytest.raises(m.MeasureError, match="cptrim code"):
+        m.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, "tt", subset="loop", codes=[20])
+
+
+# ---- the PFD deck's reference and its sweep ------------------------------------------------------------------
+
+def test_pfd_schedule_known_edges():
+    # channel edges at 2 ns + k 10 ns; offset = channel - reference, so a positive offset puts the reference first
+    edges, seg = m.pfd_schedule([-1e-9, 0.0, 1e-9], 2e-9, 10e-9, settle=1, ncyc=2)
+    assert list(seg) == [-1, 0, 0, 1, 1, 2, 2]
+    assert edges == pytest.approx([3e-9, 13e-9, 23e-9, 32e-9, 42e-9, 51e-9, 61e-9], abs=1e-18)
+    with pytest.raises(m.MeasureError):
+        m.pfd_schedule([4e-9], 2e-9, 10e-9)                       # beyond a third of the period
+    with pytest.raises(m.MeasureError):
+        m.pfd_schedule([], 2e-9, 10e-9)
+
+
+def pwl_points(text):
+    body, td = text.split(") td=")
+    vals = [float(x) for x in body[len("pwl("):].split()]
+    return list(zip(vals[0::2], vals[1::2])), td
+
+
+def test_pfd_reference_known_waveform():
+    pts, td = pwl_points(m.pfd_reference(1.8, [1e-9, 11e-9], 10e-9, edge=100e-12))
+    want = [(0, 1.8), (0.95e-9, 1.8), (1.05e-9, 0), (5.95e-9, 0), (6.05e-9, 1.8), (10.95e-9, 1.8), (11.05e-9, 0),
+            (15.95e-9, 0), (16.05e-9, 1.8)]
+    assert len(pts) == len(want)
+    for (t, v), (tw, vw) in zip(pts, want):
+        assert t == pytest.approx(tw, abs=1e-15) and v == pytest.approx(vw)
+    assert td == "{dref}"
+    # the source falls at each edge (the kit inverter makes the pin rise there)
+    assert pts[1][1] > pts[2][1]
+
+
+def test_pfd_reference_refuses_bad_edges():
+    with pytest.raises(m.MeasureError, match="closer"):
+        m.pfd_reference(1.8, [1e-9, 5e-9], 10e-9)
+    with pytest.raises(m.MeasureError, match="bad edges"):
+        m.pfd_reference(1.8, [0.01e-9, 11e-9], 10e-9)
+    with pytest.raises(m.MeasureError, match="bad edges"):
+        m.pfd_reference(1.8, [], 10e-9)
+
+
+T_P = 10e-9
+
+
+def ramp_wave(t, rises, width, vdd=1.8, edge=20e-12):
+    """High from each rising edge (crossing vdd/2 there) for `width`, linear edges of `edge`."""
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - (r - edge / 2)) / edge, 0, 1)
+        dn = np.clip((t - (r + width - edge / 2)) / edge, 0, 1)
+        v = np.maximum(v, vdd * (up - dn))
+    return v
+
+
+def sweep_case(offsets, i_slice=10e-6, td=200e-12, q_bias=(0.0,), skew=(0.0,)):
+    """Synthetic PFD deck run: channel edges at 2 ns + k T_P (each slice's channel `skew` later), the schedule's
+    reference edges, and into cp per cycle I (td + max(off, 0)) - I (td + max(-off, 0)) + q_bias: the ideal slice
+    plus a known extra charge."""
+    edges, seg = m.pfd_schedule(offsets, 2e-9, T_P)
+    t = np.arange(0, 2e-9 + seg.size * T_P, 1e-12)
+    ch0 = 2e-9 + np.arange(seg.size) * T_P
+    v_ref = ramp_wave(t, edges, 3e-9)
+    v_chs, i_outs = [], []
+    for j, (qb, sk) in enumerate(zip(q_bias, skew)):
+        ch = ch0 + sk
+        v_chs.append(ramp_wave(t, ch, 3e-9))
+        i = np.zeros_like(t)
+        for r, c in zip(edges, ch):
+            off = c - r
+            t_both = max(r, c)
+            i[(t >= r) & (t < t_both + td)] += i_slice            # UP from the reference edge to the reset
+            i[(t >= c) & (t < t_both + td)] -= i_slice            # DN from the channel edge to the reset
+            i[(t >= t_both + 1e-9) & (t < t_both + 1e-9 + 100e-12)] += qb / 100e-12
+        i_outs.append(i)
+    return t, v_ref, v_chs, i_outs, seg
+
+
+def test_pfd_sweep_known_charges():
+    offs = [-1.5e-9, -0.5e-9, 0.0, 0.5e-9, 1.5e-9]
+    t, v_ref, v_chs, i_outs, seg = sweep_case(offs, q_bias=(0.0, 0.3e-15), skew=(0.0, 0.5e-12))
+    tabs = m.pfd_sweep(t, v_ref, v_chs, i_outs, 1.8, T_P, seg, offs)
+    assert len(tabs) == 2
+    pins0, q0 = tabs[0]
+    assert pins0 == pytest.approx(offs, abs=0.05e-12)
+    # 10 uA x offset: +15 fC when the channel is 1.5 ns late (UP wins), -5 fC when it is 0.5 ns early
+    assert q0 == pytest.approx([-15e-15, -5e-15, 0.0, 5e-15, 15e-15], abs=0.02e-15)
+    pins1, q1 = tabs[1]
+    assert pins1 == pytest.approx([o + 0.5e-12 for o in offs], abs=0.05e-12)   # each slice on its own pins
+    assert q1 == pytest.approx([q + 0.3e-15 + 10e-6 * 0.5e-12 for q in q0], abs=0.02e-15)
+
+
+def test_pfd_sweep_fails_on_a_missing_edge_or_a_stray_offset():
+    offs = [-0.5e-9, 0.0, 0.5e-9]
+    t, v_ref, v_chs, i_outs, seg = sweep_case(offs)
+    with pytest.raises(m.MeasureError, match="reference edges"):
+        m.pfd_sweep(t, np.where(t > 40e-9, 0.0, v_ref), v_chs, i_outs, 1.8, T_P, seg, offs)
+    with pytest.raises(m.MeasureError, match="channel 0"):
+        m.pfd_sweep(t, v_ref, [np.where(t > 40e-9, 0.0, v_chs[0])], i_outs, 1.8, T_P, seg, offs)
+    with pytest.raises(m.MeasureError, match="requested"):
+        m.pfd_sweep(t, v_ref, v_chs, i_outs, 1.8, T_P, seg, [o + 10e-12 for o in offs])
+    with pytest.raises(m.MeasureError, match="periods"):
+        m.pfd_sweep(t, v_ref, v_chs, i_outs, 1.8, 0.99 * T_P, seg, offs)
+    with pytest.raises(m.MeasureError, match="one current"):
+        m.pfd_sweep(t, v_ref, v_chs, [], 1.8, T_P, seg, offs)
+
+
+def test_pfd_sweep_fails_when_the_charge_is_not_settled():
+    offs = [-0.5e-9, 0.0, 0.5e-9]
+    t, v_ref, v_chs, i_outs, seg = sweep_case(offs)
+    i = i_outs[0].copy()
+    k = int(np.flatnonzero(seg == 2)[1])                         # the second counted cycle at +0.5 ns
+    t_k = 2e-9 + k * T_P
+    i[(t >= t_k + 2e-9) & (t < t_k + 2.1e-9)] += 1e-15 / 100e-12  # 1 fC more in that cycle only
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.pfd_sweep(t, v_ref, v_chs, [i], 1.8, T_P, seg, offs)
+
+
+# ---- the linear loop's PFD slope (benches/model/model.py) ----------------------------------------------------
+
+def test_pfd_slope_takes_both_ends_of_its_span():
+    import model as bench
+    # 10 fC/ns through -0.2 fC near zero, 12 fC/ns out to +-0.5 ns (the +-0.5 ns points measured 0.4 ps outside their
+    # request), the +-1.5 ns points off the line (they must not count). Least squares over the five points within
+    # +-0.5 ns: sum(x q) / sum(x^2) = 2 (0.5004 ns x 6.0048 fC + 0.1 ns x 1 fC) / (2 (0.5004^2 + 0.1^2) ns^2)
+    off = [-1.5e-9, -0.5004e-9, -0.1e-9, 0.0, 0.1e-9, 0.5004e-9, 1.5e-9]
+    q = [-30e-15, -6.0048e-15 - 0.2e-15, -1e-15 - 0.2e-15, -0.2e-15, 1e-15 - 0.2e-15, 6.0048e-15 - 0.2e-15, 30e-15]
+    want = (0.5004e-9 * 6.0048e-15 + 0.1e-9 * 1e-15) / (0.5004e-9 ** 2 + 0.1e-9 ** 2)      # 11.92 fC/ns
+    p = {"pfd_noff": len(off)}
+    p.update({f"pfd_offset_s_{i}": o for i, o in enumerate(off)})
+    p.update({f"pfd_charge_c_{i}": x for i, x in enumerate(q)})
+    assert bench.pfd_slope(p) == pytest.approx(want, rel=1e-9)
+    assert want == pytest.approx(11.92e-6, rel=1e-3)
+    # sign: a charge that falls with the offset gives a negative slope
+    p.update({f"pfd_charge_c_{i}": -x for i, x in enumerate(q)})
+    assert bench.pfd_slope(p) == pytest.approx(-want, rel=1e-9)
+
+
+@pytest.mark.parametrize("jobs", [0, 9, 2.0, "4"])
+def test_measure_jobs_must_be_a_count(tmp_path, jobs):
+    # checked before any deck runs: no header or netlist is read
+    with pytest.raises(m.MeasureError):
+        m.measure(tmp_path / "none.spice", tmp_path / "none.sp", tmp_path, 1.8, "tt", jobs=jobs)

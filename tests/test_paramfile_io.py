@@ -99,3 +99,78 @@ def test_write_refuses_what_read_would_refuse(tmp_path):
     v["lpf_r1_ohm"] = float("nan")
     with pytest.raises(pf.ParamFileError, match="not a finite number"):
         pf.write(tmp_path / "x.txt", v)
+
+
+# ---- the PFD tables at three pump voltages, and the loop's extra pump codes -------------------------------------
+
+def test_round_trip_cp_tables_and_an_extra_code(tmp_path):
+    v = pf.read(CASES / "good_loop_cp.txt", subset="loop")
+    assert v["pfd_ncp"] == 3 and isinstance(v["pfd_ncp"], int)
+    assert pf.pump_codes(v, "loop") == [8, 11]
+    assert pf.pfd_stems(v) == [("pfd_offset_s_v0_", "pfd_charge_c_v0_"), ("pfd_offset_s_", "pfd_charge_c_"),
+                               ("pfd_offset_s_v2_", "pfd_charge_c_v2_")]        # the middle table unsuffixed
+    assert v["pfd_charge_c_v2_4"] == pytest.approx(1.52e-14, rel=1e-12)
+    out = pf.write(tmp_path / "p.txt", v, subset="loop")
+    assert pf.read(out, subset="loop") == v
+    keys = [ln.split(" = ")[0] for ln in out.read_text().splitlines() if not ln.startswith("#")]
+    assert keys.index("pump_i_dn_a_c8_2") < keys.index("pump_i_up_a_c11_0")
+    assert keys.index("pfd_cp_v_2") < keys.index("pfd_offset_s_v0_0") < keys.index("pfd_offset_s_0") \
+        < keys.index("pfd_offset_s_v2_0")
+
+
+def test_the_one_table_form_still_reads():
+    # a file written before the tables at three voltages: one table, no pfd_ncp (the logic bench's committed file)
+    v = pf.read(CASES / "good_loop.txt", subset="loop")
+    assert "pfd_ncp" not in v and pf.pfd_stems(v) == [("pfd_offset_s_", "pfd_charge_c_")]
+    assert pf.pump_codes(v, "loop") == [8]
+
+
+def edited(tmp_path, drop=(), change=None, add=None):
+    lines = []
+    for ln in (CASES / "good_loop_cp.txt").read_text().splitlines():
+        key = ln.split("=")[0].strip()
+        if key in drop:
+            continue
+        if change and key in change:
+            ln = f"{key} = {change[key]}"
+        lines.append(ln)
+    lines += [f"{k} = {x}" for k, x in (add or {}).items()]
+    path = tmp_path / "edited.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    ({"drop": ["pfd_charge_c_v2_3"]}, "missing key.*pfd_charge_c_v2_3"),
+    ({"drop": ["pfd_cp_v_0"]}, "missing key.*pfd_cp_v_0"),
+    ({"drop": ["pump_i_dn_a_c11_2"]}, "missing key.*pump_i_dn_a_c11_2"),
+    ({"change": {"pfd_cp_v_1": "0.5"}}, "pfd_cp_v_.* not rising at point 1"),
+    ({"change": {"pfd_cp_v_2": "1.1"}}, "pfd_cp_v_.* does not cover"),
+    ({"change": {"pfd_offset_s_v0_3": "-6e-10"}}, "pfd_offset_s_v0_.* not rising at point 3"),
+    ({"change": {"pfd_ncp": "2.5"}}, "pfd_ncp .* not a whole number"),
+    ({"change": {"pfd_charge_c_v0_1": "-5.1f"}}, "pfd_charge_c_v0_1 = '-5.1f' is not a number"),
+    ({"add": {"pfd_charge_c_v3_0": "1e-15"}}, "unknown key.*pfd_charge_c_v3_0"),
+    ({"add": {"pump_i_up_a_c16_0": "1e-5"}}, "unknown key.*pump_i_up_a_c16_0"),
+    ({"change": {"pump_i_up_a_c11_1": "-1.2e-5"}}, "pump_i_up_a_c11_1 .* must be positive"),
+])
+def test_bad_cp_tables_fail(tmp_path, edit, message):
+    with pytest.raises(pf.ParamFileError, match=message):
+        pf.read(edited(tmp_path, **edit), subset="loop")
+
+
+def test_one_table_form_refuses_a_stray_cp_table(tmp_path):
+    path = tmp_path / "stray.txt"
+    path.write_text((CASES / "good_loop.txt").read_text() + "pfd_cp_v_0 = 0.6\n")
+    with pytest.raises(pf.ParamFileError, match="unknown key.*pfd_cp_v_0"):
+        pf.read(path, subset="loop")
+
+
+def test_write_refuses_a_single_cp_table(tmp_path):
+    v = pf.read(CASES / "good_loop_cp.txt", subset="loop")
+    for k in [k for k in v if "_v0_" in k or "_v2_" in k or k.startswith("pfd_cp_v_")]:
+        del v[k]
+    v["pfd_ncp"] = 1
+    v["pfd_cp_v_0"] = 0.9
+    with pytest.raises(pf.ParamFileError, match="at least 2 PFD tables"):
+        pf.write(tmp_path / "x.txt", v, subset="loop")
+    assert not (tmp_path / "x.txt").exists()

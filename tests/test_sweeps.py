@@ -194,3 +194,11 @@ def test_record_garbled_results_fail(tmp_path):
     good = tmp_path / "good.json"
     good.write_text(json.dumps(_results()))
     assert record.main([str(good), "--out", str(out)]) == 0 and "tt 1.80 V 27 C" in out.read_text()
+
+
+def test_record_paths_relative_to_the_root_only():
+    root = str(record.ROOT)
+    text = f"cd {root} && python3 {root}/benches/sweeps/run.py --out {root}x/other /opt/pdk/sky130A {root}"
+    got = record.rel(text)
+    assert got == f"cd . && python3 benches/sweeps/run.py --out {root}x/other /opt/pdk/sky130A ."
+    assert record.rel("no path here") == "no path here"

@@ -12,8 +12,9 @@ writes phase-noise.png (the phase noise by source) in $SIGNOFF_DIR.
 Steps (transistors, schematic, at the corner; one ngspice run at a time, one thread):
 1. The loop's parameters as the model's measurement takes them (benches/model/measure.py's functions): the pump
    slices' currents and the preset ladder's taps (pump_dc.sp), the filter (lpf_ac.sp), the PFD and pump slice's
-   charge against offset (pfd_tran.sp). The VCO (benches/vco/curves.py): every band at the middle tap (where band
-   search holds vctrl), the band that band search picks (the nearest 930 MHz there), its curve over 0.6..1.2 V and
+   charge against offset with the loop's own edges and loads, its table at cp 0.9 V (pfd_tran.sp). The VCO
+   (benches/vco/curves.py): the bands at the middle tap (where band search holds vctrl), as many as bracket 930 MHz
+   (startpoint.band_scan), the band that band search picks (the nearest 930 MHz there), its curve over 0.6..1.2 V and
    at the outer taps; the lock's control voltage and Kvco there (benches/loop/startpoint.vctrl_at); the pump trim
    by the sequencer's rule (rtl/ustapll_seq.sv, TRIM, with the counts as the taps' frequencies give them), and the
    pump currents at that code. Kpd = 4 f_ref dQ/doff (the slope over +-0.5 ns, benches/model/model.py's
@@ -260,21 +261,6 @@ def block_of(device: str) -> str:
 # 1. the loop's parameters
 # ---------------------------------------------------------------------------------------------------------------
 
-def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float) -> int:
-    """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
-    taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
-    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < 729 (sy_hi + sy_lo), i.e. while 8.5 + c <
-    1458 (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15 (the counts' quantization is left out)."""
-    df = f_hi_tap - f_lo_tap
-    if not df > 0:
-        raise BenchError(f"the VCO does not rise between the gain taps ({f_lo_tap:g} -> {f_hi_tap:g} Hz)")
-    x = 1458.0 * n_alpha * f_ref / (1024.0 * df)
-    c = 0
-    while c < 15 and 8.5 + c < x:
-        c += 1
-    return c
-
-
 def pump_at(values: dict, code: int, v: float) -> tuple[float, float]:
     """One slice's UP and DN current at `code`, linear in the output voltage between the measured points."""
     vs = [values[f"pump_vout_v_{j}"] for j in range(values["pump_nv"])]
@@ -283,37 +269,15 @@ def pump_at(values: dict, code: int, v: float) -> tuple[float, float]:
     return float(np.interp(v, vs, up)), float(np.interp(v, vs, dn))
 
 
-COARSE_BANDS = (3, 8, 13)
-
-
 def band_scan(header: Path, netlist: Path, folder: Path, vdd: float, v_mid: float) -> dict:
-    """The bands' frequencies at the middle tap, as many as it takes to bracket 930 MHz: COARSE_BANDS first, a
-    quadratic through them for the nearest band, then that band's neighbours until a measured band at or below the
-    target sits next to a measured band above it (or the target lies beyond band 0 or band 15)."""
-    got: dict = {}
-
+    """The bands' frequencies at the middle tap, as many as it takes to bracket 930 MHz (startpoint.band_scan, the
+    loop bench's rule: COARSE_BANDS first, then the nearest band's neighbours)."""
     def measure_bands(bands, tag):
-        todo = [b for b in sorted(set(bands)) if b not in got and 0 <= b <= 15]
-        if todo:
-            res = curves.vco_points(header, netlist, folder, vdd, [(b, KVCO_CODE, v_mid) for b in todo], tag,
-                                    cptrim=measure.CPTRIM_LOOP)
-            got.update({b: res[(b, KVCO_CODE, v_mid)]["f_hz"] for b in todo})
+        res = curves.vco_points(header, netlist, folder, vdd, [(b, KVCO_CODE, v_mid) for b in bands], tag,
+                                cptrim=measure.CPTRIM_LOOP)
+        return {b: res[(b, KVCO_CODE, v_mid)]["f_hz"] for b in bands}
 
-    measure_bands(COARSE_BANDS, "bands")
-    b = np.array(sorted(got), dtype=float)
-    fit = np.polyfit(b, [got[int(x)] for x in b], 2)
-    grid = np.arange(16)
-    guess = int(grid[np.argmin(np.abs(np.polyval(fit, grid) - F_TARGET))])
-    for attempt in range(4):
-        measure_bands([guess - 1, guess, guess + 1], f"bands_near{attempt}")
-        below = [x for x in got if got[x] <= F_TARGET]
-        above = [x for x in got if got[x] > F_TARGET]
-        lo = max(below) if below else None
-        hi = min(above) if above else None
-        if (lo is None and 0 in got) or (hi is None and 15 in got) or (lo is not None and hi == lo + 1):
-            return got
-        guess = hi - 1 if lo is None else (lo + 1 if hi is None else (lo + hi) // 2)
-    raise BenchError(f"the band scan did not bracket {F_TARGET / 1e6:.0f} MHz: {got}")
+    return startpoint.band_scan(measure_bands, F_TARGET)
 
 
 def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Path, vdd: float) -> dict:
@@ -328,7 +292,7 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
                               "curve", cptrim=measure.CPTRIM_LOOP)
     fc = {v: curve[(band, KVCO_CODE, v)]["f_hz"] for v in pts}
     vlock, kvco = startpoint.vctrl_at(BAND_POINTS, [fc[v] for v in BAND_POINTS], F_TARGET)
-    code = trim_code(fc[round(taps[0], 6)], fc[round(taps[2], 6)], N_ALPHA, F_REF)
+    code = startpoint.trim_code(fc[round(taps[0], 6)], fc[round(taps[2], 6)], N_ALPHA, F_REF)
     values = dict(p8)
     if code != measure.CPTRIM_LOOP:
         values.update(measure.measure_pump_preset(run, [code]))

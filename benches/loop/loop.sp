@@ -1,9 +1,10 @@
 * ustapll loop deck: the whole loop as transistors (pll_core) with the logic co-simulated (d_cosim, Verilator),
-* at N + alpha = 9.3, step 1/4, from preset codes and voltages with a reference phase error.
+* at N + alpha = 9.3, step 1/4, from preset codes and voltages, with the reference source that the bench writes
+* (aligned to the channels, then stepped).
 *
 * The bench (benches/loop/loop.py) copies this deck into its run folder and writes start.inc beside it: the
 * corner's models and cells, the start's .ic, the reference source and the .tran line. Nothing else changes
-* between corners or between the bench's two runs of this deck (the start run, with the reference held, and the
+* between corners or between the bench's two runs of this deck (the pre-run, with vctrl held, and the
 * main run).
 *
 * ---------------------------------------------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-"""The loop bench's start: the band, the control voltage, the initial state, the reference, the cycle count.
+"""The loop bench's start: the codes, the control voltage, the initial state, the reference, the cycle counts.
 
 Each function is the bench's own rule, tested in tests/test_loop_start.py; benches/loop/loop.py calls them in order.
 """
@@ -20,31 +20,50 @@ F_TARGET = float(round(F_REF * RATIO))       # 930 MHz exactly (9.3 has no exact
 T_REF = 1 / F_REF
 MAX_STEP = 1 / (F_TARGET * 50)               # 50 steps a VCO cycle
 KVCO = 2                                     # the logic's reset gain code (rtl/ustapll_regs.sv)
-CPTRIM = 8                                   # the logic's reset pump trim (rtl/ustapll_regs.sv)
+CPTRIM = 8                                   # the logic's reset pump trim (rtl/ustapll_regs.sv), band search's
 RESET_RATIO = 9                              # the divider ratio that the logic gives before its first update
 RESET_PERIODS = 2                            # division periods at RESET_RATIO after the first channel edge
-# The start runs hold vctrl by a source (start.inc) and run the loop for RUN_CYCLES reference cycles with the
-# reference's first rising edge at RUN_REF (its source edge). The VCO is measured over cycles RUN_WINDOW, once
-# its start has settled (about 3 cycles at ss, 125 C), with the PFDs and the pump at work (their activity slows
-# the VCO by about 0.3 % against a quiet loop, development runs at tt). Run A, at the scan's control voltage,
-# gives the frequency, the ring's rail and the reference path's delay; run B, at the corrected control voltage,
-# gives the first channel edge and the frequency once more, which corrects the main run's control voltage.
-RUN_CYCLES = 6
-RUN_REF = 3.0e-9
-RUN_WINDOW = (3, 6)
+# The pre-run holds vctrl by a source (start.inc) and runs the loop deck for PRE_CYCLES reference cycles with the
+# reference's first rising edge at PRE_REF (its source edge). The VCO is measured over reference edges PRE_WINDOW,
+# once its start has settled, with the PFDs and the pump at work; the channels' first PRE_CYCLES edges give their
+# positions in VCO cycles (channel_positions), from which the main run's reference is placed (placement).
+PRE_CYCLES = 7
+PRE_REF = 3.0e-9
+PRE_WINDOW = (1, 7)
+# The start transient of the ring (start_transient) is fitted to the clk_out edges up to this time of the pre-run.
+TRANSIENT_FIT_END = 30e-9
+# The channel edges from which the divider runs at the modulator's ratios (after the RESET_PERIODS at ratio 9).
+STEADY_FROM = RESET_PERIODS
 # The reference starts high and first falls at EARLIEST_FALL (after the reset release at 1.08 ns, loop.sp), the
-# logic's first falling clk_ref edge, in the start run and in the main run alike; it then stays low for at least
-# MIN_LOW before its first rising edge (the start run has none), and runs at 100 MHz from that edge on.
+# logic's first falling clk_ref edge, in the pre-run and in the main run alike; it then stays low for at least
+# MIN_LOW before its first rising edge, and runs at 100 MHz from that edge on.
 EARLIEST_FALL = 1.5e-9
 MIN_LOW = 1.0e-9
 EARLIEST_REF = EARLIEST_FALL + MIN_LOW
 VCTRL_WINDOW = (0.6, 1.2)
-SETTLE_MARGIN = 1.0
-CYCLES_MIN = 60
-CYCLES_MAX = 110
+# The main run: LEAD reference cycles with the reference aligned, then the reference stepped STEP earlier (the
+# error, channel minus reference, STEP larger), then the post-step cycles (post_cycles).
+STEP = 1.25e-9
+MODULATOR_PERIOD = 5                         # the modulator's pattern at N + alpha = 9.3 repeats every 5 cycles
+LEAD_FRACTION = 0.2                          # the lead-in lasts until the linear loop's step response is within 20 %
+LEAD_MIN = 15                                # at least the 10-cycle baseline window after the reset periods
+LEAD_MAX = 40
+SETTLE_BAND = 0.1                            # the settling band of the comparison (loopmeas.step_response)
+SETTLE_MARGIN_CYCLES = 6                     # cycles run past the linear loop's settling: the 10-cycle average's half and one
+# The lock criterion of the hold (benches/loop/loop.py) and the share of its drift limit that the linear loop must
+# meet for the run's length: the transistors' tail after the step is steeper than the linear loop's (development
+# run at tt: the hold's halves 46.4 ps apart 78 cycles after the step, the linear loop's 28.2 ps).
+LOCK_WINDOW = 150e-12
+LOCK_DRIFT = 30e-12
+LOCK_FREQ_TOL = 1e-3
+DRIFT_SHARE = 2 / 3
+POST_MIN = 60
+POST_MAX = 170
 # The filter's load on vctrl beyond its own 10 fF of wire: pll_core's 10 fF and the V2I's gate (about 20 fF),
 # as the filter's design took it (analog/lpf.sp).
 VCTRL_LOAD_F = 30e-15
+# Band search's coarse bands (band_scan): a quadratic through them guesses the band nearest the target.
+COARSE_BANDS = (3, 8, 13)
 
 
 class StartError(ValueError):
@@ -132,15 +151,15 @@ def state_ic(vdd: float, vctrl: float) -> dict[str, float]:
     return ic
 
 
-def code_ic(vdd: float, band: int) -> dict[str, float]:
+def code_ic(vdd: float, band: int, cptrim: int = CPTRIM) -> dict[str, float]:
     """The logic's outputs at the start codes, on both sides of their kit buffers (loop.sp: the bridges' outputs
-    l_NAME and the core's pins NAME): ratio 9, sel 0, the band, KVCO, CPTRIM, preset 000, en 1. d_cosim gives
+    l_NAME and the core's pins NAME): ratio 9, sel 0, the band, KVCO, the trim code, preset 000, en 1. d_cosim gives
     no output before its first input event (the reset edge at 0.1 ps), so without these the core's codes would
     start at 0 and the bias would see en low at its start."""
-    if not (vdd > 0 and 0 <= band <= 15):
-        raise StartError(f"bad vdd {vdd} or band {band}")
+    if not (vdd > 0 and 0 <= band <= 15 and 0 <= cptrim <= 15):
+        raise StartError(f"bad vdd {vdd}, band {band} or trim code {cptrim}")
     codes = {"ratio": (RESET_RATIO, 4), "sel": (0, 4), "band": (band, 4), "kvco": (KVCO, 2),
-             "cptrim": (CPTRIM, 4), "preset": (0, 3)}
+             "cptrim": (cptrim, 4), "preset": (0, 3)}
     ic = {}
     for name, (value, width) in codes.items():
         for i in range(width):
@@ -183,16 +202,30 @@ def first_reference_edge(t_channel: float, start_error: float, path_delay: float
     return float(t)
 
 
-def reference_pwl(vdd: float, t_ref0: float, cycles: int, edge: float = 100e-12) -> str:
-    """The reference source's pwl: the kit inverter turns it over, so the source starts low (ref high), rises
-    at EARLIEST_FALL and then half a period before each later rising edge of ref at t_ref0 + k T, and falls at
-    each of them, for `cycles` + 1 rising edges of ref."""
+def reference_edges(t_ref0: float, cycles: int, step_cycle: int | None = None, step: float = 0.0) -> np.ndarray:
+    """The rising edges of ref, `cycles` + 1 of them: t_ref0 + k T, and from edge `step_cycle` on `step` earlier
+    (a reference phase step: the error, channel minus reference, `step` larger). Fails on a step outside a
+    quarter of a period or a step edge that is not one of the run's."""
     if cycles < 1 or not t_ref0 >= EARLIEST_REF:
         raise StartError(f"bad reference: {cycles} cycles from {t_ref0}")
+    k = np.arange(cycles + 1, dtype=float)
+    t = t_ref0 + k * T_REF
+    if step_cycle is not None:
+        if not (1 <= step_cycle <= cycles and math.isfinite(step) and abs(step) <= 0.25 * T_REF):
+            raise StartError(f"bad reference step {step!r} at edge {step_cycle} of {cycles}")
+        t[step_cycle:] -= step
+    return t
+
+
+def reference_pwl(vdd: float, t_ref0: float, cycles: int, edge: float = 100e-12, step_cycle: int | None = None,
+                  step: float = 0.0) -> str:
+    """The reference source's pwl: the kit inverter turns it over, so the source starts low (ref high), rises
+    at EARLIEST_FALL and then half a period before each later rising edge of ref (reference_edges), and falls at
+    each of them, for `cycles` + 1 rising edges of ref."""
+    edges = reference_edges(t_ref0, cycles, step_cycle, step)
     half = T_REF / 2
     pts = [(0.0, 0.0)]
-    for k in range(cycles + 1):
-        t = t_ref0 + k * T_REF
+    for k, t in enumerate(edges):
         t_fall = EARLIEST_FALL if k == 0 else t - half
         pts += [(t_fall - edge / 2, 0.0), (t_fall + edge / 2, vdd), (t - edge / 2, vdd), (t + edge / 2, 0.0)]
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
@@ -220,21 +253,6 @@ def window_mean(t, v, t0: float, t1: float) -> float:
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
 
 
-def loop_kvco(v_a: float, f_a: float, v_b: float, f_b: float, kvco_scan: float) -> float:
-    """The VCO's gain in the running loop, from the two start runs (A at v_a, B at v_b); the scan's where the two
-    control voltages lie within 2 mV (the difference would be the measurement's noise). Fails on a gain that
-    differs from the scan's by more than a factor of 1.5 or does not rise."""
-    if not (kvco_scan > 0 and f_a > 0 and f_b > 0):
-        raise StartError(f"bad frequencies {f_a}, {f_b} or Kvco {kvco_scan}")
-    if abs(v_b - v_a) < 2e-3:
-        return float(kvco_scan)
-    k = (f_b - f_a) / (v_b - v_a)
-    if not kvco_scan / 1.5 <= k <= 1.5 * kvco_scan:
-        raise StartError(f"the start runs give a VCO gain of {k / 1e6:.1f} MHz/V against the scan's "
-                         f"{kvco_scan / 1e6:.1f} MHz/V")
-    return float(k)
-
-
 def corrected_vctrl(vctrl: float, f_measured: float, kvco: float, target: float = F_TARGET) -> float:
     """The control voltage moved along the band's local slope so that the frequency measured at `vctrl` becomes
     `target`; fails if the move leaves the control window or is larger than 50 mV (a start run that far off
@@ -255,23 +273,237 @@ def pump_current(i_up: float, i_dn: float) -> float:
     return 4 * 0.5 * (i_up + i_dn)
 
 
-def effective_start(start_error: float) -> float:
-    """The start error once the logic's RESET_PERIODS periods at RESET_RATIO have passed: each brings the
-    channels (RATIO - RESET_RATIO) VCO cycles early."""
-    return start_error - RESET_PERIODS * (RATIO - RESET_RATIO) / F_TARGET
+def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float) -> int:
+    """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
+    taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
+    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < 729 (sy_hi + sy_lo), i.e. while 8.5 + c <
+    1458 (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15 (the counts' quantization is left out)."""
+    df = f_hi_tap - f_lo_tap
+    if not df > 0:
+        raise StartError(f"the VCO does not rise between the gain taps ({f_lo_tap:g} -> {f_hi_tap:g} Hz)")
+    x = 1458.0 * n_alpha * f_ref / (1024.0 * df)
+    c = 0
+    while c < 15 and 8.5 + c < x:
+        c += 1
+    return c
 
 
-def run_cycles(kvco: float, icp: float, start_error: float, hold: int, lpf=phase_step.LPF,
-               load: float = VCTRL_LOAD_F) -> int:
-    """Reference cycles to run: the end of the first `hold`-cycle window that meets the lock criterion in the
-    linear loop (budget/phase_step.py: the filter with its load on vctrl, the pump current, Kvco, the effective
-    start error, no frequency error), times SETTLE_MARGIN, within CYCLES_MIN .. CYCLES_MAX. The hold is counted
-    once: it is the last part of that window."""
-    if not (kvco > 0 and icp > 0 and hold >= 2):
-        raise StartError(f"bad Kvco {kvco}, pump current {icp} or hold {hold}")
-    t = np.linspace(0.0, CYCLES_MAX * T_REF, CYCLES_MAX * 100 + 1)
-    e, ferr = phase_step.phase_error(t, lpf, load, icp, kvco, RATIO, F_REF, effective_start(start_error), 0.0)
-    t_end = phase_step.first_lock(t, e, ferr, F_TARGET, T_REF, cycles=hold)
-    if t_end is None:
-        return CYCLES_MAX
-    return int(min(CYCLES_MAX, max(CYCLES_MIN, math.ceil(SETTLE_MARGIN * t_end / T_REF))))
+def band_scan(measure_bands, target: float = F_TARGET) -> dict:
+    """The bands' frequencies at the middle tap, as many as it takes to bracket `target`, as band search would
+    see them: `measure_bands(bands, tag)` returns {band: Hz} for a list of bands. COARSE_BANDS first, a quadratic
+    through them for the nearest band, then that band's neighbours until a measured band at or below the target
+    sits next to a measured band above it (or the target lies beyond band 0 or band 15). Fails after four rounds."""
+    got: dict = {}
+
+    def more(bands, tag):
+        todo = [b for b in sorted(set(bands)) if b not in got and 0 <= b <= 15]
+        if todo:
+            res = measure_bands(todo, tag)
+            missing = [b for b in todo if b not in res]
+            if missing:
+                raise StartError(f"the band scan returned no frequency for bands {missing}")
+            got.update({b: float(res[b]) for b in todo})
+
+    more(COARSE_BANDS, "bands")
+    b = np.array(sorted(got), dtype=float)
+    fit = np.polyfit(b, [got[int(x)] for x in b], 2)
+    grid = np.arange(16)
+    guess = int(grid[np.argmin(np.abs(np.polyval(fit, grid) - target))])
+    for attempt in range(4):
+        more([guess - 1, guess, guess + 1], f"bands_near{attempt}")
+        below = [x for x in got if got[x] <= target]
+        above = [x for x in got if got[x] > target]
+        lo = max(below) if below else None
+        hi = min(above) if above else None
+        if (lo is None and 0 in got) or (hi is None and 15 in got) or (lo is not None and hi == lo + 1):
+            return got
+        guess = hi - 1 if lo is None else (lo + 1 if hi is None else (lo + hi) // 2)
+    raise StartError(f"the band scan did not bracket {target / 1e6:.0f} MHz: {got}")
+
+
+def vctrl_estimate(v_taps, f_taps, target: float = F_TARGET) -> tuple[float, float]:
+    """(vctrl, Kvco): the control voltage at which the parabola through the band's three tap points (v rising, f)
+    reaches `target`, and its slope there (Hz/V). Fails unless the three points rise, the target lies within the
+    control window on the parabola's rising side, and the slope there is positive."""
+    v = np.asarray(v_taps, dtype=float)
+    f = np.asarray(f_taps, dtype=float)
+    if v.shape != (3,) or f.shape != (3,) or not (np.isfinite(v).all() and np.isfinite(f).all()):
+        raise StartError("the estimate needs three finite (vctrl, f) tap points")
+    if not (np.all(np.diff(v) > 0) and np.all(np.diff(f) > 0)):
+        raise StartError(f"the band's frequency must rise over the taps: {list(zip(v, f))}")
+    a, b, c = np.polyfit(v, f, 2)
+    roots = np.roots([a, b, c - target]) if abs(a) > 0 else np.array([(target - c) / b])
+    good = [float(r.real) for r in np.atleast_1d(roots) if abs(r.imag) < 1e-12
+            and VCTRL_WINDOW[0] <= r.real <= VCTRL_WINDOW[1] and 2 * a * r.real + b > 0]
+    if not good:
+        raise StartError(f"{target / 1e6:.1f} MHz is not reached within the control window on the band's taps "
+                         f"({f[0] / 1e6:.1f} .. {f[-1] / 1e6:.1f} MHz over {v[0]:.3f} .. {v[-1]:.3f} V)")
+    vc = min(good, key=lambda r: abs(r - v[1]))
+    return vc, float(2 * a * vc + b)
+
+
+def edge_positions(t_edges, t_out) -> np.ndarray:
+    """The position of each edge in VCO cycles: the clk_out rising-edge index, interpolated linearly between the
+    clk_out edges around it. Fails on an edge outside the clk_out edges."""
+    t_edges = np.asarray(t_edges, dtype=float)
+    t_out = np.asarray(t_out, dtype=float)
+    if t_out.ndim != 1 or t_out.size < 2 or np.any(np.diff(t_out) <= 0) or not np.isfinite(t_out).all():
+        raise StartError("clk_out's edges must be two or more rising times")
+    if t_edges.size == 0 or not np.isfinite(t_edges).all() or t_edges.min() < t_out[0] or t_edges.max() > t_out[-1]:
+        raise StartError("an edge lies outside clk_out's edges")
+    return np.interp(t_edges, t_out, np.arange(t_out.size, dtype=float))
+
+
+def channel_positions(channels, t_out, count: int) -> np.ndarray:
+    """The mean position (VCO cycles, edge_positions) of the four channels' k-th rising edges, k = 0..count-1.
+    Fails if a channel has fewer edges."""
+    rows = []
+    for c, edges in enumerate(channels):
+        edges = np.asarray(edges, dtype=float)
+        if edges.size < count:
+            raise StartError(f"channel {c} has {edges.size} rising edges in the pre-run, {count} needed")
+        rows.append(edge_positions(edges[:count], t_out))
+    if not rows:
+        raise StartError("no channel given")
+    return np.mean(rows, axis=0)
+
+
+def placement(positions, f_vco: float = F_TARGET, steady_from: int = STEADY_FROM) -> float:
+    """Where the channels sit, on average once the divider's reset periods are past, against a reference grid of
+    period T_REF through the first channel edge, for a VCO at f_vco: the mean over k >= steady_from of
+    (P_k - P_0) / f_vco - k T (s; negative: the channels come early). The main run's reference starts this much
+    (plus the wanted error) from the first channel edge (first_reference_edge). Fails on fewer than two steady
+    edges or a division period outside 4..15 VCO cycles."""
+    p = np.asarray(positions, dtype=float)
+    if p.ndim != 1 or p.size < steady_from + 2 or not np.isfinite(p).all() or not f_vco > 0:
+        raise StartError(f"the placement needs {steady_from + 2} or more channel positions")
+    d = np.diff(p)
+    if np.any(d < 4 - 0.5) or np.any(d > 15 + 0.5):
+        raise StartError(f"a division period of {d.min():.2f} .. {d.max():.2f} VCO cycles is outside 4..15")
+    k = np.arange(p.size, dtype=float)
+    off = (p - p[0]) / f_vco - k * T_REF
+    return float(off[steady_from:].mean())
+
+
+def start_transient(t_out, f_steady: float, t_end: float = TRANSIENT_FIT_END) -> tuple[float, float]:
+    """(df0, tau): the ring's start transient f(t) = f_steady + df0 exp(-t / tau) fitted to clk_out's rising edges
+    up to t_end (the held pre-run), as phase: edge index i = c + f_steady t_i + df0 tau (1 - exp(-t_i / tau)),
+    tau on a grid of 0.2 to 20 ns and (c, df0 tau) by least squares at each; the first edge is left out (the
+    buffer's own start). Returns (0, 0) when the fit takes no more than 1e-3 cycles rms off the line without a
+    transient (no transient to model). Fails on fewer than 6 edges."""
+    t = np.asarray(t_out, dtype=float)
+    t = t[(t <= t_end)][1:]
+    if t.size < 6 or not f_steady > 0 or np.any(np.diff(t) <= 0):
+        raise StartError(f"the start transient needs 6 or more clk_out edges before {t_end * 1e9:.0f} ns")
+    i = np.arange(t.size, dtype=float)
+    y = i - f_steady * t
+    base = float(np.sqrt(np.mean((y - y.mean()) ** 2)))
+    best = None
+    for tau in np.geomspace(0.2e-9, 20e-9, 121):
+        g = 1.0 - np.exp(-t / tau)
+        a = np.column_stack([np.ones_like(t), g])
+        coef, *_ = np.linalg.lstsq(a, y, rcond=None)
+        r = float(np.sqrt(np.mean((a @ coef - y) ** 2)))
+        if best is None or r < best[0]:
+            best = (r, tau, coef[1] / tau)
+    if base - best[0] < 1e-3:
+        return 0.0, 0.0
+    return float(best[2]), float(best[1])
+
+
+def loop_kvco(t_out, t_ref, t, vctrl, from_edge: int = 3) -> tuple[float, float, float]:
+    """(Kvco, f at the mean vctrl, mean vctrl): the VCO's gain in the running loop, the least-squares line through
+    each reference cycle's mean VCO frequency (clk_out's edge positions at the cycle's two reference edges) against
+    the cycle's time-averaged vctrl, from reference edge `from_edge` on (the ring's start transient is over).
+    Fails on fewer than 10 cycles, a vctrl span below 5 mV (no slope to read) or a gain that does not rise."""
+    t_ref = np.asarray(t_ref, dtype=float)[from_edge:]
+    if t_ref.size < 11:
+        raise StartError(f"the gain needs 10 or more reference cycles, not {max(t_ref.size - 1, 0)}")
+    pos = edge_positions(t_ref, t_out)
+    f = np.diff(pos) / np.diff(t_ref)
+    v = np.array([window_mean(t, vctrl, a, b) for a, b in zip(t_ref[:-1], t_ref[1:])])
+    if v.max() - v.min() < 5e-3:
+        raise StartError(f"vctrl spans only {(v.max() - v.min()) * 1e3:.2f} mV over the run: no gain to read")
+    k, f0 = np.polyfit(v - v.mean(), f, 1)
+    if not k > 0:
+        raise StartError(f"the VCO's gain in the running loop is {k / 1e6:.1f} MHz/V")
+    return float(k), float(f0), float(v.mean())
+
+
+def linear_step(kvco: float, icp: float, lpf=phase_step.LPF, load: float = VCTRL_LOAD_F,
+                cycles: int = 300, step: float = STEP) -> tuple[np.ndarray, np.ndarray]:
+    """The linear loop (budget/phase_step.py: the filter with its load on vctrl, the pump current, Kvco) after a
+    reference phase step `step`: its phase error (s) and the VCO's frequency error (Hz), one value a reference
+    cycle, `cycles` + 1 values from the step."""
+    if not (kvco > 0 and icp > 0 and cycles >= 10):
+        raise StartError(f"bad Kvco {kvco}, pump current {icp} or cycles {cycles}")
+    t = np.linspace(0.0, cycles * T_REF, cycles * 20 + 1)
+    e, ferr = phase_step.phase_error(t, lpf, load, icp, kvco, RATIO, F_REF, step, 0.0)
+    return e[::20], ferr[::20]
+
+
+def lead_cycles(kvco: float, icp: float, lpf=phase_step.LPF, load: float = VCTRL_LOAD_F) -> int:
+    """Reference cycles run with the reference aligned before the step: until the linear loop's response to a
+    phase step at the start first lies within LEAD_FRACTION of it (the fast part of the start-up's response is
+    over), within LEAD_MIN .. LEAD_MAX."""
+    e = linear_step(kvco, icp, lpf, load)[0] / STEP
+    inside = np.nonzero(np.abs(e) <= LEAD_FRACTION)[0]
+    if inside.size == 0:
+        return LEAD_MAX
+    return int(min(LEAD_MAX, max(LEAD_MIN, int(inside[0]))))
+
+
+def post_cycles(kvco: float, icp: float, hold: int, lpf=phase_step.LPF, load: float = VCTRL_LOAD_F) -> int:
+    """Reference cycles run from the step: the later of the linear loop's settling (the last cycle outside
+    SETTLE_BAND of the step, plus SETTLE_MARGIN_CYCLES) and the first run length from which every longer run's last
+    `hold` cycles meet the lock criterion in the linear loop with DRIFT_SHARE of its drift limit (the halves'
+    means), within POST_MIN .. POST_MAX. A run length is judged as the bench judges the transistors: over the last
+    `hold` cycles, the mean error, the halves' difference and the mean frequency error."""
+    if hold < 2:
+        raise StartError(f"bad hold {hold}")
+    n = POST_MAX + hold
+    e, ferr = linear_step(kvco, icp, lpf, load, cycles=n)
+    out = np.nonzero(np.abs(e) > SETTLE_BAND * STEP)[0]
+    settle = (int(out[-1]) + 1 if out.size else 0) + SETTLE_MARGIN_CYCLES
+    half = hold // 2
+
+    def fails(p: int) -> bool:
+        w, f = e[p - hold:p], ferr[p - hold:p]
+        return bool(abs(w.mean()) > LOCK_WINDOW or abs(w[hold - half:].mean() - w[:half].mean()) >
+                    DRIFT_SHARE * LOCK_DRIFT or abs(f.mean()) > LOCK_FREQ_TOL * F_TARGET)
+
+    bad = [p for p in range(hold, n + 1) if fails(p)]
+    lock = (max(bad) + 1) if bad else hold
+    return int(min(POST_MAX, max(POST_MIN, settle, lock)))
+
+
+def post_from_model(e, lead: int, hold: int, nfinal: int = 20, navg: int = 10) -> int:
+    """Reference cycles to run from the step, from the model's run of the planned start (the same lead-in and
+    step, hundreds of cycles past it): the later of its settling (the last cycle at which its `navg`-cycle centred
+    mean lies outside SETTLE_BAND of the step from its settled value, the mean of its last `nfinal` cycles, plus
+    SETTLE_MARGIN_CYCLES) and the first run length from which every longer run's last `hold` cycles meet the lock
+    criterion's mean within LOCK_WINDOW and halves within DRIFT_SHARE of LOCK_DRIFT (the transistors' tail was
+    1.1 times the model's at tt, and the criterion is judged on the transistors); within POST_MIN .. POST_MAX.
+    Fails on a run shorter than POST_MAX + hold cycles past the step or a non-finite error."""
+    e = np.asarray(e, dtype=float)
+    if hold < 2 or lead < 1 or e.ndim != 1 or e.size < lead + POST_MAX + hold or not np.isfinite(e).all():
+        raise StartError(f"the model's run of {e.size} cycles cannot size a run of up to {POST_MAX} cycles after "
+                         f"the step at {lead} with a {hold}-cycle hold")
+    r = e[lead:]
+    final = float(e[-nfinal:].mean())
+    step = float(r[0] - final)
+    if abs(step) < 0.5 * STEP:
+        raise StartError(f"the model's step is {step * 1e12:.0f} ps, not the reference's {STEP * 1e12:.0f} ps")
+    m = np.convolve(r[:POST_MAX + navg], np.ones(navg) / navg, mode="valid")
+    out = np.nonzero(np.abs(m - final) > SETTLE_BAND * abs(step))[0]
+    settle = (int(out[-1]) + 1 + navg // 2 if out.size else 0) + SETTLE_MARGIN_CYCLES
+    half = hold // 2
+
+    def fails(p: int) -> bool:
+        w = r[p - hold:p]
+        return bool(abs(w.mean()) > LOCK_WINDOW or
+                    abs(w[hold - half:].mean() - w[:half].mean()) > DRIFT_SHARE * LOCK_DRIFT)
+
+    bad = [p for p in range(hold, POST_MAX + hold + 1) if fails(p)]
+    lock = (max(bad) + 1) if bad else hold
+    return int(min(POST_MAX, max(POST_MIN, settle, lock)))

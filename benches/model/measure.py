@@ -1,20 +1,26 @@
 #!/usr/bin/env python3
 """The model's parameters measured from the blocks as transistors at one corner (writes model_params.txt, the format of python/ustapll/paramfile.py).
 
-measure(header, netlist, folder, vdd, corner, subset) runs the block decks of benches/model/ in `folder` with the
-corner's header and the leaf netlist that signoff gives a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; the
-levels mmd and vco are included from analog/), and writes `folder`/model_params.txt, which
+measure(header, netlist, folder, vdd, corner, subset="all", codes=None) runs the block decks of benches/model/ in
+`folder` with the corner's header and the leaf netlist that signoff gives a command bench ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST; the levels mmd and vco are included from analog/), and writes `folder`/model_params.txt, which
 python/ustapll/paramfile.py checks before it is written and when it is read. Each deck is one ngspice run with its
-sweep in its own .control loop; the deck files say what they hold and why:
+sweep in its own .control section; the deck files say what they hold and why:
 
-  pump_dc.sp     DC: the pump slices' UP and DN currents at every cptrim code (the bias block, codes through kit
-                 buffers) at out = 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
-  pfd_tran.sp    transient: one PFD slice and its pump slice (cptrim 8, out held at 0.9 V), the reference and the
-                 channel from pulse sources through 100 ohm and kit inverters (the reference's also drives the
-                 other three PFD slices); `alterparam` of the channel source's delay per offset, the inverters'
-                 skew measured in a first run and taken off. Here: the charge into out in each reference cycle
-                 (charge_per_cycle), which must agree between cycles (settled_mean), and the UP/DN overlap at
-                 zero offset (overlap), the reset delay.
+  pump_dc.sp     DC: the pump slices' UP and DN currents at the cptrim codes asked for (the bias block, codes through
+                 kit buffers) at out = 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
+  pfd_tran.sp    transient: the PFD and pump slices with the loop's edges and loads: the channels from phase_sel
+                 (extracted) clocked at 930 MHz from kit inverters, the reference from a pwl source (pfd_reference)
+                 through 50 ohm into a kit inv_2 driving the four PFD slices, the logic's kit buffer and the ref wire;
+                 three measured slices (cptrim 8) with their pump outputs held at 0.6 / 0.9 / 1.2 V. One run holds
+                 every offset in turn (pfd_schedule), after a first run that measures the reference path's error at
+                 the pins. Here (pfd_sweep): each cycle's pin offset on each slice's own pins, the charge into out
+                 in each reference cycle (charge_per_cycle), which must agree between the cycles of one offset
+                 (settled_mean), and the UP/DN overlap at zero offset of the 0.9 V slice (overlap), the reset delay.
+                 (Before: one PFD slice and its pump at 0.9 V, the reference and the channel from pulse sources
+                 through 100 ohm and kit inverters, the other three PFD slices idle on the reference, one run per
+                 offset. At tt its charge was 0.13 to 0.19 fC above this deck's at 0.9 V at every offset; see the
+                 figures below.)
   lpf_ac.sp      AC: vctrl's admittance with cp held gives R3 and C3 with vctrl's load (the V2I gate, wire); cp's
                  admittance with vctrl loaded and cp loaded by its wire and the released preset switches gives,
                  once the R3 branch is taken off, R1, C1 and C2 with that load, to which the idle pumps' load on cp
@@ -26,27 +32,42 @@ sweep in its own .control loop; the deck files say what they hold and why:
   VCO curves     benches/vco/curves.py (vco_points): every band at the reset gain code at VCTRL_POINTS, then the
                  other gain codes at the band nearest 930 MHz at 0.9 V (the gain band).
 
-subset = "loop" measures what the loop bench's comparison needs: no VCO curves, the pump at cptrim 8 only.
+subset = "loop" measures what the loop bench's comparison needs: no VCO curves, the pump at cptrim 8 and at each
+code of `codes` (the trim code that calibration picks at the corner; trim_codes). subset "all" takes every code.
 Every figure is from the schematic. Integration trap (the transients at most 10 ps a step, the delays deck 50 steps
-a 930 MHz cycle); one ngspice process at a time, one thread.
+a 930 MHz cycle); one thread an ngspice process, and with jobs > 1 (the model bench: 4) up to that many decks
+side by side, each in a folder of its own (the bands in two decks then).
 
-Time (ngspice, one core, tt, the run below): subset "all" 406 s (pump 21, PFD 69, filter 4, delays 24, VCO bands
-238 and gain codes 50 s); subset "loop" about 115 s (`signoff sim` of a scratch configuration that runs
-`build/venv/bin/python benches/model/measure.py --subset loop` as a command bench, tt).
+What reads what (model/*.sv through rnm_pkg, benches/model/model.py): every key that subset "all" writes is read by
+the model: the VCO curves (all 16 bands and the four gain codes, each at every control voltage) by vco_rnm, the pump
+at every code by bias_rnm and cp_slice_rnm, the PFD tables and the reset delay by pfd_rnm, the filter by lpf_rnm
+(and model.py's linear loop), the taps by vctrl_preset_rnm, the delays by phase_sel_rnm; temp_c is the header's and
+only recorded. The gain codes other than the reset code (the VCO run's 15 gain points and their scout) enter no
+figure of the model bench (the logic changes the gain code only on a register write, which no scenario makes), but
+vco_rnm requires them; nothing was dropped.
+
+Time (ngspice seconds per deck, one core each, tt, on a machine that other runs shared, about 2 of 8 cores busy; the
+same deck took up to 20 % longer from one run to the next): subset "all" 894 s in the run below (pump 38, PFD 281,
+filter 6, delays 59, VCO bands 414 and gain codes 95 s; the bench 18.5 min in all); before the PFD deck took the
+loop's edges, 622 s (pump 30, PFD 97, filter 5, delays 49, VCO bands 377, gain codes 65 s; the bench 13.1 min). The
+two PFD decks one after the other at the same load: 127 s before, 323 s now. subset "loop" was not run as a
+bench since: about 115 s before, and the PFD deck's difference more now.
 
 Figures at tt (schematic; the model_params.txt of `signoff sim signoff/ustapll.toml model --corner tt`, which calls
 measure() with subset "all"): pump at cptrim 0 / 8 / 15, out 0.9 V: UP 5.052 / 10.043 / 14.359 uA, DN 5.064 /
-10.045 / 14.349 uA; PFD reset delay 189.8 ps; charge per cycle -15.35 / -0.170 / +15.34 fC at -1.5 / 0 / +1.5 ns;
-R1 6.388 kohm, C1 157.87 pF, C2 3.378 pF (0.453 pF of it the idle pumps' load), R3 30.31 kohm, C3 1.001 pF; preset
-taps 0.7450 / 0.8943 / 1.0436 V; ck -> lead 174.1 ps, ck -> channel 109.5 ps; band 0 / 15 at 0.9 V 410.8 /
-1427.9 MHz; gain band 7 (956.4 MHz at 0.9 V), 894.8..1000.9 MHz (gain code 0) to 895.0..1148.0 MHz (code 3) over
-0.3..1.5 V. The linear loop of that filter with the product it was sized for: 2.014 MHz, 1.04 dB.
+10.045 / 14.349 uA; PFD reset delay 188.0 ps; charge per cycle at -1.5 / 0 / +1.5 ns -15.52 / -0.502 / +14.85 fC
+(cp 0.6 V), -15.49 / -0.357 / +15.20 fC (0.9 V), -15.14 / -0.224 / +15.14 fC (1.2 V); at 0.9 V the former deck's
+-15.35 / -0.170 / +15.34 fC, 0.13 to 0.20 fC more at every offset (13 to 20 ps of a 10.04 uA slice); R1 6.388 kohm,
+C1 157.87 pF, C2 3.378 pF (0.453 pF of it the idle pumps' load), R3 30.31 kohm, C3 1.001 pF; preset taps 0.7450 /
+0.8943 / 1.0436 V; ck -> lead 178.8 ps, ck -> channel 111.3 ps; band 0 / 15 at 0.9 V 410.8 / 1427.9 MHz; gain band
+7 (956.4 MHz at 0.9 V), 894.8..1000.9 MHz (gain code 0) to 895.0..1148.0 MHz (code 3) over 0.3..1.5 V. The linear
+loop of that filter with the product it was sized for: 2.014 MHz, 1.04 dB.
 
-Command use (a signoff command bench): `build/venv/bin/python benches/model/measure.py [--subset loop]` reads
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, writes model_params.txt there and
-prints its scalar parameters and the linear loop's bandwidth with the filter's design product as `name = number`;
-it exits non-zero when a simulation or a measurement fails. `... measure.py --linear FILE...` measures nothing and
-prints the linear loop's bandwidth and peaking for each parameter file (linear_loop).
+Command use (a signoff command bench): `build/venv/bin/python benches/model/measure.py [--subset loop [--codes C
+...]]` reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, writes
+model_params.txt there and prints its scalar parameters and the linear loop's bandwidth with the filter's design
+product as `name = number`; it exits non-zero when a simulation or a measurement fails. `... measure.py --linear
+FILE...` measures nothing and prints the linear loop's bandwidth and peaking for each parameter file (linear_loop).
 """
 from __future__ import annotations
 
@@ -77,14 +98,28 @@ CPTRIM_LOOP = 8           # the pump code of the loop bench's start and of the P
 VCTRL_POINTS = (0.3, 0.6, 0.9, 1.2, 1.5)
 PUMP_VOUT = (0.6, 0.9, 1.2)
 F_GAIN_BAND = 930e6       # the gain codes are measured at the band nearest this at 0.9 V
-# PFD deck timing (pfd_tran.sp): reference pin edges near 3 ns + k T_REF; charge counted over NCYC cycles from
-# T_Q0 (each cycle from 5 ns after one edge to 5 ns after the next, away from every edge).
-T_REF = 1 / F_REF
-PFD_T_Q0 = 8e-9
+# PFD deck (pfd_tran.sp): the reference and the channels at the period of 9 ck cycles at 930 MHz (phase_sel's channel
+# at divider ratio 9); the first channel edge near PFD_T_CH0 (tt; the deck's first run corrects the corner's delays).
+# One run holds every offset: PFD_SETTLE cycles at the first offset, then PFD_NCYC counted cycles at each offset in
+# turn, each cycle counted from half a period before its channel edge to half a period after (away from every edge
+# that moves the pump: the reference edge lies within 1.5 ns of the channel's, the pulses end 0.3 ns after the later).
+PFD_TCK = 1 / 930e6
+PFD_PERIOD = 9 * PFD_TCK
+PFD_T_CH0 = 2.664e-9
+PFD_REF_PATH = 128e-12    # reference source edge (centre) -> pin rising at vdd/2, tt (50 ohm, inv_2 and its loads)
+PFD_DREF0 = 0.3e-9        # the reference's delay in the deck's first run: room for the correction either way
+PFD_REF_EDGE = 100e-12    # the reference source's edges (the loop's pwl, benches/loop/startpoint.py)
+PFD_SETTLE = 1
 PFD_NCYC = 2
+# The pump outputs' held voltages of the three measured slices (the pump's own axis, PUMP_VOUT).
+PFD_CP_V = PUMP_VOUT
 # Offsets at the PFD pins (channel minus reference): the ends of the parameter file's range, the linear region, and the points
 # near zero where the reset overlap and the switches' charge set the curve.
 PFD_OFFSETS_NS = (-1.5, -0.5, -0.1, -0.03, 0.0, 0.03, 0.1, 0.5, 1.5)
+# The pin offset may stray from the requested one by PFD_PIN_TOL, and move between the counted cycles of one offset by
+# PFD_PIN_MOVE.
+PFD_PIN_TOL = 5e-12
+PFD_PIN_MOVE = 2e-12
 # Cycle-to-cycle agreement the PFD charge must show to count as settled: 0.2 fC or 2 % of the largest.
 PFD_SETTLE_ABS = 0.2e-15
 PFD_SETTLE_REL = 0.02
@@ -218,6 +253,89 @@ def delays_after(clock_rises, rises) -> np.ndarray:
     return np.array(out)
 
 
+def pfd_schedule(offsets, t_ch0: float, period: float, settle: int = PFD_SETTLE,
+                 ncyc: int = PFD_NCYC) -> tuple[np.ndarray, np.ndarray]:
+    """The PFD deck's reference pin edges for channel edges at t_ch0 + k period: `settle` cycles at offsets[0], then
+    `ncyc` cycles at each offset in turn (offset = channel minus reference). Returns (the reference edge times,
+    each cycle's offset index, -1 for a settling cycle). Offsets must be finite and within a third of a period."""
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size < 1 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("pfd_schedule: the offsets must be a non-empty list of numbers")
+    if np.any(np.abs(offsets) >= period / 3) or not period > 0 or settle < 0 or ncyc < 1:
+        raise MeasureError(f"pfd_schedule: offsets {offsets} against a period of {period:g} s, settle {settle}, "
+                           f"{ncyc} cycles")
+    seg = np.concatenate([np.full(settle, -1), np.repeat(np.arange(offsets.size), ncyc)]).astype(int)
+    off = offsets[np.maximum(seg, 0)]
+    return t_ch0 + np.arange(seg.size) * period - off, seg
+
+
+def pfd_reference(vdd: float, edges, period: float, edge: float = PFD_REF_EDGE, delay: str = "{dref}") -> str:
+    """The reference source of the PFD deck (pfd_tran.sp's Vrs, before its kit inverter): a pwl that starts high (the
+    pin low), falls over `edge` centred on each of `edges` (the pin rises) and rises half a period before each later
+    edge and half a period after the last one (the pin falls), as the loop's reference (benches/loop/startpoint.py
+    reference_pwl). `delay` is its td. The edges must rise, the first no earlier than `edge`, each at least half a
+    period and two edges after the one before."""
+    t = np.asarray(edges, float)
+    if t.ndim != 1 or t.size < 1 or not np.all(np.isfinite(t)) or t[0] < edge or not 0 < edge < period / 4:
+        raise MeasureError(f"pfd_reference: bad edges {t} (edge {edge:g} s, period {period:g} s)")
+    if np.any(np.diff(t) < period / 2 + 2 * edge):
+        raise MeasureError("pfd_reference: the edges are closer than half a period")
+    h, e = period / 2, edge / 2
+    pts = [(0.0, vdd)]
+    for k, tk in enumerate(t):
+        if k > 0:
+            pts += [(tk - h - e, 0.0), (tk - h + e, vdd)]
+        pts += [(tk - e, vdd), (tk + e, 0.0)]
+    pts += [(t[-1] + h - e, 0.0), (t[-1] + h + e, vdd)]
+    return "pwl(" + " ".join(f"{x:.6g} {v:.6g}" for x, v in pts) + f") td={delay}"
+
+
+def pfd_sweep(t, v_ref, v_chs, i_outs, vdd: float, period: float, seg, offsets) -> list[tuple[list, list]]:
+    """The PFD deck's run: for each measured slice j (channel v_chs[j], current i_outs[j] into cp), the pin offset
+    (channel minus reference edge, rising at vdd/2) and the charge into cp per cycle (from half a period before the
+    channel edge to half a period after), each the mean over the counted cycles of one offset. `seg` is each
+    cycle's offset index (-1: not counted), `offsets` the requested offsets. Returns [(pin offsets, charges)] per
+    slice. MeasureError when a reference or channel edge is missing or extra, the channels' period is not `period`,
+    a pin offset strays from its request by more than PFD_PIN_TOL or moves between cycles by more than
+    PFD_PIN_MOVE, or the charge is not settled (settled_mean)."""
+    seg = np.asarray(seg, int)
+    offsets = np.asarray(offsets, float)
+    if len(v_chs) != len(i_outs) or not v_chs:
+        raise MeasureError("pfd_sweep: one current is needed for each channel")
+    if seg.ndim != 1 or seg.size < 1 or seg.max() != offsets.size - 1 or sorted(set(seg) - {-1}) != \
+            list(range(offsets.size)):
+        raise MeasureError("pfd_sweep: every offset needs its counted cycles")
+    half, hyst = vdd / 2, 0.1 * vdd
+    r_ref = wave.find_edges(t, v_ref, half, hyst, "rising")
+    if r_ref.size != seg.size:
+        raise MeasureError(f"pfd_sweep: {r_ref.size} reference edges, {seg.size} expected")
+    out = []
+    for j, (v_ch, i_out) in enumerate(zip(v_chs, i_outs)):
+        r_ch = wave.find_edges(t, v_ch, half, hyst, "rising")
+        if r_ch.size != seg.size:
+            raise MeasureError(f"pfd_sweep: {r_ch.size} edges of channel {j}, {seg.size} expected")
+        if np.any(np.abs(np.diff(r_ch) - period) > PFD_PIN_MOVE):
+            raise MeasureError(f"pfd_sweep: channel {j}'s periods {np.round(np.diff(r_ch) * 1e12, 2)} ps are not "
+                               f"{period * 1e12:.2f} ps")
+        pins = r_ch - r_ref
+        pin_tab, q_tab = [], []
+        for s, want in enumerate(offsets):
+            ks = np.flatnonzero(seg == s)
+            d = pins[ks]
+            if d.max() - d.min() > PFD_PIN_MOVE:
+                raise MeasureError(f"pfd_sweep: slice {j}'s pin offset moves between the cycles at "
+                                   f"{want * 1e12:.0f} ps ({d.min() * 1e12:.2f}..{d.max() * 1e12:.2f} ps)")
+            pin = float(d.mean())
+            if abs(pin - want) > PFD_PIN_TOL:
+                raise MeasureError(f"pfd_sweep: slice {j}'s pin offset {pin * 1e12:.2f} ps, {want * 1e12:.2f} ps "
+                                   "requested")
+            qs = [charge_per_cycle(t, i_out, r_ch[k] - period / 2, period, 1)[0] for k in ks]
+            q_tab.append(settled_mean(qs, what=f"pfd charge of slice {j} at offset {want * 1e12:.0f} ps"))
+            pin_tab.append(pin)
+        out.append((pin_tab, q_tab))
+    return out
+
+
 def _weighted_lstsq(a: np.ndarray, y: np.ndarray) -> np.ndarray:
     """Least squares of complex equations a x = y for real x, each equation weighted by 1/|y|."""
     w = 1.0 / np.abs(y)
@@ -315,8 +433,9 @@ class Runner:
                f".include {KIT_CELLS}"] + [f".include {ROOT / 'analog' / n}" for n in LEVELS]
         (self.folder / "measure_include.sp").write_text("\n".join(inc) + "\n")
 
-    def run(self, deck: str, csparams: dict) -> str:
-        """Copy benches/model/`deck` into the folder with its measure_params.sp, run it, return the log."""
+    def run(self, deck: str, csparams: dict, files: dict | None = None) -> str:
+        """Copy benches/model/`deck` into the folder with its measure_params.sp (and `files`, {name: text}, written
+        beside it), run it, return the log."""
         name = Path(deck).stem
         src = BENCH / deck
         if not src.is_file():
@@ -329,6 +448,8 @@ class Runner:
         lines = ["* written by benches/model/measure.py: this run's values for the deck's control section"]
         lines += [f".csparam {k}={v}" for k, v in csparams.items()]
         (work / "measure_params.sp").write_text("\n".join(lines) + "\n")
+        for fname, body in (files or {}).items():
+            (work / fname).write_text(body)
         t0 = time.monotonic()
         proc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True, stdin=subprocess.DEVNULL)
@@ -346,11 +467,39 @@ class Runner:
         return proc.stdout
 
 
+def trim_codes(subset: str, codes=None) -> list[int]:
+    """The cptrim codes at which measure() takes the pump currents, rising: every code 0..15 for subset "all";
+    CPTRIM_LOOP and each of `codes` for subset "loop". `codes` (None, or an iterable of whole numbers 0..15, e.g.
+    the trim code that calibration picks at the corner) adds to the loop's codes and is checked for the "all"
+    subset too, which already holds every code. A code that is not a whole number 0..15 raises MeasureError."""
+    if subset not in paramfile.SUBSETS:
+        raise MeasureError(f"unknown subset {subset!r}")
+    extra = []
+    if codes is not None:
+        if isinstance(codes, (str, bytes)):
+            raise MeasureError(f"codes must be an iterable of cptrim codes, not {codes!r}")
+        try:
+            given = list(codes)
+        except TypeError:
+            raise MeasureError(f"codes must be an iterable of cptrim codes, not {codes!r}") from None
+        for c in given:
+            if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < paramfile.N_CPTRIM:
+                raise MeasureError(f"cptrim code {c!r} is not a whole number 0..{paramfile.N_CPTRIM - 1}")
+            extra.append(int(c))
+    if subset == "all":
+        return list(range(paramfile.N_CPTRIM))
+    return sorted({CPTRIM_LOOP, *extra})
+
+
 def measure_pump_preset(run: Runner, codes) -> dict:
-    if list(codes) != list(range(min(codes), max(codes) + 1)):
-        raise MeasureError(f"pump codes must be a run of consecutive codes, not {codes}")
-    text = run.run("pump_dc.sp", {"vd": run.vdd, "cmin": min(codes), "cmax": max(codes)})
-    table = pump_table(rows(text, "pump_up"), rows(text, "pump_dn"), list(codes), PUMP_VOUT)
+    """The pump currents at each of `codes` (distinct cptrim codes) at PUMP_VOUT and the preset taps' voltages."""
+    codes = [int(c) for c in codes]
+    if not codes or len(set(codes)) != len(codes) or not all(0 <= c < paramfile.N_CPTRIM for c in codes):
+        raise MeasureError(f"pump codes must be distinct codes 0..{paramfile.N_CPTRIM - 1}, not {codes}")
+    params = {"vd": run.vdd, "ncode": len(codes)}
+    params.update({f"code{k}": c for k, c in enumerate(codes)})
+    text = run.run("pump_dc.sp", params)
+    table = pump_table(rows(text, "pump_up"), rows(text, "pump_dn"), codes, PUMP_VOUT)
     out = {"pump_nv": len(PUMP_VOUT)}
     for j, v in enumerate(PUMP_VOUT):
         out[f"pump_vout_v_{j}"] = v
@@ -369,51 +518,48 @@ def measure_pump_preset(run: Runner, codes) -> dict:
 
 
 def measure_pfd(run: Runner) -> dict:
-    """PFD + pump slice: charge into cp per reference cycle at each offset, and the reset delay at zero offset."""
+    """PFD + pump slices with the loop's edges and loads (pfd_tran.sp): the charge into cp per reference cycle at
+    each offset at each of PFD_CP_V, and the reset delay (UP/DN overlap) at zero offset of the slice at the middle
+    voltage. The middle voltage's table keeps the keys pfd_offset_s_<i> / pfd_charge_c_<i>
+    (python/ustapll/paramfile.py)."""
     offs = [o * 1e-9 for o in PFD_OFFSETS_NS]
-    params = {"vd": run.vdd, "noff": len(offs)}
-    params.update({f"off{k}": f"{o:.6g}" for k, o in enumerate(offs)})
-    text = run.run("pfd_tran.sp", params)
-    work = run.folder / "pfd_tran"
+    ncp = len(PFD_CP_V)
+    # the source's edges, for the pins at the requested offsets at tt once the source is delayed by PFD_DREF0
+    edges, seg = pfd_schedule(offs, PFD_T_CH0 - PFD_REF_PATH - PFD_DREF0, PFD_PERIOD)
+    t_cal = PFD_T_CH0 + max(0.0, -offs[0]) + 1e-9
+    t_stop = PFD_T_CH0 + (seg.size - 0.5) * PFD_PERIOD + 0.3e-9
+    params = {"vd": run.vdd, "off0": f"{offs[0]:.6g}", "dref0": f"{PFD_DREF0:.6g}", "tcal": f"{t_cal:.6g}",
+              "tstop": f"{t_stop:.6g}"}
+    params.update({f"cp{j}": v for j, v in enumerate(PFD_CP_V)})
+    ref = "* written by benches/model/measure.py (pfd_reference): the reference source\n" + \
+          f"Vrs rsrc 0 {pfd_reference(run.vdd, edges, PFD_PERIOD)}\n"
+    text = run.run("pfd_tran.sp", params, files={"pfd_ref.sp": ref})
+    cp = rows(text, "cp")
     skew = rows(text, "skew")
-    done = rows(text, "offset")
-    if len(skew) != 1 or len(done) != len(offs):
-        raise MeasureError(f"pfd_tran: {len(skew)} skew and {len(done)} offset lines ({len(offs)} expected)")
+    if len(cp) != 1 or len(cp[0]) != ncp or any(abs(a - b) > 1e-9 for a, b in zip(cp[0], PFD_CP_V)):
+        raise MeasureError(f"pfd_tran: cp lines {cp}, {list(PFD_CP_V)} expected")
+    if len(skew) != 1 or len(skew[0]) != 2 or abs(skew[0][0]) > 0.8 * PFD_DREF0:
+        raise MeasureError(f"pfd_tran: skew lines {skew} (the first run's error must lie within "
+                           f"{0.8 * PFD_DREF0 * 1e12:.0f} ps)")
+    w = wave.read_wrdata(run.folder / "pfd_tran" / "pfd_sweep.txt")
+    t = w.time
+    tables = pfd_sweep(t, w["v(ref)"], [w[f"v(ch{j})"] for j in range(ncp)], [w[f"i(vout{j})"] for j in range(ncp)],
+                       run.vdd, PFD_PERIOD, seg, offs)
+    # the reset delay: UP/DN overlap of the middle slice (channel 1) in the first counted cycle at zero offset
+    k0 = int(np.flatnonzero(seg == offs.index(0.0))[0])
     half, hyst = run.vdd / 2, 0.1 * run.vdd
-    out = {"pfd_noff": len(offs)}
-    pin_offsets, charges, reset = [], [], None
-    for k, want in enumerate(offs):
-        w = wave.read_wrdata(work / f"pfd_{k}.txt")
-        t = w.time
-        r_ref = wave.find_edges(t, w["v(refi)"], half, hyst, "rising")
-        r_ch = wave.find_edges(t, w["v(fbi)"], half, hyst, "rising")
-        # the pin offset of the counted cycles: channel edge minus the nearest reference edge
-        sel = (r_ref > PFD_T_Q0) & (r_ref < PFD_T_Q0 + PFD_NCYC * T_REF)
-        if sel.sum() != PFD_NCYC:
-            raise MeasureError(f"pfd run {k}: {sel.sum()} reference edges in the counted cycles "
-                               f"({PFD_NCYC} expected)")
-        d = [r_ch[np.argmin(np.abs(r_ch - tr))] - tr for tr in r_ref[sel]]
-        if max(d) - min(d) > 2e-12:
-            raise MeasureError(f"pfd run {k}: the pin offset moves between cycles ({min(d):g}..{max(d):g} s)")
-        pin = float(np.mean(d))
-        if abs(pin - want) > 5e-12:
-            raise MeasureError(f"pfd run {k}: pin offset {pin * 1e12:.2f} ps, {want * 1e12:.2f} ps requested")
-        q = charge_per_cycle(t, w["i(vout)"], PFD_T_Q0, T_REF, PFD_NCYC)
-        charges.append(settled_mean(q, what=f"pfd charge at offset {want * 1e12:.0f} ps"))
-        pin_offsets.append(pin)
-        if want == 0.0:
-            t_from = r_ref[sel][0] - 0.5e-9
-            ur, uf = pulse_after(wave.find_edges(t, w["v(up)"], half, hyst, "rising"),
-                                 wave.find_edges(t, w["v(up)"], half, hyst, "falling"), t_from)
-            dr, df = pulse_after(wave.find_edges(t, w["v(dn)"], half, hyst, "rising"),
-                                 wave.find_edges(t, w["v(dn)"], half, hyst, "falling"), t_from)
-            reset = overlap(ur, uf, dr, df)
-    if reset is None:
-        raise MeasureError("pfd: no run at zero offset")
-    for k, (p, q) in enumerate(zip(pin_offsets, charges)):
-        out[f"pfd_offset_s_{k}"] = p
-        out[f"pfd_charge_c_{k}"] = q
-    out["pfd_reset_delay_s"] = reset
+    t_from = wave.find_edges(t, w["v(ref)"], half, hyst, "rising")[k0] - 0.5e-9
+    ur, uf = pulse_after(wave.find_edges(t, w["v(up1)"], half, hyst, "rising"),
+                         wave.find_edges(t, w["v(up1)"], half, hyst, "falling"), t_from)
+    dr, df = pulse_after(wave.find_edges(t, w["v(dn1)"], half, hyst, "rising"),
+                         wave.find_edges(t, w["v(dn1)"], half, hyst, "falling"), t_from)
+    out = {"pfd_noff": len(offs), "pfd_ncp": ncp, "pfd_reset_delay_s": overlap(ur, uf, dr, df)}
+    for j, (v, (off_stem, q_stem)) in enumerate(zip(PFD_CP_V, paramfile.pfd_stems({"pfd_ncp": ncp}))):
+        out[f"pfd_cp_v_{j}"] = v
+        for k, (p, q) in enumerate(zip(*tables[j])):
+            out[f"{off_stem}{k}"] = p
+            out[f"{q_stem}{k}"] = q
+    run.notes["pfd_ref_error_s"] = skew[0][0]
     return out
 
 
@@ -483,20 +629,36 @@ def measure_delays(run: Runner) -> dict:
     return {"lead_delay_s": float(d_lead.mean()), "ch_delay_s": float(d_ch.mean())}
 
 
-def measure_vco(run: Runner) -> dict:
+def measure_vco(run: Runner, jobs: int = 1) -> dict:
     """VCO curves through benches/vco/curves.py: every band at the reset gain code at VCTRL_POINTS, then the
-    other gain codes at the band nearest F_GAIN_BAND at 0.9 V (the reset code's curve there is the band's)."""
+    other gain codes at the band nearest F_GAIN_BAND at 0.9 V (the reset code's curve there is the band's). With
+    jobs >= 2 the bands are measured in two decks side by side (bands 0..7 and 8..15, each in a folder of its own,
+    one ngspice thread each)."""
     sys.path.insert(0, str(ROOT / "benches" / "vco"))
     import curves  # noqa: E402  (benches/vco/curves.py: the VCO at (band, kvco, vctrl) points)
-    folder = run.folder / "vco"
     t0 = time.monotonic()
-    pts = [(b, KVCO_RESET, v) for b in range(paramfile.N_BANDS) for v in VCTRL_POINTS]
-    res = curves.vco_points(run.header, run.netlist, folder, run.vdd, pts, "vco_bands", cptrim=CPTRIM_LOOP)
+    groups = ([range(paramfile.N_BANDS)] if jobs < 2 else
+              [range(0, paramfile.N_BANDS // 2), range(paramfile.N_BANDS // 2, paramfile.N_BANDS)])
+
+    def bands(group, tag):
+        pts = [(b, KVCO_RESET, v) for b in group for v in VCTRL_POINTS]
+        return curves.vco_points(run.header, run.netlist, run.folder / f"vco{tag}", run.vdd, pts, "vco_bands",
+                                 cptrim=CPTRIM_LOOP)
+
+    res: dict = {}
+    if len(groups) == 1:
+        res.update(bands(groups[0], ""))
+    else:
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for part in pool.map(bands, groups, ("_lo", "_hi")):
+                res.update(part)
     run.seconds["vco_bands"] = time.monotonic() - t0
     gb = nearest_band({b: res[(b, KVCO_RESET, 0.9)]["f_hz"] for b in range(paramfile.N_BANDS)}, F_GAIN_BAND)
     t0 = time.monotonic()
     pts2 = [(gb, k, v) for k in range(paramfile.N_KVCO) if k != KVCO_RESET for v in VCTRL_POINTS]
-    res.update(curves.vco_points(run.header, run.netlist, folder, run.vdd, pts2, "vco_gains", cptrim=CPTRIM_LOOP))
+    res.update(curves.vco_points(run.header, run.netlist, run.folder / "vco", run.vdd, pts2, "vco_gains",
+                                 cptrim=CPTRIM_LOOP))
     run.seconds["vco_gains"] = time.monotonic() - t0
     out = {"vco_kvco_code": KVCO_RESET, "vco_nv": len(VCTRL_POINTS), "vco_gain_band": gb}
     for i, v in enumerate(VCTRL_POINTS):
@@ -508,20 +670,31 @@ def measure_vco(run: Runner) -> dict:
     return out
 
 
-def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, subset: str = "all") -> Path:
-    """Measure the model's parameters at the corner and write `folder`/model_params.txt; return its path."""
-    if subset not in paramfile.SUBSETS:
-        raise MeasureError(f"unknown subset {subset!r}")
+def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, subset: str = "all",
+            codes=None, jobs: int = 1) -> Path:
+    """Measure the model's parameters at the corner and write `folder`/model_params.txt; return its path.
+    `codes`: cptrim codes at which the pump is measured beside CPTRIM_LOOP in subset "loop" (trim_codes). `jobs`:
+    how many decks run side by side (each deck in a folder of its own, one ngspice thread each; 1: one at a time).
+    The decks do not depend on one another; the VCO's gain codes follow its bands (measure_vco)."""
+    pump_codes = trim_codes(subset, codes)
+    if not (isinstance(jobs, int) and 1 <= jobs <= 8):
+        raise MeasureError(f"jobs must be a whole number 1..8, not {jobs!r}")
     run = Runner(header, netlist, folder, vdd)
     values: dict = {"corner": corner, "source": "schematic", "vdd_v": vdd, "temp_c": run.temp, "f_ref_hz": F_REF}
-    codes = range(16) if subset == "all" else (CPTRIM_LOOP,)
+    tasks = [(measure_pump_preset, (run, pump_codes)), (measure_pfd, (run,)), (measure_lpf, (run,)),
+             (measure_delays, (run,))]
+    if subset == "all":
+        tasks.insert(0, (measure_vco, (run, jobs)))         # the longest first
     try:
-        values.update(measure_pump_preset(run, list(codes)))
-        values.update(measure_pfd(run))
-        values.update(measure_lpf(run))
-        values.update(measure_delays(run))
-        if subset == "all":
-            values.update(measure_vco(run))
+        if jobs == 1:
+            for fn, args in tasks:
+                values.update(fn(*args))
+        else:
+            from concurrent.futures import ThreadPoolExecutor
+            with ThreadPoolExecutor(max_workers=max(1, jobs - (1 if subset == "all" else 0))) as pool:
+                futures = [pool.submit(fn, *args) for fn, args in tasks]
+                for f in futures:
+                    values.update(f.result())
     except (wave.WaveError, ValueError) as e:       # a missing or garbled waveform, a bad number
         raise MeasureError(f"model measurement at {corner}: {e}") from e
     path = Path(folder) / "model_params.txt"
@@ -541,6 +714,8 @@ def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--subset", default="all", choices=paramfile.SUBSETS)
+    ap.add_argument("--codes", type=int, nargs="+", metavar="CPTRIM",
+                    help="cptrim codes at which the pump is measured beside 8 (subset loop)")
     ap.add_argument("--linear", nargs="+", metavar="PARAMFILE",
                     help="measure nothing: print the linear loop's bandwidth and peaking with each file's filter "
                          "and --icp-kvco (budget/loop_filter.py's transfer function, N = 9.3)")
@@ -569,7 +744,7 @@ def main(argv=None) -> int:
         env[k] = os.environ[k]
     try:
         path = measure(Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]),
-                       float(env["SIGNOFF_VDD"]), env["SIGNOFF_CORNER"], a.subset)
+                       float(env["SIGNOFF_VDD"]), env["SIGNOFF_CORNER"], a.subset, a.codes)
         vals = paramfile.read(path, a.subset)
     except (MeasureError, paramfile.ParamFileError, wave.WaveError, RuntimeError) as e:
         print(f"measure: {e}", file=sys.stderr)

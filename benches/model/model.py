@@ -17,9 +17,9 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
       the tone's periods); H(f) by lock-in over the MEASURE cycles (python/ustapll/modelfig.py). Figures
       bw_mhz (-3 dB) and peaking_db, after the calibration set band and cptrim.
    c. the linear loop of the same parameters (python-control): L(s) = Kpd Kvco Zt(s) / (N f_ref s), Kpd = 4
-      f_ref dQ/doff (the measured PFD + pump charge slope over +-0.5 ns, scaled by the slice current at the
-      trimmed code over cptrim 8), Kvco the model's own local gain at the end of the run, Zt the filter's
-      transimpedance; its bw and peaking, and the differences, printed (bw_linear_mhz, bw_diff_pct,
+      f_ref dQ/doff (the measured PFD + pump charge slope over +-0.5 ns in the table at cp 0.9 V, scaled by the
+      slice current at the trimmed code over cptrim 8), Kvco the model's own local gain at the end of the run, Zt
+      the filter's transimpedance; its bw and peaking, and the differences, printed (bw_linear_mhz, bw_diff_pct,
       peaking_linear_db, peaking_diff_db). The bench fails when |bw_diff_pct| > BW_TOL_PCT or |peaking_diff_db|
       > PEAK_TOL_DB: the two are the same loop, and differ only by the sampling of the PFD and the quantization
       noise that the lock-in leaves.
@@ -54,6 +54,12 @@ SETTLE = 200
 MEASURE = 800                   # tones at multiples of f_ref / MEASURE = 125 kHz: whole periods in the window
 TONES_MHZ = (0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
 BW_TOL_PCT = 10.0
+# The PFD slope of the linear loop (pfd_slope): the offsets requested within +-0.5 ns, each measured within 5 ps of
+# its request. (With a slack of 1 fs, the span took the -0.5 ns point or the +0.5 ns one as each happened to land: the
+# slope read 11.04 fC/ns (tt, the former PFD deck, +0.5 ns in) and 10.57 fC/ns (tt, the present deck, -0.5 ns in),
+# against 10.74 and 10.75 fC/ns with both.)
+PFD_SLOPE_SPAN_S = 0.5e-9
+PFD_SLOPE_SLACK_S = 20e-12
 PEAK_TOL_DB = 0.5
 QN_CYCLES = 8192
 QN_START = 3500
@@ -117,11 +123,14 @@ def response(rec: rnm.Record, err: np.ndarray, f_ref: float) -> tuple[np.ndarray
 
 
 def pfd_slope(p: dict) -> float:
-    """dQ/doff (C/s) of one PFD + pump slice: least-squares slope of the measured charge over |off| <= 0.5 ns."""
+    """dQ/doff (C/s) of one PFD + pump slice: least-squares slope of the measured charge at the offsets requested
+    within +-PFD_SLOPE_SPAN_S, in the table at the pump's middle voltage (pfd_offset_s_<i>, pfd_charge_c_<i>: cp at
+    0.9 V). A measured offset lands within 5 ps of its request (benches/model/measure.py, PFD_PIN_TOL), so the span
+    takes PFD_SLOPE_SLACK_S at its ends: the points at -0.5 and +0.5 ns both count, wherever they landed."""
     n = p["pfd_noff"]
     off = np.array(paramfile.curve(p, "pfd_offset_s_", n))
     q = np.array(paramfile.curve(p, "pfd_charge_c_", n))
-    sel = np.abs(off) <= 0.5e-9 + 1e-15
+    sel = np.abs(off) <= PFD_SLOPE_SPAN_S + PFD_SLOPE_SLACK_S
     if sel.sum() < 2:
         raise BenchError("fewer than two PFD offsets within +-0.5 ns")
     return float(np.polyfit(off[sel], q[sel], 1)[0])
@@ -153,6 +162,9 @@ def vco_phase_rad(rec: rnm.Record, k0: int, n: int, ratio: float) -> np.ndarray:
     return 2 * np.pi * (ph - ratio * np.arange(n))
 
 
+MEASURE_JOBS = 4
+
+
 def main() -> int:
     header = Path(env("SIGNOFF_HEADER"))
     netlist = Path(env("SIGNOFF_NETLIST"))
@@ -160,7 +172,9 @@ def main() -> int:
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     import measure
-    params = Path(measure.measure(header, netlist, folder, vdd, corner))
+    # four decks side by side (each in its own folder, one ngspice thread each): the bench runs at every corner in
+    # the sign-off and again for the filter fault, where its measurement is most of the faults check's time
+    params = Path(measure.measure(header, netlist, folder, vdd, corner, jobs=MEASURE_JOBS))
     return figures(params, folder)
 
 

@@ -1,17 +1,43 @@
-* pfd_tran: one PFD slice and its pump slice against the offset of the channel edge from the reference edge.
+* pfd_tran: the PFD and pump slices' charge per cycle against the offset of the channel edge from the reference
+* edge, with the loop's edges and loads, at cp = 0.6, 0.9 and 1.2 V.
 * Run by benches/model/measure.py in its run folder (measure_include.sp: corner, leaves, kit cells, levels;
-* measure_params.sp: .csparam vd (the supply), noff and off0..off<noff-1> (the requested offsets at the PFD pins,
-* channel minus reference, s)).
+* measure_params.sp: .csparam vd (the supply), cp0..cp2 (the pump outputs' held voltages), off0 (the first
+* requested offset at the PFD pins, channel minus reference, s), dref0 (the reference's delay in the first run),
+* tcal and tstop (the two runs' lengths); pfd_ref.sp: the reference source Vrs, a pwl written by measure.py
+* (pfd_reference) with the delay td = {dref} that this deck sets).
 *
-* The reference and the channel come from pulse sources (80 ps edges) through 100 ohm into kit inverters, so the
-* pins see the inverters' edges; the reference's inverter (inv_2) also drives the three other PFD slices and the
-* pll_core reference wire (15 fF), the channel's (inv_1) the channel wire (5 fF). The pump slice takes its
-* reference from the bias block at cptrim 8 (the bias's other pump lines load it with idle slices, as in the
-* loop); its output is held at 0.9 V by Vout, so i(vout) is the current into cp. Every PFD starts idle (.ic).
-* The reference pins rise near 3 ns + k * 10 ns. A first run at a requested offset of zero measures the skew
-* that the two inverters add between the pins (the fourth reference rising edge); every later run puts
-* the channel source at (offset - skew), so that the offsets hold at the pins. Each run writes its waveforms
-* (pin voltages, up, dn, i(vout)) to pfd_<k>.txt for measure.py, which integrates the charge per cycle.
+* The edges and loads are the loop's (benches/loop/loop.sp, analog/pll_core.sp):
+* - The channels come from phase_sel (drawn: its extracted netlist, C only), clocked by ck and ckb at 930 MHz from
+*   complementary pulse sources (50 ps edges) through 200 ohm into kit inverters (inv_12), as in delays_tran.sp,
+*   with the pll_core wire loads (ck 20 fF, ckb 15 fF). ck also clocks the divider's first div23 cell (dividing
+*   by 2 here), which is what the divider presents to ck in the loop. phase_sel's div input is the divider's
+*   output pulse at ratio 9 (high 3 ck cycles, rising about 0.45 ns after a ck rising edge, as mmd's div at tt):
+*   a pulse source through 200 ohm into a kit inv_1, with the 5 fF div wire; div only has to meet the lead flop's
+*   setup, and the channel edge comes from ck through the channel flop's stage 3 and output inverter (the
+*   analog/phase_sel.sp header). lead carries its 10 fF and the logic's kit input buffer (buf_1). sel = 0, 0, 0, 1:
+*   channels 0, 1, 2 take the lead phase (one ck edge, the three measured slices), channel 3 the lag (the loop
+*   mixes both). Each channel has its 5 fF of wire and its PFD slice.
+* - The reference: a pwl source with 100 ps linear edges (as the loop's, benches/loop/startpoint.py
+*   reference_pwl: it starts high, so the pin starts low) through 50 ohm into a kit inv_2, loaded as in the loop:
+*   the four PFD slices' reference inputs, the ref wire (15 fF) and the logic's kit input buffer (buf_1, its
+*   output open: in the loop it drives the co-simulation's bridge). Its rising edges follow the channels' period
+*   (9 ck periods, 103.3 MHz) with the offset that measure.py asks for in each cycle.
+* - Each PFD slice drives its pump slice through the pll_core wire loads (3 fF on up, upb, dn, dnb); slices 0..2
+*   take their references from one bias block at cptrim 8 (bias lines 10 fF each; the V2I's and slice 3's
+*   reference inputs a diode-connected PMOS each, as the slices present them). Pump slice j = 0, 1, 2 has its
+*   output held at cp<j> by Vout<j>, so i(vout<j>) is its current into cp at that voltage. Slice 3's PFD drives
+*   its outputs' wire loads only (its pump is not measured).
+* Start: the phase selector and the PFDs from a defined state (.ic, as benches/loop/startpoint.py state_ic gives
+*   the loop's: lead, lag and the channels low; every PFD idle, both halves armed, the reference starting low).
+* Runs: first, to tcal, with the reference at dref = dref0: the offset at the pins at the first edges (channel
+*   1 minus the reference, the 0.9 V slice) less off0 is the error of the pwl's nominal edge times (the corner's
+*   ck -> channel and reference path delays); then, to tstop, with dref = dref0 + that error, so that the
+*   requested offsets hold at the pins. measure.py measures every cycle's offset again on each
+*   slice's own pins. The second run's waveforms (the pins, up1, dn1, i(vout0..2)) go to pfd_sweep.txt.
+* Not as in the loop: the divider's other cells and its ratio register (div comes from the bench's inverter),
+*   clk_buf on ckb (ckb drives only phase_sel's dummy load here), slice 3's pump, and the 100 MHz period (103.3 MHz
+*   here; the pump's idle current into out, about 25 pA at tt, moves the charge by 0.01 aC for the difference).
+* Integration: trap, at most 10 ps a step (at least 107 steps a ck cycle). Time at tt: about 280 s (one core).
 
 * ---------------------------------------------------------------- Include
 .include measure_include.sp
@@ -21,48 +47,100 @@
 
 * ---------------------------------------------------------------- Parameters
 .include measure_params.sp
-.param dch=0
+.param tck={1/930e6}
+.param dref=0
 
 * ---------------------------------------------------------------- Sources
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-* the inverters make the pins rise on the sources' falling edges (3 ns, and 3 ns + dch)
-Vrs rsrc 0 PULSE({vdd} 0 3n 80p 80p 4.92n 10n)
-Vfs fsrc 0 PULSE({vdd} 0 {3n + dch} 80p 80p 4.92n 10n)
-Rrs rsrc rin 100
-Rfs fsrc fin 100
-Xir rin 0 0 vddb vddb refi sky130_fd_sc_hd__inv_2
-Xif fin 0 0 vddb vddb fbi sky130_fd_sc_hd__inv_1
-C_w_ref refi 0 15f
-C_w_ch fbi 0 5f
+* ck and ckb: the pins rise on the sources' falling edges
+Vcks cks 0 PULSE({vdd} 0 0.3n 50p 50p {tck/2-50p} {tck})
+Vckbs ckbs 0 PULSE(0 {vdd} 0.3n 50p 50p {tck/2-50p} {tck})
+Rck cks cki 200
+Rckb ckbs ckbi 200
+Xick cki 0 0 vddb vddb ck sky130_fd_sc_hd__inv_12
+Xickb ckbi 0 0 vddb vddb ckb sky130_fd_sc_hd__inv_12
+C_w_ck ck 0 20f
+C_w_ckb ckb 0 15f
+* div: the pin rises on the source's falling edges, 0.75 ns + k 9 tck (about 0.45 ns after a ck rising edge)
+Vds dsrc 0 PULSE({vdd} 0 0.75n 50p 50p {3*tck-50p} {9*tck})
+Rds dsrc dsi 200
+Xidv dsi 0 0 vddb vddb div sky130_fd_sc_hd__inv_1
+C_w_div div 0 5f
+* the reference (pfd_ref.sp: Vrs rsrc 0 pwl(...) td={dref})
+.include pfd_ref.sp
+Rrs rsrc rin 50
+Xir rin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2
+C_w_ref ref 0 15f
+Xrbuf ref 0 0 vddb vddb ref_logic sky130_fd_sc_hd__buf_1
+* levels for the code pins
 Vhi lhi 0 {vdd}
 Vlo llo 0 0
 Xbhi lhi 0 0 vddb vddb hi sky130_fd_sc_hd__buf_2
 Xblo llo 0 0 vddb vddb lo sky130_fd_sc_hd__buf_2
-Vout out 0 0.9
+* the pump outputs held (set to cp0..cp2 in the control section, after each reset)
+Vout0 out0 0 0.6
+Vout1 out1 0 0.9
+Vout2 out2 0 1.2
 
 * ---------------------------------------------------------------- DUT
+* the divider's first cell on ck (fin = ck, p = 0, modin = 0: divides by 2)
+Xc1 vdd 0 ck lo lo f1 mo1 div23
+C_w_f1 f1 0 2f
+C_w_mo1 mo1 0 0.5f
+* the phase selector (sel0..3 = 0, 0, 0, 1)
+Xsel vdd 0 ck ckb div lo lo lo hi lead ch0 ch1 ch2 ch3 phase_sel
+C_w_lead lead 0 10f
+Xlbuf lead 0 0 vddb vddb lead_logic sky130_fd_sc_hd__buf_1
+C_w_ch0 ch0 0 5f
+C_w_ch1 ch1 0 5f
+C_w_ch2 ch2 0 5f
+C_w_ch3 ch3 0 5f
+* four PFD slices on the reference, each on its channel
+Xp0 vdd 0 ref ch0 up0 upb0 dn0 dnb0 pfd
+Xp1 vdd 0 ref ch1 up1 upb1 dn1 dnb1 pfd
+Xp2 vdd 0 ref ch2 up2 upb2 dn2 dnb2 pfd
+Xp3 vdd 0 ref ch3 up3 upb3 dn3 dnb3 pfd
+C_w_up0 up0 0 3f
+C_w_upb0 upb0 0 3f
+C_w_dn0 dn0 0 3f
+C_w_dnb0 dnb0 0 3f
+C_w_up1 up1 0 3f
+C_w_upb1 upb1 0 3f
+C_w_dn1 dn1 0 3f
+C_w_dnb1 dnb1 0 3f
+C_w_up2 up2 0 3f
+C_w_upb2 upb2 0 3f
+C_w_dn2 dn2 0 3f
+C_w_dnb2 dnb2 0 3f
+C_w_up3 up3 0 3f
+C_w_upb3 upb3 0 3f
+C_w_dn3 dn3 0 3f
+C_w_dnb3 dnb3 0 3f
+* bias at cptrim 8 (en cptrim0..3 = 1 0 0 0 1) and pump slices 0..2
 Xbias vdd 0 hi lo lo lo hi ib_v2i ib0 ib1 ib2 ib3 bias
 Xv2id ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpfd vdd 0 refi fbi up upb dn dnb pfd
-Xcp vdd 0 ib0 up upb dn dnb out cp_slice
-C_w_up up 0 3f
-C_w_upb upb 0 3f
-C_w_dn dn 0 3f
-C_w_dnb dnb 0 3f
-* the other three PFD slices on the reference (their channel input low: they stay idle after their first edge)
-Xd1 vdd 0 refi lo u1 ub1 d1 db1 pfd
-Xd2 vdd 0 refi lo u2 ub2 d2 db2 pfd
-Xd3 vdd 0 refi lo u3 ub3 d3 db3 pfd
+Xib3d ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+C_w_ibv ib_v2i 0 10f
 C_w_ib0 ib0 0 10f
 C_w_ib1 ib1 0 10f
 C_w_ib2 ib2 0 10f
 C_w_ib3 ib3 0 10f
-.ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd} v(xd1.yu)={vdd} v(xd1.yd)={vdd}
-+ v(xd2.yu)={vdd} v(xd2.yd)={vdd} v(xd3.yu)={vdd} v(xd3.yd)={vdd}
+Xcp0 vdd 0 ib0 up0 upb0 dn0 dnb0 out0 cp_slice
+Xcp1 vdd 0 ib1 up1 upb1 dn1 dnb1 out1 cp_slice
+Xcp2 vdd 0 ib2 up2 upb2 dn2 dnb2 out2 cp_slice
+* the defined start
+.ic v(lead)=0 v(xsel.leadb)={vdd} v(xsel.lag)=0
++ v(ch0)=0 v(ch1)=0 v(ch2)=0 v(ch3)=0
++ v(xsel.chb0)={vdd} v(xsel.chb1)={vdd} v(xsel.chb2)={vdd} v(xsel.chb3)={vdd}
++ v(up0)=0 v(dn0)=0 v(upb0)={vdd} v(dnb0)={vdd} v(xp0.xu)={vdd} v(xp0.yu)={vdd} v(xp0.xd)={vdd} v(xp0.yd)={vdd}
++ v(up1)=0 v(dn1)=0 v(upb1)={vdd} v(dnb1)={vdd} v(xp1.xu)={vdd} v(xp1.yu)={vdd} v(xp1.xd)={vdd} v(xp1.yd)={vdd}
++ v(up2)=0 v(dn2)=0 v(upb2)={vdd} v(dnb2)={vdd} v(xp2.xu)={vdd} v(xp2.yu)={vdd} v(xp2.xd)={vdd} v(xp2.yd)={vdd}
++ v(up3)=0 v(dn3)=0 v(upb3)={vdd} v(dnb3)={vdd} v(xp3.xu)={vdd} v(xp3.yu)={vdd} v(xp3.xd)={vdd} v(xp3.yd)={vdd}
 
 * ---------------------------------------------------------------- Measures
-* (in the control section: the skew from the first run; the waveforms of every run to pfd_<k>.txt)
+* (in the control section: the reference path's error from the first run; the second run's waveforms to
+* pfd_sweep.txt, which measure.py reads)
 
 * ---------------------------------------------------------------- Control
 .control
@@ -71,30 +149,27 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let half = vd / 2
-* skew of the pins at a requested offset of zero
-alterparam dch = 0
+echo "ROW cp $&cp0 $&cp1 $&cp2"
+* first run: the offset at the pins at the first edges, with the reference at dref = dref0
+alterparam dref = $&dref0
 reset
-tran 10p 29n
-meas tran tr2 when v(refi)=half rise=2
-meas tran tf2 when v(fbi)=half rise=2
-let skew = tf2 - tr2
-echo "ROW skew $&skew"
-* loop state in shell variables (each tran opens a new plot; the .csparam vectors stay visible)
-set sk = $&skew
-let nn = noff
-set nmax = $&nn
-set kk = 0
-while $kk < $nmax
-  let want = off{$kk}
-  let dly = want - $sk
-  echo "ROW offset $kk $&want $&dly"
-  alterparam dch = $&dly
-  reset
-  tran 10p 29n
-  wrdata pfd_{$kk}.txt v(refi) v(fbi) v(up) v(dn) i(vout)
-  let knext = $kk + 1
-  set kk = $&knext
-end
+alter vout0 dc = $&cp0
+alter vout1 dc = $&cp1
+alter vout2 dc = $&cp2
+tran 10p $&tcal 0 10p
+meas tran tr1 when v(ref)=half rise=1
+meas tran tc1 when v(ch1)=half rise=1
+let err = tc1 - tr1 - off0
+let dnew = dref0 + err
+echo "ROW skew $&err $&dnew"
+* second run: the reference moved by the error
+alterparam dref = $&dnew
+reset
+alter vout0 dc = $&cp0
+alter vout1 dc = $&cp1
+alter vout2 dc = $&cp2
+tran 10p $&tstop 0 10p
+wrdata pfd_sweep.txt v(ref) v(ch0) v(ch1) v(ch2) v(up1) v(dn1) i(vout0) i(vout1) i(vout2)
 echo "ROW done"
 .endc
 .end

@@ -1,6 +1,7 @@
-* pump_dc: the model's pump currents at every cptrim code and the preset taps' held voltages (DC).
+* pump_dc: the model's pump currents at the cptrim codes asked for and the preset taps' held voltages (DC).
 * Run by benches/model/measure.py in its run folder, which writes measure_include.sp (corner header, the leaf
-* netlist, kit cells, the levels) and measure_params.sp (.csparam cmin, cmax: the cptrim codes to measure).
+* netlist, kit cells, the levels) and measure_params.sp (.csparam vd, the supply; ncode and code0..code<ncode-1>:
+* the cptrim codes to measure, in the order given).
 *
 * Part 1, pump: the bias (en = 1, cptrim from kit buffers) and four cp_slice on its four pump lines. Slice 0 has
 * UP alone on (DN steered to its dump node) and gives the current sourced into out (ammeter Vmu); slice 1 has DN
@@ -83,8 +84,12 @@ C_w_vctrl vctrl 0 10f
 .control
 set num_threads=1
 option numdgt=10
-let c = cmin
-while c <= cmax
+* loop state in shell variables (each dc opens a new plot; the .csparam vectors stay visible)
+let nn = ncode
+set nmax = $&nn
+set kk = 0
+while $kk < $nmax
+  let c = code{$kk}
   let b0 = c - 2 * floor(c / 2)
   let b1 = floor(c / 2) - 2 * floor(c / 4)
   let b2 = floor(c / 4) - 2 * floor(c / 8)
@@ -110,7 +115,8 @@ while c <= cmax
     echo "ROW pump_dn $&c $&a $&d"
     let j = j + 1
   end
-  let c = c + 1
+  let knext = $kk + 1
+  set kk = $&knext
 end
 * preset taps, one-hot codes 1, 2, 4 (preset0, preset1, preset2)
 alter vp0 dc = $&vd

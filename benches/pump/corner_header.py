@@ -46,6 +46,16 @@ def header_text(corner: str, temp: float | None = None, vdd: float | None = None
     return "\n".join(lines) + "\n"
 
 
+def bench_header(path: str | None, corner: str, temp: float | None, who: str) -> str:
+    """The header text a block bench includes: the file `path` (its --header), else $SIGNOFF_HEADER's, else this
+    module's header of the corner at `temp`. A missing file or an unknown corner stops the bench `who`."""
+    path = path or os.environ.get("SIGNOFF_HEADER")
+    try:
+        return Path(path).read_text() if path else header_text(corner, temp)
+    except (OSError, ValueError) as e:
+        raise SystemExit(f"{who}: no corner header (give --header or set $SIGNOFF_HEADER): {e}") from None
+
+
 def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("corner", choices=sorted(CORNERS))

@@ -6,17 +6,27 @@
 The page is generated: its first lines say so, with the command of the runs and their dates. Every point, held run
 and loop run of the results appears, failures and runs not made too, each with its reason and its command. A
 results file that is missing, not JSON, or lacks a field that a row needs fails (exit 1); nothing is written then.
+Paths inside the repository are written from its root (the driver runs every command there), so the page names no
+folder of the machine that ran the sweeps.
 """
 from __future__ import annotations
 
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 STATUSES = ("done", "failed", "not run")
+
+
+def rel(text: str) -> str:
+    """The text with every absolute path inside the repository made relative to its root."""
+    root = re.escape(str(ROOT))
+    text = re.sub(rf"(?<![\w./-]){root}/", "", text)
+    return re.sub(rf"(?<![\w./-]){root}(?![\w.-])", ".", text)
 
 
 class RecordError(RuntimeError):
@@ -171,7 +181,7 @@ def render(data: dict, results_path: str) -> str:
         out += ["", "Commands of the held runs:", ""] + hcmds
     out += ["", "## Transistor loop", "",
             "benches/loop/loop.py with signoff's tt header and netlist copied into the run's folder, N + alpha = "
-            "9.3, the start error set by LOOP_START_ERROR_S (the bench's own run: +1.25 ns). Figures as the bench "
+            "9.3, the start error set by LOOP_STEP_S (the bench's own run: +1.25 ns). Figures as the bench "
             "prints them.", "",
             "| run | status | minutes | locked | cycles run | start error, channels (ps) | hold mean error (ps) | "
             "hold halves differ (ps) | VCO over the hold (MHz) |", "|---|---|---|---|---|---|---|---|---|"]
@@ -196,7 +206,7 @@ def render(data: dict, results_path: str) -> str:
             lnotes.append(f"- {cell(r['name'])}: header and netlist {cell(r['inputs'])}")
     if lnotes:
         out += [""] + lnotes
-    return "\n".join(out) + "\n"
+    return rel("\n".join(out) + "\n")
 
 
 def main(argv=None) -> int:

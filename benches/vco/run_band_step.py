@@ -14,7 +14,8 @@ prints `stepN_settled = 0` with the deviation found there, and no settling time.
 usage: python3 benches/vco/run_band_step.py CORNER [--temp T] [--header FILE] [--files V2I=path]
        [--vc 0.9] [--kvco 2] [--codes 0,8,5] [--steps 2e-9,40e-9] [--tstop 100e-9] [--tmax 5e-12]
        [--window 20e-9] [--tol 0.005] [--tag T]
-The corner header is FILE, else $SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; --temp
+The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER
+(benches/pump/corner_header.py); --temp
 writes a copy with .temp changed. Each run gets its own folder build/vco/step_TAG/.
 """
 import argparse, os, re, subprocess, sys
@@ -52,8 +53,9 @@ tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + a.tag
 run = os.path.join(root, 'build', 'vco', f'step_{tag}')
 os.makedirs(run, exist_ok=True)
 open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
-hpath = a.header or os.environ.get('SIGNOFF_HEADER') or f'/tmp/ustapll_headers/{a.corner}.spice'
-src = open(hpath).read()
+sys.path.insert(0, os.path.join(root, 'benches', 'pump'))
+import corner_header  # noqa: E402  (the corner's header when no --header or $SIGNOFF_HEADER is given)
+src = corner_header.bench_header(a.header, a.corner, a.temp, 'run_band_step')
 if a.temp is not None:
     src = re.sub(r'^\.temp .*$', f'.temp {a.temp:g}', src, flags=re.M)
 hdr = os.path.join(run, 'hdr.spice'); open(hdr, 'w').write(src)

@@ -11,7 +11,8 @@ is missing.
 
 usage: python3 benches/vco/run_v2i_dc.py CORNER [--temp T] [--header FILE] [--band 15] [--kvco 3]
        [--vc 1.2] [--vrings 0.8,1.0,1.2,1.3] [--tag T]
-The corner header is FILE, else $SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; --temp writes a
+The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER
+(benches/pump/corner_header.py); --temp writes a
 copy with .temp changed. Each run gets its own folder build/vco/v2idc_TAG/.
 """
 import argparse, os, re, subprocess, sys
@@ -39,8 +40,9 @@ tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + f'_b{a.band}_k
 run = os.path.join(root, 'build', 'vco', f'v2idc_{tag}')
 os.makedirs(run, exist_ok=True)
 open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
-hpath = a.header or os.environ.get('SIGNOFF_HEADER') or f'/tmp/ustapll_headers/{a.corner}.spice'
-src = open(hpath).read()
+sys.path.insert(0, os.path.join(root, 'benches', 'pump'))
+import corner_header  # noqa: E402  (the corner's header when no --header or $SIGNOFF_HEADER is given)
+src = corner_header.bench_header(a.header, a.corner, a.temp, 'run_v2i_dc')
 if a.temp is not None:
     src = re.sub(r'^\.temp .*$', f'.temp {a.temp:g}', src, flags=re.M)
 hdr = os.path.join(run, 'hdr.spice'); open(hdr, 'w').write(src)

@@ -9,9 +9,10 @@ lines (GHz, MHz/V, percent, uA, mW, ps) and exits non-zero if any measurement is
 band reaches 930 MHz.
 
 usage: python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE] [--bands 0-15] [--jobs 2] [--drops]
-The corner header is FILE, else $SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; --temp
-writes a copy with .temp changed. Each run gets its own folder, build/vco/tune_TAG/ (build/vco/bias_TAG/
-with --bias), TAG = CORNER[_tT][--tag].
+The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER (tt, ss or ff), as
+signoff's headers include them, written by benches/pump/corner_header.py; --temp writes a copy with .temp
+changed. Each run gets its own folder, build/vco/tune_TAG/ (build/vco/bias_TAG/ with --bias), TAG =
+CORNER[_tT][--tag]; the header the decks include is that folder's hdr_TAG.spice.
 """
 import argparse, os, re, subprocess, sys
 from concurrent.futures import ThreadPoolExecutor
@@ -36,8 +37,9 @@ a = ap.parse_args()
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, '..', '..'))
 assert os.path.isdir(os.path.join(root, 'analog')), 'run from the project tree'
-hpath = a.header or os.environ.get('SIGNOFF_HEADER') or f'/tmp/ustapll_headers/{a.corner}.spice'
-src = open(hpath).read()
+sys.path.insert(0, os.path.join(root, 'benches', 'pump'))
+import corner_header  # noqa: E402  (the corner's header when no --header or $SIGNOFF_HEADER is given)
+src = corner_header.bench_header(a.header, a.corner, a.temp, 'run_vco')
 tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + a.tag
 # each run in its own folder (runs of other corners or temperatures may go on at the same time)
 run = os.path.join(root, 'build', 'vco', ('bias_' if a.bias else 'tune_') + tag)

@@ -93,6 +93,7 @@ __all__ = [
     "pump_activity",
     "lock_decision",
     "step_response",
+    "moving_mean",
     "mismatch_pct",
     "start_phase_error",
     "pfd_error",
@@ -206,11 +207,15 @@ def channel_offsets(t_ref, channels, f_ref: float) -> np.ndarray:
     return out
 
 
-def measure_cycles(t_ref, channels, f_ref: float, release: float | None = None) -> Cycles:
+def measure_cycles(t_ref, channels, f_ref: float, release: float | None = None,
+                   step_edge: float | None = None, step: float = 0.0) -> Cycles:
     """Phase error of every reference cycle that starts at or after ``release`` (seconds; None: all).
 
     The last reference edge only closes the last cycle. Fails if fewer than one cycle remains or if a
-    reference interval is more than 1% off ``1/f_ref``.
+    reference interval is more than 1% off ``1/f_ref``. With ``step_edge`` (seconds), the reference was stepped
+    ``step`` earlier (a reference phase step) from its edge nearest ``step_edge`` on: the interval that this edge
+    closes must then be ``1/f_ref - step`` within the same 1%, and that edge must lie within a quarter period of
+    ``step_edge``.
     """
     t_ref = _edges("reference", t_ref)
     if release is not None:
@@ -219,11 +224,19 @@ def measure_cycles(t_ref, channels, f_ref: float, release: float | None = None) 
         raise MeasError(
             f"fewer than two reference edges at or after the release time ({t_ref.size}); no cycle to measure"
         )
-    period = np.diff(t_ref) * f_ref
+    expected = np.full(t_ref.size - 1, 1.0 / f_ref)
+    if step_edge is not None:
+        if not (np.isfinite(step_edge) and np.isfinite(step) and abs(step) < 0.5 / f_ref):
+            raise MeasError(f"bad reference step {step!r} at {step_edge!r}")
+        j = int(np.argmin(np.abs(t_ref[1:] - step_edge)))
+        if abs(t_ref[1 + j] - step_edge) > 0.25 / f_ref:
+            raise MeasError(f"no reference edge within a quarter period of the step at {step_edge * 1e9:.4f} ns")
+        expected[j] -= step
+    period = np.diff(t_ref) / expected
     if (np.abs(period - 1.0) > REF_PERIOD_TOL).any():
         k = int(np.argmax(np.abs(period - 1.0) > REF_PERIOD_TOL))
         raise MeasError(
-            f"reference interval {k} is {np.diff(t_ref)[k] * 1e9:.4f} ns, not 1/f_ref = {1e9 / f_ref:.4f} ns "
+            f"reference interval {k} is {np.diff(t_ref)[k] * 1e9:.4f} ns, not {expected[k] * 1e9:.4f} ns "
             "(wrong column, wrong --fref, or a glitch on the reference)"
         )
     starts = t_ref[:-1]
@@ -393,26 +406,30 @@ def lock_decision(lock: "LockResult", start_pfd: float, start_channels: float, a
     return (not reasons), reasons
 
 
-def step_response(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: int = 20) -> tuple[int, float]:
+def step_response(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: int = 20,
+                  final: float | None = None) -> tuple[int, float]:
     """Settling and overshoot of the phase error after a phase step, from one value a reference cycle.
 
-    ``e``: phase error of each cycle from the step on (s); ``e_start``: the step (s, signed, non-zero). The error
-    is first averaged over ``navg`` cycles (a centred moving average, which removes the modulator's pattern when
-    its period divides ``navg``: 10 cycles at alpha = 0.3). The final value is the mean of the last ``nfinal``
-    cycles (the loop's static offset, to which it settles). Returns (settle_cycles, overshoot_pct): the cycle
-    index (in ``e``) from which the average stays within ``band`` times ``|e_start - final|`` of the final value to
-    the end, and the largest excursion of the average beyond the final value on the other side from the step, as
-    a percentage of ``|e_start - final|`` (0 if none). Fails if the average has not entered the band by the end."""
+    ``e``: phase error of each cycle from the step on (s); ``e_start``: the error at the step's first edge (s,
+    signed, non-zero). The error is first averaged over ``navg`` cycles (a centred moving average, which removes
+    the modulator's pattern when its period divides ``navg``: 10 cycles at alpha = 0.3). The final value is
+    ``final`` when given (the loop's settled static error, measured apart), else the mean of the last ``nfinal``
+    cycles. The step is ``e_start - final``. Returns (settle_cycles, overshoot_pct): the cycle index (in ``e``)
+    from which the average stays within ``band`` times ``|step|`` of the final value to the end, and the largest
+    excursion of the average beyond the final value on the other side from the step, as a percentage of
+    ``|step|`` (0 if none). Fails if the average has not entered the band by the end."""
     e = np.asarray(e, dtype=float)
     if e.ndim != 1 or not np.isfinite(e).all():
         raise MeasError("the step response must be a finite one-dimensional array")
     if not (np.isfinite(e_start) and e_start != 0):
         raise MeasError("the step must be a finite, non-zero error")
-    if navg < 1 or nfinal < 1 or e.size < navg + nfinal:
+    if final is not None and not np.isfinite(final):
+        raise MeasError(f"the final value {final!r} is not a finite number")
+    if navg < 1 or nfinal < 1 or e.size < navg + (nfinal if final is None else 1):
         raise MeasError(f"only {e.size} cycles for a {navg}-cycle average and a {nfinal}-cycle final value")
     if not 0 < band < 1:
         raise MeasError("the settling band must lie between 0 and 1")
-    final = float(e[-nfinal:].mean())
+    final = float(e[-nfinal:].mean()) if final is None else float(final)
     step = e_start - final
     if abs(step) < 0.5 * abs(e_start):
         raise MeasError(f"the final value {final * 1e12:.0f} ps is not a settled state after a "
@@ -427,6 +444,14 @@ def step_response(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: 
     other = -np.sign(step) * (m - final)
     overshoot = max(0.0, float(other.max())) / abs(step) * 100.0
     return settle, overshoot
+
+
+def moving_mean(e, navg: int = 10) -> np.ndarray:
+    """The centred ``navg``-cycle moving average of step_response: element j averages e[j .. j+navg-1]."""
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1 or e.size < navg or navg < 1 or not np.isfinite(e).all():
+        raise MeasError(f"a {navg}-cycle average needs that many finite values, not {e.size}")
+    return np.convolve(e, np.ones(navg) / navg, mode="valid")
 
 
 def mismatch_pct(model: float, transistors: float) -> float:

@@ -3,7 +3,7 @@
 
 Format: plain text; `#` starts a comment (a whole line or the rest of one); every other non-blank line is
 `key = value`. Values are numbers in SI units (the unit is in the key's name), except `corner` and `source`,
-which are words. Keys (N, M, P are counts written in the file itself):
+which are words. Keys (N, M, P, K are counts written in the file itself):
 
     corner, source, vdd_v, temp_c, f_ref_hz
     vco_kvco_code                      the gain code of the band curves (the logic's reset gain code)
@@ -12,19 +12,30 @@ which are words. Keys (N, M, P are counts written in the file itself):
     vco_gain_band                      the band at which the four gain codes are measured
     vco_f_hz_k<K>_<i>                  gain code K = 0..3 at vco_gain_band, control voltage i
     pump_nv, pump_vout_v_0..M-1        output voltages of the pump currents, rising
-    pump_i_up_a_c<C>_<j>               one slice's UP current sourced into cp (> 0), cptrim C = 0..15, voltage j
+    pump_i_up_a_c<C>_<j>               one slice's UP current sourced into cp (> 0), cptrim C, voltage j
     pump_i_dn_a_c<C>_<j>               one slice's DN current sunk from cp (magnitude, > 0), same
     pfd_reset_delay_s                  UP/DN overlap of one PFD slice with its pump at zero offset (> 0)
-    pfd_noff, pfd_offset_s_0..P-1      channel edge minus reference edge: rising, covering -1.5..+1.5 ns
-    pfd_charge_c_<i>                   net charge of one PFD + pump slice into cp per reference cycle
+    pfd_noff                           the offsets of each PFD table
+    pfd_ncp, pfd_cp_v_0..K-1           the pump output voltages (cp held) of the PFD tables: K >= 2, rising,
+                                       covering 0.6..1.2 V
+    pfd_offset_s_<i>, pfd_charge_c_<i> the PFD table at the middle voltage pfd_cp_v_<K // 2>: channel edge minus
+                                       reference edge (rising, covering -1.5..+1.5 ns) and the net charge of one
+                                       PFD + pump slice into cp per reference cycle
+    pfd_offset_s_v<j>_<i>, pfd_charge_c_v<j>_<i>   the same at pfd_cp_v_<j>, for every other j
     lpf_r1_ohm, lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f    the loop filter at the corner (> 0)
     preset_v_c1, preset_v_c2, preset_v_c4                   cp held by each one-hot preset code
     lead_delay_s, ch_delay_s           ck rising -> lead rising, ck rising -> channel rising (> 0)
 
-A file of subset "loop" (what the transistor loop's comparison needs) holds every key but the VCO curves
-(vco_*), and the pump at cptrim 8 only. `read` fails (ParamFileError) on a missing key, a value that is not a
-number (or not a whole number where a count or code is meant), a non-rising or short axis, a duplicate key, an
-unknown key, an unparsed line, and a current, delay or filter element that is not positive.
+Pump codes: a file of subset "all" holds every cptrim code 0..15; one of subset "loop" (what the transistor
+loop's comparison needs) holds every key but the VCO curves (vco_*), with the pump at cptrim 8 and at any other
+codes 0..15 of which it holds a pump key (the trim code that calibration picks at the corner), each complete.
+PFD tables: a file without pfd_ncp is of the form written before the tables at three pump voltages: it holds
+one table (pfd_offset_s_<i>, pfd_charge_c_<i>, taken with cp at 0.9 V) and no pfd_cp_v_* or pfd_*_v<j>_* key; the
+model then uses that table at every cp (model/pfd_rnm.sv). benches/model/measure.py always writes pfd_ncp and
+every table.
+`read` fails (ParamFileError) on a missing key, a value that is not a number (or not a whole number where a
+count or code is meant), a non-rising or short axis, a duplicate key, an unknown key, an unparsed line, and a
+current, delay or filter element that is not positive; `write` refuses what `read` would refuse.
 """
 from __future__ import annotations
 
@@ -40,11 +51,14 @@ N_KVCO = 4
 N_CPTRIM = 16
 LOOP_CPTRIM = 8
 PRESET_CODES = (1, 2, 4)
-# Ranges that the axes must cover: control voltage 0.3..1.5 V; PFD offset -1.5..+1.5 ns. A measured
-# offset axis lands within a few ps of its request, hence the 20 ps of slack on the offset ends.
+# Ranges that the axes must cover: control voltage 0.3..1.5 V; PFD offset -1.5..+1.5 ns; the PFD tables' pump
+# voltages 0.6..1.2 V (the loop's control window). A measured offset axis lands within a few ps of its request,
+# hence the 20 ps of slack on the offset ends.
 VCTRL_COVER = (0.3, 1.5)
 OFFSET_COVER = (-1.5e-9 + 20e-12, 1.5e-9 - 20e-12)
-COUNT_KEYS = ("vco_nv", "pump_nv", "pfd_noff", "vco_kvco_code", "vco_gain_band")
+PFD_CP_COVER = (0.6, 1.2)
+COUNT_KEYS = ("vco_nv", "pump_nv", "pfd_noff", "pfd_ncp", "vco_kvco_code", "vco_gain_band")
+_PUMP_KEY = re.compile(r"pump_i_(?:up|dn)_a_c([0-9]+)_[0-9]+")
 SUBSETS = ("all", "loop")
 
 
@@ -60,25 +74,48 @@ def _fmt(value) -> str:
     return f"{float(value):.9g}"
 
 
-def _scalar_keys(subset: str) -> list[str]:
+def _scalar_keys(subset: str, cp_tables: bool) -> list[str]:
     keys = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz"]
     if subset == "all":
         keys += ["vco_kvco_code", "vco_nv", "vco_gain_band"]
-    keys += ["pump_nv", "pfd_reset_delay_s", "pfd_noff",
-             "lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f"]
+    keys += ["pump_nv", "pfd_reset_delay_s", "pfd_noff"] + (["pfd_ncp"] if cp_tables else [])
+    keys += ["lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f"]
     keys += [f"preset_v_c{c}" for c in PRESET_CODES]
     keys += ["lead_delay_s", "ch_delay_s"]
     return keys
 
 
+def pump_codes(values: dict, subset: str = "all") -> list[int]:
+    """The cptrim codes whose pump currents a set of this subset holds, rising: every code for "all"; for "loop"
+    LOOP_CPTRIM and every other code 0..N_CPTRIM-1 that has a pump_i_* key in `values` (a key of another code is
+    left to the unknown-key check)."""
+    if subset == "all":
+        return list(range(N_CPTRIM))
+    found = {int(m.group(1)) for k in values if (m := _PUMP_KEY.fullmatch(k))}
+    return sorted({LOOP_CPTRIM} | {c for c in found if c < N_CPTRIM})
+
+
+def pfd_stems(values: dict) -> list[tuple[str, str]]:
+    """(offset stem, charge stem) of each PFD table, in the order of pfd_cp_v_*: the middle voltage's table is
+    pfd_offset_s_<i> / pfd_charge_c_<i>, every other pfd_offset_s_v<j>_<i> / pfd_charge_c_v<j>_<i>. A set without
+    pfd_ncp has the one table (see the module text)."""
+    if "pfd_ncp" not in values:
+        return [("pfd_offset_s_", "pfd_charge_c_")]
+    ncp = _count("pfd_ncp", values["pfd_ncp"])
+    return [("pfd_offset_s_", "pfd_charge_c_") if j == ncp // 2 else (f"pfd_offset_s_v{j}_", f"pfd_charge_c_v{j}_")
+            for j in range(ncp)]
+
+
 def expected_keys(values: dict, subset: str = "all") -> list[str]:
     """Every key a file of this subset must hold, in the order `write` puts them, given its counts (vco_nv,
-    pump_nv, pfd_noff) as read from `values`."""
+    pump_nv, pfd_noff, pfd_ncp), its pump codes (pump_codes) and its PFD tables (pfd_stems) as read from `values`."""
     if subset not in SUBSETS:
         raise ParamFileError(f"unknown subset {subset!r} (known: {SUBSETS})")
-    keys = _scalar_keys(subset)
+    cp_tables = "pfd_ncp" in values
+    keys = _scalar_keys(subset, cp_tables)
     counts = {}
-    for k in ("vco_nv", "pump_nv", "pfd_noff") if subset == "all" else ("pump_nv", "pfd_noff"):
+    names = ("vco_nv", "pump_nv", "pfd_noff") if subset == "all" else ("pump_nv", "pfd_noff")
+    for k in names + (("pfd_ncp",) if cp_tables else ()):
         if k not in values:
             raise ParamFileError(f"missing key {k}")
         counts[k] = _count(k, values[k])
@@ -90,13 +127,15 @@ def expected_keys(values: dict, subset: str = "all") -> list[str]:
         out += [f"vco_f_hz_k{k}_{i}" for k in range(N_KVCO) for i in range(nv)]
     npv = counts["pump_nv"]
     out += [f"pump_vout_v_{j}" for j in range(npv)]
-    codes = range(N_CPTRIM) if subset == "all" else (LOOP_CPTRIM,)
-    for c in codes:
+    for c in pump_codes(values, subset):
         out += [f"pump_i_up_a_c{c}_{j}" for j in range(npv)]
         out += [f"pump_i_dn_a_c{c}_{j}" for j in range(npv)]
     nof = counts["pfd_noff"]
-    out += [f"pfd_offset_s_{i}" for i in range(nof)]
-    out += [f"pfd_charge_c_{i}" for i in range(nof)]
+    if cp_tables:
+        out += [f"pfd_cp_v_{j}" for j in range(counts["pfd_ncp"])]
+    for off_stem, q_stem in pfd_stems(values):
+        out += [f"{off_stem}{i}" for i in range(nof)]
+        out += [f"{q_stem}{i}" for i in range(nof)]
     return out
 
 
@@ -112,7 +151,7 @@ def _count(key: str, value) -> int:
 def _positive(key: str) -> bool:
     return (key.startswith(("pump_i_", "lpf_")) or key in ("pfd_reset_delay_s", "lead_delay_s", "ch_delay_s",
                                                             "f_ref_hz", "vdd_v")
-            or key.startswith("vco_f_hz_"))
+            or key.startswith(("vco_f_hz_", "pfd_cp_v_")))
 
 
 def _axis(values: dict, stem: str, n: int) -> list[float]:
@@ -164,7 +203,12 @@ def check(values: dict, subset: str = "all") -> dict:
     if out["pump_nv"] < 1:
         raise ParamFileError("pump_nv must be at least 1")
     _rising(out, "pump_vout_v_", out["pump_nv"], None, "V")
-    _rising(out, "pfd_offset_s_", out["pfd_noff"], OFFSET_COVER, "s")
+    if "pfd_ncp" in out:
+        if out["pfd_ncp"] < 2:
+            raise ParamFileError(f"pfd_ncp = {out['pfd_ncp']}: at least 2 PFD tables are needed")
+        _rising(out, "pfd_cp_v_", out["pfd_ncp"], PFD_CP_COVER, "V")
+    for off_stem, _ in pfd_stems(out):
+        _rising(out, off_stem, out["pfd_noff"], OFFSET_COVER, "s")
     return out
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Checks of the Makefile's guards: an unknown corner, a missing tool and a datasheet without its run must each
-# stop with a message and a non-zero exit. Prints 'N passed, N failed' and exits non-zero on any failure.
+# Checks of the Makefile's guards: an unknown corner, a missing tool or vlnggen script and a datasheet without its
+# run's name or its sign-off run must each stop with a message and a non-zero exit. Prints 'N passed, N failed'
+# and exits non-zero on any failure.
 set -u
 cd "$(dirname "$0")/../.."
 pass=0; fail=0
@@ -17,8 +18,14 @@ expect_fail "unknown corner stops loop"   "unknown CORNER 'xx'"   make --no-prin
 bare=$(mktemp -d); for t in bash make sh env grep cat rm mkdir test; do p=$(command -v $t) && ln -s "$p" "$bare/$t"; done
 expect_fail "missing ngspice stops"       "'ngspice' is missing" env PATH="$bare" make --no-print-directory tools
 rm -rf "$bare"
+# The cosim build runs ngspice with mk/rtl.mk's VLNGGEN: the guard must fail when that file is missing.
+expect_fail "missing vlnggen stops"       "vlnggen script is missing" make --no-print-directory tools VLNGGEN=/nonexistent/scripts/vlnggen
 # The datasheet names the run its figures come from: without RUN it stops before reading anything.
 expect_fail "datasheet needs RUN"         "RUN is not set"        make --no-print-directory datasheet
+# Without a sign-off run in the build folder it names the run to make.
+nobuild=$(mktemp -d)
+expect_fail "datasheet needs a sign-off run" "run \`signoff run signoff/ustapll.toml\`" make --no-print-directory datasheet RUN=test DATASHEET_BUILD="$nobuild"
+rm -rf "$nobuild"
 # The built block and model targets check their corner before they run anything.
 expect_fail "unknown corner stops blocks" "unknown CORNER 'xx'"   make --no-print-directory blocks CORNER=xx
 expect_fail "unknown corner stops model"  "unknown CORNER 'xx'"   make --no-print-directory model CORNER=xx

@@ -16,9 +16,10 @@
 //       return to their start value, and the lagging channels always form the prefix 0..r-1
 //       (channel 3 is the lead). The lag-edge counts per channel are printed.
 //   (d) N+alpha = 7.25 at step 1/4: the barrel-shift pattern of Table I of "A Fractional-N PLL
-//       With Space–Time Averaging for Quantization Noise Reduction" (the paper's 3.25 plus 4, as
-//       its ratio 3 lies below the divider's 4..15: ratio 7,7,7,8; flags 0000,0001,0011,0111
-//       rotating), as a typed-in known answer of ratio and sel.
+//       With Space–Time Averaging for Quantization Noise Reduction" (IEEE JSSC 2020), Section III-B,
+//       fractional frequency division by spatial averaging: its example of N+alpha = 3.25 with four
+//       dividers (the paper's 3.25 plus 4, as its ratio 3 lies below the divider's 4..15: ratio
+//       7,7,7,8; flags 0000,0001,0011,0111 rotating), as a typed-in known answer of ratio and sel.
 //   (e) look-ahead: for every period k, 4*R[k] + sum_i F_i[k] - sum_i F_i[k-1] = y[k] with R[k]
 //       the ratio output at update k and F[k] the sel output at update k+1; each channel's ratio
 //       minus floor(y/4) is its DWA bit; ratio and sel change only at falling edges of clk_ref.
@@ -229,9 +230,9 @@ module tb_ustapll_logic;
     return ok;
   endfunction
 
-  // Table I known answer for N+alpha = 3.25: ratio and sel after updates 1..8 (typed in from
-  // the barrel-shift pattern: DivN_1..4 = 4,3,3,3 / 3,4,3,3 / 3,3,4,3 / 3,3,3,4; the divider
-  // follows channel 4 = channel 3 here, bit i = channel i+1).
+  // Table I (the paper's Section III-B) known answer for N+alpha = 3.25: ratio and sel after
+  // updates 1..8 (typed in from the barrel-shift pattern: DivN_1..4 = 4,3,3,3 / 3,4,3,3 /
+  // 3,3,4,3 / 3,3,3,4; the divider follows channel 4 = channel 3 here, bit i = channel i+1).
   function automatic bit check_table1(input int r[$], input int sl[$], input int r_0,
                                       input bit reverse, input int off);
     int exp_r[8] = '{3 + off, 3 + off, 3 + off, 4 + off, 3 + off, 3 + off, 3 + off, 4 + off};

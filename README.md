@@ -110,13 +110,23 @@ Calibration and temperature (model around the RTL, parameters measured at tt fro
 vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.3 us after the restart and lock 1.93 us later; a case whose bands
 cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to
 125 C at 0.800, 0.933 and 1.067 GHz at tt and ss (`build/venv/bin/python benches/vco/lock_range.py --header H
---netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run.
+--netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run, and no reason was recorded.
 
-What the loop bench shows and what its figures include: phase-error settling from a preset state (the band that
-band search picks, the reset gain and trim codes, the filter charged by `.ic` to the control voltage that gives
-930 MHz in the running loop, a reference phase error of +1.25 ns at the first edge, the same at every corner); the
-logic runs co-simulated, in manual mode. Acquisition from reset is the model's cold-start row. power_mw is the
-core's supply (every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the 40-cycle hold; the
+What the loop bench shows and what its figures include: a reference phase step of +1.25 ns (the same at every
+corner) into a running loop at N + alpha = 9.3, step 1/4, with the codes that calibration leaves at the corner
+(the band that band search picks at the middle preset tap, the reset gain code 2, the pump trim of the sequencer's
+rule from that band's gain); the logic runs co-simulated, in manual mode. A pre-run with vctrl held measures the
+VCO in the running loop, the reference path's delay, the ring's start transient and where the channels sit once
+the divider's reset periods are over; the main run starts from the same state at the corrected control voltage
+with the reference aligned to the channels, runs a lead-in (the linear loop's count, about 20 cycles), steps the
+reference, and runs on for the count that the model's run of the same start gives: until its last 40 cycles meet
+the lock criterion with a third of the drift limit to spare, and past its settling. Lock is judged over those last 40 cycles (mean within 150 ps, halves within 30 ps,
+the VCO within 0.1 %), with the step at least 1 ns from the channels and from the PFDs. The model's comparison:
+settling (to within 10 % of the step) and overshoot of the 10-cycle mean, both against the settled static error
+(the model's after 1000 cycles; the transistors' from the 10 cycles before the step, less the share of the
+start-up that the model still shows there) and divided by the step that the loop sees; the rms difference of the
+two 10-cycle means is printed beside. Acquisition from reset is the model's cold-start row. power_mw is the core's
+supply (every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the 40-cycle hold; the
 logic, the reference's kit inverter and the logic's kit buffers are not in it. The run is noiseless: no jitter
 figure comes from it. The reference spur is printed no lower than the method's floor measured on the same edges.
 
@@ -237,8 +247,9 @@ three speed bins), `make budget CORNER=C` (the jitter budget; at tt it renews do
 SWEEPS_ARGS passes --jobs or --points), `make datasheet RUN="..."` (docs/datasheet.md from the last full sign-off
 run), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help` lists every
 target. CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws
-phase_sel, runs `make test`, then `signoff run signoff/phase_sel.toml` and `signoff run signoff/ustapll.toml`
-(whose benches include the flow and the jitter budget), and prints `signoff/pending`.
+phase_sel, runs `make test`, then `signoff run signoff/phase_sel.toml` (in the background, at nice 10) beside
+`signoff run signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the loop
+bench at nice 10, so that the loop bench's three long runs keep their cores), and prints `signoff/pending`.
 
 ## Tools
 

@@ -35,8 +35,9 @@ The keepers' gates load fout and modout (about 8 fF each, estimate) and slow ck 
 
 ## mmd, ratio sequences: `python3 benches/div/run_div.py sequence --corner C`
 
-Run before the keepers were added to div23; with the keepers rerun at ss only: loop 0 of 16, fast 0 of
-32 period errors, lead rise after div rise 759 / 485 ps (run time 88 / 130 s with the first passes).
+Run before the keepers were added to div23; with the keepers rerun at ss only (tt and ff not rerun, and no
+reason was recorded): loop 0 of 16, fast 0 of 32 period errors, lead rise after div rise 759 / 485 ps (run time
+88 / 130 s with the first passes).
 
 | case | tt | ss | ff |
 |---|---|---|---|
@@ -97,8 +98,12 @@ dummy gives 41.8 fF (tt), so the VCO's two outputs are loaded within 1%.
   timing (step-1 mode uses 5..14).
 - The first period that uses cell 3 after power-up may be wrong if the divider
   started in 4..7. A frozen cell 3 holds its state statically (keepers); the
-  hold bench ran 380 ns at ratio 4 (ff 125 C, ss -40 C, tt), not ss at 125 C
-  or ff at -40 C.
-- The sequence bench was rerun with the keepers at ss only (the phase_sel
-  bench does not include div23).
-- No extraction (phase_sel is to be drawn); mismatch only on phase_sel at tt.
+  hold bench ran 380 ns at ratio 4 (ff 125 C, ss -40 C, tt); ss at 125 C and
+  ff at -40 C were not run, and no reason was recorded.
+- The sequence bench was rerun with the keepers at ss only, and no reason was
+  recorded for tt and ff (the phase_sel bench needs no rerun: it does not
+  include div23).
+- Every figure here is schematic: phase_sel is drawn (layout/phase_sel.tcl),
+  and its extracted netlist is simulated in the loop's benches and in its own
+  step bench (signoff/phase_sel.toml), not in these; mmd and div23 are not
+  drawn. Mismatch only on phase_sel at tt.

@@ -48,7 +48,7 @@ the least-squares slope of f against Vctrl over the three points; the parsing an
 functions in python/ustapll/blockmeas.py, tested by `make test` (tests/test_block_benches.py).
 `--bias` runs the bias DC bench instead (bias_dc.tpl: slice current at cptrim 0, 8, 15,
 linearity, compliance 0.6..1.3 V, power-down). The corner header is FILE, else
-$SIGNOFF_HEADER, else /tmp/ustapll_headers/CORNER.spice; `--temp` writes a copy with .temp changed.
+$SIGNOFF_HEADER, else the kit's combined models at CORNER (benches/pump/corner_header.py); `--temp` writes a copy with .temp changed.
 `--drops` also prints, per band and Vctrl point, vring and the mean drop across the series switch of
 each vco_v2i group that is on (nodes db0..db3, dk0, dk1 to vring, over the count window).
 `--jobs N` runs N bands at a time (one ngspice, one thread each).

@@ -97,8 +97,10 @@ and the header's headroom (0.37..0.60 V across mirror and switch at band 15) lea
 (not tried). The ring's
 own devices are now the largest source (47 %).
 
-**Not run:** ss, ff and the temperature extremes of the budget and of the band-step and start-up decks; the loop
-bench; a band-step or vco run long enough (tens of us) to show the charge-sharing error decay.
+**Not run** for this attempt, which failed the start-up and band-step questions at tt (Result above) and was not
+adopted; no other reason was recorded: ss, ff and the temperature extremes of the budget and of the band-step and
+start-up decks; the loop bench; a band-step or vco run long enough (tens of us) to show the charge-sharing error
+decay.
 
 **Next** (a concept, not in the netlist): a bypass of the resistor while the loop does not need the filter, i.e.
 during BIAS and band search. A copy of the filtered netlist with a transmission gate (nfet and pfet 4/0.15 um)
