@@ -26,6 +26,7 @@ def _load(name, path):
 
 loop = _load("loop_bench", ROOT / "benches" / "loop" / "loop.py")
 sp = sys.modules["startpoint"]     # the start rules that the bench imports
+ps = sys.modules["phase_step"]     # the linear loop that the start rules import
 
 NS = 1e-9
 PS = 1e-12
@@ -72,7 +73,7 @@ def test_report_locked_gives_the_figures_at_lock():
     assert fig["ref_spur_dbc"] == -58.00 and fig["ref_spur_measured_dbc"] == -58.00
     assert fig["ref_spur_floor_dbc"] == -71.50
     assert fig["power_mw"] == 2.345
-    assert fig["step_pfd_error_ps"] == 1210.0 and fig["step_phase_error_ps"] == 1250.0
+    assert fig["start_pfd_error_ps"] == 1210.0 and fig["start_phase_error_ps"] == 1250.0
     assert fig["vco_freq_mhz"] == 930.1 and fig["hold_half_difference_ps"] == 4.00
     assert fig["pump_pulses_missing"] == 0
     assert not any(line.startswith("note:") for line in lines)
@@ -147,11 +148,11 @@ def test_bench_drift_and_hold(step, ok):
 
 
 def test_bench_start_rules():
-    # the reference step is a phase step the linear loop and the PFDs can see: 1.25 ns, at least 1 ns, agreeing
-    # within 150 ps; 930 MHz exactly
+    # the start error is a phase step the linear loop and the PFDs can see: 1.25 ns, at least 1 ns, agreeing within
+    # 150 ps; 930 MHz exactly
     assert loop.F_TARGET == 930e6
-    assert loop.STEP == 1.25 * NS
-    assert loop.MIN_START_ERROR <= abs(loop.STEP) < T / 2
+    assert loop.START_ERROR == 1.25 * NS
+    assert loop.MIN_START_ERROR <= abs(loop.START_ERROR) < T / 2
     ok = lock_result()
     assert lm.lock_decision(ok, 1.25 * NS, 1.14 * NS, 0, min_start=loop.MIN_START_ERROR,
                             agree=loop.START_AGREE) == (True, [])
@@ -285,56 +286,47 @@ def test_pfd_error_at_from_a_file_fails_on_a_missing_or_garbled_column():
         wave.read_wrdata(CASES / "pfd_garbled.txt")
 
 
-# ---------------------------------------------------------------- the step and the comparison of step 7
+# ---------------------------------------------------------------- the comparison of step 7
 
-def linear_response(cycles):
-    e, _ = sp.linear_step(213e6, 50e-6, cycles=cycles)
-    return e
-
-
-def test_step_change_takes_the_pattern_off():
-    pattern = np.tile([100, -200, 50, -20, 70], 8) * PS
-    e = pattern.copy()
-    e[20:] += 1.25 * NS
-    assert loop.step_change(e, 20) == pytest.approx(1.25 * NS, abs=1e-18)
-    assert loop.step_change(-e, 20) == pytest.approx(-1.25 * NS, abs=1e-18)
-    with pytest.raises(loop.BenchError):
-        loop.step_change(e, 3)                                   # less than a pattern into the run
+def linear_response(cycles, kvco=213e6, icp=40e-6, e0=0.6 * NS):
+    t = np.linspace(0.0, cycles * T, cycles * 20 + 1)
+    e, _ = ps.phase_error(t, ps.LPF, 30e-15, icp, kvco, 9.3, 100e6, e0, 0.0)
+    return e[::20]
 
 
-def test_compare_steps_known_answer_and_lead_in_residual():
-    # the same linear step response in both, each on its own static error and the modulator's pattern; the model's
-    # lead-in still 2 ps off its settled value, which the transistors' estimate takes off
-    lead = 20
+def test_compare_from_start_known_answer_with_a_static_error_and_the_pattern():
+    # the same linear response in both, each on its own static error and the modulator's pattern; the transistors'
+    # settled value is read from their hold less the model's tail there
     pattern = np.tile([100, -200, 50, -20, 70], 300) * PS
-    resp = linear_response(loop.MODEL_POST + 10)
-    tail = np.concatenate([np.full(lead, 2 * PS), np.zeros(loop.MODEL_POST)])
-    e_md = np.concatenate([np.zeros(lead), resp[:loop.MODEL_POST]]) + 3 * PS + tail + pattern[:lead + loop.MODEL_POST]
-    e_tr = (np.concatenate([np.zeros(lead), resp[:80]]) + 9 * PS + np.concatenate([np.full(lead, 2 * PS),
-            np.zeros(80)]) + pattern[:lead + 80])
-    c = loop.compare_steps(e_tr, e_md, lead)
+    resp = linear_response(loop.MODEL_CYCLES + 10)
+    e_md = resp[:loop.MODEL_CYCLES] + 3 * PS + pattern[:loop.MODEL_CYCLES]
+    e_tr = resp[:130] + 9 * PS + pattern[:130]
+    c = loop.compare_from_start(e_tr, e_md)
     assert c["settled_model_s"] == pytest.approx(3 * PS, abs=0.1 * PS)
     assert c["settled_transistors_s"] == pytest.approx(9 * PS, abs=0.1 * PS)
-    assert c["step_seen_transistors_s"] == pytest.approx(1.25 * NS, abs=0.2 * PS)
-    assert c["settle_cycles_transistors"] == c["settle_cycles_model"] > 40
+    assert c["step_seen_transistors_s"] == pytest.approx(c["step_seen_model_s"], abs=0.1 * PS)
+    assert c["settle_cycles_transistors"] == c["settle_cycles_model"]
     assert c["overshoot_pct_transistors"] == pytest.approx(c["overshoot_pct_model"], abs=1e-6)
-    assert 10 < c["overshoot_pct_model"] < 20                   # the zero's tail, past 10 % of the step
+    assert c["overshoot_pct_model"] > 10                        # the zero's tail, past 10 % of the step
     assert c["step_rms_difference_s"] < 0.1 * PS
-    # a transistor response 20 % slower reads as a longer settling and a different overshoot
-    slow = linear_response(200)
-    slow = np.interp(np.arange(110) / 1.2, np.arange(201), slow)
-    e_tr2 = np.concatenate([np.zeros(lead), slow]) + 9 * PS + pattern[:lead + 110]
-    c2 = loop.compare_steps(e_tr2, e_md, lead)
-    assert c2["settle_cycles_transistors"] > c2["settle_cycles_model"]
+    # a transistor response with a 20 % larger step and tail reads as a different step and a longer settling
+    c2 = loop.compare_from_start(1.2 * resp[:130] + 9 * PS + pattern[:130], e_md)
+    assert c2["step_seen_transistors_s"] == pytest.approx(1.2 * c2["step_seen_model_s"], rel=0.01)
+    assert c2["settle_cycles_transistors"] != c2["settle_cycles_model"]
+    # the same response cut at 80 cycles has not settled to 10 % of its step (its tail is 13 % deep): no figure
+    with pytest.raises(lm.NotSettled):
+        loop.compare_from_start(e_tr[:80], e_md)
 
 
-def test_compare_steps_fails_on_short_or_garbled_runs():
-    e = np.zeros(1100)
+def test_compare_from_start_fails_on_short_garbled_or_unsettled_runs():
+    e = linear_response(loop.MODEL_CYCLES + 10)[:loop.MODEL_CYCLES]
     with pytest.raises(loop.BenchError):
-        loop.compare_steps(np.zeros(50), e, 20)                  # fewer than 40 cycles after the step
+        loop.compare_from_start(e[:40], e)                       # fewer cycles than the hold and the reset periods
     with pytest.raises(loop.BenchError):
-        loop.compare_steps(np.zeros(100), np.zeros(600), 20)     # the model shorter than MODEL_POST after the step
-    bad = np.zeros(100)
+        loop.compare_from_start(e[:100], e[:500])                # the model shorter than MODEL_CYCLES
+    bad = e[:100].copy()
     bad[50] = np.nan
     with pytest.raises(loop.BenchError):
-        loop.compare_steps(bad, e, 20)
+        loop.compare_from_start(bad, e)
+    with pytest.raises(lm.NotSettled):                           # still 20 % of the step off at the end
+        loop.compare_from_start(np.concatenate([e[:60], np.full(40, 0.2 * NS)]), e)

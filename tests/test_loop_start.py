@@ -293,52 +293,65 @@ def test_pump_current_is_four_slices_at_the_mean_in_both_orders():
             sp.pump_current(up, dn)
 
 
-# ---------------------------------------------------------------- lead-in and post-step counts, linear loop
+def test_effective_start_moves_the_channels_earlier_by_two_periods_at_ratio_9():
+    # two division periods at 9 instead of 9.3: the channels come 2 x 0.3 VCO cycles (at 930 MHz) earlier
+    early = 2 * 0.3 / 930e6
+    assert early == pytest.approx(645.16 * PS, abs=0.01 * PS)
+    assert sp.effective_start(1.25 * NS) == pytest.approx(1.25 * NS - early, abs=1e-16)
+    assert sp.effective_start(-1.25 * NS) == pytest.approx(-1.25 * NS - early, abs=1e-16)
 
-KVCO, ICP = 213e6, 50e-6      # a Kvco and a total pump current near the trimmed loop at tt
+
+# ---------------------------------------------------------------- run_cycles through the linear loop
+
+KVCO, ICP = 265e6, 40e-6      # a Kvco and a total pump current at which the 30 fF load moves the count by one
 
 
-def test_linear_step_starts_at_the_step_and_crosses_zero():
-    e, ferr = sp.linear_step(KVCO, ICP, cycles=100)
-    assert e.size == ferr.size == 101
-    assert e[0] == pytest.approx(sp.STEP, rel=1e-12)
-    assert e.min() < -0.1 * sp.STEP                     # the zero's tail: more than 10 % past zero
-    e2, _ = sp.linear_step(KVCO, ICP, cycles=100, step=-sp.STEP)
-    assert np.allclose(e2, -e, atol=1e-18)               # linear in the step, sign kept
-    for bad in ((0.0, ICP), (KVCO, -ICP)):
+def linear_count(kvco, icp, start, hold, load):
+    t = np.linspace(0.0, sp.CYCLES_MAX * sp.T_REF, sp.CYCLES_MAX * 100 + 1)
+    e, ferr = ps.phase_error(t, ps.LPF, load, icp, kvco, sp.RATIO, sp.F_REF, sp.effective_start(start), 0.0)
+    t_end = ps.first_lock(t, e, ferr, sp.F_TARGET, sp.T_REF, cycles=hold)
+    return t_end, math.ceil(sp.SETTLE_MARGIN * t_end / sp.T_REF)
+
+
+def test_run_cycles_is_the_linear_loops_lock_with_the_filters_load():
+    t_load, n_load = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
+    t_bare, n_bare = linear_count(KVCO, ICP, 1.25 * NS, 40, 0.0)
+    assert (n_load, n_bare) == (63, 64)                           # the load is seen in the count
+    assert t_load == pytest.approx(62.97 * sp.T_REF, abs=0.02 * sp.T_REF)
+    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n_load
+    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40, load=0.0) == n_bare
+
+
+def test_run_cycles_passes_the_load_the_filter_and_the_effective_start(monkeypatch):
+    seen = {}
+    real = ps.phase_error
+
+    def spy(t, lpf, cl, icp, kvco, n, f_ref, e0, df):
+        seen.update(lpf=lpf, cl=cl, icp=icp, kvco=kvco, n=n, f_ref=f_ref, e0=e0, df=df)
+        return real(t, lpf, cl, icp, kvco, n, f_ref, e0, df)
+
+    monkeypatch.setattr(ps, "phase_error", spy)
+    sp.run_cycles(KVCO, ICP, 1.25 * NS, 40)
+    assert seen["cl"] == 30e-15 and seen["lpf"] == ps.LPF
+    assert seen["e0"] == pytest.approx(1.25 * NS - 2 * 0.3 / 930e6, abs=1e-16)
+    assert (seen["icp"], seen["kvco"], seen["n"], seen["f_ref"], seen["df"]) == (ICP, KVCO, 9.3, 100e6, 0.0)
+
+
+def test_run_cycles_counts_the_hold_once():
+    # the first 40-cycle window ends later than the first 20-cycle one, by at most 20 cycles: the hold is the last
+    # part of the window, and the count is that window's end times the margin (71), not the end plus a hold
+    t20, _ = linear_count(KVCO, ICP, 1.25 * NS, 20, 30e-15)
+    t40, n40 = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
+    assert 0 < t40 - t20 <= 20 * sp.T_REF
+    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n40 < math.ceil(sp.SETTLE_MARGIN * t40 / sp.T_REF + 40)
+
+
+def test_run_cycles_bounds():
+    assert sp.run_cycles(400e6, 60e-6, 1.25 * NS, 40) == sp.CYCLES_MIN == 60    # a fast loop: the least count
+    assert sp.run_cycles(20e6, 2e-6, 1.25 * NS, 40) == sp.CYCLES_MAX == 110     # no lock in 110 cycles: the most
+    for kvco, icp, hold in ((0.0, ICP, 40), (KVCO, -ICP, 40), (KVCO, ICP, 1)):
         with pytest.raises(sp.StartError):
-            sp.linear_step(*bad)
-
-
-def test_lead_cycles_is_the_first_cycle_within_the_fraction():
-    e = sp.linear_step(KVCO, ICP)[0] / sp.STEP
-    first = int(np.nonzero(np.abs(e) <= sp.LEAD_FRACTION)[0][0])
-    assert e[first - 1] > sp.LEAD_FRACTION >= abs(e[first])
-    assert sp.lead_cycles(KVCO, ICP) == min(sp.LEAD_MAX, max(sp.LEAD_MIN, first)) == 20
-    # a loop twice as fast reaches the fraction earlier: the least count; ten times slower: the most
-    assert sp.lead_cycles(2 * KVCO, 2 * ICP) == sp.LEAD_MIN
-    assert sp.lead_cycles(KVCO / 10, ICP / 10) == sp.LEAD_MAX
-
-
-def test_post_cycles_is_the_later_of_settling_and_the_linear_lock():
-    n = sp.post_cycles(KVCO, ICP, 40)
-    e, ferr = sp.linear_step(KVCO, ICP, cycles=sp.POST_MAX + 40)
-
-    def drift(p):
-        w = e[p - 40:p]
-        return abs(w[20:].mean() - w[:20].mean())
-
-    # every run at least n long meets the criterion with a third of the drift limit to spare; one cycle shorter does not
-    assert all(drift(p) <= sp.DRIFT_SHARE * sp.LOCK_DRIFT and abs(e[p - 40:p].mean()) <= sp.LOCK_WINDOW
-               for p in range(n, sp.POST_MAX + 41))
-    assert drift(n - 1) > sp.DRIFT_SHARE * sp.LOCK_DRIFT
-    out = np.nonzero(np.abs(e) > sp.SETTLE_BAND * sp.STEP)[0]
-    assert n > int(out[-1]) + 1 + sp.SETTLE_MARGIN_CYCLES        # here the hold's drift sets the count
-    assert n == 121
-    assert sp.post_cycles(KVCO / 10, ICP / 10, 40) == sp.POST_MAX
-    assert sp.POST_MIN <= sp.post_cycles(4 * KVCO, ICP, 40) < n    # a faster loop: fewer cycles
-    with pytest.raises(sp.StartError):
-        sp.post_cycles(KVCO, ICP, 1)
+            sp.run_cycles(kvco, icp, 1.25 * NS, hold)
 
 
 # ---------------------------------------------------------------- the start runs' measurements
@@ -523,23 +536,3 @@ def test_reference_edges_with_a_step():
     for bad in ((0, 1e-9), (11, 1e-9), (4, 3e-9)):
         with pytest.raises(sp.StartError):
             sp.reference_edges(5e-9, 10, *bad)
-
-
-def test_post_from_model_counts_the_drift_and_the_settling():
-    lead = 20
-    e, _ = sp.linear_step(KVCO, ICP, cycles=sp.POST_MAX + 60)
-    seq = np.concatenate([np.full(lead, 7e-12), e + 7e-12])
-    n = sp.post_from_model(seq, lead, 40)
-    # the same rule as post_cycles on the same response (the linear loop): the same count
-    assert n == sp.post_cycles(KVCO, ICP, 40)
-    # a response with half the tail meets the drift sooner
-    half_tail = np.where(e < 0, 0.5 * e, e)
-    assert sp.post_from_model(np.concatenate([np.full(lead, 7e-12), half_tail + 7e-12]), lead, 40) < n
-    with pytest.raises(sp.StartError):
-        sp.post_from_model(seq[:lead + 100], lead, 40)          # too short to size the run
-    with pytest.raises(sp.StartError):
-        sp.post_from_model(np.zeros(lead + sp.POST_MAX + 60), lead, 40)   # no step in it
-    bad = seq.copy()
-    bad[30] = np.nan
-    with pytest.raises(sp.StartError):
-        sp.post_from_model(bad, lead, 40)

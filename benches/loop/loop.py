@@ -5,84 +5,79 @@ Run by signoff as a command bench (`signoff sim signoff/ustapll.toml loop --corn
 It reads $SIGNOFF_HEADER (models, temperature, vdd of the corner) and $SIGNOFF_NETLIST (every leaf block), works in
 $SIGNOFF_DIR, prints its figures as `name = number`, and exits non-zero when a simulation or a measurement fails.
 
-What it shows: a reference phase step into a running loop, at N + alpha = 9.3, step 1/4. The loop starts near lock
-from preset voltages with the codes that calibration would leave at the corner (the band that band search picks,
-the reset gain code 2, and the pump trim that the sequencer's rule gives from that band's gain), runs with the
-reference aligned to its channels until the start-up is over, and then the reference steps STEP = 1.25 ns earlier
-(the error, channel minus reference, 1.25 ns larger), the same at every corner. Acquisition from reset (bias
-start-up, band search by counting, pump trim, lock) is the real-number model's cold-start row, not this bench's.
+What it shows: phase-error settling from a preset state at N + alpha = 9.3, step 1/4. The loop starts with the
+codes that calibration would leave for band search (the band that band search picks at the middle preset tap, the
+reset gain and trim codes 2 and 8; the trim that the sequencer's rule would pick is printed, calibration_cptrim),
+the filter charged to the control voltage of 930 MHz in the running loop, and the reference's first edge
+START_ERROR = 1.25 ns before the first channel edge, the same at every corner; the logic's two reset periods at
+ratio 9 then bring the channels about 0.65 ns earlier, so the loop sees about 0.5 ns (printed,
+start_error_after_reset_periods_ps). Acquisition from reset (bias start-up, band search by counting, pump trim,
+lock) is the real-number model's cold-start row, not this bench's.
 
 Steps:
-1. The codes, as calibration would leave them: the preset ladder's taps (benches/model/measure.py's pump and preset
-   deck at cptrim 8); the bands at the middle tap, where the ladder holds vctrl during band search, as many as it
-   takes to bracket 930 MHz (startpoint.band_scan; the VCO with its bias, the divider's clock load and clk_buf into
-   100 fF: benches/vco/curves.py), and the band nearest 930 MHz (startpoint.pick_band); that band at the outer taps,
-   whose frequencies give the pump trim of the sequencer's rule (startpoint.trim_code) and, with the middle tap, a
-   first estimate of the control voltage of 930 MHz (startpoint.vctrl_estimate).
+1. The codes: the preset ladder's taps (benches/model/measure.py's pump and preset deck at cptrim 8); the bands at
+   the middle tap, where the ladder holds vctrl during band search, as many as it takes to bracket 930 MHz
+   (startpoint.band_scan; the VCO with its bias, the divider's clock load and clk_buf into 100 fF:
+   benches/vco/curves.py), and the band nearest 930 MHz (startpoint.pick_band); that band at the outer taps,
+   whose frequencies give the sequencer's trim (startpoint.trim_code, printed) and, with the middle tap, a first
+   estimate of the control voltage of 930 MHz (startpoint.vctrl_estimate).
 2. The logic's d_cosim library, built from rtl/ with the start's codes as its reset values (ModeRst = 0, manual:
-   no calibration; PresetCodeRst = 0: no ladder tap; BandRst, CptrimRst = the codes of step 1).
+   no calibration; PresetCodeRst = 0: no ladder tap; BandRst = the band of step 1).
 3. The operating point of the bias, the V2I and the four pump slices at en = 1 with the start's codes (a DC run),
    and one slice's UP and DN currents there (the linear loop's pump current).
 4. The pre-run: the loop deck with vctrl held by a source at the estimate (start.inc), from a defined state (.ic on
    every flop's output and the divider cells' storage nodes, the logic's outputs on both sides of their kit
    buffers: startpoint.state_ic, startpoint.code_ic), for PRE_CYCLES = 7 reference cycles. It gives the VCO's
    frequency in the running loop (its real loads, the PFDs and the pump at work), which corrects the control
-   voltage to 930 MHz; the ring's rail; the reference path's delay (the kit inverter); the ring's start transient
-   as it leaves its .ic state (startpoint.start_transient, for the model); and the channels' positions in VCO
-   cycles, from which the channels' static offset against the reference grid once the divider's two reset periods
-   at ratio 9 are over (startpoint.placement) places the main run's reference.
-5. The model's parameters at the corner (benches/model/measure.py's loop subset: the pump at cptrim 8 and at the
-   start's trim code, the PFD and pump's charge table, the filter, the preset taps and the delays) and its build
-   with the start's codes, made beside the pre-run in a folder of their own (one ngspice run at a time, one
-   thread each); then the run's length: LEAD cycles with the reference aligned (startpoint.lead_cycles:
-   until the linear loop's response to a start-up disturbance is within 20 % of it, the taps' Kvco, the pump
-   current of step 3 and the filter as drawn), and POST cycles after the step from the model's run of the planned
-   start (the VCO as the line through 930 MHz at the corrected control voltage with the taps' Kvco and the
-   pre-run's start transient, the first channel error as planned; startpoint.post_from_model: the later of its settling to 10 % plus 6 cycles and the first run length
-   from which every longer run's last 40 cycles meet the lock criterion's mean and two thirds of its drift limit);
-   the linear loop's count is printed beside (post_cycles_linear_loop).
-   The main run: the same deck from the same state at the corrected control voltage, the reference's first
-   rising edge placed so that the channels' mean edge meets it once the reset periods are over (the error's mean
-   over the pre-run's steady edges zero), LEAD cycles, then the reference stepped, then POST cycles.
+   voltage to 930 MHz; the reference path's delay (the kit inverter); the first channel edge; the ring's start
+   transient as it leaves its .ic state (startpoint.start_transient, for the model); and the channels' positions
+   in VCO cycles, whose mean offset against the reference grid once the reset periods are over is printed
+   (startpoint.placement, channel_static_offset_ps). Beside it, in a folder of its own, the model's parameters are
+   measured at the corner (benches/model/measure.py's loop subset: the pump at cptrim 8, the PFD and pump's charge
+   table with the loop's edges and loads at cp 0.6 / 0.9 / 1.2 V, the filter, the preset taps and the delays) and
+   the model is built with the start's codes.
+5. The main run: the same deck from the same state at the corrected control voltage, the reference's first rising
+   edge START_ERROR before the first channel edge, for a count of reference cycles from the linear loop
+   (startpoint.run_cycles: the end of the first hold that meets the lock criterion in the linear loop of the taps'
+   Kvco, the pump current of step 3 and the filter, from the start error less the reset periods; the hold is in
+   that count once).
 6. The measurements (ustapll.loopmeas) and the verdict (loopmeas.lock_decision):
    - over the last HOLD_CYCLES = 40 reference cycles the mean phase error (mean of the four channel edges minus the
      reference edge) is within 150 ps, the means of the two halves differ by at most 30 ps, and the VCO's mean
      frequency over the hold (least squares through the clk_out edges of the hold only) is within 0.1 % of
      930 MHz;
-   - the step's error at its first reference edge, from the PFDs (UP width minus DN width) and from the channels,
-     each against the same point of the modulator's pattern one period (5 cycles) before, is at least 1 ns in both
-     and the two agree within 150 ps;
+   - the start error at the first reference edge, from the PFDs (UP width minus DN width) and from the channels,
+     is at least 1 ns in both and the two agree within 150 ps;
    - every pump slice fired both UP and DN in every hold cycle (no dead zone).
    Figures at lock (static_phase_error_ps, ref_spur_dbc, power_mw) are printed only when locked = 1. The spur is
    printed no lower than the method's floor measured on the same edges (loopmeas.spur_floor). power_mw is the
    core's supply (vcore: every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the hold;
    the logic (co-simulated, no supply in ngspice), the reference's kit inverter and the logic's kit buffers (on the
-   bench's supply vbench) are not in it. The VCO's gain in the running loop is the least-squares line of each
-   cycle's mean frequency against its mean vctrl over the main run from its fourth reference edge on
-   (startpoint.loop_kvco: the step moves vctrl by tens of mV).
-7. The model from the same start (ustapll.rnm, scenario step, the parameters and build of step 5; the VCO as the line
-   of step 6 with the pre-run's start transient; the first channel error as the main run's; the same lead-in and
-   step), run for LEAD + MODEL_POST cycles. The comparison (model_comparison), per loopmeas.step_response with the
-   final value given:
-   - the settled static error: the model's is the mean of its last 20 cycles (MODEL_POST = 1000 cycles after the
-     step, where the linear loop's tail is below 0.01 ps); the transistors' is their mean over the 10 cycles before
-     the step, less the share of the start-up that the model from the same start still shows there (the model's
-     mean over those 10 cycles minus its settled value): b_tr - (b_md - final_md);
-   - the step that the loop sees: the change of the error at the step's first edge against the same point of
-     the modulator's pattern a period before, plus the distance of the 10 cycles before the step from the
-     settled value, each its own;
-   - settling: the first cycle after the step from which the 10-cycle centred mean stays within 10 % of the step
-     of the settled value to the end of the transistors' run; overshoot: the largest excursion of that mean past
-     the settled value on the other side from the step, in % of the step;
+   bench's supply vbench) are not in it.
+7. The model from the same start (ustapll.rnm, scenario step, the parameters and build of step 4): the VCO as the
+   line of its gain in the running loop (startpoint.loop_kvco: each reference cycle's mean frequency against its
+   mean vctrl over the main run from its fourth edge on) with the pre-run's start transient, the first channel
+   error as the main run's, run for MODEL_CYCLES = 1000 cycles. The comparison (compare_from_start), per
+   loopmeas.step_response with the final value given, from the third cycle on (the reset periods over):
+   - the settled static error: the model's is the mean of its last 20 cycles; the transistors' is the mean of
+     their 40-cycle hold, less the share of the filter's slow tail that the model still shows over the same cycles
+     (the model's mean there minus its settled value);
+   - the step that the loop sees: the error at that cycle minus the settled value, each its own;
+   - settling: the first cycle from which the 10-cycle centred mean stays within 10 % of the step of the settled
+     value to the end of the transistors' run; overshoot: the largest excursion of that mean past the settled
+     value on the other side from the step, in % of the step; where the transistors' mean has not settled by the
+     end of their run (the filter's zero leaves a tail of about 13 % of the step, about 100 cycles long) neither
+     figure is given, and both rows fail;
    - settle_mismatch_pct and overshoot_mismatch_pct: |model - transistors| / transistors; and, printed alone,
-     step_rms_difference_ps, the rms over the post-step cycles of the difference of the two 10-cycle means, each
-     less its settled value, and settled_error_from_hold_ps, the transistors' settled value estimated from their
-     hold instead (hold mean less the model's hold mean less its settled value), which checks the first.
+     step_rms_difference_ps, the rms over the compared cycles of the difference of the two 10-cycle means, each
+     less its settled value.
+   A comparison that cannot be made (the model's measurement or run failing) gives a note and no figure for its
+   two rows; the verdict and the figures at lock stand.
 
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
-The environment variable LOOP_STEP_S (seconds) sets another step for a development run (`make sweeps`,
-benches/sweeps/run.py, runs -1.25 ns); unset, the bench runs +1.25 ns.
+The environment variable LOOP_START_ERROR_S (seconds) sets another start error for a development run (`make
+sweeps`, benches/sweeps/run.py, runs -1.25 ns); unset, the bench runs +1.25 ns.
 """
 from __future__ import annotations
 
@@ -112,16 +107,16 @@ RATIO = startpoint.RATIO
 F_TARGET = startpoint.F_TARGET
 T_REF = startpoint.T_REF
 HOLD_CYCLES = 40
-# LOOP_STEP_S (seconds), when set, replaces the reference step for a development run (the other sign, make
-# sweeps: benches/sweeps/run.py); unset, the bench runs startpoint.STEP.
-STEP = float(os.environ["LOOP_STEP_S"]) if os.environ.get("LOOP_STEP_S") else startpoint.STEP
-MIN_START_ERROR = 1.0e-9          # the step's error at its first edge, from the channels and from the PFDs
+# LOOP_START_ERROR_S (seconds), when set, replaces the start error for a development run (the other sign, make
+# sweeps: benches/sweeps/run.py); unset, the bench runs startpoint.START_ERROR.
+START_ERROR = (float(os.environ["LOOP_START_ERROR_S"]) if os.environ.get("LOOP_START_ERROR_S")
+               else startpoint.START_ERROR)
+MIN_START_ERROR = 1.0e-9          # the start error at the first edge, from the channels and from the PFDs
 START_AGREE = 150e-12
 LOCK_WINDOW = 150e-12
 DRIFT = 30e-12
 FREQ_TOL = 1e-3
-BASELINE = 10                     # cycles before the step whose mean is the transistors' baseline (one pattern)
-MODEL_POST = 1000                 # the model's cycles after the step, for its settled static error
+MODEL_CYCLES = 1000               # the model's cycles from the start, for its settled static error
 MODEL_FINAL = 20                  # its last cycles averaged for that value
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["mmd.sp", "vco.sp", "pll_core.sp"]
@@ -327,50 +322,39 @@ def pfd_error_at(data, vdd: float, t_edge: float) -> float:
 # 7. the model from the same start
 # ---------------------------------------------------------------------------------------------------------------
 
-def step_change(e, lead: int, period: int = startpoint.MODULATOR_PERIOD) -> float:
-    """The step in a per-cycle error sequence: e[lead] - e[lead - period], the error at the step's first edge
-    against the same point of the modulator's pattern one period before (the pattern swings the per-cycle error
-    by hundreds of ps). Fails when the step comes less than a period into the sequence."""
-    e = np.asarray(e, dtype=float)
-    if not (period <= lead < e.size) or not np.isfinite(e[[lead - period, lead]]).all():
-        raise BenchError(f"no step change at cycle {lead} of {e.size} with a {period}-cycle pattern")
-    return float(e[lead] - e[lead - period])
-
-
-def compare_steps(e_tran: np.ndarray, e_model: np.ndarray, lead: int, hold: int = HOLD_CYCLES,
-                  baseline: int = BASELINE, nfinal: int = MODEL_FINAL) -> dict:
-    """The comparison of the two step responses (the module text, step 7). `e_tran`: the transistors' error of
-    every cycle of the main run (lead-in, then the post-step cycles); `e_model`: the model's from the same start,
-    longer; `lead`: the index of the step's first cycle. The model's run must reach MODEL_POST cycles past the
-    step and the transistors' must hold `hold` cycles past it. Returns the figures (s, cycles and %)."""
+def compare_from_start(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_CYCLES,
+                       first: int = startpoint.RESET_PERIODS, nfinal: int = MODEL_FINAL) -> dict:
+    """The comparison of the two responses to the start error (the module text, step 7). `e_tran`: the
+    transistors' error of every cycle of the main run; `e_model`: the model's from the same start, MODEL_CYCLES
+    long. Both are compared from cycle `first` on (the divider's reset periods at ratio 9 are over), each against
+    its own settled static error: the model's is the mean of its last `nfinal` cycles; the transistors' is the
+    mean of their hold (the last `hold` cycles) less the share of the filter's slow tail that the model still
+    shows over the same cycles (the model's mean there minus its settled value). Returns the figures (s, cycles
+    and %); a response that has not settled by the end of the transistors' run raises loopmeas.NotSettled."""
     e_tran = np.asarray(e_tran, dtype=float)
     e_model = np.asarray(e_model, dtype=float)
-    post = e_tran.size - lead
-    if not (lead >= baseline and post >= hold) or e_model.size < lead + post:
-        raise BenchError(f"the comparison needs {baseline} cycles before the step and {hold} after it, and the "
-                         f"model at least as long ({lead} / {post} / {e_model.size})")
-    if e_model.size < lead + MODEL_POST or not (np.isfinite(e_tran).all() and np.isfinite(e_model).all()):
-        raise BenchError(f"the model's run holds {e_model.size} finite cycles, {lead + MODEL_POST} needed")
+    n = e_tran.size
+    if n < first + hold + 10 or e_model.size < MODEL_CYCLES or e_model.size < n:
+        raise BenchError(f"the comparison needs {first + hold + 10} transistor cycles and {MODEL_CYCLES} of the "
+                         f"model ({n} / {e_model.size})")
+    if not (np.isfinite(e_tran).all() and np.isfinite(e_model).all()):
+        raise BenchError("a phase error of the comparison is not a finite number")
     final_md = float(e_model[-nfinal:].mean())
-    base_tr = float(e_tran[lead - baseline:lead].mean())
-    base_md = float(e_model[lead - baseline:lead].mean())
-    final_tr = base_tr - (base_md - final_md)
-    hold_tr = float(e_tran[-hold:].mean())
-    hold_md = float(e_model[lead + post - hold:lead + post].mean())
-    # the step the loop sees: the change of the error at the step against the same point of the modulator's
-    # pattern one period before, plus the lead-in's distance from the settled value there
-    seen_tr = step_change(e_tran, lead) + base_tr - final_tr
-    seen_md = step_change(e_model, lead) + base_md - final_md
-    s_tr, o_tr = loopmeas.step_response(e_tran[lead:], final_tr + seen_tr, final=final_tr)
-    s_md, o_md = loopmeas.step_response(e_model[lead:lead + post], final_md + seen_md, final=final_md)
-    m_tr = loopmeas.moving_mean(e_tran[lead:]) - final_tr
-    m_md = loopmeas.moving_mean(e_model[lead:lead + post]) - final_md
-    return {"baseline_transistors_s": base_tr, "baseline_model_s": base_md, "settled_model_s": final_md,
-            "settled_transistors_s": final_tr, "settled_from_hold_s": hold_tr - (hold_md - final_md),
-            "step_seen_transistors_s": seen_tr, "step_seen_model_s": seen_md,
-            "settle_cycles_transistors": s_tr, "settle_cycles_model": s_md,
-            "overshoot_pct_transistors": o_tr, "overshoot_pct_model": o_md,
-            "step_rms_difference_s": float(np.sqrt(np.mean((m_tr - m_md) ** 2)))}
+    hold_tr = float(e_tran[n - hold:].mean())
+    hold_md = float(e_model[n - hold:n].mean())
+    final_tr = hold_tr - (hold_md - final_md)
+    seen_tr = float(e_tran[first]) - final_tr
+    seen_md = float(e_model[first]) - final_md
+    m_tr = loopmeas.moving_mean(e_tran[first:]) - final_tr
+    m_md = loopmeas.moving_mean(e_model[first:n]) - final_md
+    figures = {"settled_model_s": final_md, "settled_transistors_s": final_tr, "hold_transistors_s": hold_tr,
+               "hold_model_s": hold_md, "step_seen_transistors_s": seen_tr, "step_seen_model_s": seen_md,
+               "step_rms_difference_s": float(np.sqrt(np.mean((m_tr - m_md) ** 2)))}
+    s_tr, o_tr = loopmeas.step_response(e_tran[first:], final_tr + seen_tr, final=final_tr)
+    s_md, o_md = loopmeas.step_response(e_model[first:n], final_md + seen_md, final=final_md)
+    figures.update({"settle_cycles_transistors": s_tr, "settle_cycles_model": s_md,
+                    "overshoot_pct_transistors": o_tr, "overshoot_pct_model": o_md})
+    return figures
 
 
 def prepare_model(folder: Path, header: Path, netlist: Path, vdd: float, corner: str, band: int,
@@ -389,61 +373,61 @@ def prepare_model(folder: Path, header: Path, netlist: Path, vdd: float, corner:
 
 
 def run_model_step(folder: Path, model: tuple, tag: str, vctrl: float, vco_line: tuple, transient: tuple,
-                   t_ref0: float, t_fall0: float, start_error: float, lead: int) -> tuple[np.ndarray, np.ndarray, dict]:
+                   t_ref0: float, t_fall0: float, start_error: float) -> tuple[np.ndarray, np.ndarray, dict]:
     """One run of the model's step scenario (`model` = prepare_model's parameter file and executable) for
-    lead + MODEL_POST cycles: the filter at `vctrl`, the VCO as the line `vco_line` = (Kvco, f at v0, v0) with the
+    MODEL_CYCLES cycles: the filter at `vctrl`, the VCO as the line `vco_line` = (Kvco, f at v0, v0) with the
     start transient (df0, tau), the first channel edge `start_error` after the first reference edge at the PFDs
-    t_ref0, the reference stepped STEP at edge `lead`. Returns the error and the reference edge of every cycle and
-    the model's printed figures."""
+    t_ref0. Returns the error and the reference edge of every cycle and the model's printed figures."""
     params, exe = model
     csv = folder / "model" / f"{tag}.csv"
     kvco, f_v0, v0 = vco_line
     df0, tau = transient
     plus = {"vctrl0_v": f"{vctrl:.9g}", "start_error_s": f"{start_error:.9g}",
             "t_ref0_s": f"{t_ref0:.12g}", "t_rst_s": "1.08e-9", "t_ref_fall0_s": f"{t_fall0:.12g}",
-            "cycles": str(lead + MODEL_POST), "vco_f0_hz": f"{f_v0:.12g}", "vco_v0_v": f"{v0:.9g}",
-            "vco_kvco_hz_per_v": f"{kvco:.9g}", "ref_step_cycle": str(lead), "ref_step_s": f"{STEP:.9g}"}
+            "cycles": str(MODEL_CYCLES), "vco_f0_hz": f"{f_v0:.12g}", "vco_v0_v": f"{v0:.9g}",
+            "vco_kvco_hz_per_v": f"{kvco:.9g}"}
     if df0 != 0.0:
         plus.update({"vco_start_df_hz": f"{df0:.9g}", "vco_start_tau_s": f"{tau:.9g}"})
     figs = rnm.run(exe, params, "step", csv, plus)
     rows = np.genfromtxt(csv, delimiter=",", names=True)
     e_model = np.atleast_1d(np.asarray(rows["err_s"], dtype=float))
     t_model = np.atleast_1d(np.asarray(rows["t_ref_s"], dtype=float))
-    if e_model.size < lead + MODEL_POST or not np.isfinite(e_model).all():
-        raise BenchError(f"the model's {tag} run gave {e_model.size} cycles, {lead + MODEL_POST} run")
+    if e_model.size < MODEL_CYCLES or not np.isfinite(e_model).all():
+        raise BenchError(f"the model's {tag} run gave {e_model.size} cycles, {MODEL_CYCLES} run")
     return e_model, t_model, figs
 
 
 def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, transient: tuple, t_ref0: float,
-                     t_fall0: float, e_tran: np.ndarray, lead: int) -> tuple[dict, list, tuple]:
+                     t_fall0: float, e_tran: np.ndarray) -> tuple[dict, list, tuple]:
     """Run the model's step scenario from the same start as the main run (run_model_step: the first channel edge
     e_tran[0] after the first reference edge t_ref0, the VCO line of the running loop) and compare
-    (compare_steps). Returns the printed figures, the notes on any
-    figure that cannot be given (a transistor figure of zero has no relative difference; that row then has no
-    figure and fails), and the model's (reference edge times, phase errors) over the transistors' cycles, for the
-    plot."""
+    (compare_from_start). Returns the printed figures, the notes on any figure that cannot be given (a response
+    that has not settled by the end of the run, a transistor figure of zero: that row then has no figure and
+    fails), and the model's (reference edge times, phase errors) over the transistors' cycles, for the plot."""
     e_model, t_model, figs = run_model_step(folder, model, "step", vctrl, vco_line, transient, t_ref0, t_fall0,
-                                            float(e_tran[0]), lead)
-    c = compare_steps(e_tran, e_model, lead)
+                                            float(e_tran[0]))
     figures = {"model_assertion_failures": figs["assertion_failures"],
-               "model_start_phase_error_ps": e_model[0] * 1e12,
-               "baseline_transistors_ps": c["baseline_transistors_s"] * 1e12,
-               "baseline_model_ps": c["baseline_model_s"] * 1e12,
-               "settled_error_model_ps": c["settled_model_s"] * 1e12,
-               "settled_error_transistors_ps": c["settled_transistors_s"] * 1e12,
-               "settled_error_from_hold_ps": c["settled_from_hold_s"] * 1e12,
-               "step_seen_transistors_ps": c["step_seen_transistors_s"] * 1e12,
-               "step_seen_model_ps": c["step_seen_model_s"] * 1e12,
-               "settle_cycles_transistors": c["settle_cycles_transistors"],
-               "settle_cycles_model": c["settle_cycles_model"],
-               "overshoot_pct_transistors": c["overshoot_pct_transistors"],
-               "overshoot_pct_model": c["overshoot_pct_model"],
-               "step_rms_difference_ps": c["step_rms_difference_s"] * 1e12}
+               "model_start_phase_error_ps": e_model[0] * 1e12}
     notes = []
-    for key, model, tran in (("settle_mismatch_pct", c["settle_cycles_model"], c["settle_cycles_transistors"]),
-                             ("overshoot_mismatch_pct", c["overshoot_pct_model"], c["overshoot_pct_transistors"])):
+    try:
+        c = compare_from_start(e_tran, e_model)
+    except loopmeas.NotSettled as error:
+        return figures, [f"settle_mismatch_pct and overshoot_mismatch_pct are not given: {error}"], \
+            (t_model[:e_tran.size], e_model[:e_tran.size])
+    figures.update({"settled_error_model_ps": c["settled_model_s"] * 1e12,
+                    "settled_error_transistors_ps": c["settled_transistors_s"] * 1e12,
+                    "hold_mean_model_ps": c["hold_model_s"] * 1e12,
+                    "step_seen_transistors_ps": c["step_seen_transistors_s"] * 1e12,
+                    "step_seen_model_ps": c["step_seen_model_s"] * 1e12,
+                    "settle_cycles_transistors": c["settle_cycles_transistors"],
+                    "settle_cycles_model": c["settle_cycles_model"],
+                    "overshoot_pct_transistors": c["overshoot_pct_transistors"],
+                    "overshoot_pct_model": c["overshoot_pct_model"],
+                    "step_rms_difference_ps": c["step_rms_difference_s"] * 1e12})
+    for key, model_v, tran in (("settle_mismatch_pct", c["settle_cycles_model"], c["settle_cycles_transistors"]),
+                               ("overshoot_mismatch_pct", c["overshoot_pct_model"], c["overshoot_pct_transistors"])):
         try:
-            figures[key] = loopmeas.mismatch_pct(model, tran)
+            figures[key] = loopmeas.mismatch_pct(model_v, tran)
         except loopmeas.MeasError as error:      # the transistors' figure is zero: no relative difference
             notes.append(f"{key} is not given: {error}")
     return figures, notes, (t_model[:e_tran.size], e_model[:e_tran.size])
@@ -458,8 +442,8 @@ def report(locked: bool, reasons: list[str], lock, start_pfd: float, start_ch: f
     """The lines the bench prints for its verdict. The figures at lock (static_phase_error_ps, ref_spur_dbc,
     power_mw) appear only when locked; ref_spur_dbc is never below the method's floor."""
     lines = [f"note: not locked: {r}" for r in reasons]
-    lines += [f"step_pfd_error_ps = {start_pfd * 1e12:.1f}",
-              f"step_phase_error_ps = {start_ch * 1e12:.1f}",
+    lines += [f"start_pfd_error_ps = {start_pfd * 1e12:.1f}",
+              f"start_phase_error_ps = {start_ch * 1e12:.1f}",
               f"hold_mean_error_ps = {lock.mean_error * 1e12:.2f}",
               f"hold_half_difference_ps = {lock.half_difference * 1e12:.2f}",
               f"vco_freq_mhz = {lock.f_vco / 1e6:.4f}",
@@ -506,7 +490,8 @@ def main() -> int:
     outer = curves.vco_points(header, netlist, folder, vdd, [(band, startpoint.KVCO, v) for v in (taps[0], taps[2])],
                               "vco_taps", cptrim=startpoint.CPTRIM)
     f_taps = (outer[(band, startpoint.KVCO, taps[0])]["f_hz"], scan[band], outer[(band, startpoint.KVCO, taps[2])]["f_hz"])
-    cptrim = startpoint.trim_code(f_taps[0], f_taps[2], RATIO, F_REF)
+    cal_trim = startpoint.trim_code(f_taps[0], f_taps[2], RATIO, F_REF)
+    cptrim = startpoint.CPTRIM
     v_est, kvco_taps = startpoint.vctrl_estimate(taps, f_taps, F_TARGET)
     for b in sorted(scan):
         print(f"vco_band{b}_mid_mhz = {scan[b] / 1e6:.2f}")
@@ -518,6 +503,7 @@ def main() -> int:
     print(f"start_band_mid_tap_mhz = {f_taps[1] / 1e6:.2f}")
     print(f"start_band_hi_tap_mhz = {f_taps[2] / 1e6:.2f}")
     print(f"start_cptrim = {cptrim}")
+    print(f"calibration_cptrim = {cal_trim}")
     print(f"start_vctrl_estimate_v = {v_est:.4f}")
     print(f"start_kvco_taps_mhz_per_v = {kvco_taps / 1e6:.1f}")
 
@@ -560,7 +546,7 @@ def main() -> int:
     p0 = float(startpoint.edge_positions([t_ch1], t_out_pre)[0])
     t_ch1_main = t_ch1 + p0 * (1.0 / F_TARGET - 1.0 / f_pre)
     offset = startpoint.placement(pos, F_TARGET)
-    t_ref0 = startpoint.first_reference_edge(t_ch1_main, -offset, path_delay)
+    t_ref0 = startpoint.first_reference_edge(t_ch1_main, START_ERROR, path_delay)
     print(f"pre_run_vco_mhz = {f_pre / 1e6:.3f}")
     print(f"pre_run_vring_v = {vring:.4f}")
     print(f"pre_run_start_transient_mhz = {df0 / 1e6:.2f}")
@@ -573,27 +559,15 @@ def main() -> int:
     # so that the ring leaves its .ic state as it did there (the start transient and the first channel edge)
     ic.update(startpoint.state_ic(vdd, v_main))
 
-    # 5. the model's parameters at the corner and its build (made beside the pre-run), and the run's length: the
-    # lead-in from the linear loop, the post-step count from the model's run of the planned start
-    # (startpoint.post_from_model)
-    model = model_job.result()
-    pool.shutdown()
+    # 5. the main run, for the linear loop's count of cycles from the start error
     icp = startpoint.pump_current(i_up, i_dn)
-    lead = startpoint.lead_cycles(kvco_taps, icp)
-    t_pfd0 = t_ref0 + path_delay
-    e_plan, _, _ = run_model_step(folder, model, "plan", v_main, (kvco_taps, F_TARGET, v_main), (df0, tau), t_pfd0,
-                                  t_fall0, -offset, lead)
-    post = startpoint.post_from_model(e_plan, lead, HOLD_CYCLES)
-    cycles = lead + post
-    print(f"post_cycles_linear_loop = {startpoint.post_cycles(kvco_taps, icp, HOLD_CYCLES)}")
-    print(f"lead_cycles = {lead}")
-    print(f"post_cycles = {post}")
+    cycles = startpoint.run_cycles(kvco_taps, icp, START_ERROR, HOLD_CYCLES)
     print(f"run_cycles = {cycles}")
-    print(f"reference_step_ps = {STEP * 1e12:.1f}")
+    print(f"start_error_planned_ps = {START_ERROR * 1e12:.1f}")
+    print(f"start_error_after_reset_periods_ps = {(START_ERROR + offset) * 1e12:.1f}")
     data, text = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic,
-                          ref_source=startpoint.reference_pwl(vdd, t_ref0, cycles, step_cycle=lead, step=STEP),
-                          t_stop=t_ref0 - STEP + (cycles + 0.3) * T_REF,
-                          what=f"the main run, {lead} + {post} reference cycles, the step at edge {lead}")
+                          ref_source=startpoint.reference_pwl(vdd, t_ref0, cycles),
+                          t_stop=t_ref0 + (cycles + 0.3) * T_REF, what=f"the main run, {cycles} reference cycles")
     m = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
     if m:
         print(f"loop_sim_seconds = {float(m.group(1)):.1f}")
@@ -603,40 +577,40 @@ def main() -> int:
     t_ch = [rising(data, c, vdd) for c in CH]
     t_out = rising(data, "v(clk_out)", vdd)
     release = t_ref0 - 0.25 * T_REF
-    step_edge = float(startpoint.reference_edges(t_ref0, cycles, lead, STEP)[lead]) + path_delay
-    cyc = loopmeas.measure_cycles(t_ref, t_ch, F_REF, release, step_edge=step_edge, step=STEP)
+    cyc = loopmeas.measure_cycles(t_ref, t_ch, F_REF, release)
     if cyc.n != cycles:
         raise BenchError(f"the main run gave {cyc.n} measured cycles, {cycles} run")
     t0, t1 = loopmeas.hold_window(cyc, HOLD_CYCLES)
     lock = loopmeas.lock_check(cyc, t_out, f_target=F_TARGET, hold=HOLD_CYCLES, window=LOCK_WINDOW, drift=DRIFT,
                                f_tol=FREQ_TOL)
-    # the step's error at its first edge, against the same point of the modulator's pattern one period before
-    step_ch = step_change(cyc.e, lead)
-    p5 = startpoint.MODULATOR_PERIOD
-    step_pfd = pfd_error_at(data, vdd, float(cyc.t[lead])) - pfd_error_at(data, vdd, float(cyc.t[lead - p5]))
+    start_ch = loopmeas.start_phase_error(cyc, release)
+    start_pfd = pfd_error_at(data, vdd, float(cyc.t[0]))
     hold_edges = t_ref[(t_ref >= t0 - 1e-12) & (t_ref <= t1 + 1e-12)]
     missing, sl, cy = loopmeas.pump_activity(hold_edges, [(rising(data, u, vdd), rising(data, d, vdd))
                                                           for u, d in zip(UP, DN)], F_REF)
-    locked, reasons = loopmeas.lock_decision(lock, step_pfd, step_ch, missing, min_start=MIN_START_ERROR,
+    locked, reasons = loopmeas.lock_decision(lock, start_pfd, start_ch, missing, min_start=MIN_START_ERROR,
                                              agree=START_AGREE)
     spur = floor = power = None
     if locked:
         spur = loopmeas.ref_spur(t_out, t0, t1, F_REF)
         floor = loopmeas.spur_floor(t_out, t0, t1, F_REF)
         power = loopmeas.supply_power(data.time, data["i(vcore)"], vdd, t0, t1)
-    print(f"start_phase_error_ps = {cyc.e[0] * 1e12:.1f}")
-    print(f"lead_in_mean_error_ps = {cyc.e[lead - BASELINE:lead].mean() * 1e12:.2f}")
-    for line in report(locked, reasons, lock, step_pfd, step_ch, missing, spur, floor, power):
+    for line in report(locked, reasons, lock, start_pfd, start_ch, missing, spur, floor, power):
         print(line)
-    kvco_loop, f_mean, v_mean = startpoint.loop_kvco(t_out, np.append(cyc.t, cyc.t_close), data.time,
-                                                     data["v(vctrl)"])
-    print(f"kvco_running_loop_mhz_per_v = {kvco_loop / 1e6:.1f}")
-    print(f"vco_at_mean_vctrl_mhz = {f_mean / 1e6:.4f}")
-    print(f"mean_vctrl_v = {v_mean:.4f}")
-
-    # 7. the model from the same start
-    cmp_, cmp_notes, model_curve = model_comparison(folder, model, v_main, (kvco_loop, f_mean, v_mean), (df0, tau),
-                                                    float(cyc.t[0]), t_fall0, cyc.e, lead)
+    # 7. the model from the same start (the VCO's gain in the running loop, the model's parameters, its run)
+    try:
+        kvco_loop, f_mean, v_mean = startpoint.loop_kvco(t_out, np.append(cyc.t, cyc.t_close), data.time,
+                                                         data["v(vctrl)"])
+        print(f"kvco_running_loop_mhz_per_v = {kvco_loop / 1e6:.1f}")
+        print(f"vco_at_mean_vctrl_mhz = {f_mean / 1e6:.4f}")
+        print(f"mean_vctrl_v = {v_mean:.4f}")
+        model = model_job.result()
+        pool.shutdown()
+        cmp_, cmp_notes, model_curve = model_comparison(folder, model, v_main, (kvco_loop, f_mean, v_mean),
+                                                        (df0, tau), float(cyc.t[0]), t_fall0, cyc.e)
+    except (BenchError, startpoint.StartError, loopmeas.MeasError, measure.MeasureError, rnm.RnmError) as error:
+        # the comparison's rows then have no figure and fail; the verdict and the figures at lock stand
+        cmp_, cmp_notes, model_curve = {}, [f"the model's comparison could not be made: {error}"], None
     for key, value in cmp_.items():
         print(f"{key} = {value:.4g}")
     for note in cmp_notes:
@@ -644,7 +618,7 @@ def main() -> int:
 
     import plot_lock
     plot_lock.plot(data, folder / "lock-transient.png", corner=corner, release=release, f_ref=F_REF,
-                   threshold=vdd / 2, channels=CH, model=model_curve, step_edge=step_edge, step=STEP)
+                   threshold=vdd / 2, channels=CH, model=model_curve)
     return 0
 
 

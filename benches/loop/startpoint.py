@@ -41,24 +41,13 @@ EARLIEST_FALL = 1.5e-9
 MIN_LOW = 1.0e-9
 EARLIEST_REF = EARLIEST_FALL + MIN_LOW
 VCTRL_WINDOW = (0.6, 1.2)
-# The main run: LEAD reference cycles with the reference aligned, then the reference stepped STEP earlier (the
-# error, channel minus reference, STEP larger), then the post-step cycles (post_cycles).
-STEP = 1.25e-9
+# The main run: the reference's first rising edge START_ERROR before the first channel edge (the channels late), the
+# same at every corner; the logic's two reset periods at ratio 9 then bring the channels about 0.65 ns earlier.
+START_ERROR = 1.25e-9
 MODULATOR_PERIOD = 5                         # the modulator's pattern at N + alpha = 9.3 repeats every 5 cycles
-LEAD_FRACTION = 0.2                          # the lead-in lasts until the linear loop's step response is within 20 %
-LEAD_MIN = 15                                # at least the 10-cycle baseline window after the reset periods
-LEAD_MAX = 40
-SETTLE_BAND = 0.1                            # the settling band of the comparison (loopmeas.step_response)
-SETTLE_MARGIN_CYCLES = 6                     # cycles run past the linear loop's settling: the 10-cycle average's half and one
-# The lock criterion of the hold (benches/loop/loop.py) and the share of its drift limit that the linear loop must
-# meet for the run's length: the transistors' tail after the step is steeper than the linear loop's (development
-# run at tt: the hold's halves 46.4 ps apart 78 cycles after the step, the linear loop's 28.2 ps).
-LOCK_WINDOW = 150e-12
-LOCK_DRIFT = 30e-12
-LOCK_FREQ_TOL = 1e-3
-DRIFT_SHARE = 2 / 3
-POST_MIN = 60
-POST_MAX = 170
+SETTLE_MARGIN = 1.0
+CYCLES_MIN = 60
+CYCLES_MAX = 110
 # The filter's load on vctrl beyond its own 10 fF of wire: pll_core's 10 fF and the V2I's gate (about 20 fF),
 # as the filter's design took it (analog/lpf.sp).
 VCTRL_LOAD_F = 30e-15
@@ -430,80 +419,23 @@ def loop_kvco(t_out, t_ref, t, vctrl, from_edge: int = 3) -> tuple[float, float,
     return float(k), float(f0), float(v.mean())
 
 
-def linear_step(kvco: float, icp: float, lpf=phase_step.LPF, load: float = VCTRL_LOAD_F,
-                cycles: int = 300, step: float = STEP) -> tuple[np.ndarray, np.ndarray]:
-    """The linear loop (budget/phase_step.py: the filter with its load on vctrl, the pump current, Kvco) after a
-    reference phase step `step`: its phase error (s) and the VCO's frequency error (Hz), one value a reference
-    cycle, `cycles` + 1 values from the step."""
-    if not (kvco > 0 and icp > 0 and cycles >= 10):
-        raise StartError(f"bad Kvco {kvco}, pump current {icp} or cycles {cycles}")
-    t = np.linspace(0.0, cycles * T_REF, cycles * 20 + 1)
-    e, ferr = phase_step.phase_error(t, lpf, load, icp, kvco, RATIO, F_REF, step, 0.0)
-    return e[::20], ferr[::20]
+def effective_start(start_error: float) -> float:
+    """The start error once the logic's RESET_PERIODS periods at RESET_RATIO have passed: each brings the
+    channels (RATIO - RESET_RATIO) VCO cycles early."""
+    return start_error - RESET_PERIODS * (RATIO - RESET_RATIO) / F_TARGET
 
 
-def lead_cycles(kvco: float, icp: float, lpf=phase_step.LPF, load: float = VCTRL_LOAD_F) -> int:
-    """Reference cycles run with the reference aligned before the step: until the linear loop's response to a
-    phase step at the start first lies within LEAD_FRACTION of it (the fast part of the start-up's response is
-    over), within LEAD_MIN .. LEAD_MAX."""
-    e = linear_step(kvco, icp, lpf, load)[0] / STEP
-    inside = np.nonzero(np.abs(e) <= LEAD_FRACTION)[0]
-    if inside.size == 0:
-        return LEAD_MAX
-    return int(min(LEAD_MAX, max(LEAD_MIN, int(inside[0]))))
-
-
-def post_cycles(kvco: float, icp: float, hold: int, lpf=phase_step.LPF, load: float = VCTRL_LOAD_F) -> int:
-    """Reference cycles run from the step: the later of the linear loop's settling (the last cycle outside
-    SETTLE_BAND of the step, plus SETTLE_MARGIN_CYCLES) and the first run length from which every longer run's last
-    `hold` cycles meet the lock criterion in the linear loop with DRIFT_SHARE of its drift limit (the halves'
-    means), within POST_MIN .. POST_MAX. A run length is judged as the bench judges the transistors: over the last
-    `hold` cycles, the mean error, the halves' difference and the mean frequency error."""
-    if hold < 2:
-        raise StartError(f"bad hold {hold}")
-    n = POST_MAX + hold
-    e, ferr = linear_step(kvco, icp, lpf, load, cycles=n)
-    out = np.nonzero(np.abs(e) > SETTLE_BAND * STEP)[0]
-    settle = (int(out[-1]) + 1 if out.size else 0) + SETTLE_MARGIN_CYCLES
-    half = hold // 2
-
-    def fails(p: int) -> bool:
-        w, f = e[p - hold:p], ferr[p - hold:p]
-        return bool(abs(w.mean()) > LOCK_WINDOW or abs(w[hold - half:].mean() - w[:half].mean()) >
-                    DRIFT_SHARE * LOCK_DRIFT or abs(f.mean()) > LOCK_FREQ_TOL * F_TARGET)
-
-    bad = [p for p in range(hold, n + 1) if fails(p)]
-    lock = (max(bad) + 1) if bad else hold
-    return int(min(POST_MAX, max(POST_MIN, settle, lock)))
-
-
-def post_from_model(e, lead: int, hold: int, nfinal: int = 20, navg: int = 10) -> int:
-    """Reference cycles to run from the step, from the model's run of the planned start (the same lead-in and
-    step, hundreds of cycles past it): the later of its settling (the last cycle at which its `navg`-cycle centred
-    mean lies outside SETTLE_BAND of the step from its settled value, the mean of its last `nfinal` cycles, plus
-    SETTLE_MARGIN_CYCLES) and the first run length from which every longer run's last `hold` cycles meet the lock
-    criterion's mean within LOCK_WINDOW and halves within DRIFT_SHARE of LOCK_DRIFT (the transistors' tail was
-    1.1 times the model's at tt, and the criterion is judged on the transistors); within POST_MIN .. POST_MAX.
-    Fails on a run shorter than POST_MAX + hold cycles past the step or a non-finite error."""
-    e = np.asarray(e, dtype=float)
-    if hold < 2 or lead < 1 or e.ndim != 1 or e.size < lead + POST_MAX + hold or not np.isfinite(e).all():
-        raise StartError(f"the model's run of {e.size} cycles cannot size a run of up to {POST_MAX} cycles after "
-                         f"the step at {lead} with a {hold}-cycle hold")
-    r = e[lead:]
-    final = float(e[-nfinal:].mean())
-    step = float(r[0] - final)
-    if abs(step) < 0.5 * STEP:
-        raise StartError(f"the model's step is {step * 1e12:.0f} ps, not the reference's {STEP * 1e12:.0f} ps")
-    m = np.convolve(r[:POST_MAX + navg], np.ones(navg) / navg, mode="valid")
-    out = np.nonzero(np.abs(m - final) > SETTLE_BAND * abs(step))[0]
-    settle = (int(out[-1]) + 1 + navg // 2 if out.size else 0) + SETTLE_MARGIN_CYCLES
-    half = hold // 2
-
-    def fails(p: int) -> bool:
-        w = r[p - hold:p]
-        return bool(abs(w.mean()) > LOCK_WINDOW or
-                    abs(w[hold - half:].mean() - w[:half].mean()) > DRIFT_SHARE * LOCK_DRIFT)
-
-    bad = [p for p in range(hold, POST_MAX + hold + 1) if fails(p)]
-    lock = (max(bad) + 1) if bad else hold
-    return int(min(POST_MAX, max(POST_MIN, settle, lock)))
+def run_cycles(kvco: float, icp: float, start_error: float, hold: int, lpf=phase_step.LPF,
+               load: float = VCTRL_LOAD_F) -> int:
+    """Reference cycles to run: the end of the first `hold`-cycle window that meets the lock criterion in the
+    linear loop (budget/phase_step.py: the filter with its load on vctrl, the pump current, Kvco, the effective
+    start error, no frequency error), times SETTLE_MARGIN, within CYCLES_MIN .. CYCLES_MAX. The hold is counted
+    once: it is the last part of that window."""
+    if not (kvco > 0 and icp > 0 and hold >= 2):
+        raise StartError(f"bad Kvco {kvco}, pump current {icp} or hold {hold}")
+    t = np.linspace(0.0, CYCLES_MAX * T_REF, CYCLES_MAX * 100 + 1)
+    e, ferr = phase_step.phase_error(t, lpf, load, icp, kvco, RATIO, F_REF, effective_start(start_error), 0.0)
+    t_end = phase_step.first_lock(t, e, ferr, F_TARGET, T_REF, cycles=hold)
+    if t_end is None:
+        return CYCLES_MAX
+    return int(min(CYCLES_MAX, max(CYCLES_MIN, math.ceil(SETTLE_MARGIN * t_end / T_REF))))

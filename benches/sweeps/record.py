@@ -181,7 +181,7 @@ def render(data: dict, results_path: str) -> str:
         out += ["", "Commands of the held runs:", ""] + hcmds
     out += ["", "## Transistor loop", "",
             "benches/loop/loop.py with signoff's tt header and netlist copied into the run's folder, N + alpha = "
-            "9.3, the start error set by LOOP_STEP_S (the bench's own run: +1.25 ns). Figures as the bench "
+            "9.3, the start error set by LOOP_START_ERROR_S (the bench's own run: +1.25 ns). Figures as the bench "
             "prints them.", "",
             "| run | status | minutes | locked | cycles run | start error, channels (ps) | hold mean error (ps) | "
             "hold halves differ (ps) | VCO over the hold (MHz) |", "|---|---|---|---|---|---|---|---|---|"]

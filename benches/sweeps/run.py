@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The long recorded sweeps (`make sweeps`; not in CI): the real-number model over process, supply and
 temperature with the blocks measured at each point, a temperature change after calibration, and the transistor
-loop from the other sign of the reference step.
+loop from the other sign of the start error.
 
     build/venv/bin/python benches/sweeps/run.py [--jobs 6] [--deadline 2026-12-19T16:20Z] [--netlist CELLS]
                                                 [--points all|extremes] [--no-loop]
@@ -29,7 +29,7 @@ Every run writes its folder under build/sweeps/ and its result into build/sweeps
    by the path to it. Judged over the last rnm.HOLD cycles: the lock criterion (rnm.lock_window_ok), the logic's
    lock output, vctrl (mean over that window) within 0.6..1.2 V, and no model assertion.
 3. The transistor loop (benches/loop/loop.py, signoff's tt header and netlist copied into the run's folder) with
-   the reference step LOOP_STEP_S = -1.25 ns (the bench's own run is +1.25 ns). The other speed bins are not
+   the start error LOOP_START_ERROR_S = -1.25 ns (the bench's own run is +1.25 ns). The other speed bins are not
    run: the logic's K, f and MOD reset values are not parameters of rtl/ustapll_logic.sv or rtl/ustapll_regs.sv
    (37 / 200 / 1000 fixed), so the co-simulated logic cannot be started at another bin without a change to the
    RTL.
@@ -81,7 +81,7 @@ EST_POINT_S = 660.0
 EST_LOOP_S = 3000.0     # 110 reference cycles (the cap that the linear loop count reaches at -1.25 ns)
 EST_HOLD_S = 90.0
 MARGIN = 1.15
-LOOP_STEP_S = -1.25e-9
+LOOP_START_ERROR_S = -1.25e-9
 NETLIST_CANDIDATES = ("build/signoff/ustapll/spec/model/tt/cells.spice", "build/signoff/ustapll/spec/loop/tt/cells.spice",
                       "build/signoff/ustapll.sim.model/spec/model/tt/cells.spice",
                       "build/signoff/ustapll.sim.loop/spec/loop/tt/cells.spice")
@@ -379,7 +379,7 @@ def loop_inputs(folder: Path, source: Path | None = None) -> tuple[Path, Path]:
 def loop_command(folder: Path, start_error: float) -> tuple[list[str], dict]:
     env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",
-               LOOP_STEP_S=f"{start_error:.6g}")
+               LOOP_START_ERROR_S=f"{start_error:.6g}")
     return [str(PY), str(ROOT / "benches/loop/loop.py")], env
 
 
@@ -444,7 +444,7 @@ def drive(a) -> int:
                                "ustapll_logic or ustapll_regs, so COSIM_PARAMS cannot start the co-simulated "
                                "logic at N + alpha = 8 or 10 + 2/3 without a change to the RTL"})
     if a.no_loop:
-        res.add("loop", {"name": f"tt, reference step {LOOP_STEP_S * 1e9:+.2f} ns", "status": "not run",
+        res.add("loop", {"name": f"tt, start error {LOOP_START_ERROR_S * 1e9:+.2f} ns", "status": "not run",
                          "reason": "not asked (--no-loop)"})
 
     def start(kind, item, argv, env, folder):
@@ -524,7 +524,7 @@ def drive(a) -> int:
             continue
         if loop_todo and busy() < a.jobs:
             loop_todo = False
-            item = {"name": f"tt, reference step {LOOP_STEP_S * 1e9:+.2f} ns"}
+            item = {"name": f"tt, start error {LOOP_START_ERROR_S * 1e9:+.2f} ns"}
             if not fits(now, est["loop"], deadline):
                 item.update(status="not run", reason=f"its estimated {est['loop'] / 60:.0f} minutes would pass "
                                                      f"the deadline")
@@ -534,7 +534,7 @@ def drive(a) -> int:
                 try:
                     h, n = loop_inputs(folder, a.loop_inputs)
                     item["inputs"] = f"{h} and {n}, copied from {a.loop_inputs or 'build/signoff'}"
-                    argv, env = loop_command(folder, LOOP_STEP_S)
+                    argv, env = loop_command(folder, LOOP_START_ERROR_S)
                     start("loop", item, argv, env, folder)
                 except SweepError as e:
                     item.update(status="failed", reason=str(e))

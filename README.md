@@ -112,23 +112,21 @@ cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl 
 125 C at 0.800, 0.933 and 1.067 GHz at tt and ss (`build/venv/bin/python benches/vco/lock_range.py --header H
 --netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run, and no reason was recorded.
 
-What the loop bench shows and what its figures include: a reference phase step of +1.25 ns (the same at every
-corner) into a running loop at N + alpha = 9.3, step 1/4, with the codes that calibration leaves at the corner
-(the band that band search picks at the middle preset tap, the reset gain code 2, the pump trim of the sequencer's
-rule from that band's gain); the logic runs co-simulated, in manual mode. A pre-run with vctrl held measures the
-VCO in the running loop, the reference path's delay, the ring's start transient and where the channels sit once
-the divider's reset periods are over; the main run starts from the same state at the corrected control voltage
-with the reference aligned to the channels, runs a lead-in (the linear loop's count, about 20 cycles), steps the
-reference, and runs on for the count that the model's run of the same start gives: until its last 40 cycles meet
-the lock criterion with a third of the drift limit to spare, and past its settling. Lock is judged over those last 40 cycles (mean within 150 ps, halves within 30 ps,
-the VCO within 0.1 %), with the step at least 1 ns from the channels and from the PFDs. The model's comparison:
-settling (to within 10 % of the step) and overshoot of the 10-cycle mean, both against the settled static error
-(the model's after 1000 cycles; the transistors' from the 10 cycles before the step, less the share of the
-start-up that the model still shows there) and divided by the step that the loop sees; the rms difference of the
-two 10-cycle means is printed beside. Acquisition from reset is the model's cold-start row. power_mw is the core's
-supply (every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the 40-cycle hold; the
-logic, the reference's kit inverter and the logic's kit buffers are not in it. The run is noiseless: no jitter
-figure comes from it. The reference spur is printed no lower than the method's floor measured on the same edges.
+What the loop bench shows and what its figures include: phase-error settling from a preset state (the band that
+band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the
+control voltage that gives 930 MHz in the running loop, a reference phase error of +1.25 ns at the first edge, the
+same at every corner, which the logic's two reset periods at ratio 9 bring to about +0.5 ns); the logic runs
+co-simulated, in manual mode. One pre-run with vctrl held measures the VCO in the running loop, the reference
+path's delay, the first channel edge and the ring's start transient; beside it the model's parameters are measured
+at the corner. The model runs from the same start (the VCO as its gain in the running loop, read from the main run,
+with the ring's start transient) for 1000 cycles; settling (to within 10 % of the step) and overshoot of the
+10-cycle mean are measured against each side's settled static error (the model's after 1000 cycles; the
+transistors' from their hold, less the share of the filter's slow tail that the model still shows there) and
+divided by the step that each side sees after the reset periods; the rms difference of the two 10-cycle means is
+printed beside. Acquisition from reset is the model's cold-start row. power_mw is the core's supply (every analog
+block of pll_core, clk_buf into the PHY's 100 fF included) over the 40-cycle hold; the logic, the reference's kit
+inverter and the logic's kit buffers are not in it. The run is noiseless: no jitter figure comes from it. The
+reference spur is printed no lower than the method's floor measured on the same edges.
 
 Planted faults (each a patch that signoff applies to a copy of the project; its row must fail there): the logic's
 band-search compare with the wrong sign (tests/faults/logic_band_sign.patch, row logic_bench); the filter's R1 drawn

@@ -1,11 +1,10 @@
 # The loop bench: record of runs outside the configuration
 
-The runs below are of the bench's earlier form, which started the loop with the reference +1.25 ns ahead of the
-first channel edge (the channels late) instead of stepping a running loop (docs/failures/
-loop-comparison-start-and-tail.md); they are kept as the record of that form. The other sign was run once at tt,
-by the same code with the start error set to -1.25 ns (a development run: benches/loop/loop.py with signoff's tt
-header and netlist, schematic, the committed circuits of this record's commit); it is not in the configuration.
-The bench now steps a running loop by +1.25 ns; `make sweeps` runs it with LOOP_STEP_S = -1.25 ns.
+The bench that signoff runs (benches/loop/loop.py, deck benches/loop/loop.sp, start rules benches/loop/startpoint.py)
+starts every corner with the reference +1.25 ns ahead of the first channel edge (the channels late). Its header
+says why one sign is fixed and what the logic's reset periods do to it. The other sign was run once at tt, by the
+same code with the start error set to -1.25 ns (a development run: benches/loop/loop.py with signoff's tt header
+and netlist, schematic, the committed circuits of this record's commit); it is not in the configuration.
 
 | start error (first reference edge) | corner | cycles run | locked | hold mean error | hold halves differ | VCO over the hold |
 |---|---|---|---|---|---|---|
