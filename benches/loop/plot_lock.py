@@ -52,7 +52,8 @@ def plot(data: dict, path: Path, corner: str, release: float, f_ref: float, thre
             ax.axvline(step_edge * 1e6, color="grey", lw=0.6, ls=":")
     a2.axhline(0, color="grey", lw=0.5)
     a2.set_ylabel("phase error (ps)")
-    a2.set_xlabel("time (us); dashed: first reference edge; dotted: the reference's phase step")
+    a2.set_xlabel("time (us); dashed: first reference edge" +
+                  ("; dotted: the reference's phase step" if step_edge is not None else ""))
     a2.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(path)

@@ -24,17 +24,19 @@ against the transistors' 18 / 21 / 12 (tt / ss / ff), with overshoots of 0.6 to 
 - settling and overshoot are measured against each side's settled static error and divided by the step that each
   side sees after the reset periods.
 
-**Attempt: a step into a running loop.** The bench was also built and run (development runs at tt, commit a86402f's
-code) to step the reference by 1.25 ns into a running loop after a lead-in of 20 cycles, as the comparison wants.
-With the start above, the model followed the transistors closely: 10-cycle means within about 10 ps, rms
+**Attempt: a step into a running loop.** The bench was also built (commits a86402f and 4aa130f) and run at tt (two
+development runs before them) to step the reference by 1.25 ns into a running loop after a lead-in of 20 cycles, as
+the comparison wants. With the start above (the model rebuilt with its count of the start transient's first edges
+mended, and run on the second run's waveforms afterwards), the model followed the transistors closely: 10-cycle means within about 10 ps, rms
 difference 13.7 ps, settling 49 against 53 cycles (8.2 %) and overshoot 10.43 against 11.08 % of the step (6.2 %).
 But the lock criterion over the last 40 cycles (halves within 30 ps) then waits for a 1.25 ns step's tail, where
 the start above gives the loop about 0.5 ns:
 - at tt the halves were still 46.4 ps apart 78 cycles after the step, and 14.5 ps after 125 (locked);
 - the model of the planned start asked for 111 / 105 / 142 cycles after the step at tt / ss / ff;
 - the ff deck runs about 1.3 times as long a cycle as tt's (its pre-run: 55 against 42 s a cycle in CI).
-So the ff bench alone would have run about 115 minutes and CI past its 120-minute cut. The clean-clone CI of that
-commit was stopped after 20 minutes for this reason, and the bench keeps the start error at the first edge.
+So the ff bench alone would have run about 115 minutes and CI past its 120-minute cut. The clean-clone CI of commit
+4aa130f (the same bench) was stopped 40 minutes in for this reason, and the bench keeps the start error at the first
+edge.
 
 **Left.** At the runs' length (the linear loop's count for the lock criterion, 60 to 110 cycles) the transistors'
 10-cycle mean is still on the filter's tail, more than 10 % of the step from its settled value, at some corners,
