@@ -8,7 +8,11 @@
 //     f(v) = f_band[band](v) + f_gain[kvco](v) - f_gain[vco_kvco_code](v)
 // f_band: band 0..15 at the gain code vco_kvco_code; f_gain: the four gain codes at vco_gain_band. The
 // gain code scales the V2I's control current and leaves the band current alone, so its effect is taken
-// as the change it makes at the gain band, added to the band's curve. With a parameter file that holds
+// as the change it makes at the gain band, added to the band's curve. A parameter file with band curves
+// but no gain-code curves (no vco_gain_band and no vco_f_hz_k* key: the model bench's, which keeps the
+// logic's reset gain code) gives f(v) = f_band[band](v) at kvco = vco_kvco_code; any other gain code
+// stops the run ($fatal), as does a gain-code curve point (vco_f_hz_k<K>_<i>, i < vco_nv) without
+// vco_gain_band (python/ustapll/paramfile.py refuses any such key). With a parameter file that holds
 // no VCO curves (the loop's subset), the plusargs vco_f0_hz, vco_v0_v and vco_kvco_hz_per_v give the
 // straight line f(v) = f0 + kvco (v - v0) at the bench's band.
 // Start transient (the loop bench's step scenario only; plusargs vco_start_df_hz and vco_start_tau_s,
@@ -36,7 +40,8 @@ module vco_rnm #(
 );
   import rnm_pkg::*;
 
-  bit  curves;                 // 1: band and gain curves from the file; 0: straight line
+  bit  curves;                 // 1: band (and gain) curves from the file; 0: straight line
+  bit  gains;                  // 1: the four gain codes' curves from the file; 0: the gain code stays kvco_code
   real vv[];                   // vctrl axis
   real fb[16][];               // band curves at the reference gain code
   real fk[4][];                // gain-code curves at the gain band
@@ -51,6 +56,11 @@ module vco_rnm #(
 
   function automatic real freq_hz(real v, int b, int k);
     if (!curves) return f0_hz + kvco_hz_per_v * (v - v0_v);
+    if (!gains) begin
+      if (k != kvco_code)
+        $fatal(1, "vco_rnm: gain code %0d asked for, but the parameter file %s holds no gain-code curves (no vco_gain_band): the model runs at vco_kvco_code = %0d only", k, p_file, kvco_code);
+      return pchip(v, vv, fb[b]);
+    end
     return pchip(v, vv, fb[b]) + pchip(v, vv, fk[k]) - pchip(v, vv, fk[kvco_code]);
   endfunction
 
@@ -104,10 +114,19 @@ module vco_rnm #(
     if (curves) begin
       nv = get_int("vco_nv");
       kvco_code = get_int("vco_kvco_code");
-      gain_band = get_int("vco_gain_band");
+      if (kvco_code < 0 || kvco_code > 3) $fatal(1, "vco_rnm: vco_kvco_code = %0d is not a gain code 0..3", kvco_code);
+      gains = has("vco_gain_band");
       vv = table_of("vco_vctrl_v_", nv);
       for (int b = 0; b < 16; b++) fb[b] = table_of($sformatf("vco_f_hz_b%0d_", b), nv);
-      for (int k = 0; k < 4; k++) fk[k] = table_of($sformatf("vco_f_hz_k%0d_", k), nv);
+      if (gains) begin
+        gain_band = get_int("vco_gain_band");
+        for (int k = 0; k < 4; k++) fk[k] = table_of($sformatf("vco_f_hz_k%0d_", k), nv);
+      end else begin
+        for (int k = 0; k < 4; k++)
+          for (int i = 0; i < nv; i++)
+            if (has($sformatf("vco_f_hz_k%0d_%0d", k, i)))
+              $fatal(1, "vco_rnm: the parameter file %s holds vco_f_hz_k%0d_%0d but no vco_gain_band", p_file, k, i);
+      end
     end else begin
       if (!(plus_given("vco_f0_hz") && plus_given("vco_v0_v") && plus_given("vco_kvco_hz_per_v")))
         $fatal(1, "vco_rnm: the parameter file has no VCO curves and the plusargs vco_f0_hz, vco_v0_v, vco_kvco_hz_per_v are not all given");

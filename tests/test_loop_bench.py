@@ -26,7 +26,8 @@ def _load(name, path):
 
 loop = _load("loop_bench", ROOT / "benches" / "loop" / "loop.py")
 sp = sys.modules["startpoint"]     # the start rules that the bench imports
-ps = sys.modules["phase_step"]     # the linear loop that the start rules import
+sys.path.insert(0, str(ROOT / "budget"))
+import phase_step as ps  # noqa: E402  (the linear loop after a phase step)
 
 NS = 1e-9
 PS = 1e-12

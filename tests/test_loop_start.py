@@ -1,8 +1,6 @@
 """Tests of the loop bench's start rules (benches/loop/startpoint.py): the band, the control voltage, the initial
-state, the first channel and reference edges, the reference's pwl, the pump current, the effective start and the
-run's cycle count through the linear loop (budget/phase_step.py). Pure Python: no simulation is run."""
+state, the first channel and reference edges and the reference's pwl. Pure Python: no simulation is run."""
 import importlib.util
-import math
 import sys
 from pathlib import Path
 
@@ -21,7 +19,6 @@ def _load(name, path):
 
 
 sp = _load("loop_startpoint", ROOT / "benches" / "loop" / "startpoint.py")
-ps = sp.phase_step
 NS = 1e-9
 PS = 1e-12
 VDD = 1.8
@@ -280,78 +277,6 @@ def test_reference_pwl_first_low_time_after_the_reset_release():
 def test_reference_pwl_fails(t_ref0, cycles):
     with pytest.raises(sp.StartError):
         sp.reference_pwl(VDD, t_ref0, cycles)
-
-
-# ---------------------------------------------------------------- pump current and effective start
-
-
-def test_pump_current_is_four_slices_at_the_mean_in_both_orders():
-    assert sp.pump_current(10e-6, 12e-6) == pytest.approx(44e-6, rel=1e-12)
-    assert sp.pump_current(12e-6, 10e-6) == pytest.approx(44e-6, rel=1e-12)
-    for up, dn in ((0.0, 10e-6), (10e-6, -1e-6), (float("nan"), 10e-6)):
-        with pytest.raises(sp.StartError):
-            sp.pump_current(up, dn)
-
-
-def test_effective_start_moves_the_channels_earlier_by_two_periods_at_ratio_9():
-    # two division periods at 9 instead of 9.3: the channels come 2 x 0.3 VCO cycles (at 930 MHz) earlier
-    early = 2 * 0.3 / 930e6
-    assert early == pytest.approx(645.16 * PS, abs=0.01 * PS)
-    assert sp.effective_start(1.25 * NS) == pytest.approx(1.25 * NS - early, abs=1e-16)
-    assert sp.effective_start(-1.25 * NS) == pytest.approx(-1.25 * NS - early, abs=1e-16)
-
-
-# ---------------------------------------------------------------- run_cycles through the linear loop
-
-KVCO, ICP = 265e6, 40e-6      # a Kvco and a total pump current at which the 30 fF load moves the count by one
-
-
-def linear_count(kvco, icp, start, hold, load):
-    t = np.linspace(0.0, sp.CYCLES_MAX * sp.T_REF, sp.CYCLES_MAX * 100 + 1)
-    e, ferr = ps.phase_error(t, ps.LPF, load, icp, kvco, sp.RATIO, sp.F_REF, sp.effective_start(start), 0.0)
-    t_end = ps.first_lock(t, e, ferr, sp.F_TARGET, sp.T_REF, cycles=hold)
-    return t_end, math.ceil(sp.SETTLE_MARGIN * t_end / sp.T_REF)
-
-
-def test_run_cycles_is_the_linear_loops_lock_with_the_filters_load():
-    t_load, n_load = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
-    t_bare, n_bare = linear_count(KVCO, ICP, 1.25 * NS, 40, 0.0)
-    assert (n_load, n_bare) == (63, 64)                           # the load is seen in the count
-    assert t_load == pytest.approx(62.97 * sp.T_REF, abs=0.02 * sp.T_REF)
-    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n_load
-    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40, load=0.0) == n_bare
-
-
-def test_run_cycles_passes_the_load_the_filter_and_the_effective_start(monkeypatch):
-    seen = {}
-    real = ps.phase_error
-
-    def spy(t, lpf, cl, icp, kvco, n, f_ref, e0, df):
-        seen.update(lpf=lpf, cl=cl, icp=icp, kvco=kvco, n=n, f_ref=f_ref, e0=e0, df=df)
-        return real(t, lpf, cl, icp, kvco, n, f_ref, e0, df)
-
-    monkeypatch.setattr(ps, "phase_error", spy)
-    sp.run_cycles(KVCO, ICP, 1.25 * NS, 40)
-    assert seen["cl"] == 30e-15 and seen["lpf"] == ps.LPF
-    assert seen["e0"] == pytest.approx(1.25 * NS - 2 * 0.3 / 930e6, abs=1e-16)
-    assert (seen["icp"], seen["kvco"], seen["n"], seen["f_ref"], seen["df"]) == (ICP, KVCO, 9.3, 100e6, 0.0)
-
-
-def test_run_cycles_counts_the_hold_once():
-    # the first 40-cycle window ends later than the first 20-cycle one, by at most 20 cycles: the hold is the last
-    # part of the window, and the count is that window's end times the margin (71), not the end plus a hold
-    t20, _ = linear_count(KVCO, ICP, 1.25 * NS, 20, 30e-15)
-    t40, n40 = linear_count(KVCO, ICP, 1.25 * NS, 40, 30e-15)
-    assert 0 < t40 - t20 <= 20 * sp.T_REF
-    assert sp.run_cycles(KVCO, ICP, 1.25 * NS, 40) == n40 < math.ceil(sp.SETTLE_MARGIN * t40 / sp.T_REF + 40)
-
-
-def test_run_cycles_bounds():
-    assert sp.run_cycles(400e6, 60e-6, 1.25 * NS, 40) == sp.CYCLES_MIN == 60    # a fast loop: the least count
-    assert sp.run_cycles(20e6, 2e-6, 1.25 * NS, 40) == sp.CYCLES_MAX == 110     # no lock in 110 cycles: the most
-    for kvco, icp, hold in ((0.0, ICP, 40), (KVCO, -ICP, 40), (KVCO, ICP, 1)):
-        with pytest.raises(sp.StartError):
-            sp.run_cycles(kvco, icp, 1.25 * NS, hold)
 
 
 # ---------------------------------------------------------------- the start runs' measurements

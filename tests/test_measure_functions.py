@@ -397,3 +397,205 @@ def test_measure_jobs_must_be_a_count(tmp_path, jobs):
     # checked before any deck runs: no header or netlist is read
     with pytest.raises(m.MeasureError):
         m.measure(tmp_path / "none.spice", tmp_path / "none.sp", tmp_path, 1.8, "tt", jobs=jobs)
+
+
+@pytest.mark.parametrize("gains", [None, 1, "no"])
+def test_measure_vco_gains_must_be_a_flag(tmp_path, gains):
+    with pytest.raises(m.MeasureError, match="vco_gains"):
+        m.measure(tmp_path / "none.spice", tmp_path / "none.sp", tmp_path, 1.8, "tt", jobs=4, vco_gains=gains)
+
+
+# ---- decks side by side: the VCO bands' and the PFD offsets' split ----------------------------------------------
+
+@pytest.mark.parametrize("n, groups, sizes", [(16, 1, [16]), (16, 2, [8, 8]), (16, 4, [4, 4, 4, 4]),
+                                              (9, 3, [3, 3, 3]), (10, 4, [3, 3, 2, 2]), (5, 5, [1] * 5)])
+def test_consecutive_groups_cover_every_index_once_in_order(n, groups, sizes):
+    g = m.consecutive_groups(n, groups)
+    assert [len(x) for x in g] == sizes
+    assert [i for x in g for i in x] == list(range(n))            # every index once, in order
+    assert all(x == list(range(x[0], x[0] + len(x))) for x in g)  # each group consecutive
+
+
+@pytest.mark.parametrize("n, groups", [(9, 0), (9, 10), (0, 1), (9, 2.0), (9.0, 3), (True, 1), (9, None)])
+def test_consecutive_groups_refuse_a_bad_split(n, groups):
+    with pytest.raises(m.MeasureError):
+        m.consecutive_groups(n, groups)
+
+
+def test_deck_counts_follow_the_jobs():
+    assert [m.deck_counts(j) for j in (1, 2, 3, 4, 8)] == [(1, 1), (2, 1), (2, 1), (4, 3), (4, 3)]
+    for bad in (0, -1, 2.5, "4", True):
+        with pytest.raises(m.MeasureError):
+            m.deck_counts(bad)
+
+
+@pytest.mark.parametrize("decks", [1, 2, 4])
+def test_band_decks_cover_every_band_once(decks):
+    got = m.vco_band_decks(decks)
+    assert len(got) == decks
+    assert sorted(b for bands, _ in got for b in bands) == list(range(16))
+    folders = [w for _, w in got]
+    assert len(set(folders)) == decks                      # each deck in a folder of its own
+    if decks == 1:
+        assert folders == ["vco"]
+    if decks == 4:
+        assert got[1] == ([4, 5, 6, 7], "vco_b4_7")
+
+
+def test_pfd_decks_cover_every_offset_once_in_the_sweeps_order():
+    assert m.pfd_decks(1) == [(list(range(9)), "pfd_tran")]
+    got = m.pfd_decks(3)
+    assert [idx for idx, _ in got] == [[0, 1, 2], [3, 4, 5], [6, 7, 8]]
+    assert [w for _, w in got] == ["pfd_tran_off0_2", "pfd_tran_off3_5", "pfd_tran_off6_8"]
+    # the middle deck holds zero (the reset delay's deck)
+    assert [m.PFD_OFFSETS_NS[i] for i in got[1][0]] == [-0.03, 0.0, 0.03]
+
+
+def pfd_part(idx, shift=0.0):
+    """A pfd_deck result for the offsets idx: pins at the offsets (+shift), charge 10 fC/ns times the pin (+ j
+    0.1 fC at cp j), the reset delay 188 ps where idx holds zero (a test input)."""
+    offs = [m.PFD_OFFSETS_NS[i] * 1e-9 + shift for i in idx]
+    tables = [(offs, [1e-5 * o + 0.1e-15 * j for o in offs]) for j in range(len(m.PFD_CP_V))]
+    delay = 188e-12 if 4 in idx else None
+    return {"idx": list(idx), "tables": tables, "reset_delay_s": delay, "ref_error_s": 0.1e-12, "work": "x"}
+
+
+def test_pfd_values_join_the_decks_in_the_offsets_order():
+    one = m.pfd_values([pfd_part(range(9))])
+    three = m.pfd_values([pfd_part([6, 7, 8]), pfd_part([0, 1, 2]), pfd_part([3, 4, 5])])   # any order
+    assert one == three
+    assert one["pfd_noff"] == 9 and one["pfd_ncp"] == 3 and one["pfd_reset_delay_s"] == 188e-12
+    assert one["pfd_offset_s_4"] == 0.0 and one["pfd_charge_c_v2_8"] == pytest.approx(15e-15 + 0.2e-15)
+    assert [one[f"pfd_offset_s_v0_{i}"] for i in range(9)] == [o * 1e-9 for o in m.PFD_OFFSETS_NS]
+
+
+def test_pfd_values_refuse_a_missing_doubled_or_short_deck():
+    with pytest.raises(m.MeasureError, match="offsets"):
+        m.pfd_values([pfd_part([0, 1, 2]), pfd_part([6, 7, 8])])                    # 3..5 missing
+    with pytest.raises(m.MeasureError, match="offsets"):
+        m.pfd_values([pfd_part(range(9)), pfd_part([6, 7, 8])])                     # 6..8 twice
+    two_delays = pfd_part([0, 1, 2])
+    two_delays["reset_delay_s"] = 190e-12
+    with pytest.raises(m.MeasureError, match="reset delay"):
+        m.pfd_values([two_delays, pfd_part([3, 4, 5]), pfd_part([6, 7, 8])])
+    short = pfd_part([6, 7, 8])
+    short["tables"][1] = (short["tables"][1][0][:2], short["tables"][1][1][:2])
+    with pytest.raises(m.MeasureError, match="one entry per slice and offset"):
+        m.pfd_values([pfd_part([0, 1, 2]), pfd_part([3, 4, 5]), short])
+
+
+@pytest.mark.parametrize("idx", [[], [2, 4], [8, 9], [-1, 0]])
+def test_pfd_deck_refuses_offsets_that_are_not_a_run(tmp_path, idx):
+    # checked before the deck is written or run
+    with pytest.raises(m.MeasureError, match="consecutive"):
+        m.pfd_deck(None, idx, "pfd_tran_x")
+
+
+def test_vco_values_with_and_without_gain_curves():
+    res = {(b, 2, v): {"f_hz": 4e8 + 6e7 * b + 1e8 * v} for b in range(16) for v in m.VCTRL_POINTS}
+    res.update({(7, k, v): {"f_hz": 8e8 + (0.1e9 + 0.03e9 * k) * v} for k in (0, 1, 3) for v in m.VCTRL_POINTS})
+    without = m.vco_values(res, None)
+    assert "vco_gain_band" not in without and not any(k.startswith("vco_f_hz_k") for k in without)
+    assert without["vco_kvco_code"] == 2 and without["vco_f_hz_b15_2"] == pytest.approx(4e8 + 9e8 + 0.9e8)
+    with_ = m.vco_values(res, 7)
+    assert with_["vco_gain_band"] == 7
+    assert with_["vco_f_hz_k2_4"] == res[(7, 2, 1.5)]["f_hz"]           # the reset code's curve is the band's
+    assert set(with_) - set(without) == {"vco_gain_band"} | {f"vco_f_hz_k{k}_{i}" for k in range(4) for i in range(5)}
+    assert m.gain_band_of(res) == m.nearest_band({b: res[(b, 2, 0.9)]["f_hz"] for b in range(16)}, 930e6)
+
+
+# ---- measure()'s order of decks, with stand-ins for the decks (no ngspice) ------------------------------------
+
+class FakeRunner:
+    def __init__(self, header, netlist, folder, vdd):
+        self.folder, self.vdd, self.temp = Path(folder), vdd, 27.0
+        self.seconds, self.notes = {}, {}
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def fake_decks(monkeypatch):
+    """Stand-ins for the deck functions measure() runs; returns the log of what ran, in order (a test input)."""
+    import threading
+    log, lock = [], threading.Lock()
+    loop = m.paramfile.parse((CASES / "good_loop.txt").read_text())
+
+    def note(what):
+        with lock:
+            log.append(what)
+
+    def bands(run, group, work):
+        note(("bands", tuple(group), work))
+        return {(b, 2, v): {"f_hz": 4e8 + 6e7 * b + 1e8 * v} for b in group for v in m.VCTRL_POINTS}
+
+    def gains(run, gb):
+        note(("gains", gb))
+        return {(gb, k, v): {"f_hz": 8e8 + (0.1e9 + 0.03e9 * k) * v} for k in (0, 1, 3) for v in m.VCTRL_POINTS}
+
+    def pump(run, codes):
+        note(("pump", tuple(codes)))
+        out = {k: v for k, v in loop.items() if k.startswith(("pump_nv", "pump_vout", "preset_"))}
+        for c in codes:
+            for j in range(3):
+                out[f"pump_i_up_a_c{c}_{j}"] = out[f"pump_i_dn_a_c{c}_{j}"] = 1e-5 * (8 + c) / 16
+        return out
+
+    def pfd(run, idx, work):
+        note(("pfd", tuple(idx), work))
+        return pfd_part(idx)
+
+    def lpf(run):
+        note(("lpf",))
+        return {k: v for k, v in loop.items() if k.startswith("lpf_")}
+
+    def delays(run):
+        note(("delays",))
+        return {"lead_delay_s": loop["lead_delay_s"], "ch_delay_s": loop["ch_delay_s"]}
+
+    for name, fn in (("Runner", FakeRunner), ("vco_band_deck", bands), ("vco_gain_deck", gains),
+                     ("measure_pump_preset", pump), ("pfd_deck", pfd), ("measure_lpf", lpf),
+                     ("measure_delays", delays)):
+        monkeypatch.setattr(m, name, fn)
+    return log
+
+
+def test_measure_one_deck_at_a_time_keeps_the_former_order(monkeypatch, tmp_path):
+    log = fake_decks(monkeypatch)
+    p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt")
+    assert log == [("bands", tuple(range(16)), "vco"), ("gains", 7), ("pump", tuple(range(16))),
+                   ("pfd", tuple(range(9)), "pfd_tran"), ("lpf",), ("delays",)]
+    v = m.paramfile.read(p)
+    assert v["vco_gain_band"] == 7 and v["pfd_noff"] == 9       # 4e8 + 6e7 b + 9e7 nearest 930 MHz: band 7
+    loop_log = fake_decks(monkeypatch)
+    p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", subset="loop", codes=[11])
+    assert loop_log == [("pump", (8, 11)), ("pfd", tuple(range(9)), "pfd_tran"), ("lpf",), ("delays",)]
+    assert m.paramfile.pump_codes(m.paramfile.read(p, "loop"), "loop") == [8, 11]
+
+
+@pytest.mark.parametrize("gains", [False, True])
+def test_measure_four_jobs_runs_every_deck_once(monkeypatch, tmp_path, gains):
+    log = fake_decks(monkeypatch)
+    p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", jobs=4, vco_gains=gains)
+    bands = [x for x in log if x[0] == "bands"]
+    assert sorted(b for x in bands for b in x[1]) == list(range(16)) and len(bands) == 4
+    assert sorted(x[1] for x in log if x[0] == "pfd") == [(0, 1, 2), (3, 4, 5), (6, 7, 8)]
+    assert sorted(x[0] for x in log if x[0] not in ("bands", "pfd", "gains")) == ["delays", "lpf", "pump"]
+    got = [x for x in log if x[0] == "gains"]
+    assert got == ([("gains", 7)] if gains else [])
+    if gains:
+        assert log.index(got[0]) > max(log.index(x) for x in bands)     # the gain codes follow the bands
+    v = m.paramfile.read(p)
+    assert ("vco_gain_band" in v) == gains and any(k.startswith("vco_f_hz_k") for k in v) == gains
+    # the same file as one deck at a time, but for its first comment line
+    one = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path / "one", 1.8, "tt", vco_gains=gains)
+    assert m.paramfile.read(one) == v
+
+
+def test_measure_stops_on_a_failed_deck(monkeypatch, tmp_path):
+    fake_decks(monkeypatch)
+
+    def broken(run):
+        raise m.MeasureError("lpf_ac: a broken deck")
+    monkeypatch.setattr(m, "measure_lpf", broken)
+    with pytest.raises(m.MeasureError, match="broken deck"):
+        m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", jobs=4, vco_gains=False)
+    assert not (tmp_path / "model_params.txt").exists()

@@ -174,3 +174,49 @@ def test_write_refuses_a_single_cp_table(tmp_path):
     with pytest.raises(pf.ParamFileError, match="at least 2 PFD tables"):
         pf.write(tmp_path / "x.txt", v, subset="loop")
     assert not (tmp_path / "x.txt").exists()
+
+
+# ---- the form without gain-code curves (the model bench's measurement writes it) ------------------------------
+
+NO_GAIN = Path(__file__).resolve().parent / "cases" / "model" / "typed_tt_no_gain.txt"
+WITH_GAIN = Path(__file__).resolve().parent / "cases" / "model" / "typed_tt.txt"
+
+
+def test_all_subset_without_gain_curves_is_read_and_round_trips(tmp_path):
+    v = pf.read(NO_GAIN)
+    assert "vco_gain_band" not in v and not any(k.startswith("vco_f_hz_k") for k in v)
+    assert not pf.gain_curves(v) and pf.gain_curves(pf.read(WITH_GAIN))
+    out = pf.write(tmp_path / "no_gain.txt", v, subset="all")
+    assert pf.read(out) == v
+    assert "vco_f_hz_k" not in out.read_text() and "vco_gain_band" not in out.read_text()
+    # the same set from full_set, with the gain curves taken out
+    s = {k: x for k, x in full_set().items() if not (k.startswith("vco_f_hz_k") or k == "vco_gain_band")}
+    back = pf.read(pf.write(tmp_path / "s.txt", s, subset="all"))
+    assert back.keys() == pf.check(s).keys()
+    assert back["vco_f_hz_b15_4"] == pytest.approx(7e8 + 3e8 + 4.2e8, rel=1e-9)
+
+
+def edited_vco(tmp_path, src, drop=(), add=()):
+    """src's text without the lines whose key is in drop, with the lines of add at the end (a test input)."""
+    lines = [ln for ln in src.read_text().splitlines() if ln.split(" = ")[0] not in drop]
+    p = tmp_path / "edited.txt"
+    p.write_text("\n".join(lines + list(add)) + "\n")
+    return p
+
+
+@pytest.mark.parametrize("src, drop, add, match", [
+    (NO_GAIN, (), ["vco_f_hz_k1_3 = 9.5e8"], "without vco_gain_band"),         # a stray gain-curve point
+    (NO_GAIN, (), ["vco_gain_band = 5"], "missing key.*vco_f_hz_k0_0"),       # the band without its curves
+    (WITH_GAIN, ("vco_gain_band",), (), "without vco_gain_band"),             # the curves without their band
+    (WITH_GAIN, ("vco_f_hz_k3_12",), (), "missing key.*vco_f_hz_k3_12"),      # one gain-curve point missing
+    (NO_GAIN, ("vco_f_hz_b9_4",), (), "missing key.*vco_f_hz_b9_4"),          # a band point missing
+    (NO_GAIN, ("vco_kvco_code",), (), "missing key.*vco_kvco_code"),
+    (NO_GAIN, ("vco_kvco_code",), ["vco_kvco_code = 2x"], "not a number"),    # garbled
+    (NO_GAIN, ("vco_kvco_code",), ["vco_kvco_code = 4"], "outside 0..3"),
+    (WITH_GAIN, ("vco_gain_band",), ["vco_gain_band = five"], "not a number"),
+    (WITH_GAIN, ("vco_gain_band",), ["vco_gain_band = 16"], "outside 0..15"),
+    (WITH_GAIN, ("vco_f_hz_k0_2",), ["vco_f_hz_k0_2 = -9e8"], "must be positive"),
+])
+def test_gain_curves_half_given_or_garbled_fail(tmp_path, src, drop, add, match):
+    with pytest.raises(pf.ParamFileError, match=match):
+        pf.read(edited_vco(tmp_path, src, drop, add))

@@ -111,3 +111,25 @@ def test_step_run_starts_as_asked(step_exe, tmp_path):
     # the loop acts: an early start lowers vctrl (DN pulses), a late one raises it
     v = np.genfromtxt(csv, delimiter=",", names=True)["vctrl_v"]
     assert v[5] > 0.9
+
+
+def test_runs_side_by_side_in_one_folder_match_the_runs_one_at_a_time(step_exe, tmp_path):
+    # a run writes only its csv, record and log (named after its csv), so runs in one folder do not meet
+    from concurrent.futures import ThreadPoolExecutor
+    starts = (-1.3e-9, -0.2e-9, 0.8e-9)
+
+    def one(folder, i):
+        return rnm.run(step_exe, CASES / "typed_tt.txt", "step", folder / f"s{i}.csv",
+                       {"vctrl0_v": 0.9, "start_error_s": starts[i], "t_ref0_s": 6e-9, "t_rst_s": 8e-9, "cycles": 40})
+
+    (tmp_path / "apart").mkdir()
+    (tmp_path / "beside").mkdir()
+    apart = [one(tmp_path / "apart", i) for i in range(3)]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        beside = list(pool.map(lambda i: one(tmp_path / "beside", i), range(3)))
+    assert beside == apart
+    for i in range(3):
+        for ext in (".csv", ".events"):
+            assert (tmp_path / "beside" / f"s{i}{ext}").read_bytes() == (tmp_path / "apart" / f"s{i}{ext}").read_bytes()
+    assert sorted(p.name for p in (tmp_path / "beside").iterdir()) == sorted(
+        f"s{i}{ext}" for i in range(3) for ext in (".csv", ".events", ".log"))

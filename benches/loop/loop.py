@@ -24,7 +24,7 @@ Steps:
 2. The logic's d_cosim library, built from rtl/ with the start's codes as its reset values (ModeRst = 0, manual:
    no calibration; PresetCodeRst = 0: no ladder tap; BandRst = the band of step 1).
 3. The operating point of the bias, the V2I and the four pump slices at en = 1 with the start's codes (a DC run),
-   and one slice's UP and DN currents there (the linear loop's pump current).
+   and one slice's UP and DN currents there (printed: the pump's current at the start).
 4. The pre-run: the loop deck with vctrl held by a source at the estimate (start.inc), from a defined state (.ic on
    every flop's output and the divider cells' storage nodes, the logic's outputs on both sides of their kit
    buffers: startpoint.state_ic, startpoint.code_ic), for PRE_CYCLES = 7 reference cycles. It gives the VCO's
@@ -37,10 +37,14 @@ Steps:
    table with the loop's edges and loads at cp 0.6 / 0.9 / 1.2 V, the filter, the preset taps and the delays) and
    the model is built with the start's codes.
 5. The main run: the same deck from the same state at the corrected control voltage, the reference's first rising
-   edge START_ERROR before the first channel edge, for a count of reference cycles from the linear loop
-   (startpoint.run_cycles: the end of the first hold that meets the lock criterion in the linear loop of the taps'
-   Kvco, the pump current of step 3 and the filter, from the start error less the reset periods; the hold is in
-   that count once).
+   edge START_ERROR before the first channel edge, run until the lock criterion of step 6 holds (main_run): ngspice
+   in pipe mode (SteeredRun) halts 0.3 of a period after each reference edge from the CYCLES_MIN-th on (52: the
+   reset periods, the hold and the 10 cycles of the comparison's centred mean), the bench reads the edges so far
+   and judges the criterion over the last HOLD_CYCLES (lock_so_far), and the run resumes until a check passes or
+   CYCLES_MAX = 110 cycles have run (stop_here). The hold of the verdict is then the first one that meets the
+   criterion, and the figures at lock are of it. (The run's length came from a linear loop of the taps' Kvco
+   before: 73 / 93 / 60 cycles at tt / ss / ff in the clean-clone CI of commit e0fd1ec, whose transistors met the
+   criterion first after 58 / 62 / 49, read from that run's waveforms; docs/failures/ci-loop-bench-length.md.)
 6. The measurements (ustapll.loopmeas) and the verdict (loopmeas.lock_decision):
    - over the last HOLD_CYCLES = 40 reference cycles the mean phase error (mean of the four channel edges minus the
      reference edge) is within 150 ps, the means of the two halves differ by at most 30 ps, and the VCO's mean
@@ -126,6 +130,22 @@ UP = [f"v(xcore.up{i})" for i in range(4)]
 DN = [f"v(xcore.dn{i})" for i in range(4)]
 
 
+# A line of ngspice's output that fails the run (lines with "Warning" aside).
+SPICE_ERROR = re.compile(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"
+                         r"failed to load|[Cc]annot open|[Cc]ould not find")
+# What the runs write (loop.sp saves these): every vector the measurements read, and the main run's checks.
+WRDATA = ("v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) v(xcore.cp) v(lead) "
+          "v(xcore.up0) v(xcore.dn0) v(xcore.up1) v(xcore.dn1) v(xcore.up2) v(xcore.dn2) v(xcore.up3) v(xcore.dn3) "
+          "v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(xcore.xvco.vring) i(vcore)")
+CHECK = "v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out)"
+# The main run's length (main_run): at least CYCLES_MIN reference cycles, what the comparison needs (the reset
+# periods, the hold and the 10 cycles of its centred mean), at most CYCLES_MAX; each check CHECK_AFTER of a period
+# past a reference edge, once the channels' edges of that cycle are in (the count that measure_cycles gives).
+CYCLES_MIN = startpoint.RESET_PERIODS + HOLD_CYCLES + 10
+CYCLES_MAX = 110
+CHECK_AFTER = 0.3
+
+
 class BenchError(RuntimeError):
     """A simulation or measurement of the bench failed; the bench exits non-zero."""
 
@@ -143,14 +163,91 @@ def run_ngspice(deck: Path, log: Path) -> str:
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
     log.write_text(proc.stdout)
-    bad = [line for line in proc.stdout.splitlines()
-           if re.search(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"
-                        r"failed to load|[Cc]annot open|[Cc]ould not find", line)
-           and "Warning" not in line]
+    bad = [line for line in proc.stdout.splitlines() if SPICE_ERROR.search(line) and "Warning" not in line]
     if proc.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or proc.stdout.splitlines()[-10:])
         raise BenchError(f"ngspice failed on {deck.name} (exit {proc.returncode}); see {log}:\n{tail}")
     return proc.stdout
+
+
+def spice_errors(lines: list[str]) -> list[str]:
+    """The lines of one steered command's output that fail the run: SPICE_ERROR's, "Warning" lines aside, and
+    aside the report of a halt at a stop condition. When a run halts at `stop when`, ngspice prints "condition
+    met: stop ...", then a "doAnalyses: ..." line (its last analysis message: "pause requested", or a
+    non-convergence that the time step's cut had already overcome), then "simulation interrupted"; a run that
+    fails ends with "simulation(s) aborted" instead, and that line and every error line stay."""
+    text = [line.strip() for line in lines]
+    halted = (any("condition met: stop" in t for t in text)
+              and any(t.endswith("simulation interrupted") for t in text)
+              and not any("aborted" in t for t in text))
+    bad = []
+    for i, line in enumerate(lines):
+        if not SPICE_ERROR.search(line) or "Warning" in line:
+            continue
+        before = next((t for t in reversed(text[:i]) if t), "")
+        if halted and text[i].startswith("doAnalyses:") and "condition met: stop" in before:
+            continue
+        bad.append(line)
+    return bad
+
+
+class SteeredRun:
+    """One ngspice process on a deck in pipe mode (ngspice -p), in the deck's folder, steered command by command:
+    command(text) sends the lines and returns what ngspice printed for them, once it has echoed a mark of its own
+    after them. Everything printed goes to `log`. A line of the same error patterns as run_ngspice's, an ngspice
+    that ends before its mark, or a non-zero exit fails (BenchError). Use as a context manager: leaving sends
+    quit and waits for the exit."""
+
+    def __init__(self, deck: Path, log: Path):
+        self.deck, self.log_path, self.count = deck, log, 0
+        self.log = open(log, "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("")                     # the deck's loading and its .control section
+
+    def command(self, text: str) -> str:
+        self.count += 1
+        mark = f"loop_bench_mark_{self.count}"
+        try:
+            self.proc.stdin.write(f"{text}\necho {mark}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise BenchError(f"ngspice on {self.deck.name} no longer reads commands ({error}); see {self.log_path}")
+        lines = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise BenchError(f"ngspice on {self.deck.name} ended before the end of '{text.splitlines()[0] if text else ''}'"
+                             f" (exit {self.proc.wait()}); see {self.log_path}:\n" + "".join(lines[-10:]))
+        bad = spice_errors(lines)
+        if bad:
+            self.log.flush()
+            raise BenchError(f"ngspice failed on {self.deck.name}; see {self.log_path}:\n" + "".join(bad[:5]))
+        return "".join(lines)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        try:
+            if self.proc.poll() is None:
+                try:
+                    self.proc.stdin.write("quit\n")
+                    self.proc.stdin.close()
+                except (BrokenPipeError, OSError):
+                    pass
+            rest = self.proc.stdout.read()
+            self.log.write(rest)
+            code = self.proc.wait()
+        finally:
+            self.log.close()
+        if kind is None and code != 0:
+            raise BenchError(f"ngspice on {self.deck.name} exited {code}; see {self.log_path}")
+        return False
 
 
 def spiceinit(folder: Path) -> None:
@@ -206,7 +303,7 @@ def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band:
     """Node voltages of the bias, the V2I's reference input and the four pump slices at en = 1 with the start's
     codes, the pump idle (up and dn low) and its output at the start's control voltage, under the loop deck's
     instance names (xcore...), for its .ic; and one slice's UP and DN currents at that voltage (A), from two more
-    operating points with slice 0 steered UP and then DN into its own source, for the linear loop's count; and
+    operating points with slice 0 steered UP and then DN into its own source (printed); and
     the ring's rail (vring) at the operating point, the first start run's initial value for it."""
     name = "start_op"
     lvl = {1: "hi", 0: "lo"}
@@ -297,10 +394,64 @@ def write_start(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float
 
 
 def run_deck(folder: Path, what: str, **kw) -> tuple[wave.Wave, str]:
+    """One run of the loop deck to the stop time of its .tran line: every vector of WRDATA in loop.txt."""
     deck = write_start(folder, what=what, **kw)
-    text = run_ngspice(deck, folder / "loop.log")
-    data = wave.read_wrdata(folder / "loop.txt")
-    return data, text
+    with SteeredRun(deck, folder / "loop.log") as sp:
+        sp.command("run")
+        sp.command(f"wrdata loop.txt {WRDATA}")
+        text = sp.command("rusage all")
+    return wave.read_wrdata(folder / "loop.txt", WRDATA.split()), text
+
+
+def stop_here(n: int, locked: bool, n_min: int, n_max: int) -> bool:
+    """The main run's stop rule after its n-th reference cycle: the lock criterion holds over the last hold and
+    at least n_min cycles have run, or n_max cycles have run (the verdict then says what failed)."""
+    if not (0 < n_min <= n_max):
+        raise BenchError(f"bad cycle bounds {n_min} .. {n_max}")
+    return n >= n_max or (n >= n_min and bool(locked))
+
+
+def lock_so_far(path: Path, vdd: float, release: float):
+    """(cycles measured, LockResult or None) from a check's wrdata file of CHECK vectors: the lock criterion
+    over the last HOLD_CYCLES cycles, None while fewer have run."""
+    data = wave.read_wrdata(path, CHECK.split())
+    t_ref = rising(data, "v(ref)", vdd)
+    cyc = loopmeas.measure_cycles(t_ref, [rising(data, c, vdd) for c in CH], F_REF, release)
+    if cyc.n < HOLD_CYCLES:
+        return cyc.n, None
+    return cyc.n, loopmeas.lock_check(cyc, rising(data, "v(clk_out)", vdd), f_target=F_TARGET, hold=HOLD_CYCLES,
+                                      window=LOCK_WINDOW, drift=DRIFT, f_tol=FREQ_TOL)
+
+
+def main_run(folder: Path, t_ref0: float, vdd: float, **kw) -> tuple[wave.Wave, str, int]:
+    """The main run (the module text, step 5): the deck with the reference's CYCLES_MAX cycles from t_ref0, stopped
+    at CHECK_AFTER T_REF past each reference edge from the CYCLES_MIN-th on, where the lock criterion is judged on
+    the edges so far (lock_so_far); the run ends at the first check that stop_here accepts. Returns the waveforms,
+    ngspice's rusage text and the count of cycles run."""
+    deck = write_start(folder, what=f"the main run, {CYCLES_MIN} to {CYCLES_MAX} reference cycles",
+                       ref_source=startpoint.reference_pwl(vdd, t_ref0, CYCLES_MAX),
+                       t_stop=t_ref0 + (CYCLES_MAX + CHECK_AFTER) * T_REF, vdd=vdd, **kw)
+    release = t_ref0 - 0.25 * T_REF
+    check = folder / "loop_check.txt"
+    with SteeredRun(deck, folder / "loop.log") as sp:
+        n = CYCLES_MIN
+        sp.command(f"stop when time > {t_ref0 + (n + CHECK_AFTER) * T_REF:.9g}\nrun")
+        while True:
+            sp.command(f"wrdata {check.name} {CHECK}")
+            got, lock = lock_so_far(check, vdd, release)
+            if got != n:
+                raise BenchError(f"the main run's check after cycle {n} measured {got} cycles")
+            print(f"note: main run, cycle {n}: " + ("fewer cycles than the hold" if lock is None else
+                  f"hold mean {lock.mean_error * 1e12:.1f} ps, halves {lock.half_difference * 1e12:.1f} ps, "
+                  f"VCO {lock.f_vco / 1e6:.3f} MHz: {'lock' if lock.locked else 'no lock yet'}"), flush=True)
+            if stop_here(n, lock is not None and lock.locked, CYCLES_MIN, CYCLES_MAX):
+                break
+            n += 1
+            sp.command(f"delete all\nstop when time > {t_ref0 + (n + CHECK_AFTER) * T_REF:.9g}\nresume")
+        sp.command(f"wrdata loop.txt {WRDATA}")
+        text = sp.command("rusage all")
+    check.unlink()
+    return wave.read_wrdata(folder / "loop.txt", WRDATA.split()), text, n
 
 
 def rising(data, col: str, vdd: float):
@@ -559,15 +710,11 @@ def main() -> int:
     # so that the ring leaves its .ic state as it did there (the start transient and the first channel edge)
     ic.update(startpoint.state_ic(vdd, v_main))
 
-    # 5. the main run, for the linear loop's count of cycles from the start error
-    icp = startpoint.pump_current(i_up, i_dn)
-    cycles = startpoint.run_cycles(kvco_taps, icp, START_ERROR, HOLD_CYCLES)
-    print(f"run_cycles = {cycles}")
+    # 5. the main run, until the lock criterion holds (main_run)
     print(f"start_error_planned_ps = {START_ERROR * 1e12:.1f}")
     print(f"start_error_after_reset_periods_ps = {(START_ERROR + offset) * 1e12:.1f}")
-    data, text = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic,
-                          ref_source=startpoint.reference_pwl(vdd, t_ref0, cycles),
-                          t_stop=t_ref0 + (cycles + 0.3) * T_REF, what=f"the main run, {cycles} reference cycles")
+    data, text, cycles = main_run(folder, t_ref0, vdd, header=header, netlist=netlist, lib=lib, ic=ic)
+    print(f"run_cycles = {cycles}")
     m = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
     if m:
         print(f"loop_sim_seconds = {float(m.group(1)):.1f}")

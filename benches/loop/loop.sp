@@ -109,14 +109,12 @@ cload clk_out 0 100f
 * Control
 * ---------------------------------------------------------------------------------------------------------------
 .control
+* The runs are steered by benches/loop/loop.py through ngspice's pipe mode (SteeredRun): it sends the run, the
+* checks of the main run (stop, wrdata of the lock criterion's edges, resume), the wrdata of every vector above
+* and rusage; this section only sets the options.
 set num_threads=1
-run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata loop.txt v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) v(xcore.cp)
-+ v(lead) v(xcore.up0) v(xcore.dn0) v(xcore.up1) v(xcore.dn1) v(xcore.up2) v(xcore.dn2) v(xcore.up3)
-+ v(xcore.dn3) v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(xcore.xvco.vring) i(vcore)
-rusage all
 .endc
 .end

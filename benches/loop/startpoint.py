@@ -1,18 +1,15 @@
-"""The loop bench's start: the codes, the control voltage, the initial state, the reference, the cycle counts.
+"""The loop bench's start: the codes, the control voltage, the initial state, the reference.
 
 Each function is the bench's own rule, tested in tests/test_loop_start.py; benches/loop/loop.py calls them in order.
 """
 from __future__ import annotations
 
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "budget"))
-import phase_step  # noqa: E402  (the linear loop after a phase step)
 
 F_REF = 100e6
 RATIO = 9.3                                  # N + alpha, step 1/4: K = 37, f = 200, MOD = 1000 (registers' reset)
@@ -45,12 +42,6 @@ VCTRL_WINDOW = (0.6, 1.2)
 # same at every corner; the logic's two reset periods at ratio 9 then bring the channels about 0.65 ns earlier.
 START_ERROR = 1.25e-9
 MODULATOR_PERIOD = 5                         # the modulator's pattern at N + alpha = 9.3 repeats every 5 cycles
-SETTLE_MARGIN = 1.0
-CYCLES_MIN = 60
-CYCLES_MAX = 110
-# The filter's load on vctrl beyond its own 10 fF of wire: pll_core's 10 fF and the V2I's gate (about 20 fF),
-# as the filter's design took it (analog/lpf.sp).
-VCTRL_LOAD_F = 30e-15
 # Band search's coarse bands (band_scan): a quadratic through them guesses the band nearest the target.
 COARSE_BANDS = (3, 8, 13)
 
@@ -255,13 +246,6 @@ def corrected_vctrl(vctrl: float, f_measured: float, kvco: float, target: float 
     return float(v)
 
 
-def pump_current(i_up: float, i_dn: float) -> float:
-    """The pump's total current for the linear loop: four slices at the mean of one slice's UP and DN currents."""
-    if not (i_up > 0 and i_dn > 0):
-        raise StartError(f"pump currents must be positive: up {i_up}, dn {i_dn}")
-    return 4 * 0.5 * (i_up + i_dn)
-
-
 def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float) -> int:
     """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
     taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
@@ -417,25 +401,3 @@ def loop_kvco(t_out, t_ref, t, vctrl, from_edge: int = 3) -> tuple[float, float,
     if not k > 0:
         raise StartError(f"the VCO's gain in the running loop is {k / 1e6:.1f} MHz/V")
     return float(k), float(f0), float(v.mean())
-
-
-def effective_start(start_error: float) -> float:
-    """The start error once the logic's RESET_PERIODS periods at RESET_RATIO have passed: each brings the
-    channels (RATIO - RESET_RATIO) VCO cycles early."""
-    return start_error - RESET_PERIODS * (RATIO - RESET_RATIO) / F_TARGET
-
-
-def run_cycles(kvco: float, icp: float, start_error: float, hold: int, lpf=phase_step.LPF,
-               load: float = VCTRL_LOAD_F) -> int:
-    """Reference cycles to run: the end of the first `hold`-cycle window that meets the lock criterion in the
-    linear loop (budget/phase_step.py: the filter with its load on vctrl, the pump current, Kvco, the effective
-    start error, no frequency error), times SETTLE_MARGIN, within CYCLES_MIN .. CYCLES_MAX. The hold is counted
-    once: it is the last part of that window."""
-    if not (kvco > 0 and icp > 0 and hold >= 2):
-        raise StartError(f"bad Kvco {kvco}, pump current {icp} or hold {hold}")
-    t = np.linspace(0.0, CYCLES_MAX * T_REF, CYCLES_MAX * 100 + 1)
-    e, ferr = phase_step.phase_error(t, lpf, load, icp, kvco, RATIO, F_REF, effective_start(start_error), 0.0)
-    t_end = phase_step.first_lock(t, e, ferr, F_TARGET, T_REF, cycles=hold)
-    if t_end is None:
-        return CYCLES_MAX
-    return int(min(CYCLES_MAX, max(CYCLES_MIN, math.ceil(SETTLE_MARGIN * t_end / T_REF))))

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """The model's parameters measured from the blocks as transistors at one corner (writes model_params.txt, the format of python/ustapll/paramfile.py).
 
-measure(header, netlist, folder, vdd, corner, subset="all", codes=None) runs the block decks of benches/model/ in
-`folder` with the corner's header and the leaf netlist that signoff gives a command bench ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST; the levels mmd and vco are included from analog/), and writes `folder`/model_params.txt, which
-python/ustapll/paramfile.py checks before it is written and when it is read. Each deck is one ngspice run with its
-sweep in its own .control section; the deck files say what they hold and why:
+measure(header, netlist, folder, vdd, corner, subset="all", codes=None, jobs=1, vco_gains=True) runs the block
+decks of benches/model/ in `folder` with the corner's header and the leaf netlist that signoff gives a command bench
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST; the levels mmd and vco are included from analog/), and writes
+`folder`/model_params.txt, which python/ustapll/paramfile.py checks before it is written and when it is read. Each
+deck is one ngspice run with its sweep in its own .control section; the deck files say what they hold and why:
 
   pump_dc.sp     DC: the pump slices' UP and DN currents at the cptrim codes asked for (the bias block, codes through
                  kit buffers) at out = 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
@@ -17,6 +17,20 @@ sweep in its own .control section; the deck files say what they hold and why:
                  the pins. Here (pfd_sweep): each cycle's pin offset on each slice's own pins, the charge into out
                  in each reference cycle (charge_per_cycle), which must agree between the cycles of one offset
                  (settled_mean), and the UP/DN overlap at zero offset of the 0.9 V slice (overlap), the reset delay.
+                 With jobs >= 4 the offsets go in three decks side by side (pfd_decks: -1.5 / -0.5 / -0.1,
+                 -0.03 / 0 / +0.03 and +0.1 / +0.5 / +1.5 ns), each with its own first run and its settling cycle
+                 at its first offset; the three cp voltages are three slices of the one circuit in every run (not
+                 a sequence of sweeps), so they are not split: a deck per voltage would hold the whole circuit
+                 again, or change the measured slice's neighbours on the bias and the PFDs' loads. In one deck
+                 every offset after the first follows the counted cycles of the one before; in three, -0.03 and
+                 +0.1 ns follow a settling cycle at themselves. At tt the three decks' tables against the one
+                 deck's (both `signoff sim signoff/ustapll.toml model --corner tt`'s header and netlist, schematic;
+                 the three decks run apart from the bench, by measure.pfd_deck): the first deck's pin offsets
+                 identical to the nine digits written and its charges within 1e-6 fC; the other decks' pin offsets
+                 up to 0.25 ps apart (each deck corrects its reference path by its own first run) and their charges
+                 up to 0.0034 fC apart, about what those 0.25 ps give on the curve; the reset delay 187.966 against
+                 187.965 ps. Three decks side by side took 103 to 113 s each (beside two ngspice runs of the loop
+                 bench), the one deck 259 s (the baseline bench run, beside two other benches).
                  (Before: one PFD slice and its pump at 0.9 V, the reference and the channel from pulse sources
                  through 100 ohm and kit inverters, the other three PFD slices idle on the reference, one run per
                  offset. At tt its charge was 0.13 to 0.19 fC above this deck's at 0.9 V at every offset; see the
@@ -29,29 +43,42 @@ sweep in its own .control section; the deck files say what they hold and why:
                  10 kHz .. 10 MHz; a misfit above 1 % fails.
   delays_tran.sp transient: mmd (ratio 9) and phase_sel, ck and ckb at 930 MHz from kit inverters, each output
                  into its next stage: ck rising -> lead rising and ck rising -> channel rising (delays_after).
-  VCO curves     benches/vco/curves.py (vco_points): every band at the reset gain code at VCTRL_POINTS, then the
-                 other gain codes at the band nearest 930 MHz at 0.9 V (the gain band).
+  VCO curves     benches/vco/curves.py (vco_points): every band at the reset gain code at VCTRL_POINTS (one
+                 deck, or with jobs 2..3 two decks of eight bands, with jobs >= 4 four of four: vco_band_decks,
+                 each deck with its own scout point), then with vco_gains the other gain codes at the band nearest
+                 930 MHz at 0.9 V (the gain band). vco_gains=False (the model bench) measures no other gain code
+                 and writes the file without gain-code curves and without vco_gain_band.
 
 subset = "loop" measures what the loop bench's comparison needs: no VCO curves, the pump at cptrim 8 and at each
 code of `codes` (the trim code that calibration picks at the corner; trim_codes). subset "all" takes every code.
 Every figure is from the schematic. Integration trap (the transients at most 10 ps a step, the delays deck 50 steps
 a 930 MHz cycle); one thread an ngspice process, and with jobs > 1 (the model bench: 4) up to that many decks
-side by side, each in a folder of its own (the bands in two decks then).
+side by side, each in a folder of its own (deck_counts: the VCO bands and, with jobs >= 4, the PFD offsets split
+as above). The loop bench (subset "loop") and the budget bench (measure_pfd and the others directly) run one deck
+at a time unless they ask for more.
 
 What reads what (model/*.sv through rnm_pkg, benches/model/model.py): every key that subset "all" writes is read by
 the model: the VCO curves (all 16 bands and the four gain codes, each at every control voltage) by vco_rnm, the pump
 at every code by bias_rnm and cp_slice_rnm, the PFD tables and the reset delay by pfd_rnm, the filter by lpf_rnm
 (and model.py's linear loop), the taps by vctrl_preset_rnm, the delays by phase_sel_rnm; temp_c is the header's and
 only recorded. The gain codes other than the reset code (the VCO run's 15 gain points and their scout) enter no
-figure of the model bench (the logic changes the gain code only on a register write, which no scenario makes), but
-vco_rnm requires them; nothing was dropped.
+figure of the model bench (the logic changes the gain code only on a register write, which no scenario makes):
+the bench measures them no longer (vco_gains=False), and vco_rnm, given a file without them, runs at the reset
+code and stops on any other. benches/sweeps/run.py still measures and records them (the default).
 
-Time (ngspice seconds per deck, one core each, tt, on a machine that other runs shared, about 2 of 8 cores busy; the
-same deck took up to 20 % longer from one run to the next): subset "all" 894 s in the run below (pump 38, PFD 281,
-filter 6, delays 59, VCO bands 414 and gain codes 95 s; the bench 18.5 min in all); before the PFD deck took the
-loop's edges, 622 s (pump 30, PFD 97, filter 5, delays 49, VCO bands 377, gain codes 65 s; the bench 13.1 min). The
-two PFD decks one after the other at the same load: 127 s before, 323 s now. subset "loop" was not run as a
-bench since: about 115 s before, and the PFD deck's difference more now.
+Time (tt, schematic; ngspice seconds per deck, one core each; the same deck took up to 20 % longer from one run to
+the next). The model bench as it is now (jobs 4, vco_gains=False; `/usr/bin/time signoff sim signoff/ustapll.toml
+model --corner tt --out /tmp/model-dev`, started 16:06 UTC on 2026-12-20, beside one ngspice run of the loop bench
+on the 8 cores, as seen at its start and in its middle): the decks 242 s side by side (VCO bands 112 to 132 s a deck
+of four bands, PFD 113 to 119 s a deck of three offsets, delays 63, pump 44, filter 7 s); the bench 323 s wall, 1119
+s user CPU. Before (jobs 4: the bands in two decks side by side, then the gain codes, the PFD in one deck; the same
+signoff sim command with --out /tmp/meas/model, the run that ended 15:52 UTC that day, beside two other benches):
+pump 39, filter 7, delays 56, VCO bands 217 (two decks side by side), PFD 259, gain codes 88 s, about 5 min of
+decks; the bench 514 s wall, 1090 s user CPU. Earlier, on a machine with about 2 of 8 cores busy: subset "all" 894 s
+of ngspice in its decks (pump 38, PFD 281, filter 6, delays 59, VCO bands 414 and gain codes 95 s; the bench 18.5
+min in all); before the PFD deck took the loop's edges, 622 s (pump 30, PFD 97, filter 5, delays 49, VCO bands 377,
+gain codes 65 s; the bench 13.1 min). The two PFD decks one after the other at the same load: 127 s before, 323 s
+now. subset "loop" was not run as a bench since: about 115 s before, and the PFD deck's difference more now.
 
 Figures at tt (schematic; the model_params.txt of `signoff sim signoff/ustapll.toml model --corner tt`, which calls
 measure() with subset "all"): pump at cptrim 0 / 8 / 15, out 0.9 V: UP 5.052 / 10.043 / 14.359 uA, DN 5.064 /
@@ -61,7 +88,11 @@ measure() with subset "all"): pump at cptrim 0 / 8 / 15, out 0.9 V: UP 5.052 / 1
 C1 157.87 pF, C2 3.378 pF (0.453 pF of it the idle pumps' load), R3 30.31 kohm, C3 1.001 pF; preset taps 0.7450 /
 0.8943 / 1.0436 V; ck -> lead 178.8 ps, ck -> channel 111.3 ps; band 0 / 15 at 0.9 V 410.8 / 1427.9 MHz; gain band
 7 (956.4 MHz at 0.9 V), 894.8..1000.9 MHz (gain code 0) to 895.0..1148.0 MHz (code 3) over 0.3..1.5 V. The linear
-loop of that filter with the product it was sized for: 2.014 MHz, 1.04 dB.
+loop of that filter with the product it was sized for: 2.014 MHz, 1.04 dB. The bench's run of 16:06 UTC above (PFD
+in three decks, no gain codes) gave this run's figures above again to the digits given (pump, reset delay, the
+charges at -1.5 / 0 / +1.5 ns, filter, taps, delays, bands, the linear loop), but for the gain codes, which it did
+not measure; its VCO band curves (four decks) and its pump, filter, tap and delay figures are the 15:52 UTC run's
+(two band decks) to all nine digits written.
 
 Command use (a signoff command bench): `build/venv/bin/python benches/model/measure.py [--subset loop [--codes C
 ...]]` reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, writes
@@ -410,7 +441,9 @@ def linear_loop(values: dict, icp_kvco: float, n: float = 9.3) -> tuple[float, f
 # ---------------------------------------------------------------------------------------------------------------
 
 class Runner:
-    """The run folder: its include and parameter files, and one ngspice run at a time."""
+    """The run folder: its include and parameter files, and the decks' runs, each in a folder of its own under it
+    (run(): benches/model/<deck>'s stem, or `work`), one ngspice process (one thread) a run. Runs in different
+    folders may go side by side (measure() with jobs > 1)."""
 
     def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float):
         self.header, self.netlist, self.folder, self.vdd = Path(header), Path(netlist), Path(folder), vdd
@@ -433,14 +466,17 @@ class Runner:
                f".include {KIT_CELLS}"] + [f".include {ROOT / 'analog' / n}" for n in LEVELS]
         (self.folder / "measure_include.sp").write_text("\n".join(inc) + "\n")
 
-    def run(self, deck: str, csparams: dict, files: dict | None = None) -> str:
-        """Copy benches/model/`deck` into the folder with its measure_params.sp (and `files`, {name: text}, written
-        beside it), run it, return the log."""
+    def run(self, deck: str, csparams: dict, files: dict | None = None, work: str | None = None) -> str:
+        """Copy benches/model/`deck` into its run folder (`work` under the folder; default the deck's stem) with its
+        measure_params.sp (and `files`, {name: text}, written beside it), run it there, return the log. The run's
+        seconds are kept under the run folder's name."""
         name = Path(deck).stem
         src = BENCH / deck
         if not src.is_file():
             raise MeasureError(f"missing deck {src}")
-        work = self.folder / name
+        if work is not None and not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", work):
+            raise MeasureError(f"bad run folder name {work!r}")
+        work = self.folder / (work or name)
         work.mkdir(exist_ok=True)
         shutil.copy(src, work / deck)
         shutil.copy(self.folder / ".spiceinit", work / ".spiceinit")
@@ -453,7 +489,7 @@ class Runner:
         t0 = time.monotonic()
         proc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True, stdin=subprocess.DEVNULL)
-        self.seconds[name] = time.monotonic() - t0
+        self.seconds[work.name] = time.monotonic() - t0
         (work / f"{name}.log").write_text(proc.stdout)
         bad = [ln for ln in proc.stdout.splitlines()
                if re.search(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"
@@ -517,12 +553,54 @@ def measure_pump_preset(run: Runner, codes) -> dict:
     return out
 
 
-def measure_pfd(run: Runner) -> dict:
-    """PFD + pump slices with the loop's edges and loads (pfd_tran.sp): the charge into cp per reference cycle at
-    each offset at each of PFD_CP_V, and the reset delay (UP/DN overlap) at zero offset of the slice at the middle
-    voltage. The middle voltage's table keeps the keys pfd_offset_s_<i> / pfd_charge_c_<i>
-    (python/ustapll/paramfile.py)."""
-    offs = [o * 1e-9 for o in PFD_OFFSETS_NS]
+def consecutive_groups(n: int, groups: int) -> list[list[int]]:
+    """0..n-1 in `groups` runs of consecutive indices, in order, as even as can be (the first groups one longer
+    when `groups` does not divide n): every index in exactly one group. MeasureError unless 1 <= groups <= n."""
+    if isinstance(n, bool) or isinstance(groups, bool) or not (isinstance(n, int) and isinstance(groups, int)) \
+            or not 1 <= groups <= n:
+        raise MeasureError(f"cannot split {n!r} items into {groups!r} groups")
+    size, extra = divmod(n, groups)
+    out, start = [], 0
+    for g in range(groups):
+        k = size + (1 if g < extra else 0)
+        out.append(list(range(start, start + k)))
+        start += k
+    return out
+
+
+# Decks side by side (measure() with `jobs`): with jobs >= 4 the VCO bands in four decks of four bands and the PFD
+# offsets in three decks of three; with 2 or 3 the bands in two decks of eight and the PFD in one deck; with 1 one
+# deck each (the decks one after another).
+def deck_counts(jobs: int) -> tuple[int, int]:
+    """(VCO band decks, PFD decks) for `jobs` decks side by side (see above)."""
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise MeasureError(f"jobs must be a whole number >= 1, not {jobs!r}")
+    if jobs >= 4:
+        return 4, 3
+    return (2, 1) if jobs >= 2 else (1, 1)
+
+
+def pfd_decks(n_decks: int) -> list[tuple[list[int], str]]:
+    """(offset indices into PFD_OFFSETS_NS, run folder) of each PFD deck: one deck (folder pfd_tran) holds every
+    offset; more hold consecutive runs of the sweep's order (consecutive_groups), folder
+    pfd_tran_off<first>_<last>."""
+    groups = consecutive_groups(len(PFD_OFFSETS_NS), n_decks)
+    if len(groups) == 1:
+        return [(groups[0], "pfd_tran")]
+    return [(g, f"pfd_tran_off{g[0]}_{g[-1]}") for g in groups]
+
+
+def pfd_deck(run: Runner, idx, work: str = "pfd_tran") -> dict:
+    """One run of pfd_tran.sp (PFD + pump slices with the loop's edges and loads) in the run folder `work`, over the
+    offsets PFD_OFFSETS_NS[i] for i in `idx` (consecutive indices, rising): PFD_SETTLE cycles at the first, then
+    PFD_NCYC counted cycles at each in turn (pfd_schedule), after the deck's first run, which measures the reference
+    path's error at the first offset. Returns {"idx": the indices, "tables": [(pin offsets, charges)] of each slice
+    at PFD_CP_V (pfd_sweep), "reset_delay_s": the UP/DN overlap of the middle slice in the first counted cycle at
+    zero offset (None when `idx` does not hold zero), "ref_error_s": the first run's error}."""
+    idx = [int(i) for i in idx]
+    if not idx or idx != list(range(idx[0], idx[0] + len(idx))) or idx[0] < 0 or idx[-1] >= len(PFD_OFFSETS_NS):
+        raise MeasureError(f"PFD deck offsets {idx}: consecutive indices into the {len(PFD_OFFSETS_NS)} offsets")
+    offs = [PFD_OFFSETS_NS[i] * 1e-9 for i in idx]
     ncp = len(PFD_CP_V)
     # the source's edges, for the pins at the requested offsets at tt once the source is delayed by PFD_DREF0
     edges, seg = pfd_schedule(offs, PFD_T_CH0 - PFD_REF_PATH - PFD_DREF0, PFD_PERIOD)
@@ -533,7 +611,7 @@ def measure_pfd(run: Runner) -> dict:
     params.update({f"cp{j}": v for j, v in enumerate(PFD_CP_V)})
     ref = "* written by benches/model/measure.py (pfd_reference): the reference source\n" + \
           f"Vrs rsrc 0 {pfd_reference(run.vdd, edges, PFD_PERIOD)}\n"
-    text = run.run("pfd_tran.sp", params, files={"pfd_ref.sp": ref})
+    text = run.run("pfd_tran.sp", params, files={"pfd_ref.sp": ref}, work=work)
     cp = rows(text, "cp")
     skew = rows(text, "skew")
     if len(cp) != 1 or len(cp[0]) != ncp or any(abs(a - b) > 1e-9 for a, b in zip(cp[0], PFD_CP_V)):
@@ -541,26 +619,66 @@ def measure_pfd(run: Runner) -> dict:
     if len(skew) != 1 or len(skew[0]) != 2 or abs(skew[0][0]) > 0.8 * PFD_DREF0:
         raise MeasureError(f"pfd_tran: skew lines {skew} (the first run's error must lie within "
                            f"{0.8 * PFD_DREF0 * 1e12:.0f} ps)")
-    w = wave.read_wrdata(run.folder / "pfd_tran" / "pfd_sweep.txt")
+    w = wave.read_wrdata(run.folder / work / "pfd_sweep.txt")
     t = w.time
     tables = pfd_sweep(t, w["v(ref)"], [w[f"v(ch{j})"] for j in range(ncp)], [w[f"i(vout{j})"] for j in range(ncp)],
                        run.vdd, PFD_PERIOD, seg, offs)
-    # the reset delay: UP/DN overlap of the middle slice (channel 1) in the first counted cycle at zero offset
-    k0 = int(np.flatnonzero(seg == offs.index(0.0))[0])
-    half, hyst = run.vdd / 2, 0.1 * run.vdd
-    t_from = wave.find_edges(t, w["v(ref)"], half, hyst, "rising")[k0] - 0.5e-9
-    ur, uf = pulse_after(wave.find_edges(t, w["v(up1)"], half, hyst, "rising"),
-                         wave.find_edges(t, w["v(up1)"], half, hyst, "falling"), t_from)
-    dr, df = pulse_after(wave.find_edges(t, w["v(dn1)"], half, hyst, "rising"),
-                         wave.find_edges(t, w["v(dn1)"], half, hyst, "falling"), t_from)
-    out = {"pfd_noff": len(offs), "pfd_ncp": ncp, "pfd_reset_delay_s": overlap(ur, uf, dr, df)}
+    delay = None
+    if 0.0 in offs:
+        # the reset delay: UP/DN overlap of the middle slice (channel 1) in the first counted cycle at zero offset
+        k0 = int(np.flatnonzero(seg == offs.index(0.0))[0])
+        half, hyst = run.vdd / 2, 0.1 * run.vdd
+        t_from = wave.find_edges(t, w["v(ref)"], half, hyst, "rising")[k0] - 0.5e-9
+        ur, uf = pulse_after(wave.find_edges(t, w["v(up1)"], half, hyst, "rising"),
+                             wave.find_edges(t, w["v(up1)"], half, hyst, "falling"), t_from)
+        dr, df = pulse_after(wave.find_edges(t, w["v(dn1)"], half, hyst, "rising"),
+                             wave.find_edges(t, w["v(dn1)"], half, hyst, "falling"), t_from)
+        delay = overlap(ur, uf, dr, df)
+    return {"idx": idx, "tables": tables, "reset_delay_s": delay, "ref_error_s": skew[0][0], "work": work}
+
+
+def pfd_values(parts) -> dict:
+    """The parameter file's PFD keys from pfd_deck results that hold every offset of PFD_OFFSETS_NS exactly once
+    between them (in any order; the tables are joined in the offsets' order), one of them zero's reset delay.
+    The middle voltage's table keeps the keys pfd_offset_s_<i> / pfd_charge_c_<i> (python/ustapll/paramfile.py)."""
+    parts = sorted(parts, key=lambda p: p["idx"][0])
+    idx = [i for p in parts for i in p["idx"]]
+    if idx != list(range(len(PFD_OFFSETS_NS))):
+        raise MeasureError(f"the PFD decks hold the offsets {idx}, each of 0..{len(PFD_OFFSETS_NS) - 1} once needed")
+    delays = [p["reset_delay_s"] for p in parts if p["reset_delay_s"] is not None]
+    if len(delays) != 1:
+        raise MeasureError(f"{len(delays)} PFD decks measured the reset delay, one expected")
+    ncp = len(PFD_CP_V)
+    if any(len(p["tables"]) != ncp or any(len(tb[0]) != len(p["idx"]) or len(tb[1]) != len(p["idx"])
+                                          for tb in p["tables"]) for p in parts):
+        raise MeasureError("a PFD deck's tables do not hold one entry per slice and offset")
+    out = {"pfd_noff": len(idx), "pfd_ncp": ncp, "pfd_reset_delay_s": delays[0]}
     for j, (v, (off_stem, q_stem)) in enumerate(zip(PFD_CP_V, paramfile.pfd_stems({"pfd_ncp": ncp}))):
         out[f"pfd_cp_v_{j}"] = v
-        for k, (p, q) in enumerate(zip(*tables[j])):
-            out[f"{off_stem}{k}"] = p
+        pins = [x for p in parts for x in p["tables"][j][0]]
+        qs = [x for p in parts for x in p["tables"][j][1]]
+        for k, (pin, q) in enumerate(zip(pins, qs)):
+            out[f"{off_stem}{k}"] = pin
             out[f"{q_stem}{k}"] = q
-    run.notes["pfd_ref_error_s"] = skew[0][0]
     return out
+
+
+def measure_pfd(run: Runner, decks: int = 1) -> dict:
+    """PFD + pump slices with the loop's edges and loads (pfd_tran.sp): the charge into cp per reference cycle at
+    each offset at each of PFD_CP_V, and the reset delay (UP/DN overlap) at zero offset of the slice at the middle
+    voltage. `decks` > 1 splits the offsets into that many decks (pfd_decks), run here one after another (measure()
+    runs them side by side). The middle voltage's table keeps the keys pfd_offset_s_<i> / pfd_charge_c_<i>
+    (python/ustapll/paramfile.py)."""
+    parts = [pfd_deck(run, idx, work) for idx, work in pfd_decks(decks)]
+    return pfd_parts_done(run, parts)
+
+
+def pfd_parts_done(run: Runner, parts) -> dict:
+    """pfd_values of the decks' results, with each deck's reference path error kept in run.notes."""
+    for p in parts:
+        key = "pfd_ref_error_s" if p["work"] == "pfd_tran" else f"pfd_ref_error_s_{p['work']}"
+        run.notes[key] = p["ref_error_s"]
+    return pfd_values(parts)
 
 
 # The band over which the idle pumps' load on cp is read as a capacitance (lpf_ac.sp, copy c; the bench's 1 Gohm
@@ -629,77 +747,157 @@ def measure_delays(run: Runner) -> dict:
     return {"lead_delay_s": float(d_lead.mean()), "ch_delay_s": float(d_ch.mean())}
 
 
-def measure_vco(run: Runner, jobs: int = 1) -> dict:
-    """VCO curves through benches/vco/curves.py: every band at the reset gain code at VCTRL_POINTS, then the
-    other gain codes at the band nearest F_GAIN_BAND at 0.9 V (the reset code's curve there is the band's). With
-    jobs >= 2 the bands are measured in two decks side by side (bands 0..7 and 8..15, each in a folder of its own,
-    one ngspice thread each)."""
+def vco_band_decks(n_decks: int) -> list[tuple[list[int], str]]:
+    """(bands, run folder) of each VCO band deck: one deck (folder vco) holds every band; more hold consecutive
+    bands (consecutive_groups), folder vco_b<first>_<last>."""
+    groups = consecutive_groups(paramfile.N_BANDS, n_decks)
+    if len(groups) == 1:
+        return [(groups[0], "vco")]
+    return [(g, f"vco_b{g[0]}_{g[-1]}") for g in groups]
+
+
+def _curves():
     sys.path.insert(0, str(ROOT / "benches" / "vco"))
     import curves  # noqa: E402  (benches/vco/curves.py: the VCO at (band, kvco, vctrl) points)
-    t0 = time.monotonic()
-    groups = ([range(paramfile.N_BANDS)] if jobs < 2 else
-              [range(0, paramfile.N_BANDS // 2), range(paramfile.N_BANDS // 2, paramfile.N_BANDS)])
+    return curves
 
-    def bands(group, tag):
-        pts = [(b, KVCO_RESET, v) for b in group for v in VCTRL_POINTS]
-        return curves.vco_points(run.header, run.netlist, run.folder / f"vco{tag}", run.vdd, pts, "vco_bands",
-                                 cptrim=CPTRIM_LOOP)
 
-    res: dict = {}
-    if len(groups) == 1:
-        res.update(bands(groups[0], ""))
-    else:
-        from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            for part in pool.map(bands, groups, ("_lo", "_hi")):
-                res.update(part)
-    run.seconds["vco_bands"] = time.monotonic() - t0
-    gb = nearest_band({b: res[(b, KVCO_RESET, 0.9)]["f_hz"] for b in range(paramfile.N_BANDS)}, F_GAIN_BAND)
+def vco_band_deck(run: Runner, bands, work: str = "vco") -> dict:
+    """The bands `bands` at the reset gain code at VCTRL_POINTS: one curves.vco_points deck (vco_bands.sp, with its
+    scout and repeat decks) in the run folder `work`. Returns vco_points' {(band, kvco, vctrl): {"f_hz", ...}}."""
     t0 = time.monotonic()
-    pts2 = [(gb, k, v) for k in range(paramfile.N_KVCO) if k != KVCO_RESET for v in VCTRL_POINTS]
-    res.update(curves.vco_points(run.header, run.netlist, run.folder / "vco", run.vdd, pts2, "vco_gains",
-                                 cptrim=CPTRIM_LOOP))
+    pts = [(b, KVCO_RESET, v) for b in bands for v in VCTRL_POINTS]
+    res = _curves().vco_points(run.header, run.netlist, run.folder / work, run.vdd, pts, "vco_bands",
+                               cptrim=CPTRIM_LOOP)
+    run.seconds["vco_bands" if work == "vco" else f"vco_bands_{work[4:]}"] = time.monotonic() - t0
+    return res
+
+
+def vco_gain_deck(run: Runner, gain_band: int) -> dict:
+    """The gain codes other than the reset code at the band `gain_band` at VCTRL_POINTS (vco_gains.sp, run folder
+    vco). Returns vco_points' dict."""
+    t0 = time.monotonic()
+    pts = [(gain_band, k, v) for k in range(paramfile.N_KVCO) if k != KVCO_RESET for v in VCTRL_POINTS]
+    res = _curves().vco_points(run.header, run.netlist, run.folder / "vco", run.vdd, pts, "vco_gains",
+                               cptrim=CPTRIM_LOOP)
     run.seconds["vco_gains"] = time.monotonic() - t0
-    out = {"vco_kvco_code": KVCO_RESET, "vco_nv": len(VCTRL_POINTS), "vco_gain_band": gb}
+    return res
+
+
+def gain_band_of(res: dict) -> int:
+    """The band nearest F_GAIN_BAND at 0.9 V in the band decks' results."""
+    return nearest_band({b: res[(b, KVCO_RESET, 0.9)]["f_hz"] for b in range(paramfile.N_BANDS)}, F_GAIN_BAND)
+
+
+def vco_values(res: dict, gain_band: int | None) -> dict:
+    """The parameter file's VCO keys from the decks' results: every band's curve at the reset gain code, and with a
+    gain band the four gain codes' curves there (the reset code's is the band's); without one (None) no gain-code
+    curves and no vco_gain_band (the file's form without gain curves, python/ustapll/paramfile.py)."""
+    out = {"vco_kvco_code": KVCO_RESET, "vco_nv": len(VCTRL_POINTS)}
+    if gain_band is not None:
+        out["vco_gain_band"] = gain_band
     for i, v in enumerate(VCTRL_POINTS):
         out[f"vco_vctrl_v_{i}"] = v
         for b in range(paramfile.N_BANDS):
             out[f"vco_f_hz_b{b}_{i}"] = res[(b, KVCO_RESET, v)]["f_hz"]
-        for k in range(paramfile.N_KVCO):
-            out[f"vco_f_hz_k{k}_{i}"] = res[(gb, k, v)]["f_hz"]
+        if gain_band is not None:
+            for k in range(paramfile.N_KVCO):
+                out[f"vco_f_hz_k{k}_{i}"] = res[(gain_band, k, v)]["f_hz"]
     return out
 
 
+def measure_vco(run: Runner, jobs: int = 1, gains: bool = True) -> dict:
+    """VCO curves through benches/vco/curves.py: every band at the reset gain code at VCTRL_POINTS, then (gains)
+    the other gain codes at the band nearest F_GAIN_BAND at 0.9 V (the reset code's curve there is the band's).
+    The bands go in deck_counts(jobs)[0] decks (vco_band_decks), side by side when more than one, each in a folder
+    of its own, one ngspice thread each."""
+    decks = vco_band_decks(deck_counts(jobs)[0])
+    res: dict = {}
+    if len(decks) == 1:
+        res.update(vco_band_deck(run, *decks[0]))
+    else:
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            for part in pool.map(lambda d: vco_band_deck(run, *d), decks):
+                res.update(part)
+    gb = gain_band_of(res) if gains else None
+    if gains:
+        res.update(vco_gain_deck(run, gb))
+    return vco_values(res, gb)
+
+
 def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, subset: str = "all",
-            codes=None, jobs: int = 1) -> Path:
+            codes=None, jobs: int = 1, vco_gains: bool = True) -> Path:
     """Measure the model's parameters at the corner and write `folder`/model_params.txt; return its path.
     `codes`: cptrim codes at which the pump is measured beside CPTRIM_LOOP in subset "loop" (trim_codes). `jobs`:
-    how many decks run side by side (each deck in a folder of its own, one ngspice thread each; 1: one at a time).
-    The decks do not depend on one another; the VCO's gain codes follow its bands (measure_vco)."""
+    how many decks run side by side (1..8; each deck in a folder of its own, one ngspice thread each; 1: one at a
+    time; the split of the VCO bands and the PFD offsets into decks: deck_counts). `vco_gains` (subset "all"):
+    False measures no gain code but the reset code and writes the file without gain-code curves. The decks do not
+    depend on one another; the VCO's gain codes follow its bands."""
     pump_codes = trim_codes(subset, codes)
-    if not (isinstance(jobs, int) and 1 <= jobs <= 8):
+    if isinstance(jobs, bool) or not (isinstance(jobs, int) and 1 <= jobs <= 8):
         raise MeasureError(f"jobs must be a whole number 1..8, not {jobs!r}")
+    if not isinstance(vco_gains, bool):
+        raise MeasureError(f"vco_gains must be True or False, not {vco_gains!r}")
+    n_vco, n_pfd = deck_counts(jobs)
     run = Runner(header, netlist, folder, vdd)
     values: dict = {"corner": corner, "source": "schematic", "vdd_v": vdd, "temp_c": run.temp, "f_ref_hz": F_REF}
-    tasks = [(measure_pump_preset, (run, pump_codes)), (measure_pfd, (run,)), (measure_lpf, (run,)),
-             (measure_delays, (run,))]
-    if subset == "all":
-        tasks.insert(0, (measure_vco, (run, jobs)))         # the longest first
+    # (kind, function, arguments), in the order started: one at a time the former order (the VCO with its gain
+    # codes, pump, PFD, filter, delays); side by side the longest first (tt: a band deck of four bands and a PFD
+    # deck of three offsets each about 100 s, the delays, the pump, the filter)
+    if jobs == 1:
+        tasks = [("pump", measure_pump_preset, (run, pump_codes)), ("pfd", measure_pfd, (run,)),
+                 ("other", measure_lpf, (run,)), ("other", measure_delays, (run,))]
+        if subset == "all":
+            tasks.insert(0, ("vco_all", measure_vco, (run, 1, vco_gains)))
+    else:
+        tasks = []
+        if subset == "all":
+            tasks += [("vco", vco_band_deck, (run, bands, work)) for bands, work in vco_band_decks(n_vco)]
+        tasks += [("pfd_deck", pfd_deck, (run, idx, work)) for idx, work in pfd_decks(n_pfd)]
+        tasks += [("other", measure_delays, (run,)), ("pump", measure_pump_preset, (run, pump_codes)),
+                  ("other", measure_lpf, (run,))]
+    from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+    pool = ThreadPoolExecutor(max_workers=jobs)
     try:
-        if jobs == 1:
-            for fn, args in tasks:
-                values.update(fn(*args))
-        else:
-            from concurrent.futures import ThreadPoolExecutor
-            with ThreadPoolExecutor(max_workers=max(1, jobs - (1 if subset == "all" else 0))) as pool:
-                futures = [pool.submit(fn, *args) for fn, args in tasks]
-                for f in futures:
-                    values.update(f.result())
+        kinds = {pool.submit(fn, *args): kind for kind, fn, args in tasks}
+        order = list(kinds)
+        results = {}
+        gb = None
+        pending = set(kinds)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for f in done:
+                results[f] = f.result()         # the first failure stops the measurement (queued decks cancelled)
+            vco = [f for f in order if kinds[f] == "vco"]
+            if vco and vco_gains and gb is None and all(f in results for f in vco):
+                # the gain codes follow the bands: their band is the bands' nearest F_GAIN_BAND at 0.9 V
+                gb = gain_band_of({k: v for f in vco for k, v in results[f].items()})
+                g = pool.submit(vco_gain_deck, run, gb)
+                kinds[g] = "vco"
+                order.append(g)
+                pending.add(g)
+        vco_res: dict = {}
+        pfd_parts = []
+        for f in order:
+            if kinds[f] == "vco":
+                vco_res.update(results[f])
+            elif kinds[f] == "pfd_deck":
+                pfd_parts.append(results[f])
+            else:
+                values.update(results[f])
+        if vco_res:
+            values.update(vco_values(vco_res, gb))
+        if pfd_parts:
+            values.update(pfd_parts_done(run, pfd_parts))
     except (wave.WaveError, ValueError) as e:       # a missing or garbled waveform, a bad number
         raise MeasureError(f"model measurement at {corner}: {e}") from e
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     path = Path(folder) / "model_params.txt"
-    comments = [f"Generated by benches/model/measure.py (subset {subset}) at corner {corner}: block decks of the",
-                "schematic at the corner; not to be edited.",
+    comments = [f"Generated by benches/model/measure.py (subset {subset}, jobs {jobs}"
+                + ("" if subset != "all" or vco_gains else ", no gain-code curves")
+                + f") at corner {corner}: block decks of the", "schematic at the corner; not to be edited.",
                 "ngspice seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in run.seconds.items())]
     paramfile.write(path, values, subset, comments)
     return path

@@ -7,7 +7,9 @@ CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_
 non-zero when a simulation, a build, a run or a figure fails. In order:
 
 1. The model's parameters: benches/model/measure.py (measure()) runs the block decks at the corner (transistors,
-   schematic) and writes model_params.txt in $SIGNOFF_DIR.
+   schematic), MEASURE_JOBS = 4 side by side, and writes model_params.txt in $SIGNOFF_DIR. The VCO is measured at
+   the logic's reset gain code only (vco_gains=False): every run below keeps that code (no scenario writes the
+   gain register), the file holds no gain-code curves, and model/vco_rnm.sv stops the run on another code.
 2. The model: python/ustapll/rnm.py builds model/*.sv with rtl/*.sv (product reset values: the logic calibrates).
 3. At each speed bin (N + alpha = 8, 9 + 1/3, 10 + 2/3 at step 1/4: K/f/MOD = 32/0/1, 37/1/3, 42/2/3):
    a. scenario cold, COLD_CYCLES reference cycles from reset: band search, pump trim, release, lock. Figures
@@ -28,6 +30,11 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
    QN_CYCLES cycles; power of its spectrum in (QN_F_LO, QN_F_HI] at step 1 over that at step 1/4, dB),
    frac_spur_dbc (the largest spur above SPUR_F_MIN of the same record at N + alpha = 9.3 exactly, step 1/4,
    python/ustapll/modelfig.py).
+The nine model runs (3a and 3b at each bin, the three of step 4) go side by side, RUN_JOBS = 4 at a time
+(run_side_by_side), each with its own csv, edge record and log; their inputs are the same as one at a time, and
+their figures are taken in the order above. (At tt, the baseline parameter file of a bench run: the nine runs 4 at
+a time gave csv and record files byte for byte those of the bench's runs one after another, with the model/*.sv
+before and after the gain-code change, and with that file's gain-code curves taken out.)
 Every figure is from the model (parameters from the schematic at this corner). The model is noiseless: the phase
 spectra hold quantization noise only.
 """
@@ -162,7 +169,11 @@ def vco_phase_rad(rec: rnm.Record, k0: int, n: int, ratio: float) -> np.ndarray:
     return 2 * np.pi * (ph - ratio * np.arange(n))
 
 
+# Processes at a time: the measurement's decks (one ngspice thread each, each deck in its own folder) and then the
+# model's runs (one Verilator process each, each with its own csv, record and log). The bench runs at every corner
+# in the sign-off and again for the filter fault, where it is most of the faults check's time.
 MEASURE_JOBS = 4
+RUN_JOBS = MEASURE_JOBS
 
 
 def main() -> int:
@@ -172,32 +183,82 @@ def main() -> int:
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     import measure
-    # four decks side by side (each in its own folder, one ngspice thread each): the bench runs at every corner in
-    # the sign-off and again for the filter fault, where its measurement is most of the faults check's time
-    params = Path(measure.measure(header, netlist, folder, vdd, corner, jobs=MEASURE_JOBS))
+    # the VCO's other gain codes are not measured: every run keeps the logic's reset gain code (no register write
+    # changes it), and model/vco_rnm.sv fails on another code with a file that holds no gain-code curves
+    params = Path(measure.measure(header, netlist, folder, vdd, corner, jobs=MEASURE_JOBS, vco_gains=False))
     return figures(params, folder)
 
 
-def figures(params: Path, folder: Path) -> int:
-    """Steps 2 to 4 of the module docstring with the parameter file `params`, in `folder`."""
+def bench_runs(folder: Path, tones: Path) -> list[tuple[tuple[str, str], str, Path, dict]]:
+    """Every model run of the bench as (key, scenario, out_csv, plusargs), the longest first (resp, then the
+    quantization-noise and spur runs, then cold): the keys are ("cold", bin), ("resp", bin) and ("qn", name)."""
+    out = []
+    for name, k, fr, md in BINS:
+        tag = name.replace("+", "p").replace("/", "_")
+        args = {"k": k, "frac": fr, "mod": md, "quarter": 1}
+        cycles = TONE_START + len(TONES_MHZ) * (SETTLE + MEASURE) + 10
+        out.append((("resp", name), "resp", folder / f"resp_{tag}.csv",
+                    dict(args, cycles=cycles, tones=tones, tone_start=TONE_START)))
+    for name, k, fr, md, q4 in QN_RUNS + (SPUR_RUN,):
+        out.append((("qn", name), "cold", folder / f"qn_{name.replace('/', '_')}.csv",
+                    {"k": k, "frac": fr, "mod": md, "quarter": q4, "cycles": QN_START + QN_CYCLES + 2}))
+    for name, k, fr, md in BINS:
+        tag = name.replace("+", "p").replace("/", "_")
+        out.append((("cold", name), "cold", folder / f"cold_{tag}.csv",
+                    {"k": k, "frac": fr, "mod": md, "quarter": 1, "cycles": COLD_CYCLES}))
+    return out
+
+
+def run_side_by_side(exe: Path, params: Path, runs, jobs: int = RUN_JOBS, run=None) -> dict:
+    """rnm.run of every (key, scenario, out_csv, plusargs) of `runs`, up to `jobs` at a time, started in the listed
+    order; returns {key: figures}. A run writes only its out_csv and the .events and .log beside it
+    (python/ustapll/rnm.py), so the runs must have distinct out_csv (else BenchError); each run's inputs (the
+    executable, the parameter file, the plusargs) are its own or only read, so a run's figures and files do not
+    depend on what runs beside it. The first failure in the listed order is raised once the runs then going have
+    ended; the runs not started by then are cancelled. `run` replaces rnm.run (tests)."""
+    run = run or rnm.run
+    if not (isinstance(jobs, int) and jobs >= 1):
+        raise BenchError(f"jobs must be a whole number >= 1, not {jobs!r}")
+    keys = [r[0] for r in runs]
+    if len(set(keys)) != len(keys):
+        raise BenchError("two model runs with one key")
+    outs = [Path(r[2]).resolve() for r in runs]
+    stems = [o.with_suffix("") for o in outs]
+    if len(set(stems)) != len(stems):
+        raise BenchError("two model runs would write the same csv, record or log")
+    from concurrent.futures import ThreadPoolExecutor
+    results = {}
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = [(key, pool.submit(run, exe, params, scenario, out, plusargs))
+                   for key, scenario, out, plusargs in runs]
+        for key, f in futures:
+            results[key] = f.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return results
+
+
+def figures(params: Path, folder: Path, jobs: int = RUN_JOBS) -> int:
+    """Steps 2 to 4 of the module docstring with the parameter file `params`, in `folder`; the model runs up to
+    `jobs` at a time (run_side_by_side), the figures taken from them in the bench's order."""
     p = paramfile.read(params)
     f_ref = p["f_ref_hz"]
     print(f"note: model parameters {params} (corner {p['corner']}, source {p['source']})")
     exe = rnm.build(folder / "rnm")
     tones, _ = tones_file(folder, f_ref)
+    runs = bench_runs(folder, tones)
+    outs = {r[0]: r[2] for r in runs}
+    got = run_side_by_side(exe, params, runs, jobs)
     failures = 0
     bad_cross = []
     for name, k, fr, md in BINS:
         ratio = (k + fr / md) / 4
-        tag = name.replace("+", "p").replace("/", "_")
-        args = {"k": k, "frac": fr, "mod": md, "quarter": 1}
-        cold = rnm.run(exe, params, "cold", folder / f"cold_{tag}.csv", dict(args, cycles=COLD_CYCLES))
+        cold = got[("cold", name)]
         failures += int(cold["assertion_failures"])
-        cycles = TONE_START + len(TONES_MHZ) * (SETTLE + MEASURE) + 10
-        resp = rnm.run(exe, params, "resp", folder / f"resp_{tag}.csv",
-                       dict(args, cycles=cycles, tones=tones, tone_start=TONE_START))
+        resp = got[("resp", name)]
         failures += int(resp["assertion_failures"])
-        rec = rnm.record(folder / f"resp_{tag}.csv")
+        rec = rnm.record(outs[("resp", name)])
         err = rec.errors(f_ref, strict=False)
         f, mag = response(rec, err, f_ref)
         bw, pk = modelfig.bandwidth_peaking(f, mag)
@@ -225,12 +286,11 @@ def figures(params: Path, folder: Path) -> int:
     qn = {}
     for name, k, fr, md, q4 in QN_RUNS + (SPUR_RUN,):
         ratio = (k + fr / md) / (4 if q4 else 1)
-        run = rnm.run(exe, params, "cold", folder / f"qn_{name.replace('/', '_')}.csv",
-                      {"k": k, "frac": fr, "mod": md, "quarter": q4, "cycles": QN_START + QN_CYCLES + 2})
+        run = got[("qn", name)]
         failures += int(run["assertion_failures"])
         if run["cal_done"] != 1 or run["lock"] != 1:
             raise BenchError(f"the quantization-noise run at {name} did not calibrate and lock")
-        rec = rnm.record(folder / f"qn_{name.replace('/', '_')}.csv")
+        rec = rnm.record(outs[("qn", name)])
         qn[name] = vco_phase_rad(rec, QN_START, QN_CYCLES, ratio)
     f1, s1 = modelfig.psd(qn["step1"], f_ref)
     f4, s4 = modelfig.psd(qn["step1/4"], f_ref)

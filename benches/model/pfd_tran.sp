@@ -34,10 +34,16 @@
 *   ck -> channel and reference path delays); then, to tstop, with dref = dref0 + that error, so that the
 *   requested offsets hold at the pins. measure.py measures every cycle's offset again on each
 *   slice's own pins. The second run's waveforms (the pins, up1, dn1, i(vout0..2)) go to pfd_sweep.txt.
+*   measure.py may split the offsets over copies of this deck (measure() with jobs >= 4: three decks of three
+*   consecutive offsets, pfd_decks), each in a run folder of its own with both runs; the three cp voltages stay
+*   three slices of each run.
 * Not as in the loop: the divider's other cells and its ratio register (div comes from the bench's inverter),
 *   clk_buf on ckb (ckb drives only phase_sel's dummy load here), slice 3's pump, and the 100 MHz period (103.3 MHz
 *   here; the pump's idle current into out, about 25 pA at tt, moves the charge by 0.01 aC for the difference).
-* Integration: trap, at most 10 ps a step (at least 107 steps a ck cycle). Time at tt: about 280 s (one core).
+* Integration: trap, at most 10 ps a step (at least 107 steps a ck cycle). Time at tt (one core each, schematic):
+*   every offset in one deck 259 s (the model bench, `signoff sim signoff/ustapll.toml model --corner tt`, beside
+*   two other benches); three offsets a deck, three decks side by side, 103 to 113 s each (by measure.pfd_deck
+*   with that run's header and netlist, beside two ngspice runs of the loop bench).
 
 * ---------------------------------------------------------------- Include
 .include measure_include.sp

@@ -9,8 +9,9 @@ which are words. Keys (N, M, P, K are counts written in the file itself):
     vco_kvco_code                      the gain code of the band curves (the logic's reset gain code)
     vco_nv, vco_vctrl_v_0..N-1         the control voltages of every VCO curve: rising, covering 0.3..1.5 V
     vco_f_hz_b<B>_<i>                  band B = 0..15 at vco_kvco_code, control voltage i
-    vco_gain_band                      the band at which the four gain codes are measured
-    vco_f_hz_k<K>_<i>                  gain code K = 0..3 at vco_gain_band, control voltage i
+    vco_gain_band                      the band at which the four gain codes are measured (only in a file with
+                                       gain-code curves, below)
+    vco_f_hz_k<K>_<i>                  gain code K = 0..3 at vco_gain_band, control voltage i (the same)
     pump_nv, pump_vout_v_0..M-1        output voltages of the pump currents, rising
     pump_i_up_a_c<C>_<j>               one slice's UP current sourced into cp (> 0), cptrim C, voltage j
     pump_i_dn_a_c<C>_<j>               one slice's DN current sunk from cp (magnitude, > 0), same
@@ -26,6 +27,12 @@ which are words. Keys (N, M, P, K are counts written in the file itself):
     preset_v_c1, preset_v_c2, preset_v_c4                   cp held by each one-hot preset code
     lead_delay_s, ch_delay_s           ck rising -> lead rising, ck rising -> channel rising (> 0)
 
+Gain-code curves: a file of subset "all" with vco_gain_band holds the four gain codes' curves vco_f_hz_k<K>_<i>; one
+without vco_gain_band holds none of them (no vco_f_hz_k* key), only the bands at vco_kvco_code, and the model then
+runs at that gain code alone (model/vco_rnm.sv stops on another). benches/model/measure.py writes the form without
+them with vco_gains=False (the model bench), the form with them by default (benches/sweeps/run.py); the logic
+bench's files (benches/logic/model_params_*.txt) hold them. A gain-code curve without vco_gain_band, or
+vco_gain_band without every curve, fails.
 Pump codes: a file of subset "all" holds every cptrim code 0..15; one of subset "loop" (what the transistor
 loop's comparison needs) holds every key but the VCO curves (vco_*), with the pump at cptrim 8 and at any other
 codes 0..15 of which it holds a pump key (the trim code that calibration picks at the corner), each complete.
@@ -74,10 +81,10 @@ def _fmt(value) -> str:
     return f"{float(value):.9g}"
 
 
-def _scalar_keys(subset: str, cp_tables: bool) -> list[str]:
+def _scalar_keys(subset: str, cp_tables: bool, gain_curves: bool = True) -> list[str]:
     keys = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz"]
     if subset == "all":
-        keys += ["vco_kvco_code", "vco_nv", "vco_gain_band"]
+        keys += ["vco_kvco_code", "vco_nv"] + (["vco_gain_band"] if gain_curves else [])
     keys += ["pump_nv", "pfd_reset_delay_s", "pfd_noff"] + (["pfd_ncp"] if cp_tables else [])
     keys += ["lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f"]
     keys += [f"preset_v_c{c}" for c in PRESET_CODES]
@@ -106,13 +113,21 @@ def pfd_stems(values: dict) -> list[tuple[str, str]]:
             for j in range(ncp)]
 
 
+def gain_curves(values: dict, subset: str = "all") -> bool:
+    """True when a set of this subset holds the four gain codes' curves: subset "all" with vco_gain_band (see the
+    module text)."""
+    return subset == "all" and "vco_gain_band" in values
+
+
 def expected_keys(values: dict, subset: str = "all") -> list[str]:
     """Every key a file of this subset must hold, in the order `write` puts them, given its counts (vco_nv,
-    pump_nv, pfd_noff, pfd_ncp), its pump codes (pump_codes) and its PFD tables (pfd_stems) as read from `values`."""
+    pump_nv, pfd_noff, pfd_ncp), its gain-code curves (gain_curves), its pump codes (pump_codes) and its PFD tables
+    (pfd_stems) as read from `values`."""
     if subset not in SUBSETS:
         raise ParamFileError(f"unknown subset {subset!r} (known: {SUBSETS})")
     cp_tables = "pfd_ncp" in values
-    keys = _scalar_keys(subset, cp_tables)
+    gains = gain_curves(values, subset)
+    keys = _scalar_keys(subset, cp_tables, gains)
     counts = {}
     names = ("vco_nv", "pump_nv", "pfd_noff") if subset == "all" else ("pump_nv", "pfd_noff")
     for k in names + (("pfd_ncp",) if cp_tables else ()):
@@ -124,7 +139,8 @@ def expected_keys(values: dict, subset: str = "all") -> list[str]:
         nv = counts["vco_nv"]
         out += [f"vco_vctrl_v_{i}" for i in range(nv)]
         out += [f"vco_f_hz_b{b}_{i}" for b in range(N_BANDS) for i in range(nv)]
-        out += [f"vco_f_hz_k{k}_{i}" for k in range(N_KVCO) for i in range(nv)]
+        if gains:
+            out += [f"vco_f_hz_k{k}_{i}" for k in range(N_KVCO) for i in range(nv)]
     npv = counts["pump_nv"]
     out += [f"pump_vout_v_{j}" for j in range(npv)]
     for c in pump_codes(values, subset):
@@ -166,6 +182,9 @@ def check(values: dict, subset: str = "all") -> dict:
     if missing:
         raise ParamFileError(f"missing key(s): {', '.join(missing[:8])}{' ...' if len(missing) > 8 else ''}")
     extra = sorted(set(values) - set(keys))
+    stray = [k for k in extra if k.startswith("vco_f_hz_k")]
+    if stray and subset == "all" and not gain_curves(values, subset):
+        raise ParamFileError(f"gain-code curve key(s) without vco_gain_band: {', '.join(stray[:8])}")
     if extra:
         raise ParamFileError(f"unknown key(s) for subset {subset!r}: {', '.join(extra[:8])}")
     out = {}
@@ -197,7 +216,7 @@ def check(values: dict, subset: str = "all") -> dict:
     if subset == "all":
         if not 0 <= out["vco_kvco_code"] < N_KVCO:
             raise ParamFileError(f"vco_kvco_code = {out['vco_kvco_code']} is outside 0..{N_KVCO - 1}")
-        if not 0 <= out["vco_gain_band"] < N_BANDS:
+        if "vco_gain_band" in out and not 0 <= out["vco_gain_band"] < N_BANDS:
             raise ParamFileError(f"vco_gain_band = {out['vco_gain_band']} is outside 0..{N_BANDS - 1}")
         _rising(out, "vco_vctrl_v_", out["vco_nv"], VCTRL_COVER, "V")
     if out["pump_nv"] < 1:

@@ -9,6 +9,10 @@
         Runs one scenario (model/tb_rnm.sv: step, cold, resp); returns the figures it printed as
         `name = number` (floats) and, for cold and resp, the lock figures below; writes a per-reference-cycle
         CSV to out_csv. Raises RnmError on a non-zero exit, an error or fatal line, or a missing figure.
+        A run writes out_csv and, beside it, its edge record (.events) and log (.log), and nothing else (the
+        model's binary opens only +events= for writing; a cold run at tt in an empty folder left those three
+        files only), so runs with distinct out_csv can go side by side, in one folder too
+        (benches/model/model.py run_side_by_side; tests/test_rnm_runner.py).
 
 Per-cycle CSV. step: columns cycle,t_ref_s,err_s,vctrl_v, one row a reference edge from the first; err_s is
 the mean over the four channels of (the channel's rising edge nearest the reference edge) minus that reference

@@ -1,0 +1,80 @@
+"""The model bench's runs side by side (benches/model/model.py: bench_runs, run_side_by_side): every run once,
+each with files of its own, at most `jobs` at a time, the figures under each run's key whatever the order they
+end in; two runs on one output and a failed run fail the bench. The runs here are a stand-in for rnm.run (no
+model is built); tests/test_rnm_runner.py runs the model itself side by side."""
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import model as bench  # noqa: E402
+
+
+def test_bench_runs_are_the_nine_with_files_of_their_own(tmp_path):
+    runs = bench.bench_runs(tmp_path, tmp_path / "tones.txt")
+    keys = [r[0] for r in runs]
+    assert sorted(keys) == sorted([(s, b[0]) for s in ("cold", "resp") for b in bench.BINS]
+                                  + [("qn", q[0]) for q in bench.QN_RUNS + (bench.SPUR_RUN,)])
+    outs = [r[2] for r in runs]
+    assert len({o.with_suffix("") for o in outs}) == 9 and all(o.parent == tmp_path for o in outs)
+    assert [r[0][0] for r in runs] == ["resp"] * 3 + ["qn"] * 3 + ["cold"] * 3      # the longest first
+    cold8 = dict((r[0], r) for r in runs)[("cold", "8")]
+    assert cold8[1] == "cold" and cold8[3] == {"k": 32, "frac": 0, "mod": 1, "quarter": 1, "cycles": 4000}
+
+
+class FakeRun:
+    """Stands in for rnm.run: sleeps a little (the later-listed runs less, so they end first), writes its csv and
+    returns figures made from its plusargs; counts the runs in flight."""
+
+    def __init__(self, fail_on=None):
+        self.lock = threading.Lock()
+        self.now = self.most = 0
+        self.fail_on = fail_on
+
+    def __call__(self, exe, params, scenario, out_csv, plusargs):
+        with self.lock:
+            self.now += 1
+            self.most = max(self.most, self.now)
+        try:
+            time.sleep(0.02 + 0.01 * (9 - int(plusargs["n"])))
+            if plusargs["n"] == self.fail_on:
+                raise bench.rnm.RnmError(f"run {plusargs['n']} failed")
+            Path(out_csv).write_text(f"{scenario} {plusargs['n']}\n")
+            return {"n": float(plusargs["n"]), "scenario": scenario}
+        finally:
+            with self.lock:
+                self.now -= 1
+
+
+def fake_runs(folder, n=9):
+    return [(("r", i), "cold", folder / f"r{i}.csv", {"n": i}) for i in range(n)]
+
+
+@pytest.mark.parametrize("jobs", [1, 2, 4])
+def test_runs_side_by_side_give_every_run_its_figures(tmp_path, jobs):
+    fake = FakeRun()
+    got = bench.run_side_by_side("exe", "params", fake_runs(tmp_path), jobs, run=fake)
+    assert got == {("r", i): {"n": float(i), "scenario": "cold"} for i in range(9)}
+    assert fake.most <= jobs and (jobs == 1 or fake.most > 1)
+    assert all((tmp_path / f"r{i}.csv").read_text() == f"cold {i}\n" for i in range(9))
+
+
+def test_two_runs_on_one_output_fail(tmp_path):
+    runs = fake_runs(tmp_path, 3)
+    runs[2] = (("r", 2), "cold", tmp_path / "r0.log", {"n": 2})     # r0.log would be both runs' log
+    with pytest.raises(bench.BenchError, match="same csv"):
+        bench.run_side_by_side("exe", "params", runs, 4, run=FakeRun())
+    runs = fake_runs(tmp_path, 3) + [fake_runs(tmp_path, 3)[1]]
+    with pytest.raises(bench.BenchError):
+        bench.run_side_by_side("exe", "params", runs, 4, run=FakeRun())
+    with pytest.raises(bench.BenchError, match="jobs"):
+        bench.run_side_by_side("exe", "params", fake_runs(tmp_path, 3), 0, run=FakeRun())
+
+
+def test_a_failed_run_fails_the_bench(tmp_path):
+    with pytest.raises(bench.rnm.RnmError, match="run 5 failed"):
+        bench.run_side_by_side("exe", "params", fake_runs(tmp_path), 4, run=FakeRun(fail_on=5))
