@@ -32,8 +32,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.55
 
-# The machine is shared: two threads.
-export NUM_CORES = 2
+# Four threads: the flow runs beside the loop bench's three ngspice runs on the 8-core machine, at their priority
+# (signoff/ustapll.toml); its detailed routing took 33 of its 50 minutes of CPU at two threads (the clean-clone CI
+# of commit e0fd1ec), 17 minutes of wall time.
+export NUM_CORES = 4
 
 # ABC's delay target in ps (the flow would read the first -period of the SDC, which is in ns): the reference's
 # period; the shorter paths (the ports, clk_div) are the timing repair's.

@@ -26,7 +26,20 @@ check 1376 s, after about 4 minutes of set-up and tests.
   holds over the last 40 cycles, or at 110 (main_run, stop_here, lock_so_far). The criterion and the hold are
   the verdict's own; the figures at lock are then those of the first hold that meets it. A run in pipe mode with
   stops and resumes gives the batch run's waveform exactly (tests/test_loop_steer.py, on a small RC deck).
-- .ci/run starts ustapll's sign-off with 48 slots, so that the pump's runs, the logic and the flow start within
-  minutes; the flow runs at the loop bench's priority (signoff/ustapll.toml).
-- The model bench measures only what the model reads and runs its decks and model runs side by side
-  (benches/model/).
+- .ci/run starts ustapll's sign-off with 24 slots, so that the pump's runs go nine at a time and the logic and the
+  flow start within minutes; the flow runs at the loop bench's priority with four threads (signoff/ustapll.toml,
+  flow/config.mk). 48 slots were tried first (a clean-clone CI of commit 02a3d6b, stopped after 27 minutes): with
+  33 pump runs at a time beside the long runs, the loop bench's start ran three to six times slower than in the CI
+  of commit e0fd1ec (its band scan's decks 35 to 40 s against 6 s, the pre-run 12 minutes against 5), and its main
+  runs began 15 to 19 minutes into the spec check.
+- The model bench measures only what the model reads (not the VCO's other gain codes) and runs its decks four at
+  a time (the VCO's bands in four decks, the PFD's offsets in three) and its nine model runs four at a time: 323 s
+  against 514 s at tt (`signoff sim signoff/ustapll.toml model --corner tt`, development runs beside one other
+  bench), with the same figures but one bandwidth's last digit (2.3007 to 2.3005 MHz at N + alpha = 8, from the
+  PFD decks' own settling).
+
+**Run since.** `signoff sim signoff/ustapll.toml loop --corner ss` (development run, the commit of this fix): the
+main run stopped after 62 cycles (the criterion first held there: hold mean +64.85 ps, halves -28.07 ps, VCO
+930.131 MHz), 1632 s of ngspice, the bench 1911 s against 2874 s in the CI of commit e0fd1ec (its run folder's first and last files); settling 38 /
+39 cycles (transistors / model, 2.63 %), overshoot 0 and 0 (no relative figure, as before at ss), static phase
+error 64.85 ps, spur -69.96 dBc, power 2.971 mW.
