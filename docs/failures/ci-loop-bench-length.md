@@ -28,10 +28,12 @@ check 1376 s, after about 4 minutes of set-up and tests.
   stops and resumes gives the batch run's waveform exactly (tests/test_loop_steer.py, on a small RC deck).
 - .ci/run starts ustapll's sign-off with 24 slots, so that the pump's runs go nine at a time and the logic and the
   flow start within minutes; the flow runs at the loop bench's priority with four threads (signoff/ustapll.toml,
-  flow/config.mk). 48 slots were tried first (a clean-clone CI of commit 02a3d6b, stopped after 27 minutes): with
-  33 pump runs at a time beside the long runs, the loop bench's start ran three to six times slower than in the CI
-  of commit e0fd1ec (its band scan's decks 35 to 40 s against 6 s, the pre-run 12 minutes against 5), and its main
-  runs began 15 to 19 minutes into the spec check.
+  flow/config.mk). phase_sel's sign-off starts before the tests, at nice 10, in a process group of its own but in
+  CI's session: two clean-clone CIs that started it in a session of its own (setsid; commits 02a3d6b and 5fb79d9,
+  with 48 and 24 slots, stopped after 27 and 9 minutes) showed why. The kernel's autogroup scheduling shares the
+  CPU equally between sessions, so its six step runs took 78 % of a core each against 40 % for the loop bench's
+  nice-0 runs, whose start then ran three to six times slower than in the CI of commit e0fd1ec (the band scan's
+  decks 35 to 40 s against 6 s, the pre-run 12 minutes against 5).
 - The model bench measures only what the model reads (not the VCO's other gain codes) and runs its decks four at
   a time (the VCO's bands in four decks, the PFD's offsets in three) and its nine model runs four at a time: 323 s
   against 514 s at tt (`signoff sim signoff/ustapll.toml model --corner tt`, development runs beside one other
