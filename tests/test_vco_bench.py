@@ -112,3 +112,43 @@ def test_main_without_environment_fails(monkeypatch):
 def test_main_with_missing_header_fails(tmp_path):
     assert vb.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none2.spice"),
                     "--dir", str(tmp_path), "--vdd", "1.8"]) != 0
+
+
+# ---------------------------------------------------------------- the bands in decks side by side
+
+def test_band_groups_cover_every_band_once():
+    for decks in (1, 2, 3, 4, 16):
+        groups = vb.band_groups(list(range(16)), decks)
+        assert len(groups) == decks
+        assert [b for g in groups for b in g] == list(range(16))         # in order, each once
+        assert max(map(len, groups)) - min(map(len, groups)) <= 1
+    assert vb.band_groups(list(range(16))) == [list(range(8)), list(range(8, 16))]   # the bench's two decks
+
+
+@pytest.mark.parametrize("decks", [0, 17, -1, 2.0, True])
+def test_band_groups_bad_count(decks):
+    with pytest.raises(vb.BenchError):
+        vb.band_groups(list(range(16)), decks)
+
+
+def test_measure_merges_the_decks_in_their_own_folders(tmp_path):
+    seen = []
+
+    def fake(header, netlist, folder, vdd, pts, name):
+        seen.append((folder.name, sorted({b for b, _, _ in pts}), name))
+        return {p: {"f_hz": 1e9 * (1 + p[0] / 10 + p[2] / 100), "duty_pct": 50.0} for p in pts}
+
+    res = vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake)
+    assert sorted(seen) == [("vco_b0_7", list(range(8)), "vco_bands"), ("vco_b8_15", list(range(8, 16)), "vco_bands")]
+    assert set(res) == {(b, vb.KVCO, v) for b in range(16) for v in vb.VCTRL}
+    assert (tmp_path / "vco_b0_7").is_dir() and (tmp_path / "vco_b8_15").is_dir()
+
+
+def test_measure_fails_when_a_deck_fails(tmp_path):
+    def fake(header, netlist, folder, vdd, pts, name):
+        if folder.name == "vco_b8_15":
+            raise vb.curves.CurvesError("a deck failed")
+        return {p: {"f_hz": 1e9, "duty_pct": 50.0} for p in pts}
+
+    with pytest.raises(vb.curves.CurvesError):
+        vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake)

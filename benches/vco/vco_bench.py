@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """vco bench (signoff command bench): band range, band overlap, Kvco of each band and clk_out's duty cycle.
 
-One deck (benches/vco/curves.py): bias + vco (vco_v2i, vco_ring) + clk_buf into 100 fF, ck and ckb loaded by the
-divider's and phase selector's clock pins, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9
+Two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco (vco_v2i, vco_ring)
++ clk_buf into 100 fF, ck and ckb loaded by the divider's and phase selector's clock pins, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9
 and 1.2 V, at the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C).
 It prints, as `name = number`:
 
@@ -123,6 +123,50 @@ def figures(res: dict, bands=BANDS, vcs=VCTRL, kvco: int = KVCO) -> dict:
     return out
 
 
+# The bands in DECKS decks side by side, each in a folder of its own under the run folder (vco_b0_7, vco_b8_15),
+# one ngspice (one thread) each: every point is its own transient from its own operating point, and each deck runs
+# the same scout point (curves.SCOUT) first, so the split changes no point's run. It halves the bench's time when
+# cores are free: in the faults check, where the V2I fault's reruns of points outside their first guess (the
+# "again" decks) ended the check of the clean-clone CI of commit 72b6fee.
+DECKS = 2
+
+
+def band_groups(bands=BANDS, decks: int = DECKS) -> list[list[int]]:
+    """`bands` in `decks` runs of consecutive bands, in order, as even as can be; every band in exactly one."""
+    bands = list(bands)
+    if isinstance(decks, bool) or not isinstance(decks, int) or not 1 <= decks <= len(bands):
+        raise BenchError(f"cannot split {len(bands)} bands into {decks!r} decks")
+    size, extra = divmod(len(bands), decks)
+    out, i = [], 0
+    for g in range(decks):
+        k = size + (1 if g < extra else 0)
+        out.append(bands[i:i + k])
+        i += k
+    return out
+
+
+def measure(header: Path, netlist: Path, folder: Path, vdd: float, decks: int = DECKS, points_of=None) -> dict:
+    """Every band at VCTRL and gain code KVCO through curves.vco_points, the bands in `decks` decks side by side
+    (band_groups), each in folder/vco_b<first>_<last>; the merged result. `points_of` replaces curves.vco_points
+    (tests). A deck's failure is raised once both have ended."""
+    run = points_of or curves.vco_points
+    groups = band_groups(BANDS, decks)
+
+    def one(group):
+        pts = [(b, KVCO, v) for b in group for v in VCTRL]
+        sub = Path(folder) / f"vco_b{group[0]}_{group[-1]}"
+        sub.mkdir(parents=True, exist_ok=True)
+        return run(header, netlist, sub, vdd, pts, "vco_bands")
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        parts = list(pool.map(one, groups))
+    res: dict = {}
+    for part in parts:
+        res.update(part)
+    return res
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -134,9 +178,8 @@ def main(argv=None) -> int:
         sys.stderr.write("vco_bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD "
                          "(or --header, --netlist, --dir, --vdd) are needed\n")
         return 2
-    points = [(b, KVCO, v) for b in BANDS for v in VCTRL]
     try:
-        res = curves.vco_points(Path(a.header), Path(a.netlist), Path(a.dir), a.vdd, points, "vco_bands")
+        res = measure(Path(a.header), Path(a.netlist), Path(a.dir), a.vdd)
         figs = figures(res)
     except (RuntimeError, BenchError) as exc:
         sys.stderr.write(f"vco_bench: {exc}\n")

@@ -32,34 +32,33 @@ oscillator is a three-stage cross-coupled ring, current-starved through a V2I, w
 ## Results
 
 Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff run signoff/ustapll.toml` of `.ci/run`
-judged it on a clean clone of commit e0fd1ec (its build/signoff/ustapll/spec/table.md; CI=true, an empty HOME,
-../shared beside it). "On the schematic" means transistor figures from the schematic and model figures from
+judged it on a clean clone of commit 72b6fee (its build/signoff/ustapll/spec/table.md; CI=true, an empty HOME,
+../shared beside it; 4411 s in all: set-up and tests 256 s, the spec check 3017 s, the faults check 1138 s). "On the schematic" means transistor figures from the schematic and model figures from
 parameters measured at the same corner from the schematic; phase_sel is simulated from its extracted layout in every
 bench that holds it. The rows marked "transistor loop" are the loop bench's: the transistor loop at N + alpha = 9.3,
-from the reset gain and trim codes (kvco 2, cptrim 8), one speed bin only. In that run the budget bench failed
-before its figure (its cell list lacked the cells of the PFD deck that the model's measurement now uses; mended
-after it, see the jitter budget below), and the routed logic's three rows are its flow bench's. Pending rows, with
-their reasons and attempts, are in signoff/pending; the loop bench's figures at each corner are below the table.
+from the reset gain and trim codes (kvco 2, cptrim 8), one speed bin only; the routed logic's three rows are its
+flow bench's. Pending rows, with their reasons and attempts, are in signoff/pending; the loop bench's figures at
+each corner are below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest band at Vctrl 0.6 V reaches 0.800 GHz (transistors) | at most 0.8 | 0.4568 | GHz | ff temp=125 | 0.2234 | 0.4568 | met on the schematic |
 | Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2466 | GHz | ss temp=-40 | 1.2466 | 1.7727 | met on the schematic |
 | Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 36.735 | % | ff temp=125 | 36.735 | 48.794 | met on the schematic |
-| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.4855 | MHz | ss | 1.4855 | 2.3007 | missed on the schematic |
+| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.4854 | MHz | ss | 1.4854 | 2.3005 | missed on the schematic |
 | Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 1.321 | dB | ss | 1.007 | 1.321 | met on the schematic |
 | Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.7244 | V | ss | 0.7244 | 0.9109 | met on the schematic |
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 |  | ps |  |  |  | not measured: the budget bench failed in this run (its cell list lacked the PFD deck's div23 and phase_sel) |
-| Reference spur at lock (transistors) | at most -32 | -69.53 | dBc | ff | -79.19 | -69.53 | met, transistor loop (phase_sel extracted) |
-| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 45.38 | ps | ss | 19.73 | 45.38 | met, transistor loop (phase_sel extracted) |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 82.936 | ps | ss | 69.177 | 82.936 | missed on the schematic |
+| Reference spur at lock (transistors) | at most -32 | -58.03 | dBc | ff | -69.96 | -58.03 | met, transistor loop (phase_sel extracted) |
+| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 64.85 | ps | ss | 22.45 | 64.85 | met, transistor loop (phase_sel extracted) |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
-| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.262 | mW | tt | 3.262 | 3.262 | met, transistor loop at cptrim 8 (reset) |
+| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.261 | mW | tt | 3.261 | 3.261 | met, transistor loop (phase_sel extracted) at cptrim 8 (reset) |
 | Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met, transistor loop (phase_sel extracted) |
 | Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met, transistor loop (phase_sel extracted) |
-| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 5.405 | % | ss | 3.03 | 5.405 | met, transistor loop and model |
-| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 |  | % |  |  |  | not measured at ss (both 0 %, no relative figure); 2.69 % at tt, 0.95 % at ff |
+| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 5.263 | % | tt | 2.632 | 5.263 | met, transistor loop and model |
+| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 |  | % |  |  |  | not measured at ss (both 0 %, no relative figure); 11.8 % at tt, 0.76 % at ff |
 | Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | -13.885 | ns | tt | -13.885 | -13.885 | missed |
@@ -69,25 +68,27 @@ their reasons and attempts, are in signoff/pending; the loop bench's figures at 
 | Largest fractional spur (model) | at most -40 | -51.72 | dBc | ff | -58.92 | -51.72 | met on the schematic (stretch) |
 | From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 22.21 | us | tt | 22.17 | 25.29 | measured on the schematic (stretch) |
 
-Loop bench at each corner (the clean-clone CI of commit e0fd1ec; the transistor loop at N + alpha = 9.3, from the
+Loop bench at each corner (the clean-clone CI of commit 72b6fee; the transistor loop at N + alpha = 9.3, from the
 reset gain and trim codes; every block as transistors from its schematic except phase_sel, whose extracted layout is
 simulated): start band 7 / 9 / 5 (tt / ss / ff), band search's band at the middle preset tap 0.894 / 0.849 / 0.939
 V; the pump trim that the sequencer's rule would pick there 12 / 15 / 5 (printed, not used); the pre-run (vctrl
 held at 0.7783 / 0.8541 / 0.9081 V) ran the VCO at 926.46 / 926.05 / 927.55 MHz, with a start transient of 91.4 /
 90.6 / 62.6 MHz decaying with 3.70 / 4.31 / 3.17 ns and a reference path of 127.8 / 143.8 / 119.1 ps, and the
 main run's filter started at 0.7954 / 0.8784 / 0.9159 V; start error +1257 / +1257 / +1252 ps from the channels
-and +1231 / +1225 / +1230 ps from the PFDs, about +500 ps once the reset periods are over; 73 / 93 / 60 reference
-cycles run (the linear loop's count), the main deck 2457 / 2533 / 2484 s of ngspice time; locked at every corner
-with a 40-cycle hold mean of +19.73 / +45.38 / -25.89 ps and halves within 1.7 / 3.5 / 15.6 ps, the VCO at
-930.009 / 930.017 / 929.930 MHz over the hold; reference spur the method's floor -79.19 dBc at tt (the spur read
--87.87), -72.42 dBc at ss and the floor -69.53 dBc at ff (the spur read -80.21); power 3.262 / 2.971 / 3.559 mW at
-cptrim 8. The VCO's gain in the running loop 213.7 / 170.4 / 326.8 MHz/V. Model from the same start: settled
-static error +26.3 / +18.2 / +20.7 ps (model) and +29.8 / +17.7 / +18.2 ps (transistors); the step seen 461.5 /
-447.8 / 501.8 ps (transistors) and 461.3 / 443.4 / 497.0 ps (model); settling 19 / 37 / 33 cycles on the
-transistors and 20 / 39 / 34 on the model (5.26 / 5.41 / 3.03 %); overshoot 2.528 / 0 / 10.94 % and 2.596 / 0 /
-11.05 % (2.69 % at tt, 0.95 % at ff; at ss both 0, no relative figure); rms difference of the two 10-cycle means
-1.65 / 2.88 / 0.99 ps. Lock transient at tt with the model from the same start: docs/plots/lock-transient-tt.png
-(drawn by benches/loop/plot_lock.py from the same CI's tt waveforms and model record, phase_sel extracted).
+and +1231 / +1225 / +1230 ps from the PFDs, about +500 ps once the reset periods are over; the lock criterion first
+held after 58 / 62 / 52 reference cycles (at ff the least count, 52: the criterion held at the first check), where the main
+runs stopped, 2000 / 1778 / 2095 s of ngspice time; locked at every corner with a 40-cycle hold mean of +32.46 /
++64.85 / -22.45 ps and halves 27.1 / 28.1 / 4.8 ps apart (the limit 30), the VCO at 930.129 / 930.131 / 930.036
+MHz over the hold; reference spur the method's floor -66.35 dBc at tt (the spur read -68.52), -69.96 dBc at ss
+and the floor -58.03 dBc at ff (the spur read -62.03): the floor, measured on the same edges, is higher than with a
+longer run, since the hold is the first one that meets the criterion; power 3.261 / 2.971 / 3.559 mW at cptrim 8.
+The VCO's gain in the running loop 213.6 / 170.7 / 326.4 MHz/V. Model from the same start: settled static error
++26.3 / +18.2 / +20.7 ps (model) and +28.9 / +15.3 / +18.5 ps (transistors); the step seen 462.4 / 450.2 / 501.4 ps
+(transistors) and 461.3 / 443.4 / 496.9 ps (model); settling 19 / 38 / 33 cycles on the transistors and 20 / 39 /
+34 on the model (5.26 / 2.63 / 3.03 %); overshoot 2.337 / 0 / 11.02 % and 2.613 / 0 / 11.10 % (11.8 % at tt, 0.76 %
+at ff; at ss both 0, no relative figure); rms difference of the two 10-cycle means 1.30 / 1.94 / 0.92 ps. Lock
+transient at tt with the model from the same start: docs/plots/lock-transient-tt.png (drawn by
+benches/loop/plot_lock.py from the same CI's tt waveforms and model record, phase_sel extracted).
 
 Block figures (schematic; each from the bench named):
 - VCO (`signoff sim signoff/ustapll.toml vco --corner C`, every band at vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim
@@ -123,7 +124,9 @@ control voltage that gives 930 MHz in the running loop, a reference phase error 
 same at every corner, which the logic's two reset periods at ratio 9 bring to about +0.5 ns); the logic runs
 co-simulated, in manual mode. One pre-run with vctrl held measures the VCO in the running loop, the reference
 path's delay, the first channel edge and the ring's start transient; beside it the model's parameters are measured
-at the corner. The model runs from the same start (the VCO as its gain in the running loop, read from the main run,
+at the corner. The main run stops at the first reference cycle, from the 52nd on (the reset periods, the hold and
+the comparison's 10-cycle mean), at which the lock criterion holds over its last 40 cycles, or at the 110th: the
+hold of the verdict and the figures at lock are those of that first hold. The model runs from the same start (the VCO as its gain in the running loop, read from the main run,
 with the ring's start transient) for 1000 cycles; settling (to within 10 % of the step) and overshoot of the
 10-cycle mean are measured against each side's settled static error (the model's after 1000 cycles; the
 transistors' from their hold, less the share of the filter's slow tail that the model still shows there) and
@@ -153,7 +156,7 @@ routed logic's power at the top speed bin, locked (clk_div at its mean 10 ns) an
 1.0667 GHz / 4). python/ustapll/flowreport.py reads the flow's own reports (tests/test_flowreport.py); the bench
 `flow` of the sign-off prints setup_slack_ns, hold_slack_ns and route_violations.
 
-Figures (routed and extracted logic; the flow bench of the clean-clone CI of commit e0fd1ec, the RTL in rtl/):
+Figures (routed and extracted logic; the flow bench of the clean-clone CI of commit 72b6fee, the RTL in rtl/):
 worst setup slack -13.88 ns at the slow corner (missed; the sequencer's pump-trim step), hold +0.105 ns, 0
 violations after detailed routing; 6077 cells, cell area 44425.1 um^2 in a core of 96707.8 um^2; report_power at
 the constraints' clocks 7.6 mW (slow) and 11 mW (fast). The logic's power at the top speed bin (flow/power.tcl):
@@ -173,14 +176,11 @@ those blocks, the modulator's quantization noise after the four channels' averag
 shaped by the averaging generator from the model's equations, all through the closed loop (python-control). It is
 an estimate: ngspice has no periodic noise analysis, and no noisy loop is simulated.
 
-Figures (the bench budget in the clean-clone CI of commit c66c546, schematic): 77.66 / 82.05 / 68.45 ps at tt / ss /
-ff against the 10 ps maximum (missed). In the clean-clone CI of commit e0fd1ec the bench failed before its figure:
-its cell list lacked the div23 and phase_sel that the model's PFD deck (which it shares) now holds; with them
-added, `signoff sim signoff/ustapll.toml budget --corner tt` (a development run, schematic with phase_sel
-extracted) gives 78.62 ps at tt, pump trim 12, the loop 1.80 MHz and 1.09 dB. In the run of c66c546: period jitter 1.85 / 1.77 /
-1.84 ps and cycle-to-cycle jitter 1.42 / 1.33 /
-1.56 ps; the VCO's open-loop phase noise -72.8 dBc/Hz at 1 MHz (tt). 87 to 89 % of the estimate is the bias's
-reference-current noise, which the V2I's band mirror copies into the ring's current, 10 % the V2I and 1 to 2 % the
+Figures (the bench budget in the clean-clone CI of commit 72b6fee, schematic, phase_sel extracted in the PFD deck):
+78.62 / 82.94 / 69.18 ps at tt / ss / ff against the 10 ps maximum (missed); pump trim 12 / 15 / 5, the loop 1.80 /
+1.89 / 1.71 MHz with 1.09 / 1.02 / 1.32 dB of peaking; period jitter 1.85 / 1.77 / 1.84 ps and cycle-to-cycle jitter
+1.42 / 1.33 / 1.56 ps; the VCO's open-loop phase noise -72.8 dBc/Hz at 1 MHz (tt). 86 to 89 % of the estimate is the bias's
+reference-current noise, which the V2I's band mirror copies into the ring's current, 9 to 12 % the V2I and 1 to 2 % the
 ring; the pump, the filter, the reference's buffer, the quantization noise after averaging and the slices'
 mismatch are each below 0.1 %. A filter on the band mirror's gates was tried in a copy of the project: 11.76 ps at
 tt, not adopted because the band current then settles far slower than the calibration waits
@@ -214,7 +214,7 @@ These are findings of the record, not rows of the sign-off.
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/):
 every row with its limit, figure, corner, source and run, the pins, modes, register map and start-up sequence
 quoted from the sources' headers, the drawn block's area, and the plots. The committed docs/datasheet.md is from the clean-clone CI of
-commit e0fd1ec (ustapll SIGNOFF OPEN, phase_sel SIGNOFF PASS), its open items from the signoff/pending of this
+commit 72b6fee (ustapll SIGNOFF OPEN, phase_sel SIGNOFF PASS), its open items from the signoff/pending of this
 commit.
 
 ### The drawn block: phase_sel
@@ -227,7 +227,7 @@ analog/phase_sel.sp, C-only extraction, the bench step (benches/phase_sel/step.s
 signoff/ustapll.toml the cell carries its layout, so that every bench that holds phase_sel (the loop bench, the
 model bench's delay deck) simulates the extracted netlist at every corner.
 
-Figures of `signoff run signoff/phase_sel.toml` (extracted layout; the clean-clone CI of commit e0fd1ec, SIGNOFF
+Figures of `signoff run signoff/phase_sel.toml` (extracted layout; the clean-clone CI of commit 72b6fee, SIGNOFF
 PASS: area 1458.1 um^2 and lag step error 1.57 to 3.49 ps, worst at ss, -40 C; the rest from the clean-clone CI of
 commit b1a8ad4, with the same area and worst figure): area 1458.1 um^2, wiring capacitance 242.9 fF (ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each
 channel output 1.68 fF); lag step error at 1.25 GHz, at -40 / 125 C: tt 2.65 / 2.07 ps, ss 3.49 / 2.77 ps, ff 1.93 /
@@ -255,9 +255,10 @@ three speed bins), `make budget CORNER=C` (the jitter budget; at tt it renews do
 SWEEPS_ARGS passes --jobs or --points), `make datasheet RUN="..."` (docs/datasheet.md from the last full sign-off
 run), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help` lists every
 target. CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws
-phase_sel, runs `make test`, then `signoff run signoff/phase_sel.toml` (in the background, at nice 10) beside
-`signoff run signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the loop
-bench at nice 10, so that the loop bench's three long runs keep their cores), and prints `signoff/pending`.
+phase_sel, starts `signoff run signoff/phase_sel.toml` in the background at nice 10, runs `make test`, then
+`signoff run -j 24 signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the
+loop and the flow at nice 10, so that the loop bench's three long runs keep their cores), and prints
+`signoff/pending`.
 
 ## Tools
 

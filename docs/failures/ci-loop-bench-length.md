@@ -40,7 +40,17 @@ check 1376 s, after about 4 minutes of set-up and tests.
   bench), with the same figures but one bandwidth's last digit (2.3007 to 2.3005 MHz at N + alpha = 8, from the
   PFD decks' own settling).
 
-**Run since.** `signoff sim signoff/ustapll.toml loop --corner ss` (development run, the commit of this fix): the
+- The vco bench runs its bands in two decks side by side (benches/vco/vco_bench.py, DECKS): the clean-clone CI of
+  commit 72b6fee ended with the V2I fault's vco runs, whose points outside their first guess run again. At tt
+  (`signoff sim signoff/ustapll.toml vco --corner tt`, development run) it printed that CI's figures to the last
+  digit at -40 and 125 C, in 170 s (beside two ngspice runs of that CI's faults check) against 338 s before (beside
+  the model and budget benches).
+
+**Runs since.** The clean-clone CI of commit 72b6fee (before the vco bench's split): green, 4411 s (73.5 minutes):
+set-up and tests 256 s, ustapll's spec check 3017 s (its last bench the budget's, at 50 minutes; the loop bench
+40.6 / 35.9 / 44.1 minutes at tt / ss / ff, its main runs 58 / 62 / 52 cycles, 2000 / 1778 / 2095 s of ngspice;
+the flow started 16 minutes in and took 29.5), the faults check 1138 s (the V2I fault's vco runs its end);
+phase_sel's sign-off, beside them, SIGNOFF PASS. And `signoff sim signoff/ustapll.toml loop --corner ss` (development run, the commit of this fix): the
 main run stopped after 62 cycles (the criterion first held there: hold mean +64.85 ps, halves -28.07 ps, VCO
 930.131 MHz), 1632 s of ngspice, the bench 1911 s against 2874 s in the CI of commit e0fd1ec (its run folder's first and last files); settling 38 /
 39 cycles (transistors / model, 2.63 %), overshoot 0 and 0 (no relative figure, as before at ss), static phase
