@@ -59,10 +59,10 @@ set_output_delay -clock clk_ref -max 2.6 [get_ports {sel[*]}]
 set_output_delay -clock clk_ref -min -3.95 [get_ports {sel[*]}]
 
 # ---- The other outputs ----------------------------------------------------------------------------------------
-# band, kvco, cptrim, preset and en set the analog blocks, which the logic measures only after settling times of
-# many reference cycles (ustapll_seq.sv): each must settle within the reference cycle of its launch, 2 ns before
-# the next falling edge (the next update).
-set analog_out [get_ports {band[*] kvco[*] cptrim[*] preset[*] en}]
+# band, kvco, cptrim, preset, en and fbyp set the analog blocks, which the logic measures only after settling
+# times of many reference cycles (ustapll_seq.sv; fbyp falls 256 cycles before the release): each must settle
+# within the reference cycle of its launch, 2 ns before the next falling edge (the next update).
+set analog_out [get_ports {band[*] kvco[*] cptrim[*] preset[*] en fbyp}]
 set_output_delay -clock clk_ref -clock_fall -max 2.0 $analog_out
 set_output_delay -clock clk_ref -clock_fall -min 0.0 $analog_out
 # lock, lol, cal_done, cal_fail and ratio_sat go to the chip's logic, which samples them at the rising edge of

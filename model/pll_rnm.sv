@@ -8,7 +8,8 @@
 // i's PFD drives pump slice i (a quarter of the current; the PFD reads cp's voltage for its measured
 // charge table, the slice for its current); the four slice currents sum into cp, where
 // lpf_rnm and the preset switches (vctrl_preset_rnm) act; bias_rnm gives the slices' reference from
-// cptrim and turns everything off with en = 0. The logic takes clk_ref = ref_in and clk_div = lead.
+// cptrim and turns everything off with en = 0; the logic's fbyp reaches vco_rnm, where it does not
+// move the frequency (model/vco_rnm.sv). The logic takes clk_ref = ref_in and clk_div = lead.
 // clk_buf (an inverter chain to the PHY) carries no loop function and is not modelled; ck is the
 // output clock.
 //
@@ -46,6 +47,7 @@ module pll_rnm #(
     output logic [3:0] cptrim,
     output logic [2:0] preset,
     output logic       en,
+    output logic       fbyp,
     output logic       lock,
     output logic       lol,
     output logic       cal_done,
@@ -67,7 +69,7 @@ module pll_rnm #(
       .PresetCyclesRst(PresetCyclesRst), .ModeRst(ModeRst)
   ) u_logic (
       .clk_ref(ref_in), .clk_div(lead), .rst_n, .reg_we, .reg_addr, .reg_wdata,
-      .ratio, .sel, .band, .kvco, .cptrim, .preset, .en, .lock, .lol, .cal_done, .cal_fail, .ratio_sat
+      .ratio, .sel, .band, .kvco, .cptrim, .preset, .en, .fbyp, .lock, .lol, .cal_done, .cal_fail, .ratio_sat
   );
 
   bias_rnm u_bias (
@@ -75,7 +77,7 @@ module pll_rnm #(
   );
 
   vco_rnm u_vco (
-      .vctrl_v, .ib_v2i_rel, .kvco, .band, .ck, .ckb
+      .vctrl_v, .ib_v2i_rel, .kvco, .band, .fbyp, .ck, .ckb
   );
 
   mmd_rnm u_mmd (.ck, .ratio, .div);

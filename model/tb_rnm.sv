@@ -58,7 +58,7 @@ module tb_rnm #(
   logic       reg_we = 1'b0;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
-  logic       ck, lead, en, lock, lol, cal_done, cal_fail, ratio_sat;
+  logic       ck, lead, en, fbyp, lock, lol, cal_done, cal_fail, ratio_sat;
   logic [3:0] ch, ratio, sel, band, cptrim;
   logic [1:0] kvco;
   logic [2:0] preset;
@@ -69,7 +69,7 @@ module tb_rnm #(
       .PresetCyclesRst(PresetCyclesRst), .ModeRst(ModeRst)
   ) u_pll (
       .ref_in(ref_clk), .rst_n, .reg_we, .reg_addr, .reg_wdata, .ck, .lead, .ch, .ratio, .sel, .band,
-      .kvco, .cptrim, .preset, .en, .lock, .lol, .cal_done, .cal_fail, .ratio_sat, .vctrl_v, .v_cp_v
+      .kvco, .cptrim, .preset, .en, .fbyp, .lock, .lol, .cal_done, .cal_fail, .ratio_sat, .vctrl_v, .v_cp_v
   );
 
   string scenario, events_file, tones_file;

@@ -1,8 +1,16 @@
 // vco_rnm -- real-number model of the oscillator (analog/vco.sp: vco_v2i + vco_ring).
 //
-// Ports (analog/vco.sp: vdd vss vctrl ib_v2i kvco0 kvco1 band0..3 ck ckb): vctrl_v the control voltage;
-// ib_v2i_rel the bias's V2I reference current over its value in the measurement (bias_rnm: 1 with
-// en = 1, 0 with en = 0; the ring stops at 0); kvco, band the codes; ck, ckb the outputs.
+// Ports (analog/vco.sp: vdd vss vctrl ib_v2i kvco0 kvco1 band0..3 fbyp ck ckb): vctrl_v the control
+// voltage; ib_v2i_rel the bias's V2I reference current over its value in the measurement (bias_rnm: 1
+// with en = 1, 0 with en = 0; the ring stops at 0); kvco, band the codes; fbyp the bypass of the V2I's
+// bias-noise filter (1 = bypassed, 0 = the filter in); ck, ckb the outputs.
+// fbyp does not enter the frequency: the filter (a resistor into the band mirror's gates, with its
+// capacitor) carries no DC current, so the mirror's gates sit at the ib_v2i diode's voltage with the
+// filter in or bypassed, and the curves below (measured with fbyp = 1, the view of calibration) hold in
+// the locked state too. The model leaves out the filter's noise (the model is noiseless) and the short
+// step that opening the bypass makes (charge of the switch into the filter's node, settling with the
+// filter's time constant while the preset still holds vctrl, ustapll_seq.sv's FINAL); that step is
+// measured by the V2I's own bench, not here.
 //
 // Frequency (the measured curves of the parameter file, monotone cubic in vctrl, rnm_pkg::pchip):
 //     f(v) = f_band[band](v) + f_gain[kvco](v) - f_gain[vco_kvco_code](v)
@@ -35,6 +43,7 @@ module vco_rnm #(
     input  real        ib_v2i_rel,
     input  logic [1:0] kvco,
     input  logic [3:0] band,
+    input  logic       fbyp,          // no effect on the frequency (header)
     output logic       ck,
     output logic       ckb
 );

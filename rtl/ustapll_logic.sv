@@ -11,6 +11,12 @@
 //   out band[3:0], kvco[1:0], cptrim[3:0]      VCO band, VCO gain code, pump trim
 //   out preset[2:0]        one-hot control-voltage preset, 3'b000 = released
 //   out en                 analog enable (ctrl register bit 3, reset 1)
+//   out fbyp               bypass of the V2I's bias-noise filter (pll_core pin `fbyp`; reset 1):
+//                          1 = bypassed (calibration: reset, BIAS, BAND, GAIN, TRIM, FAIL, every
+//                          restart and recalibration), 0 = the filter in (from the first cycle of
+//                          FINAL through RELEASE, ACQ and LOCKED); manual mode: 1 while the preset
+//                          code is on, 0 from its release. A register of the sequencer on the
+//                          falling edge of clk_ref, glitch-free (ustapll_seq.sv)
 //   out lock, lol          lock and sticky loss-of-lock (ustapll_lock.sv)
 //   out cal_done, cal_fail calibration finished and loop released / calibration failed
 //                          (ustapll_seq.sv)
@@ -27,15 +33,16 @@
 //
 // Reset (asynchronous assert, synchronised deassert in each clock domain; ustapll_rst_sync.sv)
 //   rst_n low sets every register at once, with no clock: ratio = 9, sel = 0000, band = BandRst,
-//   kvco = KvcoRst, cptrim = CptrimRst, preset = PresetCodeRst, en = 1, lock = lol = cal_done =
-//   cal_fail = ratio_sat = 0. After rst_n rises, the clk_ref domain is released at its second
-//   falling edge (run_ref) and the clk_div domain at its second rising edge (run_div); until
+//   kvco = KvcoRst, cptrim = CptrimRst, preset = PresetCodeRst, en = 1, fbyp = 1, lock = lol =
+//   cal_done = cal_fail = ratio_sat = 0. After rst_n rises, the clk_ref domain is released at its
+//   second falling edge (run_ref) and the clk_div domain at its second rising edge (run_div); until
 //   then each domain is held at its reset values. Register writes at the first two falling
 //   edges after rst_n rises are ignored.
 //   Manual mode (ModeRst = 0): update 1 of the modulator and DWA is the third falling edge of
 //   clk_ref after rst_n rises (the first after the synchronised release); the preset code is
 //   released at the PRESET_CYCLES-th (reset 4) falling edge after the synchronised release (the
-//   sixth after rst_n rises); with PresetCodeRst = 3'b000 the preset is never on. A loop bench
+//   sixth after rst_n rises), and fbyp falls at the same edge; with PresetCodeRst = 3'b000 the
+//   preset is never on and fbyp falls at update 1 (the third). A loop bench
 //   that pulses rst_n at time 0 and releases it before the first falling edge of clk_ref gets
 //   the reset codes at once and update 1 at the third falling edge.
 //   Calibrating modes: ustapll_seq.sv (the sequence and its counts in reference cycles).
@@ -112,6 +119,7 @@ module ustapll_logic #(
     output logic [3:0] cptrim,
     output logic [2:0] preset,
     output logic       en,
+    output logic       fbyp,
     output logic       lock,
     output logic       lol,
     output logic       cal_done,
@@ -170,7 +178,7 @@ module ustapll_logic #(
   ) u_seq (
       .clk_ref, .rst_ni(rst_n), .start_i(hold_ref || restart), .reset_hold_i(hold_ref), .mode,
       .preset_code, .preset_cycles, .band_reg, .cptrim_reg, .step_q4, .k_int, .c,
-      .delta_i(delta), .lock_i(lock), .preset, .band_o(band), .cptrim_o(cptrim),
+      .delta_i(delta), .lock_i(lock), .preset, .fbyp, .band_o(band), .cptrim_o(cptrim),
       .hold_o(cal_hold), .release_o(cal_release), .cal_done, .cal_fail
   );
 

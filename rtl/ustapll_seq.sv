@@ -5,7 +5,8 @@
 //   0 manual: no calibration. band and cptrim come straight from their registers (0x6, 0x7), the
 //     preset code register (0x8) is on for PRESET_CYCLES falling edges (0x9; 0 acts as 1) and
 //     then released (preset = 3'b000), and the modulator and DWA run from update 1 on. With
-//     PresetCodeRst = 3'b000 the preset is never on. Loss of lock sets lol only.
+//     PresetCodeRst = 3'b000 the preset is never on. Loss of lock sets lol only. fbyp is 1 while
+//     the preset code is on and 0 from its release (below).
 //   1 band search, 2 pump trim, 3 both (the product's default, ModeRst = 3): the calibration
 //     below; band comes from the search in modes 1 and 3 (from register 0x6 in mode 2), cptrim
 //     from the trim in modes 2 and 3 (from register 0x7 in mode 1). The gain measurement and the
@@ -83,7 +84,10 @@
 //           the output; it stays so until a restart (ctrl bit 7) or a reset.
 //   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (158 pF
 //           through 6.4 kohm, time constant about 1.1 us) comes back to the middle tap after the
-//           gain measurement, so the loop starts near its operating point.
+//           gain measurement, so the loop starts near its operating point. fbyp = 0 from the
+//           first cycle of FINAL (the edge that enters it): the V2I's bias-noise filter goes in
+//           while the preset still holds the node, so the step that opening the bypass makes
+//           settles within these 2.56 us, before RELEASE.
 //   RELEASE (1 cycle) preset = 3'b000, cal_done = 1, the DWA leaves its hold, and release_o
 //           pulses: modulator, DWA and lock detector restart (update 1 of the loop is the next
 //           falling edge but one).
@@ -91,20 +95,28 @@
 //           (20.48 us) without lock starts a recalibration.
 //   LOCKED  lock = 1; when lock falls (any window that is not exact: loss of lock, lol is set)
 //           the sequencer recalibrates.
-//   Recalibration: cal_done = 0, preset 010, divider at CountRatio, then BAND (modes 1, 3) or
-//           GAIN (mode 2); no BIAS wait.
+//   Recalibration: cal_done = 0, fbyp = 1, preset 010, divider at CountRatio, then BAND (modes
+//           1, 3) or GAIN (mode 2); no BIAS wait.
+//   fbyp (the bypass of the V2I's bias-noise filter: 1 = bypassed, the band mirror's gates follow
+//           the ib_v2i diode within ns; 0 = the filter in, the locked low-noise state): 1 in reset
+//           and from every start, restart or recalibration through BIAS, BAND, GAIN and TRIM, and
+//           in FAIL; 0 from the first cycle of FINAL through RELEASE, ACQ and LOCKED. Manual mode:
+//           1 while the preset code is on, 0 from the edge that releases it; with preset code
+//           3'b000 (PresetCodeRst = 3'b000 after a reset) 0 from the first edge after the
+//           synchronised reset release (update 1), 0 at once at a restart.
 //   Duration of a calibration from the synchronised reset release or a restart (mode 3): 256 +
 //   640 + 960 + (1..17) + 256 + 1 = 2114..2130 reference cycles (21.3 us), then the loop's own
 //   acquisition; a recalibration takes 256 cycles less (no BIAS).
 //
-// Outputs: preset, hold_o (to the DWA: fixed ratio), release_o (pulse), cal_done and cal_fail are
-//   registers; band_o (the trial band during the search, then the found band) and cptrim_o (the
-//   trim) select between registers of this block and of the register block by the mode latched at
+// Outputs: preset, fbyp, hold_o (to the DWA: fixed ratio), release_o (pulse), cal_done and cal_fail
+//   are registers (fbyp: one flop on the falling edge of clk_ref, no logic after it, so no glitch);
+//   band_o (the trial band during the search, then the found band) and cptrim_o (the trim)
+//   select between registers of this block and of the register block by the mode latched at
 //   the start, with no logic between them and the outputs but that selection.
 // Timing: FALLING edge of clk_ref, asynchronous active-low reset rst_ni, synchronous restart:
 //   start_i = 1 (the synchronised reset release, ustapll_rst_sync.sv, or ctrl bit 7) puts the
 //   sequencer at the start of the mode in `mode` (the reset values: preset = PresetCodeRst,
-//   band = BandRst, cptrim = CptrimRst).
+//   band = BandRst, cptrim = CptrimRst, fbyp = 1).
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -137,6 +149,7 @@ module ustapll_seq #(
     input  logic [2:0]  delta_i,
     input  logic        lock_i,
     output logic [2:0]  preset,
+    output logic        fbyp,
     output logic [3:0]  band_o,
     output logic [3:0]  cptrim_o,
     output logic        hold_o,
@@ -266,6 +279,7 @@ module ustapll_seq #(
       trim_init_q <= 1'b0;
       acc_q       <= '0;
       preset      <= PresetCodeRst;
+      fbyp        <= 1'b1;
       hold_o      <= 1'b0;
       release_o   <= 1'b0;
       cal_done    <= 1'b0;
@@ -291,14 +305,17 @@ module ustapll_seq #(
         if (mode == 2'd0) state_q <= SManHold;
         else              state_q <= SBias;
         preset  <= PresetCodeRst;
+        fbyp    <= 1'b1;
         hold_o  <= 1'b0;
       end else if (mode == 2'd0) begin
         state_q <= SManHold;
         preset  <= preset_code;
+        fbyp    <= (preset_code != 3'b000);
         hold_o  <= 1'b0;
       end else begin
         state_q <= SBias;
         preset  <= 3'b010;
+        fbyp    <= 1'b1;
         hold_o  <= 1'b1;
       end
     end else begin
@@ -309,9 +326,11 @@ module ustapll_seq #(
           if ({1'b0, man_cnt_q} + 9'd1 >= {1'b0, preset_cycles}) begin
             state_q <= SManRun;
             preset  <= 3'b000;
+            fbyp    <= 1'b0;
           end else begin
             man_cnt_q <= man_cnt_q + 8'd1;
             preset    <= preset_code;
+            fbyp      <= (preset_code != 3'b000);
           end
         end
         SManRun: ;
@@ -385,11 +404,13 @@ module ustapll_seq #(
           end else begin
             if (mode_q[1]) cptrim_q <= trim_q[3:0];
             state_q <= SFinal;
+            fbyp    <= 1'b0;
             cyc_q   <= '0;
           end
         end
         SFail: begin
           preset <= 3'b010;
+          fbyp   <= 1'b1;
           hold_o <= 1'b1;
         end
         SFinal: begin
@@ -413,6 +434,7 @@ module ustapll_seq #(
             cal_done    <= 1'b0;
             hold_o      <= 1'b1;
             preset      <= 3'b010;
+            fbyp        <= 1'b1;
             cyc_q       <= '0;
             found_q     <= 4'd0;
             have_ok_q   <= 1'b0;

@@ -284,7 +284,7 @@ def test_reference_pwl_fails(t_ref0, cycles):
 
 def test_code_ic_known_codes_on_both_sides_of_the_buffers():
     ic = sp.code_ic(VDD, 7)
-    # band 7 = 0111, ratio 9 = 1001, kvco 2 = 10, cptrim 8 = 1000, sel and preset 0, en 1
+    # band 7 = 0111, ratio 9 = 1001, kvco 2 = 10, cptrim 8 = 1000, sel and preset 0, en 1, fbyp 1
     assert [ic[f"band{i}"] for i in range(4)] == [VDD, VDD, VDD, 0.0]
     assert [ic[f"l_band{i}"] for i in range(4)] == [VDD, VDD, VDD, 0.0]
     assert [ic[f"ratio{i}"] for i in range(4)] == [VDD, 0.0, 0.0, VDD]
@@ -292,7 +292,8 @@ def test_code_ic_known_codes_on_both_sides_of_the_buffers():
     assert [ic[f"cptrim{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]
     assert all(ic[f"sel{i}"] == 0.0 for i in range(4)) and all(ic[f"preset{i}"] == 0.0 for i in range(3))
     assert ic["en"] == VDD and ic["l_en"] == VDD
-    assert len(ic) == 2 * (4 + 4 + 4 + 2 + 4 + 3 + 1)
+    assert ic["fbyp"] == VDD and ic["l_fbyp"] == VDD            # the logic's reset value: the V2I filter bypassed
+    assert len(ic) == 2 * (4 + 4 + 4 + 2 + 4 + 3 + 1 + 1)
     # another band gives other levels (the band is not ignored)
     assert [sp.code_ic(VDD, 8)[f"band{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]
 

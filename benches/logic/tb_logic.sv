@@ -28,7 +28,8 @@
 //   0.6..1.2 V at every reference edge while lock = 1 (but for the 128 cycles after the
 //   disturbance, in which the lock detector cannot have seen it yet); lock asserted within LockMax and never
 //   dropped over the hold; ratio within 4..15 and ratio_sat = 0 at every reference edge from the
-//   reset release on.
+//   reset release on; fbyp (the V2I filter's bypass, which the model's frequency does not depend on)
+//   0 at every reference edge with lock = 1 and 1 at every one with cal_fail = 1.
 // Figures: failures, band, cptrim, cptrim_expected (of the first calibration), cal_cycles (restart
 //   to cal_done), lock_cycles (cal_done to lock), cal_vctrl_v (mean vctrl over the first hold),
 //   recal_cycles, band_end, band_nearest_end, cptrim_end (after the recalibration, if any),
@@ -47,7 +48,7 @@ module tb_logic;
   logic       reg_we = 1'b0;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
-  logic       ck, lead, en, lock, lol, cal_done, cal_fail;
+  logic       ck, lead, en, fbyp, lock, lol, cal_done, cal_fail;
   logic [3:0] ch, ratio, sel, band, cptrim;
   logic [1:0] kvco;
   logic [2:0] preset;
@@ -55,7 +56,7 @@ module tb_logic;
 
   pll_rnm u_pll (
       .ref_in(ref_clk), .rst_n, .reg_we, .reg_addr, .reg_wdata, .ck, .lead, .ch, .ratio, .sel, .band,
-      .kvco, .cptrim, .preset, .en, .lock, .lol, .cal_done, .cal_fail, .vctrl_v, .v_cp_v
+      .kvco, .cptrim, .preset, .en, .fbyp, .lock, .lol, .cal_done, .cal_fail, .vctrl_v, .v_cp_v
   );
 
   int    n_fail = 0;
@@ -108,13 +109,14 @@ module tb_logic;
   end
 
   // ---- every reference edge: ratio range, saturation flag, vctrl window at lock
-  int n_ratio_bad = 0, n_sat = 0, n_window = 0;
+  int n_ratio_bad = 0, n_sat = 0, n_window = 0, n_fbyp = 0;
   realtime t_disturb = -1.0;
   real v_min_lock = 9.0, v_max_lock = -9.0;
   always @(posedge ref_clk) begin
     if (u_pll.u_logic.run_ref) begin
       if (ratio < 4'd4 || ratio > 4'd15) n_ratio_bad++;
       if (u_pll.u_logic.ratio_sat) n_sat++;
+      if ((lock && fbyp !== 1'b0) || (cal_fail && fbyp !== 1'b1)) n_fbyp++;
     end
     // the window holds at lock; the two lock windows (128 cycles) after the bench's disturbance are
     // left out: lock is still 1 there until the detector's window ends
@@ -261,6 +263,7 @@ module tb_logic;
     end
     check(n_ratio_bad == 0, $sformatf("ratio outside 4..15 at %0d reference edges", n_ratio_bad));
     check(n_sat == 0, $sformatf("ratio_sat set at %0d reference edges", n_sat));
+    check(n_fbyp == 0, $sformatf("fbyp not 0 at lock or not 1 at cal_fail at %0d reference edges", n_fbyp));
     check(n_window == 0, $sformatf("vctrl outside 0.6..1.2 V at %0d edges with lock = 1 (%.4f..%.4f V)",
                                    n_window, v_min_lock, v_max_lock));
     $display("case = %s", name);

@@ -22,7 +22,9 @@ Steps:
    whose frequencies give the sequencer's trim (startpoint.trim_code, printed) and, with the middle tap, a first
    estimate of the control voltage of 930 MHz (startpoint.vctrl_estimate).
 2. The logic's d_cosim library, built from rtl/ with the start's codes as its reset values (ModeRst = 0, manual:
-   no calibration; PresetCodeRst = 0: no ladder tap; BandRst = the band of step 1).
+   no calibration; PresetCodeRst = 0: no ladder tap; BandRst = the band of step 1). Its output fbyp (the bypass of
+   the V2I's bias-noise filter) reaches pll_core through a kit buffer like the codes: 1 at the reset, 0 from the
+   logic's update 1 (the third falling reference edge) on, so the filter is in for the whole loop.
 3. The operating point of the bias, the V2I and the four pump slices at en = 1 with the start's codes (a DC run),
    and one slice's UP and DN currents there (printed: the pump's current at the start).
 4. The pre-run: the loop deck with vctrl held by a source at the estimate (start.inc), from a defined state (.ic on
@@ -301,7 +303,8 @@ OP_NODE = re.compile(r"^(xcore\.(?:xbias|xcp[0-3]|xvco\.xv2i)\.[A-Za-z0-9_.]+|xc
 def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band: int,
                     vctrl: float, cptrim: int = startpoint.CPTRIM) -> tuple[dict, float, float, float]:
     """Node voltages of the bias, the V2I's reference input and the four pump slices at en = 1 with the start's
-    codes, the pump idle (up and dn low) and its output at the start's control voltage, under the loop deck's
+    codes and fbyp = 0 (the V2I's filter in, as in the loop after the logic's update 1; the filter carries no DC
+    current, so fbyp does not move the point), the pump idle (up and dn low) and its output at the start's control voltage, under the loop deck's
     instance names (xcore...), for its .ic; and one slice's UP and DN currents at that voltage (A), from two more
     operating points with slice 0 steered UP and then DN into its own source (printed); and
     the ring's rail (vring) at the operating point, the first start run's initial value for it."""
@@ -322,7 +325,7 @@ def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band:
         ".subckt op_env vdd hi lo cp cp0 up0 upb0 dn0 dnb0 band0 band1 band2 band3 kvco0 kvco1 "
         "cptrim0 cptrim1 cptrim2 cptrim3",
         "xbias vdd 0 hi cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
-        "xvco vdd 0 cp ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+        "xvco vdd 0 cp ib_v2i kvco0 kvco1 band0 band1 band2 band3 lo ck ckb vco",
         "xcp0 vdd 0 ib_cp0 up0 upb0 dn0 dnb0 cp0 cp_slice",
         *[f"xcp{i} vdd 0 ib_cp{i} lo hi lo hi cp cp_slice" for i in range(1, 4)],
         ".ends op_env",

@@ -63,14 +63,15 @@ aadc [l_clk_ref l_clk_div l_rst_n l_reg_we l_reg_addr0 l_reg_addr1 l_reg_addr2 l
 + d_reg_wdata1 d_reg_wdata2 d_reg_wdata3 d_reg_wdata4 d_reg_wdata5 d_reg_wdata6 d_reg_wdata7] adc_logic
 alogic [d_reg_wdata7 d_reg_wdata6 d_reg_wdata5 d_reg_wdata4 d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0
 + d_reg_addr3 d_reg_addr2 d_reg_addr1 d_reg_addr0 d_reg_we d_rst_n d_clk_div d_clk_ref]
-+ [d_cal_fail d_cal_done d_lol d_lock d_en d_preset2 d_preset1 d_preset0 d_cptrim3 d_cptrim2 d_cptrim1 d_cptrim0
-+ d_kvco1 d_kvco0 d_band3 d_band2 d_band1 d_band0 d_sel3 d_sel2 d_sel1 d_sel0 d_ratio3 d_ratio2 d_ratio1
-+ d_ratio0] ulogic
++ [d_fbyp d_cal_fail d_cal_done d_lol d_lock d_en d_preset2 d_preset1 d_preset0 d_cptrim3 d_cptrim2 d_cptrim1
++ d_cptrim0 d_kvco1 d_kvco0 d_band3 d_band2 d_band1 d_band0 d_sel3 d_sel2 d_sel1 d_sel0 d_ratio3 d_ratio2
++ d_ratio1 d_ratio0] ulogic
 adac [d_ratio0 d_ratio1 d_ratio2 d_ratio3 d_sel0 d_sel1 d_sel2 d_sel3 d_band0 d_band1 d_band2 d_band3 d_kvco0
-+ d_kvco1 d_cptrim0 d_cptrim1 d_cptrim2 d_cptrim3 d_preset0 d_preset1 d_preset2 d_en]
++ d_kvco1 d_cptrim0 d_cptrim1 d_cptrim2 d_cptrim3 d_preset0 d_preset1 d_preset2 d_en d_fbyp]
 + [l_ratio0 l_ratio1 l_ratio2 l_ratio3 l_sel0 l_sel1 l_sel2 l_sel3 l_band0 l_band1 l_band2 l_band3 l_kvco0
-+ l_kvco1 l_cptrim0 l_cptrim1 l_cptrim2 l_cptrim3 l_preset0 l_preset1 l_preset2 l_en] dac_logic
-* each logic output that reaches the core goes through a kit buffer (lock, lol, cal_done, cal_fail stay digital)
++ l_kvco1 l_cptrim0 l_cptrim1 l_cptrim2 l_cptrim3 l_preset0 l_preset1 l_preset2 l_en l_fbyp] dac_logic
+* each logic output that reaches the core goes through a kit buffer (lock, lol, cal_done, cal_fail stay digital);
+* fbyp (the V2I filter's bypass) is 1 at the reset and 0 from the logic's update 1 on (manual mode, no preset code)
 xb_ratio0 l_ratio0 0 0 vddb vddb ratio0 sky130_fd_sc_hd__buf_2
 xb_ratio1 l_ratio1 0 0 vddb vddb ratio1 sky130_fd_sc_hd__buf_2
 xb_ratio2 l_ratio2 0 0 vddb vddb ratio2 sky130_fd_sc_hd__buf_2
@@ -93,8 +94,9 @@ xb_preset0 l_preset0 0 0 vddb vddb preset0 sky130_fd_sc_hd__buf_2
 xb_preset1 l_preset1 0 0 vddb vddb preset1 sky130_fd_sc_hd__buf_2
 xb_preset2 l_preset2 0 0 vddb vddb preset2 sky130_fd_sc_hd__buf_2
 xb_en l_en 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+xb_fbyp l_fbyp 0 0 vddb vddb fbyp sky130_fd_sc_hd__buf_2
 xcore vdd 0 ref ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 band0 band1 band2 band3 kvco0 kvco1
-+ cptrim0 cptrim1 cptrim2 cptrim3 preset0 preset1 preset2 en lead clk_out vctrl pll_core
++ cptrim0 cptrim1 cptrim2 cptrim3 preset0 preset1 preset2 en fbyp lead clk_out vctrl pll_core
 * the PHY's clock load
 cload clk_out 0 100f
 

@@ -5,7 +5,7 @@
 // .v file on its command line; the logic itself is rtl/*.sv.
 // vlnggen reorders top-level ports, so the wrapper has exactly one input vector and one output
 // vector. Bit order (LSB = bit 0):
-//   din[15:0]                                  dout[25:0]
+//   din[15:0]                                  dout[26:0]
 //     din[0]      clk_ref                        dout[3:0]    ratio[3:0]
 //     din[1]      clk_div (pll_core `lead`)      dout[7:4]    sel[3:0]
 //     din[2]      rst_n                          dout[11:8]   band[3:0]
@@ -17,10 +17,12 @@
 //                                                dout[23]     lol
 //                                                dout[24]     cal_done
 //                                                dout[25]     cal_fail
+//                                                dout[26]     fbyp (added above cal_fail, so the
+//                                                             other bits keep their places)
 //
 // IMPORTANT for the d_cosim instance: the shim that vlnggen compiles (verilator_shim.cpp) maps
 // the FIRST node of each [ ] list to the MOST significant bit (input index 0 -> din[15], index 15
-// -> din[0]; the first output node is dout[25]). List the nodes from MSB down to LSB.
+// -> din[0]; the first output node is dout[26]). List the nodes from MSB down to LSB.
 //
 // Syntax that worked (ngspice 45, `ngspice -b`, library from `make -f mk/rtl.mk cosim`):
 //
@@ -33,12 +35,12 @@
 //   * the logic: [ inputs MSB..LSB ] [ outputs MSB..LSB ] model  (no inout list)
 //   a_logic [ d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_ad3 d_ad2 d_ad1 d_ad0 d_we d_rstn
 //   +         d_div d_ref ]
-//   +       [ d_calfail d_caldone d_lol d_lock d_en d_pr2 d_pr1 d_pr0 d_cp3 d_cp2 d_cp1 d_cp0
-//   +         d_kv1 d_kv0 d_bd3 d_bd2 d_bd1 d_bd0 d_sl3 d_sl2 d_sl1 d_sl0 d_rt3 d_rt2 d_rt1
-//   +         d_rt0 ] ulogic
+//   +       [ d_fbyp d_calfail d_caldone d_lol d_lock d_en d_pr2 d_pr1 d_pr0 d_cp3 d_cp2 d_cp1
+//   +         d_cp0 d_kv1 d_kv0 d_bd3 d_bd2 d_bd1 d_bd0 d_sl3 d_sl2 d_sl1 d_sl0 d_rt3 d_rt2
+//   +         d_rt1 d_rt0 ] ulogic
 //   .model ulogic d_cosim simulation="/abs/path/build/cosim/ustapll_cosim.so" delay=10p
-//   * digital -> analog: one dac_bridge for all 26 outputs
-//   a_out [ d_rt0 .. d_calfail ] [ rt0 .. calfail ] ulogic_out
+//   * digital -> analog: one dac_bridge for all 27 outputs
+//   a_out [ d_rt0 .. d_calfail d_fbyp ] [ rt0 .. calfail fbyp ] ulogic_out
 //   .model ulogic_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f
 //   +                            t_rise=50p t_fall=50p
 //
@@ -51,7 +53,7 @@
 // Parameters: the reset values of ustapll_logic (BandRst, KvcoRst, CptrimRst, PresetCodeRst,
 // PresetCyclesRst, ModeRst), passed through unchanged; `make cosim BUILD=DIR COSIM_PARAMS="-GBandRst=5
 // -GModeRst=0 -GPresetCodeRst=0"` builds the library with them (mk/rtl.mk). ratio_sat of the logic is
-// not in the vectors (their layout is fixed).
+// not in the vectors (their layout is fixed; fbyp was added as the new top bit, dout[26]).
 //
 // Check (ngspice 45, `ngspice -b` deck under /tmp, not kept: clk_ref a 100 MHz pulse source rising at
 // 5 ns with 50 ps edges, clk_div a pulse source, rst_n falling at 2 ps and rising at 7.5 ns, no write,
@@ -62,6 +64,11 @@
 //   9 9 9 10 9 10 8 10 and sel 0 1 3 7 0 1 0 7 (the sequence of the RTL at N+alpha = 9.3, step 1/4);
 //   library built with the defaults (ModeRst = 3): band 8, preset 010 from 0.05 ns, ratio 9 until the
 //   calibration's hold sets ratio 4 and sel 0 at the edge at 40 ns.
+//   Run again with the 27-bit vector (fbyp at dout[26]; the same sources, the outputs read at 0.05, 3, 7,
+//   15, 25, 29, 31, 35 .. 115 ns): manual library fbyp 1 from 0.05 ns to 29 ns and 0 from 31 ns on (it
+//   falls at update 1, the edge at 30 ns), ratio 9 9 9 10 9 at 35..75 ns and 8 at 95 ns (updates 1..5
+//   and 7 of the sequence above), band 5, preset 000, en 1; default library fbyp 1 over the whole
+//   120 ns (BIAS), ratio 4 from 45 ns.
 // A missing or unloadable library is NOT fatal: ngspice 45 prints "d_cosim failed to load
 // simulation binary ..." and "Cannot open shared library ...", runs on with every output at 0 and
 // `ngspice -b` still exits 0. A deck must check its log for that message (or that ratio leaves 0).
@@ -82,13 +89,13 @@ module ustapll_cosim #(
     parameter [1:0] ModeRst         = 2'd3
 ) (
     input  wire [15:0] din,
-    output wire [25:0] dout
+    output wire [26:0] dout
 );
 
   wire [3:0] ratio, sel, band, cptrim;
   wire [1:0] kvco;
   wire [2:0] preset;
-  wire       en, lock, lol, cal_done, cal_fail;
+  wire       en, fbyp, lock, lol, cal_done, cal_fail;
   wire       ratio_sat;   // not in the vectors (the layout is fixed)
 
   ustapll_logic #(
@@ -108,6 +115,7 @@ module ustapll_cosim #(
       .cptrim   (cptrim),
       .preset   (preset),
       .en       (en),
+      .fbyp     (fbyp),
       .lock     (lock),
       .lol      (lol),
       .cal_done (cal_done),
@@ -115,7 +123,7 @@ module ustapll_cosim #(
       .ratio_sat(ratio_sat)
   );
 
-  assign dout = {cal_fail, cal_done, lol, lock, en, preset, cptrim, kvco, band, sel, ratio};
+  assign dout = {fbyp, cal_fail, cal_done, lol, lock, en, preset, cptrim, kvco, band, sel, ratio};
 
 endmodule
 

@@ -6,12 +6,12 @@
 // PresetCodeRst = 3'b000). Checks:
 //   (x) before the first reset the outputs ARE unknown (so the check can see X);
 //   (a) 1 ns after rst_n falls, before any clock edge, no output bit is unknown and the outputs
-//       are the documented reset values;
+//       are the documented reset values (fbyp = 1 in both);
 //   (b) no unknown output during reset with clk_ref and clk_div running;
 //   (c) no unknown output over 2800 reference cycles after the release with clk_div running
 //       (dut goes through its whole calibration: bias, band search, gain, trim, release), with
 //       register writes, a restart and a change of mode.
-// unknown_bits counts, over (a) to (c), the output bits (27 a instance) that were ever unknown
+// unknown_bits counts, over (a) to (c), the output bits (28 a instance) that were ever unknown
 // at a check (every output change and every reference edge); printed as
 // "reset_unknown_outputs = N". Prints "N passed, M failed" last and exits non-zero ($fatal) on a
 // failure.
@@ -26,35 +26,35 @@ module tb_reset_icarus;
   wire  [3:0] ratio, sel, band, cptrim, m_ratio, m_sel, m_band, m_cptrim;
   wire  [1:0] kvco, m_kvco;
   wire  [2:0] preset, m_preset;
-  wire        en, lock, lol, cal_done, cal_fail, ratio_sat;
-  wire        m_en, m_lock, m_lol, m_cal_done, m_cal_fail, m_ratio_sat;
+  wire        en, fbyp, lock, lol, cal_done, cal_fail, ratio_sat;
+  wire        m_en, m_fbyp, m_lock, m_lol, m_cal_done, m_cal_fail, m_ratio_sat;
 
   ustapll_logic dut (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .ratio(ratio), .sel(sel), .band(band), .kvco(kvco), .cptrim(cptrim),
-      .preset(preset), .en(en), .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
-      .ratio_sat(ratio_sat)
+      .preset(preset), .en(en), .fbyp(fbyp), .lock(lock), .lol(lol), .cal_done(cal_done),
+      .cal_fail(cal_fail), .ratio_sat(ratio_sat)
   );
 
   ustapll_logic #(.ModeRst(2'd0), .BandRst(4'd5), .PresetCodeRst(3'b000)) dut_man (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .ratio(m_ratio), .sel(m_sel), .band(m_band), .kvco(m_kvco),
-      .cptrim(m_cptrim), .preset(m_preset), .en(m_en), .lock(m_lock), .lol(m_lol),
+      .cptrim(m_cptrim), .preset(m_preset), .en(m_en), .fbyp(m_fbyp), .lock(m_lock), .lol(m_lol),
       .cal_done(m_cal_done), .cal_fail(m_cal_fail), .ratio_sat(m_ratio_sat)
   );
 
-  wire [26:0] outs   = {ratio_sat, cal_fail, cal_done, lol, lock, en, preset, cptrim, kvco, band,
-                        sel, ratio};
-  wire [26:0] m_outs = {m_ratio_sat, m_cal_fail, m_cal_done, m_lol, m_lock, m_en, m_preset,
+  wire [27:0] outs   = {fbyp, ratio_sat, cal_fail, cal_done, lol, lock, en, preset, cptrim, kvco,
+                        band, sel, ratio};
+  wire [27:0] m_outs = {m_fbyp, m_ratio_sat, m_cal_fail, m_cal_done, m_lol, m_lock, m_en, m_preset,
                         m_cptrim, m_kvco, m_band, m_sel, m_ratio};
-  wire [53:0] all_outs = {m_outs, outs};
+  wire [55:0] all_outs = {m_outs, outs};
 
   always #5 clk_ref = ~clk_ref;
   always #1.3 clk_div = ~clk_div;   // VCO/4 during calibration: about 385 MHz
 
   integer n_pass = 0, n_fail = 0;
   bit     ok;
-  logic [53:0] ever_unknown = '0;
+  logic [55:0] ever_unknown = '0;
 
   task automatic report(input string name, input bit pass);
     if (pass) begin n_pass = n_pass + 1; $display("PASS %s", name); end
@@ -68,9 +68,9 @@ module tb_reset_icarus;
     reg_we <= 1'b0;
   endtask
 
-  function automatic integer popcount54(input logic [53:0] v);
+  function automatic integer popcount56(input logic [55:0] v);
     integer n = 0;
-    for (int i = 0; i < 54; i++) if (v[i] === 1'b1) n = n + 1;
+    for (int i = 0; i < 56; i++) if (v[i] === 1'b1) n = n + 1;
     return n;
   endfunction
 
@@ -78,7 +78,7 @@ module tb_reset_icarus;
   bit armed = 1'b0;
   always @(all_outs or posedge clk_ref or negedge clk_ref)
     if (armed)
-      for (int i = 0; i < 54; i++)
+      for (int i = 0; i < 56; i++)
         if (all_outs[i] !== 1'b0 && all_outs[i] !== 1'b1) ever_unknown[i] = 1'b1;
 
   integer n_during, n_after;
@@ -90,10 +90,10 @@ module tb_reset_icarus;
     #1 armed = 1'b1;
     #0.01;
     ok = !$isunknown(all_outs) &&
-         outs == {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 3'b010, 4'd8, 2'd2, 4'd8, 4'd0, 4'd9} &&
-         m_outs == {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 3'b000, 4'd8, 2'd2, 4'd5, 4'd0, 4'd9};
+         outs == {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 3'b010, 4'd8, 2'd2, 4'd8, 4'd0, 4'd9} &&
+         m_outs == {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 3'b000, 4'd8, 2'd2, 4'd5, 4'd0, 4'd9};
     report("(a) asynchronous reset gives the documented values with no clock edge", ok);
-    #40 n_during = popcount54(ever_unknown);
+    #40 n_during = popcount56(ever_unknown);
     report("(b) no unknown output during reset with the clocks running", n_during == 0);
     rst_n = 1'b1;
     repeat (2300) @(posedge clk_ref);     // the whole calibration of dut (about 2130 cycles)
@@ -105,7 +105,7 @@ module tb_reset_icarus;
     wr(4'h5, 8'b1000_1111);               // restart in mode 3
     repeat (300) @(posedge clk_ref);
     armed = 1'b0;
-    n_after = popcount54(ever_unknown);
+    n_after = popcount56(ever_unknown);
     report("(c) no unknown output over 2800 cycles after release (calibration, writes, restarts)",
            n_after == 0 && ok);
     $display("reset_unknown_outputs = %0d", n_after);

@@ -50,6 +50,14 @@
 //       lock again; (m2) 10+2/3 with Kvco 200 MHz/V (trim saturated at 15), 8.0 with 400 MHz/V
 //       (trim 2), mode 1 keeps the register trim; (m3) bands that cannot reach the target:
 //       cal_fail, cal_done = 0, preset 010 held, then manual mode after a restart.
+//   (n) fbyp (the bypass of the V2I's bias-noise filter), sampled at every rising edge of clk_ref
+//       against the sequencer's state: 1 in reset and through BIAS, BAND, GAIN and TRIM, 1 again at
+//       every recalibration and restart and in FAIL, 0 from FINAL through RELEASE, ACQ and LOCKED
+//       (dut_cal over (m1) to (m3), every one of these states visited); manual mode 1 while the
+//       preset is on, 0 from its release (dut over (f) and (h): preset 010 for 4 edges, 100 for 6);
+//       a known answer: fbyp falls 256 reference cycles (FinalCycles) before cal_done. (n2) the
+//       checker rejects corrupted expectations: fbyp kept 1 through FINAL (opened at RELEASE only),
+//       0 in FAIL, manual mode without the preset's bypass, the count 255, an empty trace.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -65,7 +73,7 @@ module tb_ustapll_logic;
   logic [3:0] ratio, sel, band, cptrim;
   logic [1:0] kvco;
   logic [2:0] preset;
-  logic       en, lock, lol, cal_done, cal_fail, ratio_sat;
+  logic       en, fbyp, lock, lol, cal_done, cal_fail, ratio_sat;
 
   // Manual start (ModeRst = 0), the loop bench's mode; the calibrating product default is dut_cal.
   ustapll_logic #(.ModeRst(2'd0)) dut (.*);
@@ -289,13 +297,13 @@ module tb_ustapll_logic;
   logic [3:0] c_ratio, c_sel, c_band, c_cptrim;
   logic [1:0] c_kvco;
   logic [2:0] c_preset;
-  logic       c_en, c_lock, c_lol, c_done, c_fail, c_sat;
+  logic       c_en, c_fbyp, c_lock, c_lol, c_done, c_fail, c_sat;
 
   ustapll_logic dut_cal (
       .clk_ref, .clk_div(c_clk_div), .rst_n(c_rst_n), .reg_we(c_we), .reg_addr(c_addr),
       .reg_wdata(c_wdata), .ratio(c_ratio), .sel(c_sel), .band(c_band), .kvco(c_kvco),
       .cptrim(c_cptrim), .preset(c_preset), .en(c_en), .lock(c_lock), .lol(c_lol),
-      .cal_done(c_done), .cal_fail(c_fail), .ratio_sat(c_sat)
+      .fbyp(c_fbyp), .cal_done(c_done), .cal_fail(c_fail), .ratio_sat(c_sat)
   );
 
   real vco_f0 = 770.0, vco_step = 25.0, vco_kvco = 284.3;   // MHz, MHz, MHz/V
@@ -390,6 +398,69 @@ module tb_ustapll_logic;
     return q.size() == 5 && q[0] == a0 && q[1] == a1 && q[2] == a2 && q[3] == a3 && q[4] == a4;
   endfunction
 
+  // ---------------------------------------------------------------- fbyp against the sequencer (n)
+  // One sample a rising edge of clk_ref (mid-cycle: the falling-edge registers are steady): the
+  // sequencer's state and latched mode, the preset, whether the clk_ref domain ran at this sample
+  // and the previous one (the edge between them was not a reset hold), cal_done and fbyp.
+  // State encoding of ustapll_seq.sv's state_e, in its order.
+  localparam int StManHold = 0, StManRun = 1, StBias = 2, StBand = 3, StGainHi = 4, StGainLo = 5,
+                 StTrim = 6, StFail = 7, StFinal = 8, StAcq = 9, StLocked = 10;
+  typedef struct packed {
+    logic [3:0] state;
+    logic [1:0] mode;
+    logic [2:0] preset;
+    logic       ran;       // run_ref at this sample and at the previous one
+    logic       done;
+    logic       fbyp;
+  } fb_s;
+  fb_s fbq_cal[$], fbq_man[$];
+  bit  fb_cal_on = 1'b0, fb_man_on = 1'b0;
+  bit  run_prev_cal = 1'b0, run_prev_man = 1'b0;
+  always @(posedge clk_ref) begin
+    if (fb_cal_on)
+      fbq_cal.push_back('{state: 4'(dut_cal.u_seq.state_q), mode: dut_cal.u_seq.mode_q, preset: c_preset,
+                          ran: run_prev_cal && dut_cal.run_ref, done: c_done, fbyp: c_fbyp});
+    if (fb_man_on)
+      fbq_man.push_back('{state: 4'(dut.u_seq.state_q), mode: dut.u_seq.mode_q, preset: preset,
+                          ran: run_prev_man && dut.run_ref, done: cal_done, fbyp: fbyp});
+    run_prev_cal = dut_cal.run_ref;
+    run_prev_man = dut.run_ref;
+  end
+
+  // The documented fbyp of a sample; `wrong` corrupts the expectation for the negative cases:
+  // 1 fbyp kept 1 through FINAL, 2 fbyp 0 in FAIL, 3 manual mode without the preset's bypass.
+  function automatic bit fbyp_expected(input fb_s x, input int wrong);
+    if (!x.ran) return 1'b1;                                  // reset and its synchronised hold
+    if (x.mode == 2'd0) return (wrong == 3) ? 1'b0 : (x.preset != 3'b000);
+    case (int'(x.state))
+      StFinal:         return (wrong == 1);
+      StAcq, StLocked: return 1'b0;
+      StFail:          return (wrong != 2);
+      default:         return 1'b1;                           // BIAS, BAND, GAIN, TRIM
+    endcase
+  endfunction
+
+  // Every sample as documented, and every state of `need` (a mask of 1 << state) visited.
+  function automatic bit check_fbyp(input fb_s q[$], input int need, input int wrong);
+    int seen = 0;
+    if (q.size() == 0) return 1'b0;
+    foreach (q[i]) begin
+      if (q[i].ran) seen |= (1 << int'(q[i].state));
+      if (q[i].fbyp !== fbyp_expected(q[i], wrong)) return 1'b0;
+    end
+    return (seen & need) == need;
+  endfunction
+
+  // Known answer: the samples with fbyp = 0 before the first cal_done (FINAL) number exp_n.
+  function automatic bit check_fbyp_final(input fb_s q[$], input int exp_n);
+    int n = 0;
+    foreach (q[i]) begin
+      if (q[i].done) return n == exp_n;
+      if (q[i].ran && !q[i].fbyp) n++;
+    end
+    return 1'b0;
+  endfunction
+
   // ---------------------------------------------------------------- the tests
   int   P, L, m, sumy;
   bit   ok, ok2;
@@ -406,6 +477,7 @@ module tb_ustapll_logic;
   task automatic run_all();
     // ---------------- (f) reset values, synchronised release
     #1 rst_n = 1'b0;                 // asynchronous reset, no clock edge before t = 5
+    fb_man_on = 1'b1;                // (n): fbyp of the manual dut over (f) and (h)
     #1 ok = check_reset(9, 3'b010);
     #10 ok &= check_reset(9, 3'b010);   // still in reset after edges at 5 and 10
     #21 rst_n = 1'b1;                // t = 33: the falling edges at 40 and 50 release the domain
@@ -445,6 +517,7 @@ module tb_ustapll_logic;
     wr(4'h5, 8'b0000_1001);          // en = 1, step 1/4, no restart
     #1 ok &= (band == 4'd8 && kvco == 2'd2 && cptrim == 4'd8 && en == 1'b1);
     report("(h) register map reaches the outputs", ok);
+    fb_man_on = 1'b0;
 
     // ---------------- (d) Table I pattern: N+alpha = 3.25 + 4 = 7.25 at step 1/4 (K = 29, f = 0, MOD = 1);
     // the paper's 3.25 needs ratio 3, below the divider's 4..15 (it saturates: test (j)).
@@ -750,6 +823,7 @@ module tb_ustapll_logic;
       vco_f0 = 770.0; vco_step = 25.0; vco_kvco = 284.3; lock_err = 0.0;
       vco_on = 1'b1;
       c_rst_n = 1'b0;
+      fb_cal_on = 1'b1;              // (n): fbyp of dut_cal over (m1) to (m3)
       #20 c_rst_n = 1'b1;
       run_cal(3500, cyc_done);
       b_exp = exp_band(930.0); c_exp = exp_trim(9.3);
@@ -821,6 +895,31 @@ module tb_ustapll_logic;
       report("(m3) calibration that cannot succeed: cal_fail, preset held; manual mode after it", ok);
     end
     report("(g2) the calibration checker rejects a wrong band and a wrong trim", neg_ok);
+
+    // ---------------- (n) fbyp: the bypass through calibration, lock, recalibration, FAIL and manual mode
+    fb_cal_on = 1'b0;
+    begin
+      int need_cal = (1 << StBias) | (1 << StBand) | (1 << StGainHi) | (1 << StGainLo) | (1 << StTrim) |
+                     (1 << StFinal) | (1 << StAcq) | (1 << StLocked) | (1 << StFail) | (1 << StManHold) |
+                     (1 << StManRun);
+      int need_man = (1 << StManHold) | (1 << StManRun);
+      int n_on = 0, n_off = 0;
+      fb_s none[$];
+      foreach (fbq_man[i]) if (fbq_man[i].ran) begin
+        if (fbq_man[i].fbyp) n_on++; else n_off++;
+      end
+      ok = check_fbyp(fbq_cal, need_cal, 0) && check_fbyp(fbq_man, need_man, 0) &&
+           check_fbyp_final(fbq_cal, 256) && n_on >= 9 && n_off > 0;
+      $display("     fbyp samples: %0d of dut_cal, %0d of the manual dut (%0d with fbyp = 1 out of reset, %0d with 0)",
+               fbq_cal.size(), fbq_man.size(), n_on, n_off);
+      report("(n) fbyp 1 through BIAS..TRIM, recalibration and FAIL, 0 from FINAL to LOCKED; manual: 1 while the preset is on", ok);
+      expect_reject("fbyp checker, bypass kept through FINAL (opened at RELEASE)", check_fbyp(fbq_cal, need_cal, 1));
+      expect_reject("fbyp checker, bypass open (0) in FAIL", check_fbyp(fbq_cal, need_cal, 2));
+      expect_reject("fbyp checker, manual mode without the preset's bypass", check_fbyp(fbq_man, need_man, 3));
+      expect_reject("fbyp checker, FINAL's bypass-open cycles taken as 255", check_fbyp_final(fbq_cal, 255));
+      expect_reject("fbyp checker, an empty trace", check_fbyp(none, 0, 0));
+      report("(n2) the fbyp checker rejects its corrupted expectations", neg_ok);
+    end
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail != 0) $fatal(1, "ustapll logic tests failed");

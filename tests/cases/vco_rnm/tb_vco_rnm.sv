@@ -12,11 +12,12 @@ module tb_vco_rnm;
   real        ib_v2i_rel = 0.0;
   logic [1:0] kvco = 2'd2;
   logic [3:0] band = 4'd5;
+  logic       fbyp = 1'b1;      // the curves' view (calibration); the model's frequency does not depend on it
   logic       ck, ckb;
   int         n_rise = 0;
   real        t_first = 0.0, t_last = 0.0;
 
-  vco_rnm u_vco (.vctrl_v, .ib_v2i_rel, .kvco, .band, .ck, .ckb);
+  vco_rnm u_vco (.vctrl_v, .ib_v2i_rel, .kvco, .band, .fbyp, .ck, .ckb);
 
   always @(posedge ck)
     if (`RNM_NOW_S > 11e-9) begin
