@@ -68,6 +68,34 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
    ten times the carrier (the sampled sources to f_ref / 2); share_<source>_pct of each source in the band's
    variance, sources ring, v2i, bias (the VCO's), pump (the slices and the bias's pump lines), filter (R1, R3 and
    the released preset switches), refbuf, quant, mismatch.
+Resistors (python/ustapll/resnoise.py): every resistor element below the instances of each .noise deck (the leaf
+netlists' kit resistors expanded through the kit's own subcircuits in the corner's header, and any R line) is
+listed; every one that the deck's budget counts must show a finite, non-zero noise in each of the deck's noise
+files, and every kit resistor instance and R line of every leaf cell that the decks simulate must be counted by
+one deck (resistor_summary; the bench fails otherwise and writes resistor-noise.txt in $SIGNOFF_DIR, one row an
+element). ngspice leaves a resistor noiseless when its value depends on a voltage or a current (it becomes a
+behavioural source): in the kit that is the body of res_xhigh_po (r = rbody times its voltage and substrate
+terms); its two heads and every element of res_high_po are constant model resistors and noisy. For each such
+body the deck carries a NOISE-ONLY COPY (resnoise.twins): a subcircuit generated from the kit's own subcircuit
+text (its parameters, .param and .model lines, the body's own expression with v(...) and i(...) set to 0), so the
+value is the kit's zero-bias body resistance from the corner's sheet resistance and width terms and its
+temperature model at the deck's temperature, never a typed number; a resistor of that value on its own node held
+at 0 V by a 0 V source, whose short-circuit noise current 4kT/R a current-controlled current source (gain 1)
+injects across the body's two nodes. A copy rather than an analytic term: .noise then carries the body's current
+through the same circuit to the same held node, at every frozen state, as every other device, with no separate
+transfer function; it does not load the circuit (no DC current, an ideal current source across the body). The
+zero-bias value leaves out the body's voltage terms: for a filter resistor with no DC current they are nil, and
+its substrate term is about 0.04 % at 0.8 V. Known answer (tests/test_resnoise.py): 4kT/R of a 1.09 MOhm
+res_xhigh_po_0p69 body within 2 % at tt and ss. jitter_resistors_<source>_fs and jitter_resistors_fs: the
+resistors' noise alone through the same paths (an extra figure, not a share).
+Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt --out DIR`, the bench before and after
+the generic collection, one after the other): jitter_ps 78.6248 both, shares ring / v2i / bias / pump / filter /
+refbuf / quant / mismatch 1.322 / 10.020 / 88.635 / 0.001 / 0.018 / 0.000 / 0.004 / 0.000 % both, every figure the
+same to its last digit: the 18 resistor instances of these netlists (bias 2, vco_v2i 1, lpf 2, vctrl_preset 13)
+are all res_high_po, whose elements the earlier collection (rbody and rhead only) already held, and no deck holds a
+behavioural body (no twin). The resistors alone: 17.75 ps (bias 17.69, filter 1.06, v2i 0.94, pump 0.02 ps), i.e.
+the bias's two resistors are about 6 % of the bias's variance. The earlier collection would have missed a
+res_xhigh_po's heads (rend1, rend2) as well as its body. Not run: ss and ff (one corner, the figures do not move).
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
 the VCO clock), the level restorer's, the output latch's and clk_buf's noise (not accumulated), the bias's
 correlation between its VCO and pump lines, the reference source's own noise.
@@ -94,6 +122,7 @@ import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
 import measure  # noqa: E402  (the model's parameter measurement: its block decks and functions)
 import startpoint  # noqa: E402  (the loop bench's band pick and lock voltage)
 from ustapll import noisebudget as nb  # noqa: E402
+from ustapll import resnoise  # noqa: E402
 from ustapll import wave  # noqa: E402
 
 F_REF = 100e6
@@ -122,6 +151,7 @@ QN_CYCLES = 1 << 17
 MM_SETS = 4
 PUMP_FLOOR_F = 10e6                      # the pump's white level is read here
 REF_FLOOR_F = 1e9                        # the reference buffer's white level is read here
+RES_SUMMARY_F = 1e6                      # the resistor summary's densities are read here
 GRID = np.logspace(3, 10, 7 * 40 + 1)
 CLOCK_LOADS = [f"c_in_ck ck 0 {curves.CK_LOAD}", f"c_w_ck ck 0 {curves.CK_WIRE}",
                f"c_in_ckb ckb 0 {curves.CKB_LOAD}", f"c_w_ckb ckb 0 {curves.CKB_WIRE}",
@@ -164,6 +194,53 @@ class Decks:
         self.kit_inv = self.folder / "kit_inv_2.spice"
         self.kit_inv.write_text("* copied from the kit's sky130_fd_sc_hd.spice by benches/budget/budget.py\n"
                                 + txt[i:j] + ".ends\n")
+        # the resistors of the decks: the leaf netlists' subcircuits (and the kit inverter), vco.sp above them, and
+        # the kit resistors of the corner's header (resnoise.kit_library)
+        try:
+            leaves = resnoise.subckts(self.netlist.read_text())
+            leaves.update(resnoise.subckts(self.kit_inv.read_text()))
+            self.leaf_cells = set(leaves)
+            self.library = dict(leaves)
+            self.library.update(resnoise.subckts((ROOT / "analog" / "vco.sp").read_text()))
+            self.library.update(resnoise.kit_library(self.header))
+        except (OSError, resnoise.ResNoiseError) as e:
+            raise BenchError(f"the decks' resistors: {e}") from None
+        self.resistors: dict = {}      # deck -> [resnoise.Element]
+        self.alias: dict = {}          # deck -> {twin element path: behavioural element path}
+        self.counted: dict = {}        # deck -> keep(owner) of the deck's budget
+        self.found: dict = {}          # deck -> {element path: [S at RES_SUMMARY_F in each noise file]}
+        self.cells: dict = {}          # deck -> the leaf cells it simulates
+        self.res_devices: set = set()  # the devices (owners) of read_noise that are resistors
+
+    def resistor_twins(self, deck: str, lines: list[str], keep) -> list[str]:
+        """The deck's resistor elements (every R line below its instances, through the kit's models) and the
+        lines of a noise-only twin for each behavioural one (resnoise.twins); keep(owner) names the resistors the
+        deck's budget counts."""
+        top = [ln for ln in lines if ln[:1].lower() == "x"]
+        try:
+            els = resnoise.resistors(top, self.library, self.leaf_cells)
+            extra, alias = resnoise.twins(els, self.library)
+            self.cells[deck] = resnoise.leaf_cells_in(top, self.library, self.leaf_cells)
+        except resnoise.ResNoiseError as e:
+            raise BenchError(f"{deck}: {e}") from None
+        self.resistors[deck], self.alias[deck], self.counted[deck] = els, alias, keep
+        self.found.setdefault(deck, {})
+        return ["* noise-only twins of the resistors that ngspice makes behavioural (python/ustapll/resnoise.py)"] \
+            + extra
+
+    def noise(self, deck: str, path: Path, keep) -> tuple[np.ndarray, dict]:
+        """read_noise of one of the deck's noise files, its resistors through the deck's twins; every resistor
+        element that the deck counts must be there with a finite, non-zero noise."""
+        owners = {e.path: e.owner for e in self.resistors.get(deck, [])}
+        elements: dict = {}
+        f, dev = read_noise(path, keep, self.alias.get(deck, {}), owners, elements)
+        bad = resnoise.coverage(self.resistors.get(deck, []), {k: v[1] for k, v in elements.items()}, keep)
+        if bad:
+            raise BenchError(f"{path.name}: resistors without noise in the budget: " + "; ".join(bad))
+        self.res_devices.update(owners.get(el, el) for el in elements)
+        for el, (kind, s) in elements.items():
+            self.found[deck].setdefault(el, [kind, []])[1].append(float(nb.interp_loglog([RES_SUMMARY_F], f, s)[0]))
+        return f, dev
 
     def includes(self, header: Path | None = None) -> list[str]:
         return [f".include {(header or self.header).resolve()}", f".include {self.netlist.resolve()}",
@@ -208,15 +285,19 @@ def code_sources(vdd: float, band: int, cptrim: int) -> list[str]:
 # ---------------------------------------------------------------------------------------------------------------
 
 _MOS = re.compile(r"^onoise\.m\.(.+)\.m(sky130\w+)$")
-_RES = re.compile(r"^onoise_r\.(.+)\.x0\.(rbody|rhead)$")
 
 
-def read_noise(path: Path, keep) -> tuple[np.ndarray, dict]:
+def read_noise(path: Path, keep, alias: dict | None = None, owners: dict | None = None,
+               elements: dict | None = None) -> tuple[np.ndarray, dict]:
     """(f, {device: S}) from a wrdata file of a noise1 plot: each device's total output noise density squared
-    (V^2/Hz; across 1 ohm, A^2/Hz), MOSFETs (onoise.m.PATH.mMODEL) and the kit resistors (their body and heads,
-    onoise_r.PATH.x0.*); keep(path) picks the devices. Raises BenchError on a missing, short or garbled file, or
+    (V^2/Hz; across 1 ohm, A^2/Hz), MOSFETs (onoise.m.PATH.mMODEL, device PATH) and every resistor element
+    (onoise_r.PATH, resnoise.resistor_vector; a twin xtw<k>.rtw_* through alias to the behavioural element it
+    stands for), a resistor's device being its owner (owners: {element path: the netlist's instance of the kit
+    resistor}, else the element itself); keep(device) picks the devices. elements, when given, receives {element
+    path: (kind, S)} of the picked resistor elements. Raises BenchError on a missing, short or garbled file, or
     a picked device's density that is not a finite number (the bench's own loads are not picked: at ff, -40 C the
     kit gives clk_buf's output NMOS a channel noise of nan in some frozen states)."""
+    alias, owners = alias or {}, owners or {}
     try:
         lines = [ln for ln in Path(path).read_text().split("\n") if ln.strip()]
     except OSError as e:
@@ -236,10 +317,20 @@ def read_noise(path: Path, keep) -> tuple[np.ndarray, dict]:
     out: dict = {}
     totals = []
     for i, n in enumerate(names):
-        m = _MOS.match(n) or _RES.match(n)
-        if m and keep(m.group(1)):
+        m = _MOS.match(n)
+        r = None if m else resnoise.resistor_vector(n, alias)
+        if m:
+            dev = m.group(1)
+        elif r:
+            dev = owners.get(r[0], r[0])
+        else:
+            continue
+        if keep(dev):
             totals.append(n)
-            out[m.group(1)] = out.get(m.group(1), 0.0) + data[:, i] ** 2
+            out[dev] = out.get(dev, 0.0) + data[:, i] ** 2
+            if r and elements is not None:
+                prev = elements.get(r[0])
+                elements[r[0]] = (r[1], data[:, i] ** 2 + (prev[1] if prev else 0.0))
     # a picked device's total and each of its generators (NAME.id, NAME.1overf, NAME_thermal, ...) must be finite
     picked = tuple(totals)
     for i, n in enumerate(names):
@@ -477,6 +568,8 @@ def vco_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, isf:
     lines += ["xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco"] + CLOCK_LOADS
     for n in HELD:
         lines += [f"vh_{n} hs_{n} 0 dc {states[0][n]:.6f}", f"rh_{n} hs_{n} {node_path(n)} {R_HOLD:g}"]
+    keep = lambda d: d.startswith(("xvco.", "xbias."))  # noqa: E731
+    lines += decks.resistor_twins("vco_noise", lines, keep)
     lines += CONTROL_HEAD
     for s, st in enumerate(states):
         lines += [f"alter vh_{n} dc = {st[n]:.6f}" for n in HELD]
@@ -485,12 +578,11 @@ def vco_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, isf:
                       f"wrdata vco_noise_{s}_{n}.txt all", "destroy all"]
     lines += CONTROL_TAIL
     decks.run("vco_noise", lines)
-    keep = lambda d: d.startswith(("xvco.", "xbias."))  # noqa: E731
     spectra = {}
     f = None
     for s in range(N_STATES):
         for n in HELD:
-            fs, dev = read_noise(decks.folder / f"vco_noise_{s}_{n}.txt", keep)
+            fs, dev = decks.noise("vco_noise", decks.folder / f"vco_noise_{s}_{n}.txt", keep)
             if f is None:
                 f = fs
             elif fs.shape != f.shape or np.any(np.abs(fs / f - 1) > 1e-9):
@@ -533,7 +625,7 @@ def vco_rate_psd(f, devices, spectra, isf: dict, f0: float) -> dict:
 # 4. pump, filter, reference buffer
 # ---------------------------------------------------------------------------------------------------------------
 
-def pump_noise(decks: Decks, vdd: float, code: int, vlock: float) -> tuple[np.ndarray, np.ndarray]:
+def pump_noise(decks: Decks, vdd: float, code: int, vlock: float):
     lines = ["* budget: the pump's noise with UP and DN on cp (benches/budget/budget.py); no KLU"]
     lines += decks.includes() + [f"vdd vdd 0 {vdd:g}"]
     lines += [ln for ln in code_sources(vdd, 0, code) if ln.startswith(("vcptrim", "ven"))]
@@ -542,11 +634,13 @@ def pump_noise(decks: Decks, vdd: float, code: int, vlock: float) -> tuple[np.nd
               "xv2id ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     lines += [f"xcp{i} vdd 0 ib{i} up upb dn dnb cp cp_slice" for i in range(4)]
     lines += [f"vh hs 0 dc {vlock:.6f} ac 1", f"rh hs cp {R_HOLD:g}"]
+    keep = lambda d: d.startswith(("xcp", "xbias."))  # noqa: E731
+    lines += decks.resistor_twins("pump_noise", lines, keep)
     lines += CONTROL_HEAD + [f"noise v(cp,hs) vh {NOISE_SWEEP}", "setplot noise1", "wrdata pump_noise.txt all"]
     lines += CONTROL_TAIL
     decks.run("pump_noise", lines)
-    f, dev = read_noise(decks.folder / "pump_noise.txt", lambda d: d.startswith(("xcp", "xbias.")))
-    return f, sum(dev.values())
+    f, dev = decks.noise("pump_noise", decks.folder / "pump_noise.txt", keep)
+    return f, sum(dev.values()), sum((v for k, v in dev.items() if k in decks.res_devices), np.zeros_like(f))
 
 
 def filter_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, vring: float):
@@ -560,14 +654,16 @@ def filter_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, v
               f"vring vring 0 {vring:.6f}"]
     lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
               for c in range(4)]
+    keep = lambda d: d.startswith(("xlpf.", "xpre."))  # noqa: E731
+    lines += decks.resistor_twins("filter_noise", lines, keep)
     lines += CONTROL_HEAD + ["op", "print v(vctrl)", f"noise v(vctrl) vcps {NOISE_SWEEP}", "setplot noise1",
                              "wrdata filter_noise.txt all"] + CONTROL_TAIL
     log = decks.run("filter_noise", lines)
     m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not m or abs(float(m.group(1)) - vlock) > 0.02:
         raise BenchError(f"filter_noise: vctrl does not sit at the lock's {vlock:.4f} V")
-    f, dev = read_noise(decks.folder / "filter_noise.txt", lambda d: d.startswith(("xlpf.", "xpre.")))
-    return f, sum(dev.values())
+    f, dev = decks.noise("filter_noise", decks.folder / "filter_noise.txt", keep)
+    return f, sum(dev.values()), sum((v for k, v in dev.items() if k in decks.res_devices), np.zeros_like(f))
 
 
 def refbuf(decks: Decks, vdd: float) -> dict:
@@ -582,6 +678,8 @@ def refbuf(decks: Decks, vdd: float) -> dict:
     lines += [f"vinb vinb 0 {vdd:g}", "vinlow rinb 0 dc 0 ac 1",
               "xrefb rinb 0 0 vinb vinb refb sky130_fd_sc_hd__inv_2", "c_w_refb refb 0 15f",
               f"vhb hsb 0 {vdd / 2:g}", f"rhb hsb refb {R_HOLD:g}"]
+    keep = lambda d: d.startswith("xrefb.")  # noqa: E731
+    lines += decks.resistor_twins("refbuf", lines, keep)
     lines += CONTROL_HEAD + ["tran 4p 14n 0 4p", "wrdata refbuf_tran.txt v(refa) i(vinv)", "destroy all",
                              f"noise v(refb,hsb) vinlow {NOISE_SWEEP}", "setplot noise1",
                              "wrdata refbuf_noise.txt all"] + CONTROL_TAIL
@@ -598,7 +696,7 @@ def refbuf(decks: Decks, vdd: float) -> dict:
     icharge = abs(float(np.interp(tc, t, i)))
     if not (slew > 0 and icharge > 0):
         raise BenchError(f"refbuf: slew {slew:g} V/s or charging current {icharge:g} A not positive")
-    f, dev = read_noise(decks.folder / "refbuf_noise.txt", lambda d: d.startswith("xrefb."))
+    f, dev = decks.noise("refbuf", decks.folder / "refbuf_noise.txt", keep)
     return {"slew": slew, "i": icharge, "t_w": 0.5 * vdd / slew, "f": f, "s": sum(dev.values())}
 
 
@@ -679,6 +777,39 @@ def plot(path: Path, sources: list[nb.Source], f0: float, corner: str, title_ext
     plt.close(fig)
 
 
+def resistor_summary(decks: Decks, path: Path, corner: str) -> tuple[int, int]:
+    """Every kit resistor instance and R line of the leaf cells that the noise decks simulate must have its noise
+    in the budget (resnoise.missing_instances: each element of its kit model, a behavioural one through its twin);
+    writes the summary (one row a counted resistor element of a deck, its largest density at RES_SUMMARY_F over
+    the deck's noise files). Returns (resistor instances, twins)."""
+    cells = sorted(set().union(*decks.cells.values()))
+    try:
+        instances = resnoise.netlist_resistor_instances(decks.library, cells)
+    except resnoise.ResNoiseError as e:
+        raise BenchError(f"resistor summary: {e}") from None
+    rows = []
+    for deck, els in decks.resistors.items():
+        found = decks.found.get(deck, {})
+        for e in els:
+            if decks.counted[deck](e.owner) and e.path in found:
+                kind, vals = found[e.path]
+                rows.append((deck, e.cell, e.instance, e.path, kind, max(vals)))
+    resnoise.write_summary(path, rows, [
+        f"resistor noise of the jitter budget's .noise decks, {corner}, schematic: generated by "
+        "benches/budget/budget.py (resistor_summary)",
+        f"s_at_1mhz: the element's noise density at {RES_SUMMARY_F:g} Hz (largest over the deck's noise files): "
+        "A^2/Hz into a held node across 1 ohm (vco_noise, pump_noise, refbuf), V^2/Hz at vctrl (filter_noise)",
+        "kind: model = ngspice's own noise of a constant resistor; twin = the noise-only copy of a behavioural one",
+        f"leaf cells simulated: {' '.join(cells)}"])
+    dicts = [dict(zip(resnoise.SUMMARY_COLUMNS[:5], r[:5]), s=r[5]) for r in rows]
+    for d in dicts:
+        d["cell"] = d["cell"] or "-"
+    bad = resnoise.missing_instances(dicts, instances, decks.library)
+    if bad:
+        raise BenchError("resistors of the netlists without noise in the budget: " + "; ".join(bad))
+    return len(instances), sum(1 for r in rows if r[4] == "twin")
+
+
 def main() -> int:
     t_start = time.monotonic()
     header = Path(env("SIGNOFF_HEADER"))
@@ -725,6 +856,8 @@ def main() -> int:
     # 3. the VCO's device noise
     fn, devices, spectra = vco_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf)
     rates = vco_rate_psd(fn, devices, spectra, isf, f0)
+    rates_res = vco_rate_psd(fn, [d for d in devices if d in decks.res_devices], spectra, isf, f0)
+    res_sources: list[nb.Source] = []
     sources: list[nb.Source] = []
     e2 = np.abs(loop.e(GRID)) ** 2
     vco_open = np.zeros_like(GRID)
@@ -732,6 +865,9 @@ def main() -> int:
         s_x = nb.interp_loglog(GRID, fn, rates[b]) / (2 * np.pi * GRID) ** 2
         vco_open += s_x
         sources.append(nb.Source(b, GRID, s_x * e2))
+        if b in rates_res:
+            r_x = nb.interp_loglog(GRID, fn, rates_res[b]) / (2 * np.pi * GRID) ** 2
+            res_sources.append(nb.Source(b, GRID, r_x * e2))
     for fo in (1e5, 1e6, 1e7):
         val = float(nb.phase_noise_dbc(f0, nb.interp_loglog([fo], GRID, vco_open))[0])
         print(f"vco_open_loop_pn_{int(fo / 1e3)}khz_dbc = {val:.2f}")
@@ -740,13 +876,20 @@ def main() -> int:
     td = v["pfd_reset_delay_s"]
     off = e_q[:, None] + (flags - flags.mean(axis=1, keepdims=True)) / f0
     duty = F_REF * (td + 0.5 * float(np.mean(np.abs(off))))
-    fp, sp = pump_noise(decks, vdd, lp["code"], lp["vlock"])
+    fp, sp, sp_res = pump_noise(decks, vdd, lp["code"], lp["vlock"])
     floor = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp)[0])
     s_pump = nb.gated_psd(fp, sp, floor, duty) / lp["kpd"] ** 2
     sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, s_pump) * np.abs(loop.h(GRID)) ** 2))
-    ff, sf = filter_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf["vring_mean"])
+    if np.any(sp_res > 0):
+        floor_r = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp_res)[0])
+        r_pump = nb.gated_psd(fp, sp_res, floor_r, duty) / lp["kpd"] ** 2
+        res_sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, r_pump) * np.abs(loop.h(GRID)) ** 2))
+    ff, sf, sf_res = filter_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf["vring_mean"])
     s_filt = nb.interp_loglog(GRID, ff, sf) * (lp["kvco"] / f0) ** 2 / (2 * np.pi * GRID) ** 2
     sources.append(nb.Source("filter", GRID, s_filt * e2))
+    if np.any(sf_res > 0):
+        r_filt = nb.interp_loglog(GRID, ff, sf_res) * (lp["kvco"] / f0) ** 2 / (2 * np.pi * GRID) ** 2
+        res_sources.append(nb.Source("filter", GRID, r_filt * e2))
     rb = refbuf(decks, vdd)
     s_w = float(nb.interp_loglog([REF_FLOOR_F], rb["f"], rb["s"])[0])
     fr = np.concatenate((rb["f"][rb["f"] < F_REF / 2], [F_REF / 2]))
@@ -790,6 +933,17 @@ def main() -> int:
     print(f"period_jitter_ps = {res['period_jitter_s'] * 1e12:.4f}")
     print(f"cc_jitter_ps = {res['cc_jitter_s'] * 1e12:.4f}")
     print(f"jitter_ps = {res['jitter_s'] * 1e12:.4f}")
+    # the resistors' thermal noise alone, through the same paths (every resistor element of the counted blocks,
+    # the behavioural bodies through their twins; python/ustapll/resnoise.py)
+    n_inst, n_twin = resistor_summary(decks, folder / "resistor-noise.txt", corner)
+    r_total = 0.0
+    for s in res_sources:
+        var = nb.integrate(s.f, s.s_x, *BAND)
+        r_total += var
+        print(f"jitter_resistors_{s.name}_fs = {math.sqrt(var) * 1e15:.2f}")
+    print(f"jitter_resistors_fs = {math.sqrt(r_total) * 1e15:.2f}")
+    print(f"note: {n_inst} resistor instances of the simulated leaf cells, each with its noise in the budget "
+          f"({n_twin} twin rows for behavioural bodies); summary in {folder / 'resistor-noise.txt'}")
     if corner == "tt":
         png = folder / "phase-noise.png"
         plot(png, sources, f0, corner, f"integrated 10 kHz..50 MHz {res['jitter_s'] * 1e12:.2f} ps, "
