@@ -7,8 +7,14 @@
 * the four pump slices sum into `cp`, the third-order filter makes `vctrl`, and vctrl_preset can hold `cp` at a ladder
 * voltage (one-hot `preset`) for start-up and calibration. ckb drives clk_buf, which drives `clk_out` (100 fF in the PHY).
 *
-* Pins: vdd vss ref ratio0..3 sel0..3 band0..3 kvco0..1 cptrim0..3 preset0..2 en lead clk_out vctrl
-*   Digital inputs (ratio, sel, band, kvco, cptrim, preset, en) are full-swing CMOS from the logic's kit buffers.
+* Pins: vdd vss ref ratio0..3 sel0..3 band0..3 kvco0..1 cptrim0..3 preset0..2 en fbyp lead clk_out vctrl
+*   Digital inputs (ratio, sel, band, kvco, cptrim, preset, en, fbyp) are full-swing CMOS from the logic's kit buffers.
+*   fbyp: the bypass of the V2I's bias-noise filter (analog/vco_v2i.sp header), 1 = bypassed (the band mirror's
+*   gates follow its input diode within ns), 0 = the filter in (the locked, low-noise state). The sequencer drives
+*   it: 1 during reset and from every start, restart or recalibration through BIAS, band search, gain measurement
+*   and trim (and in FAIL); 0 from the first cycle of FINAL (preset 010 still holds the loop filter for 2.56 us,
+*   while the step that opening the bypass makes is small and decays with the filter's time constant) through
+*   RELEASE, ACQ and LOCKED. Manual mode: 1 while the preset code is on, 0 from its release.
 *   lead goes back to the logic as its clk_div; vctrl is brought out for observation and the model's comparison.
 *
 * Wire loads between blocks (estimates until the block is drawn; a top-level wire of 50..150 um of met1/met2 at
@@ -21,13 +27,13 @@
 * This file holds instances and wire loads only; the leaves and the levels mmd and vco are included by the deck.
 
 .subckt pll_core vdd vss ref ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 band0 band1 band2 band3 kvco0 kvco1
-+ cptrim0 cptrim1 cptrim2 cptrim3 preset0 preset1 preset2 en lead clk_out vctrl
++ cptrim0 cptrim1 cptrim2 cptrim3 preset0 preset1 preset2 en fbyp lead clk_out vctrl
 
 * bias: reference currents for the V2I and the four pump slices
 xbias vdd vss en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias
 
 * oscillator
-xvco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco
+xvco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco
 xbuf vdd vss ckb clk_out clk_buf
 
 * divider and phase selection

@@ -1,5 +1,10 @@
 * vco (level): vco_v2i (control voltage and band code to ring current) and vco_ring (three-stage
 * cross-coupled ring with full-swing outputs). Ports as the leaves; vring is internal.
+* Ports: vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb
+*   fbyp: bypass of the V2I's bias-noise filter on the band mirror's gates (vco_v2i header): 1 = bypassed
+*   (calibration: BIAS, band search, gain measurement, trim), 0 = filter in (from FINAL on: release, acquisition,
+*   lock). The benches that measure curves, gain or band steps hold fbyp = 1; the filter carries no DC current,
+*   so the locked DC point is the same.
 *   vctrl 0.6..1.2 V, frequency rises with vctrl; ib_v2i: bias sinks 10 uA nominal from this pin
 *   (vco_v2i's PMOS diode to vdd); kvco default code 2 (kvco1 = 1, kvco0 = 0); band 0..15 LSB first.
 *   ck: 50 fF load (divider and phase selector clock pins 30 fF + 20 fF wire); ckb: clk_buf input + 25 fF.
@@ -18,6 +23,13 @@
 *     ss/125 C  0.2970 .. 1.2614 GHz, overlap 45.3 %, duty 50.1 .. 51.3 %, Kvco 130 .. 258 MHz/V
 *     ff/-40 C  0.3451 .. 1.7525 GHz, overlap 45.7 %, duty 48.6 .. 49.7 %, Kvco 200 .. 362 MHz/V
 *     ff/125 C  0.4568 .. 1.7727 GHz, overlap 36.7 %, duty 49.7 .. 50.0 %, Kvco 152 .. 322 MHz/V
+*   After the V2I's band-gate filter (fbyp 1 in the bench; tt only, ss and ff not rerun): tt/-40 C 0.2667 ..
+*     1.4434 GHz, overlap 49.3 %, duty 49.3 .. 49.8 %, Kvco 179 .. 306 MHz/V; tt/125 C 0.3584 .. 1.4649 GHz,
+*     overlap 43.3 %, duty 49.8 .. 50.9 %, Kvco 143 .. 290 MHz/V. The top bands read up to 0.93 % lower (band 15
+*     at 1.2 V), band 0 is unchanged: the bench starts each point with the ring stopped, and the start's step
+*     on the band groups' drains couples into the filter node, which the bypass clears with about 0.12 us
+*     while the bench counts edges within tens of ns (failure note "vco_v2i: the band-gate filter with its
+*     bypass"). The tables below are from before the filter.
 *   933 MHz lies in band 8 / 6 (tt -40 / 125 C), 10 / 9 (ss), 5 / 4 (ff), with Kvco there 222 / 201,
 *   183 / 160, 285 / 245 MHz/V. Coverage of 0.800..1.067 GHz with at least 10 % overlap: met at all six.
 *   tt/-40 C, f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
@@ -106,7 +118,7 @@
 *   Not run, and no reason was recorded: the band-step settling and vco_v2i DC benches (run_band_step.py,
 *   run_v2i_dc.py) on these blocks; gain codes other than 2 in this bench (benches/model/measure.py measures
 *   codes 0..3 at the gain band for the model); mismatch.
-.subckt vco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb
-xv2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring vco_v2i
+.subckt vco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb
+xv2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring vco_v2i
 xring vdd vss vring ck ckb vco_ring
 .ends vco

@@ -1,7 +1,7 @@
 * vco_v2i: control voltage to current into the ring's starved rail vring, with a gain code (kvco)
 * and a 16-band coarse current DAC (band).
 *
-* Ports: vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring
+* Ports: vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring
 *   vctrl   control voltage (loop filter output), gate input only; working window 0.6..1.2 V;
 *           frequency rises with vctrl.
 *   ib_v2i  bias input. Convention (shared with analog/bias.sp): bias SINKS a fixed current I_B from
@@ -14,6 +14,14 @@
 *   band0-3 band code B = band0 + 2*band1 + 4*band2 + 8*band3 (full-swing CMOS, LSB first; each drives
 *           one 0.84/0.42 um inverter). Coarse current into vring I_band = I_B * (24 + 9*B) / 8
 *           (band 0 = 3 I_B, one LSB = 1.125 I_B).
+*   fbyp    bypass of the band gates' bias-noise filter (full-swing CMOS; drives one 0.84/0.42 um inverter,
+*           gate load about 2 fF, estimate). 1 = bypassed: the band gates (node gb) follow the ib_v2i diode
+*           through a transmission gate; 0 = filter in: gb follows ib_v2i through about 10 MOhm into about
+*           14 pF (corner 1.2 kHz, tau 137 us at tt). Sequence (from the logic's sequencer): 1 during reset and
+*           from every start, restart or recalibration through BIAS, band search, gain measurement and trim
+*           (and in FAIL); 0 from the first cycle of FINAL through release, acquisition and lock. Manual mode:
+*           1 while the preset code is on, 0 from its release. The filter carries no DC current: the ring
+*           current is the same at fbyp 0 and 1 (see Figures).
 *   vring   output: sum of the Vctrl current and the band current, sourced from vdd by PMOS mirrors.
 *
 * Topology
@@ -37,6 +45,20 @@
 *   tt and ss, but down (toward more current), which the diode's own gm restores: the period settles
 *   within 15..17 ns (see Figures). The first cut's gate charge could only leave through the pass
 *   device and the 10 uA bias sink.
+*   Band-gate filter (bias noise): the band groups (24 always-on units, b0..b3) copy the current of the
+*   ib_v2i diode, and with it the bias's relative noise and the diode's own, times the mirror ratio
+*   (10.9 at band 7); that noise was 88.6 % of the first jitter budget (77.7 ps at tt, failure note "budget:
+*   the bias's noise, copied into the ring's current, puts the jitter far over 10 ps"). The group gates now
+*   sit on their own node gb: ib_v2i -> R -> gb, C from gb to vdd, so above the corner 1/(2 pi R C) the bias's
+*   and the diode's noise reach the ring divided by f/f_corner. The Vctrl path (dv) is not filtered: it is
+*   inside the loop, which suppresses its noise below the loop bandwidth, and a pole there would add phase
+*   to the loop. The filter carries no DC current (only gate and junction leakage), so gb sits at ib_v2i.
+*   Bypass: a transmission gate across R (xmbn nfet + xmbp pfet, 4/0.15 um), closed at fbyp = 1, driven
+*   by two local inverters (nfb = not fbyp on xmbp, pfb = fbyp on xmbn). Without it the earlier attempt
+*   (800 kOhm, 10 pF, no bypass; failure note above, Attempt 1) took 76.6 us after en to bring the ring
+*   current within 0.1 %, against the sequencer's 2.56 us BIAS phase, and held a band step's charge for
+*   8.4 us. With the bypass closed, gb and the capacitor follow the diode with tau = C (1/gm_diode + R_on),
+*   about 0.12 us at tt (1/gm_diode 8.4 kOhm from an ac current into ib_v2i, the bypass bench's V2I deck).
 *
 * Sizes and why
 *   Output PMOS L = 0.5 um: output resistance with little headroom; the ring rail reaches
@@ -71,13 +93,54 @@
 *   against 23 mV (edited copies of this netlist in the same DC circuit as run_v2i_dc.py, schematic).
 *   Off-state leakage of the switches adds current into vring while bits are 0: 1.5 uA at ff/125 C
 *   (2.8 % of the band-0 current), 38 nA at ss/125 C, below 1 nA at tt (see Figures).
+*   Filter resistor R: 8 segments of res_xhigh_po_0p69, l = 400 um each (kit model: 2 kOhm/sq body over
+*   (l - 0.06)/0.634 squares plus two 92 Ohm heads), about 10.1 MOhm; body terminal at vss. Above the
+*   corner its own noise reaches the ring as gm_band sqrt(4kT/R) / (2 pi f C): larger R and larger C both
+*   lower it (0.43 pA/rtHz at 1 MHz at band 7, gm_band about 0.9 mS; the earlier 800 kOhm / 10 pF gave
+*   2.1 pA/rtHz, against 2.8 pA/rtHz of thermal noise of the largest output group, xmob2). Why
+*   res_xhigh_po and not res_high_po: no DC current flows in R, so its voltage coefficient (bias-dependent
+*   body), its flicker noise (proportional to the current squared) and its larger spread do nothing but move
+*   the corner; what is left is density: about 2 kOhm/sq against 0.32 kOhm/sq, i.e. a sixth of the body
+*   area (10 MOhm is 0.69 x 3200 um; res_high_po_0p35 would need about 11000 um). The simulator's view of
+*   its noise is not the reason: ngspice's .noise sees only the two end resistances of res_xhigh_po (its
+*   body is a behavioural source), so a budget must add the body's 4kT/R itself.
+*   Filter capacitor C: MOS capacitor, 250 x pfet_01v8 5/2 um (2500 um^2), gate on gb, drain, source and
+*   body at vdd. Its gate-source voltage is the band units' own Vsg (same device type, vdd - gb), so it sits
+*   in inversion at every corner (overdrive about 0.15..0.25 V) and tracks the mirror over process and
+*   temperature; measured about 13.6 pF at tt (from the corner and R), 5.4 fF/um^2, 2.7 times the
+*   density of cap_mim_m3_1 (2 fF/um^2; the same C would take 6800 um^2). Its voltage coefficient is
+*   high (depletion to inversion), which helps: from a cold start (gb near vdd) it is small until gb falls
+*   near |Vt| below vdd, so the bias's 10 uA has less charge to move than a linear capacitor of the same
+*   small-signal value. L = 2 um keeps the channel's own resistance, in series with C and as noisy as a
+*   resistor (R_ch/12 distributed, about 5 Ohm for all units), far below 1/gm_band. Leakage: the kit's
+*   pfet_01v8 models gate tunnelling off (igcmod = igbmod = 0), so the simulations carry none; for a 4.1 nm
+*   oxide at about 1 V it is of the order of pA over 2500 um^2, i.e. tens of uV on gb through 10 MOhm
+*   (an estimate, not simulated). The MIM capacitor has no tunnelling and no voltage coefficient but would
+*   need 2.7 times the area and a full 1 V of charge at start-up (C = 13.6 pF: 13.6 pC, 1.4 us of the 10 uA).
+*   Why C is not larger: start-up with the bypass closed. The bias's 10 uA is the only current that can
+*   pull gb and C down from vdd, and the last approach goes with tau = C (1/gm_diode + R_on); at about
+*   14 pF the ring current is within 0.1 % 1.6 us after en at tt, 1.9 us at ss/125 C (see Figures), and a
+*   larger C would eat the 2.56 us BIAS phase. R then carries the noise target: 10 MOhm gives tau = 137 us,
+*   corner 1.2 kHz, well below the 10 kHz where the jitter integral starts.
+*   Bypass switch 4/0.15 um nfet + 4/0.15 um pfet: at gb = 0.5..1.0 V (ss/-40 C .. ff/125 C) the nfet does
+*   the work (its source at gb, gate at vdd); the pfet barely conducts there (Vsg = gb, body at
+*   vdd), its overlap capacitance is driven the opposite way and cancels most of the nfet's gate feedthrough
+*   when the gate opens. With 1/0.15 um switches the start-up took 2.77 us at ss/125 C
+*   (exploration copy of this netlist, same start-up circuit as the bypass bench): 4 um gives 1.87 us. When the
+*   gate opens, the nfet's channel charge (about 4 x 0.15 um x 8.5 fF/um^2 x 0.3 V, 1.5 fC) goes mostly into
+*   C, the stiffer node: about 0.1 mV, see Figures for the measured step. With fbyp = 0 both devices are far
+*   off (nfet Vgs = -gb, pfet Vsg = gb - vdd), so no channel current flows across R; their junctions on gb
+*   (1.16 um^2 each, nfet to substrate and pfet to the n-well at vdd) are the leakage that R turns into an
+*   offset of gb (see Figures).
 *   Inverters 0.84/0.42 um (L = 0.15 um) from vdd: the largest switch gate (b3, 36 um wide) is an
 *   estimated 60 fF; the switch needs no fast edge (the inverter edge was not measured).
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
 * Wire loads (estimates until drawn): 2 fF on dv, sv, ib_v2i and on each group drain node
-*   (db0..db3, dk0, dk1); 1 fF on each switch gate node (nb0..nb3, nk0, nk1); 5 fF on vring.
+*   (db0..db3, dk0, dk1); 1 fF on each switch gate node (nb0..nb3, nk0, nk1, nfb, pfb) and on each node
+*   between resistor segments (rf1..rf7; the segments bring their own poly-to-substrate capacitance);
+*   10 fF on gb (it spans every band group and the capacitor); 5 fF on vring.
 *
 * Figures (schematic):
 *   DC bench, `python3 benches/vco/run_v2i_dc.py CORNER` (band 15, kvco 3, Vctrl 1.2 V, vring held at
@@ -110,7 +173,49 @@
 *       against the final period at ss 8 -> 5) where the first cut's was a long one.
 *   Not run, and no reason was recorded: gain-code (kvco) steps, the band-step bench at ff or at the
 *   temperature extremes.
-.subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring
+*   Band-gate filter and bypass (schematic; the DC, drop and band-step figures above are from before the
+*   filter and were not rerun, except where given here):
+*   Bypass bench, V2I deck, `python3 benches/vco/run_bypass.py CORNER [--temp T] --skip-step` (bias + vco_v2i,
+*   band 7, kvco 2, cptrim 8, vctrl 0.79 V, vring held at 1.0 V):
+*     corner / tau of the filter (ac current into ib_v2i, v(gb)/v(ib_v2i), fbyp 0): tt 1.161 kHz / 137 us;
+*       ss/125 C 1.096 kHz / 145 us; ss/-40 C 0.947 kHz / 168 us; ff/-40 C 1.268 kHz / 125 us; ff/125 C
+*       1.442 kHz / 110 us. With R about 10.1 MOhm: C about 13.6 pF at tt.
+*     start-up, en rising at 10 ns through kit buf_2 with fbyp 1, time until the ring current stays within
+*       0.1 % of its operating point / its error 2.56 us after en: tt 1.575 us / -0.0014 %; ss/125 C
+*       2.110 us / -0.021 %; ss/-40 C 1.906 us / -0.012 %; ff/-40 C 1.194 us / -0.0002 %; ff/125 C
+*       1.313 us / -0.0001 % (before the filter, same circuit: 0.26 us at tt, 0.31 us at ss/125 C, from an
+*       exploration deck).
+*     DC, ring current at fbyp 1 / 0 and gb - ib_v2i at fbyp 0: tt 113.1438 / 113.1406 uA (-28 ppm), +2.6 uV;
+*       ss/125 C 99.9225 / 100.0475 uA (+0.125 %), -131.5 uV; ss/-40 C 91.4419 / 91.4336 uA (-92 ppm),
+*       +6.7 uV; ff/-40 C 131.7109 / 131.7056 uA (-40 ppm), +3.1 uV; ff/125 C 150.7738 / 150.9047 uA
+*       (+0.087 %), -98.8 uV. gb - ib_v2i at fbyp 1: below 0.03 uV everywhere. The hot offsets are junction
+*       leakage of the bypass devices times R: in edited copies at ss/125 C, without the nfet gb sits
+*       +399 uV above ib_v2i, without the pfet -530 uV below (the nfet's junction to the substrate and the
+*       pfet's to the n-well nearly cancel); with the resistors' body terminal at vdd instead of vss the
+*       same -131.6 uV. It is a static offset of the locked point against the calibration's (fbyp 1) view:
+*       at most 0.13 % of frequency, about 5 mV of vctrl at Kvco 230 MHz/V. Gate tunnelling of the MOS
+*       capacitor is not in the kit's models (above).
+*   Bypass bench, step deck, `python3 benches/vco/run_bypass.py tt` (bias + vco + clk_buf, band 7, kvco 2,
+*   cptrim 8, vctrl 0.79 V through 5 kOhm / 2 pF, fbyp 1 -> 0 at 1.2 us; mean ck period over 150 ns before the
+*   opening and over 150 ns from 20 ns after it): tt 1076.1528 ps before (0.929236 GHz), 1075.1986 ps after:
+*   +887.5 ppm (faster); gb moves by -108.3 uV, i.e. about 1.5 fC of the nfet's channel charge into C
+*   (8.2 ppm of frequency a uV of gb). The step decays with the filter's tau (137 us at tt, from the ac
+*   corner, not simulated through). The preset holds vctrl for 2.56 us after the opening; the loop then
+*   takes up the 0.09 % (about 0.8 MHz, under 4 mV of vctrl) and follows its slow decay.
+*   Band step with fbyp 1, `python3 benches/vco/run_band_step.py tt --codes 7,8,7 --steps 1.0e-6,1.4e-6
+*   --tstop 1.8e-6 --window 40e-9 --tol 0.001 --vc 0.79` (the steps after the ring's start has settled; settling
+*   = time until every ck period stays within 0.1 % of the mean over the segment's last 40 ns): tt 7 -> 8
+*   4.96 ns, 8 -> 7 2.82 ns, ib_v2i moves -0.7 / -0.7 mV (before the filter -22.7 / -22.5 mV, 14.9 / 17.0 ns;
+*   failure note "budget: the bias's noise ...", Attempt 1); the final band-7 period 1076.21 ps against
+*   1076.15 ps in the step deck's steady band 7 (56 ppm), so the slow tail is far inside 0.1 % well before the
+*   band search's 320 ns.
+*   vco bench (`signoff sim signoff/ustapll.toml vco --corner tt`, fbyp 1): the rows stay met; the top bands
+*   read up to 0.93 % lower than before (vco.sp header; failure note "vco_v2i: the band-gate filter with its
+*   bypass").
+*   Not run (time): the step deck at ss and ff; the vco bench at ss and ff after the filter; the DC bench
+*   (run_v2i_dc.py) drops and the off-state leakage table after the filter; mismatch; a dummy switch to
+*   cancel the opening's charge (it would take the 887 ppm down; not tried).
+.subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring
 * Vctrl path
 xmnv dv vctrl sv vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrv sv vss vss sky130_fd_pr__res_high_po_1p41 l=60
@@ -130,37 +235,65 @@ xmipk1 nk1 kvco1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmink1 nk1 kvco1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_dk1 dk1 vss 2e-15
 C_w_nk1 nk1 vss 1e-15
-* band path
+* band path: input diode on ib_v2i; every output group's gate on the filtered node gb
 xmdb ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-xmooff vring ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
-* b0: 9 unit(s) on ib_v2i into db0, 1 switch unit(s) db0 -> vring, switch gate nb0 = not band0
-xmob0 db0 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
+xmooff vring gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
+* b0: 9 unit(s) on gb into db0, 1 switch unit(s) db0 -> vring, switch gate nb0 = not band0
+xmob0 db0 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
 xmsb0 vring nb0 db0 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmipb0 nb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb0 nb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_db0 db0 vss 2e-15
 C_w_nb0 nb0 vss 1e-15
-* b1: 18 unit(s) on ib_v2i into db1, 2 switch unit(s) db1 -> vring, switch gate nb1 = not band1
-xmob1 db1 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=18 m=18
+* b1: 18 unit(s) on gb into db1, 2 switch unit(s) db1 -> vring, switch gate nb1 = not band1
+xmob1 db1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=18 m=18
 xmsb1 vring nb1 db1 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=2 m=2
 xmipb1 nb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb1 nb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_db1 db1 vss 2e-15
 C_w_nb1 nb1 vss 1e-15
-* b2: 36 unit(s) on ib_v2i into db2, 4 switch unit(s) db2 -> vring, switch gate nb2 = not band2
-xmob2 db2 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36
+* b2: 36 unit(s) on gb into db2, 4 switch unit(s) db2 -> vring, switch gate nb2 = not band2
+xmob2 db2 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36
 xmsb2 vring nb2 db2 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=4 m=4
 xmipb2 nb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb2 nb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_db2 db2 vss 2e-15
 C_w_nb2 nb2 vss 1e-15
-* b3: 72 unit(s) on ib_v2i into db3, 8 switch unit(s) db3 -> vring, switch gate nb3 = not band3
-xmob3 db3 ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
+* b3: 72 unit(s) on gb into db3, 8 switch unit(s) db3 -> vring, switch gate nb3 = not band3
+xmob3 db3 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
 xmsb3 vring nb3 db3 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=8 m=8
 xmipb3 nb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb3 nb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_db3 db3 vss 2e-15
 C_w_nb3 nb3 vss 1e-15
+* bias-noise filter of the band gates: ib_v2i -> R (8 x res_xhigh_po_0p69, l = 400 um, about 10 MOhm) -> gb,
+* MOS capacitor (250 x pfet 5/2 um, gate on gb; drain, source, body at vdd) from gb to vdd
+xrf0 ib_v2i rf1 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xrf1 rf1 rf2 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xrf2 rf2 rf3 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xrf3 rf3 rf4 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xrf4 rf4 rf5 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xrf5 rf5 rf6 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xrf6 rf6 rf7 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xrf7 rf7 gb vss sky130_fd_pr__res_xhigh_po_0p69 l=400
+xmcf vdd gb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=2.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=250 m=250
+* bypass: transmission gate ib_v2i <-> gb, closed at fbyp = 1; local inverters nfb = not fbyp, pfb = fbyp
+xmifp nfb fbyp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmifn nfb fbyp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmibp pfb nfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmibn pfb nfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbn ib_v2i pfb gb vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp ib_v2i nfb gb vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+C_w_gb gb vss 10e-15
+C_w_nfb nfb vss 1e-15
+C_w_pfb pfb vss 1e-15
+C_w_rf1 rf1 vss 1e-15
+C_w_rf2 rf2 vss 1e-15
+C_w_rf3 rf3 vss 1e-15
+C_w_rf4 rf4 vss 1e-15
+C_w_rf5 rf5 vss 1e-15
+C_w_rf6 rf6 vss 1e-15
+C_w_rf7 rf7 vss 1e-15
 C_w_dv dv vss 2e-15
 C_w_sv sv vss 2e-15
 C_w_ib_v2i ib_v2i vss 2e-15

@@ -292,7 +292,9 @@ def test_code_ic_known_codes_on_both_sides_of_the_buffers():
     assert [ic[f"cptrim{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]
     assert all(ic[f"sel{i}"] == 0.0 for i in range(4)) and all(ic[f"preset{i}"] == 0.0 for i in range(3))
     assert ic["en"] == VDD and ic["l_en"] == VDD
-    assert len(ic) == 2 * (4 + 4 + 4 + 2 + 4 + 3 + 1)
+    # the V2I filter's bypass pin at 0 (loop.sp holds l_fbyp at 0 through a static source, so no .ic there)
+    assert ic["fbyp"] == 0.0 and "l_fbyp" not in ic
+    assert len(ic) == 2 * (4 + 4 + 4 + 2 + 4 + 3 + 1) + 1
     # another band gives other levels (the band is not ignored)
     assert [sp.code_ic(VDD, 8)[f"band{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]
 

@@ -322,7 +322,7 @@ def bias_current(decks: Decks, vdd: float, band: int, code: int, vlock: float) -
               f"vpump vddp 0 {vdd:g}"]
     lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
               for c in range(4)]
-    lines += ["xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+    lines += ["vfbyp fbyp 0 0", "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco",
               f".ic v(xvco.xring.a0)=0 v(xvco.xring.b0)={vdd:g}"]
     lines += CONTROL_HEAD + ["op", "print i(vib)"] + CONTROL_TAIL
     log = decks.run("ib_v2i_op", lines)
@@ -349,7 +349,7 @@ def isf_deck(decks: Decks, vdd: float, band: int, vlock: float, ib: float) -> li
     lines = decks.includes() + [".option method=trap klu", f"vdd vdd 0 {vdd:g}", f"vbuf vddb 0 {vdd:g}"]
     lines += [ln for ln in code_sources(vdd, band, 8) if not ln.startswith(("vcptrim", "ven"))]
     lines += [f"vvc vctrl 0 {vlock:.6f}", f"ibv ib_v2i 0 {ib:.6e}",
-              "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco"] + CLOCK_LOADS
+              "vfbyp fbyp 0 0", "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco"] + CLOCK_LOADS
     lines += [f".ic v(xvco.xring.a0)=0 v(xvco.xring.b0)={vdd:g}"]
     return lines
 
@@ -474,7 +474,7 @@ def vco_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, isf:
               "xbias vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias", f"vpump vddp 0 {vdd:g}"]
     lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
               for c in range(4)]
-    lines += ["xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco"] + CLOCK_LOADS
+    lines += ["vfbyp fbyp 0 0", "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco"] + CLOCK_LOADS
     for n in HELD:
         lines += [f"vh_{n} hs_{n} 0 dc {states[0][n]:.6f}", f"rh_{n} hs_{n} {node_path(n)} {R_HOLD:g}"]
     lines += CONTROL_HEAD
@@ -556,7 +556,7 @@ def filter_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, v
               "vlo lo 0 0", "xpre vdd 0 lo lo lo cp vctrl_preset",
               "xbias vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias",
               f"vpump vddp 0 {vdd:g}",
-              "xv2i vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring vco_v2i",
+              "vfbyp fbyp 0 0", "xv2i vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring vco_v2i",
               f"vring vring 0 {vring:.6f}"]
     lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
               for c in range(4)]

@@ -322,7 +322,7 @@ def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band:
         ".subckt op_env vdd hi lo cp cp0 up0 upb0 dn0 dnb0 band0 band1 band2 band3 kvco0 kvco1 "
         "cptrim0 cptrim1 cptrim2 cptrim3",
         "xbias vdd 0 hi cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias",
-        "xvco vdd 0 cp ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+        "xvco vdd 0 cp ib_v2i kvco0 kvco1 band0 band1 band2 band3 lo ck ckb vco",
         "xcp0 vdd 0 ib_cp0 up0 upb0 dn0 dnb0 cp0 cp_slice",
         *[f"xcp{i} vdd 0 ib_cp{i} lo hi lo hi cp cp_slice" for i in range(1, 4)],
         ".ends op_env",

@@ -93,8 +93,12 @@ xb_preset0 l_preset0 0 0 vddb vddb preset0 sky130_fd_sc_hd__buf_2
 xb_preset1 l_preset1 0 0 vddb vddb preset1 sky130_fd_sc_hd__buf_2
 xb_preset2 l_preset2 0 0 vddb vddb preset2 sky130_fd_sc_hd__buf_2
 xb_en l_en 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+* the V2I filter's bypass fbyp: held at 0 (filter in, the locked state) by a static source through a kit buffer
+* until the logic drives it
+vfbyp l_fbyp 0 0
+xb_fbyp l_fbyp 0 0 vddb vddb fbyp sky130_fd_sc_hd__buf_2
 xcore vdd 0 ref ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 band0 band1 band2 band3 kvco0 kvco1
-+ cptrim0 cptrim1 cptrim2 cptrim3 preset0 preset1 preset2 en lead clk_out vctrl pll_core
++ cptrim0 cptrim1 cptrim2 cptrim3 preset0 preset1 preset2 en fbyp lead clk_out vctrl pll_core
 * the PHY's clock load
 cload clk_out 0 100f
 

@@ -133,7 +133,8 @@ def state_ic(vdd: float, vctrl: float) -> dict[str, float]:
 
 def code_ic(vdd: float, band: int, cptrim: int = CPTRIM) -> dict[str, float]:
     """The logic's outputs at the start codes, on both sides of their kit buffers (loop.sp: the bridges' outputs
-    l_NAME and the core's pins NAME): ratio 9, sel 0, the band, KVCO, the trim code, preset 000, en 1. d_cosim gives
+    l_NAME and the core's pins NAME): ratio 9, sel 0, the band, KVCO, the trim code, preset 000, en 1, and
+    the core pin fbyp at 0 (loop.sp holds it there through a kit buffer). d_cosim gives
     no output before its first input event (the reset edge at 0.1 ps), so without these the core's codes would
     start at 0 and the bias would see en low at its start."""
     if not (vdd > 0 and 0 <= band <= 15 and 0 <= cptrim <= 15):
@@ -148,6 +149,8 @@ def code_ic(vdd: float, band: int, cptrim: int = CPTRIM) -> dict[str, float]:
             ic[f"{name}{i}"] = level
     ic["l_en"] = vdd
     ic["en"] = vdd
+    # the V2I filter's bypass: 0 (filter in), as loop.sp's static source vfbyp holds it
+    ic["fbyp"] = 0.0
     return ic
 
 

@@ -47,9 +47,10 @@ Icc 0 cpc DC 0 AC 1
 
 * ---------------------------------------------------------------- DUT
 .subckt v2i_load vdd hi lo vctrl
-* the V2I's gate on vctrl: bias (en = 1, cptrim 8) and the vco level at band 8, gain code 2
+* the V2I's gate on vctrl: bias (en = 1, cptrim 8) and the vco level at band 8, gain code 2, fbyp 0 (the
+* locked state; the bypass does not touch the vctrl path)
 xbias vdd 0 hi lo lo lo hi ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3 bias
-xvco vdd 0 vctrl ib_v2i lo hi lo lo lo hi ck ckb vco
+xvco vdd 0 vctrl ib_v2i lo hi lo lo lo hi lo ck ckb vco
 c_w_ck ck 0 20f
 c_w_ckb ckb 0 15f
 c_w_ibv ib_v2i 0 10f

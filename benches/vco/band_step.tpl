@@ -21,7 +21,7 @@ cvc vctrl 0 2p
 xb vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias
 * pump-slice stand-ins: diode-connected PMOS to vdd (bench only)
 @PUMPS@
-xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco
+xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco
 * loads: ck 40 fF (divider + phase selector estimate); ckb 25 fF + clk_buf into 100 fF
 cck ck 0 40f
 cckb ckb 0 25f

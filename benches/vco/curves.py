@@ -231,6 +231,7 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
     codes.update({f"cptrim{i}": b for i, b in enumerate(_bits(cptrim, 4))})
     codes.update({f"kvco{i}": 0 for i in range(2)})
     codes.update({f"band{i}": 0 for i in range(4)})
+    codes["fbyp"] = 1  # the V2I filter bypassed: the view of calibration (band search, gain measurement)
     lines = [
         f"* VCO points {name}: written by benches/vco/curves.py (generated; do not edit)",
         "* Include",
@@ -262,7 +263,7 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
     lines += [f"xpd{c} cp{c} cp{c} vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
               for c in range(4)]
     lines += [
-        "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 ck ckb vco",
+        "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco",
         f"c_in_ck ck 0 {CK_LOAD}", f"c_w_ck ck 0 {CK_WIRE}",
         f"c_in_ckb ckb 0 {CKB_LOAD}", f"c_w_ckb ckb 0 {CKB_WIRE}",
         "xbuf vddb 0 ckb clk_out clk_buf",

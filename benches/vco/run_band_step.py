@@ -85,7 +85,7 @@ def bit_pwl(bit):
     return 'pwl(' + ' '.join(f'{t * 1e12:.6g}p {vdd * v:g}' for t, v in pts) + ')'
 
 
-static = dict(en=1, cptrim0=0, cptrim1=0, cptrim2=0, cptrim3=1, kvco0=a.kvco & 1, kvco1=a.kvco >> 1 & 1)
+static = dict(en=1, cptrim0=0, cptrim1=0, cptrim2=0, cptrim3=1, kvco0=a.kvco & 1, kvco1=a.kvco >> 1 & 1, fbyp=1)
 lines = [f'vs_{n} s_{n} 0 {vdd * v:g}' for n, v in static.items()]
 lines += [f'vs_band{b} s_band{b} 0 {bit_pwl(b)}' for b in range(4)]
 names = list(static) + [f'band{b}' for b in range(4)]

@@ -6,11 +6,12 @@ cptrim 8, the code pins at DC levels, Vctrl from a source, vring from a source s
 Prints per vring point the current delivered into vring and, for every switched group that is on, the
 drop from its drain node to vring (d<group> - vring: db0..db3, dk0, dk1) and the group's current
 through its switch; for the groups that are off, the current through their (off) switches, i.e. the
-off-state leakage into vring. Prints `name = number` lines (uA, mV, nA) and exits non-zero if a value
-is missing.
+off-state leakage into vring; and the DC offset of the band gates' filtered node gb from the input diode
+ib_v2i (gb - ib_v2i, uV: leakage on gb times the filter's resistor with --fbyp 0). Prints `name = number`
+lines (uA, mV, nA, uV) and exits non-zero if a value is missing.
 
 usage: python3 benches/vco/run_v2i_dc.py CORNER [--temp T] [--header FILE] [--band 15] [--kvco 3]
-       [--vc 1.2] [--vrings 0.8,1.0,1.2,1.3] [--tag T]
+       [--vc 1.2] [--vrings 0.8,1.0,1.2,1.3] [--fbyp 1] [--tag T]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER
 (benches/pump/corner_header.py); --temp writes a
 copy with .temp changed. Each run gets its own folder build/vco/v2idc_TAG/.
@@ -28,6 +29,7 @@ ap.add_argument('--header', default=None)
 ap.add_argument('--band', type=int, default=15)
 ap.add_argument('--kvco', type=int, default=3)
 ap.add_argument('--vc', type=float, default=1.2)
+ap.add_argument('--fbyp', type=int, default=1, choices=(0, 1), help='the filter bypass (1 closed, 0 filter in)')
 ap.add_argument('--vrings', default='0.8,1.0,1.2,1.3')
 ap.add_argument('--tag', default='')
 a = ap.parse_args()
@@ -36,7 +38,7 @@ if not (0 <= a.band <= 15 and 0 <= a.kvco <= 3):
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, '..', '..'))
 assert os.path.isdir(os.path.join(root, 'analog')), 'run from the project tree'
-tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + f'_b{a.band}_k{a.kvco}' + a.tag
+tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + f'_b{a.band}_k{a.kvco}_f{a.fbyp}' + a.tag
 run = os.path.join(root, 'build', 'vco', f'v2idc_{tag}')
 os.makedirs(run, exist_ok=True)
 open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
@@ -50,13 +52,14 @@ vdd = float(re.search(r'^\.param vdd=([0-9.]+)', src, re.M).group(1))
 vrs = [float(v) for v in a.vrings.split(',')]
 
 bits = {f'band{b}': a.band >> b & 1 for b in range(4)}
-bits.update(kvco0=a.kvco & 1, kvco1=a.kvco >> 1 & 1)
+bits.update(kvco0=a.kvco & 1, kvco1=a.kvco >> 1 & 1, fbyp=a.fbyp)
 groups = {'b0': 'band0', 'b1': 'band1', 'b2': 'band2', 'b3': 'band3', 'k0': 'kvco0', 'k1': 'kvco1'}
 on = [g for g, bit in groups.items() if bits[bit]]
 codes = '\n'.join(f'vs_{n} {n} 0 {vdd * v:g}' for n, v in bits.items())
 dev = lambda g: f'@m.xv.xms{g}.msky130_fd_pr__pfet_01v8[id]'
 lets = [f'let sw_{g} = v(xv.d{g}) - v(vring)' for g in on] + [f'let id_{g} = {dev(g)}' for g in groups]
-keys = [f'sw_{g}' for g in on] + [f'id_{g}' for g in groups]
+lets += ['let gboff = v(xv.gb) - v(ib_v2i)']  # the band gates' filtered node against the input diode
+keys = [f'sw_{g}' for g in on] + [f'id_{g}' for g in groups] + ['gboff']
 s = open(os.path.join(here, 'v2i_dc.tpl')).read()
 s = s.replace('@HDR@', hdr).replace('@BIAS@', os.path.join(root, 'analog', 'bias.sp'))
 s = s.replace('@V2I@', os.path.join(root, 'analog', 'vco_v2i.sp')).replace('@CODES@', codes)
@@ -73,7 +76,8 @@ for v in vrs:
     d = bm.print_values(blocks[f'{v:g}'], ['ir'] + keys, f'{deck} vring {v:g}')
     n = f'vr{int(round(v * 1000))}'
     # i(vr): current into the source's + terminal, i.e. the current vco_v2i delivers into vring
-    print(f'i_vring_{n}_ua = {d["ir"] * 1e6:.3f}')
+    print(f'i_vring_{n}_ua = {d["ir"] * 1e6:.4f}')
+    print(f'gb_offset_{n}_uv = {d["gboff"] * 1e6:.3f}')
     for g in groups:
         # the switch's drain current as the model reports it: positive for a pfet conducting from its
         # source (d<group>) to its drain (vring)

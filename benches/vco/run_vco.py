@@ -63,7 +63,7 @@ tpl = open(os.path.join(here, 'vco_bench.tpl')).read()
 
 NSTART, NCYC = 8, 20
 def deck(band, vcs, tstop, name, tmax):
-    bits = dict(en=1, cptrim0=0, cptrim1=0, cptrim2=0, cptrim3=1, kvco0=a.kvco & 1, kvco1=a.kvco >> 1 & 1)
+    bits = dict(en=1, cptrim0=0, cptrim1=0, cptrim2=0, cptrim3=1, kvco0=a.kvco & 1, kvco1=a.kvco >> 1 & 1, fbyp=1)
     for b in range(4): bits[f'band{b}'] = band >> b & 1
     codes = '\n'.join(f'vs_{n} s_{n} 0 {vdd*v:g}\nrs_{n} s_{n} a_{n} 1k\nxbf_{n} a_{n} 0 0 vddl vddl {n} sky130_fd_sc_hd__buf_2'
                       for n, v in bits.items())

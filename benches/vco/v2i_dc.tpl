@@ -17,7 +17,7 @@ xb vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias
 @CODES@
 vvc vctrl 0 @VC@
 vr vring 0 1.2
-xv vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 vring vco_v2i
+xv vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring vco_v2i
 .control
 foreach v @VRS@
 alter vr dc=$v

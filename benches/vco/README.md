@@ -89,3 +89,21 @@ group of vco_v2i the drop from its drain node to vring and its current (`drop_b3
 `i_b3_vr1200_ua`) when its bit is 1, or the current through its off switch (`leak_b3_vr1200_na`)
 when its bit is 0. It reads the internal nodes d<group> and the switch devices xms<group> of the
 drain-switched vco_v2i, so it does not run on other versions of that block.
+
+## run_bypass.py (the V2I filter's bypass)
+
+`python3 benches/vco/run_bypass.py CORNER [--temp T] [--band 7] [--kvco 2] [--vc 0.79] [--topen 1.2e-6]
+[--window 150e-9] [--skip-step]` runs two decks in build/vco/bypass_TAG/:
+
+- bypass_v2i.tpl: bias + vco_v2i with vring held (1.0 V): the ring current and gb - ib_v2i at fbyp 0 and 1
+  (operating points; the filter carries no DC current, so they differ only by leakage times R), the filter's
+  corner from an ac current into ib_v2i (v(gb)/v(ib_v2i) at fbyp 0) and its time constant, and the start-up:
+  en rising at 10 ns through kit buf_2 with fbyp 1, the time until the ring current stays within 0.1 % of
+  its operating point, and its error at the end of the sequencer's 2.56 us BIAS phase;
+- bypass_step.tpl: bias + vco + clk_buf with the vco bench's loads and code buffers at a lock-like point
+  (band 7, kvco 2, cptrim 8, vctrl 0.79 V through 5 kOhm / 2 pF), fbyp 1 from the start and 0 from --topen:
+  the mean ck period over --window before and after the opening, the frequency step (ppm) and gb's move.
+  The step decays with the filter's time constant (the ac corner), which is printed rather than simulated.
+
+It prints `name = number` lines and exits non-zero when a simulation or a measure fails (python/ustapll/
+bypassmeas.py, tests/test_bypassmeas.py). The band-step settling with fbyp = 1 is run_band_step.py's.
