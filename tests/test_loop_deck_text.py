@@ -1,8 +1,9 @@
 """Tests of the loop deck's text (benches/loop/loop.sp) against the logic's d_cosim wrapper (rtl/cosim/ustapll_cosim.v)
 and pll_core's pin list: the logic's output vector in the wrapper's bit order (first node = most significant bit),
 each output that reaches the core through its own kit buffer, and the core's pins in the order of the interface
-(`... preset0 preset1 preset2 en fbyp lead clk_out vctrl`). Pure text: no simulation is run (the deck cannot run
-until pll_core has its fbyp pin)."""
+(`... preset0 preset1 preset2 en fbyp lead clk_out vctrl`); the logic's fbyp goes through its kit buffer to
+fbyp_logic only, and the core's fbyp pin is held at 0 V by a static source (the filter in, as after calibration:
+the deck's comment says why). Pure text: no simulation is run."""
 import re
 from pathlib import Path
 
@@ -17,6 +18,8 @@ CORE_PINS = (["vdd", "0", "ref"] + [f"ratio{i}" for i in range(4)] + [f"sel{i}" 
              ["preset0", "preset1", "preset2", "en", "fbyp", "lead", "clk_out", "vctrl"])
 # the logic's outputs that stay digital (no core pin)
 DIGITAL_ONLY = {"lock", "lol", "cal_done", "cal_fail"}
+# the logic's outputs whose buffer drives a net of their own, not the core's pin of that name
+BUFFERED_ONLY = {"fbyp": "fbyp_logic"}
 
 
 def cards(text: str) -> list[str]:
@@ -82,8 +85,15 @@ def deck_problems(deck_text: str, wrapper_text: str) -> list[str]:
         except ValueError as err:
             problems.append(str(err))
             continue
-        if tok[1] != f"l_{b}" or tok[-2] != b or not tok[-1].startswith("sky130_fd_sc_hd__buf"):
-            problems.append(f"xb_{b} is not a kit buffer from l_{b} to {b}: {' '.join(tok)}")
+        net = BUFFERED_ONLY.get(b, b)
+        if tok[1] != f"l_{b}" or tok[-2] != net or not tok[-1].startswith("sky130_fd_sc_hd__buf"):
+            problems.append(f"xb_{b} is not a kit buffer from l_{b} to {net}: {' '.join(tok)}")
+    try:
+        held = instance(c, "vfbyp").split()
+        if held[1:3] != ["fbyp", "0"] or held[3:] not in (["0"], ["dc", "0"]):
+            problems.append(f"the core's fbyp pin is not held at 0 V: {' '.join(held)}")
+    except ValueError as err:
+        problems.append(str(err))
     core = instance(c, "xcore").split()
     if core[-1] != "pll_core" or core[1:-1] != CORE_PINS:
         problems.append(f"xcore's pins {core[1:-1]} are not pll_core's {CORE_PINS}")
@@ -97,11 +107,12 @@ def test_wrapper_outputs_known_answer():
     assert bits.index("en") == 26 - 21 and bits.index("preset2") == 26 - 20
 
 
-def test_loop_deck_takes_every_output_from_the_wrapper_and_fbyp_through_a_buffer_into_the_core():
+def test_loop_deck_takes_every_output_from_the_wrapper_and_holds_the_core_fbyp_at_0():
     assert deck_problems(DECK.read_text(), WRAPPER.read_text()) == []
     c = cards(DECK.read_text())
-    assert instance(c, "xb_fbyp").split() == ["xb_fbyp", "l_fbyp", "0", "0", "vddb", "vddb", "fbyp",
+    assert instance(c, "xb_fbyp").split() == ["xb_fbyp", "l_fbyp", "0", "0", "vddb", "vddb", "fbyp_logic",
                                               "sky130_fd_sc_hd__buf_2"]
+    assert instance(c, "vfbyp").split() == ["vfbyp", "fbyp", "0", "0"]
     core = instance(c, "xcore").split()
     assert core[core.index("en") + 1] == "fbyp" and core[core.index("fbyp") + 1] == "lead"
 
@@ -109,7 +120,9 @@ def test_loop_deck_takes_every_output_from_the_wrapper_and_fbyp_through_a_buffer
 @pytest.mark.parametrize("old, new", [
     ("+ [d_fbyp d_cal_fail", "+ [d_cal_fail"),                              # fbyp left out of the vector
     ("[d_fbyp d_cal_fail d_cal_done", "[d_cal_fail d_fbyp d_cal_done"),     # bits swapped
-    ("xb_fbyp l_fbyp 0 0 vddb vddb fbyp", "xb_fbyp l_fbyp 0 0 vddb vddb en"),  # buffer into the wrong net
+    ("xb_fbyp l_fbyp 0 0 vddb vddb fbyp_logic", "xb_fbyp l_fbyp 0 0 vddb vddb en"),  # buffer into the wrong net
+    ("vfbyp fbyp 0 0", "vfbyp fbyp 0 1.8"),                                 # the core's bypass closed
+    ("vfbyp fbyp 0 0", "* vfbyp fbyp 0 0"),                                 # the core's pin left floating
     ("preset2 en fbyp lead clk_out", "preset2 en lead clk_out"),            # the old pin list
     ("preset2 en fbyp lead clk_out", "preset2 fbyp en lead clk_out"),       # pins in the wrong order
     (" l_en l_fbyp] dac_logic", " l_en] dac_logic"),                       # the bridge drops fbyp

@@ -292,7 +292,8 @@ def test_code_ic_known_codes_on_both_sides_of_the_buffers():
     assert [ic[f"cptrim{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]
     assert all(ic[f"sel{i}"] == 0.0 for i in range(4)) and all(ic[f"preset{i}"] == 0.0 for i in range(3))
     assert ic["en"] == VDD and ic["l_en"] == VDD
-    assert ic["fbyp"] == VDD and ic["l_fbyp"] == VDD            # the logic's reset value: the V2I filter bypassed
+    assert ic["fbyp_logic"] == VDD and ic["l_fbyp"] == VDD      # the logic's reset value, up to its buffer only
+    assert "fbyp" not in ic                                     # the core's pin: held at 0 V by the deck's source
     assert len(ic) == 2 * (4 + 4 + 4 + 2 + 4 + 3 + 1 + 1)
     # another band gives other levels (the band is not ignored)
     assert [sp.code_ic(VDD, 8)[f"band{i}"] for i in range(4)] == [0.0, 0.0, 0.0, VDD]

@@ -23,8 +23,10 @@ Steps:
    estimate of the control voltage of 930 MHz (startpoint.vctrl_estimate).
 2. The logic's d_cosim library, built from rtl/ with the start's codes as its reset values (ModeRst = 0, manual:
    no calibration; PresetCodeRst = 0: no ladder tap; BandRst = the band of step 1). Its output fbyp (the bypass of
-   the V2I's bias-noise filter) reaches pll_core through a kit buffer like the codes: 1 at the reset, 0 from the
-   logic's update 1 (the third falling reference edge) on, so the filter is in for the whole loop.
+   the V2I's bias-noise filter; 1 at the reset, 0 from the logic's update 1 on) goes through its kit buffer to a net
+   of its own; the core's fbyp pin is held at 0 V from the start (loop.sp), the filter in as in the product after
+   calibration (the sequencer opens the bypass at FINAL, 2.56 us before the release): a bypass closed at the start
+   would carry the ring's start-up charge on gb into the first cycles and freeze it at update 1.
 3. The operating point of the bias, the V2I and the four pump slices at en = 1 with the start's codes (a DC run),
    and one slice's UP and DN currents there (printed: the pump's current at the start).
 4. The pre-run: the loop deck with vctrl held by a source at the estimate (start.inc), from a defined state (.ic on
@@ -303,7 +305,7 @@ OP_NODE = re.compile(r"^(xcore\.(?:xbias|xcp[0-3]|xvco\.xv2i)\.[A-Za-z0-9_.]+|xc
 def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band: int,
                     vctrl: float, cptrim: int = startpoint.CPTRIM) -> tuple[dict, float, float, float]:
     """Node voltages of the bias, the V2I's reference input and the four pump slices at en = 1 with the start's
-    codes and fbyp = 0 (the V2I's filter in, as in the loop after the logic's update 1; the filter carries no DC
+    codes and fbyp = 0 (the V2I's filter in, as the loop deck holds the core's pin; the filter carries no DC
     current, so fbyp does not move the point), the pump idle (up and dn low) and its output at the start's control voltage, under the loop deck's
     instance names (xcore...), for its .ic; and one slice's UP and DN currents at that voltage (A), from two more
     operating points with slice 0 steered UP and then DN into its own source (printed); and

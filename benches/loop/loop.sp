@@ -71,7 +71,15 @@ adac [d_ratio0 d_ratio1 d_ratio2 d_ratio3 d_sel0 d_sel1 d_sel2 d_sel3 d_band0 d_
 + [l_ratio0 l_ratio1 l_ratio2 l_ratio3 l_sel0 l_sel1 l_sel2 l_sel3 l_band0 l_band1 l_band2 l_band3 l_kvco0
 + l_kvco1 l_cptrim0 l_cptrim1 l_cptrim2 l_cptrim3 l_preset0 l_preset1 l_preset2 l_en l_fbyp] dac_logic
 * each logic output that reaches the core goes through a kit buffer (lock, lol, cal_done, cal_fail stay digital);
-* fbyp (the V2I filter's bypass) is 1 at the reset and 0 from the logic's update 1 on (manual mode, no preset code)
+* fbyp (the V2I filter's bypass): the logic's output (1 at the reset, 0 from its update 1 on in manual mode with no
+* preset code) goes through its kit buffer to fbyp_logic and no further; the core's pin is held at 0 (filter in)
+* from the start, the state of the product after calibration (the sequencer opens the bypass at FINAL, 2.56 us
+* before the loop's release). Closed at the start, the bypass would let gb move with the charge that the ring's
+* start from its .ic state couples in (it decays with about 0.12 us through the closed bypass) and then freeze
+* the rest at update 1, with the opening's own step: a frequency that moves through the pre-run's and the main
+* run's first cycles (the pre-run's start-transient fit failed on it: 164 GHz over 0.2 ns, a development run
+* at tt). Held open, the same charge stays on gb as a constant offset from t = 0, in the pre-run and the main
+* run alike, which the pre-run's frequency measures.
 xb_ratio0 l_ratio0 0 0 vddb vddb ratio0 sky130_fd_sc_hd__buf_2
 xb_ratio1 l_ratio1 0 0 vddb vddb ratio1 sky130_fd_sc_hd__buf_2
 xb_ratio2 l_ratio2 0 0 vddb vddb ratio2 sky130_fd_sc_hd__buf_2
@@ -94,7 +102,8 @@ xb_preset0 l_preset0 0 0 vddb vddb preset0 sky130_fd_sc_hd__buf_2
 xb_preset1 l_preset1 0 0 vddb vddb preset1 sky130_fd_sc_hd__buf_2
 xb_preset2 l_preset2 0 0 vddb vddb preset2 sky130_fd_sc_hd__buf_2
 xb_en l_en 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
-xb_fbyp l_fbyp 0 0 vddb vddb fbyp sky130_fd_sc_hd__buf_2
+xb_fbyp l_fbyp 0 0 vddb vddb fbyp_logic sky130_fd_sc_hd__buf_2
+vfbyp fbyp 0 0
 xcore vdd 0 ref ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 band0 band1 band2 band3 kvco0 kvco1
 + cptrim0 cptrim1 cptrim2 cptrim3 preset0 preset1 preset2 en fbyp lead clk_out vctrl pll_core
 * the PHY's clock load

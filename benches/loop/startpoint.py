@@ -133,8 +133,9 @@ def state_ic(vdd: float, vctrl: float) -> dict[str, float]:
 
 def code_ic(vdd: float, band: int, cptrim: int = CPTRIM) -> dict[str, float]:
     """The logic's outputs at the start codes, on both sides of their kit buffers (loop.sp: the bridges' outputs
-    l_NAME and the core's pins NAME): ratio 9, sel 0, the band, KVCO, the trim code, preset 000, en 1 and fbyp 1 (its
-    reset value: the V2I filter's bypass closed until the logic's update 1). d_cosim gives no output before its
+    l_NAME and the core's pins NAME): ratio 9, sel 0, the band, KVCO, the trim code, preset 000, en 1, and the logic's
+    fbyp at 1 (its reset value) on l_fbyp and on its buffer's output fbyp_logic, which reaches no core pin (the
+    deck holds the core's fbyp at 0 V by a source: the V2I's filter in, as after calibration). d_cosim gives no output before its
     first input event (the reset edge at 0.1 ps), so without these the core's codes would start at 0 and the bias
     would see en low at its start."""
     if not (vdd > 0 and 0 <= band <= 15 and 0 <= cptrim <= 15):
@@ -150,7 +151,7 @@ def code_ic(vdd: float, band: int, cptrim: int = CPTRIM) -> dict[str, float]:
     ic["l_en"] = vdd
     ic["en"] = vdd
     ic["l_fbyp"] = vdd
-    ic["fbyp"] = vdd
+    ic["fbyp_logic"] = vdd
     return ic
 
 

@@ -7,14 +7,19 @@ Quantization Noise Reduction", Sections III and IV): a MASH 1-1-1 modulator quan
 multi-modulus divider makes the lead edge and one VCO-clocked flop the lag edge a VCO cycle later, a
 data-weighted-averaging generator picks which channels take the lag edge, and a vector tri-state PFD and a vector
 current-steering pump (a quarter of the current a slice) average the four channel edges in the charge domain. The
-oscillator is a three-stage cross-coupled ring, current-starved through a V2I, with 16 coarse bands and a gain code.
+oscillator is a three-stage cross-coupled ring, current-starved through a V2I, with 16 coarse bands and a gain code;
+the band mirror's gates sit behind a low-pass filter against the bias's noise (about 10 MOhm into a 14 pF MOS
+capacitor, corner near 1.2 kHz at tt), whose bypass `fbyp` the sequencer closes from every start or
+recalibration through the bias wait, band search, gain measurement and trim, and opens at FINAL, 2.56 us before
+the loop is released (analog/vco_v2i.sp and analog/pll_core.sp give the sequence; in manual mode the bypass is
+closed while the preset code is on).
 
 ## Block diagram
 
 ```
             +------------------------------ logic (rtl/, SystemVerilog, co-simulated through d_cosim) ------------------+
             | MASH 1-1-1 (step 1 or 1/4) -> integer part + k/4 -> DWA + XOR flags | start-up sequencer | lock | registers   |
-            +--ratio[3:0]----------sel[3:0]----------band[3:0] kvco[1:0]------cptrim[3:0]---preset[2:0]--en---------------+
+            +--ratio[3:0]----------sel[3:0]----------band[3:0] kvco[1:0] fbyp-cptrim[3:0]---preset[2:0]--en---------------+
                   |                  |                       |                       |             |           ^ clk_ref, clk_div
  ref --+          v                  v                       v                       v             v           |
  100MHz|   +-------------+  lead  +-----------+ ch0..3 +----------+ up/dn x4 +------------+   +-----------------+

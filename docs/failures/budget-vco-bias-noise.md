@@ -17,7 +17,7 @@ for one: the rail's impulse sensitivity, -6.4 ps/fC at tt, agrees with a 2 uA DC
 kick deck (6.1 MHz/uA at 931 MHz, i.e. 6.5 ps/fC), so each part in 10^7 of current noise is the same of frequency
 noise. Nothing filters the reference between the bias and the ring.
 
-Fix (not made yet; the bench measures the next attempt): filter the band mirror's gate, e.g. a series resistor
+Fix (proposed here; built as below, "The fix as built"): filter the band mirror's gate, e.g. a series resistor
 between the V2I's ib_v2i diode and the gates of its band units with a capacitor from those gates to vdd, its pole
 well below the loop's bandwidth (tens of kHz), so that above it only the output units' own noise reaches the ring;
 give the output units more area (their own thermal and flicker noise then dominates, not multiplied by the
@@ -109,3 +109,17 @@ across the resistor, closed from en to 2.0 us by a test source, same start-up de
 It needs a control from the sequencer (a new port on vco_v2i and vco, and rtl/ustapll_seq.sv), a switch sized or
 compensated for its injection, and the band search and gain measurements run with it closed. A longer BIAS phase
 (BiasCycles) alone would fix start-up (at the cost of about 80 us of lock time) but not the band steps.
+
+## The fix as built: the filter with a bypass
+
+analog/vco_v2i.sp now holds the filter of the 'Next' above: the band groups' gates on gb behind about 10 MOhm of
+res_xhigh_po_0p69 into a 250-unit pfet MOS capacitor (about 13.6 pF at tt, corner near 1.2 kHz), with a
+transmission gate across the resistor that the sequencer closes through BIAS, band search, gain measurement and
+trim and opens at FINAL (fbyp; its sizes, start-up, band-step and opening-step figures are in that header and in
+the failure note "vco_v2i: the band-gate filter with its bypass"). The jitter budget, which now counts every
+resistor's noise (res_xhigh_po's body through a noise-only copy), gives 12.12 ps at tt against 78.62 before
+(`signoff sim signoff/ustapll.toml budget --corner tt`, schematic, a development run of the merged tree): ring
+8.77 ps (52.4 %), V2I 8.27 ps (46.6 %; its resistors 2.31 ps, the filter's body and the Vctrl path's degeneration),
+bias 0.25 ps, filter 1.06 ps, quantization 0.48 ps; the VCO's open-loop phase noise -89.66 dBc/Hz at 1 MHz
+against -72.8. The row is still missed: what is left is the ring's own noise and the V2I's output units.
+
