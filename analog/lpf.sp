@@ -4,32 +4,43 @@
 * R3 from cp to vctrl and C3 from vctrl to vss (third pole). vctrl drives the V2I gate
 * (about 20 fF) plus wire; 10 fF of wire is estimated here (C_w_vctrl), the rest is the V2I's.
 *
-* Values sized from the measured oscillator gain and pump current:
-*   Kvco 284.3 MHz/V at band 5, default gain code, 930 MHz, tt (`python3 benches/vco/run_vco.py tt`, see
-*   analog/vco.sp); pump 4 x 10.083 uA = 40.33 uA at cptrim 8, tt (`python3 benches/vco/run_vco.py tt --bias`,
-*   see analog/bias.sp). Then `python3 budget/loop_filter.py --kvco-mhz-per-v 284.3 --icp-ua 40.33 --n 9.3
-*   --bw-mhz 2` (numpy open-loop transfer function, 30 fF assumed on vctrl):
-*   R1 = 6.397 kohm, C1 = 157.9 pF, C2 = 2.878 pF, R3 = 30.35 kohm, C3 = 0.9594 pF
-*   crossover 1.178 MHz, zero 0.158 MHz, second pole 8.80 MHz, third pole 5.30 MHz (4.5x crossover),
-*   phase margin 60.0 deg, closed-loop -3 dB bandwidth 2.00 MHz, peaking 1.00 dB.
-* The V2I's band switches were later moved into the drain paths; Kvco at band 5 then read 285.2 MHz/V (tt,
-* +0.3 %, analog/vco.sp), which moves the bandwidth by the same 0.3 %: the filter was not resized.
-* The geometry lines that the script prints are the w/l below. At ss (Kvco 220.7 MHz/V) and ff (321.3 MHz/V)
-* the same filter moves the bandwidth with Kvco; the pump-current trim is what holds it.
+* Values sized for the trim's design point (Kvco0 = 245.7 MHz/V with 40.33 uA at N0 = 9.3, 2 MHz):
+*   the pump trim (rtl/ustapll_seq.sv, TRIM) holds (8 + cptrim)*Kvco/(N+alpha) = 16*Kvco0/N0, so the filter
+*   is sized for the product that the trim aims at, not for one corner's VCO. Kvco0 = 245.7 MHz/V is
+*   TrimNum/729 = 630/729 times the 284.3 MHz/V that the first filter was sized for (band 5, default gain
+*   code, 930 MHz, tt, `python3 benches/vco/run_vco.py tt`; pump 4 x 10.083 uA = 40.33 uA at cptrim 8,
+*   tt, `python3 benches/vco/run_vco.py tt --bias`): the model bench measured the VCO's gain that the trim
+*   sees over tt, ss and ff spreading 3.3 : 1 against the trim's 2.65 : 1, and 630 centres the codes
+*   (tt 5..13, ss 12..15, ff 2..7 by the rule on the model bench's measured gains: the trim analysis in
+*   the design failure notes, "pump trim: its code range cannot hold the corners' VCO gain per speed bin").
+*   `python3 budget/loop_filter.py --kvco-mhz-per-v 245.7 --icp-ua 40.33 --n 9.3 --bw-mhz 2 --pm-deg 64
+*   --p3 8 --c3-ratio 1` (numpy open-loop transfer function, 30 fF assumed on vctrl), why each value:
+*   --bw-mhz 2: the middle of the 1.5..2.5 MHz bandwidth row; --pm-deg 64 (not 60): the ff corner's R1 and
+*   C1 (16 % and 11 % low) raise the zero by 1.35 x and the ff peaking with 60 deg came to 1.3..1.4 dB
+*   (linear loop) against the 1.5 dB row; 64 deg keeps it near 1.1 dB and R1*C1 near the sequencer's
+*   settle counts (1.12 us, below); --p3 8 --c3-ratio 1: R3 from 30.35 to 8.4 kohm, its thermal jitter
+*   from 1.35 ps to 0.57 ps rms over 10 kHz..50 MHz (R1 0.54 ps); --cp-load-ff 0 (default): no measured
+*   figure of the idle pump slices' capacitance on cp, which is small against C2 (tens of fF to 1.86 pF).
+*   R1 = 7.877 kohm, C1 = 142.0 pF, C2 = 1.857 pF, R3 = 8.418 kohm, C3 = 1.857 pF
+*   crossover 1.252 MHz, zero 0.142 MHz, second pole 11.0 MHz, third pole 10.0 MHz (8x crossover),
+*   phase margin 64.0 deg, closed-loop -3 dB bandwidth 2.00 MHz, peaking 0.81 dB (design point).
+*   R1*C1 = 1.12 us (first filter 1.01 us): the sequencer's settle counts quote it (BIAS 2.56 us, GAIN
+*   224 cycles = two time constants, FINAL 2.56 us); the preset switch's pull falls with R1's rise (520
+*   ohm against 8.4 kohm), so the residues stay as quoted there (about 1.3 and 2.4 mV after GAIN's 2.24 us).
+* The geometry lines that the script prints are the w/l below. At ss and ff the same filter moves the
+* bandwidth with Kvco and with its own R and C; the pump-current trim holds Icp*Kvco/N within its codes.
 * Geometry (kit models, nominal): cap_mim_m3_1 C = 2 fF/um^2 * (w+0.15)*(l+0.15);
 *   res_high_po R = 325 ohm/sq * (l+0.247)/(w-0.001) + 345.8 ohm/(w+0.155) (one head).
-* MIM area 80 853 um^2 (C1 alone 78 850 um^2: drawn as an array of unit cells under the block).
-* Check: `python3 benches/pump/run_pump.py lpf --corner tt` (lpf_ac deck, 20 fF V2I load) gives the
-* transimpedance within 0.9 % of the design's from 100 kHz to 10 MHz (schematic, tt); at ss and ff
-* it moves by up to 21 % / 18 % (res high/low +-14 %, MIM +-11 %): the pump-current trim holds the
-* bandwidth.
+* MIM area 72 867 um^2 (C1 alone 70 996 um^2: drawn as an array of unit cells under the block).
+* Check: the model bench measures R1, C1, C2, R3, C3 at each corner (benches/model/lpf_ac.sp, schematic) and
+* its closed loop gives bandwidth and peaking per speed bin (see the trim analysis note for the runs).
 * Capacitor terminal c0 (top plate) on the signal side, c1 (bottom, metal3) on vss.
 .subckt lpf vss cp vctrl
-XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=280.8 l=280.8
-XR1 cp n1 vss sky130_fd_pr__res_high_po_1p41 l=26.53
-XC2 cp vss sky130_fd_pr__cap_mim_m3_1 w=37.78 l=37.78
-XR3 cp vctrl vss sky130_fd_pr__res_high_po_1p41 l=130.4
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.75 l=21.75
+XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=266.3 l=266.3
+XR1 cp n1 vss sky130_fd_pr__res_high_po_1p41 l=32.94
+XC2 cp vss sky130_fd_pr__cap_mim_m3_1 w=30.33 l=30.33
+XR3 cp vctrl vss sky130_fd_pr__res_high_po_1p41 l=35.29
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30.33 l=30.33
 * ---- wire-load estimates
 C_w_n1 n1 vss 5f
 C_w_vctrl vctrl vss 10f

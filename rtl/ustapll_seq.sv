@@ -59,27 +59,36 @@
 //           lock within the window, or the VCO does not respond to vctrl) the calibration FAILS.
 //           Trim: the loop's bandwidth goes with Icp*Kvco/N. The pump slice current is
 //           10 uA*(8 + cptrim)/16 (analog/bias.sp) and the filter (analog/lpf.sp) was sized for
-//           Kvco0 = 284.3 MHz/V with 40.33 uA (cptrim 8) at N0 = 9.3 for 2 MHz. The trim holds
+//           Kvco0 = 245.7 MHz/V with 40.33 uA (cptrim 8) at N0 = 9.3 for 2 MHz. The trim holds
 //           (8 + cptrim)*Kvco/(N+alpha) = 16*Kvco0/N0. With the counts, Kvco/(N+alpha) =
 //           Q*Dc/(sy*T_ref*dV) where Dc = CountRatio*(cnt_hi - cnt_lo) is the VCO-cycle
 //           difference of one gain window, sy that window's sum of y and dV the ladder's tap
 //           difference (0.291 V: taps 0.761 and 1.052 V at tt, analog/vctrl_preset.sp, schematic,
 //           `python3 benches/pump/run_pump.py preset --corner tt`). So the trim is the code c
-//           whose (8 + c)*1024*A is nearest 729*(sy_hi + sy_lo), with A = Q*CountRatio*(cnt_hi -
-//           cnt_lo) and 729/512 = 16*Kvco0*dV/(N0*f_ref) = 1.4238 (1.4233 exactly; -0.03 %). The
-//           search steps c up from 0 while (8 + c + 1/2)*1024*A < 729*(sy_hi + sy_lo).
+//           whose (8 + c)*1024*A is nearest TrimNum*(sy_hi + sy_lo), with A = Q*CountRatio*(cnt_hi -
+//           cnt_lo) and TrimNum/512 = 630/512 = 16*Kvco0*dV/(N0*f_ref) = 1.2305 (1.2301 exactly;
+//           +0.03 %). The search steps c up from 0 while (8 + c + 1/2)*1024*A < TrimNum*(sy_hi + sy_lo).
+//           Kvco0 is 630/729 of the first design's 284.3 MHz/V (TrimNum 729): the model bench measured
+//           the gain that the trim sees over tt, ss and ff spreading 3.3 : 1, and 630 centres the codes.
 //           Resolution: one code is 1/(8 + c) of the current (6.3 % at 8); the count gives Kvco
-//           within 1/(cnt_hi - cnt_lo) (about 1.9 % at 284 MHz/V, 53 counts).
+//           within 1/(cnt_hi - cnt_lo) (about 2 % at 250 MHz/V, about 47 counts).
 //           A SATURATED trim (the code wanted is below 0 or above 15: Kvco/(N+alpha) more than
 //           2.13 times or less than 0.68 times the design's) is clamped to 0 or 15 and does NOT
 //           set cal_fail: the loop still locks, with its bandwidth off by the clamped ratio, which
-//           the bandwidth row judges. Against the filter's design figures (Kvco 220.7 to 321.3
-//           MHz/V at ss and ff, analog/lpf.sp) the trim covers N+alpha 8 to 10.67 but the top speed
-//           bin at ss (c = 15 leaves the product 3 % low). With the VCO of the logic bench's tt
-//           parameter file (benches/logic/model_params_tt.txt, measured from the schematic; Kvco
-//           236.7, 218.0 and 202.4 MHz/V between the outer taps at bands 5, 7 and 9) the rule asks
-//           8 + c = 16.5, 20.9 and 25.8 at 8, 9.33 and 10.67: the top bin saturates at 15 and its
-//           product is 11 % low (the logic bench, `signoff sim signoff/ustapll.toml logic`).
+//           the bandwidth row judges. With the VCO frequency differences D = (f_hi - f_lo)/(N+alpha)
+//           between the gain taps that the model bench measured (schematic parameters at the corner,
+//           `signoff sim signoff/ustapll.toml model --corner C`, before this TrimNum: tt 9.19 / 7.25 /
+//           5.88 MHz, ss 6.27 / 4.95 / 3.88, ff 12.79 / 10.51 / 8.45 at N+alpha 8 / 9.33 / 10.67) the
+//           rule, c up while 8.5 + c < 2*TrimNum*f_ref/(1024*D), gives tt 5 / 9 / 13, ss 12 / 15 / 15,
+//           ff 2 / 4 / 7: the two upper ss bins saturate (their products 7 % and 27 % low), which
+//           the filter's bandwidth margin at the design point takes. With the VCO of the logic bench's
+//           tt parameter file (benches/logic/model_params_tt.txt, measured from the schematic with the
+//           first filter) the logic calibrates bands 5, 7 and 9 and codes 5, 9 and 12 at 8, 9.33 and
+//           10.67 (the logic bench, `signoff sim signoff/ustapll.toml logic`, model around this RTL; the
+//           bench's own rule from the file's curves between the outer taps gives 5, 9 and 13, within its
+//           one-code tolerance: the counts' quantization and the held node's shift under the pump). The
+//           model bench at tt (`signoff sim signoff/ustapll.toml model --corner tt`, this filter)
+//           calibrates 5, 9 and 13; at ss 12, 15, 15 and at ff 2, 4, 7 (model, schematic parameters).
 //   FAIL    cal_fail = 1, cal_done = 0, preset 010 held, divider at CountRatio, the found band on
 //           the output; it stays so until a restart (ctrl bit 7) or a reset.
 //   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (158 pF
@@ -132,7 +141,7 @@ module ustapll_seq #(
     parameter int         GainCycles   = 256,
     parameter int         FinalCycles  = 256,
     parameter int         AcqCycles    = 2048,
-    parameter int         TrimNum      = 729    // 512 * 16 * Kvco0 * dV / (N0 * f_ref)
+    parameter int         TrimNum      = 630    // 512 * 16 * Kvco0 * dV / (N0 * f_ref), Kvco0 245.7 MHz/V
 ) (
     input  logic        clk_ref,
     input  logic        rst_ni,

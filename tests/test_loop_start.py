@@ -22,6 +22,7 @@ sp = _load("loop_startpoint", ROOT / "benches" / "loop" / "startpoint.py")
 NS = 1e-9
 PS = 1e-12
 VDD = 1.8
+CASES = ROOT / "tests" / "cases" / "loop"
 
 
 # ---------------------------------------------------------------- pick_band
@@ -430,13 +431,41 @@ def test_vctrl_estimate_on_a_parabola_in_both_orders_of_curvature():
 
 
 def test_trim_code_steps_up_with_a_smaller_gain():
-    # x = 1458 N f_ref / (1024 df): with df = 30 MHz over the taps, x = 44.1: clamped to 15
-    assert sp.trim_code(900e6, 930e6, 9.3, 100e6) == 15
+    # x = 2 TrimNum N f_ref / (1024 df), TrimNum given as 729: with df = 30 MHz over the taps, x = 44.1: clamped to 15
+    assert sp.trim_code(900e6, 930e6, 9.3, 100e6, trim_num=729) == 15
     df = 1458.0 * 9.3 * 100e6 / (1024.0 * 20.0)                   # x = 20: 8.5 + c < 20 while c <= 11
-    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6) == 12
-    assert sp.trim_code(900e6, 900e6 + 2 * df, 9.3, 100e6) == 2   # twice the gain: x = 10, c = 2
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=729) == 12
+    assert sp.trim_code(900e6, 900e6 + 2 * df, 9.3, 100e6, trim_num=729) == 2   # twice the gain: x = 10, c = 2
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=1458) == 15     # twice TrimNum: x = 40
     with pytest.raises(sp.StartError):
-        sp.trim_code(930e6, 900e6, 9.3, 100e6)
+        sp.trim_code(930e6, 900e6, 9.3, 100e6, trim_num=729)
+    for bad in (0, -630, 630.0, True):
+        with pytest.raises(sp.StartError):
+            sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=bad)
+
+
+def test_trim_code_takes_the_sequencers_trim_num():
+    # without trim_num the rule uses the RTL's TrimNum: x = 2 TrimNum N f_ref / (1024 df) = 20 puts c at 12
+    tn = sp.read_trim_num()
+    df = 2.0 * tn * 9.3 * 100e6 / (1024.0 * 20.0)
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6) == 12
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6) == sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=tn)
+
+
+def test_read_trim_num_reads_the_parameter_not_a_comment():
+    assert sp.read_trim_num(CASES / "seq_trimnum_good.sv") == 512
+    # the project's sequencer: the value on its TrimNum line, whatever it is, and a plausible size
+    line = [ln for ln in sp.SEQ_RTL.read_text().splitlines() if "parameter int" in ln and "TrimNum" in ln]
+    assert len(line) == 1
+    assert sp.read_trim_num() == int(line[0].split("=")[1].split("//")[0].strip().rstrip(","))
+    assert 256 <= sp.read_trim_num() <= 2048
+
+
+@pytest.mark.parametrize("name", ["seq_trimnum_missing.sv", "seq_trimnum_garbled.sv", "seq_trimnum_twice.sv",
+                                  "no_such_file.sv"])
+def test_read_trim_num_refuses_a_missing_or_garbled_parameter(name):
+    with pytest.raises(sp.StartError):
+        sp.read_trim_num(CASES / name)
 
 
 def test_band_scan_brackets_the_target_in_either_direction():

@@ -190,21 +190,25 @@ def test_nearest_band_ties_and_order():
 
 def design_filter(r1_scale=1.0):
     # the filter that analog/lpf.sp's header gives with its design run (30 fF on vctrl folded into C3 here)
-    return {"lpf_r1_ohm": 6397.0 * r1_scale, "lpf_c1_f": 157.9e-12, "lpf_c2_f": 2.878e-12, "lpf_r3_ohm": 30350.0,
-            "lpf_c3_f": 0.9594e-12 + 30e-15}
+    return {"lpf_r1_ohm": 7877.0 * r1_scale, "lpf_c1_f": 142.0e-12, "lpf_c2_f": 1.857e-12, "lpf_r3_ohm": 8418.0,
+            "lpf_c3_f": 1.857e-12 + 30e-15}
+
+
+DESIGN_PRODUCT = 40.33e-6 * 245.7e6               # Icp x Kvco0 of the design run (analog/lpf.sp header)
 
 
 def test_linear_loop_design_point():
-    # the design run (Icp 40.33 uA, Kvco 284.3 MHz/V, N 9.3) gives 2.00 MHz and 1.00 dB (analog/lpf.sp header)
-    bw, peak = m.linear_loop(design_filter(), 40.33e-6 * 284.3e6)
-    assert bw == pytest.approx(2.00e6, rel=0.01) and peak == pytest.approx(1.00, abs=0.05)
+    # the design run (Icp 40.33 uA, Kvco0 245.7 MHz/V, N 9.3) gives 2.00 MHz and 0.81 dB (analog/lpf.sp header)
+    bw, peak = m.linear_loop(design_filter(), DESIGN_PRODUCT)
+    assert bw == pytest.approx(2.00e6, rel=0.01) and peak == pytest.approx(0.81, abs=0.05)
+    assert m.ICP_KVCO_DESIGN == pytest.approx(DESIGN_PRODUCT, rel=1e-9)
 
 
 def test_linear_loop_moves_with_r1_and_gain():
-    bw0, _ = m.linear_loop(design_filter(), 40.33e-6 * 284.3e6)
-    bw2, _ = m.linear_loop(design_filter(2.0), 40.33e-6 * 284.3e6)
+    bw0, _ = m.linear_loop(design_filter(), DESIGN_PRODUCT)
+    bw2, _ = m.linear_loop(design_filter(2.0), DESIGN_PRODUCT)
     assert bw2 > 1.5 * bw0                        # twice R1: the crossover moves up nearly in proportion
-    bwg, _ = m.linear_loop(design_filter(), 0.5 * 40.33e-6 * 284.3e6)
+    bwg, _ = m.linear_loop(design_filter(), 0.5 * DESIGN_PRODUCT)
     assert bwg < 0.8 * bw0                        # half the gain: lower
 
 

@@ -23,7 +23,8 @@
 //   cal_done / cal_fail as the case expects; the band: nearest to (N+alpha)*f_ref at the middle
 //   preset tap by the model's own curves (the one chosen may be farther from the target by at most
 //   1 % of it: the count's resolution and the preset's hold shift under the pump current); the trim
-//   within one code of the rule (8 + c) = 16 * 284.3 MHz/V / Kvco * (N+alpha) / 9.3, Kvco from the
+//   within one code of the rule (8 + c) = 16 * 245.7 MHz/V / Kvco * (N+alpha) / 9.3 (Kvco0 of TrimNum
+//   630, ustapll_seq.sv, TRIM), Kvco from the
 //   model's curve between the outer taps over the logic's 0.291 V (ustapll_seq.sv); vctrl within
 //   0.6..1.2 V at every reference edge while lock = 1 (but for the 128 cycles after the
 //   disturbance, in which the lock detector cannot have seen it yet); lock asserted within LockMax and never
@@ -180,7 +181,7 @@ module tb_logic;
     real x;
     int  c;
     if (kv <= 0.0) return -100;
-    x = 16.0 * 284.3e6 / kv * nalpha / 9.3 - 8.0;
+    x = 16.0 * 245.7e6 / kv * nalpha / 9.3 - 8.0;
     c = (x < 0.0) ? 0 : $rtoi(x + 0.5);
     return (c > 15) ? 15 : c;
   endfunction

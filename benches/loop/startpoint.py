@@ -5,11 +5,13 @@ Each function is the bench's own rule, tested in tests/test_loop_start.py; bench
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+SEQ_RTL = ROOT / "rtl" / "ustapll_seq.sv"      # the sequencer: its TrimNum parameter is the trim's design point
 
 F_REF = 100e6
 RATIO = 9.3                                  # N + alpha, step 1/4: K = 37, f = 200, MOD = 1000 (registers' reset)
@@ -250,15 +252,36 @@ def corrected_vctrl(vctrl: float, f_measured: float, kvco: float, target: float 
     return float(v)
 
 
-def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float) -> int:
+def read_trim_num(path: Path | str = SEQ_RTL) -> int:
+    """The sequencer's TrimNum (rtl/ustapll_seq.sv: `parameter int TrimNum = N`), the numerator of its trim rule,
+    read from the RTL so that the bench's rule is the logic's. Fails unless exactly one such line with a positive
+    decimal integer is there."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise StartError(f"cannot read the sequencer's RTL {path}: {e}") from None
+    text = re.sub(r"//[^\n]*", "", text)
+    found = re.findall(r"\bparameter\s+int\s+TrimNum\s*=\s*([^,\s)]+)", text)
+    if len(found) != 1:
+        raise StartError(f"{path}: {len(found)} TrimNum parameters (one expected)")
+    if not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) <= 0:
+        raise StartError(f"{path}: TrimNum = {found[0]!r} is not a positive decimal integer")
+    return int(found[0])
+
+
+def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None = None) -> int:
     """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
     taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
-    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < 729 (sy_hi + sy_lo), i.e. while 8.5 + c <
-    1458 (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15 (the counts' quantization is left out)."""
+    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < TrimNum (sy_hi + sy_lo), i.e. while 8.5 + c <
+    2 TrimNum (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15 (the counts' quantization is left out).
+    TrimNum is the sequencer's own (read_trim_num) unless given."""
     df = f_hi_tap - f_lo_tap
     if not df > 0:
         raise StartError(f"the VCO does not rise between the gain taps ({f_lo_tap:g} -> {f_hi_tap:g} Hz)")
-    x = 1458.0 * n_alpha * f_ref / (1024.0 * df)
+    tn = read_trim_num() if trim_num is None else trim_num
+    if isinstance(tn, bool) or not isinstance(tn, int) or tn <= 0:
+        raise StartError(f"bad TrimNum {tn!r}")
+    x = 2.0 * tn * n_alpha * f_ref / (1024.0 * df)
     c = 0
     while c < 15 and 8.5 + c < x:
         c += 1

@@ -904,8 +904,9 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
 
 
 # The pump current times VCO gain that the filter was sized for (analog/lpf.sp: 4 x 10.083 uA at cptrim 8 and
-# 284.3 MHz/V, tt, schematic), which the pump trim holds: the product for --linear.
-ICP_KVCO_DESIGN = 40.33e-6 * 284.3e6
+# the trim's design point Kvco0 = 245.7 MHz/V, TrimNum 630 in the sequencer), which the pump trim holds: the
+# product for --linear.
+ICP_KVCO_DESIGN = 40.33e-6 * 245.7e6
 
 
 def main(argv=None) -> int:

@@ -44,10 +44,10 @@
 //       falling edge, the clk_div domain after its 2nd rising edge; a write at the held edge is
 //       lost, the next one lands.
 //   (m) the calibrating product default (dut_cal, ModeRst = 3) with a behavioural VCO: (m1) at
-//       9.3 the nearest band at 0.906 V (6) and the trim (8) for Kvco 284.3 MHz/V, ratio 4 and
+//       9.3 the nearest band at 0.906 V (6) and the trim (6) for Kvco 284.3 MHz/V, ratio 4 and
 //       sel 0000 during calibration, the preset order 010, 100, 001, 010, 000, cal_done after
 //       2120 cycles, lock, then a 2 % frequency disturbance: loss of lock, lol, recalibration and
-//       lock again; (m2) 10+2/3 with Kvco 200 MHz/V (trim saturated at 15), 8.0 with 400 MHz/V
+//       lock again; (m2) 10+2/3 with Kvco 180 MHz/V (trim saturated at 15), 8.0 with 340 MHz/V
 //       (trim 2), mode 1 keeps the register trim; (m3) bands that cannot reach the target:
 //       cal_fail, cal_done = 0, preset 010 held, then manual mode after a restart.
 //   (n) fbyp (the bypass of the V2I's bias-noise filter), sampled at every rising edge of clk_ref
@@ -360,9 +360,10 @@ module tb_ustapll_logic;
     return best;
   endfunction
 
-  // Expected trim: (8 + c) = 16 * (284.3 / Kvco) * (N+alpha / 9.3), nearest, within 0..15.
+  // Expected trim: (8 + c) = 16 * (Kvco0 / Kvco) * (N+alpha / 9.3), nearest, within 0..15, with the
+  // sequencer's design point Kvco0 = 245.7 MHz/V (TrimNum 630, rtl/ustapll_seq.sv, TRIM).
   function automatic int exp_trim(input real nalpha);
-    real x = 16.0 * 284.3 / vco_kvco * nalpha / 9.3 - 8.0;
+    real x = 16.0 * 245.7 / vco_kvco * nalpha / 9.3 - 8.0;
     int  c = $rtoi(x + 0.5);  // nearest (x > 0 here)
     if (x < 0) c = 0;
     if (c > 15) c = 15;
@@ -856,16 +857,18 @@ module tb_ustapll_logic;
       ok &= c_lock;
       report("(m1) 9.3: band and trim as expected, cal_done, lock, loss of lock and recalibration", ok);
 
-      // case 2: 10+2/3 (K = 42, f = 2, MOD = 3), Kvco 200 MHz/V: trim saturates at 15, not a failure
-      vco_kvco = 200.0;
+      // case 2: 10+2/3 (K = 42, f = 2, MOD = 3), Kvco 180 MHz/V: trim saturates at 15 (8 + c = 25.1
+      // wanted), not a failure
+      vco_kvco = 180.0;
       c_wr(4'h0, 8'd42); c_wr(4'h1, 8'd2); c_wr(4'h2, 8'd0); c_wr(4'h3, 8'd3); c_wr(4'h4, 8'd0);
       c_wr(4'h5, 8'b1000_1111);                // restart, mode 3, en, step 1/4
       run_cal(3500, cyc_done);
       b_exp = exp_band(1066.667); c_exp = exp_trim(10.0 + 2.0 / 3.0);
       ok = (cyc_done > 1800) && check_cal(int'(c_band), int'(c_cptrim), b_exp, c_exp) && !c_fail && !c_lol;
       $display("     10.67: band %0d (expected %0d), cptrim %0d (expected %0d, saturated)", c_band, b_exp, c_cptrim, c_exp);
-      // case 3: 8.0 (K = 32, f = 0, MOD = 1), Kvco 400 MHz/V
-      vco_kvco = 400.0;
+      // case 3: 8.0 (K = 32, f = 0, MOD = 1), Kvco 340 MHz/V (8 + c = 9.95 wanted: 2, away from the
+      // code boundaries at 9.5 and 10.5)
+      vco_kvco = 340.0;
       c_wr(4'h0, 8'd32); c_wr(4'h1, 8'd0); c_wr(4'h3, 8'd1); c_wr(4'h4, 8'd0);
       c_wr(4'h5, 8'b1000_1111);
       run_cal(3500, cyc_done);

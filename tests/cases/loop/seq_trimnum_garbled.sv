@@ -1,0 +1,4 @@
+module seq #(
+    parameter int         TrimNum      = 6x0
+) ();
+endmodule

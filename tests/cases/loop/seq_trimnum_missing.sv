@@ -1,0 +1,4 @@
+module seq #(
+    parameter int         AcqCycles    = 2048
+) ();
+endmodule

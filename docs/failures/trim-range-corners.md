@@ -55,3 +55,51 @@ peaking under 1.5 dB: with the third pole at 10 x crossover the zero at 0.20 / 0
 44.7 deg, 1.29 / 1.92 / 2.71 dB, and a 1/f^3 VCO noise through 1/(1 + L) of 12.0 / 12.3 / 12.5 dB over an ideal
 high-pass at the bandwidth: the peaking near crossover costs more than the plateau between zero and crossover
 saves.
+
+## Built afterwards: the resize alone (filter and TrimNum), measured on the model bench
+
+What was built: the trim's law left as it is (4-bit code, 10 uA (8 + c)/16) and its design point moved to
+Kvco0 = 245.7 MHz/V (TrimNum 630 = 630/729 of the first design point, 0.864 times its product; 630 in place of
+the estimate's 660 so that the tt codes stay off 15: 5..13 by the rule above), the filter sized for that product
+with more phase margin at the design point and a far third pole: `python3 budget/loop_filter.py
+--kvco-mhz-per-v 245.7 --icp-ua 40.33 --n 9.3 --bw-mhz 2 --pm-deg 64 --p3 8 --c3-ratio 1`: R1 7.877 kOhm,
+C1 142.0 pF, C2 1.857 pF, R3 8.418 kOhm, C3 1.857 pF; 64.0 deg, 0.81 dB, zero 0.142 MHz, R1*C1 1.12 us (1.01 us
+before); R3's thermal jitter 0.57 ps (1.35 ps before), R1's 0.54 ps. Why 64 deg and not 60: the linear estimate
+of this note (each corner's R and C scaled, the measured gains, the codes by the rule) gave ff peaking 1.30..1.40
+dB with 60 deg and 1.07..1.14 dB with 64 deg; the bandwidth spread stays (1.53..2.03 MHz linear at 60, 1.61..2.06
+at 64 with TrimNum 630).
+
+What was run: the model bench on the new filter, one corner at a time (model around the RTL with TrimNum 630,
+parameters measured from the schematic at the corner): `signoff sim signoff/ustapll.toml model --corner C --out
+/tmp/we-model-C` for ss, ff, tt. All rows met at every corner: bandwidth, peaking, cal_window, model_assertions
+(0), cold_start (locked at every bin), qn_step_gain, frac_spur.
+
+| corner, N + alpha | band | cptrim | Kvco at lock (MHz/V) | cal vctrl (V) | bw (MHz) | bw linear (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|
+| tt 8 | 5 | 5 | 252.85 | 0.8338 | 2.1798 | 2.0995 | 0.760 |
+| tt 9 + 1/3 | 7 | 9 | 232.30 | 0.8116 | 2.0990 | 2.1581 | 0.800 |
+| tt 10 + 2/3 | 9 | 13 | 214.94 | 0.8343 | 2.1153 | 2.1511 | 0.808 |
+| ss 8 | 7 | 12 | 169.26 | 0.7381 | 2.3351 | 2.2825 | 0.929 |
+| ss 9 + 1/3 | 9 | 15 | 162.23 | 0.8888 | 2.1069 | 2.1626 | 0.764 |
+| ss 10 + 2/3 | 12 | 15 | 155.62 | 0.8152 | 1.7880 | 1.8219 | 0.764 |
+| ff 8 | 4 | 2 | 305.36 | 0.7751 | 1.8641 | 1.8090 | 0.968 |
+| ff 9 + 1/3 | 5 | 4 | 288.41 | 0.9171 | 1.7241 | 1.7494 | 1.022 |
+| ff 10 + 2/3 | 7 | 7 | 273.58 | 0.7884 | 1.7881 | 1.8113 | 1.016 |
+
+The bench's linear loop (same parameters) gives peaking 0.810..0.821 / 0.764..0.811 / 1.065..1.088 dB at tt / ss / ff.
+Lock time 22.75..24.22 us (tt), 23.36..25.35 (ss), 23.98..24.99 (ff); frac_spur -48.78 / -51.99 / -46.98 dBc;
+qn_step_gain 14.68 / 14.64 / 15.08 dB. The filter as measured (benches/model/lpf_ac.sp, schematic): R1 7.864 /
+9.412 / 6.573 kOhm, C1 142.0 / 158.4 / 126.3 pF at tt / ss / ff.
+
+Result: bandwidth 1.724..2.335 MHz over the nine points (margins 0.22 MHz to the 1.5 minimum at ff 9 + 1/3 and
+0.165 MHz to the 2.5 maximum at ss 8), peaking at most 1.022 dB (ff). The trim still saturates at ss 9 + 1/3 and
+10 + 2/3 (code 15): the bandwidth there rests on the filter's margin, not on the trim, so the code-range limit
+above still stands for any larger gain spread (a wider trim remains the fix for that). The logic bench
+(`signoff sim signoff/ustapll.toml logic`, model around the RTL with TrimNum 630; its tt parameter file is the
+earlier one, with the first filter) gives codes 5 / 9 / 12 at the three bins against its rule's 5 / 9 / 13
+(within its one-code tolerance), failures 0. The file was not regenerated from the tt run above: the model
+bench writes no gain-code curves, which the logic bench's file and its tests carry (a development run with
+the regenerated file gave 5 / 9 / 14, failures 0).
+The planted fault (R1 drawn with the 0.69 um cell, tests/faults/circuit_lpf_r1_width.patch, on a copy of the
+project): the model bench at tt gives bandwidth 3.350..3.552 MHz and peaking 3.467..3.871 dB (row peaking
+missed), model_assertions 296.
