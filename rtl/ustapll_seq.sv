@@ -33,10 +33,10 @@
 //   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 6/12 of vdd, 0.9 V,
 //           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): the pump's reference
 //           gates charge in about 0.4 us from a cold start (analog/bias.sp), and the filter's C1
-//           (157.9 pF through R1 = 6.4 kohm, analog/lpf.sp: time constant about 1.1 us) charges
-//           from 0 V through the preset switch; while it charges, its current through the switch's
-//           resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off the tap
-//           by (tap - v_C1)*520/6920, 68 mV at a cold start and 7 mV after these 2.56 us.
+//           (142.0 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.2 us with the
+//           switch) charges from 0 V through the preset switch; while it charges, its current through
+//           the switch's resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off
+//           the tap by (tap - v_C1)*520/8397, 56 mV at a cold start and 6.5 mV after these 2.56 us.
 //   BAND    (modes 1, 3) successive approximation over the 4-bit band, MSB first, preset 010:
 //           trial band = found | bit; one band measurement (32 + 128); err > 0 clears the bit
 //           again. The result b is the highest band with err <= 0 (bands rise monotonically at a
@@ -91,8 +91,8 @@
 //           calibrates 5, 9 and 13; at ss 12, 15, 15 and at ff 2, 4, 7 (model, schematic parameters).
 //   FAIL    cal_fail = 1, cal_done = 0, preset 010 held, divider at CountRatio, the found band on
 //           the output; it stays so until a restart (ctrl bit 7) or a reset.
-//   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (158 pF
-//           through 6.4 kohm, time constant about 1.1 us) comes back to the middle tap after the
+//   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (142 pF
+//           through 7.9 kohm, time constant about 1.1 us) comes back to the middle tap after the
 //           gain measurement, so the loop starts near its operating point. fbyp = 0 from the
 //           first cycle of FINAL (the edge that enters it): the V2I's bias-noise filter goes in
 //           while the preset still holds the node, so the step that opening the bypass makes

@@ -492,3 +492,25 @@ def test_reference_edges_with_a_step():
     for bad in ((0, 1e-9), (11, 1e-9), (4, 3e-9)):
         with pytest.raises(sp.StartError):
             sp.reference_edges(5e-9, 10, *bad)
+
+
+# ---- the running ring's rail state at the start's control voltage (startpoint.rail_at)
+
+def test_rail_at_known_answer_inside_and_beyond():
+    pts = [(0.9, {"v(a)": 1.20, "v(b)": 1.80}), (0.75, {"v(a)": 1.10, "v(b)": 1.80}),
+           (1.05, {"v(a)": 1.40, "v(b)": 1.80})]
+    r = sp.rail_at(0.8, pts)
+    assert r["v(a)"] == pytest.approx(1.10 + 0.10 * (0.05 / 0.15), abs=1e-12) and r["v(b)"] == pytest.approx(1.80)
+    assert sp.rail_at(1.0, pts)["v(a)"] == pytest.approx(1.20 + 0.20 * (0.10 / 0.15), abs=1e-12)
+    # beyond the points: the end segment's line (a swapped sign or slope would read otherwise)
+    assert sp.rail_at(0.6, pts)["v(a)"] == pytest.approx(1.10 - 0.10, abs=1e-12)
+    assert sp.rail_at(1.2, pts)["v(a)"] == pytest.approx(1.40 + 0.20, abs=1e-12)
+
+
+def test_rail_at_fails_on_bad_points():
+    with pytest.raises(sp.StartError):
+        sp.rail_at(0.8, [(0.9, {"v(a)": 1.2})])
+    with pytest.raises(sp.StartError):
+        sp.rail_at(0.8, [(0.9, {"v(a)": 1.2}), (0.9, {"v(a)": 1.3})])
+    with pytest.raises(sp.StartError):
+        sp.rail_at(0.8, [(0.75, {"v(a)": 1.2}), (0.9, {"v(b)": 1.3})])

@@ -112,3 +112,41 @@ def test_missing_wave_and_column_fail(tmp_path):
         curves.read_wave(tmp_path / "none.txt", ["v(ck)"])
     with pytest.raises(curves.CurvesError):
         curves.read_wave(CASES / "ok_two_columns.txt", ["v(ck)", "v(clk_out)"])
+
+
+# ---- the running ring's rail state (curves.rail_means)
+
+def _square(t, f, vdd):
+    return np.where((t * f) % 1.0 < 0.5, vdd, 0.0)
+
+
+def test_rail_means_known_answer_over_the_counted_window():
+    vdd, f = 1.8, 1e9
+    t = np.linspace(0, 20e-9, 200001)
+    ck = _square(t + 0.25e-9, f, vdd)
+    waves = {n: np.full_like(t, 1.5) for n in curves.RAIL_NODES}
+    # vring steps from 1.6 V (the operating point) to 1.1 V at 2 ns: the counted window (edges 4 to 12) sees 1.1 V
+    waves["v(xvco.vring)"] = np.where(t < 2e-9, 1.6, 1.1)
+    # a drain that ramps: its mean is the ramp's value at the window's middle
+    waves["v(xvco.xv2i.db0)"] = 1.0 + 1e7 * t
+    r = curves.rail_means(t, ck, waves, vdd)
+    edges = curves.edges(t, ck, vdd / 2, 0.1 * vdd, "rising")
+    a, b = edges[curves.NSETTLE], edges[curves.NSETTLE + curves.NCOUNT]
+    assert r["v(xvco.vring)"] == pytest.approx(1.1, abs=1e-6)
+    assert r["v(xvco.xv2i.db0)"] == pytest.approx(1.0 + 1e7 * 0.5 * (a + b), abs=1e-5)
+    assert r["v(xvco.xv2i.dk1)"] == pytest.approx(1.5, abs=1e-9)
+    assert set(r) == set(curves.RAIL_NODES)
+
+
+def test_rail_means_fails_on_few_edges_or_a_missing_node():
+    vdd = 1.8
+    t = np.linspace(0, 5e-9, 5001)
+    ck = _square(t, 1e9, vdd)
+    waves = {n: np.full_like(t, 1.5) for n in curves.RAIL_NODES}
+    with pytest.raises(curves.CurvesError):
+        curves.rail_means(t, ck, waves, vdd)          # 5 edges, 13 needed
+    t = np.linspace(0, 20e-9, 20001)
+    ck = _square(t, 1e9, vdd)
+    waves = {n: np.full_like(t, 1.5) for n in curves.RAIL_NODES[1:]}
+    with pytest.raises(curves.CurvesError):
+        curves.rail_means(t, ck, waves, vdd)          # no vring column

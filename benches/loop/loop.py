@@ -636,15 +636,19 @@ def main() -> int:
     pp = measure.measure_pump_preset(taps_run, [startpoint.CPTRIM])
     taps = (pp["preset_v_c1"], pp["preset_v_c2"], pp["preset_v_c4"])
 
+    rails = {}      # (band, vctrl) -> the running ring's rail and group drains in the VCO decks (curves.RAIL_NODES)
+
     def at_mid(bands, tag):
         res = curves.vco_points(header, netlist, folder, vdd, [(b, startpoint.KVCO, taps[1]) for b in bands],
-                                f"vco_{tag}", cptrim=startpoint.CPTRIM)
+                                f"vco_{tag}", cptrim=startpoint.CPTRIM, rails=True)
+        rails.update({(b, taps[1]): res[(b, startpoint.KVCO, taps[1])]["rail"] for b in bands})
         return {b: res[(b, startpoint.KVCO, taps[1])]["f_hz"] for b in bands}
 
     scan = startpoint.band_scan(at_mid)
     band = startpoint.pick_band(scan, F_TARGET)
     outer = curves.vco_points(header, netlist, folder, vdd, [(band, startpoint.KVCO, v) for v in (taps[0], taps[2])],
-                              "vco_taps", cptrim=startpoint.CPTRIM)
+                              "vco_taps", cptrim=startpoint.CPTRIM, rails=True)
+    rails.update({(band, v): outer[(band, startpoint.KVCO, v)]["rail"] for v in (taps[0], taps[2])})
     f_taps = (outer[(band, startpoint.KVCO, taps[0])]["f_hz"], scan[band], outer[(band, startpoint.KVCO, taps[2])]["f_hz"])
     cal_trim = startpoint.trim_code(f_taps[0], f_taps[2], RATIO, F_REF)
     cptrim = startpoint.CPTRIM
@@ -672,7 +676,17 @@ def main() -> int:
     print(f"start_pump_dn_ua = {i_dn * 1e6:.3f}")
     ic.update(startpoint.state_ic(vdd, v_est))
     ic.update(startpoint.code_ic(vdd, band, cptrim))
-    ic["xcore.xvco.vring"] = op_vring
+    # the ring's rail and the V2I's group drains at their running values (the VCO decks' means at the three taps,
+    # linear in vctrl at the estimate), not at the operating point's (the ring stopped: vring op_vring): started
+    # there, the ring's rail falls by some 0.4 V when it starts, and that step couples through the band groups'
+    # gate-drain capacitance into the V2I's filtered gate node gb, which the filter (bypass open) holds and then
+    # lets drift into its resistor's own capacitance for microseconds, a frequency drift that the product, whose
+    # ring runs from BIAS on, never has (docs/failures/loop-bypass-at-start.md)
+    rail_start = startpoint.rail_at(v_est, [(v, rails[(band, v)]) for v in taps])
+    for node, value in rail_start.items():
+        ic["xcore." + node[2:-1]] = value
+    print(f"start_op_vring_v = {op_vring:.4f}")
+    print(f"start_vring_v = {rail_start['v(xvco.vring)']:.4f}")
 
     # 5 (first part, beside the pre-run, which it does not depend on): the model's parameters and its build
     from concurrent.futures import ThreadPoolExecutor
@@ -711,8 +725,9 @@ def main() -> int:
     print(f"pre_run_first_channel_edge_ns = {t_ch1 * 1e9:.4f}")
     print(f"channel_static_offset_ps = {offset * 1e12:.1f}")
     print(f"start_vctrl_main_v = {v_main:.4f}")
-    # the same start as the pre-run's but for the control voltage: the ring's rail again from the operating point,
-    # so that the ring leaves its .ic state as it did there (the start transient and the first channel edge)
+    # the same start as the pre-run's but for the control voltage: the ring's rail and the group drains again at
+    # the running estimate, so that the ring leaves its .ic state as it did there (the start transient and the first
+    # channel edge)
     ic.update(startpoint.state_ic(vdd, v_main))
 
     # 5. the main run, until the lock criterion holds (main_run)

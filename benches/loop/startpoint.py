@@ -428,3 +428,22 @@ def loop_kvco(t_out, t_ref, t, vctrl, from_edge: int = 3) -> tuple[float, float,
     if not k > 0:
         raise StartError(f"the VCO's gain in the running loop is {k / 1e6:.1f} MHz/V")
     return float(k), float(f0), float(v.mean())
+
+
+def rail_at(vctrl: float, points) -> dict[str, float]:
+    """{node: value} at `vctrl` of the running ring's rail state, linear between the (vctrl, {node: value})
+    `points` (the VCO decks' means at the preset taps; at least two, distinct voltages, the same nodes in each;
+    beyond them the end segment's line). Fails on fewer than two points, a repeated voltage or unequal nodes."""
+    pts = sorted(((float(v), dict(d)) for v, d in points), key=lambda p: p[0])
+    if len(pts) < 2:
+        raise StartError(f"the rail's state needs two or more points, not {len(pts)}")
+    vs = np.array([v for v, _ in pts])
+    if np.any(np.diff(vs) <= 0):
+        raise StartError(f"the rail's points repeat a control voltage: {vs.tolist()}")
+    nodes = set(pts[0][1])
+    if not nodes or any(set(d) != nodes for _, d in pts):
+        raise StartError("the rail's points do not hold the same nodes")
+    i = int(np.clip(np.searchsorted(vs, vctrl) - 1, 0, len(vs) - 2))
+    w = (vctrl - vs[i]) / (vs[i + 1] - vs[i])
+    return {n: float(pts[i][1][n] + w * (pts[i + 1][1][n] - pts[i][1][n])) for n in sorted(nodes)}
+

@@ -41,6 +41,11 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 
 NSETTLE = 4          # ck cycles left for the ring to start and settle
 NCOUNT = 8           # ck cycles counted
+# The ring's rail and the V2I's group drains, recorded with rails=True: their means over the counted window are the
+# running ring's DC state, which a deck that starts the ring from an operating point (the ring stopped, vring near
+# vdd) can take as its initial condition (the loop bench: the step from that state to the running one couples
+# through the band groups' gate-drain capacitance into the V2I's filtered gate node).
+RAIL_NODES = ["v(xvco.vring)"] + [f"v(xvco.xv2i.db{i})" for i in range(4)] + [f"v(xvco.xv2i.dk{i})" for i in range(2)]
 # The first run of a point is sized by a guess of its frequency, from the tt/27 C band table at kvco code 2
 # (Hz at vctrl 0.6 / 0.9 / 1.2 V, analog/vco.sp header): the run lasts NSETTLE + NCOUNT + 2 cycles at GUESS_LOW
 # times the guess, with a maximum step of a fiftieth of a cycle at GUESS_HIGH times the guess. A point that ran
@@ -166,6 +171,26 @@ def rough_frequency(t, ck, vdd: float) -> float | None:
     return (r.size - 2) / (r[-1] - r[1])
 
 
+def rail_means(t, ck, waves: dict, vdd: float, nsettle: int = NSETTLE, ncount: int = NCOUNT) -> dict:
+    """{node: time-averaged value} of every RAIL_NODES column of `waves` over the counted window (ck's rising
+    edges nsettle to nsettle + ncount, as measure()); fails on too few edges or a missing column."""
+    r = edges(t, ck, vdd / 2, 0.1 * vdd, "rising")
+    if r.size < nsettle + ncount + 1:
+        raise CurvesError(f"{r.size} rising edges of ck, {nsettle + ncount + 1} needed for the rail's window")
+    a, b = r[nsettle], r[nsettle + ncount]
+    t = np.asarray(t, dtype=float)
+    inside = (t > a) & (t < b)
+    out = {}
+    for node in RAIL_NODES:
+        if node not in waves:
+            raise CurvesError(f"no column {node} for the rail's state")
+        v = np.asarray(waves[node], dtype=float)
+        tt = np.concatenate(([a], t[inside], [b]))
+        vv = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
+        out[node] = float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
+    return out
+
+
 def read_wave(path: Path, columns: list[str]) -> dict:
     """The columns of an ngspice wrdata file (wr_singlescale, wr_vecnames): {"time": array, name: array}."""
     try:
@@ -225,8 +250,9 @@ def f_guess(band: int, kvco: int, vc: float) -> float:
 
 
 def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: str, cptrim: int,
-          windows: list[tuple[float, float]]) -> tuple[Path, list[str]]:
-    """The deck for `points`; windows[i] = (lowest, highest) frequency that point i's run is sized for."""
+          windows: list[tuple[float, float]], rails: bool = False) -> tuple[Path, list[str]]:
+    """The deck for `points`; windows[i] = (lowest, highest) frequency that point i's run is sized for; with
+    `rails` each point's waveform file holds RAIL_NODES as well."""
     codes = {"en": 1}
     codes.update({f"cptrim{i}": b for i, b in enumerate(_bits(cptrim, 4))})
     codes.update({f"kvco{i}": 0 for i in range(2)})
@@ -289,7 +315,8 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
         lines.append(f"alter vvc dc = {vc:g}")
         fname = f"{name}_p{i}.txt"
         files.append(fname)
-        lines += [f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}", f"wrdata {fname} v(ck) v(clk_out)", "destroy all"]
+        saved = "v(ck) v(clk_out)" + (" " + " ".join(RAIL_NODES) if rails else "")
+        lines += [f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}", f"wrdata {fname} {saved}", "destroy all"]
     lines += ["echo POINTS DONE", "quit", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -314,13 +341,14 @@ def _run(deck: Path) -> str:
 
 
 def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
-               points: list[tuple[int, int, float]], name: str, cptrim: int = 8) -> dict:
+               points: list[tuple[int, int, float]], name: str, cptrim: int = 8, rails: bool = False) -> dict:
     """One ngspice deck in `folder` (named `name`.sp): the VCO (vco_v2i + vco_ring, analog/vco.sp) with its
     own bias (en = 1, cptrim code), the divider's and phase selector's clock-pin load on ck/ckb, clk_buf into
     100 fF; vctrl from a DC source through the bench's source resistance; codes through kit buffers. A
     .control loop runs every (band, kvco, vctrl_v) point (alter of the code and vctrl sources), each a short
     transient at >= 50 steps a VCO cycle, frequency from a fixed count of rising edges after a fixed count of
-    settling cycles. Returns {(band, kvco, vctrl_v): {"f_hz": float, "duty_pct": float}}. Raises
+    settling cycles. Returns {(band, kvco, vctrl_v): {"f_hz": float, "duty_pct": float}}, with `rails` also
+    "rail": {node: mean over the counted window} of RAIL_NODES (rail_means). Raises
     RuntimeError (or a subclass) on a failed run, a missing edge or a missing measure."""
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     points = [(int(b), int(k), float(v)) for b, k, v in points]
@@ -350,7 +378,7 @@ def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
             r = measure(w["time"], w["v(ck)"], w["v(clk_out)"], vdd)
             steps_ok(w["time"], w["v(ck)"], vdd, r["f_hz"])
             scale = r["f_hz"] / f_guess(*sp)
-            if sp in points:
+            if sp in points and not rails:
                 result[sp] = r
         except CurvesError:
             f_seen = rough_frequency(w["time"], w["v(ck)"], vdd)
@@ -358,14 +386,16 @@ def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
     windows = {p: (GUESS_LOW * scale * f_guess(*p), GUESS_HIGH * scale * f_guess(*p)) for p in points}
     todo = [p for p in points if p not in result]
     for attempt, tag in enumerate((name, name + "_again", name + "_last")):
-        deck, files = _deck(header, netlist, folder, vdd, todo, tag, int(cptrim), [windows[p] for p in todo])
+        deck, files = _deck(header, netlist, folder, vdd, todo, tag, int(cptrim), [windows[p] for p in todo], rails)
         _run(deck)
         missed = []
         for p, fname in zip(todo, files):
-            w = read_wave(folder / fname, ["v(ck)", "v(clk_out)"])
+            w = read_wave(folder / fname, ["v(ck)", "v(clk_out)"] + (RAIL_NODES if rails else []))
             try:
                 result[p] = measure(w["time"], w["v(ck)"], w["v(clk_out)"], vdd)
                 steps_ok(w["time"], w["v(ck)"], vdd, result[p]["f_hz"])
+                if rails:
+                    result[p]["rail"] = rail_means(w["time"], w["v(ck)"], w, vdd)
             except CurvesError as exc:
                 if attempt == 2:
                     raise CurvesError(f"VCO point band {p[0]} kvco {p[1]} vctrl {p[2]:g}: {exc}") from exc
@@ -375,4 +405,4 @@ def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
         if not missed:
             break
         todo = missed
-    return {p: {k: float(v) for k, v in result[p].items()} for p in points}
+    return {p: {k: (v if isinstance(v, dict) else float(v)) for k, v in result[p].items()} for p in points}
