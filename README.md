@@ -37,70 +37,74 @@ closed while the preset code is on).
 ## Results
 
 Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff run signoff/ustapll.toml` of `.ci/run`
-judged it on a clean clone of commit 72b6fee (its build/signoff/ustapll/spec/table.md; CI=true, an empty HOME,
-../shared beside it; 4411 s in all: set-up and tests 256 s, the spec check 3017 s, the faults check 1138 s). "On the schematic" means transistor figures from the schematic and model figures from
-parameters measured at the same corner from the schematic; phase_sel is simulated from its extracted layout in every
-bench that holds it. The rows marked "transistor loop" are the loop bench's: the transistor loop at N + alpha = 9.3,
-from the reset gain and trim codes (kvco 2, cptrim 8), one speed bin only; the routed logic's three rows are its
-flow bench's. Pending rows, with their reasons and attempts, are in signoff/pending; the loop bench's figures at
-each corner are below the table.
+judged it on a clean clone of commit 4acac2d (its build/signoff/ustapll/spec/table.md, copied unchanged; CI=true, an empty
+HOME, ../shared beside it; TIMES_TBD). "On the schematic" means transistor figures from the schematic and model
+figures from parameters measured at the same corner from the schematic; phase_sel is simulated from its extracted
+layout in every bench that holds it (the loop bench, the model bench's delay deck, the jitter budget's PFD deck). The
+loop rows (reference spur, static phase error, power, lock, settling and overshoot) are the loop bench's: the
+transistor loop at N + alpha = 9.3 from the reset gain and trim codes (kvco 2, cptrim 8), one speed bin only; the
+routed logic's three rows are its flow bench's. Pending rows, with their reasons and attempts, are in
+signoff/pending; the loop bench's figures at each corner are below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band at Vctrl 0.6 V reaches 0.800 GHz (transistors) | at most 0.8 | 0.4568 | GHz | ff temp=125 | 0.2234 | 0.4568 | met on the schematic |
-| Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2466 | GHz | ss temp=-40 | 1.2466 | 1.7727 | met on the schematic |
-| Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 36.735 | % | ff temp=125 | 36.735 | 48.794 | met on the schematic |
-| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.4854 | MHz | ss | 1.4854 | 2.3005 | missed on the schematic |
-| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 1.321 | dB | ss | 1.007 | 1.321 | met on the schematic |
-| Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.7244 | V | ss | 0.7244 | 0.9109 | met on the schematic |
+| Lowest band at Vctrl 0.6 V reaches 0.800 GHz (transistors) | at most 0.8 | 0.4569 | GHz | ff temp=125 | 0.2234 | 0.4569 | met on the schematic |
+| Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2357 | GHz | ss temp=-40 | 1.2357 | 1.7539 | met on the schematic |
+| Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 39.21 | % | ff temp=125 | 39.21 | 50.023 | met on the schematic |
+| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 2.3351 | MHz | ss | 1.7241 | 2.3351 | met on the schematic |
+| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 1.022 | dB | ff | 0.76 | 1.022 | met on the schematic |
+| Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.7381 | V | ss | 0.7381 | 0.9171 | met on the schematic |
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 82.936 | ps | ss | 69.177 | 82.936 | missed on the schematic |
-| Reference spur at lock (transistors) | at most -32 | -58.03 | dBc | ff | -69.96 | -58.03 | met, transistor loop (phase_sel extracted) |
-| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 64.85 | ps | ss | 22.45 | 64.85 | met, transistor loop (phase_sel extracted) |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 12.519 | ps | ff | 10.897 | 12.519 | missed on the schematic |
+| Reference spur at lock (transistors) | at most -32 | -58.88 | dBc | ff | -62.99 | -58.88 | met on the schematic |
+| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 26.3 | ps | ff | 3.4 | 26.3 | met on the schematic |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
-| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.261 | mW | tt | 3.261 | 3.261 | met, transistor loop (phase_sel extracted) at cptrim 8 (reset) |
-| Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met, transistor loop (phase_sel extracted) |
-| Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met, transistor loop (phase_sel extracted) |
-| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 5.263 | % | tt | 2.632 | 5.263 | met, transistor loop and model |
-| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 |  | % |  |  |  | not measured at ss (both 0 %, no relative figure); 11.8 % at tt, 0.76 % at ff |
+| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.262 | mW | tt | 3.262 | 3.262 | met on the schematic |
+| Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 5 | % | ss | 0 | 5 | met on the schematic |
+| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 1.042 | % | ss | 0.6407 | 1.042 | met on the schematic |
 | Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | -13.885 | ns | tt | -13.885 | -13.885 | missed |
-| Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.10539 | ns | tt | 0.10539 | 0.10539 | met |
+| Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | -12.378 | ns | tt | -12.378 | -12.378 | missed |
+| Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.12142 | ns | tt | 0.12142 | 0.12142 | met |
 | Violations left after detailed routing of the logic (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.51 | dB | ss | 14.51 | 14.85 | met on the schematic (stretch) |
-| Largest fractional spur (model) | at most -40 | -51.72 | dBc | ff | -58.92 | -51.72 | met on the schematic (stretch) |
-| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 22.21 | us | tt | 22.17 | 25.29 | measured on the schematic (stretch) |
+| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.64 | dB | ss | 14.64 | 15.08 | met on the schematic (stretch) |
+| Largest fractional spur (model) | at most -40 | -46.98 | dBc | ff | -51.99 | -46.98 | met on the schematic (stretch) |
+| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 24.22 | us | tt | 22.75 | 25.35 | measured on the schematic (stretch) |
 
-Loop bench at each corner (the clean-clone CI of commit 72b6fee; the transistor loop at N + alpha = 9.3, from the
+Loop bench at each corner (the clean-clone CI of commit 4acac2d; the transistor loop at N + alpha = 9.3, from the
 reset gain and trim codes; every block as transistors from its schematic except phase_sel, whose extracted layout is
 simulated): start band 7 / 9 / 5 (tt / ss / ff), band search's band at the middle preset tap 0.894 / 0.849 / 0.939
-V; the pump trim that the sequencer's rule would pick there 12 / 15 / 5 (printed, not used); the pre-run (vctrl
-held at 0.7783 / 0.8541 / 0.9081 V) ran the VCO at 926.46 / 926.05 / 927.55 MHz, with a start transient of 91.4 /
-90.6 / 62.6 MHz decaying with 3.70 / 4.31 / 3.17 ns and a reference path of 127.8 / 143.8 / 119.1 ps, and the
-main run's filter started at 0.7954 / 0.8784 / 0.9159 V; start error +1257 / +1257 / +1252 ps from the channels
-and +1231 / +1225 / +1230 ps from the PFDs, about +500 ps once the reset periods are over; the lock criterion first
-held after 58 / 62 / 52 reference cycles (at ff the least count, 52: the criterion held at the first check), where the main
-runs stopped, 2000 / 1778 / 2095 s of ngspice time; locked at every corner with a 40-cycle hold mean of +32.46 /
-+64.85 / -22.45 ps and halves 27.1 / 28.1 / 4.8 ps apart (the limit 30), the VCO at 930.129 / 930.131 / 930.036
-MHz over the hold; reference spur the method's floor -66.35 dBc at tt (the spur read -68.52), -69.96 dBc at ss
-and the floor -58.03 dBc at ff (the spur read -62.03): the floor, measured on the same edges, is higher than with a
-longer run, since the hold is the first one that meets the criterion; power 3.261 / 2.971 / 3.559 mW at cptrim 8.
-The VCO's gain in the running loop 213.6 / 170.7 / 326.4 MHz/V. Model from the same start: settled static error
-+26.3 / +18.2 / +20.7 ps (model) and +28.9 / +15.3 / +18.5 ps (transistors); the step seen 462.4 / 450.2 / 501.4 ps
-(transistors) and 461.3 / 443.4 / 496.9 ps (model); settling 19 / 38 / 33 cycles on the transistors and 20 / 39 /
-34 on the model (5.26 / 2.63 / 3.03 %); overshoot 2.337 / 0 / 11.02 % and 2.613 / 0 / 11.10 % (11.8 % at tt, 0.76 %
-at ff; at ss both 0, no relative figure); rms difference of the two 10-cycle means 1.30 / 1.94 / 0.92 ps. Lock
-transient at tt with the model from the same start: docs/plots/lock-transient-tt.png (drawn by
-benches/loop/plot_lock.py from the same CI's tt waveforms and model record, phase_sel extracted).
-
+V; the pump trim that the sequencer's rule would pick there 9 / 15 / 3 (printed, not used); the ring's rail started
+at its running value 1.136 / 1.152 / 1.127 V (the VCO decks' means at the taps; the operating point with the ring
+stopped has 1.614 / 1.525 / 1.643 V), the V2I's filter in (fbyp held at 0); the pre-run (vctrl held at 0.7926 /
+0.8755 / 0.9134 V) ran the VCO at 929.184 / 929.899 / 929.123 MHz with no start transient that the fit could see
+and a reference path of 128.0 / 144.3 / 119.5 ps, and the main run's filter started at 0.7965 / 0.8761 / 0.9162 V;
+start error +1252 / +1250 / +1250 ps from the channels and +1226 / +1217 / +1229 ps from the PFDs, +498 ps once the
+reset periods are over; the lock criterion first held after 56 / 62 / 52 reference cycles (at ff the least count,
+52), where the main runs stopped, 2754 / 2466 / 3048 s of ngspice time; locked at every corner with a 40-cycle hold
+mean of -3.40 / -19.19 / -26.30 ps and halves 29.4 / 28.2 / 12.5 ps apart (the limit 30), the VCO at 930.144 /
+930.135 / 929.955 MHz over the hold; reference spur the method's floor -60.89 / -62.99 / -58.88 dBc (the spur read
+-63.03 / -63.44 / -63.55 dBc: the floor, measured on the same edges, is higher than with a longer run, since the hold
+is the first one that meets the criterion); power 3.262 / 2.974 / 3.559 mW at cptrim 8. The VCO's gain in the
+running loop 213.5 / 168.2 / 324.6 MHz/V. Model from the same start: settled static error +26.3 / +18.6 / +20.8 ps
+(model) and +30.3 / +17.7 / +18.5 ps (transistors); the step seen 551.5 / 574.0 / 528.8 ps (transistors) and 549.6 /
+568.4 / 519.9 ps (model); settling 15 / 20 / 28 cycles on the transistors and 15 / 19 / 28 on the model (0 / 5 / 0
+%); overshoot 9.077 / 9.267 / 11.38 % and 9.019 / 9.170 / 11.48 % (0.64 / 1.04 / 0.82 %); rms difference of the two
+10-cycle means 2.16 / 4.24 / 2.86 ps. Lock transient at tt with the model from the same start:
+docs/plots/lock-transient-tt.png (drawn by benches/loop/plot_lock.py from the same CI's tt waveforms and model
+record, phase_sel extracted).
 Block figures (schematic; each from the bench named):
 - VCO (`signoff sim signoff/ustapll.toml vco --corner C`, every band at vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim
   8, the divider's and phase selector's clock load and clk_buf into 100 fF, at -40 and 125 C): band 0 at 0.6 V
-  0.223..0.457 GHz and band 15 at 1.2 V 1.247..1.773 GHz over tt / ss / ff at both ends; worst adjacent-band overlap
-  36.7 % (ff, 125 C); Kvco 130..362 MHz/V over all bands; clk_out's duty cycle 48.6..51.3 %. Tuning curves at tt:
-  docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png.
+  0.223..0.457 GHz and band 15 at 1.2 V 1.236..1.754 GHz over tt / ss / ff at both ends; worst adjacent-band overlap
+  39.2 % (ff, 125 C); Kvco 130.7..361.9 MHz/V over all bands; clk_out's duty cycle 48.7..51.3 % (the clean-clone CI
+  of commit 4acac2d). The bench runs with the V2I filter's bypass closed (fbyp = 1, as band search), and each point starts
+  the ring from an operating point: the top bands read up to 0.93 % low, the ring's start coupling into the filter's
+  capacitor for longer than the bench counts (docs/failures/v2i-filter-bypass.md). Tuning curves at tt:
+  docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png (the same run).
 - Pump slice (`signoff sim signoff/ustapll.toml pump --corner C`, 30 kit mismatch samples at vctrl 0.6 / 0.9 /
   1.2 V): UP-DN mismatch, worst mean +- 3 sigma, 1.55 / 1.45 / 1.76 % (tt / ss / ff); dump node within 34.8 /
   39.3 / 31.7 mV of the output in every steering state.
@@ -112,22 +116,32 @@ Block figures (schematic; each from the bench named):
 - Bias (`python3 benches/vco/run_vco.py C --bias --header H --temp T`): ib_v2i 10.064 uA and ib_cp 10.068 uA at
   cptrim 8 (tt, 27 C), +5.6 % over -40..125 C at tt; ib_cp at cptrim 8 8.45..12.97 uA over the corners and both
   temperature ends, so the trim reaches 10 uA everywhere.
-- Model parameters at tt (benches/model/measure.py in the model bench): R1 6.388 kOhm, C1 157.87 pF, C2 3.378 pF
-  (0.45 pF of it the idle pumps), R3 30.31 kOhm, C3 1.001 pF; 10.04 uA a pump slice at cptrim 8; PFD reset delay
-  189.8 ps.
+- Model parameters at tt (benches/model/measure.py in the model bench, the clean-clone CI of commit 4acac2d): R1 7.864
+  kOhm, C1 142.00 pF, C2 2.352 pF (with the idle pumps' load on cp), R3 8.405 kOhm, C3 1.893 pF; 10.04 uA a pump
+  slice at cptrim 8; PFD reset delay 188.0 ps.
+- V2I filter's bypass (`python3 benches/vco/run_bypass.py C [--temp T]`, schematic; analog/vco_v2i.sp): corner 0.95 to
+  1.44 kHz (tau 110 to 168 us) over tt, ss and ff at both temperature ends; with the bypass closed the ring current
+  is within 0.1 % 1.19 to 2.11 us after en (the BIAS phase is 2.56 us); opening it at tt steps the VCO by +887.5 ppm
+  (gb -108 uV), which decays with the filter's time constant; leakage through the filter's resistor moves the lock
+  point by at most 0.13 % (ss, 125 C).
 
 Calibration and temperature (model around the RTL, parameters measured at tt from the schematic; logic bench,
-`signoff sim signoff/ustapll.toml logic`): band 5 / 7 / 9 and cptrim 8 / 12 / 15 at N + alpha = 8 / 9.33 / 10.67,
-vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.3 us after the restart and lock 1.93 us later; a case whose bands
+`signoff sim signoff/ustapll.toml logic`, the clean-clone CI of commit 4acac2d; the committed tt parameter file of
+benches/logic/, measured before the filter's resize): band 5 / 7 / 9 and cptrim 5 / 9 / 12 at N + alpha = 8 / 9.33 /
+10.67, vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.2 to 21.3 us after the restart and lock 1.93 us later;
+the model bench's own cold starts at the corner's parameters pick cptrim 5 / 9 / 13 (tt), 12 / 15 / 15 (ss: the top
+two bins at the trim's end, their bandwidth 2.107 and 1.788 MHz from the filter's margin) and 2 / 4 / 7 (ff); a case whose bands
 cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to
 125 C at 0.800, 0.933 and 1.067 GHz at tt and ss (`build/venv/bin/python benches/vco/lock_range.py --header H
 --netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run, and no reason was recorded.
 
 What the loop bench shows and what its figures include: phase-error settling from a preset state (the band that
 band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the
-control voltage that gives 930 MHz in the running loop, a reference phase error of +1.25 ns at the first edge, the
-same at every corner, which the logic's two reset periods at ratio 9 bring to about +0.5 ns); the logic runs
-co-simulated, in manual mode. One pre-run with vctrl held measures the VCO in the running loop, the reference
+control voltage that gives 930 MHz in the running loop, the ring's rail and the V2I's group drains at their
+running values, the V2I's filter in (the core's fbyp held at 0, as after calibration, where the sequencer opens the
+bypass 2.56 us before the release; docs/failures/loop-bypass-at-start.md), a reference phase error of +1.25 ns at
+the first edge, the same at every corner, which the logic's two reset periods at ratio 9 bring to about +0.5 ns);
+the logic runs co-simulated, in manual mode, its fbyp output on its kit buffer only. One pre-run with vctrl held measures the VCO in the running loop, the reference
 path's delay, the first channel edge and the ring's start transient; beside it the model's parameters are measured
 at the corner. The main run stops at the first reference cycle, from the 52nd on (the reset periods, the hold and
 the comparison's 10-cycle mean), at which the lock criterion holds over its last 40 cycles, or at the 110th: the
@@ -161,11 +175,11 @@ routed logic's power at the top speed bin, locked (clk_div at its mean 10 ns) an
 1.0667 GHz / 4). python/ustapll/flowreport.py reads the flow's own reports (tests/test_flowreport.py); the bench
 `flow` of the sign-off prints setup_slack_ns, hold_slack_ns and route_violations.
 
-Figures (routed and extracted logic; the flow bench of the clean-clone CI of commit 72b6fee, the RTL in rtl/):
-worst setup slack -13.88 ns at the slow corner (missed; the sequencer's pump-trim step), hold +0.105 ns, 0
-violations after detailed routing; 6077 cells, cell area 44425.1 um^2 in a core of 96707.8 um^2; report_power at
-the constraints' clocks 7.6 mW (slow) and 11 mW (fast). The logic's power at the top speed bin (flow/power.tcl):
-locked 4.62 / 6.73 mW and calibrating 4.74 / 6.90 mW at slow / fast, with the tool's default activity on the
+Figures (routed and extracted logic; the flow bench of the clean-clone CI of commit 4acac2d, the RTL in rtl/):
+worst setup slack -12.38 ns at the slow corner (missed; the sequencer's pump-trim step), hold +0.121 ns, 0
+violations after detailed routing; 6203 cells, cell area 45652.5 um^2 in a core of 98131.6 um^2; report_power at
+the constraints' clocks 7.63 mW (slow) and 11 mW (fast). The logic's power at the top speed bin (flow/power.tcl):
+locked 4.67 / 6.81 mW and calibrating 4.79 / 6.98 mW at slow / fast, with the tool's default activity on the
 inputs, an estimate and not a simulation of the logic; it is not in the analog core's power row.
 A pipelined sequencer reached -3.35 ns but changed a calibration result and was not kept. What misses setup, and
 the attempts made: signoff/pending and docs/failures/flow-logic-slow-corner.md.
@@ -181,15 +195,26 @@ those blocks, the modulator's quantization noise after the four channels' averag
 shaped by the averaging generator from the model's equations, all through the closed loop (python-control). It is
 an estimate: ngspice has no periodic noise analysis, and no noisy loop is simulated.
 
-Figures (the bench budget in the clean-clone CI of commit 72b6fee, schematic, phase_sel extracted in the PFD deck):
-78.62 / 82.94 / 69.18 ps at tt / ss / ff against the 10 ps maximum (missed); pump trim 12 / 15 / 5, the loop 1.80 /
-1.89 / 1.71 MHz with 1.09 / 1.02 / 1.32 dB of peaking; period jitter 1.85 / 1.77 / 1.84 ps and cycle-to-cycle jitter
-1.42 / 1.33 / 1.56 ps; the VCO's open-loop phase noise -72.8 dBc/Hz at 1 MHz (tt). 86 to 89 % of the estimate is the bias's
-reference-current noise, which the V2I's band mirror copies into the ring's current, 9 to 12 % the V2I and 1 to 2 % the
-ring; the pump, the filter, the reference's buffer, the quantization noise after averaging and the slices'
-mismatch are each below 0.1 %. A filter on the band mirror's gates was tried in a copy of the project: 11.76 ps at
-tt, not adopted because the band current then settles far slower than the calibration waits
-(docs/failures/budget-vco-bias-noise.md). Phase noise by source at tt: docs/plots/phase-noise-tt.png.
+Figures (the bench budget in the clean-clone CI of commit 4acac2d, schematic, phase_sel extracted in the PFD deck):
+11.49 / 10.90 / 12.52 ps at tt / ss / ff against the 10 ps maximum (missed); pump trim 9 / 15 / 3, the loop 1.77 /
+2.19 / 1.82 MHz with 0.90 / 0.78 / 1.06 dB of peaking; the VCO's open-loop phase noise -89.66 / -89.70 / -88.26
+dBc/Hz at 1 MHz and -112.11 / -112.20 / -111.15 dBc/Hz at 10 MHz. By source (rms, ps): the ring 8.32 / 8.09 / 9.36
+(52 to 56 %), the V2I 7.86 / 7.23 / 8.19 (43 to 47 %; its resistors 2.25 / 2.29 / 1.92: the filter's body and
+the Vctrl path's degeneration), the loop filter 0.66 / 0.65 / 0.87, the quantization noise after averaging 0.71 /
+0.61 / 1.11, the pump 0.26 / 0.28 / 0.29, the bias 0.26 / 0.23 / 0.21; the reference's buffer and the slices'
+mismatch below 0.03. Every resistor of the .noise decks is counted (26 instances; res_xhigh_po's body, which ngspice
+makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops
+when one has no noise. The bias's noise, 86 to 89 % of the first budget (78.62 / 82.94 / 69.18 ps, the clean-clone CI
+of commit 72b6fee), is filtered in the V2I (analog/vco_v2i.sp; docs/failures/budget-vco-bias-noise.md); what misses
+now is the ring's own noise and the V2I's output units (signoff/pending). Phase noise by source at tt:
+docs/plots/phase-noise-tt.png (the same run).
+
+Period and cycle-to-cycle jitter (the same budget, rms): 0.82 / 0.82 / 0.91 ps and 1.14 / 1.14 / 1.23 ps at tt /
+ss / ff. The DDR3 SDRAM standard (JEDEC JESD79-3, its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to
+tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so
+an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period
+jitter is 12.7 ps and the cycle-to-cycle jitter 17.2 ps at ff, inside both bounds. These are estimates of random
+device noise, not a simulation of a noisy loop.
 
 ### Sweeps (not in CI)
 
@@ -219,8 +244,7 @@ These are findings of the record, not rows of the sign-off.
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/):
 every row with its limit, figure, corner, source and run, the pins, modes, register map and start-up sequence
 quoted from the sources' headers, the drawn block's area, and the plots. The committed docs/datasheet.md is from the clean-clone CI of
-commit 72b6fee (ustapll SIGNOFF OPEN, phase_sel SIGNOFF PASS), its open items from the signoff/pending of this
-commit.
+commit 4acac2d (VERDICTS_TBD), its open items from the signoff/pending of this commit.
 
 ### The drawn block: phase_sel
 
@@ -232,9 +256,9 @@ analog/phase_sel.sp, C-only extraction, the bench step (benches/phase_sel/step.s
 signoff/ustapll.toml the cell carries its layout, so that every bench that holds phase_sel (the loop bench, the
 model bench's delay deck) simulates the extracted netlist at every corner.
 
-Figures of `signoff run signoff/phase_sel.toml` (extracted layout; the clean-clone CI of commit 72b6fee, SIGNOFF
-PASS: area 1458.1 um^2 and lag step error 1.57 to 3.49 ps, worst at ss, -40 C; the rest from the clean-clone CI of
-commit b1a8ad4, with the same area and worst figure): area 1458.1 um^2, wiring capacitance 242.9 fF (ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each
+Figures of `signoff run signoff/phase_sel.toml` (extracted layout; the clean-clone CI of commit 4acac2d, SIGNOFF
+PASS: area 1458.1 um^2, wiring 242.9 fF and lag step error 1.57 to 3.49 ps, worst at ss, -40 C; the figures by net
+and by corner from the clean-clone CI of commit b1a8ad4, with the same area and worst figure): area 1458.1 um^2, wiring capacitance 242.9 fF (ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each
 channel output 1.68 fF); lag step error at 1.25 GHz, at -40 / 125 C: tt 2.65 / 2.07 ps, ss 3.49 / 2.77 ps, ff 1.93 /
 1.57 ps (limit 5 ps); ck -> channel rising 104.6 / 102.8, 140.4 / 132.0 and 83.4 / 85.2 ps. The first drawing
 missed the row (up to 32.9 ps at ss, -40 C); the lead flop's stage 3, its output inverter and the channels' stage
