@@ -38,7 +38,7 @@ closed while the preset code is on).
 
 Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff run signoff/ustapll.toml` of `.ci/run`
 judged it on a clean clone of commit 4acac2d (its build/signoff/ustapll/spec/table.md, copied unchanged; CI=true, an empty
-HOME, ../shared beside it; its spec check 4282 s). "On the schematic" means transistor figures from the schematic and model
+HOME, ../shared beside it; 6152 s in all: set-up and tests 339 s, the spec check 4282 s, the faults check 1531 s). "On the schematic" means transistor figures from the schematic and model
 figures from parameters measured at the same corner from the schematic; phase_sel is simulated from its extracted
 layout in every bench that holds it (the loop bench, the model bench's delay deck, the jitter budget's PFD deck). The
 loop rows (reference spur, static phase error, power, lock, settling and overshoot) are the loop bench's: the
@@ -243,9 +243,8 @@ These are findings of the record, not rows of the sign-off.
 `make datasheet RUN="..."` (docs/datasheet.py, tests/test_datasheet.py) writes docs/datasheet.md from the last
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/):
 every row with its limit, figure, corner, source and run, the pins, modes, register map and start-up sequence
-quoted from the sources' headers, the drawn block's area, and the plots. The committed docs/datasheet.md is still from the clean-clone CI of
-commit 72b6fee (ustapll SIGNOFF OPEN, phase_sel SIGNOFF PASS): it was not written again from the run of commit 4acac2d,
-whose report.json was not complete when this README was written.
+quoted from the sources' headers, the drawn block's area, and the plots. The committed docs/datasheet.md is from the clean-clone CI of
+commit 4acac2d (ustapll SIGNOFF OPEN, phase_sel SIGNOFF PASS), its open items from the signoff/pending of this commit.
 
 ### The drawn block: phase_sel
 
