@@ -33,7 +33,7 @@
 //   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 6/12 of vdd, 0.9 V,
 //           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): the pump's reference
 //           gates charge in about 0.4 us from a cold start (analog/bias.sp), and the filter's C1
-//           (142.0 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.2 us with the
+//           (142.2 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.2 us with the
 //           switch) charges from 0 V through the preset switch; while it charges, its current through
 //           the switch's resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off
 //           the tap by (tap - v_C1)*520/8397, 56 mV at a cold start and 6.5 mV after these 2.56 us.
