@@ -9,8 +9,9 @@ CORNERS    := tt ss ff
 CONFIG     := signoff/ustapll.toml
 VENV       := $(BUILD)/venv
 PY         := $(VENV)/bin/python
-# The system interpreter that makes the virtual environment (pyenv's shims need HOME, so not those).
-PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3 /usr/local/bin/python3) python3)
+# The interpreter that makes the virtual environment: the first python3 on PATH that is not a pyenv shim (the shims
+# need HOME, which CI leaves empty); PYTHON_BASE=... names another.
+PYTHON_BASE ?= $(firstword $(filter-out %/shims/python3,$(wildcard $(addsuffix /python3,$(subst :, ,$(PATH))))) python3)
 
 .PHONY: help setup tools loop blocks model budget layout layout-cell layout-png flow sweeps datasheet test check-corner
 .DEFAULT_GOAL := help
@@ -54,8 +55,9 @@ check-corner:
 
 tools:
 	@for t in ngspice verilator signoff; do command -v $$t >/dev/null || { echo "error: the tool '$$t' is missing from PATH; see README.md (Tools)" >&2; exit 2; }; done
-	@test -n "$(VLNGGEN)" && test -f "$(VLNGGEN)" || { echo "error: ngspice's vlnggen script is missing (VLNGGEN='$(VLNGGEN)'): make cosim runs it with ngspice; mk/rtl.mk looks for it in /usr/local/share/ngspice/scripts and /usr/share/ngspice/scripts, or set VLNGGEN to its path" >&2; exit 2; }
-	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "error: the SKY130 kit is missing (PDK_ROOT=$${PDK_ROOT:-unset})" >&2; exit 2; }
+	@test -n "$(VLNGGEN)" && test -f "$(VLNGGEN)" || { echo "error: ngspice's vlnggen script is missing (VLNGGEN='$(VLNGGEN)'): make cosim runs it with ngspice; mk/rtl.mk looks for it in share/ngspice/scripts beside the bin folder of the ngspice on PATH, or set VLNGGEN to its path" >&2; exit 2; }
+	@test -n "$${PDK_ROOT:-}" || { echo "error: PDK_ROOT is not set: set it to the folder that holds the sky130A kit (see README.md, Set-up)" >&2; exit 2; }
+	@test -d "$${PDK_ROOT}/sky130A" || { echo "error: the SKY130 kit is missing (PDK_ROOT=$${PDK_ROOT} has no sky130A)" >&2; exit 2; }
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -64,8 +66,14 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
+# The drawn block's Magic cell, which every bench that holds phase_sel simulates extracted (signoff/ustapll.toml's
+# [[cell]] phase_sel): drawn again only when its script changes.
+# build/layout, not $(BUILD)/layout: the layout script writes there and signoff's configurations read it there.
+PHASE_SEL_MAG := build/layout/phase_sel.mag
+
 # The main job: the loop bench through signoff's one-bench runner, which supplies the corner's models and the cells.
-loop: check-corner tools setup cosim
+# It builds what it needs first: the Python environment, the logic's co-simulation library and the drawn block.
+loop: check-corner tools setup cosim $(PHASE_SEL_MAG)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	@if [ "$(CORNER)" = tt ]; then mkdir -p docs/plots && cp $(BUILD)/signoff/ustapll.sim.loop/spec/loop/tt/lock-transient.png docs/plots/lock-transient-tt.png && echo "wrote docs/plots/lock-transient-tt.png"; fi
 
@@ -83,21 +91,26 @@ blocks: check-corner tools setup
 	  echo "wrote docs/plots/tuning-tt-m40c.png and docs/plots/tuning-tt-125c.png"; fi
 	signoff sim $(CONFIG) pump --corner $(CORNER)
 
-# The real-number model, with its parameters measured at the corner by the model bench's own block decks.
-model: check-corner tools setup
+# The real-number model, with its parameters measured at the corner by the model bench's own block decks (its delay
+# deck holds the drawn phase_sel, extracted).
+model: check-corner tools setup $(PHASE_SEL_MAG)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The drawn block: Magic runs the layout script from the project's root and writes build/layout/ (never committed).
-MAGICRC := $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
-layout-cell:
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout-cell: $(PHASE_SEL_MAG)
+$(PHASE_SEL_MAG): layout/phase_sel.tcl
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set: set it to the folder that holds the sky130A kit" >&2; exit 2; }
 	@command -v magic >/dev/null || { echo "error: the tool 'magic' is missing from PATH" >&2; exit 2; }
-	mkdir -p $(BUILD)/layout && rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/*.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/phase_sel.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1 || { tail -n 30 $(BUILD)/layout/magic.log >&2; exit 1; }
-	@test -s $(BUILD)/layout/phase_sel.mag || { echo "error: Magic wrote no build/layout/phase_sel.mag; see $(BUILD)/layout/magic.log" >&2; exit 1; }
+	mkdir -p build/layout && rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/phase_sel.tcl </dev/null >build/layout/magic.log 2>&1 || { tail -n 30 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/phase_sel.mag || { echo "error: Magic wrote no build/layout/phase_sel.mag; see build/layout/magic.log" >&2; exit 1; }
 
 # The committed picture of the layout, rendered from the GDS that Magic wrote.
-layout-png: layout-cell
-	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/render.py $(BUILD)/layout/phase_sel.gds docs/plots/layout-phase_sel.png
+# PYTHON_EXE is the interpreter that has the klayout module (the machine's environment names it).
+layout-png: $(PHASE_SEL_MAG)
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set: set it to a python that has the klayout module" >&2; exit 2; }
+	$(PYTHON_EXE) layout/render.py build/layout/phase_sel.gds docs/plots/layout-phase_sel.png
 
 layout: check-corner tools setup cosim layout-png
 	signoff run signoff/phase_sel.toml
@@ -106,13 +119,18 @@ layout: check-corner tools setup cosim layout-png
 # The long recorded sweeps (not in CI): the model over process, supply and temperature with the blocks measured
 # at each point, held codes across temperature, the transistor loop from the other start sign; writes
 # build/sweeps/results.json and docs/sweeps.md. SWEEPS_ARGS passes options (--jobs, --deadline, --points).
+# It needs signoff's tt header and netlist of the model bench (or of the loop bench), which `make model CORNER=tt`
+# writes; that run is made first when there is none.
 SWEEPS_ARGS ?=
-sweeps: tools setup
+SWEEPS_CELLS := $(BUILD)/signoff/ustapll.sim.model/spec/model/tt/cells.spice
+$(SWEEPS_CELLS):
+	$(MAKE) --no-print-directory model CORNER=tt
+sweeps: tools setup cosim $(PHASE_SEL_MAG) $(SWEEPS_CELLS)
 	$(PY) benches/sweeps/run.py $(SWEEPS_ARGS)
 
 # The jitter budget at one corner: device noise (.noise) and the ring's impulse sensitivity through the model's
 # closed loop, an estimate (benches/budget/budget.py).
-budget: check-corner tools setup
+budget: check-corner tools setup $(PHASE_SEL_MAG)
 	signoff sim $(CONFIG) budget --corner $(CORNER)
 	@if [ "$(CORNER)" = tt ]; then mkdir -p docs/plots && cp $(BUILD)/signoff/ustapll.sim.budget/spec/budget/tt/phase-noise.png docs/plots/phase-noise-tt.png && echo "wrote docs/plots/phase-noise-tt.png"; fi
 
@@ -126,7 +144,7 @@ flow: setup
 # row with its limit, figure, corner, source and run, and the pins, modes, register map and sequence quoted from
 # the sources' headers (docs/datasheet.py). RUN names the run; DATASHEET_BUILD is the build folder that holds it.
 DATASHEET_BUILD ?= $(BUILD)
-datasheet:
+datasheet: setup
 	@test -n "$(RUN)" || { echo "error: RUN is not set: name the sign-off run, e.g. make datasheet RUN=\"clean-clone CI of commit abc1234\"" >&2; exit 2; }
 	@for c in ustapll phase_sel; do test -f $(DATASHEET_BUILD)/signoff/$$c/report.json || { echo "error: no sign-off run in $(DATASHEET_BUILD)/signoff/ ($(DATASHEET_BUILD)/signoff/$$c/report.json is missing): run \`signoff run signoff/$$c.toml\` (or bash .ci/run, which runs both configurations) first" >&2; exit 2; }; done
 	$(PY) docs/datasheet.py --run "$(RUN)" --build $(DATASHEET_BUILD)

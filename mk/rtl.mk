@@ -20,7 +20,8 @@ RTL_COSIM  := $(RTL_ROOT)/rtl/cosim/ustapll_cosim.v
 RTL_TB     := $(RTL_ROOT)/tests/rtl/tb_ustapll_logic.sv
 VERILATOR  ?= verilator
 NGSPICE    ?= ngspice
-VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
+# ngspice's vlnggen script, in the share/ngspice/scripts folder beside the bin folder of the ngspice on PATH.
+VLNGGEN    ?= $(firstword $(wildcard $(dir $(shell command -v $(NGSPICE) 2>/dev/null))../share/ngspice/scripts/vlnggen))
 RTL_BUILD  := $(abspath $(BUILD))/rtl
 COSIM_DIR  := $(abspath $(BUILD))/cosim
 

@@ -359,14 +359,16 @@ def run_hold(cal: dict, b27: dict, other: dict) -> dict:
 # ---------------------------------------------------------------------------------------------------------------
 
 def loop_inputs(folder: Path, source: Path | None = None) -> tuple[Path, Path]:
-    """signoff's tt header and netlist of the loop bench (from `source`, else the newest under build/signoff/),
-    copied into the run's folder."""
+    """signoff's tt header and netlist of the loop bench or of the model bench, which lists the same cells (from
+    `source`, else the newest under build/signoff/), copied into the run's folder."""
     dirs = [Path(source)] if source else [ROOT / "build/signoff/ustapll/spec/loop/tt",
-                                          ROOT / "build/signoff/ustapll.sim.loop/spec/loop/tt"]
+                                          ROOT / "build/signoff/ustapll.sim.loop/spec/loop/tt",
+                                          ROOT / "build/signoff/ustapll/spec/model/tt",
+                                          ROOT / "build/signoff/ustapll.sim.model/spec/model/tt"]
     cands = [d for d in dirs if (d / "header.spice").is_file() and (d / "cells.spice").is_file()]
     if not cands:
-        raise SweepError("no header.spice and cells.spice of signoff's loop bench at tt under build/signoff/ (run "
-                         "`make loop CORNER=tt` first)")
+        raise SweepError("no header.spice and cells.spice of signoff's loop or model bench at tt under "
+                         "build/signoff/ (run `make model CORNER=tt` or `make loop CORNER=tt` first)")
     d = max(cands, key=lambda p: (p / "cells.spice").stat().st_mtime)
     folder.mkdir(parents=True, exist_ok=True)
     h, n = folder / "header.spice", folder / "cells.spice"

@@ -31,6 +31,24 @@ expect_fail "unknown corner stops blocks" "unknown CORNER 'xx'"   make --no-prin
 expect_fail "unknown corner stops model"  "unknown CORNER 'xx'"   make --no-print-directory model CORNER=xx
 expect_fail "unknown corner stops layout" "unknown CORNER 'xx'"   make --no-print-directory layout CORNER=xx
 expect_fail "unknown corner stops budget" "unknown CORNER 'xx'"   make --no-print-directory budget CORNER=xx
+# The targets whose benches hold the drawn phase_sel draw it before they run (make -n, as if the layout script had
+# changed, so that the drawing shows even where build/layout/ is up to date): Magic's line before signoff's.
+expect_order() {  # expect_order NAME FIRST_PATTERN THEN_PATTERN COMMAND...
+  local name=$1 first=$2 then=$3; shift 3
+  local out a b
+  out=$("$@" 2>&1)
+  a=$(grep -n -m1 -- "$first" <<<"$out" | cut -d: -f1); b=$(grep -n -m1 -- "$then" <<<"$out" | cut -d: -f1)
+  if [ -n "$a" ] && [ -n "$b" ] && [ "$a" -lt "$b" ]; then pass=$((pass+1)); echo "ok   $name"
+  else fail=$((fail+1)); echo "FAIL $name (lines '${a:-none}' and '${b:-none}'): $out"; fi
+}
+for t in loop model budget; do
+  expect_order "make -n $t draws phase_sel first" "magic .*layout/phase_sel.tcl" "signoff sim .* $t --corner tt" \
+    make --no-print-directory -n -W layout/phase_sel.tcl $t CORNER=tt
+done
+expect_order "make -n loop builds the co-simulation library first" "vlnggen" "signoff sim .* loop --corner tt" \
+  make --no-print-directory -n -W rtl/ustapll_seq.sv loop CORNER=tt
+# Without PDK_ROOT the kit guard stops with its name.
+expect_fail "missing PDK_ROOT stops"      "PDK_ROOT is not set"   env -u PDK_ROOT make --no-print-directory tools
 # A known corner passes the guard (the guard itself must not reject everything).
 if make --no-print-directory check-corner CORNER=ss >/dev/null 2>&1; then pass=$((pass+1)); echo "ok   known corner accepted"
 else fail=$((fail+1)); echo "FAIL known corner rejected"; fi
