@@ -122,11 +122,15 @@ def lpf_check(corner):
     vals = run_deck(f'lpf_ac_{corner}', deck('lpf_ac.sp', HEADER=hdr))
     need(vals, ['z_100k', 'z_1m', 'z_3m', 'z_10m', 'p_1m', 'p_3m'], 'lpf_ac')
     txt = open(os.path.join(ROOT, 'analog', 'lpf.sp')).read()
-    m = re.search(r'R1 = ([0-9.]+) kohm, C1 = ([0-9.]+) pF, C2 = ([0-9.]+) pF, R3 = ([0-9.]+) kohm, '
-                  r'C3 = ([0-9.]+) pF', txt)
+    # The header gives C2 as cp sees it and, where the idle pumps' load is taken off, the drawn C2 in brackets
+    # ("C2 = 1.855 pF on cp (1.360 pF drawn)"): this deck holds the filter alone, so the drawn value is its C2.
+    m = re.search(r'R1 = ([0-9.]+) kohm, C1 = ([0-9.]+) pF, C2 = ([0-9.]+) pF(?: on cp \(([0-9.]+) pF drawn\))?, '
+                  r'R3 = ([0-9.]+) kohm, C3 = ([0-9.]+) pF', txt)
     if not m:
         raise SystemExit('lpf.sp header does not state R1, C1, C2, R3, C3')
-    r1, c1, c2, r3, c3 = [float(x) for x in m.groups()]
+    r1, c1, c2_cp, c2_drawn, r3, c3 = m.groups()
+    c2 = c2_drawn if c2_drawn is not None else c2_cp
+    r1, c1, c2, r3, c3 = [float(x) for x in (r1, c1, c2, r3, c3)]
     p = (r1 * 1e3, c1 * 1e-12, c2 * 1e-12, r3 * 1e3, c3 * 1e-12, 30e-15)
     ds = []
     for key, f in (('z_100k', 1e5), ('z_1m', 1e6), ('z_3m', 3e6), ('z_10m', 1e7)):
