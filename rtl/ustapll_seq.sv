@@ -31,8 +31,9 @@
 //
 // Sequence (all counts in reference cycles, falling edges of clk_ref; 100 MHz reference)
 //   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 6/12 of vdd, 0.9 V,
-//           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): the pump's reference
-//           gates charge in about 0.4 us from a cold start (analog/bias.sp), and the filter's C1
+//           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): from a cold start the
+//           pump slices' ib pins come within 10 mV of their final voltage 558 ns after en at tt, 27 C
+//           and 584 ns at ss, -40 C (analog/bias.sp, its cold-start bench, schematic), and the filter's C1
 //           (142.2 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.2 us with the
 //           switch) charges from 0 V through the preset switch; while it charges, its current through
 //           the switch's resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off
@@ -46,8 +47,10 @@
 //           4 x 160 = 640 cycles (6.4 us).
 //   GAIN    at the chosen band: one gain measurement at preset 3'b100 (7/12 of vdd, 1.05 V) and
 //           one at 3'b001 (5/12, 0.75 V): cnt_hi, sy_hi, cnt_lo, sy_lo, each after 224 cycles of
-//           settling (the node moves by 0.15 and 0.29 V, and C1's charging current would pull it
-//           back by 11 and 22 mV at first, decaying with 1.1 us; after 2.24 us, 1.2 and 2.4 mV).
+//           settling (the node moves by 0.15 and 0.30 V, 1/12 and 2/12 of vdd, and C1's charging
+//           current through the switch would pull it back by at most 9.3 and 18.6 mV at first, the
+//           step times 520/8397, decaying with (R1 + 520 ohm)*C1 = 1.19 us; after 2.24 us at most
+//           1.4 and 2.8 mV: design arithmetic on analog/lpf.sp's R1 and C1, as in BIAS above).
 //           2 x 480 = 960 cycles (9.6 us). A first version settled for 32 cycles and its trim came
 //           out two codes above the rule at 10.67 (the logic bench around the model).
 //   TRIM    (1 cycle to set up + at most 16) the pump trim and the reach check, preset 010:
@@ -92,7 +95,7 @@
 //   FAIL    cal_fail = 1, cal_done = 0, preset 010 held, divider at CountRatio, the found band on
 //           the output; it stays so until a restart (ctrl bit 7) or a reset.
 //   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (142 pF
-//           through 7.9 kohm, time constant about 1.1 us) comes back to the middle tap after the
+//           through 7.9 kohm, time constant 1.19 us with the switch) comes back to the middle tap after the
 //           gain measurement, so the loop starts near its operating point. fbyp = 0 from the
 //           first cycle of FINAL (the edge that enters it): the V2I's bias-noise filter goes in
 //           while the preset still holds the node, so the step that opening the bypass makes
