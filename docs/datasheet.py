@@ -187,7 +187,8 @@ def main(argv=None):
         "",
         "## Open items (signoff/pending)",
         "",
-        "Each is still run and printed; none is met.",
+        "None of these is met. A row whose line says it is not built has no bench yet and is not run; every",
+        "other row here is run and printed with its figures.",
         "",
         "```",
     ] + open_rows + [
