@@ -3,7 +3,7 @@
     $PYTHON_EXE layout/render.py build/layout/phase_sel.gds docs/plots/layout-phase_sel.png   (make layout-png)
 
 Colours come from the kit's KLayout layer properties when $PDK_ROOT has them. Fails (exit 1) on a missing or
-empty GDS, or when no picture is written.
+empty GDS, an unset PDK_ROOT, or when no picture is written.
 """
 import os
 import sys
@@ -39,7 +39,12 @@ def main(argv):
     view.set_config("default-text-size", "0.4")
     index = view.load_layout(gds, True)
     view.max_hier()
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        print("error: PDK_ROOT is not set (the folder that holds the kit's sky130A, for its layer colours)",
+              file=sys.stderr)
+        return 1
+    lyp = os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.isfile(lyp):
         view.load_layer_props(lyp)
     else:

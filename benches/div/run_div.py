@@ -30,9 +30,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 REUSE = False   # --reuse: analyse an existing output of the identical deck
-STDCELLS = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+STDCELLS_REL = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ANALOG = os.path.join(ROOT, "analog")   # --analog: another folder of the same cells (a candidate)
 
 
@@ -44,6 +43,14 @@ from ustapll.wave import WaveError  # noqa: E402
 
 
 # ---------------------------------------------------------------- running
+def stdcells():
+    """The kit's standard-cell SPICE under $PDK_ROOT; stops with a message when the variable is unset."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("run_div: PDK_ROOT is not set (the folder that holds the kit's sky130A)")
+    return os.path.join(pdk, STDCELLS_REL)
+
+
 def corner_header(corner, header_opt, temp=None):
     """$SIGNOFF_HEADER, else --header, else a header of the kit's combined models at the corner (and at
     --temp when given) written by benches/pump/corner_header.py into build/div/."""
@@ -53,8 +60,12 @@ def corner_header(corner, header_opt, temp=None):
         import corner_header as chd
         os.makedirs(os.path.join(ROOT, "build", "div"), exist_ok=True)
         h = os.path.join(ROOT, "build", "div", "hdr_%s_%s.spice" % (corner, "nom" if temp is None else "%g" % temp))
+        try:
+            text = chd.header_text(corner, temp)
+        except (OSError, ValueError) as e:
+            raise SystemExit("run_div: %s" % e) from None
         with open(h, "w") as f:
-            f.write(chd.header_text(corner, temp))
+            f.write(text)
     elif temp is not None:
         raise SystemExit("--temp needs the corner header made here (no --header, no $SIGNOFF_HEADER)")
     if not os.path.isfile(h):
@@ -101,7 +112,7 @@ def run_deck(template, subs, rundir, header, tag):
         f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     deck = open(os.path.join(HERE, template)).read()
     subs = dict(subs)
-    subs.update(HEADER="header.spice", STDCELLS=STDCELLS,
+    subs.update(HEADER="header.spice", STDCELLS=stdcells(),
                 ANALOG=ANALOG, OUT=tag + ".txt")
     for k, v in subs.items():
         deck = deck.replace("@%s@" % k, str(v))

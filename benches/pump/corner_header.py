@@ -6,7 +6,8 @@ that signoff's headers include (libs.tech/combined), for a process, a temperatur
 
 CORNER is tt, ss or ff (the specification's corners: tt 1.8 V 27 C, ss 1.71 V 125 C res/cap high, ff 1.89 V
 -40 C res/cap low); --temp and --vdd move the temperature or the supply (e.g. ff at 125 C). The header sets
-`.param vdd`, `.temp`, `.option seed=1` and MC_MM_SWITCH=0 (1 with --mismatch).
+`.param vdd`, `.temp`, `.option seed=1` and MC_MM_SWITCH=0 (1 with --mismatch). The kit is read from
+$PDK_ROOT/sky130A; an unset PDK_ROOT stops it with a message naming the variable.
 """
 from __future__ import annotations
 
@@ -23,7 +24,10 @@ def header_text(corner: str, temp: float | None = None, vdd: float | None = None
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: tt, ss or ff")
     proc, rc, rescap, v0, t0 = CORNERS[corner]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ValueError("PDK_ROOT is not set (the folder that holds the kit's sky130A)")
+    kit = Path(pdk) / "sky130A" / "libs.tech" / "combined"
     if not kit.is_dir():
         raise FileNotFoundError(f"{kit}: the kit's combined models are missing")
     rs = "typical__cap_typical" if rescap == "typical" else f"{rescap}__cap_{rescap}"
@@ -64,7 +68,11 @@ def main() -> None:
     ap.add_argument("--vdd", type=float)
     ap.add_argument("--mismatch", action="store_true")
     a = ap.parse_args()
-    Path(a.out).write_text(header_text(a.corner, a.temp, a.vdd, a.mismatch))
+    try:
+        text = header_text(a.corner, a.temp, a.vdd, a.mismatch)
+    except (OSError, ValueError) as e:
+        raise SystemExit(f"corner_header: {e}") from None
+    Path(a.out).write_text(text)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,15 @@ import numpy as np
 
 from ustapll import blockmeas as bm  # run_pump.py puts the repository's python/ folder on sys.path
 
-STD = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
-                   'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
+STD_REL = 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+
+
+def stdcells():
+    """The kit's standard-cell SPICE under $PDK_ROOT; stops with a message when the variable is unset."""
+    pdk = os.environ.get('PDK_ROOT')
+    if not pdk:
+        raise SystemExit('pfd_sweep: PDK_ROOT is not set (the folder that holds the kit\'s sky130A)')
+    return os.path.join(pdk, STD_REL)
 OFFSETS_PS = [-1000, -500, -300, -200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200, 300, 500, 1000]
 NCYC = 5
 
@@ -13,7 +20,7 @@ NCYC = 5
 def one(corner, hdr, run_deck, deck, offs_ps, vout=0.9, fbper_ns=10, tstop_ns=80):
     from run_pump import vdd_of
     v = vdd_of(hdr)
-    txt = deck('pfd_slice_tran.sp', HEADER=hdr, STDCELLS=STD, VDDV=v, VOUTV=vout,
+    txt = deck('pfd_slice_tran.sp', HEADER=hdr, STDCELLS=stdcells(), VDDV=v, VOUTV=vout,
                OFFS=f'{offs_ps}p', FBPER=f'{fbper_ns}n', TSTOP=f'{tstop_ns}n', QFROM='30n')
     name = f'pfd_{corner}_{offs_ps:+d}_{int(vout*10)}'.replace('+', 'p').replace('-', 'm')
     if fbper_ns != 10:

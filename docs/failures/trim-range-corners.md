@@ -7,7 +7,7 @@ the gain that the trim measures spreads over 3.30 : 1 across the corners and bin
 2.65 : 1. The filter and TrimNum were left as they were; nothing in analog/ or rtl/ was changed.
 
 What was run: the model bench at each corner, one at a time, on the filter as built (R1 6.397 kOhm, C1 157.9 pF,
-sized for 284.3 MHz/V): `signoff sim signoff/ustapll.toml model --corner C --out /tmp/wd-model-C` for tt, ss, ff
+sized for 284.3 MHz/V): `signoff sim signoff/ustapll.toml model --corner C` for tt, ss, ff (each run's `--out` a scratch folder of its own)
 (model around the RTL, parameters measured from the schematic at the corner). Its codes and figures:
 
 | corner, N + alpha | band | cptrim | D (MHz) | Kvco at lock (MHz/V) | I slice at cptrim 8 (uA) | bw (MHz) | peaking (dB) |
@@ -70,8 +70,8 @@ dB with 60 deg and 1.07..1.14 dB with 64 deg; the bandwidth spread stays (1.53..
 at 64 with TrimNum 630).
 
 What was run: the model bench on the new filter, one corner at a time (model around the RTL with TrimNum 630,
-parameters measured from the schematic at the corner): `signoff sim signoff/ustapll.toml model --corner C --out
-/tmp/we-model-C` for ss, ff, tt. All rows met at every corner: bandwidth, peaking, cal_window, model_assertions
+parameters measured from the schematic at the corner): `signoff sim signoff/ustapll.toml model --corner C` for
+ss, ff, tt (each run's `--out` a scratch folder of its own). All rows met at every corner: bandwidth, peaking, cal_window, model_assertions
 (0), cold_start (locked at every bin), qn_step_gain, frac_spur.
 
 | corner, N + alpha | band | cptrim | Kvco at lock (MHz/V) | cal vctrl (V) | bw (MHz) | bw linear (MHz) | peaking (dB) |
