@@ -61,7 +61,13 @@ move of cell 3's qb / mb over the frozen windows.
 | with keepers | ff, 125 C | 0.06 | 0.03 | 0 of 131 | 323 |
 | with keepers | ss, -40 C | 0.07 | 0.02 | 0 of 131 | 301 |
 | with keepers | tt, 27 C | 0.06 | 0.02 | 0 of 131 | 310 |
+| with keepers | ss, 125 C | 0.12 | 0.02 | 0 of 131 | 631 |
+| with keepers | ff, -40 C | 0.03 | 0.02 | 0 of 131 | 624 |
 | without (`--freeze-ns 200 --analog` a copy of the earlier cells) | ff, 125 C | 176 | 895 | 6 of 72 (8 cycles in place of 12 after the stay at 4) | 194 |
+
+The ss 125 C and ff -40 C rows: `python3 benches/div/run_div.py hold --corner ss --temp 125` and `--corner ff
+--temp -40` (headers from benches/pump/corner_header.py), each run alone on one core of a machine whose other
+cores were busy, hence the longer run times.
 
 
 Ratio latching edge: the rising edge of div (all four bits, kit flops).
@@ -98,8 +104,8 @@ dummy gives 41.8 fF (tt), so the VCO's two outputs are loaded within 1%.
   timing (step-1 mode uses 5..14).
 - The first period that uses cell 3 after power-up may be wrong if the divider
   started in 4..7. A frozen cell 3 holds its state statically (keepers); the
-  hold bench ran 380 ns at ratio 4 (ff 125 C, ss -40 C, tt); ss at 125 C and
-  ff at -40 C were not run, and no reason was recorded.
+  hold bench ran 380 ns at ratio 4 at ff and ss at both temperature ends and at
+  tt, with at most 0.12 mV of drift (ss, 125 C) and no period error.
 - The sequence bench was rerun with the keepers at ss only, and no reason was
   recorded for tt and ff (the phase_sel bench needs no rerun: it does not
   include div23).
