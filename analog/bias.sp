@@ -8,7 +8,8 @@
 *   cptrim0-3 pump trim code C (binary, LSB first), the same code for all four slices.
 *   ib_cp0-3  each SINKS the slice current from a pump slice's ib pin (the slice presents a
 *             diode-connected PMOS to vdd there). I = 10 uA * (8 + C)/16 nominal:
-*             C = 0 -> 5 uA, 8 -> 10 uA, 15 -> 14.4 uA. Cascoded; compliance 0.40..1.3 V (0.45 V ss).
+*             C = 0 -> 5 uA, 8 -> 10 uA, 15 -> 14.4 uA. Cascoded; within 0.3 % of its 1.0 V current from 0.40 to
+*             1.3 V at every corner (Figures: compliance).
 *   ib_v2i    SINKS I_B = 10 uA nominal (not trimmed) from vco_v2i's ib_v2i pin, where vco_v2i
 *             presents a diode-connected PMOS to vdd (convention documented in both headers).
 *
@@ -56,7 +57,8 @@
 *   0.17 V at 0.625 uA. Core nfets L = 2 um and PMOS 24/2 um keep the core out of weak inversion and
 *   saturated at vdd = 1.71 V (a first cut with 8/2 um PMOS left the vbc branch in triode).
 *   Cascode devices 4/0.5 um with vbc from a 0.55/1 um diode: the sink holds its current within
-*   0.1 % down to 0.40 V at the pin (tt, ff) and 0.45 V (ss); the pump slices' ib sits at 0.47..0.50 V.
+*   0.3 % of its 1.0 V value down to 0.40 V at the pin (Figures: compliance); the pump slices' ib sits at
+*   0.47..0.50 V.
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
@@ -91,9 +93,22 @@
 *     ib within 10 mV of final at 558 ns (354 ns); ss/-40 C: 240 ns and 584 ns. The added branch starts from
 *     the core's current (1.25 uA into mca's drain) and slows the start. The loop bench starts from the
 *     operating point (benches/loop/loop.py); cold start belongs to the model, which takes these times.
-*     At ss/-40 C the cp_slice ib pin settles at 0.32 V there, below this sink's 0.45 V compliance at ss.
-*   Not rerun on this version, and no reason was recorded: the compliance sweep (run_bias.py compliance), ff
-*   cold start.
+*     At ss/-40 C the cp_slice ib pin settles at 0.32 V there, below the compliance sweep's lowest point (at
+*     0.35 V the sink is 0.26 % under its 1.0 V current there, below).
+*     ff/-40 C (same command, this version; 24 s): ib_v2i within 2 % at 157 ns, the pump slices' ib within
+*     10 mV of final (0.472 V) at 455 ns.
+*   Compliance (`python3 benches/bias/run_bias.py CORNER compliance --header H`: DC sweep of ib_cp0 from 0.35
+*     to 1.3 V in 50 mV steps, cptrim 8, the other pump pins at 1.0 V, ib_v2i at 0.7 V; this version, H from
+*     benches/pump/corner_header.py; about 2 s a run): the sink's current against its value at 1.0 V
+*     (10.068 / 8.747 / 11.867 / 8.454 uA):
+*       pin (V)          0.35     0.40     0.45     0.50     1.30
+*       tt  27 C        -0.22    -0.14    -0.10    -0.08    +0.03 %
+*       ss 125 C        -0.59    -0.27    -0.13    -0.08    +0.02 %
+*       ff -40 C        -0.24    -0.20    -0.16    -0.14    +0.06 %
+*       ss -40 C        -0.26    -0.22    -0.19    -0.16    +0.07 %
+*     within 0.1 % of the 1.0 V value from 0.50 V up at tt and ss/125 C, from 0.65 V at ff/-40 C and from
+*     0.70 V at ss/-40 C (there the sink rises by about 0.2 %/V between 1.0 and 1.3 V as well). An earlier
+*     version of this block read 0.1 % down to 0.40 V (tt, ff) and 0.45 V (ss).
 *
 .subckt bias vdd vss en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3
 xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

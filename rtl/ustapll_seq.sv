@@ -32,8 +32,9 @@
 // Sequence (all counts in reference cycles, falling edges of clk_ref; 100 MHz reference)
 //   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 6/12 of vdd, 0.9 V,
 //           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): from a cold start the
-//           pump slices' ib pins come within 10 mV of their final voltage 558 ns after en at tt, 27 C
-//           and 584 ns at ss, -40 C (analog/bias.sp, its cold-start bench, schematic), and the filter's C1
+//           pump slices' ib pins come within 10 mV of their final voltage by 558 ns at tt, 27 C, 584 ns
+//           at ss, -40 C and 455 ns at ff, -40 C (analog/bias.sp's cold-start bench, en rising at 7 ns,
+//           schematic), and the filter's C1
 //           (142.2 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.2 us with the
 //           switch) charges from 0 V through the preset switch; while it charges, its current through
 //           the switch's resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off
