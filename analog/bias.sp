@@ -9,7 +9,7 @@
 *   ib_cp0-3  each SINKS the slice current from a pump slice's ib pin (the slice presents a
 *             diode-connected PMOS to vdd there). I = 10 uA * (8 + C)/16 nominal:
 *             C = 0 -> 5 uA, 8 -> 10 uA, 15 -> 14.4 uA. Cascoded; within 0.3 % of its 1.0 V current from 0.40 to
-*             1.3 V at every corner (Figures: compliance).
+*             1.3 V at the four corner points run (Figures: compliance; ff at 125 C not run).
 *   ib_v2i    SINKS I_B = 10 uA nominal (not trimmed) from vco_v2i's ib_v2i pin, where vco_v2i
 *             presents a diode-connected PMOS to vdd (convention documented in both headers).
 *
@@ -57,7 +57,8 @@
 *   0.17 V at 0.625 uA. Core nfets L = 2 um and PMOS 24/2 um keep the core out of weak inversion and
 *   saturated at vdd = 1.71 V (a first cut with 8/2 um PMOS left the vbc branch in triode).
 *   Cascode devices 4/0.5 um with vbc from a 0.55/1 um diode: the sink holds its current within
-*   0.3 % of its 1.0 V value down to 0.40 V at the pin (Figures: compliance); the pump slices' ib sits at
+*   0.3 % of its 1.0 V value down to 0.40 V at the pin (tt, ss at both ends, ff at -40 C; Figures:
+*   compliance); the pump slices' ib sits at
 *   0.47..0.50 V.
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
