@@ -58,8 +58,7 @@
 *   saturated at vdd = 1.71 V (a first cut with 8/2 um PMOS left the vbc branch in triode).
 *   Cascode devices 4/0.5 um with vbc from a 0.55/1 um diode: the sink holds its current within
 *   0.3 % of its 1.0 V value down to 0.40 V at the pin (tt, ss at both ends, ff at -40 C; Figures:
-*   compliance); the pump slices' ib sits at
-*   0.47..0.50 V.
+*   compliance); the pump slices' ib sits at 0.47..0.50 V.
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
