@@ -76,17 +76,29 @@
 *     dump-node tracking (both dumped, dmp - out): +2.0 mV at 0.6 V, -3.2 mV at 0.9 V, -8.4 mV at 1.2 V
 *     (tt; ss and ff within 0.5 mV of these). The currents above are unchanged from the first follower
 *     (same run before and after the follower change).
-*   `python3 benches/pump/run_pump.py mm --corner C --seeds 30` (kit mismatch models,
-*   MC_MM_SWITCH=1, seeds 1..30; run with the first follower, not rerun: the sources and their
-*   steering are the same devices, and the signoff bench above gives the same sigma): sigma of (UP-DN)/mean 0.54 / 0.45 / 0.64 % (tt/ss/ff, 0.9 V);
-*     worst |mean +- 3 sigma| over 0.6/0.9/1.2 V: 1.99 % (tt), 1.76 % (ss), 2.32 % (ff), against
-*     the specification's 5 %. Pelgrom cross-check: sigma = sqrt(2) * (gm/Id) * sqrt(0.38^2 + 0.42^2)
-*     mV matches 0.54 % for gm/Id of about 7 /V (strong inversion of the long rail devices).
+*   `python3 benches/pump/run_pump.py mm --corner C --seeds 30` (slice_dc deck with the kit mismatch
+*   models, MC_MM_SWITCH=1, seeds 1..30, 10 uA bench sink; rerun with this follower, 26 to 27 s a corner,
+*   the same figures as with the first follower to the digits given): sigma of (UP-DN)/mean 0.54 / 0.45 /
+*     0.64 % (tt/ss/ff, 0.9 V); worst |mean +- 3 sigma| over 0.6/0.9/1.2 V: 1.99 % (tt), 1.76 % (ss),
+*     2.32 % (ff), against the specification's 5 %. These sigmas are not the signoff bench's (0.43 / 0.39 /
+*     0.47 % above): the two benches draw different mismatch samples (fixed seeds in both, seed 1 for the
+*     signoff bench's sample 1 too, but the signoff deck reads the bias and three more slices as well, so
+*     the measured slice's devices do not draw the same values) and feed the slice differently (a 10 uA
+*     sink here, the bias block there); with 30 samples each sigma is known to about +-13 % (1/sqrt(2 x
+*     30)), so their ratios, 1.15 to 1.36, lie 0.8 to 1.7 standard errors from 1 (arithmetic). The row
+*     pump_mismatch judges the signoff bench's. Pelgrom cross-check: sigma = sqrt(2) * (gm/Id) *
+*     sqrt(0.38^2 + 0.42^2) mV matches 0.54 % for gm/Id of about 7 /V (strong inversion of the long rail
+*     devices).
 *   `python3 benches/pump/run_pump.py pfd --corner C` (with analog/pfd.sp): charge per cycle
 *     versus phase offset, see the pfd header; with this follower (tt): static offset +23.6 / +9.6 /
 *     +8.1 ps at out 0.6 / 0.9 / 1.2 V (the first follower: +21.6 / +9.2 / +6.6 ps), gain
-*     0.0107 fC/ps, dump node at lock 3.1 mV below out on average (the first: 2.4 mV); ss, ff not rerun with
-*     this follower, and no reason was recorded.
+*     0.0107 fC/ps, dump node at lock 3.1 mV below out on average (the first: 2.4 mV). ss and ff with this
+*     follower (same command, 605 and about 640 s a corner on one core of a busy machine): static offset
+*     +23.3 / +5.9 / +10.6 ps (ss) and +19.4 / +15.0 / +8.3 ps (ff) at out 0.6 / 0.9 / 1.2 V (the pfd
+*     header's ss and ff rows, +19.9 / +4.3 / +8.5 and +17.5 / +14.7 / +8.0 ps, are from the first
+*     follower, as its tt row is), gain
+*     0.01087 / 0.01036 fC/ps, overlap 247 / 271 ps (ss) and 153 / 166 ps (ff) UP / DN at 0 ps, dump node
+*     at lock 2.9 mV below out at both.
 .subckt cp_slice vdd vss ib up upb dn dnb out
 * ---- PMOS reference: self-cascoded diode at ib (the bias sinks the slice current out of ib)
 XMP0A p0m ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
