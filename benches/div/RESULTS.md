@@ -35,9 +35,16 @@ The keepers' gates load fout and modout (about 8 fF each, estimate) and slow ck 
 
 ## mmd, ratio sequences: `python3 benches/div/run_div.py sequence --corner C`
 
-Run before the keepers were added to div23; with the keepers rerun at ss only (tt and ff not rerun, and no
-reason was recorded): loop 0 of 16, fast 0 of 32 period errors, lead rise after div rise 759 / 485 ps (run time
-88 / 130 s with the first passes).
+The table is from before the keepers were added to div23. With the keepers (the current cell), every corner:
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| loop: period errors | 0 of 16 | 0 of 16 | 0 of 16 |
+| fast: period errors | 0 of 32 | 0 of 32 | 0 of 32 |
+| lead rise after div rise, 930 MHz / 1.25 GHz (ps) | 770 / 494 | 759 / 485 | 834 / 559 |
+| run time, both cases with their first passes (s) | 598 | 218 | 536 |
+
+(tt and ff run alone on one core of a machine whose other cores were busy, hence their longer run times.)
 
 | case | tt | ss | ff |
 |---|---|---|---|
@@ -106,9 +113,8 @@ dummy gives 41.8 fF (tt), so the VCO's two outputs are loaded within 1%.
   started in 4..7. A frozen cell 3 holds its state statically (keepers); the
   hold bench ran 380 ns at ratio 4 at ff and ss at both temperature ends and at
   tt, with at most 0.12 mV of drift (ss, 125 C) and no period error.
-- The sequence bench was rerun with the keepers at ss only, and no reason was
-  recorded for tt and ff (the phase_sel bench needs no rerun: it does not
-  include div23).
+- The phase_sel bench was not rerun with the keepers: it does not include
+  div23.
 - Every figure here is schematic: phase_sel is drawn (layout/phase_sel.tcl),
   and its extracted netlist is simulated in the loop's benches and in its own
   step bench (signoff/phase_sel.toml), not in these; mmd and div23 are not
