@@ -22,6 +22,11 @@ def main(argv):
         print("usage: render.py LAYOUT.gds OUT.png", file=sys.stderr)
         return 2
     gds, png = argv[1], argv[2]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        print("error: PDK_ROOT is not set (the folder that holds the kit's sky130A, for its layer colours)",
+              file=sys.stderr)
+        return 1
     if not os.path.isfile(gds) or os.path.getsize(gds) == 0:
         print(f"error: {gds} is missing or empty", file=sys.stderr)
         return 1
@@ -39,11 +44,6 @@ def main(argv):
     view.set_config("default-text-size", "0.4")
     index = view.load_layout(gds, True)
     view.max_hier()
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        print("error: PDK_ROOT is not set (the folder that holds the kit's sky130A, for its layer colours)",
-              file=sys.stderr)
-        return 1
     lyp = os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.isfile(lyp):
         view.load_layer_props(lyp)

@@ -13,6 +13,8 @@ def stdcells():
     if not pdk:
         raise SystemExit('pfd_sweep: PDK_ROOT is not set (the folder that holds the kit\'s sky130A)')
     return os.path.join(pdk, STD_REL)
+
+
 OFFSETS_PS = [-1000, -500, -300, -200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200, 300, 500, 1000]
 NCYC = 5
 
