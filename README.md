@@ -132,11 +132,12 @@ benches/logic/, measured before the filter's resize): band 5 / 7 / 9 and cptrim 
 the model bench's own cold starts at the corner's parameters pick cptrim 5 / 9 / 13 (tt), 12 / 15 / 15 (ss: the top
 two bins at the trim's end, their bandwidth 2.107 and 1.788 MHz from the filter's margin) and 2 / 4 / 7 (ff); a case whose bands
 cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to
-125 C at 0.800, 0.933 and 1.067 GHz at tt and ss (`build/venv/bin/python benches/vco/lock_range.py --header H
---netlist N --dir D --vdd V`, band set at 27 C; schematic); ff was not run, for its time: about 110 oscillator
-points at one corner, some 20 minutes of one core by the vco bench's 10 s a point (an estimate), and the recorded
-sweeps (`make sweeps`) have since found codes calibrated at 27 C that do not hold at the supply ends (failure note
-"Sweeps: codes calibrated at 27 C do not hold at every point of temperature and supply").
+125 C at 0.800, 0.933 and 1.067 GHz at tt, ss and ff (`build/venv/bin/python benches/vco/lock_range.py --header H
+--netlist N --dir D --vdd V`, band set at 27 C; schematic; at ff, 1.89 V, with H from benches/pump/corner_header.py
+and N the files bias, vco_v2i, vco_ring and clk_buf of analog/, 1077 s: bands 3 / 4 / 6, vctrl 0.670..1.171 V,
+highest at 0.933 GHz and -40 C), though the recorded sweeps (`make sweeps`) found codes calibrated at 27 C that do
+not hold at the supply ends (failure note "Sweeps: codes calibrated at 27 C do not hold at every point of
+temperature and supply").
 
 What the loop bench shows and what its figures include: phase-error settling from a preset state (the band that
 band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the
