@@ -3,7 +3,7 @@
     $PYTHON_EXE layout/render.py build/layout/phase_sel.gds docs/plots/layout-phase_sel.png   (make layout-png)
 
 Colours come from the kit's KLayout layer properties when $PDK_ROOT has them. Fails (exit 1) on a missing or
-empty GDS, or when no picture is written.
+empty GDS, an unset PDK_ROOT, or when no picture is written.
 """
 import os
 import sys
@@ -22,6 +22,11 @@ def main(argv):
         print("usage: render.py LAYOUT.gds OUT.png", file=sys.stderr)
         return 2
     gds, png = argv[1], argv[2]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        print("error: PDK_ROOT is not set (the folder that holds the kit's sky130A, for its layer colours)",
+              file=sys.stderr)
+        return 1
     if not os.path.isfile(gds) or os.path.getsize(gds) == 0:
         print(f"error: {gds} is missing or empty", file=sys.stderr)
         return 1
@@ -39,7 +44,7 @@ def main(argv):
     view.set_config("default-text-size", "0.4")
     index = view.load_layout(gds, True)
     view.max_hier()
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    lyp = os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.isfile(lyp):
         view.load_layer_props(lyp)
     else:
