@@ -5,10 +5,18 @@
 *   vring  starved supply of the ring inverters; vco_v2i sources the current into it (the ring is
 *          its only load, so the current sets the rail voltage and the frequency).
 *   ck     full-swing clock; rises after ring node a2 rises (through x1 falling and the output latch).
-*          Designed for 50 fF (divider and phase selector clock pins 30 fF, measured in their benches at tt,
-*          plus 20 fF of wire, estimate).
-*   ckb    complement of ck (rises after b2 rises); designed for clk_buf's input plus 25 fF (phase selector
-*          10 fF plus 15 fF of wire, estimate).
+*          Designed for 100 fF: the divider's first div23 clock pin 9.6 fF and the drawn phase selector's ck pin
+*          66.6 fF (its devices and its extracted wiring, of which the wiring is 28.1 fF), 76.2 fF measured,
+*          taken as 80 fF, plus pll_core's 20 fF wire estimate between the blocks (ck/ckb load bench,
+*          `build/venv/bin/python benches/vco/ck_load.py --corner tt`: charge per edge over vdd at 1.0667 GHz,
+*          ratios 9 and 10, phase_sel's extracted netlist, C only).
+*   ckb    complement of ck (rises after b2 rises); designed for clk_buf's input plus 60 fF: the phase
+*          selector's ckb pin (its dummy gate load and extracted wiring) 42.3 fF measured (same run), taken as
+*          45 fF, plus pll_core's 15 fF wire estimate.
+*          Until that run the outputs were designed for 50 fF on ck (30 fF of clock pins measured in the
+*          divider's and phase selector's own benches before phase_sel was drawn, plus 20 fF of wire) and for
+*          clk_buf plus 25 fF on ckb: the estimate lay below the drawn block's load by half (failure note
+*          "vco: the clock-load estimate below the extracted load").
 *
 * Topology
 *   Ring A: a0 -> a1 -> a2 -> a0 and ring B: b0 -> b1 -> b2 -> b0, each three inverters between vring
@@ -48,12 +56,29 @@
 *   inverter's threshold but above the NAND2 latch's, so ck stopped; with 3.0 um x1 reaches 0.15 V there,
 *   also at vctrl 0.3 V (curves.py, ff/125 C, schematic). The dummies follow (3.0 um NMOS).
 *   Output latch NAND2: PMOS 2.0 um each, NMOS 2.8 um each (two in series), L = 0.15 um; it drives only the
-*   2.0/4.5 um inverter and the other NAND's input (about 10 fF with wire), because its second edge sets
+*   middle inverter and the other NAND's input (about 10 fF with wire with the 2.0/4.5 um middle stage, an
+*   estimate; the 3.0/6.8 um one has 1.5 times its gate area), because its second edge sets
 *   clk_out's duty offset: driving the 6/14 um output inverter directly gave about 70 ps there (53..64 % at
-*   tt), with the 2.0/4.5 um stage about 50 ps (tt/27 C, curves.py on edited copies, schematic).
-*   Middle inverter 2.0/4.5 um: fanout about 3 into the output inverter.
-*   Output inverters 6.0/14.0 um (L = 0.15): a 4.0/10.0 um last stage gave 89 ps rise into 40 fF at ss
-*   (run_vco.py ss, earlier output stage); this size is for edges below 80 ps at every corner.
+*   tt), with a 2.0/4.5 um middle stage about 50 ps (tt/27 C, curves.py on edited copies, schematic).
+*   Middle inverter 3.0/6.8 um: fanout about 4 into the output inverter (2.0/4.5 um with the 6/14 um stage).
+*   Output inverters 12.0/28.0 um (L = 0.15), twice the 6.0/14.0 um that was sized for 50 fF, because the
+*   measured load is twice the estimate (above). At ss/-40 C, vdd 1.71 V, with the new loads (100 fF on ck,
+*   60 fF + clk_buf on ckb; ck edge bench, `build/venv/bin/python benches/vco/ck_edges.py --corner ss --temp -40
+*   --ring COPY` with COPY an edited copy of this netlist for the first three rows, schematic; ck's 10..90 %
+*   rise and 90..10 % fall, mean over six edges after start-up), band 15 at vctrl 1.2 V / band 0 at 0.6 V:
+*     6/14 um output, 2.0/4.5 um middle:   rise 124.8 / 135.2 ps, fall 82.0 / 94.1 ps, duty 50.7 / 50.0 %
+*     12/28 um output, 2.0/4.5 um middle:  rise 81.4 / 98.1 ps, fall 66.7 / 79.2 ps, duty 47.9 / 49.6 %
+*     10/24 um output, 3.0/6.8 um middle:  rise 83.3 / 98.4 ps, fall 60.2 / 72.3 ps, duty 48.8 / 49.4 %
+*     12/28 um output, 3.0/6.8 um middle:  rise 76.5 / 94.9 ps, fall 57.0 / 68.1 ps, duty 48.6 / 49.7 %
+*                                          (this design; duty = clk_out's, the vco bench's measure)
+*   Band 0's rise is set by the slow ring before the output stage (x1 falls with a2's slow edge), not by the
+*   output inverter. This design at other points (same bench, netlist as committed, mean rise / fall):
+*   at the loop's 933 MHz, band 10 at 0.9 V, ss/-40 C 77.1 / 58.0 ps; band 9 at 0.9 V, ss/125 C 81.4 /
+*   69.5 ps; band 15 at 1.2 V and band 0 at 0.6 V, ss/125 C 80.6 / 68.4 ps and 96.5 / 80.4 ps, tt/27 C
+*   65.3 / 53.4 ps and 88.5 / 65.4 ps. So ck's edges are about 80 ps at the slow corner where the loop runs
+*   (81.4 ps rise at ss/125 C the slowest there), not under 80 ps at every corner, which was the stated aim
+*   of the 6/14 um stage for 50 fF; that stage's edges into the measured load were 125..135 ps (table above).
+*   (An earlier 4.0/10.0 um last stage gave 89 ps rise into 40 fF at ss, run_vco.py ss.)
 *
 * Junction areas on every device (nf = 1): ad = as = w*0.29 um^2, pd = ps = 2*(w+0.29) um.
 * Wire loads (estimates until drawn): 1 fF on each ring node and internal output node (C_w_*), 0.5 fF on
@@ -105,21 +130,21 @@ xo1apb y1 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xo1ana y1 x1 na vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xo1anb na y2 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 C_w_na na vss 0.5e-15
-xom1ap w1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xom1an w1 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xom1ap w1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xom1an w1 y1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 C_w_w1 w1 vss 1e-15
-xo2ap ck w1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xo2an ck w1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xo2ap ck w1 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xo2an ck w1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xo1bpa y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo1bpb y2 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo1bna y2 x2 nb vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xo1bnb nb y1 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 C_w_nb nb vss 0.5e-15
-xom1bp w2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xom1bn w2 y2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xom1bp w2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xom1bn w2 y2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 C_w_w2 w2 vss 1e-15
-xo2bp ckb w2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xo2bn ckb w2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xo2bp ckb w2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xo2bn ckb w2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 C_w_a0 a0 vss 1e-15
 C_w_a1 a1 vss 1e-15
 C_w_a2 a2 vss 1e-15

@@ -22,9 +22,10 @@ xb vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias
 * pump-slice stand-ins: diode-connected PMOS to vdd (bench only)
 @PUMPS@
 xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco
-* loads: ck 40 fF (divider + phase selector estimate); ckb 25 fF + clk_buf into 100 fF
-cck ck 0 40f
-cckb ckb 0 25f
+* loads: the vco bench's (benches/vco/curves.py CK_LOAD + CK_WIRE, CKB_LOAD + CKB_WIRE): ck 80 fF of clock pins with
+* phase_sel's extracted wiring + 20 fF of wire, ckb 45 fF + 15 fF + clk_buf into 100 fF (benches/vco/ck_load.py, tt)
+cck ck 0 100f
+cckb ckb 0 60f
 xbuf vddb 0 ckb clko clk_buf
 cout clko 0 100f
 .ic v(xvco.xring.a0)=0 v(xvco.xring.b0)={vdd} v(vctrl)=@VC@

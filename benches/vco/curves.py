@@ -8,8 +8,9 @@ Used by the vco bench (benches/vco/vco_bench.py), the loop bench and the model's
 
 The deck (`folder`/`name`.sp) holds the VCO level (analog/vco.sp: vco_v2i + vco_ring) with its own bias
 (en = 1, the cptrim code), the four pump-slice reference pins of the bias loaded by a diode-connected PMOS each
-(the slice's ib input), ck loaded by the divider's and the phase selector's clock pins (30 fF) plus 20 fF of wire,
-ckb by the phase selector (10 fF) plus 15 fF of wire and clk_buf, clk_buf into 100 fF. vctrl comes from a DC
+(the slice's ib input), ck loaded by the divider's and the drawn phase selector's clock pins with the phase
+selector's extracted wiring (CK_LOAD) plus pll_core's wire estimate (CK_WIRE), ckb by the phase selector's ckb pin
+with its extracted wiring (CKB_LOAD) plus pll_core's estimate (CKB_WIRE) and clk_buf, clk_buf into 100 fF. vctrl comes from a DC
 source through 5 kOhm (the loop filter's R3) with 2 pF at the pin; every code pin (en, cptrim, kvco, band) is
 driven by a kit sky130_fd_sc_hd__buf_2 from a DC level through 1 kOhm. The .control section runs every point in
 turn: `alter` of the band, kvco and vctrl sources, then one transient (trap, maximum step a fiftieth of the
@@ -37,7 +38,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 NSETTLE = 4          # ck cycles left for the ring to start and settle
 NCOUNT = 8           # ck cycles counted
@@ -64,10 +64,15 @@ GUESS_LOW, GUESS_HIGH = 0.85, 1.15
 SCOUT_MIN_POINTS = 8
 SCOUT = (8, 0.9)
 STEPS_PER_CYCLE = 50
-# Loads (see the module text): clock-pin capacitance of the divider and the phase selector, wire estimates.
-CK_LOAD = "30f"
+# Loads (see the module text), from the ck/ckb load bench (`build/venv/bin/python benches/vco/ck_load.py --corner tt`,
+# charge per edge over vdd at 1.0667 GHz, ratios 9 and 10, phase_sel extracted, C only): on ck the divider's first
+# div23 cell 9.6 fF and the drawn phase_sel 66.6 fF (its extracted ck wiring alone 28.1 fF; largest single edge
+# 68.6 fF), 76.2 fF in all, taken up to 80 fF; on ckb phase_sel's dummy gate load with its wiring 42.3 fF, taken up
+# to 45 fF (clk_buf's input, 3.0 fF there, is in the deck as the block itself). The wires are pll_core's estimates
+# between the blocks (c_w_ck, c_w_ckb).
+CK_LOAD = "80f"
 CK_WIRE = "20f"
-CKB_LOAD = "10f"
+CKB_LOAD = "45f"
 CKB_WIRE = "15f"
 CLK_OUT_LOAD = "100f"
 R_VCTRL = "5k"
@@ -76,6 +81,17 @@ C_VCTRL = "2p"
 
 class CurvesError(RuntimeError):
     """A simulation or a measurement of the VCO points failed."""
+
+
+KIT_CELLS_IN_ROOT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_cells() -> Path:
+    """The kit's standard-cell netlist under $PDK_ROOT; stops with CurvesError when the variable is not set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CurvesError("$PDK_ROOT is not set: set it to the folder that holds the kit sky130A")
+    return Path(root) / KIT_CELLS_IN_ROOT
 
 
 # ------------------------------------------------------------------------------------------------ measurement
@@ -227,10 +243,14 @@ def _bits(value: int, width: int) -> list[int]:
 
 def _kit_buf(folder: Path) -> Path:
     """sky130_fd_sc_hd__buf_2 copied out of the kit's cell netlist (the whole library parses slowly)."""
-    txt = KIT_CELLS.read_text()
+    lib = kit_cells()
+    try:
+        txt = lib.read_text()
+    except OSError as exc:
+        raise CurvesError(f"the kit's cell netlist cannot be read: {exc}") from exc
     i = txt.find(".subckt sky130_fd_sc_hd__buf_2 ")
     if i < 0:
-        raise CurvesError(f"no sky130_fd_sc_hd__buf_2 in {KIT_CELLS}")
+        raise CurvesError(f"no sky130_fd_sc_hd__buf_2 in {lib}")
     j = txt.index(".ends", i)
     out = folder / "kit_buf_2.spice"
     out.write_text("* copied from the kit's sky130_fd_sc_hd.spice by benches/vco/curves.py\n" + txt[i:j] + ".ends\n")
