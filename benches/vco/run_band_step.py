@@ -40,6 +40,8 @@ ap.add_argument('--window', type=float, default=20e-9)
 ap.add_argument('--tol', type=float, default=0.005)
 ap.add_argument('--tag', default='')
 a = ap.parse_args()
+if not os.environ.get('PDK_ROOT'):
+    sys.exit('run_band_step: $PDK_ROOT is not set: set it to the folder that holds the kit sky130A')
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, '..', '..'))
 assert os.path.isdir(os.path.join(root, 'analog')), 'run from the project tree'
@@ -65,7 +67,7 @@ for kv in filter(None, a.files.split(',')):
     k, v = kv.split('='); files[k] = v
 files = {k: (v if os.path.isabs(v) else os.path.join(root, v)) for k, v in files.items()}
 cells = os.path.join(run, 'cells_buf2.spice')
-kit = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
+kit = os.path.join(os.environ['PDK_ROOT'], 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 txt = open(kit).read()
 i = txt.index('.subckt sky130_fd_sc_hd__buf_2 '); j = txt.index('.ends', i)
 open(cells, 'w').write(txt[i:j] + '.ends\n')

@@ -47,6 +47,8 @@ ap.add_argument('--tmax', type=float, default=5e-12)
 ap.add_argument('--skip-step', action='store_true', help='only the V2I deck')
 ap.add_argument('--tag', default='')
 a = ap.parse_args()
+if not os.environ.get('PDK_ROOT'):
+    sys.exit('run_bypass: $PDK_ROOT is not set: set it to the folder that holds the kit sky130A')
 if not (0 <= a.band <= 15 and 0 <= a.kvco <= 3 and a.topen > a.window > 0):
     raise SystemExit('run_bypass: --band 0..15, --kvco 0..3, --topen > --window > 0')
 here = os.path.dirname(os.path.abspath(__file__))
@@ -65,7 +67,7 @@ vdd = float(re.search(r'^\.param vdd=([0-9.]+)', src, re.M).group(1))
 files = {k: os.path.join(root, 'analog', v) for k, v in
          dict(BIAS='bias.sp', V2I='vco_v2i.sp', RING='vco_ring.sp', VCO='vco.sp', BUF='clk_buf.sp').items()}
 cells = os.path.join(run, 'cells_buf2.spice')
-kit = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
+kit = os.path.join(os.environ['PDK_ROOT'], 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 txt = open(kit).read()
 i = txt.index('.subckt sky130_fd_sc_hd__buf_2 '); j = txt.index('.ends', i)
 open(cells, 'w').write(txt[i:j] + '.ends\n')

@@ -33,6 +33,8 @@ ap.add_argument('--fbyp', type=int, default=1, choices=(0, 1), help='the filter 
 ap.add_argument('--vrings', default='0.8,1.0,1.2,1.3')
 ap.add_argument('--tag', default='')
 a = ap.parse_args()
+if not os.environ.get('PDK_ROOT'):
+    sys.exit('run_v2i_dc: $PDK_ROOT is not set: set it to the folder that holds the kit sky130A')
 if not (0 <= a.band <= 15 and 0 <= a.kvco <= 3):
     raise SystemExit('run_v2i_dc: --band 0..15, --kvco 0..3')
 here = os.path.dirname(os.path.abspath(__file__))

@@ -34,6 +34,8 @@ ap.add_argument('--bias', action='store_true', help='run the bias DC bench only'
 ap.add_argument('--drops', action='store_true',
                 help="also the drop across each switched group's series switch in vco_v2i (nodes d<group> to vring)")
 a = ap.parse_args()
+if not os.environ.get('PDK_ROOT'):
+    sys.exit('run_vco: $PDK_ROOT is not set: set it to the folder that holds the kit sky130A')
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, '..', '..'))
 assert os.path.isdir(os.path.join(root, 'analog')), 'run from the project tree'
@@ -54,7 +56,7 @@ for kv in filter(None, a.files.split(',')):
     k, v = kv.split('='); files[k] = v
 files = {k: (v if os.path.isabs(v) else os.path.join(root, v)) for k, v in files.items()}
 cells = os.path.join(run, 'cells_buf2.spice')
-kit = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
+kit = os.path.join(os.environ['PDK_ROOT'], 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 txt = open(kit).read()
 i = txt.index('.subckt sky130_fd_sc_hd__buf_2 '); j = txt.index('.ends', i)
 tmpc = cells + f'.{os.getpid()}'
