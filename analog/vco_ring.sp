@@ -9,10 +9,11 @@
 *          66.6 fF (its devices and its extracted wiring, of which the wiring is 28.1 fF), 76.2 fF measured,
 *          taken as 80 fF, plus pll_core's 20 fF wire estimate between the blocks (ck/ckb load bench,
 *          `build/venv/bin/python benches/vco/ck_load.py --corner tt`: charge per edge over vdd at 1.0667 GHz,
-*          ratios 9 and 10, phase_sel's extracted netlist, C only).
+*          ratios 9 and 10, phase_sel's extracted netlist, C only; the pins read 75.8 fF at ss/125 C and
+*          77.2 fF at ff/-40 C, --corner ss / ff).
 *   ckb    complement of ck (rises after b2 rises); designed for clk_buf's input plus 60 fF: the phase
-*          selector's ckb pin (its dummy gate load and extracted wiring) 42.3 fF measured (same run), taken as
-*          45 fF, plus pll_core's 15 fF wire estimate.
+*          selector's ckb pin (its dummy gate load and extracted wiring) 42.3 fF measured (same run; 42.6 /
+*          42.5 fF at ss / ff), taken as 45 fF, plus pll_core's 15 fF wire estimate.
 *          Until that run the outputs were designed for 50 fF on ck (30 fF of clock pins measured in the
 *          divider's and phase selector's own benches before phase_sel was drawn, plus 20 fF of wire) and for
 *          clk_buf plus 25 fF on ckb: the estimate lay below the drawn block's load by half (failure note

@@ -45,10 +45,10 @@
 *   tt and ss, but down (toward more current), which the diode's own gm restores: the period settles
 *   within 15..17 ns (see Figures). The first cut's gate charge could only leave through the pass
 *   device and the 10 uA bias sink.
-*   Band-gate filter (bias noise): the band groups (24 always-on units, b0..b3) copy the current of the
-*   ib_v2i diode, and with it the bias's relative noise and the diode's own, times the mirror ratio
-*   (10.9 at band 7); that noise was 88.6 % of the first jitter budget (77.7 ps at tt, failure note "budget:
-*   the bias's noise, copied into the ring's current, puts the jitter far over 10 ps"). The group gates now
+*   Band-gate filter (bias noise): the band groups (24 always-on units, b0..b3) copy the current of the ib_v2i
+*   diode, and with it the bias's relative noise and the diode's own, times the mirror ratio (10.9 at band 7); that
+*   noise was 88.6 % of the jitter budget before this filter (77.7 ps at tt, failure note "budget: the bias's noise,
+*   copied into the ring's current, puts the jitter far over 10 ps"). The group gates now
 *   sit on their own node gb: ib_v2i -> R -> gb, C from gb to vdd, so above the corner 1/(2 pi R C) the bias's
 *   and the diode's noise reach the ring divided by f/f_corner. The Vctrl path (dv) is not filtered: it is
 *   inside the loop, which suppresses its noise below the loop bandwidth, and a pole there would add phase
@@ -96,8 +96,15 @@
 *   Filter resistor R: 8 segments of res_xhigh_po_0p69, l = 400 um each (kit model: 2 kOhm/sq body over
 *   (l - 0.06)/0.634 squares plus two 92 Ohm heads), about 10.1 MOhm; body terminal at vss. Above the
 *   corner its own noise reaches the ring as gm_band sqrt(4kT/R) / (2 pi f C): larger R and larger C both
-*   lower it (0.43 pA/rtHz at 1 MHz at band 7, gm_band about 0.9 mS; the earlier 800 kOhm / 10 pF gave
-*   2.1 pA/rtHz, against 2.8 pA/rtHz of thermal noise of the largest output group, xmob2). Why
+*   lower it. At 1 MHz, band 7: 0.96 pA/rtHz at tt (1.05 at ss/125 C, 0.94 at ff/-40 C), from the V2I noise
+*   bench (`build/venv/bin/python benches/vco/v2i_noise.py --corner CORNER`: bias + vco_v2i, kvco 2, vctrl
+*   0.79 V, fbyp 0, vring held at 1.0 V, .noise of the ring current with a noise-only copy of each res_xhigh_po
+*   body, schematic), the bodies 0.963 pA/rtHz and the sixteen heads 0.012 pA/rtHz of it at tt; the ring
+*   current's whole noise there is 5.33 pA/rtHz, 5.25 without the bodies. The 0.43 pA/rtHz that stood here
+*   was the formula with gm_band taken as about 0.9 mS; with sqrt(4kTR) / (2 pi f R C) = 0.47 nV/rtHz on gb
+*   (R 10.1 MOhm, C 13.6 pF, design arithmetic) the bench's 0.96 pA/rtHz means gm_band about 2.0 mS. (The
+*   earlier 800 kOhm / 10 pF gave 2.1 pA/rtHz by the same formula with 0.9 mS, about 4.6 pA/rtHz with
+*   2.0 mS, design arithmetic, against 2.8 pA/rtHz of thermal noise of the largest output group, xmob2.) Why
 *   res_xhigh_po and not res_high_po: no DC current flows in R, so its voltage coefficient (bias-dependent
 *   body), its flicker noise (proportional to the current squared) and its larger spread do nothing but move
 *   the corner; what is left is density: about 2 kOhm/sq against 0.32 kOhm/sq, i.e. a sixth of the body
@@ -119,7 +126,7 @@
 *   need 2.7 times the area and a full 1 V of charge at start-up (C = 13.6 pF: 13.6 pC, 1.4 us of the 10 uA).
 *   Why C is not larger: start-up with the bypass closed. The bias's 10 uA is the only current that can
 *   pull gb and C down from vdd, and the last approach goes with tau = C (1/gm_diode + R_on); at about
-*   14 pF the ring current is within 0.1 % 1.6 us after en at tt, 1.9 us at ss/125 C (see Figures), and a
+*   14 pF the ring current is within 0.1 % 1.6 us after en at tt, 2.1 us at ss/125 C (see Figures), and a
 *   larger C would eat the 2.56 us BIAS phase. R then carries the noise target: 10 MOhm gives tau = 137 us,
 *   corner 1.2 kHz, well below the 10 kHz where the jitter integral starts.
 *   Bypass switch 4/0.15 um nfet + 4/0.15 um pfet: at gb = 0.5..1.0 V (ss/-40 C .. ff/125 C) the nfet does
@@ -144,14 +151,21 @@
 *
 * Figures (schematic):
 *   DC bench, `python3 benches/vco/run_v2i_dc.py CORNER` (band 15, kvco 3, Vctrl 1.2 V, vring held at
-*   0.8 / 1.0 / 1.2 / 1.3 V; bias cptrim 8): drop of every band group at vring = 1.2 V / 1.3 V, with the
-*   b3 group current at 1.2 V:
-*     tt 20.9 / 15.7 mV (87.2 uA); ss 20.1 / 16.2 mV (90.4 uA); ff 22.9 / 15.9 mV (89.4 uA);
-*     ss/-40 C (--temp -40) 24.1 / 14.4 mV (56.6 uA); ff/125 C (--temp 125) 23.9 / 20.1 mV (146.3 uA);
-*     kvco groups 10.9 mV (tt, vring 1.2 V). At vring = 0.8 V the band groups drop 180 (tt), 103 (ss),
-*     237 (ff), 303 (ss/-40 C), 77 mV (ff/125 C).
+*   0.8 / 1.0 / 1.2 / 1.3 V; bias cptrim 8; fbyp 1, the filter bypassed), rerun on these blocks (the filter
+*   and its bypass in the netlist, the bias as it now is): drop of every band group at vring = 1.2 V /
+*   1.3 V, with the b3 group current at 1.2 V (ss is 125 C and ff -40 C, the corner header's temperatures):
+*     tt 20.9 / 15.7 mV (87.1 uA); ss 17.0 / 13.6 mV (76.0 uA); ff 26.0 / 18.1 mV (102.4 uA);
+*     ss/-40 C (--temp -40) 29.7 / 18.0 mV (71.4 uA); ff/125 C (--temp 125) 18.8 / 15.8 mV (114.8 uA);
+*     kvco groups 10.9 mV (tt, vring 1.2 V). At vring = 0.8 V the band groups drop 180 (tt), 92 (ss),
+*     244 (ff), 315 (ss/-40 C), 64 mV (ff/125 C).
 *   Off-state leakage, `run_v2i_dc.py CORNER --band 0 --kvco 2 --vc 0.6 --vrings 0.9` (all band
-*   switches and k0 off): 1536 nA in all (b3 773 nA) into 54.3 uA at ff/125 C; 38 nA (ss); 0.6 nA (tt).
+*   switches and k0 off), same rerun: 1534 nA in all (b3 771 nA) into 43.5 uA at ff/125 C; 38 nA (ss);
+*   0.6 nA (tt).
+*   Before the filter and before the bias's later change (commit ab03da1; this header's first DC run, commit
+*   4719de6's blocks): tt 20.9 / 15.7 mV (87.2 uA), ss 20.1 / 16.2 mV (90.4 uA), ff 22.9 / 15.9 mV (89.4 uA),
+*   ss/-40 C 24.1 / 14.4 mV (56.6 uA), ff/125 C 23.9 / 20.1 mV (146.3 uA); leakage 1536 nA into 54.3 uA at
+*   ff/125 C. The bias's temperature branch came in between (commit ab03da1): the b3 current now spans
+*   71.4..114.8 uA over the five points against 56.6..146.3 uA, and the drops follow it; the leakage is the same.
 *   VCO bench, `python3 benches/vco/run_vco.py CORNER --jobs 2 --drops` (tables in the vco.sp header):
 *     band 15 at Vctrl 1.2 V: drop 15.5 mV at vring 1.308 V (tt), 15.1 mV at 1.340 V (ss), 16.5 mV at
 *     1.289 V (ff), 13.8 mV at 1.312 V (ss/-40 C), 18.3 mV at 1.370 V (ff/125 C; --temp, --bands 0,15).
@@ -171,10 +185,13 @@
 *       8 -> 5 24.5 ns (tt); 162.7 ns and 83.8 ns (ss). This design settles in 14.5..17.0 ns at tt and
 *       ss, but its transient is now a short period (the VCO runs fast for a few ns, by up to 25 %
 *       against the final period at ss 8 -> 5) where the first cut's was a long one.
-*   Not run, and no reason was recorded: gain-code (kvco) steps, the band-step bench at ff or at the
-*   temperature extremes.
-*   Band-gate filter and bypass (schematic; the DC, drop and band-step figures above are from before the
-*   filter and were not rerun, except where given here):
+*   Not run: gain-code (kvco) steps (run_band_step.py steps the band code only, and no bench steps the gain
+*   code); the band-step bench at ff or at the temperature extremes (the commit that made these figures gives
+*   no reason; since the filter, a band step is made after the bypassed filter node has settled from the
+*   start, and that run, 1.8 us at 5 ps steps, about 18 times the 100 ns run, was made at tt only, below).
+*   Band-gate filter and bypass (schematic; the drop in the VCO (run_vco.py --drops) and the band-step
+*   figures above are from before the filter and were not rerun, except where given here; the DC bench's were
+*   rerun, above):
 *   Bypass bench, V2I deck, `python3 benches/vco/run_bypass.py CORNER [--temp T] --skip-step` (bias + vco_v2i,
 *   band 7, kvco 2, cptrim 8, vctrl 0.79 V, vring held at 1.0 V):
 *     corner / tau of the filter (ac current into ib_v2i, v(gb)/v(ib_v2i), fbyp 0): tt 1.161 kHz / 137 us;
@@ -209,12 +226,17 @@
 *   failure note "budget: the bias's noise ...", Attempt 1); the final band-7 period 1076.21 ps against
 *   1076.15 ps in the step deck's steady band 7 (56 ppm), so the slow tail is far inside 0.1 % well before the
 *   band search's 320 ns.
-*   vco bench (`signoff sim signoff/ustapll.toml vco --corner tt`, fbyp 1): the rows stay met; the top bands
-*   read up to 0.93 % lower than before (vco.sp header; failure note "vco_v2i: the band-gate filter with its
-*   bypass").
-*   Not run (time): the step deck at ss and ff; the vco bench at ss and ff after the filter; the DC bench
-*   (run_v2i_dc.py) drops and the off-state leakage table after the filter; mismatch; a dummy switch to
-*   cancel the opening's charge (it would take the 887 ppm down; not tried).
+*   vco bench (`signoff sim -j 1 signoff/ustapll.toml vco --corner CORNER`, fbyp 1), at tt, ss and ff on
+*   these blocks with the vco bench's present loads (ck 100 fF, ckb 60 fF + clk_buf) and vco_ring's 12/28 um
+*   output stage: band_low, band_high and band_overlap met at all six corner-temperature points; band 15 at
+*   1.2 V 1.4438 / 1.4650 GHz (tt -40 / 125 C), 1.2361 / 1.2540 GHz (ss), 1.7337 / 1.7538 GHz (ff), the
+*   smallest margin over 1.067 GHz 15.8 % at ss/-40 C; worst overlap 39.2 % (ff/125 C); the tables in the
+*   vco.sp header. The first tt run after the filter read the top bands up to 0.93 % lower than before it
+*   (failure note "vco_v2i: the band-gate filter with its bypass").
+*   The bypass step deck and the band step with fbyp 1 above ran with the earlier loads (ck 40 fF, ckb 25 fF
+*   + clk_buf) and the 6/14 um output stage, and were not rerun; the loads lie outside the ring.
+*   Not run (time): the step deck at ss and ff; mismatch; a dummy switch to cancel the opening's charge (it
+*   would take the 887 ppm down; not tried).
 .subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring
 * Vctrl path
 xmnv dv vctrl sv vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -10,8 +10,8 @@ The deck (`folder`/`name`.sp) holds the VCO level (analog/vco.sp: vco_v2i + vco_
 (en = 1, the cptrim code), the four pump-slice reference pins of the bias loaded by a diode-connected PMOS each
 (the slice's ib input), ck loaded by the divider's and the drawn phase selector's clock pins with the phase
 selector's extracted wiring (CK_LOAD) plus pll_core's wire estimate (CK_WIRE), ckb by the phase selector's ckb pin
-with its extracted wiring (CKB_LOAD) plus pll_core's estimate (CKB_WIRE) and clk_buf, clk_buf into 100 fF. vctrl comes from a DC
-source through 5 kOhm (the loop filter's R3) with 2 pF at the pin; every code pin (en, cptrim, kvco, band) is
+with its extracted wiring (CKB_LOAD) plus pll_core's estimate (CKB_WIRE) and clk_buf, clk_buf into 100 fF. vctrl
+comes from a DC source through 5 kOhm (the loop filter's R3) with 2 pF at the pin; every code pin (en, cptrim, kvco, band) is
 driven by a kit sky130_fd_sc_hd__buf_2 from a DC level through 1 kOhm. The .control section runs every point in
 turn: `alter` of the band, kvco and vctrl sources, then one transient (trap, maximum step a fiftieth of the
 period at the point's highest guessed frequency, started from the operating point with one ring node pulled
@@ -68,8 +68,9 @@ STEPS_PER_CYCLE = 50
 # charge per edge over vdd at 1.0667 GHz, ratios 9 and 10, phase_sel extracted, C only): on ck the divider's first
 # div23 cell 9.6 fF and the drawn phase_sel 66.6 fF (its extracted ck wiring alone 28.1 fF; largest single edge
 # 68.6 fF), 76.2 fF in all, taken up to 80 fF; on ckb phase_sel's dummy gate load with its wiring 42.3 fF, taken up
-# to 45 fF (clk_buf's input, 3.0 fF there, is in the deck as the block itself). The wires are pll_core's estimates
-# between the blocks (c_w_ck, c_w_ckb).
+# to 45 fF (clk_buf's input, 3.0 fF there, is in the deck as the block itself). At the other corners (--corner ss,
+# 125 C, 1.71 V / --corner ff, -40 C, 1.89 V) ck's pins read 75.8 / 77.2 fF and ckb's 42.6 / 42.5 fF, under the same
+# figures. The wires are pll_core's estimates between the blocks (c_w_ck, c_w_ckb).
 CK_LOAD = "80f"
 CK_WIRE = "20f"
 CKB_LOAD = "45f"

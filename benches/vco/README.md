@@ -10,8 +10,14 @@ works in $SIGNOFF_DIR; by hand: `vco_bench.py --header H --netlist N --dir D --v
 prints `band_fmin_ghz` (band 0 at 0.6 V), `band_fmax_ghz` (band 15 at 1.2 V), `band_overlap_pct` (worst
 adjacent pair, overlap over 0.6..1.2 V as a share of the lower band's span), `kvco_b<B>_mhz_per_v`,
 `duty_min_pct` / `duty_max_pct` (clk_out, worst over bands and the three points) and the table
-`f_b<B>_v<mV>_ghz`, and exits non-zero when a simulation or measurement fails. A run takes about 1.5..2.5 min
-of one core.
+`f_b<B>_v<mV>_ghz`, and exits non-zero when a simulation or measurement fails. The bench runs the bands in two
+decks side by side at each temperature end; at tt one corner took 4 min 56 s of wall time and 12.6 min of CPU
+with both temperatures at once (`signoff sim signoff/ustapll.toml vco --corner tt`, a shared machine), and
+`-j 1` runs the temperatures one after the other on two cores.
+
+Loads (curves.py CK_LOAD + CK_WIRE, CKB_LOAD + CKB_WIRE): ck 80 fF of clock pins with the drawn phase selector's
+extracted wiring plus 20 fF of wire between the blocks, ckb 45 fF plus 15 fF plus clk_buf, clk_buf into 100 fF.
+The pin figures are the ck/ckb load bench's (below) rounded up; the wires are pll_core's estimates.
 
 `curves.vco_points(header, netlist, folder, vdd, points, name, cptrim=8)` is the frequency helper that the
 loop bench and the model's measurement use too: bias + vco + clk_buf with the loads above, one transient a
@@ -35,7 +41,7 @@ folder build/vco/tune_TAG/ (TAG = CORNER, then _tT with --temp, then --tag):
   from a DC source through 1 kOhm; the pump slices' ib pins loaded by diode-connected PMOS on
   their own supply;
 - Vctrl from a source through 5 kOhm (the filter's R3 estimate) with a 2 pF bypass;
-- ck loaded by 40 fF, ckb by clk_buf plus 25 fF, clk_buf by 100 fF;
+- ck loaded by 100 fF, ckb by clk_buf plus 60 fF (the vco bench's loads, above), clk_buf by 100 fF;
 - trap integration, max step 1/(130 f_guess), i.e. T/50 up to 2.6 times the band's guessed lowest frequency (2.3 GHz at band 15);
 - one deck per band with Vctrl = 0.6, 0.9, 1.2 V; frequency counted over 20 ck cycles after 8
   start-up cycles (a band too slow for the window is counted again in a 3x longer one);
@@ -107,3 +113,30 @@ drain-switched vco_v2i, so it does not run on other versions of that block.
 
 It prints `name = number` lines and exits non-zero when a simulation or a measure fails (python/ustapll/
 bypassmeas.py, tests/test_bypassmeas.py). The band-step settling with fbyp = 1 is run_band_step.py's.
+
+## ck_load.py (what ck and ckb carry in the loop)
+
+`build/venv/bin/python benches/vco/ck_load.py [--corner tt] [--header H] [--extracted F] [--freq 1.0667e9]
+[--ratios 9,10] [--sel 5]` needs phase_sel's extracted netlist (`make layout-cell`, then
+`signoff extract signoff/ustapll.toml phase_sel`, which writes build/extracted/phase_sel.spice) and $PDK_ROOT.
+It drives each clock pin of the loop from its own ideal source (mmd's ck, phase_sel's ck and ckb, clk_buf's
+input; 60 ps ramps), with the divider at each ratio, phase_sel's outputs loaded as in pll_core (wires, four PFD
+slices) and clk_buf into 110 fF, and prints each pin's capacitance as charge per edge over vdd (the larger of
+the mean rising and mean falling edge, and the largest single edge), the extracted wiring on ck and ckb, pll_core's
+wire estimates and the totals `ck_total_ff`, `ckb_total_ff`, in fF. Tests: tests/test_vco_ck_load.py. About
+2 min of one core a ratio.
+
+## ck_edges.py (ck's edges with the bench's loads)
+
+`build/venv/bin/python benches/vco/ck_edges.py --corner C [--temp T] [--ring FILE] [--points 15:1.2,0:0.6]`
+runs curves.vco_points at the points (band:vctrl) and prints the frequency, clk_out's duty cycle and ck's 10..90 %
+rise and 90..10 % fall (mean and largest over six edges after start-up), in ps. `--ring` takes an edited copy of
+vco_ring in place of analog/vco_ring.sp. Tests: tests/test_vco_ck_edges.py. About 1 min of one core.
+
+## v2i_noise.py (the ring current's noise, the filter body included)
+
+`build/venv/bin/python benches/vco/v2i_noise.py [--corner tt] [--band 7] [--vc 0.79] [--vring 1.0] [--fat 1e6]`:
+bias + vco_v2i with fbyp 0, vring held through a sense source, `.noise` of the ring current with
+python/ustapll/resnoise.py's noise-only copy of each res_xhigh_po body (ngspice leaves those bodies silent); it
+prints the whole noise, the filter bodies', the heads' and the whole less the bodies, in pA/rtHz at --fat, and
+fails when an element of the filter resistor has no noise. Tests: tests/test_vco_v2i_noise.py. Seconds.

@@ -4,8 +4,10 @@
 -> start value in the first 30 ns. After that the VCO ran at about 360 MHz instead of about 930 MHz for about
 45 ns at ss and needed about 80 ns to recover; at tt ib_v2i jumped from 0.77 V to 0.88 V and came back over tens
 of ns. Every band or gain change during calibration would do the same. (Loop figures from the loop bench run that
-found it. The loop bench was not re-run in the fix's own commit, 4719de6, and no reason was recorded; every loop
-bench run of a later commit has the fix, as analog/vco_v2i.sp has not changed since.)
+found it. The loop bench was not re-run in the fix's own commit, 4719de6; that commit's message and files give no
+reason. analog/vco_v2i.sp has changed since, in two later commits: 390948b added the band-gate filter with its
+bypass (port fbyp) and a86402f edited its text; both keep every group switched in its drain path as below. Every
+loop bench run since holds the fix, e.g. those of the clean-clone CI of commit 4acac2d.)
 
 The band-step bench made for this, `python3 benches/vco/run_band_step.py CORNER` (bias + vco + clk_buf as in the
 vco bench, Vctrl held at 0.9 V through 5 kOhm / 2 pF, band code 0 -> 8 at 2 ns and 8 -> 5 at 40 ns through
@@ -59,6 +61,10 @@ Band-step settling after the fix (`python3 benches/vco/run_band_step.py CORNER`,
 What it costs: the transient is now a short period (the VCO runs fast for a few ns, by up to 25 % against the
 final period at ss 8 -> 5) where it was a long one; the off switches leak about 1.5 uA into vring at ff/125 C
 (band 0 at 0.6 V rises from 0.6057 to 0.6209 GHz); the tuning table moved by -0.9..+0.02 % and Kvco at 930 MHz by
-+0.3 / +0.6 / +1.4 % (tt / ss / ff) (`run_vco.py CORNER`; figures in the analog/vco.sp header). Not run, and no
-reason was recorded: kvco code steps, the band-step bench at ff and at the temperature extremes. The loop bench
-was not run in the fix's commit either (see above); its later runs have the fix.
++0.3 / +0.6 / +1.4 % (tt / ss / ff) (`run_vco.py CORNER`; figures in the analog/vco.sp header). Not run: kvco
+code steps (run_band_step.py steps the band code only, and no bench steps the gain code); the band-step bench at ff
+and at the temperature extremes (the fix's commit gives no reason; since the band-gate filter, a band step is
+made after the bypassed filter node has settled from the start, and the run that does so, steps at 1.0 and 1.4 us
+of a 1.8 us run at 5 ps steps, about 18 times the 100 ns run, was made at tt only; see the analog/vco_v2i.sp
+header). The loop bench was not run in the fix's commit
+either (see above); its later runs have the fix.
