@@ -2,8 +2,9 @@
 """vco bench (signoff command bench): band range, band overlap, Kvco of each band and clk_out's duty cycle.
 
 Two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco (vco_v2i, vco_ring)
-+ clk_buf into 100 fF, ck and ckb loaded by the divider's and phase selector's clock pins, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9
-and 1.2 V, at the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C).
++ clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock pins with its
+extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), every band 0..15 at the default gain
+code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C).
 It prints, as `name = number`:
 
     band_fmin_ghz        band 0 at vctrl 0.6 V
