@@ -129,10 +129,10 @@
 *   at tt/27 C was band 5 at 285 MHz/V; now band 7, per lock_range.py at 27 C, whose Kvco it does not print;
 *   bands 6..8 read 201..238 MHz/V at tt/-40 and 125 C).
 *   The vco_v2i DC bench (run_v2i_dc.py) was rerun on these blocks at tt, ss, ff, ss/-40 C and ff/125 C
-*   (figures in the vco_v2i header). The band-step bench (run_band_step.py) with fbyp 1 and its steps after the
-*   start (codes 7, 8, 7 at 1.0 and 1.4 us of 1.8 us, tt) ran on the V2I with its filter but with the earlier
-*   loads and output stage (vco_v2i header); not rerun on the present ones (a 1.8 us run at 5 ps steps, about
-*   18 times the 100 ns run's 2..4 min of one core).
+*   (figures in the vco_v2i header), and the band-step bench (run_band_step.py) with fbyp 1 and its steps after
+*   the start (codes 7, 8, 7 at 1.0 and 1.4 us of 1.8 us) at tt: 7 -> 8 settles in 4.90 ns, 8 -> 7 in 2.70 ns
+*   (vco_v2i header). Not rerun on these blocks: the band step at ss and ff and at the temperature ends (29 min
+*   31 s of one core for the tt run).
 *   Not run: gain codes other than 2 in this bench (the band rows are specified at the reset gain code, and
 *   benches/model/measure.py measures codes 0..3 at the gain band for the model); mismatch (no bench of the VCO
 *   runs mismatch samples: the rows are at the process corners).

@@ -188,7 +188,7 @@
 *   Not run: gain-code (kvco) steps (run_band_step.py steps the band code only, and no bench steps the gain
 *   code); the band-step bench at ff or at the temperature extremes (the commit that made these figures gives
 *   no reason; since the filter, a band step is made after the bypassed filter node has settled from the
-*   start, and that run, 1.8 us at 5 ps steps, about 18 times the 100 ns run, was made at tt only, below).
+*   start, and that run, 1.8 us at 5 ps steps, 29 min 31 s of one core, was made at tt only, below).
 *   Band-gate filter and bypass (schematic; the drop in the VCO (run_vco.py --drops) and the band-step
 *   figures above are from before the filter and were not rerun, except where given here; the DC bench's were
 *   rerun, above):
@@ -225,7 +225,10 @@
 *   4.96 ns, 8 -> 7 2.82 ns, ib_v2i moves -0.7 / -0.7 mV (before the filter -22.7 / -22.5 mV, 14.9 / 17.0 ns;
 *   failure note "budget: the bias's noise ...", Attempt 1); the final band-7 period 1076.21 ps against
 *   1076.15 ps in the step deck's steady band 7 (56 ppm), so the slow tail is far inside 0.1 % well before the
-*   band search's 320 ns.
+*   band search's 320 ns. (That run had the earlier loads, ck 40 fF and ckb 25 fF + clk_buf, and the 6/14 um
+*   output stage.) Rerun with the present loads and output stage (same command with --tag _loads, 29 min 31 s
+*   of one core): tt 7 -> 8 4.90 ns, 8 -> 7 2.70 ns, ib_v2i moves -0.7 / -0.7 mV, shortest period 907.3 /
+*   954.2 ps, the final band-7 period 1076.10 ps and band 8 1005.09 ps.
 *   vco bench (`signoff sim -j 1 signoff/ustapll.toml vco --corner CORNER`, fbyp 1), at tt, ss and ff on
 *   these blocks with the vco bench's present loads (ck 100 fF, ckb 60 fF + clk_buf) and vco_ring's 12/28 um
 *   output stage: band_low, band_high and band_overlap met at all six corner-temperature points; band 15 at
@@ -233,8 +236,8 @@
 *   smallest margin over 1.067 GHz 15.8 % at ss/-40 C; worst overlap 39.2 % (ff/125 C); the tables in the
 *   vco.sp header. The first tt run after the filter read the top bands up to 0.93 % lower than before it
 *   (failure note "vco_v2i: the band-gate filter with its bypass").
-*   The bypass step deck and the band step with fbyp 1 above ran with the earlier loads (ck 40 fF, ckb 25 fF
-*   + clk_buf) and the 6/14 um output stage, and were not rerun; the loads lie outside the ring.
+*   The bypass step deck above ran with the earlier loads (ck 40 fF, ckb 25 fF + clk_buf) and the 6/14 um
+*   output stage, and was not rerun; the loads lie outside the ring.
 *   Not run (time): the step deck at ss and ff; mismatch; a dummy switch to cancel the opening's charge (it
 *   would take the 887 ppm down; not tried).
 .subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring

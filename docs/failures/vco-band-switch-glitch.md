@@ -65,6 +65,5 @@ final period at ss 8 -> 5) where it was a long one; the off switches leak about 
 code steps (run_band_step.py steps the band code only, and no bench steps the gain code); the band-step bench at ff
 and at the temperature extremes (the fix's commit gives no reason; since the band-gate filter, a band step is
 made after the bypassed filter node has settled from the start, and the run that does so, steps at 1.0 and 1.4 us
-of a 1.8 us run at 5 ps steps, about 18 times the 100 ns run, was made at tt only; see the analog/vco_v2i.sp
-header). The loop bench was not run in the fix's commit
-either (see above); its later runs have the fix.
+of a 1.8 us run at 5 ps steps, 29 min 31 s of one core, was made at tt only; see the analog/vco_v2i.sp header).
+The loop bench was not run in the fix's commit either (see above); its later runs have the fix.
