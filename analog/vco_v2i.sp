@@ -218,7 +218,12 @@
 *   +887.5 ppm (faster); gb moves by -108.3 uV, i.e. about 1.5 fC of the nfet's channel charge into C
 *   (8.2 ppm of frequency a uV of gb). The step decays with the filter's tau (137 us at tt, from the ac
 *   corner, not simulated through). The preset holds vctrl for 2.56 us after the opening; the loop then
-*   takes up the 0.09 % (about 0.8 MHz, under 4 mV of vctrl) and follows its slow decay.
+*   takes up the 0.09 % (about 0.8 MHz, under 4 mV of vctrl) and follows its slow decay. That tt run had the
+*   earlier loads (ck 40 fF, ckb 25 fF + clk_buf) and the 6/14 um output stage. At ss and ff with the present
+*   loads and output stage (`python3 benches/vco/run_bypass.py CORNER --tag _loads`, 23 min 48 s / 24 min 54 s
+*   of one core; ss is 125 C and ff -40 C): ss 1234.0116 ps before (0.810365 GHz), 1233.4247 ps after,
+*   +475.8 ppm, gb -70.2 uV; ff 937.6211 ps before (1.066529 GHz), 936.3793 ps after, +1326.2 ppm, gb
+*   -134.4 uV. The same runs' V2I decks repeat the ss/125 C and ff/-40 C figures above to the digits given there.
 *   Band step with fbyp 1, `python3 benches/vco/run_band_step.py tt --codes 7,8,7 --steps 1.0e-6,1.4e-6
 *   --tstop 1.8e-6 --window 40e-9 --tol 0.001 --vc 0.79` (the steps after the ring's start has settled; settling
 *   = time until every ck period stays within 0.1 % of the mean over the segment's last 40 ns): tt 7 -> 8
@@ -236,10 +241,8 @@
 *   smallest margin over 1.067 GHz 15.8 % at ss/-40 C; worst overlap 39.2 % (ff/125 C); the tables in the
 *   vco.sp header. The first tt run after the filter read the top bands up to 0.93 % lower than before it
 *   (failure note "vco_v2i: the band-gate filter with its bypass").
-*   The bypass step deck above ran with the earlier loads (ck 40 fF, ckb 25 fF + clk_buf) and the 6/14 um
-*   output stage, and was not rerun; the loads lie outside the ring.
-*   Not run (time): the step deck at ss and ff; mismatch; a dummy switch to cancel the opening's charge (it
-*   would take the 887 ppm down; not tried).
+*   Not run (time): the step deck at tt with the present loads, and at ss/-40 C and ff/125 C; mismatch; a dummy
+*   switch to cancel the opening's charge (it would take the 476..1326 ppm down; not tried).
 .subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring
 * Vctrl path
 xmnv dv vctrl sv vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
