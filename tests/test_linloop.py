@@ -190,6 +190,22 @@ def test_pchip_matches_scipy_and_the_model_central_difference():
         assert der == pytest.approx(cd, rel=2e-3)
 
 
+def test_lock_on_curve_finds_the_voltage_and_the_local_slope():
+    v = np.array([0.3, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.5])
+    f = 900e6 + 200e6 * (v - 0.6) + 50e6 * (v - 0.6) ** 2     # a rising parabola, 200 MHz/V at 0.6 V
+    f[0] = 895e6
+    vl, kv = ll.lock_on_curve(v, f, 930e6)
+    # 930 MHz: 200 x + 50 x^2 = 30 MHz/V.. with x = v - 0.6: x = (-200 + sqrt(200^2 + 4 * 50 * 30)) / 100
+    x = (-200 + math.sqrt(200 ** 2 + 4 * 50 * 30)) / 100
+    assert vl == pytest.approx(0.6 + x, abs=2e-4)
+    assert kv == pytest.approx(200e6 + 100e6 * x, rel=0.01)
+    assert ll.pchip_at(v, f, vl)[0] == pytest.approx(930e6, rel=1e-8)
+    with pytest.raises(ll.LoopError):
+        ll.lock_on_curve(v, f, 2e9)
+    with pytest.raises(ll.LoopError):
+        ll.lock_on_curve(v, f[::-1], 930e6)
+
+
 def test_pchip_bad_input_raises():
     v = [0.3, 0.6, 0.9]
     with pytest.raises(ll.LoopError):

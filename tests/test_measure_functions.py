@@ -189,9 +189,10 @@ def test_nearest_band_ties_and_order():
 # ---- linear loop --------------------------------------------------------------------------------------------
 
 def design_filter(r1_scale=1.0):
-    # the filter that analog/lpf.sp's header gives with its design run (30 fF on vctrl folded into C3 here)
-    return {"lpf_r1_ohm": 7877.0 * r1_scale, "lpf_c1_f": 142.0e-12, "lpf_c2_f": 1.857e-12, "lpf_r3_ohm": 8418.0,
-            "lpf_c3_f": 1.857e-12 + 30e-15}
+    # the filter that analog/lpf.sp's header gives with its design run (C2 as cp sees it, vctrl's 36 fF folded into
+    # C3 here)
+    return {"lpf_r1_ohm": 7877.0 * r1_scale, "lpf_c1_f": 142.2e-12, "lpf_c2_f": 1.855e-12, "lpf_r3_ohm": 8400.0,
+            "lpf_c3_f": 1.855e-12 + 36e-15}
 
 
 DESIGN_PRODUCT = 40.33e-6 * 245.7e6               # Icp x Kvco0 of the design run (analog/lpf.sp header)
@@ -210,6 +211,16 @@ def test_linear_loop_moves_with_r1_and_gain():
     assert bw2 > 1.5 * bw0                        # twice R1: the crossover moves up nearly in proportion
     bwg, _ = m.linear_loop(design_filter(), 0.5 * DESIGN_PRODUCT)
     assert bwg < 0.8 * bw0                        # half the gain: lower
+
+
+def test_linear_loop_needs_the_filter():
+    bad = design_filter()
+    del bad["lpf_c2_f"]
+    with pytest.raises(m.MeasureError, match="lpf_c2_f"):
+        m.linear_loop(bad, DESIGN_PRODUCT)
+    bad = dict(design_filter(), lpf_r1_ohm=float("nan"))
+    with pytest.raises(m.MeasureError):
+        m.linear_loop(bad, DESIGN_PRODUCT)
 
 
 # ---- the run folder refuses a wrong corner header -----------------------------------------------------------
@@ -376,10 +387,10 @@ def test_pfd_sweep_fails_when_the_charge_is_not_settled():
         m.pfd_sweep(t, v_ref, v_chs, [i], 1.8, T_P, seg, offs)
 
 
-# ---- the linear loop's PFD slope (benches/model/model.py) ----------------------------------------------------
+# ---- the linear loop's PFD slope (python/ustapll/linloop.py, which both the model bench and the budget use) -----
 
 def test_pfd_slope_takes_both_ends_of_its_span():
-    import model as bench
+    from ustapll import linloop
     # 10 fC/ns through -0.2 fC near zero, 12 fC/ns out to +-0.5 ns (the +-0.5 ns points measured 0.4 ps outside their
     # request), the +-1.5 ns points off the line (they must not count). Least squares over the five points within
     # +-0.5 ns: sum(x q) / sum(x^2) = 2 (0.5004 ns x 6.0048 fC + 0.1 ns x 1 fC) / (2 (0.5004^2 + 0.1^2) ns^2)
@@ -389,11 +400,12 @@ def test_pfd_slope_takes_both_ends_of_its_span():
     p = {"pfd_noff": len(off)}
     p.update({f"pfd_offset_s_{i}": o for i, o in enumerate(off)})
     p.update({f"pfd_charge_c_{i}": x for i, x in enumerate(q)})
-    assert bench.pfd_slope(p) == pytest.approx(want, rel=1e-9)
+    assert linloop.pfd_slope(p) == pytest.approx(want, rel=1e-9)
     assert want == pytest.approx(11.92e-6, rel=1e-3)
-    # sign: a charge that falls with the offset gives a negative slope
+    # sign: a charge that falls with the offset (a late channel pumping down) is refused
     p.update({f"pfd_charge_c_{i}": -x for i, x in enumerate(q)})
-    assert bench.pfd_slope(p) == pytest.approx(-want, rel=1e-9)
+    with pytest.raises(linloop.LoopError):
+        linloop.pfd_slope(p)
 
 
 @pytest.mark.parametrize("jobs", [0, 9, 2.0, "4"])
@@ -500,11 +512,15 @@ def test_vco_values_with_and_without_gain_curves():
     res.update({(7, k, v): {"f_hz": 8e8 + (0.1e9 + 0.03e9 * k) * v} for k in (0, 1, 3) for v in m.VCTRL_POINTS})
     without = m.vco_values(res, None)
     assert "vco_gain_band" not in without and not any(k.startswith("vco_f_hz_k") for k in without)
-    assert without["vco_kvco_code"] == 2 and without["vco_f_hz_b15_2"] == pytest.approx(4e8 + 9e8 + 0.9e8)
+    i09 = m.VCTRL_POINTS.index(0.9)
+    last = len(m.VCTRL_POINTS) - 1
+    assert without["vco_kvco_code"] == 2 and without[f"vco_f_hz_b15_{i09}"] == pytest.approx(4e8 + 9e8 + 0.9e8)
+    assert without["vco_nv"] == len(m.VCTRL_POINTS) and without[f"vco_vctrl_v_{last}"] == 1.5
     with_ = m.vco_values(res, 7)
     assert with_["vco_gain_band"] == 7
-    assert with_["vco_f_hz_k2_4"] == res[(7, 2, 1.5)]["f_hz"]           # the reset code's curve is the band's
-    assert set(with_) - set(without) == {"vco_gain_band"} | {f"vco_f_hz_k{k}_{i}" for k in range(4) for i in range(5)}
+    assert with_[f"vco_f_hz_k2_{last}"] == res[(7, 2, 1.5)]["f_hz"]     # the reset code's curve is the band's
+    assert set(with_) - set(without) == {"vco_gain_band"} | {f"vco_f_hz_k{k}_{i}" for k in range(4)
+                                                             for i in range(len(m.VCTRL_POINTS))}
     assert m.gain_band_of(res) == m.nearest_band({b: res[(b, 2, 0.9)]["f_hz"] for b in range(16)}, 930e6)
 
 
@@ -603,3 +619,12 @@ def test_measure_stops_on_a_failed_deck(monkeypatch, tmp_path):
     with pytest.raises(m.MeasureError, match="broken deck"):
         m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", jobs=4, vco_gains=False)
     assert not (tmp_path / "model_params.txt").exists()
+
+
+def test_vco_curve_points_are_dense_over_the_control_window():
+    # the model's pchip through 0.3 V steps put the local gain at lock 6 to 11 % off the transistors': the curve
+    # holds 0.1 V steps over 0.6..1.2 V and still covers the parameter file's 0.3..1.5 V
+    pts = m.VCTRL_POINTS
+    inner = [v for v in pts if 0.6 - 1e-9 <= v <= 1.2 + 1e-9]
+    assert pts[0] == 0.3 and pts[-1] == 1.5 and list(pts) == sorted(pts)
+    assert len(inner) == 7 and max(np.diff(inner)) <= 0.1 + 1e-9

@@ -75,34 +75,6 @@ def test_shares_add_up():
     assert res["jitter_s"] == pytest.approx(math.sqrt(4e-26 * (5e7 - 1e4)), rel=1e-9)
 
 
-# ---- the loop
-
-def test_loop_matches_the_filter_designs_transfer_function():
-    sys.path.insert(0, str(ROOT / "budget"))
-    import loop_filter
-    icp, kvco, n, f_ref = 40.33e-6, 284.3e6, 9.3, 100e6
-    p = (6.397e3, 157.9e-12, 2.878e-12, 30.35e3, 0.9594e-12 + 30e-15)
-    _, _, f3, peak = loop_filter.figures(p + (0.0,), icp, kvco, n)
-    # an ideal PFD and pump: charge per cycle = I_slice * offset, Kpd = 4 slices * f_ref * I_slice = f_ref * Icp
-    lp = nb.Loop(kpd=f_ref * icp, kvco=kvco, r1=p[0], c1=p[1], c2=p[2], r3=p[3], c3=p[4], n=n, f_ref=f_ref)
-    bw, pk = lp.bandwidth_peaking()
-    assert bw == pytest.approx(f3, rel=0.01)
-    assert pk == pytest.approx(peak, abs=0.05)
-    low = np.array([1e2])
-    assert abs(lp.h(low)[0]) == pytest.approx(1.0, abs=1e-4)
-    assert abs(lp.e(low)[0]) < 1e-4
-    f = np.logspace(4, 8, 50)
-    assert np.allclose(lp.h(f) + lp.e(f), 1.0, atol=1e-9)
-
-
-def test_loop_rejects_a_bad_parameter():
-    good = dict(kpd=4e-3, kvco=2e8, r1=6e3, c1=1.5e-10, c2=3e-12, r3=3e4, c3=1e-12, n=9.3, f_ref=1e8)
-    for k in good:
-        for bad in (0.0, -1.0, float("nan"), None, "1"):
-            with pytest.raises(nb.BudgetError):
-                nb.Loop(**dict(good, **{k: bad}))
-
-
 # ---- the oscillator
 
 def test_cyclostationary_rate_psd_known_answers():

@@ -105,6 +105,7 @@ from __future__ import annotations
 import math
 import os
 import re
+from dataclasses import replace
 import subprocess
 import sys
 import time
@@ -121,6 +122,7 @@ import numpy as np  # noqa: E402
 import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
 import measure  # noqa: E402  (the model's parameter measurement: its block decks and functions)
 import startpoint  # noqa: E402  (the loop bench's band pick and lock voltage)
+from ustapll import linloop  # noqa: E402
 from ustapll import noisebudget as nb  # noqa: E402
 from ustapll import resnoise  # noqa: E402
 from ustapll import wave  # noqa: E402
@@ -131,7 +133,8 @@ QN_PRIME = (37, 819, 4093)               # the model bench's prime modulus at al
 N_ALPHA = (K_INT + FRAC / MOD) / 4
 F_TARGET = startpoint.F_TARGET           # 930 MHz
 KVCO_CODE = startpoint.KVCO              # the reset gain code
-BAND_POINTS = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+# the lock band's curve: the model's control voltages (benches/model/measure.py), through the model's interpolant
+CURVE_POINTS = measure.VCTRL_POINTS
 # the impulse-sensitivity transient
 STEPS_PER_CYCLE = 200
 N_KICK_RING, SPACING_RING, SETTLE_RING, KICK_Q_RING = 36, 6, 2, 0.5e-15
@@ -156,7 +159,6 @@ GRID = np.logspace(3, 10, 7 * 40 + 1)
 CLOCK_LOADS = [f"c_in_ck ck 0 {curves.CK_LOAD}", f"c_w_ck ck 0 {curves.CK_WIRE}",
                f"c_in_ckb ckb 0 {curves.CKB_LOAD}", f"c_w_ckb ckb 0 {curves.CKB_WIRE}",
                "xbuf vddb 0 ckb clk_out clk_buf", f"c_out clk_out 0 {curves.CLK_OUT_LOAD}"]
-KIT_CELLS = measure.KIT_CELLS
 
 
 class BenchError(RuntimeError):
@@ -186,10 +188,11 @@ class Decks:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.seconds: dict[str, float] = {}
-        txt = KIT_CELLS.read_text()
+        kit = measure.kit_cells()
+        txt = kit.read_text()
         i = txt.find(".subckt sky130_fd_sc_hd__inv_2 ")
         if i < 0:
-            raise BenchError(f"no sky130_fd_sc_hd__inv_2 in {KIT_CELLS}")
+            raise BenchError(f"no sky130_fd_sc_hd__inv_2 in {kit}")
         j = txt.index(".ends", i)
         self.kit_inv = self.folder / "kit_inv_2.spice"
         self.kit_inv.write_text("* copied from the kit's sky130_fd_sc_hd.spice by benches/budget/budget.py\n"
@@ -352,14 +355,6 @@ def block_of(device: str) -> str:
 # 1. the loop's parameters
 # ---------------------------------------------------------------------------------------------------------------
 
-def pump_at(values: dict, code: int, v: float) -> tuple[float, float]:
-    """One slice's UP and DN current at `code`, linear in the output voltage between the measured points."""
-    vs = [values[f"pump_vout_v_{j}"] for j in range(values["pump_nv"])]
-    up = [values[f"pump_i_up_a_c{code}_{j}"] for j in range(values["pump_nv"])]
-    dn = [values[f"pump_i_dn_a_c{code}_{j}"] for j in range(values["pump_nv"])]
-    return float(np.interp(v, vs, up)), float(np.interp(v, vs, dn))
-
-
 def band_scan(header: Path, netlist: Path, folder: Path, vdd: float, v_mid: float) -> dict:
     """The bands' frequencies at the middle tap, as many as it takes to bracket 930 MHz (startpoint.band_scan, the
     loop bench's rule: COARSE_BANDS first, then the nearest band's neighbours)."""
@@ -372,31 +367,38 @@ def band_scan(header: Path, netlist: Path, folder: Path, vdd: float, v_mid: floa
 
 
 def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Path, vdd: float) -> dict:
+    """The loop's parameters as the model bench takes them (section 1 of the module text); "loop" is the
+    linloop.LoopParams that every transfer function of the budget comes from."""
     p8 = measure.measure_pump_preset(run, [measure.CPTRIM_LOOP])
     lpf = measure.measure_lpf(run)
     pfd = measure.measure_pfd(run)
     taps = (p8["preset_v_c1"], p8["preset_v_c2"], p8["preset_v_c4"])
     at_mid = band_scan(header, netlist, folder / "vco", vdd, taps[1])
     band = startpoint.pick_band(at_mid, F_TARGET)
-    pts = sorted(set(BAND_POINTS) | {round(taps[0], 6), round(taps[2], 6)})
+    pts = sorted(set(CURVE_POINTS) | {round(taps[0], 6), round(taps[2], 6)})
     curve = curves.vco_points(header, netlist, folder / "vco", vdd, [(band, KVCO_CODE, v) for v in pts],
                               "curve", cptrim=measure.CPTRIM_LOOP)
     fc = {v: curve[(band, KVCO_CODE, v)]["f_hz"] for v in pts}
-    vlock, kvco = startpoint.vctrl_at(BAND_POINTS, [fc[v] for v in BAND_POINTS], F_TARGET)
+    f_curve = [fc[v] for v in CURVE_POINTS]
+    startpoint.vctrl_at(CURVE_POINTS, f_curve, F_TARGET)      # its checks: rising over the window, 930 MHz on it
+    try:
+        vlock, kvco = linloop.lock_on_curve(CURVE_POINTS, f_curve, N_ALPHA * F_REF)
+    except linloop.LoopError as e:
+        raise BenchError(f"the lock on band {band}: {e}") from None
     code = startpoint.trim_code(fc[round(taps[0], 6)], fc[round(taps[2], 6)], N_ALPHA, F_REF)
-    values = dict(p8)
+    values = dict(p8, f_ref_hz=F_REF)
     if code != measure.CPTRIM_LOOP:
         values.update(measure.measure_pump_preset(run, [code]))
     values.update(pfd)
     values.update(lpf)
-    import model  # benches/model/model.py: the PFD slope of its linear loop
-    slope = model.pfd_slope(values)
-    up8, dn8 = pump_at(values, measure.CPTRIM_LOOP, values["pump_vout_v_1"])
-    upc, dnc = pump_at(values, code, vlock)
-    i8, ic = 0.5 * (up8 + dn8), 0.5 * (upc + dnc)
-    kpd = 4 * F_REF * slope * ic / i8
+    try:
+        loop = linloop.from_values(values, n_div=N_ALPHA, kvco_hz_per_v=kvco, cptrim=code, v_cp=vlock)
+    except linloop.LoopError as e:
+        raise BenchError(f"the loop's parameters: {e}") from None
+    up, dn = linloop.pump_slice_at(values, code, vlock)
     return {"values": values, "taps": taps, "at_mid": at_mid, "band": band, "curve": fc, "vlock": vlock,
-            "kvco": kvco, "code": code, "i_slice": ic, "i_up": upc, "i_dn": dnc, "slope": slope, "kpd": kpd}
+            "kvco": kvco, "code": code, "i_slice": 0.5 * (up + dn), "i_up": up, "i_dn": dn, "loop": loop,
+            "kpd": loop.i_pump_a * loop.pfd_gain * F_REF}
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -742,9 +744,9 @@ def mismatch_currents(decks: Decks, vdd: float, code: int, vlock: float) -> tupl
 # 5., 6. the budget
 # ---------------------------------------------------------------------------------------------------------------
 
-def sampled_source(name: str, f, s_in, loop: nb.Loop) -> nb.Source:
+def sampled_source(name: str, f, s_in, loop: linloop.LoopParams) -> nb.Source:
     f = np.asarray(f, dtype=float)
-    return nb.Source(name, f, np.asarray(s_in) * np.abs(loop.h(f)) ** 2, sampled=True)
+    return nb.Source(name, f, np.asarray(s_in) * np.abs(linloop.closed_loop(loop, f)) ** 2, sampled=True)
 
 
 def plot(path: Path, sources: list[nb.Source], f0: float, corner: str, title_extra: str) -> None:
@@ -826,13 +828,13 @@ def main() -> int:
     run = measure.Runner(header, netlist, folder / "params", vdd)
     lp = loop_parameters(run, header, netlist, folder, vdd)
     v = lp["values"]
-    loop = nb.Loop(kpd=lp["kpd"], kvco=lp["kvco"], r1=v["lpf_r1_ohm"], c1=v["lpf_c1_f"], c2=v["lpf_c2_f"],
-                   r3=v["lpf_r3_ohm"], c3=v["lpf_c3_f"], n=N_ALPHA, f_ref=F_REF)
-    bw, peak = loop.bandwidth_peaking()
+    loop = lp["loop"]
+    bw, peak = linloop.bandwidth_peaking(loop)
     print(f"note: band {lp['band']} (band search at the middle tap {lp['taps'][1]:.4f} V), lock at vctrl "
           f"{lp['vlock']:.4f} V, Kvco {lp['kvco'] / 1e6:.1f} MHz/V, pump trim {lp['code']} (taps "
-          f"{lp['taps'][0]:.4f} / {lp['taps'][2]:.4f} V), slice {lp['i_slice'] * 1e6:.3f} uA, Kpd "
-          f"{lp['kpd'] * 1e-9 * 1e6:.3f} uA/ns")
+          f"{lp['taps'][0]:.4f} / {lp['taps'][2]:.4f} V), slice {lp['i_slice'] * 1e6:.3f} uA (four: "
+          f"{loop.i_pump_a * 1e6:.3f} uA), PFD gain {loop.pfd_gain:.4f}; the same loop at the model bench's bin "
+          f"N + alpha = 9 + 1/3: {linloop.bandwidth_peaking(replace(loop, n_div=28 / 3))[0] / 1e6:.4f} MHz")
     print(f"lock_band = {lp['band']}")
     print(f"lock_vctrl_v = {lp['vlock']:.4f}")
     print(f"kvco_mhz_per_v = {lp['kvco'] / 1e6:.2f}")
@@ -859,7 +861,7 @@ def main() -> int:
     rates_res = vco_rate_psd(fn, [d for d in devices if d in decks.res_devices], spectra, isf, f0)
     res_sources: list[nb.Source] = []
     sources: list[nb.Source] = []
-    e2 = np.abs(loop.e(GRID)) ** 2
+    e2 = np.abs(linloop.error_loop(loop, GRID)) ** 2
     vco_open = np.zeros_like(GRID)
     for b in ("ring", "v2i", "bias"):
         s_x = nb.interp_loglog(GRID, fn, rates[b]) / (2 * np.pi * GRID) ** 2
@@ -879,11 +881,11 @@ def main() -> int:
     fp, sp, sp_res = pump_noise(decks, vdd, lp["code"], lp["vlock"])
     floor = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp)[0])
     s_pump = nb.gated_psd(fp, sp, floor, duty) / lp["kpd"] ** 2
-    sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, s_pump) * np.abs(loop.h(GRID)) ** 2))
+    sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, s_pump) * np.abs(linloop.closed_loop(loop, GRID)) ** 2))
     if np.any(sp_res > 0):
         floor_r = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp_res)[0])
         r_pump = nb.gated_psd(fp, sp_res, floor_r, duty) / lp["kpd"] ** 2
-        res_sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, r_pump) * np.abs(loop.h(GRID)) ** 2))
+        res_sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, r_pump) * np.abs(linloop.closed_loop(loop, GRID)) ** 2))
     ff, sf, sf_res = filter_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf["vring_mean"])
     s_filt = nb.interp_loglog(GRID, ff, sf) * (lp["kvco"] / f0) ** 2 / (2 * np.pi * GRID) ** 2
     sources.append(nb.Source("filter", GRID, s_filt * e2))
@@ -959,7 +961,7 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, nb.BudgetError, measure.MeasureError, curves.CurvesError, startpoint.StartError,
+    except (BenchError, nb.BudgetError, linloop.LoopError, measure.MeasureError, curves.CurvesError, startpoint.StartError,
             wave.WaveError, RuntimeError, ValueError) as error:
         print(f"budget bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -115,18 +115,21 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
-from ustapll import paramfile, wave  # noqa: E402
+from ustapll import linloop, paramfile, wave  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS_IN_KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["mmd.sp", "vco.sp"]
 F_REF = 100e6
 KVCO_RESET = 2            # the logic's reset gain code (vco_kvco_code)
 CPTRIM_LOOP = 8           # the pump code of the loop bench's start and of the PFD deck
-# Control voltages of the VCO curves: the parameter file's 0.3..1.5 V at 0.3 V steps (five points, 95 VCO runs in all: the
-# curves are most of the measurement's time).
-VCTRL_POINTS = (0.3, 0.6, 0.9, 1.2, 1.5)
+# Control voltages of the VCO curves: the parameter file's 0.3..1.5 V, at 0.1 V steps over the control window 0.6..1.2 V
+# where the loop locks (nine points, 144 band points at the reset gain code: the curves are most of the measurement's
+# time). The model's interpolant (pchip) through 0.3 V steps put the local gain at lock 5.7 to 10.5 % above the
+# transistors' (tt: 230.4 against 208.6 MHz/V on band 7 at 930 MHz, 252.8 against 238.9 on band 5 at 800 MHz),
+# the curve bending between 0.6 and 0.9 V where the V2I turns on; through 0.1 V steps it is within 1 %
+# (docs/failures/budget-model-two-bandwidths.md).
+VCTRL_POINTS = (0.3, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.5)
 PUMP_VOUT = (0.6, 0.9, 1.2)
 F_GAIN_BAND = 930e6       # the gain codes are measured at the band nearest this at 0.9 V
 # PFD deck (pfd_tran.sp): the reference and the channels at the period of 9 ck cycles at 930 MHz (phase_sel's channel
@@ -160,6 +163,15 @@ FIT_TOL = 0.01
 
 class MeasureError(RuntimeError):
     """A simulation or a measurement of the model's parameters failed."""
+
+
+def kit_cells() -> Path:
+    """The kit's standard-cell SPICE ($PDK_ROOT/sky130A/...): MeasureError when $PDK_ROOT is not set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("$PDK_ROOT is not set: set it to the folder that holds the SKY130 kit sky130A (signoff sets "
+                           "it for its benches)")
+    return Path(root) / KIT_CELLS_IN_KIT
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -426,14 +438,22 @@ def nearest_band(freqs: dict, f_target: float) -> int:
 
 
 def linear_loop(values: dict, icp_kvco: float, n: float = 9.3) -> tuple[float, float]:
-    """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the linear loop with a parameter set's filter
-    (lpf_*: C2 and C3 as measured, with their loads) and a pump current times VCO gain of icp_kvco (A Hz/V; the
-    pump trim holds this product), at N = n; budget/loop_filter.py's transfer function."""
-    sys.path.insert(0, str(ROOT / "budget"))
-    import loop_filter  # noqa: E402
-    p = (values["lpf_r1_ohm"], values["lpf_c1_f"], values["lpf_c2_f"], values["lpf_r3_ohm"], values["lpf_c3_f"], 0.0)
-    _, _, f3, peak = loop_filter.figures(p, icp_kvco, 1.0, n)
-    return f3, peak
+    """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the linear loop (python/ustapll/linloop.py) with a
+    parameter set's filter (lpf_*: C2 and C3 as measured, with their loads), an ideal PFD and a pump current times
+    VCO gain of icp_kvco (A Hz/V; the pump trim holds this product), at N = n."""
+    missing = [k for k in LPF_KEYS if k not in values]
+    if missing:
+        raise MeasureError(f"the parameter set has no {', '.join(missing)}")
+    try:
+        p = linloop.LoopParams(f_ref_hz=values.get("f_ref_hz", F_REF), n_div=n, kvco_hz_per_v=KVCO_DESIGN,
+                               i_pump_a=icp_kvco / KVCO_DESIGN, pfd_gain=1.0,
+                               **{k[4:]: values[k] for k in LPF_KEYS})
+        return linloop.bandwidth_peaking(p)
+    except linloop.LoopError as e:
+        raise MeasureError(f"the linear loop: {e}") from None
+
+
+LPF_KEYS = ("lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f")
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -449,7 +469,8 @@ class Runner:
         self.header, self.netlist, self.folder, self.vdd = Path(header), Path(netlist), Path(folder), vdd
         self.seconds: dict[str, float] = {}
         self.notes: dict[str, float] = {}
-        for p in (self.header, self.netlist, KIT_CELLS):
+        self.kit_cells = kit_cells()
+        for p in (self.header, self.netlist, self.kit_cells):
             if not p.is_file():
                 raise MeasureError(f"missing file {p}")
         m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header.read_text(), re.M)
@@ -463,7 +484,7 @@ class Runner:
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         inc = ["* written by benches/model/measure.py: the corner, the leaves, kit cells and the levels",
                f".include {self.header.resolve()}", f".include {self.netlist.resolve()}",
-               f".include {KIT_CELLS}"] + [f".include {ROOT / 'analog' / n}" for n in LEVELS]
+               f".include {self.kit_cells}"] + [f".include {ROOT / 'analog' / n}" for n in LEVELS]
         (self.folder / "measure_include.sp").write_text("\n".join(inc) + "\n")
 
     def run(self, deck: str, csparams: dict, files: dict | None = None, work: str | None = None) -> str:
@@ -906,7 +927,8 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
 # The pump current times VCO gain that the filter was sized for (analog/lpf.sp: 4 x 10.083 uA at cptrim 8 and
 # the trim's design point Kvco0 = 245.7 MHz/V, TrimNum 630 in the sequencer), which the pump trim holds: the
 # product for --linear.
-ICP_KVCO_DESIGN = 40.33e-6 * 245.7e6
+KVCO_DESIGN = 245.7e6
+ICP_KVCO_DESIGN = 40.33e-6 * KVCO_DESIGN
 
 
 def main(argv=None) -> int:
@@ -917,7 +939,7 @@ def main(argv=None) -> int:
                     help="cptrim codes at which the pump is measured beside 8 (subset loop)")
     ap.add_argument("--linear", nargs="+", metavar="PARAMFILE",
                     help="measure nothing: print the linear loop's bandwidth and peaking with each file's filter "
-                         "and --icp-kvco (budget/loop_filter.py's transfer function, N = 9.3)")
+                         "and --icp-kvco (python/ustapll/linloop.py, N = 9.3)")
     ap.add_argument("--icp-kvco", type=float, default=ICP_KVCO_DESIGN,
                     help="pump current times VCO gain, A Hz/V (default: the filter's design product)")
     a = ap.parse_args(argv)
@@ -931,7 +953,7 @@ def main(argv=None) -> int:
                       f" C2 {vals['lpf_c2_f']:.5g} F, R3 {vals['lpf_r3_ohm']:.5g} ohm, C3 {vals['lpf_c3_f']:.5g} F")
                 print(f"linear_bw_mhz_{tag} = {bw / 1e6:.4g}")
                 print(f"linear_peaking_db_{tag} = {peak:.4g}")
-        except (paramfile.ParamFileError, ValueError) as e:
+        except (paramfile.ParamFileError, MeasureError, ValueError) as e:
             print(f"measure: {e}", file=sys.stderr)
             return 1
         return 0

@@ -18,13 +18,15 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
       after another (TONES_MHZ, amplitude TONE_AMP_S, each SETTLE cycles then MEASURE cycles, a whole number of
       the tone's periods); H(f) by lock-in over the MEASURE cycles (python/ustapll/modelfig.py). Figures
       bw_mhz (-3 dB) and peaking_db, after the calibration set band and cptrim.
-   c. the linear loop of the same parameters (python-control): L(s) = Kpd Kvco Zt(s) / (N f_ref s), Kpd = 4
-      f_ref dQ/doff (the measured PFD + pump charge slope over +-0.5 ns in the table at cp 0.9 V, scaled by the
-      slice current at the trimmed code over cptrim 8), Kvco the model's own local gain at the end of the run, Zt
-      the filter's transimpedance; its bw and peaking, and the differences, printed (bw_linear_mhz, bw_diff_pct,
-      peaking_linear_db, peaking_diff_db). The bench fails when |bw_diff_pct| > BW_TOL_PCT or |peaking_diff_db|
-      > PEAK_TOL_DB: the two are the same loop, and differ only by the sampling of the PFD and the quantization
-      noise that the lock-in leaves.
+   c. the linear loop of the same parameters (python/ustapll/linloop.py, the one the jitter budget uses), built by
+      linloop.from_values (linear_params): L(s) = i_pump pfd_gain Kvco Zt(s) / (N s), i_pump the four slices at
+      the run's trim code and its end's cp voltage, pfd_gain the PFD + pump slice's charge slope over +-0.5 ns in
+      the table at cp 0.9 V over the slice current at cptrim 8 there, Kvco the model's own local gain at the end
+      of the run, Zt the filter's transimpedance; its bw and peaking, and the differences, printed (bw_linear_mhz,
+      bw_diff_pct, peaking_linear_db, peaking_diff_db). The bench fails when |bw_diff_pct| > BW_TOL_PCT or
+      |peaking_diff_db| > PEAK_TOL_DB: the two are the same loop, and differ by the PFD's curve, which the 200 ps
+      tones sweep (the model's charge table is steeper within +-0.1 ns than its +-0.5 ns slope), by the tones'
+      grid, and by the sampling of the PFD (docs/failures/budget-model-two-bandwidths.md).
 4. Once: assertion_failures (summed over every run), qn_inband_gain_db (scenario cold at alpha = 0.3 with step 1
    and with step 1/4, prime modulus, see QN_RUNS; the oscillator's phase at the reference edges over the last
    QN_CYCLES cycles; power of its spectrum in (QN_F_LO, QN_F_HI] at step 1 over that at step 1/4, dB),
@@ -51,7 +53,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from ustapll import modelfig, paramfile, rnm  # noqa: E402
+from ustapll import linloop, modelfig, paramfile, rnm  # noqa: E402
 
 BINS = (("8", 32, 0, 1), ("9+1/3", 37, 1, 3), ("10+2/3", 42, 2, 3))
 COLD_CYCLES = 4000
@@ -61,12 +63,6 @@ SETTLE = 200
 MEASURE = 800                   # tones at multiples of f_ref / MEASURE = 125 kHz: whole periods in the window
 TONES_MHZ = (0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
 BW_TOL_PCT = 10.0
-# The PFD slope of the linear loop (pfd_slope): the offsets requested within +-0.5 ns, each measured within 5 ps of
-# its request. (With a slack of 1 fs, the span took the -0.5 ns point or the +0.5 ns one as each happened to land: the
-# slope read 11.04 fC/ns (tt, the former PFD deck, +0.5 ns in) and 10.57 fC/ns (tt, the present deck, -0.5 ns in),
-# against 10.74 and 10.75 fC/ns with both.)
-PFD_SLOPE_SPAN_S = 0.5e-9
-PFD_SLOPE_SLACK_S = 20e-12
 PEAK_TOL_DB = 0.5
 QN_CYCLES = 8192
 QN_START = 3500
@@ -129,36 +125,20 @@ def response(rec: rnm.Record, err: np.ndarray, f_ref: float) -> tuple[np.ndarray
     return np.array(fs), np.array(mags)
 
 
-def pfd_slope(p: dict) -> float:
-    """dQ/doff (C/s) of one PFD + pump slice: least-squares slope of the measured charge at the offsets requested
-    within +-PFD_SLOPE_SPAN_S, in the table at the pump's middle voltage (pfd_offset_s_<i>, pfd_charge_c_<i>: cp at
-    0.9 V). A measured offset lands within 5 ps of its request (benches/model/measure.py, PFD_PIN_TOL), so the span
-    takes PFD_SLOPE_SLACK_S at its ends: the points at -0.5 and +0.5 ns both count, wherever they landed."""
-    n = p["pfd_noff"]
-    off = np.array(paramfile.curve(p, "pfd_offset_s_", n))
-    q = np.array(paramfile.curve(p, "pfd_charge_c_", n))
-    sel = np.abs(off) <= PFD_SLOPE_SPAN_S + PFD_SLOPE_SLACK_S
-    if sel.sum() < 2:
-        raise BenchError("fewer than two PFD offsets within +-0.5 ns")
-    return float(np.polyfit(off[sel], q[sel], 1)[0])
-
-
-def linear_loop(p: dict, kvco: float, n_ratio: float, i_slice: float) -> tuple[float, float]:
-    """(bw Hz, peaking dB) of the linear loop with the model's parameters (see the module docstring)."""
-    import control
-    f_ref = p["f_ref_hz"]
-    jm = p["pump_nv"] // 2
-    i8 = 0.5 * (p[f"pump_i_up_a_c8_{jm}"] + p[f"pump_i_dn_a_c8_{jm}"])
-    kpd = 4 * f_ref * pfd_slope(p) * (i_slice / i8)
-    r1, c1, c2, r3, c3 = (p[k] for k in ("lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f"))
-    s = control.tf("s")
-    y_cp = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
-    zt = 1 / (y_cp * (1 + s * r3 * c3))
-    loop = kpd * kvco * zt / (n_ratio * f_ref * s)
-    h = control.feedback(loop, 1)
-    f = np.logspace(4, 8, 2000)
-    mag = np.abs(np.asarray(control.frequency_response(h, 2 * np.pi * f).magnitude)).ravel()
-    return modelfig.bandwidth_peaking(f, 20 * np.log10(mag))
+def linear_params(p: dict, resp: dict, n_div: float) -> linloop.LoopParams:
+    """The linear loop of the model's parameters at the end of a resp run (python/ustapll/linloop.py's builder, as
+    the jitter budget builds it): the model's own local VCO gain at the end's vctrl and codes (kvco_end_hz_per_v),
+    the pump at the run's trim code and its end's cp voltage (cptrim, vcp_end_v), the PFD gain and the filter from
+    the parameter file."""
+    need = ("kvco_end_hz_per_v", "cptrim", "vcp_end_v")
+    missing = [k for k in need if k not in resp]
+    if missing:
+        raise BenchError(f"the resp run printed no {', '.join(missing)}")
+    try:
+        return linloop.from_values(p, n_div=n_div, kvco_hz_per_v=resp["kvco_end_hz_per_v"], cptrim=int(resp["cptrim"]),
+                                   v_cp=resp["vcp_end_v"])
+    except linloop.LoopError as e:
+        raise BenchError(f"the linear loop: {e}") from None
 
 
 def vco_phase_rad(rec: rnm.Record, k0: int, n: int, ratio: float) -> np.ndarray:
@@ -262,8 +242,7 @@ def figures(params: Path, folder: Path, jobs: int = RUN_JOBS) -> int:
         err = rec.errors(f_ref, strict=False)
         f, mag = response(rec, err, f_ref)
         bw, pk = modelfig.bandwidth_peaking(f, mag)
-        i_slice = 0.5 * (resp["i_up_end_a"] + resp["i_dn_end_a"])
-        bw_lin, pk_lin = linear_loop(p, resp["kvco_end_hz_per_v"], ratio, i_slice)
+        bw_lin, pk_lin = linloop.bandwidth_peaking(linear_params(p, resp, ratio))
         diff = 100 * (bw - bw_lin) / bw_lin
         print(f"note: speed bin N + alpha = {name} ({ratio * f_ref / 1e6:.1f} MHz): band {int(cold['band'])}, "
               f"cptrim {int(cold['cptrim'])}, cal_done {int(cold['cal_done'])}, cal_fail {int(cold['cal_fail'])}")

@@ -32,6 +32,7 @@ Functions (known-answer tests: tests/test_linloop.py):
   with_gain(p, k)                  the same loop with its gain scaled by k (pfd_gain k times)
   pchip_slope_at(v, f, at)         the local slope of the VCO's curve through measured points, by the model's
                                    interpolant (model/rnm_pkg.sv pchip: monotone piecewise-cubic Hermite)
+  lock_on_curve(v, f, f_lock)      the lock voltage on that interpolant and its local slope there
   pump_slice_at(values, code, v)   one slice's (UP, DN) current at a code and cp voltage, linear in v between the
                                    measured voltages (model/cp_slice_rnm.sv)
   pfd_slope(values)                the PFD + pump slice's measured dQ/de over +-PFD_SLOPE_SPAN_S at cp 0.9 V
@@ -240,6 +241,31 @@ def pchip_at(v, f, at: float) -> tuple[float, float]:
 def pchip_slope_at(v, f, at: float) -> float:
     """df/dv (Hz/V) at `at` of the model's interpolant through the points (pchip_at)."""
     return pchip_at(v, f, at)[1]
+
+
+def lock_on_curve(v, f, f_lock: float) -> tuple[float, float]:
+    """(v_lock, Kvco): the voltage at which the model's interpolant through the points (pchip_at) reaches f_lock,
+    by bisection to 1 uV between the two points around it, and the interpolant's slope there (the VCO's local
+    gain at lock). The curve must rise at the two points around f_lock, and f_lock lie within the curve."""
+    v, f = _curve(v, f)
+    target = _positive("f_lock", f_lock)
+    if not f[0] <= target <= f[-1] or np.any(np.diff(f) < 0):
+        raise LoopError(f"{target / 1e6:.3f} MHz is not on a rising curve ({f[0] / 1e6:.1f}..{f[-1] / 1e6:.1f} MHz)")
+    k = min(max(int(np.searchsorted(f, target, side="right")) - 1, 0), v.size - 2)
+    if not f[k + 1] > f[k]:
+        raise LoopError(f"the curve is flat around {target / 1e6:.3f} MHz")
+    lo, hi = float(v[k]), float(v[k + 1])
+    while hi - lo > 1e-6:
+        mid = 0.5 * (lo + hi)
+        if pchip_at(v, f, mid)[0] < target:
+            lo = mid
+        else:
+            hi = mid
+    vl = 0.5 * (lo + hi)
+    slope = pchip_slope_at(v, f, vl)
+    if not slope > 0:
+        raise LoopError(f"the curve's slope at {vl:.4f} V is {slope:g} Hz/V, not positive")
+    return vl, slope
 
 
 def _get(values: dict, key: str) -> float:

@@ -12,17 +12,15 @@ Units and conventions (SI throughout: seconds, hertz, amperes, coulombs):
   Gamma    impulse sensitivity in time units: the lasting edge shift (s) per charge (C) injected at a node, as a
            function of the injection's phase in the cycle (s/C). A noise current i_n into that node makes
            dx/dt = Gamma(t) i_n(t).
-  Loop     L(s) = Kpd Kvco Zt(s) / (N f_ref s): Kpd (A/s) the average pump current per second of time offset at
-           the PFD inputs (all slices), Kvco (Hz/V), Zt the filter's transimpedance (V/A), N the division ratio.
-           H = L / (1 + L) takes a time error at the PFD input to the output (1 at low frequency);
-           E = 1 / (1 + L) takes the oscillator's own time deviation to the output.
+  Loop     the linear loop of python/ustapll/linloop.py (the model bench's too): H = closed_loop takes a time
+           error at the PFD input to the output (1 at low frequency); E = error_loop = 1 - H takes the
+           oscillator's own time deviation to the output.
 
 Functions (known-answer tests: tests/test_noisebudget.py):
   integrate(f, s, f_lo, f_hi)      integral of s over [f_lo, f_hi], exact for a power law between grid points
   rms(f, s_x, f_lo, f_hi)          sqrt of that: the rms jitter of S_x over the band
   period_weight, cc_weight         |1 - z^-1|^2 and |1 - z^-1|^4 at z = exp(j 2 pi f / f0): S_x weighted by
                                    them integrates to the period and cycle-to-cycle jitter
-  Loop                             the closed loop (python-control) of a parameter set: h(f), e(f)
   cyclo_rate_psd(a_lf, a_hf)       the low-frequency PSD of dx/dt from a cyclostationary source seen through an
                                    impulse sensitivity (see the function)
   edge_shifts(...)                 the lasting edge shift each kick of a transient caused (least squares)
@@ -138,67 +136,6 @@ def phase_noise_dbc(f0: float, s_x) -> np.ndarray:
     s_x = np.asarray(s_x, dtype=float)
     with np.errstate(divide="ignore"):
         return 10.0 * np.log10(0.5 * (2 * np.pi * f0) ** 2 * s_x)
-
-
-# ---------------------------------------------------------------------------------------------------------------
-# The closed loop
-# ---------------------------------------------------------------------------------------------------------------
-
-@dataclass
-class Loop:
-    """The loop of one parameter set (SI units): kpd A/s (all slices), kvco Hz/V, the filter R1 C1 C2 R3 C3 (C2 and
-    C3 with their loads), n the division ratio N + alpha, f_ref the reference. The transfer functions are built
-    with python-control (the model bench's linear loop, benches/model/model.py)."""
-    kpd: float
-    kvco: float
-    r1: float
-    c1: float
-    c2: float
-    r3: float
-    c3: float
-    n: float
-    f_ref: float
-
-    def __post_init__(self):
-        for k in ("kpd", "kvco", "r1", "c1", "c2", "r3", "c3", "n", "f_ref"):
-            v = getattr(self, k)
-            if v is None or isinstance(v, (str, bool)) or not math.isfinite(float(v)) or not float(v) > 0:
-                raise BudgetError(f"loop parameter {k} = {v!r} is not a positive number")
-        import control
-        s = control.tf("s")
-        y_cp = s * self.c2 + s * self.c1 / (1 + s * self.r1 * self.c1) + s * self.c3 / (1 + s * self.r3 * self.c3)
-        zt = 1 / (y_cp * (1 + s * self.r3 * self.c3))
-        self.open_tf = self.kpd * self.kvco * zt / (self.n * self.f_ref * s)
-        self.h_tf = control.feedback(self.open_tf, 1)
-        self.e_tf = control.feedback(control.tf([1], [1]), self.open_tf)
-
-    def _eval(self, tf, f) -> np.ndarray:
-        import control
-        f = np.atleast_1d(np.asarray(f, dtype=float))
-        if np.any(f <= 0) or not np.isfinite(f).all():
-            raise BudgetError("loop: frequencies must be positive and finite")
-        resp = control.frequency_response(tf, 2 * np.pi * f)
-        return np.asarray(resp.magnitude, dtype=float).ravel() * np.exp(1j * np.asarray(resp.phase).ravel())
-
-    def h(self, f) -> np.ndarray:
-        """Closed loop from a time error at the PFD input to the output's time deviation (complex)."""
-        return self._eval(self.h_tf, f)
-
-    def e(self, f) -> np.ndarray:
-        """Closed loop from the oscillator's own time deviation to the output's (complex), 1 - H."""
-        return self._eval(self.e_tf, f)
-
-    def bandwidth_peaking(self) -> tuple[float, float]:
-        """-3 dB bandwidth (Hz) and peaking (dB) of |H| over 10 kHz .. 100 MHz."""
-        f = np.logspace(4, 8, 2000)
-        m = 20 * np.log10(np.abs(self.h(f)))
-        peak = float(m.max())
-        i0 = int(np.argmax(m))
-        for i in range(i0, f.size - 1):
-            if m[i] >= -3.0 > m[i + 1]:
-                x = math.log(f[i]) + (math.log(f[i + 1]) - math.log(f[i])) * (m[i] + 3) / (m[i] - m[i + 1])
-                return math.exp(x), peak
-        raise BudgetError("loop: |H| does not fall through -3 dB below 100 MHz")
 
 
 # ---------------------------------------------------------------------------------------------------------------
