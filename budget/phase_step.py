@@ -2,7 +2,9 @@
 """Linear model of ustapll's loop after the start: the phase error that follows a reference phase step and a start
 frequency error, and when it meets the loop bench's lock criterion.
 
-Phase domain, tri-state PFD and pump of total current Icp, third-order passive filter Zt (budget/loop_filter.py):
+Phase domain, tri-state PFD and pump of total current Icp, third-order passive filter Zt: the loop of
+python/ustapll/linloop.py with the pump's charge averaged over each reference cycle (linloop.step_response is the
+same loop with the charge put on cp at each reference edge; tests/test_phase_step.py compares the two):
     L(s) = Icp * Kvco * Zt(s) / (N * s)
 The phase error e is the reference edge minus the divided edge, in seconds (a channel late gives e > 0 here, as
 a positive pump current raises vctrl and speeds the VCO). A reference phase step e0 and a VCO that runs df above
@@ -13,8 +15,10 @@ Lock criterion, as in benches/loop/loop.py: over a window of 20 reference cycles
 150 ps, the means of the window's two halves differ by at most 30 ps, and the mean frequency error is within
 0.1 % of N * f_ref. The time printed is the end of the first window that meets it.
 
+The default filter is analog/lpf.sp's design (LPF, CLOAD_F; the test checks them against its drawn geometry).
+
 Usage: python3 budget/phase_step.py --kvco-mhz-per-v K --icp-ua I --n 9.3 --step-ns E0 --df-mhz DF
-                                     [--lpf R1,C1,C2,R3,C3] [--cload-ff 30] [--t-us 3]
+                                     [--lpf R1,C1,C2,R3,C3] [--cload-ff 36] [--t-us 3]
 Prints `name = number` lines; exits non-zero on bad input. A linear model: no quantization noise, no pump or PFD
 non-linearity, no band or cycle slips.
 """
@@ -24,8 +28,11 @@ import sys
 
 import numpy as np
 
-# analog/lpf.sp: R1 (ohm), C1, C2 (F), R3 (ohm), C3 (F)
-LPF = (6.397e3, 157.9e-12, 2.878e-12, 30.35e3, 0.9594e-12)
+# analog/lpf.sp's design values: R1 (ohm), C1, C2 as cp sees it (the drawn 1.360 pF and the 495 fF of idle pump
+# slices, wire and preset switches), R3 (ohm), C3 drawn (F); and vctrl's load beside C3 (the V2I's gate and wire,
+# 36 fF). tests/test_phase_step.py checks them against the file's drawn geometry.
+LPF = (7.877e3, 142.2e-12, 1.855e-12, 8.400e3, 1.855e-12)
+CLOAD_F = 36e-15
 
 
 def phase_error(t, lpf, cl, icp, kvco, n, f_ref, e0, df):
@@ -98,7 +105,7 @@ def main(argv=None):
     ap.add_argument("--step-ns", type=float, required=True, help="reference phase step e0 (ns)")
     ap.add_argument("--df-mhz", type=float, required=True, help="VCO frequency above N f_ref at the start")
     ap.add_argument("--lpf", default=",".join(f"{v:.6g}" for v in LPF), help="R1,C1,C2,R3,C3 in ohm and F")
-    ap.add_argument("--cload-ff", type=float, default=30.0)
+    ap.add_argument("--cload-ff", type=float, default=CLOAD_F * 1e15)
     ap.add_argument("--f-ref-mhz", type=float, default=100.0)
     ap.add_argument("--t-us", type=float, default=3.0)
     a = ap.parse_args(argv)

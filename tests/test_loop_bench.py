@@ -289,9 +289,14 @@ def test_pfd_error_at_from_a_file_fails_on_a_missing_or_garbled_column():
 
 # ---------------------------------------------------------------- the comparison of step 7
 
+# a filter whose step response has a zero's tail 13 % deep at 80 cycles (the first design of analog/lpf.sp, R1 C1 C2
+# R3 C3): the comparison's known answers below rest on it, not on the present design (budget/phase_step.py's LPF)
+LPF_TAIL = (6.397e3, 157.9e-12, 2.878e-12, 30.35e3, 0.9594e-12)
+
+
 def linear_response(cycles, kvco=213e6, icp=40e-6, e0=0.6 * NS):
     t = np.linspace(0.0, cycles * T, cycles * 20 + 1)
-    e, _ = ps.phase_error(t, ps.LPF, 30e-15, icp, kvco, 9.3, 100e6, e0, 0.0)
+    e, _ = ps.phase_error(t, LPF_TAIL, 30e-15, icp, kvco, 9.3, 100e6, e0, 0.0)
     return e[::20]
 
 

@@ -131,3 +131,49 @@ def test_bad_input_fails():
                  "--lpf", "1,2,x,4,5"])
     with pytest.raises(SystemExit):
         ps.main(["--kvco-mhz-per-v", "0", "--icp-ua", "40", "--n", "9.3", "--step-ns", "1", "--df-mhz", "0"])
+
+
+def test_default_filter_is_analog_lpf_design():
+    # R and C from analog/lpf.sp's drawn geometry (budget/loop_filter.py's kit formulas, nominal) and the load on cp
+    # that its design run names (--cp-load-ff): the defaults must be that filter, within 0.1 %
+    import re
+    lf_spec = importlib.util.spec_from_file_location("loop_filter", ROOT / "budget" / "loop_filter.py")
+    lf = importlib.util.module_from_spec(lf_spec)
+    lf_spec.loader.exec_module(lf)
+    text = (ROOT / "analog" / "lpf.sp").read_text()
+    geo = {}
+    for name in ("C1", "C2", "C3"):
+        m = re.search(rf"^X{name} \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=([0-9.]+) l=([0-9.]+)", text, re.M)
+        assert m, f"no X{name} in analog/lpf.sp"
+        geo[name] = lf.MIM_CA * (float(m.group(1)) + lf.MIM_DW) * (float(m.group(2)) + lf.MIM_DW)
+    for name in ("R1", "R3"):
+        m = re.search(rf"^X{name} \S+ \S+ \S+ sky130_fd_pr__res_high_po_1p41 l=([0-9.]+)", text, re.M)
+        assert m, f"no X{name} in analog/lpf.sp"
+        weff = 1.41 + lf.RHPO_DW
+        geo[name] = lf.RHPO_RS * (float(m.group(1)) + lf.RHPO_DL) / weff + lf.RHPO_RH / (weff + 0.1558)
+    load = re.search(r"--cp-load-ff ([0-9.]+)", text)
+    assert load, "analog/lpf.sp names no --cp-load-ff"
+    want = (geo["R1"], geo["C1"], geo["C2"] + float(load.group(1)) * 1e-15, geo["R3"], geo["C3"])
+    for got, w in zip(ps.LPF, want):
+        assert got == pytest.approx(w, rel=1e-3)
+    cl = re.search(r"--cload-ff ([0-9.]+)", text)
+    assert cl and ps.CLOAD_F == pytest.approx(float(cl.group(1)) * 1e-15)
+
+
+def test_agrees_with_the_discrete_loop_of_linloop():
+    # the same loop (the design point) as the cycle-averaged pump here and as linloop's charge per cycle: at the
+    # reference edges the two steps differ by at most 3.5 % of the step (the averaged pump acts half a cycle late
+    # at the start) and undershoot alike
+    import sys
+    sys.path.insert(0, str(ROOT / "python"))
+    from ustapll import linloop as ll
+    r1, c1, c2, r3, c3 = ps.LPF
+    p = ll.LoopParams(f_ref_hz=FREF, n_div=9.3, kvco_hz_per_v=245.7e6, i_pump_a=40.33e-6, pfd_gain=1.0,
+                      r1_ohm=r1, c1_f=c1, c2_f=c2, r3_ohm=r3, c3_f=c3 + ps.CLOAD_F)
+    n = 300
+    t = np.linspace(0, n / FREF, n * 100 + 1)
+    e, _ = ps.phase_error(t, ps.LPF, ps.CLOAD_F, 40.33e-6, 245.7e6, 9.3, FREF, 1.0, 0.0)
+    ec, ed = e[::100][:n], ll.step_response(p, n)
+    assert np.max(np.abs(ec - ed)) < 0.035
+    assert ec.min() == pytest.approx(ed.min(), abs=1e-3)
+    assert int(np.argmin(ec)) == pytest.approx(int(np.argmin(ed)), abs=2)
