@@ -4,7 +4,8 @@
 Topology (pins vss cp vctrl):  C1 in series with R1 from cp to vss, C2 from cp to vss,
 R3 from cp to vctrl, C3 from vctrl to vss; vctrl also carries the V2I gate and wire (--cload-ff).
 
-Open loop (phase domain, tri-state PFD + pump of total current Icp):
+Open loop (phase domain, tri-state PFD + pump of total current Icp; python/ustapll/linloop.py's loop, which
+every bench uses, with an ideal PFD):
     L(s) = Icp * Kvco * Zt(s) / (N * s),   Zt(s) = Vctrl(s) / Icp(s)
 with Kvco in Hz/V (the PFD gain Icp/(2 pi) A/rad and the VCO 2 pi Kvco rad/s/V cancel the 2 pi).
 Closed loop (reference phase to output phase, divided by N):  T(s) = L / (1 + L).
@@ -44,8 +45,12 @@ Prints `name = number` lines. Exits non-zero on bad input or when the search doe
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from ustapll import linloop  # noqa: E402  (the one linear loop of the project)
 
 MIM_CA = 2.0e-15      # F/um^2, cap_mim_m3_1 nominal area capacitance
 MIM_DW = 0.15         # um, cap_mim_m3_1 nominal width/length growth
@@ -56,18 +61,25 @@ RHPO_DW = -0.001      # um, res_high_po width change (polycd = 0 nominal)
 K_BOLTZMANN = 1.380649e-23
 
 
+F_REF = 100e6         # the reference (the loop's transfer function does not depend on it)
+
+
+def loop_params(p, icp, kvco, n):
+    """python/ustapll/linloop.py's LoopParams of components p = (r1, c1, c2, r3, c3, cl) (C2 the whole capacitance
+    on cp, cl the load on vctrl beside C3), an ideal PFD and pump of total current icp, Kvco (Hz/V) and N = n."""
+    r1, c1, c2, r3, c3, cl = p
+    return linloop.LoopParams(f_ref_hz=F_REF, n_div=n, kvco_hz_per_v=kvco, i_pump_a=icp, pfd_gain=1.0,
+                              r1_ohm=r1, c1_f=c1, c2_f=c2, r3_ohm=r3, c3_f=c3 + cl)
+
+
 def zt(s, r1, c1, c2, r3, c3, cl):
-    """Vctrl / Icp of the filter, s an array of complex frequencies."""
-    y1 = s * c1 / (1 + s * r1 * c1)
-    c3t = c3 + cl
-    y3 = s * c3t / (1 + s * r3 * c3t)
-    vcp = 1.0 / (y1 + s * c2 + y3)
-    return vcp / (1 + s * r3 * c3t)
+    """Vctrl / Icp of the filter, s an array of complex frequencies (linloop.transimpedance)."""
+    return linloop.transimpedance(loop_params((r1, c1, c2, r3, c3, cl), 1.0, 1.0, 1.0), s)
 
 
 def open_loop(f, p, icp, kvco, n):
-    s = 2j * np.pi * f
-    return icp * kvco * zt(s, *p) / (n * s)
+    """L at the frequencies f (Hz): linloop.open_loop."""
+    return linloop.open_loop(loop_params(p, icp, kvco, n), f)
 
 
 def figures(p, icp, kvco, n):
@@ -300,7 +312,7 @@ def main(argv=None, quiet=False):
         nf2 = vco_noise_db(fgrid, lgrid, 2, f3, flo, fhi)
         nf3 = vco_noise_db(fgrid, lgrid, 3, f3, flo, fhi)
         j1, j3 = r_jitter_fs(p, icp, kvco, a.n, a.fref_mhz * 1e6, a.temp_k, flo, fhi)
-    except ValueError as e:
+    except ValueError as e:          # linloop.LoopError is a ValueError
         print(f'error: {e}', file=sys.stderr)
         return 2
     if abs(f3 / bw - 1) > 0.01 or (zero is None and abs(pm - a.pm_deg) > 0.5):
