@@ -67,32 +67,23 @@ the bench measures them no longer (vco_gains=False), and vco_rnm, given a file w
 code and stops on any other. benches/sweeps/run.py still measures and records them (the default).
 
 Time (tt, schematic; ngspice seconds per deck, one core each; the same deck took up to 20 % longer from one run to
-the next). The model bench as it is now (jobs 4, vco_gains=False; `/usr/bin/time signoff sim signoff/ustapll.toml
-model --corner tt --out /tmp/model-dev`, started 16:06 UTC on 2026-12-20, beside one ngspice run of the loop bench
-on the 8 cores, as seen at its start and in its middle): the decks 242 s side by side (VCO bands 112 to 132 s a deck
-of four bands, PFD 113 to 119 s a deck of three offsets, delays 63, pump 44, filter 7 s); the bench 323 s wall, 1119
-s user CPU. Before (jobs 4: the bands in two decks side by side, then the gain codes, the PFD in one deck; the same
-signoff sim command with --out /tmp/meas/model, the run that ended 15:52 UTC that day, beside two other benches):
-pump 39, filter 7, delays 56, VCO bands 217 (two decks side by side), PFD 259, gain codes 88 s, about 5 min of
-decks; the bench 514 s wall, 1090 s user CPU. Earlier, on a machine with about 2 of 8 cores busy: subset "all" 894 s
-of ngspice in its decks (pump 38, PFD 281, filter 6, delays 59, VCO bands 414 and gain codes 95 s; the bench 18.5
-min in all); before the PFD deck took the loop's edges, 622 s (pump 30, PFD 97, filter 5, delays 49, VCO bands 377,
-gain codes 65 s; the bench 13.1 min). The two PFD decks one after the other at the same load: 127 s before, 323 s
-now. subset "loop" was not run as a bench since: about 115 s before, and the PFD deck's difference more now.
+the next, and more with the machine's load). The model bench with the nine-point VCO curves (jobs 4,
+vco_gains=False; `/usr/bin/time signoff sim signoff/ustapll.toml model --corner tt --out DIR`, 2026-12-21 from 05:03
+UTC, on the 8 cores beside other benches, load about 7): VCO bands 260 to 353 s a deck of four bands, PFD 165 to
+177 s a deck of three offsets, delays 86, pump 46, filter 11 s; the bench 568 s wall, 1685 s user CPU. With the
+five-point curves (the same command on the code before, from 04:52 UTC that day, the same load): VCO bands 145 to
+191 s a deck, PFD 134 s a deck, delays 68, pump 37, filter 8 s; the bench 382 s wall, 1198 s user CPU. Earlier runs
+of the five-point bench with the machine near idle took 323 s (four band decks) and 514 s (two band decks and the
+gain codes); the subset "all" with jobs 1, 894 s of ngspice in its decks.
 
-Figures at tt (schematic; the model_params.txt of `signoff sim signoff/ustapll.toml model --corner tt`, which calls
-measure() with subset "all"): pump at cptrim 0 / 8 / 15, out 0.9 V: UP 5.052 / 10.043 / 14.359 uA, DN 5.064 /
-10.045 / 14.349 uA; PFD reset delay 188.0 ps; charge per cycle at -1.5 / 0 / +1.5 ns -15.52 / -0.502 / +14.85 fC
-(cp 0.6 V), -15.49 / -0.357 / +15.20 fC (0.9 V), -15.14 / -0.224 / +15.14 fC (1.2 V); at 0.9 V the former deck's
--15.35 / -0.170 / +15.34 fC, 0.13 to 0.20 fC more at every offset (13 to 20 ps of a 10.04 uA slice); R1 6.388 kohm,
-C1 157.87 pF, C2 3.378 pF (0.453 pF of it the idle pumps' load), R3 30.31 kohm, C3 1.001 pF; preset taps 0.7450 /
-0.8943 / 1.0436 V; ck -> lead 178.8 ps, ck -> channel 111.3 ps; band 0 / 15 at 0.9 V 410.8 / 1427.9 MHz; gain band
-7 (956.4 MHz at 0.9 V), 894.8..1000.9 MHz (gain code 0) to 895.0..1148.0 MHz (code 3) over 0.3..1.5 V. The linear
-loop of that filter with the product it was sized for: 2.014 MHz, 1.04 dB. The bench's run of 16:06 UTC above (PFD
-in three decks, no gain codes) gave this run's figures above again to the digits given (pump, reset delay, the
-charges at -1.5 / 0 / +1.5 ns, filter, taps, delays, bands, the linear loop), but for the gain codes, which it did
-not measure; its VCO band curves (four decks) and its pump, filter, tap and delay figures are the 15:52 UTC run's
-(two band decks) to all nine digits written.
+Figures at tt (schematic; the model_params.txt of `signoff sim signoff/ustapll.toml model --corner tt`, the run of
+05:03 UTC above; the 04:52 UTC run gave every figure below to all nine digits written, and the same band curves at
+the five control voltages it measured): pump at cptrim 0 / 8 / 15, out 0.9 V: UP 5.052 / 10.043 / 14.359 uA, DN
+5.064 / 10.045 / 14.349 uA; PFD reset delay 188.0 ps; charge per cycle at -1.5 / 0 / +1.5 ns -15.52 / -0.502 /
++14.85 fC (cp 0.6 V), -15.49 / -0.357 / +15.20 fC (0.9 V), -15.14 / -0.224 / +15.14 fC (1.2 V); R1 7.866 kOhm,
+C1 142.21 pF, C2 1.855 pF (with the idle pumps' load, the wire and the released preset switches), R3 8.387 kOhm,
+C3 1.890 pF (with the V2I's gate and wire); preset taps 0.7450 / 0.8943 / 1.0436 V; ck -> lead 178.8 ps, ck ->
+channel 111.3 ps; band 0 / 15 at 0.9 V 410.9 / 1414.9 MHz; band 7 911.9 / 931.1 / 953.3 MHz at 0.7 / 0.8 / 0.9 V.
 
 Command use (a signoff command bench): `build/venv/bin/python benches/model/measure.py [--subset loop [--codes C
 ...]]` reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, writes
