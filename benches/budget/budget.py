@@ -11,15 +11,19 @@ writes phase-noise.png (the phase noise by source) in $SIGNOFF_DIR.
 
 Steps (transistors, schematic, at the corner; one ngspice run at a time, one thread):
 1. The loop's parameters as the model's measurement takes them (benches/model/measure.py's functions): the pump
-   slices' currents and the preset ladder's taps (pump_dc.sp), the filter (lpf_ac.sp), the PFD and pump slice's
-   charge against offset with the loop's own edges and loads, its table at cp 0.9 V (pfd_tran.sp). The VCO
-   (benches/vco/curves.py): the bands at the middle tap (where band search holds vctrl), as many as bracket 930 MHz
-   (startpoint.band_scan), the band that band search picks (the nearest 930 MHz there), its curve over 0.6..1.2 V and
-   at the outer taps; the lock's control voltage and Kvco there (benches/loop/startpoint.vctrl_at); the pump trim
-   by the sequencer's rule (rtl/ustapll_seq.sv, TRIM, with the counts as the taps' frequencies give them), and the
-   pump currents at that code. Kpd = 4 f_ref dQ/doff (the slope over +-0.5 ns, benches/model/model.py's
-   pfd_slope) scaled by the slice current at the trim over that at cptrim 8, at the lock's control voltage. The
-   closed loop: python/ustapll/noisebudget.py (Loop, python-control).
+   slices' currents and the preset ladder's taps (pump_dc.sp), the filter (lpf_ac.sp: C2 with the idle slices, the
+   wire and the released preset switches on cp, C3 with the V2I's gate and wire), the PFD and pump slice's charge
+   against offset with the loop's own edges and loads (pfd_tran.sp). The VCO (benches/vco/curves.py): the bands
+   at the middle tap (where band search holds vctrl), as many as bracket 930 MHz (startpoint.band_scan), the band
+   that band search picks (the nearest 930 MHz there), its curve at the model's control voltages (CURVE_POINTS,
+   measure.VCTRL_POINTS: 0.1 V steps over 0.6..1.2 V) and at the outer taps; the lock's control voltage and Kvco
+   there on the model's own interpolant through that curve (linloop.lock_on_curve: pchip, the VCO's local slope at
+   lock, as the model bench's kvco_end); the pump trim by the sequencer's rule (rtl/ustapll_seq.sv, TRIM, with
+   the counts as the taps' frequencies give them), and the pump currents at that code. The closed loop: ONE
+   linear loop, python/ustapll/linloop.py, built by linloop.from_values as the model bench builds it (i_pump the
+   four slices at the trim and the lock's voltage, pfd_gain the slice's charge slope over +-0.5 ns at cp 0.9 V
+   over its current at cptrim 8); every transfer function below (H = closed_loop, 1 - H = error_loop) and
+   loop_bw_mhz come from it, at N + alpha = 9.3 (a note gives the same loop at the model bench's 9 + 1/3).
 2. The ring's impulse sensitivity: ONE transient of the VCO level (vco_v2i + vco_ring, the clock loads and clk_buf
    of the VCO bench; the V2I's reference from a DC sink of the bias's current at the corner, taken from an operating
    point of the bias; codes from DC sources) at the lock's band and control voltage, trap, 200 steps a cycle:
@@ -88,14 +92,14 @@ zero-bias value leaves out the body's voltage terms: for a filter resistor with 
 its substrate term is about 0.04 % at 0.8 V. Known answer (tests/test_resnoise.py): 4kT/R of a 1.09 MOhm
 res_xhigh_po_0p69 body within 2 % at tt and ss. jitter_resistors_<source>_fs and jitter_resistors_fs: the
 resistors' noise alone through the same paths (an extra figure, not a share).
-Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt --out DIR`, the bench before and after
-the generic collection, one after the other): jitter_ps 78.6248 both, shares ring / v2i / bias / pump / filter /
-refbuf / quant / mismatch 1.322 / 10.020 / 88.635 / 0.001 / 0.018 / 0.000 / 0.004 / 0.000 % both, every figure the
-same to its last digit: the 18 resistor instances of these netlists (bias 2, vco_v2i 1, lpf 2, vctrl_preset 13)
-are all res_high_po, whose elements the earlier collection (rbody and rhead only) already held, and no deck holds a
-behavioural body (no twin). The resistors alone: 17.75 ps (bias 17.69, filter 1.06, v2i 0.94, pump 0.02 ps), i.e.
-the bias's two resistors are about 6 % of the bias's variance. The earlier collection would have missed a
-res_xhigh_po's heads (rend1, rend2) as well as its body. Not run: ss and ff (one corner, the figures do not move).
+Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt`, this code at commit c0883d1, 757 s
+wall beside other benches): jitter_ps 10.8931 (the row's 10 ps missed), period_jitter_ps 0.8272, cc_jitter_ps
+1.1383; the loop band 7, trim 9, lock 0.7947 V, Kvco 206.62 MHz/V, loop_bw_mhz 1.8875, loop_peaking_db 0.838 (the
+model bench's bw_mhz at 9 + 1/3 in its tt run of commit 4d7baec: 1.8695 MHz); shares ring / v2i / bias / pump /
+filter / refbuf / quant / mismatch 51.584 / 47.277 / 0.047 / 0.059 / 0.386 / 0.000 / 0.646 / 0.000 %. 26 resistor
+instances of the simulated leaf cells, each with its noise counted (8 twin rows for res_xhigh_po bodies); the
+resistors alone 2.209 ps (v2i 2.102, filter 0.677, bias 0.039, pump 0.018 ps). Earlier budgets (the figures of
+their own runs, in docs/failures/budget-vco-bias-noise.md) are not this code's.
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
 the VCO clock), the level restorer's, the output latch's and clk_buf's noise (not accumulated), the bias's
 correlation between its VCO and pump lines, the reference source's own noise.
