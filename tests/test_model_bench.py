@@ -78,3 +78,30 @@ def test_two_runs_on_one_output_fail(tmp_path):
 def test_a_failed_run_fails_the_bench(tmp_path):
     with pytest.raises(bench.rnm.RnmError, match="run 5 failed"):
         bench.run_side_by_side("exe", "params", fake_runs(tmp_path), 4, run=FakeRun(fail_on=5))
+
+
+# ---- the linear loop of a resp run (linear_params: python/ustapll/linloop.py's builder)
+
+def resp_values():
+    import test_linloop as tl
+    return tl.values()
+
+
+def test_linear_params_from_a_resp_run():
+    p = resp_values()
+    up, dn = 10.6e-6 * (1 + 0.02 / 3), 10.6e-6 * (1.01 - 0.01)
+    resp = {"kvco_end_hz_per_v": 209e6, "cptrim": 9, "vcp_end_v": 0.8, "i_up_end_a": up, "i_dn_end_a": dn}
+    lp = bench.linear_params(p, resp, 28 / 3)
+    assert lp.i_pump_a == pytest.approx(4 * 0.5 * (up + dn), rel=1e-12)
+    assert lp.kvco_hz_per_v == 209e6 and lp.n_div == pytest.approx(28 / 3)
+    # a missing figure, or a model current that the builder does not reproduce (half, twice), fails
+    for key in resp:
+        bad = dict(resp)
+        del bad[key]
+        with pytest.raises(bench.BenchError):
+            bench.linear_params(p, bad, 28 / 3)
+    for k in (0.5, 2.0):
+        with pytest.raises(bench.BenchError, match="slice current"):
+            bench.linear_params(p, dict(resp, i_up_end_a=k * up, i_dn_end_a=k * dn), 28 / 3)
+    with pytest.raises(bench.BenchError):
+        bench.linear_params(p, dict(resp, kvco_end_hz_per_v=float("nan")), 28 / 3)

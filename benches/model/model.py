@@ -129,16 +129,22 @@ def linear_params(p: dict, resp: dict, n_div: float) -> linloop.LoopParams:
     """The linear loop of the model's parameters at the end of a resp run (python/ustapll/linloop.py's builder, as
     the jitter budget builds it): the model's own local VCO gain at the end's vctrl and codes (kvco_end_hz_per_v),
     the pump at the run's trim code and its end's cp voltage (cptrim, vcp_end_v), the PFD gain and the filter from
-    the parameter file."""
-    need = ("kvco_end_hz_per_v", "cptrim", "vcp_end_v")
+    the parameter file. The builder's slice current must be the model's own at the end (i_up_end_a, i_dn_end_a)
+    within 0.1 %, else BenchError."""
+    need = ("kvco_end_hz_per_v", "cptrim", "vcp_end_v", "i_up_end_a", "i_dn_end_a")
     missing = [k for k in need if k not in resp]
     if missing:
         raise BenchError(f"the resp run printed no {', '.join(missing)}")
     try:
-        return linloop.from_values(p, n_div=n_div, kvco_hz_per_v=resp["kvco_end_hz_per_v"], cptrim=int(resp["cptrim"]),
-                                   v_cp=resp["vcp_end_v"])
-    except linloop.LoopError as e:
+        lp = linloop.from_values(p, n_div=n_div, kvco_hz_per_v=resp["kvco_end_hz_per_v"], cptrim=int(resp["cptrim"]),
+                                 v_cp=resp["vcp_end_v"])
+    except (linloop.LoopError, TypeError, ValueError) as e:
         raise BenchError(f"the linear loop: {e}") from None
+    i_model = 0.5 * (resp["i_up_end_a"] + resp["i_dn_end_a"])
+    if not abs(lp.i_pump_a / linloop.N_SLICES / i_model - 1) <= 1e-3:
+        raise BenchError(f"the linear loop's slice current {lp.i_pump_a / linloop.N_SLICES:.6g} A is not the model's "
+                         f"{i_model:.6g} A at cptrim {int(resp['cptrim'])}, cp {resp['vcp_end_v']:g} V")
+    return lp
 
 
 def vco_phase_rad(rec: rnm.Record, k0: int, n: int, ratio: float) -> np.ndarray:

@@ -49,7 +49,10 @@ import numpy as np
 N_SLICES = 4
 CPTRIM_TABLE = 8            # the pump code of the PFD table (benches/model/pfd_tran.sp)
 # The PFD slope's span: the offsets requested within +-0.5 ns, each measured within 5 ps of its request
-# (benches/model/measure.py, PFD_PIN_TOL), so the span takes a slack at its ends: both -0.5 and +0.5 ns count.
+# (benches/model/measure.py, PFD_PIN_TOL), so the span takes a slack at its ends: both -0.5 and +0.5 ns count. (With a
+# slack of 1 fs the span took the -0.5 ns point or the +0.5 ns one as each happened to land: the slope read 11.04 fC/ns
+# (tt, a former PFD deck, +0.5 ns in) and 10.57 fC/ns (tt, the present deck, -0.5 ns in), against 10.74 and 10.75
+# fC/ns with both.)
 PFD_SLOPE_SPAN_S = 0.5e-9
 PFD_SLOPE_SLACK_S = 20e-12
 # bandwidth_peaking's grid
