@@ -121,7 +121,11 @@ CPTRIM_LOOP = 8           # the pump code of the loop bench's start and of the P
 # the curve bending between 0.6 and 0.9 V where the V2I turns on; through 0.1 V steps it is within 1 %
 # (docs/failures/budget-model-two-bandwidths.md).
 VCTRL_POINTS = (0.3, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.5)
-PUMP_VOUT = (0.6, 0.9, 1.2)
+# The pump's output voltages (pump_dc.sp's sweep): the control window 0.6..1.2 V and 0.3 V below it, where the loop's
+# acquisition takes cp (ss, N + alpha = 9 + 1/3, the model on the nine-point VCO curves: vctrl down to 0.52 V and cp
+# to 0.590 V after the release; docs/failures/model-acquisition-cp-below-compliance.md). 0.9 V stays the middle
+# index (pump_nv // 2), which the model reads as the PFD table's voltage.
+PUMP_VOUT = (0.3, 0.6, 0.9, 1.2)
 F_GAIN_BAND = 930e6       # the gain codes are measured at the band nearest this at 0.9 V
 # PFD deck (pfd_tran.sp): the reference and the channels at the period of 9 ck cycles at 930 MHz (phase_sel's channel
 # at divider ratio 9); the first channel edge near PFD_T_CH0 (tt; the deck's first run corrects the corner's delays).
@@ -136,8 +140,9 @@ PFD_DREF0 = 0.3e-9        # the reference's delay in the deck's first run: room 
 PFD_REF_EDGE = 100e-12    # the reference source's edges (the loop's pwl, benches/loop/startpoint.py)
 PFD_SETTLE = 1
 PFD_NCYC = 2
-# The pump outputs' held voltages of the three measured slices (the pump's own axis, PUMP_VOUT).
-PFD_CP_V = PUMP_VOUT
+# The pump outputs' held voltages of the three measured slices (the control window's ends and middle, on the pump's own
+# axis PUMP_VOUT).
+PFD_CP_V = (0.6, 0.9, 1.2)
 # Offsets at the PFD pins (channel minus reference): the ends of the parameter file's range, the linear region, and the points
 # near zero where the reset overlap and the switches' charge set the curve.
 PFD_OFFSETS_NS = (-1.5, -0.5, -0.1, -0.03, 0.0, 0.03, 0.1, 0.5, 1.5)

@@ -7,7 +7,8 @@
 * UP alone on (DN steered to its dump node) and gives the current sourced into out (ammeter Vmu); slice 1 has DN
 * alone on and gives the current sunk from out (ammeter Vmd); the two are the same circuit on identical bias
 * lines (schematic: no mismatch), so together they give one slice's UP and DN currents in one sweep. Slices 2
-* and 3 idle (both steered to their dump nodes) with out at 0.9 V. Vout sweeps out 0.6 / 0.9 / 1.2 V.
+* and 3 idle (both steered to their dump nodes) with out at 0.9 V. Vout sweeps out 0.3 / 0.6 / 0.9 / 1.2 V (0.3 V:
+* acquisition takes cp below the 0.6..1.2 V control window, see benches/model/measure.py PUMP_VOUT).
 * One line a point: ROW pump_up (or pump_dn) <code> <vout> <current>.
 * Part 2, preset taps: a second bias at cptrim 8 with four idle slices on cp, the loop filter and vctrl_preset;
 * each one-hot preset code in turn (from kit buffers), cp read at the operating point:
@@ -102,7 +103,7 @@ while $kk < $nmax
   alter vc1 dc = $&lv1
   alter vc2 dc = $&lv2
   alter vc3 dc = $&lv3
-  dc vout 0.6 1.2 0.3
+  dc vout 0.3 1.2 0.3
   let vo = v(out)
   let iu = i(vmu)
   let idn = -i(vmd)
