@@ -8,7 +8,7 @@ decks of benches/model/ in `folder` with the corner's header and the leaf netlis
 deck is one ngspice run with its sweep in its own .control section; the deck files say what they hold and why:
 
   pump_dc.sp     DC: the pump slices' UP and DN currents at the cptrim codes asked for (the bias block, codes through
-                 kit buffers) at out = 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
+                 kit buffers) at out = 0.3 / 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
   pfd_tran.sp    transient: the PFD and pump slices with the loop's edges and loads: the channels from phase_sel
                  (extracted) clocked at 930 MHz from kit inverters, the reference from a pwl source (pfd_reference)
                  through 50 ohm into a kit inv_2 driving the four PFD slices, the logic's kit buffer and the ref wire;

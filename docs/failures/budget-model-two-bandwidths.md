@@ -1,0 +1,89 @@
+# jitter budget and model bench: two loop bandwidths for one loop
+
+What failed: in the clean-clone CI of commit d4c0720 the jitter budget's loop (benches/budget/budget.py,
+loop_bw_mhz) read 1.767 / 2.195 / 1.823 MHz at tt / ss / ff, the model bench's measured closed loop
+(benches/model/model.py, bw_mhz at N + alpha = 9 + 1/3) 2.099 / 2.107 / 1.724 MHz: 16 % apart at tt, the budget
+lower, 4 % and 6 % at ss and ff, the budget higher. The model bench's own linear loop (bw_linear_mhz) differed
+from its bw_mhz by up to 3.8 %. Both benches take their parameters from the same block decks (the pump, the filter
+with its loads, the PFD table), yet there were four linear loops in the code (benches/model/measure.py,
+benches/model/model.py, python/ustapll/noisebudget.py, budget/loop_filter.py) and two ways of taking Kvco.
+
+Cause: the VCO's gain at lock, taken two different wrong ways.
+
+- The model's VCO (model/vco_rnm.sv) is a pchip through the curves that benches/model/measure.py measured at
+  0.3 / 0.6 / 0.9 / 1.2 / 1.5 V. The transistors' curve bends between 0.6 and 0.9 V, where the V2I's control
+  path turns on, and the cubic through 0.3 V steps puts the local gain at lock too high. A 13-point curve of the
+  lock bands (benches/vco/curves.py vco_points, the header and netlist of the model bench's tt run below,
+  schematic, 0.3..1.5 V with 0.05 V steps over 0.6..0.9 V) against the 5-point pchip of that run's parameter file:
+
+  | band, lock frequency | transistors, local slope at lock | 5-point pchip (the model) | budget's secant |
+  |---|---|---|---|
+  | 7 at 930 MHz (9.3; 9 + 1/3 close by) | 208.6 MHz/V at 0.7947 V | 230.4 MHz/V (+10.5 %) | 192.4 MHz/V (-7.8 %) |
+  | 5 at 800 MHz (8) | 238.9 MHz/V at 0.8342 V | 252.8 MHz/V (+5.8 %) | |
+  | 9 at 1066.7 MHz (10 + 2/3) | 203.3 MHz/V at 0.8350 V | 214.9 MHz/V (+5.7 %) | |
+
+  The model bench's resp run at 9 + 1/3 printed kvco_end 232.29 MHz/V at vctrl 0.8108 V.
+- The budget took Kvco as the secant between the two points of its 0.1 V curve around the lock
+  (benches/loop/startpoint.py vctrl_at): on band 7 at tt (931.10 - 911.86) MHz / 0.1 V = 192.4 MHz/V, 7.8 % below
+  the local slope (the curve steepens with vctrl there). The d4c0720 budget printed 193.4 MHz/V in an earlier run
+  (docs/failures/budget-vco-bias-noise.md). 232.3 against 192.4 MHz/V is a factor 1.21 in loop gain: the 16 % at
+  tt. At ss and ff the two errors differ in size and sign with the lock voltage (0.889 V at ss and 0.917 V at ff
+  for 9 + 1/3 in the trim analysis), where the 5-point curve is near straight; they were not measured apart.
+
+The other candidates, each measured or computed here (tt, the model bench's run of this code's parent, commit
+8bfb70f, parameter file of `signoff sim signoff/ustapll.toml model --corner tt`, schematic):
+
+- The pump current at the trim code and lock voltage: the budget's 4 x 10.66 uA at cptrim 9 (42.64 uA) and the
+  model's i_up_end / i_dn_end at its end's cp (4 x 10.658 uA, 42.63 uA): the same.
+- C2 with or without the slices' load: both read measure_lpf, which adds the idle slices' 0.45 pF (1.8547 pF on
+  cp, 1.8904 pF on vctrl): the same in both.
+- The PFD slope's span: both take the least-squares slope over +-0.5 ns of the 0.9 V table, 10.750 fC/ns, 1.0703
+  times the slice's 10.044 uA at cptrim 8: the same in both. It is the cause of the model's own bw_mhz against
+  bw_linear_mhz: the table is steeper near zero (12.9 fC/ns over -0.03..+0.03 ns, 10.0 over 0.5..1.5 ns), and the
+  slices' offsets at each bin (the averaging's flags, up to half a VCO period) and the bench's 200 ps tones sweep
+  it differently: +4.18 / -2.73 / -1.63 % at 8 / 9 + 1/3 / 10 + 2/3 (at 8 all four slices sit at one offset,
+  near zero). The small-signal mean slope over the flags' offsets of the model's equations
+  (python/ustapll/noisebudget.py averaged_time_error) is 1.013 (9 + 1/3) to 1.16 (8) times the ideal in the
+  0.9 V table; a definition per bin is left for later (the tones' amplitude moves it too).
+- The bin, 9.3 against 9 + 1/3: N differs by 0.36 %, the bandwidth by 0.3 % (linloop, design arithmetic).
+- Sampling: the impulse-sampled loop seen at the reference edges, L* / (1 + L*), against L / (1 + L): +0.2 % in
+  bandwidth at the filter's design point (python/ustapll/linloop.py's equations, 801 alias terms).
+- The model bench's tone grid (0.25 MHz steps around 2 MHz, interpolated in log f and dB): -0.27 % in bandwidth
+  and -0.02 dB in peaking against a fine grid (the linear loop of the 9 + 1/3 parameters evaluated both ways,
+  2.1312 against 2.1369 MHz).
+
+Fix:
+
+- One linear loop, python/ustapll/linloop.py (LoopParams, open_loop, closed_loop, error_loop, bandwidth_peaking,
+  step_response, with_gain, and one builder from the measured values, from_values). The model bench's linear
+  check, the jitter budget (every transfer function and loop_bw_mhz), benches/model/measure.py's --linear figure
+  and budget/loop_filter.py's sizing all use it; the duplicates in measure.py, model.py and noisebudget.py are
+  gone.
+- The model's VCO curves at 0.3, 0.6, 0.7 .. 1.2 (0.1 V steps), 1.5 V (benches/model/measure.py VCTRL_POINTS):
+  through them the pchip's local slope at lock is within 1 % of the 13-point curve's (206.6 against 208.6 MHz/V on
+  band 7, 238.7 against 238.9 on band 5, 203.6 against 203.3 on band 9).
+- The budget's lock band curve at the same control voltages, and the lock voltage and Kvco on the model's own
+  interpolant through it (linloop.lock_on_curve: the local slope, as the model's kvco_end), not a secant.
+
+After the fix (`signoff sim signoff/ustapll.toml model --corner C` and `signoff sim signoff/ustapll.toml budget
+--corner C`, one bench at a time, schematic; model at tt of commit 4d7baec, at ss and ff of commit f2a6e5d, which
+also measures the pump at cp 0.3 V (docs/failures/model-acquisition-cp-below-compliance.md: no figure below moves
+with it, the loop sits within 0.6..1.2 V); budget at tt of commit c0883d1, at ss and ff of commit f2a6e5d):
+
+| corner | model bw_mhz at 9 + 1/3 (Kvco at its end) | model bw_linear_mhz | budget loop_bw_mhz at 9.3 (Kvco at lock) | budget - model |
+|---|---|---|---|---|
+TABLE
+
+The model bench's bw_mhz against its own linear loop at 8 / 9 + 1/3 / 10 + 2/3 after the fix: +4.36 / -2.64 /
+-1.37 % at tt, +2.74 / -2.38 / -2.04 % at ss, +5.46 / -1.36 / -0.66 % at ff (BW_TOL_PCT 10). Fitting the linear
+loop's gain to the measured bandwidth on the tones' grid (linloop.with_gain) gives an effective PFD gain of 1.115 /
+1.048 / 1.058 at tt, 1.130 / 1.072 / 1.080 at ss and 1.094 / 1.030 / 1.035 at ff, against the +-0.5 ns slope's
+1.070 (tt): the 200 ps tones and the slices' offsets see the table's steeper middle (at 8, where all four slices sit
+at one offset, most). Both benches keep the +-0.5 ns slope; a PFD gain taken over each bin's offsets and the tones'
+amplitude is not done.
+
+Rows of the model bench after the fix (the runs above): bandwidth 1.8695..2.2037 / 1.6088..2.1903 / 1.5118..2.0667
+MHz at tt / ss / ff (before, in the clean-clone CI of commit 4acac2d, 2.099..2.180 / 1.788..2.335 / 1.724..1.864):
+met, with 0.012 MHz to the 1.5 MHz minimum at ff 10 + 2/3 (band 7, cptrim 6, Kvco 252.2 MHz/V, 273.6 on the
+five-point curve at cptrim 7); peaking at most 0.797 / 0.799 / 1.065 dB; cal_window, model_assertions 0,
+cold_start, qn_step_gain and frac_spur met at every corner.
