@@ -25,7 +25,7 @@ Cause: the VCO's gain at lock, taken two different wrong ways.
   The model bench's resp run at 9 + 1/3 printed kvco_end 232.29 MHz/V at vctrl 0.8108 V.
 - The budget took Kvco as the secant between the two points of its 0.1 V curve around the lock
   (benches/loop/startpoint.py vctrl_at): on band 7 at tt (931.10 - 911.86) MHz / 0.1 V = 192.4 MHz/V, 7.8 % below
-  the local slope (the curve steepens with vctrl there). The d4c0720 budget printed 193.4 MHz/V in an earlier run
+  the local slope (the curve steepens with vctrl there). An earlier budget run printed 193.4 MHz/V
   (docs/failures/budget-vco-bias-noise.md). 232.3 against 192.4 MHz/V is a factor 1.21 in loop gain: the 16 % at
   tt. At ss and ff the two errors differ in size and sign with the lock voltage (0.889 V at ss and 0.917 V at ff
   for 9 + 1/3 in the trim analysis), where the 5-point curve is near straight; they were not measured apart.
@@ -68,11 +68,27 @@ Fix:
 After the fix (`signoff sim signoff/ustapll.toml model --corner C` and `signoff sim signoff/ustapll.toml budget
 --corner C`, one bench at a time, schematic; model at tt of commit 4d7baec, at ss and ff of commit f2a6e5d, which
 also measures the pump at cp 0.3 V (docs/failures/model-acquisition-cp-below-compliance.md: no figure below moves
-with it, the loop sits within 0.6..1.2 V); budget at tt of commit c0883d1, at ss and ff of commit f2a6e5d):
+with it, the loop sits within 0.6..1.2 V); budget at tt of commit c0883d1, at ss of commit f2a6e5d, at ff of commit dd1d454, the same code):
 
-| corner | model bw_mhz at 9 + 1/3 (Kvco at its end) | model bw_linear_mhz | budget loop_bw_mhz at 9.3 (Kvco at lock) | budget - model |
+| corner | model bw_mhz at 9 + 1/3 (cptrim, Kvco at its end) | model bw_linear_mhz | budget loop_bw_mhz at 9.3 (trim, Kvco at lock) | budget - model |
 |---|---|---|---|---|
-TABLE
+| tt | 1.8695 (9, 210.59 MHz/V) | 1.9202 | 1.8875 (9, 206.62 MHz/V) | +0.96 % |
+| ss | 2.1903 (15, 168.72 MHz/V) | 2.2438 | 2.2365 (15, 167.56 MHz/V) | +2.11 % |
+| ff | 1.8947 (4, 318.04 MHz/V) | 1.9208 | 1.7315 (3, 314.01 MHz/V) | -8.61 % |
+
+At tt and ss the two agree within 3 %. At ff they do not, and the loop is not the cause: the budget's pump trim is 3
+where the model's sequencer picks 4 (at 9 + 1/3, and at 9.3 exactly in its spur run). The budget takes the trim by
+benches/loop/startpoint.py trim_code, the sequencer's rule without its counts' quantization: from the taps'
+frequencies on band 5 (893.7 and 993.3 MHz at 0.782 and 1.096 V, the model's curve) the code steps while 8.5 + c <
+x, and x is 11.490 at 9.3 (code 3) and 11.531 at 9 + 1/3 (code 4), 0.1 % from the step; the sequencer's counts
+(about 2 % a count at this gain) land on 4. The same linear loop with the model's parameter file at ff gives 1.7315
+MHz at code 3, the budget's figure to its digits, and 1.9015 MHz at code 4, 0.4 % from the model bench. Open: the
+budget's trim must be the sequencer's own (its quantized counts, or the model's calibration at 9.3); trim_code is in
+the loop bench's file and was not changed here.
+
+Jitter (the budget's jitter_ps, 10 kHz..50 MHz, an estimate): 10.8931 / 10.5872 / 12.6227 ps at tt / ss / ff (the
+row's 10 ps missed at each; at ff on the budget's trim 3, whose lower bandwidth lets more of the VCO's noise
+through); the budget of the clean-clone CI of commit 4acac2d gave 11.49 / 10.90 / 12.52 ps.
 
 The model bench's bw_mhz against its own linear loop at 8 / 9 + 1/3 / 10 + 2/3 after the fix: +4.36 / -2.64 /
 -1.37 % at tt, +2.74 / -2.38 / -2.04 % at ss, +5.46 / -1.36 / -0.66 % at ff (BW_TOL_PCT 10). Fitting the linear
