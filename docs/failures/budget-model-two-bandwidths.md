@@ -13,7 +13,7 @@ Cause: the VCO's gain at lock, taken two different wrong ways.
 - The model's VCO (model/vco_rnm.sv) is a pchip through the curves that benches/model/measure.py measured at
   0.3 / 0.6 / 0.9 / 1.2 / 1.5 V. The transistors' curve bends between 0.6 and 0.9 V, where the V2I's control
   path turns on, and the cubic through 0.3 V steps puts the local gain at lock too high. A 13-point curve of the
-  lock bands (benches/vco/curves.py vco_points, the header and netlist of the model bench's tt run below,
+  lock bands (benches/vco/curves.py vco_points, the header and netlist of the model bench's tt run of commit 8bfb70f below,
   schematic, 0.3..1.5 V with 0.05 V steps over 0.6..0.9 V) against the 5-point pchip of that run's parameter file:
 
   | band, lock frequency | transistors, local slope at lock | 5-point pchip (the model) | budget's secant |
@@ -27,16 +27,18 @@ Cause: the VCO's gain at lock, taken two different wrong ways.
   (benches/loop/startpoint.py vctrl_at): on band 7 at tt (931.10 - 911.86) MHz / 0.1 V = 192.4 MHz/V, 7.8 % below
   the local slope (the curve steepens with vctrl there). An earlier budget run printed 193.4 MHz/V
   (docs/failures/budget-vco-bias-noise.md). 232.3 against 192.4 MHz/V is a factor 1.21 in loop gain: the 16 % at
-  tt. At ss and ff the two errors differ in size and sign with the lock voltage (0.889 V at ss and 0.917 V at ff
-  for 9 + 1/3 in the trim analysis), where the 5-point curve is near straight; they were not measured apart.
+  tt. At ss and ff the lock sits higher (0.889 V and 0.916 V at 9 + 1/3), where the five-point cubic read low:
+  the model's kvco_end there is 168.72 and 318.04 MHz/V on the nine-point curves (the runs below) against 162.23
+  and 288.41 MHz/V on the five-point ones (docs/failures/trim-range-corners.md), so the budget's secant came out
+  above the model's gain; the budget's own secant at ss and ff was not measured apart.
 
 The other candidates, each measured or computed here (tt, the model bench's run of this code's parent, commit
 8bfb70f, parameter file of `signoff sim signoff/ustapll.toml model --corner tt`, schematic):
 
 - The pump current at the trim code and lock voltage: the budget's 4 x 10.66 uA at cptrim 9 (42.64 uA) and the
   model's i_up_end / i_dn_end at its end's cp (4 x 10.658 uA, 42.63 uA): the same.
-- C2 with or without the slices' load: both read measure_lpf, which adds the idle slices' 0.45 pF (1.8547 pF on
-  cp, 1.8904 pF on vctrl): the same in both.
+- C2 with or without the slices' load: both read measure_lpf, which adds the idle slices' 0.45 pF (C2 1.8547 pF on
+  cp, C3 1.8904 pF on vctrl): the same in both.
 - The PFD slope's span: both take the least-squares slope over +-0.5 ns of the 0.9 V table, 10.750 fC/ns, 1.0703
   times the slice's 10.044 uA at cptrim 8: the same in both. It is the cause of the model's own bw_mhz against
   bw_linear_mhz: the table is steeper near zero (12.9 fC/ns over -0.03..+0.03 ns, 10.0 over 0.5..1.5 ns), and the
@@ -68,7 +70,8 @@ Fix:
 After the fix (`signoff sim signoff/ustapll.toml model --corner C` and `signoff sim signoff/ustapll.toml budget
 --corner C`, one bench at a time, schematic; model at tt of commit 4d7baec, at ss and ff of commit f2a6e5d, which
 also measures the pump at cp 0.3 V (docs/failures/model-acquisition-cp-below-compliance.md: no figure below moves
-with it, the loop sits within 0.6..1.2 V); budget at tt of commit c0883d1, at ss of commit f2a6e5d, at ff of commit dd1d454, the same code):
+with it, the loop sits within 0.6..1.2 V); budget at tt of commit c0883d1, at ss of commit f2a6e5d, at ff of
+commit dd1d454, the same code):
 
 | corner | model bw_mhz at 9 + 1/3 (cptrim, Kvco at its end) | model bw_linear_mhz | budget loop_bw_mhz at 9.3 (trim, Kvco at lock) | budget - model |
 |---|---|---|---|---|
@@ -80,8 +83,8 @@ At tt and ss the two agree within 3 %. At ff they do not, and the loop is not th
 where the model's sequencer picks 4 (at 9 + 1/3, and at 9.3 exactly in its spur run). The budget takes the trim by
 benches/loop/startpoint.py trim_code, the sequencer's rule without its counts' quantization: from the taps'
 frequencies on band 5 (893.7 and 993.3 MHz at 0.782 and 1.096 V, the model's curve) the code steps while 8.5 + c <
-x, and x is 11.490 at 9.3 (code 3) and 11.531 at 9 + 1/3 (code 4), 0.1 % from the step; the sequencer's counts
-(about 2 % a count at this gain) land on 4. The same linear loop with the model's parameter file at ff gives 1.7315
+x, and x is 11.490 at 9.3 (code 3) and 11.531 at 9 + 1/3 (code 4), 0.1 % from the step; the model's sequencer,
+whose counts resolve A within 1/(cnt_hi - cnt_lo), about 2 % (rtl/ustapll_seq.sv), picked 4. The same linear loop with the model's parameter file at ff gives 1.7315
 MHz at code 3, the budget's figure to its digits, and 1.9015 MHz at code 4, 0.4 % from the model bench. Open: the
 budget's trim must be the sequencer's own (its quantized counts, or the model's calibration at 9.3); trim_code is in
 the loop bench's file and was not changed here.
@@ -94,7 +97,7 @@ The model bench's bw_mhz against its own linear loop at 8 / 9 + 1/3 / 10 + 2/3 a
 -1.37 % at tt, +2.74 / -2.38 / -2.04 % at ss, +5.46 / -1.36 / -0.66 % at ff (BW_TOL_PCT 10). Fitting the linear
 loop's gain to the measured bandwidth on the tones' grid (linloop.with_gain) gives an effective PFD gain of 1.115 /
 1.048 / 1.058 at tt, 1.130 / 1.072 / 1.080 at ss and 1.094 / 1.030 / 1.035 at ff, against the +-0.5 ns slope's
-1.070 (tt): the 200 ps tones and the slices' offsets see the table's steeper middle (at 8, where all four slices sit
+1.070 / 1.096 / 1.041 at tt / ss / ff: the 200 ps tones and the slices' offsets see the table's steeper middle (at 8, where all four slices sit
 at one offset, most). Both benches keep the +-0.5 ns slope; a PFD gain taken over each bin's offsets and the tones'
 amplitude is not done.
 
