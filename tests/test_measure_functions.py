@@ -628,3 +628,11 @@ def test_vco_curve_points_are_dense_over_the_control_window():
     inner = [v for v in pts if 0.6 - 1e-9 <= v <= 1.2 + 1e-9]
     assert pts[0] == 0.3 and pts[-1] == 1.5 and list(pts) == sorted(pts)
     assert len(inner) == 7 and max(np.diff(inner)) <= 0.1 + 1e-9
+
+
+def test_kit_cells_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(m.MeasureError, match="PDK_ROOT"):
+        m.kit_cells()
+    monkeypatch.setenv("PDK_ROOT", "kit")
+    assert m.kit_cells().parts[:2] == ("kit", "sky130A")
