@@ -68,9 +68,9 @@ Fix:
   interpolant through it (linloop.lock_on_curve: the local slope, as the model's kvco_end), not a secant.
 
 After the fix (`signoff sim signoff/ustapll.toml model --corner C` and `signoff sim signoff/ustapll.toml budget
---corner C`, one bench at a time, schematic; model at tt of commit 4d7baec, at ss and ff of commit f2a6e5d, which
-also measures the pump at cp 0.3 V (docs/failures/model-acquisition-cp-below-compliance.md: no figure below moves
-with it, the loop sits within 0.6..1.2 V); budget at tt of commit c0883d1, at ss of commit f2a6e5d, at ff of
+--corner C`, one bench at a time, schematic; model at tt of commit 4d7baec and again of commit dd1d454 (every figure
+the same), at ss and ff of commit f2a6e5d; f2a6e5d and dd1d454 also measure the pump at cp 0.3 V
+(docs/failures/model-acquisition-cp-below-compliance.md); budget at tt of commit c0883d1, at ss of commit f2a6e5d, at ff of
 commit dd1d454, the same code):
 
 | corner | model bw_mhz at 9 + 1/3 (cptrim, Kvco at its end) | model bw_linear_mhz | budget loop_bw_mhz at 9.3 (trim, Kvco at lock) | budget - model |
