@@ -8,7 +8,7 @@ decks of benches/model/ in `folder` with the corner's header and the leaf netlis
 deck is one ngspice run with its sweep in its own .control section; the deck files say what they hold and why:
 
   pump_dc.sp     DC: the pump slices' UP and DN currents at the cptrim codes asked for (the bias block, codes through
-                 kit buffers) at out = 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
+                 kit buffers) at out = 0.3 / 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
   pfd_tran.sp    transient: the PFD and pump slices with the loop's edges and loads: the channels from phase_sel
                  (extracted) clocked at 930 MHz from kit inverters, the reference from a pwl source (pfd_reference)
                  through 50 ohm into a kit inv_2 driving the four PFD slices, the logic's kit buffer and the ref wire;
@@ -67,32 +67,23 @@ the bench measures them no longer (vco_gains=False), and vco_rnm, given a file w
 code and stops on any other. benches/sweeps/run.py still measures and records them (the default).
 
 Time (tt, schematic; ngspice seconds per deck, one core each; the same deck took up to 20 % longer from one run to
-the next). The model bench as it is now (jobs 4, vco_gains=False; `/usr/bin/time signoff sim signoff/ustapll.toml
-model --corner tt --out /tmp/model-dev`, started 16:06 UTC on 2026-12-20, beside one ngspice run of the loop bench
-on the 8 cores, as seen at its start and in its middle): the decks 242 s side by side (VCO bands 112 to 132 s a deck
-of four bands, PFD 113 to 119 s a deck of three offsets, delays 63, pump 44, filter 7 s); the bench 323 s wall, 1119
-s user CPU. Before (jobs 4: the bands in two decks side by side, then the gain codes, the PFD in one deck; the same
-signoff sim command with --out /tmp/meas/model, the run that ended 15:52 UTC that day, beside two other benches):
-pump 39, filter 7, delays 56, VCO bands 217 (two decks side by side), PFD 259, gain codes 88 s, about 5 min of
-decks; the bench 514 s wall, 1090 s user CPU. Earlier, on a machine with about 2 of 8 cores busy: subset "all" 894 s
-of ngspice in its decks (pump 38, PFD 281, filter 6, delays 59, VCO bands 414 and gain codes 95 s; the bench 18.5
-min in all); before the PFD deck took the loop's edges, 622 s (pump 30, PFD 97, filter 5, delays 49, VCO bands 377,
-gain codes 65 s; the bench 13.1 min). The two PFD decks one after the other at the same load: 127 s before, 323 s
-now. subset "loop" was not run as a bench since: about 115 s before, and the PFD deck's difference more now.
+the next, and more with the machine's load). The model bench with the nine-point VCO curves (jobs 4,
+vco_gains=False; `/usr/bin/time signoff sim signoff/ustapll.toml model --corner tt --out DIR`, 2026-12-21 from 05:03
+UTC, on the 8 cores beside other benches, load about 7): VCO bands 260 to 353 s a deck of four bands, PFD 165 to
+177 s a deck of three offsets, delays 86, pump 46, filter 11 s; the bench 568 s wall, 1685 s user CPU. With the
+five-point curves (the same command on the code before, from 04:52 UTC that day, the same load): VCO bands 145 to
+191 s a deck, PFD 134 s a deck, delays 68, pump 37, filter 8 s; the bench 382 s wall, 1198 s user CPU. Earlier runs
+of the five-point bench with the machine near idle took 323 s (four band decks) and 514 s (two band decks and the
+gain codes); the subset "all" with jobs 1, 894 s of ngspice in its decks.
 
-Figures at tt (schematic; the model_params.txt of `signoff sim signoff/ustapll.toml model --corner tt`, which calls
-measure() with subset "all"): pump at cptrim 0 / 8 / 15, out 0.9 V: UP 5.052 / 10.043 / 14.359 uA, DN 5.064 /
-10.045 / 14.349 uA; PFD reset delay 188.0 ps; charge per cycle at -1.5 / 0 / +1.5 ns -15.52 / -0.502 / +14.85 fC
-(cp 0.6 V), -15.49 / -0.357 / +15.20 fC (0.9 V), -15.14 / -0.224 / +15.14 fC (1.2 V); at 0.9 V the former deck's
--15.35 / -0.170 / +15.34 fC, 0.13 to 0.20 fC more at every offset (13 to 20 ps of a 10.04 uA slice); R1 6.388 kohm,
-C1 157.87 pF, C2 3.378 pF (0.453 pF of it the idle pumps' load), R3 30.31 kohm, C3 1.001 pF; preset taps 0.7450 /
-0.8943 / 1.0436 V; ck -> lead 178.8 ps, ck -> channel 111.3 ps; band 0 / 15 at 0.9 V 410.8 / 1427.9 MHz; gain band
-7 (956.4 MHz at 0.9 V), 894.8..1000.9 MHz (gain code 0) to 895.0..1148.0 MHz (code 3) over 0.3..1.5 V. The linear
-loop of that filter with the product it was sized for: 2.014 MHz, 1.04 dB. The bench's run of 16:06 UTC above (PFD
-in three decks, no gain codes) gave this run's figures above again to the digits given (pump, reset delay, the
-charges at -1.5 / 0 / +1.5 ns, filter, taps, delays, bands, the linear loop), but for the gain codes, which it did
-not measure; its VCO band curves (four decks) and its pump, filter, tap and delay figures are the 15:52 UTC run's
-(two band decks) to all nine digits written.
+Figures at tt (schematic; the model_params.txt of `signoff sim signoff/ustapll.toml model --corner tt`, the run of
+05:03 UTC above; the 04:52 UTC run gave every figure below to all nine digits written, and the same band curves at
+the five control voltages it measured): pump at cptrim 0 / 8 / 15, out 0.9 V: UP 5.052 / 10.043 / 14.359 uA, DN
+5.064 / 10.045 / 14.349 uA; PFD reset delay 188.0 ps; charge per cycle at -1.5 / 0 / +1.5 ns -15.52 / -0.502 /
++14.85 fC (cp 0.6 V), -15.49 / -0.357 / +15.20 fC (0.9 V), -15.14 / -0.224 / +15.14 fC (1.2 V); R1 7.866 kOhm,
+C1 142.21 pF, C2 1.855 pF (with the idle pumps' load, the wire and the released preset switches), R3 8.387 kOhm,
+C3 1.890 pF (with the V2I's gate and wire); preset taps 0.7450 / 0.8943 / 1.0436 V; ck -> lead 178.8 ps, ck ->
+channel 111.3 ps; band 0 / 15 at 0.9 V 410.9 / 1414.9 MHz; band 7 911.9 / 931.1 / 953.3 MHz at 0.7 / 0.8 / 0.9 V.
 
 Command use (a signoff command bench): `build/venv/bin/python benches/model/measure.py [--subset loop [--codes C
 ...]]` reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, writes
@@ -115,19 +106,26 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
-from ustapll import paramfile, wave  # noqa: E402
+from ustapll import linloop, paramfile, wave  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS_IN_KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["mmd.sp", "vco.sp"]
 F_REF = 100e6
 KVCO_RESET = 2            # the logic's reset gain code (vco_kvco_code)
 CPTRIM_LOOP = 8           # the pump code of the loop bench's start and of the PFD deck
-# Control voltages of the VCO curves: the parameter file's 0.3..1.5 V at 0.3 V steps (five points, 95 VCO runs in all: the
-# curves are most of the measurement's time).
-VCTRL_POINTS = (0.3, 0.6, 0.9, 1.2, 1.5)
-PUMP_VOUT = (0.6, 0.9, 1.2)
+# Control voltages of the VCO curves: the parameter file's 0.3..1.5 V, at 0.1 V steps over the control window 0.6..1.2 V
+# where the loop locks (nine points, 144 band points at the reset gain code: the curves are most of the measurement's
+# time). The model's interpolant (pchip) through 0.3 V steps put the local gain at lock 5.7 to 10.5 % above the
+# transistors' (tt: 230.4 against 208.6 MHz/V on band 7 at 930 MHz, 252.8 against 238.9 on band 5 at 800 MHz),
+# the curve bending between 0.6 and 0.9 V where the V2I turns on; through 0.1 V steps it is within 1 %
+# (docs/failures/budget-model-two-bandwidths.md).
+VCTRL_POINTS = (0.3, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.5)
+# The pump's output voltages (pump_dc.sp's sweep): the control window 0.6..1.2 V and 0.3 V below it, where the loop's
+# acquisition takes cp (ss, N + alpha = 9 + 1/3, the model on the nine-point VCO curves: vctrl down to 0.52 V and cp
+# to 0.590 V after the release; docs/failures/model-acquisition-cp-below-compliance.md). 0.9 V stays the middle
+# index (pump_nv // 2), which the model reads as the PFD table's voltage.
+PUMP_VOUT = (0.3, 0.6, 0.9, 1.2)
 F_GAIN_BAND = 930e6       # the gain codes are measured at the band nearest this at 0.9 V
 # PFD deck (pfd_tran.sp): the reference and the channels at the period of 9 ck cycles at 930 MHz (phase_sel's channel
 # at divider ratio 9); the first channel edge near PFD_T_CH0 (tt; the deck's first run corrects the corner's delays).
@@ -142,8 +140,9 @@ PFD_DREF0 = 0.3e-9        # the reference's delay in the deck's first run: room 
 PFD_REF_EDGE = 100e-12    # the reference source's edges (the loop's pwl, benches/loop/startpoint.py)
 PFD_SETTLE = 1
 PFD_NCYC = 2
-# The pump outputs' held voltages of the three measured slices (the pump's own axis, PUMP_VOUT).
-PFD_CP_V = PUMP_VOUT
+# The pump outputs' held voltages of the three measured slices (the control window's ends and middle, on the pump's own
+# axis PUMP_VOUT).
+PFD_CP_V = (0.6, 0.9, 1.2)
 # Offsets at the PFD pins (channel minus reference): the ends of the parameter file's range, the linear region, and the points
 # near zero where the reset overlap and the switches' charge set the curve.
 PFD_OFFSETS_NS = (-1.5, -0.5, -0.1, -0.03, 0.0, 0.03, 0.1, 0.5, 1.5)
@@ -160,6 +159,15 @@ FIT_TOL = 0.01
 
 class MeasureError(RuntimeError):
     """A simulation or a measurement of the model's parameters failed."""
+
+
+def kit_cells() -> Path:
+    """The kit's standard-cell SPICE ($PDK_ROOT/sky130A/...): MeasureError when $PDK_ROOT is not set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("$PDK_ROOT is not set: set it to the folder that holds the SKY130 kit sky130A (signoff sets "
+                           "it for its benches)")
+    return Path(root) / KIT_CELLS_IN_KIT
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -426,14 +434,22 @@ def nearest_band(freqs: dict, f_target: float) -> int:
 
 
 def linear_loop(values: dict, icp_kvco: float, n: float = 9.3) -> tuple[float, float]:
-    """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the linear loop with a parameter set's filter
-    (lpf_*: C2 and C3 as measured, with their loads) and a pump current times VCO gain of icp_kvco (A Hz/V; the
-    pump trim holds this product), at N = n; budget/loop_filter.py's transfer function."""
-    sys.path.insert(0, str(ROOT / "budget"))
-    import loop_filter  # noqa: E402
-    p = (values["lpf_r1_ohm"], values["lpf_c1_f"], values["lpf_c2_f"], values["lpf_r3_ohm"], values["lpf_c3_f"], 0.0)
-    _, _, f3, peak = loop_filter.figures(p, icp_kvco, 1.0, n)
-    return f3, peak
+    """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the linear loop (python/ustapll/linloop.py) with a
+    parameter set's filter (lpf_*: C2 and C3 as measured, with their loads), an ideal PFD and a pump current times
+    VCO gain of icp_kvco (A Hz/V; the pump trim holds this product), at N = n."""
+    missing = [k for k in LPF_KEYS if k not in values]
+    if missing:
+        raise MeasureError(f"the parameter set has no {', '.join(missing)}")
+    try:
+        p = linloop.LoopParams(f_ref_hz=values.get("f_ref_hz", F_REF), n_div=n, kvco_hz_per_v=KVCO_DESIGN,
+                               i_pump_a=icp_kvco / KVCO_DESIGN, pfd_gain=1.0,
+                               **{k[4:]: values[k] for k in LPF_KEYS})
+        return linloop.bandwidth_peaking(p)
+    except linloop.LoopError as e:
+        raise MeasureError(f"the linear loop: {e}") from None
+
+
+LPF_KEYS = ("lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f")
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -449,7 +465,8 @@ class Runner:
         self.header, self.netlist, self.folder, self.vdd = Path(header), Path(netlist), Path(folder), vdd
         self.seconds: dict[str, float] = {}
         self.notes: dict[str, float] = {}
-        for p in (self.header, self.netlist, KIT_CELLS):
+        self.kit_cells = kit_cells()
+        for p in (self.header, self.netlist, self.kit_cells):
             if not p.is_file():
                 raise MeasureError(f"missing file {p}")
         m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header.read_text(), re.M)
@@ -463,7 +480,7 @@ class Runner:
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         inc = ["* written by benches/model/measure.py: the corner, the leaves, kit cells and the levels",
                f".include {self.header.resolve()}", f".include {self.netlist.resolve()}",
-               f".include {KIT_CELLS}"] + [f".include {ROOT / 'analog' / n}" for n in LEVELS]
+               f".include {self.kit_cells}"] + [f".include {ROOT / 'analog' / n}" for n in LEVELS]
         (self.folder / "measure_include.sp").write_text("\n".join(inc) + "\n")
 
     def run(self, deck: str, csparams: dict, files: dict | None = None, work: str | None = None) -> str:
@@ -906,7 +923,8 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
 # The pump current times VCO gain that the filter was sized for (analog/lpf.sp: 4 x 10.083 uA at cptrim 8 and
 # the trim's design point Kvco0 = 245.7 MHz/V, TrimNum 630 in the sequencer), which the pump trim holds: the
 # product for --linear.
-ICP_KVCO_DESIGN = 40.33e-6 * 245.7e6
+KVCO_DESIGN = 245.7e6
+ICP_KVCO_DESIGN = 40.33e-6 * KVCO_DESIGN
 
 
 def main(argv=None) -> int:
@@ -917,7 +935,7 @@ def main(argv=None) -> int:
                     help="cptrim codes at which the pump is measured beside 8 (subset loop)")
     ap.add_argument("--linear", nargs="+", metavar="PARAMFILE",
                     help="measure nothing: print the linear loop's bandwidth and peaking with each file's filter "
-                         "and --icp-kvco (budget/loop_filter.py's transfer function, N = 9.3)")
+                         "and --icp-kvco (python/ustapll/linloop.py, N = 9.3)")
     ap.add_argument("--icp-kvco", type=float, default=ICP_KVCO_DESIGN,
                     help="pump current times VCO gain, A Hz/V (default: the filter's design product)")
     a = ap.parse_args(argv)
@@ -931,7 +949,7 @@ def main(argv=None) -> int:
                       f" C2 {vals['lpf_c2_f']:.5g} F, R3 {vals['lpf_r3_ohm']:.5g} ohm, C3 {vals['lpf_c3_f']:.5g} F")
                 print(f"linear_bw_mhz_{tag} = {bw / 1e6:.4g}")
                 print(f"linear_peaking_db_{tag} = {peak:.4g}")
-        except (paramfile.ParamFileError, ValueError) as e:
+        except (paramfile.ParamFileError, MeasureError, ValueError) as e:
             print(f"measure: {e}", file=sys.stderr)
             return 1
         return 0
