@@ -296,3 +296,29 @@ def test_pfd_slope_takes_both_ends_and_needs_a_rising_curve():
         neg[f"pfd_charge_c_{i}"] = -neg[f"pfd_charge_c_{i}"]
     with pytest.raises(ll.LoopError):
         ll.pfd_slope(neg)
+
+
+def test_control_transfer_function_equals_the_nodal_open_loop():
+    p = design_point()
+    f = np.logspace(3, 9, 61)
+    import control
+    got = np.asarray(control.frequency_response(ll.open_loop_tf(p), 2 * np.pi * f).complex).ravel()
+    assert np.allclose(got, ll.open_loop(p, f), rtol=1e-9, atol=0)
+
+
+def test_phase_margin_of_the_second_order_limit_and_of_the_design_point():
+    # L = wn^2 (1 + s tau) / s^2: |L| = 1 at x^2 = (a + sqrt(a^2 + 4)) / 2 with x = w / wn, a = 4 zeta^2 (so that
+    # x^4 = 1 + a x^2); the phase is -180 + atan(2 zeta x)
+    fn, zeta = 1.0e6, 0.8
+    a = 4 * zeta ** 2
+    x = math.sqrt((a + math.sqrt(a * a + 4)) / 2)
+    pm, fc = ll.phase_margin(second_order(fn, zeta))
+    assert fc == pytest.approx(fn * x, rel=1e-3)
+    assert pm == pytest.approx(math.degrees(math.atan(2 * zeta * x)), abs=0.05)
+    # analog/lpf.sp's design point: 64.0 deg at a 1.252 MHz crossover (budget/loop_filter.py's arithmetic)
+    pm, fc = ll.phase_margin(design_point())
+    assert pm == pytest.approx(64.0, abs=0.1)
+    assert fc == pytest.approx(1.252e6, rel=0.003)
+    # a factor of 2 in the pump current moves the crossover by far more than the tolerance above
+    pm2, fc2 = ll.phase_margin(ll.with_gain(design_point(), 2.0))
+    assert fc2 > 1.3 * fc

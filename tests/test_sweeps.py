@@ -202,3 +202,16 @@ def test_record_paths_relative_to_the_root_only():
     got = record.rel(text)
     assert got == f"cd . && python3 benches/sweeps/run.py --out {root}x/other kit/sky130A ."
     assert record.rel("no path here") == "no path here"
+
+
+def test_point_index_finds_the_voltage_not_the_position():
+    # the voltage lists name their points by index; the index of 0.9 V differs between point sets
+    p = {"vco_vctrl_v_0": 0.3, "vco_vctrl_v_1": 0.6, "vco_vctrl_v_4": 0.9, "vco_vctrl_v_7": 1.2,
+         "pump_vout_v_0": 0.3, "pump_vout_v_2": 0.9}
+    assert sweeps.point_index(p, "vco_vctrl_v", 1.2) == 7
+    assert sweeps.point_index(p, "vco_vctrl_v", 0.6) == 1
+    assert sweeps.point_index(p, "pump_vout_v", 0.9) == 2
+    with pytest.raises(sweeps.SweepError):
+        sweeps.point_index(p, "vco_vctrl_v", 1.05)
+    with pytest.raises(sweeps.SweepError):
+        sweeps.point_index({}, "pump_vout_v", 0.9)

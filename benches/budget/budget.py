@@ -845,6 +845,9 @@ def main() -> int:
     print(f"pump_trim = {lp['code']}")
     print(f"loop_bw_mhz = {bw / 1e6:.4f}")
     print(f"loop_peaking_db = {peak:.3f}")
+    pm, fc = linloop.phase_margin(loop)
+    print(f"loop_phase_margin_deg = {pm:.2f}")
+    print(f"loop_crossover_mhz = {fc / 1e6:.4f}")
 
     decks = Decks(folder / "decks", header, netlist, vdd)
     # 2. impulse sensitivity

@@ -254,6 +254,16 @@ def bin_ratio(k: int, fr: int, md: int) -> float:
     return (k + fr / md) / 4
 
 
+def point_index(params: dict, name: str, volts: float) -> int:
+    """The index j of the parameter file's point `name`_j at `volts` (the measurement's voltage lists, such as
+    vco_vctrl_v_j and pump_vout_v_j, name their points by index); SweepError when no point lies within 1 mV."""
+    for key, value in params.items():
+        m = re.fullmatch(re.escape(name) + r"_(\d+)", key)
+        if m and abs(float(value) - volts) < 1e-3:
+            return int(m.group(1))
+    raise SweepError(f"the parameter file has no point {name}_j at {volts:g} V")
+
+
 def run_point(process: str, vdd: float, temp: float, netlist: Path, folder: Path, exe: Path) -> dict:
     import measure
     folder.mkdir(parents=True, exist_ok=True)
@@ -271,9 +281,9 @@ def run_point(process: str, vdd: float, temp: float, netlist: Path, folder: Path
     p = paramfile.read(params)
     out["measured"] = {k: p[k] for k in ("lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f",
                                          "pfd_reset_delay_s", "vco_gain_band", "ch_delay_s")}
-    out["measured"]["pump_i_up_a_c8"] = p["pump_i_up_a_c8_1"]
-    out["measured"]["vco_f_hz_b0_0v6"] = p["vco_f_hz_b0_1"]
-    out["measured"]["vco_f_hz_b15_1v2"] = p["vco_f_hz_b15_3"]
+    out["measured"]["pump_i_up_a_c8"] = p[f"pump_i_up_a_c8_{point_index(p, 'pump_vout_v', 0.9)}"]
+    out["measured"]["vco_f_hz_b0_0v6"] = p[f"vco_f_hz_b0_{point_index(p, 'vco_vctrl_v', 0.6)}"]
+    out["measured"]["vco_f_hz_b15_1v2"] = p[f"vco_f_hz_b15_{point_index(p, 'vco_vctrl_v', 1.2)}"]
     bins = []
     for name, k, fr, md in BINS:
         tag = name.replace("+", "p").replace("/", "_")

@@ -28,6 +28,7 @@ Functions (known-answer tests: tests/test_linloop.py):
   LoopParams                       the parameter set (SI units), checked on construction
   open_loop(p, f), closed_loop(p, f), error_loop(p, f)     complex responses at f (Hz)
   bandwidth_peaking(p)             (-3 dB bandwidth Hz, peaking dB) of |H|
+  open_loop_tf(p), phase_margin(p) L(s) as a python-control transfer function; its (phase margin deg, crossover Hz)
   step_response(p, n_cycles)       e at each reference edge after a unit reference phase step (discrete time)
   with_gain(p, k)                  the same loop with its gain scaled by k (pfd_gain k times)
   pchip_slope_at(v, f, at)         the local slope of the VCO's curve through measured points, by the model's
@@ -127,6 +128,29 @@ def closed_loop(p: LoopParams, f_hz) -> np.ndarray:
 def error_loop(p: LoopParams, f_hz) -> np.ndarray:
     """E = 1 / (1 + L) = 1 - H: the oscillator's own phase to the output."""
     return 1 / (1 + open_loop(p, f_hz))
+
+
+def open_loop_tf(p: LoopParams):
+    """L(s) as a python-control transfer function (rational in s): with a = R1 C1 and b = R3 C3,
+    Y_cp (1 + s b) = s [C2 (1 + s a)(1 + s b) + C1 (1 + s b) + C3 (1 + s a)] / (1 + s a), so
+    L(s) = G (1 + s a) / (s^2 [C2 (1 + s a)(1 + s b) + C1 (1 + s b) + C3 (1 + s a)]),
+    G = i_pump pfd_gain Kvco / N. Equal to open_loop(p, f) at every f (tests/test_linloop.py)."""
+    import control
+    a, b = p.r1_ohm * p.c1_f, p.r3_ohm * p.c3_f
+    g = p.i_pump_a * p.pfd_gain * p.kvco_hz_per_v / p.n_div
+    one_a, one_b = np.array([a, 1.0]), np.array([b, 1.0])
+    shunt = np.polyadd(p.c2_f * np.polymul(one_a, one_b), p.c1_f * one_b + p.c3_f * one_a)
+    den = np.polymul([1.0, 0.0, 0.0], shunt)
+    return control.tf(g * one_a, den)
+
+
+def phase_margin(p: LoopParams) -> tuple[float, float]:
+    """(phase margin deg, crossover Hz) of L by python-control's stability margins."""
+    import control
+    _, pm, _, wc = control.margin(open_loop_tf(p))
+    if not (math.isfinite(pm) and math.isfinite(wc) and wc > 0):
+        raise LoopError(f"the open loop has no gain crossover (phase margin {pm}, crossover {wc} rad/s)")
+    return float(pm), float(wc) / (2 * math.pi)
 
 
 def bandwidth_peaking(p: LoopParams) -> tuple[float, float]:
