@@ -86,6 +86,11 @@ Every figure is from the schematic, except phase_sel's, which is drawn: its extr
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
 The environment variable LOOP_START_ERROR_S (seconds) sets another start error for a development run (`make
 sweeps`, benches/sweeps/run.py, runs -1.25 ns); unset, the bench runs +1.25 ns.
+The environment variable LOOP_CYCLES (a whole number, CYCLES_MIN or more) is a development option: the main run
+then goes to exactly that many reference cycles with no stop at the first lock, and the hold of the verdict and of
+every figure at lock is its last HOLD_CYCLES cycles (used to see where the settled loop really goes, e.g.
+LOOP_CYCLES=280). CI and signoff never set it; unset, the run stops as step 5 says; a value that is not a whole
+number of at least CYCLES_MIN stops the bench with a message.
 """
 from __future__ import annotations
 
@@ -148,6 +153,20 @@ CHECK = "v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out)"
 CYCLES_MIN = startpoint.RESET_PERIODS + HOLD_CYCLES + 10
 CYCLES_MAX = 110
 CHECK_AFTER = 0.3
+
+
+def fixed_cycles(text: str | None) -> int | None:
+    """LOOP_CYCLES's value (the module text): None when unset or empty, else the main run's fixed count of
+    reference cycles; anything but a whole number of at least CYCLES_MIN raises BenchError."""
+    if text is None or text.strip() == "":
+        return None
+    try:
+        n = int(text.strip())
+    except ValueError:
+        raise BenchError(f"LOOP_CYCLES = {text!r} is not a whole number of reference cycles") from None
+    if n < CYCLES_MIN:
+        raise BenchError(f"LOOP_CYCLES = {n}: the main run needs at least CYCLES_MIN = {CYCLES_MIN} cycles")
+    return n
 
 
 class BenchError(RuntimeError):
@@ -433,13 +452,16 @@ def main_run(folder: Path, t_ref0: float, vdd: float, **kw) -> tuple[wave.Wave, 
     at CHECK_AFTER T_REF past each reference edge from the CYCLES_MIN-th on, where the lock criterion is judged on
     the edges so far (lock_so_far); the run ends at the first check that stop_here accepts. Returns the waveforms,
     ngspice's rusage text and the count of cycles run."""
-    deck = write_start(folder, what=f"the main run, {CYCLES_MIN} to {CYCLES_MAX} reference cycles",
-                       ref_source=startpoint.reference_pwl(vdd, t_ref0, CYCLES_MAX),
-                       t_stop=t_ref0 + (CYCLES_MAX + CHECK_AFTER) * T_REF, vdd=vdd, **kw)
+    fixed = fixed_cycles(os.environ.get("LOOP_CYCLES"))
+    n_min, n_max = (fixed, fixed) if fixed else (CYCLES_MIN, CYCLES_MAX)
+    deck = write_start(folder, what=(f"the main run, {fixed} reference cycles (LOOP_CYCLES)" if fixed else
+                                     f"the main run, {CYCLES_MIN} to {CYCLES_MAX} reference cycles"),
+                       ref_source=startpoint.reference_pwl(vdd, t_ref0, n_max),
+                       t_stop=t_ref0 + (n_max + CHECK_AFTER) * T_REF, vdd=vdd, **kw)
     release = t_ref0 - 0.25 * T_REF
     check = folder / "loop_check.txt"
     with SteeredRun(deck, folder / "loop.log") as sp:
-        n = CYCLES_MIN
+        n = n_min
         sp.command(f"stop when time > {t_ref0 + (n + CHECK_AFTER) * T_REF:.9g}\nrun")
         while True:
             sp.command(f"wrdata {check.name} {CHECK}")
@@ -449,7 +471,7 @@ def main_run(folder: Path, t_ref0: float, vdd: float, **kw) -> tuple[wave.Wave, 
             print(f"note: main run, cycle {n}: " + ("fewer cycles than the hold" if lock is None else
                   f"hold mean {lock.mean_error * 1e12:.1f} ps, halves {lock.half_difference * 1e12:.1f} ps, "
                   f"VCO {lock.f_vco / 1e6:.3f} MHz: {'lock' if lock.locked else 'no lock yet'}"), flush=True)
-            if stop_here(n, lock is not None and lock.locked, CYCLES_MIN, CYCLES_MAX):
+            if stop_here(n, lock is not None and lock.locked, n_min, n_max):
                 break
             n += 1
             sp.command(f"delete all\nstop when time > {t_ref0 + (n + CHECK_AFTER) * T_REF:.9g}\nresume")
@@ -629,6 +651,10 @@ def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
+    fixed = fixed_cycles(os.environ.get("LOOP_CYCLES"))       # a bad value stops here, before any run
+    if fixed:
+        print(f"note: development run (LOOP_CYCLES): the main run goes to {fixed} reference cycles and the hold "
+              f"is its last {HOLD_CYCLES}")
     spiceinit(folder)
 
     # 1. the codes as calibration leaves them: the taps, band search at the middle tap, the trim from the outer taps
