@@ -33,9 +33,24 @@ Lock (the criterion, by definition)
        against their edge index over the hold window, is within ``f_tol`` (default 0.1%) of the target
        ``ratio * f_ref`` (9.3 x 100 MHz = 930 MHz).
 
-Static phase error
-    ``mean(e)`` over the hold window (``LockResult.mean_error``), signed; its magnitude is what the
-    specification's row limits.
+Hold mean
+    ``mean(e)`` over the hold window (``LockResult.mean_error``), signed. Where the loop's slow tail (the
+    filter's zero) has not died out by the end of a run this is not yet the loop's static phase error; the loop
+    bench gives that as the settled value of its comparison (benches/loop/loop.py).
+
+Settling to a fraction of a cycle (:func:`settling_interpolated`)
+    The same centred moving average and band as :func:`step_response`; the settling time is where the average
+    last crosses the band's edge, interpolated linearly between the last cycle outside the band and the first
+    inside it (in the same cycle count as :func:`step_response`, whose whole-cycle figure is one more than the
+    cycle before the crossing).
+
+Loop gain from a step response (:func:`fit_gain`)
+    The measured per-cycle error ``e[j]`` against a linear loop's step response ``r_k[j]`` (1 at the step's
+    cycle, 0 when settled) with its loop gain scaled by ``k``: least squares of the moving averages,
+    ``mean_navg(e) ~ c + A * mean_navg(r_k)`` with ``c`` (the settled error) and ``A`` (the step) solved at each
+    ``k``, and ``k`` searched on a logarithmic grid and then refined between its grid neighbours. The fit fails
+    when its best ``k`` is at an end of the grid, when ``A`` has the other sign than the step the caller expects,
+    or when the rms residual is larger than ``max_rms`` times ``|A|``.
 
 Start phase error
     ``e`` at the first measured cycle whose reference edge is at or after the release time.
@@ -93,6 +108,9 @@ __all__ = [
     "pump_activity",
     "lock_decision",
     "step_response",
+    "settling_interpolated",
+    "GainFit",
+    "fit_gain",
     "moving_mean",
     "mismatch_pct",
     "start_phase_error",
@@ -406,18 +424,9 @@ def lock_decision(lock: "LockResult", start_pfd: float, start_channels: float, a
     return (not reasons), reasons
 
 
-def step_response(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: int = 20,
-                  final: float | None = None) -> tuple[int, float]:
-    """Settling and overshoot of the phase error after a phase step, from one value a reference cycle.
-
-    ``e``: phase error of each cycle from the step on (s); ``e_start``: the error at the step's first edge (s,
-    signed, non-zero). The error is first averaged over ``navg`` cycles (a centred moving average, which removes
-    the modulator's pattern when its period divides ``navg``: 10 cycles at alpha = 0.3). The final value is
-    ``final`` when given (the loop's settled static error, measured apart), else the mean of the last ``nfinal``
-    cycles. The step is ``e_start - final``. Returns (settle_cycles, overshoot_pct): the cycle index (in ``e``)
-    from which the average stays within ``band`` times ``|step|`` of the final value to the end, and the largest
-    excursion of the average beyond the final value on the other side from the step, as a percentage of
-    ``|step|`` (0 if none). Fails if the average has not entered the band by the end."""
+def _step_parts(e, e_start: float, navg: int, band: float, nfinal: int, final: float | None):
+    """The checks and pieces that step_response and settling_interpolated share: (the moving average m, the
+    final value, the step, the indices of m outside the band, the average's lead)."""
     e = np.asarray(e, dtype=float)
     if e.ndim != 1 or not np.isfinite(e).all():
         raise MeasError("the step response must be a finite one-dimensional array")
@@ -440,10 +449,103 @@ def step_response(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: 
     if out.size and out[-1] == m.size - 1:
         raise NotSettled(f"the {navg}-cycle average is {(m[-1] - final) * 1e12:.1f} ps from the final value at "
                          f"the end, outside {band * 100:.0f} % of the {step * 1e12:.0f} ps step")
-    settle = (0 if out.size == 0 else int(out[-1]) + 1) + lead
+    return m, final, step, out, lead
+
+
+def _overshoot(m: np.ndarray, final: float, step: float) -> float:
     other = -np.sign(step) * (m - final)
-    overshoot = max(0.0, float(other.max())) / abs(step) * 100.0
-    return settle, overshoot
+    return max(0.0, float(other.max())) / abs(step) * 100.0
+
+
+def step_response(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: int = 20,
+                  final: float | None = None) -> tuple[int, float]:
+    """Settling and overshoot of the phase error after a phase step, from one value a reference cycle.
+
+    ``e``: phase error of each cycle from the step on (s); ``e_start``: the error at the step's first edge (s,
+    signed, non-zero). The error is first averaged over ``navg`` cycles (a centred moving average, which removes
+    the modulator's pattern when its period divides ``navg``: 10 cycles at alpha = 0.3). The final value is
+    ``final`` when given (the loop's settled static error, measured apart), else the mean of the last ``nfinal``
+    cycles. The step is ``e_start - final``. Returns (settle_cycles, overshoot_pct): the cycle index (in ``e``)
+    from which the average stays within ``band`` times ``|step|`` of the final value to the end, and the largest
+    excursion of the average beyond the final value on the other side from the step, as a percentage of
+    ``|step|`` (0 if none). Fails if the average has not entered the band by the end."""
+    m, final, step, out, lead = _step_parts(e, e_start, navg, band, nfinal, final)
+    settle = (0 if out.size == 0 else int(out[-1]) + 1) + lead
+    return settle, _overshoot(m, final, step)
+
+
+def settling_interpolated(e, e_start: float, navg: int = 10, band: float = 0.1, nfinal: int = 20,
+                          final: float | None = None) -> tuple[float, float]:
+    """step_response's settling to a fraction of a cycle, and its overshoot (the module text). The moving
+    average's last crossing of the band's edge is interpolated linearly between the last average outside the band
+    (m[j]) and the next one (m[j+1], inside): settle = j + (m[j] - edge) / (m[j] - m[j+1]) + lead, where the
+    whole-cycle figure of step_response is j + 1 + lead. An average inside the band from its first value on gives
+    the lead itself. Fails as step_response does."""
+    m, final, step, out, lead = _step_parts(e, e_start, navg, band, nfinal, final)
+    if out.size == 0:
+        return float(lead), _overshoot(m, final, step)
+    j = int(out[-1])
+    edge = final + np.sign(m[j] - final) * band * abs(step)
+    frac = (m[j] - edge) / (m[j] - m[j + 1])
+    return j + float(frac) + lead, _overshoot(m, final, step)
+
+
+@dataclass(frozen=True)
+class GainFit:
+    k: float              # the loop gain's scale
+    offset: float         # c: the settled error the fit gives (s)
+    amplitude: float      # A: the step the fit gives (s)
+    rms: float            # rms residual of the moving averages (s)
+    cycles: int           # cycles fitted
+
+
+def fit_gain(e, response, sign: float, k_lo: float = 0.25, k_hi: float = 4.0, points: int = 97, navg: int = 10,
+             max_rms: float = 0.2) -> GainFit:
+    """The linear loop's gain scale k that fits a measured step response best (the module text). ``e``: the
+    measured error of each cycle from the step's cycle on (s); ``response(k)``: the linear loop's step response
+    at gain scale k, one value a reference cycle from the same cycle, at least ``len(e)`` long; ``sign``: the sign
+    of the step the caller expects (that of the start error less the settled value). Fails (MeasError) on a
+    garbled input or response, a best k at an end of the grid [k_lo, k_hi], a step of the other sign, or an rms
+    residual above ``max_rms * |A|``."""
+    from scipy.optimize import minimize_scalar
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1 or e.size < navg + 3 or not np.isfinite(e).all():
+        raise MeasError(f"the fit needs at least {navg + 3} finite errors, one a cycle ({e.size} given)")
+    if sign not in (1, -1, 1.0, -1.0):
+        raise MeasError(f"the expected step's sign must be +1 or -1, not {sign!r}")
+    if not (0 < k_lo < 1 < k_hi and points >= 5):
+        raise MeasError(f"bad gain grid {k_lo} .. {k_hi} ({points} points)")
+    me = np.convolve(e, np.ones(navg) / navg, mode="valid")
+
+    def solve(k: float):
+        r = np.asarray(response(k), dtype=float)
+        if r.ndim != 1 or r.size < e.size or not np.isfinite(r[:e.size]).all():
+            raise MeasError(f"the linear loop's response at k = {k:.4g} is not {e.size} finite values")
+        mr = np.convolve(r[:e.size], np.ones(navg) / navg, mode="valid")
+        basis = np.column_stack([np.ones_like(mr), mr])
+        coef, *_ = np.linalg.lstsq(basis, me, rcond=None)
+        res = me - basis @ coef
+        return float(np.sqrt(np.mean(res ** 2))), float(coef[0]), float(coef[1])
+
+    grid = np.geomspace(k_lo, k_hi, points)
+    cost = [solve(k)[0] for k in grid]
+    i = int(np.argmin(cost))
+    if i == 0 or i == points - 1:
+        raise MeasError(f"the best loop-gain scale is at the end of the grid ({grid[i]:.3g}; grid {k_lo} .. "
+                        f"{k_hi}): no fit")
+    best = minimize_scalar(lambda x: solve(float(np.exp(x)))[0], bounds=(np.log(grid[i - 1]), np.log(grid[i + 1])),
+                           method="bounded", options={"xatol": 1e-5})
+    k = float(np.exp(best.x))
+    rms, c, a = solve(k)
+    if cost[i] < rms:                                  # the grid point was better than the refinement
+        k = float(grid[i])
+        rms, c, a = solve(k)
+    if np.sign(a) != np.sign(sign):
+        raise MeasError(f"the fitted step {a * 1e12:.0f} ps has the other sign than the step expected")
+    if rms > max_rms * abs(a):
+        raise MeasError(f"the fit's rms residual {rms * 1e12:.1f} ps is over {max_rms * 100:.0f} % of its "
+                        f"{abs(a) * 1e12:.0f} ps step: the linear loop does not describe this response")
+    return GainFit(k=k, offset=c, amplitude=a, rms=rms, cycles=int(e.size))
 
 
 def moving_mean(e, navg: int = 10) -> np.ndarray:
