@@ -69,7 +69,7 @@ def test_report_locked_gives_the_figures_at_lock():
                         2.345e-3)
     fig = figures(lines)
     assert fig["locked"] == 1
-    assert fig["static_phase_error_ps"] == 37.00                   # the magnitude of a -37 ps mean
+    assert "static_phase_error_ps" not in fig                       # the settled value's: static_error_lines
     assert fig["hold_mean_error_ps"] == -37.00                      # signed
     assert fig["ref_spur_dbc"] == -58.00 and fig["ref_spur_measured_dbc"] == -58.00
     assert fig["ref_spur_floor_dbc"] == -71.50
@@ -103,6 +103,19 @@ def test_report_not_locked_gives_no_figure_at_lock(with_figures):
     assert not set(AT_LOCK) & set(fig)
     assert [line for line in lines if line.startswith("note: not locked: ")] == [
         f"note: not locked: {r}" for r in reasons]
+
+
+@pytest.mark.parametrize("settled, shown", [(-37.0, 37.0), (37.0, 37.0), (-0.4, 0.4)])
+def test_static_phase_error_is_the_magnitude_of_the_settled_value(settled, shown):
+    fig = figures(loop.static_error_lines(True, settled))
+    assert fig == {"static_phase_error_ps": shown}
+
+
+def test_static_phase_error_only_at_lock_and_only_with_a_settled_value():
+    assert loop.static_error_lines(False, 20.0) == []
+    for missing in (None, float("nan")):
+        lines = loop.static_error_lines(True, missing)
+        assert len(lines) == 1 and lines[0].startswith("note: static_phase_error_ps is not given")
 
 
 @pytest.mark.parametrize("missing", ["spur", "floor", "power"])
@@ -331,3 +344,80 @@ def test_compare_from_start_fails_on_short_garbled_or_unsettled_runs():
         loop.compare_from_start(bad, e)
     with pytest.raises(lm.NotSettled):                           # still 20 % of the step off at the end
         loop.compare_from_start(np.concatenate([e[:60], np.full(40, 0.2 * NS)]), e)
+
+
+def test_compare_from_start_interpolated_settling_is_within_a_cycle_below_the_whole_cycle_figure():
+    resp = linear_response(loop.MODEL_CYCLES + 10)
+    e_md = resp[:loop.MODEL_CYCLES]
+    c = loop.compare_from_start(resp[:200] + 5 * PS, e_md)
+    for side in ("transistors", "model"):
+        assert c[f"settle_cycles_{side}"] - 1 < c[f"settle_interp_cycles_{side}"] <= c[f"settle_cycles_{side}"]
+    assert c["settle_interp_cycles_transistors"] == pytest.approx(c["settle_interp_cycles_model"], abs=1e-6)
+
+
+def test_settled_values_take_the_models_tail_off_the_transistors_hold():
+    e_md = np.concatenate([np.full(100, 40 * PS), np.full(900, 10 * PS)])     # the model: 30 ps of tail to go
+    e_tr = np.full(100, 70 * PS)
+    v = loop.settled_values(e_tr, e_md)
+    assert v["hold_transistors_s"] == pytest.approx(70 * PS)
+    assert v["hold_model_s"] == pytest.approx(40 * PS) and v["settled_model_s"] == pytest.approx(10 * PS)
+    assert v["settled_transistors_s"] == pytest.approx(40 * PS)                 # 70 less the model's 30
+    with pytest.raises(loop.BenchError):
+        loop.settled_values(e_tr[:30], e_md)
+    with pytest.raises(loop.BenchError):
+        loop.settled_values(np.append(e_tr, np.nan), e_md)
+
+
+def test_compare_own_hold_known_answer_without_the_model():
+    # each side's own hold mean as its final value: a scaled copy of the same response on another static error
+    # gives the same settling and overshoot; the transistors' figure does not change with the model
+    pattern = np.tile([100, -200, 50, -20, 70], 300) * PS
+    resp = linear_response(400)[:400]
+    e_md = resp + 3 * PS + pattern[:400]
+    e_tr = resp[:130] + 9 * PS + pattern[:130]
+    c = loop.compare_own_hold(e_tr, e_md)
+    assert c["own_hold_final_transistors_s"] == pytest.approx(float(e_tr[90:].mean()))
+    assert c["own_hold_final_model_s"] == pytest.approx(float(e_md[90:130].mean()))
+    assert c["settling_own_hold_cycles_transistors"] == pytest.approx(c["settling_own_hold_cycles_model"], abs=0.05)
+    assert c["overshoot_own_hold_pct_transistors"] == pytest.approx(c["overshoot_own_hold_pct_model"], abs=1e-6)
+    assert c["overshoot_own_hold_pct_model"] > 1
+    scaled = loop.compare_own_hold(1.3 * resp[:130] + 9 * PS, resp + 3 * PS)     # no pattern: a scaled copy
+    assert scaled["settling_own_hold_cycles_transistors"] == pytest.approx(
+        scaled["settling_own_hold_cycles_model"], abs=1e-6)
+    assert scaled["own_hold_step_transistors_s"] == pytest.approx(1.3 * scaled["own_hold_step_model_s"], rel=1e-3)
+    first = loop.startpoint.RESET_PERIODS
+    final = float(e_tr[90:].mean())
+    s_ref, o_ref = lm.settling_interpolated(e_tr[first:], float(e_tr[first]), final=final)
+    assert c["settling_own_hold_cycles_transistors"] == s_ref and c["overshoot_own_hold_pct_transistors"] == o_ref
+    c_other = loop.compare_own_hold(e_tr, 0.5 * e_md + 40 * PS)
+    assert c_other["settling_own_hold_cycles_transistors"] == c["settling_own_hold_cycles_transistors"]
+    # a slower transistor loop (a lower pump current) settles later
+    slow = linear_response(130, icp=20e-6)[:130] + 9 * PS
+    assert loop.compare_own_hold(slow, e_md)["settling_own_hold_cycles_transistors"] > \
+        c["settling_own_hold_cycles_transistors"] + 2
+
+
+def test_compare_own_hold_fails_on_short_or_garbled_runs():
+    e = linear_response(400)[:400]
+    with pytest.raises(loop.BenchError):
+        loop.compare_own_hold(e[:40], e)
+    with pytest.raises(loop.BenchError):
+        loop.compare_own_hold(e[:130], e[:100])
+    bad = e[:130].copy()
+    bad[70] = np.inf
+    with pytest.raises(loop.BenchError):
+        loop.compare_own_hold(bad, e)
+
+
+# ---------------------------------------------------------------- the development option LOOP_CYCLES
+
+@pytest.mark.parametrize("text, n", [(None, None), ("", None), ("280", 280), (" 300 ", 300),
+                                     (str(loop.CYCLES_MIN), loop.CYCLES_MIN)])
+def test_fixed_cycles_reads_a_whole_count(text, n):
+    assert loop.fixed_cycles(text) == n
+
+
+@pytest.mark.parametrize("text", ["28O", "2.5e2", "280.5", "-280", "10", str(loop.CYCLES_MIN - 1)])
+def test_fixed_cycles_stops_on_a_bad_value(text):
+    with pytest.raises(loop.BenchError, match="LOOP_CYCLES"):
+        loop.fixed_cycles(text)

@@ -57,7 +57,12 @@ Steps:
    - the start error at the first reference edge, from the PFDs (UP width minus DN width) and from the channels,
      is at least 1 ns in both and the two agree within 150 ps;
    - every pump slice fired both UP and DN in every hold cycle (no dead zone).
-   Figures at lock (static_phase_error_ps, ref_spur_dbc, power_mw) are printed only when locked = 1. The spur is
+   Figures at lock (static_phase_error_ps, ref_spur_dbc, power_mw) are printed only when locked = 1.
+   static_phase_error_ps is the magnitude of the transistors' settled static error, settled_error_transistors_ps
+   of step 7 (their hold's mean less the model's remaining tail over the same cycles): the hold's mean itself is
+   not yet the static error where the filter's zero still leaves a tail at the end of the run (about 13 % of the
+   step, some 100 cycles long), and is printed beside it, signed, as hold_mean_error_ps; where step 7's
+   comparison cannot be made static_phase_error_ps is not given and its row fails. The spur is
    printed no lower than the method's floor measured on the same edges (loopmeas.spur_floor). power_mw is the
    core's supply (vcore: every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the hold;
    the logic (co-simulated, no supply in ngspice), the reference's kit inverter and the logic's kit buffers (on the
@@ -78,9 +83,24 @@ Steps:
      figure is given, and both rows fail;
    - settle_mismatch_pct and overshoot_mismatch_pct: |model - transistors| / transistors; and, printed alone,
      step_rms_difference_ps, the rms over the compared cycles of the difference of the two 10-cycle means, each
-     less its settled value.
+     less its settled value; settle_interp_cycles_* and settle_interp_mismatch_pct, the same settling
+     interpolated to a fraction of a cycle (loopmeas.settling_interpolated: the whole-cycle count makes a
+     mismatch of 0 % its resolution), and model_tail_in_hold_ps, the shift that the model's tail puts on the
+     transistors' settled value.
+   Beside the rows, printed alone, the comparison with no model in the transistors' figure (compare_own_hold):
+   each side's final value is its own mean over the transistors' hold (the model's same cycles), settling
+   interpolated and overshoot as above: settling_own_hold_cycles_*, overshoot_own_hold_pct_*,
+   settling_own_hold_mismatch_pct and overshoot_own_hold_mismatch_pct.
    A comparison that cannot be made (the model's measurement or run failing) gives a note and no figure for its
-   two rows; the verdict and the figures at lock stand.
+   two rows; the verdict and the figures at lock but static_phase_error_ps stand.
+8. The transistors' bandwidth (bandwidth_fit, printed alone, no row): the linear loop (ustapll.linloop) of the
+   model's parameters at the corner (the pump at cptrim 8, the PFD's charge slope at cp 0.9 V, the filter as
+   measured) with the running loop's Kvco, its gain scaled by k so that its reference-cycle step response fits
+   the transistors' error of every cycle from the third on, least squares on the 10-cycle means with the settled
+   error and the step free (loopmeas.fit_gain, k searched over BW_FIT_K): bw_transistors_mhz and
+   peaking_transistors_db of the fitted loop, bw_fit_k_transistors, the fit's rms residual and settled error;
+   the same fit to the model's run over the same cycles (bw_model_fit_mhz, bw_fit_k_model: the fit's check, near
+   1 where the linear loop describes the model), and the linear loop at k = 1 (bw_linear_model_params_mhz).
 
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
@@ -113,7 +133,7 @@ sys.path.insert(0, str(ROOT / "benches/model"))
 import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
 import measure  # noqa: E402  (the model's parameters at the corner; the preset taps)
 import startpoint  # noqa: E402  (band pick, control voltage, initial state, reference, cycle count)
-from ustapll import loopmeas, rnm, wave  # noqa: E402
+from ustapll import loopmeas, paramfile, rnm, wave  # noqa: E402
 
 F_REF = startpoint.F_REF
 RATIO = startpoint.RATIO
@@ -500,39 +520,81 @@ def pfd_error_at(data, vdd: float, t_edge: float) -> float:
 # 7. the model from the same start
 # ---------------------------------------------------------------------------------------------------------------
 
+def settled_values(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_CYCLES,
+                   nfinal: int = MODEL_FINAL) -> dict:
+    """The settled static errors of the comparison (the module text, step 7): the model's, the mean of its last
+    `nfinal` cycles; the transistors', the mean of their hold (their last `hold` cycles) less the share of the
+    filter's slow tail that the model still shows over the same cycles (the model's mean there minus its settled
+    value). Also each side's mean over the transistors' hold. Seconds."""
+    e_tran = np.asarray(e_tran, dtype=float)
+    e_model = np.asarray(e_model, dtype=float)
+    n = e_tran.size
+    if n < hold or e_model.size < n or e_model.size < nfinal:
+        raise BenchError(f"the settled values need {hold} transistor cycles and as many of the model "
+                         f"({n} / {e_model.size})")
+    if not (np.isfinite(e_tran).all() and np.isfinite(e_model).all()):
+        raise BenchError("a phase error of the comparison is not a finite number")
+    final_md = float(e_model[-nfinal:].mean())
+    hold_tr = float(e_tran[n - hold:].mean())
+    hold_md = float(e_model[n - hold:n].mean())
+    return {"settled_model_s": final_md, "settled_transistors_s": hold_tr - (hold_md - final_md),
+            "hold_transistors_s": hold_tr, "hold_model_s": hold_md}
+
+
 def compare_from_start(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_CYCLES,
                        first: int = startpoint.RESET_PERIODS, nfinal: int = MODEL_FINAL) -> dict:
     """The comparison of the two responses to the start error (the module text, step 7). `e_tran`: the
     transistors' error of every cycle of the main run; `e_model`: the model's from the same start, MODEL_CYCLES
     long. Both are compared from cycle `first` on (the divider's reset periods at ratio 9 are over), each against
-    its own settled static error: the model's is the mean of its last `nfinal` cycles; the transistors' is the
-    mean of their hold (the last `hold` cycles) less the share of the filter's slow tail that the model still
-    shows over the same cycles (the model's mean there minus its settled value). Returns the figures (s, cycles
-    and %); a response that has not settled by the end of the transistors' run raises loopmeas.NotSettled."""
+    its own settled static error (settled_values). Returns the figures (s, cycles and %), the settling both in
+    whole cycles (the rows') and interpolated to a fraction of a cycle (loopmeas.settling_interpolated); a
+    response that has not settled by the end of the transistors' run raises loopmeas.NotSettled."""
     e_tran = np.asarray(e_tran, dtype=float)
     e_model = np.asarray(e_model, dtype=float)
     n = e_tran.size
     if n < first + hold + 10 or e_model.size < MODEL_CYCLES or e_model.size < n:
         raise BenchError(f"the comparison needs {first + hold + 10} transistor cycles and {MODEL_CYCLES} of the "
                          f"model ({n} / {e_model.size})")
-    if not (np.isfinite(e_tran).all() and np.isfinite(e_model).all()):
-        raise BenchError("a phase error of the comparison is not a finite number")
-    final_md = float(e_model[-nfinal:].mean())
-    hold_tr = float(e_tran[n - hold:].mean())
-    hold_md = float(e_model[n - hold:n].mean())
-    final_tr = hold_tr - (hold_md - final_md)
+    figures = settled_values(e_tran, e_model, hold, nfinal)
+    final_tr, final_md = figures["settled_transistors_s"], figures["settled_model_s"]
     seen_tr = float(e_tran[first]) - final_tr
     seen_md = float(e_model[first]) - final_md
     m_tr = loopmeas.moving_mean(e_tran[first:]) - final_tr
     m_md = loopmeas.moving_mean(e_model[first:n]) - final_md
-    figures = {"settled_model_s": final_md, "settled_transistors_s": final_tr, "hold_transistors_s": hold_tr,
-               "hold_model_s": hold_md, "step_seen_transistors_s": seen_tr, "step_seen_model_s": seen_md,
-               "step_rms_difference_s": float(np.sqrt(np.mean((m_tr - m_md) ** 2)))}
+    figures.update({"step_seen_transistors_s": seen_tr, "step_seen_model_s": seen_md,
+                    "step_rms_difference_s": float(np.sqrt(np.mean((m_tr - m_md) ** 2)))})
     s_tr, o_tr = loopmeas.step_response(e_tran[first:], final_tr + seen_tr, final=final_tr)
     s_md, o_md = loopmeas.step_response(e_model[first:n], final_md + seen_md, final=final_md)
+    si_tr, _ = loopmeas.settling_interpolated(e_tran[first:], final_tr + seen_tr, final=final_tr)
+    si_md, _ = loopmeas.settling_interpolated(e_model[first:n], final_md + seen_md, final=final_md)
     figures.update({"settle_cycles_transistors": s_tr, "settle_cycles_model": s_md,
+                    "settle_interp_cycles_transistors": si_tr, "settle_interp_cycles_model": si_md,
                     "overshoot_pct_transistors": o_tr, "overshoot_pct_model": o_md})
     return figures
+
+
+def compare_own_hold(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_CYCLES,
+                     first: int = startpoint.RESET_PERIODS) -> dict:
+    """The comparison with no model in the transistors' figure (the module text, step 7): each side's final value
+    is its own mean over the transistors' hold (the last `hold` cycles of the main run; the model's same cycles),
+    the step each its own error at cycle `first` less that value, the settling interpolated to a fraction of a
+    cycle (loopmeas.settling_interpolated) and the overshoot as step_response's. Returns the figures (s, cycles,
+    %); a response that has not settled raises loopmeas.NotSettled."""
+    e_tran = np.asarray(e_tran, dtype=float)
+    e_model = np.asarray(e_model, dtype=float)
+    n = e_tran.size
+    if n < first + hold + 10 or e_model.size < n:
+        raise BenchError(f"the comparison needs {first + hold + 10} transistor cycles and as many of the model "
+                         f"({n} / {e_model.size})")
+    if not (np.isfinite(e_tran).all() and np.isfinite(e_model[:n]).all()):
+        raise BenchError("a phase error of the comparison is not a finite number")
+    out = {}
+    for side, e in (("transistors", e_tran), ("model", e_model[:n])):
+        final = float(e[n - hold:].mean())
+        settle, over = loopmeas.settling_interpolated(e[first:], float(e[first]), final=final)
+        out.update({f"own_hold_final_{side}_s": final, f"own_hold_step_{side}_s": float(e[first]) - final,
+                    f"settling_own_hold_cycles_{side}": settle, f"overshoot_own_hold_pct_{side}": over})
+    return out
 
 
 def prepare_model(folder: Path, header: Path, netlist: Path, vdd: float, corner: str, band: int,
@@ -576,39 +638,135 @@ def run_model_step(folder: Path, model: tuple, tag: str, vctrl: float, vco_line:
 
 
 def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, transient: tuple, t_ref0: float,
-                     t_fall0: float, e_tran: np.ndarray) -> tuple[dict, list, tuple]:
+                     t_fall0: float, e_tran: np.ndarray) -> tuple[dict, list, tuple, np.ndarray]:
     """Run the model's step scenario from the same start as the main run (run_model_step: the first channel edge
-    e_tran[0] after the first reference edge t_ref0, the VCO line of the running loop) and compare
-    (compare_from_start). Returns the printed figures, the notes on any figure that cannot be given (a response
-    that has not settled by the end of the run, a transistor figure of zero: that row then has no figure and
-    fails), and the model's (reference edge times, phase errors) over the transistors' cycles, for the plot."""
+    e_tran[0] after the first reference edge t_ref0, the VCO line of the running loop) and compare: the rows'
+    comparison (compare_from_start) and the one with each side's own hold as its final value (compare_own_hold).
+    Returns the printed figures, the notes on any figure that cannot be given (a response that has not settled
+    by the end of the run, a transistor figure of zero: that row then has no figure and fails), the model's
+    (reference edge times, phase errors) over the transistors' cycles, for the plot, and the model's whole run."""
     e_model, t_model, figs = run_model_step(folder, model, "step", vctrl, vco_line, transient, t_ref0, t_fall0,
                                             float(e_tran[0]))
+    curve = (t_model[:e_tran.size], e_model[:e_tran.size])
     figures = {"model_assertion_failures": figs["assertion_failures"],
                "model_start_phase_error_ps": e_model[0] * 1e12}
     notes = []
+    settled = settled_values(e_tran, e_model)
+    figures.update({"settled_error_model_ps": settled["settled_model_s"] * 1e12,
+                    "settled_error_transistors_ps": settled["settled_transistors_s"] * 1e12,
+                    "hold_mean_model_ps": settled["hold_model_s"] * 1e12,
+                    "model_tail_in_hold_ps": (settled["hold_model_s"] - settled["settled_model_s"]) * 1e12})
+    try:
+        own = compare_own_hold(e_tran, e_model)
+        figures.update({"own_hold_final_model_ps": own["own_hold_final_model_s"] * 1e12,
+                        "settling_own_hold_cycles_transistors": own["settling_own_hold_cycles_transistors"],
+                        "settling_own_hold_cycles_model": own["settling_own_hold_cycles_model"],
+                        "overshoot_own_hold_pct_transistors": own["overshoot_own_hold_pct_transistors"],
+                        "overshoot_own_hold_pct_model": own["overshoot_own_hold_pct_model"]})
+        for key, side in (("settling_own_hold_mismatch_pct", "settling_own_hold_cycles_"),
+                          ("overshoot_own_hold_mismatch_pct", "overshoot_own_hold_pct_")):
+            try:
+                figures[key] = loopmeas.mismatch_pct(own[side + "model"], own[side + "transistors"])
+            except loopmeas.MeasError as error:
+                notes.append(f"{key} is not given: {error}")
+    except loopmeas.MeasError as error:
+        notes.append(f"the comparison on each side's own hold is not given: {error}")
     try:
         c = compare_from_start(e_tran, e_model)
     except loopmeas.NotSettled as error:
-        return figures, [f"settle_mismatch_pct and overshoot_mismatch_pct are not given: {error}"], \
-            (t_model[:e_tran.size], e_model[:e_tran.size])
-    figures.update({"settled_error_model_ps": c["settled_model_s"] * 1e12,
-                    "settled_error_transistors_ps": c["settled_transistors_s"] * 1e12,
-                    "hold_mean_model_ps": c["hold_model_s"] * 1e12,
-                    "step_seen_transistors_ps": c["step_seen_transistors_s"] * 1e12,
+        notes.append(f"settle_mismatch_pct and overshoot_mismatch_pct are not given: {error}")
+        return figures, notes, curve, e_model
+    figures.update({"step_seen_transistors_ps": c["step_seen_transistors_s"] * 1e12,
                     "step_seen_model_ps": c["step_seen_model_s"] * 1e12,
                     "settle_cycles_transistors": c["settle_cycles_transistors"],
                     "settle_cycles_model": c["settle_cycles_model"],
+                    "settle_interp_cycles_transistors": c["settle_interp_cycles_transistors"],
+                    "settle_interp_cycles_model": c["settle_interp_cycles_model"],
                     "overshoot_pct_transistors": c["overshoot_pct_transistors"],
                     "overshoot_pct_model": c["overshoot_pct_model"],
                     "step_rms_difference_ps": c["step_rms_difference_s"] * 1e12})
     for key, model_v, tran in (("settle_mismatch_pct", c["settle_cycles_model"], c["settle_cycles_transistors"]),
-                               ("overshoot_mismatch_pct", c["overshoot_pct_model"], c["overshoot_pct_transistors"])):
+                               ("overshoot_mismatch_pct", c["overshoot_pct_model"], c["overshoot_pct_transistors"]),
+                               ("settle_interp_mismatch_pct", c["settle_interp_cycles_model"],
+                                c["settle_interp_cycles_transistors"])):
         try:
             figures[key] = loopmeas.mismatch_pct(model_v, tran)
         except loopmeas.MeasError as error:      # the transistors' figure is zero: no relative difference
             notes.append(f"{key} is not given: {error}")
-    return figures, notes, (t_model[:e_tran.size], e_model[:e_tran.size])
+    return figures, notes, curve, e_model
+
+
+# The loop-gain fit's grid (loopmeas.fit_gain): the scale k of the linear loop's gain, a factor 4 either way.
+BW_FIT_K = (0.25, 4.0)
+
+
+def linear_loop_params(values: dict, kvco: float):
+    """The linear loop (ustapll.linloop) of the model's parameters at the corner (`values`, the parameter file of
+    prepare_model): the pump's four slices at the start's cptrim 8 (the mean of UP and DN at the middle of the
+    pump's table) and the PFD's charge slope at cp 0.9 V (benches/model/model.py's pfd_slope: kpd = 4 f_ref dQ/doff,
+    the model bench's linear loop), the filter as measured, the VCO gain `kvco` of the running loop, N = 9.3."""
+    from ustapll import linloop
+    import model as model_bench          # benches/model/model.py: the PFD's slope as the model bench reads it
+    try:
+        slope = model_bench.pfd_slope(values)
+    except model_bench.BenchError as error:
+        raise BenchError(f"the PFD's charge slope: {error}") from None
+    jm = values["pump_nv"] // 2
+    i8 = 0.5 * (values[f"pump_i_up_a_c8_{jm}"] + values[f"pump_i_dn_a_c8_{jm}"])
+    return linloop.LoopParams(f_ref_hz=values["f_ref_hz"], n_div=RATIO, kvco_hz_per_v=kvco, i_pump_a=4 * i8,
+                              pfd_gain=slope / i8, r1_ohm=values["lpf_r1_ohm"], c1_f=values["lpf_c1_f"],
+                              c2_f=values["lpf_c2_f"], r3_ohm=values["lpf_r3_ohm"], c3_f=values["lpf_c3_f"])
+
+
+def bandwidth_fit(p, e_tran: np.ndarray, e_model: np.ndarray, sign: float,
+                  first: int = startpoint.RESET_PERIODS) -> dict:
+    """The loop's bandwidth from its step response: the linear loop `p`'s gain scaled by k (linloop.with_gain) so
+    that its reference-cycle step response (linloop.step_response) fits the error of each cycle from `first` to
+    the end of the transistors' run, least squares on the 10-cycle means with the settled error and the step free
+    (loopmeas.fit_gain; `sign` the step's expected sign); the same fit to the model's run over the same cycles.
+    Returns k, the fit's rms residual (s), its settled error and step (s) and the bandwidth and peaking of each
+    side's fitted loop and of `p` itself."""
+    from ustapll import linloop
+    e_tran = np.asarray(e_tran, dtype=float)
+    n = e_tran.size - first
+    if n < 20:
+        raise BenchError(f"the bandwidth fit needs at least 20 cycles after cycle {first} ({n})")
+    e_model = np.asarray(e_model, dtype=float)
+    if e_model.size < e_tran.size:
+        raise BenchError(f"the model's run is shorter ({e_model.size}) than the transistors' ({e_tran.size})")
+
+    def response(k: float):
+        return linloop.step_response(linloop.with_gain(p, k), n)
+
+    out = {}
+    bw0, pk0 = linloop.bandwidth_peaking(p)
+    out.update({"bw_linear_model_params_hz": bw0, "peaking_linear_model_params_db": pk0})
+    for side, e in (("transistors", e_tran[first:]), ("model", e_model[first:first + n])):
+        fit = loopmeas.fit_gain(e, response, sign, k_lo=BW_FIT_K[0], k_hi=BW_FIT_K[1])
+        bw, pk = linloop.bandwidth_peaking(linloop.with_gain(p, fit.k))
+        out.update({f"k_{side}": fit.k, f"fit_rms_{side}_s": fit.rms, f"fit_settled_{side}_s": fit.offset,
+                    f"fit_step_{side}_s": fit.amplitude, f"bw_{side}_hz": bw, f"peaking_{side}_db": pk})
+    return out
+
+
+def bandwidth_lines(params: Path, kvco: float, e_tran: np.ndarray, e_model: np.ndarray) -> list[str]:
+    """The printed lines of bandwidth_fit (the module text, step 8); a note and no figure when it cannot be made."""
+    try:
+        values = paramfile.read(params, subset="loop")
+        b = bandwidth_fit(linear_loop_params(values, kvco), e_tran, e_model, float(np.sign(START_ERROR)))
+    except (BenchError, loopmeas.MeasError, paramfile.ParamFileError, ImportError, KeyError) as error:
+        return [f"note: bw_transistors_mhz is not given: {error}"]
+    return [f"bw_linear_model_params_mhz = {b['bw_linear_model_params_hz'] / 1e6:.4g}",
+            f"peaking_linear_model_params_db = {b['peaking_linear_model_params_db']:.3g}",
+            f"bw_transistors_mhz = {b['bw_transistors_hz'] / 1e6:.4g}",
+            f"peaking_transistors_db = {b['peaking_transistors_db']:.3g}",
+            f"bw_fit_k_transistors = {b['k_transistors']:.4g}",
+            f"bw_fit_rms_transistors_ps = {b['fit_rms_transistors_s'] * 1e12:.3g}",
+            f"bw_fit_settled_transistors_ps = {b['fit_settled_transistors_s'] * 1e12:.4g}",
+            f"bw_model_fit_mhz = {b['bw_model_hz'] / 1e6:.4g}",
+            f"bw_fit_k_model = {b['k_model']:.4g}",
+            f"bw_fit_rms_model_ps = {b['fit_rms_model_s'] * 1e12:.3g}",
+            f"bw_fit_settled_model_ps = {b['fit_settled_model_s'] * 1e12:.4g}"]
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -636,9 +794,20 @@ def report(locked: bool, reasons: list[str], lock, start_pfd: float, start_ch: f
     if spur.dbc < floor.dbc:
         lines.append("note: the spur reads below the method's floor; the floor is given as the figure")
     lines += [f"ref_spur_dbc = {max(spur.dbc, floor.dbc):.2f}",
-              f"static_phase_error_ps = {abs(lock.mean_error) * 1e12:.2f}",
               f"power_mw = {power * 1e3:.3f}"]
     return lines
+
+
+def static_error_lines(locked: bool, settled_transistors_ps: float | None) -> list[str]:
+    """static_phase_error_ps, a figure at lock: the magnitude of the transistors' settled static error (the
+    comparison's settled value, step 7), printed only when locked and when that value was given; the hold's signed
+    mean is printed apart (hold_mean_error_ps)."""
+    if not locked:
+        return []
+    if settled_transistors_ps is None or not math.isfinite(settled_transistors_ps):
+        return ["note: static_phase_error_ps is not given: the transistors' settled value needs the model's "
+                "comparison, which was not made"]
+    return [f"static_phase_error_ps = {abs(settled_transistors_ps):.2f}"]
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -799,15 +968,25 @@ def main() -> int:
         print(f"mean_vctrl_v = {v_mean:.4f}")
         model = model_job.result()
         pool.shutdown()
-        cmp_, cmp_notes, model_curve = model_comparison(folder, model, v_main, (kvco_loop, f_mean, v_mean),
-                                                        (df0, tau), float(cyc.t[0]), t_fall0, cyc.e)
+        cmp_, cmp_notes, model_curve, e_model = model_comparison(folder, model, v_main,
+                                                                 (kvco_loop, f_mean, v_mean), (df0, tau),
+                                                                 float(cyc.t[0]), t_fall0, cyc.e)
     except (BenchError, startpoint.StartError, loopmeas.MeasError, measure.MeasureError, rnm.RnmError) as error:
-        # the comparison's rows then have no figure and fail; the verdict and the figures at lock stand
-        cmp_, cmp_notes, model_curve = {}, [f"the model's comparison could not be made: {error}"], None
+        # the comparison's rows then have no figure and fail, and so does static_phase_error_ps (the settled
+        # value is the comparison's); the verdict and the other figures at lock stand
+        cmp_, cmp_notes, model_curve, e_model = {}, [f"the model's comparison could not be made: {error}"], None, None
     for key, value in cmp_.items():
         print(f"{key} = {value:.4g}")
     for note in cmp_notes:
         print(f"note: {note}")
+    for line in static_error_lines(locked, cmp_.get("settled_error_transistors_ps")):
+        print(line)
+    # the transistors' bandwidth: the linear loop of the model's parameters, its gain scaled to fit the responses
+    if e_model is not None:
+        for line in bandwidth_lines(model[0], kvco_loop, cyc.e, e_model):
+            print(line)
+    else:
+        print("note: bw_transistors_mhz is not given: the model's parameters and run are missing")
 
     import plot_lock
     plot_lock.plot(data, folder / "lock-transient.png", corner=corner, release=release, f_ref=F_REF,
