@@ -257,7 +257,31 @@ def test_operating_point_keeps_only_the_bias_v2i_and_pump_nodes(node, kept):
 # ---------------------------------------------------------------- the deck's start include
 
 
-def test_write_start(tmp_path):
+def test_kit_cells_need_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "kitroot")
+    assert loop.kit_cells() == Path("kitroot") / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    for unset in (None, ""):
+        if unset is None:
+            monkeypatch.delenv("PDK_ROOT")
+        else:
+            monkeypatch.setenv("PDK_ROOT", unset)
+        with pytest.raises(loop.BenchError, match="PDK_ROOT"):
+            loop.includes(Path("h.spice"), Path("c.spice"))
+
+
+@pytest.mark.parametrize("text, value", [(None, sp.START_ERROR), ("", sp.START_ERROR), ("-1.25e-9", -1.25e-9)])
+def test_start_error_reads_the_development_option(text, value):
+    assert loop.start_error(text) == value
+
+
+@pytest.mark.parametrize("text", ["-1.25ns", "nan", "0", "inf"])
+def test_start_error_stops_on_a_bad_value(text):
+    with pytest.raises(SystemExit, match="LOOP_START_ERROR_S"):
+        loop.start_error(text)
+
+
+def test_write_start(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "kitroot")
     header, netlist, lib = Path("/x/header.spice"), Path("/x/cells.spice"), Path("/x/ustapll_cosim.so")
     deck = loop.write_start(tmp_path, header=header, netlist=netlist, lib=lib, vdd=1.62,
                             ic={"xcore.cp": 0.93, "vctrl": 0.93, "xcore.up0": 0.0}, ref_source="0", t_stop=14e-9,
@@ -266,7 +290,7 @@ def test_write_start(tmp_path):
     assert deck.read_text() == loop.DECK.read_text()
     lines = (tmp_path / "start.inc").read_text().splitlines()
     assert lines[0].startswith("* start.inc of the loop deck: the start run")
-    assert lines[1:4] == [f".include {header}", f".include {netlist}", f".include {loop.KIT_CELLS}"]
+    assert lines[1:4] == [f".include {header}", f".include {netlist}", f".include {loop.kit_cells()}"]
     assert lines[4:7] == [f".include {ROOT / 'analog' / n}" for n in ("mmd.sp", "vco.sp", "pll_core.sp")]
     assert ".param vdd_v=1.62" in lines
     assert f'.model ulogic d_cosim simulation="{lib}" delay=1e-12' in lines

@@ -140,10 +140,25 @@ RATIO = startpoint.RATIO
 F_TARGET = startpoint.F_TARGET
 T_REF = startpoint.T_REF
 HOLD_CYCLES = 40
-# LOOP_START_ERROR_S (seconds), when set, replaces the start error for a development run (the other sign, make
-# sweeps: benches/sweeps/run.py); unset, the bench runs startpoint.START_ERROR.
-START_ERROR = (float(os.environ["LOOP_START_ERROR_S"]) if os.environ.get("LOOP_START_ERROR_S")
-               else startpoint.START_ERROR)
+
+
+def start_error(text: str | None) -> float:
+    """LOOP_START_ERROR_S's value (seconds), when set, replaces the start error for a development run (the other
+    sign, make sweeps: benches/sweeps/run.py); unset or empty, the bench runs startpoint.START_ERROR. A value that
+    is not a finite, non-zero number stops the bench with a message (SystemExit: it is read as the bench starts)."""
+    if text is None or text.strip() == "":
+        return startpoint.START_ERROR
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not (math.isfinite(value) and value != 0.0):
+        raise SystemExit(f"loop bench: LOOP_START_ERROR_S = {text!r} is not a finite, non-zero start error in "
+                         "seconds")
+    return value
+
+
+START_ERROR = start_error(os.environ.get("LOOP_START_ERROR_S"))
 MIN_START_ERROR = 1.0e-9          # the start error at the first edge, from the channels and from the PFDs
 START_AGREE = 150e-12
 LOCK_WINDOW = 150e-12
@@ -151,7 +166,7 @@ DRIFT = 30e-12
 FREQ_TOL = 1e-3
 MODEL_CYCLES = 1000               # the model's cycles from the start, for its settled static error
 MODEL_FINAL = 20                  # its last cycles averaged for that value
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"     # under $PDK_ROOT (kit_cells)
 LEVELS = ["mmd.sp", "vco.sp", "pll_core.sp"]
 DECK = Path(__file__).resolve().parent / "loop.sp"
 CH = ["v(xcore.ch0)", "v(xcore.ch1)", "v(xcore.ch2)", "v(xcore.ch3)"]
@@ -297,8 +312,18 @@ def spiceinit(folder: Path) -> None:
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
+def kit_cells() -> Path:
+    """The kit's standard cells' SPICE under $PDK_ROOT (signoff sets it for its benches; the README says to set
+    it); an unset PDK_ROOT stops the bench with a message naming it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("$PDK_ROOT is not set: set it to the kit's root (the folder that holds sky130A); signoff "
+                         "sets it for its benches")
+    return Path(root) / KIT_CELLS
+
+
 def includes(header: Path, netlist: Path) -> list[str]:
-    return ([f".include {header}", f".include {netlist}", f".include {KIT_CELLS}"] +
+    return ([f".include {header}", f".include {netlist}", f".include {kit_cells()}"] +
             [f".include {ROOT / 'analog' / name}" for name in LEVELS])
 
 
