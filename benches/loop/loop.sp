@@ -78,8 +78,10 @@ adac [d_ratio0 d_ratio1 d_ratio2 d_ratio3 d_sel0 d_sel1 d_sel2 d_sel3 d_band0 d_
 * start from its .ic state couples in (it decays with about 0.12 us through the closed bypass) and then freeze
 * the rest at update 1, with the opening's own step: a frequency that moves through the pre-run's and the main
 * run's first cycles (the pre-run's start-transient fit failed on it: 164 GHz over 0.2 ns, a development run
-* at tt). Held open, the same charge stays on gb as a constant offset from t = 0, in the pre-run and the main
-* run alike, which the pre-run's frequency measures.
+* at tt). Held open, the bypass does not freeze that charge during the runs; the charge itself is kept small by
+* starting the ring's rail and the V2I's group drains at their running values (benches/loop/loop.py, step 3:
+* started from the stopped ring's operating point, the rail's fall of about 0.48 V coupled into gb, which then
+* drifted for microseconds, 0.55 MHz over a development run at tt).
 xb_ratio0 l_ratio0 0 0 vddb vddb ratio0 sky130_fd_sc_hd__buf_2
 xb_ratio1 l_ratio1 0 0 vddb vddb ratio1 sky130_fd_sc_hd__buf_2
 xb_ratio2 l_ratio2 0 0 vddb vddb ratio2 sky130_fd_sc_hd__buf_2

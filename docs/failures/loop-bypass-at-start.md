@@ -19,7 +19,14 @@ fell to the edge of its grid.
 
 Fix: the loop deck holds the core's fbyp pin at 0 V from the start (the filter in), the state of the product after
 calibration, where the sequencer opens the bypass at FINAL, 2.56 us before the release; the logic's fbyp still
-leaves the co-simulated logic through its kit buffer, onto a net of its own (benches/loop/loop.sp). The start-up
-charge then stays on gb as a constant offset from t = 0, the same in the pre-run and in the main run, and the
-pre-run's frequency measures it. Same development run after the fix (tt): start transient 814.4 MHz over 0.564 ns
-(0.46 cycles), the pre-run's VCO 931.260 MHz at vctrl 0.7926 V.
+leaves the co-simulated logic through its kit buffer, onto a net of its own (benches/loop/loop.sp). The bypass no
+longer opens during the runs, so nothing freezes the start-up charge at update 1 and its step is gone. Same
+development run after the fix (tt): start transient 814.4 MHz over 0.564 ns (0.46 cycles), the pre-run's VCO
+931.260 MHz at vctrl 0.7926 V.
+
+What the fix did not do: the start-up charge did not stay on gb as a constant offset. With the ring's rail started
+from the operating point with the ring stopped, its fall of about 0.48 V when the ring starts coupled into gb, and
+with the filter in (bypass open) gb then drifted for microseconds: a later development run at tt drifted 0.55 MHz
+over its run, and its comparison had no settling figure. That drift has its own note ("loop bench: the ring's
+rail started from the stopped operating point drifted the VCO"); since commit fcea240 the ring's rail and the
+V2I's group drains start at their running values.
