@@ -1,0 +1,282 @@
+"""Known-answer tests of ustapll's linear loop (python/ustapll/linloop.py)."""
+import math
+
+import numpy as np
+import pytest
+
+from ustapll import linloop as ll
+
+F_REF = 100e6
+
+
+def second_order(fn_hz: float, zeta: float, n_div: float = 9.3, kvco: float = 245.7e6) -> ll.LoopParams:
+    """The filter's second-order limit (C2, R3, C3 negligible: their poles above 10 GHz): L = wn^2 (1 + s tau) / s^2
+    with wn^2 = i_pump Kvco / (N C1), tau = R1 C1 = 2 zeta / wn."""
+    wn = 2 * math.pi * fn_hz
+    c1 = 100e-12
+    i_pump = wn ** 2 * n_div * c1 / kvco
+    r1 = 2 * zeta / wn / c1
+    return ll.LoopParams(f_ref_hz=F_REF, n_div=n_div, kvco_hz_per_v=kvco, i_pump_a=i_pump, pfd_gain=1.0,
+                         r1_ohm=r1, c1_f=c1, c2_f=c1 * 1e-5, r3_ohm=100.0, c3_f=1e-15)
+
+
+def closed_form(fn_hz: float, zeta: float) -> tuple[float, float]:
+    """(bw, peaking dB) of H = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2): with x = (w / wn)^2, a = 4
+    zeta^2, |H|^2 = (1 + a x) / ((1 - x)^2 + a x); -3 dB at x = 1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1); the
+    peak at a x^2 + 2 x - 2 = 0."""
+    b = 1 + 2 * zeta ** 2
+    bw = fn_hz * math.sqrt(b + math.sqrt(b * b + 1))
+    a = 4 * zeta ** 2
+    x = (-1 + math.sqrt(1 + 2 * a)) / a
+    peak = 10 * math.log10((1 + a * x) / ((1 - x) ** 2 + a * x))
+    return bw, peak
+
+
+def design_point() -> ll.LoopParams:
+    """analog/lpf.sp's design: 40.33 uA, 245.7 MHz/V, N 9.3, C3 with vctrl's 36 fF of load."""
+    return ll.LoopParams(f_ref_hz=F_REF, n_div=9.3, kvco_hz_per_v=245.7e6, i_pump_a=40.33e-6, pfd_gain=1.0,
+                         r1_ohm=7.877e3, c1_f=142.2e-12, c2_f=1.855e-12, r3_ohm=8.400e3, c3_f=1.891e-12)
+
+
+# ---- the transfer functions
+
+@pytest.mark.parametrize("fn,zeta", [(0.5e6, 0.707), (1.0e6, 0.5), (0.3e6, 1.2)])
+def test_second_order_bandwidth_and_peaking_match_the_closed_form(fn, zeta):
+    bw, pk = ll.bandwidth_peaking(second_order(fn, zeta))
+    want_bw, want_pk = closed_form(fn, zeta)
+    assert bw == pytest.approx(want_bw, rel=0.01)
+    assert pk == pytest.approx(want_pk, rel=0.01)
+
+
+def test_a_factor_two_in_pump_current_or_kvco_is_caught():
+    p = second_order(0.5e6, 0.707)
+    want_bw, _ = closed_form(0.5e6, 0.707)
+    for q in (ll.replace(p, i_pump_a=2 * p.i_pump_a), ll.replace(p, kvco_hz_per_v=2 * p.kvco_hz_per_v),
+              ll.replace(p, i_pump_a=0.5 * p.i_pump_a)):
+        bw, _ = ll.bandwidth_peaking(q)
+        assert abs(bw / want_bw - 1) > 0.2
+    # doubled gain: wn and zeta = tau wn / 2 (tau fixed) both grow by sqrt(2), which the closed form follows
+    bw2, pk2 = ll.bandwidth_peaking(ll.with_gain(p, 2.0))
+    want2 = closed_form(0.5e6 * math.sqrt(2), 0.707 * math.sqrt(2))
+    assert bw2 == pytest.approx(want2[0], rel=0.01)
+    assert pk2 == pytest.approx(want2[1], rel=0.01)
+
+
+def test_open_loop_is_the_nodal_solution_and_its_sign_is_a_negative_feedback():
+    p = design_point()
+    f = np.logspace(4, 8, 41)
+    s = 2j * np.pi * f
+    # the two-node nodal equations solved directly: [[Ycp + g3, -g3], [-g3, g3 + s C3]] [vcp, vc] = [1, 0]
+    zt = []
+    for sk in s:
+        y1 = sk * p.c1_f / (1 + sk * p.r1_ohm * p.c1_f)
+        g3 = 1 / p.r3_ohm
+        m = np.array([[y1 + sk * p.c2_f + g3, -g3], [-g3, g3 + sk * p.c3_f]])
+        zt.append(np.linalg.solve(m, [1.0, 0.0])[1])
+    want = p.i_pump_a * p.kvco_hz_per_v * np.array(zt) / (p.n_div * s)
+    assert np.allclose(ll.open_loop(p, f), want, rtol=1e-9, atol=0)
+    # at low frequency L ~ -K / w^2 (two integrators): a real part far below -1; H tends to 1 and E to 0
+    assert ll.open_loop(p, [1e3])[0].real < -1e3
+    assert abs(ll.closed_loop(p, [1e3])[0] - 1) < 1e-3
+    assert np.allclose(ll.closed_loop(p, f) + ll.error_loop(p, f), 1.0)
+
+
+def test_design_point_figures():
+    # analog/lpf.sp quotes 2.00 MHz and 0.81 dB for its design point (budget/loop_filter.py's arithmetic)
+    bw, pk = ll.bandwidth_peaking(design_point())
+    assert bw == pytest.approx(2.00e6, rel=0.005)
+    assert pk == pytest.approx(0.81, abs=0.01)
+
+
+def test_sampled_loop_differs_by_about_0p2_percent_at_the_design_point():
+    # the docstring's figure: the impulse-sampled loop L* = sum_k L(s + j k w_ref), 801 alias terms
+    p = design_point()
+    f = np.logspace(5, math.log10(4.9e7), 3000)
+    # build L* with negative frequencies through conjugate symmetry: L(-f) = conj(L(f))
+    lstar = np.zeros_like(f, dtype=complex)
+    for k in range(-400, 401):
+        g = f + k * F_REF
+        val = ll.open_loop(p, np.abs(g))
+        lstar += np.where(g > 0, val, np.conj(val))
+    m = 20 * np.log10(np.abs(lstar / (1 + lstar)))
+    i = int(np.argmax(m))
+    j = i + int(np.argmax(m[i:] < -3))
+    bw, _ = ll.bandwidth_peaking(p)
+    assert f[j] / bw - 1 == pytest.approx(0.002, abs=0.0015)
+
+
+# ---- the step response
+
+def test_step_response_follows_the_second_order_closed_form():
+    fn, zeta = 0.1e6, 0.707
+    p = second_order(fn, zeta)
+    n = 4000
+    e = ll.step_response(p, n)
+    t = np.arange(n) / F_REF
+    wn = 2 * math.pi * fn
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    want = np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta * wn / wd * np.sin(wd * t))
+    assert e[0] == 1.0
+    assert np.max(np.abs(e - want)) < 0.01
+    # the undershoot: -exp(-zeta pi / sqrt(1 - zeta^2)) scaled, at the right cycle; a swapped sign or a factor 2
+    # in gain moves it
+    k = int(np.argmin(e))
+    assert e[k] == pytest.approx(want.min(), abs=0.005)
+    assert abs(k - int(np.argmin(want))) <= 5
+    e2 = ll.step_response(ll.with_gain(p, 2.0), n)
+    assert abs(int(np.argmin(e2)) - k) > 50
+
+
+def test_step_response_at_the_design_point_settles():
+    e = ll.step_response(design_point(), 3000)
+    assert e[0] == 1.0 and abs(e[-1]) < 1e-3
+    assert e.min() < 0                                   # a type-II loop overshoots
+
+
+# ---- bad input
+
+@pytest.mark.parametrize("name", [f.name for f in ll.fields(ll.LoopParams)])
+@pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), float("inf"), None, "1e-6", True])
+def test_bad_parameters_raise(name, bad):
+    kw = {f.name: getattr(design_point(), f.name) for f in ll.fields(ll.LoopParams)}
+    kw[name] = bad
+    with pytest.raises(ll.LoopError):
+        ll.LoopParams(**kw)
+
+
+def test_bad_calls_raise():
+    p = design_point()
+    for f in ([], [0.0], [-1e6], [float("nan")], "abc"):
+        with pytest.raises(ll.LoopError):
+            ll.open_loop(p, f)
+    for n in (0, -3, 2.5, True, None):
+        with pytest.raises(ll.LoopError):
+            ll.step_response(p, n)
+    for k in (0, -2, float("nan")):
+        with pytest.raises(ll.LoopError):
+            ll.with_gain(p, k)
+
+
+def test_no_crossing_raises():
+    # a loop of so little gain that |H| starts below -3 dB: no pass band
+    p = ll.with_gain(design_point(), 1e-9)
+    with pytest.raises(ll.LoopError):
+        ll.bandwidth_peaking(p)
+
+
+# ---- the VCO's local slope (the model's interpolant)
+
+def test_pchip_slope_of_a_line_and_of_a_parabola():
+    v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    assert ll.pchip_slope_at(v, 400e6 + 250e6 * v, 0.81) == pytest.approx(250e6, rel=1e-12)
+    # f = v^2 at 0.3 V steps: at the node 0.9 V the harmonic mean of the secants 1.5 and 2.1, 1.75 (not 1.8)
+    f = v ** 2
+    assert ll.pchip_slope_at(v, f, 0.9) == pytest.approx(1.75, rel=1e-12)
+    val, _ = ll.pchip_at(v, f, 0.9)
+    assert val == pytest.approx(0.81, rel=1e-12)
+
+
+def test_pchip_matches_scipy_and_the_model_central_difference():
+    from scipy.interpolate import PchipInterpolator
+    v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    f = np.array([820e6, 842e6, 905e6, 968e6, 1010e6])     # flat below the V2I's turn-on, then rising
+    ref = PchipInterpolator(v, f)
+    for x in (0.35, 0.62, 0.78, 0.9, 1.13, 1.47):
+        val, der = ll.pchip_at(v, f, x)
+        assert val == pytest.approx(float(ref(x)), rel=1e-12)
+        assert der == pytest.approx(float(ref(x, 1)), rel=1e-9)
+        cd = (ll.pchip_at(v, f, x + 1e-3)[0] - ll.pchip_at(v, f, x - 1e-3)[0]) / 2e-3
+        # within 0.2 %: at a node the curvature jumps, which the 1 mV central difference sees
+        assert der == pytest.approx(cd, rel=2e-3)
+
+
+def test_pchip_bad_input_raises():
+    v = [0.3, 0.6, 0.9]
+    with pytest.raises(ll.LoopError):
+        ll.pchip_slope_at(v, [1, 2, 3], 1.0)               # outside
+    with pytest.raises(ll.LoopError):
+        ll.pchip_slope_at([0.3, 0.3, 0.9], [1, 2, 3], 0.5)  # not rising
+    with pytest.raises(ll.LoopError):
+        ll.pchip_slope_at(v, [1, float("nan"), 3], 0.5)
+    with pytest.raises(ll.LoopError):
+        ll.pchip_slope_at(v, [1, 2], 0.5)
+
+
+# ---- the builder from measured values
+
+def values() -> dict:
+    """A measured set in measure.py's names: the pump at cptrim 8 and 9, a PFD table of slope 1.07 times the
+    slice current at cptrim 8 and 0.9 V with an offset of 0.36 fC."""
+    v = {"f_ref_hz": F_REF, "lpf_r1_ohm": 7.864e3, "lpf_c1_f": 142.0e-12, "lpf_c2_f": 1.852e-12,
+         "lpf_r3_ohm": 8.39e3, "lpf_c3_f": 1.89e-12, "pump_nv": 3,
+         "pump_vout_v_0": 0.6, "pump_vout_v_1": 0.9, "pump_vout_v_2": 1.2}
+    for code, base in ((8, 10.0e-6), (9, 10.6e-6)):
+        for j, dv in enumerate((-0.3, 0.0, 0.3)):
+            v[f"pump_i_up_a_c{code}_{j}"] = base * (1 - 0.02 * dv / 0.3)
+            v[f"pump_i_dn_a_c{code}_{j}"] = base * (1 + 0.01 + 0.03 * dv / 0.3)
+    offs = [-1.5e-9, -0.5e-9, -0.1e-9, -0.03e-9, 0.0, 0.03e-9, 0.1e-9, 0.5e-9, 1.5e-9]
+    i8 = 0.5 * (v["pump_i_up_a_c8_1"] + v["pump_i_dn_a_c8_1"])
+    v["pfd_noff"] = len(offs)
+    for i, o in enumerate(offs):
+        # the points at +-1.5 ns lie off the line (saturation): the slope's span must leave them out
+        q = 1.07 * i8 * o - 0.36e-15 + (0.0 if abs(o) < 1e-9 else -2e-15 * np.sign(o))
+        v[f"pfd_offset_s_{i}"] = o + (3e-12 if abs(o) == 0.5e-9 else 0.0)
+        v[f"pfd_charge_c_{i}"] = q
+    return v
+
+
+def test_from_values_builds_the_pump_and_pfd_gain():
+    vals = values()
+    p = ll.from_values(vals, n_div=9 + 1 / 3, kvco_hz_per_v=209e6, cptrim=9, v_cp=0.8)
+    # one slice at cptrim 9 and 0.8 V: UP 10.6 (1 + 0.02/3), DN 10.6 (1.01 - 0.01); all four slices
+    up, dn = 10.6e-6 * (1 + 0.02 / 3), 10.6e-6 * (1.01 - 0.01)
+    assert p.i_pump_a == pytest.approx(4 * 0.5 * (up + dn), rel=1e-12)
+    assert p.pfd_gain == pytest.approx(1.07, rel=2e-3)
+    assert p.n_div == pytest.approx(9 + 1 / 3) and p.kvco_hz_per_v == 209e6
+    assert (p.r1_ohm, p.c1_f, p.c2_f, p.r3_ohm, p.c3_f) == (7.864e3, 142.0e-12, 1.852e-12, 8.39e3, 1.89e-12)
+    # the lower code gives the lower current; the pump_slice_at end values hold outside the measured voltages
+    q = ll.from_values(vals, n_div=9.3, kvco_hz_per_v=209e6, cptrim=8, v_cp=0.8)
+    assert q.i_pump_a < p.i_pump_a
+    assert ll.pump_slice_at(vals, 8, 1.5) == (vals["pump_i_up_a_c8_2"], vals["pump_i_dn_a_c8_2"])
+
+
+@pytest.mark.parametrize("key", ["f_ref_hz", "lpf_r1_ohm", "lpf_c2_f", "lpf_c3_f", "pump_nv", "pump_vout_v_1",
+                                 "pump_i_up_a_c9_1", "pump_i_dn_a_c9_0", "pfd_noff", "pfd_charge_c_4",
+                                 "pump_i_up_a_c8_1"])
+def test_from_values_missing_or_garbled_key_raises(key):
+    for bad in (None, "nan", float("nan"), "x"):
+        vals = values()
+        if bad is None:
+            del vals[key]
+        else:
+            vals[key] = bad
+        with pytest.raises(ll.LoopError):
+            ll.from_values(vals, n_div=9.3, kvco_hz_per_v=209e6, cptrim=9, v_cp=0.8)
+
+
+def test_from_values_bad_arguments_raise():
+    vals = values()
+    for kw in ({"cptrim": 16}, {"cptrim": 2.0}, {"cptrim": 7}, {"v_cp": 0.0}, {"v_cp": float("nan")},
+               {"kvco_hz_per_v": -1.0}, {"n_div": 0.0}):
+        args = dict(n_div=9.3, kvco_hz_per_v=209e6, cptrim=9, v_cp=0.8)
+        args.update(kw)
+        with pytest.raises(ll.LoopError):
+            ll.from_values(vals, **args)
+    with pytest.raises(ll.LoopError):
+        ll.from_values([1, 2], n_div=9.3, kvco_hz_per_v=209e6, cptrim=9, v_cp=0.8)
+
+
+def test_pfd_slope_takes_both_ends_and_needs_a_rising_curve():
+    vals = values()
+    i8 = 0.5 * (vals["pump_i_up_a_c8_1"] + vals["pump_i_dn_a_c8_1"])
+    assert ll.pfd_slope(vals) == pytest.approx(1.07 * i8, rel=2e-3)
+    # the +-0.5 ns points landed 3 ps beyond their request: with them left out the slope would come from
+    # -0.1..0.1 ns only; move them off the line and the slope must move
+    moved = dict(vals)
+    moved["pfd_charge_c_7"] += 1e-15
+    assert ll.pfd_slope(moved) > ll.pfd_slope(vals) * 1.05
+    neg = dict(vals)
+    for i in range(neg["pfd_noff"]):
+        neg[f"pfd_charge_c_{i}"] = -neg[f"pfd_charge_c_{i}"]
+    with pytest.raises(ll.LoopError):
+        ll.pfd_slope(neg)
