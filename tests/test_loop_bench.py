@@ -445,3 +445,68 @@ def test_fixed_cycles_reads_a_whole_count(text, n):
 def test_fixed_cycles_stops_on_a_bad_value(text):
     with pytest.raises(loop.BenchError, match="LOOP_CYCLES"):
         loop.fixed_cycles(text)
+
+
+# ---------------------------------------------------------------- step 8: the bandwidth from the step response
+
+from ustapll import linloop  # noqa: E402
+
+PARAMS = ROOT / "tests" / "cases" / "measure" / "good_loop.txt"     # a made-up loop-subset parameter file
+
+
+def loop_params():
+    from ustapll import paramfile
+    return loop.linear_loop_params(paramfile.read(PARAMS, subset="loop"), 200e6, 0.9)
+
+
+def test_linear_loop_params_are_the_models_values_at_cptrim_8():
+    p = loop_params()
+    assert p.n_div == loop.RATIO and p.kvco_hz_per_v == 200e6 and p.f_ref_hz == 1e8
+    assert p.c2_f == 2.878e-12 and p.r1_ohm == 6397
+
+
+@pytest.mark.parametrize("k_tr", [0.6, 1.6])
+def test_bandwidth_fit_known_answer(k_tr):
+    p = loop_params()
+    first = loop.startpoint.RESET_PERIODS
+    pattern = np.tile([300, -250, 100, -200, 50], 60) * PS
+    e_tr = np.concatenate([[0.9 * NS, 0.7 * NS], 12 * PS + 0.5 * NS * linloop.step_response(
+        linloop.with_gain(p, k_tr), 250)]) + pattern[:252]
+    e_md = np.concatenate([[0.9 * NS, 0.7 * NS], -4 * PS + 0.55 * NS * linloop.step_response(p, 1000)])
+    b = loop.bandwidth_fit(p, e_tr, e_md, +1)
+    assert b["k_transistors"] == pytest.approx(k_tr, rel=2e-3)
+    assert b["k_model"] == pytest.approx(1.0, rel=2e-3)
+    assert b["bw_transistors_hz"] == pytest.approx(linloop.bandwidth_peaking(linloop.with_gain(p, k_tr))[0], rel=2e-3)
+    assert b["bw_model_hz"] == pytest.approx(b["bw_linear_model_params_hz"], rel=2e-3)
+    assert (b["bw_transistors_hz"] > b["bw_model_hz"]) is (k_tr > 1)
+    assert b["fit_settled_transistors_s"] == pytest.approx(12 * PS, abs=0.5 * PS)
+    assert b["fit_step_transistors_s"] == pytest.approx(0.5 * NS, rel=2e-3)
+    assert b["fit_rms_transistors_s"] < 0.5 * PS
+    assert first == 2
+
+
+def test_bandwidth_fit_fails_on_a_short_or_swapped_response():
+    p = loop_params()
+    e = np.concatenate([[0.9 * NS, 0.7 * NS], 0.5 * NS * linloop.step_response(p, 250)])
+    with pytest.raises(loop.BenchError):
+        loop.bandwidth_fit(p, e[:15], e, +1)
+    with pytest.raises(loop.BenchError):
+        loop.bandwidth_fit(p, e, e[:100], +1)
+    with pytest.raises(lm.MeasError, match="other sign"):
+        loop.bandwidth_fit(p, -e, -e, +1)
+
+
+def test_bandwidth_lines_print_the_figures_or_a_note(tmp_path):
+    p = loop_params()
+    e = np.concatenate([[0.9 * NS, 0.7 * NS], 0.5 * NS * linloop.step_response(linloop.with_gain(p, 1.4), 250)])
+    e_md = np.concatenate([[0.9 * NS, 0.7 * NS], 0.5 * NS * linloop.step_response(p, 1000)])
+    fig = figures(loop.bandwidth_lines(PARAMS, 200e6, 0.9, e, e_md))
+    assert fig["bw_fit_k_transistors"] == pytest.approx(1.4, rel=1e-3)
+    assert fig["bw_fit_k_model"] == pytest.approx(1.0, rel=1e-3)
+    assert fig["bw_linear_model_params_mhz"] == pytest.approx(linloop.bandwidth_peaking(p)[0] / 1e6, rel=1e-3)
+    assert fig["bw_transistors_mhz"] > fig["bw_model_fit_mhz"]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(PARAMS.read_text().replace("lpf_c1_f = 1.579e-10", "lpf_c1_f = 1.57x9e-10"))
+    for bad in (tmp_path / "missing.txt", garbled):
+        lines = loop.bandwidth_lines(bad, 200e6, 0.9, e, e_md)
+        assert len(lines) == 1 and lines[0].startswith("note: bw_transistors_mhz is not given")

@@ -95,7 +95,8 @@ Steps:
    two rows; the verdict and the figures at lock but static_phase_error_ps stand.
 8. The transistors' bandwidth (bandwidth_fit, printed alone, no row): the linear loop (ustapll.linloop) of the
    model's parameters at the corner (the pump at cptrim 8, the PFD's charge slope at cp 0.9 V, the filter as
-   measured) with the running loop's Kvco, its gain scaled by k so that its reference-cycle step response fits
+   measured; linloop.from_values at the hold's mean cp voltage, printed as hold_cp_v) with the running loop's
+   Kvco, its gain scaled by k so that its reference-cycle step response fits
    the transistors' error of every cycle from the third on, least squares on the 10-cycle means with the settled
    error and the step free (loopmeas.fit_gain, k searched over BW_FIT_K): bw_transistors_mhz and
    peaking_transistors_db of the fitted loop, bw_fit_k_transistors, the fit's rms residual and settled error;
@@ -725,22 +726,13 @@ def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, 
 BW_FIT_K = (0.25, 4.0)
 
 
-def linear_loop_params(values: dict, kvco: float):
-    """The linear loop (ustapll.linloop) of the model's parameters at the corner (`values`, the parameter file of
-    prepare_model): the pump's four slices at the start's cptrim 8 (the mean of UP and DN at the middle of the
-    pump's table) and the PFD's charge slope at cp 0.9 V (benches/model/model.py's pfd_slope: kpd = 4 f_ref dQ/doff,
-    the model bench's linear loop), the filter as measured, the VCO gain `kvco` of the running loop, N = 9.3."""
+def linear_loop_params(values: dict, kvco: float, v_cp: float):
+    """The linear loop (ustapll.linloop.from_values) of the model's parameters at the corner (`values`, the
+    parameter file of prepare_model): the pump's four slices at the start's cptrim 8 and the lock's cp voltage
+    `v_cp`, the PFD's measured charge slope over the ideal, the filter as measured (loads included), the VCO gain
+    `kvco` of the running loop, N = 9.3."""
     from ustapll import linloop
-    import model as model_bench          # benches/model/model.py: the PFD's slope as the model bench reads it
-    try:
-        slope = model_bench.pfd_slope(values)
-    except model_bench.BenchError as error:
-        raise BenchError(f"the PFD's charge slope: {error}") from None
-    jm = values["pump_nv"] // 2
-    i8 = 0.5 * (values[f"pump_i_up_a_c8_{jm}"] + values[f"pump_i_dn_a_c8_{jm}"])
-    return linloop.LoopParams(f_ref_hz=values["f_ref_hz"], n_div=RATIO, kvco_hz_per_v=kvco, i_pump_a=4 * i8,
-                              pfd_gain=slope / i8, r1_ohm=values["lpf_r1_ohm"], c1_f=values["lpf_c1_f"],
-                              c2_f=values["lpf_c2_f"], r3_ohm=values["lpf_r3_ohm"], c3_f=values["lpf_c3_f"])
+    return linloop.from_values(values, n_div=RATIO, kvco_hz_per_v=kvco, cptrim=startpoint.CPTRIM, v_cp=v_cp)
 
 
 def bandwidth_fit(p, e_tran: np.ndarray, e_model: np.ndarray, sign: float,
@@ -774,24 +766,26 @@ def bandwidth_fit(p, e_tran: np.ndarray, e_model: np.ndarray, sign: float,
     return out
 
 
-def bandwidth_lines(params: Path, kvco: float, e_tran: np.ndarray, e_model: np.ndarray) -> list[str]:
-    """The printed lines of bandwidth_fit (the module text, step 8); a note and no figure when it cannot be made."""
+def bandwidth_lines(params: Path, kvco: float, v_cp: float, e_tran: np.ndarray, e_model: np.ndarray) -> list[str]:
+    """The printed lines of bandwidth_fit (the module text, step 8) with the linear loop of linear_loop_params; a
+    note and no figure when it cannot be made."""
+    from ustapll import linloop
     try:
         values = paramfile.read(params, subset="loop")
-        b = bandwidth_fit(linear_loop_params(values, kvco), e_tran, e_model, float(np.sign(START_ERROR)))
-    except (BenchError, loopmeas.MeasError, paramfile.ParamFileError, ImportError, KeyError) as error:
+        b = bandwidth_fit(linear_loop_params(values, kvco, v_cp), e_tran, e_model, float(np.sign(START_ERROR)))
+    except (BenchError, loopmeas.MeasError, paramfile.ParamFileError, linloop.LoopError) as error:
         return [f"note: bw_transistors_mhz is not given: {error}"]
-    return [f"bw_linear_model_params_mhz = {b['bw_linear_model_params_hz'] / 1e6:.4g}",
-            f"peaking_linear_model_params_db = {b['peaking_linear_model_params_db']:.3g}",
-            f"bw_transistors_mhz = {b['bw_transistors_hz'] / 1e6:.4g}",
-            f"peaking_transistors_db = {b['peaking_transistors_db']:.3g}",
-            f"bw_fit_k_transistors = {b['k_transistors']:.4g}",
-            f"bw_fit_rms_transistors_ps = {b['fit_rms_transistors_s'] * 1e12:.3g}",
-            f"bw_fit_settled_transistors_ps = {b['fit_settled_transistors_s'] * 1e12:.4g}",
-            f"bw_model_fit_mhz = {b['bw_model_hz'] / 1e6:.4g}",
-            f"bw_fit_k_model = {b['k_model']:.4g}",
-            f"bw_fit_rms_model_ps = {b['fit_rms_model_s'] * 1e12:.3g}",
-            f"bw_fit_settled_model_ps = {b['fit_settled_model_s'] * 1e12:.4g}"]
+    return [f"bw_linear_model_params_mhz = {b['bw_linear_model_params_hz'] / 1e6:.4f}",
+            f"peaking_linear_model_params_db = {b['peaking_linear_model_params_db']:.3f}",
+            f"bw_transistors_mhz = {b['bw_transistors_hz'] / 1e6:.4f}",
+            f"peaking_transistors_db = {b['peaking_transistors_db']:.3f}",
+            f"bw_fit_k_transistors = {b['k_transistors']:.4f}",
+            f"bw_fit_rms_transistors_ps = {b['fit_rms_transistors_s'] * 1e12:.3f}",
+            f"bw_fit_settled_transistors_ps = {b['fit_settled_transistors_s'] * 1e12:.2f}",
+            f"bw_model_fit_mhz = {b['bw_model_hz'] / 1e6:.4f}",
+            f"bw_fit_k_model = {b['k_model']:.4f}",
+            f"bw_fit_rms_model_ps = {b['fit_rms_model_s'] * 1e12:.3f}",
+            f"bw_fit_settled_model_ps = {b['fit_settled_model_s'] * 1e12:.2f}"]
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -1010,7 +1004,9 @@ def main() -> int:
         print(line)
     # the transistors' bandwidth: the linear loop of the model's parameters, its gain scaled to fit the responses
     if e_model is not None:
-        for line in bandwidth_lines(model[0], kvco_loop, cyc.e, e_model):
+        v_cp = startpoint.window_mean(data.time, data["v(xcore.cp)"], t0, t1)       # cp over the hold
+        print(f"hold_cp_v = {v_cp:.4f}")
+        for line in bandwidth_lines(model[0], kvco_loop, v_cp, cyc.e, e_model):
             print(line)
     else:
         print("note: bw_transistors_mhz is not given: the model's parameters and run are missing")
