@@ -896,8 +896,8 @@ def main() -> int:
     # 1.1363 V, printed by the development run LOOP_CYCLES=280 at tt, schematic with phase_sel extracted), and that
     # step couples through the band groups' gate-drain capacitance into the V2I's filtered gate node gb, which the
     # filter (bypass open) holds and then lets drift into its resistor's own capacitance for microseconds, a
-    # frequency drift that the product, whose ring runs from BIAS on, never has (failure note "loop bench: the ring's rail started from the
-    # stopped operating point drifted the VCO")
+    # frequency drift that the product, whose ring runs from BIAS on, never has (failure note "loop bench: the
+    # ring's rail started from the stopped operating point drifted the VCO")
     rail_start = startpoint.rail_at(v_est, [(v, rails[(band, v)]) for v in taps])
     for node, value in rail_start.items():
         ic["xcore." + node[2:-1]] = value

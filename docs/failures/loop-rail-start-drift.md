@@ -10,10 +10,11 @@ Cause: the loop deck took the ring's rail (vring) from the bench's DC operating 
 run: 1.6135 V at tt, against 1.1363 V for the running ring at the start's control voltage (start_op_vring_v and
 start_vring_v of the loop bench's development run LOOP_CYCLES=280 at tt, schematic with phase_sel extracted). When
 the ring started, the rail fell by about 0.48 V, and that step coupled through the band groups' gate-drain
-capacitance into the V2I's filtered gate node gb. With the filter in (the bypass open) gb holds that charge and lets it go into the filter
-resistor's own capacitance over microseconds, so the VCO's frequency drifted through the whole run: a drift that
-the product, whose ring runs from the sequencer's BIAS state on, long before the loop's release, never has. The
-"constant offset" that the bypass's note first claimed for the start-up charge was this drift.
+capacitance into the V2I's filtered gate node gb. With the filter in (the bypass open) gb holds that charge and
+lets it go into the filter resistor's own capacitance over microseconds, so the VCO's frequency drifted through
+the whole run: a drift that the product, whose ring runs from the sequencer's BIAS state on, long before the
+loop's release, never has. The "constant offset" that the bypass's note first claimed for the start-up charge was
+this drift.
 
 Fix (commit fcea240): the ring's rail and the V2I's group drains (db0..db3, dk0, dk1) start at their running
 values: the VCO decks of the band scan and the outer taps record their means over the counted window
