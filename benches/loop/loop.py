@@ -57,7 +57,12 @@ Steps:
    - the start error at the first reference edge, from the PFDs (UP width minus DN width) and from the channels,
      is at least 1 ns in both and the two agree within 150 ps;
    - every pump slice fired both UP and DN in every hold cycle (no dead zone).
-   Figures at lock (static_phase_error_ps, ref_spur_dbc, power_mw) are printed only when locked = 1. The spur is
+   Figures at lock (static_phase_error_ps, ref_spur_dbc, power_mw) are printed only when locked = 1.
+   static_phase_error_ps is the magnitude of the transistors' settled static error, settled_error_transistors_ps
+   of step 7 (their hold's mean less the model's remaining tail over the same cycles): the hold's mean itself is
+   not yet the static error where the filter's zero still leaves a tail at the end of the run (about 13 % of the
+   step, some 100 cycles long), and is printed beside it, signed, as hold_mean_error_ps; where step 7's
+   comparison cannot be made static_phase_error_ps is not given and its row fails. The spur is
    printed no lower than the method's floor measured on the same edges (loopmeas.spur_floor). power_mw is the
    core's supply (vcore: every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the hold;
    the logic (co-simulated, no supply in ngspice), the reference's kit inverter and the logic's kit buffers (on the
@@ -78,14 +83,35 @@ Steps:
      figure is given, and both rows fail;
    - settle_mismatch_pct and overshoot_mismatch_pct: |model - transistors| / transistors; and, printed alone,
      step_rms_difference_ps, the rms over the compared cycles of the difference of the two 10-cycle means, each
-     less its settled value.
+     less its settled value; settle_interp_cycles_* and settle_interp_mismatch_pct, the same settling
+     interpolated to a fraction of a cycle (loopmeas.settling_interpolated: the whole-cycle count makes a
+     mismatch of 0 % its resolution), and model_tail_in_hold_ps, the shift that the model's tail puts on the
+     transistors' settled value.
+   Beside the rows, printed alone, the comparison with no model in the transistors' figure (compare_own_hold):
+   each side's final value is its own mean over the transistors' hold (the model's same cycles), settling
+   interpolated and overshoot as above: settling_own_hold_cycles_*, overshoot_own_hold_pct_*,
+   settling_own_hold_mismatch_pct and overshoot_own_hold_mismatch_pct.
    A comparison that cannot be made (the model's measurement or run failing) gives a note and no figure for its
-   two rows; the verdict and the figures at lock stand.
+   two rows; the verdict and the figures at lock but static_phase_error_ps stand.
+8. The transistors' bandwidth (bandwidth_fit, printed alone, no row): the linear loop (ustapll.linloop) of the
+   model's parameters at the corner (the pump at cptrim 8, the PFD's charge slope at cp 0.9 V, the filter as
+   measured; linloop.from_values at the hold's mean cp voltage, printed as hold_cp_v) with the running loop's
+   Kvco, its gain scaled by k so that its reference-cycle step response fits
+   the transistors' error of every cycle from the third on, least squares on the 10-cycle means with the settled
+   error and the step free (loopmeas.fit_gain, k searched over BW_FIT_K): bw_transistors_mhz and
+   peaking_transistors_db of the fitted loop, bw_fit_k_transistors, the fit's rms residual and settled error;
+   the same fit to the model's run over the same cycles (bw_model_fit_mhz, bw_fit_k_model: the fit's check, near
+   1 where the linear loop describes the model), and the linear loop at k = 1 (bw_linear_model_params_mhz).
 
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
 The environment variable LOOP_START_ERROR_S (seconds) sets another start error for a development run (`make
 sweeps`, benches/sweeps/run.py, runs -1.25 ns); unset, the bench runs +1.25 ns.
+The environment variable LOOP_CYCLES (a whole number, CYCLES_MIN or more) is a development option: the main run
+then goes to exactly that many reference cycles with no stop at the first lock, and the hold of the verdict and of
+every figure at lock is its last HOLD_CYCLES cycles (used to see where the settled loop really goes, e.g.
+LOOP_CYCLES=280). CI and signoff never set it; unset, the run stops as step 5 says; a value that is not a whole
+number of at least CYCLES_MIN stops the bench with a message.
 """
 from __future__ import annotations
 
@@ -108,17 +134,32 @@ sys.path.insert(0, str(ROOT / "benches/model"))
 import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
 import measure  # noqa: E402  (the model's parameters at the corner; the preset taps)
 import startpoint  # noqa: E402  (band pick, control voltage, initial state, reference, cycle count)
-from ustapll import loopmeas, rnm, wave  # noqa: E402
+from ustapll import loopmeas, paramfile, rnm, wave  # noqa: E402
 
 F_REF = startpoint.F_REF
 RATIO = startpoint.RATIO
 F_TARGET = startpoint.F_TARGET
 T_REF = startpoint.T_REF
 HOLD_CYCLES = 40
-# LOOP_START_ERROR_S (seconds), when set, replaces the start error for a development run (the other sign, make
-# sweeps: benches/sweeps/run.py); unset, the bench runs startpoint.START_ERROR.
-START_ERROR = (float(os.environ["LOOP_START_ERROR_S"]) if os.environ.get("LOOP_START_ERROR_S")
-               else startpoint.START_ERROR)
+
+
+def start_error(text: str | None) -> float:
+    """LOOP_START_ERROR_S's value (seconds), when set, replaces the start error for a development run (the other
+    sign, make sweeps: benches/sweeps/run.py); unset or empty, the bench runs startpoint.START_ERROR. A value that
+    is not a finite, non-zero number stops the bench with a message (SystemExit: it is read as the bench starts)."""
+    if text is None or text.strip() == "":
+        return startpoint.START_ERROR
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not (math.isfinite(value) and value != 0.0):
+        raise SystemExit(f"loop bench: LOOP_START_ERROR_S = {text!r} is not a finite, non-zero start error in "
+                         "seconds")
+    return value
+
+
+START_ERROR = start_error(os.environ.get("LOOP_START_ERROR_S"))
 MIN_START_ERROR = 1.0e-9          # the start error at the first edge, from the channels and from the PFDs
 START_AGREE = 150e-12
 LOCK_WINDOW = 150e-12
@@ -126,7 +167,7 @@ DRIFT = 30e-12
 FREQ_TOL = 1e-3
 MODEL_CYCLES = 1000               # the model's cycles from the start, for its settled static error
 MODEL_FINAL = 20                  # its last cycles averaged for that value
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"     # under $PDK_ROOT (kit_cells)
 LEVELS = ["mmd.sp", "vco.sp", "pll_core.sp"]
 DECK = Path(__file__).resolve().parent / "loop.sp"
 CH = ["v(xcore.ch0)", "v(xcore.ch1)", "v(xcore.ch2)", "v(xcore.ch3)"]
@@ -148,6 +189,20 @@ CHECK = "v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out)"
 CYCLES_MIN = startpoint.RESET_PERIODS + HOLD_CYCLES + 10
 CYCLES_MAX = 110
 CHECK_AFTER = 0.3
+
+
+def fixed_cycles(text: str | None) -> int | None:
+    """LOOP_CYCLES's value (the module text): None when unset or empty, else the main run's fixed count of
+    reference cycles; anything but a whole number of at least CYCLES_MIN raises BenchError."""
+    if text is None or text.strip() == "":
+        return None
+    try:
+        n = int(text.strip())
+    except ValueError:
+        raise BenchError(f"LOOP_CYCLES = {text!r} is not a whole number of reference cycles") from None
+    if n < CYCLES_MIN:
+        raise BenchError(f"LOOP_CYCLES = {n}: the main run needs at least CYCLES_MIN = {CYCLES_MIN} cycles")
+    return n
 
 
 class BenchError(RuntimeError):
@@ -258,8 +313,18 @@ def spiceinit(folder: Path) -> None:
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
+def kit_cells() -> Path:
+    """The kit's standard cells' SPICE under $PDK_ROOT (signoff sets it for its benches; the README says to set
+    it); an unset PDK_ROOT stops the bench with a message naming it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("$PDK_ROOT is not set: set it to the kit's root (the folder that holds sky130A); signoff "
+                         "sets it for its benches")
+    return Path(root) / KIT_CELLS
+
+
 def includes(header: Path, netlist: Path) -> list[str]:
-    return ([f".include {header}", f".include {netlist}", f".include {KIT_CELLS}"] +
+    return ([f".include {header}", f".include {netlist}", f".include {kit_cells()}"] +
             [f".include {ROOT / 'analog' / name}" for name in LEVELS])
 
 
@@ -433,13 +498,16 @@ def main_run(folder: Path, t_ref0: float, vdd: float, **kw) -> tuple[wave.Wave, 
     at CHECK_AFTER T_REF past each reference edge from the CYCLES_MIN-th on, where the lock criterion is judged on
     the edges so far (lock_so_far); the run ends at the first check that stop_here accepts. Returns the waveforms,
     ngspice's rusage text and the count of cycles run."""
-    deck = write_start(folder, what=f"the main run, {CYCLES_MIN} to {CYCLES_MAX} reference cycles",
-                       ref_source=startpoint.reference_pwl(vdd, t_ref0, CYCLES_MAX),
-                       t_stop=t_ref0 + (CYCLES_MAX + CHECK_AFTER) * T_REF, vdd=vdd, **kw)
+    fixed = fixed_cycles(os.environ.get("LOOP_CYCLES"))
+    n_min, n_max = (fixed, fixed) if fixed else (CYCLES_MIN, CYCLES_MAX)
+    deck = write_start(folder, what=(f"the main run, {fixed} reference cycles (LOOP_CYCLES)" if fixed else
+                                     f"the main run, {CYCLES_MIN} to {CYCLES_MAX} reference cycles"),
+                       ref_source=startpoint.reference_pwl(vdd, t_ref0, n_max),
+                       t_stop=t_ref0 + (n_max + CHECK_AFTER) * T_REF, vdd=vdd, **kw)
     release = t_ref0 - 0.25 * T_REF
     check = folder / "loop_check.txt"
     with SteeredRun(deck, folder / "loop.log") as sp:
-        n = CYCLES_MIN
+        n = n_min
         sp.command(f"stop when time > {t_ref0 + (n + CHECK_AFTER) * T_REF:.9g}\nrun")
         while True:
             sp.command(f"wrdata {check.name} {CHECK}")
@@ -449,7 +517,7 @@ def main_run(folder: Path, t_ref0: float, vdd: float, **kw) -> tuple[wave.Wave, 
             print(f"note: main run, cycle {n}: " + ("fewer cycles than the hold" if lock is None else
                   f"hold mean {lock.mean_error * 1e12:.1f} ps, halves {lock.half_difference * 1e12:.1f} ps, "
                   f"VCO {lock.f_vco / 1e6:.3f} MHz: {'lock' if lock.locked else 'no lock yet'}"), flush=True)
-            if stop_here(n, lock is not None and lock.locked, CYCLES_MIN, CYCLES_MAX):
+            if stop_here(n, lock is not None and lock.locked, n_min, n_max):
                 break
             n += 1
             sp.command(f"delete all\nstop when time > {t_ref0 + (n + CHECK_AFTER) * T_REF:.9g}\nresume")
@@ -478,39 +546,81 @@ def pfd_error_at(data, vdd: float, t_edge: float) -> float:
 # 7. the model from the same start
 # ---------------------------------------------------------------------------------------------------------------
 
+def settled_values(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_CYCLES,
+                   nfinal: int = MODEL_FINAL) -> dict:
+    """The settled static errors of the comparison (the module text, step 7): the model's, the mean of its last
+    `nfinal` cycles; the transistors', the mean of their hold (their last `hold` cycles) less the share of the
+    filter's slow tail that the model still shows over the same cycles (the model's mean there minus its settled
+    value). Also each side's mean over the transistors' hold. Seconds."""
+    e_tran = np.asarray(e_tran, dtype=float)
+    e_model = np.asarray(e_model, dtype=float)
+    n = e_tran.size
+    if n < hold or e_model.size < n or e_model.size < nfinal:
+        raise BenchError(f"the settled values need {hold} transistor cycles and as many of the model "
+                         f"({n} / {e_model.size})")
+    if not (np.isfinite(e_tran).all() and np.isfinite(e_model).all()):
+        raise BenchError("a phase error of the comparison is not a finite number")
+    final_md = float(e_model[-nfinal:].mean())
+    hold_tr = float(e_tran[n - hold:].mean())
+    hold_md = float(e_model[n - hold:n].mean())
+    return {"settled_model_s": final_md, "settled_transistors_s": hold_tr - (hold_md - final_md),
+            "hold_transistors_s": hold_tr, "hold_model_s": hold_md}
+
+
 def compare_from_start(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_CYCLES,
                        first: int = startpoint.RESET_PERIODS, nfinal: int = MODEL_FINAL) -> dict:
     """The comparison of the two responses to the start error (the module text, step 7). `e_tran`: the
     transistors' error of every cycle of the main run; `e_model`: the model's from the same start, MODEL_CYCLES
     long. Both are compared from cycle `first` on (the divider's reset periods at ratio 9 are over), each against
-    its own settled static error: the model's is the mean of its last `nfinal` cycles; the transistors' is the
-    mean of their hold (the last `hold` cycles) less the share of the filter's slow tail that the model still
-    shows over the same cycles (the model's mean there minus its settled value). Returns the figures (s, cycles
-    and %); a response that has not settled by the end of the transistors' run raises loopmeas.NotSettled."""
+    its own settled static error (settled_values). Returns the figures (s, cycles and %), the settling both in
+    whole cycles (the rows') and interpolated to a fraction of a cycle (loopmeas.settling_interpolated); a
+    response that has not settled by the end of the transistors' run raises loopmeas.NotSettled."""
     e_tran = np.asarray(e_tran, dtype=float)
     e_model = np.asarray(e_model, dtype=float)
     n = e_tran.size
     if n < first + hold + 10 or e_model.size < MODEL_CYCLES or e_model.size < n:
         raise BenchError(f"the comparison needs {first + hold + 10} transistor cycles and {MODEL_CYCLES} of the "
                          f"model ({n} / {e_model.size})")
-    if not (np.isfinite(e_tran).all() and np.isfinite(e_model).all()):
-        raise BenchError("a phase error of the comparison is not a finite number")
-    final_md = float(e_model[-nfinal:].mean())
-    hold_tr = float(e_tran[n - hold:].mean())
-    hold_md = float(e_model[n - hold:n].mean())
-    final_tr = hold_tr - (hold_md - final_md)
+    figures = settled_values(e_tran, e_model, hold, nfinal)
+    final_tr, final_md = figures["settled_transistors_s"], figures["settled_model_s"]
     seen_tr = float(e_tran[first]) - final_tr
     seen_md = float(e_model[first]) - final_md
     m_tr = loopmeas.moving_mean(e_tran[first:]) - final_tr
     m_md = loopmeas.moving_mean(e_model[first:n]) - final_md
-    figures = {"settled_model_s": final_md, "settled_transistors_s": final_tr, "hold_transistors_s": hold_tr,
-               "hold_model_s": hold_md, "step_seen_transistors_s": seen_tr, "step_seen_model_s": seen_md,
-               "step_rms_difference_s": float(np.sqrt(np.mean((m_tr - m_md) ** 2)))}
+    figures.update({"step_seen_transistors_s": seen_tr, "step_seen_model_s": seen_md,
+                    "step_rms_difference_s": float(np.sqrt(np.mean((m_tr - m_md) ** 2)))})
     s_tr, o_tr = loopmeas.step_response(e_tran[first:], final_tr + seen_tr, final=final_tr)
     s_md, o_md = loopmeas.step_response(e_model[first:n], final_md + seen_md, final=final_md)
+    si_tr, _ = loopmeas.settling_interpolated(e_tran[first:], final_tr + seen_tr, final=final_tr)
+    si_md, _ = loopmeas.settling_interpolated(e_model[first:n], final_md + seen_md, final=final_md)
     figures.update({"settle_cycles_transistors": s_tr, "settle_cycles_model": s_md,
+                    "settle_interp_cycles_transistors": si_tr, "settle_interp_cycles_model": si_md,
                     "overshoot_pct_transistors": o_tr, "overshoot_pct_model": o_md})
     return figures
+
+
+def compare_own_hold(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_CYCLES,
+                     first: int = startpoint.RESET_PERIODS) -> dict:
+    """The comparison with no model in the transistors' figure (the module text, step 7): each side's final value
+    is its own mean over the transistors' hold (the last `hold` cycles of the main run; the model's same cycles),
+    the step each its own error at cycle `first` less that value, the settling interpolated to a fraction of a
+    cycle (loopmeas.settling_interpolated) and the overshoot as step_response's. Returns the figures (s, cycles,
+    %); a response that has not settled raises loopmeas.NotSettled."""
+    e_tran = np.asarray(e_tran, dtype=float)
+    e_model = np.asarray(e_model, dtype=float)
+    n = e_tran.size
+    if n < first + hold + 10 or e_model.size < n:
+        raise BenchError(f"the comparison needs {first + hold + 10} transistor cycles and as many of the model "
+                         f"({n} / {e_model.size})")
+    if not (np.isfinite(e_tran).all() and np.isfinite(e_model[:n]).all()):
+        raise BenchError("a phase error of the comparison is not a finite number")
+    out = {}
+    for side, e in (("transistors", e_tran), ("model", e_model[:n])):
+        final = float(e[n - hold:].mean())
+        settle, over = loopmeas.settling_interpolated(e[first:], float(e[first]), final=final)
+        out.update({f"own_hold_final_{side}_s": final, f"own_hold_step_{side}_s": float(e[first]) - final,
+                    f"settling_own_hold_cycles_{side}": settle, f"overshoot_own_hold_pct_{side}": over})
+    return out
 
 
 def prepare_model(folder: Path, header: Path, netlist: Path, vdd: float, corner: str, band: int,
@@ -554,39 +664,128 @@ def run_model_step(folder: Path, model: tuple, tag: str, vctrl: float, vco_line:
 
 
 def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, transient: tuple, t_ref0: float,
-                     t_fall0: float, e_tran: np.ndarray) -> tuple[dict, list, tuple]:
+                     t_fall0: float, e_tran: np.ndarray) -> tuple[dict, list, tuple, np.ndarray]:
     """Run the model's step scenario from the same start as the main run (run_model_step: the first channel edge
-    e_tran[0] after the first reference edge t_ref0, the VCO line of the running loop) and compare
-    (compare_from_start). Returns the printed figures, the notes on any figure that cannot be given (a response
-    that has not settled by the end of the run, a transistor figure of zero: that row then has no figure and
-    fails), and the model's (reference edge times, phase errors) over the transistors' cycles, for the plot."""
+    e_tran[0] after the first reference edge t_ref0, the VCO line of the running loop) and compare: the rows'
+    comparison (compare_from_start) and the one with each side's own hold as its final value (compare_own_hold).
+    Returns the printed figures, the notes on any figure that cannot be given (a response that has not settled
+    by the end of the run, a transistor figure of zero: that row then has no figure and fails), the model's
+    (reference edge times, phase errors) over the transistors' cycles, for the plot, and the model's whole run."""
     e_model, t_model, figs = run_model_step(folder, model, "step", vctrl, vco_line, transient, t_ref0, t_fall0,
                                             float(e_tran[0]))
+    curve = (t_model[:e_tran.size], e_model[:e_tran.size])
     figures = {"model_assertion_failures": figs["assertion_failures"],
                "model_start_phase_error_ps": e_model[0] * 1e12}
     notes = []
+    settled = settled_values(e_tran, e_model)
+    figures.update({"settled_error_model_ps": settled["settled_model_s"] * 1e12,
+                    "settled_error_transistors_ps": settled["settled_transistors_s"] * 1e12,
+                    "hold_mean_model_ps": settled["hold_model_s"] * 1e12,
+                    "model_tail_in_hold_ps": (settled["hold_model_s"] - settled["settled_model_s"]) * 1e12})
+    try:
+        own = compare_own_hold(e_tran, e_model)
+        figures.update({"own_hold_final_model_ps": own["own_hold_final_model_s"] * 1e12,
+                        "settling_own_hold_cycles_transistors": own["settling_own_hold_cycles_transistors"],
+                        "settling_own_hold_cycles_model": own["settling_own_hold_cycles_model"],
+                        "overshoot_own_hold_pct_transistors": own["overshoot_own_hold_pct_transistors"],
+                        "overshoot_own_hold_pct_model": own["overshoot_own_hold_pct_model"]})
+        for key, side in (("settling_own_hold_mismatch_pct", "settling_own_hold_cycles_"),
+                          ("overshoot_own_hold_mismatch_pct", "overshoot_own_hold_pct_")):
+            try:
+                figures[key] = loopmeas.mismatch_pct(own[side + "model"], own[side + "transistors"])
+            except loopmeas.MeasError as error:
+                notes.append(f"{key} is not given: {error}")
+    except loopmeas.MeasError as error:
+        notes.append(f"the comparison on each side's own hold is not given: {error}")
     try:
         c = compare_from_start(e_tran, e_model)
     except loopmeas.NotSettled as error:
-        return figures, [f"settle_mismatch_pct and overshoot_mismatch_pct are not given: {error}"], \
-            (t_model[:e_tran.size], e_model[:e_tran.size])
-    figures.update({"settled_error_model_ps": c["settled_model_s"] * 1e12,
-                    "settled_error_transistors_ps": c["settled_transistors_s"] * 1e12,
-                    "hold_mean_model_ps": c["hold_model_s"] * 1e12,
-                    "step_seen_transistors_ps": c["step_seen_transistors_s"] * 1e12,
+        notes.append(f"settle_mismatch_pct and overshoot_mismatch_pct are not given: {error}")
+        return figures, notes, curve, e_model
+    figures.update({"step_seen_transistors_ps": c["step_seen_transistors_s"] * 1e12,
                     "step_seen_model_ps": c["step_seen_model_s"] * 1e12,
                     "settle_cycles_transistors": c["settle_cycles_transistors"],
                     "settle_cycles_model": c["settle_cycles_model"],
+                    "settle_interp_cycles_transistors": c["settle_interp_cycles_transistors"],
+                    "settle_interp_cycles_model": c["settle_interp_cycles_model"],
                     "overshoot_pct_transistors": c["overshoot_pct_transistors"],
                     "overshoot_pct_model": c["overshoot_pct_model"],
                     "step_rms_difference_ps": c["step_rms_difference_s"] * 1e12})
     for key, model_v, tran in (("settle_mismatch_pct", c["settle_cycles_model"], c["settle_cycles_transistors"]),
-                               ("overshoot_mismatch_pct", c["overshoot_pct_model"], c["overshoot_pct_transistors"])):
+                               ("overshoot_mismatch_pct", c["overshoot_pct_model"], c["overshoot_pct_transistors"]),
+                               ("settle_interp_mismatch_pct", c["settle_interp_cycles_model"],
+                                c["settle_interp_cycles_transistors"])):
         try:
             figures[key] = loopmeas.mismatch_pct(model_v, tran)
         except loopmeas.MeasError as error:      # the transistors' figure is zero: no relative difference
             notes.append(f"{key} is not given: {error}")
-    return figures, notes, (t_model[:e_tran.size], e_model[:e_tran.size])
+    return figures, notes, curve, e_model
+
+
+# The loop-gain fit's grid (loopmeas.fit_gain): the scale k of the linear loop's gain, a factor 4 either way.
+BW_FIT_K = (0.25, 4.0)
+
+
+def linear_loop_params(values: dict, kvco: float, v_cp: float):
+    """The linear loop (ustapll.linloop.from_values) of the model's parameters at the corner (`values`, the
+    parameter file of prepare_model): the pump's four slices at the start's cptrim 8 and the lock's cp voltage
+    `v_cp`, the PFD's measured charge slope over the ideal, the filter as measured (loads included), the VCO gain
+    `kvco` of the running loop, N = 9.3."""
+    from ustapll import linloop
+    return linloop.from_values(values, n_div=RATIO, kvco_hz_per_v=kvco, cptrim=startpoint.CPTRIM, v_cp=v_cp)
+
+
+def bandwidth_fit(p, e_tran: np.ndarray, e_model: np.ndarray, sign: float,
+                  first: int = startpoint.RESET_PERIODS) -> dict:
+    """The loop's bandwidth from its step response: the linear loop `p`'s gain scaled by k (linloop.with_gain) so
+    that its reference-cycle step response (linloop.step_response) fits the error of each cycle from `first` to
+    the end of the transistors' run, least squares on the 10-cycle means with the settled error and the step free
+    (loopmeas.fit_gain; `sign` the step's expected sign); the same fit to the model's run over the same cycles.
+    Returns k, the fit's rms residual (s), its settled error and step (s) and the bandwidth and peaking of each
+    side's fitted loop and of `p` itself."""
+    from ustapll import linloop
+    e_tran = np.asarray(e_tran, dtype=float)
+    n = e_tran.size - first
+    if n < 20:
+        raise BenchError(f"the bandwidth fit needs at least 20 cycles after cycle {first} ({n})")
+    e_model = np.asarray(e_model, dtype=float)
+    if e_model.size < e_tran.size:
+        raise BenchError(f"the model's run is shorter ({e_model.size}) than the transistors' ({e_tran.size})")
+
+    def response(k: float):
+        return linloop.step_response(linloop.with_gain(p, k), n)
+
+    out = {}
+    bw0, pk0 = linloop.bandwidth_peaking(p)
+    out.update({"bw_linear_model_params_hz": bw0, "peaking_linear_model_params_db": pk0})
+    for side, e in (("transistors", e_tran[first:]), ("model", e_model[first:first + n])):
+        fit = loopmeas.fit_gain(e, response, sign, k_lo=BW_FIT_K[0], k_hi=BW_FIT_K[1])
+        bw, pk = linloop.bandwidth_peaking(linloop.with_gain(p, fit.k))
+        out.update({f"k_{side}": fit.k, f"fit_rms_{side}_s": fit.rms, f"fit_settled_{side}_s": fit.offset,
+                    f"fit_step_{side}_s": fit.amplitude, f"bw_{side}_hz": bw, f"peaking_{side}_db": pk})
+    return out
+
+
+def bandwidth_lines(params: Path, kvco: float, v_cp: float, e_tran: np.ndarray, e_model: np.ndarray) -> list[str]:
+    """The printed lines of bandwidth_fit (the module text, step 8) with the linear loop of linear_loop_params; a
+    note and no figure when it cannot be made."""
+    from ustapll import linloop
+    try:
+        values = paramfile.read(params, subset="loop")
+        b = bandwidth_fit(linear_loop_params(values, kvco, v_cp), e_tran, e_model, float(np.sign(START_ERROR)))
+    except (BenchError, loopmeas.MeasError, paramfile.ParamFileError, linloop.LoopError) as error:
+        return [f"note: bw_transistors_mhz is not given: {error}"]
+    return [f"bw_linear_model_params_mhz = {b['bw_linear_model_params_hz'] / 1e6:.4f}",
+            f"peaking_linear_model_params_db = {b['peaking_linear_model_params_db']:.3f}",
+            f"bw_transistors_mhz = {b['bw_transistors_hz'] / 1e6:.4f}",
+            f"peaking_transistors_db = {b['peaking_transistors_db']:.3f}",
+            f"bw_fit_k_transistors = {b['k_transistors']:.4f}",
+            f"bw_fit_rms_transistors_ps = {b['fit_rms_transistors_s'] * 1e12:.3f}",
+            f"bw_fit_settled_transistors_ps = {b['fit_settled_transistors_s'] * 1e12:.2f}",
+            f"bw_model_fit_mhz = {b['bw_model_hz'] / 1e6:.4f}",
+            f"bw_fit_k_model = {b['k_model']:.4f}",
+            f"bw_fit_rms_model_ps = {b['fit_rms_model_s'] * 1e12:.3f}",
+            f"bw_fit_settled_model_ps = {b['fit_settled_model_s'] * 1e12:.2f}"]
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -614,9 +813,20 @@ def report(locked: bool, reasons: list[str], lock, start_pfd: float, start_ch: f
     if spur.dbc < floor.dbc:
         lines.append("note: the spur reads below the method's floor; the floor is given as the figure")
     lines += [f"ref_spur_dbc = {max(spur.dbc, floor.dbc):.2f}",
-              f"static_phase_error_ps = {abs(lock.mean_error) * 1e12:.2f}",
               f"power_mw = {power * 1e3:.3f}"]
     return lines
+
+
+def static_error_lines(locked: bool, settled_transistors_ps: float | None) -> list[str]:
+    """static_phase_error_ps, a figure at lock: the magnitude of the transistors' settled static error (the
+    comparison's settled value, step 7), printed only when locked and when that value was given; the hold's signed
+    mean is printed apart (hold_mean_error_ps)."""
+    if not locked:
+        return []
+    if settled_transistors_ps is None or not math.isfinite(settled_transistors_ps):
+        return ["note: static_phase_error_ps is not given: the transistors' settled value needs the model's "
+                "comparison, which was not made"]
+    return [f"static_phase_error_ps = {abs(settled_transistors_ps):.2f}"]
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -629,6 +839,10 @@ def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
+    fixed = fixed_cycles(os.environ.get("LOOP_CYCLES"))       # a bad value stops here, before any run
+    if fixed:
+        print(f"note: development run (LOOP_CYCLES): the main run goes to {fixed} reference cycles and the hold "
+              f"is its last {HOLD_CYCLES}")
     spiceinit(folder)
 
     # 1. the codes as calibration leaves them: the taps, band search at the middle tap, the trim from the outer taps
@@ -678,10 +892,12 @@ def main() -> int:
     ic.update(startpoint.code_ic(vdd, band, cptrim))
     # the ring's rail and the V2I's group drains at their running values (the VCO decks' means at the three taps,
     # linear in vctrl at the estimate), not at the operating point's (the ring stopped: vring op_vring): started
-    # there, the ring's rail falls by some 0.4 V when it starts, and that step couples through the band groups'
-    # gate-drain capacitance into the V2I's filtered gate node gb, which the filter (bypass open) holds and then
-    # lets drift into its resistor's own capacitance for microseconds, a frequency drift that the product, whose
-    # ring runs from BIAS on, never has (docs/failures/loop-bypass-at-start.md)
+    # there, the ring's rail falls by about 0.48 V when it starts (start_op_vring_v 1.6135 V against start_vring_v
+    # 1.1363 V, printed by the development run LOOP_CYCLES=280 at tt, schematic with phase_sel extracted), and that
+    # step couples through the band groups' gate-drain capacitance into the V2I's filtered gate node gb, which the
+    # filter (bypass open) holds and then lets drift into its resistor's own capacitance for microseconds, a
+    # frequency drift that the product, whose ring runs from BIAS on, never has (failure note "loop bench: the
+    # ring's rail started from the stopped operating point drifted the VCO")
     rail_start = startpoint.rail_at(v_est, [(v, rails[(band, v)]) for v in taps])
     for node, value in rail_start.items():
         ic["xcore." + node[2:-1]] = value
@@ -773,15 +989,27 @@ def main() -> int:
         print(f"mean_vctrl_v = {v_mean:.4f}")
         model = model_job.result()
         pool.shutdown()
-        cmp_, cmp_notes, model_curve = model_comparison(folder, model, v_main, (kvco_loop, f_mean, v_mean),
-                                                        (df0, tau), float(cyc.t[0]), t_fall0, cyc.e)
+        cmp_, cmp_notes, model_curve, e_model = model_comparison(folder, model, v_main,
+                                                                 (kvco_loop, f_mean, v_mean), (df0, tau),
+                                                                 float(cyc.t[0]), t_fall0, cyc.e)
     except (BenchError, startpoint.StartError, loopmeas.MeasError, measure.MeasureError, rnm.RnmError) as error:
-        # the comparison's rows then have no figure and fail; the verdict and the figures at lock stand
-        cmp_, cmp_notes, model_curve = {}, [f"the model's comparison could not be made: {error}"], None
+        # the comparison's rows then have no figure and fail, and so does static_phase_error_ps (the settled
+        # value is the comparison's); the verdict and the other figures at lock stand
+        cmp_, cmp_notes, model_curve, e_model = {}, [f"the model's comparison could not be made: {error}"], None, None
     for key, value in cmp_.items():
         print(f"{key} = {value:.4g}")
     for note in cmp_notes:
         print(f"note: {note}")
+    for line in static_error_lines(locked, cmp_.get("settled_error_transistors_ps")):
+        print(line)
+    # the transistors' bandwidth: the linear loop of the model's parameters, its gain scaled to fit the responses
+    if e_model is not None:
+        v_cp = startpoint.window_mean(data.time, data["v(xcore.cp)"], t0, t1)       # cp over the hold
+        print(f"hold_cp_v = {v_cp:.4f}")
+        for line in bandwidth_lines(model[0], kvco_loop, v_cp, cyc.e, e_model):
+            print(line)
+    else:
+        print("note: bw_transistors_mhz is not given: the model's parameters and run are missing")
 
     import plot_lock
     plot_lock.plot(data, folder / "lock-transient.png", corner=corner, release=release, f_ref=F_REF,
