@@ -102,6 +102,25 @@ Steps:
    peaking_transistors_db of the fitted loop, bw_fit_k_transistors, the fit's rms residual and settled error;
    the same fit to the model's run over the same cycles (bw_model_fit_mhz, bw_fit_k_model: the fit's check, near
    1 where the linear loop describes the model), and the linear loop at k = 1 (bw_linear_model_params_mhz).
+   The fit reads high on both sides alike (the development run below: k 1.29 on the transistors and 1.30 on the
+   model's own run, whose small-signal bandwidth by the model bench's tones is within about 3 % of the same
+   linear loop's): what the step shows is the ratio, bw_fit_k_transistors / bw_fit_k_model (0.991 there), the
+   transistors' loop gain over the model's; docs/failures/loop-step-fit-bandwidth.md.
+
+The settled loop, from one development run of 280 reference cycles (LOOP_CYCLES=280: `SIGNOFF_HEADER=H
+SIGNOFF_NETLIST=N SIGNOFF_DIR=D SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=280 build/venv/bin/python
+benches/loop/loop.py`, H and N signoff's tt header and cells of this bench, run directly so that signoff's
+time-out does not cut it; tt, schematic with phase_sel extracted, the filter of analog/lpf.sp with the measured
+loads and the VCO output stage before its resize for the extracted clock loads; 2026-12-21, 9629 s of ngspice in
+the main run; the figures from its records by this file's functions): the 40-cycle mean error ending at cycle
+60 / 100 / 140 / 180 / 220 / 280 is -8.2 / -2.7 / +7.3 / +16.3 / +20.3 / +24.9 ps on the transistors and -10.8 /
+-5.4 / +5.4 / +12.4 / +17.1 / +21.4 ps on the model (the model's settled value after 1000 cycles +26.28 ps). Where
+the bench stops by itself (cycle 56) the transistors' settled value is +29.06 ps (hold mean -1.03 ps, halves
+29.58 ps apart); at cycle 280 it is +29.85 ps (hold mean +24.92 ps, the model's tail -4.93 ps over the same
+cycles, halves 1.08 ps apart): the estimate made at the stop lies 0.8 ps from the one made five zero time
+constants later, and 2.8 to 3.6 ps above the model's. At 280 cycles: settling 14.40 / 14.28 cycles interpolated
+(0.78 %), overshoot 8.54 / 8.30 % (2.80 %); on each side's own hold 14.73 / 14.63 cycles (0.70 %) and 7.57 /
+7.33 % (3.20 %); spur -78.94 dBc (floor -91.74 dBc), power 3.262 mW at cptrim 8.
 
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
