@@ -10,7 +10,7 @@ same cycles gave k = 1.301 and 1.318. The model bench's tones put the model's sm
 3 % of that linear loop (docs/failures/budget-model-two-bandwidths.md), so a k of 1.3 on the model is the fit's
 own error, not the model's loop.
 
-Cause: the step is large (550 ps after the reset periods, against the PFD table's steeper middle, 12.9 fC/ns within
+Cause (the likely one; no run has separated its parts): the step is large (550 ps after the reset periods, against the PFD table's steeper middle, 12.9 fC/ns within
 30 ps of zero and about 10 fC/ns beyond 0.5 ns, and the averaging's lag-edge offsets of up to half a VCO period),
 and the fit weighs the first cycles, where the error is largest, most; the settled error and the step are free
 parameters, and the filter's slow tail (about 13 % of the step over some 100 cycles) trades against k. The fit is
