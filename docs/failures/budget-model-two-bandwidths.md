@@ -106,3 +106,14 @@ MHz at tt / ss / ff (before, in the clean-clone CI of commit 4acac2d, 2.099..2.1
 met, with 0.012 MHz to the 1.5 MHz minimum at ff 10 + 2/3 (band 7, cptrim 6, Kvco 252.2 MHz/V, 273.6 on the
 five-point curve at cptrim 7); peaking at most 0.797 / 0.799 / 1.065 dB; cal_window, model_assertions 0,
 cold_start, qn_step_gain and frac_spur met at every corner.
+
+In the clean-clone CI of commit 44c8b22 (the VCO's output stage resized for the extracted clock loads, schematic,
+phase_sel extracted) the model's sequencer picked cptrim 10 / 15 / 4 at 9 + 1/3 at tt / ss / ff and the budget's
+rule 9 / 15 / 3 at 9.3: model bw_mhz 1.9884 / 2.1923 / 1.8905 MHz, budget loop_bw_mhz 1.8847 / 2.2380 / 1.7286 MHz
+(-5.2 / +2.1 / -8.6 %). The budget's own linear loop (linloop.from_values on that run's model bench parameter
+file at the budget's lock voltage and Kvco; a scratch evaluation of the recorded files, not a bench) at the
+model's codes gives 2.0050 MHz at tt (code 10) and 1.8983 MHz at ff (code 4): +0.8 % and +0.4 % from the model
+bench, and at ss (code 15 on both) +2.1 %. The loop is one; the two benches part where the trim code is, which
+the budget takes by a rule without the sequencer's counts, at a ratio within a count's resolution of a code step.
+Next: the budget's trim from the sequencer itself (the model's calibration at 9.3 on the budget's measured
+parameters, or the counts of the windows that the sequencer makes), not built.
