@@ -34,137 +34,308 @@ closed while the preset code is on).
                               +-----------------------------+--> clk_buf --> clk_out (100 fF)
 ```
 
+
 ## Results
 
-Every row of the locked limits (signoff/ustapll.limits.toml), as the `signoff run signoff/ustapll.toml` of `.ci/run`
-judged it on a clean clone of commit 4acac2d (its build/signoff/ustapll/spec/table.md, copied unchanged; CI=true, an empty
-HOME, ../shared beside it; 6152 s in all: set-up and tests 339 s, the spec check 4282 s, the faults check 1531 s). "On the schematic" means transistor figures from the schematic and model
-figures from parameters measured at the same corner from the schematic; phase_sel is simulated from its extracted
-layout in every bench that holds it (the loop bench, the model bench's delay deck, the jitter budget's PFD deck). The
-loop rows (reference spur, static phase error, power, lock, settling and overshoot) are the loop bench's: the
-transistor loop at N + alpha = 9.3 from the reset gain and trim codes (kvco 2, cptrim 8), one speed bin only; the
-routed logic's three rows are its flow bench's. Pending rows, with their reasons and attempts, are in
-signoff/pending; the loop bench's figures at each corner are below the table.
+Every figure of this README is from one run unless another run is named beside it: the clean-clone CI of commit
+44c8b22 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
+4909 s of wall time and 35114 s (user 34618 s, system 496 s) of CPU time). Its verdicts, the last lines of its two
+sign-off logs: `signoff run signoff/phase_sel.toml` ended `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef,
+rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended `SIGNOFF FAIL ustapll (not signed off): 1
+passed; failed: faults; open: spec; ...`: the spec check OPEN (20 of 22 items passed, the jitter and flow_setup rows
+on signoff/pending), the faults check 2 of 3 caught: the planted R1 fault was not, since its model bench could not
+measure the faulted loop's top speed bin at tt and the peaking row then had no value there (it failed at ss and ff).
+That fault is now a listed miss on signoff/pending, with its reason; the CI of the commits after 44c8b22, which
+change only that list, the docs and comments, is the landing's. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every item that failed is on signoff/pending, with its reasons and attempts.
+
+The CI's spec records (build/signoff/ustapll/spec/) were emptied by a later `signoff run` in the same clone before
+they were copied; the table below is that of `signoff run -j 24 signoff/ustapll.toml --only spec` run again there on
+the same code (the clone of 44c8b22 with the pending list of this commit), its build/signoff/ustapll/spec/table.md
+copied unchanged; the bench figures below are the CI's own, read from its records before they were emptied, and
+those of the rerun were compared with them (the loop bench's lock cycles, static phase error, power, overshoot mismatch and transistors' bandwidth at each corner, the budget's loop bandwidth at each corner and jitter at tt and ss, and the model bench's nine bandwidths: 29 figures, every one equal to the CI's to its last printed digit).
+
+The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
+build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the
+schematic and model figures from parameters measured from the schematic at the same corner; phase_sel is simulated
+from its extracted layout (C only) in every bench that holds it (the loop bench, the model bench's delay deck, the
+jitter budget's PFD deck). The loop rows (reference spur, static phase error, power, lock, settling and overshoot)
+are the loop bench's: the transistor loop at N + alpha = 9.3 from the reset gain and trim codes (kvco 2, cptrim 8),
+one speed bin only. The routed logic's three rows are its flow bench's (routed and extracted logic). The figures of
+each bench at each corner follow the set-up.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest band at Vctrl 0.6 V reaches 0.800 GHz (transistors) | at most 0.8 | 0.4569 | GHz | ff temp=125 | 0.2234 | 0.4569 | met on the schematic |
-| Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2357 | GHz | ss temp=-40 | 1.2357 | 1.7539 | met on the schematic |
-| Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 39.21 | % | ff temp=125 | 39.21 | 50.023 | met on the schematic |
-| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 2.3351 | MHz | ss | 1.7241 | 2.3351 | met on the schematic |
-| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 1.022 | dB | ff | 0.76 | 1.022 | met on the schematic |
-| Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.7381 | V | ss | 0.7381 | 0.9171 | met on the schematic |
+| Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2361 | GHz | ss temp=-40 | 1.2361 | 1.7538 | met on the schematic |
+| Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 39.221 | % | ff temp=125 | 39.221 | 49.989 | met on the schematic |
+| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.6074 | MHz | ss | 1.6074 | 2.2031 | met on the schematic |
+| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 1.002 | dB | ff | 0.691 | 1.002 | met on the schematic |
+| Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.728 | V | ss | 0.728 | 1.0528 | met on the schematic |
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 12.519 | ps | ff | 10.897 | 12.519 | missed on the schematic |
-| Reference spur at lock (transistors) | at most -32 | -58.88 | dBc | ff | -62.99 | -58.88 | met on the schematic |
-| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 26.3 | ps | ff | 3.4 | 26.3 | met on the schematic |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 |  | ps |  |  |  | not measured |
+| Reference spur at lock (transistors) | at most -32 | -59.74 | dBc | ff | -64.08 | -59.74 | met on the schematic |
+| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 30.17 | ps | tt | 17.49 | 30.17 | met on the schematic |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
-| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.262 | mW | tt | 3.262 | 3.262 | met on the schematic |
+| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.544 | mW | tt | 3.544 | 3.544 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 5 | % | ss | 0 | 5 | met on the schematic |
-| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 1.042 | % | ss | 0.6407 | 1.042 | met on the schematic |
+| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 1.764 | % | ff | 1.393 | 1.764 | met on the schematic |
 | Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | -12.378 | ns | tt | -12.378 | -12.378 | missed |
 | Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.12142 | ns | tt | 0.12142 | 0.12142 | met |
 | Violations left after detailed routing of the logic (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.64 | dB | ss | 14.64 | 15.08 | met on the schematic (stretch) |
-| Largest fractional spur (model) | at most -40 | -46.98 | dBc | ff | -51.99 | -46.98 | met on the schematic (stretch) |
-| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 24.22 | us | tt | 22.75 | 25.35 | measured on the schematic (stretch) |
+| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.7 | dB | ss | 14.7 | 15.2 | met on the schematic (stretch) |
+| Largest fractional spur (model) | at most -40 | -44.94 | dBc | ff | -50.57 | -44.94 | met on the schematic (stretch) |
+| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 23.86 | us | tt | 22.24 | 25.42 | measured on the schematic (stretch) |
 
-Loop bench at each corner (the clean-clone CI of commit 4acac2d; the transistor loop at N + alpha = 9.3, from the
-reset gain and trim codes; every block as transistors from its schematic except phase_sel, whose extracted layout is
-simulated): start band 7 / 9 / 5 (tt / ss / ff), band search's band at the middle preset tap 0.894 / 0.849 / 0.939
-V; the pump trim that the sequencer's rule would pick there 9 / 15 / 3 (printed, not used); the ring's rail started
-at its running value 1.136 / 1.152 / 1.127 V (the VCO decks' means at the taps; the operating point with the ring
-stopped has 1.614 / 1.525 / 1.643 V), the V2I's filter in (fbyp held at 0); the pre-run (vctrl held at 0.7926 /
-0.8755 / 0.9134 V) ran the VCO at 929.184 / 929.899 / 929.123 MHz with no start transient that the fit could see
-and a reference path of 128.0 / 144.3 / 119.5 ps, and the main run's filter started at 0.7965 / 0.8761 / 0.9162 V;
-start error +1252 / +1250 / +1250 ps from the channels and +1226 / +1217 / +1229 ps from the PFDs, +498 ps once the
-reset periods are over; the lock criterion first held after 56 / 62 / 52 reference cycles (at ff the least count,
-52), where the main runs stopped, 2754 / 2466 / 3048 s of ngspice time; locked at every corner with a 40-cycle hold
-mean of -3.40 / -19.19 / -26.30 ps and halves 29.4 / 28.2 / 12.5 ps apart (the limit 30), the VCO at 930.144 /
-930.135 / 929.955 MHz over the hold; reference spur the method's floor -60.89 / -62.99 / -58.88 dBc (the spur read
--63.03 / -63.44 / -63.55 dBc: the floor, measured on the same edges, is higher than with a longer run, since the hold
-is the first one that meets the criterion); power 3.262 / 2.974 / 3.559 mW at cptrim 8. The VCO's gain in the
-running loop 213.5 / 168.2 / 324.6 MHz/V. Model from the same start: settled static error +26.3 / +18.6 / +20.8 ps
-(model) and +30.3 / +17.7 / +18.5 ps (transistors); the step seen 551.5 / 574.0 / 528.8 ps (transistors) and 549.6 /
-568.4 / 519.9 ps (model); settling 15 / 20 / 28 cycles on the transistors and 15 / 19 / 28 on the model (0 / 5 / 0
-%); overshoot 9.077 / 9.267 / 11.38 % and 9.019 / 9.170 / 11.48 % (0.64 / 1.04 / 0.82 %); rms difference of the two
-10-cycle means 2.16 / 4.24 / 2.86 ps. Lock transient at tt with the model from the same start:
-docs/plots/lock-transient-tt.png (drawn by benches/loop/plot_lock.py from the same CI's tt waveforms and model
-record, phase_sel extracted).
-Block figures (schematic; each from the bench named):
-- VCO (`signoff sim signoff/ustapll.toml vco --corner C`, every band at vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim
-  8, the divider's and phase selector's clock load and clk_buf into 100 fF, at -40 and 125 C): band 0 at 0.6 V
-  0.223..0.457 GHz and band 15 at 1.2 V 1.236..1.754 GHz over tt / ss / ff at both ends; worst adjacent-band overlap
-  39.2 % (ff, 125 C); Kvco 130.7..361.9 MHz/V over all bands; clk_out's duty cycle 48.7..51.3 % (the clean-clone CI
-  of commit 4acac2d). The bench runs with the V2I filter's bypass closed (fbyp = 1, as band search), and each point starts
-  the ring from an operating point: the top bands read up to 0.93 % low, the ring's start coupling into the filter's
-  capacitor for longer than the bench counts (docs/failures/v2i-filter-bypass.md). Tuning curves at tt:
-  docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png (the same run).
-- Pump slice (`signoff sim signoff/ustapll.toml pump --corner C`, 30 kit mismatch samples at vctrl 0.6 / 0.9 /
-  1.2 V): UP-DN mismatch, worst mean +- 3 sigma, 1.55 / 1.45 / 1.76 % (tt / ss / ff); dump node within 34.8 /
-  39.3 / 31.7 mV of the output in every steering state.
-- Preset ladder released (`python3 benches/pump/preset_release.py C --temp T`): at most 0.29 nA into cp at ff,
-  125 C and 0.015 nA at ss, 125 C, 16 to 17 fF on cp; held (`python3 benches/pump/run_pump.py preset --corner C`),
-  cp moves at most 4.3 mV for +-57.6 uA.
-- Divider (`python3 benches/div/run_div.py hold --corner C --temp T`): the frozen third cell keeps its state, 0
-  period errors of 131 and at most 0.07 mV drift over 380 ns at ratio 4 (ff 125 C, ss -40 C, tt).
-- Bias (`python3 benches/vco/run_vco.py C --bias --header H --temp T`): ib_v2i 10.064 uA and ib_cp 10.068 uA at
-  cptrim 8 (tt, 27 C), +5.6 % over -40..125 C at tt; ib_cp at cptrim 8 8.45..12.97 uA over the corners and both
-  temperature ends, so the trim reaches 10 uA everywhere.
-- Model parameters at tt (benches/model/measure.py in the model bench, the clean-clone CI of commit 4acac2d): R1 7.864
-  kOhm, C1 142.00 pF, C2 2.352 pF (with the idle pumps' load on cp), R3 8.405 kOhm, C3 1.893 pF; 10.04 uA a pump
-  slice at cptrim 8; PFD reset delay 188.0 ps.
-- V2I filter's bypass (`python3 benches/vco/run_bypass.py C [--temp T]`, schematic; analog/vco_v2i.sp): corner 0.95 to
-  1.44 kHz (tau 110 to 168 us) over tt, ss and ff at both temperature ends; with the bypass closed the ring current
-  is within 0.1 % 1.19 to 2.11 us after en (the BIAS phase is 2.56 us); opening it at tt steps the VCO by +887.5 ppm
-  (gb -108 uV), which decays with the filter's time constant; leakage through the filter's resistor moves the lock
-  point by at most 0.13 % (ss, 125 C).
+## Set-up and run
 
-Calibration and temperature (model around the RTL, parameters measured at tt from the schematic; logic bench,
-`signoff sim signoff/ustapll.toml logic`, the clean-clone CI of commit 4acac2d; the committed tt parameter file of
-benches/logic/, measured before the filter's resize): band 5 / 7 / 9 and cptrim 5 / 9 / 12 at N + alpha = 8 / 9.33 /
-10.67, vctrl at lock 0.828 / 0.799 / 0.811 V, cal_done 21.2 to 21.3 us after the restart and lock 1.93 us later;
-the model bench's own cold starts at the corner's parameters pick cptrim 5 / 9 / 13 (tt), 12 / 15 / 15 (ss: the top
-two bins at the trim's end, their bandwidth 2.107 and 1.788 MHz from the filter's margin) and 2 / 4 / 7 (ff); a case whose bands
-cannot reach the target ends in cal_fail. A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to
-125 C at 0.800, 0.933 and 1.067 GHz at tt, ss and ff (`build/venv/bin/python benches/vco/lock_range.py --header H
---netlist N --dir D --vdd V`, band set at 27 C; schematic; at ff, 1.89 V, with H from benches/pump/corner_header.py
-and N the files bias, vco_v2i, vco_ring and clk_buf of analog/, 1077 s: bands 3 / 4 / 6, vctrl 0.670..1.171 V,
-highest at 0.933 GHz and -40 C), though the recorded sweeps (`make sweeps`) found codes calibrated at 27 C that do
-not hold at the supply ends (failure note "Sweeps: codes calibrated at 27 C do not hold at every point of
-temperature and supply").
+On a machine with the tools below (Tools) and the three variables below set, two commands set up and run
+everything:
 
-What the loop bench shows and what its figures include: phase-error settling from a preset state (the band that
-band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the
+```
+make loop CORNER=tt     # the main job: the whole transistor loop at the typical corner (ss and ff too)
+make test               # the project's tests; they pass
+```
+
+Every target builds what it needs first: `make loop` draws phase_sel (Magic, into build/layout/), builds the
+logic's co-simulation library (Verilator through ngspice's vlnggen) and the Python environment (build/venv, from
+requirements.txt), then runs the loop bench through `signoff sim` (at tt it copies its lock transient to
+docs/plots/); `make test` makes the Python environment first.
+
+The environment must name three folders or programs of the machine; no default stands in for them, and the
+Makefile, the benches, the flow script and CI stop with a message naming the variable when one is unset:
+
+- `PDK_ROOT`: the folder that holds the SKY130 kit, sky130A (every bench, the layout);
+- `FLOW_HOME`: the stock OpenROAD flow scripts (`make flow` and CI);
+- `PYTHON_EXE`: a Python with the klayout module (the layout's PNG: `make layout-png`, `make layout`).
+
+How long each part took in the final CI (the run above: 8 cores, the benches side by side at `signoff run -j 24`,
+every bench but the loop and the flow at nice 10, phase_sel's sign-off beside them at nice 10; so these are times
+on a loaded machine, a bench alone runs faster). Each bench's time runs from the first to the last file of its
+folder build/signoff/ustapll/spec/<bench>/<corner>/:
+
+| part | run alone by | time in the CI |
+|---|---|---|
+| loop bench, tt / ss / ff | `make loop CORNER=C` | 47 min / 45 min / 55 min (of them ngspice's main run 39 / 37 / 43 min) |
+| model bench, tt / ss / ff | `make model CORNER=C` | 51 min / 51 min / 53 min |
+| jitter budget, tt / ss / ff | `make budget CORNER=C` | 54 min / 53 min / 55 min (ff stopped at its failure, above) |
+| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 34 min / 32 min / 36 min |
+| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 5.8 min / 7.7 min / 5.6 min |
+| logic bench | `signoff sim signoff/ustapll.toml logic` | 13 min |
+| flow (the logic through OpenROAD, four threads) | `make flow` | 25 min (the flow's own count 1502 s) |
+| phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 52 min (the step bench 3100 s) |
+
+Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
+then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
+renders its PNG), `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
+samples), `make model CORNER=C` (the blocks measured at the corner, then the real-number model in Verilator at the
+three speed bins), `make budget CORNER=C` (the jitter budget; at tt it renews docs/plots/phase-noise-tt.png),
+`make flow` (the logic through the OpenROAD flow), `make sweeps` (the long recorded sweeps, hours; not in CI;
+SWEEPS_ARGS passes --jobs or --points), `make datasheet RUN="..."` (docs/datasheet.md from the last full sign-off
+run), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help` lists every
+target. CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws
+phase_sel, starts `signoff run signoff/phase_sel.toml` in the background at nice 10, runs `make test`, then
+`signoff run -j 24 signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the
+loop and the flow at nice 10, so that the loop bench's three long runs keep their cores), prints `signoff/pending`
+and its wall and CPU time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
+
+## Figures by bench
+
+### The loop bench
+
+The loop bench in the run above (`signoff sim signoff/ustapll.toml loop --corner C` is the same bench alone; the
+transistor loop at N + alpha = 9.3 from the reset gain and trim codes; every block as transistors from its
+schematic except phase_sel, whose extracted layout is simulated; tt / ss / ff): start band 7 / 9 / 5,
+band search's band at the middle preset tap 0.8943 / 0.8491 / 0.9392 V; the pump trim that the sequencer's rule
+would pick there 9 / 15 / 3 (printed, not used); the ring's rail started at its running value
+1.1363 / 1.1519 / 1.1266 V (the operating point with the ring stopped has 1.6135 / 1.5248 / 1.6428 V), the V2I's filter
+in (fbyp held at 0). The pre-run (vctrl held at 0.7918 / 0.8747 / 0.9126 V) ran the VCO at
+928.921 / 929.984 / 928.826 MHz with no start transient that the fit could see (pre_run_start_transient_mhz
+0.00 / 0.00 / 0.00) and a reference path of 128.1 / 144.2 / 119.6 ps; the main run's
+filter started at 0.7970 / 0.8748 / 0.9163 V. Start error 1251.8 / 1250.0 / 1251.0 ps from the channels and
+1226.0 / 1218.1 / 1229.0 ps from the PFDs, 497.5 / 497.6 / 497.6 ps once the reset periods
+are over. The lock criterion first held after 57 / 62 / 52 reference cycles, where the main runs stopped
+(2341.1 / 2232.3 / 2557.9 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
+40-cycle hold, whose halves were -25.26 / -28.91 / 7.63 ps apart (the limit 30).
+
+- Static phase error, the row's figure (static_phase_error_ps, the magnitude of the transistors' settled static
+  error): 30.17 / 17.99 / 17.49 ps. The hold's own mean (hold_mean_error_ps, signed) is
+  -3.05 / -14.53 / -26.92 ps: the filter's zero still leaves a slow tail in the first hold that meets the
+  criterion, and the model from the same start puts -33.21 / -32.52 / -44.41 ps of its own tail into the
+  same cycles, which the settled figure takes off. The model's settled static error is
+  26.26 / 18.78 / 20.77 ps (its last 20 of 1000 cycles). One development run of 280 reference cycles at tt
+  (LOOP_CYCLES=280; benches/loop/loop.py's header gives its command, run and figures; schematic, phase_sel
+  extracted, the output stage before its resize) checks that correction: the settled value estimated where the
+  bench stops by itself (cycle 56) is +29.06 ps, and +29.85 ps at cycle 280, where the hold's own mean has come
+  to +24.92 ps.
+- Reference spur -62.71 / -64.08 / -59.74 dBc (the spur read -64.88 / -64.08 / -63.92 dBc, the method's floor on
+  the same edges -62.71 / -64.53 / -59.74 dBc: the figure is never below the floor); power 3.544 / 3.243 / 3.863 mW
+  at cptrim 8. The VCO's gain in the running loop 212.9 / 168.4 / 322.6 MHz/V.
+- The step response against the model from the same start (the rows' comparison, each side against its settled
+  value): the step seen 548.5 / 572 / 523 ps (transistors) and 545.6 / 565.5 / 513.1 ps
+  (model); settling 15 / 19 / 28 cycles on the transistors and 15 / 19 / 28 on
+  the model (0 / 0 / 0 %), interpolated to a fraction of a cycle
+  14.49 / 18.96 / 27.39 and 14.23 / 18.57 / 27.52 (1.744 / 2.036 / 0.4889
+  %); overshoot 8.608 / 8.403 / 10.82 % and 8.488 / 8.272 / 11.01 %
+  (1.393 / 1.552 / 1.764 %); rms difference of the two 10-cycle means 2.518 / 4.758 / 3.253 ps.
+- The same comparison with each side's own 40-cycle hold mean as its final value (no model in the transistors'
+  figure; printed, no row): settling 17.03 / 21.79 / 10.16 and
+  16.79 / 21.43 / 9.895 cycles (1.39 / 1.638 / 2.652 %), overshoot
+  2.407 / 2.572 / 2.143 % and 2.263 / 2.385 / 2.164 %
+  (5.999 / 7.259 / 1.008 %).
+- The transistors' bandwidth (bw_transistors_mhz; printed, no row): the linear loop of the model's parameters at
+  cptrim 8 and the hold's cp (0.7977 / 0.8756 / 0.9163 V) with the running loop's Kvco, its gain scaled by k to fit the
+  transistors' step response, gives 2.3853 / 1.9422 / 4.1492 MHz with 0.736 / 0.705 / 0.722 dB of peaking
+  (k 1.2796 / 1.2349 / 1.5346); the same fit to the model's run gives 2.4223 / 1.9731 / 4.2557 MHz (k
+  1.2986 / 1.2542 / 1.5770, bw_model_fit_mhz), so the transistors' figure is
+  0.985 / 0.984 / 0.975 times the
+  model's. The linear loop itself (k = 1, bw_linear_model_params_mhz) gives 1.8267 / 1.5539 / 2.6757 MHz.
+  The fit's check, k near 1 on the model's own run, does not hold here: the model bench's tones find the model's
+  small-signal loop within a few % of its linear loop (built the same way, linloop.from_values, at its trim), and
+  the fit finds k = 1.25 to 1.58 on the model's own step, so it does not measure the small-signal loop
+  (docs/failures/loop-step-fit-bandwidth.md: the likely cause, the 550 ps step's large-signal response; not
+  separated by a run).
+  These figures compare the transistors with the model; they are not the loop's -3 dB bandwidth, which is the
+  model bench's (below).
+
+Lock transient at tt with the model from the same start: docs/plots/lock-transient-tt.png (drawn by
+benches/loop/plot_lock.py from the same run's tt waveforms and model record; schematic, phase_sel extracted).
+
+The jitter budget's loop and the model bench's measured loop at the jitter's speed bin are compared in
+docs/failures/budget-model-two-bandwidths.md. In the run above (schematic): the budget's loop_bw_mhz at 9.3
+1.8847 / 2.2380 / 1.7286 MHz (pump trim 9 / 15 / 3), the model bench's bw_mhz at 9 + 1/3
+1.9884 / 2.1923 / 1.8905 MHz (cptrim 10 / 15 / 4); the budget against the model
+-5.2 / +2.1 / -8.6 %.
+
+What the loop bench does (benches/loop/loop.py's header has every step): it starts from a preset state (the band
+that band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the
 control voltage that gives 930 MHz in the running loop, the ring's rail and the V2I's group drains at their
-running values, the V2I's filter in (the core's fbyp held at 0, as after calibration, where the sequencer opens the
-bypass 2.56 us before the release; docs/failures/loop-bypass-at-start.md), a reference phase error of +1.25 ns at
-the first edge, the same at every corner, which the logic's two reset periods at ratio 9 bring to about +0.5 ns);
-the logic runs co-simulated, in manual mode, its fbyp output on its kit buffer only. One pre-run with vctrl held measures the VCO in the running loop, the reference
-path's delay, the first channel edge and the ring's start transient; beside it the model's parameters are measured
-at the corner. The main run stops at the first reference cycle, from the 52nd on (the reset periods, the hold and
-the comparison's 10-cycle mean), at which the lock criterion holds over its last 40 cycles, or at the 110th: the
-hold of the verdict and the figures at lock are those of that first hold. The model runs from the same start (the VCO as its gain in the running loop, read from the main run,
-with the ring's start transient) for 1000 cycles; settling (to within 10 % of the step) and overshoot of the
-10-cycle mean are measured against each side's settled static error (the model's after 1000 cycles; the
-transistors' from their hold, less the share of the filter's slow tail that the model still shows there) and
-divided by the step that each side sees after the reset periods; the rms difference of the two 10-cycle means is
-printed beside. Acquisition from reset is the model's cold-start row. power_mw is the core's supply (every analog
-block of pll_core, clk_buf into the PHY's 100 fF included) over the 40-cycle hold; the logic, the reference's kit
-inverter and the logic's kit buffers are not in it. The run is noiseless: no jitter figure comes from it. The
-reference spur is printed no lower than the method's floor measured on the same edges.
+running values, the V2I's filter in: the core's fbyp held at 0, as after calibration, where the sequencer opens the
+bypass 2.56 us before the release; docs/failures/loop-bypass-at-start.md and loop-rail-start-drift.md) with a
+reference phase error of +1.25 ns at the first edge, the same at every corner, which the logic's two reset periods
+at ratio 9 bring to about +0.5 ns; the logic runs co-simulated, in manual mode, its fbyp output on its kit buffer
+only. One pre-run with vctrl held measures the VCO in the running loop, the reference path's delay, the first
+channel edge and the ring's start transient; beside it the model's parameters are measured at the corner. The
+main run stops at the first reference cycle, from the 52nd on (the reset periods, the hold and the comparison's
+10-cycle mean), at which the lock criterion holds over its last 40 cycles, or at the 110th: the hold of the verdict
+and the figures at lock are those of that first hold. The model runs from the same start (the VCO as its gain in
+the running loop, read from the main run, with the ring's start transient) for 1000 cycles. Settled static errors:
+the model's is the mean of its last 20 cycles; the transistors' is their hold's mean less the share of the filter's
+slow tail that the model still shows over the same cycles, and its magnitude is static_phase_error_ps. Settling (to
+within 10 % of the step, the first cycle from which the 10-cycle mean stays there, and the same interpolated to a
+fraction of a cycle) and overshoot of the 10-cycle mean are measured against each side's settled value and divided
+by the step that each side sees after the reset periods; the same with each side's own hold mean as its final
+value is printed beside. The transistors' bandwidth is the linear loop of the model's parameters at the corner
+(python/ustapll/linloop.py) with the running loop's Kvco, its gain scaled to fit the transistors' 10-cycle means
+from the third cycle on; the same fit to the model's run checks it. Acquisition from reset is the model's
+cold-start row. power_mw is the core's supply (every analog block of pll_core, clk_buf into the PHY's 100 fF
+included) over the 40-cycle hold; the logic, the reference's kit inverter and the logic's kit buffers are not in
+it. The run is noiseless: no jitter figure comes from it.
 
-Planted faults (each a patch that signoff applies to a copy of the project; its row must fail there): the logic's
-band-search compare with the wrong sign (tests/faults/logic_band_sign.patch, row logic_bench); the filter's R1 drawn
-with the 0.69 um poly cell (circuit_lpf_r1_width, row peaking of the model); the V2I's band-3 group with band 2's
-unit count (circuit_v2i_band3_units, row band_overlap of the vco bench, whose overlap is the intersection of two
-bands' ranges so that a band below its lower neighbour reads negative); in the layout, channel 1's lag track run
-on into sel1's (layout_lag_sel_short, LVS of phase_sel).
+### The blocks
+
+The VCO (the vco bench in the run above, `signoff sim signoff/ustapll.toml vco --corner C` alone: every band at
+vctrl 0.6 / 0.9 / 1.2 V, gain code 2, cptrim 8, at -40 and 125 C; schematic): the top band's smallest margin over 1.067 GHz is 15.8 % (ss, -40 C, band 15 at 1.2 V 1.2361 GHz); Kvco 130.5..362.2 MHz/V over every band and point; clk_out's duty cycle 47.9..50.3 %. By point:
+
+| corner, temperature | band 0 at 0.6 V (GHz) | band 15 at 1.2 V (GHz) | margin over 1.067 GHz | worst adjacent overlap | Kvco over the bands (MHz/V) | clk_out duty cycle |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0.2666 | 1.4438 | 35.3 % | 49.3 % | 179.0..305.6 | 48.6..49.6 % |
+| tt, 125 C | 0.3584 | 1.4650 | 37.3 % | 43.2 % | 143.1..290.1 | 49.7..50.0 % |
+| ss, -40 C | 0.2234 | 1.2361 | 15.8 % | 50.0 % | 157.6..261.7 | 48.6..49.6 % |
+| ss, 125 C | 0.2971 | 1.2540 | 17.5 % | 45.8 % | 130.5..257.7 | 49.7..50.3 % |
+| ff, -40 C | 0.3451 | 1.7337 | 62.5 % | 47.6 % | 199.5..362.2 | 47.9..49.6 % |
+| ff, 125 C | 0.4569 | 1.7538 | 64.4 % | 39.2 % | 153.0..321.7 | 48.7..49.7 % |
+
+The bench's loads are the measured ones rounded up: 100 fF on ck (80 fF of the divider's and the drawn phase
+selector's clock pins with phase_sel's extracted wiring, plus 20 fF of wire between the blocks) and 60 fF plus
+clk_buf on ckb (45 + 15 fF), clk_buf into 100 fF; the ring's output inverters are 12/28 um and its middle inverters
+3.0/6.8 um for that load (analog/vco_ring.sp). It runs with the V2I filter's bypass closed (fbyp = 1, as band
+search), and each point starts the ring stopped: the top bands read up to 0.93 % lower than the same bench read
+them before the V2I's filter, since the ring's start couples into the filter node, which the bypass clears with
+about 0.12 us, while the bench counts edges within tens of ns (docs/failures/v2i-filter-bypass.md).
+Tuning curves at tt: docs/plots/tuning-tt-m40c.png and tuning-tt-125c.png (the same run).
+
+The other blocks:
+
+- ck and ckb loads (the ck/ckb load bench, `build/venv/bin/python benches/vco/ck_load.py --corner C`, not in CI;
+  each clock pin of the loop from its own ideal 1.0667 GHz source, charge per edge over vdd, the divider at ratios
+  9 and 10; schematic with phase_sel's extracted netlist; its development runs, analog/vco_ring.sp's header): ck's
+  pins and phase_sel's extracted wiring 76.2 fF at tt (75.8 fF at ss, 125 C; 77.2 fF at ff, -40 C), of which
+  phase_sel's ck wiring 28.1 fF; ckb's phase_sel pin 42.3 fF at tt (42.6 / 42.5 fF). ck's 10..90 % rise with these
+  loads (benches/vco/ck_edges.py, ss, -40 C, same kind of run) is 76.5 ps at band 15 and 94.9 ps at band 0.
+- Pump slice (the pump bench, `signoff sim signoff/ustapll.toml pump --corner C`, 30 kit mismatch samples at vctrl
+  0.6 / 0.9 / 1.2 V; schematic): UP-DN mismatch, worst of mean +- 3 sigma (the 30 samples' mean and standard deviation at each vctrl), -1.55 % / +1.45 % / -1.76 % (tt / ss / ff); the dump node within 34.8 / 39.3 / 31.7 mV of the output in every steering state.
+- Preset ladder released (`python3 benches/pump/preset_release.py C --temp T`, schematic, not in CI): at most
+  0.29 nA into cp at ff, 125 C and 0.015 nA at ss, 125 C, 16 to 17 fF on cp; held (`python3
+  benches/pump/run_pump.py preset --corner C`), cp moves at most 4.3 mV for +-57.6 uA.
+- Divider (`python3 benches/div/run_div.py hold --corner C --temp T`, schematic, not in CI; benches/div/RESULTS.md):
+  the frozen third cell keeps its state, 0 period errors of 131 and at most 0.12 mV drift over 380 ns at ratio 4
+  (tt 27 C, ss -40 and 125 C, ff -40 and 125 C).
+- Bias (`python3 benches/vco/run_vco.py C --bias --header H --temp T`, schematic, not in CI): ib_v2i 10.064 uA and
+  ib_cp 10.068 uA at cptrim 8 (tt, 27 C), +5.6 % over -40..125 C at tt; ib_cp at cptrim 8 8.45..12.97 uA over the
+  corners and both temperature ends, so the trim reaches 10 uA everywhere.
+- Model parameters at tt (benches/model/measure.py in the model bench of the run above; schematic, phase_sel
+  extracted in the delay deck): R1 7.866 kOhm, C1 142.21 pF, C2 1.855 pF on cp (the drawn C2 with the idle pumps' load), R3 8.387 kOhm, C3 1.890 pF on vctrl; a pump slice at cptrim 8 and cp 0.9 V 10.04 uA UP and 10.04 uA DN; PFD reset delay 188.0 ps; preset taps 0.745 / 0.894 / 1.044 V.
+- V2I filter's bypass (`python3 benches/vco/run_bypass.py C [--temp T]`, schematic, not in CI; analog/vco_v2i.sp):
+  corner 0.95 to 1.44 kHz (tau 110 to 168 us) over tt, ss and ff at both temperature ends; with the bypass closed
+  the ring current is within 0.1 % 1.19 to 2.11 us after en (the BIAS phase is 2.56 us); opening it steps the VCO
+  by +475.8 ppm at ss, 125 C and +1326.2 ppm at ff, -40 C with the present loads and output stage, and by +887.5
+  ppm at tt in a run on the earlier loads (the tt step was not rerun); the step decays with the filter's time
+  constant; leakage through the filter's resistor moves the lock point by at most 0.13 % (ss, 125 C).
+- Loop filter (analog/lpf.sp's header; design arithmetic of budget/loop_filter.py on the one linear loop): sized
+  with the loads measured on its nodes, 495 fF on cp besides the drawn C2 (the four idle pump slices, the cp wire,
+  the released preset switches) and 36 fF on vctrl besides the drawn C3 (the V2I's gate and wire): R1 7.877 kOhm,
+  C1 142.2 pF, C2 1.855 pF on cp (1.360 pF drawn), R3 8.400 kOhm, C3 1.855 pF; 64.0 deg of phase margin and
+  2.00 MHz at the trim's design point (docs/failures/lpf-cp-load.md). The check is the model bench's
+  measured C2 (above): cp carries the design's C2.
+
+### Calibration and temperature
+
+The logic bench (`signoff sim signoff/ustapll.toml logic` in the run above; the logic's RTL around the real-number
+model, whose parameters are the committed tt file of benches/logic/, measured from the schematic before the loop
+filter was sized with its measured loads; model): band 5 / 7 / 9 and cptrim 5 / 9 / 12 at N + alpha = 8 / 9 + 1/3 / 10 + 2/3, vctrl at lock 0.8278 / 0.7985 / 0.8112 V, cal_done 2121 / 2125 / 2128 reference cycles after the restart and lock 193 / 193 / 193 cycles later; the case that cannot succeed ended in cal_fail as it must (band 15); failures 0 over the four cases, and 0 outputs unknown after reset in Icarus.
+
+The model bench (`signoff sim signoff/ustapll.toml model --corner C` alone; the model around the logic, its
+parameters measured at each corner from the schematic, phase_sel extracted in the delay deck): from a cold start
+at each speed bin, band search, pump trim and lock, then the closed loop measured by tones after the calibration
+(the bandwidth and peaking rows), beside the model's own linear loop (python/ustapll/linloop.py, at the run's trim
+code, its end's cp and Kvco):
+
+| corner | N + alpha | band | cptrim | bandwidth (MHz) | peaking (dB) | its linear loop (MHz), measured against it | vctrl at lock (V) | lock after reset (us) | Kvco at the end (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 5 | 6 | 2.2031 | 0.718 | 2.1112, +4.35 % | 0.8341 | 23.860 | 238.47 |
+| tt | 9 + 1/3 | 7 | 10 | 1.9884 | 0.767 | 2.0325, -2.17 % | 0.8098 | 24.010 | 209.67 |
+| tt | 10 + 2/3 | 9 | 14 | 2.0789 | 0.763 | 2.1111, -1.52 % | 0.8355 | 22.240 | 203.66 |
+| ss | 8 | 7 | 12 | 2.1378 | 0.704 | 2.0810, +2.73 % | 0.7280 | 25.360 | 153.73 |
+| ss | 9 + 1/3 | 9 | 15 | 2.1923 | 0.691 | 2.2455, -2.37 % | 0.8888 | 25.420 | 168.85 |
+| ss | 10 + 2/3 | 12 | 15 | 1.6074 | 0.800 | 1.6408, -2.04 % | 0.8128 | 22.600 | 141.95 |
+| ff | 8 | 3 | 1 | 2.0610 | 0.876 | 1.9540, +5.48 % | 1.0528 | 25.100 | 367.48 |
+| ff | 9 + 1/3 | 5 | 4 | 1.8905 | 0.959 | 1.9167, -1.37 % | 0.9144 | 23.830 | 317.42 |
+| ff | 10 + 2/3 | 7 | 7 | 1.6083 | 1.002 | 1.6336, -1.55 % | 0.7882 | 24.400 | 251.90 |
+
+A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to 125 C at 0.800, 0.933 and
+1.067 GHz at tt, ss and ff (`build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd
+V`, band set at 27 C; schematic, not in CI; at ff, 1.89 V, with H from benches/pump/corner_header.py and N the files
+bias, vco_v2i, vco_ring and clk_buf of analog/, 1077 s: bands 3 / 4 / 6, vctrl 0.670..1.171 V, highest at 0.933 GHz
+and -40 C), though the recorded sweeps (`make sweeps`) found codes calibrated at 27 C that do not hold at the
+supply ends (failure note "Sweeps: codes calibrated at 27 C do not hold at every point of temperature and
+supply").
+
+### Planted faults
+
+Each a patch that signoff applies to a copy of the project; its row must fail there (the faults check of the run
+above: FAIL, 2 of 3 items passed: circuit_lpf_r1_width not caught, since the faulted model bench exited 1 at tt
+and no item of peaking went from pass to fail; it is a listed miss on signoff/pending): the logic's band-search
+compare with the wrong sign (tests/faults/logic_band_sign.patch, row
+logic_bench); the filter's R1 drawn with the 0.69 um poly cell (circuit_lpf_r1_width, row peaking of the model); the
+V2I's band-3 group with band 2's unit count (circuit_v2i_band3_units, row band_overlap of the vco bench, whose
+overlap is the intersection of two bands' ranges so that a band below its lower neighbour reads negative); in the
+layout, channel 1's lag track run on into sel1's (layout_lag_sel_short, LVS of phase_sel).
 
 ### The logic through the OpenROAD flow
 
@@ -179,46 +350,29 @@ routed logic's power at the top speed bin, locked (clk_div at its mean 10 ns) an
 1.0667 GHz / 4). python/ustapll/flowreport.py reads the flow's own reports (tests/test_flowreport.py); the bench
 `flow` of the sign-off prints setup_slack_ns, hold_slack_ns and route_violations.
 
-Figures (routed and extracted logic; the flow bench of the clean-clone CI of commit 4acac2d, the RTL in rtl/):
-worst setup slack -12.38 ns at the slow corner (missed; the sequencer's pump-trim step), hold +0.121 ns, 0
-violations after detailed routing; 6203 cells, cell area 45652.5 um^2 in a core of 98131.6 um^2; report_power at
-the constraints' clocks 7.63 mW (slow) and 11 mW (fast). The logic's power at the top speed bin (flow/power.tcl):
-locked 4.67 / 6.81 mW and calibrating 4.79 / 6.98 mW at slow / fast, with the tool's default activity on the
-inputs, an estimate and not a simulation of the logic; it is not in the analog core's power row.
-A pipelined sequencer reached -3.35 ns but changed a calibration result and was not kept. What misses setup, and
-the attempts made: signoff/pending and docs/failures/flow-logic-slow-corner.md.
+Figures (routed and extracted logic; the flow bench of the run above, the RTL in rtl/): worst setup slack -12.38 ns (missed; the sequencer's pump-trim step, signoff/pending), worst hold slack +0.121 ns, 0 violations after detailed routing; 6203 cells, cell area 45652.5 um^2 in a core of 98131.6 um^2; report_power at the constraints' clocks 7.63 mW (slow) and 11 mW (fast); at the top speed bin (flow/power.tcl) locked 4.67 / 6.81 mW and calibrating 4.79 / 6.98 mW at slow / fast. The logic's
+power is an estimate with the tool's default activity on the inputs, not a simulation of the logic; it is not in
+the analog core's power row. What misses setup, and the attempts made: signoff/pending and
+docs/failures/flow-logic-slow-corner.md.
 
 ### Jitter budget (an estimate)
 
 `make budget CORNER=C` (the bench `budget`, benches/budget/budget.py, python/ustapll/noisebudget.py with its
 known-answer tests) estimates the integrated jitter from 10 kHz to 50 MHz at N + alpha = 9.3, step 1/4: the loop's
-parameters measured at the corner as the model's measurement takes them, the ring's impulse sensitivity from
+parameters measured at the corner as the model's measurement takes them, the lock's control voltage and Kvco on
+the model's own interpolant through the lock band's curve at 0.1 V steps, the ring's impulse sensitivity from
 charge kicks spread over one period in one transient, the device noise of the ring, the V2I and the bias from
 `.noise` at frozen states of the cycle, of the pump, the filter and the reference's kit inverter from `.noise` of
 those blocks, the modulator's quantization noise after the four channels' averaging and the slices' mismatch
-shaped by the averaging generator from the model's equations, all through the closed loop (python-control). It is
-an estimate: ngspice has no periodic noise analysis, and no noisy loop is simulated.
+shaped by the averaging generator from the model's equations, all through the one linear loop of the project
+(python/ustapll/linloop.py, which the model bench, the filter's sizing and the phase-step estimate use too; its
+phase margin by python-control). It is an estimate: ngspice has no periodic noise analysis, and no noisy loop is
+simulated.
 
-Figures (the bench budget in the clean-clone CI of commit 4acac2d, schematic, phase_sel extracted in the PFD deck):
-11.49 / 10.90 / 12.52 ps at tt / ss / ff against the 10 ps maximum (missed); pump trim 9 / 15 / 3, the loop 1.77 /
-2.19 / 1.82 MHz with 0.90 / 0.78 / 1.06 dB of peaking; the VCO's open-loop phase noise -89.66 / -89.70 / -88.26
-dBc/Hz at 1 MHz and -112.11 / -112.20 / -111.15 dBc/Hz at 10 MHz. By source (rms, ps): the ring 8.32 / 8.09 / 9.36
-(52 to 56 %), the V2I 7.86 / 7.23 / 8.19 (43 to 47 %; its resistors 2.25 / 2.29 / 1.92: the filter's body and
-the Vctrl path's degeneration), the loop filter 0.66 / 0.65 / 0.87, the quantization noise after averaging 0.71 /
-0.61 / 1.11, the pump 0.26 / 0.28 / 0.29, the bias 0.26 / 0.23 / 0.21; the reference's buffer and the slices'
-mismatch below 0.03. Every resistor of the .noise decks is counted (26 instances; res_xhigh_po's body, which ngspice
-makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops
-when one has no noise. The bias's noise, 86 to 89 % of the first budget (78.62 / 82.94 / 69.18 ps, the clean-clone CI
-of commit 72b6fee), is filtered in the V2I (analog/vco_v2i.sp; docs/failures/budget-vco-bias-noise.md); what misses
-now is the ring's own noise and the V2I's output units (signoff/pending). Phase noise by source at tt:
-docs/plots/phase-noise-tt.png (the same run).
+Figures (the bench budget in the run above, schematic, phase_sel extracted in the PFD deck): the loop at tt / ss / ff: the lock on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V with Kvco 206.3 / 167.7 / 313.5 MHz/V, pump trim 9 / 15 / 3; loop_bw_mhz 1.8847 / 2.2380 / 1.7286 MHz with 0.839 / 0.690 / 1.064 dB of peaking, phase margin 64.6 / 58.7 / 66.9 deg at a crossover of 1.194 / 1.327 / 1.161 MHz. At ff the bench then stopped (exit 1) in the ring's .noise deck: one device's noise, the output inverter xo2an's NMOS drain-current noise at the first frozen state, came out not a number at every frequency, and the bench stops when a noise is not finite; so at ff there is no jitter figure, and the jitter row holds tt and ss only. At tt / ss: integrated jitter 10.91 / 10.58 ps against the 10 ps maximum; the VCO's open-loop phase noise -89.66 / -89.71 dBc/Hz at 1 MHz and -112.10 / -112.20 dBc/Hz at 10 MHz. By source (rms, ps, and its share of the band's variance, tt / ss): the ring 7.83 / 7.83 (51.5 / 54.9 %); the V2I 7.50 / 7.03 (47.3 / 44.2 %); the bias 0.24 / 0.22 (0.05 / 0.04 %); the loop filter 0.68 / 0.65 (0.39 / 0.38 %); the quantization noise after averaging 0.87 / 0.71 (0.64 / 0.45 %); the pump 0.26 / 0.28 (0.06 / 0.07 %); the reference's buffer 0.01 / 0.02 (0.00 / 0.00 %); the slices' mismatch 0.01 / 0.01 (0.00 / 0.00 %). The resistors' thermal noise alone 2.21 / 2.31 ps (of it the V2I's 2.11 / 2.22 ps: the filter's body and the Vctrl path's degeneration); every resistor of the .noise decks is counted (26 / 26 instances; res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops when one has no noise.
+Phase noise by source at tt: docs/plots/phase-noise-tt.png (the same run).
 
-Period and cycle-to-cycle jitter (the same budget, rms): 0.82 / 0.82 / 0.91 ps and 1.14 / 1.14 / 1.23 ps at tt /
-ss / ff. The DDR3 SDRAM standard (JEDEC JESD79-3, its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to
-tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so
-an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period
-jitter is 12.7 ps and the cycle-to-cycle jitter 17.2 ps at ff, inside both bounds. These are estimates of random
-device noise, not a simulation of a noisy loop.
+Period and cycle-to-cycle jitter (the same budget, rms): 0.83 / 0.82 ps and 1.14 / 1.14 ps at tt / ss (none at ff). The DDR3 SDRAM standard (JEDEC JESD79-3, its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period jitter is 11.6 ps (tt) and the cycle-to-cycle jitter 16.0 ps (tt), inside both bounds. These are estimates of random device noise, not a simulation of a noisy loop.
 
 ### Sweeps (not in CI)
 
@@ -228,9 +382,11 @@ command and dates): the model around the logic at every speed bin over tt / ss /
 125 C; the transistor loop at tt from the other sign of the start error. The record lists every point with its
 result, failures and runs not made included.
 
-Record of `make sweeps` (docs/sweeps.md; model around the logic of commit dc6d5d9, which is the RTL in rtl/, each
-point's blocks measured from the schematic with phase_sel extracted; run 2026-12-19 23:28 to 2026-12-20 03:35 UTC,
-held for a sign-off run in between). Of the 27 points, 26 were measured; ss 1.71 V -40 C failed its measurement (the
+The committed record (docs/sweeps.md) is of an earlier tree, not of this commit: `make sweeps` on commit dc6d5d9,
+run 2026-12-19 23:28 to 2026-12-20 03:35 UTC (held for a sign-off run in between), the model around that commit's
+logic (before the sequencer's fbyp output and its present trim constant) and each point's blocks measured from that
+commit's schematic (before the V2I's band-gate filter, the loop filter's two resizes and the VCO's present clock
+loads) with phase_sel extracted. Of the 27 points, 26 were measured; ss 1.71 V -40 C failed its measurement (the
 filter deck read the idle pumps' load on cp as not a capacitance). Of their 78 cold starts, every one calibrated
 (cal_done, no cal_fail); 76 locked within 4000 reference cycles, and ff 1.89 V 125 C and ff 1.71 V 27 C at N + alpha =
 9 + 1/3 did not. Model assertions fired in 7 of the 78: the pump's compliance bracket, cp below 0.6 V in acquisition
@@ -240,15 +396,16 @@ ss (up to 1.241 V), ff 1.71 V held at 125 C lost lock at 9 + 1/3, and most of th
 bracket in their re-acquisition. The transistor loop at tt from -1.25 ns did not lock within 110 cycles (hold mean
 +277 ps, still settling; the model from the same start settles in 32 cycles against the transistors' 33). The
 transistor loop at the other two speed bins was not run: the logic's K, f and MOD reset values are not parameters.
-These are findings of the record, not rows of the sign-off.
+These are findings of that record, not rows of the sign-off; the sweeps were not run on this commit.
 
 ### Datasheet
 
 `make datasheet RUN="..."` (docs/datasheet.py, tests/test_datasheet.py) writes docs/datasheet.md from the last
-full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/):
-every row with its limit, figure, corner, source and run, the pins, modes, register map and start-up sequence
-quoted from the sources' headers, the drawn block's area, and the plots. The committed docs/datasheet.md is from the clean-clone CI of
-commit 4acac2d (ustapll SIGNOFF OPEN, phase_sel SIGNOFF PASS), its open items from the signoff/pending of this commit.
+full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/, or
+under DATASHEET_BUILD): every row with its limit, figure, corner, source and run, the pins, modes, register map and
+start-up sequence quoted from the sources' headers, the drawn block's area, and the plots. The committed
+docs/datasheet.md is from the run above (the clean-clone CI of commit 44c8b22), its open items from the
+signoff/pending of this commit.
 
 ### The drawn block: phase_sel
 
@@ -258,45 +415,18 @@ its floorplan, matched paths, shielding, wells and taps are in the script's head
 signoff/phase_sel.toml (kind analog) holds DRC in the kit's KLayout deck and in Magic's full rules, LVS against
 analog/phase_sel.sp, C-only extraction, the bench step (benches/phase_sel/step.sp) and the layout fault. In
 signoff/ustapll.toml the cell carries its layout, so that every bench that holds phase_sel (the loop bench, the
-model bench's delay deck) simulates the extracted netlist at every corner.
+model bench's delay deck, the jitter budget's PFD deck) simulates the extracted netlist at every corner.
 
-Figures of `signoff run signoff/phase_sel.toml` (extracted layout; the clean-clone CI of commit 4acac2d, SIGNOFF
-PASS: area 1458.1 um^2, wiring 242.9 fF and lag step error 1.57 to 3.49 ps, worst at ss, -40 C; the figures by net
-and by corner from the clean-clone CI of commit b1a8ad4, with the same area and worst figure): area 1458.1 um^2, wiring capacitance 242.9 fF (ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each
-channel output 1.68 fF); lag step error at 1.25 GHz, at -40 / 125 C: tt 2.65 / 2.07 ps, ss 3.49 / 2.77 ps, ff 1.93 /
-1.57 ps (limit 5 ps); ck -> channel rising 104.6 / 102.8, 140.4 / 132.0 and 83.4 / 85.2 ps. The first drawing
-missed the row (up to 32.9 ps at ss, -40 C); the lead flop's stage 3, its output inverter and the channels' stage
-3 were widened on the way (docs/failures/phase_sel-lead-late.md, phase_sel-clock-load-pattern.md,
-layout-ckb-via-enclosure.md). Layout: docs/plots/layout-phase_sel.png (`make layout-png`, rendered from the GDS
+Figures of `signoff run signoff/phase_sel.toml` in the run above (extracted layout): DRC no violation (antenna rules not run, density rules only on cells marked for them), LVS 100 devices and 14 ports match, the planted layout fault caught by LVS; area 1458.1 um^2, wiring capacitance 242.9 fF (by net, every capacitor on it: ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each channel output 1.68 fF); lag step error at 1.25 GHz, at -40 / 125 C: tt 2.65 / 2.07, ss 3.49 / 2.77, ff 1.93 / 1.57 ps (limit 5 ps; mismatch not simulated); ck -> channel rising tt 104.6 / 102.8, ss 140.4 / 132.0, ff 83.4 / 85.2 ps. The
+failure notes of its drawing: docs/failures/phase_sel-lead-late.md, phase_sel-clock-load-pattern.md and
+layout-ckb-via-enclosure.md. Layout: docs/plots/layout-phase_sel.png (`make layout-png`, rendered from the GDS
 that Magic writes, which is not committed).
-
-## Set-up and run
-
-On a fresh machine with the tools below, two commands set up and run everything:
-
-```
-make loop CORNER=tt     # the main job: the whole transistor loop at the typical corner (ss and ff too)
-make test               # the project's tests
-```
-
-Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
-then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
-renders its PNG), `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
-samples), `make model CORNER=C` (the blocks measured at the corner, then the real-number model in Verilator at the
-three speed bins), `make budget CORNER=C` (the jitter budget; at tt it renews docs/plots/phase-noise-tt.png),
-`make flow` (the logic through the OpenROAD flow), `make sweeps` (the long recorded sweeps, hours; not in CI;
-SWEEPS_ARGS passes --jobs or --points), `make datasheet RUN="..."` (docs/datasheet.md from the last full sign-off
-run), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help` lists every
-target. CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws
-phase_sel, starts `signoff run signoff/phase_sel.toml` in the background at nice 10, runs `make test`, then
-`signoff run -j 24 signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the
-loop and the flow at nice 10, so that the loop bench's three long runs keep their cores), and prints
-`signoff/pending`.
 
 ## Tools
 
-- `signoff`, the machine's tested sign-off command (`signoff help`). Its last line is the verdict, and only
-  SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+- `signoff`, the machine's tested sign-off command, which the project needs and never edits (`signoff help`). Its
+  last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+  on `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and its `vlnggen` script; Verilator 5; Icarus Verilog; GNU make.
 - Magic 8.3 with the kit's sky130A technology (the layout; signoff runs Magic, Netgen and KLayout for DRC, LVS
   and extraction), and `$PYTHON_EXE`'s klayout module for the layout's PNG.
@@ -315,8 +445,8 @@ loop and the flow at nice 10, so that the loop bench's three long runs keep thei
 | rtl/ | the logic, one SystemVerilog module a file; rtl/cosim/ the d_cosim wrapper |
 | model/ | the real-number model, one SystemVerilog module a block (NAME_rnm), pll_rnm around the logic, tb_rnm's scenarios |
 | benches/ | ngspice benches and their drivers: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model's parameter measurement and the model bench), logic/ (the logic bench), phase_sel/ (the drawn block's step deck), budget/ (the jitter budget), sweeps/ (the long sweeps and their record) |
-| python/ustapll/ | measurements (loopmeas: edges, phase error, lock, spur, power, step response; blockmeas; wave), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile), the flow's report reader (flowreport), the noise budget's combination (noisebudget) |
-| budget/ | the loop filter's design and the linear loop after a phase step |
+| python/ustapll/ | measurements (loopmeas: edges, phase error, lock, spur, power, step response, settling, the gain fit; blockmeas; wave), the one linear loop of every bench (linloop: open and closed loop, bandwidth, peaking, phase margin, step response), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile), the flow's report reader (flowreport), the noise budget's combination (noisebudget) and the resistors' noise (resnoise) |
+| budget/ | the loop filter's sizing (loop_filter.py) and the phase-step estimate (phase_step.py), both on python/ustapll/linloop.py |
 | flow/ | the logic's OpenROAD flow: run.sh, config.mk, constraint.sdc, power.tcl |
 | tests/ | tests of the measurements, the logic's known answers and the Makefile's guards; tests/faults/ the planted faults |
 | signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |
