@@ -32,6 +32,32 @@ def test_rows_fails_on_an_empty_field():
         m.rows("ROW skew nan\n", "skew")
 
 
+def test_preset_values_known_answer():
+    pre = [[1.0, 0.74499], [2.0, 0.894312], [4.0, 1.04356]]
+    held = [[4.0, 1.04182], [1.0, 0.74340], [2.0, 0.892637]]          # any order
+    out = m.preset_values(pre, held, 1.8, i_test=40e-6)
+    assert out["preset_v_c1"] == 0.74499 and out["preset_v_c4"] == 1.04356
+    assert out["preset_r_hold_ohm_c1"] == pytest.approx(39.75, rel=1e-9)
+    assert out["preset_r_hold_ohm_c2"] == pytest.approx(41.875, rel=1e-9)
+    assert out["preset_r_hold_ohm_c4"] == pytest.approx(43.5, rel=1e-9)
+    # the same fall at half the current is twice the resistance
+    assert m.preset_values(pre, held, 1.8, i_test=20e-6)["preset_r_hold_ohm_c4"] == pytest.approx(87.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("held, match", [
+    ([[1.0, 0.74340], [2.0, 0.892637]], "preset_hold lines"),                   # a line missing
+    ([[1.0, 0.74340], [2.0, 0.892637], [2.0, 1.04182]], "preset_hold lines"),   # a code twice
+    ([[1.0, 0.74340], [2.0, 0.892637], [4.0]], "preset_hold lines"),            # garbled
+    ([[1.0, 0.74600], [2.0, 0.892637], [4.0, 1.04182]], "hold resistance"),     # cp rose under a sunk current
+    ([[1.0, 0.2], [2.0, 0.892637], [4.0, 1.04182]], "hold resistance"),         # no hold (13.6 kOhm)
+    ([[1.0, 0.74340], [2.0, 0.892637], [4.0, 1.9]], "holds cp at"),             # above vdd
+])
+def test_preset_values_bad_lines_fail(held, match):
+    pre = [[1.0, 0.74499], [2.0, 0.894312], [4.0, 1.04356]]
+    with pytest.raises(m.MeasureError, match=match):
+        m.preset_values(pre, held, 1.8, i_test=40e-6)
+
+
 # ---- pump table ---------------------------------------------------------------------------------------------
 
 def pump_rows(codes, vouts, scale_dn=1.0):

@@ -14,16 +14,19 @@ sys.path.insert(0, str(ROOT / "benches" / "model"))
 import model as bench  # noqa: E402
 
 
-def test_bench_runs_are_the_nine_with_files_of_their_own(tmp_path):
+def test_bench_runs_are_the_eleven_with_files_of_their_own(tmp_path):
     runs = bench.bench_runs(tmp_path, tmp_path / "tones.txt")
     keys = [r[0] for r in runs]
     assert sorted(keys) == sorted([(s, b[0]) for s in ("cold", "resp") for b in bench.BINS]
                                   + [("qn", q[0]) for q in bench.QN_RUNS + (bench.SPUR_RUN,)])
     outs = [r[2] for r in runs]
-    assert len({o.with_suffix("") for o in outs}) == 9 and all(o.parent == tmp_path for o in outs)
-    assert [r[0][0] for r in runs] == ["resp"] * 3 + ["qn"] * 3 + ["cold"] * 3      # the longest first
+    assert len({o.with_suffix("") for o in outs}) == 11 and all(o.parent == tmp_path for o in outs)
+    assert [r[0][0] for r in runs] == ["resp"] * 4 + ["qn"] * 3 + ["cold"] * 4      # the longest first
+    assert tmp_path / "resp_9p3.csv" in outs and tmp_path / "cold_9p3.csv" in outs     # the jitter's bin
     cold8 = dict((r[0], r) for r in runs)[("cold", "8")]
     assert cold8[1] == "cold" and cold8[3] == {"k": 32, "frac": 0, "mod": 1, "quarter": 1, "cycles": 4000}
+    cold93 = dict((r[0], r) for r in runs)[("cold", "9.3")]
+    assert cold93[3] == {"k": 37, "frac": 200, "mod": 1000, "quarter": 1, "cycles": 4000}
 
 
 class FakeRun:

@@ -220,3 +220,35 @@ def edited_vco(tmp_path, src, drop=(), add=()):
 def test_gain_curves_half_given_or_garbled_fail(tmp_path, src, drop, add, match):
     with pytest.raises(pf.ParamFileError, match=match):
         pf.read(edited_vco(tmp_path, src, drop, add))
+
+
+# ---- the hold's resistances (all three or none) ---------------------------------------------------------------
+
+HOLD = {"preset_r_hold_ohm_c1": 39.75, "preset_r_hold_ohm_c2": 41.875, "preset_r_hold_ohm_c4": 43.5}
+
+
+def test_hold_resistances_round_trip_and_the_former_form_reads(tmp_path):
+    v = pf.read(CASES / "good_loop.txt", subset="loop")
+    assert not pf.hold_measured(v)
+    w = dict(v, **HOLD)
+    assert pf.hold_measured(w)
+    out = pf.write(tmp_path / "h.txt", w, subset="loop")
+    back = pf.read(out, subset="loop")
+    assert back == w and back["preset_r_hold_ohm_c4"] == 43.5
+    keys = [ln.split(" = ")[0] for ln in out.read_text().splitlines() if not ln.startswith("#")]
+    assert keys.index("preset_r_hold_ohm_c1") == keys.index("preset_v_c4") + 1
+
+
+@pytest.mark.parametrize("drop, add, match", [
+    (("preset_r_hold_ohm_c2",), {}, "missing key.*preset_r_hold_ohm_c2"),   # one of three missing
+    ((), {"preset_r_hold_ohm_c4": -3.0}, "must be positive"),
+    ((), {"preset_r_hold_ohm_c1": "40ohm"}, "not a number"),
+    ((), {"preset_r_hold_ohm_c3": 40.0}, "unknown key"),                    # no such tap
+])
+def test_hold_resistances_half_given_or_garbled_fail(tmp_path, drop, add, match):
+    v = dict(pf.read(CASES / "good_loop.txt", subset="loop"), **HOLD)
+    for k in drop:
+        del v[k]
+    v.update(add)
+    with pytest.raises(pf.ParamFileError, match=match):
+        pf.check(v, subset="loop")

@@ -8,7 +8,8 @@ decks of benches/model/ in `folder` with the corner's header and the leaf netlis
 deck is one ngspice run with its sweep in its own .control section; the deck files say what they hold and why:
 
   pump_dc.sp     DC: the pump slices' UP and DN currents at the cptrim codes asked for (the bias block, codes through
-                 kit buffers) at out = 0.3 / 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp).
+                 kit buffers) at out = 0.3 / 0.6 / 0.9 / 1.2 V; the preset taps' held cp (filter, four idle slices on cp),
+                 unloaded and with PRESET_HOLD_TEST_A sunk from cp: the hold's resistance at each tap.
   pfd_tran.sp    transient: the PFD and pump slices with the loop's edges and loads: the channels from phase_sel
                  (extracted) clocked at 930 MHz from kit inverters, the reference from a pwl source (pfd_reference)
                  through 50 ohm into a kit inv_2 driving the four PFD slices, the logic's kit buffer and the ref wire;
@@ -126,6 +127,11 @@ VCTRL_POINTS = (0.3, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.5)
 # to 0.590 V after the release; docs/failures/model-acquisition-cp-below-compliance.md). 0.9 V stays the middle
 # index (pump_nv // 2), which the model reads as the PFD table's voltage.
 PUMP_VOUT = (0.3, 0.6, 0.9, 1.2)
+# The current that pump_dc.sp sinks from cp held at each tap to take the hold's resistance: the order of the four
+# slices' DN current at cptrim 8 (4 x 10 uA), which pulls the held node while calibration counts (the channels run
+# faster than the reference at every tap, rtl/ustapll_seq.sv, Counting). The preset holds cp through an amplifier
+# (analog/vctrl_preset.sp): a few mV for 57.6 uA, tens of ohms.
+PRESET_HOLD_TEST_A = 40e-6
 F_GAIN_BAND = 930e6       # the gain codes are measured at the band nearest this at 0.9 V
 # PFD deck (pfd_tran.sp): the reference and the channels at the period of 9 ck cycles at 930 MHz (phase_sel's channel
 # at divider ratio 9); the first channel edge near PFD_T_CH0 (tt; the deck's first run corrects the corner's delays).
@@ -549,7 +555,7 @@ def measure_pump_preset(run: Runner, codes) -> dict:
     codes = [int(c) for c in codes]
     if not codes or len(set(codes)) != len(codes) or not all(0 <= c < paramfile.N_CPTRIM for c in codes):
         raise MeasureError(f"pump codes must be distinct codes 0..{paramfile.N_CPTRIM - 1}, not {codes}")
-    params = {"vd": run.vdd, "ncode": len(codes)}
+    params = {"vd": run.vdd, "ncode": len(codes), "ihold": PRESET_HOLD_TEST_A}
     params.update({f"code{k}": c for k, c in enumerate(codes)})
     text = run.run("pump_dc.sp", params)
     table = pump_table(rows(text, "pump_up"), rows(text, "pump_dn"), codes, PUMP_VOUT)
@@ -559,14 +565,33 @@ def measure_pump_preset(run: Runner, codes) -> dict:
     for c in codes:
         for j in range(len(PUMP_VOUT)):
             out[f"pump_i_up_a_c{c}_{j}"], out[f"pump_i_dn_a_c{c}_{j}"] = table[(c, j)]
-    pre = rows(text, "preset")
-    got = {int(r[0]): r[1] for r in pre if len(r) == 2}
-    if sorted(got) != list(paramfile.PRESET_CODES) or len(pre) != 3:
-        raise MeasureError(f"preset lines: {pre}")
+    out.update(preset_values(rows(text, "preset"), rows(text, "preset_hold"), run.vdd))
+    return out
+
+
+def preset_values(pre: list[list[float]], held: list[list[float]], vdd: float,
+                  i_test: float = PRESET_HOLD_TEST_A) -> dict:
+    """preset_v_c<C> (cp held by code C, no current) and preset_r_hold_ohm_c<C> ((that - cp with i_test sunk from
+    it) / i_test) from pump_dc.sp's ROW preset and ROW preset_hold lines, one of each for every code 1, 2, 4.
+    MeasureError on a missing, repeated or garbled line, a voltage outside 0..vdd, or a hold resistance that is not
+    positive (the load must pull cp down) or above 10 kOhm (no hold)."""
+    out = {}
+    for tag, lines in (("preset", pre), ("preset_hold", held)):
+        codes = [int(r[0]) for r in lines if len(r) == 2]
+        if len(lines) != 3 or sorted(codes) != list(paramfile.PRESET_CODES):
+            raise MeasureError(f"{tag} lines: {lines}")
+    v0 = {int(r[0]): r[1] for r in pre}
+    v1 = {int(r[0]): r[1] for r in held}
     for c in paramfile.PRESET_CODES:
-        if not 0 < got[c] < run.vdd:
-            raise MeasureError(f"preset code {c} holds cp at {got[c]:g} V")
-        out[f"preset_v_c{c}"] = got[c]
+        for v in (v0[c], v1[c]):
+            if not 0 < v < vdd:
+                raise MeasureError(f"preset code {c} holds cp at {v:g} V")
+        r = (v0[c] - v1[c]) / i_test
+        if not 0 < r <= 10e3:
+            raise MeasureError(f"preset code {c}: a hold resistance of {r:g} ohm (cp {v0[c]:g} V unloaded, "
+                               f"{v1[c]:g} V with {i_test:g} A sunk)")
+        out[f"preset_v_c{c}"] = v0[c]
+        out[f"preset_r_hold_ohm_c{c}"] = r
     return out
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The model bench: ustapll's blocks measured as transistors at one corner, then the real-number model around
-the logic in Verilator, at the three speed bins.
+the logic in Verilator, at the three speed bins and the jitter's bin.
 
 Run by signoff as a command bench (`signoff sim signoff/ustapll.toml model --corner tt`, or `make model
 CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, and exits
@@ -11,7 +11,8 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
    the logic's reset gain code only (vco_gains=False): every run below keeps that code (no scenario writes the
    gain register), the file holds no gain-code curves, and model/vco_rnm.sv stops the run on another code.
 2. The model: python/ustapll/rnm.py builds model/*.sv with rtl/*.sv (product reset values: the logic calibrates).
-3. At each speed bin (N + alpha = 8, 9 + 1/3, 10 + 2/3 at step 1/4: K/f/MOD = 32/0/1, 37/1/3, 42/2/3):
+3. At each speed bin (N + alpha = 8, 9 + 1/3, 10 + 2/3 at step 1/4: K/f/MOD = 32/0/1, 37/1/3, 42/2/3) and at the
+   jitter's bin (9.3: 37/200/1000, the registers' reset values; the bin of the jitter budget and the loop bench):
    a. scenario cold, COLD_CYCLES reference cycles from reset: band search, pump trim, release, lock. Figures
       cal_vctrl_v, cold_start_locked and lock_time_us (python/ustapll/rnm.py, the loop bench's lock criterion).
    b. scenario resp: the same start, then from cycle TONE_START the reference is phase-modulated by one tone
@@ -32,7 +33,7 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
    QN_CYCLES cycles; power of its spectrum in (QN_F_LO, QN_F_HI] at step 1 over that at step 1/4, dB),
    frac_spur_dbc (the largest spur above SPUR_F_MIN of the same record at N + alpha = 9.3 exactly, step 1/4,
    python/ustapll/modelfig.py).
-The nine model runs (3a and 3b at each bin, the three of step 4) go side by side, RUN_JOBS = 4 at a time
+The eleven model runs (3a and 3b at each of the four bins, the three of step 4) go side by side, RUN_JOBS = 4 at a time
 (run_side_by_side), each with its own csv, edge record and log; their inputs are the same as one at a time, and
 their figures are taken in the order above. (At tt, the baseline parameter file of a bench run: the nine runs 4 at
 a time gave csv and record files byte for byte those of the bench's runs one after another, with the model/*.sv
@@ -55,7 +56,10 @@ import numpy as np  # noqa: E402
 
 from ustapll import linloop, modelfig, paramfile, rnm  # noqa: E402
 
-BINS = (("8", 32, 0, 1), ("9+1/3", 37, 1, 3), ("10+2/3", 42, 2, 3))
+# The three speed bins (N + alpha = 8, 9 + 1/3, 10 + 2/3) and the jitter's bin, N + alpha = 9.3 (the registers'
+# reset values K/f/MOD = 37/200/1000 at step 1/4: the bin of the jitter budget and the transistor loop), whose
+# calibration and bandwidth are the ones those benches' loops are compared with.
+BINS = (("8", 32, 0, 1), ("9+1/3", 37, 1, 3), ("9.3", 37, 200, 1000), ("10+2/3", 42, 2, 3))
 COLD_CYCLES = 4000
 TONE_START = 3500
 TONE_AMP_S = 200e-12
@@ -180,7 +184,7 @@ def bench_runs(folder: Path, tones: Path) -> list[tuple[tuple[str, str], str, Pa
     quantization-noise and spur runs, then cold): the keys are ("cold", bin), ("resp", bin) and ("qn", name)."""
     out = []
     for name, k, fr, md in BINS:
-        tag = name.replace("+", "p").replace("/", "_")
+        tag = name.replace("+", "p").replace("/", "_").replace(".", "p")
         args = {"k": k, "frac": fr, "mod": md, "quarter": 1}
         cycles = TONE_START + len(TONES_MHZ) * (SETTLE + MEASURE) + 10
         out.append((("resp", name), "resp", folder / f"resp_{tag}.csv",
@@ -189,7 +193,7 @@ def bench_runs(folder: Path, tones: Path) -> list[tuple[tuple[str, str], str, Pa
         out.append((("qn", name), "cold", folder / f"qn_{name.replace('/', '_')}.csv",
                     {"k": k, "frac": fr, "mod": md, "quarter": q4, "cycles": QN_START + QN_CYCLES + 2}))
     for name, k, fr, md in BINS:
-        tag = name.replace("+", "p").replace("/", "_")
+        tag = name.replace("+", "p").replace("/", "_").replace(".", "p")
         out.append((("cold", name), "cold", folder / f"cold_{tag}.csv",
                     {"k": k, "frac": fr, "mod": md, "quarter": 1, "cycles": COLD_CYCLES}))
     return out

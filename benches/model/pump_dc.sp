@@ -12,7 +12,10 @@
 * One line a point: ROW pump_up (or pump_dn) <code> <vout> <current>.
 * Part 2, preset taps: a second bias at cptrim 8 with four idle slices on cp, the loop filter and vctrl_preset;
 * each one-hot preset code in turn (from kit buffers), cp read at the operating point:
-* ROW preset <code> <v(cp)>.
+* ROW preset <code> <v(cp)>; then the same code with a test current ihold (.csparam, amperes) sunk from cp by
+* Ihold, the way the four slices' DN pulses pull the held node while calibration counts (the channels run faster
+* than the reference at every tap): ROW preset_hold <code> <v(cp)>. The model takes the hold as a Thevenin pair
+* per tap, v(cp) at no current and (that - the loaded v(cp)) / ihold (benches/model/measure.py).
 * Every digital input comes from a DC level through a kit buffer (buf_2) on its own supply vddb.
 
 * ---------------------------------------------------------------- Include
@@ -77,6 +80,8 @@ Xlpf 0 cp vctrl lpf
 Xpre vdd 0 p0 p1 p2 cp vctrl_preset
 C_w_cp cp 0 20f
 C_w_vctrl vctrl 0 10f
+* the hold's test current (0 but for the preset_hold points)
+Ihold cp 0 0
 
 * ---------------------------------------------------------------- Measures
 * (in the control section: one ROW line a point, read by benches/model/measure.py)
@@ -119,21 +124,36 @@ while $kk < $nmax
   let knext = $kk + 1
   set kk = $&knext
 end
-* preset taps, one-hot codes 1, 2, 4 (preset0, preset1, preset2)
+* preset taps, one-hot codes 1, 2, 4 (preset0, preset1, preset2): unloaded, then with ihold sunk from cp
 alter vp0 dc = $&vd
 op
 let vcp = v(cp)
 echo "ROW preset 1 $&vcp"
+alter ihold dc = $&ihold
+op
+let vcp = v(cp)
+echo "ROW preset_hold 1 $&vcp"
+alter ihold dc = 0
 alter vp0 dc = 0
 alter vp1 dc = $&vd
 op
 let vcp = v(cp)
 echo "ROW preset 2 $&vcp"
+alter ihold dc = $&ihold
+op
+let vcp = v(cp)
+echo "ROW preset_hold 2 $&vcp"
+alter ihold dc = 0
 alter vp1 dc = 0
 alter vp2 dc = $&vd
 op
 let vcp = v(cp)
 echo "ROW preset 4 $&vcp"
+alter ihold dc = $&ihold
+op
+let vcp = v(cp)
+echo "ROW preset_hold 4 $&vcp"
+alter ihold dc = 0
 echo "ROW done"
 .endc
 .end

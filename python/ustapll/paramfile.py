@@ -25,6 +25,8 @@ which are words. Keys (N, M, P, K are counts written in the file itself):
     pfd_offset_s_v<j>_<i>, pfd_charge_c_v<j>_<i>   the same at pfd_cp_v_<j>, for every other j
     lpf_r1_ohm, lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f    the loop filter at the corner (> 0)
     preset_v_c1, preset_v_c2, preset_v_c4                   cp held by each one-hot preset code
+    preset_r_hold_ohm_c1, _c2, _c4     the hold's resistance at each tap (> 0): the fall of cp held by that code
+                                       under a sunk current, over the current (see Hold below)
     lead_delay_s, ch_delay_s           ck rising -> lead rising, ck rising -> channel rising (> 0)
 
 Gain-code curves: a file of subset "all" with vco_gain_band holds the four gain codes' curves vco_f_hz_k<K>_<i>; one
@@ -36,6 +38,10 @@ vco_gain_band without every curve, fails.
 Pump codes: a file of subset "all" holds every cptrim code 0..15; one of subset "loop" (what the transistor
 loop's comparison needs) holds every key but the VCO curves (vco_*), with the pump at cptrim 8 and at any other
 codes 0..15 of which it holds a pump key (the trim code that calibration picks at the corner), each complete.
+Hold: a file with preset_r_hold_ohm_c<C> holds all three (one or two of them fail); the model then holds cp at
+each tap through that resistance. A file without them is of the form written before the hold was measured: the
+model takes its former bound, 520 ohm, for every tap (model/vctrl_preset_rnm.sv). benches/model/measure.py
+always writes them.
 PFD tables: a file without pfd_ncp is of the form written before the tables at three pump voltages: it holds
 one table (pfd_offset_s_<i>, pfd_charge_c_<i>, taken with cp at 0.9 V) and no pfd_cp_v_* or pfd_*_v<j>_* key; the
 model then uses that table at every cp (model/pfd_rnm.sv). benches/model/measure.py always writes pfd_ncp and
@@ -81,15 +87,22 @@ def _fmt(value) -> str:
     return f"{float(value):.9g}"
 
 
-def _scalar_keys(subset: str, cp_tables: bool, gain_curves: bool = True) -> list[str]:
+def _scalar_keys(subset: str, cp_tables: bool, gain_curves: bool = True, hold: bool = False) -> list[str]:
     keys = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz"]
     if subset == "all":
         keys += ["vco_kvco_code", "vco_nv"] + (["vco_gain_band"] if gain_curves else [])
     keys += ["pump_nv", "pfd_reset_delay_s", "pfd_noff"] + (["pfd_ncp"] if cp_tables else [])
     keys += ["lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f"]
     keys += [f"preset_v_c{c}" for c in PRESET_CODES]
+    if hold:
+        keys += [f"preset_r_hold_ohm_c{c}" for c in PRESET_CODES]
     keys += ["lead_delay_s", "ch_delay_s"]
     return keys
+
+
+def hold_measured(values: dict) -> bool:
+    """True when a set holds the hold's resistances (any preset_r_hold_ohm_* key: then all three must be there)."""
+    return any(k.startswith("preset_r_hold_ohm_") for k in values)
 
 
 def pump_codes(values: dict, subset: str = "all") -> list[int]:
@@ -127,7 +140,7 @@ def expected_keys(values: dict, subset: str = "all") -> list[str]:
         raise ParamFileError(f"unknown subset {subset!r} (known: {SUBSETS})")
     cp_tables = "pfd_ncp" in values
     gains = gain_curves(values, subset)
-    keys = _scalar_keys(subset, cp_tables, gains)
+    keys = _scalar_keys(subset, cp_tables, gains, hold_measured(values))
     counts = {}
     names = ("vco_nv", "pump_nv", "pfd_noff") if subset == "all" else ("pump_nv", "pfd_noff")
     for k in names + (("pfd_ncp",) if cp_tables else ()):
@@ -165,7 +178,7 @@ def _count(key: str, value) -> int:
 
 
 def _positive(key: str) -> bool:
-    return (key.startswith(("pump_i_", "lpf_")) or key in ("pfd_reset_delay_s", "lead_delay_s", "ch_delay_s",
+    return (key.startswith(("pump_i_", "lpf_", "preset_r_hold_ohm_")) or key in ("pfd_reset_delay_s", "lead_delay_s", "ch_delay_s",
                                                             "f_ref_hz", "vdd_v")
             or key.startswith(("vco_f_hz_", "pfd_cp_v_")))
 
