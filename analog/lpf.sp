@@ -31,8 +31,9 @@
 *   phase margin 64.0 deg, closed-loop -3 dB bandwidth 2.00 MHz, peaking 0.81 dB (design point, the
 *   script's arithmetic).
 *   R1*C1 = 1.12 us (first filter 1.01 us): the sequencer's settle counts quote it (BIAS 2.56 us, GAIN
-*   224 cycles = two time constants, FINAL 2.56 us); through the preset switch (at most 520 ohm) the 0.15 and
-*   0.30 V tap steps leave at most 1.4 and 2.8 mV after GAIN's 2.24 us ((R1 + 520)*C1 = 1.19 us; design arithmetic).
+*   224 cycles = two time constants, FINAL 2.56 us); through the preset's hold (at most 58 ohm, benches/model/
+*   pump_dc.sp at ss, schematic) the 0.15 and 0.30 V tap steps leave at most 0.15 and 0.3 mV after GAIN's 2.24 us
+*   ((R1 + 58)*C1 = 1.13 us; design arithmetic).
 * The geometry lines that the script prints are the w/l below. At ss and ff the same filter moves the
 * bandwidth with Kvco and with its own R and C; the pump-current trim holds Icp*Kvco/N within its codes.
 * Geometry (kit models, nominal): cap_mim_m3_1 C = 2 fF/um^2 * (w+0.15)*(l+0.15);

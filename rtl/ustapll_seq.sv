@@ -35,10 +35,12 @@
 //           pump slices' ib pins come within 10 mV of their final voltage by 558 ns at tt, 27 C, 584 ns
 //           at ss, -40 C and 455 ns at ff, -40 C (analog/bias.sp's cold-start bench, en rising at 7 ns,
 //           schematic), and the filter's C1
-//           (142.2 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.2 us with the
-//           switch) charges from 0 V through the preset switch; while it charges, its current through
-//           the switch's resistance (at most 520 ohm, analog/vctrl_preset.sp) pulls the held node off
-//           the tap by (tap - v_C1)*520/8397, 56 mV at a cold start and 6.5 mV after these 2.56 us.
+//           (142.2 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.13 us with the
+//           hold) charges from 0 V through the preset's hold; while it charges, its current through
+//           the hold's resistance (30 to 58 ohm: benches/model/pump_dc.sp at tt, ss and ff, schematic,
+//           the amplifier of analog/vctrl_preset.sp) pulls the held node off the tap by
+//           (tap - v_C1)*Rh/(R1 + Rh), about 6 mV at a cold start (ss, 58 ohm, the middle tap
+//           0.849 V) and 0.7 mV after these 2.56 us (design arithmetic).
 //   BAND    (modes 1, 3) successive approximation over the 4-bit band, MSB first, preset 010:
 //           trial band = found | bit; one band measurement (32 + 128); err > 0 clears the bit
 //           again. The result b is the highest band with err <= 0 (bands rise monotonically at a
@@ -49,9 +51,12 @@
 //   GAIN    at the chosen band: one gain measurement at preset 3'b100 (7/12 of vdd, 1.05 V) and
 //           one at 3'b001 (5/12, 0.75 V): cnt_hi, sy_hi, cnt_lo, sy_lo, each after 224 cycles of
 //           settling (the node moves by 0.15 and 0.30 V, 1/12 and 2/12 of vdd, and C1's charging
-//           current through the switch would pull it back by at most 9.3 and 18.6 mV at first, the
-//           step times 520/8397, decaying with (R1 + 520 ohm)*C1 = 1.19 us; after 2.24 us at most
-//           1.4 and 2.8 mV: design arithmetic on analog/lpf.sp's R1 and C1, as in BIAS above).
+//           current through the hold would pull it back by at most 1.1 and 2.2 mV at first, the
+//           step times Rh/(R1 + Rh) with Rh at most 58 ohm, decaying with (R1 + Rh)*C1 = 1.13 us;
+//           after 2.24 us at most 0.15 and 0.3 mV: design arithmetic on analog/lpf.sp's R1 and C1, as
+//           in BIAS above). The four slices' DN current (the channels run faster than the
+//           reference) pulls the held node by at most 4 x 12 uA x 58 ohm = 2.8 mV more, nearly the
+//           same at both taps.
 //           2 x 480 = 960 cycles (9.6 us). A first version settled for 32 cycles and its trim came
 //           out two codes above the rule at 10.67 (the logic bench around the model).
 //   TRIM    (1 cycle to set up + at most 16) the pump trim and the reach check, preset 010:
@@ -67,15 +72,22 @@
 //           (8 + cptrim)*Kvco/(N+alpha) = 16*Kvco0/N0. With the counts, Kvco/(N+alpha) =
 //           Q*Dc/(sy*T_ref*dV) where Dc = CountRatio*(cnt_hi - cnt_lo) is the VCO-cycle
 //           difference of one gain window, sy that window's sum of y and dV the ladder's tap
-//           difference (0.291 V: taps 0.761 and 1.052 V at tt, analog/vctrl_preset.sp, schematic,
-//           `python3 benches/pump/run_pump.py preset --corner tt`). So the trim is the code c
+//           difference (0.291 V with the first ladder's taps 0.761 and 1.052 V at tt, from which the
+//           figures here were taken; the ladder of analog/vctrl_preset.sp gives 0.2986 V, taps 0.7450
+//           and 1.0436 V at tt, schematic, benches/model/pump_dc.sp, each held about 1.7 mV lower
+//           while the slices' DN current pulls it). So the trim is the code c
 //           whose (8 + c)*1024*A is nearest TrimNum*(sy_hi + sy_lo), with A = Q*CountRatio*(cnt_hi -
 //           cnt_lo) and TrimNum/512 = 630/512 = 16*Kvco0*dV/(N0*f_ref) = 1.2305 (1.2301 exactly;
-//           +0.03 %). The search steps c up from 0 while (8 + c + 1/2)*1024*A < TrimNum*(sy_hi + sy_lo).
+//           +0.03 %; with the 0.2986 V taps the same TrimNum puts Kvco0 at 239.5 MHz/V, design
+//           arithmetic). The search steps c up from 0 while (8 + c + 1/2)*1024*A < TrimNum*(sy_hi + sy_lo).
 //           Kvco0 is 630/729 of the first design's 284.3 MHz/V (TrimNum 729): the model bench measured
 //           the gain that the trim sees over tt, ss and ff spreading 3.3 : 1, and 630 centres the codes.
-//           Resolution: one code is 1/(8 + c) of the current (6.3 % at 8); the count gives Kvco
-//           within 1/(cnt_hi - cnt_lo) (about 2 % at 250 MHz/V, about 47 counts).
+//           Resolution: one code is 1/(8 + c) of the current (6.3 % at 8); each window counts whole
+//           clk_div edges in a fixed time (its expected count less a fraction, or that plus one), so
+//           cnt_hi - cnt_lo lies within 2 edges of its expected value and gives Kvco within
+//           2/(cnt_hi - cnt_lo) (about 4 % at 250 MHz/V, about 47 counts): where the rule's ratio lies
+//           that near a code's step, the trim lands on either code (the jitter budget prints the codes
+//           reached, pump_trim_low and pump_trim_high).
 //           A SATURATED trim (the code wanted is below 0 or above 15: Kvco/(N+alpha) more than
 //           2.13 times or less than 0.68 times the design's) is clamped to 0 or 15 and does NOT
 //           set cal_fail: the loop still locks, with its bandwidth off by the clamped ratio, which

@@ -514,3 +514,45 @@ def test_rail_at_fails_on_bad_points():
         sp.rail_at(0.8, [(0.9, {"v(a)": 1.2}), (0.9, {"v(a)": 1.3})])
     with pytest.raises(sp.StartError):
         sp.rail_at(0.8, [(0.75, {"v(a)": 1.2}), (0.9, {"v(b)": 1.3})])
+
+
+def test_trim_code_range_known_answer():
+    # x = 20 (code 12) with D = 40 edges: +-2 edges give x 19.048 .. 21.053, codes 11 .. 13
+    df = 2.0 * 630 * 9.3 * 100e6 / (1024.0 * 20.0)
+    gc, cr = 256, 4
+    d_exp = df * gc / (100e6 * cr)
+    lo, hi, d = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, trim_num=630, gain_cycles=gc, count_ratio=cr)
+    assert d == pytest.approx(d_exp, rel=1e-12) and 20 < d < 60
+    x_lo, x_hi = 20 * d / (d + 2), 20 * d / (d - 2)
+    assert (lo, hi) == (sp._trim_of_x(x_lo), sp._trim_of_x(x_hi))
+    assert lo <= sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=630) == 12 <= hi
+    assert hi > lo                                                    # the rule sits within the counts of a step
+    # a window twice as long halves the spread: fewer codes reached, never more
+    lo2, hi2, d2 = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, trim_num=630, gain_cycles=8 * gc, count_ratio=cr)
+    assert d2 == pytest.approx(8 * d) and lo <= lo2 <= 12 <= hi2 <= hi and (lo2, hi2) == (12, 12)
+
+
+def test_trim_code_range_takes_the_sequencers_windows_and_refuses_bad_input():
+    df = 100e6
+    a = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6)
+    b = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, trim_num=sp.read_trim_num(),
+                           gain_cycles=sp.read_seq_int("GainCycles"), count_ratio=sp.read_seq_int("CountRatio"))
+    assert a == b and sp.read_seq_int("CountRatio") == 4
+    with pytest.raises(sp.StartError, match="within 2 edges"):
+        sp.trim_code_range(900e6, 900.1e6, 9.3, 100e6)                # no gain to count
+    with pytest.raises(sp.StartError, match="does not rise"):
+        sp.trim_code_range(930e6, 900e6, 9.3, 100e6)
+    for bad in (0, -256, 256.0, True):
+        with pytest.raises(sp.StartError, match="GainCycles"):
+            sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, gain_cycles=bad)
+    with pytest.raises(sp.StartError):
+        sp.read_seq_int("NoSuchParameter")
+
+
+def test_held_tap_is_the_tap_less_the_drop():
+    assert sp.held_tap(1.0436, 43.5, 40e-6) == pytest.approx(1.0436 - 1.74e-3, abs=1e-12)
+    assert sp.held_tap(0.745, 0.0, 40e-6) == 0.745
+    assert sp.held_tap(0.745, 40.0, 80e-6) < sp.held_tap(0.745, 40.0, 40e-6)     # more current, lower node
+    for r, i in ((-1.0, 40e-6), (40.0, -1e-6), (float("nan"), 40e-6), (40.0, "40u")):
+        with pytest.raises(sp.StartError):
+            sp.held_tap(0.745, r, i)

@@ -18,8 +18,12 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
    that band search picks (the nearest 930 MHz there), its curve at the model's control voltages (CURVE_POINTS,
    measure.VCTRL_POINTS: 0.1 V steps over 0.6..1.2 V) and at the outer taps; the lock's control voltage and Kvco
    there on the model's own interpolant through that curve (linloop.lock_on_curve: pchip, the VCO's local slope at
-   lock, as the model bench's kvco_end); the pump trim by the sequencer's rule (rtl/ustapll_seq.sv, TRIM, with
-   the counts as the taps' frequencies give them), and the pump currents at that code. The closed loop: ONE
+   lock, as the model bench's kvco_end); the pump trim by the sequencer's rule (rtl/ustapll_seq.sv, TRIM) with
+   the counts that the band's curve gives at the gain taps as calibration holds them (startpoint.held_tap: each
+   tap less its measured hold resistance times the four slices' DN current at cptrim 8, the bound of DN on for the
+   whole cycle), and the pump currents at that code. The counts are whole edges: within 2 edges of the expected
+   difference the rule reaches the codes pump_trim_low..pump_trim_high (startpoint.trim_code_range), printed with
+   the loop's bandwidth at each end; the jitter is the expected code's. The closed loop: ONE
    linear loop, python/ustapll/linloop.py, built by linloop.from_values as the model bench builds it (i_pump the
    four slices at the trim and the lock's voltage, pfd_gain the slice's charge slope over +-0.5 ns at cp 0.9 V
    over its current at cptrim 8); every transfer function below (H = closed_loop, 1 - H = error_loop) and
@@ -379,7 +383,13 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
     taps = (p8["preset_v_c1"], p8["preset_v_c2"], p8["preset_v_c4"])
     at_mid = band_scan(header, netlist, folder / "vco", vdd, taps[1])
     band = startpoint.pick_band(at_mid, F_TARGET)
-    pts = sorted(set(CURVE_POINTS) | {round(taps[0], 6), round(taps[2], 6)})
+    # the gain taps as the sequencer counts on them: held through the hold's resistance while the four slices'
+    # DN current (cptrim 8, the reset code during GAIN) pulls the node
+    held = tuple(round(startpoint.held_tap(taps[i], p8[f"preset_r_hold_ohm_c{c}"],
+                                           linloop.N_SLICES * linloop.pump_slice_at(p8, measure.CPTRIM_LOOP,
+                                                                                    taps[i])[1]), 6)
+                 for i, c in ((0, 1), (2, 4)))
+    pts = sorted(set(CURVE_POINTS) | set(held))
     curve = curves.vco_points(header, netlist, folder / "vco", vdd, [(band, KVCO_CODE, v) for v in pts],
                               "curve", cptrim=measure.CPTRIM_LOOP)
     fc = {v: curve[(band, KVCO_CODE, v)]["f_hz"] for v in pts}
@@ -389,10 +399,12 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
         vlock, kvco = linloop.lock_on_curve(CURVE_POINTS, f_curve, N_ALPHA * F_REF)
     except linloop.LoopError as e:
         raise BenchError(f"the lock on band {band}: {e}") from None
-    code = startpoint.trim_code(fc[round(taps[0], 6)], fc[round(taps[2], 6)], N_ALPHA, F_REF)
+    code = startpoint.trim_code(fc[held[0]], fc[held[1]], N_ALPHA, F_REF)
+    code_lo, code_hi, counts = startpoint.trim_code_range(fc[held[0]], fc[held[1]], N_ALPHA, F_REF)
     values = dict(p8, f_ref_hz=F_REF)
-    if code != measure.CPTRIM_LOOP:
-        values.update(measure.measure_pump_preset(run, [code]))
+    extra = sorted({code, code_lo, code_hi} - {measure.CPTRIM_LOOP})
+    if extra:
+        values.update(measure.measure_pump_preset(run, extra))
     values.update(pfd)
     values.update(lpf)
     try:
@@ -400,8 +412,15 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
     except linloop.LoopError as e:
         raise BenchError(f"the loop's parameters: {e}") from None
     up, dn = linloop.pump_slice_at(values, code, vlock)
-    return {"values": values, "taps": taps, "at_mid": at_mid, "band": band, "curve": fc, "vlock": vlock,
-            "kvco": kvco, "code": code, "i_slice": 0.5 * (up + dn), "i_up": up, "i_dn": dn, "loop": loop,
+    ends = {}
+    for c in (code_lo, code_hi):
+        try:
+            ends[c] = linloop.from_values(values, n_div=N_ALPHA, kvco_hz_per_v=kvco, cptrim=c, v_cp=vlock)
+        except linloop.LoopError as e:
+            raise BenchError(f"the loop at cptrim {c}: {e}") from None
+    return {"values": values, "taps": taps, "held": held, "at_mid": at_mid, "band": band, "curve": fc,
+            "vlock": vlock, "kvco": kvco, "code": code, "code_range": (code_lo, code_hi), "counts": counts,
+            "loop_ends": ends, "i_slice": 0.5 * (up + dn), "i_up": up, "i_dn": dn, "loop": loop,
             "kpd": loop.i_pump_a * loop.pfd_gain * F_REF}
 
 
@@ -843,6 +862,14 @@ def main() -> int:
     print(f"lock_vctrl_v = {lp['vlock']:.4f}")
     print(f"kvco_mhz_per_v = {lp['kvco'] / 1e6:.2f}")
     print(f"pump_trim = {lp['code']}")
+    lo_c, hi_c = lp["code_range"]
+    print(f"note: the trim's counts: {lp['counts']:.1f} edges expected between the gain windows (held taps "
+          f"{lp['held'][0]:.4f} / {lp['held'][1]:.4f} V); within 2 edges of that the sequencer's rule gives codes "
+          f"{lo_c}..{hi_c}")
+    print(f"pump_trim_low = {lo_c}")
+    print(f"pump_trim_high = {hi_c}")
+    print(f"loop_bw_trim_low_mhz = {linloop.bandwidth_peaking(lp['loop_ends'][lo_c])[0] / 1e6:.4f}")
+    print(f"loop_bw_trim_high_mhz = {linloop.bandwidth_peaking(lp['loop_ends'][hi_c])[0] / 1e6:.4f}")
     print(f"loop_bw_mhz = {bw / 1e6:.4f}")
     print(f"loop_peaking_db = {peak:.3f}")
     pm, fc = linloop.phase_margin(loop)

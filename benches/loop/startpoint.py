@@ -252,40 +252,85 @@ def corrected_vctrl(vctrl: float, f_measured: float, kvco: float, target: float 
     return float(v)
 
 
-def read_trim_num(path: Path | str = SEQ_RTL) -> int:
-    """The sequencer's TrimNum (rtl/ustapll_seq.sv: `parameter int TrimNum = N`), the numerator of its trim rule,
-    read from the RTL so that the bench's rule is the logic's. Fails unless exactly one such line with a positive
-    decimal integer is there."""
+def read_seq_int(name: str, path: Path | str = SEQ_RTL) -> int:
+    """A positive integer parameter of the sequencer (rtl/ustapll_seq.sv: `parameter int NAME = N`), read from the
+    RTL so that the bench's rule is the logic's. Fails unless exactly one such line with a positive decimal
+    integer is there."""
     try:
         text = Path(path).read_text()
     except OSError as e:
         raise StartError(f"cannot read the sequencer's RTL {path}: {e}") from None
     text = re.sub(r"//[^\n]*", "", text)
-    found = re.findall(r"\bparameter\s+int\s+TrimNum\s*=\s*([^,\s)]+)", text)
+    found = re.findall(rf"\bparameter\s+int\s+{re.escape(name)}\s*=\s*([^,\s)]+)", text)
     if len(found) != 1:
-        raise StartError(f"{path}: {len(found)} TrimNum parameters (one expected)")
+        raise StartError(f"{path}: {len(found)} {name} parameters (one expected)")
     if not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) <= 0:
-        raise StartError(f"{path}: TrimNum = {found[0]!r} is not a positive decimal integer")
+        raise StartError(f"{path}: {name} = {found[0]!r} is not a positive decimal integer")
     return int(found[0])
 
 
-def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None = None) -> int:
-    """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
-    taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
-    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < TrimNum (sy_hi + sy_lo), i.e. while 8.5 + c <
-    2 TrimNum (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15 (the counts' quantization is left out).
-    TrimNum is the sequencer's own (read_trim_num) unless given."""
+def read_trim_num(path: Path | str = SEQ_RTL) -> int:
+    """The sequencer's TrimNum, the numerator of its trim rule (read_seq_int)."""
+    return read_seq_int("TrimNum", path)
+
+
+def _trim_of_x(x: float) -> int:
+    c = 0
+    while c < 15 and 8.5 + c < x:
+        c += 1
+    return c
+
+
+def _trim_x(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None) -> float:
     df = f_hi_tap - f_lo_tap
     if not df > 0:
         raise StartError(f"the VCO does not rise between the gain taps ({f_lo_tap:g} -> {f_hi_tap:g} Hz)")
     tn = read_trim_num() if trim_num is None else trim_num
     if isinstance(tn, bool) or not isinstance(tn, int) or tn <= 0:
         raise StartError(f"bad TrimNum {tn!r}")
-    x = 2.0 * tn * n_alpha * f_ref / (1024.0 * df)
-    c = 0
-    while c < 15 and 8.5 + c < x:
-        c += 1
-    return c
+    return 2.0 * tn * n_alpha * f_ref / (1024.0 * df)
+
+
+def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None = None) -> int:
+    """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
+    taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
+    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < TrimNum (sy_hi + sy_lo), i.e. while 8.5 + c <
+    2 TrimNum (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15. The counts are taken at their expected
+    values (trim_code_range gives the codes that their whole-edge quantization reaches). TrimNum is the
+    sequencer's own (read_trim_num) unless given."""
+    return _trim_of_x(_trim_x(f_lo_tap, f_hi_tap, n_alpha, f_ref, trim_num))
+
+
+def trim_code_range(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None = None,
+                    gain_cycles: int | None = None, count_ratio: int | None = None,
+                    counts: int = 2) -> tuple[int, int, float]:
+    """(lowest, highest, expected count difference): the codes that the sequencer's rule reaches when its count
+    difference cnt_hi - cnt_lo, expected D = (f_hi - f_lo) GainCycles / (f_ref CountRatio), is off by up to
+    `counts` edges. Each window counts the whole clk_div edges in a fixed time, its expected count less a fraction
+    or plus one less that fraction, so the difference of two windows lies within 2 edges of D; the window sums
+    sy of the modulator are exact to a few units in 10^4 (rtl/ustapll_seq.sv, Counting) and left out. The rule's
+    x goes as 1 / D: the range is that of x D / (D + counts) .. x D / (D - counts). GainCycles and CountRatio are
+    the sequencer's own (read_seq_int) unless given. StartError unless D > counts."""
+    x = _trim_x(f_lo_tap, f_hi_tap, n_alpha, f_ref, trim_num)
+    gc = read_seq_int("GainCycles") if gain_cycles is None else gain_cycles
+    cr = read_seq_int("CountRatio") if count_ratio is None else count_ratio
+    for name, v in (("GainCycles", gc), ("CountRatio", cr), ("counts", counts)):
+        if isinstance(v, bool) or not isinstance(v, int) or v <= 0:
+            raise StartError(f"bad {name} {v!r}")
+    d = (f_hi_tap - f_lo_tap) * gc / (f_ref * cr)
+    if not d > counts:
+        raise StartError(f"the gain window's count difference {d:.2f} is within {counts} edges of 0")
+    return _trim_of_x(x * d / (d + counts)), _trim_of_x(x * d / (d - counts)), d
+
+
+def held_tap(v_tap: float, r_hold: float, i_sink: float) -> float:
+    """The held node's voltage while calibration counts: the tap's voltage less the hold's resistance times the
+    current the pump sinks from it (benches/model/pump_dc.sp measures both; the model holds cp so,
+    model/vctrl_preset_rnm.sv). StartError on a resistance or current that is not a finite number >= 0."""
+    for name, v in (("hold resistance", r_hold), ("sunk current", i_sink)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+            raise StartError(f"bad {name} {v!r}")
+    return v_tap - r_hold * i_sink
 
 
 def band_scan(measure_bands, target: float = F_TARGET) -> dict:

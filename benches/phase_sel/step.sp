@@ -18,7 +18,7 @@
 * Stimulus, as in the loop (pll_core):
 *   ck, ckb: complementary 1.25 GHz pulse sources (50 ps edges) through 200 Ohm into kit inverters (inv_16: its
 *     pull-up, 16 x 1 um of high-threshold pMOS, is the kit inverter nearest the VCO output stage that drives ck
-*     in the loop, 14 um of standard-threshold pMOS, and still the weaker of the two); the pins rise on the
+*     in the loop, 28 um of standard-threshold pMOS (analog/vco_ring.sp since the output stage was sized for the extracted clock loads), and still the weaker of the two); the pins rise on the
 *     sources' falling edges. The source impedance matters here: each channel draws a charge from ck that
 *     depends on its state, so a weaker source moves one channel's edge with the others' sel. Wire loads of pll_core: ck 20 fF, ckb 15 fF; ckb also drives clk_buf's input,
 *     here a kit inv_2 of about the same gate area.

@@ -18,6 +18,6 @@ netlist kept every channel within 0.4 ps.
 **Fix.** The channels' stage-3 stack widened from 0.64 to 1.26 um, as wide as stage 2, so that a firing channel
 and a waiting one draw nearly the same charge (0.7 ps a waiting channel) and ck -> ch fell from 145 to 108 ps:
 3.3 ps at tt, -40 C and 4.5 ps at ss, -40 C in the same transients. The bench's clock source was an inv_12,
-whose 12 um of high-threshold pMOS is weaker than the VCO's output stage (14 um of standard-threshold pMOS) that
+whose 12 um of high-threshold pMOS is weaker than the VCO's output stage (14 um of standard-threshold pMOS when this was found; 28 um since it was sized for the extracted clock loads, analog/vco_ring.sp) that
 drives ck in the loop; it is now an inv_16, the kit inverter nearest the VCO's stage and still the weaker: 3.4 ps
 at ss, -40 C.
