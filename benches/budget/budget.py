@@ -22,8 +22,8 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
    the counts that the band's curve gives at the gain taps as calibration holds them (startpoint.held_tap: each
    tap less its measured hold resistance times the four slices' DN current at cptrim 8, the bound of DN on for the
    whole cycle), and the pump currents at that code. The counts are whole edges: within 2 edges of the expected
-   difference the rule reaches the codes pump_trim_low..pump_trim_high (startpoint.trim_code_range), printed with
-   the loop's bandwidth at each end; the jitter is the expected code's. The closed loop: ONE
+   difference the rule reaches the codes pump_trim_low..pump_trim_high (startpoint.trim_code_range), each a loop
+   of its own (loop_bw_trim<C>_mhz; loop_bw_mhz is the expected code's). The closed loop: ONE
    linear loop, python/ustapll/linloop.py, built by linloop.from_values as the model bench builds it (i_pump the
    four slices at the trim and the lock's voltage, pfd_gain the slice's charge slope over +-0.5 ns at cp 0.9 V
    over its current at cptrim 8); every transfer function below (H = closed_loop, 1 - H = error_loop) and
@@ -71,7 +71,11 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
    currents from the kit's mismatch models: MM_SETS sets of the bias and four slices in one DC deck (fixed seed,
    the header's MC_MM_SWITCH set to 1 in a copy), UP and DN currents into cp held at the lock's voltage; the worst
    set's contribution is the budget's. Both are time errors at the PFD input, through H.
-6. The budget (noisebudget.combine): jitter_ps over 10 kHz..50 MHz; period_jitter_ps and cc_jitter_ps from the
+6. The budget (noisebudget.combine), through the loop of every code that the trim reaches (budget_sources; the
+   device noise of steps 3 and 4 is taken once, at the expected code: the code moves the pump's and the bias's
+   pump-line currents, whose shares are below 0.1 %), jitter_trim<C>_ps each; the figures below are those of the
+   code with the largest jitter (jitter_trim), since calibration may leave the loop at any of them: jitter_ps over
+   10 kHz..50 MHz; period_jitter_ps and cc_jitter_ps from the
    output's time-deviation PSD weighted by |1 - z^-1|^2 and |1 - z^-1|^4 (z at the output's period) from 10 kHz to
    ten times the carrier (the sampled sources to f_ref / 2); share_<source>_pct of each source in the band's
    variance, sources ring, v2i, bias (the VCO's), pump (the slices and the bias's pump lines), filter (R1, R3 and
@@ -402,7 +406,7 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
     code = startpoint.trim_code(fc[held[0]], fc[held[1]], N_ALPHA, F_REF)
     code_lo, code_hi, counts = startpoint.trim_code_range(fc[held[0]], fc[held[1]], N_ALPHA, F_REF)
     values = dict(p8, f_ref_hz=F_REF)
-    extra = sorted({code, code_lo, code_hi} - {measure.CPTRIM_LOOP})
+    extra = sorted(set(range(code_lo, code_hi + 1)) - {measure.CPTRIM_LOOP})
     if extra:
         values.update(measure.measure_pump_preset(run, extra))
     values.update(pfd)
@@ -412,15 +416,9 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
     except linloop.LoopError as e:
         raise BenchError(f"the loop's parameters: {e}") from None
     up, dn = linloop.pump_slice_at(values, code, vlock)
-    ends = {}
-    for c in (code_lo, code_hi):
-        try:
-            ends[c] = linloop.from_values(values, n_div=N_ALPHA, kvco_hz_per_v=kvco, cptrim=c, v_cp=vlock)
-        except linloop.LoopError as e:
-            raise BenchError(f"the loop at cptrim {c}: {e}") from None
     return {"values": values, "taps": taps, "held": held, "at_mid": at_mid, "band": band, "curve": fc,
             "vlock": vlock, "kvco": kvco, "code": code, "code_range": (code_lo, code_hi), "counts": counts,
-            "loop_ends": ends, "i_slice": 0.5 * (up + dn), "i_up": up, "i_dn": dn, "loop": loop,
+            "i_slice": 0.5 * (up + dn), "i_up": up, "i_dn": dn, "loop": loop,
             "kpd": loop.i_pump_a * loop.pfd_gain * F_REF}
 
 
@@ -835,6 +833,63 @@ def resistor_summary(decks: Decks, path: Path, corner: str) -> tuple[int, int]:
     return len(instances), sum(1 for r in rows if r[4] == "twin")
 
 
+def budget_sources(loop: linloop.LoopParams, sp_in: dict):
+    """The budget's sources through one loop (sections 3 to 5 of the module text) from the spectra that main()
+    measured once: (sources, resistor-only sources, the quantization note, the mismatch sets' variances)."""
+    f0 = sp_in["f0"]
+    kpd = loop.i_pump_a * loop.pfd_gain * F_REF
+    e2 = np.abs(linloop.error_loop(loop, GRID)) ** 2
+    h2 = np.abs(linloop.closed_loop(loop, GRID)) ** 2
+    sources: list[nb.Source] = []
+    res_sources: list[nb.Source] = []
+    fn = sp_in["fn"]
+    for b in ("ring", "v2i", "bias"):
+        s_x = nb.interp_loglog(GRID, fn, sp_in["rates"][b]) / (2 * np.pi * GRID) ** 2
+        sources.append(nb.Source(b, GRID, s_x * e2))
+        if b in sp_in["rates_res"]:
+            r_x = nb.interp_loglog(GRID, fn, sp_in["rates_res"][b]) / (2 * np.pi * GRID) ** 2
+            res_sources.append(nb.Source(b, GRID, r_x * e2))
+    fp, sp, sp_res = sp_in["pump"]
+    duty = sp_in["duty"]
+    floor = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp)[0])
+    s_pump = nb.gated_psd(fp, sp, floor, duty) / kpd ** 2
+    sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, s_pump) * h2))
+    if np.any(sp_res > 0):
+        floor_r = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp_res)[0])
+        r_pump = nb.gated_psd(fp, sp_res, floor_r, duty) / kpd ** 2
+        res_sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, r_pump) * h2))
+    ff, sf, sf_res = sp_in["filter"]
+    kv = loop.kvco_hz_per_v
+    s_filt = nb.interp_loglog(GRID, ff, sf) * (kv / f0) ** 2 / (2 * np.pi * GRID) ** 2
+    sources.append(nb.Source("filter", GRID, s_filt * e2))
+    if np.any(sf_res > 0):
+        r_filt = nb.interp_loglog(GRID, ff, sf_res) * (kv / f0) ** 2 / (2 * np.pi * GRID) ** 2
+        res_sources.append(nb.Source("filter", GRID, r_filt * e2))
+    rb = sp_in["refbuf"]
+    s_w = float(nb.interp_loglog([REF_FLOOR_F], rb["f"], rb["s"])[0])
+    fr = np.concatenate((rb["f"][rb["f"] < F_REF / 2], [F_REF / 2]))
+    sr = nb.interp_loglog(fr, rb["f"], rb["s"])
+    s_ref = s_w * rb["t_w"] / (rb["i"] ** 2 * F_REF) + np.clip(sr - s_w, 0, None) * rb["t_w"] ** 2 / rb["i"] ** 2
+    sources.append(sampled_source("refbuf", fr, s_ref, loop))
+    (fq, sq), (fq2, sq2) = sp_in["quant"]
+    qa = sampled_source("quant", fq, sq, loop)
+    qb = sampled_source("quant", fq2, sq2, loop)
+    va, vb = (nb.integrate(q.f, q.s_x, *BAND) for q in (qa, qb))
+    qnote = (f"note: quantization after averaging, from the model's equations: {math.sqrt(va) * 1e12:.4f} ps at "
+             f"f/MOD = {FRAC}/{MOD}, {math.sqrt(vb) * 1e12:.4f} ps at {QN_PRIME[1]}/{QN_PRIME[2]} (the larger is "
+             "the budget's)")
+    sources.append(qa if va >= vb else qb)
+    worst, mm_var = None, []
+    for fm, sm in sp_in["mismatch"]:
+        src = sampled_source("mismatch", fm, sm, loop)
+        var = nb.integrate(src.f, src.s_x, *BAND)
+        mm_var.append(var)
+        if worst is None or var > nb.integrate(worst.f, worst.s_x, *BAND):
+            worst = src
+    sources.append(worst)
+    return sources, res_sources, qnote, mm_var
+
+
 def main() -> int:
     t_start = time.monotonic()
     header = Path(env("SIGNOFF_HEADER"))
@@ -868,8 +923,6 @@ def main() -> int:
           f"{lo_c}..{hi_c}")
     print(f"pump_trim_low = {lo_c}")
     print(f"pump_trim_high = {hi_c}")
-    print(f"loop_bw_trim_low_mhz = {linloop.bandwidth_peaking(lp['loop_ends'][lo_c])[0] / 1e6:.4f}")
-    print(f"loop_bw_trim_high_mhz = {linloop.bandwidth_peaking(lp['loop_ends'][hi_c])[0] / 1e6:.4f}")
     print(f"loop_bw_mhz = {bw / 1e6:.4f}")
     print(f"loop_peaking_db = {peak:.3f}")
     pm, fc = linloop.phase_margin(loop)
@@ -893,79 +946,60 @@ def main() -> int:
     fn, devices, spectra = vco_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf)
     rates = vco_rate_psd(fn, devices, spectra, isf, f0)
     rates_res = vco_rate_psd(fn, [d for d in devices if d in decks.res_devices], spectra, isf, f0)
-    res_sources: list[nb.Source] = []
-    sources: list[nb.Source] = []
-    e2 = np.abs(linloop.error_loop(loop, GRID)) ** 2
     vco_open = np.zeros_like(GRID)
     for b in ("ring", "v2i", "bias"):
-        s_x = nb.interp_loglog(GRID, fn, rates[b]) / (2 * np.pi * GRID) ** 2
-        vco_open += s_x
-        sources.append(nb.Source(b, GRID, s_x * e2))
-        if b in rates_res:
-            r_x = nb.interp_loglog(GRID, fn, rates_res[b]) / (2 * np.pi * GRID) ** 2
-            res_sources.append(nb.Source(b, GRID, r_x * e2))
+        vco_open += nb.interp_loglog(GRID, fn, rates[b]) / (2 * np.pi * GRID) ** 2
     for fo in (1e5, 1e6, 1e7):
         val = float(nb.phase_noise_dbc(f0, nb.interp_loglog([fo], GRID, vco_open))[0])
         print(f"vco_open_loop_pn_{int(fo / 1e3)}khz_dbc = {val:.2f}")
-    # 4. pump, filter, reference buffer
+    # 4. pump, filter, reference buffer (their spectra; the loop takes them in budget_sources)
     e_q, flags = nb.averaged_time_error(K_INT, FRAC, MOD, QN_CYCLES, 1.0 / f0)
     td = v["pfd_reset_delay_s"]
     off = e_q[:, None] + (flags - flags.mean(axis=1, keepdims=True)) / f0
     duty = F_REF * (td + 0.5 * float(np.mean(np.abs(off))))
     fp, sp, sp_res = pump_noise(decks, vdd, lp["code"], lp["vlock"])
-    floor = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp)[0])
-    s_pump = nb.gated_psd(fp, sp, floor, duty) / lp["kpd"] ** 2
-    sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, s_pump) * np.abs(linloop.closed_loop(loop, GRID)) ** 2))
-    if np.any(sp_res > 0):
-        floor_r = float(nb.interp_loglog([PUMP_FLOOR_F], fp, sp_res)[0])
-        r_pump = nb.gated_psd(fp, sp_res, floor_r, duty) / lp["kpd"] ** 2
-        res_sources.append(nb.Source("pump", GRID, nb.interp_loglog(GRID, fp, r_pump) * np.abs(linloop.closed_loop(loop, GRID)) ** 2))
     ff, sf, sf_res = filter_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf["vring_mean"])
-    s_filt = nb.interp_loglog(GRID, ff, sf) * (lp["kvco"] / f0) ** 2 / (2 * np.pi * GRID) ** 2
-    sources.append(nb.Source("filter", GRID, s_filt * e2))
-    if np.any(sf_res > 0):
-        r_filt = nb.interp_loglog(GRID, ff, sf_res) * (lp["kvco"] / f0) ** 2 / (2 * np.pi * GRID) ** 2
-        res_sources.append(nb.Source("filter", GRID, r_filt * e2))
     rb = refbuf(decks, vdd)
-    s_w = float(nb.interp_loglog([REF_FLOOR_F], rb["f"], rb["s"])[0])
-    fr = np.concatenate((rb["f"][rb["f"] < F_REF / 2], [F_REF / 2]))
-    sr = nb.interp_loglog(fr, rb["f"], rb["s"])
-    s_ref = s_w * rb["t_w"] / (rb["i"] ** 2 * F_REF) + np.clip(sr - s_w, 0, None) * rb["t_w"] ** 2 / rb["i"] ** 2
-    sources.append(sampled_source("refbuf", fr, s_ref, loop))
     print(f"note: pump share of the cycle {duty:.4f} (overlap {td * 1e12:.1f} ps); reference buffer slew "
           f"{rb['slew'] * 1e-9:.2f} V/ns, charging current {rb['i'] * 1e6:.1f} uA, window {rb['t_w'] * 1e12:.1f} ps")
-    # 5. quantization and mismatch
+    # 5. quantization and mismatch (their sequences)
     fq, sq = nb.sequence_psd(e_q, F_REF)
     e_p, _ = nb.averaged_time_error(*QN_PRIME, QN_CYCLES, 1.0 / f0)
     fq2, sq2 = nb.sequence_psd(e_p, F_REF)
-    qa = sampled_source("quant", fq, sq, loop)
-    qb = sampled_source("quant", fq2, sq2, loop)
-    va, vb = (nb.integrate(q.f, q.s_x, *BAND) for q in (qa, qb))
-    print(f"note: quantization after averaging, from the model's equations: {math.sqrt(va) * 1e12:.4f} ps at f/MOD "
-          f"= {FRAC}/{MOD}, {math.sqrt(vb) * 1e12:.4f} ps at {QN_PRIME[1]}/{QN_PRIME[2]} (the larger is the budget's)")
-    sources.append(qa if va >= vb else qb)
     i_up, i_dn = mismatch_currents(decks, vdd, lp["code"], lp["vlock"])
-    worst, mm_var = None, []
-    for s in range(MM_SETS):
-        e_mm = nb.mismatch_time_error(e_q, flags, 1.0 / f0, i_up[s], i_dn[s])
-        fm, sm = nb.sequence_psd(e_mm, F_REF)
-        src = sampled_source("mismatch", fm, sm, loop)
-        var = nb.integrate(src.f, src.s_x, *BAND)
-        mm_var.append(var)
-        if worst is None or var > nb.integrate(worst.f, worst.s_x, *BAND):
-            worst = src
-    sources.append(worst)
+    mm = []
+    for s_ in range(MM_SETS):
+        e_mm = nb.mismatch_time_error(e_q, flags, 1.0 / f0, i_up[s_], i_dn[s_])
+        mm.append(nb.sequence_psd(e_mm, F_REF))
     allc = np.concatenate((i_up.ravel(), i_dn.ravel()))
+    spectra_in = {"rates": rates, "rates_res": rates_res, "fn": fn, "pump": (fp, sp, sp_res), "duty": duty,
+                  "filter": (ff, sf, sf_res), "refbuf": rb, "quant": ((fq, sq), (fq2, sq2)), "mismatch": mm,
+                  "f0": f0}
+
+    # 6. the budget, at every code that the trim reaches (the device noise above is the rule's code's)
+    lo_c, hi_c = lp["code_range"]
+    per_code = {}
+    for c in range(lo_c, hi_c + 1):
+        loop_c = loop if c == lp["code"] else linloop.from_values(v, n_div=N_ALPHA, kvco_hz_per_v=lp["kvco"],
+                                                                    cptrim=c, v_cp=lp["vlock"])
+        srcs, rsrcs, qnote, mm_var = budget_sources(loop_c, spectra_in)
+        per_code[c] = (loop_c, srcs, rsrcs, nb.combine(srcs, f0, BAND, 10 * f0), qnote, mm_var)
+        print(f"jitter_trim{c}_ps = {per_code[c][3]['jitter_s'] * 1e12:.4f}")
+        print(f"loop_bw_trim{c}_mhz = {linloop.bandwidth_peaking(loop_c)[0] / 1e6:.4f}")
+    worst = max(per_code, key=lambda c: per_code[c][3]["jitter_s"])
+    loop_w, sources, res_sources, res, qnote, mm_var = per_code[worst]
+    print(f"note: the jitter below is at cptrim {worst}, the largest of the codes {lo_c}..{hi_c} that the trim "
+          f"reaches (the rule's expected code {lp['code']}); its sources' device noise is the expected code's")
+    print(qnote)
     print(f"note: slice currents with mismatch ({MM_SETS} sets of four): UP {i_up.mean() * 1e6:.3f} uA, DN "
           f"{i_dn.mean() * 1e6:.3f} uA, sigma within a set {np.mean(np.std(i_up, axis=1) / i_up.mean()) * 100:.3f} % "
           f"(UP); jitter of each set " + ", ".join(f"{math.sqrt(x) * 1e15:.1f} fs" for x in mm_var)
           + f"; all {allc.size} currents positive")
-    # 6. the budget
-    res = nb.combine(sources, f0, BAND, 10 * f0)
-    for s in sources:
-        print(f"share_{s.name}_pct = {res['share_pct'][s.name]:.3f}")
-    for s in sources:
-        print(f"jitter_{s.name}_fs = {math.sqrt(res['var_s2'][s.name]) * 1e15:.2f}")
+    print(f"jitter_trim = {worst}")
+    for s_ in sources:
+        print(f"share_{s_.name}_pct = {res['share_pct'][s_.name]:.3f}")
+    for s_ in sources:
+        print(f"jitter_{s_.name}_fs = {math.sqrt(res['var_s2'][s_.name]) * 1e15:.2f}")
     print(f"period_jitter_ps = {res['period_jitter_s'] * 1e12:.4f}")
     print(f"cc_jitter_ps = {res['cc_jitter_s'] * 1e12:.4f}")
     print(f"jitter_ps = {res['jitter_s'] * 1e12:.4f}")
@@ -983,7 +1017,7 @@ def main() -> int:
     if corner == "tt":
         png = folder / "phase-noise.png"
         plot(png, sources, f0, corner, f"integrated 10 kHz..50 MHz {res['jitter_s'] * 1e12:.2f} ps, "
-             f"loop {bw / 1e6:.2f} MHz, band {lp['band']}, trim {lp['code']}")
+             f"loop {linloop.bandwidth_peaking(loop_w)[0] / 1e6:.2f} MHz, band {lp['band']}, trim {worst}")
         print(f"note: wrote {png}")
     secs = dict(run.seconds)
     secs.update(decks.seconds)
