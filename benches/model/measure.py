@@ -83,7 +83,8 @@ the five control voltages it measured): pump at cptrim 0 / 8 / 15, out 0.9 V: UP
 5.064 / 10.045 / 14.349 uA; PFD reset delay 188.0 ps; charge per cycle at -1.5 / 0 / +1.5 ns -15.52 / -0.502 /
 +14.85 fC (cp 0.6 V), -15.49 / -0.357 / +15.20 fC (0.9 V), -15.14 / -0.224 / +15.14 fC (1.2 V); R1 7.866 kOhm,
 C1 142.21 pF, C2 1.855 pF (with the idle pumps' load, the wire and the released preset switches), R3 8.387 kOhm,
-C3 1.890 pF (with the V2I's gate and wire); preset taps 0.7450 / 0.8943 / 1.0436 V; ck -> lead 178.8 ps, ck ->
+C3 1.890 pF (with the V2I's gate and wire); preset taps 0.7450 / 0.8943 / 1.0436 V (their hold 39.75 / 41.88 /
+43.50 ohm, measured later: the model bench's tt run with the hold's sink in pump_dc.sp); ck -> lead 178.8 ps, ck ->
 channel 111.3 ps; band 0 / 15 at 0.9 V 410.9 / 1414.9 MHz; band 7 911.9 / 931.1 / 953.3 MHz at 0.7 / 0.8 / 0.9 V.
 
 Command use (a signoff command bench): `build/venv/bin/python benches/model/measure.py [--subset loop [--codes C
