@@ -348,6 +348,50 @@ def read_noise(path: Path, keep, alias: dict | None = None, owners: dict | None 
     return f, out
 
 
+def ring_devices(library: dict) -> tuple[set, set]:
+    """(counted, loads): vco_ring's device instances split by whether one of their terminals is a held node (a ring
+    node or vring). The counted ones inject their noise into the held nodes directly (the ring inverters, the
+    antiphase latch pairs, the dummy gate loads, the restorer's gated NMOS and PMOS); the loads are the output stage
+    (the restorer's cross-coupled PMOS pair, the output latch's NAND2s, the middle and output inverters), which
+    reach the held nodes only back through the gate-drain capacitances of one stage or more and are not counted
+    (see the module text). Raises BenchError when vco_ring is missing or an instance line has no terminal."""
+    ring = library.get("vco_ring")
+    if ring is None:
+        raise BenchError("the netlist has no vco_ring: the budget cannot tell the ring's devices")
+    counted, loads = set(), set()
+    for ln in ring.lines:
+        if ln[:1].lower() != "x":
+            continue
+        try:
+            pos, _ = resnoise.split_assignments(resnoise.tokens(ln.lower()))
+        except resnoise.ResNoiseError as e:
+            raise BenchError(f"vco_ring: {e}") from None
+        if len(pos) < 3:
+            raise BenchError(f"vco_ring: an instance without terminals: {ln!r}")
+        (counted if set(pos[1:-1]) & set(HELD) else loads).add(pos[0].lower())
+    if not counted:
+        raise BenchError("vco_ring: no device has a terminal on a held node")
+    return counted, loads
+
+
+def vco_keep(counted: set, loads: set):
+    """keep(device) of the VCO deck: the V2I's and the bias's devices, and the ring's counted devices
+    (ring_devices); the ring's loads and the bench's own cells (clk_buf, the pump lines' loads) are not picked. A
+    device below the ring that is neither counted nor a load raises BenchError (no device leaves silently)."""
+    def keep(d: str) -> bool:
+        if d.startswith(("xvco.xv2i.", "xbias.")):
+            return True
+        if d.startswith("xvco.xring."):
+            inst = d.split(".")[2]
+            if inst in counted:
+                return True
+            if inst in loads:
+                return False
+            raise BenchError(f"device {d} is not an instance of vco_ring")
+        return d.startswith("xvco.")
+    return keep
+
+
 def block_of(device: str) -> str:
     for prefix, name in (("xvco.xring.", "ring"), ("xvco.xv2i.", "v2i"), ("xbias.", "bias")):
         if device.startswith(prefix):
@@ -574,7 +618,7 @@ def vco_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, isf:
     lines += ["vfbyp fbyp 0 0", "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco"] + CLOCK_LOADS
     for n in HELD:
         lines += [f"vh_{n} hs_{n} 0 dc {states[0][n]:.6f}", f"rh_{n} hs_{n} {node_path(n)} {R_HOLD:g}"]
-    keep = lambda d: d.startswith(("xvco.", "xbias."))  # noqa: E731
+    keep = vco_keep(*ring_devices(decks.library))
     lines += decks.resistor_twins("vco_noise", lines, keep)
     lines += CONTROL_HEAD
     for s, st in enumerate(states):
