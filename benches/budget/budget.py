@@ -38,9 +38,21 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
 3. Device noise of the ring, the V2I and the bias: `.noise` (no KLU) at N_STATES frozen states spread over one
    period of the same transient (its node voltages before the first kick): the six ring nodes and vring held at
    the state's voltages through 1 ohm each, the bias as a circuit (en = 1, the trim code), vctrl held; for each held
-   node the noise across its 1 ohm is the short-circuit noise current that each device injects there. A device
-   reaching a ring node and vring (a ring PMOS) injects the same current into both with opposite signs; its
-   effective sensitivity is the ring node's Gamma less vring's. The noise of dx/dt at each offset follows
+   node the noise across its 1 ohm is the short-circuit noise current that each device injects there. The devices
+   read (ring_devices, vco_keep): the V2I's, the bias's, and the ring's devices with a terminal on a held node (the
+   ring inverters, the antiphase latch pairs, the dummy gate loads, the restorer's gated NMOS and PMOS). The ring's
+   other devices, its output stage (the restorer's cross-coupled PMOS pair, the output latch's NAND2s, the middle
+   and output inverters), and clk_buf are in the deck as the ring's loads and are not read: they reach a held node
+   only back through the gate-drain capacitance of one stage or more, and what they add to the clock's edges does
+   not accumulate. Read from the noise files of the clean-clone CI of commit 44c8b22 at tt and ss (where every
+   term is finite) through this module's read_noise and vco_rate_psd, they made 1.9e-6 / 1.0e-5 / 2.9e-5 of the
+   ring's S(dx/dt) at 0.1 / 1 / 10 MHz at tt, 2.4e-6 / 1.3e-5 / 3.7e-5 at ss. At ff, -40 C the kit's channel
+   noise of the output inverters' 12 um NMOS (and of clk_buf's 9 um one) is negative when the device sits in deep
+   triode with its output at the rail, which ngspice writes as nan (failure note "jitter budget at ff: ngspice's
+   .noise gives a non-finite channel noise for the resized output stage"). A device below the ring that vco_ring
+   does not hold, and a term of a read device that is not a finite number, fail. A device reaching a ring node
+   and vring (a ring PMOS) injects the same current into both with opposite signs; its effective sensitivity is
+   the ring node's Gamma less vring's. The noise of dx/dt at each offset follows
    noisebudget.cyclo_rate_psd (flicker through the cycle's mean of Gamma, white noise through its rms, the
    noise at the carrier standing for the harmonics); S_x = S(dx/dt) / (2 pi f)^2, and the loop takes 1 - H of it.
 4. The pump: `.noise` of the bias (trim code) and four slices with UP and DN both steered to cp (the reset
@@ -101,7 +113,8 @@ instances of the simulated leaf cells, each with its noise counted (8 twin rows 
 resistors alone 2.209 ps (v2i 2.102, filter 0.677, bias 0.039, pump 0.018 ps). Earlier budgets (the figures of
 their own runs, in docs/failures/budget-vco-bias-noise.md) are not this code's.
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
-the VCO clock), the level restorer's, the output latch's and clk_buf's noise (not accumulated), the bias's
+the VCO clock), the noise of the ring's output stage (the level restorer's cross-coupled pair, the output latch,
+the middle and output inverters) and of clk_buf (not accumulated; step 3 gives their size at tt and ss), the bias's
 correlation between its VCO and pump lines, the reference source's own noise.
 """
 from __future__ import annotations
@@ -302,8 +315,9 @@ def read_noise(path: Path, keep, alias: dict | None = None, owners: dict | None 
     stands for), a resistor's device being its owner (owners: {element path: the netlist's instance of the kit
     resistor}, else the element itself); keep(device) picks the devices. elements, when given, receives {element
     path: (kind, S)} of the picked resistor elements. Raises BenchError on a missing, short or garbled file, or
-    a picked device's density that is not a finite number (the bench's own loads are not picked: at ff, -40 C the
-    kit gives clk_buf's output NMOS a channel noise of nan in some frozen states)."""
+    a picked device's total or one of its generators that is not a finite number (ngspice writes a negative
+    density as nan: at ff, -40 C the kit's channel noise of the output inverters' NMOS and of clk_buf's, which the
+    VCO deck does not pick, in the frozen states where they sit in deep triode)."""
     alias, owners = alias or {}, owners or {}
     try:
         lines = [ln for ln in Path(path).read_text().split("\n") if ln.strip()]
