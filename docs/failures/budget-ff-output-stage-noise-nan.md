@@ -46,8 +46,7 @@ and the ring's read devices, and a device below the ring that vco_ring does not 
 a read device still stops the bench. Their size where it can be read (the noise files of the clean-clone CI of
 commit 44c8b22 at tt and ss, through the module's read_noise and vco_rate_psd): 1.9e-6 / 1.0e-5 / 2.9e-5 of the
 ring's S(dx/dt) at 0.1 / 1 / 10 MHz at tt and 2.4e-6 / 1.3e-5 / 3.7e-5 at ss; as a share of the budget's variance
-at tt about 1e-5 (design arithmetic from the ring's 51.5 % share), which can move tt's jitter_ps by about 5e-5 ps,
-in its fourth decimal. The same reader on that run's 168 ff noise files reads every file (the loads' nan no
+at tt about 1e-5 (design arithmetic from the ring's 51.5 % share). The same reader on that run's 168 ff noise files reads every file (the loads' nan no
 longer picked). Tests: tests/test_budget_noise.py.
 
 Result at ff (`signoff sim signoff/ustapll.toml budget --corner ff` in a worktree, schematic, the code of commit
@@ -58,3 +57,9 @@ loop_peaking_db 1.064, phase margin 66.90 deg at 1.1614 MHz (the same to every p
 shares ring / v2i / bias / pump / filter / refbuf / quant / mismatch 56.014 / 42.545 / 0.029 / 0.052 / 0.449 /
 0.000 / 0.908 / 0.002 %; the resistors alone 2.129 ps, all 26 resistor instances counted. The 12.52 ps of the
 clean-clone CI of commit 4acac2d is an earlier design's (the 6/14 um output stage) and code's.
+
+At tt the same code (`signoff sim signoff/ustapll.toml budget --corner tt` in the same worktree, schematic, 810 s of
+wall time) gives jitter_ps 10.9056, period_jitter_ps 0.8279 and cc_jitter_ps 1.1395, the same to the digit as the
+clean-clone CI of commit 44c8b22, which read the loads too; only the ring's own figure moved, jitter_ring_fs
+7829.96 against 7830.00 (the loads' share, above), with share_ring_pct 51.549, loop_bw_mhz 1.8847 and pump_trim 9
+unchanged.
