@@ -42,9 +42,21 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
 3. Device noise of the ring, the V2I and the bias: `.noise` (no KLU) at N_STATES frozen states spread over one
    period of the same transient (its node voltages before the first kick): the six ring nodes and vring held at
    the state's voltages through 1 ohm each, the bias as a circuit (en = 1, the trim code), vctrl held; for each held
-   node the noise across its 1 ohm is the short-circuit noise current that each device injects there. A device
-   reaching a ring node and vring (a ring PMOS) injects the same current into both with opposite signs; its
-   effective sensitivity is the ring node's Gamma less vring's. The noise of dx/dt at each offset follows
+   node the noise across its 1 ohm is the short-circuit noise current that each device injects there. The devices
+   read (ring_devices, vco_keep): the V2I's, the bias's, and the ring's devices with a terminal on a held node (the
+   ring inverters, the antiphase latch pairs, the dummy gate loads, the restorer's gated NMOS and PMOS). The ring's
+   other devices, its output stage (the restorer's cross-coupled PMOS pair, the output latch's NAND2s, the middle
+   and output inverters), and clk_buf are in the deck as the ring's loads and are not read: they reach a held node
+   only back through the gate-drain capacitance of one stage or more, and what they add to the clock's edges does
+   not accumulate. Read from the noise files of the clean-clone CI of commit 44c8b22 at tt and ss (where every
+   term is finite) through this module's read_noise and vco_rate_psd, they made 1.9e-6 / 1.0e-5 / 2.9e-5 of the
+   ring's S(dx/dt) at 0.1 / 1 / 10 MHz at tt, 2.4e-6 / 1.3e-5 / 3.7e-5 at ss. At ff, -40 C the kit's channel
+   noise of the output inverters' 12 um NMOS (and of clk_buf's 9 um one) is negative when the device sits in deep
+   triode with its output at the rail, which ngspice writes as nan (failure note "jitter budget at ff: ngspice's
+   .noise gives a non-finite channel noise for the resized output stage"). A device below the ring that vco_ring
+   does not hold, and a term of a read device that is not a finite number, fail. A device reaching a ring node
+   and vring (a ring PMOS) injects the same current into both with opposite signs; its effective sensitivity is
+   the ring node's Gamma less vring's. The noise of dx/dt at each offset follows
    noisebudget.cyclo_rate_psd (flicker through the cycle's mean of Gamma, white noise through its rms, the
    noise at the carrier standing for the harmonics); S_x = S(dx/dt) / (2 pi f)^2, and the loop takes 1 - H of it.
 4. The pump: `.noise` of the bias (trim code) and four slices with UP and DN both steered to cp (the reset
@@ -109,7 +121,8 @@ instances of the simulated leaf cells, each with its noise counted (8 twin rows 
 resistors alone 2.209 ps (v2i 2.102, filter 0.677, bias 0.039, pump 0.018 ps). Earlier budgets (the figures of
 their own runs, in docs/failures/budget-vco-bias-noise.md) are not this code's.
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
-the VCO clock), the level restorer's, the output latch's and clk_buf's noise (not accumulated), the bias's
+the VCO clock), the noise of the ring's output stage (the level restorer's cross-coupled pair, the output latch,
+the middle and output inverters) and of clk_buf (not accumulated; step 3 gives their size at tt and ss), the bias's
 correlation between its VCO and pump lines, the reference source's own noise.
 """
 from __future__ import annotations
@@ -310,8 +323,9 @@ def read_noise(path: Path, keep, alias: dict | None = None, owners: dict | None 
     stands for), a resistor's device being its owner (owners: {element path: the netlist's instance of the kit
     resistor}, else the element itself); keep(device) picks the devices. elements, when given, receives {element
     path: (kind, S)} of the picked resistor elements. Raises BenchError on a missing, short or garbled file, or
-    a picked device's density that is not a finite number (the bench's own loads are not picked: at ff, -40 C the
-    kit gives clk_buf's output NMOS a channel noise of nan in some frozen states)."""
+    a picked device's total or one of its generators that is not a finite number (ngspice writes a negative
+    density as nan: at ff, -40 C the kit's channel noise of the output inverters' NMOS and of clk_buf's, which the
+    VCO deck does not pick, in the frozen states where they sit in deep triode)."""
     alias, owners = alias or {}, owners or {}
     try:
         lines = [ln for ln in Path(path).read_text().split("\n") if ln.strip()]
@@ -354,6 +368,50 @@ def read_noise(path: Path, keep, alias: dict | None = None, owners: dict | None 
     if not out:
         raise BenchError(f"noise file {path}: no device of the block found")
     return f, out
+
+
+def ring_devices(library: dict) -> tuple[set, set]:
+    """(counted, loads): vco_ring's device instances split by whether one of their terminals is a held node (a ring
+    node or vring). The counted ones inject their noise into the held nodes directly (the ring inverters, the
+    antiphase latch pairs, the dummy gate loads, the restorer's gated NMOS and PMOS); the loads are the output stage
+    (the restorer's cross-coupled PMOS pair, the output latch's NAND2s, the middle and output inverters), which
+    reach the held nodes only back through the gate-drain capacitances of one stage or more and are not counted
+    (see the module text). Raises BenchError when vco_ring is missing or an instance line has no terminal."""
+    ring = library.get("vco_ring")
+    if ring is None:
+        raise BenchError("the netlist has no vco_ring: the budget cannot tell the ring's devices")
+    counted, loads = set(), set()
+    for ln in ring.lines:
+        if ln[:1].lower() != "x":
+            continue
+        try:
+            pos, _ = resnoise.split_assignments(resnoise.tokens(ln.lower()))
+        except resnoise.ResNoiseError as e:
+            raise BenchError(f"vco_ring: {e}") from None
+        if len(pos) < 3:
+            raise BenchError(f"vco_ring: an instance without terminals: {ln!r}")
+        (counted if set(pos[1:-1]) & set(HELD) else loads).add(pos[0].lower())
+    if not counted:
+        raise BenchError("vco_ring: no device has a terminal on a held node")
+    return counted, loads
+
+
+def vco_keep(counted: set, loads: set):
+    """keep(device) of the VCO deck: the V2I's and the bias's devices, and the ring's counted devices
+    (ring_devices); the ring's loads and the bench's own cells (clk_buf, the pump lines' loads) are not picked. A
+    device below the ring that is neither counted nor a load raises BenchError (no device leaves silently)."""
+    def keep(d: str) -> bool:
+        if d.startswith(("xvco.xv2i.", "xbias.")):
+            return True
+        if d.startswith("xvco.xring."):
+            inst = d.split(".")[2]
+            if inst in counted:
+                return True
+            if inst in loads:
+                return False
+            raise BenchError(f"device {d} is not an instance of vco_ring")
+        return d.startswith("xvco.")
+    return keep
 
 
 def block_of(device: str) -> str:
@@ -591,7 +649,7 @@ def vco_noise(decks: Decks, vdd: float, band: int, code: int, vlock: float, isf:
     lines += ["vfbyp fbyp 0 0", "xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco"] + CLOCK_LOADS
     for n in HELD:
         lines += [f"vh_{n} hs_{n} 0 dc {states[0][n]:.6f}", f"rh_{n} hs_{n} {node_path(n)} {R_HOLD:g}"]
-    keep = lambda d: d.startswith(("xvco.", "xbias."))  # noqa: E731
+    keep = vco_keep(*ring_devices(decks.library))
     lines += decks.resistor_twins("vco_noise", lines, keep)
     lines += CONTROL_HEAD
     for s, st in enumerate(states):
