@@ -112,14 +112,16 @@ zero-bias value leaves out the body's voltage terms: for a filter resistor with 
 its substrate term is about 0.04 % at 0.8 V. Known answer (tests/test_resnoise.py): 4kT/R of a 1.09 MOhm
 res_xhigh_po_0p69 body within 2 % at tt and ss. jitter_resistors_<source>_fs and jitter_resistors_fs: the
 resistors' noise alone through the same paths (an extra figure, not a share).
-Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt`, this code at commit c0883d1, 757 s
-wall beside other benches): jitter_ps 10.8931 (the row's 10 ps missed), period_jitter_ps 0.8272, cc_jitter_ps
-1.1383; the loop band 7, trim 9, lock 0.7947 V, Kvco 206.62 MHz/V, loop_bw_mhz 1.8875, loop_peaking_db 0.838 (the
-model bench's bw_mhz at 9 + 1/3 in its tt run of commit 4d7baec: 1.8695 MHz); shares ring / v2i / bias / pump /
-filter / refbuf / quant / mismatch 51.584 / 47.277 / 0.047 / 0.059 / 0.386 / 0.000 / 0.646 / 0.000 %. 26 resistor
-instances of the simulated leaf cells, each with its noise counted (8 twin rows for res_xhigh_po bodies); the
-resistors alone 2.209 ps (v2i 2.102, filter 0.677, bias 0.039, pump 0.018 ps). Earlier budgets (the figures of
-their own runs, in docs/failures/budget-vco-bias-noise.md) are not this code's.
+Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt` on commit 8f7c3d1, 844 s wall beside
+other benches; that commit still read the ring's output stage, which moves the jitter by under 1e-4 ps, see step
+3): the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
+expected; jitter_trim8 / 9 / 10_ps 11.2733 / 10.9056 / 10.5768 at loop_bw_trim 1.7641 / 1.8847 / 2.0050 MHz;
+jitter_ps 11.2733 at code 8 (the row's 10 ps missed), period_jitter_ps 0.8266, cc_jitter_ps 1.1395; band 7, lock
+0.7938 V, Kvco 206.34 MHz/V, loop_bw_mhz 1.8847 (code 9), loop_peaking_db 0.839, phase margin 64.58 deg; shares
+ring / v2i / bias / pump / filter / refbuf / quant / mismatch 52.061 / 46.915 / 0.050 / 0.059 / 0.381 / 0.000 /
+0.533 / 0.000 %. 26 resistor instances of the simulated leaf cells, each with its noise counted (8 twin rows for
+res_xhigh_po bodies); the resistors alone 2.322 ps (v2i 2.215, filter 0.696, bias 0.041, pump 0.018 ps). Earlier
+budgets (the figures of their own runs, in docs/failures/budget-vco-bias-noise.md) are not this code's.
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
 the VCO clock), the noise of the ring's output stage (the level restorer's cross-coupled pair, the output latch,
 the middle and output inverters) and of clk_buf (not accumulated; step 3 gives their size at tt and ss), the bias's

@@ -117,3 +117,14 @@ bench, and at ss (code 15 on both) +2.1 %. The loop is one; the two benches part
 the budget takes by a rule without the sequencer's counts, at a ratio within a count's resolution of a code step.
 Next: the budget's trim from the sequencer itself (the model's calibration at 9.3 on the budget's measured
 parameters, or the counts of the windows that the sequencer makes), not built.
+
+After the model's preset hold was measured (failure note "The model held the calibration taps through its first
+design's 520 ohm bound") the model bench also runs the jitter's bin, N + alpha = 9.3, and the budget's trim takes
+the taps as calibration holds them and the codes that the counts reach. Development runs (`make model CORNER=C`,
+`make budget CORNER=tt`, schematic, phase_sel extracted): the model's sequencer at 9.3 picks cptrim 9 / 15 / 3 at
+tt / ss / ff, its bw_mhz there 1.8264 / 2.1698 / 1.7036 MHz and its linear loop's bw_linear_mhz 1.8851 / 2.2377 /
+1.7260; the budget's loop at the same codes 1.8847 (tt, this code) / 2.2380 / 1.7286 MHz (ss and ff: clean-clone CI
+of commit 44c8b22, whose codes were 15 and 3): within 0.02 / 0.01 / 0.15 % of the model's linear loop, and +3.2 /
++3.1 / +1.5 % from the model's tones. That last part is the model's PFD table against the linear loop's +-0.5 ns
+slope (the same at the model bench's own check, -3.1 / -3.0 / -1.3 % at 9.3), not the trim. At tt the budget's
+counts reach codes 8..10 (1.7641 / 1.8847 / 2.0050 MHz); its jitter is the largest of them, at code 8.
