@@ -38,22 +38,14 @@ closed while the preset code is on).
 ## Results
 
 Every figure of this README is from one run unless another run is named beside it: the clean-clone CI of commit
-44c8b22 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
-4909 s of wall time and 35114 s (user 34618 s, system 496 s) of CPU time). Its verdicts, the last lines of its two
+d35a407 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
+5980 s of wall time and 43679 s (user 43059 s, system 620 s) of CPU time). Its verdicts, the last lines of its two
 sign-off logs: `signoff run signoff/phase_sel.toml` ended `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef,
-rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended `SIGNOFF FAIL ustapll (not signed off): 1
-passed; failed: faults; open: spec; ...`: the spec check OPEN (20 of 22 items passed, the jitter and flow_setup rows
-on signoff/pending), the faults check 2 of 3 caught: the planted R1 fault was not, since its model bench could not
-measure the faulted loop's top speed bin at tt and the peaking row then had no value there (it failed at ss and ff).
-That fault is now a listed miss on signoff/pending, with its reason; the CI of the commits after 44c8b22, which
-change only that list, the docs and comments, is the landing's. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every item that failed is on signoff/pending, with its reasons and attempts.
-
-The CI's spec records (build/signoff/ustapll/spec/) were emptied by a later `signoff run` in the same clone before
-they were copied; the table below is that of `signoff run -j 24 signoff/ustapll.toml --only spec` run again there on
-the same code (the clone of 44c8b22 with the pending list of this commit), its build/signoff/ustapll/spec/table.md
-copied unchanged; the bench figures below are the CI's own, read from its records before they were emptied, and
-those of the rerun were compared with them (the loop bench's lock cycles, static phase error, power, overshoot mismatch and transistors' bandwidth at each corner, the budget's loop bandwidth at each corner and jitter at tt and ss, and the model bench's nine bandwidths: 29 figures, every one equal to the CI's to its last printed digit).
+rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended `SIGNOFF OPEN ustapll (not signed off): 2
+passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the spec check OPEN (20 of
+22 items passed, the jitter and flow_setup rows on signoff/pending), the faults check 3 of 3 caught. The commits
+after d35a407 change only signoff/pending's wording, the docs and the plots. Only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every item that failed is on signoff/pending, with its reasons and attempts.
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the
@@ -69,12 +61,12 @@ each bench at each corner follow the set-up.
 | Lowest band at Vctrl 0.6 V reaches 0.800 GHz (transistors) | at most 0.8 | 0.4569 | GHz | ff temp=125 | 0.2234 | 0.4569 | met on the schematic |
 | Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2361 | GHz | ss temp=-40 | 1.2361 | 1.7538 | met on the schematic |
 | Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 39.221 | % | ff temp=125 | 39.221 | 49.989 | met on the schematic |
-| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.6074 | MHz | ss | 1.6074 | 2.2031 | met on the schematic |
-| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 1.002 | dB | ff | 0.691 | 1.002 | met on the schematic |
-| Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.728 | V | ss | 0.728 | 1.0528 | met on the schematic |
+| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.6074 | MHz | ss | 1.6074 | 2.1923 | met on the schematic |
+| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 0.982 | dB | ff | 0.685 | 0.982 | met on the schematic |
+| Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.728 | V | ss | 0.728 | 1.0652 | met on the schematic |
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 |  | ps |  |  |  | not measured |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 12.633 | ps | ff | 10.576 | 12.633 | missed on the schematic |
 | Reference spur at lock (transistors) | at most -32 | -59.74 | dBc | ff | -64.08 | -59.74 | met on the schematic |
 | Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 30.17 | ps | tt | 17.49 | 30.17 | met on the schematic |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
@@ -88,9 +80,9 @@ each bench at each corner follow the set-up.
 | Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | -12.378 | ns | tt | -12.378 | -12.378 | missed |
 | Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.12142 | ns | tt | 0.12142 | 0.12142 | met |
 | Violations left after detailed routing of the logic (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.7 | dB | ss | 14.7 | 15.2 | met on the schematic (stretch) |
-| Largest fractional spur (model) | at most -40 | -44.94 | dBc | ff | -50.57 | -44.94 | met on the schematic (stretch) |
-| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 23.86 | us | tt | 22.24 | 25.42 | measured on the schematic (stretch) |
+| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.7 | dB | ss | 14.7 | 15.17 | met on the schematic (stretch) |
+| Largest fractional spur (model) | at most -40 | -45.7 | dBc | ff | -50.57 | -45.7 | met on the schematic (stretch) |
+| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 23.13 | us | tt | 22.3 | 25.59 | measured on the schematic (stretch) |
 
 ## Set-up and run
 
@@ -121,20 +113,20 @@ folder build/signoff/ustapll/spec/<bench>/<corner>/:
 
 | part | run alone by | time in the CI |
 |---|---|---|
-| loop bench, tt / ss / ff | `make loop CORNER=C` | 47 min / 45 min / 55 min (of them ngspice's main run 39 / 37 / 43 min) |
-| model bench, tt / ss / ff | `make model CORNER=C` | 51 min / 51 min / 53 min |
-| jitter budget, tt / ss / ff | `make budget CORNER=C` | 54 min / 53 min / 55 min (ff stopped at its failure, above) |
-| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 34 min / 32 min / 36 min |
-| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 5.8 min / 7.7 min / 5.6 min |
-| logic bench | `signoff sim signoff/ustapll.toml logic` | 13 min |
-| flow (the logic through OpenROAD, four threads) | `make flow` | 25 min (the flow's own count 1502 s) |
+| loop bench, tt / ss / ff | `make loop CORNER=C` | 56 min / 54 min / 64 min (of them ngspice's main run 46 / 45 / 50 min) |
+| model bench, tt / ss / ff | `make model CORNER=C` | 62 min / 63 min / 64 min |
+| jitter budget, tt / ss / ff | `make budget CORNER=C` | 66 min / 65 min / 68 min |
+| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 46 min / 42 min / 45 min |
+| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 7.5 min / 8.6 min / 6.8 min |
+| logic bench | `signoff sim signoff/ustapll.toml logic` | 18 min |
+| flow (the logic through OpenROAD, four threads) | `make flow` | 31 min (the flow's own count 1863 s) |
 | phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 52 min (the step bench 3100 s) |
 
 Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
 then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
 renders its PNG), `make blocks CORNER=C` (the vco bench at -40 and 125 C and the pump bench with its 30 mismatch
 samples), `make model CORNER=C` (the blocks measured at the corner, then the real-number model in Verilator at the
-three speed bins), `make budget CORNER=C` (the jitter budget; at tt it renews docs/plots/phase-noise-tt.png),
+three speed bins and the jitter's bin, 9.3), `make budget CORNER=C` (the jitter budget; at tt it renews docs/plots/phase-noise-tt.png),
 `make flow` (the logic through the OpenROAD flow), `make sweeps` (the long recorded sweeps, hours; not in CI;
 SWEEPS_ARGS passes --jobs or --points), `make datasheet RUN="..."` (docs/datasheet.md from the last full sign-off
 run), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help` lists every
@@ -152,7 +144,8 @@ The loop bench in the run above (`signoff sim signoff/ustapll.toml loop --corner
 transistor loop at N + alpha = 9.3 from the reset gain and trim codes; every block as transistors from its
 schematic except phase_sel, whose extracted layout is simulated; tt / ss / ff): start band 7 / 9 / 5,
 band search's band at the middle preset tap 0.8943 / 0.8491 / 0.9392 V; the pump trim that the sequencer's rule
-would pick there 9 / 15 / 3 (printed, not used); the ring's rail started at its running value
+would pick there 9 / 15 / 3 (printed, not used; from the ladder's taps as measured unloaded, where the jitter
+budget's rule on the held taps expects 9 / 15 / 4); the ring's rail started at its running value
 1.1363 / 1.1519 / 1.1266 V (the operating point with the ring stopped has 1.6135 / 1.5248 / 1.6428 V), the V2I's filter
 in (fbyp held at 0). The pre-run (vctrl held at 0.7918 / 0.8747 / 0.9126 V) ran the VCO at
 928.921 / 929.984 / 928.826 MHz with no start transient that the fit could see (pre_run_start_transient_mhz
@@ -160,7 +153,7 @@ in (fbyp held at 0). The pre-run (vctrl held at 0.7918 / 0.8747 / 0.9126 V) ran 
 filter started at 0.7970 / 0.8748 / 0.9163 V. Start error 1251.8 / 1250.0 / 1251.0 ps from the channels and
 1226.0 / 1218.1 / 1229.0 ps from the PFDs, 497.5 / 497.6 / 497.6 ps once the reset periods
 are over. The lock criterion first held after 57 / 62 / 52 reference cycles, where the main runs stopped
-(2341.1 / 2232.3 / 2557.9 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
+(2783.5 / 2683.8 / 3028.7 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
 40-cycle hold, whose halves were -25.26 / -28.91 / 7.63 ps apart (the limit 30).
 
 - Static phase error, the row's figure (static_phase_error_ps, the magnitude of the transistors' settled static
@@ -206,11 +199,14 @@ are over. The lock criterion first held after 57 / 62 / 52 reference cycles, whe
 Lock transient at tt with the model from the same start: docs/plots/lock-transient-tt.png (drawn by
 benches/loop/plot_lock.py from the same run's tt waveforms and model record; schematic, phase_sel extracted).
 
-The jitter budget's loop and the model bench's measured loop at the jitter's speed bin are compared in
-docs/failures/budget-model-two-bandwidths.md. In the run above (schematic): the budget's loop_bw_mhz at 9.3
-1.8847 / 2.2380 / 1.7286 MHz (pump trim 9 / 15 / 3), the model bench's bw_mhz at 9 + 1/3
-1.9884 / 2.1923 / 1.8905 MHz (cptrim 10 / 15 / 4); the budget against the model
--5.2 / +2.1 / -8.6 %.
+The jitter budget's loop and the model bench's loop at the jitter's speed bin, N + alpha = 9.3, are compared in
+docs/failures/budget-model-two-bandwidths.md. In the run above (schematic), at the code that the model's
+sequencer picks there (cptrim 9 / 15 / 3 at tt / ss / ff): the budget's loop 1.8847 / 2.2380 / 1.7286 MHz
+(loop_bw_trim<C>_mhz), the model bench's own linear loop 1.8851 / 2.2377 / 1.7260 MHz (bw_linear_mhz; -0.02 /
++0.01 / +0.15 % from the budget's: the one loop) and its measured bw_mhz 1.8264 / 2.1698 / 1.7036 MHz (the budget's
++3.2 / +3.1 / +1.5 % above it: the model's PFD table at the slices' offsets against the linear loop's +-0.5 ns
+slope, the model bench's own bw_diff_pct). The budget's rule expects codes 9 / 15 / 4, and within the counts'
+resolution reaches 8..10 / 15 / 3..4 (below).
 
 What the loop bench does (benches/loop/loop.py's header has every step): it starts from a preset state (the band
 that band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the
@@ -272,7 +268,9 @@ The other blocks:
   0.6 / 0.9 / 1.2 V; schematic): UP-DN mismatch, worst of mean +- 3 sigma (the 30 samples' mean and standard deviation at each vctrl), -1.55 % / +1.45 % / -1.76 % (tt / ss / ff); the dump node within 34.8 / 39.3 / 31.7 mV of the output in every steering state.
 - Preset ladder released (`python3 benches/pump/preset_release.py C --temp T`, schematic, not in CI): at most
   0.29 nA into cp at ff, 125 C and 0.015 nA at ss, 125 C, 16 to 17 fF on cp; held (`python3
-  benches/pump/run_pump.py preset --corner C`), cp moves at most 4.3 mV for +-57.6 uA.
+  benches/pump/run_pump.py preset --corner C`), cp moves at most 4.3 mV for +-57.6 uA; the model bench's
+  measurement reads the hold as 39.75..43.50 / 53.28..57.53 / 30.45..33.25 ohm at tt / ss / ff (a 40 uA sink at
+  each tap, benches/model/pump_dc.sp), which the model's calibration holds the taps through.
 - Divider (`python3 benches/div/run_div.py hold --corner C --temp T`, schematic, not in CI; benches/div/RESULTS.md):
   the frozen third cell keeps its state, 0 period errors of 131 and at most 0.12 mV drift over 380 ns at ratio 4
   (tt 27 C, ss -40 and 125 C, ff -40 and 125 C).
@@ -280,7 +278,7 @@ The other blocks:
   ib_cp 10.068 uA at cptrim 8 (tt, 27 C), +5.6 % over -40..125 C at tt; ib_cp at cptrim 8 8.45..12.97 uA over the
   corners and both temperature ends, so the trim reaches 10 uA everywhere.
 - Model parameters at tt (benches/model/measure.py in the model bench of the run above; schematic, phase_sel
-  extracted in the delay deck): R1 7.866 kOhm, C1 142.21 pF, C2 1.855 pF on cp (the drawn C2 with the idle pumps' load), R3 8.387 kOhm, C3 1.890 pF on vctrl; a pump slice at cptrim 8 and cp 0.9 V 10.04 uA UP and 10.04 uA DN; PFD reset delay 188.0 ps; preset taps 0.745 / 0.894 / 1.044 V.
+  extracted in the delay deck): R1 7.866 kOhm, C1 142.21 pF, C2 1.855 pF on cp (the drawn C2 with the idle pumps' load), R3 8.387 kOhm, C3 1.890 pF on vctrl; a pump slice at cptrim 8 and cp 0.9 V 10.04 uA UP and 10.04 uA DN; PFD reset delay 188.0 ps; preset taps 0.745 / 0.894 / 1.044 V held through 39.75 / 41.88 / 43.50 ohm.
 - V2I filter's bypass (`python3 benches/vco/run_bypass.py C [--temp T]`, schematic, not in CI; analog/vco_v2i.sp):
   corner 0.95 to 1.44 kHz (tau 110 to 168 us) over tt, ss and ff at both temperature ends; with the bypass closed
   the ring current is within 0.1 % 1.19 to 2.11 us after en (the BIAS phase is 2.56 us); opening it steps the VCO
@@ -302,21 +300,24 @@ filter was sized with its measured loads; model): band 5 / 7 / 9 and cptrim 5 / 
 
 The model bench (`signoff sim signoff/ustapll.toml model --corner C` alone; the model around the logic, its
 parameters measured at each corner from the schematic, phase_sel extracted in the delay deck): from a cold start
-at each speed bin, band search, pump trim and lock, then the closed loop measured by tones after the calibration
+at each speed bin and at the jitter's bin (9.3, the registers' reset values), band search, pump trim and lock, then the closed loop measured by tones after the calibration
 (the bandwidth and peaking rows), beside the model's own linear loop (python/ustapll/linloop.py, at the run's trim
 code, its end's cp and Kvco):
 
 | corner | N + alpha | band | cptrim | bandwidth (MHz) | peaking (dB) | its linear loop (MHz), measured against it | vctrl at lock (V) | lock after reset (us) | Kvco at the end (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 5 | 6 | 2.2031 | 0.718 | 2.1112, +4.35 % | 0.8341 | 23.860 | 238.47 |
-| tt | 9 + 1/3 | 7 | 10 | 1.9884 | 0.767 | 2.0325, -2.17 % | 0.8098 | 24.010 | 209.67 |
-| tt | 10 + 2/3 | 9 | 14 | 2.0789 | 0.763 | 2.1111, -1.52 % | 0.8355 | 22.240 | 203.66 |
-| ss | 8 | 7 | 12 | 2.1378 | 0.704 | 2.0810, +2.73 % | 0.7280 | 25.360 | 153.73 |
-| ss | 9 + 1/3 | 9 | 15 | 2.1923 | 0.691 | 2.2455, -2.37 % | 0.8888 | 25.420 | 168.85 |
-| ss | 10 + 2/3 | 12 | 15 | 1.6074 | 0.800 | 1.6408, -2.04 % | 0.8128 | 22.600 | 141.95 |
-| ff | 8 | 3 | 1 | 2.0610 | 0.876 | 1.9540, +5.48 % | 1.0528 | 25.100 | 367.48 |
-| ff | 9 + 1/3 | 5 | 4 | 1.8905 | 0.959 | 1.9167, -1.37 % | 0.9144 | 23.830 | 317.42 |
-| ff | 10 + 2/3 | 7 | 7 | 1.6083 | 1.002 | 1.6336, -1.55 % | 0.7882 | 24.400 | 251.90 |
+| tt | 8 | 5 | 5 | 2.0388 | 0.739 | 1.9493, +4.59 % | 0.8341 | 23.130 | 238.50 |
+| tt | 9 + 1/3 | 7 | 9 | 1.8618 | 0.799 | 1.9123, -2.64 % | 0.8098 | 24.360 | 209.81 |
+| tt | 9.3 | 7 | 9 | 1.8264 | 0.808 | 1.8851, -3.11 % | 0.7938 | 25.040 | 206.37 |
+| tt | 10 + 2/3 | 9 | 12 | 1.8775 | 0.813 | 1.9065, -1.52 % | 0.8354 | 23.550 | 203.72 |
+| ss | 8 | 7 | 12 | 2.1378 | 0.704 | 2.0810, +2.73 % | 0.7280 | 25.590 | 153.73 |
+| ss | 9 + 1/3 | 9 | 15 | 2.1923 | 0.691 | 2.2455, -2.37 % | 0.8888 | 24.990 | 168.85 |
+| ss | 9.3 | 9 | 15 | 2.1698 | 0.685 | 2.2377, -3.03 % | 0.8690 | 24.550 | 167.66 |
+| ss | 10 + 2/3 | 12 | 15 | 1.6074 | 0.800 | 1.6408, -2.04 % | 0.8128 | 22.300 | 141.95 |
+| ff | 8 | 3 | 1 | 2.0610 | 0.876 | 1.9540, +5.48 % | 1.0528 | 24.920 | 367.48 |
+| ff | 9 + 1/3 | 5 | 3 | 1.7249 | 0.978 | 1.7437, -1.08 % | 0.9144 | 23.040 | 317.17 |
+| ff | 9.3 | 5 | 3 | 1.7036 | 0.982 | 1.7260, -1.30 % | 0.9039 | 23.750 | 313.10 |
+| ff | 10 + 2/3 | 6 | 6 | 2.0047 | 0.952 | 2.0075, -0.14 % | 1.0652 | 24.630 | 325.11 |
 
 A loop calibrated at 27 C keeps vctrl within 0.6..1.2 V from -40 to 125 C at 0.800, 0.933 and
 1.067 GHz at tt, ss and ff (`build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd
@@ -329,8 +330,8 @@ supply").
 ### Planted faults
 
 Each a patch that signoff applies to a copy of the project; its row must fail there (the faults check of the run
-above: FAIL, 2 of 3 items passed: circuit_lpf_r1_width not caught, since the faulted model bench exited 1 at tt
-and no item of peaking went from pass to fail; it is a listed miss on signoff/pending): the logic's band-search
+above: PASS, 3 of 3 caught; the filter fault's peaking 2.433..2.854 / 2.997..4.489 / 1.389..1.930 dB at tt / ss /
+ff over the four bins of its model bench): the logic's band-search
 compare with the wrong sign (tests/faults/logic_band_sign.patch, row
 logic_bench); the filter's R1 drawn with the 0.69 um poly cell (circuit_lpf_r1_width, row peaking of the model); the
 V2I's band-3 group with band 2's unit count (circuit_v2i_band3_units, row band_overlap of the vco bench, whose
@@ -369,10 +370,10 @@ shaped by the averaging generator from the model's equations, all through the on
 phase margin by python-control). It is an estimate: ngspice has no periodic noise analysis, and no noisy loop is
 simulated.
 
-Figures (the bench budget in the run above, schematic, phase_sel extracted in the PFD deck): the loop at tt / ss / ff: the lock on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V with Kvco 206.3 / 167.7 / 313.5 MHz/V, pump trim 9 / 15 / 3; loop_bw_mhz 1.8847 / 2.2380 / 1.7286 MHz with 0.839 / 0.690 / 1.064 dB of peaking, phase margin 64.6 / 58.7 / 66.9 deg at a crossover of 1.194 / 1.327 / 1.161 MHz. At ff the bench then stopped (exit 1) in the ring's .noise deck: one device's noise, the output inverter xo2an's NMOS drain-current noise at the first frozen state, came out not a number at every frequency, and the bench stops when a noise is not finite; so at ff there is no jitter figure, and the jitter row holds tt and ss only. At tt / ss: integrated jitter 10.91 / 10.58 ps against the 10 ps maximum; the VCO's open-loop phase noise -89.66 / -89.71 dBc/Hz at 1 MHz and -112.10 / -112.20 dBc/Hz at 10 MHz. By source (rms, ps, and its share of the band's variance, tt / ss): the ring 7.83 / 7.83 (51.5 / 54.9 %); the V2I 7.50 / 7.03 (47.3 / 44.2 %); the bias 0.24 / 0.22 (0.05 / 0.04 %); the loop filter 0.68 / 0.65 (0.39 / 0.38 %); the quantization noise after averaging 0.87 / 0.71 (0.64 / 0.45 %); the pump 0.26 / 0.28 (0.06 / 0.07 %); the reference's buffer 0.01 / 0.02 (0.00 / 0.00 %); the slices' mismatch 0.01 / 0.01 (0.00 / 0.00 %). The resistors' thermal noise alone 2.21 / 2.31 ps (of it the V2I's 2.11 / 2.22 ps: the filter's body and the Vctrl path's degeneration); every resistor of the .noise decks is counted (26 / 26 instances; res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops when one has no noise.
+Figures (the bench budget in the run above, schematic, phase_sel extracted in the PFD deck): the loop at tt / ss / ff: the lock on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V with Kvco 206.3 / 167.7 / 313.5 MHz/V. The pump trim: the gain taps as calibration holds them 0.7434 / 1.0418, 0.7054 / 0.9889 and 0.7810 / 1.0944 V, 43.1 / 29.3 / 63.6 edges expected between the two gain windows, the rule's code 9 / 15 / 4, and within 2 edges of that count the codes 8..10 / 15 / 3..4. The jitter at each code reached: 11.2733 / 10.9056 / 10.5767 ps at tt (codes 8 / 9 / 10, loop 1.7641 / 1.8847 / 2.0050 MHz), 10.5760 ps at ss (15, 2.2380 MHz), 12.6333 / 12.0222 ps at ff (3 / 4, 1.7286 / 1.8983 MHz); the row's figure is the largest, at code 8 / 15 / 3: integrated jitter 11.27 / 10.58 / 12.63 ps against the 10 ps maximum. At the rule's code the loop has 0.839 / 0.690 / 1.003 dB of peaking and a phase margin of 64.6 / 58.7 / 66.5 deg at a crossover of 1.194 / 1.327 / 1.258 MHz. The VCO's open-loop phase noise -89.66 / -89.71 / -88.27 dBc/Hz at 1 MHz and -112.10 / -112.20 / -111.16 dBc/Hz at 10 MHz. By source at the row's code (rms, ps, and its share of the band's variance, tt / ss / ff): the ring 8.13 / 7.83 / 9.46 (52.1 / 54.9 / 56.0 %); the V2I 7.72 / 7.03 / 8.24 (46.9 / 44.2 / 42.5 %); the bias 0.25 / 0.22 / 0.22 (0.05 / 0.04 / 0.03 %); the loop filter 0.70 / 0.65 / 0.85 (0.38 / 0.38 / 0.45 %); the quantization noise after averaging 0.82 / 0.71 / 1.20 (0.53 / 0.45 / 0.91 %); the pump 0.27 / 0.28 / 0.30 (0.06 / 0.07 / 0.06 %); the reference's buffer 0.01 / 0.02 / 0.01 (0.00 %); the slices' mismatch 0.01 / 0.01 / 0.02 (0.00 %). The resistors' thermal noise alone 2.32 / 2.31 / 2.13 ps (of it the V2I's 2.21 / 2.22 / 1.95 ps: the filter's body and the Vctrl path's degeneration); every resistor of the .noise decks is counted (26 / 26 / 26 instances; res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops when one has no noise. The ring's output stage and clk_buf are the VCO deck's loads, not read (their noise does not accumulate; at ff, -40 C the kit gives their NMOS in deep triode a negative channel noise: failure note "jitter budget at ff: ngspice's .noise gives a non-finite channel noise for the resized output stage").
 Phase noise by source at tt: docs/plots/phase-noise-tt.png (the same run).
 
-Period and cycle-to-cycle jitter (the same budget, rms): 0.83 / 0.82 ps and 1.14 / 1.14 ps at tt / ss (none at ff). The DDR3 SDRAM standard (JEDEC JESD79-3, its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period jitter is 11.6 ps (tt) and the cycle-to-cycle jitter 16.0 ps (tt), inside both bounds. These are estimates of random device noise, not a simulation of a noisy loop.
+Period and cycle-to-cycle jitter (the same budget, rms, at the row's code): 0.83 / 0.82 / 0.91 ps and 1.14 / 1.14 / 1.23 ps at tt / ss / ff. The DDR3 SDRAM standard (its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period jitter is 11.6 ps (tt) and the cycle-to-cycle jitter 16.0 ps (tt), inside both bounds. These are estimates of random device noise, not a simulation of a noisy loop.
 
 ### Sweeps (not in CI)
 
@@ -404,7 +405,7 @@ These are findings of that record, not rows of the sign-off; the sweeps were not
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/, or
 under DATASHEET_BUILD): every row with its limit, figure, corner, source and run, the pins, modes, register map and
 start-up sequence quoted from the sources' headers, the drawn block's area, and the plots. The committed
-docs/datasheet.md is from the run above (the clean-clone CI of commit 44c8b22), its open items from the
+docs/datasheet.md is from the run above (the clean-clone CI of commit d35a407), its open items from the
 signoff/pending of this commit.
 
 ### The drawn block: phase_sel

@@ -63,3 +63,8 @@ wall time) gives jitter_ps 10.9056, period_jitter_ps 0.8279 and cc_jitter_ps 1.1
 clean-clone CI of commit 44c8b22, which read the loads too; only the ring's own figure moved, jitter_ring_fs
 7829.96 against 7830.00 (the loads' share, above), with share_ring_pct 51.549, loop_bw_mhz 1.8847 and pump_trim 9
 unchanged.
+
+In the clean-clone CI of commit d35a407 (the same reader, and the budget's jitter now the largest over the pump
+codes that the trim reaches) the budget ran at every corner: at ff jitter_trim3_ps 12.6333 and jitter_trim4_ps
+12.0222 (codes 3..4 reached, 4 expected), jitter_ps 12.6333; at tt 11.2733 (code 8 of 8..10; 10.9056 at code 9);
+at ss 10.5760 (code 15).

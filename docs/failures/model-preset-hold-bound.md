@@ -30,7 +30,12 @@ N + alpha = 8 / 9 + 1/3 / 9.3 / 10 + 2/3):
 - ff: cptrim 1 / 3 / 3 / 6 and band 6 at 10 + 2/3 (before 1 / 4 / 4 / 7, band 7: band search's held node moved
   too), bw_mhz 2.0610 / 1.7249 / 1.7036 / 2.0047 (the top bin's 1.6083 before), peaking at most 0.982 dB; every
   row met.
-- ss: see the closing figures of the CI that follows this change.
+- ss: cptrim 12 / 15 / 15 / 15 as before (the ratio lies well above code 15's step), bw_mhz 2.1378 / 2.1923 /
+  2.1698 / 1.6074; every row met.
+The clean-clone CI of commit d35a407 gave every one of these figures to its last digit (spec OPEN on the jitter and
+flow_setup rows only), and its faults check caught the planted R1 fault at every corner (peaking 2.433..2.854 /
+2.997..4.489 / 1.389..1.930 dB at tt / ss / ff): with the 520 ohm hold its faulted loop had not held phase at tt's
+top bin (cptrim 14), which the measured hold's code 12 does.
 
 What stays: the sequencer's counts resolve the rule's ratio within 2 edges of about 28 to 63 (benches/loop/
 startpoint.py trim_code_range), 3 to 7 %, wider than a code's step near it; at tt, 9.3 the rule's ratio sits
