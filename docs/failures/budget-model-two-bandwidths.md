@@ -128,3 +128,19 @@ of commit 44c8b22, whose codes were 15 and 3): within 0.02 / 0.01 / 0.15 % of th
 +3.1 / +1.5 % from the model's tones. That last part is the model's PFD table against the linear loop's +-0.5 ns
 slope (the same at the model bench's own check, -3.1 / -3.0 / -1.3 % at 9.3), not the trim. At tt the budget's
 counts reach codes 8..10 (1.7641 / 1.8847 / 2.0050 MHz); its jitter is the largest of them, at code 8.
+
+The clean-clone CI of commit d35a407 gave the figures above to their last digit. What is left between the budget
+and the model's tones at 9.3 (+3.2 / +3.1 / +1.5 %, against the 3 % asked for) is the linear loop's PFD gain, the
++-0.5 ns least-squares slope of the charge table at cp 0.9 V, against what the model's slices do at their
+operating offsets. Read from that run's tt records by scratch scripts (not benches; the model's own executable and
+parameter file): the model's response at 9.3 does not depend on the tones' amplitude (bw 1.8270 / 1.8307 / 1.8314
+/ 1.8264 MHz with 25 / 50 / 100 / 200 ps tones), so it is the model's small-signal loop; the slices sit at the
+averaging's offsets (rms about 460 ps at 9.3, from noisebudget.averaged_time_error), and the table's slope is
+steeper within +-0.1 ns (14.2 uA between 0 and 30 ps against 10.0 uA beyond 0.5 ns). The derivative of the mean
+charge over those offsets at the static point (about 28 ps), the tables interpolated to the lock's cp, gives a PFD
+gain of 1.0466 against the slope's 1.0703 and a loop of 1.8391 MHz, 0.7 % from the model's 1.8264. The same rule
+does not follow the model's tones at the other bins (tt 8: 2.4036 against 2.0388 MHz, where every slice sits at the
+static point and the 200 ps tones sweep the table's steep middle, a large-signal reading; 9 + 1/3: 1.7983 against
+1.8618), so it is not adopted for the model bench's own check. Next: the budget's loop with the PFD gain taken over
+the slices' offsets at its bin (the small-signal gain that noise sees), checked against the model's tones at 9.3 at
+every corner; not built.
