@@ -138,9 +138,12 @@ parameter file): the model's response at 9.3 does not depend on the tones' ampli
 averaging's offsets (rms about 460 ps at 9.3, from noisebudget.averaged_time_error), and the table's slope is
 steeper within +-0.1 ns (14.2 uA between 0 and 30 ps against 10.0 uA beyond 0.5 ns). The derivative of the mean
 charge over those offsets at the static point (about 28 ps), the tables interpolated to the lock's cp, gives a PFD
-gain of 1.0466 against the slope's 1.0703 and a loop of 1.8391 MHz, 0.7 % from the model's 1.8264. The same rule
+gain of 1.0466 against the slope's 1.0703 and a loop of 1.8391 MHz, 0.7 % from the model's 1.8264; read the same
+way from that run's ss and ff records, 1.0700 against 1.0963 (2.1859 against the tones' 2.1698 MHz, +0.7 %) and
+1.0321 against 1.0407 (1.7105 against 1.7036 MHz, +0.4 %). The same rule
 does not follow the model's tones at the other bins (tt 8: 2.4036 against 2.0388 MHz, where every slice sits at the
 static point and the 200 ps tones sweep the table's steep middle, a large-signal reading; 9 + 1/3: 1.7983 against
-1.8618), so it is not adopted for the model bench's own check. Next: the budget's loop with the PFD gain taken over
+1.8618; at ss and ff the same pattern, +14 / -4.7 / +5.4 % and +28 / -2.6 / +9.3 % at 8 / 9 + 1/3 / 10 + 2/3), so it
+is not adopted for the model bench's own check. Next: the budget's loop with the PFD gain taken over
 the slices' offsets at its bin (the small-signal gain that noise sees), checked against the model's tones at 9.3 at
 every corner; not built.
