@@ -322,3 +322,68 @@ def test_phase_margin_of_the_second_order_limit_and_of_the_design_point():
     # a factor of 2 in the pump current moves the crossover by far more than the tolerance above
     pm2, fc2 = ll.phase_margin(ll.with_gain(design_point(), 2.0))
     assert fc2 > 1.3 * fc
+
+
+# ---- the PFD gain at the slices' operating offsets -----------------------------------------------------------
+
+def kinked(slope_mid: float, slope_out: float, q0: float = 0.0, edge: float = 0.1e-9) -> dict:
+    """values() with a piecewise-linear table: slope_mid (A) within +-edge, slope_out beyond, charge q0 at 0."""
+    v = values()
+    offs = [v[f"pfd_offset_s_{i}"] for i in range(v["pfd_noff"])]
+    for i, o in enumerate(offs):
+        inner = max(-edge, min(edge, o))
+        v[f"pfd_charge_c_{i}"] = q0 + slope_mid * inner + slope_out * (o - inner)
+    return v
+
+
+def test_pfd_gain_at_offsets_known_answers():
+    i8 = 0.5 * (values()["pump_i_up_a_c8_1"] + values()["pump_i_dn_a_c8_1"])
+    # every slice at one offset inside the steep middle: the middle's slope; spread far outside it: the outer one
+    v = kinked(14e-6, 10e-6)
+    g, s0 = ll.pfd_gain_at_offsets(v, np.zeros(16), 0.9)
+    assert g == pytest.approx(14e-6 / i8, rel=1e-6) and s0 == pytest.approx(0.0, abs=1e-15)
+    g_out, _ = ll.pfd_gain_at_offsets(v, np.array([-0.6e-9, -0.4e-9, 0.4e-9, 0.6e-9]), 0.9)
+    assert g_out == pytest.approx(10e-6 / i8, rel=1e-6)
+    # half the offsets in the middle, half outside: the mean of the two slopes (a factor 2 in either is caught)
+    g_half, _ = ll.pfd_gain_at_offsets(v, np.array([-0.05e-9, 0.05e-9, -0.6e-9, 0.6e-9]), 0.9)
+    assert g_half == pytest.approx(12e-6 / i8, rel=1e-6)
+    # a charge offset moves the static point the way the loop does: +0.7 fC at zero needs a channel 0.05 ns early
+    g2, s2 = ll.pfd_gain_at_offsets(kinked(14e-6, 10e-6, q0=0.7e-15), np.zeros(4), 0.9)
+    assert s2 == pytest.approx(-0.05e-9, rel=1e-6) and g2 == pytest.approx(g, rel=1e-6)
+    # from_values takes it in place of the +-0.5 ns slope
+    p = ll.from_values(v, n_div=9.3, kvco_hz_per_v=209e6, cptrim=8, v_cp=0.9, pfd_offsets_s=np.zeros(4))
+    assert p.pfd_gain == pytest.approx(14e-6 / i8, rel=1e-6)
+    assert ll.from_values(v, n_div=9.3, kvco_hz_per_v=209e6, cptrim=8, v_cp=0.9).pfd_gain == pytest.approx(
+        ll.pfd_gain(v), rel=1e-12)
+
+
+def test_pfd_charge_at_interpolates_between_the_tables_in_cp():
+    v = kinked(10e-6, 10e-6)
+    w = kinked(14e-6, 14e-6)
+    v.update({"pfd_ncp": 3, "pfd_cp_v_0": 0.6, "pfd_cp_v_1": 0.9, "pfd_cp_v_2": 1.2})
+    for j, src in ((0, v), (2, w)):
+        for i in range(v["pfd_noff"]):
+            v[f"pfd_offset_s_v{j}_{i}"] = src[f"pfd_offset_s_{i}"]
+            v[f"pfd_charge_c_v{j}_{i}"] = src[f"pfd_charge_c_{i}"]
+    o = np.array([0.2e-9])
+    assert ll.pfd_charge_at(v, o, 0.9)[0] == pytest.approx(2e-15, rel=1e-9)        # the middle table
+    assert ll.pfd_charge_at(v, o, 1.05)[0] == pytest.approx(2.4e-15, rel=1e-9)     # halfway to the upper one
+    assert ll.pfd_charge_at(v, o, 1.5)[0] == pytest.approx(2.8e-15, rel=1e-9)      # held at the end table
+    assert ll.pfd_charge_at(v, o, 0.75)[0] == pytest.approx(2e-15, rel=1e-9)       # the lower table is the same
+
+
+def test_pfd_gain_at_offsets_refuses_bad_input():
+    v = kinked(14e-6, 10e-6)
+    with pytest.raises(ll.LoopError, match="finite"):
+        ll.pfd_gain_at_offsets(v, np.array([0.0, np.nan]), 0.9)
+    with pytest.raises(ll.LoopError, match="no PFD offsets"):
+        ll.pfd_gain_at_offsets(v, np.array([]), 0.9)
+    with pytest.raises(ll.LoopError, match="cross zero"):
+        ll.pfd_gain_at_offsets(kinked(14e-6, 10e-6, q0=50e-15), np.zeros(4), 0.9)   # no static point within 1 ns
+    bad = dict(v)
+    del bad["pfd_charge_c_3"]
+    with pytest.raises(ll.LoopError):
+        ll.pfd_gain_at_offsets(bad, np.zeros(4), 0.9)
+    garbled = dict(v, pfd_offset_s_2=5e-9)                                             # not rising
+    with pytest.raises(ll.LoopError, match="rise"):
+        ll.pfd_gain_at_offsets(garbled, np.zeros(4), 0.9)

@@ -25,8 +25,11 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
    difference the rule reaches the codes pump_trim_low..pump_trim_high (startpoint.trim_code_range), each a loop
    of its own (loop_bw_trim<C>_mhz; loop_bw_mhz is the expected code's). The closed loop: ONE
    linear loop, python/ustapll/linloop.py, built by linloop.from_values as the model bench builds it (i_pump the
-   four slices at the trim and the lock's voltage, pfd_gain the slice's charge slope over +-0.5 ns at cp 0.9 V
-   over its current at cptrim 8); every transfer function below (H = closed_loop, 1 - H = error_loop) and
+   four slices at the trim and the lock's voltage), with pfd_gain the slices' small-signal gain at their operating
+   offsets (linloop.pfd_gain_at_offsets: the derivative of the mean charge of the PFD tables at the lock's cp over
+   the averaging's offsets at 9.3, from the model's equations, at the static point where that mean is zero; noise
+   moves the channel edges together by far less than those offsets' spread) in place of the model bench's +-0.5 ns
+   slope (pfd_gain_slope, printed beside); every transfer function below (H = closed_loop, 1 - H = error_loop) and
    loop_bw_mhz come from it, at N + alpha = 9.3 (a note gives the same loop at the model bench's 9 + 1/3).
 2. The ring's impulse sensitivity: ONE transient of the VCO level (vco_v2i + vco_ring, the clock loads and clk_buf
    of the VCO bench; the V2I's reference from a DC sink of the bias's current at the corner, taken from an operating
@@ -114,7 +117,7 @@ res_xhigh_po_0p69 body within 2 % at tt and ss. jitter_resistors_<source>_fs and
 resistors' noise alone through the same paths (an extra figure, not a share).
 Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt` on commit 8f7c3d1, 844 s wall beside
 other benches; that commit still read the ring's output stage, which moves the jitter by under 1e-4 ps, see step
-3): the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
+3, and took the +-0.5 ns slope as the PFD gain, 1.0703 at tt, where this code takes 1.0469 at the slices' offsets): the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
 expected; jitter_trim8 / 9 / 10_ps 11.2733 / 10.9056 / 10.5768 at loop_bw_trim 1.7641 / 1.8847 / 2.0050 MHz;
 jitter_ps 11.2733 at code 8 (the row's 10 ps missed), period_jitter_ps 0.8266, cc_jitter_ps 1.1395; band 7, lock
 0.7938 V, Kvco 206.34 MHz/V, loop_bw_mhz 1.8847 (code 9), loop_peaking_db 0.839, phase margin 64.58 deg; shares
@@ -178,6 +181,9 @@ NOISE_SWEEP = "dec 5 1e3 1e10 1"          # the trailing 1: per-device contribut
 # the budget
 BAND = (10e3, 50e6)
 QN_CYCLES = 1 << 17
+# reference cycles of the averaging's pattern over which the PFD gain at the slices' offsets is taken (the pattern
+# of f/MOD = 200/1000 repeats every 5 cycles, the DWA's every 4: 8192 cycles hold whole periods of both)
+PFD_OFFSET_CYCLES = 8192
 MM_SETS = 4
 PUMP_FLOOR_F = 10e6                      # the pump's white level is read here
 REF_FLOOR_F = 1e9                        # the reference buffer's white level is read here
@@ -471,14 +477,22 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
         values.update(measure.measure_pump_preset(run, extra))
     values.update(pfd)
     values.update(lpf)
+    # the slices' operating offsets at lock (the averaging's pattern from the model's equations, at the lock's
+    # frequency), whose small-signal PFD gain the loop takes (linloop.pfd_gain_at_offsets)
+    t_lock = 1.0 / (N_ALPHA * F_REF)
+    e_q, flags = nb.averaged_time_error(K_INT, FRAC, MOD, PFD_OFFSET_CYCLES, t_lock)
+    offsets = e_q[:, None] + (flags - flags.mean(axis=1, keepdims=True)) * t_lock
     try:
-        loop = linloop.from_values(values, n_div=N_ALPHA, kvco_hz_per_v=kvco, cptrim=code, v_cp=vlock)
+        loop = linloop.from_values(values, n_div=N_ALPHA, kvco_hz_per_v=kvco, cptrim=code, v_cp=vlock,
+                                   pfd_offsets_s=offsets)
+        g_off, s_static = linloop.pfd_gain_at_offsets(values, offsets, vlock)
     except linloop.LoopError as e:
         raise BenchError(f"the loop's parameters: {e}") from None
     up, dn = linloop.pump_slice_at(values, code, vlock)
     return {"values": values, "taps": taps, "held": held, "at_mid": at_mid, "band": band, "curve": fc,
             "vlock": vlock, "kvco": kvco, "code": code, "code_range": (code_lo, code_hi), "counts": counts,
-            "i_slice": 0.5 * (up + dn), "i_up": up, "i_dn": dn, "loop": loop,
+            "i_slice": 0.5 * (up + dn), "i_up": up, "i_dn": dn, "loop": loop, "pfd_offsets": offsets,
+            "pfd_gain_slope": linloop.pfd_gain(values), "pfd_static_s": s_static,
             "kpd": loop.i_pump_a * loop.pfd_gain * F_REF}
 
 
@@ -977,6 +991,11 @@ def main() -> int:
     print(f"lock_vctrl_v = {lp['vlock']:.4f}")
     print(f"kvco_mhz_per_v = {lp['kvco'] / 1e6:.2f}")
     print(f"pump_trim = {lp['code']}")
+    print(f"pfd_gain = {loop.pfd_gain:.4f}")
+    print(f"pfd_gain_slope = {lp['pfd_gain_slope']:.4f}")
+    print(f"note: the PFD gain at the slices' offsets (the averaging's pattern, rms "
+          f"{float(np.std(lp['pfd_offsets'])) * 1e12:.0f} ps, static point {lp['pfd_static_s'] * 1e12:+.1f} ps) against "
+          f"the +-0.5 ns slope's")
     lo_c, hi_c = lp["code_range"]
     print(f"note: the trim's counts: {lp['counts']:.1f} edges expected between the gain windows (held taps "
           f"{lp['held'][0]:.4f} / {lp['held'][1]:.4f} V); within 2 edges of that the sequencer's rule gives codes "
@@ -1041,7 +1060,8 @@ def main() -> int:
     per_code = {}
     for c in range(lo_c, hi_c + 1):
         loop_c = loop if c == lp["code"] else linloop.from_values(v, n_div=N_ALPHA, kvco_hz_per_v=lp["kvco"],
-                                                                    cptrim=c, v_cp=lp["vlock"])
+                                                                    cptrim=c, v_cp=lp["vlock"],
+                                                                    pfd_offsets_s=lp["pfd_offsets"])
         srcs, rsrcs, qnote, mm_var = budget_sources(loop_c, spectra_in)
         per_code[c] = (loop_c, srcs, rsrcs, nb.combine(srcs, f0, BAND, 10 * f0), qnote, mm_var)
         print(f"jitter_trim{c}_ps = {per_code[c][3]['jitter_s'] * 1e12:.4f}")

@@ -7,7 +7,8 @@ drives the pump up, which raises vctrl and speeds the VCO.
   Pump        the four PFD + pump slices put Q = i_pump pfd_gain e on cp in each reference cycle, on average
               i_pump pfd_gain f_ref e. i_pump: all four slices, the mean of UP and DN, at the trim code and the
               lock's cp voltage; pfd_gain: the PFD and pump's measured charge slope dQ/de over the ideal slice
-              current (1.0 ideal).
+              current (1.0 ideal): the +-0.5 ns slope of the table (pfd_gain), or the small-signal gain of the
+              slices at their operating offsets (pfd_gain_at_offsets).
   Filter      Y_cp(s) = s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3)
               Zt(s)   = 1 / (Y_cp(s) (1 + s R3 C3))           (vctrl over the current into cp)
               C2 and C3 as the nodes see them, loads included (the idle slices and the switches on cp, the V2I's
@@ -37,6 +38,8 @@ Functions (known-answer tests: tests/test_linloop.py):
   pump_slice_at(values, code, v)   one slice's (UP, DN) current at a code and cp voltage, linear in v between the
                                    measured voltages (model/cp_slice_rnm.sv)
   pfd_slope(values)                the PFD + pump slice's measured dQ/de over +-PFD_SLOPE_SPAN_S at cp 0.9 V
+  pfd_charge_at(values, o, v)      one slice's charge per cycle at offsets o from the charge tables at cp v
+  pfd_gain_at_offsets(values, o, v)  the slices' small-signal gain at their operating offsets o and its static point
   from_values(values, ...)         LoopParams from the names benches/model/measure.py writes (model_params.txt)
 A missing, garbled, non-finite or non-positive input raises LoopError.
 """
@@ -361,14 +364,98 @@ def pfd_gain(values: dict) -> float:
     return pfd_slope(values) / (0.5 * (up + dn))
 
 
-def from_values(values: dict, *, n_div: float, kvco_hz_per_v: float, cptrim: int, v_cp: float) -> LoopParams:
+def _pfd_tables(values: dict) -> tuple[np.ndarray, list[tuple[np.ndarray, np.ndarray]]]:
+    """(pump voltages, [(offsets, charges)] a table) of the PFD charge tables: pfd_cp_v_<j> with the middle
+    voltage's pfd_offset_s_<i> / pfd_charge_c_<i> and every other pfd_offset_s_v<j>_<i> / pfd_charge_c_v<j>_<i>; a
+    set without pfd_ncp has the one table at the pump's middle voltage (python/ustapll/paramfile.py)."""
+    n = _count(values, "pfd_noff", 2)
+    if "pfd_ncp" in values:
+        ncp = _count(values, "pfd_ncp", 2)
+        cps = np.array([_get(values, f"pfd_cp_v_{j}") for j in range(ncp)])
+        stems = [("pfd_offset_s_", "pfd_charge_c_") if j == ncp // 2 else (f"pfd_offset_s_v{j}_", f"pfd_charge_c_v{j}_")
+                 for j in range(ncp)]
+    else:
+        nv = _count(values, "pump_nv", 2)
+        cps = np.array([_get(values, f"pump_vout_v_{nv // 2}")])
+        stems = [("pfd_offset_s_", "pfd_charge_c_")]
+    if np.any(np.diff(cps) <= 0):
+        raise LoopError("the PFD tables' pump voltages must rise")
+    tabs = []
+    for a, b in stems:
+        off = np.array([_get(values, f"{a}{i}") for i in range(n)])
+        q = np.array([_get(values, f"{b}{i}") for i in range(n)])
+        if np.any(np.diff(off) <= 0):
+            raise LoopError(f"the PFD table {a}* must rise in offset")
+        tabs.append((off, q))
+    return cps, tabs
+
+
+def pfd_charge_at(values: dict, offsets_s, v_cp: float) -> np.ndarray:
+    """One PFD + pump slice's charge per cycle (C) at each offset (s), from the charge tables: linear in offset
+    within a table (model/pfd_rnm.sv's stretch is linear between the table's offsets, held at its end values
+    outside) and linear in cp between the tables' voltages (held at the end tables outside)."""
+    o = np.asarray(offsets_s, dtype=float)
+    if not np.isfinite(o).all():
+        raise LoopError("the PFD offsets must be finite")
+    v = _positive("v_cp", v_cp)
+    cps, tabs = _pfd_tables(values)
+    qs = [np.interp(o, off, q) for off, q in tabs]
+    if len(qs) == 1:
+        return qs[0]
+    w = float(np.clip(np.interp(v, cps, np.arange(cps.size)), 0, cps.size - 1))
+    j = min(int(math.floor(w)), cps.size - 2)
+    t = w - j
+    return (1 - t) * qs[j] + t * qs[j + 1]
+
+
+def pfd_gain_at_offsets(values: dict, offsets_s, v_cp: float, step_s: float = 5e-12) -> tuple[float, float]:
+    """(pfd_gain, static shift s0): the small-signal gain of the four slices at their operating offsets (each
+    slice's channel edge minus the reference edge at lock, e.g. the averaging's pattern, any shape): the derivative
+    of the mean charge over the offsets with respect to a common shift, at the shift s0 (s) where that mean is zero
+    (the loop's static point), by a central difference of +-step_s, over the slice's mean current at cptrim 8 at the
+    tables' middle voltage (as pfd_gain). Noise moves every channel edge together by far less than the offsets'
+    spread, so it sees this gain, not the +-0.5 ns slope. LoopError when no static point lies within +-1 ns or the
+    gain is not positive."""
+    o = np.asarray(offsets_s, dtype=float).ravel()
+    if o.size == 0:
+        raise LoopError("no PFD offsets given")
+    h = _positive("step_s", step_s)
+
+    def mean_q(shift: float) -> float:
+        return float(np.mean(pfd_charge_at(values, o + shift, v_cp)))
+
+    lo, hi = -1e-9, 1e-9
+    q_lo, q_hi = mean_q(lo), mean_q(hi)
+    if not (q_lo < 0 < q_hi):
+        raise LoopError(f"the slices' mean charge does not cross zero within +-1 ns of their offsets "
+                        f"({q_lo:g} .. {q_hi:g} C)")
+    for _ in range(80):                       # bisection: the mean charge rises with the shift
+        mid = 0.5 * (lo + hi)
+        if mean_q(mid) < 0:
+            lo = mid
+        else:
+            hi = mid
+    s0 = 0.5 * (lo + hi)
+    slope = (mean_q(s0 + h) - mean_q(s0 - h)) / (2 * h)
+    nv = _count(values, "pump_nv", 2)
+    up, dn = pump_slice_at(values, CPTRIM_TABLE, _get(values, f"pump_vout_v_{nv // 2}"))
+    gain = slope / (0.5 * (up + dn))
+    if not gain > 0:
+        raise LoopError(f"the PFD gain at the slices' offsets {gain:g} is not positive")
+    return gain, s0
+
+
+def from_values(values: dict, *, n_div: float, kvco_hz_per_v: float, cptrim: int, v_cp: float,
+                pfd_offsets_s=None) -> LoopParams:
     """LoopParams from the measured values (the names benches/model/measure.py writes: f_ref_hz, lpf_r1_ohm,
     lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f with their loads, pump_nv, pump_vout_v_<j>,
     pump_i_up_a_c<code>_<j>, pump_i_dn_a_c<code>_<j>, pfd_noff, pfd_offset_s_<i>, pfd_charge_c_<i>), the ratio
     n_div = N + alpha, the VCO's local slope at the lock voltage, the trim code and the lock's cp voltage:
-    i_pump = 4 (UP + DN) / 2 at (cptrim, v_cp); pfd_gain = pfd_gain(values)."""
+    i_pump = 4 (UP + DN) / 2 at (cptrim, v_cp); pfd_gain = pfd_gain(values), or with pfd_offsets_s (the slices'
+    operating offsets) pfd_gain_at_offsets at v_cp."""
     up, dn = pump_slice_at(values, cptrim, v_cp)
+    gain = pfd_gain(values) if pfd_offsets_s is None else pfd_gain_at_offsets(values, pfd_offsets_s, v_cp)[0]
     return LoopParams(f_ref_hz=_get(values, "f_ref_hz"), n_div=n_div, kvco_hz_per_v=kvco_hz_per_v,
-                      i_pump_a=N_SLICES * 0.5 * (up + dn), pfd_gain=pfd_gain(values),
+                      i_pump_a=N_SLICES * 0.5 * (up + dn), pfd_gain=gain,
                       r1_ohm=_get(values, "lpf_r1_ohm"), c1_f=_get(values, "lpf_c1_f"), c2_f=_get(values, "lpf_c2_f"),
                       r3_ohm=_get(values, "lpf_r3_ohm"), c3_f=_get(values, "lpf_c3_f"))
