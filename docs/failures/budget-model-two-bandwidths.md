@@ -144,6 +144,7 @@ way from that run's ss and ff records, 1.0700 against 1.0963 (2.1859 against the
 does not follow the model's tones at the other bins (tt 8: 2.4036 against 2.0388 MHz, where every slice sits at the
 static point and the 200 ps tones sweep the table's steep middle, a large-signal reading; 9 + 1/3: 1.7983 against
 1.8618; at ss and ff the same pattern, +14 / -4.7 / +5.4 % and +28 / -2.6 / +9.3 % at 8 / 9 + 1/3 / 10 + 2/3), so it
-is not adopted for the model bench's own check. Next: the budget's loop with the PFD gain taken over
-the slices' offsets at its bin (the small-signal gain that noise sees), checked against the model's tones at 9.3 at
-every corner; not built.
+is not adopted for the model bench's own check. Fix: the jitter budget's loop takes the PFD gain over the
+slices' offsets at its bin, the small-signal gain that noise sees (linloop.pfd_gain_at_offsets, through
+from_values's pfd_offsets_s, with known-answer tests); the model bench keeps the +-0.5 ns slope for its own check at
+every bin.
