@@ -117,7 +117,7 @@ res_xhigh_po_0p69 body within 2 % at tt and ss. jitter_resistors_<source>_fs and
 resistors' noise alone through the same paths (an extra figure, not a share).
 Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt` on commit 8f7c3d1, 844 s wall beside
 other benches; that commit still read the ring's output stage, which moves the jitter by under 1e-4 ps, see step
-3, and took the +-0.5 ns slope as the PFD gain, 1.0703 at tt, where this code takes 1.0469 at the slices' offsets): the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
+3, and took the +-0.5 ns slope as the PFD gain, 1.0703 at tt, where this code takes 1.0467 at the slices' offsets, clean-clone CI of commit 955b8e7, whose jitter_ps at tt is 11.4150): the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
 expected; jitter_trim8 / 9 / 10_ps 11.2733 / 10.9056 / 10.5768 at loop_bw_trim 1.7641 / 1.8847 / 2.0050 MHz;
 jitter_ps 11.2733 at code 8 (the row's 10 ps missed), period_jitter_ps 0.8266, cc_jitter_ps 1.1395; band 7, lock
 0.7938 V, Kvco 206.34 MHz/V, loop_bw_mhz 1.8847 (code 9), loop_peaking_db 0.839, phase margin 64.58 deg; shares

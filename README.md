@@ -38,14 +38,13 @@ closed while the preset code is on).
 ## Results
 
 Every figure of this README is from one run unless another run is named beside it: the clean-clone CI of commit
-d35a407 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
-5980 s of wall time and 43679 s (user 43059 s, system 620 s) of CPU time). Its verdicts, the last lines of its two
-sign-off logs: `signoff run signoff/phase_sel.toml` ended `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef,
-rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended `SIGNOFF OPEN ustapll (not signed off): 2
-passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the spec check OPEN (20 of
-22 items passed, the jitter and flow_setup rows on signoff/pending), the faults check 3 of 3 caught. The commits
-after d35a407 change only signoff/pending's wording, the docs and the plots. Only SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that every item that failed is on signoff/pending, with its reasons and attempts.
+955b8e7 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
+5320 s of wall time and 38825 s (user 38281 s, system 544 s) of CPU time). Its verdicts, the last lines of its two
+sign-off logs: `signoff run signoff/phase_sel.toml` ended `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended
+`SIGNOFF OPEN ustapll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the spec check OPEN (20 of 22 items passed, the jitter and flow_setup rows on
+signoff/pending), the faults check 3 of 3 caught. The commits after 955b8e7 change only
+signoff/pending's wording, the docs and the plots. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+item that failed is on signoff/pending, with its reasons and attempts.
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the
@@ -66,7 +65,7 @@ each bench at each corner follow the set-up.
 | Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 0.728 | V | ss | 0.728 | 1.0652 | met on the schematic |
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 12.633 | ps | ff | 10.576 | 12.633 | missed on the schematic |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 12.695 | ps | ff | 10.706 | 12.695 | missed on the schematic |
 | Reference spur at lock (transistors) | at most -32 | -59.74 | dBc | ff | -64.08 | -59.74 | met on the schematic |
 | Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 30.17 | ps | tt | 17.49 | 30.17 | met on the schematic |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
@@ -113,14 +112,14 @@ folder build/signoff/ustapll/spec/<bench>/<corner>/:
 
 | part | run alone by | time in the CI |
 |---|---|---|
-| loop bench, tt / ss / ff | `make loop CORNER=C` | 56 min / 54 min / 64 min (of them ngspice's main run 46 / 45 / 50 min) |
-| model bench, tt / ss / ff | `make model CORNER=C` | 62 min / 63 min / 64 min |
-| jitter budget, tt / ss / ff | `make budget CORNER=C` | 66 min / 65 min / 68 min |
-| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 46 min / 42 min / 45 min |
-| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 7.5 min / 8.6 min / 6.8 min |
-| logic bench | `signoff sim signoff/ustapll.toml logic` | 18 min |
-| flow (the logic through OpenROAD, four threads) | `make flow` | 31 min (the flow's own count 1863 s) |
-| phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 52 min (the step bench 3100 s) |
+| loop bench, tt / ss / ff | `make loop CORNER=C` | 49 min / 48 min / 55 min (of them ngspice's main run 38 / 38 / 41 min) |
+| model bench, tt / ss / ff | `make model CORNER=C` | 54 min / 55 min / 56 min |
+| jitter budget, tt / ss / ff | `make budget CORNER=C` | 57 min / 57 min / 59 min |
+| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 38 min / 35 min / 40 min |
+| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 9.0 min / 7.3 min / 6.3 min |
+| logic bench | `signoff sim signoff/ustapll.toml logic` | 12 min |
+| flow (the logic through OpenROAD, four threads) | `make flow` | 26 min (the flow's own count 1534 s) |
+| phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 57 min (the step bench 3426 s) |
 
 Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
 then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
@@ -153,7 +152,7 @@ in (fbyp held at 0). The pre-run (vctrl held at 0.7918 / 0.8747 / 0.9126 V) ran 
 filter started at 0.7970 / 0.8748 / 0.9163 V. Start error 1251.8 / 1250.0 / 1251.0 ps from the channels and
 1226.0 / 1218.1 / 1229.0 ps from the PFDs, 497.5 / 497.6 / 497.6 ps once the reset periods
 are over. The lock criterion first held after 57 / 62 / 52 reference cycles, where the main runs stopped
-(2783.5 / 2683.8 / 3028.7 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
+(2277.2 / 2259.5 / 2432.1 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
 40-cycle hold, whose halves were -25.26 / -28.91 / 7.63 ps apart (the limit 30).
 
 - Static phase error, the row's figure (static_phase_error_ps, the magnitude of the transistors' settled static
@@ -201,12 +200,13 @@ benches/loop/plot_lock.py from the same run's tt waveforms and model record; sch
 
 The jitter budget's loop and the model bench's loop at the jitter's speed bin, N + alpha = 9.3, are compared in
 docs/failures/budget-model-two-bandwidths.md. In the run above (schematic), at the code that the model's
-sequencer picks there (cptrim 9 / 15 / 3 at tt / ss / ff): the budget's loop 1.8847 / 2.2380 / 1.7286 MHz
-(loop_bw_trim<C>_mhz), the model bench's own linear loop 1.8851 / 2.2377 / 1.7260 MHz (bw_linear_mhz; -0.02 /
-+0.01 / +0.15 % from the budget's: the one loop) and its measured bw_mhz 1.8264 / 2.1698 / 1.7036 MHz (the budget's
-+3.2 / +3.1 / +1.5 % above it: the model's PFD table at the slices' offsets against the linear loop's +-0.5 ns
-slope, the model bench's own bw_diff_pct). The budget's rule expects codes 9 / 15 / 4, and within the counts'
-resolution reaches 8..10 / 15 / 3..4 (below).
+sequencer picks there (cptrim 9 / 15 / 3 at tt / ss / ff): the budget's loop
+1.8390 / 2.1866 / 1.7131 MHz (loop_bw_trim<C>_mhz, its PFD gain at the slices' offsets,
+1.0467 / 1.0702 / 1.0321), the model bench's measured bw_mhz 1.8264 / 2.1698 / 1.7036 MHz
+(the budget +0.69 / +0.77 / +0.56 % from it) and its own linear loop
+1.8851 / 2.2377 / 1.7260 MHz (bw_linear_mhz, on the +-0.5 ns slope's gain 1.0703 / 1.0963 / 1.0407).
+The budget's rule expects codes 9 / 15 / 4, and within the counts' resolution reaches
+8..10 / 15 / 3..4 (below).
 
 What the loop bench does (benches/loop/loop.py's header has every step): it starts from a preset state (the band
 that band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the
@@ -370,7 +370,7 @@ shaped by the averaging generator from the model's equations, all through the on
 phase margin by python-control). It is an estimate: ngspice has no periodic noise analysis, and no noisy loop is
 simulated.
 
-Figures (the bench budget in the run above, schematic, phase_sel extracted in the PFD deck): the loop at tt / ss / ff: the lock on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V with Kvco 206.3 / 167.7 / 313.5 MHz/V. The pump trim: the gain taps as calibration holds them 0.7434 / 1.0418, 0.7054 / 0.9889 and 0.7810 / 1.0944 V, 43.1 / 29.3 / 63.6 edges expected between the two gain windows, the rule's code 9 / 15 / 4, and within 2 edges of that count the codes 8..10 / 15 / 3..4. The jitter at each code reached: 11.2733 / 10.9056 / 10.5767 ps at tt (codes 8 / 9 / 10, loop 1.7641 / 1.8847 / 2.0050 MHz), 10.5760 ps at ss (15, 2.2380 MHz), 12.6333 / 12.0222 ps at ff (3 / 4, 1.7286 / 1.8983 MHz); the row's figure is the largest, at code 8 / 15 / 3: integrated jitter 11.27 / 10.58 / 12.63 ps against the 10 ps maximum. At the rule's code the loop has 0.839 / 0.690 / 1.003 dB of peaking and a phase margin of 64.6 / 58.7 / 66.5 deg at a crossover of 1.194 / 1.327 / 1.258 MHz. The VCO's open-loop phase noise -89.66 / -89.71 / -88.27 dBc/Hz at 1 MHz and -112.10 / -112.20 / -111.16 dBc/Hz at 10 MHz. By source at the row's code (rms, ps, and its share of the band's variance, tt / ss / ff): the ring 8.13 / 7.83 / 9.46 (52.1 / 54.9 / 56.0 %); the V2I 7.72 / 7.03 / 8.24 (46.9 / 44.2 / 42.5 %); the bias 0.25 / 0.22 / 0.22 (0.05 / 0.04 / 0.03 %); the loop filter 0.70 / 0.65 / 0.85 (0.38 / 0.38 / 0.45 %); the quantization noise after averaging 0.82 / 0.71 / 1.20 (0.53 / 0.45 / 0.91 %); the pump 0.27 / 0.28 / 0.30 (0.06 / 0.07 / 0.06 %); the reference's buffer 0.01 / 0.02 / 0.01 (0.00 %); the slices' mismatch 0.01 / 0.01 / 0.02 (0.00 %). The resistors' thermal noise alone 2.32 / 2.31 / 2.13 ps (of it the V2I's 2.21 / 2.22 / 1.95 ps: the filter's body and the Vctrl path's degeneration); every resistor of the .noise decks is counted (26 / 26 / 26 instances; res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops when one has no noise. The ring's output stage and clk_buf are the VCO deck's loads, not read (their noise does not accumulate; at ff, -40 C the kit gives their NMOS in deep triode a negative channel noise: failure note "jitter budget at ff: ngspice's .noise gives a non-finite channel noise for the resized output stage").
+Figures (the bench budget in the run above, schematic, phase_sel extracted in the PFD deck): the loop at tt / ss / ff: the lock on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V with Kvco 206.3 / 167.7 / 313.5 MHz/V; the PFD gain at the slices' offsets 1.0467 / 1.0702 / 1.0321 (the +-0.5 ns slope's 1.0703 / 1.0963 / 1.0407). The pump trim: the gain taps as calibration holds them 0.7434 / 1.0418 and 0.7054 / 0.9889 and 0.7810 / 1.0944 V, 43.1 / 29.3 / 63.6 edges expected between the two gain windows, the rule's code 9 / 15 / 4, and within 2 edges of that count the codes 8..10 / 15 / 3..4. The jitter at each code reached: tt: 11.4150 / 11.0401 / 10.7046 ps at codes 8 / 9 / 10 (loop 1.7212 / 1.8390 / 1.9567 MHz); ss: 10.7060 ps at codes 15 (loop 2.1866 MHz); ff: 12.6949 / 12.0793 ps at codes 3 / 4 (loop 1.7131 / 1.8811 MHz); the row's figure is the largest, at code 8 / 15 / 3: integrated jitter 11.41 / 10.71 / 12.69 ps against the 10 ps maximum. At the rule's code the loop has 0.851 / 0.687 / 1.008 dB of peaking and a phase margin of 64.8 / 59.1 / 66.5 deg at a crossover of 1.169 / 1.300 / 1.248 MHz. The VCO's open-loop phase noise -89.66 / -89.71 / -88.27 dBc/Hz at 1 MHz and -112.10 / -112.20 / -111.16 dBc/Hz at 10 MHz. By source at the row's code (rms, ps, and its share of the band's variance, tt / ss / ff): the ring 8.25 / 7.95 / 9.51 (52.2 / 55.1 / 56.1 %); the V2I 7.81 / 7.10 / 8.28 (46.8 / 44.0 / 42.5 %); the bias 0.26 / 0.23 / 0.22 (0.05 / 0.05 / 0.03 %); the loop filter 0.70 / 0.66 / 0.85 (0.38 / 0.38 / 0.45 %); the quantization noise after averaging 0.80 / 0.69 / 1.19 (0.50 / 0.42 / 0.88 %); the pump 0.28 / 0.28 / 0.30 (0.06 / 0.07 / 0.06 %); the reference's buffer 0.01 / 0.02 / 0.01 (0.00 / 0.00 / 0.00 %); the slices' mismatch 0.01 / 0.01 / 0.02 (0.00 / 0.00 / 0.00 %). The resistors' thermal noise alone 2.36 / 2.36 / 2.14 ps (of it the V2I's 2.26 / 2.26 / 1.97 ps: the filter's body and the Vctrl path's degeneration); every resistor of the .noise decks is counted (26 / 26 / 26 instances; res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops when one has no noise. The ring's output stage and clk_buf are the VCO deck's loads, not read (their noise does not accumulate; at ff, -40 C the kit gives their NMOS in deep triode a negative channel noise: failure note "jitter budget at ff: ngspice's .noise gives a non-finite channel noise for the resized output stage").
 Phase noise by source at tt: docs/plots/phase-noise-tt.png (the same run).
 
 Period and cycle-to-cycle jitter (the same budget, rms, at the row's code): 0.83 / 0.82 / 0.91 ps and 1.14 / 1.14 / 1.23 ps at tt / ss / ff. The DDR3 SDRAM standard (its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period jitter is 11.6 ps (tt) and the cycle-to-cycle jitter 16.0 ps (tt), inside both bounds. These are estimates of random device noise, not a simulation of a noisy loop.
@@ -405,7 +405,7 @@ These are findings of that record, not rows of the sign-off; the sweeps were not
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/, or
 under DATASHEET_BUILD): every row with its limit, figure, corner, source and run, the pins, modes, register map and
 start-up sequence quoted from the sources' headers, the drawn block's area, and the plots. The committed
-docs/datasheet.md is from the run above (the clean-clone CI of commit d35a407), its open items from the
+docs/datasheet.md is from the run above (the clean-clone CI of commit 955b8e7), its open items from the
 signoff/pending of this commit.
 
 ### The drawn block: phase_sel

@@ -148,3 +148,9 @@ is not adopted for the model bench's own check. Fix: the jitter budget's loop ta
 slices' offsets at its bin, the small-signal gain that noise sees (linloop.pfd_gain_at_offsets, through
 from_values's pfd_offsets_s, with known-answer tests); the model bench keeps the +-0.5 ns slope for its own check at
 every bin.
+
+In the clean-clone CI of commit 955b8e7, with that gain (1.0467 / 1.0702 / 1.0321 against the slope's 1.0703 /
+1.0963 / 1.0407 at tt / ss / ff), the budget's loop at the model's codes at 9.3 (9 / 15 / 3) is 1.8390 / 2.1866 /
+1.7131 MHz against the model's tones 1.8264 / 2.1698 / 1.7036 MHz: +0.69 / +0.77 / +0.56 %. Its jitter, the largest
+over the codes reached, 11.42 / 10.71 / 12.69 ps (before, on the slope's gain: 11.27 / 10.58 / 12.63).
+

@@ -1,9 +1,9 @@
 # Plots
 
 The committed copies of lock-transient-tt.png, tuning-tt-m40c.png, tuning-tt-125c.png and phase-noise-tt.png are
-from one run, at corner tt: the clean-clone CI of commit d35a407 (`signoff run -j 24 signoff/ustapll.toml` in its
+from one run, at corner tt: the clean-clone CI of commit 955b8e7 (`signoff run -j 24 signoff/ustapll.toml` in its
 clone), copied from its build/signoff/ustapll/spec/ folders. lock-transient-tt.png and the two tuning plots are byte
-for byte those of the run before (commit 44c8b22): their benches' code and inputs did not change.
+for byte those of the runs before (commits d35a407 and 44c8b22): their benches' code and inputs did not change.
 
 | file | what | made by |
 |---|---|---|
