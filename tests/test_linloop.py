@@ -387,3 +387,14 @@ def test_pfd_gain_at_offsets_refuses_bad_input():
     garbled = dict(v, pfd_offset_s_2=5e-9)                                             # not rising
     with pytest.raises(ll.LoopError, match="rise"):
         ll.pfd_gain_at_offsets(garbled, np.zeros(4), 0.9)
+
+
+def test_pfd_charge_at_goes_on_beyond_the_tables_along_their_end_segments():
+    v = kinked(14e-6, 10e-6)
+    end = v["pfd_offset_s_8"]
+    q_end = v["pfd_charge_c_8"]
+    slope = (v["pfd_charge_c_8"] - v["pfd_charge_c_7"]) / (v["pfd_offset_s_8"] - v["pfd_offset_s_7"])
+    got = ll.pfd_charge_at(v, np.array([end + 0.5e-9, -end - 0.5e-9]), 0.9)
+    assert got[0] == pytest.approx(q_end + slope * 0.5e-9, rel=1e-9)            # not held at the end value
+    assert got[1] == pytest.approx(-q_end - slope * 0.5e-9, rel=1e-9)
+    assert ll.pfd_charge_at(v, np.array(0.05e-9), 0.9) == pytest.approx(14e-6 * 0.05e-9, rel=1e-9)   # a scalar

@@ -206,3 +206,17 @@ def test_combine_rejects_bad_input():
     short = nb.Source("short", np.logspace(5, 10, 20), np.full(20, 1e-26))
     with pytest.raises(nb.BudgetError):
         nb.combine([short], 1e9, (1e4, 5e7), 1e9)                   # its grid misses the band's start
+
+
+def test_slice_offsets_known_answer_and_bad_input():
+    e = np.array([1e-12, -2e-12])
+    fl = np.array([[0, 1, 1, 0], [1, 1, 1, 0]])
+    t = 1e-9
+    got = nb.slice_offsets(e, fl, t)
+    assert got.shape == (2, 4)
+    assert got[0] == pytest.approx([1e-12 - 0.5e-9, 1e-12 + 0.5e-9, 1e-12 + 0.5e-9, 1e-12 - 0.5e-9])
+    assert got[1] == pytest.approx([-2e-12 + 0.25e-9] * 3 + [-2e-12 - 0.75e-9])
+    with pytest.raises(nb.BudgetError):
+        nb.slice_offsets(e, fl[:1], t)                       # rows do not match e_q
+    with pytest.raises(nb.BudgetError):
+        nb.slice_offsets(e, fl, 0.0)

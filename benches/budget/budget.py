@@ -115,16 +115,16 @@ zero-bias value leaves out the body's voltage terms: for a filter resistor with 
 its substrate term is about 0.04 % at 0.8 V. Known answer (tests/test_resnoise.py): 4kT/R of a 1.09 MOhm
 res_xhigh_po_0p69 body within 2 % at tt and ss. jitter_resistors_<source>_fs and jitter_resistors_fs: the
 resistors' noise alone through the same paths (an extra figure, not a share).
-Figures (tt, schematic; `signoff sim signoff/ustapll.toml budget --corner tt` on commit 8f7c3d1, 844 s wall beside
-other benches; that commit still read the ring's output stage, which moves the jitter by under 1e-4 ps, see step
-3, and took the +-0.5 ns slope as the PFD gain, 1.0703 at tt, where this code takes 1.0467 at the slices' offsets, clean-clone CI of commit 955b8e7, whose jitter_ps at tt is 11.4150): the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
-expected; jitter_trim8 / 9 / 10_ps 11.2733 / 10.9056 / 10.5768 at loop_bw_trim 1.7641 / 1.8847 / 2.0050 MHz;
-jitter_ps 11.2733 at code 8 (the row's 10 ps missed), period_jitter_ps 0.8266, cc_jitter_ps 1.1395; band 7, lock
-0.7938 V, Kvco 206.34 MHz/V, loop_bw_mhz 1.8847 (code 9), loop_peaking_db 0.839, phase margin 64.58 deg; shares
-ring / v2i / bias / pump / filter / refbuf / quant / mismatch 52.061 / 46.915 / 0.050 / 0.059 / 0.381 / 0.000 /
-0.533 / 0.000 %. 26 resistor instances of the simulated leaf cells, each with its noise counted (8 twin rows for
-res_xhigh_po bodies); the resistors alone 2.322 ps (v2i 2.215, filter 0.696, bias 0.041, pump 0.018 ps). Earlier
-budgets (the figures of their own runs, in docs/failures/budget-vco-bias-noise.md) are not this code's.
+Figures (tt, schematic; the bench budget in the clean-clone CI of commit 955b8e7, 3307 s beside the other benches):
+the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
+expected; the PFD gain at the slices' offsets 1.0467 (the +-0.5 ns slope's 1.0703); jitter_trim8 / 9 / 10_ps
+11.4150 / 11.0401 / 10.7046 at loop_bw_trim 1.7212 / 1.8390 / 1.9567 MHz; jitter_ps 11.4150 at code 8 (the row's
+10 ps missed), period_jitter_ps 0.8261, cc_jitter_ps 1.1395; band 7, lock 0.7938 V, Kvco 206.34 MHz/V, loop_bw_mhz
+1.8390 (code 9), loop_peaking_db 0.851, phase margin 64.80 deg; shares ring / v2i / bias / pump / filter / refbuf /
+quant / mismatch 52.247 / 46.766 / 0.051 / 0.059 / 0.380 / 0.000 / 0.497 / 0.000 %. 26 resistor instances of the
+simulated leaf cells, each with its noise counted (8 twin rows for res_xhigh_po bodies); the resistors alone
+2.364 ps (v2i 2.257, filter 0.703, bias 0.042, pump 0.018 ps). Earlier budgets (the figures of their own runs, in
+docs/failures/budget-vco-bias-noise.md) are not this code's.
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
 the VCO clock), the noise of the ring's output stage (the level restorer's cross-coupled pair, the output latch,
 the middle and output inverters) and of clk_buf (not accumulated; step 3 gives their size at tt and ss), the bias's
@@ -481,7 +481,7 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
     # frequency), whose small-signal PFD gain the loop takes (linloop.pfd_gain_at_offsets)
     t_lock = 1.0 / (N_ALPHA * F_REF)
     e_q, flags = nb.averaged_time_error(K_INT, FRAC, MOD, PFD_OFFSET_CYCLES, t_lock)
-    offsets = e_q[:, None] + (flags - flags.mean(axis=1, keepdims=True)) * t_lock
+    offsets = nb.slice_offsets(e_q, flags, t_lock)
     try:
         loop = linloop.from_values(values, n_div=N_ALPHA, kvco_hz_per_v=kvco, cptrim=code, v_cp=vlock,
                                    pfd_offsets_s=offsets)
@@ -1034,7 +1034,7 @@ def main() -> int:
     # 4. pump, filter, reference buffer (their spectra; the loop takes them in budget_sources)
     e_q, flags = nb.averaged_time_error(K_INT, FRAC, MOD, QN_CYCLES, 1.0 / f0)
     td = v["pfd_reset_delay_s"]
-    off = e_q[:, None] + (flags - flags.mean(axis=1, keepdims=True)) / f0
+    off = nb.slice_offsets(e_q, flags, 1.0 / f0)
     duty = F_REF * (td + 0.5 * float(np.mean(np.abs(off))))
     fp, sp, sp_res = pump_noise(decks, vdd, lp["code"], lp["vlock"])
     ff, sf, sf_res = filter_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf["vring_mean"])

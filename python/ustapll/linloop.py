@@ -50,6 +50,8 @@ from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
+from ustapll import paramfile
+
 N_SLICES = 4
 CPTRIM_TABLE = 8            # the pump code of the PFD table (benches/model/pfd_tran.sp)
 # The PFD slope's span: the offsets requested within +-0.5 ns, each measured within 5 ps of its request
@@ -372,8 +374,7 @@ def _pfd_tables(values: dict) -> tuple[np.ndarray, list[tuple[np.ndarray, np.nda
     if "pfd_ncp" in values:
         ncp = _count(values, "pfd_ncp", 2)
         cps = np.array([_get(values, f"pfd_cp_v_{j}") for j in range(ncp)])
-        stems = [("pfd_offset_s_", "pfd_charge_c_") if j == ncp // 2 else (f"pfd_offset_s_v{j}_", f"pfd_charge_c_v{j}_")
-                 for j in range(ncp)]
+        stems = paramfile.pfd_stems({"pfd_ncp": ncp})
     else:
         nv = _count(values, "pump_nv", 2)
         cps = np.array([_get(values, f"pump_vout_v_{nv // 2}")])
@@ -390,16 +391,24 @@ def _pfd_tables(values: dict) -> tuple[np.ndarray, list[tuple[np.ndarray, np.nda
     return cps, tabs
 
 
+def _interp_extended(x: np.ndarray, xp: np.ndarray, fp: np.ndarray) -> np.ndarray:
+    """Linear interpolation through (xp, fp), continued beyond both ends along the end segments."""
+    y = np.interp(x, xp, fp)
+    y = np.where(x < xp[0], fp[0] + (x - xp[0]) * (fp[1] - fp[0]) / (xp[1] - xp[0]), y)
+    return np.where(x > xp[-1], fp[-1] + (x - xp[-1]) * (fp[-1] - fp[-2]) / (xp[-1] - xp[-2]), y)
+
+
 def pfd_charge_at(values: dict, offsets_s, v_cp: float) -> np.ndarray:
     """One PFD + pump slice's charge per cycle (C) at each offset (s), from the charge tables: linear in offset
-    within a table (model/pfd_rnm.sv's stretch is linear between the table's offsets, held at its end values
-    outside) and linear in cp between the tables' voltages (held at the end tables outside)."""
+    within a table, and beyond its end offsets along its end segments (model/pfd_rnm.sv holds the stretch at its
+    end value there, so the charge goes on with the ideal slice's slope, which the end segments carry), and linear
+    in cp between the tables' voltages (held at the end tables outside)."""
     o = np.asarray(offsets_s, dtype=float)
     if not np.isfinite(o).all():
         raise LoopError("the PFD offsets must be finite")
     v = _positive("v_cp", v_cp)
     cps, tabs = _pfd_tables(values)
-    qs = [np.interp(o, off, q) for off, q in tabs]
+    qs = [_interp_extended(o, off, q) for off, q in tabs]
     if len(qs) == 1:
         return qs[0]
     w = float(np.clip(np.interp(v, cps, np.arange(cps.size)), 0, cps.size - 1))

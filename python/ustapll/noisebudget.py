@@ -282,6 +282,18 @@ def averaged_time_error(k_int: int, frac: int, modulus: int, n: int, t_vco: floa
     return e - e.mean(), flags
 
 
+def slice_offsets(e_q, flags, t_vco: float) -> np.ndarray:
+    """Each slice's channel edge against the reference edge at lock (s), K x M: the averaged error e_q plus the
+    slice's flag less the cycle's mean flag, in VCO periods t_vco (the four channels of averaged_time_error)."""
+    e_q = np.asarray(e_q, dtype=float)
+    fl = np.asarray(flags, dtype=float)
+    if fl.ndim != 2 or fl.shape[0] != e_q.size:
+        raise BudgetError("slice_offsets: flags must be K x M with K the length of e_q")
+    if not (t_vco > 0 and math.isfinite(t_vco)):
+        raise BudgetError(f"slice_offsets: VCO period {t_vco!r}")
+    return e_q[:, None] + t_vco * (fl - fl.mean(axis=1, keepdims=True))
+
+
 def mismatch_time_error(e_q, flags, t_vco: float, i_up, i_dn) -> np.ndarray:
     """The time error (s) that the slices' current mismatch adds to the averaged edge: each slice i puts
     I_up,i max(off_i, 0) - I_dn,i max(-off_i, 0) on the filter a cycle (model/pfd_rnm.sv with the currents of
@@ -297,7 +309,7 @@ def mismatch_time_error(e_q, flags, t_vco: float, i_up, i_dn) -> np.ndarray:
     if not (np.all(iu > 0) and np.all(idn > 0) and np.isfinite(iu).all() and np.isfinite(idn).all()):
         raise BudgetError("mismatch_time_error: slice currents must be positive")
     i_mean = 0.5 * (iu.mean() + idn.mean())
-    off = e_q[:, None] + t_vco * (fl - fl.mean(axis=1, keepdims=True))
+    off = slice_offsets(e_q, fl, t_vco)
     q = (iu - i_mean) * np.clip(off, 0, None) - (idn - i_mean) * np.clip(-off, 0, None)
     e = q.sum(axis=1) / (0.5 * (iu + idn).sum())
     return e - e.mean()
