@@ -42,8 +42,11 @@ Every figure of this README is from one run unless another run is named beside i
 5320 s of wall time and 38825 s (user 38281 s, system 544 s) of CPU time). Its verdicts, the last lines of its two
 sign-off logs: `signoff run signoff/phase_sel.toml` ended `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended
 `SIGNOFF OPEN ustapll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the spec check OPEN (20 of 22 items passed, the jitter and flow_setup rows on
-signoff/pending), the faults check 3 of 3 caught. The commits after 955b8e7 change only
-signoff/pending's wording, the docs and the plots. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+signoff/pending), the faults check 3 of 3 caught. The commits after 955b8e7 change
+signoff/pending's wording, the docs and the plots, and one (b22d205) gathers the budget's slice offsets into one
+helper and reads linloop's PFD tables through paramfile's names: `make test` on a fresh clone of it passed (953), and
+`make budget CORNER=tt` on it printed every figure of that CI's tt budget to the digit; the whole CI was not rerun
+on it. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 item that failed is on signoff/pending, with its reasons and attempts.
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
