@@ -465,7 +465,7 @@ def test_consecutive_groups_refuse_a_bad_split(n, groups):
 
 
 def test_deck_counts_follow_the_jobs():
-    assert [m.deck_counts(j) for j in (1, 2, 3, 4, 8)] == [(1, 1), (2, 1), (2, 1), (4, 3), (4, 3)]
+    assert [m.deck_counts(j) for j in (1, 2, 3, 4, 8)] == [(1, 3), (2, 3), (2, 3), (4, 3), (4, 3)]
     for bad in (0, -1, 2.5, "4", True):
         with pytest.raises(m.MeasureError):
             m.deck_counts(bad)
@@ -604,16 +604,18 @@ def fake_decks(monkeypatch):
     return log
 
 
-def test_measure_one_deck_at_a_time_keeps_the_former_order(monkeypatch, tmp_path):
+def test_measure_one_deck_at_a_time_keeps_the_former_order_with_the_pfd_in_three_decks(monkeypatch, tmp_path):
     log = fake_decks(monkeypatch)
     p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt")
     assert log == [("bands", tuple(range(16)), "vco"), ("gains", 7), ("pump", tuple(range(16))),
-                   ("pfd", tuple(range(9)), "pfd_tran"), ("lpf",), ("delays",)]
+                   ("pfd", (0, 1, 2), "pfd_tran_off0_2"), ("pfd", (3, 4, 5), "pfd_tran_off3_5"), ("pfd", (6, 7, 8), "pfd_tran_off6_8"),
+                   ("lpf",), ("delays",)]
     v = m.paramfile.read(p)
     assert v["vco_gain_band"] == 7 and v["pfd_noff"] == 9       # 4e8 + 6e7 b + 9e7 nearest 930 MHz: band 7
     loop_log = fake_decks(monkeypatch)
     p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", subset="loop", codes=[11])
-    assert loop_log == [("pump", (8, 11)), ("pfd", tuple(range(9)), "pfd_tran"), ("lpf",), ("delays",)]
+    assert loop_log == [("pump", (8, 11)), ("pfd", (0, 1, 2), "pfd_tran_off0_2"), ("pfd", (3, 4, 5), "pfd_tran_off3_5"), ("pfd", (6, 7, 8), "pfd_tran_off6_8"),
+                        ("lpf",), ("delays",)]
     assert m.paramfile.pump_codes(m.paramfile.read(p, "loop"), "loop") == [8, 11]
 
 

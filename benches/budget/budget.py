@@ -435,10 +435,12 @@ def block_of(device: str) -> str:
 
 def band_scan(header: Path, netlist: Path, folder: Path, vdd: float, v_mid: float) -> dict:
     """The bands' frequencies at the middle tap, as many as it takes to bracket 930 MHz (startpoint.band_scan, the
-    loop bench's rule: COARSE_BANDS first, then the nearest band's neighbours)."""
+    loop bench's rule: COARSE_BANDS first, then the nearest band's neighbours). The decks are the loop bench's own
+    (its names, and the rail nodes recorded, which the budget does not read), so that the store of ngspice runs
+    serves the one that runs second."""
     def measure_bands(bands, tag):
-        res = curves.vco_points(header, netlist, folder, vdd, [(b, KVCO_CODE, v_mid) for b in bands], tag,
-                                cptrim=measure.CPTRIM_LOOP)
+        res = curves.vco_points(header, netlist, folder, vdd, [(b, KVCO_CODE, v_mid) for b in bands], f"vco_{tag}",
+                                cptrim=measure.CPTRIM_LOOP, rails=True)
         return {b: res[(b, KVCO_CODE, v_mid)]["f_hz"] for b in bands}
 
     return startpoint.band_scan(measure_bands, F_TARGET)
@@ -1103,6 +1105,7 @@ def main() -> int:
     secs.update(decks.seconds)
     print("note: ngspice seconds: " + ", ".join(f"{k} {x:.0f}" for k, x in secs.items())
           + f"; the bench {time.monotonic() - t_start:.0f} s")
+    print(curves.runstore.note())
     return 0
 
 

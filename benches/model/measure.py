@@ -18,7 +18,7 @@ deck is one ngspice run with its sweep in its own .control section; the deck fil
                  the pins. Here (pfd_sweep): each cycle's pin offset on each slice's own pins, the charge into out
                  in each reference cycle (charge_per_cycle), which must agree between the cycles of one offset
                  (settled_mean), and the UP/DN overlap at zero offset of the 0.9 V slice (overlap), the reset delay.
-                 With jobs >= 4 the offsets go in three decks side by side (pfd_decks: -1.5 / -0.5 / -0.1,
+                 The offsets go in three decks (pfd_decks, PFD_DECKS; side by side with jobs >= 4: -1.5 / -0.5 / -0.1,
                  -0.03 / 0 / +0.03 and +0.1 / +0.5 / +1.5 ns), each with its own first run and its settling cycle
                  at its first offset; the three cp voltages are three slices of the one circuit in every run (not
                  a sequence of sweeps), so they are not split: a deck per voltage would hold the whole circuit
@@ -54,9 +54,12 @@ subset = "loop" measures what the loop bench's comparison needs: no VCO curves, 
 code of `codes` (the trim code that calibration picks at the corner; trim_codes). subset "all" takes every code.
 Every figure is from the schematic. Integration trap (the transients at most 10 ps a step, the delays deck 50 steps
 a 930 MHz cycle); one thread an ngspice process, and with jobs > 1 (the model bench: 4) up to that many decks
-side by side, each in a folder of its own (deck_counts: the VCO bands and, with jobs >= 4, the PFD offsets split
-as above). The loop bench (subset "loop") and the budget bench (measure_pfd and the others directly) run one deck
-at a time unless they ask for more.
+side by side, each in a folder of its own (deck_counts: the VCO bands and, with jobs >= 4, the PFD's three decks
+side by side). The loop bench (subset "loop") and the budget bench (measure_pfd and the others directly) run one
+deck at a time unless they ask for more. Every deck runs through the store of ngspice runs
+(python/ustapll/runstore.py): a deck whose simulator input equals one run before (at the same corner, by another
+bench or by this one on a copy of the project with another cell changed) is served from the store, and
+Runner.served lists those decks' folders.
 
 What reads what (model/*.sv through rnm_pkg, benches/model/model.py): every key that subset "all" writes is read by
 the model: the VCO curves (all 16 bands and the four gain codes, each at every control voltage) by vco_rnm, the pump
@@ -99,7 +102,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -108,7 +110,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
-from ustapll import linloop, paramfile, wave  # noqa: E402
+from ustapll import linloop, paramfile, runstore, wave  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
 KIT_CELLS_IN_KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -468,9 +470,11 @@ class Runner:
     (run(): benches/model/<deck>'s stem, or `work`), one ngspice process (one thread) a run. Runs in different
     folders may go side by side (measure() with jobs > 1)."""
 
-    def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float):
+    def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float, wait: bool = True):
         self.header, self.netlist, self.folder, self.vdd = Path(header), Path(netlist), Path(folder), vdd
+        self.wait = wait                    # False: a deck that another process is running is run here too
         self.seconds: dict[str, float] = {}
+        self.served: list[str] = []         # the run folders whose deck the store of ngspice runs served
         self.notes: dict[str, float] = {}
         self.kit_cells = kit_cells()
         for p in (self.header, self.netlist, self.kit_cells):
@@ -511,20 +515,24 @@ class Runner:
         for fname, body in (files or {}).items():
             (work / fname).write_text(body)
         t0 = time.monotonic()
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, stdin=subprocess.DEVNULL)
+        try:
+            rc, out, served = runstore.run(work / deck, wait=self.wait)
+        except runstore.StoreError as exc:
+            raise MeasureError(f"{work / deck}: {exc}") from None
         self.seconds[work.name] = time.monotonic() - t0
-        (work / f"{name}.log").write_text(proc.stdout)
-        bad = [ln for ln in proc.stdout.splitlines()
+        if served:
+            self.served.append(work.name)
+        (work / f"{name}.log").write_text(out)
+        bad = [ln for ln in out.splitlines()
                if re.search(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"
                             r"failed to load|[Cc]annot open|[Cc]ould not find|no such vector|unknown subckt",
                             ln) and "Warning" not in ln]
-        if proc.returncode != 0 or bad:
-            tail = "\n".join(bad[:5] or proc.stdout.splitlines()[-10:])
-            raise MeasureError(f"ngspice failed on {work / deck} (exit {proc.returncode}):\n{tail}")
-        if not rows(proc.stdout, "done"):
+        if rc != 0 or bad:
+            tail = "\n".join(bad[:5] or out.splitlines()[-10:])
+            raise MeasureError(f"ngspice failed on {work / deck} (exit {rc}):\n{tail}")
+        if not rows(out, "done"):
             raise MeasureError(f"{work / deck} did not reach the end of its control section")
-        return proc.stdout
+        return out
 
 
 def trim_codes(subset: str, codes=None) -> list[int]:
@@ -611,16 +619,21 @@ def consecutive_groups(n: int, groups: int) -> list[list[int]]:
     return out
 
 
-# Decks side by side (measure() with `jobs`): with jobs >= 4 the VCO bands in four decks of four bands and the PFD
-# offsets in three decks of three; with 2 or 3 the bands in two decks of eight and the PFD in one deck; with 1 one
-# deck each (the decks one after another).
+# Decks side by side (measure() with `jobs`): with jobs >= 4 the VCO bands in four decks of four bands and the PFD's
+# three decks; with 2 or 3 the bands in two decks of eight; with 1 one VCO deck (the decks one after another). The
+# PFD offsets go in three decks of three whatever the jobs: the model bench, the loop bench's model and the budget
+# then run the same decks at a corner, which the store of ngspice runs (python/ustapll/runstore.py) serves to the
+# benches after the first.
+PFD_DECKS = 3
+
+
 def deck_counts(jobs: int) -> tuple[int, int]:
     """(VCO band decks, PFD decks) for `jobs` decks side by side (see above)."""
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise MeasureError(f"jobs must be a whole number >= 1, not {jobs!r}")
     if jobs >= 4:
-        return 4, 3
-    return (2, 1) if jobs >= 2 else (1, 1)
+        return 4, PFD_DECKS
+    return (2, PFD_DECKS) if jobs >= 2 else (1, PFD_DECKS)
 
 
 def pfd_decks(n_decks: int) -> list[tuple[list[int], str]]:
@@ -706,7 +719,7 @@ def pfd_values(parts) -> dict:
     return out
 
 
-def measure_pfd(run: Runner, decks: int = 1) -> dict:
+def measure_pfd(run: Runner, decks: int = PFD_DECKS) -> dict:
     """PFD + pump slices with the loop's edges and loads (pfd_tran.sp): the charge into cp per reference cycle at
     each offset at each of PFD_CP_V, and the reset delay (UP/DN overlap) at zero offset of the slice at the middle
     voltage. `decks` > 1 splits the offsets into that many decks (pfd_decks), run here one after another (measure()
@@ -889,7 +902,7 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
     # codes, pump, PFD, filter, delays); side by side the longest first (tt: a band deck of four bands and a PFD
     # deck of three offsets each about 100 s, the delays, the pump, the filter)
     if jobs == 1:
-        tasks = [("pump", measure_pump_preset, (run, pump_codes)), ("pfd", measure_pfd, (run,)),
+        tasks = [("pump", measure_pump_preset, (run, pump_codes)), ("pfd", measure_pfd, (run, n_pfd)),
                  ("other", measure_lpf, (run,)), ("other", measure_delays, (run,))]
         if subset == "all":
             tasks.insert(0, ("vco_all", measure_vco, (run, 1, vco_gains)))

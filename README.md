@@ -133,10 +133,21 @@ three speed bins and the jitter's bin, 9.3), `make budget CORNER=C` (the jitter 
 SWEEPS_ARGS passes --jobs or --points), `make datasheet RUN="..."` (docs/datasheet.md from the last full sign-off
 run), `make cosim` (the logic's d_cosim library), `make setup` (the Python environment). `make help` lists every
 target. CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws
-phase_sel, starts `signoff run signoff/phase_sel.toml` in the background at nice 10, runs `make test`, then
-`signoff run -j 24 signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the
-loop and the flow at nice 10, so that the loop bench's three long runs keep their cores), prints `signoff/pending`
-and its wall and CPU time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
+phase_sel, starts `signoff run signoff/phase_sel.toml` in the background at nice 10, then `signoff run -j 24
+signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the loop and the flow
+at nice 10, so that the loop bench's three long runs keep their cores) beside `make test` (a failed test ends CI at
+once, and both sign-offs with it), prints both sign-offs' logs, `signoff/pending` and its wall and CPU time, and
+fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
+
+The benches share their ngspice runs through a store (python/ustapll/runstore.py, in build/ngspice-store/): a deck
+whose simulator input (the deck, every file it includes, and of the cells only those it instantiates; the kit's
+files by path, size and time) equals one already run is not simulated again, and its outputs are copied back. At a
+corner the model bench, the loop bench's model and the jitter budget run the same PFD, delay, filter and tap decks,
+and the loop bench and the budget the same band scans; sign-off's faults check reruns the model bench on a copy of
+the project and its build with the loop filter's R1 changed, and there only the two decks that hold the filter run
+again. Each deck that the store served leaves `<deck>.stored` in its folder, and each bench prints how many decks
+it simulated and how many were served. `USTAPLL_NGSPICE_STORE=off` runs every deck, and removing build/ngspice-store/ empties
+the store.
 
 ## Figures by bench
 
