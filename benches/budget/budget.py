@@ -115,15 +115,15 @@ zero-bias value leaves out the body's voltage terms: for a filter resistor with 
 its substrate term is about 0.04 % at 0.8 V. Known answer (tests/test_resnoise.py): 4kT/R of a 1.09 MOhm
 res_xhigh_po_0p69 body within 2 % at tt and ss. jitter_resistors_<source>_fs and jitter_resistors_fs: the
 resistors' noise alone through the same paths (an extra figure, not a share).
-Figures (tt, schematic; the bench budget in the clean-clone CI of commit 955b8e7, 3307 s beside the other benches):
+Figures (tt, schematic; the bench budget in the clean-clone CI of commit 321a5f9, 2938 s beside the other benches):
 the trim's counts 43.1 edges between the gain windows (held taps 0.7434 / 1.0418 V), codes 8..10 reached, 9
-expected; the PFD gain at the slices' offsets 1.0467 (the +-0.5 ns slope's 1.0703); jitter_trim8 / 9 / 10_ps
-11.4150 / 11.0401 / 10.7046 at loop_bw_trim 1.7212 / 1.8390 / 1.9567 MHz; jitter_ps 11.4150 at code 8 (the row's
+expected; the PFD gain at the slices' offsets 1.0469 (the +-0.5 ns slope's 1.0703); jitter_trim8 / 9 / 10_ps
+11.4143 / 11.0393 / 10.7039 at loop_bw_trim 1.7214 / 1.8393 / 1.9570 MHz; jitter_ps 11.4143 at code 8 (the row's
 10 ps missed), period_jitter_ps 0.8261, cc_jitter_ps 1.1395; band 7, lock 0.7938 V, Kvco 206.34 MHz/V, loop_bw_mhz
-1.8390 (code 9), loop_peaking_db 0.851, phase margin 64.80 deg; shares ring / v2i / bias / pump / filter / refbuf /
-quant / mismatch 52.247 / 46.766 / 0.051 / 0.059 / 0.380 / 0.000 / 0.497 / 0.000 %. 26 resistor instances of the
+1.8393 (code 9), loop_peaking_db 0.851, phase margin 64.80 deg; shares ring / v2i / bias / pump / filter / refbuf /
+quant / mismatch 52.246 / 46.767 / 0.051 / 0.059 / 0.380 / 0.000 / 0.497 / 0.000 %. 26 resistor instances of the
 simulated leaf cells, each with its noise counted (8 twin rows for res_xhigh_po bodies); the resistors alone
-2.364 ps (v2i 2.257, filter 0.703, bias 0.042, pump 0.018 ps). Earlier budgets (the figures of their own runs, in
+2.364 ps (v2i 2.256, filter 0.703, bias 0.042, pump 0.018 ps). Earlier budgets (the figures of their own runs, in
 docs/failures/budget-vco-bias-noise.md) are not this code's.
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
 the VCO clock), the noise of the ring's output stage (the level restorer's cross-coupled pair, the output latch,
@@ -435,12 +435,10 @@ def block_of(device: str) -> str:
 
 def band_scan(header: Path, netlist: Path, folder: Path, vdd: float, v_mid: float) -> dict:
     """The bands' frequencies at the middle tap, as many as it takes to bracket 930 MHz (startpoint.band_scan, the
-    loop bench's rule: COARSE_BANDS first, then the nearest band's neighbours). The decks are the loop bench's own
-    (its names, and the rail nodes recorded, which the budget does not read), so that the store of ngspice runs
-    serves the one that runs second."""
+    loop bench's rule: COARSE_BANDS first, then the nearest band's neighbours)."""
     def measure_bands(bands, tag):
-        res = curves.vco_points(header, netlist, folder, vdd, [(b, KVCO_CODE, v_mid) for b in bands], f"vco_{tag}",
-                                cptrim=measure.CPTRIM_LOOP, rails=True)
+        res = curves.vco_points(header, netlist, folder, vdd, [(b, KVCO_CODE, v_mid) for b in bands], tag,
+                                cptrim=measure.CPTRIM_LOOP)
         return {b: res[(b, KVCO_CODE, v_mid)]["f_hz"] for b in bands}
 
     return startpoint.band_scan(measure_bands, F_TARGET)

@@ -38,16 +38,17 @@ closed while the preset code is on).
 ## Results
 
 Every figure of this README is from one run unless another run is named beside it: the clean-clone CI of commit
-955b8e7 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
-5320 s of wall time and 38825 s (user 38281 s, system 544 s) of CPU time). Its verdicts, the last lines of its two
+321a5f9 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
+3716 s of wall time and 27976 s (user 27540 s, system 435 s) of CPU time). Its verdicts, the last lines of its two
 sign-off logs: `signoff run signoff/phase_sel.toml` ended `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended
 `SIGNOFF OPEN ustapll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the spec check OPEN (20 of 22 items passed, the jitter and flow_setup rows on
-signoff/pending), the faults check 3 of 3 caught. The commits after 955b8e7 change
-signoff/pending's wording, the docs and the plots, and one (b22d205) gathers the budget's slice offsets into one
-helper and reads linloop's PFD tables through paramfile's names: `make test` on a fresh clone of it passed (953), and
-`make budget CORNER=tt` on it printed every figure of that CI's tt budget to the digit; the whole CI was not rerun
-on it. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-item that failed is on signoff/pending, with its reasons and attempts.
+signoff/pending), the faults check 3 of 3 caught. The commit after 321a5f9 changes signoff/pending's wording, the
+docs and the plots, and gives the budget's band scans back their own deck names and columns (321a5f9 had named them
+as the loop bench's, for the store to share; the loop bench's folder runs ngspice with other options, so the store
+kept them apart, and no figure reads the names or the extra columns): `signoff sim signoff/ustapll.toml budget
+--corner tt` on it printed every figure of that CI's tt budget to the digit; the whole CI was not rerun on it.
+Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on signoff/pending, with its
+reasons and attempts.
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the
@@ -70,13 +71,13 @@ each bench at each corner follow the set-up.
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 12.695 | ps | ff | 10.706 | 12.695 | missed on the schematic |
 | Reference spur at lock (transistors) | at most -32 | -59.74 | dBc | ff | -64.08 | -59.74 | met on the schematic |
-| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 30.17 | ps | tt | 17.49 | 30.17 | met on the schematic |
+| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 30.16 | ps | tt | 17.49 | 30.16 | met on the schematic |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7628 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7628 | 1.6643 | met on the schematic |
 | Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.544 | mW | tt | 3.544 | 3.544 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 1.764 | % | ff | 1.393 | 1.764 | met on the schematic |
+| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 1.764 | % | ff | 1.391 | 1.764 | met on the schematic |
 | Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | -12.378 | ns | tt | -12.378 | -12.378 | missed |
@@ -115,14 +116,20 @@ folder build/signoff/ustapll/spec/<bench>/<corner>/:
 
 | part | run alone by | time in the CI |
 |---|---|---|
-| loop bench, tt / ss / ff | `make loop CORNER=C` | 49 min / 48 min / 55 min (of them ngspice's main run 38 / 38 / 41 min) |
-| model bench, tt / ss / ff | `make model CORNER=C` | 54 min / 55 min / 56 min |
-| jitter budget, tt / ss / ff | `make budget CORNER=C` | 57 min / 57 min / 59 min |
-| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 38 min / 35 min / 40 min |
-| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 9.0 min / 7.3 min / 6.3 min |
-| logic bench | `signoff sim signoff/ustapll.toml logic` | 12 min |
-| flow (the logic through OpenROAD, four threads) | `make flow` | 26 min (the flow's own count 1534 s) |
-| phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 57 min (the step bench 3426 s) |
+| loop bench, tt / ss / ff | `make loop CORNER=C` | 45 min / 42 min / 51 min (of them ngspice's main run 37 / 35 / 41 min) |
+| model bench, tt / ss / ff | `make model CORNER=C` | 45 min / 45 min / 48 min |
+| jitter budget, tt / ss / ff | `make budget CORNER=C` | 49 min / 49 min / 51 min |
+| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 34 min / 29 min / 32 min |
+| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 4.9 min / 5.0 min / 5.3 min |
+| logic bench | `signoff sim signoff/ustapll.toml logic` | 14 min |
+| flow (the logic through OpenROAD, four threads) | `make flow` | 26 min (the flow's own count 1539 s) |
+| phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 49 min (the step bench 2915 s) |
+
+The checks in the same run (signoff's own counts and CI's last line): the whole CI 3716 s; ustapll's sign-off
+started about 47 s in (install, the co-simulation library, the drawn block), beside `make test` (965 passed); its spec
+check 3037 s and its faults check 632 s (the three planted faults side by side: the R1 fault's model bench at three
+corners 383 s, of which the store served every deck but the two that hold the filter; the V2I fault's vco bench at
+six points 628 s; the logic fault 181 s).
 
 Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
 then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
@@ -143,7 +150,7 @@ The benches share their ngspice runs through a store (python/ustapll/runstore.py
 whose simulator input (the deck, every file it includes, and of the cells only those it instantiates; the kit's
 files by path, size and time) equals one already run is not simulated again, and its outputs are copied back. At a
 corner the model bench, the loop bench's model and the jitter budget run the same PFD, delay, filter and tap decks,
-and the loop bench and the budget the same band scans; sign-off's faults check reruns the model bench on a copy of
+and the model bench's four band decks the same scout point; sign-off's faults check reruns the model bench on a copy of
 the project and its build with the loop filter's R1 changed, and there only the two decks that hold the filter run
 again. Each deck that the store served leaves `<deck>.stored` in its folder, and each bench prints how many decks
 it simulated and how many were served. `USTAPLL_NGSPICE_STORE=off` runs every deck, and removing build/ngspice-store/ empties
@@ -166,15 +173,15 @@ in (fbyp held at 0). The pre-run (vctrl held at 0.7918 / 0.8747 / 0.9126 V) ran 
 filter started at 0.7970 / 0.8748 / 0.9163 V. Start error 1251.8 / 1250.0 / 1251.0 ps from the channels and
 1226.0 / 1218.1 / 1229.0 ps from the PFDs, 497.5 / 497.6 / 497.6 ps once the reset periods
 are over. The lock criterion first held after 57 / 62 / 52 reference cycles, where the main runs stopped
-(2277.2 / 2259.5 / 2432.1 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
+(2242.7 / 2126.9 / 2453.3 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
 40-cycle hold, whose halves were -25.26 / -28.91 / 7.63 ps apart (the limit 30).
 
 - Static phase error, the row's figure (static_phase_error_ps, the magnitude of the transistors' settled static
-  error): 30.17 / 17.99 / 17.49 ps. The hold's own mean (hold_mean_error_ps, signed) is
+  error): 30.16 / 17.98 / 17.49 ps. The hold's own mean (hold_mean_error_ps, signed) is
   -3.05 / -14.53 / -26.92 ps: the filter's zero still leaves a slow tail in the first hold that meets the
   criterion, and the model from the same start puts -33.21 / -32.52 / -44.41 ps of its own tail into the
   same cycles, which the settled figure takes off. The model's settled static error is
-  26.26 / 18.78 / 20.77 ps (its last 20 of 1000 cycles). One development run of 280 reference cycles at tt
+  26.27 / 18.78 / 20.77 ps (its last 20 of 1000 cycles). One development run of 280 reference cycles at tt
   (LOOP_CYCLES=280; benches/loop/loop.py's header gives its command, run and figures; schematic, phase_sel
   extracted, the output stage before its resize) checks that correction: the settled value estimated where the
   bench stops by itself (cycle 56) is +29.06 ps, and +29.85 ps at cycle 280, where the hold's own mean has come
@@ -186,19 +193,19 @@ are over. The lock criterion first held after 57 / 62 / 52 reference cycles, whe
   value): the step seen 548.5 / 572 / 523 ps (transistors) and 545.6 / 565.5 / 513.1 ps
   (model); settling 15 / 19 / 28 cycles on the transistors and 15 / 19 / 28 on
   the model (0 / 0 / 0 %), interpolated to a fraction of a cycle
-  14.49 / 18.96 / 27.39 and 14.23 / 18.57 / 27.52 (1.744 / 2.036 / 0.4889
-  %); overshoot 8.608 / 8.403 / 10.82 % and 8.488 / 8.272 / 11.01 %
-  (1.393 / 1.552 / 1.764 %); rms difference of the two 10-cycle means 2.518 / 4.758 / 3.253 ps.
+  14.49 / 18.96 / 27.38 and 14.23 / 18.57 / 27.52 (1.743 / 2.036 / 0.4871
+  %); overshoot 8.607 / 8.402 / 10.82 % and 8.488 / 8.272 / 11.01 %
+  (1.391 / 1.557 / 1.764 %); rms difference of the two 10-cycle means 2.52 / 4.759 / 3.254 ps.
 - The same comparison with each side's own 40-cycle hold mean as its final value (no model in the transistors'
   figure; printed, no row): settling 17.03 / 21.79 / 10.16 and
-  16.79 / 21.43 / 9.895 cycles (1.39 / 1.638 / 2.652 %), overshoot
+  16.79 / 21.43 / 9.895 cycles (1.39 / 1.639 / 2.652 %), overshoot
   2.407 / 2.572 / 2.143 % and 2.263 / 2.385 / 2.164 %
-  (5.999 / 7.259 / 1.008 %).
+  (5.993 / 7.273 / 1.008 %).
 - The transistors' bandwidth (bw_transistors_mhz; printed, no row): the linear loop of the model's parameters at
   cptrim 8 and the hold's cp (0.7977 / 0.8756 / 0.9163 V) with the running loop's Kvco, its gain scaled by k to fit the
   transistors' step response, gives 2.3853 / 1.9422 / 4.1492 MHz with 0.736 / 0.705 / 0.722 dB of peaking
-  (k 1.2796 / 1.2349 / 1.5346); the same fit to the model's run gives 2.4223 / 1.9731 / 4.2557 MHz (k
-  1.2986 / 1.2542 / 1.5770, bw_model_fit_mhz), so the transistors' figure is
+  (k 1.2796 / 1.2349 / 1.5346); the same fit to the model's run gives 2.4223 / 1.9732 / 4.2557 MHz (k
+  1.2986 / 1.2543 / 1.5770, bw_model_fit_mhz), so the transistors' figure is
   0.985 / 0.984 / 0.975 times the
   model's. The linear loop itself (k = 1, bw_linear_model_params_mhz) gives 1.8267 / 1.5539 / 2.6757 MHz.
   The fit's check, k near 1 on the model's own run, does not hold here: the model bench's tones find the model's
@@ -215,9 +222,9 @@ benches/loop/plot_lock.py from the same run's tt waveforms and model record; sch
 The jitter budget's loop and the model bench's loop at the jitter's speed bin, N + alpha = 9.3, are compared in
 docs/failures/budget-model-two-bandwidths.md. In the run above (schematic), at the code that the model's
 sequencer picks there (cptrim 9 / 15 / 3 at tt / ss / ff): the budget's loop
-1.8390 / 2.1866 / 1.7131 MHz (loop_bw_trim<C>_mhz, its PFD gain at the slices' offsets,
-1.0467 / 1.0702 / 1.0321), the model bench's measured bw_mhz 1.8264 / 2.1698 / 1.7036 MHz
-(the budget +0.69 / +0.77 / +0.56 % from it) and its own linear loop
+1.8393 / 2.1865 / 1.7132 MHz (loop_bw_trim<C>_mhz, its PFD gain at the slices' offsets,
+1.0469 / 1.0701 / 1.0321), the model bench's measured bw_mhz 1.8264 / 2.1698 / 1.7036 MHz
+(the budget +0.71 / +0.77 / +0.56 % from it) and its own linear loop
 1.8851 / 2.2377 / 1.7260 MHz (bw_linear_mhz, on the +-0.5 ns slope's gain 1.0703 / 1.0963 / 1.0407).
 The budget's rule expects codes 9 / 15 / 4, and within the counts' resolution reaches
 8..10 / 15 / 3..4 (below).
@@ -384,7 +391,7 @@ shaped by the averaging generator from the model's equations, all through the on
 phase margin by python-control). It is an estimate: ngspice has no periodic noise analysis, and no noisy loop is
 simulated.
 
-Figures (the bench budget in the run above, schematic, phase_sel extracted in the PFD deck): the loop at tt / ss / ff: the lock on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V with Kvco 206.3 / 167.7 / 313.5 MHz/V; the PFD gain at the slices' offsets 1.0467 / 1.0702 / 1.0321 (the +-0.5 ns slope's 1.0703 / 1.0963 / 1.0407). The pump trim: the gain taps as calibration holds them 0.7434 / 1.0418 and 0.7054 / 0.9889 and 0.7810 / 1.0944 V, 43.1 / 29.3 / 63.6 edges expected between the two gain windows, the rule's code 9 / 15 / 4, and within 2 edges of that count the codes 8..10 / 15 / 3..4. The jitter at each code reached: tt: 11.4150 / 11.0401 / 10.7046 ps at codes 8 / 9 / 10 (loop 1.7212 / 1.8390 / 1.9567 MHz); ss: 10.7060 ps at codes 15 (loop 2.1866 MHz); ff: 12.6949 / 12.0793 ps at codes 3 / 4 (loop 1.7131 / 1.8811 MHz); the row's figure is the largest, at code 8 / 15 / 3: integrated jitter 11.41 / 10.71 / 12.69 ps against the 10 ps maximum. At the rule's code the loop has 0.851 / 0.687 / 1.008 dB of peaking and a phase margin of 64.8 / 59.1 / 66.5 deg at a crossover of 1.169 / 1.300 / 1.248 MHz. The VCO's open-loop phase noise -89.66 / -89.71 / -88.27 dBc/Hz at 1 MHz and -112.10 / -112.20 / -111.16 dBc/Hz at 10 MHz. By source at the row's code (rms, ps, and its share of the band's variance, tt / ss / ff): the ring 8.25 / 7.95 / 9.51 (52.2 / 55.1 / 56.1 %); the V2I 7.81 / 7.10 / 8.28 (46.8 / 44.0 / 42.5 %); the bias 0.26 / 0.23 / 0.22 (0.05 / 0.05 / 0.03 %); the loop filter 0.70 / 0.66 / 0.85 (0.38 / 0.38 / 0.45 %); the quantization noise after averaging 0.80 / 0.69 / 1.19 (0.50 / 0.42 / 0.88 %); the pump 0.28 / 0.28 / 0.30 (0.06 / 0.07 / 0.06 %); the reference's buffer 0.01 / 0.02 / 0.01 (0.00 / 0.00 / 0.00 %); the slices' mismatch 0.01 / 0.01 / 0.02 (0.00 / 0.00 / 0.00 %). The resistors' thermal noise alone 2.36 / 2.36 / 2.14 ps (of it the V2I's 2.26 / 2.26 / 1.97 ps: the filter's body and the Vctrl path's degeneration); every resistor of the .noise decks is counted (26 / 26 / 26 instances; res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops when one has no noise. The ring's output stage and clk_buf are the VCO deck's loads, not read (their noise does not accumulate; at ff, -40 C the kit gives their NMOS in deep triode a negative channel noise: failure note "jitter budget at ff: ngspice's .noise gives a non-finite channel noise for the resized output stage").
+Figures (the bench budget in the run above, schematic, phase_sel extracted in the PFD deck): the loop at tt / ss / ff: the lock on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V with Kvco 206.3 / 167.7 / 313.5 MHz/V; the PFD gain at the slices' offsets 1.0469 / 1.0701 / 1.0321 (the +-0.5 ns slope's 1.0703 / 1.0963 / 1.0407). The pump trim: the gain taps as calibration holds them 0.7434 / 1.0418 and 0.7054 / 0.9889 and 0.7810 / 1.0944 V, 43.1 / 29.3 / 63.6 edges expected between the two gain windows, the rule's code 9 / 15 / 4, and within 2 edges of that count the codes 8..10 / 15 / 3..4. The jitter at each code reached: tt: 11.4143 / 11.0393 / 10.7039 ps at codes 8 / 9 / 10 (loop 1.7214 / 1.8393 / 1.9570 MHz); ss: 10.7063 ps at codes 15 (loop 2.1865 MHz); ff: 12.6947 / 12.0791 ps at codes 3 / 4 (loop 1.7132 / 1.8811 MHz); the row's figure is the largest, at code 8 / 15 / 3: integrated jitter 11.41 / 10.71 / 12.69 ps against the 10 ps maximum. At the rule's code the loop has 0.851 / 0.687 / 1.008 dB of peaking and a phase margin of 64.8 / 59.1 / 66.5 deg at a crossover of 1.170 / 1.300 / 1.248 MHz. The VCO's open-loop phase noise -89.66 / -89.71 / -88.27 dBc/Hz at 1 MHz and -112.10 / -112.20 / -111.16 dBc/Hz at 10 MHz. By source at the row's code (rms, ps, and its share of the band's variance, tt / ss / ff): the ring 8.25 / 7.95 / 9.51 (52.2 / 55.1 / 56.1 %); the V2I 7.81 / 7.10 / 8.28 (46.8 / 44.0 / 42.5 %); the bias 0.26 / 0.23 / 0.22 (0.05 / 0.05 / 0.03 %); the loop filter 0.70 / 0.66 / 0.85 (0.38 / 0.38 / 0.45 %); the quantization noise after averaging 0.80 / 0.69 / 1.19 (0.50 / 0.42 / 0.88 %); the pump 0.28 / 0.28 / 0.30 (0.06 / 0.07 / 0.06 %); the reference's buffer 0.01 / 0.02 / 0.01 (0.00 / 0.00 / 0.00 %); the slices' mismatch 0.01 / 0.01 / 0.02 (0.00 / 0.00 / 0.00 %). The resistors' thermal noise alone 2.36 / 2.36 / 2.14 ps (of it the V2I's 2.26 / 2.26 / 1.97 ps: the filter's body and the Vctrl path's degeneration); every resistor of the .noise decks is counted (26 / 26 / 26 instances; res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy: python/ustapll/resnoise.py), and the bench stops when one has no noise. The ring's output stage and clk_buf are the VCO deck's loads, not read (their noise does not accumulate; at ff, -40 C the kit gives their NMOS in deep triode a negative channel noise: failure note "jitter budget at ff: ngspice's .noise gives a non-finite channel noise for the resized output stage").
 Phase noise by source at tt: docs/plots/phase-noise-tt.png (the same run).
 
 Period and cycle-to-cycle jitter (the same budget, rms, at the row's code): 0.83 / 0.82 / 0.91 ps and 1.14 / 1.14 / 1.23 ps at tt / ss / ff. The DDR3 SDRAM standard (its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period jitter is 11.6 ps (tt) and the cycle-to-cycle jitter 16.0 ps (tt), inside both bounds. These are estimates of random device noise, not a simulation of a noisy loop.
@@ -419,7 +426,7 @@ These are findings of that record, not rows of the sign-off; the sweeps were not
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/, or
 under DATASHEET_BUILD): every row with its limit, figure, corner, source and run, the pins, modes, register map and
 start-up sequence quoted from the sources' headers, the drawn block's area, and the plots. The committed
-docs/datasheet.md is from the run above (the clean-clone CI of commit 955b8e7), its open items from the
+docs/datasheet.md is from the run above (the clean-clone CI of commit 321a5f9), its open items from the
 signoff/pending of this commit.
 
 ### The drawn block: phase_sel

@@ -154,3 +154,10 @@ In the clean-clone CI of commit 955b8e7, with that gain (1.0467 / 1.0702 / 1.032
 1.7131 MHz against the model's tones 1.8264 / 2.1698 / 1.7036 MHz: +0.69 / +0.77 / +0.56 %. Its jitter, the largest
 over the codes reached, 11.42 / 10.71 / 12.69 ps (before, on the slope's gain: 11.27 / 10.58 / 12.63).
 
+
+The budget's PFD table was measured in one deck, the model bench's in three (the offsets split for speed; the two
+tables up to 0.0034 fC apart, benches/model/measure.py's header). Since commit 321a5f9 every bench measures the PFD
+in the model bench's three decks, which the store of ngspice runs (python/ustapll/runstore.py) serves to the bench
+that asks second, so the budget, the model and the loop bench's model read the same table. In that commit's
+clean-clone CI: the PFD gain at the offsets 1.0469 / 1.0701 / 1.0321, the budget's loop at the model's codes
+1.8393 / 2.1865 / 1.7132 MHz against the same tones, +0.71 / +0.77 / +0.56 %; the jitter 11.41 / 10.71 / 12.69 ps.

@@ -1,9 +1,9 @@
 # Plots
 
 The committed copies of lock-transient-tt.png, tuning-tt-m40c.png, tuning-tt-125c.png and phase-noise-tt.png are
-from one run, at corner tt: the clean-clone CI of commit 955b8e7 (`signoff run -j 24 signoff/ustapll.toml` in its
-clone), copied from its build/signoff/ustapll/spec/ folders. lock-transient-tt.png and the two tuning plots are byte
-for byte those of the runs before (commits d35a407 and 44c8b22): their benches' code and inputs did not change.
+from one run, at corner tt: the clean-clone CI of commit 321a5f9 (`signoff run -j 24 signoff/ustapll.toml` in its
+clone), copied from its build/signoff/ustapll/spec/ folders. The two tuning plots are byte for byte those of the runs
+before (commits 955b8e7, d35a407 and 44c8b22): the vco bench's code and inputs did not change.
 
 | file | what | made by |
 |---|---|---|
