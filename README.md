@@ -46,7 +46,8 @@ signoff/pending), the faults check 3 of 3 caught. The commit after 321a5f9 chang
 docs and the plots, and gives the budget's band scans back their own deck names and columns (321a5f9 had named them
 as the loop bench's, for the store to share; the loop bench's folder runs ngspice with other options, so the store
 kept them apart, and no figure reads the names or the extra columns): `signoff sim signoff/ustapll.toml budget
---corner tt` on it printed every figure of that CI's tt budget to the digit; the whole CI was not rerun on it.
+--corner C` on it at tt, ss and ff printed every figure of that CI's budget to the digit; the whole CI was not
+rerun on it.
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on signoff/pending, with its
 reasons and attempts.
 
