@@ -196,3 +196,11 @@ def test_without_twin_the_body_is_missing(tmp_path):
     assert "xr.x0.rbody" not in found
     assert sum(v[0] for v in found.values()) < 0.01 * want        # the heads alone
     assert rn.coverage(els, found, lambda o: True) == ["xr.x0.rbody (behavioural, no twin)"]
+
+
+
+def test_joined_lines_keep_case_and_optionally_the_tails():
+    text = "* title\n.include /opt/Kit/A.spice\nR1 a b\n+ 1k $ note\necho x; y\n"
+    assert rn.joined_lines(text) == [".include /opt/Kit/A.spice", "R1 a b  1k", "echo x"]
+    assert rn.joined_lines(text, tails=False) == [".include /opt/Kit/A.spice", "R1 a b  1k $ note", "echo x; y"]
+    assert rn.logical_lines(text) == [".include /opt/kit/a.spice", "r1 a b  1k", "echo x"]

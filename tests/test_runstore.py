@@ -188,3 +188,22 @@ def test_a_caller_that_must_not_wait_runs_a_held_deck_itself(tmp_path, fake):
     slow.wait(timeout=60)
     _, _, served = runstore.run(make(tmp_path, "c"), argv(0))
     assert served and count.read_text() == "xx" and store.is_dir()
+
+
+def test_key_reads_the_spiceinit_of_the_folder_and_of_home(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    a, b = make(tmp_path, "a"), make(tmp_path, "b")
+    assert key(a) == key(b)
+    (b.parent / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert key(a) != key(b)
+    base = key(a)
+    (home / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert key(a) != base
+
+
+def test_key_keeps_a_control_line_after_a_semicolon(tmp_path):
+    d1 = make(tmp_path, "a", deck=DECK.replace("tran 1p 1n", "echo a; tran 1p 1n"))
+    d2 = make(tmp_path, "b", deck=DECK.replace("tran 1p 1n", "echo a; tran 1p 2n"))
+    assert key(d1) != key(d2)

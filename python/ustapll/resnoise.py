@@ -42,23 +42,29 @@ class ResNoiseError(ValueError):
 # SPICE text
 # ---------------------------------------------------------------------------------------------------------------
 
-def logical_lines(text: str) -> list[str]:
-    """Lines with comments removed (`*` lines, `;` and ` $ ` tails), continuations joined, lower case, `a = b`
-    written `a=b`."""
+def joined_lines(text: str, tails: bool = True) -> list[str]:
+    """Lines with comments removed (`*` lines, and with `tails` the `;` and ` $ ` tails) and continuations joined,
+    their case kept."""
     out: list[str] = []
     for raw in text.split("\n"):
         ln = raw.rstrip("\r")
         s = ln.strip()
         if not s or s.startswith("*"):
             continue
-        ln = re.split(r";| \$ ", ln, maxsplit=1)[0]
+        if tails:
+            ln = re.split(r";| \$ ", ln, maxsplit=1)[0]
         if ln.lstrip().startswith("+"):
             if not out:
                 raise ResNoiseError(f"a continuation line before any line: {raw!r}")
             out[-1] += " " + ln.lstrip()[1:]
         else:
             out.append(ln.strip())
-    return [re.sub(r"\s*=\s*", "=", ln.lower()).strip() for ln in out if ln.strip()]
+    return [ln.strip() for ln in out if ln.strip()]
+
+
+def logical_lines(text: str) -> list[str]:
+    """joined_lines in lower case, `a = b` written `a=b`."""
+    return [re.sub(r"\s*=\s*", "=", ln.lower()).strip() for ln in joined_lines(text)]
 
 
 def tokens(line: str) -> list[str]:

@@ -7,14 +7,15 @@ project and its build in which one cell is changed. A run is stored under a key 
 ngspice reads for it, so that two runs share a key only when their simulations are the same:
 
 - the deck and every file it includes, read recursively, with comment lines (a first '*') and blank lines dropped
-  and continuation lines ('+') joined: include paths and the comment that names the bench do not enter the key,
-  the text they include does;
+  and continuation lines ('+') joined (resnoise.joined_lines, the budget's reader of SPICE text): include paths and
+  the comment that names the bench do not enter the key, the text they include does;
 - of the subcircuit definitions in that text, only those the deck instantiates, directly or through another
   definition (every token of an X line that names a definition counts): a change to a cell that the deck does not
   hold leaves its key, a change to one it holds (through any level) changes it;
 - every file under $PDK_ROOT (the kit's models and cells, which are read, not written) by its path, size and
   modification time instead of its text;
-- the run folder's .spiceinit, the command line, and the ngspice binary (its path, size and modification time).
+- the run folder's .spiceinit and the one in $HOME (ngspice may read either), the command line, and the ngspice
+  binary (its path, size and modification time).
 
 The store is the folder $USTAPLL_NGSPICE_STORE, or build/ngspice-store under the project's root when that is not
 set; USTAPLL_NGSPICE_STORE=off runs every deck. An entry holds the run's standard output and every file the run
@@ -42,6 +43,8 @@ import shutil
 import subprocess
 import tempfile
 from pathlib import Path
+
+from ustapll import resnoise
 
 ROOT = Path(__file__).resolve().parents[2]
 ENV = "USTAPLL_NGSPICE_STORE"
@@ -78,19 +81,13 @@ def _file_id(path: Path) -> str:
 
 
 def _logical_lines(text: str) -> list[str]:
-    """Non-blank, non-comment lines with continuations joined and runs of blanks made one."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise StoreError("a continuation line ('+') before any line")
-            out[-1] += " " + s[1:].strip()
-            continue
-        out.append(" ".join(s.split()))
-    return out
+    """The SPICE lines that ngspice reads (resnoise.joined_lines: comment lines dropped, continuations joined, case
+    kept, as include paths hold capitals; ';' and ' $ ' tails kept, since a .control line may mean them), runs of
+    blanks made one."""
+    try:
+        return [" ".join(ln.split()) for ln in resnoise.joined_lines(text, tails=False)]
+    except resnoise.ResNoiseError as exc:
+        raise StoreError(str(exc)) from None
 
 
 _INCLUDE = re.compile(r"^\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.I)
@@ -190,9 +187,12 @@ def run_key(deck: Path, argv: list[str]) -> str:
                 todo += sorted(_names_on(ln, defs) - reached)
     h = hashlib.sha256()
     exe = shutil.which(argv[0]) if argv else None
-    init = cwd / ".spiceinit"
-    parts = [VERSION, "argv " + " ".join(argv), "exe " + (_file_id(Path(exe).resolve()) if exe else "none"),
-             "spiceinit " + (init.read_text() if init.is_file() else "none"), "kit"] + sorted(set(kit_ids))
+    inits = {"run folder": cwd / ".spiceinit"}
+    if os.environ.get("HOME"):
+        inits["home"] = Path(os.environ["HOME"]) / ".spiceinit"
+    parts = [VERSION, "argv " + " ".join(argv), "exe " + (_file_id(Path(exe).resolve()) if exe else "none")]
+    parts += [f"spiceinit ({k}): " + (p.read_text() if p.is_file() else "none") for k, p in inits.items()]
+    parts += ["kit"] + sorted(set(kit_ids))
     parts += ["top"] + top
     for n in sorted(reached):
         for body in defs[n]:
