@@ -38,18 +38,16 @@ closed while the preset code is on).
 ## Results
 
 Every figure of this README is from one run unless another run is named beside it: the clean-clone CI of commit
-321a5f9 (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
-3716 s of wall time and 27976 s (user 27540 s, system 435 s) of CPU time). Its verdicts, the last lines of its two
+a0cc70e (`git clone` of the project with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`;
+4293 s of wall time and 31611 s (user 31132 s, system 479 s) of CPU time). Its verdicts, the last lines of its two
 sign-off logs: `signoff run signoff/phase_sel.toml` ended `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended
 `SIGNOFF OPEN ustapll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the spec check OPEN (20 of 22 items passed, the jitter and flow_setup rows on
-signoff/pending), the faults check 3 of 3 caught. The commit after 321a5f9 changes signoff/pending's wording, the
-docs and the plots, and gives the budget's band scans back their own deck names and columns (321a5f9 had named them
-as the loop bench's, for the store to share; the loop bench's folder runs ngspice with other options, so the store
-kept them apart, and no figure reads the names or the extra columns): `signoff sim signoff/ustapll.toml budget
---corner C` on it at tt, ss and ff printed every figure of that CI's budget to the digit; the whole CI was not
-rerun on it.
-Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item that failed is on signoff/pending, with its
-reasons and attempts.
+signoff/pending), the faults check 3 of 3 caught. The commits after a0cc70e change only signoff/pending's
+wording, the docs and the plots. The clean-clone CI of commit 321a5f9 before it ran the same simulations (the same
+decks run and served, every printed figure equal but ngspice's seconds) in 3716 s of wall time and 27976 s of CPU
+time: the same work took 13 % more CPU time in the later run (the flow's own count 1724 s against 1539 s), so the
+whole CI's time on this machine lies between 62 and 72 minutes. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every item that failed is on signoff/pending, with its reasons and attempts.
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the
@@ -117,20 +115,19 @@ folder build/signoff/ustapll/spec/<bench>/<corner>/:
 
 | part | run alone by | time in the CI |
 |---|---|---|
-| loop bench, tt / ss / ff | `make loop CORNER=C` | 45 min / 42 min / 51 min (of them ngspice's main run 37 / 35 / 41 min) |
-| model bench, tt / ss / ff | `make model CORNER=C` | 45 min / 45 min / 48 min |
-| jitter budget, tt / ss / ff | `make budget CORNER=C` | 49 min / 49 min / 51 min |
-| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 34 min / 29 min / 32 min |
-| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 4.9 min / 5.0 min / 5.3 min |
-| logic bench | `signoff sim signoff/ustapll.toml logic` | 14 min |
-| flow (the logic through OpenROAD, four threads) | `make flow` | 26 min (the flow's own count 1539 s) |
-| phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 49 min (the step bench 2915 s) |
+| loop bench, tt / ss / ff | `make loop CORNER=C` | 46 min / 43 min / 53 min (of them ngspice's main run 40 / 37 / 44 min) |
+| model bench, tt / ss / ff | `make model CORNER=C` | 47 min / 48 min / 51 min |
+| jitter budget, tt / ss / ff | `make budget CORNER=C` | 53 min / 53 min / 55 min |
+| vco bench, both temperatures side by side, tt / ss / ff | `make blocks CORNER=C` (with the pump bench) | 35 min / 31 min / 33 min |
+| pump bench, 90 runs a corner, tt / ss / ff | `make blocks CORNER=C` | 4.4 min / 5.0 min / 4.7 min |
+| logic bench | `signoff sim signoff/ustapll.toml logic` | 17 min |
+| flow (the logic through OpenROAD, four threads) | `make flow` | 29 min (the flow's own count 1724 s) |
+| phase_sel's sign-off (its step bench at six corner points, DRC, LVS, extraction, fault) | `signoff run signoff/phase_sel.toml` | 53 min (the step bench 3161 s) |
 
-The checks in the same run (signoff's own counts and CI's last line): the whole CI 3716 s; ustapll's sign-off
-started about 47 s in (install, the co-simulation library, the drawn block), beside `make test` (965 passed); its spec
-check 3037 s and its faults check 632 s (the three planted faults side by side: the R1 fault's model bench at three
-corners 383 s, of which the store served every deck but the two that hold the filter; the V2I fault's vco bench at
-six points 628 s; the logic fault 181 s).
+The checks in the same run (signoff's own counts and CI's last line): the whole CI 4293 s; ustapll's sign-off
+started beside `make test` (968 passed, 188 s of pytest); its spec check 3321 s and its faults check 923 s (the
+three planted faults side by side: the R1 fault's model bench at three corners 542 s, of which the store served
+every deck but the two that hold the filter; the V2I fault's vco bench at six points 914 s; the logic fault 249 s).
 
 Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
 then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
@@ -174,7 +171,7 @@ in (fbyp held at 0). The pre-run (vctrl held at 0.7918 / 0.8747 / 0.9126 V) ran 
 filter started at 0.7970 / 0.8748 / 0.9163 V. Start error 1251.8 / 1250.0 / 1251.0 ps from the channels and
 1226.0 / 1218.1 / 1229.0 ps from the PFDs, 497.5 / 497.6 / 497.6 ps once the reset periods
 are over. The lock criterion first held after 57 / 62 / 52 reference cycles, where the main runs stopped
-(2242.7 / 2126.9 / 2453.3 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
+(2379.1 / 2222.9 / 2637.6 s of ngspice time); locked 1 / 1 / 1, the VCO at 930.1215 / 930.1378 / 929.9755 MHz over the
 40-cycle hold, whose halves were -25.26 / -28.91 / 7.63 ps apart (the limit 30).
 
 - Static phase error, the row's figure (static_phase_error_ps, the magnitude of the transistors' settled static
@@ -427,7 +424,7 @@ These are findings of that record, not rows of the sign-off; the sweeps were not
 full sign-off run of both configurations (spec/table.md, spec/values.csv and report.json under build/signoff/, or
 under DATASHEET_BUILD): every row with its limit, figure, corner, source and run, the pins, modes, register map and
 start-up sequence quoted from the sources' headers, the drawn block's area, and the plots. The committed
-docs/datasheet.md is from the run above (the clean-clone CI of commit 321a5f9), its open items from the
+docs/datasheet.md is from the run above (the clean-clone CI of commit a0cc70e), its open items from the
 signoff/pending of this commit.
 
 ### The drawn block: phase_sel
