@@ -1,7 +1,8 @@
 """Tests of the step deck's measurement (benches/phase_sel/step.sp, its control section): the deck's own
 Parameters and control sections around a stand-in of ideal sources (tests/cases/phase_sel/step_known.sp) whose
 lag step error is known per channel. The deck must print the worst magnitude, read rising edges, and end
-ngspice with a non-zero status when an edge is missing or lead is absent."""
+ngspice with a non-zero status when an edge is missing or lead is absent. Without ngspice on PATH every test
+fails (a check that cannot run is not skipped)."""
 
 import re
 import shutil
@@ -14,7 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/phase_sel/step.sp"
 CASE = ROOT / "tests/cases/phase_sel/step_known.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+def ngspice() -> str:
+    """ngspice's path; a check that cannot run fails (every test here runs ngspice through run())."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        pytest.fail("ngspice is not on PATH: the step deck's measurement tests cannot run")
+    return exe
 
 
 def section(text, start, end):
@@ -34,7 +41,7 @@ def run(tmp_path, err_ps=(0, 0, 0, 0), drop1=0, nolead=0):
     text = "* step deck measurement on a known-answer stand-in\n" + params + own + CASE.read_text() + \
         control + "\n.end\n"
     (tmp_path / "t.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    p = subprocess.run([ngspice(), "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     got = re.findall(r"^lag_step_error_ps = (\S+)", p.stdout, re.M)
     return p.returncode, (float(got[0]) if got else None), p.stdout
 
