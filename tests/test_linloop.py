@@ -38,6 +38,92 @@ def design_point() -> ll.LoopParams:
                          r1_ohm=7.877e3, c1_f=142.2e-12, c2_f=1.855e-12, r3_ohm=8.400e3, c3_f=1.891e-12)
 
 
+def third_order(fc_hz: float, pm_deg: float, n_div: float = 9.3, kvco: float = 245.7e6,
+                c1: float = 142e-12) -> ll.LoopParams:
+    """R1, C1 and C2 alone (R3 10 ohm and C3 0.1 fF: a pole at 160 THz): L = K (1 + s t1) / (s^2 (1 + s t2)) with
+    t1 = R1 C1, t2 = R1 C1 C2 / (C1 + C2), K = i_pump Kvco / (N (C1 + C2)). The phase, -180 + atan(w t1) - atan(w t2),
+    is largest at w = 1 / sqrt(t1 t2), where tan(margin) = (r - 1 / r) / 2 with r = sqrt(t1 / t2): so r = tan(pm) +
+    sec(pm), t2 = 1 / (r wc), t1 = r / wc, C2 = C1 / (r^2 - 1), and K = wc^2 sqrt((1 + (wc t2)^2) / (1 + (wc t1)^2))
+    puts |L| = 1 at wc: the crossover is fc_hz and the margin pm_deg, both in closed form."""
+    wc = 2 * math.pi * fc_hz
+    phi = math.radians(pm_deg)
+    r = math.tan(phi) + 1 / math.cos(phi)
+    t1, t2 = r / wc, 1 / (r * wc)
+    c2 = c1 / (r * r - 1)
+    k = wc ** 2 * math.sqrt((1 + (wc * t2) ** 2) / (1 + (wc * t1) ** 2))
+    return ll.LoopParams(f_ref_hz=F_REF, n_div=n_div, kvco_hz_per_v=kvco, i_pump_a=k * n_div * (c1 + c2) / kvco,
+                         pfd_gain=1.0, r1_ohm=t1 / c1, c1_f=c1, c2_f=c2, r3_ohm=10.0, c3_f=1e-16)
+
+
+# ---- the exact figures of any loop, by this file's own arithmetic: polynomials in z = s / W0 and their roots
+
+W0 = 2 * math.pi * 1e6
+
+
+def loop_polynomials(p: ll.LoopParams) -> tuple[np.ndarray, np.ndarray]:
+    """L = num(z) / den(z) (coefficients highest power first) from the filter's two-node equations by Cramer's rule:
+    Zt = g3 / ((Y1 + s C2 + g3)(g3 + s C3) - g3^2), Y1 = s C1 / (1 + s R1 C1), g3 = 1 / R3, with (1 + s R1 C1)
+    multiplied in above and below; L = G Zt / s, G = i_pump pfd_gain Kvco / N."""
+    g3 = 1 / p.r3_ohm
+    zero = np.array([p.r1_ohm * p.c1_f * W0, 1.0])                                  # 1 + s R1 C1
+    y11 = np.polyadd([p.c1_f * W0, 0.0], np.polymul([p.c2_f * W0, g3], zero))    # (Y1 + s C2 + g3)(1 + s R1 C1)
+    det = np.polysub(np.polymul(y11, [p.c3_f * W0, g3]), g3 * g3 * zero)
+    g = p.i_pump_a * p.pfd_gain * p.kvco_hz_per_v / p.n_div
+    return g * g3 * zero / W0, np.polymul([1.0, 0.0], det)
+
+
+def squared_magnitude(c: np.ndarray) -> np.ndarray:
+    """|P(j w)|^2 of a real polynomial P(z) as a polynomial in u = (w / W0)^2: P(z) P(-z) is even in z, and z^2 = -u."""
+    n = len(c) - 1
+    q = np.polymul(c, [a * (-1) ** (n - i) for i, a in enumerate(c)])
+    m = len(q) - 1
+    return np.array([q[i] * (-1) ** ((m - i) // 2) for i in range(0, m + 1, 2)])
+
+
+def positive_roots(c: np.ndarray) -> list[float]:
+    return sorted(r.real for r in np.roots(c) if abs(r.imag) <= 1e-9 * abs(r) and r.real > 0)
+
+
+def exact_bandwidth_peaking(p: ll.LoopParams) -> tuple[float, float]:
+    """(bw Hz, peaking dB) of |H|, H = num / (den + num), as bandwidth_peaking defines them (the -3.000 dB point
+    above the peak): the peak at the roots of d(|N|^2 / |D|^2) / du, the bandwidth at those of |N|^2 - 10^-0.3 |D|^2."""
+    num, den = loop_polynomials(p)
+    n2, d2 = squared_magnitude(num), squared_magnitude(np.polyadd(den, num))
+    ratio = lambda u: np.polyval(n2, u) / np.polyval(d2, u)                            # noqa: E731
+    top = [0.0] + positive_roots(np.polysub(np.polymul(np.polyder(n2), d2), np.polymul(n2, np.polyder(d2))))
+    u_peak = max(top, key=ratio)
+    falls = [u for u in positive_roots(np.polysub(n2, 10 ** -0.3 * d2)) if u > u_peak]
+    return W0 * math.sqrt(falls[0]) / (2 * math.pi), 10 * math.log10(ratio(u_peak))
+
+
+def exact_phase_margin(p: ll.LoopParams) -> tuple[float, float]:
+    """(phase margin deg, crossover Hz): |L| = 1 at the one positive root of |den|^2 - |num|^2; the margin is
+    180 deg plus the phase of L there."""
+    num, den = loop_polynomials(p)
+    u = positive_roots(np.polysub(squared_magnitude(den), squared_magnitude(num)))
+    assert len(u) == 1, u
+    z = 1j * math.sqrt(u[0])
+    return 180 + math.degrees(np.angle(np.polyval(num, z) / np.polyval(den, z))), W0 * math.sqrt(u[0]) / (2 * math.pi)
+
+
+def test_the_exact_arithmetic_reproduces_the_closed_forms():
+    # the second-order limit: bandwidth and peaking (closed_form uses the half-power point, 10 log10(1/2) dB,
+    # against the exact roots' -3.000 dB: 0.1 % apart at these dampings, inside rel 0.01 as in the test below)
+    for fn, zeta in ((0.5e6, 0.707), (1.0e6, 0.5)):
+        bw, pk = exact_bandwidth_peaking(second_order(fn, zeta))
+        want_bw, want_pk = closed_form(fn, zeta)
+        assert bw == pytest.approx(want_bw, rel=0.005) and pk == pytest.approx(want_pk, rel=0.005)
+    # the third-order loop: crossover and margin
+    pm, fc = exact_phase_margin(third_order(1.25e6, 64.0))
+    assert pm == pytest.approx(64.0, abs=0.01) and fc == pytest.approx(1.25e6, rel=1e-4)
+    # the polynomials are the nodal solution (test_open_loop_is_the_nodal_solution's equations)
+    p = design_point()
+    f = np.logspace(4, 8, 9)
+    num, den = loop_polynomials(p)
+    z = 2j * np.pi * f / W0
+    assert np.allclose(np.polyval(num, z) / np.polyval(den, z), ll.open_loop(p, f), rtol=1e-9, atol=0)
+
+
 # ---- the transfer functions
 
 @pytest.mark.parametrize("fn,zeta", [(0.5e6, 0.707), (1.0e6, 0.5), (0.3e6, 1.2)])
@@ -82,14 +168,26 @@ def test_open_loop_is_the_nodal_solution_and_its_sign_is_a_negative_feedback():
 
 
 def test_design_point_figures():
-    # analog/lpf.sp quotes 2.00 MHz and 0.81 dB for its design point (budget/loop_filter.py's arithmetic)
-    bw, pk = ll.bandwidth_peaking(design_point())
-    assert bw == pytest.approx(2.00e6, rel=0.005)
-    assert pk == pytest.approx(0.81, abs=0.01)
+    # the design point's bandwidth and peaking against the exact roots of this file's polynomials (1.9971 MHz,
+    # 0.8105 dB; a factor of 2 in the loop's gain gives 3.91 MHz / 1.13 dB, a half 0.94 MHz / 1.30 dB); the
+    # tolerances are the 6001-point grid's (the bandwidth interpolated in log f and dB, the peak a grid point's)
+    p = design_point()
+    want_bw, want_pk = exact_bandwidth_peaking(p)
+    bw, pk = ll.bandwidth_peaking(p)
+    assert bw == pytest.approx(want_bw, rel=1e-4)
+    assert pk == pytest.approx(want_pk, abs=1e-3)
+    for k in (2.0, 0.5):
+        q = ll.with_gain(p, k)
+        got, want = ll.bandwidth_peaking(q), exact_bandwidth_peaking(q)
+        assert got[0] == pytest.approx(want[0], rel=1e-4) and got[1] == pytest.approx(want[1], abs=1e-3)
+    # analog/lpf.sp quotes 2.00 MHz and 0.81 dB for its design point: the exact answer rounds to them
+    assert want_bw == pytest.approx(2.00e6, rel=0.005)
+    assert want_pk == pytest.approx(0.81, abs=0.01)
 
 
 def test_sampled_loop_differs_by_about_0p2_percent_at_the_design_point():
-    # the docstring's figure: the impulse-sampled loop L* = sum_k L(s + j k w_ref), 801 alias terms
+    # the docstring's figure: the impulse-sampled loop L* = sum_k L(s + j k w_ref), 801 alias terms, against the
+    # continuous loop's exact bandwidth (this file's polynomial roots)
     p = design_point()
     f = np.logspace(5, math.log10(4.9e7), 3000)
     # build L* with negative frequencies through conjugate symmetry: L(-f) = conj(L(f))
@@ -101,7 +199,7 @@ def test_sampled_loop_differs_by_about_0p2_percent_at_the_design_point():
     m = 20 * np.log10(np.abs(lstar / (1 + lstar)))
     i = int(np.argmax(m))
     j = i + int(np.argmax(m[i:] < -3))
-    bw, _ = ll.bandwidth_peaking(p)
+    bw, _ = exact_bandwidth_peaking(p)
     assert f[j] / bw - 1 == pytest.approx(0.002, abs=0.0015)
 
 
@@ -315,11 +413,24 @@ def test_phase_margin_of_the_second_order_limit_and_of_the_design_point():
     pm, fc = ll.phase_margin(second_order(fn, zeta))
     assert fc == pytest.approx(fn * x, rel=1e-3)
     assert pm == pytest.approx(math.degrees(math.atan(2 * zeta * x)), abs=0.05)
-    # analog/lpf.sp's design point: 64.0 deg at a 1.252 MHz crossover (budget/loop_filter.py's arithmetic)
-    pm, fc = ll.phase_margin(design_point())
-    assert pm == pytest.approx(64.0, abs=0.1)
-    assert fc == pytest.approx(1.252e6, rel=0.003)
+    # the third-order loop (R1, C1, C2) in closed form: 64.0 deg, the largest margin, at a 1.25 MHz crossover
+    pm, fc = ll.phase_margin(third_order(1.25e6, 64.0))
+    assert pm == pytest.approx(64.0, abs=0.01)
+    assert fc == pytest.approx(1.25e6, rel=1e-4)
+    # the design point against the exact polynomial answer (64.007 deg at 1.2521 MHz; twice the gain gives
+    # 52.8 deg at 2.28 MHz, half 67.4 deg at 0.66 MHz)
+    for k in (1.0, 2.0, 0.5):
+        q = ll.with_gain(design_point(), k)
+        want_pm, want_fc = exact_phase_margin(q)
+        pm, fc = ll.phase_margin(q)
+        assert pm == pytest.approx(want_pm, abs=0.01)
+        assert fc == pytest.approx(want_fc, rel=1e-4)
+    # analog/lpf.sp quotes 64.0 deg at a 1.252 MHz crossover: the exact answer rounds to them
+    want_pm, want_fc = exact_phase_margin(design_point())
+    assert want_pm == pytest.approx(64.0, abs=0.1)
+    assert want_fc == pytest.approx(1.252e6, rel=0.003)
     # a factor of 2 in the pump current moves the crossover by far more than the tolerance above
+    pm, fc = ll.phase_margin(design_point())
     pm2, fc2 = ll.phase_margin(ll.with_gain(design_point(), 2.0))
     assert fc2 > 1.3 * fc
 
