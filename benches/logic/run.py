@@ -16,7 +16,12 @@ build/logic_bench). What it does, in order:
      bin_10_67   K = 42, f = 2, MOD = 3         N + alpha = 10 + 2/3
      unreachable K = 37, f = 1, MOD = 3         bands that cannot reach the target: cal_fail expected
    The model's parameters: benches/logic/model_params_tt.txt (the three bins) and model_params_unreachable.txt
-   (the same with every VCO curve halved), both written by benches/logic/make_params.py (their first lines).
+   (the same with every VCO curve halved), both written by benches/logic/make_params.py from the parameter file
+   of one model bench run at tt (`signoff sim signoff/ustapll.toml model --corner tt`: the blocks' schematic
+   measured at tt; the files' first lines name the run and its commit). They hold every key the model reads:
+   the hold's measured resistances at the three taps, the PFD tables at three pump voltages, the present
+   filter; no gain-code curves (the model bench measures none), so the model runs at the reset gain code, the
+   only one these cases use.
 3. Runs the Icarus reset test (tests/rtl/tb_reset_icarus.sv, iverilog -g2012 and vvp).
 
 Figures printed (`name = number`): failures (the sum of every case's failed checks, plus one for a case or a test
