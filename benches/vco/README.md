@@ -29,7 +29,12 @@ scout point that scales the guesses. Tests: tests/test_vco_curves.py, tests/test
 `build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd V [--cal 27]
 [--temps ...]`: the band table at the calibration temperature, the band that puts each speed bin (0.800,
 0.9333, 1.0667 GHz) nearest vctrl 0.9 V, that band's curve at each temperature, the vctrl it needs there and
-the temperature range over which vctrl stays inside 0.6..1.2 V (tests/test_vco_lock_range.py). About 7 min.
+the temperature range over which vctrl stays inside 0.6..1.2 V (tests/test_vco_lock_range.py). One run at tt
+(schematic, commit 07e5dda; H from `benches/pump/corner_header.py tt`, N the files bias, vco_v2i, vco_ring and
+clk_buf of analog/, `--vdd 1.8`, the default temperatures) took 889 s of one core (14 min 49 s; 21 min 46 s of
+wall time on a shared machine); it gave bands 5 / 7 / 9 and vctrl 1.0645 / 0.8186 / 0.6652 V (0.800 GHz),
+1.0440 / 0.7898 / 0.6397 V (0.9333 GHz) and 1.0576 / 0.8200 / 0.6868 V (1.0667 GHz) at -40 / 27 / 125 C, lock
+range -40 .. 125 C for all three.
 
 ## run_vco.py (first tuning bench)
 
