@@ -88,7 +88,10 @@ A segment whose period still moves by more than the tolerance inside its own fin
 `stepN_settled = 0` with that window's period and deviation instead of a settling time; give it
 longer segments (`--steps 2e-9,202e-9 --tstop 400e-9`) to see where it settles. The exit status is
 non-zero when the simulation aborts, the waveform stops before `--tstop`, or a measurement fails.
-One 100 ns run takes about 2..4 min of one core.
+One 100 ns run takes about 2..4 min of one core. The 1.8 us run with its steps after the start (`--codes 7,8,7
+--steps 1.0e-6,1.4e-6 --tstop 1.8e-6 --window 40e-9 --tol 0.001 --vc 0.79`) took 1430..1598 s of one core at ss,
+ss/-40 C, ff and ff/125 C (commit 07e5dda) and 1771 s at tt; its figures are in the failure note "vco: a band or
+gain change stalls the VCO for tens of ns".
 
 ## vco_v2i DC: series-switch drop and leakage
 

@@ -61,9 +61,36 @@ Band-step settling after the fix (`python3 benches/vco/run_band_step.py CORNER`,
 What it costs: the transient is now a short period (the VCO runs fast for a few ns, by up to 25 % against the
 final period at ss 8 -> 5) where it was a long one; the off switches leak about 1.5 uA into vring at ff/125 C
 (band 0 at 0.6 V rises from 0.6057 to 0.6209 GHz); the tuning table moved by -0.9..+0.02 % and Kvco at 930 MHz by
-+0.3 / +0.6 / +1.4 % (tt / ss / ff) (`run_vco.py CORNER`; figures in the analog/vco.sp header). Not run: kvco
-code steps (run_band_step.py steps the band code only, and no bench steps the gain code); the band-step bench at ff
-and at the temperature extremes (the fix's commit gives no reason; since the band-gate filter, a band step is
-made after the bypassed filter node has settled from the start, and the run that does so, steps at 1.0 and 1.4 us
-of a 1.8 us run at 5 ps steps, 29 min 31 s of one core, was made at tt only; see the analog/vco_v2i.sp header).
++0.3 / +0.6 / +1.4 % (tt / ss / ff) (`run_vco.py CORNER`; figures in the analog/vco.sp header).
+
+Not run: gain-code (kvco) steps. The calibrating logic never changes the gain code: it comes from register 0x6
+alone (reset value 2) in every mode, so it changes only when software writes that register, and run_band_step.py
+steps the band code only (no bench steps the gain code). Not run either: this first design's band-step bench at ff
+and at the temperature extremes; the fix's commit gives no reason, and that design is no longer the drawn one (the
+band-gate filter came after it). The present blocks were run instead, at every corner and temperature end below.
+
+Band step on the present blocks (band-gate filter bypassed, fbyp 1; the steps made after the bypassed filter node
+has settled from the start), `python3 benches/vco/run_band_step.py CORNER [--temp T] --codes 7,8,7 --steps
+1.0e-6,1.4e-6 --tstop 1.8e-6 --window 40e-9 --tol 0.001 --vc 0.79` (schematic; settling = time until every ck
+period stays within 0.1 % of the mean over the segment's last 40 ns; ss is 125 C and ff -40 C unless a temperature
+is given). tt is the run in the vco_v2i header (commit c6a4b18; the block netlists' devices unchanged since, only
+comments); the other four were run on commit 07e5dda (the CPU time is of one core each, on a shared machine):
+
+| corner   | settling 7 -> 8 / 8 -> 7 | ib_v2i move   | shortest period 7 -> 8 / 8 -> 7 | final period band 8 / band 7 | CPU    |
+|----------|--------------------------|---------------|---------------------------------|------------------------------|--------|
+| tt       | 4.90 / 2.70 ns           | -0.7 / -0.7 mV | 907.3 / 954.2 ps               | 1005.09 / 1076.10 ps         | 1771 s |
+| ss       | 4.54 / 4.32 ns           | -0.6 / -0.6 mV | 1063.82 / 1082.89 ps           | 1155.91 / 1234.13 ps         | 1543 s |
+| ss/-40 C | 9.87 / 10.99 ns          | -0.6 / -0.6 mV | 1207.67 / 1061.00 ps           | 1260.18 / 1361.65 ps         | 1430 s |
+| ff       | 10.99 / 14.43 ns         | -0.7 / -0.7 mV | 803.87 / 808.00 ps             | 871.79 / 937.64 ps           | 1598 s |
+| ff/125 C | 3.15 / 2.98 ns           | -0.9 / -0.8 mV | 709.55 / 747.20 ps             | 806.43 / 858.21 ps           | 1457 s |
+
+The fast part is over within a few ns everywhere: the last period more than 1 % off the final one ends 1.3..3.1 ns
+after the step (ss, ss/-40 C, ff, ff/125 C). The longer times at ss/-40 C and ff come from a slow tail of 0.07..0.11 %
+that decays over about a hundred ns and crosses the 0.1 % line at those times; at ss and ff/125 C the same tail
+starts under 0.1 %. Read from the same four runs' ck edges (scratch arithmetic on their waveforms, not a bench
+figure), the period's offset from the final mean is 0.07..0.11 % at 10 ns, 0.056..0.072 % at 50 ns, 0.034..0.048 %
+at 100 ns, 0.012..0.019 % at 200 ns and 0.003..0.006 % at 300 ns after the step (at tt it was not read). The band
+search waits SettleCycles = 32 reference cycles (320 ns) after a band change before it counts, and its count
+resolves one divided edge, 4 VCO cycles, 0.34 % at 930 MHz: what is left of the tail by then is far below that. The
+fast transient is up to 22 % short (ss/-40 C, 8 -> 7: 1061.00 against 1361.65 ps), within the "up to 25 %" above.
 The loop bench was not run in the fix's commit either (see above); its later runs have the fix.
