@@ -119,7 +119,8 @@ def test_round_trip_cp_tables_and_an_extra_code(tmp_path):
 
 
 def test_the_one_table_form_still_reads():
-    # a file written before the tables at three voltages: one table, no pfd_ncp (the logic bench's committed file)
+    # a file written before the tables at three voltages: one table, no pfd_ncp (the form of the logic bench's file
+    # before it was regenerated from a model bench run of commit 07e5dda)
     v = pf.read(CASES / "good_loop.txt", subset="loop")
     assert "pfd_ncp" not in v and pf.pfd_stems(v) == [("pfd_offset_s_", "pfd_charge_c_")]
     assert pf.pump_codes(v, "loop") == [8]
