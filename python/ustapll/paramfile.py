@@ -32,8 +32,8 @@ which are words. Keys (N, M, P, K are counts written in the file itself):
 Gain-code curves: a file of subset "all" with vco_gain_band holds the four gain codes' curves vco_f_hz_k<K>_<i>; one
 without vco_gain_band holds none of them (no vco_f_hz_k* key), only the bands at vco_kvco_code, and the model then
 runs at that gain code alone (model/vco_rnm.sv stops on another). benches/model/measure.py writes the form without
-them with vco_gains=False (the model bench), the form with them by default (benches/sweeps/run.py); the logic
-bench's files (benches/logic/model_params_*.txt) hold them. A gain-code curve without vco_gain_band, or
+them with vco_gains=False (the model bench, and so the logic bench's files benches/logic/model_params_*.txt,
+copied from its run), the form with them by default (benches/sweeps/run.py). A gain-code curve without vco_gain_band, or
 vco_gain_band without every curve, fails.
 Pump codes: a file of subset "all" holds every cptrim code 0..15; one of subset "loop" (what the transistor
 loop's comparison needs) holds every key but the VCO curves (vco_*), with the pump at cptrim 8 and at any other
