@@ -119,13 +119,10 @@ layout: check-corner tools setup cosim layout-png
 # The long recorded sweeps (not in CI): the model over process, supply and temperature with the blocks measured
 # at each point, held codes across temperature, the transistor loop from the other start sign; writes
 # build/sweeps/results.json and docs/sweeps.md. SWEEPS_ARGS passes options (--jobs, --deadline, --points).
-# It needs signoff's tt header and netlist of the model bench (or of the loop bench), which `make model CORNER=tt`
-# writes; that run is made first when there is none.
+# The driver makes the tt header and netlist that it reads itself, at its start (the model bench at tt through
+# signoff, into build/sweeps/signoff-tt/, with the drawn block made here): it never reads an earlier run's.
 SWEEPS_ARGS ?=
-SWEEPS_CELLS := $(BUILD)/signoff/ustapll.sim.model/spec/model/tt/cells.spice
-$(SWEEPS_CELLS):
-	$(MAKE) --no-print-directory model CORNER=tt
-sweeps: tools setup cosim $(PHASE_SEL_MAG) $(SWEEPS_CELLS)
+sweeps: tools setup cosim $(PHASE_SEL_MAG)
 	$(PY) benches/sweeps/run.py $(SWEEPS_ARGS)
 
 # The jitter budget at one corner: device noise (.noise) and the ring's impulse sensitivity through the model's

@@ -1101,11 +1101,8 @@ def main() -> int:
         print(f"note: wrote {png}")
     secs = dict(run.seconds)
     secs.update(decks.seconds)
-    # a deck that the store served took no ngspice time here: its seconds are the wait for the bench that ran it
-    print("note: ngspice seconds: " + ", ".join(f"{k} {x:.0f}" + (" (served by the store: waited)" if k in run.served
-                                                                 else "") for k, x in secs.items())
+    print("note: ngspice seconds: " + ", ".join(f"{k} {x:.0f}" for k, x in secs.items())
           + f"; the bench {time.monotonic() - t_start:.0f} s")
-    print(curves.runstore.note())
     return 0
 
 

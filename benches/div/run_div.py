@@ -30,7 +30,6 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-REUSE = False   # --reuse: analyse an existing output of the identical deck
 STDCELLS_REL = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ANALOG = os.path.join(ROOT, "analog")   # --analog: another folder of the same cells (a candidate)
 
@@ -120,13 +119,10 @@ def run_deck(template, subs, rundir, header, tag):
     if left:
         raise SystemExit("unfilled placeholders: %s" % left)
     dname = os.path.join(rundir, tag + ".sp")
-    out = os.path.join(rundir, tag + ".txt")
     wr = re.search(r"^\s*wrdata\s+(.*)$", deck, re.M)
     if not wr:
         raise SystemExit("deck %s writes no wrdata file" % template)
     nvec = len(wr.group(1).split()) - 1    # the vectors after the file name
-    if REUSE and os.path.isfile(out) and os.path.isfile(dname) and open(dname).read() == deck:
-        return bm.read_wrdata_pairs(out, nvec)   # same deck already run: analyse its output again
     open(dname, "w").write(deck)
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=rundir,
@@ -608,13 +604,11 @@ def main():
     ap.add_argument("--tck", type=float, default=0.8e-9, help="ck period in s (ratios bench; 0.8 ns = 1.25 GHz)")
     ap.add_argument("--cases", default="loop,fast", help="sequence cases: loop,fast,hold")
     ap.add_argument("--mismatch", type=int, default=None, help="device mismatch on, with this ngspice seed")
-    ap.add_argument("--reuse", action="store_true", help="re-analyse the output of an identical deck if present")
     ap.add_argument("--analog", default=None, help="folder with div23.sp, mmd.sp, phase_sel.sp (default analog/)")
     ap.add_argument("--temp", type=float, default=None, help="temperature in C (header made from the kit)")
     ap.add_argument("--freeze-ns", type=float, default=400.0, help="hold bench: ratio 4 frozen this long")
     a = ap.parse_args()
-    global REUSE, MISMATCH_SEED, ANALOG
-    REUSE = a.reuse
+    global MISMATCH_SEED, ANALOG
     if a.analog:
         ANALOG = os.path.abspath(a.analog)
     MISMATCH_SEED = a.mismatch

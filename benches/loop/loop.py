@@ -153,7 +153,7 @@ sys.path.insert(0, str(ROOT / "benches/model"))
 import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
 import measure  # noqa: E402  (the model's parameters at the corner; the preset taps)
 import startpoint  # noqa: E402  (band pick, control voltage, initial state, reference, cycle count)
-from ustapll import loopmeas, paramfile, rnm, runstore, wave  # noqa: E402
+from ustapll import loopmeas, paramfile, rnm, wave  # noqa: E402
 
 F_REF = startpoint.F_REF
 RATIO = startpoint.RATIO
@@ -865,9 +865,7 @@ def main() -> int:
     spiceinit(folder)
 
     # 1. the codes as calibration leaves them: the taps, band search at the middle tap, the trim from the outer taps
-    # These decks are the sign-off's critical path (the main run waits for them): they never wait for a bench at nice
-    # 10 that runs the same deck (runstore's wait=False); the model's parameters, beside the main run, do.
-    taps_run = measure.Runner(header, netlist, folder / "taps", vdd, wait=False)
+    taps_run = measure.Runner(header, netlist, folder / "taps", vdd)
     pp = measure.measure_pump_preset(taps_run, [startpoint.CPTRIM])
     taps = (pp["preset_v_c1"], pp["preset_v_c2"], pp["preset_v_c4"])
 
@@ -875,14 +873,14 @@ def main() -> int:
 
     def at_mid(bands, tag):
         res = curves.vco_points(header, netlist, folder, vdd, [(b, startpoint.KVCO, taps[1]) for b in bands],
-                                f"vco_{tag}", cptrim=startpoint.CPTRIM, rails=True, wait=False)
+                                f"vco_{tag}", cptrim=startpoint.CPTRIM, rails=True)
         rails.update({(b, taps[1]): res[(b, startpoint.KVCO, taps[1])]["rail"] for b in bands})
         return {b: res[(b, startpoint.KVCO, taps[1])]["f_hz"] for b in bands}
 
     scan = startpoint.band_scan(at_mid)
     band = startpoint.pick_band(scan, F_TARGET)
     outer = curves.vco_points(header, netlist, folder, vdd, [(band, startpoint.KVCO, v) for v in (taps[0], taps[2])],
-                              "vco_taps", cptrim=startpoint.CPTRIM, rails=True, wait=False)
+                              "vco_taps", cptrim=startpoint.CPTRIM, rails=True)
     rails.update({(band, v): outer[(band, startpoint.KVCO, v)]["rail"] for v in (taps[0], taps[2])})
     f_taps = (outer[(band, startpoint.KVCO, taps[0])]["f_hz"], scan[band], outer[(band, startpoint.KVCO, taps[2])]["f_hz"])
     cal_trim = startpoint.trim_code(f_taps[0], f_taps[2], RATIO, F_REF)
@@ -1031,7 +1029,6 @@ def main() -> int:
             print(line)
     else:
         print("note: bw_transistors_mhz is not given: the model's parameters and run are missing")
-    print(runstore.note())
 
     import plot_lock
     plot_lock.plot(data, folder / "lock-transient.png", corner=corner, release=release, f_ref=F_REF,

@@ -56,10 +56,8 @@ Every figure is from the schematic. Integration trap (the transients at most 10 
 a 930 MHz cycle); one thread an ngspice process, and with jobs > 1 (the model bench: 4) up to that many decks
 side by side, each in a folder of its own (deck_counts: the VCO bands and, with jobs >= 4, the PFD's three decks
 side by side). The loop bench (subset "loop") and the budget bench (measure_pfd and the others directly) run one
-deck at a time unless they ask for more. Every deck runs through the store of ngspice runs
-(python/ustapll/runstore.py): a deck whose simulator input equals one run before (at the same corner, by another
-bench or by this one on a copy of the project with another cell changed) is served from the store, and
-Runner.served lists those decks' folders.
+deck at a time unless they ask for more. Every deck is simulated by the bench that asks for it, in its own run
+folder, from the sources and the bench's own corner: no bench reads another bench's or an earlier run's outputs.
 
 What reads what (model/*.sv through rnm_pkg, benches/model/model.py): every key that subset "all" writes is read by
 the model: the VCO curves (all 16 bands and the four gain codes, each at every control voltage) by vco_rnm, the pump
@@ -102,6 +100,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -110,7 +109,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
-from ustapll import linloop, paramfile, runstore, wave  # noqa: E402
+from ustapll import linloop, paramfile, wave  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
 KIT_CELLS_IN_KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -470,11 +469,9 @@ class Runner:
     (run(): benches/model/<deck>'s stem, or `work`), one ngspice process (one thread) a run. Runs in different
     folders may go side by side (measure() with jobs > 1)."""
 
-    def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float, wait: bool = True):
+    def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float):
         self.header, self.netlist, self.folder, self.vdd = Path(header), Path(netlist), Path(folder), vdd
-        self.wait = wait                    # False: a deck that another process is running is run here too
         self.seconds: dict[str, float] = {}
-        self.served: list[str] = []         # the run folders whose deck the store of ngspice runs served
         self.notes: dict[str, float] = {}
         self.kit_cells = kit_cells()
         for p in (self.header, self.netlist, self.kit_cells):
@@ -515,13 +512,10 @@ class Runner:
         for fname, body in (files or {}).items():
             (work / fname).write_text(body)
         t0 = time.monotonic()
-        try:
-            rc, out, served = runstore.run(work / deck, wait=self.wait)
-        except runstore.StoreError as exc:
-            raise MeasureError(f"{work / deck}: {exc}") from None
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, stdin=subprocess.DEVNULL)
+        rc, out = proc.returncode, proc.stdout
         self.seconds[work.name] = time.monotonic() - t0
-        if served:
-            self.served.append(work.name)
         (work / f"{name}.log").write_text(out)
         bad = [ln for ln in out.splitlines()
                if re.search(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"

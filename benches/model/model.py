@@ -54,7 +54,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from ustapll import linloop, modelfig, paramfile, rnm, runstore  # noqa: E402
+from ustapll import linloop, modelfig, paramfile, rnm  # noqa: E402
 
 # The three speed bins (N + alpha = 8, 9 + 1/3, 10 + 2/3) and the jitter's bin, N + alpha = 9.3 (the registers'
 # reset values K/f/MOD = 37/200/1000 at step 1/4: the bin of the jitter budget and the transistor loop), whose
@@ -176,9 +176,7 @@ def main() -> int:
     # the VCO's other gain codes are not measured: every run keeps the logic's reset gain code (no register write
     # changes it), and model/vco_rnm.sv fails on another code with a file that holds no gain-code curves
     params = Path(measure.measure(header, netlist, folder, vdd, corner, jobs=MEASURE_JOBS, vco_gains=False))
-    rc = figures(params, folder)
-    print(runstore.note())
-    return rc
+    return figures(params, folder)
 
 
 def bench_runs(folder: Path, tones: Path) -> list[tuple[tuple[str, str], str, Path, dict]]:

@@ -8,13 +8,17 @@ loop from the other sign of the start error.
 
 Every run writes its folder under build/sweeps/ and its result into build/sweeps/results.json as it ends
 (failures too, each with the command that made it); benches/sweeps/record.py turns that file into docs/sweeps.md.
+The driver first makes the netlist and the tt header that it reads (build_inputs: the model bench at tt through
+`signoff sim`, into build/sweeps/signoff-tt/, from the sources and the drawn block as they are then, some ten
+minutes), unless --netlist and --loop-inputs (or --no-loop) name them: it never reads a run left by another
+command.
 
 1. Model sweeps. Points: process tt / ss / ff (the kit's fet section, with the resistor and capacitor sections
    that the specification's corner of that process uses: nominal, high, low) x supply 1.71 / 1.80 / 1.89 V x
    temperature -40 / 27 / 125 C. At each point the header is written from the kit's sections as signoff's
    headers are (benches/pump/corner_header.py), and benches/model/measure.py (measure(), subset all: pump, PFD,
    filter, preset taps, delays, every VCO band and gain code) measures the blocks as transistors with it and the
-   netlist of signoff's model or loop bench; then the model around the logic (python/ustapll/rnm.py, the product's
+   netlist that the driver made at its start; then the model around the logic (python/ustapll/rnm.py, the product's
    reset values) runs the cold scenario (COLD_CYCLES reference cycles from reset: band search, pump trim, release,
    lock) at each speed bin (N + alpha = 8, 9 + 1/3, 10 + 2/3). A point costs minutes of ngspice; the points run in
    POINT_ORDER (the corners' extremes first: ss at 1.71 V / 125 C, ff at 1.89 V / -40 C, tt at 1.8 V at the three
@@ -28,7 +32,7 @@ Every run writes its folder under build/sweeps/ and its result into build/sweeps
    temperature's parameters; the end state with held codes is set by where the held band reaches the target, not
    by the path to it. Judged over the last rnm.HOLD cycles: the lock criterion (rnm.lock_window_ok), the logic's
    lock output, vctrl (mean over that window) within 0.6..1.2 V, and no model assertion.
-3. The transistor loop (benches/loop/loop.py, signoff's tt header and netlist copied into the run's folder) with
+3. The transistor loop (benches/loop/loop.py, the driver's tt header and netlist copied into the run's folder) with
    the start error LOOP_START_ERROR_S = -1.25 ns (the bench's own run is +1.25 ns). The other speed bins are not
    run: the logic's K, f and MOD reset values are not parameters of rtl/ustapll_logic.sv or rtl/ustapll_regs.sv
    (37 / 200 / 1000 fixed), so the co-simulated logic cannot be started at another bin without a change to the
@@ -82,9 +86,11 @@ EST_LOOP_S = 3000.0     # 110 reference cycles (the cap that the linear loop cou
 EST_HOLD_S = 90.0
 MARGIN = 1.15
 LOOP_START_ERROR_S = -1.25e-9
-NETLIST_CANDIDATES = ("build/signoff/ustapll/spec/model/tt/cells.spice", "build/signoff/ustapll/spec/loop/tt/cells.spice",
-                      "build/signoff/ustapll.sim.model/spec/model/tt/cells.spice",
-                      "build/signoff/ustapll.sim.loop/spec/loop/tt/cells.spice")
+# The driver's own inputs: signoff's tt header and netlist of the model bench, which the driver makes at its start by
+# running that bench at tt into INPUTS_OUT (build_inputs), from the sources as they are then: never a header or a
+# netlist left by an earlier run.
+INPUTS_OUT = OUT / "signoff-tt"
+INPUTS_DIR = INPUTS_OUT / "spec" / "model" / "tt"
 
 
 class SweepError(RuntimeError):
@@ -168,13 +174,24 @@ def check_netlist(path: Path) -> Path:
     return path
 
 
-def find_netlist() -> Path:
-    """The newest netlist that signoff wrote for the model or the loop bench at tt (see NETLIST_CANDIDATES)."""
-    found = [ROOT / c for c in NETLIST_CANDIDATES if (ROOT / c).is_file()]
-    if not found:
-        raise SweepError("no netlist of signoff's model or loop bench under build/signoff/ (run `make model "
-                         "CORNER=tt` or `make loop CORNER=tt` first, or give --netlist)")
-    return max(found, key=lambda p: p.stat().st_mtime)
+def build_inputs(out: Path = INPUTS_OUT) -> Path:
+    """signoff's tt header and netlist, made now: `signoff sim signoff/ustapll.toml model --corner tt --out OUT`
+    (the model bench at tt, which lists every cell of CELLS; signoff empties OUT first and writes header.spice and
+    cells.spice, phase_sel extracted from build/layout/, into OUT/spec/model/tt). Returns that folder; SweepError
+    when the run fails or leaves no header or netlist."""
+    log = Path(out).parent / (Path(out).name + ".log")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    argv = ["signoff", "sim", "signoff/ustapll.toml", "model", "--corner", "tt", "--out", str(out)]
+    print(f"sweeps: making the tt header and netlist: {' '.join(argv)} (log {log})", flush=True)
+    with open(log, "w") as f:
+        rc = subprocess.run(argv, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    folder = Path(out) / "spec" / "model" / "tt"
+    if rc != 0 or not (folder / "header.spice").is_file() or not (folder / "cells.spice").is_file():
+        raise SweepError(f"signoff's model bench at tt (exit {rc}; {log}) left no header.spice and cells.spice in "
+                         f"{folder}")
+    check_netlist(folder / "cells.spice")
+    (folder / "SOURCE").write_text(f"made by benches/sweeps/run.py at its start, {now_iso()}: {' '.join(argv)}\n")
+    return folder
 
 
 def write_header(path: Path, process: str, vdd: float, temp: float) -> Path:
@@ -368,18 +385,12 @@ def run_hold(cal: dict, b27: dict, other: dict) -> dict:
 # The transistor loop from the other start sign
 # ---------------------------------------------------------------------------------------------------------------
 
-def loop_inputs(folder: Path, source: Path | None = None) -> tuple[Path, Path]:
-    """signoff's tt header and netlist of the loop bench or of the model bench, which lists the same cells (from
-    `source`, else the newest under build/signoff/), copied into the run's folder."""
-    dirs = [Path(source)] if source else [ROOT / "build/signoff/ustapll/spec/loop/tt",
-                                          ROOT / "build/signoff/ustapll.sim.loop/spec/loop/tt",
-                                          ROOT / "build/signoff/ustapll/spec/model/tt",
-                                          ROOT / "build/signoff/ustapll.sim.model/spec/model/tt"]
-    cands = [d for d in dirs if (d / "header.spice").is_file() and (d / "cells.spice").is_file()]
-    if not cands:
-        raise SweepError("no header.spice and cells.spice of signoff's loop or model bench at tt under "
-                         "build/signoff/ (run `make model CORNER=tt` or `make loop CORNER=tt` first)")
-    d = max(cands, key=lambda p: (p / "cells.spice").stat().st_mtime)
+def loop_inputs(folder: Path, source: Path) -> tuple[Path, Path]:
+    """signoff's tt header and netlist of the model bench (the loop bench lists the same cells) from the folder
+    `source` (build_inputs' folder, or --loop-inputs), copied into the run's folder."""
+    d = Path(source)
+    if not ((d / "header.spice").is_file() and (d / "cells.spice").is_file()):
+        raise SweepError(f"no header.spice and cells.spice in {d}")
     folder.mkdir(parents=True, exist_ok=True)
     h, n = folder / "header.spice", folder / "cells.spice"
     shutil.copyfile(d / "header.spice", h)
@@ -425,7 +436,10 @@ def now_iso() -> str:
 def drive(a) -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     deadline = parse_deadline(a.deadline).timestamp() if a.deadline else None
-    netlist = check_netlist(Path(a.netlist) if a.netlist else find_netlist())
+    # the inputs made now from the sources (build_inputs) unless both are given
+    made = build_inputs() if not (a.netlist and (a.loop_inputs or a.no_loop)) else None
+    netlist = check_netlist(Path(a.netlist) if a.netlist else made / "cells.spice")
+    loop_source = Path(a.loop_inputs) if a.loop_inputs else made
     cmdline = "build/venv/bin/python benches/sweeps/run.py " + " ".join(sys.argv[1:])
     res = Results(RESULTS, {"command": cmdline.strip(), "started": now_iso(), "netlist": str(netlist),
                             "netlist_mtime": dt.datetime.fromtimestamp(netlist.stat().st_mtime, dt.timezone.utc)
@@ -544,8 +558,8 @@ def drive(a) -> int:
             else:
                 folder = OUT / "loop_tt_m1p25ns"
                 try:
-                    h, n = loop_inputs(folder, a.loop_inputs)
-                    item["inputs"] = f"{h} and {n}, copied from {a.loop_inputs or 'build/signoff'}"
+                    h, n = loop_inputs(folder, loop_source)
+                    item["inputs"] = f"{h} and {n}, copied from {loop_source}"
                     argv, env = loop_command(folder, LOOP_START_ERROR_S)
                     start("loop", item, argv, env, folder)
                 except SweepError as e:
@@ -666,11 +680,13 @@ def main(argv=None) -> int:
     pt.add_argument("--exe", required=True)
     ap.add_argument("--jobs", type=int, default=6, help="at most this many processes at a time (default 6)")
     ap.add_argument("--deadline", help="HH:MM (UTC, today) or an ISO time: no run starts that would end after it")
-    ap.add_argument("--netlist", help="cells of signoff's model or loop bench (default: the newest under build/signoff)")
+    ap.add_argument("--netlist", help="cells of signoff's model or loop bench (default: made at the start, "
+                                      "build_inputs)")
     ap.add_argument("--points", default="all", choices=("all", "extremes"),
                     help="every point, or only the corners' extremes (default all)")
     ap.add_argument("--no-loop", action="store_true", help="do not run the transistor loop")
-    ap.add_argument("--loop-inputs", help="folder with header.spice and cells.spice of signoff's loop bench at tt")
+    ap.add_argument("--loop-inputs", help="folder with header.spice and cells.spice of signoff's loop or model bench "
+                                          "at tt (default: made at the start, build_inputs)")
     ap.add_argument("--hold-reserve", type=float, default=4.0,
                     help="minutes before the deadline by which the points must end (the held runs' time)")
     cl = sub.add_parser("close", help="close the results of a driver stopped before its end")

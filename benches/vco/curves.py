@@ -32,15 +32,13 @@ from __future__ import annotations
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT / "python") not in sys.path:
-    sys.path.insert(0, str(ROOT / "python"))
-from ustapll import runstore  # noqa: E402
 
 NSETTLE = 4          # ck cycles left for the ring to start and settle
 NCOUNT = 8           # ck cycles counted
@@ -347,14 +345,13 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
     return deck, files
 
 
-def _run(deck: Path, wait: bool = True) -> str:
+def _run(deck: Path) -> str:
     init = deck.parent / ".spiceinit"
     if not init.exists():  # a caller's own .spiceinit stays; the deck sets num_threads itself as well
         init.write_text("set num_threads=1\n")
-    try:
-        rc, out, _ = runstore.run(deck, wait=wait)
-    except runstore.StoreError as exc:
-        raise CurvesError(f"{deck}: {exc}") from None
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    rc, out = proc.returncode, proc.stdout
     log = deck.with_suffix(".log")
     log.write_text(out)
     bad = [ln for ln in out.splitlines()
@@ -367,16 +364,15 @@ def _run(deck: Path, wait: bool = True) -> str:
 
 
 def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
-               points: list[tuple[int, int, float]], name: str, cptrim: int = 8, rails: bool = False,
-               wait: bool = True) -> dict:
+               points: list[tuple[int, int, float]], name: str, cptrim: int = 8, rails: bool = False) -> dict:
     """One ngspice deck in `folder` (named `name`.sp): the VCO (vco_v2i + vco_ring, analog/vco.sp) with its
     own bias (en = 1, cptrim code), the divider's and phase selector's clock-pin load on ck/ckb, clk_buf into
     100 fF; vctrl from a DC source through the bench's source resistance; codes through kit buffers. A
     .control loop runs every (band, kvco, vctrl_v) point (alter of the code and vctrl sources), each a short
     transient at >= 50 steps a VCO cycle, frequency from a fixed count of rising edges after a fixed count of
     settling cycles. Returns {(band, kvco, vctrl_v): {"f_hz": float, "duty_pct": float}}, with `rails` also
-    "rail": {node: mean over the counted window} of RAIL_NODES (rail_means). Every deck runs through the store of
-    ngspice runs (python/ustapll/runstore.py; `wait` as there). Raises
+    "rail": {node: mean over the counted window} of RAIL_NODES (rail_means). Every deck is simulated here, in
+    `folder`, one ngspice process (one thread). Raises
     RuntimeError (or a subclass) on a failed run, a missing edge or a missing measure."""
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     points = [(int(b), int(k), float(v)) for b, k, v in points]
@@ -400,7 +396,7 @@ def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
         sp = (SCOUT[0], points[0][1], SCOUT[1])
         deck, files = _deck(header, netlist, folder, vdd, [sp], name + "_scout", int(cptrim),
                             [(0.5 * f_guess(*sp), 2.0 * f_guess(*sp))])
-        _run(deck, wait)
+        _run(deck)
         w = read_wave(folder / files[0], ["v(ck)", "v(clk_out)"])
         try:
             r = measure(w["time"], w["v(ck)"], w["v(clk_out)"], vdd)
@@ -415,7 +411,7 @@ def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
     todo = [p for p in points if p not in result]
     for attempt, tag in enumerate((name, name + "_again", name + "_last")):
         deck, files = _deck(header, netlist, folder, vdd, todo, tag, int(cptrim), [windows[p] for p in todo], rails)
-        _run(deck, wait)
+        _run(deck)
         missed = []
         for p, fname in zip(todo, files):
             w = read_wave(folder / fname, ["v(ck)", "v(clk_out)"] + (RAIL_NODES if rails else []))

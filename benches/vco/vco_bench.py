@@ -187,7 +187,6 @@ def main(argv=None) -> int:
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
-    print(curves.runstore.note())
     plot_tuning(res, Path(a.dir) / "tuning.png", os.environ.get("SIGNOFF_CORNER", "?"),
                 os.environ.get("SIGNOFF_TEMP", "?"))
     return 0

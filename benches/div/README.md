@@ -34,7 +34,7 @@ python3 benches/div/run_div.py hold      --corner tt|ss|ff [--temp T] [--freeze-
 ```
 
 Each prints `name = number` lines and exits non-zero when a simulation or a check
-fails. `--reuse` re-analyses the output of an identical deck already run.
+fails. Every run simulates its decks anew in its run folder.
 
 Measurement: edges are `ustapll.wave.find_edges` at vdd/2 with a 0.1 vdd
 hysteresis band; the wrdata files, edge arithmetic, ratio and phase_sel checks
