@@ -465,7 +465,7 @@ def test_consecutive_groups_refuse_a_bad_split(n, groups):
 
 
 def test_deck_counts_follow_the_jobs():
-    assert [m.deck_counts(j) for j in (1, 2, 3, 4, 8)] == [(1, 3), (2, 3), (2, 3), (4, 3), (4, 3)]
+    assert [m.deck_counts(j) for j in (1, 2, 3, 4, 8)] == [(1, 1), (2, 3), (2, 3), (4, 3), (4, 3)]
     for bad in (0, -1, 2.5, "4", True):
         with pytest.raises(m.MeasureError):
             m.deck_counts(bad)
@@ -569,8 +569,12 @@ def fake_decks(monkeypatch):
         with lock:
             log.append(what)
 
-    def bands(run, group, work):
-        note(("bands", tuple(group), work))
+    def scout(run):
+        note(("scout",))
+        return 0.9, (8, 2, 0.9), {"f_hz": 4e8 + 6e7 * 8 + 1e8 * 0.9}
+
+    def bands(run, group, work, scout=None):
+        note(("bands", tuple(group), work, scout is not None))
         return {(b, 2, v): {"f_hz": 4e8 + 6e7 * b + 1e8 * v} for b in group for v in m.VCTRL_POINTS}
 
     def gains(run, gb):
@@ -597,25 +601,23 @@ def fake_decks(monkeypatch):
         note(("delays",))
         return {"lead_delay_s": loop["lead_delay_s"], "ch_delay_s": loop["ch_delay_s"]}
 
-    for name, fn in (("Runner", FakeRunner), ("vco_band_deck", bands), ("vco_gain_deck", gains),
+    for name, fn in (("Runner", FakeRunner), ("vco_scout", scout), ("vco_band_deck", bands), ("vco_gain_deck", gains),
                      ("measure_pump_preset", pump), ("pfd_deck", pfd), ("measure_lpf", lpf),
                      ("measure_delays", delays)):
         monkeypatch.setattr(m, name, fn)
     return log
 
 
-def test_measure_one_deck_at_a_time_keeps_the_former_order_with_the_pfd_in_three_decks(monkeypatch, tmp_path):
+def test_measure_one_deck_at_a_time_keeps_the_former_order_with_the_pfd_in_one_deck(monkeypatch, tmp_path):
     log = fake_decks(monkeypatch)
     p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt")
-    assert log == [("bands", tuple(range(16)), "vco"), ("gains", 7), ("pump", tuple(range(16))),
-                   ("pfd", (0, 1, 2), "pfd_tran_off0_2"), ("pfd", (3, 4, 5), "pfd_tran_off3_5"), ("pfd", (6, 7, 8), "pfd_tran_off6_8"),
-                   ("lpf",), ("delays",)]
+    assert log == [("bands", tuple(range(16)), "vco", False), ("gains", 7), ("pump", tuple(range(16))),
+                   ("pfd", tuple(range(9)), "pfd_tran"), ("lpf",), ("delays",)]
     v = m.paramfile.read(p)
     assert v["vco_gain_band"] == 7 and v["pfd_noff"] == 9       # 4e8 + 6e7 b + 9e7 nearest 930 MHz: band 7
     loop_log = fake_decks(monkeypatch)
     p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", subset="loop", codes=[11])
-    assert loop_log == [("pump", (8, 11)), ("pfd", (0, 1, 2), "pfd_tran_off0_2"), ("pfd", (3, 4, 5), "pfd_tran_off3_5"), ("pfd", (6, 7, 8), "pfd_tran_off6_8"),
-                        ("lpf",), ("delays",)]
+    assert loop_log == [("pump", (8, 11)), ("pfd", tuple(range(9)), "pfd_tran"), ("lpf",), ("delays",)]
     assert m.paramfile.pump_codes(m.paramfile.read(p, "loop"), "loop") == [8, 11]
 
 
@@ -625,8 +627,11 @@ def test_measure_four_jobs_runs_every_deck_once(monkeypatch, tmp_path, gains):
     p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", jobs=4, vco_gains=gains)
     bands = [x for x in log if x[0] == "bands"]
     assert sorted(b for x in bands for b in x[1]) == list(range(16)) and len(bands) == 4
+    # one scout, before every band deck, which each take its scale
+    assert log.count(("scout",)) == 1 and log.index(("scout",)) < min(log.index(x) for x in bands)
+    assert all(x[3] for x in bands)
     assert sorted(x[1] for x in log if x[0] == "pfd") == [(0, 1, 2), (3, 4, 5), (6, 7, 8)]
-    assert sorted(x[0] for x in log if x[0] not in ("bands", "pfd", "gains")) == ["delays", "lpf", "pump"]
+    assert sorted(x[0] for x in log if x[0] not in ("bands", "pfd", "gains", "scout")) == ["delays", "lpf", "pump"]
     got = [x for x in log if x[0] == "gains"]
     assert got == ([("gains", 7)] if gains else [])
     if gains:

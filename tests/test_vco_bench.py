@@ -131,24 +131,43 @@ def test_band_groups_bad_count(decks):
         vb.band_groups(list(range(16)), decks)
 
 
-def test_measure_merges_the_decks_in_their_own_folders(tmp_path):
+SCOUT_RESULT = {"f_hz": 1.23e9, "duty_pct": 49.0}
+
+
+def fake_scout(seen, result=SCOUT_RESULT):
+    def scout(header, netlist, folder, vdd, kvco, name):
+        seen.append(("scout", folder, kvco, name))
+        return 0.9, (8, kvco, 0.9), result
+    return scout
+
+
+@pytest.mark.parametrize("scout_result", [SCOUT_RESULT, None])
+def test_measure_merges_the_decks_in_their_own_folders_after_one_scout(tmp_path, scout_result):
     seen = []
 
-    def fake(header, netlist, folder, vdd, pts, name):
-        seen.append((folder.name, sorted({b for b, _, _ in pts}), name))
-        return {p: {"f_hz": 1e9 * (1 + p[0] / 10 + p[2] / 100), "duty_pct": 50.0} for p in pts}
+    def fake(header, netlist, folder, vdd, pts, name, scale=None, known=None):
+        seen.append((folder.name, sorted({b for b, _, _ in pts}), name, scale, dict(known or {})))
+        out = {p: {"f_hz": 1e9 * (1 + p[0] / 10 + p[2] / 100), "duty_pct": 50.0} for p in pts}
+        out.update(known or {})
+        return out
 
-    res = vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake)
-    assert sorted(seen) == [("vco_b0_7", list(range(8)), "vco_bands"), ("vco_b8_15", list(range(8, 16)), "vco_bands")]
+    res = vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake,
+                     scout_of=fake_scout(seen, scout_result))
+    assert seen[0] == ("scout", tmp_path, vb.KVCO, "vco_bands")       # once, first, in the run folder
+    known = {(8, vb.KVCO, 0.9): scout_result} if scout_result else {}
+    assert sorted(seen[1:]) == [("vco_b0_7", list(range(8)), "vco_bands", 0.9, {}),
+                                ("vco_b8_15", list(range(8, 16)), "vco_bands", 0.9, known)]
     assert set(res) == {(b, vb.KVCO, v) for b in range(16) for v in vb.VCTRL}
+    if scout_result:
+        assert res[(8, vb.KVCO, 0.9)] == scout_result
     assert (tmp_path / "vco_b0_7").is_dir() and (tmp_path / "vco_b8_15").is_dir()
 
 
 def test_measure_fails_when_a_deck_fails(tmp_path):
-    def fake(header, netlist, folder, vdd, pts, name):
+    def fake(header, netlist, folder, vdd, pts, name, scale=None, known=None):
         if folder.name == "vco_b8_15":
             raise vb.curves.CurvesError("a deck failed")
         return {p: {"f_hz": 1e9, "duty_pct": 50.0} for p in pts}
 
     with pytest.raises(vb.curves.CurvesError):
-        vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake)
+        vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake, scout_of=fake_scout([]))

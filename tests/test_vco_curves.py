@@ -150,3 +150,55 @@ def test_rail_means_fails_on_few_edges_or_a_missing_node():
     waves = {n: np.full_like(t, 1.5) for n in curves.RAIL_NODES[1:]}
     with pytest.raises(curves.CurvesError):
         curves.rail_means(t, ck, waves, vdd)          # no vring column
+
+
+def fake_run(f_of_point, seen):
+    """Stands in for curves._run: writes each wrdata file of the deck as a clean clock at f_of_point(band, vctrl),
+    over the deck's own transient, and records (deck name, points, the tran lines)."""
+    import re
+
+    def run(deck):
+        text = deck.read_text()
+        pts = [(int(b), float(v)) for b, v in re.findall(r"^echo POINT \d+ band (\d+) kvco \d+ vctrl (\S+)", text, re.M)]
+        trans = [tuple(float(x) for x in m) for m in re.findall(r"^tran (\S+) (\S+) 0 \S+", text, re.M)]
+        files = re.findall(r"^wrdata (\S+)", text, re.M)
+        seen.append((deck.name, pts, trans))
+        for (b, v), (tmax, tstop), name in zip(pts, trans, files):
+            t, ck = clock(f_of_point(b, v), 0.5, tstop, dt=min(tmax, 2e-12))
+            np.savetxt(deck.parent / name, np.column_stack([t, ck, ck]), header="time v(ck) v(clk_out)",
+                       comments="")
+        return "POINTS DONE"
+    return run
+
+
+def test_scale_sizes_the_deck_and_known_points_are_not_run(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(curves, "_run", fake_run(lambda b, v: 0.9 * curves.f_guess(b, 2, v), seen))
+    (tmp_path / "h.spice").write_text("* h\n")
+    (tmp_path / "n.spice").write_text("* n\n")
+    pts = [(b, 2, v) for b in range(4, 8) for v in (0.6, 0.9, 1.2)]      # 12 points: a scout without a scale
+    known = {(5, 2, 0.9): {"f_hz": 1.0e9, "duty_pct": 50.0}}
+    res = curves.vco_points(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "run", VDD, pts, "t",
+                            scale=0.9, known=known)
+    assert [s[0] for s in seen] == ["t.sp"]                        # no scout deck, no repeat deck
+    assert (5, 0.9) not in seen[0][1] and len(seen[0][1]) == 11    # the known point is not run
+    assert res[(5, 2, 0.9)] == known[(5, 2, 0.9)]
+    for (b, v), (tmax, tstop) in zip(seen[0][1], seen[0][2]):
+        g = 0.9 * curves.f_guess(b, 2, v)
+        assert tmax == pytest.approx(1 / (curves.STEPS_PER_CYCLE * curves.GUESS_HIGH * g), rel=1e-3)
+        assert tstop == pytest.approx(1e-9 + (curves.NSETTLE + curves.NCOUNT + 2) / (curves.GUESS_LOW * g), rel=1e-3)
+        assert res[(b, 2, v)]["f_hz"] == pytest.approx(g, rel=1e-3)
+
+
+@pytest.mark.parametrize("kw", [{"scale": 0.0}, {"scale": True}, {"scale": 50.0},
+                                {"known": {(9, 2, 0.9): {"f_hz": 1e9, "duty_pct": 50.0}}},
+                                {"known": {(5, 2, 0.9): {"f_hz": 1e9, "duty_pct": 50.0}}, "rails": True}])
+def test_bad_scale_or_known_fails_before_any_run(tmp_path, monkeypatch, kw):
+    def never(deck):
+        raise AssertionError("ran a deck")
+    monkeypatch.setattr(curves, "_run", never)
+    (tmp_path / "h.spice").write_text("* h\n")
+    (tmp_path / "n.spice").write_text("* n\n")
+    with pytest.raises(curves.CurvesError):
+        curves.vco_points(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "run", VDD,
+                          [(5, 2, 0.9), (5, 2, 0.6)], "t", **kw)

@@ -460,8 +460,11 @@ def loop_parameters(run: measure.Runner, header: Path, netlist: Path, folder: Pa
                                                                                     taps[i])[1]), 6)
                  for i, c in ((0, 1), (2, 4)))
     pts = sorted(set(CURVE_POINTS) | set(held))
+    # the curve's windows sized by the band's own frequency at the middle tap, which the band scan has just
+    # measured in the same deck form: no scout point of its own
+    scale = at_mid[band] / curves.f_guess(band, KVCO_CODE, taps[1])
     curve = curves.vco_points(header, netlist, folder / "vco", vdd, [(band, KVCO_CODE, v) for v in pts],
-                              "curve", cptrim=measure.CPTRIM_LOOP)
+                              "curve", cptrim=measure.CPTRIM_LOOP, scale=scale)
     fc = {v: curve[(band, KVCO_CODE, v)]["f_hz"] for v in pts}
     f_curve = [fc[v] for v in CURVE_POINTS]
     startpoint.vctrl_at(CURVE_POINTS, f_curve, F_TARGET)      # its checks: rising over the window, 930 MHz on it

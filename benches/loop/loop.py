@@ -37,9 +37,10 @@ Steps:
    transient as it leaves its .ic state (startpoint.start_transient, for the model); and the channels' positions
    in VCO cycles, whose mean offset against the reference grid once the reset periods are over is printed
    (startpoint.placement, channel_static_offset_ps). Beside it, in a folder of its own, the model's parameters are
-   measured at the corner (benches/model/measure.py's loop subset: the pump at cptrim 8, the PFD and pump's charge
-   table with the loop's edges and loads at cp 0.6 / 0.9 / 1.2 V, the filter, the preset taps and the delays) and
-   the model is built with the start's codes.
+   measured at the corner (benches/model/measure.py's loop subset: the pump at cptrim 8 and the preset taps, taken
+   from step 1's deck, which is the same deck at the same code, not run twice; the PFD and pump's charge table with
+   the loop's edges and loads at cp 0.6 / 0.9 / 1.2 V in one deck; the filter and the delays) and the model is
+   built with the start's codes.
 5. The main run: the same deck from the same state at the corrected control voltage, the reference's first rising
    edge START_ERROR before the first channel edge, run until the lock criterion of step 6 holds (main_run): ngspice
    in pipe mode (SteeredRun) halts 0.3 of a period after each reference edge from the CYCLES_MIN-th on (52: the
@@ -643,14 +644,18 @@ def compare_own_hold(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_C
 
 
 def prepare_model(folder: Path, header: Path, netlist: Path, vdd: float, corner: str, band: int,
-                  cptrim: int) -> tuple[Path, Path]:
+                  cptrim: int, pump: dict | None = None) -> tuple[Path, Path]:
     """The model's parameters at the corner (benches/model/measure.py, the loop's subset: pump at cptrim 8 and
     `cptrim`, PFD, filter, preset and delays) and the model built with the start's codes as the logic's reset
     values: (parameter file, executable). It needs nothing from the main run, so the bench runs it beside it (its
-    decks one at a time, one thread each, in their own folder)."""
+    decks one at a time, one thread each, in their own folder). `pump`: the pump and preset values of this bench's
+    own taps deck (step 1, the same deck at the same codes), which the measurement takes instead of running that
+    deck a second time."""
     work = folder / "model"
     work.mkdir(exist_ok=True)
-    params = measure.measure(header, netlist, work, vdd, corner, subset="loop", codes=[cptrim])
+    if pump is not None and measure.pump_codes_in(pump) != measure.trim_codes("loop", [cptrim]):
+        pump = None                 # the taps deck holds other codes: the measurement runs its own pump deck
+    params = measure.measure(header, netlist, work, vdd, corner, subset="loop", codes=[cptrim], pump=pump)
     exe = rnm.build(work / "build", {"BandRst": str(band), "KvcoRst": str(startpoint.KVCO),
                                      "CptrimRst": str(cptrim), "ModeRst": "0", "PresetCodeRst": "0",
                                      "RefStartsHigh": "1"})
@@ -926,7 +931,7 @@ def main() -> int:
     # 5 (first part, beside the pre-run, which it does not depend on): the model's parameters and its build
     from concurrent.futures import ThreadPoolExecutor
     pool = ThreadPoolExecutor(max_workers=1)
-    model_job = pool.submit(prepare_model, folder, header, netlist, vdd, corner, band, cptrim)
+    model_job = pool.submit(prepare_model, folder, header, netlist, vdd, corner, band, cptrim, pp)
 
     # 4. the pre-run: vctrl held at the estimate
     pre, _ = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic, hold_vctrl=v_est,

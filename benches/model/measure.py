@@ -613,11 +613,12 @@ def consecutive_groups(n: int, groups: int) -> list[list[int]]:
     return out
 
 
-# Decks side by side (measure() with `jobs`): with jobs >= 4 the VCO bands in four decks of four bands and the PFD's
-# three decks; with 2 or 3 the bands in two decks of eight; with 1 one VCO deck (the decks one after another). The
-# PFD offsets go in three decks of three whatever the jobs: the model bench, the loop bench's model and the budget
-# then run the same decks at a corner, which the store of ngspice runs (python/ustapll/runstore.py) serves to the
-# benches after the first.
+# Decks side by side (measure() with `jobs`): with jobs >= 4 the VCO bands in four decks of four bands (after one
+# scout) and the PFD offsets in three decks of three; with 2 or 3 the bands in two decks of eight and the PFD in
+# three; with 1 one VCO deck and one PFD deck, one after another (the loop bench's model and the jitter budget).
+# Split, the PFD costs more ngspice time than in one deck: each deck has its own first run and settling cycle
+# (21 reference periods and three first runs against 19 and one), which buys the bench's wall time only when the
+# decks run side by side.
 PFD_DECKS = 3
 
 
@@ -627,7 +628,7 @@ def deck_counts(jobs: int) -> tuple[int, int]:
         raise MeasureError(f"jobs must be a whole number >= 1, not {jobs!r}")
     if jobs >= 4:
         return 4, PFD_DECKS
-    return (2, PFD_DECKS) if jobs >= 2 else (1, PFD_DECKS)
+    return (2, PFD_DECKS) if jobs >= 2 else (1, 1)
 
 
 def pfd_decks(n_decks: int) -> list[tuple[list[int], str]]:
@@ -713,7 +714,7 @@ def pfd_values(parts) -> dict:
     return out
 
 
-def measure_pfd(run: Runner, decks: int = PFD_DECKS) -> dict:
+def measure_pfd(run: Runner, decks: int = 1) -> dict:
     """PFD + pump slices with the loop's edges and loads (pfd_tran.sp): the charge into cp per reference cycle at
     each offset at each of PFD_CP_V, and the reset delay (UP/DN overlap) at zero offset of the slice at the middle
     voltage. `decks` > 1 splits the offsets into that many decks (pfd_decks), run here one after another (measure()
@@ -812,13 +813,30 @@ def _curves():
     return curves
 
 
-def vco_band_deck(run: Runner, bands, work: str = "vco") -> dict:
+def vco_scout(run: Runner) -> tuple[float, tuple, dict | None]:
+    """The VCO decks' one scout (curves.scout: band 8 at 0.9 V at the reset gain code, its own deck in the run
+    folder vco_scout): (scale of the guesses, point, its result or None). measure() runs it once before the band
+    decks that it sizes."""
+    t0 = time.monotonic()
+    out = _curves().scout(run.header, run.netlist, run.folder / "vco_scout", run.vdd, KVCO_RESET, "vco_bands",
+                          cptrim=CPTRIM_LOOP)
+    run.seconds["vco_scout"] = time.monotonic() - t0
+    return out
+
+
+def vco_band_deck(run: Runner, bands, work: str = "vco", scout=None) -> dict:
     """The bands `bands` at the reset gain code at VCTRL_POINTS: one curves.vco_points deck (vco_bands.sp, with its
-    scout and repeat decks) in the run folder `work`. Returns vco_points' {(band, kvco, vctrl): {"f_hz", ...}}."""
+    repeat decks) in the run folder `work`; with `scout` (vco_scout's result) its scale and, when the deck holds the
+    scout's point, its result (that point is not run again), else the deck's own scout first. Returns vco_points'
+    {(band, kvco, vctrl): {"f_hz", ...}}."""
     t0 = time.monotonic()
     pts = [(b, KVCO_RESET, v) for b in bands for v in VCTRL_POINTS]
+    kw = {}
+    if scout is not None:
+        scale, sp, r = scout
+        kw = {"scale": scale, "known": {sp: r} if r is not None and sp in pts else None}
     res = _curves().vco_points(run.header, run.netlist, run.folder / work, run.vdd, pts, "vco_bands",
-                               cptrim=CPTRIM_LOOP)
+                               cptrim=CPTRIM_LOOP, **kw)
     run.seconds["vco_bands" if work == "vco" else f"vco_bands_{work[4:]}"] = time.monotonic() - t0
     return res
 
@@ -876,15 +894,26 @@ def measure_vco(run: Runner, jobs: int = 1, gains: bool = True) -> dict:
     return vco_values(res, gb)
 
 
+def pump_codes_in(values: dict) -> list[int]:
+    """The cptrim codes whose pump currents measure_pump_preset's `values` hold, rising."""
+    return sorted({int(m.group(1)) for k in values for m in [re.fullmatch(r"pump_i_up_a_c(\d+)_0", k)] if m})
+
+
 def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, subset: str = "all",
-            codes=None, jobs: int = 1, vco_gains: bool = True) -> Path:
+            codes=None, jobs: int = 1, vco_gains: bool = True, pump: dict | None = None) -> Path:
     """Measure the model's parameters at the corner and write `folder`/model_params.txt; return its path.
     `codes`: cptrim codes at which the pump is measured beside CPTRIM_LOOP in subset "loop" (trim_codes). `jobs`:
     how many decks run side by side (1..8; each deck in a folder of its own, one ngspice thread each; 1: one at a
     time; the split of the VCO bands and the PFD offsets into decks: deck_counts). `vco_gains` (subset "all"):
-    False measures no gain code but the reset code and writes the file without gain-code curves. The decks do not
-    depend on one another; the VCO's gain codes follow its bands."""
+    False measures no gain code but the reset code and writes the file without gain-code curves. `pump`: the
+    values of measure_pump_preset that the calling bench has already taken with the same header, netlist and supply
+    at exactly the codes that this measurement needs (the loop bench's taps deck): the pump deck is then not run
+    again (MeasureError when the codes differ). The decks do not depend on one another; the VCO's gain codes follow
+    its bands."""
     pump_codes = trim_codes(subset, codes)
+    if pump is not None and pump_codes_in(pump) != pump_codes:
+        raise MeasureError(f"the pump values given hold codes {pump_codes_in(pump)}, {pump_codes} needed")
+    pump_task = (lambda r, c: dict(pump)) if pump is not None else measure_pump_preset
     if isinstance(jobs, bool) or not (isinstance(jobs, int) and 1 <= jobs <= 8):
         raise MeasureError(f"jobs must be a whole number 1..8, not {jobs!r}")
     if not isinstance(vco_gains, bool):
@@ -896,17 +925,21 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
     # codes, pump, PFD, filter, delays); side by side the longest first (tt: a band deck of four bands and a PFD
     # deck of three offsets each about 100 s, the delays, the pump, the filter)
     if jobs == 1:
-        tasks = [("pump", measure_pump_preset, (run, pump_codes)), ("pfd", measure_pfd, (run, n_pfd)),
+        tasks = [("pump", pump_task, (run, pump_codes)), ("pfd", measure_pfd, (run, n_pfd)),
                  ("other", measure_lpf, (run,)), ("other", measure_delays, (run,))]
         if subset == "all":
             tasks.insert(0, ("vco_all", measure_vco, (run, 1, vco_gains)))
     else:
-        tasks = []
+        # with the VCO: its one scout beside the PFD decks first; the band decks (the longest) as soon as the scout
+        # has ended, then the delays, the pump and the filter (held back until then: the pool starts its tasks in
+        # the order submitted)
+        tasks, later = [], []
         if subset == "all":
-            tasks += [("vco", vco_band_deck, (run, bands, work)) for bands, work in vco_band_decks(n_vco)]
+            tasks.append(("scout", vco_scout, (run,)))
         tasks += [("pfd_deck", pfd_deck, (run, idx, work)) for idx, work in pfd_decks(n_pfd)]
-        tasks += [("other", measure_delays, (run,)), ("pump", measure_pump_preset, (run, pump_codes)),
-                  ("other", measure_lpf, (run,))]
+        (later if subset == "all" else tasks).extend(
+            [("other", measure_delays, (run,)), ("pump", pump_task, (run, pump_codes)),
+             ("other", measure_lpf, (run,))])
     from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
@@ -919,6 +952,14 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
             done, pending = wait(pending, return_when=FIRST_COMPLETED)
             for f in done:
                 results[f] = f.result()         # the first failure stops the measurement (queued decks cancelled)
+                if kinds[f] == "scout":
+                    # the band decks, sized by the scout, then the tasks held back
+                    for kind, fn, args in [("vco", vco_band_deck, (run, bands, work, results[f]))
+                                           for bands, work in vco_band_decks(n_vco)] + later:
+                        g = pool.submit(fn, *args)
+                        kinds[g] = kind
+                        order.append(g)
+                        pending.add(g)
             vco = [f for f in order if kinds[f] == "vco"]
             if vco and vco_gains and gb is None and all(f in results for f in vco):
                 # the gain codes follow the bands: their band is the bands' nearest F_GAIN_BAND at 0.9 V
@@ -934,7 +975,7 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
                 vco_res.update(results[f])
             elif kinds[f] == "pfd_deck":
                 pfd_parts.append(results[f])
-            else:
+            elif kinds[f] != "scout":
                 values.update(results[f])
         if vco_res:
             values.update(vco_values(vco_res, gb))

@@ -11,8 +11,13 @@ The deck (`folder`/`name`.sp) holds the VCO level (analog/vco.sp: vco_v2i + vco_
 (the slice's ib input), ck loaded by the divider's and the drawn phase selector's clock pins with the phase
 selector's extracted wiring (CK_LOAD) plus pll_core's wire estimate (CK_WIRE), ckb by the phase selector's ckb pin
 with its extracted wiring (CKB_LOAD) plus pll_core's estimate (CKB_WIRE) and clk_buf, clk_buf into 100 fF. vctrl
-comes from a DC source through 5 kOhm (the loop filter's R3) with 2 pF at the pin; every code pin (en, cptrim, kvco, band) is
-driven by a kit sky130_fd_sc_hd__buf_2 from a DC level through 1 kOhm. The .control section runs every point in
+comes from a DC source through 5 kOhm (the loop filter's R3) with 2 pF at the pin; every code pin (en, cptrim, kvco,
+band, fbyp) is held at its DC level through 1 kOhm (CODE_R). The pins are static in every run: a kit buffer on each
+(12 sky130_fd_sc_hd__buf_2, 72 MOSFETs, 28 % of the deck's devices and a third of its ngspice time) changed no
+measured figure: three points at tt, 125 C (band 2 at 0.6 V, 8 at 0.9 V, 14 at 1.2 V, scale 0.9; the schematic
+netlist of `signoff sim signoff/ustapll.toml vco --corner tt`) gave 548.1309 / 1040.3753 / 1418.0572 MHz with the
+buffers and 548.1324 / 1040.3749 / 1418.0542 MHz without (+2.7 / -0.4 / -2.1 ppm), the duty cycle within
+0.001 %, in 12.6 s of ngspice CPU against 19.1 s. The .control section runs every point in
 turn: `alter` of the band, kvco and vctrl sources, then one transient (trap, maximum step a fiftieth of the
 period at the point's highest guessed frequency, started from the operating point with one ring node pulled
 low), and `wrdata` of ck and clk_out.
@@ -24,13 +29,14 @@ ck's edge NSETTLE, as a share of their length. Every step inside the counted win
 of the measured period. A point whose run held too few edges or too long steps is run once more in a
 second deck (`name`_again.sp) sized by the frequency that the first run measured, and once more (`name`_last.sp)
 if that still misses; a point still short, a failed run, or a missing or garbled waveform raises CurvesError.
-With more than SCOUT_MIN_POINTS points a single point is run first (`name`_scout.sp) to scale the first
-deck's frequency guesses to the corner and temperature.
+With more than SCOUT_MIN_POINTS points a single point is run first (`name`_scout.sp, scout()) to scale the first
+deck's frequency guesses to the corner and temperature; a bench that splits its points over several decks runs the
+scout once (scout()) and gives each deck its scale (vco_points' `scale`) and, to the deck that holds the scout's
+point, its result (`known`): one run of that point, not one a deck.
 """
 
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import sys
@@ -79,21 +85,11 @@ CKB_WIRE = "15f"
 CLK_OUT_LOAD = "100f"
 R_VCTRL = "5k"
 C_VCTRL = "2p"
+CODE_R = "1k"           # each static code pin's source resistance (see the module text)
 
 
 class CurvesError(RuntimeError):
     """A simulation or a measurement of the VCO points failed."""
-
-
-KIT_CELLS_IN_ROOT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def kit_cells() -> Path:
-    """The kit's standard-cell netlist under $PDK_ROOT; stops with CurvesError when the variable is not set."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CurvesError("$PDK_ROOT is not set: set it to the folder that holds the kit sky130A")
-    return Path(root) / KIT_CELLS_IN_ROOT
 
 
 # ------------------------------------------------------------------------------------------------ measurement
@@ -243,22 +239,6 @@ def _bits(value: int, width: int) -> list[int]:
     return [(value >> i) & 1 for i in range(width)]
 
 
-def _kit_buf(folder: Path) -> Path:
-    """sky130_fd_sc_hd__buf_2 copied out of the kit's cell netlist (the whole library parses slowly)."""
-    lib = kit_cells()
-    try:
-        txt = lib.read_text()
-    except OSError as exc:
-        raise CurvesError(f"the kit's cell netlist cannot be read: {exc}") from exc
-    i = txt.find(".subckt sky130_fd_sc_hd__buf_2 ")
-    if i < 0:
-        raise CurvesError(f"no sky130_fd_sc_hd__buf_2 in {lib}")
-    j = txt.index(".ends", i)
-    out = folder / "kit_buf_2.spice"
-    out.write_text("* copied from the kit's sky130_fd_sc_hd.spice by benches/vco/curves.py\n" + txt[i:j] + ".ends\n")
-    return out
-
-
 def f_guess(band: int, kvco: int, vc: float) -> float:
     """Frequency guess (Hz) of a point: the tt/27 C table, its gain scaled by (2 + kvco)/4, linear beyond
     0.6..1.2 V (half the slope below 0.6 V, where the V2I's input device turns off)."""
@@ -285,20 +265,17 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
         "* Include",
         f".include {header}",
         f".include {netlist}",
-        f".include {_kit_buf(folder)}",
         f".include {ROOT / 'analog' / 'vco.sp'}",
         "* Options",
         ".option method=trap",
         "* Parameters",
         f".param vc0={points[0][2]:g}",
-        "* Sources: core (bias + vco), clk_buf, code buffers; codes through 1 kOhm into kit buf_2",
+        f"* Sources: core (bias + vco), clk_buf; each code pin at its DC level through {CODE_R}",
         f"vcore vdd 0 {vdd:g}",
         f"vbuf vddb 0 {vdd:g}",
-        f"vlog vddl 0 {vdd:g}",
     ]
     for pin, bit in codes.items():
-        lines += [f"vs_{pin} s_{pin} 0 {vdd * bit:g}", f"rs_{pin} s_{pin} a_{pin} 1k",
-                  f"xb_{pin} a_{pin} 0 0 vddl vddl {pin} sky130_fd_sc_hd__buf_2"]
+        lines += [f"vs_{pin} s_{pin} 0 {vdd * bit:g}", f"rs_{pin} s_{pin} {pin} {CODE_R}"]
     lines += [
         f"vvc vcs 0 {points[0][2]:g}",
         f"r3 vcs vctrl {R_VCTRL}",
@@ -363,16 +340,43 @@ def _run(deck: Path) -> str:
     return out
 
 
+def scout(header: Path, netlist: Path, folder: Path, vdd: float, kvco: int, name: str,
+          cptrim: int = 8) -> tuple[float, tuple[int, int, float], dict | None]:
+    """The scout point (SCOUT: band 8 at 0.9 V, gain code `kvco`) alone in its own deck `folder`/`name`_scout.sp,
+    run over a wide window (half to twice its guess): (scale, point, result). scale is its measured frequency over
+    its guess (f_guess), by which every guess of the decks that follow is scaled; result is the point's
+    measurement ({"f_hz", "duty_pct"}), or None when the wide run missed it (the scale is then the rough frequency
+    of its edges over the guess, or 1.0 without edges)."""
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sp = (SCOUT[0], int(kvco), SCOUT[1])
+    deck, files = _deck(header, netlist, folder, vdd, [sp], name + "_scout", int(cptrim),
+                        [(0.5 * f_guess(*sp), 2.0 * f_guess(*sp))])
+    _run(deck)
+    w = read_wave(folder / files[0], ["v(ck)", "v(clk_out)"])
+    try:
+        r = measure(w["time"], w["v(ck)"], w["v(clk_out)"], vdd)
+        steps_ok(w["time"], w["v(ck)"], vdd, r["f_hz"])
+    except CurvesError:
+        f_seen = rough_frequency(w["time"], w["v(ck)"], vdd)
+        return (f_seen / f_guess(*sp) if f_seen else 1.0), sp, None
+    return r["f_hz"] / f_guess(*sp), sp, {k: float(v) for k, v in r.items()}
+
+
 def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
-               points: list[tuple[int, int, float]], name: str, cptrim: int = 8, rails: bool = False) -> dict:
+               points: list[tuple[int, int, float]], name: str, cptrim: int = 8, rails: bool = False,
+               scale: float | None = None, known: dict | None = None) -> dict:
     """One ngspice deck in `folder` (named `name`.sp): the VCO (vco_v2i + vco_ring, analog/vco.sp) with its
     own bias (en = 1, cptrim code), the divider's and phase selector's clock-pin load on ck/ckb, clk_buf into
-    100 fF; vctrl from a DC source through the bench's source resistance; codes through kit buffers. A
+    100 fF; vctrl from a DC source through the bench's source resistance; codes at DC levels through CODE_R. A
     .control loop runs every (band, kvco, vctrl_v) point (alter of the code and vctrl sources), each a short
     transient at >= 50 steps a VCO cycle, frequency from a fixed count of rising edges after a fixed count of
     settling cycles. Returns {(band, kvco, vctrl_v): {"f_hz": float, "duty_pct": float}}, with `rails` also
-    "rail": {node: mean over the counted window} of RAIL_NODES (rail_means). Every deck is simulated here, in
-    `folder`, one ngspice process (one thread). Raises
+    "rail": {node: mean over the counted window} of RAIL_NODES (rail_means). `scale` (a factor) sizes the first
+    deck's windows with that scale of the guesses and runs no scout (a bench's shared scout, or a frequency the
+    bench measured itself); without it, more than SCOUT_MIN_POINTS points run their own scout first. `known`:
+    {point: result} of points of `points` that this bench has already simulated (its shared scout's point), which
+    are not run again. Every deck is simulated here, in `folder`, one ngspice process (one thread). Raises
     RuntimeError (or a subclass) on a failed run, a missing edge or a missing measure."""
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     points = [(int(b), int(k), float(v)) for b, k, v in points]
@@ -390,26 +394,27 @@ def vco_points(header: Path, netlist: Path, folder: Path, vdd: float,
             raise CurvesError(f"vco_points: {p} does not exist")
     folder.mkdir(parents=True, exist_ok=True)
     result = {}
-    scale = 1.0
-    if len(points) > SCOUT_MIN_POINTS:
-        # one point first (its own deck), to scale the guesses to the corner and temperature
-        sp = (SCOUT[0], points[0][1], SCOUT[1])
-        deck, files = _deck(header, netlist, folder, vdd, [sp], name + "_scout", int(cptrim),
-                            [(0.5 * f_guess(*sp), 2.0 * f_guess(*sp))])
-        _run(deck)
-        w = read_wave(folder / files[0], ["v(ck)", "v(clk_out)"])
-        try:
-            r = measure(w["time"], w["v(ck)"], w["v(clk_out)"], vdd)
-            steps_ok(w["time"], w["v(ck)"], vdd, r["f_hz"])
-            scale = r["f_hz"] / f_guess(*sp)
-            if sp in points and not rails:
+    if known:
+        if rails:
+            raise CurvesError("vco_points: known results hold no rail means (rails=True)")
+        extra = [p for p in known if p not in points]
+        if extra:
+            raise CurvesError(f"vco_points: known results for points not asked for: {extra}")
+        result.update({p: dict(r) for p, r in known.items()})
+    if scale is None:
+        scale = 1.0
+        if len(points) > SCOUT_MIN_POINTS:
+            # one point first (its own deck), to scale the guesses to the corner and temperature
+            scale, sp, r = scout(header, netlist, folder, vdd, points[0][1], name, cptrim)
+            if r is not None and sp in points and not rails:
                 result[sp] = r
-        except CurvesError:
-            f_seen = rough_frequency(w["time"], w["v(ck)"], vdd)
-            scale = f_seen / f_guess(*sp) if f_seen else 1.0
+    elif not (isinstance(scale, (int, float)) and not isinstance(scale, bool) and 0.05 < scale < 20):
+        raise CurvesError(f"vco_points: scale {scale!r} is not a factor between 0.05 and 20")
     windows = {p: (GUESS_LOW * scale * f_guess(*p), GUESS_HIGH * scale * f_guess(*p)) for p in points}
     todo = [p for p in points if p not in result]
     for attempt, tag in enumerate((name, name + "_again", name + "_last")):
+        if not todo:
+            break
         deck, files = _deck(header, netlist, folder, vdd, todo, tag, int(cptrim), [windows[p] for p in todo], rails)
         _run(deck)
         missed = []

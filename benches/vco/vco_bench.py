@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """vco bench (signoff command bench): band range, band overlap, Kvco of each band and clk_out's duty cycle.
 
-Two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco (vco_v2i, vco_ring)
+One scout point, then two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco (vco_v2i, vco_ring)
 + clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock pins with its
 extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), every band 0..15 at the default gain
 code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C).
@@ -125,10 +125,12 @@ def figures(res: dict, bands=BANDS, vcs=VCTRL, kvco: int = KVCO) -> dict:
 
 
 # The bands in DECKS decks side by side, each in a folder of its own under the run folder (vco_b0_7, vco_b8_15),
-# one ngspice (one thread) each: every point is its own transient from its own operating point, and each deck runs
-# the same scout point (curves.SCOUT) first, so the split changes no point's run. It halves the bench's time when
-# cores are free: in the faults check, where the V2I fault's reruns of points outside their first guess (the
-# "again" decks) ended the check of the clean-clone CI of commit 72b6fee.
+# one ngspice (one thread) each: every point is its own transient from its own operating point. The scout point
+# (curves.SCOUT, band 8 at 0.9 V) runs once, first, in the run folder (curves.scout): its scale sizes both decks'
+# windows and its result is band 8's 0.9 V point (the deck of bands 8..15 does not run it again), so the split
+# changes no point's run. Two decks halve the bench's time when cores are free: in the faults check, where the V2I
+# fault's reruns of points outside their first guess (the "again" decks) ended the check of the clean-clone CI of
+# commit 72b6fee.
 DECKS = 2
 
 
@@ -146,18 +148,25 @@ def band_groups(bands=BANDS, decks: int = DECKS) -> list[list[int]]:
     return out
 
 
-def measure(header: Path, netlist: Path, folder: Path, vdd: float, decks: int = DECKS, points_of=None) -> dict:
+def measure(header: Path, netlist: Path, folder: Path, vdd: float, decks: int = DECKS, points_of=None,
+            scout_of=None) -> dict:
     """Every band at VCTRL and gain code KVCO through curves.vco_points, the bands in `decks` decks side by side
-    (band_groups), each in folder/vco_b<first>_<last>; the merged result. `points_of` replaces curves.vco_points
-    (tests). A deck's failure is raised once both have ended."""
+    (band_groups), each in folder/vco_b<first>_<last>, after the one scout (curves.scout, in `folder`) whose scale
+    sizes every deck and whose point, when measured, is not run again; the merged result. `points_of` and
+    `scout_of` replace curves.vco_points and curves.scout (tests). A deck's failure is raised once both have
+    ended."""
     run = points_of or curves.vco_points
     groups = band_groups(BANDS, decks)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    scale, sp, r = (scout_of or curves.scout)(header, netlist, folder, vdd, KVCO, "vco_bands")
+    known = {sp: r} if r is not None else {}
 
     def one(group):
         pts = [(b, KVCO, v) for b in group for v in VCTRL]
         sub = Path(folder) / f"vco_b{group[0]}_{group[-1]}"
         sub.mkdir(parents=True, exist_ok=True)
-        return run(header, netlist, sub, vdd, pts, "vco_bands")
+        return run(header, netlist, sub, vdd, pts, "vco_bands", scale=scale,
+                   known={p: x for p, x in known.items() if p in pts})
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
