@@ -9,12 +9,17 @@
 * so both kinds of channel edge are measured. Loads as in pll_core: div 5 fF; lead 10 fF and the logic's kit
 * input buffer (buf_1); each channel 5 fF and its PFD slice (the reference input held low).
 * Waveforms from 15 ns on (the divider's start-up state is arbitrary) go to delays.txt for measure.py.
+* Why the run is as long as it is: 15 ns (one and a half periods of the divider at ratio 9) for the divider's
+* arbitrary start to leave, then 30 ns: 28 ck cycles and 3 lead periods, where measure.measure_delays needs at least
+* 20 ck edges and 3 lead edges and checks that every period is 9 ck cycles and that the delays agree within 5 ps;
+* 50 steps a ck cycle at most. Only the vectors written are saved (.save).
 
 * ---------------------------------------------------------------- Include
 .include measure_include.sp
 
 * ---------------------------------------------------------------- Options
 .option method=trap
+.save v(ck) v(lead) v(ch0) v(ch1) v(ch2) v(ch3)
 
 * ---------------------------------------------------------------- Parameters
 .include measure_params.sp

@@ -40,16 +40,27 @@
 * Not as in the loop: the divider's other cells and its ratio register (div comes from the bench's inverter),
 *   clk_buf on ckb (ckb drives only phase_sel's dummy load here), slice 3's pump, and the 100 MHz period (103.3 MHz
 *   here; the pump's idle current into out, about 25 pA at tt, moves the charge by 0.01 aC for the difference).
-* Integration: trap, at most 10 ps a step (at least 107 steps a ck cycle). Time at tt (one core each, schematic):
-*   every offset in one deck 259 s (the model bench, `signoff sim signoff/ustapll.toml model --corner tt`, beside
-*   two other benches); three offsets a deck, three decks side by side, 103 to 113 s each (by measure.pfd_deck
-*   with that run's header and netlist, beside two ngspice runs of the loop bench).
+* Integration: trap, at most 10 ps a step (at least 107 steps a ck cycle), KLU (a transient only; the start is
+*   defined by the .ic below), and only the vectors that the control section reads and writes are saved (.save):
+*   on the budget's deck of the first three offsets at tt (`signoff sim signoff/ustapll.toml budget --corner tt`'s
+*   header and netlist, schematic, phase_sel extracted) Sparse with every vector saved took 90 s of ngspice CPU,
+*   KLU 81 s, KLU with the .save 73 s, with the same reference error (0.141 ps) and each slice's charge over the run
+*   the same to 1e-22 C (the .save's waveforms identical to KLU's in every digit).
+* Why the run is as long as it is: each offset holds PFD_NCYC = 2 counted reference cycles (the two must agree,
+*   measure.settled_mean: the check that the charge has settled) after one settling cycle at a deck's first offset
+*   (PFD_SETTLE; each later offset follows the counted cycles of the one before), the first run only reaches the
+*   first channel edge and 1 ns (the reference path's error at the pins), and the step bound is what the pulses
+*   need (a pulse lasts the offset, up to 1.5 ns, plus the 0.19 ns reset delay). Time at tt before KLU (one core
+*   each, schematic): every offset in one deck 259 s (the model bench, `signoff sim signoff/ustapll.toml model
+*   --corner tt`, beside two other benches); three offsets a deck, three decks side by side, 103 to 113 s each (by
+*   measure.pfd_deck with that run's header and netlist, beside two ngspice runs of the loop bench).
 
 * ---------------------------------------------------------------- Include
 .include measure_include.sp
 
 * ---------------------------------------------------------------- Options
-.option method=trap
+.option method=trap klu
+.save v(ref) v(ch0) v(ch1) v(ch2) v(up1) v(dn1) i(vout0) i(vout1) i(vout2)
 
 * ---------------------------------------------------------------- Parameters
 .include measure_params.sp

@@ -35,9 +35,18 @@
 *     reference input held low, as in the model's delay deck).
 * The cells (phase_sel, schematic or extracted; pfd; the kit's standard cells) come from signoff/phase_sel.toml.
 * Run: signoff sim signoff/phase_sel.toml step --corner tt   (in signoff run at tt, ss, ff, -40 and 125 C)
+* Why the runs are as long as they are: each ratio's run is m0 + 1 = 7 ck cycles before the first lead (the
+*   launching flop and phase_sel leave their operating point), then 17 divider periods (sel counts through 0..15
+*   once: every channel's sel changes both ways with the other three at both levels, and period 17 closes the last
+*   change), then 4 cycles for the last channel edge; at most 5 ps a step (160 a ck cycle). Only the nets that the
+*   control section reads are saved (.save), and the matrix is solved by KLU (a transient only): at tt, -40 C
+*   (ratio 9 alone, signoff's deck of `signoff sim signoff/phase_sel.toml step --corner tt`, extracted) the run took
+*   266 s of ngspice CPU with Sparse and every node saved, 233 s with KLU, 256 s with the .save, and
+*   lag_step_error_ps 2.65, ck_to_ch_ps 104.525 and ch_delay_spread_ps 2.78 in all three.
 
 * ---------------------------------------------------------------- Options
-.option method=trap
+.option method=trap klu
+.save v(vdd) v(ck) v(div) v(lead) v(ch0) v(ch1) v(ch2) v(ch3)
 
 * ---------------------------------------------------------------- Parameters
 .param tck=0.8n

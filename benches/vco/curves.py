@@ -17,7 +17,8 @@ band, fbyp) is held at its DC level through 1 kOhm (CODE_R). The pins are static
 measured figure: three points at tt, 125 C (band 2 at 0.6 V, 8 at 0.9 V, 14 at 1.2 V, scale 0.9; the schematic
 netlist of `signoff sim signoff/ustapll.toml vco --corner tt`) gave 548.1309 / 1040.3753 / 1418.0572 MHz with the
 buffers and 548.1324 / 1040.3749 / 1418.0542 MHz without (+2.7 / -0.4 / -2.1 ppm), the duty cycle within
-0.001 %, in 12.6 s of ngspice CPU against 19.1 s. The .control section runs every point in
+0.001 %, in 12.6 s of ngspice CPU against 19.1 s; saving only the vectors written (.save) took it to 10.5 s
+with every figure the same to all its digits. The .control section runs every point in
 turn: `alter` of the band, kvco and vctrl sources, then one transient (trap, maximum step a fiftieth of the
 period at the point's highest guessed frequency, started from the operating point with one ring node pulled
 low), and `wrdata` of ck and clk_out.
@@ -268,6 +269,8 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
         f".include {ROOT / 'analog' / 'vco.sp'}",
         "* Options",
         ".option method=trap",
+        # only the vectors that the wrdata files take (every node saved cost a sixth of the run's time)
+        ".save v(ck) v(clk_out)" + (" " + " ".join(RAIL_NODES) if rails else ""),
         "* Parameters",
         f".param vc0={points[0][2]:g}",
         f"* Sources: core (bias + vco), clk_buf; each code pin at its DC level through {CODE_R}",

@@ -1,10 +1,27 @@
 #!/usr/bin/env python3
 """vco bench (signoff command bench): band range, band overlap, Kvco of each band and clk_out's duty cycle.
 
-One scout point, then two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco (vco_v2i, vco_ring)
-+ clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock pins with its
-extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), every band 0..15 at the default gain
-code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C).
+One scout point, then two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco
+(vco_v2i, vco_ring) + clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock
+pins with its extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), the static code pins at
+their levels through 1 kOhm, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at
+the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C). The 48 points are what
+the figures read: the rows band_low, band_high and band_overlap read 0.6 and 1.2 V of every band, kvco_b<B> and the
+table the three voltages, the duty cycle every point.
+
+Why each run is as long as it is (curves.py): each point is its own transient from its operating point with one
+ring node pulled low, 1 ns for the ring to start plus NSETTLE + NCOUNT + 2 = 14 cycles at GUESS_LOW = 0.85 of the
+point's guessed frequency, at most a fiftieth of a cycle at GUESS_HIGH = 1.15 of the guess a step. The counted 8
+cycles start at the 4th rising edge: in the bench's run at tt, -40 C (`signoff sim signoff/ustapll.toml vco
+--corner tt`, schematic, before the code buffers were taken out) the first period was 0.4 to 4 % short of the
+counted mean, the second within 0.2 %, every later one within the run's own period-to-period scatter (0.15 %);
+the 2 extra cycles and GUESS_LOW hold the guess's error, which after the scout's scaling still reached -15 % there
+(the slowest point ran at 0.8516 of its scaled guess; 0.97 to 1.06 at 125 C); a point outside its window is run
+again (the "again" deck), which costs more than the margin. The scout alone runs 14 cycles at half its guess with
+a step of a fiftieth of a cycle at twice its guess (28 cycles, 100 steps a cycle), so that it holds at every
+corner and temperature. CPU at tt (both temperatures, one after the other, `/usr/bin/time -v signoff sim -j 1
+signoff/ustapll.toml vco --corner tt`, the machine shared with other work): 759 s with the code buffers and a
+scout in each deck; see the README's figures for the present count.
 It prints, as `name = number`:
 
     band_fmin_ghz        band 0 at vctrl 0.6 V

@@ -126,8 +126,9 @@ folder build/signoff/ustapll/spec/<bench>/<corner>/:
 
 The checks in the same run (signoff's own counts and CI's last line): the whole CI 4293 s; ustapll's sign-off
 started beside `make test` (968 passed, 188 s of pytest); its spec check 3321 s and its faults check 923 s (the
-three planted faults side by side: the R1 fault's model bench at three corners 542 s, of which the store served
-every deck but the two that hold the filter; the V2I fault's vco bench at six points 914 s; the logic fault 249 s).
+three planted faults side by side: the R1 fault's model bench at three corners 542 s, when the removed store of
+runs served it every deck but the two that hold the filter; the V2I fault's vco bench at six points 914 s; the
+logic fault 249 s).
 
 Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
 then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
@@ -144,15 +145,17 @@ at nice 10, so that the loop bench's three long runs keep their cores) beside `m
 once, and both sign-offs with it), prints both sign-offs' logs, `signoff/pending` and its wall and CPU time, and
 fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 
-The benches share their ngspice runs through a store (python/ustapll/runstore.py, in build/ngspice-store/): a deck
-whose simulator input (the deck, every file it includes, and of the cells only those it instantiates; the kit's
-files by path, size and time) equals one already run is not simulated again, and its outputs are copied back. At a
-corner the model bench, the loop bench's model and the jitter budget run the same PFD, delay, filter and tap decks,
-and the model bench's four band decks the same scout point; sign-off's faults check reruns the model bench on a copy of
-the project and its build with the loop filter's R1 changed, and there only the two decks that hold the filter run
-again. Each deck that the store served leaves `<deck>.stored` in its folder, and each bench prints how many decks
-it simulated and how many were served. `USTAPLL_NGSPICE_STORE=off` runs every deck, and removing build/ngspice-store/ empties
-the store.
+Every bench simulates its own decks, at its own corner, from the sources: no bench reads another bench's outputs
+or an earlier run's, and none writes a cache. At a corner the model bench, the loop bench's model and the jitter
+budget each run their own pump, PFD, filter and delay decks, and sign-off's faults check reruns the model bench
+whole on its copy of the project with the loop filter's R1 changed. To keep that affordable the decks hold only
+what a figure reads (each bench's header says what it measures and why each deck is as long as it is): the VCO
+decks' static code pins are held at their levels through 1 kOhm without kit buffers (a third of their ngspice
+time; the frequencies within 3 ppm), a bench that splits its VCO points over several decks runs the scout point
+once, the PFD runs in one deck where its decks run one after another, the loop bench's model takes the pump deck
+that the bench has already run at the same code, and phase_sel's step deck uses KLU and saves only the nets it
+measures. (The CIs named in this README ran with a store of ngspice runs that served one bench's runs to another
+and to the faults check's copies; it is removed, and their times are not this tree's.)
 
 ## Figures by bench
 
