@@ -669,3 +669,19 @@ def test_kit_cells_needs_pdk_root(monkeypatch):
         m.kit_cells()
     monkeypatch.setenv("PDK_ROOT", "kit")
     assert m.kit_cells().parts[:2] == ("kit", "sky130A")
+
+
+def test_measure_takes_the_benchs_own_pump_values_instead_of_running_the_deck_again(monkeypatch, tmp_path):
+    log = fake_decks(monkeypatch)
+    loop = m.paramfile.parse((CASES / "good_loop.txt").read_text())
+    pump = {k: v for k, v in loop.items() if k.startswith(("pump_nv", "pump_vout", "preset_"))}
+    for j in range(int(pump["pump_nv"])):
+        pump[f"pump_i_up_a_c8_{j}"] = pump[f"pump_i_dn_a_c8_{j}"] = 1e-5
+    assert m.pump_codes_in(pump) == [8]
+    p = m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path, 1.8, "tt", subset="loop", codes=[8], pump=pump)
+    assert [x for x in log if x[0] == "pump"] == []                       # no pump deck run
+    v = m.paramfile.read(p, "loop")
+    assert v["pump_i_up_a_c8_0"] == 1e-5 and v["preset_v_c2"] == pump["preset_v_c2"]
+    with pytest.raises(m.MeasureError, match="codes"):
+        m.measure(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path / "b", 1.8, "tt", subset="loop", codes=[11],
+                  pump=pump)

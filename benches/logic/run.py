@@ -24,6 +24,11 @@ that does not end with its summary), reset_unknown_outputs (the Icarus test's co
 cptrim, cal_cycles, lock_cycles and cal_vctrl_v as <figure>_<case>. Every figure is from the model (the logic's
 RTL around the real-number model), not from transistors. Exits non-zero when a build or a run fails or a figure
 is missing.
+Why each run is as long as it is: no ngspice; each case waits for its events (cal_done or cal_fail, lock) only
+until they happen, the limits (CalMax 3000, LockMax 1500 cycles) bound a failure, and the holds that judge the
+lock are 1000 cycles (500 after the recalibration and for the unreachable case): tb_logic.sv's header. The bench
+took 152 s of CPU at tt (`/usr/bin/time -v signoff sim signoff/ustapll.toml logic --corner tt`, 146 s user, 6 s
+system, the machine shared with other work), most of it the Verilator build of step 1.
 """
 from __future__ import annotations
 

@@ -123,6 +123,14 @@ constants later, and 2.8 to 3.6 ps above the model's. At 280 cycles: settling 14
 (0.78 %), overshoot 8.54 / 8.30 % (2.80 %); on each side's own hold 14.73 / 14.63 cycles (0.70 %) and 7.57 /
 7.33 % (3.20 %); spur -78.94 dBc (floor -91.74 dBc), power 3.262 mW at cptrim 8.
 
+Why each deck is as long as it is (every deck is this bench's own, at its corner, from the sources): the taps deck
+is DC (it also gives the model's pump values: one pump deck, not two); the VCO decks are the vco bench's points
+(benches/vco/vco_bench.py's header), as few as bracket 930 MHz at the middle tap plus the band at the outer taps,
+with the rails recorded; the operating point is DC; the model's measurement runs the PFD in one deck, the filter
+and the delays (their decks' headers) beside the pre-run; the pre-run holds PRE_CYCLES = 7 reference cycles (the
+reference path, the first channel edge and the VCO's frequency over its window startpoint.PRE_WINDOW); the main
+run stops at the first lock (step 5: CYCLES_MIN = 52, the reset periods, the 40-cycle hold and the 10 cycles of the
+centred mean, up to CYCLES_MAX = 110); the model's run MODEL_CYCLES = 1000 cycles for its settled static error.
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
 The environment variable LOOP_START_ERROR_S (seconds) sets another start error for a development run (`make

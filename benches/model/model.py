@@ -7,7 +7,7 @@ CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_
 non-zero when a simulation, a build, a run or a figure fails. In order:
 
 1. The model's parameters: benches/model/measure.py (measure()) runs the block decks at the corner (transistors,
-   schematic), MEASURE_JOBS = 4 side by side, and writes model_params.txt in $SIGNOFF_DIR. The VCO is measured at
+   schematic; phase_sel extracted), MEASURE_JOBS = 4 side by side, and writes model_params.txt in $SIGNOFF_DIR. The VCO is measured at
    the logic's reset gain code only (vco_gains=False): every run below keeps that code (no scenario writes the
    gain register), the file holds no gain-code curves, and model/vco_rnm.sv stops the run on another code.
 2. The model: python/ustapll/rnm.py builds model/*.sv with rtl/*.sv (product reset values: the logic calibrates).
@@ -40,6 +40,19 @@ a time gave csv and record files byte for byte those of the bench's runs one aft
 before and after the gain-code change, and with that file's gain-code curves taken out.)
 Every figure is from the model (parameters from the schematic at this corner). The model is noiseless: the phase
 spectra hold quantization noise only.
+
+What each part reads, and why each run is as long as it is. The measurement (benches/model/measure.py, its decks'
+headers): every key of the parameter file is read by the model (measure.py's "What reads what"); the VCO's 144
+points (16 bands at 9 control voltages) are most of its ngspice time, each as long as the vco bench's points
+(benches/vco/vco_bench.py says why), after one scout point shared by the four band decks; the PFD's three decks side
+by side (pfd_tran.sp says why each is as long as it is), the delays (delays_tran.sp), the pump and taps (DC), the
+filter (AC). The model's runs: cold COLD_CYCLES = 4000 reference cycles, where calibration and lock from reset took
+22.3 to 25.59 us (2230 to 2559 cycles) over the bins and corners of the clean-clone CI of commit a0cc70e, so that the
+lock criterion's hold fits after the slowest; resp starts its tones at TONE_START = 3500, after the same cold start,
+and gives each of the 17 tones SETTLE + MEASURE = 1000 cycles (MEASURE = 800 cycles holds a whole number of
+periods of every tone, all multiples of 125 kHz); the quantization-noise and spur runs take QN_CYCLES = 8192
+cycles from QN_START = 3500 (12.2 kHz bins, 160 of them in the band (50 kHz, 2 MHz]). No run or deck of the bench
+is read by another bench.
 """
 from __future__ import annotations
 

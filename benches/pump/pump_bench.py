@@ -18,6 +18,10 @@ Figures (`name = number`):
     dump_track_mv          the worst magnitude of the four, mV
     mismatch_on            1 when the header switches the kit's mismatch on, 0 when not
 
+Length: DC operating points only (no transient), one deck a sample and vctrl point, as signoff runs the row: at tt
+the 90 runs took 251 s of CPU (`/usr/bin/time -v signoff sim -j 2 signoff/ustapll.toml pump --corner tt`, 233 s
+user, 18 s system, the machine shared with other work), about 2.8 s a run, most of it ngspice reading the kit's
+models with their mismatch.
 Exits non-zero when ngspice fails, a value is missing or garbled, a current has the wrong sign, or the output
 was not held at vctrl. Usage: signoff runs it from the project's root; by hand,
     SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D SIGNOFF_VCTRL=0.9 SIGNOFF_VDD=1.8 python3 benches/pump/pump_bench.py

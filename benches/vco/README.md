@@ -5,26 +5,33 @@
 `signoff sim signoff/ustapll.toml vco --corner CORNER` runs `build/venv/bin/python benches/vco/vco_bench.py`
 (signoff/parts/vco.toml) at the corner and at both temperature ends of the rows band_low, band_high and
 band_overlap. It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST (bias, vco_v2i, vco_ring, clk_buf), $SIGNOFF_VDD and
-works in $SIGNOFF_DIR; by hand: `vco_bench.py --header H --netlist N --dir D --vdd V`. One deck
-(benches/vco/curves.py, `vco_points`): every band at vctrl 0.6, 0.9 and 1.2 V at the default gain code. It
+works in $SIGNOFF_DIR; by hand: `vco_bench.py --header H --netlist N --dir D --vdd V`. One scout point, then
+two decks (benches/vco/curves.py, `scout` and `vco_points`): every band at vctrl 0.6, 0.9 and 1.2 V at the default
+gain code. It
 prints `band_fmin_ghz` (band 0 at 0.6 V), `band_fmax_ghz` (band 15 at 1.2 V), `band_overlap_pct` (worst
 adjacent pair, overlap over 0.6..1.2 V as a share of the lower band's span), `kvco_b<B>_mhz_per_v`,
 `duty_min_pct` / `duty_max_pct` (clk_out, worst over bands and the three points) and the table
 `f_b<B>_v<mV>_ghz`, and exits non-zero when a simulation or measurement fails. The bench runs the bands in two
-decks side by side at each temperature end; at tt one corner took 4 min 56 s of wall time and 12.6 min of CPU
-with both temperatures at once (`signoff sim signoff/ustapll.toml vco --corner tt`, a shared machine), and
-`-j 1` runs the temperatures one after the other on two cores.
+decks side by side at each temperature end, after one scout point (which both decks take their scale from, and
+whose result is band 8's 0.9 V point); `-j 1` runs the temperatures one after the other on two cores. Its CPU
+time at tt, both temperatures (`/usr/bin/time -v signoff sim -j 1 signoff/ustapll.toml vco --corner tt`, a
+shared machine): 759 s with kit buffers on the code pins and a scout in each deck (the code before the cuts of
+vco_bench.py's header), AFTER_VCO with the pins at their DC levels, one scout and only the written vectors saved.
 
 Loads (curves.py CK_LOAD + CK_WIRE, CKB_LOAD + CKB_WIRE): ck 80 fF of clock pins with the drawn phase selector's
 extracted wiring plus 20 fF of wire between the blocks, ckb 45 fF plus 15 fF plus clk_buf, clk_buf into 100 fF.
 The pin figures are the ck/ckb load bench's (below) rounded up; the wires are pll_core's estimates.
 
-`curves.vco_points(header, netlist, folder, vdd, points, name, cptrim=8)` is the frequency helper that the
-loop bench and the model's measurement use too: bias + vco + clk_buf with the loads above, one transient a
+`curves.vco_points(header, netlist, folder, vdd, points, name, cptrim=8, rails=False, scale=None, known=None)` is
+the frequency helper that the loop bench, the jitter budget and the model's measurement use too (each simulating
+its own points): bias + vco + clk_buf with the loads above, the static code pins at their levels through 1 kOhm,
+one transient a
 (band, kvco, vctrl) point in a `.control` sequence (alter of the code and vctrl sources), frequency from ck
 rising edges 4..12, duty cycle of clk_out over the same periods, at least 50 steps a cycle (checked); a point
 whose run was sized wrongly is run again in a second deck, and a run of more than eight points starts with one
-scout point that scales the guesses. Tests: tests/test_vco_curves.py, tests/test_vco_bench.py.
+scout point that scales the guesses unless the caller gives the scale (`scale`: a bench's one scout for several
+decks, or a frequency it has measured) and the points it has already simulated (`known`). Tests:
+tests/test_vco_curves.py, tests/test_vco_bench.py.
 
 `build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd V [--cal 27]
 [--temps ...]`: the band table at the calibration temperature, the band that puts each speed bin (0.800,
