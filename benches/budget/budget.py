@@ -125,19 +125,24 @@ quant / mismatch 52.246 / 46.767 / 0.051 / 0.059 / 0.380 / 0.000 / 0.497 / 0.000
 simulated leaf cells, each with its noise counted (8 twin rows for res_xhigh_po bodies); the resistors alone
 2.364 ps (v2i 2.256, filter 0.703, bias 0.042, pump 0.018 ps). Earlier budgets (the figures of their own runs, in
 docs/failures/budget-vco-bias-noise.md) are not this code's.
-Why each deck is as long as it is (every deck is this bench's own, simulated at its corner): the pump and taps
-(DC) and the filter (AC 10 kHz..10 MHz) as the model bench takes them; the PFD in one deck (pfd_tran.sp's header:
-two counted reference cycles an offset after one settling cycle); the band scan's points and the lock band's curve
-as the vco bench's points (benches/vco/vco_bench.py's header), the curve sized by the band's own point of the scan
-instead of a scout; isf_period, START_CYCLES + 2 = 32 cycles, the period from the edges after FIT_FROM = 22 (the
-ring's rail settled); isf_tran, START_CYCLES = 30 cycles before the first kick, N_KICK_RING = 36 kicks into a0
-SPACING_RING = 6 cycles apart (each kick's shift read from SETTLE_RING = 2 cycles after it on, over the cycles
-before the next) and N_KICK_RAIL = 8 into vring SPACING_RAIL = 20 apart (the rail recovers slowly: SETTLE_RAIL =
-14), 408 cycles in all at STEPS_PER_CYCLE = 200; the .noise decks over 1 kHz..10 GHz at 5 points a decade (the band and ten times
-the carrier, for the period and cycle-to-cycle jitter), at N_STATES = 24 frozen states of one cycle; the
-reference buffer's edge 14 ns at 4 ps a step; the mismatch sets at DC. CPU at tt (`/usr/bin/time -v signoff sim
-signoff/ustapll.toml budget --corner tt`, the machine shared with other work): 688 s with the PFD in three decks,
-Sparse and every vector saved in them, and a scout before the curve; AFTER_BUDGET s with the cuts above.
+Why each deck is as long as it is (every deck is this bench's own, simulated at its corner): the pump and taps (DC)
+and the filter (AC 10 kHz..10 MHz) as the model bench takes them; the PFD in one deck (pfd_tran.sp's header: two
+counted reference cycles an offset after one settling cycle); the band scan's points and the lock band's curve as the
+vco bench's points (benches/vco/vco_bench.py's header), the curve sized by the band's own point of the scan instead
+of a scout; isf_period, START_CYCLES + 2 = 32 cycles, the period from the edges after FIT_FROM = 22 (the ring's rail
+settled); isf_tran, START_CYCLES = 30 cycles before the first kick, N_KICK_RING = 36 kicks into a0 SPACING_RING = 6
+cycles apart (each kick's shift read from SETTLE_RING = 2 cycles after it on, over the cycles before the next) and
+N_KICK_RAIL = 8 into vring SPACING_RAIL = 20 apart (the rail recovers slowly: SETTLE_RAIL = 14), 408 cycles in all at
+STEPS_PER_CYCLE = 200; the .noise decks over 1 kHz..10 GHz at 5 points a decade (the band and ten times the carrier,
+for the period and cycle-to-cycle jitter), at N_STATES = 24 frozen states of one cycle; the reference buffer's edge
+14 ns at 4 ps a step; the mismatch sets at DC. CPU at tt (`/usr/bin/time -v signoff sim signoff/ustapll.toml budget
+--corner tt`, user + system, schematic, the machine shared with other work, which moves such counts by up to a
+fifth): 688 s with the PFD in three decks, Sparse and every vector saved in them, kit buffers on the VCO decks' code
+pins and a scout before the curve; 497 s with the cuts above. The figures of the two runs: jitter_ps 11.4143 /
+11.4090, kvco_mhz_per_v 206.34 / 206.48, loop_bw_mhz 1.8393 / 1.8404, pfd_gain 1.0469 / 1.0467, lock_vctrl_v 0.7938
+in both (the curve's points run with other windows and without the code buffers: each frequency moves within its
+run's scatter, and the local slope at lock with them); the figures paragraph above is of the code before these cuts
+and was not rerun.
 Not in the budget: the PFD's, the divider's and the phase selector's own device noise (the channels are retimed by
 the VCO clock), the noise of the ring's output stage (the level restorer's cross-coupled pair, the output latch,
 the middle and output inverters) and of clk_buf (not accumulated; step 3 gives their size at tt and ss), the bias's

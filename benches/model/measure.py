@@ -76,7 +76,13 @@ UTC, on the 8 cores beside other benches, load about 7): VCO bands 260 to 353 s 
 five-point curves (the same command on the code before, from 04:52 UTC that day, the same load): VCO bands 145 to
 191 s a deck, PFD 134 s a deck, delays 68, pump 37, filter 8 s; the bench 382 s wall, 1198 s user CPU. Earlier runs
 of the five-point bench with the machine near idle took 323 s (four band decks) and 514 s (two band decks and the
-gain codes); the subset "all" with jobs 1, 894 s of ngspice in its decks.
+gain codes); the subset "all" with jobs 1, 894 s of ngspice in its decks. The model bench with MEASURE_JOBS set to
+2 for the count (`/usr/bin/time -v signoff sim signoff/ustapll.toml model --corner tt`, 2026-12-21 from 23:06 and
+23:22 UTC, the machine shared with other work at a load of 12 to 14): 1396 s of CPU (user + system) before the cuts
+of the module texts here and of benches/vco/curves.py (kit buffers on the VCO decks' code pins, a scout in each
+band deck, Sparse and every vector saved in the PFD and delay decks), 1088 s after them; the measurement's decks
+took 738 / 804 s (two band decks of eight bands), 92 s a PFD deck, delays 42, pump 46, filter 7 s of wall time
+before, 507 / 517, 87 to 124, 95, 47 and 7 s after, and the rows' figures moved in their last printed digit at most.
 
 Figures at tt (schematic; the model_params.txt of `signoff sim signoff/ustapll.toml model --corner tt`, the run of
 05:03 UTC above; the 04:52 UTC run gave every figure below to all nine digits written, and the same band curves at

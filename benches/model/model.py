@@ -7,7 +7,8 @@ CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_
 non-zero when a simulation, a build, a run or a figure fails. In order:
 
 1. The model's parameters: benches/model/measure.py (measure()) runs the block decks at the corner (transistors,
-   schematic; phase_sel extracted), MEASURE_JOBS = 4 side by side, and writes model_params.txt in $SIGNOFF_DIR. The VCO is measured at
+   schematic; phase_sel extracted), MEASURE_JOBS = 4 side by side, and writes model_params.txt in
+   $SIGNOFF_DIR. The VCO is measured at
    the logic's reset gain code only (vco_gains=False): every run below keeps that code (no scenario writes the
    gain register), the file holds no gain-code curves, and model/vco_rnm.sv stops the run on another code.
 2. The model: python/ustapll/rnm.py builds model/*.sv with rtl/*.sv (product reset values: the logic calibrates).

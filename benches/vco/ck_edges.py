@@ -2,8 +2,9 @@
 """ck edge bench: ck's 10..90 % rise and 90..10 % fall times with the vco bench's loads, at a few VCO points.
 
 The deck is the vco bench's (benches/vco/curves.py, `vco_points`: bias + vco + clk_buf into 100 fF, ck loaded by
-CK_LOAD + CK_WIRE, ckb by CKB_LOAD + CKB_WIRE and clk_buf, codes at DC levels through 1 kOhm, vctrl through 5 kOhm / 2 pF),
-run at each point of --points (default band 15 at vctrl 1.2 V and band 0 at 0.6 V, the fastest and the slowest).
+CK_LOAD + CK_WIRE, ckb by CKB_LOAD + CKB_WIRE and clk_buf, codes at DC levels through 1 kOhm, vctrl through 5 kOhm /
+2 pF), run at each point of --points (default band 15 at vctrl 1.2 V and band 0 at 0.6 V, the fastest and the
+slowest).
 From each point's ck waveform (curves' wrdata file), every edge from ck's rising edge curves.NSETTLE on is
 measured (functions below, tests/test_vco_ck_edges.py): a rising edge's time from its last crossing of 10 % of vdd
 to its first crossing of 90 % after it, a falling edge's from 90 % to 10 %; the mean and the largest over

@@ -20,8 +20,10 @@ the 2 extra cycles and GUESS_LOW hold the guess's error, which after the scout's
 again (the "again" deck), which costs more than the margin. The scout alone runs 14 cycles at half its guess with
 a step of a fiftieth of a cycle at twice its guess (28 cycles, 100 steps a cycle), so that it holds at every
 corner and temperature. CPU at tt (both temperatures, one after the other, `/usr/bin/time -v signoff sim -j 1
-signoff/ustapll.toml vco --corner tt`, the machine shared with other work): 759 s with the code buffers and a
-scout in each deck; see the README's figures for the present count.
+signoff/ustapll.toml vco --corner tt`, user + system, the machine shared with other work): 759 s with kit buffers
+on the code pins, a scout in each deck and every vector saved; 327 s with the pins at their levels through 1 kOhm,
+one scout and only ck and clk_out saved (curves.py's module text), every figure within the points' numerical
+scatter (benches/vco/README.md).
 It prints, as `name = number`:
 
     band_fmin_ghz        band 0 at vctrl 0.6 V

@@ -155,7 +155,34 @@ time; the frequencies within 3 ppm), a bench that splits its VCO points over sev
 once, the PFD runs in one deck where its decks run one after another, the loop bench's model takes the pump deck
 that the bench has already run at the same code, and phase_sel's step deck uses KLU and saves only the nets it
 measures. (The CIs named in this README ran with a store of ngspice runs that served one bench's runs to another
-and to the faults check's copies; it is removed, and their times are not this tree's.)
+and to the faults check's copies; it is removed, and their times are not this tree's. Their figures are of the
+code before these cuts and were not rerun: at tt the cuts moved the model bench's figures in their last printed
+digit at most, e.g. the bandwidth at 10 + 2/3 2.0388 to 2.0384 MHz and qn_inband_gain_db 14.72 to 14.71, and the
+budget's jitter_ps 11.4143 to 11.4090 ps; each bench's header gives its runs.)
+
+CPU time of each bench at tt, user + system (`/usr/bin/time -v signoff sim ... --corner tt`, one bench at a time,
+schematic with phase_sel extracted, the store off in the runs before, on this 8-core machine shared with other
+work, which moves such counts by up to a fifth), before the cuts / after them:
+
+| bench (`signoff sim signoff/ustapll.toml BENCH --corner tt`) | before | after | what changed |
+|---|---|---|---|
+| vco, both temperatures one after the other (`-j 1`) | 759 s | 327 s | code pins without kit buffers, one scout, .save |
+| model (measurement at MEASURE_JOBS 2 for the count; CI runs 4) | 1396 s | 1088 s | the same in its VCO decks; PFD decks with KLU and .save; delays .save |
+| budget | 688 s | 497 s | PFD in one deck with KLU and .save, VCO decks as above, no scout before the curve |
+| pump (90 runs) | 251 s | not rerun | unchanged (DC only) |
+| logic | 152 s | not rerun | unchanged (no ngspice) |
+| phase_sel's step (`signoff sim signoff/phase_sel.toml step --corner tt`, both temperatures) | 1020 s | 812 s | KLU and .save |
+| loop | not run | not run | its model's PFD in one deck with KLU and .save, its pump deck once, its VCO decks as above |
+
+By the counts above (tt standing for every corner; arithmetic on these counts, not a CI run): a CI without the
+store and without the cuts would spend about 4550 s on the vco bench and the V2I fault's reruns (both temperatures
+at three corners, twice: 6 x 759 s), 8380 s on the model bench and the R1 fault's reruns (6 x 1396 s), 2060 s on
+the budget (3 x 688 s) and 3060 s on phase_sel's six step runs (3 x 1020 s); the cuts take about 2590, 1850, 570
+and 620 s off those, and some 400 s off the three loop benches' block decks (estimated from the same decks'
+counts): about 6000 s in all. What the store saved, by the same counts: the budget's and the loop's model's block
+decks (about 290 and 340 s a corner) and the R1 fault's model bench but for its Verilator runs and its two filter
+decks (about 1090 s a corner): some 5200 s. So the whole CI's CPU time without the store and with the cuts should
+come out near, and somewhat below, that of the CI with the store; no CI was run on this tree.
 
 ## Figures by bench
 

@@ -16,7 +16,10 @@ decks side by side at each temperature end, after one scout point (which both de
 whose result is band 8's 0.9 V point); `-j 1` runs the temperatures one after the other on two cores. Its CPU
 time at tt, both temperatures (`/usr/bin/time -v signoff sim -j 1 signoff/ustapll.toml vco --corner tt`, a
 shared machine): 759 s with kit buffers on the code pins and a scout in each deck (the code before the cuts of
-vco_bench.py's header), AFTER_VCO with the pins at their DC levels, one scout and only the written vectors saved.
+vco_bench.py's header), 327 s with the pins at their DC levels, one scout and only the written vectors saved
+(3 min 18 s of wall time against 12 min 31 s); every figure of the two runs within the points' own numerical
+scatter (a frequency at most 0.0001 GHz apart in the printed table, Kvco at most 0.05 %, band_overlap_pct at
+125 C 43.2442 / 43.2666).
 
 Loads (curves.py CK_LOAD + CK_WIRE, CKB_LOAD + CKB_WIRE): ck 80 fF of clock pins with the drawn phase selector's
 extracted wiring plus 20 fF of wire between the blocks, ckb 45 fF plus 15 fF plus clk_buf, clk_buf into 100 fF.
