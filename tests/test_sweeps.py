@@ -215,3 +215,38 @@ def test_point_index_finds_the_voltage_not_the_position():
         sweeps.point_index(p, "vco_vctrl_v", 1.05)
     with pytest.raises(sweeps.SweepError):
         sweeps.point_index({}, "pump_vout_v", 0.9)
+
+
+def test_the_driver_makes_its_own_header_and_netlist(tmp_path, monkeypatch):
+    seen = []
+
+    class Done:
+        def __init__(self, rc):
+            self.returncode = rc
+
+    def fake_run(argv, cwd=None, stdout=None, stderr=None, stdin=None):
+        seen.append(list(argv))
+        folder = Path(argv[argv.index("--out") + 1]) / "spec" / "model" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text("* tt\n")
+        (folder / "cells.spice").write_text("".join(f".subckt {c} a b\n.ends\n" for c in sweeps.CELLS))
+        return Done(0)
+
+    monkeypatch.setattr(sweeps.subprocess, "run", fake_run)
+    got = sweeps.build_inputs(tmp_path / "signoff-tt")
+    assert seen == [["signoff", "sim", "signoff/ustapll.toml", "model", "--corner", "tt", "--out",
+                     str(tmp_path / "signoff-tt")]]
+    assert got == tmp_path / "signoff-tt" / "spec" / "model" / "tt" and (got / "SOURCE").is_file()
+    h, n = sweeps.loop_inputs(tmp_path / "loop", got)
+    assert h.read_text() == "* tt\n" and n.is_file()
+
+
+def test_a_failed_input_run_stops_the_driver(tmp_path, monkeypatch):
+    class Done:
+        returncode = 1
+
+    monkeypatch.setattr(sweeps.subprocess, "run", lambda *a, **k: Done())
+    with pytest.raises(sweeps.SweepError, match="left no header"):
+        sweeps.build_inputs(tmp_path / "signoff-tt")
+    with pytest.raises(sweeps.SweepError, match="no header.spice"):
+        sweeps.loop_inputs(tmp_path / "loop", tmp_path / "nowhere")
