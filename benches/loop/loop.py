@@ -37,9 +37,10 @@ Steps:
    transient as it leaves its .ic state (startpoint.start_transient, for the model); and the channels' positions
    in VCO cycles, whose mean offset against the reference grid once the reset periods are over is printed
    (startpoint.placement, channel_static_offset_ps). Beside it, in a folder of its own, the model's parameters are
-   measured at the corner (benches/model/measure.py's loop subset: the pump at cptrim 8, the PFD and pump's charge
-   table with the loop's edges and loads at cp 0.6 / 0.9 / 1.2 V, the filter, the preset taps and the delays) and
-   the model is built with the start's codes.
+   measured at the corner (benches/model/measure.py's loop subset: the pump at cptrim 8 and the preset taps, taken
+   from step 1's deck, which is the same deck at the same code, not run twice; the PFD and pump's charge table with
+   the loop's edges and loads at cp 0.6 / 0.9 / 1.2 V in one deck; the filter and the delays) and the model is
+   built with the start's codes.
 5. The main run: the same deck from the same state at the corrected control voltage, the reference's first rising
    edge START_ERROR before the first channel edge, run until the lock criterion of step 6 holds (main_run): ngspice
    in pipe mode (SteeredRun) halts 0.3 of a period after each reference edge from the CYCLES_MIN-th on (52: the
@@ -122,6 +123,14 @@ constants later, and 2.8 to 3.6 ps above the model's. At 280 cycles: settling 14
 (0.78 %), overshoot 8.54 / 8.30 % (2.80 %); on each side's own hold 14.73 / 14.63 cycles (0.70 %) and 7.57 /
 7.33 % (3.20 %); spur -78.94 dBc (floor -91.74 dBc), power 3.262 mW at cptrim 8.
 
+Why each deck is as long as it is (every deck is this bench's own, at its corner, from the sources): the taps deck
+is DC (it also gives the model's pump values: one pump deck, not two); the VCO decks are the vco bench's points
+(benches/vco/vco_bench.py's header), as few as bracket 930 MHz at the middle tap plus the band at the outer taps,
+with the rails recorded; the operating point is DC; the model's measurement runs the PFD in one deck, the filter
+and the delays (their decks' headers) beside the pre-run; the pre-run holds PRE_CYCLES = 7 reference cycles (the
+reference path, the first channel edge and the VCO's frequency over its window startpoint.PRE_WINDOW); the main
+run stops at the first lock (step 5: CYCLES_MIN = 52, the reset periods, the 40-cycle hold and the 10 cycles of the
+centred mean, up to CYCLES_MAX = 110); the model's run MODEL_CYCLES = 1000 cycles for its settled static error.
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
 The environment variable LOOP_START_ERROR_S (seconds) sets another start error for a development run (`make
@@ -153,7 +162,7 @@ sys.path.insert(0, str(ROOT / "benches/model"))
 import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
 import measure  # noqa: E402  (the model's parameters at the corner; the preset taps)
 import startpoint  # noqa: E402  (band pick, control voltage, initial state, reference, cycle count)
-from ustapll import loopmeas, paramfile, rnm, runstore, wave  # noqa: E402
+from ustapll import loopmeas, paramfile, rnm, wave  # noqa: E402
 
 F_REF = startpoint.F_REF
 RATIO = startpoint.RATIO
@@ -643,14 +652,18 @@ def compare_own_hold(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_C
 
 
 def prepare_model(folder: Path, header: Path, netlist: Path, vdd: float, corner: str, band: int,
-                  cptrim: int) -> tuple[Path, Path]:
+                  cptrim: int, pump: dict | None = None) -> tuple[Path, Path]:
     """The model's parameters at the corner (benches/model/measure.py, the loop's subset: pump at cptrim 8 and
     `cptrim`, PFD, filter, preset and delays) and the model built with the start's codes as the logic's reset
     values: (parameter file, executable). It needs nothing from the main run, so the bench runs it beside it (its
-    decks one at a time, one thread each, in their own folder)."""
+    decks one at a time, one thread each, in their own folder). `pump`: the pump and preset values of this bench's
+    own taps deck (step 1, the same deck at the same codes), which the measurement takes instead of running that
+    deck a second time."""
     work = folder / "model"
     work.mkdir(exist_ok=True)
-    params = measure.measure(header, netlist, work, vdd, corner, subset="loop", codes=[cptrim])
+    if pump is not None and measure.pump_codes_in(pump) != measure.trim_codes("loop", [cptrim]):
+        pump = None                 # the taps deck holds other codes: the measurement runs its own pump deck
+    params = measure.measure(header, netlist, work, vdd, corner, subset="loop", codes=[cptrim], pump=pump)
     exe = rnm.build(work / "build", {"BandRst": str(band), "KvcoRst": str(startpoint.KVCO),
                                      "CptrimRst": str(cptrim), "ModeRst": "0", "PresetCodeRst": "0",
                                      "RefStartsHigh": "1"})
@@ -865,9 +878,7 @@ def main() -> int:
     spiceinit(folder)
 
     # 1. the codes as calibration leaves them: the taps, band search at the middle tap, the trim from the outer taps
-    # These decks are the sign-off's critical path (the main run waits for them): they never wait for a bench at nice
-    # 10 that runs the same deck (runstore's wait=False); the model's parameters, beside the main run, do.
-    taps_run = measure.Runner(header, netlist, folder / "taps", vdd, wait=False)
+    taps_run = measure.Runner(header, netlist, folder / "taps", vdd)
     pp = measure.measure_pump_preset(taps_run, [startpoint.CPTRIM])
     taps = (pp["preset_v_c1"], pp["preset_v_c2"], pp["preset_v_c4"])
 
@@ -875,14 +886,14 @@ def main() -> int:
 
     def at_mid(bands, tag):
         res = curves.vco_points(header, netlist, folder, vdd, [(b, startpoint.KVCO, taps[1]) for b in bands],
-                                f"vco_{tag}", cptrim=startpoint.CPTRIM, rails=True, wait=False)
+                                f"vco_{tag}", cptrim=startpoint.CPTRIM, rails=True)
         rails.update({(b, taps[1]): res[(b, startpoint.KVCO, taps[1])]["rail"] for b in bands})
         return {b: res[(b, startpoint.KVCO, taps[1])]["f_hz"] for b in bands}
 
     scan = startpoint.band_scan(at_mid)
     band = startpoint.pick_band(scan, F_TARGET)
     outer = curves.vco_points(header, netlist, folder, vdd, [(band, startpoint.KVCO, v) for v in (taps[0], taps[2])],
-                              "vco_taps", cptrim=startpoint.CPTRIM, rails=True, wait=False)
+                              "vco_taps", cptrim=startpoint.CPTRIM, rails=True)
     rails.update({(band, v): outer[(band, startpoint.KVCO, v)]["rail"] for v in (taps[0], taps[2])})
     f_taps = (outer[(band, startpoint.KVCO, taps[0])]["f_hz"], scan[band], outer[(band, startpoint.KVCO, taps[2])]["f_hz"])
     cal_trim = startpoint.trim_code(f_taps[0], f_taps[2], RATIO, F_REF)
@@ -928,7 +939,7 @@ def main() -> int:
     # 5 (first part, beside the pre-run, which it does not depend on): the model's parameters and its build
     from concurrent.futures import ThreadPoolExecutor
     pool = ThreadPoolExecutor(max_workers=1)
-    model_job = pool.submit(prepare_model, folder, header, netlist, vdd, corner, band, cptrim)
+    model_job = pool.submit(prepare_model, folder, header, netlist, vdd, corner, band, cptrim, pp)
 
     # 4. the pre-run: vctrl held at the estimate
     pre, _ = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic, hold_vctrl=v_est,
@@ -1031,7 +1042,6 @@ def main() -> int:
             print(line)
     else:
         print("note: bw_transistors_mhz is not given: the model's parameters and run are missing")
-    print(runstore.note())
 
     import plot_lock
     plot_lock.plot(data, folder / "lock-transient.png", corner=corner, release=release, f_ref=F_REF,

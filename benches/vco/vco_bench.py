@@ -1,10 +1,29 @@
 #!/usr/bin/env python3
 """vco bench (signoff command bench): band range, band overlap, Kvco of each band and clk_out's duty cycle.
 
-Two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco (vco_v2i, vco_ring)
-+ clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock pins with its
-extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), every band 0..15 at the default gain
-code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C).
+One scout point, then two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco
+(vco_v2i, vco_ring) + clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock
+pins with its extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), the static code pins at
+their levels through 1 kOhm, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at
+the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C). The 48 points are what
+the figures read: the rows band_low, band_high and band_overlap read 0.6 and 1.2 V of every band, kvco_b<B> and the
+table the three voltages, the duty cycle every point.
+
+Why each run is as long as it is (curves.py): each point is its own transient from its operating point with one
+ring node pulled low, 1 ns for the ring to start plus NSETTLE + NCOUNT + 2 = 14 cycles at GUESS_LOW = 0.85 of the
+point's guessed frequency, at most a fiftieth of a cycle at GUESS_HIGH = 1.15 of the guess a step. The counted 8
+cycles start at the 4th rising edge: in the bench's run at tt, -40 C (`signoff sim signoff/ustapll.toml vco
+--corner tt`, schematic, before the code buffers were taken out) the first period was 0.4 to 4 % short of the
+counted mean, the second within 0.2 %, every later one within the run's own period-to-period scatter (0.15 %);
+the 2 extra cycles and GUESS_LOW hold the guess's error, which after the scout's scaling still reached -15 % there
+(the slowest point ran at 0.8516 of its scaled guess; 0.97 to 1.06 at 125 C); a point outside its window is run
+again (the "again" deck), which costs more than the margin. The scout alone runs 14 cycles at half its guess with
+a step of a fiftieth of a cycle at twice its guess (28 cycles, 100 steps a cycle), so that it holds at every
+corner and temperature. CPU at tt (both temperatures, one after the other, `/usr/bin/time -v signoff sim -j 1
+signoff/ustapll.toml vco --corner tt`, user + system, the machine shared with other work): 759 s with kit buffers
+on the code pins, a scout in each deck and every vector saved; 327 s with the pins at their levels through 1 kOhm,
+one scout and only ck and clk_out saved (curves.py's module text), every figure within the points' numerical
+scatter (benches/vco/README.md).
 It prints, as `name = number`:
 
     band_fmin_ghz        band 0 at vctrl 0.6 V
@@ -125,10 +144,12 @@ def figures(res: dict, bands=BANDS, vcs=VCTRL, kvco: int = KVCO) -> dict:
 
 
 # The bands in DECKS decks side by side, each in a folder of its own under the run folder (vco_b0_7, vco_b8_15),
-# one ngspice (one thread) each: every point is its own transient from its own operating point, and each deck runs
-# the same scout point (curves.SCOUT) first, so the split changes no point's run. It halves the bench's time when
-# cores are free: in the faults check, where the V2I fault's reruns of points outside their first guess (the
-# "again" decks) ended the check of the clean-clone CI of commit 72b6fee.
+# one ngspice (one thread) each: every point is its own transient from its own operating point. The scout point
+# (curves.SCOUT, band 8 at 0.9 V) runs once, first, in the run folder (curves.scout): its scale sizes both decks'
+# windows and its result is band 8's 0.9 V point (the deck of bands 8..15 does not run it again), so the split
+# changes no point's run. Two decks halve the bench's time when cores are free: in the faults check, where the V2I
+# fault's reruns of points outside their first guess (the "again" decks) ended the check of the clean-clone CI of
+# commit 72b6fee.
 DECKS = 2
 
 
@@ -146,18 +167,25 @@ def band_groups(bands=BANDS, decks: int = DECKS) -> list[list[int]]:
     return out
 
 
-def measure(header: Path, netlist: Path, folder: Path, vdd: float, decks: int = DECKS, points_of=None) -> dict:
+def measure(header: Path, netlist: Path, folder: Path, vdd: float, decks: int = DECKS, points_of=None,
+            scout_of=None) -> dict:
     """Every band at VCTRL and gain code KVCO through curves.vco_points, the bands in `decks` decks side by side
-    (band_groups), each in folder/vco_b<first>_<last>; the merged result. `points_of` replaces curves.vco_points
-    (tests). A deck's failure is raised once both have ended."""
+    (band_groups), each in folder/vco_b<first>_<last>, after the one scout (curves.scout, in `folder`) whose scale
+    sizes every deck and whose point, when measured, is not run again; the merged result. `points_of` and
+    `scout_of` replace curves.vco_points and curves.scout (tests). A deck's failure is raised once both have
+    ended."""
     run = points_of or curves.vco_points
     groups = band_groups(BANDS, decks)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    scale, sp, r = (scout_of or curves.scout)(header, netlist, folder, vdd, KVCO, "vco_bands")
+    known = {sp: r} if r is not None else {}
 
     def one(group):
         pts = [(b, KVCO, v) for b in group for v in VCTRL]
         sub = Path(folder) / f"vco_b{group[0]}_{group[-1]}"
         sub.mkdir(parents=True, exist_ok=True)
-        return run(header, netlist, sub, vdd, pts, "vco_bands")
+        return run(header, netlist, sub, vdd, pts, "vco_bands", scale=scale,
+                   known={p: x for p, x in known.items() if p in pts})
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
@@ -187,7 +215,6 @@ def main(argv=None) -> int:
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
-    print(curves.runstore.note())
     plot_tuning(res, Path(a.dir) / "tuning.png", os.environ.get("SIGNOFF_CORNER", "?"),
                 os.environ.get("SIGNOFF_TEMP", "?"))
     return 0

@@ -126,8 +126,9 @@ folder build/signoff/ustapll/spec/<bench>/<corner>/:
 
 The checks in the same run (signoff's own counts and CI's last line): the whole CI 4293 s; ustapll's sign-off
 started beside `make test` (968 passed, 188 s of pytest); its spec check 3321 s and its faults check 923 s (the
-three planted faults side by side: the R1 fault's model bench at three corners 542 s, of which the store served
-every deck but the two that hold the filter; the V2I fault's vco bench at six points 914 s; the logic fault 249 s).
+three planted faults side by side: the R1 fault's model bench at three corners 542 s, when the removed store of
+runs served it every deck but the two that hold the filter; the V2I fault's vco bench at six points 914 s; the
+logic fault 249 s).
 
 Other targets: `make layout CORNER=C` (phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml`,
 then the loop bench at the corner with the extracted block; `make layout-cell` only draws it, `make layout-png`
@@ -144,15 +145,44 @@ at nice 10, so that the loop bench's three long runs keep their cores) beside `m
 once, and both sign-offs with it), prints both sign-offs' logs, `signoff/pending` and its wall and CPU time, and
 fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 
-The benches share their ngspice runs through a store (python/ustapll/runstore.py, in build/ngspice-store/): a deck
-whose simulator input (the deck, every file it includes, and of the cells only those it instantiates; the kit's
-files by path, size and time) equals one already run is not simulated again, and its outputs are copied back. At a
-corner the model bench, the loop bench's model and the jitter budget run the same PFD, delay, filter and tap decks,
-and the model bench's four band decks the same scout point; sign-off's faults check reruns the model bench on a copy of
-the project and its build with the loop filter's R1 changed, and there only the two decks that hold the filter run
-again. Each deck that the store served leaves `<deck>.stored` in its folder, and each bench prints how many decks
-it simulated and how many were served. `USTAPLL_NGSPICE_STORE=off` runs every deck, and removing build/ngspice-store/ empties
-the store.
+Every bench simulates its own decks, at its own corner, from the sources: no bench reads another bench's outputs
+or an earlier run's, and none writes a cache. At a corner the model bench, the loop bench's model and the jitter
+budget each run their own pump, PFD, filter and delay decks, and sign-off's faults check reruns the model bench
+whole on its copy of the project with the loop filter's R1 changed. To keep that affordable the decks hold only
+what a figure reads (each bench's header says what it measures and why each deck is as long as it is): the VCO
+decks' static code pins are held at their levels through 1 kOhm without kit buffers (a third of their ngspice
+time; the frequencies within 3 ppm), a bench that splits its VCO points over several decks runs the scout point
+once, the PFD runs in one deck where its decks run one after another, the loop bench's model takes the pump deck
+that the bench has already run at the same code, and phase_sel's step deck uses KLU and saves only the nets it
+measures. (The CIs named in this README ran with a store of ngspice runs that served one bench's runs to another
+and to the faults check's copies; it is removed, and their times are not this tree's. Their figures are of the
+code before these cuts and were not rerun: at tt the cuts moved the model bench's figures in their last printed
+digit at most, e.g. the bandwidth at 10 + 2/3 2.0388 to 2.0384 MHz and qn_inband_gain_db 14.72 to 14.71, and the
+budget's jitter_ps 11.4143 to 11.4090 ps; each bench's header gives its runs.)
+
+CPU time of each bench at tt, user + system (`/usr/bin/time -v signoff sim ... --corner tt`, one bench at a time,
+schematic with phase_sel extracted, the store off in the runs before, on this 8-core machine shared with other
+work, which moves such counts by up to a fifth), before the cuts / after them:
+
+| bench (`signoff sim signoff/ustapll.toml BENCH --corner tt`) | before | after | what changed |
+|---|---|---|---|
+| vco, both temperatures one after the other (`-j 1`) | 759 s | 327 s | code pins without kit buffers, one scout, .save |
+| model (measurement at MEASURE_JOBS 2 for the count; CI runs 4) | 1396 s | 1088 s | the same in its VCO decks; PFD decks with KLU and .save; delays .save |
+| budget | 688 s | 497 s | PFD in one deck with KLU and .save, VCO decks as above, no scout before the curve |
+| pump (90 runs) | 251 s | not rerun | unchanged (DC only) |
+| logic | 152 s | not rerun | unchanged (no ngspice) |
+| phase_sel's step (`signoff sim signoff/phase_sel.toml step --corner tt`, both temperatures) | 1020 s | 812 s | KLU and .save |
+| loop | not run | not run | its model's PFD in one deck with KLU and .save, its pump deck once, its VCO decks as above |
+
+By the counts above (tt standing for every corner; arithmetic on these counts, not a CI run): a CI without the
+store and without the cuts would spend about 4550 s on the vco bench and the V2I fault's reruns (both temperatures
+at three corners, twice: 6 x 759 s), 8380 s on the model bench and the R1 fault's reruns (6 x 1396 s), 2060 s on
+the budget (3 x 688 s) and 3060 s on phase_sel's six step runs (3 x 1020 s); the cuts take about 2590, 1850, 570
+and 620 s off those, and some 400 s off the three loop benches' block decks (estimated from the same decks'
+counts): about 6000 s in all. What the store saved, by the same counts: the budget's and the loop's model's block
+decks (about 290 and 340 s a corner) and the R1 fault's model bench but for its Verilator runs and its two filter
+decks (about 1090 s a corner): some 5200 s. So the whole CI's CPU time without the store and with the cuts should
+come out near, and somewhat below, that of the CI with the store; no CI was run on this tree.
 
 ## Figures by bench
 
