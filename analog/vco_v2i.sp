@@ -245,57 +245,57 @@
 *   switch to cancel the opening's charge (it would take the 476..1326 ppm down; not tried).
 .subckt vco_v2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring
 * Vctrl path
-xmnv dv vctrl sv vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv sv vss vss sky130_fd_pr__res_high_po_1p41 l=60
-xmdv dv dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
-xmok vring dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-* k0: 1 unit(s) on dv into dk0, 1 switch unit(s) dk0 -> vring, switch gate nk0 = not kvco0
-xmok0 dk0 dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsk0 vring nk0 dk0 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmnv dv vctrl sv vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
+xrv sv vss vss sky130_fd_pr__res_high_po_1p41 l=20
+xmdv dv dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=12 m=12
+xmok vring dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
+* k0: 3 unit(s) on dv into dk0, 3 switch unit(s) dk0 -> vring, switch gate nk0 = not kvco0
+xmok0 dk0 dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
+xmsk0 vring nk0 dk0 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=3 m=3
 xmipk0 nk0 kvco0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmink0 nk0 kvco0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_dk0 dk0 vss 2e-15
 C_w_nk0 nk0 vss 1e-15
-* k1: 2 unit(s) on dv into dk1, 2 switch unit(s) dk1 -> vring, switch gate nk1 = not kvco1
-xmok1 dk1 dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmsk1 vring nk1 dk1 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=2 m=2
+* k1: 6 unit(s) on dv into dk1, 6 switch unit(s) dk1 -> vring, switch gate nk1 = not kvco1
+xmok1 dk1 dv vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
+xmsk1 vring nk1 dk1 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=6 m=6
 xmipk1 nk1 kvco1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmink1 nk1 kvco1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_dk1 dk1 vss 2e-15
 C_w_nk1 nk1 vss 1e-15
 * band path: input diode on ib_v2i; every output group's gate on the filtered node gb
 xmdb ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-xmooff vring gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
-* b0: 9 unit(s) on gb into db0, 1 switch unit(s) db0 -> vring, switch gate nb0 = not band0
-xmob0 db0 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
-xmsb0 vring nb0 db0 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmooff vring gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=91 m=91
+* b0: 26 unit(s) on gb into db0, 3 switch unit(s) db0 -> vring, switch gate nb0 = not band0
+xmob0 db0 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=26 m=26
+xmsb0 vring nb0 db0 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=3 m=3
 xmipb0 nb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb0 nb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_db0 db0 vss 2e-15
 C_w_nb0 nb0 vss 1e-15
-* b1: 18 unit(s) on gb into db1, 2 switch unit(s) db1 -> vring, switch gate nb1 = not band1
-xmob1 db1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=18 m=18
-xmsb1 vring nb1 db1 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=2 m=2
+* b1: 52 unit(s) on gb into db1, 6 switch unit(s) db1 -> vring, switch gate nb1 = not band1
+xmob1 db1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=52 m=52
+xmsb1 vring nb1 db1 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=6 m=6
 xmipb1 nb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb1 nb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 C_w_db1 db1 vss 2e-15
 C_w_nb1 nb1 vss 1e-15
-* b2: 36 unit(s) on gb into db2, 4 switch unit(s) db2 -> vring, switch gate nb2 = not band2
-xmob2 db2 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36
-xmsb2 vring nb2 db2 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=4 m=4
+* b2: 104 unit(s) on gb into db2, 12 switch unit(s) db2 -> vring, switch gate nb2 = not band2
+xmob2 db2 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=104 m=104
+xmsb2 vring nb2 db2 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=12 m=12
 xmipb2 nb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb2 nb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_db2 db2 vss 2e-15
+C_w_db2 db2 vss 3e-15
 C_w_nb2 nb2 vss 1e-15
-* b3: 72 unit(s) on gb into db3, 8 switch unit(s) db3 -> vring, switch gate nb3 = not band3
-xmob3 db3 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=72 m=72
-xmsb3 vring nb3 db3 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=8 m=8
+* b3: 208 unit(s) on gb into db3, 24 switch unit(s) db3 -> vring, switch gate nb3 = not band3
+xmob3 db3 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=208 m=208
+xmsb3 vring nb3 db3 vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 mult=24 m=24
 xmipb3 nb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminb3 nb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-C_w_db3 db3 vss 2e-15
+C_w_db3 db3 vss 4e-15
 C_w_nb3 nb3 vss 1e-15
 * bias-noise filter of the band gates: ib_v2i -> R (8 x res_xhigh_po_0p69, l = 400 um, about 10 MOhm) -> gb,
-* MOS capacitor (250 x pfet 5/2 um, gate on gb; drain, source, body at vdd) from gb to vdd
+* MOS capacitor (270 x pfet 5/2 um, gate on gb; drain, source, body at vdd) from gb to vdd
 xrf0 ib_v2i rf1 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
 xrf1 rf1 rf2 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
 xrf2 rf2 rf3 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
@@ -304,7 +304,7 @@ xrf4 rf4 rf5 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
 xrf5 rf5 rf6 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
 xrf6 rf6 rf7 vss sky130_fd_pr__res_xhigh_po_0p69 l=400
 xrf7 rf7 gb vss sky130_fd_pr__res_xhigh_po_0p69 l=400
-xmcf vdd gb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=2.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=250 m=250
+xmcf vdd gb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=2.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=270 m=270
 * bypass: transmission gate ib_v2i <-> gb, closed at fbyp = 1; local inverters nfb = not fbyp, pfb = fbyp
 xmifp nfb fbyp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmifn nfb fbyp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -312,7 +312,7 @@ xmibp pfb nfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xmibn pfb nfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbn ib_v2i pfb gb vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbp ib_v2i nfb gb vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-C_w_gb gb vss 10e-15
+C_w_gb gb vss 20e-15
 C_w_nfb nfb vss 1e-15
 C_w_pfb pfb vss 1e-15
 C_w_rf1 rf1 vss 1e-15
@@ -322,8 +322,8 @@ C_w_rf4 rf4 vss 1e-15
 C_w_rf5 rf5 vss 1e-15
 C_w_rf6 rf6 vss 1e-15
 C_w_rf7 rf7 vss 1e-15
-C_w_dv dv vss 2e-15
+C_w_dv dv vss 4e-15
 C_w_sv sv vss 2e-15
 C_w_ib_v2i ib_v2i vss 2e-15
-C_w_vring vring vss 5e-15
+C_w_vring vring vss 10e-15
 .ends vco_v2i
