@@ -19,123 +19,176 @@
 * sky130_fd_sc_hd__buf_2 through 1 kOhm, ck 80 fF of clock pins and extracted wiring + 20 fF wire, ckb 45 fF +
 * 15 fF + clk_buf, clk_buf into 100 fF; frequency from ck rising edges 4..12 after start-up, duty cycle of
 * clk_out at vdd/2 over the same eight periods; Kvco = least-squares slope over 0.6 / 0.9 / 1.2 V). One run a
-* corner on these blocks (the V2I's band-gate filter, the vco_ring output stage of 12/28 um, the loads above):
-* tt 4 min 56 s of wall time (both temperatures at once, without -j 1), ss 6 min 49 s, ff 7 min 47 s (-j 1).
+* corner on these blocks (vco_ring's core three times as wide with 3 fF node loads, vco_v2i's output units three
+* times as many with 91 + 26 B band units; a shared machine, two decks side by side): tt 6 min 50 s, ss 8 min 47 s,
+* ff 10 min 5 s of wall time.
 *   Summary (band 0 at 0.6 V, band 15 at 1.2 V, worst adjacent-band overlap as a share of the lower band's
 *   span, clk_out duty cycle over all bands and the three vctrl points, Kvco over the bands):
-*     tt/-40 C  0.2666 .. 1.4438 GHz, overlap 49.3 %, duty 48.6 .. 49.6 %, Kvco 179 .. 306 MHz/V
-*     tt/125 C  0.3584 .. 1.4650 GHz, overlap 43.2 %, duty 49.7 .. 50.0 %, Kvco 143 .. 290 MHz/V
-*     ss/-40 C  0.2234 .. 1.2361 GHz, overlap 50.0 %, duty 48.6 .. 49.6 %, Kvco 158 .. 262 MHz/V
-*     ss/125 C  0.2971 .. 1.2540 GHz, overlap 45.8 %, duty 49.7 .. 50.3 %, Kvco 131 .. 258 MHz/V
-*     ff/-40 C  0.3451 .. 1.7337 GHz, overlap 47.6 %, duty 47.9 .. 49.6 %, Kvco 200 .. 362 MHz/V
-*     ff/125 C  0.4569 .. 1.7538 GHz, overlap 39.2 %, duty 48.7 .. 49.7 %, Kvco 153 .. 322 MHz/V
-*   The top band's margin over 1.067 GHz is smallest at ss/-40 C: 1.2361 GHz, 15.8 % (17.5 % at ss/125 C,
-*   35.3 % at tt/-40 C). An extracted ring runs slower than its schematic, and this margin is what it can
-*   spend; the ring is not drawn yet.
-*   Before these loads and output stage (ck 50 fF, ckb 25 fF + clk_buf, 6/14 um output inverters): band 15 at 1.2 V
-*   read 1.4434 / 1.4649 GHz at tt/-40 / 125 C (this header's earlier tt run after the filter) and 1.2357 GHz at
-*   ss/-40 C (the clean-clone CI of commit 4acac2d), band 0 at 0.6 V 0.2667 / 0.3584 GHz at tt/-40 / 125 C: the
-*   loads and the output stage, which lie outside the ring, move these by under 0.1 %. Before the V2I's band-gate
-*   filter the top bands read up to 0.93 % higher (failure note "vco_v2i: the band-gate filter with its bypass"):
-*   the bench starts each point with the ring stopped, and the start's step on the band groups' drains couples into
-*   the filter node, which the bypass clears with about 0.12 us while the bench counts edges within tens of ns.
-*   933 MHz lies in band 8 / 6 (tt -40 / 125 C), 10 / 9 (ss), 5 / 4 (ff) (the band whose 0.9 V point is
-*   nearest), with Kvco there 220 / 201, 182 / 160, 284 / 245 MHz/V. Coverage of 0.800..1.067 GHz with at
-*   least 10 % overlap: met at all six.
-*   tt/-40 C, f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
-*     b0  0.2666 0.3410 0.4500   Kvco 305.6
-*     b1  0.3592 0.4301 0.5347   Kvco 292.5
-*     b2  0.4476 0.5157 0.6156   Kvco 280.0
-*     b3  0.5326 0.5976 0.6933   Kvco 267.7
-*     b4  0.6139 0.6760 0.7681   Kvco 256.8
-*     b5  0.6918 0.7515 0.8399   Kvco 246.8
-*     b6  0.7668 0.8241 0.9092   Kvco 237.3
-*     b7  0.8388 0.8939 0.9760   Kvco 228.6
-*     b8  0.9083 0.9618 1.0404   Kvco 220.3
-*     b9  0.9751 1.0263 1.1032   Kvco 213.4
-*     b10 1.0398 1.0895 1.1643   Kvco 207.6
-*     b11 1.1026 1.1510 1.2235   Kvco 201.6
-*     b12 1.1638 1.2107 1.2808   Kvco 195.1
-*     b13 1.2231 1.2685 1.3367   Kvco 189.3
-*     b14 1.2806 1.3247 1.3910   Kvco 184.0
-*     b15 1.3364 1.3793 1.4438   Kvco 179.0
-*   tt/125 C:
-*     b0  0.3584 0.4380 0.5324   Kvco 290.1
-*     b1  0.4572 0.5303 0.6181   Kvco 268.2
-*     b2  0.5481 0.6162 0.6985   Kvco 250.6
-*     b3  0.6329 0.6968 0.7742   Kvco 235.5
-*     b4  0.7126 0.7727 0.8459   Kvco 222.2
-*     b5  0.7876 0.8445 0.9141   Kvco 210.8
-*     b6  0.8588 0.9128 0.9792   Kvco 200.6
-*     b7  0.9265 0.9780 1.0415   Kvco 191.7
-*     b8  0.9911 1.0413 1.1014   Kvco 183.8
-*     b9  1.0530 1.1003 1.1590   Kvco 176.6
-*     b10 1.1125 1.1580 1.2144   Kvco 170.0
-*     b11 1.1697 1.2135 1.2679   Kvco 163.7
-*     b12 1.2249 1.2671 1.3196   Kvco 158.0
-*     b13 1.2780 1.3188 1.3696   Kvco 152.7
-*     b14 1.3295 1.3689 1.4181   Kvco 147.7
-*     b15 1.3792 1.4174 1.4650   Kvco 143.1
-*   ss/-40 C (vdd 1.71 V):
-*     b0  0.2234 0.2854 0.3804   Kvco 261.7
-*     b1  0.3015 0.3610 0.4524   Kvco 251.6
-*     b2  0.3765 0.4339 0.5214   Kvco 241.4
-*     b3  0.4489 0.5037 0.5879   Kvco 231.7
-*     b4  0.5182 0.5710 0.6520   Kvco 223.0
-*     b5  0.5850 0.6358 0.7137   Kvco 214.5
-*     b6  0.6492 0.6981 0.7732   Kvco 206.5
-*     b7  0.7112 0.7582 0.8306   Kvco 199.0
-*     b8  0.7708 0.8168 0.8868   Kvco 193.2
-*     b9  0.8284 0.8725 0.9412   Kvco 187.9
-*     b10 0.8847 0.9275 0.9938   Kvco 181.9
-*     b11 0.9393 0.9806 1.0450   Kvco 176.2
-*     b12 0.9920 1.0321 1.0946   Kvco 171.1
-*     b13 1.0433 1.0823 1.1430   Kvco 166.3
-*     b14 1.0931 1.1310 1.1901   Kvco 161.7
-*     b15 1.1415 1.1785 1.2361   Kvco 157.6
-*   ff/125 C (vdd 1.89 V):
-*     b0  0.4569 0.5457 0.6499   Kvco 321.7
-*     b1  0.5742 0.6560 0.7529   Kvco 297.8
-*     b2  0.6827 0.7586 0.8492   Kvco 277.5
-*     b3  0.7838 0.8547 0.9398   Kvco 260.0
-*     b4  0.8785 0.9451 1.0254   Kvco 244.9
-*     b5  0.9675 1.0304 1.1066   Kvco 231.8
-*     b6  1.0518 1.1115 1.1839   Kvco 220.2
-*     b7  1.1319 1.1886 1.2579   Kvco 209.9
-*     b8  1.2082 1.2633 1.3286   Kvco 200.7
-*     b9  1.2812 1.3331 1.3964   Kvco 192.0
-*     b10 1.3511 1.4008 1.4616   Kvco 184.1
-*     b11 1.4182 1.4658 1.5243   Kvco 176.9
-*     b12 1.4826 1.5284 1.5848   Kvco 170.3
-*     b13 1.5446 1.5887 1.6430   Kvco 164.0
-*     b14 1.6044 1.6469 1.6994   Kvco 158.3
-*     b15 1.6621 1.7032 1.7538   Kvco 153.0
-*   (ss/125 C and ff/-40 C: the same command; tables in its output.)
-*   Temperature range of a calibrated loop (`build/venv/bin/python benches/vco/lock_range.py --header H
-*   --netlist N --dir D --vdd 1.8` with H the tt header, N the four leaf netlists; band picked at 27 C as the
-*   one that puts the speed bin nearest vctrl 0.9 V, its curve then measured at -40, -20, 0, 27, 50, 75, 100,
-*   125 C; one run on these blocks, the present loads and output stage, 16 min 25 s of one core): tt, 0.800 GHz
-*   in band 5 needs vctrl 1.065 / 0.819 / 0.665 V at -40 / 27 / 125 C; 0.9333 GHz in band 7 1.044 / 0.790 /
-*   0.640 V; 1.0667 GHz in band 9 1.058 / 0.820 / 0.687 V: all three stay inside 0.6..1.2 V from -40 to 125 C.
-*   vctrl moves by +0.24..+0.25 V from 27 to -40 C and by -0.13..-0.15 V from 27 to 125 C, so a loop calibrated
-*   at 27 C with vctrl between 0.76 and 0.94 V keeps the window over -40..125 C. (The same bench on the blocks
-*   of commit ab03da1, before the V2I's filter: 1.061 / 0.812 / 0.656 V, 1.035 / 0.774 / 0.620 V and 1.039 /
-*   0.791 / 0.653 V.)
-*   Before the bias's temperature branch and the output latch (same bench, first version of these blocks):
-*   duty 35.1..45.3 % (tt/-40 C), 26.2..49.7 % (tt/125 C), 36.5..46.3 % (ss/-40 C), 34.1..52.1 %
-*   (ss/125 C), 32.7..44.2 % (ff/-40 C), 18.3..46.4 % (ff/125 C); band 0 / 15 0.2519 / 1.4733 GHz (tt/-40 C),
-*   0.4760 / 1.8624 GHz (tt/125 C), 0.2020 / 1.2201 (ss/-40 C), 0.6210 / 2.2789 GHz (ff/125 C). The heavier
-*   restorer NMOS (3.0 um, vco_ring) lowered the frequency at a code by about 10 %, and Kvco with it (933 MHz
-*   at tt/27 C was band 5 at 285 MHz/V; now band 7, per lock_range.py at 27 C, whose Kvco it does not print;
-*   bands 6..8 read 201..238 MHz/V at tt/-40 and 125 C).
-*   The vco_v2i DC bench (run_v2i_dc.py) was rerun on these blocks at tt, ss, ff, ss/-40 C and ff/125 C
-*   (figures in the vco_v2i header), and the band-step bench (run_band_step.py) with fbyp 1 and its steps after
-*   the start (codes 7, 8, 7 at 1.0 and 1.4 us of 1.8 us) at tt: 7 -> 8 settles in 4.90 ns, 8 -> 7 in 2.70 ns
-*   (vco_v2i header). Not rerun on these blocks: the band step at ss and ff and at the temperature ends (29 min
-*   31 s of one core for the tt run).
-*   Not run: gain codes other than 2 in this bench (the band rows are specified at the reset gain code, and
-*   benches/model/measure.py measures codes 0..3 at the gain band for the model); mismatch (no bench of the VCO
-*   runs mismatch samples: the rows are at the process corners).
+*     tt/-40 C  0.3171 .. 1.4825 GHz, overlap 49.3 %, duty 48.2 .. 49.6 %, Kvco 180 .. 295 MHz/V
+*     tt/125 C  0.4547 .. 1.5388 GHz, overlap 43.7 %, duty 49.5 .. 49.7 %, Kvco 143 .. 278 MHz/V
+*     ss/-40 C  0.2506 .. 1.2590 GHz, overlap 50.0 %, duty 48.1 .. 49.5 %, Kvco 161 .. 251 MHz/V
+*     ss/125 C  0.3761 .. 1.3161 GHz, overlap 46.3 %, duty 49.6 .. 49.9 %, Kvco 132 .. 246 MHz/V
+*     ff/-40 C  0.4233 .. 1.7926 GHz, overlap 47.6 %, duty 47.4 .. 49.4 %, Kvco 200 .. 349 MHz/V
+*     ff/125 C  0.5813 .. 1.8403 GHz, overlap 39.3 %, duty 48.2 .. 49.3 %, Kvco 149 .. 310 MHz/V
+*   The top band's margin over 1.067 GHz is smallest at ss/-40 C: 1.2590 GHz, 18.0 % (23.3 % at
+*   ss/125 C, 38.9 % at tt/-40 C). An extracted ring runs slower than its schematic, and this margin is what
+*   it can spend; the ring is not drawn yet (an extracted ring runs at 0.45 to 0.8 of its schematic: the margin
+*   covers the upper end of that only, as before the scale).
+*   933 MHz lies in band 7 / 5, 10 / 8, 4 / 3 (tt -40 / 125 C, ss -40 / 125 C, ff -40 / 125 C; the band
+*   whose 0.9 V point is nearest), with Kvco there 228 / 208, 184 / 166, 292 / 253 MHz/V. Coverage of 0.800..1.067 GHz
+*   with at least 10 % overlap: met at all six.
+*   The loop's lock (the jitter budget, `signoff sim -j 1 signoff/ustapll.toml budget --corner C`: band search at
+*   the middle tap, the lock's vctrl and Kvco at the corner's own temperature, 27 / 125 / -40 C at tt / ss / ff):
+*     tt: band 6 (middle tap 0.8943 V), vctrl 0.8299 V, Kvco 224.95 MHz/V (the slope at the lock), pump trim 8, loop
+*       1.9090 MHz; jitter 6.3167 ps
+*     ss: band 8 (middle tap 0.8491 V), vctrl 0.8122 V, Kvco 171.52 MHz/V (the slope at the lock), pump trim 15,
+*       loop 2.2191 MHz; jitter 6.0580 ps
+*     ff: band 4 (middle tap 0.9392 V), vctrl 0.9829 V, Kvco 339.32 MHz/V (the slope at the lock), pump trim 3, loop
+*       1.8815 MHz; jitter 7.4593 ps
+*   Jitter by source in the same runs (integrated 10 kHz..50 MHz at N + alpha = 9.3, an estimate, schematic; ps,
+*   tt / ss / ff, at the row's pump code 8 / 15 / 3 with the loop filter and trim as they are): all 6.32 / 6.06 /
+*   7.46 (10 ps row; 11.41 / 10.71 / 12.69 before the scale); the ring's devices 4.22 / 4.18 / 5.46; the V2I's
+*   4.55 / 4.26 / 4.82, of it its resistors (the filter's body and the Vctrl degeneration) 1.70 / 1.83 / 1.43;
+*   the loop filter 0.73 / 0.67 / 0.88; the quantization after averaging 0.87 / 0.70 / 1.29; the pump 0.28 /
+*   0.29 / 0.30; the bias 0.20 / 0.19 / 0.17. The VCO's open-loop phase noise at 0.1 / 1 / 10 MHz: tt -67.52 /
+*   -94.55 / -116.77 dBc/Hz, ss -67.58 / -94.78 / -117.02, ff -65.46 / -92.64 / -115.57 (tt -89.66 dBc/Hz at 1
+*   MHz before the scale: 4.9 dB lower, for 10 log 3 = 4.8 dB expected). The ring's impulse sensitivity (kicks
+*   into a0): rms 1.72 / 1.61 / 1.85 ps/fC, mean -1.04 / -0.97 / -0.99 ps/fC (rms 4.87, mean -2.90 at tt before:
+*   the same shape on three times the capacitance); the rail's mean -2.23 / -1.93 / -2.49 ps/fC. The loop at the
+*   row's code: 1.909 / 2.219 / 1.882 MHz, peaking 0.835 / 0.695 / 1.011 dB, phase margin 64.3 / 58.7 / 66.4
+*   deg. Wall time 15 min 23 s / 17 min 46 s / 16 min 4 s a corner (ngspice one deck at a time, a shared
+*   machine).
+*   Supply: the ring current at the lock-like point, 327.2 uA at tt (band 6, vctrl 0.84 V, vring held at
+*   1.0 V; 288.8 uA ss/125 C, 380.9 uA ff/-40 C; the bypass bench's V2I deck, vco_v2i header) against 113.1 uA
+*   before the scale (band 7, 0.79 V); the Vctrl diode's branch carries as much as the Vctrl output units at the
+*   default code, 21.7 uA at vctrl 0.83 V (twice the k1 group's 10.83 uA, `python3 benches/vco/run_v2i_dc.py tt
+*   --band 6 --kvco 2 --vc 0.83 --vrings 1.1`; ring current there 323.4 uA), a third of that before
+*   (the scale): about +0.41 mW at tt and +0.5 mW at ff over the earlier loop's 3.544 / 3.243 / 3.863 mW at
+*   tt / ss / ff (the loop bench of the earlier design), i.e. about 4.0 / 3.6 / 4.4 mW at lock, under 6 mW
+*   (design arithmetic; the loop bench was not run on these blocks).
+*   Kvco near 933 MHz by corner and temperature (bands around the one above, MHz/V, from the tables below):
+*     tt/-40 C  b6 235.9 (0.8048..0.9463 GHz), b7 227.6 (0.8762..1.0127 GHz), b8 220.2 (0.9452..1.0773 GHz)
+*     tt/125 C  b4 218.1 (0.7948..0.9257 GHz), b5 207.7 (0.8680..0.9926 GHz), b6 198.4 (0.9377..1.0567 GHz)
+*     ss/-40 C  b9 190.3 (0.8451..0.9593 GHz), b10 183.9 (0.9021..1.0125 GHz), b11 178.6 (0.9572..1.0644 GHz)
+*     ss/125 C  b7 172.6 (0.8455..0.9491 GHz), b8 166.2 (0.9008..1.0005 GHz), b9 160.1 (0.9540..1.0500 GHz)
+*     ff/-40 C  b3 304.6 (0.7352..0.9179 GHz), b4 292.0 (0.8303..1.0055 GHz), b5 280.0 (0.9217..1.0896 GHz)
+*     ff/125 C  b2 268.9 (0.7980..0.9594 GHz), b3 252.7 (0.8954..1.0470 GHz), b4 238.6 (0.9869..1.1301 GHz)
+*   tt/-40 C (vdd 1.8 V), f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
+*     b0  0.3171 0.3887 0.4942   Kvco 295.2
+*     b1  0.4057 0.4747 0.5767   Kvco 285.0
+*     b2  0.4913 0.5580 0.6559   Kvco 274.3
+*     b3  0.5742 0.6382 0.7324   Kvco 263.7
+*     b4  0.6538 0.7152 0.8063   Kvco 254.2
+*     b5  0.7306 0.7900 0.8775   Kvco 244.9
+*     b6  0.8048 0.8617 0.9463   Kvco 235.9
+*     b7  0.8762 0.9312 1.0127   Kvco 227.6
+*     b8  0.9452 0.9986 1.0773   Kvco 220.2
+*     b9  1.0118 1.0632 1.1404   Kvco 214.5
+*     b10 1.0765 1.1266 1.2016   Kvco 208.3
+*     b11 1.1398 1.1885 1.2609   Kvco 201.8
+*     b12 1.2011 1.2482 1.3186   Kvco 195.9
+*     b13 1.2605 1.3062 1.3747   Kvco 190.3
+*     b14 1.3183 1.3627 1.4292   Kvco 184.8
+*     b15 1.3745 1.4178 1.4825   Kvco 180.0
+*   tt/125 C (vdd 1.8 V), f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
+*     b0  0.4547 0.5307 0.6214   Kvco 277.9
+*     b1  0.5485 0.6189 0.7039   Kvco 259.1
+*     b2  0.6356 0.7018 0.7818   Kvco 243.7
+*     b3  0.7175 0.7798 0.8555   Kvco 230.0
+*     b4  0.7948 0.8537 0.9257   Kvco 218.1
+*     b5  0.8680 0.9240 0.9926   Kvco 207.7
+*     b6  0.9377 0.9911 1.0567   Kvco 198.4
+*     b7  1.0042 1.0553 1.1183   Kvco 190.2
+*     b8  1.0680 1.1179 1.1775   Kvco 182.5
+*     b9  1.1292 1.1763 1.2345   Kvco 175.5
+*     b10 1.1881 1.2334 1.2895   Kvco 169.0
+*     b11 1.2448 1.2884 1.3426   Kvco 162.9
+*     b12 1.2995 1.3417 1.3940   Kvco 157.5
+*     b13 1.3524 1.3931 1.4437   Kvco 152.3
+*     b14 1.4035 1.4430 1.4920   Kvco 147.4
+*     b15 1.4531 1.4913 1.5388   Kvco 142.9
+*   ss/-40 C (vdd 1.71 V), f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
+*     b0  0.2506 0.3096 0.4011   Kvco 250.8
+*     b1  0.3244 0.3821 0.4713   Kvco 244.8
+*     b2  0.3969 0.4530 0.5390   Kvco 236.8
+*     b3  0.4674 0.5215 0.6050   Kvco 229.3
+*     b4  0.5354 0.5880 0.6684   Kvco 221.7
+*     b5  0.6017 0.6522 0.7299   Kvco 213.6
+*     b6  0.6654 0.7143 0.7894   Kvco 206.7
+*     b7  0.7271 0.7744 0.8475   Kvco 200.6
+*     b8  0.7868 0.8330 0.9043   Kvco 195.8
+*     b9  0.8451 0.8900 0.9593   Kvco 190.3
+*     b10 0.9021 0.9456 1.0125   Kvco 183.9
+*     b11 0.9572 0.9992 1.0644   Kvco 178.6
+*     b12 1.0106 1.0515 1.1149   Kvco 173.9
+*     b13 1.0627 1.1024 1.1641   Kvco 169.0
+*     b14 1.1133 1.1520 1.2120   Kvco 164.6
+*     b15 1.1626 1.2003 1.2590   Kvco 160.7
+*   ss/125 C (vdd 1.71 V), f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
+*     b0  0.3761 0.4427 0.5234   Kvco 245.5
+*     b1  0.4553 0.5173 0.5935   Kvco 230.3
+*     b2  0.5292 0.5878 0.6598   Kvco 217.6
+*     b3  0.5991 0.6544 0.7228   Kvco 206.1
+*     b4  0.6652 0.7177 0.7829   Kvco 196.2
+*     b5  0.7281 0.7781 0.8404   Kvco 187.2
+*     b6  0.7881 0.8360 0.8958   Kvco 179.5
+*     b7  0.8455 0.8915 0.9491   Kvco 172.6
+*     b8  0.9008 0.9458 1.0005   Kvco 166.2
+*     b9  0.9540 0.9965 1.0500   Kvco 160.1
+*     b10 1.0052 1.0462 1.0979   Kvco 154.5
+*     b11 1.0546 1.0942 1.1442   Kvco 149.4
+*     b12 1.1024 1.1408 1.1891   Kvco 144.6
+*     b13 1.1487 1.1859 1.2327   Kvco 140.1
+*     b14 1.1935 1.2295 1.2750   Kvco 135.8
+*     b15 1.2370 1.2719 1.3161   Kvco 131.9
+*   ff/-40 C (vdd 1.89 V), f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
+*     b0  0.4233 0.5099 0.6325   Kvco 348.7
+*     b1  0.5317 0.6146 0.7317   Kvco 333.4
+*     b2  0.6357 0.7147 0.8267   Kvco 318.3
+*     b3  0.7352 0.8106 0.9179   Kvco 304.6
+*     b4  0.8303 0.9025 1.0055   Kvco 292.0
+*     b5  0.9217 0.9909 1.0896   Kvco 280.0
+*     b6  1.0093 1.0756 1.1707   Kvco 268.9
+*     b7  1.0935 1.1573 1.2487   Kvco 258.6
+*     b8  1.1747 1.2365 1.3240   Kvco 248.9
+*     b9  1.2527 1.3118 1.3972   Kvco 240.8
+*     b10 1.3281 1.3853 1.4684   Kvco 233.8
+*     b11 1.4012 1.4570 1.5373   Kvco 226.7
+*     b12 1.4725 1.5263 1.6040   Kvco 219.2
+*     b13 1.5414 1.5934 1.6686   Kvco 212.1
+*     b14 1.6081 1.6585 1.7315   Kvco 205.7
+*     b15 1.6728 1.7217 1.7926   Kvco 199.8
+*   ff/125 C (vdd 1.89 V), f [GHz] at vctrl 0.6 / 0.9 / 1.2 V and Kvco [MHz/V] by band:
+*     b0  0.5813 0.6668 0.7673   Kvco 310.0
+*     b1  0.6937 0.7727 0.8664   Kvco 287.8
+*     b2  0.7980 0.8716 0.9594   Kvco 268.9
+*     b3  0.8954 0.9643 1.0470   Kvco 252.7
+*     b4  0.9869 1.0519 1.1301   Kvco 238.6
+*     b5  1.0734 1.1348 1.2091   Kvco 226.2
+*     b6  1.1553 1.2137 1.2845   Kvco 215.3
+*     b7  1.2333 1.2888 1.3565   Kvco 205.3
+*     b8  1.3078 1.3616 1.4254   Kvco 196.1
+*     b9  1.3789 1.4296 1.4915   Kvco 187.7
+*     b10 1.4470 1.4956 1.5551   Kvco 180.1
+*     b11 1.5125 1.5591 1.6163   Kvco 173.0
+*     b12 1.5753 1.6202 1.6753   Kvco 166.6
+*     b13 1.6359 1.6791 1.7321   Kvco 160.4
+*     b14 1.6943 1.7360 1.7871   Kvco 154.8
+*     b15 1.7506 1.7909 1.8403   Kvco 149.4
+*   Temperature range of a calibrated loop (`build/venv/bin/python benches/vco/lock_range.py`): not rerun on
+*   these blocks. On the earlier blocks (1.0/3.0 um ring, 24 + 9 B units) 0.800 / 0.9333 / 1.0667 GHz stayed
+*   inside 0.6..1.2 V of vctrl from -40 to 125 C at tt (0.9333 GHz in band 7: 1.044 / 0.790 / 0.640 V at -40 /
+*   27 / 125 C); the scale keeps the ring's and the V2I's temperature behaviour (same devices, same current
+*   densities), and the tables above move with temperature as the earlier ones did, but that is not a run.
+*   The earlier design (1.0/3.0 um ring with 1 fF node loads, 24 + 9 B band units; the same bench, figures not
+*   rerun): band 0 at 0.6 V / band 15 at 1.2 V 0.2666 / 1.4438 GHz (tt/-40 C), 0.3584 / 1.4650 GHz (tt/125 C),
+*   0.2234 / 1.2361 GHz (ss/-40 C, 15.8 % over 1.067 GHz), 0.4569 / 1.7538 GHz (ff/125 C); 933 MHz in band 8 / 6
+*   (tt), 10 / 9 (ss), 5 / 4 (ff) with Kvco there 220 / 201, 182 / 160, 284 / 245 MHz/V; the budget's lock at
+*   tt / ss / ff on band 7 / 9 / 5 at vctrl 0.7938 / 0.8690 / 0.9039 V, Kvco 206.3 / 167.7 / 313.5 MHz/V.
+*   Not run: gain codes other than 2 in this bench (the band rows are specified at the reset gain code; no bench
+*   measures the other codes now: the model bench runs benches/model/measure.py with vco_gains=False, i.e. the
+*   reset gain code only); mismatch (no bench of the VCO runs mismatch samples: the rows are at the process
+*   corners).
 .subckt vco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb
 xv2i vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp vring vco_v2i
 xring vdd vss vring ck ckb vco_ring

@@ -1,0 +1,46 @@
+# budget: the oscillator's own noise keeps the jitter over 10 ps
+
+What failed: after the V2I's band-gate filter (failure note "budget: the bias's noise, copied into the ring's
+current, puts the jitter far over 10 ps"), the jitter budget (`signoff sim signoff/ustapll.toml budget --corner C`,
+an estimate, schematic; the clean-clone CI of commit a0cc70e) read 11.41 / 10.71 / 12.69 ps at tt / ss / ff against
+the row's 10 ps maximum. By source at tt / ss / ff: the ring's devices 8.25 / 7.95 / 9.51 ps, the V2I's 7.81 / 7.10 /
+8.28 ps (its resistors 2.26 / 2.26 / 1.97 ps: the filter's body and the Vctrl path's degeneration), every other
+source below 1.2 ps. The VCO's open-loop phase noise was -89.66 dBc/Hz at 1 MHz (tt).
+
+Cause: the oscillator itself. The ring (1.0/3.0 um inverters) ran 933 MHz on about 113 uA, and the V2I's output
+units (24 + 9 B band units of 1/0.5 um, a 4-unit Vctrl diode) carried that current in few devices. At a given
+frequency and swing, a ring's phase noise power falls as the charge it switches per edge, i.e. as its rail current,
+and the mirrors' relative noise falls as the square root of their unit count at a fixed current a unit (design
+arithmetic): both were at the size that first met the band plan, not sized for noise. The ring's impulse
+sensitivity had a mean of -2.89 ps/fC against its rms (its flicker is up-converted).
+
+Fix: the oscillator scaled by three. vco_ring's 38 core devices (ring inverters, antiphase latches, restorer,
+dummies) three times as wide (3.0/9.0 um ring inverters), its node wire loads 3 fF (1 fF before); vco_v2i's
+output units three times as many with their series switches, the Vctrl diode, mnv (3 x 4/1 um) and its
+degeneration (20 um for 60 um); the ib_v2i diode and its 10 uA unchanged. The band plan re-centred to 91 + 26 B
+units (the plain scale, 72 + 27 B, put 933 MHz in band 6 near vctrl 0.99 V at tt, because the scaled ring with its
+3 fF nodes runs faster per unit of current); the filter capacitor 270 units (250 before), as far as the 2.56 us
+BIAS phase allows (start-up 2.303 us at ss/125 C). Sizes and reasons in analog/vco_ring.sp and analog/vco_v2i.sp,
+figures in analog/vco.sp.
+
+Result (the same budget command on the new blocks, schematic, loop filter and trim rule unchanged): 6.32 / 6.06 /
+7.46 ps at tt / ss / ff (at pump codes 8 / 15 / 3; lock in band 6 / 8 / 4 at vctrl 0.830 / 0.812 / 0.983 V, Kvco
+225.0 / 171.5 / 339.3 MHz/V, loop 1.909 / 2.219 / 1.882 MHz); the ring 4.22 / 4.18 / 5.46 ps, the V2I 4.55 / 4.26 /
+4.82 ps (its resistors 1.70 / 1.83 / 1.43 ps), every other source below 1.3 ps; open-loop phase noise -94.55 /
+-94.78 / -92.64 dBc/Hz at 1 MHz (4.9 dB below the earlier -89.66 at tt). The ring's impulse sensitivity at tt: rms
+1.72 ps/fC, mean -1.04 ps/fC (the same ratio as before, on three times the capacitance). The vco bench's band
+rows hold at tt, ss and ff at both temperature ends, the top band 18.0 % over 1.067 GHz at ss/-40 C (15.8 %
+before). Figures in analog/vco.sp and analog/vco_v2i.sp.
+
+A cost the scale brought: a band step with the bypass closed (the band-step bench, tt, codes 6 -> 7 -> 6) now
+settles to 0.1 % in 114 / 107 ns against 4.9 / 2.7 ns before; most likely the switched groups' gate-drain capacitance,
+three times larger, kicking the band gates' node, which the bypass returns with about 0.13 us (the bench does not
+record that node; the time constant is design arithmetic). The band search waits
+320 ns before it counts, so the tail is about 0.02 % by then (analog/vco_v2i.sp, Figures).
+
+What was not done: the ring's rise / fall balance (a Wp/Wn search for a smaller impulse-sensitivity mean; each
+ratio moves the band plan and needs the vco and budget benches again); a filter capacitor three times larger,
+which cuts the filter body's share to a third but needs about 5.3 us of start-up at ss/125 C against the sequencer's
+2.56 us BIAS phase (analog/vco_v2i.sp, filter capacitor); a larger filter resistor (its body's noise falls as the
+square root of R; no start-up cost, a larger leakage offset of gb at 125 C). The loop filter and the pump trim are
+still those sized for the earlier Kvco.
