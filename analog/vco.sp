@@ -175,11 +175,18 @@
 *     b13 1.6359 1.6791 1.7321   Kvco 160.4
 *     b14 1.6943 1.7360 1.7871   Kvco 154.8
 *     b15 1.7506 1.7909 1.8403   Kvco 149.4
-*   Temperature range of a calibrated loop (`build/venv/bin/python benches/vco/lock_range.py`): not rerun on
-*   these blocks. On the earlier blocks (1.0/3.0 um ring, 24 + 9 B units) 0.800 / 0.9333 / 1.0667 GHz stayed
-*   inside 0.6..1.2 V of vctrl from -40 to 125 C at tt (0.9333 GHz in band 7: 1.044 / 0.790 / 0.640 V at -40 /
-*   27 / 125 C); the scale keeps the ring's and the V2I's temperature behaviour (same devices, same current
-*   densities), and the tables above move with temperature as the earlier ones did, but that is not a run.
+*   Temperature range of a calibrated loop (`build/venv/bin/python benches/vco/lock_range.py --header H --netlist
+*   N --dir D --vdd 1.8` with H the tt header, N the four leaf netlists; the band picked at 27 C as the one that
+*   puts the speed bin nearest vctrl 0.9 V, its curve then measured at -40, -20, 0, 27, 50, 75, 100, 125 C; 10 min
+*   30 s of one core): 0.800 GHz in band 4 needs vctrl 1.179 / 0.875 / 0.627 V at -40 / 27 / 125 C (inside
+*   0.6..1.2 V from -40 to 125 C); 0.9333 GHz in band 6 1.154 / 0.831 V at -40 / 27 C, 0.618 V at 100 C and below
+*   0.6 V at 125 C (inside from -40 to 110.6 C only); 1.0667 GHz in band 8 1.160 / 0.837 V, 0.633 V at 100 C, out
+*   at 125 C (inside to 120.3 C). MISSED at the hot end: a loop calibrated at 27 C no longer holds 0.933 and
+*   1.067 GHz up to 125 C (failure note "vco: the scaled oscillator's vctrl drifts out of its window at 125 C").
+*   vctrl now moves by +0.32 V from 27 to -40 C and by -0.25 V or more from 27 to 125 C, against +0.24..+0.25 and
+*   -0.13..-0.15 V on the earlier blocks (there 0.9333 GHz in band 7: 1.044 / 0.790 / 0.640 V): the frequency at a
+*   fixed code moves more with temperature (band 7 at 0.9 V, tt: 0.9312 GHz at -40 C, 1.0553 at 125 C, +13.3 %,
+*   against +9.4 % before; vco bench tables). The cause was not isolated.
 *   The earlier design (1.0/3.0 um ring with 1 fF node loads, 24 + 9 B band units; the same bench, figures not
 *   rerun): band 0 at 0.6 V / band 15 at 1.2 V 0.2666 / 1.4438 GHz (tt/-40 C), 0.3584 / 1.4650 GHz (tt/125 C),
 *   0.2234 / 1.2361 GHz (ss/-40 C, 15.8 % over 1.067 GHz), 0.4569 / 1.7538 GHz (ff/125 C); 933 MHz in band 8 / 6

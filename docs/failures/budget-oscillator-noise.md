@@ -44,3 +44,6 @@ which cuts the filter body's share to a third but needs about 5.3 us of start-up
 2.56 us BIAS phase (analog/vco_v2i.sp, filter capacitor); a larger filter resistor (its body's noise falls as the
 square root of R; no start-up cost, a larger leakage offset of gb at 125 C). The loop filter and the pump trim are
 still those sized for the earlier Kvco.
+
+Open after this fix: a loop calibrated at 27 C on these blocks holds 0.933 GHz only up to 110.6 C (failure note
+"vco: the scaled oscillator's vctrl drifts out of its window at 125 C").
