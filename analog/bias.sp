@@ -7,9 +7,10 @@
 *             start-up held off, all output branches switched off); en = 1: runs.
 *   cptrim0-3 pump trim code C (binary, LSB first), the same code for all four slices.
 *   ib_cp0-3  each SINKS the slice current from a pump slice's ib pin (the slice presents a
-*             diode-connected PMOS to vdd there). I = 10 uA * (8 + C)/16 nominal:
-*             C = 0 -> 5 uA, 8 -> 10 uA, 15 -> 14.4 uA. Cascoded; within 0.3 % of its 1.0 V current from 0.40 to
-*             1.3 V at the four corner points run (Figures: compliance; ff at 125 C not run).
+*             diode-connected PMOS to vdd there). I = 10 uA * (4 + C)/12 nominal:
+*             C = 0 -> 3.33 uA, 8 -> 10 uA, 15 -> 15.8 uA (the law was 10 uA * (8 + C)/16 before the trim's span
+*             was widened, see Sizes). Cascoded; within 0.3 % of its 1.0 V current from 0.40 to 1.3 V at tt, ff
+*             -40 C and ss -40 C, from 0.45 V at ss 125 C and from 0.50 V at ff 125 C (Figures: compliance).
 *   ib_v2i    SINKS I_B = 10 uA nominal (not trimmed) from vco_v2i's ib_v2i pin, where vco_v2i
 *             presents a diode-connected PMOS to vdd (convention documented in both headers).
 *
@@ -34,12 +35,12 @@
 *   (pfet_01v8_lvt 24/2 um diode) and mpd (pfet_01v8_lvt 16.2/2 um) copy it into the reference node vbn.
 *   The branch has no zero-current state while the core runs: at I_c = 0, gc = 0, mca is off, mpa pulls dc
 *   up and mcb conducts. Power-down: mdn4 (0.42/2 um) holds dc at vss, so mcb and the mirror carry nothing.
-*   Current DAC: m5 copies the core current into a 16-unit reference built exactly like an output
-*   branch (cascode mcr at vbc, one switch per unit, unit nfet 1/4 um), so each unit carries I/16
-*   = 0.625 uA and output branches copy it with the same drain voltage. Each ib_cp slice: cascode
-*   (4/0.5 um, gate vbc) over 8 always-on units (switch gate = en) plus 1, 2, 4, 8 units switched by
+*   Current DAC: m5 copies the core current into a 12-unit reference built exactly like an output
+*   branch (cascode mcr at vbc, one switch per unit, unit nfet 1/4 um), so each unit carries I/12
+*   = 0.838 uA and output branches copy it with the same drain voltage. Each ib_cp slice: cascode
+*   (4/0.5 um, gate vbc) over 4 always-on units (switch gate = en) plus 1, 2, 4, 8 units switched by
 *   cptrim0..3 (switch nfet 0.42/0.15 um per unit, in series with the unit's drain, so every unit
-*   sees the same switch drop: linear code). ib_v2i: the same cascode over 16 units on en.
+*   sees the same switch drop: linear code). ib_v2i: the same cascode over 12 units on en (I, as before).
 *   vbc: m6 current into a diode nfet 0.55/1 um, sets the unit drain voltage about 0.2..0.3 V.
 *
 * Sizes and why
@@ -53,12 +54,19 @@
 *   pfet_01v8_lvt mcb keeps 0.2 V or more. mpa 3/2 um and mcb 8/0.5 um: L = 2 um like the core mirror;
 *   mcb wide enough that dc stays below vdd - 0.3 V at ss/-40 C. R_c 300 um: 69 kOhm sets I_c for the
 *   0.4 : 0.6 share between the two currents.
-*   Unit nfet 1/4 um: long for output resistance and matching (area 4 um^2 a unit), overdrive about
-*   0.17 V at 0.625 uA. Core nfets L = 2 um and PMOS 24/2 um keep the core out of weak inversion and
+*   Unit nfet 1/4 um: long for output resistance and matching (area 4 um^2 a unit), overdrive a little
+*   above the 0.17 V it had at 0.625 uA (0.838 uA now).
+*   Trim span, 4 always-on units of a 12-unit reference: the pump trim (rtl/ustapll_seq.sv, TRIM, TrimBase 4)
+*   holds (4 + C)*Kvco/(N+alpha) constant; the gain it measures spreads 3.3 : 1 over tt, ss, ff and the speed
+*   bins on the model bench, 3.7 : 1 with its counts' resolution, and codes 1..14 of (4 + C) span 18.5/4.5 =
+*   4.1 : 1 where (8 + C) spanned 2.65 : 1 (ss saturated at code 15: the design failure notes "pump trim: its
+*   code range cannot hold the corners' VCO gain per speed bin" and "pump trim: the gain between the taps is
+*   not the gain at lock"). 12 reference units keep C = 8 at 10 uA, the pump bench's and the loop bench's
+*   reset code; a code is 1/(4 + C) of the current, coarser at the low codes (25 % at 0, 11 % at 5). Core nfets L = 2 um and PMOS 24/2 um keep the core out of weak inversion and
 *   saturated at vdd = 1.71 V (a first cut with 8/2 um PMOS left the vbc branch in triode).
 *   Cascode devices 4/0.5 um with vbc from a 0.55/1 um diode: the sink holds its current within
-*   0.3 % of its 1.0 V value down to 0.40 V at the pin (tt, ss at both ends, ff at -40 C; Figures:
-*   compliance); the pump slices' ib sits at 0.47..0.50 V.
+*   0.3 % of its 1.0 V value down to 0.40 V at the pin (tt, ss and ff at -40 C; 0.45 V at ss 125 C, 0.50 V
+*   at ff 125 C; Figures: compliance); the pump slices' ib sits at 0.47..0.50 V.
 *
 * Junction areas on every device (nf = 1, m = parallel units): ad = as = w*0.29 um^2,
 *   pd = ps = 2*(w+0.29) um.
@@ -66,49 +74,53 @@
 *   cascode source; 5 fF on each output pin.
 *
 * Figures (schematic), from python3 benches/vco/run_vco.py CORNER --bias --header H --temp T (DC; pump pins
-* at 1.0 V, ib_v2i pin at 0.7 V; H the corner's signoff header, vdd 1.8 / 1.71 / 1.89 V at tt / ss / ff):
+* at 1.0 V, ib_v2i pin at 0.7 V; H from benches/pump/corner_header.py CORNER --temp T, vdd 1.8 / 1.71 / 1.89 V at
+* tt / ss / ff; this version, each about 3 s):
 *   ib_cp at cptrim 0 / 8 / 15 and ib_v2i [uA]; supply current of the block:
-*     tt  -40 C  4.953 / 9.817 / 13.991, ib_v2i 9.808;   43.8 uA
-*     tt   27 C  5.04 / 10.068 / 14.413, ib_v2i 10.064;  49.2 uA  (first cut without the temperature
-*                branch: 5.067 / 10.083 / 14.434, ib_v2i 10.08, 40.4 uA)
-*     tt  125 C  5.197 / 10.359 / 14.854, ib_v2i 10.356; 56.3 uA
-*     ss  -40 C  4.267 / 8.454 / 12.045, ib_v2i 8.447;   37.1 uA
-*     ss   27 C  8.605 at cptrim 8 / 12.315 at 15, ib_v2i 8.602; 41.3 uA
-*     ss  125 C  4.389 / 8.747 / 12.540, ib_v2i 8.745;   46.7 uA
-*     ff  -40 C  5.980 / 11.867 / 16.934, ib_v2i 11.858; 54.3 uA
-*     ff   27 C  12.341 at cptrim 8 / 17.678 at 15, ib_v2i 12.336; 61.8 uA
-*     ff  125 C  6.506 / 12.973 / 18.610, ib_v2i 12.970; 72.2 uA
-*   Temperature: +5.6 % from -40 to 125 C at tt (+57 % before), +3.5 % (ss), +9.3 % (ff). Process: the
-*   Vgs/R branch follows Vth and R, so ss reads 15 % low and ff 23 % high at 27 C (the beta multiplier alone
-*   held them within 4 %). The pump trim reaches its 10 uA slice target everywhere: I(8) * (8 + C)/16 spans
-*   10 uA for I(8) from 6.96 to 20 uA, and I(8) reads 8.45 .. 12.97 uA over the six corner/temperature
-*   pairs (code about 11 at ss/-40 C, 4 at ff/125 C).
-*   Linearity against I(8) * (8 + C)/16 at C = 15: -0.42 % (tt), -0.45 % (ss), -0.35 % (ff), 27 C.
-*   Current change for pin 0.6..1.3 V at C = 15: 0.128 % (tt), 0.134 % (ss), 0.110 % (ff), 27 C.
+*     tt  -40 C  3.322 / 9.808 / 15.281, ib_v2i 9.797;   43.8 uA
+*     tt   27 C  3.381 / 10.059 / 15.808, ib_v2i 10.054; 49.2 uA  (the 16-unit reference with 8 always-on
+*                units: 5.04 / 10.068 / 14.413, ib_v2i 10.064; without the temperature branch: 5.067 / 10.083 /
+*                14.434, ib_v2i 10.08, 40.4 uA)
+*     tt  125 C  3.469 / 10.350 / 16.323, ib_v2i 10.346; 56.3 uA
+*     ss  -40 C  2.862 / 8.445 / 13.152, ib_v2i 8.435;   37.1 uA
+*     ss   27 C  2.892 / 8.597 / 13.503, ib_v2i 8.592;   41.3 uA
+*     ss  125 C  2.930 / 8.739 / 13.777, ib_v2i 8.736;   46.7 uA
+*     ff  -40 C  4.007 / 11.857 / 18.515, ib_v2i 11.845; 54.2 uA
+*     ff   27 C  4.140 / 12.330 / 19.403, ib_v2i 12.324; 61.8 uA
+*     ff  125 C  4.341 / 12.962 / 20.457, ib_v2i 12.958; 72.2 uA
+*   Temperature: +5.5 % from -40 to 125 C at tt (+57 % before the temperature branch), +3.5 % (ss), +9.3 % (ff).
+*   Process: the Vgs/R branch follows Vth and R, so ss reads 15 % low and ff 23 % high at 27 C (the beta
+*   multiplier alone held them within 4 %); the trim does not see this, and the loop filter's R1 moves the other
+*   way (the design failure note "pump trim: the gain between the taps is not the gain at lock").
+*   Linearity against I(8) * (4 + C)/12: +0.84 % at C = 0, -0.75 % at C = 15 (tt, 27 C); ss 125 C +0.58 / -0.43 %,
+*   ff -40 C +1.38 / -1.38 %, tt -40 C +1.61 / -1.60 % (the figures above).
 *   en = 0 (27 C): ib_cp 1.3 pA, ib_v2i 0.9 pA, supply 58 pA (tt); 1.2 / 0.8 / 32 pA (ss); 1.4 / 1.0 / 279 pA
 *   (ff).
 *   Cold start (`python3 benches/bias/run_bias.py CORNER cold --header H`: en rising at 7 ns; loads = the four
-*     cp_slice ib pins with the pump idle and out at 0.9 V, and a 4/1 um PMOS diode on ib_v2i; cptrim 8):
+*     cp_slice ib pins with the pump idle and out at 0.9 V, and a 4/1 um PMOS diode on ib_v2i; cptrim 8; run on
+*     the 16-unit reference with 8 always-on units, not rerun on this one):
 *     tt/27 C: ib_v2i within 2 % of final at 181 ns (61 ns without the temperature branch), the pump slices'
 *     ib within 10 mV of final at 558 ns (354 ns); ss/-40 C: 240 ns and 584 ns. The added branch starts from
 *     the core's current (1.25 uA into mca's drain) and slows the start. The loop bench starts from the
 *     operating point (benches/loop/loop.py); cold start belongs to the model, which takes these times.
 *     At ss/-40 C the cp_slice ib pin settles at 0.32 V there, below the compliance sweep's lowest point (at
-*     0.35 V the sink is 0.26 % under its 1.0 V current there, below).
+*     0.35 V the sink is 0.36 % under its 1.0 V current there, below; 0.26 % with the 16-unit reference).
 *     ff/-40 C (same command, this version; 24 s): ib_v2i within 2 % at 157 ns, the pump slices' ib within
 *     10 mV of final (0.472 V) at 455 ns.
 *   Compliance (`python3 benches/bias/run_bias.py CORNER compliance --header H`: DC sweep of ib_cp0 from 0.35
 *     to 1.3 V in 50 mV steps, cptrim 8, the other pump pins at 1.0 V, ib_v2i at 0.7 V; this version, H from
-*     benches/pump/corner_header.py; about 2 s a run): the sink's current against its value at 1.0 V
-*     (10.068 / 8.747 / 11.867 / 8.454 uA):
+*     benches/pump/corner_header.py CORNER --temp T; about 2 s a run): the sink's current against its value at
+*     1.0 V (10.059 / 8.739 / 11.857 / 8.445 / 12.962 uA):
 *       pin (V)          0.35     0.40     0.45     0.50     1.30
-*       tt  27 C        -0.22    -0.14    -0.10    -0.08    +0.03 %
-*       ss 125 C        -0.59    -0.27    -0.13    -0.08    +0.02 %
-*       ff -40 C        -0.24    -0.20    -0.16    -0.14    +0.06 %
-*       ss -40 C        -0.26    -0.22    -0.19    -0.16    +0.07 %
-*     within 0.1 % of the 1.0 V value from 0.50 V up at tt and ss/125 C, from 0.65 V at ff/-40 C and from
-*     0.70 V at ss/-40 C (there the sink rises by about 0.2 %/V between 1.0 and 1.3 V as well). An earlier
-*     version of this block read 0.1 % down to 0.40 V (tt, ff) and 0.45 V (ss).
+*       tt  27 C        -0.28    -0.18    -0.13    -0.10    +0.04 %
+*       ss 125 C        -0.73    -0.33    -0.15    -0.09    +0.02 %
+*       ff -40 C        -0.33    -0.27    -0.22    -0.19    +0.08 %
+*       ss -40 C        -0.36    -0.30    -0.25    -0.22    +0.10 %
+*       ff 125 C        -1.30    -0.68    -0.34    -0.16    +0.02 %
+*     within 0.1 % of the 1.0 V value from 0.55 V up at tt and ff/125 C, from 0.50 V at ss/125 C, from 0.70 V at
+*     ff/-40 C and from 0.75 V at ss/-40 C. The 12-unit reference's higher unit current (0.838 uA) costs a
+*     little headroom: with the 16-unit one the sink read -0.59 % at 0.35 V (ss 125 C) and 0.1 % from 0.40 V
+*     at tt; ff at 125 C was not run then.
 *
 .subckt bias vdd vss en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i ib_cp0 ib_cp1 ib_cp2 ib_cp3
 xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,13 +152,13 @@ C_w_dc dc vss 2e-15
 C_w_gc gc vss 2e-15
 C_w_ec ec vss 2e-15
 xmcr vbn vbc xr vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsr xr en yr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
-xmur yr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+xmsr xr en yr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12
+xmur yr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
 xm6 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=2.0 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1.0 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xmccp0 ib_cp0 vbc xcp0 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmscp0_0 xcp0 en ycp0_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
-xmucp0_0 ycp0_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+xmscp0_0 xcp0 en ycp0_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xmucp0_0 ycp0_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 xmscp0_1 xcp0 cptrim0 ycp0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmucp0_1 ycp0_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmscp0_2 xcp0 cptrim1 ycp0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
@@ -157,8 +169,8 @@ xmscp0_4 xcp0 cptrim3 ycp0_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xmucp0_4 ycp0_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 C_w_xcp0 xcp0 vss 1e-15
 xmccp1 ib_cp1 vbc xcp1 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmscp1_0 xcp1 en ycp1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
-xmucp1_0 ycp1_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+xmscp1_0 xcp1 en ycp1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xmucp1_0 ycp1_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 xmscp1_1 xcp1 cptrim0 ycp1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmucp1_1 ycp1_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmscp1_2 xcp1 cptrim1 ycp1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
@@ -169,8 +181,8 @@ xmscp1_4 xcp1 cptrim3 ycp1_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xmucp1_4 ycp1_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 C_w_xcp1 xcp1 vss 1e-15
 xmccp2 ib_cp2 vbc xcp2 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmscp2_0 xcp2 en ycp2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
-xmucp2_0 ycp2_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+xmscp2_0 xcp2 en ycp2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xmucp2_0 ycp2_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 xmscp2_1 xcp2 cptrim0 ycp2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmucp2_1 ycp2_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmscp2_2 xcp2 cptrim1 ycp2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
@@ -181,8 +193,8 @@ xmscp2_4 xcp2 cptrim3 ycp2_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xmucp2_4 ycp2_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 C_w_xcp2 xcp2 vss 1e-15
 xmccp3 ib_cp3 vbc xcp3 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmscp3_0 xcp3 en ycp3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
-xmucp3_0 ycp3_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+xmscp3_0 xcp3 en ycp3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xmucp3_0 ycp3_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 xmscp3_1 xcp3 cptrim0 ycp3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmucp3_1 ycp3_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmscp3_2 xcp3 cptrim1 ycp3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
@@ -193,8 +205,8 @@ xmscp3_4 xcp3 cptrim3 ycp3_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xmucp3_4 ycp3_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 C_w_xcp3 xcp3 vss 1e-15
 xmcv2i ib_v2i vbc xv2i vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsv2i_0 xv2i en yv2i_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
-xmuv2i_0 yv2i_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+xmsv2i_0 xv2i en yv2i_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12
+xmuv2i_0 yv2i_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
 C_w_xv2i xv2i vss 1e-15
 C_w_vbn1 vbn1 vss 2e-15
 C_w_vbp vbp vss 2e-15

@@ -28,11 +28,11 @@ import sys
 
 import numpy as np
 
-# analog/lpf.sp's design values: R1 (ohm), C1, C2 as cp sees it (the drawn 1.360 pF and the 495 fF of idle pump
-# slices, wire and preset switches), R3 (ohm), C3 drawn (F); and vctrl's load beside C3 (the V2I's gate and wire,
-# 36 fF). tests/test_phase_step.py checks them against the file's drawn geometry.
-LPF = (7.877e3, 142.2e-12, 1.855e-12, 8.400e3, 1.855e-12)
-CLOAD_F = 36e-15
+# analog/lpf.sp's design values: R1 (ohm), C1, C2 as cp sees it (the drawn 1.082 pF and the 495 fF of idle pump
+# slices, wire and preset switches), R3 (ohm), C3 drawn (F); and vctrl's load beside C3 (the scaled V2I's gate and
+# wire, 58 fF). tests/test_phase_step.py checks them against the file's drawn geometry.
+LPF = (10.19e3, 122.1e-12, 1.577e-12, 10.74e3, 1.577e-12)
+CLOAD_F = 58e-15
 
 
 def phase_error(t, lpf, cl, icp, kvco, n, f_ref, e0, df):

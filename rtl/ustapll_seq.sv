@@ -18,7 +18,7 @@
 //   the PFDs see the channels faster than the reference at every tap and the pump pulls the held
 //   node the same way at all three taps. A measurement is a settling time for the node and the
 //   VCO (SettleCycles = 32 reference cycles in the band search; GainSettleCycles = 224 for the
-//   gain, two time constants of the filter's C1 branch, below), then a window of Wm reference
+//   gain, 1.8 time constants of the filter's C1 branch, below), then a window of Wm reference
 //   cycles (BandCycles = 128 in the band search, GainCycles = 256 for the gain), in which the
 //   sequencer adds up
 //     cnt = clk_div edges (ustapll_divcnt.sv: exact edge count, lagging by 2..3 cycles), and
@@ -34,13 +34,14 @@
 //           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): from a cold start the
 //           pump slices' ib pins come within 10 mV of their final voltage by 558 ns at tt, 27 C, 584 ns
 //           at ss, -40 C and 455 ns at ff, -40 C (analog/bias.sp's cold-start bench, en rising at 7 ns,
-//           schematic), and the filter's C1
-//           (142.2 pF through R1 = 7.88 kohm, analog/lpf.sp: time constant about 1.13 us with the
-//           hold) charges from 0 V through the preset's hold; while it charges, its current through
-//           the hold's resistance (30 to 58 ohm: benches/model/pump_dc.sp at tt, ss and ff, schematic,
-//           the amplifier of analog/vctrl_preset.sp) pulls the held node off the tap by
-//           (tap - v_C1)*Rh/(R1 + Rh), about 6 mV at a cold start (ss, 58 ohm, the middle tap
-//           0.849 V) and 0.7 mV after these 2.56 us (design arithmetic).
+//           schematic; the bias before its DAC was widened, not rerun), and the filter's C1
+//           (122.1 pF through R1 = 10.19 kohm, analog/lpf.sp: time constant 1.251 us with the 58 ohm
+//           hold, 1.67 us at ss, where the model bench read R1 12.18 kohm and C1 136.3 pF) charges from
+//           0 V through the preset's hold; while it charges, its current through the hold's
+//           resistance (30 to 58 ohm: benches/model/pump_dc.sp at tt, ss and ff, schematic, the
+//           amplifier of analog/vctrl_preset.sp) pulls the held node off the tap by
+//           (tap - v_C1)*Rh/(R1 + Rh), about 4.0 mV at a cold start (ss, 58 ohm, the middle tap
+//           0.85 V) and 0.9 mV after these 2.56 us (design arithmetic).
 //   BAND    (modes 1, 3) successive approximation over the 4-bit band, MSB first, preset 010:
 //           trial band = found | bit; one band measurement (32 + 128); err > 0 clears the bit
 //           again. The result b is the highest band with err <= 0 (bands rise monotonically at a
@@ -51,10 +52,11 @@
 //   GAIN    at the chosen band: one gain measurement at preset 3'b100 (7/12 of vdd, 1.05 V) and
 //           one at 3'b001 (5/12, 0.75 V): cnt_hi, sy_hi, cnt_lo, sy_lo, each after 224 cycles of
 //           settling (the node moves by 0.15 and 0.30 V, 1/12 and 2/12 of vdd, and C1's charging
-//           current through the hold would pull it back by at most 1.1 and 2.2 mV at first, the
-//           step times Rh/(R1 + Rh) with Rh at most 58 ohm, decaying with (R1 + Rh)*C1 = 1.13 us;
-//           after 2.24 us at most 0.15 and 0.3 mV: design arithmetic on analog/lpf.sp's R1 and C1, as
-//           in BIAS above). The four slices' DN current (the channels run faster than the
+//           current through the hold would pull it back by at most 0.85 and 1.7 mV at first, the
+//           step times Rh/(R1 + Rh) with Rh at most 58 ohm, decaying with (R1 + Rh)*C1 = 1.251 us;
+//           after 2.24 us at most 0.14 and 0.28 mV; at ss (R1 and C1 as in BIAS, time constant
+//           1.67 us) 0.71 and 1.42 mV at first and 0.19 and 0.37 mV after: design arithmetic on
+//           analog/lpf.sp's R1 and C1, as in BIAS above). The four slices' DN current (the channels run faster than the
 //           reference) pulls the held node by at most 4 x 12 uA x 58 ohm = 2.8 mV more, nearly the
 //           same at both taps.
 //           2 x 480 = 960 cycles (9.6 us). A first version settled for 32 cycles and its trim came
@@ -67,48 +69,56 @@
 //           Otherwise (no band reaches the target: the nearest band at 0.9 V cannot put vctrl at
 //           lock within the window, or the VCO does not respond to vctrl) the calibration FAILS.
 //           Trim: the loop's bandwidth goes with Icp*Kvco/N. The pump slice current is
-//           10 uA*(8 + cptrim)/16 (analog/bias.sp) and the filter (analog/lpf.sp) was sized for
-//           Kvco0 = 245.7 MHz/V with 40.33 uA (cptrim 8) at N0 = 9.3 for 2 MHz. The trim holds
-//           (8 + cptrim)*Kvco/(N+alpha) = 16*Kvco0/N0. With the counts, Kvco/(N+alpha) =
+//           I(8)*(TrimBase + cptrim)/(TrimBase + 8) = 10 uA*(4 + cptrim)/12 (analog/bias.sp: 4 always-on
+//           units and 1, 2, 4, 8 switched over a 12-unit reference) and the filter (analog/lpf.sp) was
+//           sized for Kvco0 = 172.4 MHz/V with 40.24 uA (cptrim 8) at N0 = 9.3. The trim holds
+//           (4 + cptrim)*Kvco/(N+alpha) = 12*Kvco0/N0. With the counts, Kvco/(N+alpha) =
 //           Q*Dc/(sy*T_ref*dV) where Dc = CountRatio*(cnt_hi - cnt_lo) is the VCO-cycle
 //           difference of one gain window, sy that window's sum of y and dV the ladder's tap
-//           difference (0.291 V with the first ladder's taps 0.761 and 1.052 V at tt, from which the
-//           figures here were taken; the ladder of analog/vctrl_preset.sp gives 0.2986 V, taps 0.7450
-//           and 1.0436 V at tt, schematic, benches/model/pump_dc.sp, each held about 1.7 mV lower
-//           while the slices' DN current pulls it). So the trim is the code c
-//           whose (8 + c)*1024*A is nearest TrimNum*(sy_hi + sy_lo), with A = Q*CountRatio*(cnt_hi -
-//           cnt_lo) and TrimNum/512 = 630/512 = 16*Kvco0*dV/(N0*f_ref) = 1.2305 (1.2301 exactly;
-//           +0.03 %; with the 0.2986 V taps the same TrimNum puts Kvco0 at 239.5 MHz/V, design
-//           arithmetic). The search steps c up from 0 while (8 + c + 1/2)*1024*A < TrimNum*(sy_hi + sy_lo).
-//           Kvco0 is 630/729 of the first design's 284.3 MHz/V (TrimNum 729): the model bench measured
-//           the gain that the trim sees over tt, ss and ff spreading 3.3 : 1, and 630 centres the codes.
-//           Resolution: one code is 1/(8 + c) of the current (6.3 % at 8); each window counts whole
-//           clk_div edges in a fixed time (its expected count less a fraction, or that plus one), so
-//           cnt_hi - cnt_lo lies within 2 edges of its expected value and gives Kvco within
-//           2/(cnt_hi - cnt_lo) (about 4 % at 250 MHz/V, about 47 counts): where the rule's ratio lies
-//           that near a code's step, the trim lands on either code (the jitter budget prints the codes
-//           reached, pump_trim_low and pump_trim_high).
-//           A SATURATED trim (the code wanted is below 0 or above 15: Kvco/(N+alpha) more than
-//           2.13 times or less than 0.68 times the design's) is clamped to 0 or 15 and does NOT
-//           set cal_fail: the loop still locks, with its bandwidth off by the clamped ratio, which
-//           the bandwidth row judges. With the VCO frequency differences D = (f_hi - f_lo)/(N+alpha)
-//           between the gain taps that the model bench measured (schematic parameters at the corner,
-//           `signoff sim signoff/ustapll.toml model --corner C`, before this TrimNum: tt 9.19 / 7.25 /
-//           5.88 MHz, ss 6.27 / 4.95 / 3.88, ff 12.79 / 10.51 / 8.45 at N+alpha 8 / 9.33 / 10.67) the
-//           rule, c up while 8.5 + c < 2*TrimNum*f_ref/(1024*D), gives tt 5 / 9 / 13, ss 12 / 15 / 15,
-//           ff 2 / 4 / 7: the two upper ss bins saturate (their products 7 % and 27 % low), which
-//           the filter's bandwidth margin at the design point takes. With the VCO of the logic bench's
-//           tt parameter file (benches/logic/model_params_tt.txt, measured from the schematic with the
-//           first filter) the logic calibrates bands 5, 7 and 9 and codes 5, 9 and 12 at 8, 9.33 and
-//           10.67 (the logic bench, `signoff sim signoff/ustapll.toml logic`, model around this RTL; the
-//           bench's own rule from the file's curves between the outer taps gives 5, 9 and 13, within its
-//           one-code tolerance: the counts' quantization and the held node's shift under the pump). The
-//           model bench at tt (`signoff sim signoff/ustapll.toml model --corner tt`, this filter)
-//           calibrates 5, 9 and 13; at ss 12, 15, 15 and at ff 2, 4, 7 (model, schematic parameters).
+//           difference (0.2986 V, taps 0.7450 and 1.0436 V at tt, schematic, benches/model/pump_dc.sp,
+//           each held about 1.7 mV lower while the slices' DN current pulls it; it follows vdd: 0.2835 V
+//           at ss, 0.3134 V at ff, held). So the trim is the code c whose (TrimBase + c)*1024*A is
+//           nearest TrimNum*(sy_hi + sy_lo), with A = Q*CountRatio*(cnt_hi - cnt_lo) and TrimNum/512 =
+//           340/512 = 12*Kvco0*dV/(N0*f_ref) (Kvco0 = 172.4 MHz/V at dV = 0.2986 V; design arithmetic).
+//           The search starts from acc = TrimBase*A and steps c up from 0 while
+//           (TrimBase + c + 1/2)*1024*A < TrimNum*(sy_hi + sy_lo).
+//           Span: with the VCO frequency differences D = (f_hi - f_lo)/(N+alpha) between the held gain
+//           taps on the model bench (`signoff sim signoff/ustapll.toml model --corner C`, schematic
+//           parameters at the corner, this filter and bias: tt 9.48 / 7.46 / 7.49 / 6.07 MHz, ss 6.43 /
+//           5.11 / 5.13 / 4.00, ff 13.31 / 10.96 / 11.00 / 8.83 at N+alpha 8 / 9 + 1/3 / 9.3 / 10 + 2/3) the
+//           rule's ratio x = 2*TrimNum*f_ref/(1024*D) must stay within 4.5..18.5 for codes 1..14: D
+//           spreads 3.3 : 1 and, with the counts' 2 edges (below), 3.7 : 1, which the former law
+//           (8 + c)/16 could not hold (codes 1..14 span 22.5/8.5 = 2.65 : 1; ss saturated at 15) and
+//           (4 + c)/12 does (18.5/4.5 = 4.1 : 1). TrimNum 340 puts ff 8 at x = 4.99 (code 1) and ss
+//           10 + 2/3 at 16.59 (code 13; 11..14 within the counts). A wider span costs resolution at the
+//           low codes: one code is 1/(4 + c) of the current (25 % at code 0, 11 % at 5, 5.3 % at 15).
+//           Counts: each window counts whole clk_div edges in a fixed time (its expected count less a
+//           fraction, or that plus one), so cnt_hi - cnt_lo lies within 2 edges of its expected value
+//           and gives Kvco within 2/(cnt_hi - cnt_lo) (44.6 edges at tt 9.3, 4.5 %; 30.5 at ss, 6.6 %;
+//           65.5, 3.1 % at ff): where the rule's ratio lies that near a code's step, the trim lands on
+//           either code (the jitter budget prints the codes reached, pump_trim_low and pump_trim_high).
+//           A SATURATED trim (the code wanted is below 0 or above 15: Kvco/(N+alpha) more than 3.4
+//           times or less than 0.62 times the design's, 12/3.5 and 12/19.5) is clamped to 0 or 15 and does NOT
+//           set cal_fail: the loop still locks, with its bandwidth off by the clamped ratio, which the
+//           bandwidth row judges.
+//           What the trim does not see (the design failure note "pump trim: the gain between the taps
+//           is not the gain at lock"): the VCO's local gain at lock against the secant between the taps
+//           (0.81..1.07 on the model bench: ss locks at 0.70 V in bins 8 and 10 + 2/3), and the corner's
+//           R1, pump current, PFD gain and tap spacing (ss about 15 % above tt, ff about 12 % below).
+//           The model bench (this TrimNum and TrimBase, this filter and bias; schematic parameters)
+//           calibrates codes 3 / 5 / 5 / 7 at tt, 6 / 9 / 9 / 13 at ss and 1 / 2 / 2 / 4 at ff (N+alpha
+//           8 / 9 + 1/3 / 9.3 / 10 + 2/3), the rule's codes at the expected counts, and gives 1.851 /
+//           2.174 / 1.764 MHz at 9.3 and 1.758..2.261 MHz over the twelve points. With the VCO of the
+//           logic bench's tt parameter file (benches/logic/model_params_tt.txt, measured from the
+//           schematic with the first filter, the former oscillator and the former DAC) the logic bench
+//           (`signoff sim signoff/ustapll.toml logic`) checks the codes against this rule within one
+//           code (benches/logic/tb_logic.sv); it calibrates bands 5 / 7 / 9 and codes
+//           3 / 5 / 7 at 8, 9 + 1/3 and 10 + 2/3, the rule's codes, failures 0.
 //   FAIL    cal_fail = 1, cal_done = 0, preset 010 held, divider at CountRatio, the found band on
 //           the output; it stays so until a restart (ctrl bit 7) or a reset.
-//   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (142 pF
-//           through 7.9 kohm, time constant 1.19 us with the switch) comes back to the middle tap after the
+//   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (122 pF
+//           through 10.2 kohm, time constant 1.251 us with the 58 ohm hold, 1.67 us at ss, as in BIAS)
+//           comes back to the middle tap after the
 //           gain measurement, so the loop starts near its operating point. fbyp = 0 from the
 //           first cycle of FINAL (the edge that enters it): the V2I's bias-noise filter goes in
 //           while the preset still holds the node, so the step that opening the bypass makes
@@ -157,7 +167,8 @@ module ustapll_seq #(
     parameter int         GainCycles   = 256,
     parameter int         FinalCycles  = 256,
     parameter int         AcqCycles    = 2048,
-    parameter int         TrimNum      = 630    // 512 * 16 * Kvco0 * dV / (N0 * f_ref), Kvco0 245.7 MHz/V
+    parameter int         TrimNum      = 340,   // 512 * 12 * Kvco0 * dV / (N0 * f_ref), Kvco0 172.4 MHz/V
+    parameter int         TrimBase     = 4      // the pump DAC's always-on units: I = I(8) * (TrimBase + c) / (TrimBase + 8)
 ) (
     input  logic        clk_ref,
     input  logic        rst_ni,
@@ -276,7 +287,7 @@ module ustapll_seq #(
                - (step_q4 ? ErrW'($signed({1'b0, cnt_lo_q}) * ScaleQ4) : ErrW'($signed({1'b0, cnt_lo_q}) * Scale1));
   assign a_val = (a_cnt > 0) ? (36'(a_cnt) << 10) : 36'd0;
   assign t_val = 36'(TrimNum) * (36'(sy_hi_q) + 36'(sy_lo_q));
-  // Step up while (8 + c + 1/2)*A < T, i.e. 2*acc + A < 2*T with acc = (8 + c)*A.
+  // Step up while (TrimBase + c + 1/2)*A < T, i.e. 2*acc + A < 2*T with acc = (TrimBase + c)*A.
   assign trim_up     = ((acc_q << 1) + a_val) < (t_val << 1);
 
   // ---------------------------------------------------------------- state machine
@@ -419,7 +430,7 @@ module ustapll_seq #(
           if (trim_init_q) begin
             trim_init_q <= 1'b0;
             trim_q      <= 5'd0;
-            acc_q       <= a_val << 3;
+            acc_q       <= a_val * 36'(TrimBase);
           end else if (!reach_ok) begin
             state_q  <= SFail;
             cal_fail <= 1'b1;

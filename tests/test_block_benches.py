@@ -227,6 +227,9 @@ def test_trim_linearity_known_answer():
     assert bm.trim_lin_err_pct(10e-6, i8, 0) == pytest.approx(100.0)  # a factor of 2
     assert bm.trim_lin_err_pct(i8, 5e-6, 0) == pytest.approx(300.0)  # arguments swapped
     assert bm.trim_lin_err_pct(10e-6, 5e-6, 8, ref_code=0) == pytest.approx(0.0, abs=1e-12)  # 16/8 of i0
+    assert bm.trim_lin_err_pct(10e-6 * 4 / 12, i8, 0, base=4) == pytest.approx(0.0, abs=1e-12)  # (4+0)/12 of i8
+    assert bm.trim_lin_err_pct(10e-6 * 19 / 12, i8, 15, base=4) == pytest.approx(0.0, abs=1e-12)  # 19/12
+    assert bm.trim_lin_err_pct(5e-6, i8, 0, base=4) == pytest.approx(50.0)    # the law of base 8 read with base 4
     for args in ((0.0, i8, 0), (5e-6, -i8, 0), (5e-6, i8, 16), (5e-6, i8, 0.5), (math.nan, i8, 0)):
         with pytest.raises(BlockMeasError):
             bm.trim_lin_err_pct(*args)

@@ -33,7 +33,8 @@ def closed_form(fn_hz: float, zeta: float) -> tuple[float, float]:
 
 
 def design_point() -> ll.LoopParams:
-    """analog/lpf.sp's design: 40.33 uA, 245.7 MHz/V, N 9.3, C3 with vctrl's 36 fF of load."""
+    """The filter of an earlier design of analog/lpf.sp (sized for 40.33 uA, 245.7 MHz/V, N 9.3, C3 with vctrl's
+    36 fF of load), kept as a known loop for these tests; not the filter of analog/lpf.sp now."""
     return ll.LoopParams(f_ref_hz=F_REF, n_div=9.3, kvco_hz_per_v=245.7e6, i_pump_a=40.33e-6, pfd_gain=1.0,
                          r1_ohm=7.877e3, c1_f=142.2e-12, c2_f=1.855e-12, r3_ohm=8.400e3, c3_f=1.891e-12)
 

@@ -431,12 +431,19 @@ def test_vctrl_estimate_on_a_parabola_in_both_orders_of_curvature():
 
 
 def test_trim_code_steps_up_with_a_smaller_gain():
-    # x = 2 TrimNum N f_ref / (1024 df), TrimNum given as 729: with df = 30 MHz over the taps, x = 44.1: clamped to 15
-    assert sp.trim_code(900e6, 930e6, 9.3, 100e6, trim_num=729) == 15
+    # x = 2 TrimNum N f_ref / (1024 df), TrimNum given as 729, TrimBase as 8: with df = 30 MHz over the taps,
+    # x = 44.1: clamped to 15
+    assert sp.trim_code(900e6, 930e6, 9.3, 100e6, trim_num=729, trim_base=8) == 15
     df = 1458.0 * 9.3 * 100e6 / (1024.0 * 20.0)                   # x = 20: 8.5 + c < 20 while c <= 11
-    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=729) == 12
-    assert sp.trim_code(900e6, 900e6 + 2 * df, 9.3, 100e6, trim_num=729) == 2   # twice the gain: x = 10, c = 2
-    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=1458) == 15     # twice TrimNum: x = 40
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=729, trim_base=8) == 12
+    assert sp.trim_code(900e6, 900e6 + 2 * df, 9.3, 100e6, trim_num=729, trim_base=8) == 2   # twice the gain: x = 10
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=1458, trim_base=8) == 15     # twice TrimNum: x = 40
+    # TrimBase 4: 4.5 + c < 20 while c <= 15: clamped; x = 10 gives c = 6
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=729, trim_base=4) == 15
+    assert sp.trim_code(900e6, 900e6 + 2 * df, 9.3, 100e6, trim_num=729, trim_base=4) == 6
+    for bad in (0, -4, 4.0, True):
+        with pytest.raises(sp.StartError):
+            sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=729, trim_base=bad)
     with pytest.raises(sp.StartError):
         sp.trim_code(930e6, 900e6, 9.3, 100e6, trim_num=729)
     for bad in (0, -630, 630.0, True):
@@ -445,11 +452,14 @@ def test_trim_code_steps_up_with_a_smaller_gain():
 
 
 def test_trim_code_takes_the_sequencers_trim_num():
-    # without trim_num the rule uses the RTL's TrimNum: x = 2 TrimNum N f_ref / (1024 df) = 20 puts c at 12
-    tn = sp.read_trim_num()
-    df = 2.0 * tn * 9.3 * 100e6 / (1024.0 * 20.0)
+    # without trim_num and trim_base the rule uses the RTL's TrimNum and TrimBase: x = 2 TrimNum N f_ref / (1024 df)
+    # = TrimBase + 12 puts c at 12
+    tn, tb = sp.read_trim_num(), sp.read_trim_base()
+    assert 1 <= tb <= 8
+    df = 2.0 * tn * 9.3 * 100e6 / (1024.0 * (tb + 12))
     assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6) == 12
-    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6) == sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=tn)
+    assert sp.trim_code(900e6, 900e6 + df, 9.3, 100e6) == sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=tn,
+                                                                       trim_base=tb)
 
 
 def test_read_trim_num_reads_the_parameter_not_a_comment():
@@ -521,14 +531,16 @@ def test_trim_code_range_known_answer():
     df = 2.0 * 630 * 9.3 * 100e6 / (1024.0 * 20.0)
     gc, cr = 256, 4
     d_exp = df * gc / (100e6 * cr)
-    lo, hi, d = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, trim_num=630, gain_cycles=gc, count_ratio=cr)
+    lo, hi, d = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, trim_num=630, gain_cycles=gc, count_ratio=cr,
+                                   trim_base=8)
     assert d == pytest.approx(d_exp, rel=1e-12) and 20 < d < 60
     x_lo, x_hi = 20 * d / (d + 2), 20 * d / (d - 2)
-    assert (lo, hi) == (sp._trim_of_x(x_lo), sp._trim_of_x(x_hi))
-    assert lo <= sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=630) == 12 <= hi
+    assert (lo, hi) == (sp._trim_of_x(x_lo, 8), sp._trim_of_x(x_hi, 8))
+    assert lo <= sp.trim_code(900e6, 900e6 + df, 9.3, 100e6, trim_num=630, trim_base=8) == 12 <= hi
     assert hi > lo                                                    # the rule sits within the counts of a step
     # a window twice as long halves the spread: fewer codes reached, never more
-    lo2, hi2, d2 = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, trim_num=630, gain_cycles=8 * gc, count_ratio=cr)
+    lo2, hi2, d2 = sp.trim_code_range(900e6, 900e6 + df, 9.3, 100e6, trim_num=630, gain_cycles=8 * gc, count_ratio=cr,
+                                      trim_base=8)
     assert d2 == pytest.approx(8 * d) and lo <= lo2 <= 12 <= hi2 <= hi and (lo2, hi2) == (12, 12)
 
 

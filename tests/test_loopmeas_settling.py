@@ -108,12 +108,16 @@ def test_settling_interpolated_fails_on_garbled_short_or_unsettled_input():
 
 T = 10e-9
 KVCO, ICP, N, F_REF = 213e6, 40e-6, 9.3, 100e6
+# the loop filter of an earlier design of analog/lpf.sp (R1, C1, C2 on cp, R3, C3), kept as a known loop for these
+# fits: with the present filter (budget/phase_step.py's LPF) and this Kvco and Icp the gain 8 case below fails the
+# fit on its sign before it reaches the grid's end
+LPF_T = (7.877e3, 142.2e-12, 1.855e-12, 8.400e3, 1.855e-12)
 
 
 def linear(k, cycles=180):
     """The linear loop's error after a unit step, one value a reference cycle, with its gain scaled by k."""
     t = T * np.arange(cycles + 1.0)          # the exact solution on the grid: one point a cycle is enough
-    e, _ = ps.phase_error(t, ps.LPF, 30e-15, ICP * k, KVCO, N, F_REF, 1.0, 0.0)
+    e, _ = ps.phase_error(t, LPF_T, 30e-15, ICP * k, KVCO, N, F_REF, 1.0, 0.0)
     return e[:cycles]
 
 

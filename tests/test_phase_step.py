@@ -106,7 +106,7 @@ def test_main_prints_the_lock_time(capsys):
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     # the units of the command line (MHz/V, uA, ns, fF) reach the model as Hz/V, A, s and F
     t = np.linspace(0.0, 1.1e-6, 11001)
-    e, ferr = ps.phase_error(t, ps.LPF, 30e-15, 40e-6, 275e6, 9.3, 100e6, 0.6048e-9, 0.0)
+    e, ferr = ps.phase_error(t, ps.LPF, ps.CLOAD_F, 40e-6, 275e6, 9.3, 100e6, 0.6048e-9, 0.0)   # main's default load
     t_lock = ps.first_lock(t, e, ferr, 930e6, 10e-9)
     assert float(out["lock_criterion_met_ns"]) == pytest.approx(t_lock * 1e9, abs=0.5)
     assert 300e-9 < t_lock < 617e-9          # before the loop bench's 40-cycle window (61.7 cycles)
@@ -168,11 +168,12 @@ def test_agrees_with_the_discrete_loop_of_linloop():
     sys.path.insert(0, str(ROOT / "python"))
     from ustapll import linloop as ll
     r1, c1, c2, r3, c3 = ps.LPF
-    p = ll.LoopParams(f_ref_hz=FREF, n_div=9.3, kvco_hz_per_v=245.7e6, i_pump_a=40.33e-6, pfd_gain=1.0,
+    # the design point of analog/lpf.sp: 40.24 uA, Kvco0 172.4 MHz/V, N 9.3
+    p = ll.LoopParams(f_ref_hz=FREF, n_div=9.3, kvco_hz_per_v=172.4e6, i_pump_a=40.24e-6, pfd_gain=1.0,
                       r1_ohm=r1, c1_f=c1, c2_f=c2, r3_ohm=r3, c3_f=c3 + ps.CLOAD_F)
     n = 300
     t = np.linspace(0, n / FREF, n * 100 + 1)
-    e, _ = ps.phase_error(t, ps.LPF, ps.CLOAD_F, 40.33e-6, 245.7e6, 9.3, FREF, 1.0, 0.0)
+    e, _ = ps.phase_error(t, ps.LPF, ps.CLOAD_F, 40.24e-6, 172.4e6, 9.3, FREF, 1.0, 0.0)
     ec, ed = e[::100][:n], ll.step_response(p, n)
     assert np.max(np.abs(ec - ed)) < 0.035
     assert ec.min() == pytest.approx(ed.min(), abs=1e-3)

@@ -23,9 +23,9 @@
 //   cal_done / cal_fail as the case expects; the band: nearest to (N+alpha)*f_ref at the middle
 //   preset tap by the model's own curves (the one chosen may be farther from the target by at most
 //   1 % of it: the count's resolution and the preset's hold shift under the pump current); the trim
-//   within one code of the rule (8 + c) = 16 * 245.7 MHz/V / Kvco * (N+alpha) / 9.3 (Kvco0 of TrimNum
-//   630, ustapll_seq.sv, TRIM), Kvco from the
-//   model's curve between the outer taps over the logic's 0.291 V (ustapll_seq.sv); vctrl within
+//   within one code of the sequencer's rule (ustapll_seq.sv, TRIM): TrimBase + c nearest
+//   2 * TrimNum * f_ref * (N+alpha) / (1024 * (f_hi - f_lo)), TrimNum 340 and TrimBase 4, the outer taps'
+//   frequencies from the model's curve (as Kvco over the logic's 0.291 V); vctrl within
 //   0.6..1.2 V at every reference edge while lock = 1 (but for the 128 cycles after the
 //   disturbance, in which the lock detector cannot have seen it yet); lock asserted within LockMax and never
 //   dropped over the hold; ratio within 4..15 and ratio_sat = 0 at every reference edge from the
@@ -175,13 +175,16 @@ module tb_logic;
     real e = u_pll.u_vco.freq_hz(get("preset_v_c2"), b, int'(kvco)) - target_hz;
     return (e < 0) ? -e : e;
   endfunction
+  // the sequencer's rule (rtl/ustapll_seq.sv, TRIM): c nearest x - TrimBase, x = 2 TrimNum f_ref (N+alpha) /
+  // (1024 (f_hi - f_lo)); TrimNum and TrimBase as in rtl/ustapll_seq.sv
+  localparam real TrimNumT = 340.0, TrimBaseT = 4.0;
   function automatic int exp_trim(input int b);
     real kv = (u_pll.u_vco.freq_hz(get("preset_v_c4"), b, int'(kvco)) -
                u_pll.u_vco.freq_hz(get("preset_v_c1"), b, int'(kvco))) / 0.291;
     real x;
     int  c;
     if (kv <= 0.0) return -100;
-    x = 16.0 * 245.7e6 / kv * nalpha / 9.3 - 8.0;
+    x = 2.0 * TrimNumT * 100.0e6 * nalpha / (1024.0 * kv * 0.291) - TrimBaseT;
     c = (x < 0.0) ? 0 : $rtoi(x + 0.5);
     return (c > 15) ? 15 : c;
   endfunction

@@ -274,9 +274,19 @@ def read_trim_num(path: Path | str = SEQ_RTL) -> int:
     return read_seq_int("TrimNum", path)
 
 
-def _trim_of_x(x: float) -> int:
+def read_trim_base(path: Path | str = SEQ_RTL) -> int:
+    """The sequencer's TrimBase, the pump DAC's always-on units in its trim rule (read_seq_int)."""
+    return read_seq_int("TrimBase", path)
+
+
+def _trim_of_x(x: float, base: int | None = None) -> int:
+    """The code of the rule for its ratio x: c steps up from 0 while base + c + 1/2 < x, clamped to 15; base is the
+    sequencer's TrimBase (read_trim_base) unless given."""
+    b = read_trim_base() if base is None else base
+    if isinstance(b, bool) or not isinstance(b, int) or b <= 0:
+        raise StartError(f"bad TrimBase {b!r}")
     c = 0
-    while c < 15 and 8.5 + c < x:
+    while c < 15 and b + 0.5 + c < x:
         c += 1
     return c
 
@@ -291,19 +301,20 @@ def _trim_x(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim
     return 2.0 * tn * n_alpha * f_ref / (1024.0 * df)
 
 
-def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None = None) -> int:
+def trim_code(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None = None,
+              trim_base: int | None = None) -> int:
     """The pump trim of the sequencer's rule (rtl/ustapll_seq.sv, TRIM) from the VCO's frequency at the two gain
     taps: with window sums sy = Wm Q (N + alpha) each and A = Q CountRatio (cnt_hi - cnt_lo) = Q Wm (f_hi - f_lo) /
-    f_ref, the code steps up from 0 while (8 + c + 1/2) 1024 A < TrimNum (sy_hi + sy_lo), i.e. while 8.5 + c <
-    2 TrimNum (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15. The counts are taken at their expected
-    values (trim_code_range gives the codes that their whole-edge quantization reaches). TrimNum is the
-    sequencer's own (read_trim_num) unless given."""
-    return _trim_of_x(_trim_x(f_lo_tap, f_hi_tap, n_alpha, f_ref, trim_num))
+    f_ref, the code steps up from 0 while (TrimBase + c + 1/2) 1024 A < TrimNum (sy_hi + sy_lo), i.e. while
+    TrimBase + 1/2 + c < 2 TrimNum (N + alpha) f_ref / (1024 (f_hi - f_lo)); clamped to 15. The counts are taken at their expected
+    values (trim_code_range gives the codes that their whole-edge quantization reaches). TrimNum and TrimBase are
+    the sequencer's own (read_trim_num, read_trim_base) unless given."""
+    return _trim_of_x(_trim_x(f_lo_tap, f_hi_tap, n_alpha, f_ref, trim_num), trim_base)
 
 
 def trim_code_range(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: float, trim_num: int | None = None,
                     gain_cycles: int | None = None, count_ratio: int | None = None,
-                    counts: int = 2) -> tuple[int, int, float]:
+                    counts: int = 2, trim_base: int | None = None) -> tuple[int, int, float]:
     """(lowest, highest, expected count difference): the codes that the sequencer's rule reaches when its count
     difference cnt_hi - cnt_lo, expected D = (f_hi - f_lo) GainCycles / (f_ref CountRatio), is off by up to
     `counts` edges. Each window counts the whole clk_div edges in a fixed time, its expected count less a fraction
@@ -320,7 +331,7 @@ def trim_code_range(f_lo_tap: float, f_hi_tap: float, n_alpha: float, f_ref: flo
     d = (f_hi_tap - f_lo_tap) * gc / (f_ref * cr)
     if not d > counts:
         raise StartError(f"the gain window's count difference {d:.2f} is within {counts} edges of 0")
-    return _trim_of_x(x * d / (d + counts)), _trim_of_x(x * d / (d - counts)), d
+    return _trim_of_x(x * d / (d + counts), trim_base), _trim_of_x(x * d / (d - counts), trim_base), d
 
 
 def held_tap(v_tap: float, r_hold: float, i_sink: float) -> float:

@@ -959,11 +959,11 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
     return path
 
 
-# The pump current times VCO gain that the filter was sized for (analog/lpf.sp: 4 x 10.083 uA at cptrim 8 and
-# the trim's design point Kvco0 = 245.7 MHz/V, TrimNum 630 in the sequencer), which the pump trim holds: the
-# product for --linear.
-KVCO_DESIGN = 245.7e6
-ICP_KVCO_DESIGN = 40.33e-6 * KVCO_DESIGN
+# The pump current times VCO gain that the filter was sized for (analog/lpf.sp: 4 x 10.06 uA at cptrim 8 and
+# the trim's design point Kvco0 = 172.4 MHz/V, TrimNum 340 and TrimBase 4 in the sequencer), which the pump trim
+# holds: the product for --linear.
+KVCO_DESIGN = 172.4e6
+ICP_KVCO_DESIGN = 40.24e-6 * KVCO_DESIGN
 
 
 def main(argv=None) -> int:

@@ -127,7 +127,8 @@ def bias_bench():
     i8 = res[8]['icp']
     for code, d in res.items():
         print(f'ib_cp_c{code}_ua = {d["icp"]*1e6:.3f}')
-        print(f'ib_cp_c{code}_lin_err_pct = {bm.trim_lin_err_pct(d["icp"], i8, code, 8):.2f}')
+        # the DAC's law (analog/bias.sp): 4 always-on units and the code's 1, 2, 4, 8 over a 12-unit reference
+        print(f'ib_cp_c{code}_lin_err_pct = {bm.trim_lin_err_pct(d["icp"], i8, code, 8, base=4):.2f}')
         print(f'ib_cp_c{code}_compliance_pct = {bm.compliance_pct(d["ilo"], d["ihi"], d["icp"]):.3f}')
     print(f'ib_v2i_ua = {res[8]["iv"]*1e6:.3f}')
     print(f'i_bias_supply_ua = {res[8]["idd"]*1e6:.2f}')

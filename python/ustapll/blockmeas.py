@@ -838,8 +838,9 @@ def hold_rout(v_plus: float, v_minus: float, i: float) -> float:
     return (_num(v_plus, "hold_rout: v_plus") - _num(v_minus, "hold_rout: v_minus")) / (2 * i)
 
 
-def trim_lin_err_pct(i_code: float, i_ref: float, code: int, ref_code: int = 8) -> float:
-    """Error of the trimmed slice current against the ideal (8 + code)/(8 + ref_code) * i_ref, in percent."""
+def trim_lin_err_pct(i_code: float, i_ref: float, code: int, ref_code: int = 8, base: int = 8) -> float:
+    """Error of the trimmed slice current against the ideal (base + code)/(base + ref_code) * i_ref, in percent;
+    base is the DAC's always-on units (analog/bias.sp: 4 since the trim's span was widened, 8 before)."""
     i_code = _num(i_code, "trim_lin_err_pct: i_code")
     i_ref = _num(i_ref, "trim_lin_err_pct: i_ref")
     for c in (code, ref_code):
@@ -847,7 +848,9 @@ def trim_lin_err_pct(i_code: float, i_ref: float, code: int, ref_code: int = 8) 
             raise BlockMeasError(f"trim_lin_err_pct: code {c!r} is not 0..15")
     if i_code <= 0 or i_ref <= 0:
         raise BlockMeasError(f"trim_lin_err_pct: currents {i_code!r}, {i_ref!r} must be positive")
-    return 100.0 * (i_code / i_ref / ((8 + code) / (8 + ref_code)) - 1.0)
+    if isinstance(base, bool) or not isinstance(base, (int, np.integer)) or base <= 0:
+        raise BlockMeasError(f"trim_lin_err_pct: base {base!r} is not a whole number > 0")
+    return 100.0 * (i_code / i_ref / ((base + code) / (base + ref_code)) - 1.0)
 
 
 def compliance_pct(i_lo: float, i_hi: float, i_nom: float) -> float:

@@ -44,11 +44,11 @@
 //       falling edge, the clk_div domain after its 2nd rising edge; a write at the held edge is
 //       lost, the next one lands.
 //   (m) the calibrating product default (dut_cal, ModeRst = 3) with a behavioural VCO: (m1) at
-//       9.3 the nearest band at 0.906 V (6) and the trim (6) for Kvco 284.3 MHz/V, ratio 4 and
+//       9.3 the nearest band at 0.906 V (6) and the trim (3) for Kvco 303 MHz/V, ratio 4 and
 //       sel 0000 during calibration, the preset order 010, 100, 001, 010, 000, cal_done after
 //       2120 cycles, lock, then a 2 % frequency disturbance: loss of lock, lol, recalibration and
-//       lock again; (m2) 10+2/3 with Kvco 180 MHz/V (trim saturated at 15), 8.0 with 340 MHz/V
-//       (trim 2), mode 1 keeps the register trim; (m3) bands that cannot reach the target:
+//       lock again; (m2) 10+2/3 with Kvco 110 MHz/V (trim saturated at 15), 8.0 with 365 MHz/V
+//       (trim 1), mode 1 keeps the register trim; (m3) bands that cannot reach the target:
 //       cal_fail, cal_done = 0, preset 010 held, then manual mode after a restart.
 //   (n) fbyp (the bypass of the V2I's bias-noise filter), sampled at every rising edge of clk_ref
 //       against the sequencer's state: 1 in reset and through BIAS, BAND, GAIN and TRIM, 1 again at
@@ -360,10 +360,15 @@ module tb_ustapll_logic;
     return best;
   endfunction
 
-  // Expected trim: (8 + c) = 16 * (Kvco0 / Kvco) * (N+alpha / 9.3), nearest, within 0..15, with the
-  // sequencer's design point Kvco0 = 245.7 MHz/V (TrimNum 630, rtl/ustapll_seq.sv, TRIM).
+  // Expected trim: the sequencer's rule (rtl/ustapll_seq.sv, TRIM) on this VCO's exact counts: c nearest
+  // x - TrimBase, x = 2 * TrimNum * f_ref * (N+alpha) / (1024 * (f_hi - f_lo)), f_hi - f_lo = Kvco * 0.291 V
+  // between the taps here; within 0..15. TrimNum and TrimBase as in rtl/ustapll_seq.sv.
+  localparam real TrimNumT = 340.0, TrimBaseT = 4.0;
+  function automatic real trim_x(input real nalpha);
+    return 2.0 * TrimNumT * 100.0 * nalpha / (1024.0 * vco_kvco * 0.291);
+  endfunction
   function automatic int exp_trim(input real nalpha);
-    real x = 16.0 * 245.7 / vco_kvco * nalpha / 9.3 - 8.0;
+    real x = trim_x(nalpha) - TrimBaseT;
     int  c = $rtoi(x + 0.5);  // nearest (x > 0 here)
     if (x < 0) c = 0;
     if (c > 15) c = 15;
@@ -820,8 +825,9 @@ module tb_ustapll_logic;
     // ---------------- (m) calibration: band search, trim, release, lock, loss and recalibration
     begin
       int cyc_done, t_lock, b_exp, c_exp;
-      // case 1: 9.3 (reset registers), bands 770 + 25 b MHz, Kvco 284.3 MHz/V
-      vco_f0 = 770.0; vco_step = 25.0; vco_kvco = 284.3; lock_err = 0.0;
+      // case 1: 9.3 (reset registers), bands 770 + 25 b MHz, Kvco 303 MHz/V (x = 7.00 by the rule:
+      // 4 + c = 7, trim 3, half a code from either boundary)
+      vco_f0 = 770.0; vco_step = 25.0; vco_kvco = 303.0; lock_err = 0.0;
       vco_on = 1'b1;
       c_rst_n = 1'b0;
       fb_cal_on = 1'b1;              // (n): fbyp of dut_cal over (m1) to (m3)
@@ -857,18 +863,18 @@ module tb_ustapll_logic;
       ok &= c_lock;
       report("(m1) 9.3: band and trim as expected, cal_done, lock, loss of lock and recalibration", ok);
 
-      // case 2: 10+2/3 (K = 42, f = 2, MOD = 3), Kvco 180 MHz/V: trim saturates at 15 (8 + c = 25.1
+      // case 2: 10+2/3 (K = 42, f = 2, MOD = 3), Kvco 110 MHz/V: trim saturates at 15 (4 + c = 22.1
       // wanted), not a failure
-      vco_kvco = 180.0;
+      vco_kvco = 110.0;
       c_wr(4'h0, 8'd42); c_wr(4'h1, 8'd2); c_wr(4'h2, 8'd0); c_wr(4'h3, 8'd3); c_wr(4'h4, 8'd0);
       c_wr(4'h5, 8'b1000_1111);                // restart, mode 3, en, step 1/4
       run_cal(3500, cyc_done);
       b_exp = exp_band(1066.667); c_exp = exp_trim(10.0 + 2.0 / 3.0);
       ok = (cyc_done > 1800) && check_cal(int'(c_band), int'(c_cptrim), b_exp, c_exp) && !c_fail && !c_lol;
       $display("     10.67: band %0d (expected %0d), cptrim %0d (expected %0d, saturated)", c_band, b_exp, c_cptrim, c_exp);
-      // case 3: 8.0 (K = 32, f = 0, MOD = 1), Kvco 340 MHz/V (8 + c = 9.95 wanted: 2, away from the
-      // code boundaries at 9.5 and 10.5)
-      vco_kvco = 340.0;
+      // case 3: 8.0 (K = 32, f = 0, MOD = 1), Kvco 365 MHz/V (4 + c = 5.00 wanted: 1, away from the
+      // code boundaries at 4.5 and 5.5)
+      vco_kvco = 365.0;
       c_wr(4'h0, 8'd32); c_wr(4'h1, 8'd0); c_wr(4'h3, 8'd1); c_wr(4'h4, 8'd0);
       c_wr(4'h5, 8'b1000_1111);
       run_cal(3500, cyc_done);

@@ -12,14 +12,15 @@ Where its numbers come from (schematic figures at tt, typed in here unless said 
   Gain codes at band 5: the band's control-dependent part scaled by (2 + k)/4 (analog/vco_v2i.sp, the
     V2I's gain (2 + k)/4), about the band's value at 0.3 V.
   Pump: one slice's UP / DN at 10 uA and out 0.6 / 0.9 / 1.2 V (analog/cp_slice.sp header, slice_dc deck),
-    scaled by the bias's trim I = I(8) (8 + C)/16 with I(8) = 10.068 uA (analog/bias.sp header, tt, 27 C).
+    scaled by the trim law that analog/bias.sp had when this file was made, I = I(8) (8 + C)/16, with I(8) =
+    10.068 uA (its header then, tt, 27 C; the law is I(8) (4 + C)/12 now: a test input, not the design).
   PFD: reset delay 200 ps; charge against offset a straight line of 0.01066 fC/ps through the static
     offset +9.2 ps (analog/pfd.sp header, tt, out at 0.9 V).
   Filter: typed in, and NOT the filter of analog/lpf.sp: the design's first filter (R1 6.397 kohm, C1 157.9 pF,
     C2 2.878 pF, R3 30.35 kohm, C3 0.9594 pF with 30 fF of vctrl's load). Kept because tests/test_rnm_runner.py
     checks that a step run's first channel edge lands within 10 fs of the start error asked for; with a late
-    start the pump acts for 0.8 ns before that edge, and with analog/lpf.sp's current values (R1 7.877 kohm,
-    C1 142.2 pF, 1.855 pF on cp, R3 8.400 kohm, C3 1.855 pF + 36 fF) vctrl moves enough in that time to shift
+    start the pump acts for 0.8 ns before that edge, and with the values analog/lpf.sp had when this file was made
+    (R1 7.877 kohm, C1 142.2 pF, 1.855 pF on cp, R3 8.400 kohm, C3 1.855 pF + 36 fF) vctrl moved enough to shift
     the edge by 20 fs (the test fails: 0.79998 ns for 0.8 ns), against under 10 fs with this filter. A test
     input, not the design.
   Preset taps: analog/vctrl_preset.sp header, cp held at preset 0 / 1 / 2, tt (0.745 / 0.894 / 1.044 V);

@@ -304,8 +304,17 @@ The other blocks:
   by +475.8 ppm at ss, 125 C and +1326.2 ppm at ff, -40 C with the present loads and output stage, and by +887.5
   ppm at tt in a run on the earlier loads (the tt step was not rerun); the step decays with the filter's time
   constant; leakage through the filter's resistor moves the lock point by at most 0.13 % (ss, 125 C).
-- Loop filter (analog/lpf.sp's header; design arithmetic of budget/loop_filter.py on the one linear loop): sized
-  with the loads measured on its nodes, 495 fF on cp besides the drawn C2 (the four idle pump slices, the cp wire,
+- After the run above (not in it): the pump trim's span, its design point and the loop filter were changed with
+  the scaled oscillator of branch quietvco (the trim DAC 10 uA (4 + c)/12 with 4 always-on units, the sequencer's
+  TrimBase 4 and TrimNum 340, the filter R1 10.19 kOhm, C1 122.1 pF, C2 1.577 pF on cp (1.082 pF drawn), R3 10.74
+  kOhm, C3 1.577 pF with 58 fF on vctrl, 64.0 deg and 1.81 MHz at the new design point). The model bench alone at
+  tt, ss and ff on that design (schematic) gave 1.7583..2.2614 MHz and peaking at most 0.904 dB, codes 1..14
+  within the counts; the bandwidth at 9.3 is 1.851 / 2.174 / 1.764 MHz, not within 5 % of 2 MHz (the design
+  failure note "pump trim: the gain between the taps is not the gain at lock" has the runs). The figures of this
+  README that the filter, the trim or the bias move (the filter and bias items here, the model bench's table, the
+  budget's loop and codes) are those of the run above, of the earlier design, and were not rerun in CI.
+- Loop filter in the run above (analog/lpf.sp's header then; design arithmetic of budget/loop_filter.py on the one
+  linear loop): sized with the loads measured on its nodes, 495 fF on cp besides the drawn C2 (the four idle pump slices, the cp wire,
   the released preset switches) and 36 fF on vctrl besides the drawn C3 (the V2I's gate and wire): R1 7.877 kOhm,
   C1 142.2 pF, C2 1.855 pF on cp (1.360 pF drawn), R3 8.400 kOhm, C3 1.855 pF; 64.0 deg of phase margin and
   2.00 MHz at the trim's design point (docs/failures/lpf-cp-load.md). The check is the model bench's

@@ -103,3 +103,18 @@ the regenerated file gave 5 / 9 / 14, failures 0).
 The planted fault (R1 drawn with the 0.69 um cell, tests/faults/circuit_lpf_r1_width.patch, on a copy of the
 project): the model bench at tt gives bandwidth 3.350..3.552 MHz and peaking 3.467..3.871 dB (row peaking
 missed), model_assertions 296.
+
+## Built afterwards: the wider trim (with the scaled oscillator)
+
+The fix named above, in the form of the same 4-bit code with fewer always-on units: analog/bias.sp's slice
+current is I(8) (4 + c)/12 (4 always-on units, the reference and the V2I's branch of 12 units, so code 8 stays
+at 10 uA), the sequencer's rule takes the offset from its new parameter TrimBase = 4 and TrimNum is 340, and
+the filter is sized again for the new design point (analog/lpf.sp: Kvco0 172.4 MHz/V with 40.24 uA at cptrim
+8, 1.81 MHz at 64 deg). Codes 1..14 of (4 + c) span 4.1 : 1; the gain that the trim measures spreads 3.3 : 1
+(3.7 : 1 with the counts' 2 edges) over tt, ss, ff and the bins with the oscillator of branch quietvco (commit
+7b8341b, merged). The model bench (`signoff sim signoff/ustapll.toml model --corner C`, tt, ss, ff, schematic
+parameters at the corner, that oscillator) calibrates codes 3/5/5/7, 6/9/9/13 and 1/2/2/4 (N + alpha 8 /
+9 + 1/3 / 9.3 / 10 + 2/3), 1..14 within the counts at every point, and gives 1.7583..2.2614 MHz with peaking at
+most 0.904 dB; every row of the bench met. The code range is no longer the limit: what the trim cannot see is
+(the design failure note "pump trim: the gain between the taps is not the gain at lock", with the runs): the
+bandwidth at 9.3 reads 1.851 / 2.174 / 1.764 MHz at tt / ss / ff, not within 5 % of 2 MHz.
