@@ -1,7 +1,7 @@
 # Benches shared their ngspice runs through a store
 
-What failed: a store of ngspice runs (python/ustapll/runstore.py, in build/ngspice-store/, from commit 321a5f9 to
-a0cc70e) served one bench's runs to another and to later runs: a deck whose key (the deck, its includes, the
+What failed: a store of ngspice runs (a module of python/ustapll/ keeping finished runs in a folder under build/, from commit
+321a5f9 to a0cc70e) served one bench's runs to another and to later runs: a deck whose key (the deck, its includes, the
 cells it instantiates, the kit's files by path, size and time) matched one run before was not simulated, and its
 outputs were copied back. The model bench, the loop bench's model and the jitter budget shared their PFD, delay,
 filter and tap decks at a corner, and the faults check's patched copies of the project got the unpatched copy's
@@ -13,7 +13,7 @@ Cause: CPU time. Without the store every bench and every fault rerun simulates a
 reruns the whole model bench at three corners, the budget and the loop bench's model repeat the model bench's
 block decks.
 
-Fix: the store, its callers and tests are removed (and run_div.py's `--reuse`, and the sweeps' make rule that read
+Fix: the store, its callers and tests are removed (and run_div.py's opt-in reuse of its earlier outputs, and the sweeps' make rule that read
 an earlier model run's netlist: the sweeps driver now makes its own). The CPU time is taken back inside each bench:
 the VCO decks' static code pins held at their levels without kit buffers (a third of their ngspice time, the
 frequencies within 3 ppm), only the written vectors saved in the VCO, PFD, delay and step decks, KLU in the PFD and

@@ -156,8 +156,8 @@ over the codes reached, 11.42 / 10.71 / 12.69 ps (before, on the slope's gain: 1
 
 
 The budget's PFD table was measured in one deck, the model bench's in three (the offsets split for speed; the two
-tables up to 0.0034 fC apart, benches/model/measure.py's header). Since commit 321a5f9 every bench measures the PFD
-in the model bench's three decks, which the store of ngspice runs (python/ustapll/runstore.py) serves to the bench
-that asks second, so the budget, the model and the loop bench's model read the same table. In that commit's
+tables up to 0.0034 fC apart, benches/model/measure.py's header). From commit 321a5f9 to a0cc70e every bench measured the PFD
+in the model bench's three decks, which a store of ngspice runs (since removed: failure note "Benches shared their
+ngspice runs through a store") served to the bench that asked second, so the budget, the model and the loop bench's model read the same table. In that commit's
 clean-clone CI: the PFD gain at the offsets 1.0469 / 1.0701 / 1.0321, the budget's loop at the model's codes
 1.8393 / 2.1865 / 1.7132 MHz against the same tones, +0.71 / +0.77 / +0.56 %; the jitter 11.41 / 10.71 / 12.69 ps.
