@@ -94,8 +94,9 @@
 *   GHz) and ff/125 C (band 0 at 0.6 V: 1.000 GHz): failure note "vco: band range too narrow for the temperature
 *   extremes". The
 *   earlier design had 24 + 9 B units (3 I_B + 1.125 B I_B); three times that (72 + 27 B) with the scaled
-*   ring and its 3 fF node loads runs faster per unit of current than the earlier ring (the wire loads do
-*   not scale with the devices' own capacitance), and put 933 MHz at tt/27 C between band 6 (0.9122 GHz at
+*   ring and its 3 fF node loads runs faster per unit of current than the earlier ring (0.9779 against
+*   0.9502 GHz at 27 C: the kit's width bins give a 3 um device a lower threshold than three 1 um ones, failure
+*   note "vco: the scaled oscillator's vctrl drifts out of its window at 125 C"; the 3 fF loads slow it), and put 933 MHz at tt/27 C between band 6 (0.9122 GHz at
 *   0.9 V) and band 7 (0.9601 GHz at 0.8 V), so the loop would lock in band 6 near vctrl 0.99 V. 91 + 26 B
 *   puts band 6 at 0.9237 / 0.9465 GHz at vctrl 0.8 / 0.9 V (tt/27 C), i.e. 933 MHz near 0.84 V, while
 *   band 15 (91 + 390 = 481 units) keeps its current above the plain scale's 477 units: 1.2598 GHz at 1.2 V,

@@ -18,8 +18,8 @@ Fix: the oscillator scaled by three. vco_ring's 38 core devices (ring inverters,
 dummies) three times as wide (3.0/9.0 um ring inverters), its node wire loads 3 fF (1 fF before); vco_v2i's
 output units three times as many with their series switches, the Vctrl diode, mnv (3 x 4/1 um) and its
 degeneration (20 um for 60 um); the ib_v2i diode and its 10 uA unchanged. The band plan re-centred to 91 + 26 B
-units (the plain scale, 72 + 27 B, put 933 MHz in band 6 near vctrl 0.99 V at tt, because the scaled ring with its
-3 fF nodes runs faster per unit of current); the filter capacitor 270 units (250 before), as far as the 2.56 us
+units (the plain scale, 72 + 27 B, put 933 MHz in band 6 near vctrl 0.99 V at tt, because the scaled ring runs faster per unit of
+current: the kit's width bins, failure note "vco: the scaled oscillator's vctrl drifts out of its window at 125 C"); the filter capacitor 270 units (250 before), as far as the 2.56 us
 BIAS phase allows (start-up 2.303 us at ss/125 C). Sizes and reasons in analog/vco_ring.sp and analog/vco_v2i.sp,
 figures in analog/vco.sp.
 
