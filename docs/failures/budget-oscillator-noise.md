@@ -47,3 +47,13 @@ still those sized for the earlier Kvco.
 
 Open after this fix: a loop calibrated at 27 C on these blocks holds 0.933 GHz only up to 110.6 C (failure note
 "vco: the scaled oscillator's vctrl drifts out of its window at 125 C").
+
+With the loop filter and the pump trim sized again for this oscillator (failure note "pump trim: the gain between
+the taps is not the gain at lock": the DAC 10 uA (4 + c)/12, TrimNum 340, the filter for 172.4 MHz/V and 1.81 MHz),
+the same budget command at tt / ss / ff (development runs on commit 9eaa3ab, one bench at a time, schematic,
+phase_sel extracted in the PFD deck): 6.93 / 6.65 / 7.81 ps, each the largest over the codes that the trim's counts
+reach (4..5 / 8..10 / 2; at codes 4 / 8 / 2, loop 1.88 / 2.08 / 1.79 MHz at the rule's code, phase margin 63.6 /
+58.2 / 66.3 deg, peaking 0.79 / 0.70 / 0.98 dB); the ring 4.68 / 4.62 / 5.76 ps, the V2I 4.97 / 4.67 / 5.05 ps;
+period jitter 0.49 / 0.47 / 0.56 ps rms, cycle-to-cycle 0.67 / 0.66 / 0.74 ps rms. ff is the worst, 0.19 ps inside
+8 ps: its loop sits at 1.79 MHz, the trim's code 2 at the low end of the widened DAC. The clean-clone CI's figures
+are in the README.
