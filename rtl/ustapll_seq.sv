@@ -109,11 +109,11 @@
 //           calibrates codes 3 / 5 / 5 / 7 at tt, 6 / 9 / 9 / 13 at ss and 1 / 2 / 2 / 4 at ff (N+alpha
 //           8 / 9 + 1/3 / 9.3 / 10 + 2/3), the rule's codes at the expected counts, and gives 1.851 /
 //           2.174 / 1.764 MHz at 9.3 and 1.758..2.261 MHz over the twelve points. With the VCO of the
-//           logic bench's tt parameter file (benches/logic/model_params_tt.txt, measured from the
-//           schematic with the first filter, the former oscillator and the former DAC) the logic bench
-//           (`signoff sim signoff/ustapll.toml logic`) checks the codes against this rule within one
-//           code (benches/logic/tb_logic.sv); it calibrates bands 5 / 7 / 9 and codes
-//           3 / 5 / 7 at 8, 9 + 1/3 and 10 + 2/3, the rule's codes, failures 0.
+//           logic bench's tt parameter file (benches/logic/model_params_tt.txt, copied from a model
+//           bench run at tt on these blocks and this filter, the file's first lines name it) the logic
+//           bench (`signoff sim signoff/ustapll.toml logic`, clean-clone CI of commit e8b5982) checks
+//           the codes against this rule within one code (benches/logic/tb_logic.sv); it calibrates
+//           bands 4 / 6 / 8 and codes 3 / 5 / 7 at 8, 9 + 1/3 and 10 + 2/3, the rule's codes, failures 0.
 //   FAIL    cal_fail = 1, cal_done = 0, preset 010 held, divider at CountRatio, the found band on
 //           the output; it stays so until a restart (ctrl bit 7) or a reset.
 //   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (122 pF

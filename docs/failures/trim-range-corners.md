@@ -99,7 +99,9 @@ above still stands for any larger gain spread (a wider trim remains the fix for 
 earlier one, with the first filter) gives codes 5 / 9 / 12 at the three bins against its rule's 5 / 9 / 13
 (within its one-code tolerance), failures 0. The file was not regenerated from the tt run above: the model
 bench writes no gain-code curves, which the logic bench's file and its tests carry (a development run with
-the regenerated file gave 5 / 9 / 14, failures 0).
+the regenerated file gave 5 / 9 / 14, failures 0). Later the file was regenerated without gain-code curves
+(the logic bench's tests no longer need them), last from a model bench run on the scaled oscillator and the
+widened trim (its first lines name it; the section "Built afterwards: the wider trim" below).
 The planted fault (R1 drawn with the 0.69 um cell, tests/faults/circuit_lpf_r1_width.patch, on a copy of the
 project): the model bench at tt gives bandwidth 3.350..3.552 MHz and peaking 3.467..3.871 dB (row peaking
 missed), model_assertions 296.

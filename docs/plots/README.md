@@ -1,9 +1,9 @@
 # Plots
 
 The committed copies of lock-transient-tt.png, tuning-tt-m40c.png, tuning-tt-125c.png and phase-noise-tt.png are
-from one run, at corner tt: the clean-clone CI of commit a0cc70e (`signoff run -j 24 signoff/ustapll.toml` in its
-clone), copied from its build/signoff/ustapll/spec/ folders; all four are byte for byte those of the CI of commit
-321a5f9, and the two tuning plots those of the runs before it too (commits 955b8e7, d35a407 and 44c8b22).
+from one run, at corner tt: the clean-clone CI of commit e8b5982 (`signoff run -j 24 signoff/ustapll.toml` in its
+clone), copied from its build/signoff/ustapll/spec/ folders (the oscillator scaled for its noise, the pump trim and
+the filter sized for it).
 
 | file | what | made by |
 |---|---|---|
