@@ -214,25 +214,27 @@ def test_bias_dc_print_values_and_figures():
     # printed: ib_cp_c8_compliance_pct = 0.092, ib_cp_c8_lin_err_pct = 0.00
     assert round(bm.compliance_pct(d["ilo"], d["ihi"], d["icp"]), 3) == 0.092
     assert bm.compliance_pct(d["ihi"], d["ilo"], d["icp"]) == bm.compliance_pct(d["ilo"], d["ihi"], d["icp"])
-    assert bm.trim_lin_err_pct(d["icp"], d["icp"], 8) == 0.0
+    assert bm.trim_lin_err_pct(d["icp"], d["icp"], 8, base=8) == 0.0
     with pytest.raises(MeasMissing, match="ihi not found"):
         bm.print_values(text("vco_biasdc_tt_c8.out").replace("ihi =", "ihx ="), keys)
 
 
 def test_trim_linearity_known_answer():
     i8 = 10e-6
-    assert bm.trim_lin_err_pct(5e-6, i8, 0) == pytest.approx(0.0, abs=1e-12)  # (8+0)/16 of i8
-    assert bm.trim_lin_err_pct(14.375e-6, i8, 15) == pytest.approx(0.0, abs=1e-12)  # 23/16
-    assert bm.trim_lin_err_pct(5.05e-6, i8, 0) == pytest.approx(1.0)
-    assert bm.trim_lin_err_pct(10e-6, i8, 0) == pytest.approx(100.0)  # a factor of 2
-    assert bm.trim_lin_err_pct(i8, 5e-6, 0) == pytest.approx(300.0)  # arguments swapped
-    assert bm.trim_lin_err_pct(10e-6, 5e-6, 8, ref_code=0) == pytest.approx(0.0, abs=1e-12)  # 16/8 of i0
+    assert bm.trim_lin_err_pct(5e-6, i8, 0, base=8) == pytest.approx(0.0, abs=1e-12)  # (8+0)/16 of i8
+    assert bm.trim_lin_err_pct(14.375e-6, i8, 15, base=8) == pytest.approx(0.0, abs=1e-12)  # 23/16
+    assert bm.trim_lin_err_pct(5.05e-6, i8, 0, base=8) == pytest.approx(1.0)
+    assert bm.trim_lin_err_pct(10e-6, i8, 0, base=8) == pytest.approx(100.0)  # a factor of 2
+    assert bm.trim_lin_err_pct(i8, 5e-6, 0, base=8) == pytest.approx(300.0)  # arguments swapped
+    assert bm.trim_lin_err_pct(10e-6, 5e-6, 8, ref_code=0, base=8) == pytest.approx(0.0, abs=1e-12)  # 16/8 of i0
     assert bm.trim_lin_err_pct(10e-6 * 4 / 12, i8, 0, base=4) == pytest.approx(0.0, abs=1e-12)  # (4+0)/12 of i8
     assert bm.trim_lin_err_pct(10e-6 * 19 / 12, i8, 15, base=4) == pytest.approx(0.0, abs=1e-12)  # 19/12
     assert bm.trim_lin_err_pct(5e-6, i8, 0, base=4) == pytest.approx(50.0)    # the law of base 8 read with base 4
     for args in ((0.0, i8, 0), (5e-6, -i8, 0), (5e-6, i8, 16), (5e-6, i8, 0.5), (math.nan, i8, 0)):
         with pytest.raises(BlockMeasError):
-            bm.trim_lin_err_pct(*args)
+            bm.trim_lin_err_pct(*args, base=8)
+    with pytest.raises(TypeError):      # the DAC's law has no default: a call without it fails
+        bm.trim_lin_err_pct(5e-6, i8, 0)
 
 
 def test_compliance_pct_known_answer_and_bad():

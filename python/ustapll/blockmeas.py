@@ -838,9 +838,10 @@ def hold_rout(v_plus: float, v_minus: float, i: float) -> float:
     return (_num(v_plus, "hold_rout: v_plus") - _num(v_minus, "hold_rout: v_minus")) / (2 * i)
 
 
-def trim_lin_err_pct(i_code: float, i_ref: float, code: int, ref_code: int = 8, base: int = 8) -> float:
+def trim_lin_err_pct(i_code: float, i_ref: float, code: int, ref_code: int = 8, *, base: int) -> float:
     """Error of the trimmed slice current against the ideal (base + code)/(base + ref_code) * i_ref, in percent;
-    base is the DAC's always-on units (analog/bias.sp: 4 since the trim's span was widened, 8 before)."""
+    base is the DAC's always-on units (analog/bias.sp: 4 since the trim's span was widened, 8 before), given
+    by the caller: no default, so that no caller reads the current against a law the DAC no longer has."""
     i_code = _num(i_code, "trim_lin_err_pct: i_code")
     i_ref = _num(i_ref, "trim_lin_err_pct: i_ref")
     for c in (code, ref_code):
