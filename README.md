@@ -44,7 +44,8 @@ bash .ci/run`, on an 8-core machine; 4401 s of wall time and 32536 s (user 32081
 them). Its verdicts, the last lines of its two sign-off logs: `signoff run signoff/phase_sel.toml` ended
 `SIGNOFF PASS phase_sel: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run -j 24 signoff/ustapll.toml` ended `SIGNOFF OPEN ustapll (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: the spec check OPEN (21 of 22
 items passed, the flow_setup row on signoff/pending), the faults check PASS, 3 of 3 caught. The commits after e8b5982 change
-only the README, the datasheet, the plots, signoff/pending's wording and comments. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item
+only the README, the datasheet, the plots, signoff/pending's wording and comments, and make one measurement
+helper's DAC argument required (blockmeas.trim_lin_err_pct, its tests; `make test` passed on it, 968 tests). Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item
 that failed is on signoff/pending, with its reasons and attempts.
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
