@@ -41,7 +41,9 @@ help:
 	@echo "  make layout-png            layout-cell, then renders docs/plots/layout-phase_sel.png from the GDS"
 	@echo "  make flow                  the logic through the kit's stock OpenROAD flow, routed at the slow and fast"
 	@echo "                             corners (build/flow/; prints slack, violations, cells, area, power)"
-	@echo "  make sweeps                the long recorded sweeps (hours of ngspice; writes docs/sweeps.md);"
+	@echo "  make sweeps                the long recorded sweeps (hours of ngspice; writes docs/sweeps.md): the model"
+	@echo "                             over process, supply and temperature, and the transistor loop at tt, ss, ff"
+	@echo "                             at every speed bin and both start error signs (CI's own run left out);"
 	@echo "                             SWEEPS_ARGS passes the driver's options (SWEEPS_ARGS=--help lists them)"
 	@echo "  make datasheet RUN=\"...\"   docs/datasheet.md from the last full sign-off run in build/signoff/ (both"
 	@echo "                             configurations); RUN names that run, e.g. \"clean-clone CI of commit abc1234\""
@@ -118,12 +120,17 @@ layout: check-corner tools setup cosim layout-png
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The long recorded sweeps (not in CI): the model over process, supply and temperature with the blocks measured
-# at each point, held codes across temperature, the transistor loop from the other start sign; writes
-# build/sweeps/results.json and docs/sweeps.md. SWEEPS_ARGS passes options (--jobs, --deadline, --points).
-# The driver makes the tt header and netlist that it reads itself, at its start (the model bench at tt through
-# signoff, into build/sweeps/signoff-tt/, with the drawn block made here): it never reads an earlier run's.
+# at each point, held codes across temperature, and the transistor loop at tt, ss and ff at every speed bin
+# (8, 9 + 1/3, 9.3, 10 + 2/3) and both signs of the start error, but for each corner's run of sign-off's loop bench;
+# writes build/sweeps/results.json and docs/sweeps.md. SWEEPS_ARGS passes options (--jobs, --deadline, --points,
+# --loop-only, --no-loop, --corners, --bins, --signs; SWEEPS_ARGS=--help lists them all).
+# What its runs need and nothing else: the tools, the Python environment and the drawn block, which signoff extracts
+# for the netlist. The driver makes that netlist itself at its start (the model bench at tt through signoff, into
+# build/sweeps/signoff-tt/) and each corner's header from the kit, checked against signoff's; it empties the folders
+# of its runs first, and each loop run builds its own co-simulated logic in its folder (benches/loop/loop.py): it
+# never reads an earlier run's output.
 SWEEPS_ARGS ?=
-sweeps: tools setup cosim $(PHASE_SEL_MAG)
+sweeps: tools setup $(PHASE_SEL_MAG)
 	$(PY) benches/sweeps/run.py $(SWEEPS_ARGS)
 
 # The jitter budget at one corner: device noise (.noise) and the ring's impulse sensitivity through the model's

@@ -20,6 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 STATUSES = ("done", "failed", "not run")
+ROW_FORMAT = {"power_mw": ".3f"}      # the loop's row figures as the bench prints them; the rest .2f
 
 
 def rel(text: str) -> str:
@@ -64,6 +65,67 @@ def point_label(p: dict) -> str:
     return f"{p['process']} {p['vdd']:.2f} V {p['temp']:g} C"
 
 
+def bin_words(name: str) -> str:
+    return str(name).replace("+", " + ")
+
+
+def loop_section(data: dict) -> list[str]:
+    """The transistor loop's section: one row a run (done, failed or not run), then each run's reason, notes, command
+    and inputs."""
+    out = ["", "## Transistor loop", ""]
+    not_asked = (data.get("not_asked") or {}).get("loop")
+    if not_asked:
+        return out + [f"Not run in this record: {not_asked}."]
+    rows, ci = need(data, "loop_rows", "loop_ci")
+    if not isinstance(rows, list) or not rows:
+        raise RecordError("the results list no row figure of the loop bench (loop_rows)")
+    ci_words = ", ".join(f"{c['corner']} at {bin_words(c['bin'])}" for c in ci)
+    out += [f"`{data.get('loop_bench')}` at each corner of the specification, at the speed bins N + alpha = 8, "
+            "9 + 1/3, 9.3 and 10 + 2/3 (LOOP_BIN) and both signs of the start error (+1.25 ns, the bench's own; "
+            "-1.25 ns by LOOP_START_ERROR_S); the bench picks its start codes by the model's cold start at the "
+            f"corner. Left out: the runs of sign-off's loop bench, {ci_words or 'none'}, each at +1.25 ns. Each run "
+            "has its own folder with a copy of the netlist and of its corner's header. Figures as the bench prints "
+            "them (schematic, phase_sel extracted); the columns after the cycles are the bench's figures that the "
+            "specification's rows take, recorded here, not judged; '-' where the bench gave none (the figures at lock "
+            "only when locked).", ""]
+    headers = data.get("headers") or {}
+    for name, h in headers.items():
+        need(h, "header", "checked")
+        out.append(f"- header of {name}: `{h['header']}` (benches/pump/corner_header.py), the same lines but the "
+                   "title comment as the header that signoff wrote for " + "; and for ".join(
+                       f"`{c}` (less that point's `.param vctrl`)" if c.startswith("signoff ") else c
+                       for c in h["checked"]))
+    if headers:
+        out.append("")
+    out += ["| run | status | minutes | start band / kvco / cptrim | locked | cycles run | hold mean error (ps) | "
+            + " | ".join(r for r in rows if r != "locked") + " |",
+            "|" + "---|" * (7 + len([r for r in rows if r != "locked"]))]
+    notes = []
+    for r in data["loop"]:
+        (st,) = need(r, "status")
+        label = r.get("label") or r.get("name")
+        need(r, "name", "corner", "bin", "start_error_s")
+        if st == "done":
+            need(r, "start_codes", "locked", "cycles", "rows", "figures")
+        c = r.get("start_codes")
+        codes = f"{c['band']} / {c['kvco']} / {c['cptrim']}" if isinstance(c, dict) else "-"
+        rf = r.get("rows") or {}
+        f = r.get("figures") or {}
+        cells = [num(rf.get(k), ROW_FORMAT.get(k, ".2f")) for k in rows if k != "locked"]
+        out.append(f"| {cell(label)} | {st} | {num(r.get('seconds'), '.1f', 1 / 60)} | {codes} | "
+                   f"{num(r.get('locked'), '.0f')} | {num(r.get('cycles'), '.0f')} | "
+                   f"{num(f.get('hold_mean_error_ps'), '.2f')} | " + " | ".join(cells) + " |")
+        if r.get("reason"):
+            notes.append(f"- {cell(label)}: {st}: {cell(r['reason'])}")
+        for n in r.get("notes") or []:
+            notes.append(f"- {cell(label)}: {cell(n)}")
+        if r.get("command"):
+            notes.append(f"- {cell(label)}: command `{r['command']}`")
+    if notes:
+        out += [""] + notes
+    return out
+
+
 def render(data: dict, results_path: str) -> str:
     command, started = need(data, "command", "started")
     for k in ("points", "holds", "loop"):
@@ -96,6 +158,9 @@ def render(data: dict, results_path: str) -> str:
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     notes = []
+    na = data.get("not_asked") or {}
+    if na.get("points"):
+        notes.append(f"- every point: not run in this record: {na['points']}")
     for p in data["points"]:
         (st,) = need(p, "status")
         need(p, "process", "vdd", "temp", "name")
@@ -157,6 +222,8 @@ def render(data: dict, results_path: str) -> str:
                 "locked | vctrl (V) | in 0.6..1.2 V | assertions | lock time (us) | ok |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     hnotes, hcmds = [], []
+    if na.get("holds"):
+        hnotes.append(f"- every held run: not run in this record: {na['holds']}")
     for h in data["holds"]:
         (st,) = need(h, "status")
         need(h, "process", "vdd", "bin", "temp")
@@ -179,33 +246,7 @@ def render(data: dict, results_path: str) -> str:
         out += ["", "Held runs not run or failed:", ""] + hnotes
     if hcmds:
         out += ["", "Commands of the held runs:", ""] + hcmds
-    out += ["", "## Transistor loop", "",
-            "benches/loop/loop.py with signoff's tt header and netlist copied into the run's folder, N + alpha = "
-            "9.3, the start error set by LOOP_START_ERROR_S (the bench's own run: +1.25 ns). Figures as the bench "
-            "prints them.", "",
-            "| run | status | minutes | locked | cycles run | start error, channels (ps) | hold mean error (ps) | "
-            "hold halves differ (ps) | VCO over the hold (MHz) |", "|---|---|---|---|---|---|---|---|---|"]
-    lnotes = []
-    for r in data["loop"]:
-        (st,) = need(r, "status")
-        need(r, "name")
-        f = r.get("figures") or {}
-        if st == "done":
-            need(f, "locked", "run_cycles", "hold_mean_error_ps")
-        out.append(f"| {cell(r['name'])} | {st} | {num(r.get('seconds'), '.1f', 1 / 60)} | "
-                   f"{num(f.get('locked'), '.0f')} | {num(f.get('run_cycles'), '.0f')} | "
-                   f"{num(f.get('start_phase_error_ps'), '.1f')} | {num(f.get('hold_mean_error_ps'), '.2f')} | "
-                   f"{num(f.get('hold_half_difference_ps'), '.2f')} | {num(f.get('vco_freq_mhz'), '.2f')} |")
-        if r.get("reason"):
-            lnotes.append(f"- {cell(r['name'])}: {st}: {cell(r['reason'])}")
-        for n in r.get("notes") or []:
-            lnotes.append(f"- {cell(r['name'])}: {cell(n)}")
-        if r.get("command"):
-            lnotes.append(f"- {cell(r['name'])}: command `{r['command']}`")
-        if r.get("inputs"):
-            lnotes.append(f"- {cell(r['name'])}: header and netlist {cell(r['inputs'])}")
-    if lnotes:
-        out += [""] + lnotes
+    out += loop_section(data)
     return rel("\n".join(out) + "\n")
 
 

@@ -45,6 +45,13 @@ for t in loop model budget; do
   expect_order "make -n $t draws phase_sel first" "magic .*layout/phase_sel.tcl" "signoff sim .* $t --corner tt" \
     make --no-print-directory -n -W layout/phase_sel.tcl $t CORNER=tt
 done
+# make sweeps draws phase_sel (signoff extracts it for the driver's netlist) before the driver starts, and builds no
+# co-simulation library of its own: each loop run builds its own in its folder.
+expect_order "make -n sweeps draws phase_sel first" "magic .*layout/phase_sel.tcl" "benches/sweeps/run.py" \
+  make --no-print-directory -n -W layout/phase_sel.tcl sweeps
+if make --no-print-directory -n -W rtl/ustapll_seq.sv sweeps 2>&1 | grep -q "top-module ustapll_cosim"; then
+  fail=$((fail+1)); echo "FAIL make -n sweeps builds a co-simulation library that no run of it reads"
+else pass=$((pass+1)); echo "ok   make -n sweeps builds no co-simulation library"; fi
 expect_order "make -n loop builds the co-simulation library first" "vlnggen" "signoff sim .* loop --corner tt" \
   make --no-print-directory -n -W rtl/ustapll_seq.sv loop CORNER=tt
 # Without PDK_ROOT the kit guard stops with its name.

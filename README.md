@@ -67,7 +67,8 @@ Verilator lint and known-answer bench (28 of 28), its Icarus reset test (20 of 2
 RTL against the former (67 of 67) and pytest (1007 tests passed). signoff/pending still holds two of the project's own
 open items, which no row of the locked limits judges: loop-design-point (the bandwidth at N + alpha = 9.3 is not
 within 5 % of 2 MHz at every corner; docs/results-by-bench.md, the model bench) and sweeps-loop-bins (the transistor
-loop at the other speed bins in `make sweeps`, not built yet).
+loop at every speed bin and both signs of the start error at tt, ss and ff in `make sweeps`: the driver runs them
+now, 21 runs beside sign-off's three, and they are not yet recorded in docs/sweeps.md).
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the schematic
@@ -147,7 +148,7 @@ nice 10, so these are times on a loaded machine.
 | `make flow` | the logic through the stock OpenROAD flow (four threads), timed at three of the kit's views, and its power | 5.3 min |
 | `make layout CORNER=C` | phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml` (DRC, LVS, extraction, the step bench at six corner points, the layout fault), then the loop bench with the extracted block | phase_sel's sign-off 17 min (its spec check, the step bench, 1014 s; DRC 40 s) |
 | `make layout-cell`, `make layout-png` | only draws phase_sel (build/layout/); draws it and renders docs/plots/layout-phase_sel.png | CI draws phase_sel in its build step and renders no PNG |
-| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs or --points), written to docs/sweeps.md | not in CI |
+| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs, --deadline, --points, --loop-only, --no-loop, --corners, --bins, --signs), written to docs/sweeps.md: the model over process, supply and temperature, and the transistor loop at tt, ss and ff at N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3 from +1.25 and -1.25 ns, less sign-off's own run at each corner | not in CI |
 | `make datasheet RUN="..."` | docs/datasheet.md from the last full sign-off run of both configurations (DATASHEET_BUILD names another build folder) | seconds |
 | `make cosim`, `make setup` | the logic's d_cosim library; the Python environment | |
 

@@ -314,8 +314,12 @@ that image is of commit 3364760, see docs/plots/README.md).
 `make sweeps` (benches/sweeps/run.py; benches/sweeps/record.py writes docs/sweeps.md, generated, with its command and
 dates): the model around the logic at every speed bin over tt / ss / ff, 1.71 / 1.80 / 1.89 V and -40 / 27 / 125 C,
 each point's blocks measured as transistors first; the codes calibrated at 27 C held at -40 and 125 C; the transistor
-loop at tt from the other sign of the start error. The record lists every point with its result, failures and runs not
-made included.
+loop (benches/loop/loop.py) at tt, ss and ff at every speed bin, N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3, from +1.25
+and -1.25 ns, but for the run that sign-off's loop bench makes at each corner (tt 9.3, ss 10 + 2/3, ff 8, at
++1.25 ns): 21 runs, the other outer bins first and the other sign last, each with its corner's header from the kit
+(checked against the header that signoff writes at that corner) and the start codes that the bench takes from the
+model's cold start. `--loop-only` runs the loop part alone, and `--corners`, `--bins` and `--signs` choose runs for a
+development run. The record lists every point and run with its result, failures and runs not made included.
 
 The committed record (docs/sweeps.md) is of an earlier tree, not of this commit: `make sweeps` on commit dc6d5d9, run
 2026-12-19 23:28 to 2026-12-20 03:35 UTC (held for a sign-off run in between), the model around that commit's logic
@@ -331,5 +335,5 @@ and held at -40 and 125 C: 51 runs, 21 ok (locked, vctrl within 0.6..1.2 V, no a
 fired the same compliance bracket in their re-acquisition. The transistor loop at tt from -1.25 ns did not lock within
 110 cycles (hold mean +277 ps, still settling; the model from the same start settles in 32 cycles against the
 transistors' 33). The transistor loop at the other two speed bins was not run: the logic's K, f and MOD reset values
-are not parameters. These are findings of that record, not rows of the sign-off; the sweeps were not run on this
+were not parameters then; the driver runs every bin now, and those runs are not yet recorded. These are findings of that record, not rows of the sign-off; the sweeps were not run on this
 commit.
