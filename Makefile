@@ -25,7 +25,8 @@ help:
 	@echo "  make lint-rtl              Verilator -Wall lint of rtl/*.sv (top ustapll_logic); fails on any warning"
 	@echo "  make test-rtl              the Verilator known-answer tests of the logic (tests/rtl/tb_ustapll_logic.sv)"
 	@echo "  make test-rtl-icarus       the four-state reset check in Icarus (tests/rtl/tb_reset_icarus.sv)"
-	@echo "  make setup                 the Python environment in $(VENV) from requirements.txt"
+	@echo "  make setup                 the Python environment in $(VENV) from requirements.txt, with the project's"
+	@echo "                             package python/ustapll installed from the tree"
 	@echo "  make tools                 checks ngspice, verilator, signoff, ngspice's vlnggen and the SKY130 kit"
 	@echo "  make check-corner CORNER=  checks that CORNER is one of $(CORNERS)"
 	@echo "  make cosim                 the logic's d_cosim library, built by Verilator through ngspice's vlnggen"
@@ -59,9 +60,16 @@ tools:
 	@test -n "$${PDK_ROOT:-}" || { echo "error: PDK_ROOT is not set: set it to the folder that holds the sky130A kit (see README.md, Set-up)" >&2; exit 2; }
 	@test -d "$${PDK_ROOT}/sky130A" || { echo "error: the SKY130 kit is missing (PDK_ROOT=$${PDK_ROOT} has no sky130A)" >&2; exit 2; }
 
-$(VENV)/.done: requirements.txt
+# The project's own package (python/ustapll, python/pyproject.toml) is installed from the tree in place, asking no
+# registry: a path file in the environment's site-packages names python/ relative to itself, so that a copy of the
+# project with its build (signoff's faults check plants each fault in one) imports its own package, never this
+# tree's; pip's editable install would name this tree's absolute path. The check after it fails setup when the
+# package imported is not this tree's.
+$(VENV)/.done: requirements.txt python/pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PY) -c 'import os, sysconfig; sp = sysconfig.get_paths()["purelib"]; open(os.path.join(sp, "ustapll.pth"), "w").write(os.path.relpath(os.path.abspath("python"), sp) + "\n")'
+	cd / && $(abspath $(PY)) -c 'import pathlib, sys, ustapll; sys.exit(0 if pathlib.Path(ustapll.__file__).resolve().parent == pathlib.Path(sys.argv[1]).resolve() else "setup: the environment imports ustapll from " + ustapll.__file__ + ", not from " + sys.argv[1])' $(abspath python/ustapll)
 	touch $@
 
 setup: $(VENV)/.done
@@ -81,7 +89,7 @@ test: setup
 	@bash tests/make/test_make.sh
 	$(MAKE) --no-print-directory test-logic
 	$(MAKE) --no-print-directory test-compare
-	PYTHONPATH=python $(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests
 
 # The block benches at one corner: VCO band and gain (both temperature ends), one pump slice (30 mismatch samples).
 blocks: check-corner tools setup

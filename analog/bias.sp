@@ -78,7 +78,7 @@
 *   cascode source; 5 fF on each output pin.
 *
 * Figures (schematic), from python3 benches/vco/run_vco.py CORNER --bias --header H --temp T (DC; pump pins
-* at 1.0 V, ib_v2i pin at 0.7 V; H from benches/pump/corner_header.py CORNER --temp T, vdd 1.8 / 1.71 / 1.89 V at
+* at 1.0 V, ib_v2i pin at 0.7 V; H from python/ustapll/corner_header.py CORNER --temp T, vdd 1.8 / 1.71 / 1.89 V at
 * tt / ss / ff; this version, each about 3 s):
 *   ib_cp at cptrim 0 / 8 / 15 and ib_v2i [uA]; supply current of the block:
 *     tt  -40 C  3.322 / 9.808 / 15.281, ib_v2i 9.797;   43.8 uA
@@ -113,7 +113,7 @@
 *     10 mV of final (0.472 V) at 455 ns.
 *   Compliance (`python3 benches/bias/run_bias.py CORNER compliance --header H`: DC sweep of ib_cp0 from 0.35
 *     to 1.3 V in 50 mV steps, cptrim 8, the other pump pins at 1.0 V, ib_v2i at 0.7 V; this version, H from
-*     benches/pump/corner_header.py CORNER --temp T; about 2 s a run): the sink's current against its value at
+*     python/ustapll/corner_header.py CORNER --temp T; about 2 s a run): the sink's current against its value at
 *     1.0 V (10.059 / 8.739 / 11.857 / 8.445 / 12.962 uA):
 *       pin (V)          0.35     0.40     0.45     0.50     1.30
 *       tt  27 C        -0.28    -0.18    -0.13    -0.10    +0.04 %

@@ -14,7 +14,7 @@
 *   vco_ring header, failure note "vco: the clock-load estimate below the extracted load").
 *
 * Figures (schematic), from the vco bench: `signoff sim -j 1 signoff/ustapll.toml vco --corner CORNER --out DIR` (it
-* runs benches/vco/vco_bench.py at both temperature ends of the band rows; benches/vco/curves.py: bias en = 1,
+* runs benches/vco/vco_bench.py at both temperature ends of the band rows; python/ustapll/curves.py: bias en = 1,
 * cptrim 8, default kvco code 2, fbyp 1, vctrl from a DC source through 5 kOhm with 2 pF at the pin, codes at their
 * DC levels through 1 kOhm, ck 80 fF of clock pins and extracted wiring + 20 fF wire, ckb 45 fF + 15 fF + clk_buf,
 * clk_buf into 100 fF; frequency from ck rising edges 4..12 after start-up, duty cycle of clk_out at vdd/2 over the
@@ -41,7 +41,7 @@
 *   212.9 / 194.4, 175.9 / 155.1, 274.1 / 237.0 MHz/V. Coverage of 0.800..1.067 GHz with at least 10 % overlap:
 *   met at all six.
 *   At 27 C (the bench's script by hand, `build/venv/bin/python benches/vco/vco_bench.py --header H --netlist N
-*   --dir D --vdd V`, H from `benches/pump/corner_header.py C --temp 27`, N the four leaf netlists; 2 min 1 s /
+*   --dir D --vdd V`, H from `python/ustapll/corner_header.py C --temp 27`, N the four leaf netlists; 2 min 1 s /
 *   2 min 13 s / 2 min 52 s of wall time at tt / ss / ff), the band that puts each speed bin nearest vctrl 0.9 V,
 *   vctrl there (piecewise linear through the three points) and that band's Kvco:
 *     tt (1.8 V): 0.8000 GHz band 5 at 0.830 V, Kvco 224.0 MHz/V; 0.9333 GHz band 7 at 0.802 V, Kvco 206.0 MHz/V;
@@ -176,7 +176,7 @@
 *     b14 1.6025 1.6437 1.6944   Kvco 153.2
 *     b15 1.6603 1.7000 1.7490   Kvco 147.9
 *   Temperature range of a calibrated loop (`build/venv/bin/python benches/vco/lock_range.py --header H --netlist
-*   N --dir D --vdd V` with H from `benches/pump/corner_header.py C` and vdd 1.8 / 1.71 / 1.89 V, N the four leaf
+*   N --dir D --vdd V` with H from `python/ustapll/corner_header.py C` and vdd 1.8 / 1.71 / 1.89 V, N the four leaf
 *   netlists; the band picked at 27 C as the one that puts the speed bin nearest vctrl 0.9 V, its curve then
 *   measured at -40, -20, 0, 27, 50, 75, 100, 125 C; schematic), vctrl at -40 / 27 / 125 C:
 *     tt (1.8 V): 0.800 GHz band 5 1.0807 / 0.8297 / 0.6728 V; 0.9333 GHz band 7 1.0600 / 0.8015 / 0.6487 V; 1.0667
@@ -206,7 +206,7 @@
 *   This design's band ends lie 0.3 to 0.4 % below those of the earlier design at the same points (three earlier
 *   rings side by side; what makes the small offset was not isolated).
 *   Not run: gain codes other than 2 in this bench (the band rows are specified at the reset gain code; no bench
-*   measures the other codes now: the model bench runs benches/model/measure.py with vco_gains=False, i.e. the
+*   measures the other codes now: the model bench runs python/ustapll/measure.py with vco_gains=False, i.e. the
 *   reset gain code only); mismatch (no bench of the VCO runs mismatch samples: the rows are at the process
 *   corners).
 .subckt vco vdd vss vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb

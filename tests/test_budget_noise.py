@@ -23,7 +23,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
 _spec = importlib.util.spec_from_file_location("budget", ROOT / "benches" / "budget" / "budget.py")
 budget = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(budget)

@@ -13,7 +13,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
 
 from ustapll import bypassmeas as pm  # noqa: E402
 from ustapll import wave  # noqa: E402

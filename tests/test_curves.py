@@ -1,4 +1,4 @@
-"""Measurement code of benches/vco/curves.py: edges, frequency, duty cycle, the step check, the waveform reader.
+"""Measurement code of python/ustapll/curves.py: edges, frequency, duty cycle, the step check, the waveform reader.
 
 Known answers are synthetic clocks (trapezoids with 20 ps edges, sampled every 2 ps) whose frequency and duty
 cycle are set here; garbled waveform files are in tests/cases/vco/.
@@ -11,8 +11,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "vco"))
-import curves  # noqa: E402
+from ustapll import curves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "vco"
 VDD = 1.8
@@ -271,3 +270,41 @@ def test_needed_rows_with_a_later_clk_out_covers_its_counted_periods():
     rck = curves.edges(t, ck, VDD / 2, 0.1 * VDD, "rising")
     last = ro[ro >= rck[curves.NSETTLE]][curves.NCOUNT]
     assert last > rck[curves.NSETTLE + curves.NCOUNT] and t[n - 1] > last
+
+
+# ---- the waveform reader is the project's one (ustapll.wave.read_wrdata): the values of the former own reader
+
+
+def _former_read_wave(path, columns):
+    """The reader that curves.py had of its own before it read through ustapll.wave: float() of every token."""
+    lines = [ln for ln in Path(path).read_text().split("\n") if ln.strip()]
+    names = lines[0].split()
+    rows = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
+    out = {"time": rows[:, 0]}
+    for c in columns:
+        out[c] = rows[:, names.index(c)]
+    return out
+
+
+def test_read_wave_gives_the_former_readers_values(tmp_path):
+    # ngspice's wrdata form (%e with 15 digits, a leading space, mixed signs and exponents): every value the same
+    # in every bit, in the same column (a swapped column or a dropped row fails)
+    rng = np.random.default_rng(1)
+    n = 2000
+    t = np.cumsum(rng.uniform(1e-13, 2e-12, n))
+    ck = rng.uniform(-0.2, 2.0, n)
+    co = rng.uniform(-1e-3, 1.9, n) * 10.0 ** rng.integers(-6, 1, n)
+    body = "".join(f" {a:.15e}  {b:.15e}  {c:.15e}\n" for a, b, c in zip(t, ck, co))
+    p = tmp_path / "w.txt"
+    p.write_text(" time v(ck) v(clk_out)\n".lstrip() + body)
+    new, old = curves.read_wave(p, ["v(ck)", "v(clk_out)"]), _former_read_wave(p, ["v(ck)", "v(clk_out)"])
+    for k in ("time", "v(ck)", "v(clk_out)"):
+        np.testing.assert_array_equal(new[k], old[k])
+    assert not np.array_equal(new["v(ck)"], new["v(clk_out)"])
+
+
+def test_read_wave_one_row_fails(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("time v(ck) v(clk_out)\n0 0 1.8\n")
+    with pytest.raises(curves.CurvesError, match="no data"):
+        curves.read_wave(p, ["v(ck)", "v(clk_out)"])

@@ -1,6 +1,6 @@
 """Tests of the logic bench's Python (benches/logic/run.py, benches/logic/make_params.py).
 
-Run from the repository's root: PYTHONPATH=python build/venv/bin/python -m pytest -q tests/test_logic_bench.py
+Run from the repository's root: build/venv/bin/python -m pytest -q tests/test_logic_bench.py
 Inputs: tests/cases/logic/ (a case log, a garbled parameter file) and the committed benches/logic/model_params_tt.txt
 and model_params_unreachable.txt.
 """
@@ -16,7 +16,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
-sys.path.insert(0, str(ROOT / "python"))
 
 from ustapll import paramfile  # noqa: E402
 

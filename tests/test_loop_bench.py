@@ -11,7 +11,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
 
 from ustapll import loopmeas as lm  # noqa: E402
 from ustapll import wave  # noqa: E402
@@ -26,8 +25,7 @@ def _load(name, path):
 
 loop = _load("loop_bench", ROOT / "benches" / "loop" / "loop.py")
 sp = sys.modules["startpoint"]     # the start rules that the bench imports
-sys.path.insert(0, str(ROOT / "budget"))
-import phase_step as ps  # noqa: E402  (the linear loop after a phase step)
+from ustapll import phase_step as ps  # noqa: E402  (the linear loop after a phase step)
 
 NS = 1e-9
 PS = 1e-12
@@ -327,7 +325,7 @@ def test_pfd_error_at_from_a_file_fails_on_a_missing_or_garbled_column():
 # ---------------------------------------------------------------- the comparison of step 7
 
 # a filter whose step response has a zero's tail 13 % deep at 80 cycles (the first design of analog/lpf.sp, R1 C1 C2
-# R3 C3): the comparison's known answers below rest on it, not on the present design (budget/phase_step.py's LPF)
+# R3 C3): the comparison's known answers below rest on it, not on the present design (python/ustapll/phase_step.py's LPF)
 LPF_TAIL = (6.397e3, 157.9e-12, 2.878e-12, 30.35e3, 0.9594e-12)
 
 

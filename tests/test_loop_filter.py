@@ -1,7 +1,6 @@
-"""Tests of budget/loop_filter.py: its own known-answer self-test, the sizing by phase margin and by a placed
+"""Tests of python/ustapll/loop_filter.py: its own known-answer self-test, the sizing by phase margin and by a placed
 zero (--zero-mhz), the load on cp (--cp-load-ff), the limits on the result, the noise figures against closed
 forms, and bad input."""
-import importlib.util
 import math
 import subprocess
 import sys
@@ -11,16 +10,13 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "budget" / "loop_filter.py"
-spec = importlib.util.spec_from_file_location("loop_filter", SCRIPT)
-lf = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lf)
+from ustapll import loop_filter as lf  # noqa: E402
 
 BASE = ["--kvco-mhz-per-v", "284.3", "--icp-ua", "40.33", "--n", "9.3", "--bw-mhz", "2"]
 
 
 def run(args):
-    r = subprocess.run([sys.executable, str(SCRIPT)] + args, capture_output=True, text=True)
+    r = subprocess.run([sys.executable, "-m", "ustapll.loop_filter"] + args, capture_output=True, text=True)
     vals = {}
     for line in r.stdout.splitlines():
         k, _, v = line.partition(" = ")

@@ -1,4 +1,4 @@
-"""The VCO scan's count as the loop bench uses it (benches/vco/curves.py with its default count: the band pick and
+"""The VCO scan's count as the loop bench uses it (python/ustapll/curves.py with its default count: the band pick and
 the 930 MHz control voltage of the loop bench come from it).
 
 The count is NCOUNT = 8 cycles from rising edge NSETTLE = 4 (0-based), so 13 edges are needed. The known-answer
@@ -13,8 +13,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "vco"))
-import curves  # noqa: E402
+from ustapll import curves  # noqa: E402
 
 VDD = 1.8
 NS = 1e-9

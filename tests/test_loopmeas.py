@@ -10,7 +10,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
 
 from ustapll import loopmeas as lm  # noqa: E402
 from ustapll.loopmeas import Cycles, MeasError  # noqa: E402

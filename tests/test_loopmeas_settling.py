@@ -1,6 +1,6 @@
 """Tests of ustapll.loopmeas's settling to a fraction of a cycle (settling_interpolated) and of the loop-gain fit to
 a step response (fit_gain): known-answer responses (an analytic second-order step, the linear loop of
-budget/phase_step.py at a known gain), both orders where a largest excursion is picked, and garbled or missing
+python/ustapll/phase_step.py at a known gain), both orders where a largest excursion is picked, and garbled or missing
 input. Pure Python: no simulation is run."""
 import sys
 from pathlib import Path
@@ -10,11 +10,9 @@ import pytest
 from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "budget"))
 
 from ustapll import loopmeas as lm  # noqa: E402
-import phase_step as ps  # noqa: E402  (the linear loop after a phase step)
+from ustapll import phase_step as ps  # noqa: E402  (the linear loop after a phase step)
 
 PS = 1e-12
 NS = 1e-9
@@ -109,7 +107,7 @@ def test_settling_interpolated_fails_on_garbled_short_or_unsettled_input():
 T = 10e-9
 KVCO, ICP, N, F_REF = 213e6, 40e-6, 9.3, 100e6
 # the loop filter of an earlier design of analog/lpf.sp (R1, C1, C2 on cp, R3, C3), kept as a known loop for these
-# fits: with the present filter (budget/phase_step.py's LPF) and this Kvco and Icp the gain 8 case below fails the
+# fits: with the present filter (python/ustapll/phase_step.py's LPF) and this Kvco and Icp the gain 8 case below fails the
 # fit on its sign before it reaches the grid's end
 LPF_T = (7.877e3, 142.2e-12, 1.855e-12, 8.400e3, 1.855e-12)
 

@@ -1,4 +1,4 @@
-"""Known answers for the model measurement's functions (benches/model/measure.py): result lines, pump tables,
+"""Known answers for the model measurement's functions (python/ustapll/measure.py): result lines, pump tables,
 charge per cycle, settling, UP/DN overlap, delays after a clock edge, the filter fits and the band choice."""
 import sys
 from pathlib import Path
@@ -7,8 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "model"))
-import measure as m  # noqa: E402
+from ustapll import measure as m  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "measure"
 

@@ -1,7 +1,6 @@
-"""Known-answer tests of budget/phase_step.py against the second-order type-II loop, where the error has a closed
+"""Known-answer tests of python/ustapll/phase_step.py against the second-order type-II loop, where the error has a closed
 form: with Zt = R1 + 1/(s C1), wn^2 = Icp Kvco / (N C1), 2 zeta wn = Icp Kvco R1 / N and
     E(s) = s^2 / (s^2 + 2 zeta wn s + wn^2) * (e0 / s - df / (N f_ref s^2))."""
-import importlib.util
 import math
 from pathlib import Path
 
@@ -9,9 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("phase_step", ROOT / "budget" / "phase_step.py")
-ps = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ps)
+from ustapll import phase_step as ps  # noqa: E402
 
 ICP, KV, N, FREF = 40e-6, 300e6, 9.3, 100e6
 R1, C1 = 6e3, 150e-12
@@ -134,12 +131,10 @@ def test_bad_input_fails():
 
 
 def test_default_filter_is_analog_lpf_design():
-    # R and C from analog/lpf.sp's drawn geometry (budget/loop_filter.py's kit formulas, nominal) and the load on cp
+    # R and C from analog/lpf.sp's drawn geometry (python/ustapll/loop_filter.py's kit formulas, nominal) and the load on cp
     # that its design run names (--cp-load-ff): the defaults must be that filter, within 0.1 %
     import re
-    lf_spec = importlib.util.spec_from_file_location("loop_filter", ROOT / "budget" / "loop_filter.py")
-    lf = importlib.util.module_from_spec(lf_spec)
-    lf_spec.loader.exec_module(lf)
+    from ustapll import loop_filter as lf
     text = (ROOT / "analog" / "lpf.sp").read_text()
     geo = {}
     for name in ("C1", "C2", "C3"):
@@ -164,8 +159,6 @@ def test_agrees_with_the_discrete_loop_of_linloop():
     # the same loop (the design point) as the cycle-averaged pump here and as linloop's charge per cycle: at the
     # reference edges the two steps differ by at most 3.5 % of the step (the averaged pump acts half a cycle late
     # at the start) and undershoot alike
-    import sys
-    sys.path.insert(0, str(ROOT / "python"))
     from ustapll import linloop as ll
     r1, c1, c2, r3, c3 = ps.LPF
     # the design point of analog/lpf.sp: 40.24 uA, Kvco0 163.7 MHz/V, N 9.3

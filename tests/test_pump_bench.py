@@ -16,10 +16,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches" / "pump"))
 
-import corner_header as ch  # noqa: E402
+from ustapll import corner_header as ch  # noqa: E402
 import pumpmeas as pm  # noqa: E402
 from ustapll.blockmeas import BlockMeasError, MeasMissing  # noqa: E402
 

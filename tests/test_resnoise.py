@@ -20,8 +20,7 @@ import pytest
 from ustapll import resnoise as rn
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "pump"))
-import corner_header  # noqa: E402
+from ustapll import corner_header  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "budget" / "resistor-noise-tt.txt"
 K_B = 1.380649e-23

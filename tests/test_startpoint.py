@@ -1,24 +1,12 @@
-"""Tests of the loop bench's start rules (benches/loop/startpoint.py): the band, the control voltage, the initial
+"""Tests of the loop bench's start rules (python/ustapll/startpoint.py, which the jitter budget uses too): the band, the control voltage, the initial
 state, the first channel and reference edges and the reference's pwl. Pure Python: no simulation is run."""
-import importlib.util
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "budget"))
-
-
-def _load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sp = _load("loop_startpoint", ROOT / "benches" / "loop" / "startpoint.py")
+from ustapll import startpoint as sp  # noqa: E402
 NS = 1e-9
 PS = 1e-12
 VDD = 1.8

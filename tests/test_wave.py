@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
 
 from ustapll.wave import (  # noqa: E402
     WaveColumnMissing,
@@ -19,6 +18,7 @@ from ustapll.wave import (  # noqa: E402
     WaveValueError,
     find_edges,
     read_wrdata,
+    read_wrdata_pairs,
 )
 
 CASES = ROOT / "tests" / "cases" / "meas"
@@ -171,3 +171,48 @@ def test_edge_finder_rejects_bad_arguments():
     with pytest.raises(ValueError):
         find_edges(t, v[:1], 0.5, 0.1)
 
+
+# ---------------------------------------------------------------- files without a header (read_wrdata_pairs)
+
+
+def _write(tmp_path, name, body):
+    p = tmp_path / name
+    p.write_text(body)
+    return p
+
+
+GOOD_PAIRS = (" 0.000000e+00 0.0 0.000000e+00 -1.0e-03\n"
+              " 1.000000e-12 0.9 1.000000e-12 -2.0e-03\n"
+              " 2.000000e-12 1.8 2.000000e-12 -3.0e-03\n")
+
+
+def test_read_wrdata_pairs_known_answer(tmp_path):
+    t, s = read_wrdata_pairs(_write(tmp_path, "w.txt", GOOD_PAIRS), 2)
+    np.testing.assert_array_equal(t, [0.0, 1e-12, 2e-12])
+    np.testing.assert_array_equal(s[:, 0], [0.0, 0.9, 1.8])
+    np.testing.assert_array_equal(s[:, 1], [-1e-3, -2e-3, -3e-3])  # columns not swapped, sign kept
+    assert s.shape == (3, 2)
+
+
+@pytest.mark.parametrize("body, exc, match", [
+    ("", WaveFileEmpty, "empty"),
+    ("\n\n", WaveFileEmpty, "empty"),
+    (GOOD_PAIRS + " 3.0e-12 1.8 3.0e-12\n", WaveFormatError, "short row.*truncated"),
+    (GOOD_PAIRS + " 3.0e-12 1.8 3.0e-12 -4e-3 5\n", WaveFormatError, "long row"),
+    (GOOD_PAIRS.replace("0.9", "0.9x"), WaveFormatError, "'0.9x' is not a number"),
+    (" time v(a) time i(v)\n" + GOOD_PAIRS, WaveFormatError, "not a number"),
+    (GOOD_PAIRS.replace("0.9", "nan"), WaveValueError, "NaN"),
+    (GOOD_PAIRS.replace("1.000000e-12 -2.0e-03", "1.500000e-12 -2.0e-03"), WaveFormatError, "time column 3"),
+    (GOOD_PAIRS.replace("2.000000e-12", "0.500000e-12"), WaveTimeError, "does not increase"),
+    (" 0 0.0 0 -1e-3\n", WaveFileEmpty, "one row"),
+])
+def test_read_wrdata_pairs_bad_files_raise(tmp_path, body, exc, match):
+    with pytest.raises(exc, match=match):
+        read_wrdata_pairs(_write(tmp_path, "bad.txt", body), 2)
+
+
+def test_read_wrdata_pairs_missing_file_and_wrong_count(tmp_path):
+    with pytest.raises(WaveFileMissing):
+        read_wrdata_pairs(tmp_path / "none.txt", 2)
+    with pytest.raises(WaveFormatError, match="4 values, 6 expected"):
+        read_wrdata_pairs(_write(tmp_path, "w.txt", GOOD_PAIRS), 3)  # deck and analysis disagree

@@ -18,8 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 # The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
-sys.path.insert(0, str(ROOT / "python"))
-from ustapll import blockmeas as bm  # noqa: E402
+from ustapll import blockmeas as bm
 
 COLD_KEYS = ("i_v2i_final", "t_v2i_2pct", "v_ib_cp0_final", "t_ib_cp0_10mv")
 

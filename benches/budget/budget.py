@@ -10,10 +10,10 @@ figures as `name = number`, and exits non-zero when a simulation, a measurement 
 writes phase-noise.png (the phase noise by source) in $SIGNOFF_DIR.
 
 Steps (transistors, schematic, at the corner; one ngspice run at a time, one thread):
-1. The loop's parameters as the model's measurement takes them (benches/model/measure.py's functions): the pump
+1. The loop's parameters as the model's measurement takes them (python/ustapll/measure.py's functions): the pump
    slices' currents and the preset ladder's taps (pump_dc.sp), the filter (lpf_ac.sp: C2 with the idle slices, the
    wire and the released preset switches on cp, C3 with the V2I's gate and wire), the PFD and pump slice's charge
-   against offset with the loop's own edges and loads (pfd_tran.sp). The VCO (benches/vco/curves.py): the bands
+   against offset with the loop's own edges and loads (pfd_tran.sp). The VCO (python/ustapll/curves.py): the bands
    at the middle tap (where band search holds vctrl), as many as bracket 930 MHz (startpoint.band_scan), the band
    that band search picks (the nearest 930 MHz there), its curve at the model's control voltages (CURVE_POINTS,
    measure.VCTRL_POINTS: 0.1 V steps over 0.6..1.2 V) and at the outer taps; the lock's control voltage and Kvco
@@ -143,7 +143,7 @@ pins and a scout before the curve; 497 s with the cuts above. The figures of the
 in both (the curve's points run with other windows and without the code buffers: each frequency moves within its
 run's scatter, and the local slope at lock with them); the figures paragraph above is of the code before these cuts
 and was not rerun. The VCO decks' points then halted once they hold the edges that their measurement reads
-(benches/vco/curves.py: a deck's first point runs whole): at tt (the same command on the code before and after,
+(python/ustapll/curves.py: a deck's first point runs whole): at tt (the same command on the code before and after,
 2026-12-22, one after the other on the shared machine, where the one unchanged transient, isf_tran, took 141.6 and
 159.6 s) the three VCO decks wrote 14912 time points against 17909 and took 58.4 s of ngspice CPU against 89.5 s;
 the bench 582 s against 576 s in all (the other decks as before but for the machine's load: PFD 229 / 227 s,
@@ -165,20 +165,17 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches" / "model"))
-sys.path.insert(0, str(ROOT / "benches" / "vco"))
-sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import numpy as np
 
-import numpy as np  # noqa: E402
-
-import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
-import measure  # noqa: E402  (the model's parameter measurement: its block decks and functions)
-import startpoint  # noqa: E402  (the loop bench's band pick and lock voltage)
-from ustapll import linloop  # noqa: E402
-from ustapll import noisebudget as nb  # noqa: E402
-from ustapll import resnoise  # noqa: E402
-from ustapll import wave  # noqa: E402
+from ustapll import benchenv
+from ustapll import curves  # the VCO's frequency at (band, kvco, vctrl) points
+from ustapll import linloop
+from ustapll import measure  # the model's parameter measurement: its block decks and functions
+from ustapll import noisebudget as nb
+from ustapll import resnoise
+from ustapll import startpoint  # the loop bench's band pick and lock voltage
+from ustapll import wave
+from ustapll.benchenv import BenchError
 
 F_REF = 100e6
 K_INT, FRAC, MOD = 37, 200, 1000         # N + alpha = 9.3 at step 1/4 (the registers' reset values)
@@ -186,7 +183,7 @@ QN_PRIME = (37, 819, 4093)               # the model bench's prime modulus at al
 N_ALPHA = (K_INT + FRAC / MOD) / 4
 F_TARGET = startpoint.F_TARGET           # 930 MHz
 KVCO_CODE = startpoint.KVCO              # the reset gain code
-# the lock band's curve: the model's control voltages (benches/model/measure.py), through the model's interpolant
+# the lock band's curve: the model's control voltages (python/ustapll/measure.py), through the model's interpolant
 CURVE_POINTS = measure.VCTRL_POINTS
 # the impulse-sensitivity transient
 STEPS_PER_CYCLE = 200
@@ -217,15 +214,8 @@ CLOCK_LOADS = [f"c_in_ck ck 0 {curves.CK_LOAD}", f"c_w_ck ck 0 {curves.CK_WIRE}"
                "xbuf vddb 0 ckb clk_out clk_buf", f"c_out clk_out 0 {curves.CLK_OUT_LOAD}"]
 
 
-class BenchError(RuntimeError):
-    """A run, a measurement or a figure of the budget failed; the bench exits non-zero."""
-
-
 def env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff (make budget CORNER=tt)")
-    return value
+    return benchenv.env(name, "make budget CORNER=tt")
 
 
 def bits(value: int, width: int) -> list[int]:

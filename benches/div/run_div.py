@@ -11,7 +11,7 @@ Usage:
   run_div.py chain_model                   cycle model of the chain (no simulator)
 
 The corner header is $SIGNOFF_HEADER if set, else --header, else the kit's
-combined models at the corner (benches/pump/corner_header.py; --temp moves the
+combined models at the corner (python/ustapll/corner_header.py; --temp moves the
 temperature). Decks are the templates in this folder
 with their @NAME@ placeholders filled in; each run gets its own folder under
 build/div/ (or --rundir). Every figure prints as `name = number`; the exit
@@ -36,9 +36,10 @@ ANALOG = os.path.join(ROOT, "analog")   # --analog: another folder of the same c
 
 # ---------------------------------------------------------------- measurement
 # The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
-sys.path.insert(0, os.path.join(ROOT, "python"))
-from ustapll import blockmeas as bm  # noqa: E402
-from ustapll.wave import WaveError  # noqa: E402
+from ustapll import blockmeas as bm
+from ustapll import corner_header as chd
+from ustapll import wave
+from ustapll.wave import WaveError
 
 
 # ---------------------------------------------------------------- running
@@ -52,11 +53,9 @@ def stdcells():
 
 def corner_header(corner, header_opt, temp=None):
     """$SIGNOFF_HEADER, else --header, else a header of the kit's combined models at the corner (and at
-    --temp when given) written by benches/pump/corner_header.py into build/div/."""
+    --temp when given) written by python/ustapll/corner_header.py into build/div/."""
     h = os.environ.get("SIGNOFF_HEADER") or header_opt
     if not h:
-        sys.path.insert(0, os.path.join(ROOT, "benches", "pump"))
-        import corner_header as chd
         os.makedirs(os.path.join(ROOT, "build", "div"), exist_ok=True)
         h = os.path.join(ROOT, "build", "div", "hdr_%s_%s.spice" % (corner, "nom" if temp is None else "%g" % temp))
         try:
@@ -134,7 +133,7 @@ def run_deck(template, subs, rundir, header, tag):
     bad_log = re.search(r"simulation interrupted|^Error|could not find|no simulations run", log, re.M | re.I)
     if p.returncode != 0 or not os.path.isfile(out) or bad_log:
         raise SystemExit("simulation failed: %s (return code %s, see %s.log)" % (dname, p.returncode, tag))
-    t, s = bm.read_wrdata_pairs(out, nvec)
+    t, s = wave.read_wrdata_pairs(out, nvec)
     print("runtime_%s_s = %.1f" % (tag, dt))
     return t, s
 
@@ -581,7 +580,7 @@ def selftest(_a):
         good = os.path.join(d, "good.txt")
         with open(good, "w") as fh:
             fh.write(" 0 0.1 0 -1e-3\n 1e-12 0.2 1e-12 -2e-3\n 2e-12 0.3 2e-12 -3e-3\n")
-        tt, ss = bm.read_wrdata_pairs(good, 2)
+        tt, ss = wave.read_wrdata_pairs(good, 2)
         check(np.allclose(tt, [0, 1e-12, 2e-12]) and np.allclose(ss[:, 1], [-1e-3, -2e-3, -3e-3]),
               "wrdata reader wrong")
         for name, text in (("empty", ""), ("truncated", " 0 0.1 0 -1e-3\n 1e-12 0.2 1e-12\n"),
@@ -589,7 +588,7 @@ def selftest(_a):
             path = os.path.join(d, name + ".txt")
             with open(path, "w") as fh:
                 fh.write(text)
-            check(raises(bm.read_wrdata_pairs, path, 2), "%s wrdata file accepted" % name)
+            check(raises(wave.read_wrdata_pairs, path, 2), "%s wrdata file accepted" % name)
     print("selftest_failures = %d" % bad)
     return 1 if bad else 0
 

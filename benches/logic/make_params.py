@@ -32,8 +32,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "python"))
-from ustapll import paramfile  # noqa: E402
+from ustapll import paramfile
 
 HERE = Path(__file__).resolve().parent
 UNREACHABLE_SCALE = 0.5

@@ -81,8 +81,7 @@ CASE_FIGURES = ("band", "cptrim", "cal_cycles", "lock_cycles", "cal_vctrl_v", "a
 _FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.eE+-]+|nan|inf)\s*$")
 
 
-class BenchError(RuntimeError):
-    pass
+from ustapll.benchenv import BenchError  # noqa: E402  (the benches' one error class)
 
 
 def figures(text: str) -> dict[str, float]:

@@ -1,5 +1,5 @@
 * delays_tran: ck rising -> lead rising and ck rising -> channel rising of the divider (mmd) and phase_sel.
-* Run by benches/model/measure.py in its run folder (measure_include.sp: corner, leaves, kit cells, levels;
+* Run by python/ustapll/measure.py in its run folder (measure_include.sp: corner, leaves, kit cells, levels;
 * measure_params.sp: .csparam vd, the supply).
 *
 * ck and ckb: complementary 930 MHz pulse sources (50 ps edges) through 200 ohm into kit inverters (inv_12, whose

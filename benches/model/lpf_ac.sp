@@ -1,6 +1,6 @@
 * lpf_ac: the loop filter's elements at the corner, from two small-signal admittances (AC, 10 kHz .. 10 MHz:
 * five times the loop's bandwidth, past its third pole).
-* Run by benches/model/measure.py in its run folder (measure_include.sp: corner, leaves, kit cells, levels;
+* Run by python/ustapll/measure.py in its run folder (measure_include.sp: corner, leaves, kit cells, levels;
 * measure_params.sp: .csparam vd, the supply).
 *
 * Copy a: cp held at 0.9 V by Vcpa (an AC short); 1 A AC into vctrl. Its admittance ya = 1 / v(vca) is R3 in

@@ -6,7 +6,7 @@ Run by signoff as a command bench (`signoff sim signoff/ustapll.toml model --cor
 CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, and exits
 non-zero when a simulation, a build, a run or a figure fails. In order:
 
-1. The model's parameters: benches/model/measure.py (measure()) runs the block decks at the corner (transistors,
+1. The model's parameters: python/ustapll/measure.py (measure()) runs the block decks at the corner (transistors,
    schematic; phase_sel extracted), MEASURE_JOBS = 4 side by side, and writes model_params.txt in
    $SIGNOFF_DIR. The VCO is measured at
    the logic's reset gain code only (vco_gains=False): every run below keeps that code (no scenario writes the
@@ -44,11 +44,11 @@ before and after the gain-code change, and with that file's gain-code curves tak
 Every figure is from the model (parameters from the schematic at this corner). The model is noiseless: the phase
 spectra hold quantization noise only.
 
-What each part reads, and why each run is as long as it is. The measurement (benches/model/measure.py, its decks'
+What each part reads, and why each run is as long as it is. The measurement (python/ustapll/measure.py, its decks'
 headers): every key of the parameter file is read by the model (measure.py's "What reads what"); the VCO's 144
 points (16 bands at 9 control voltages) are most of its ngspice time, each as long as the vco bench's points
 (benches/vco/vco_bench.py says why; each point after a deck's first halts once it holds what is read,
-benches/vco/curves.py), after one scout point shared by the four band decks; the PFD's three decks side
+python/ustapll/curves.py), after one scout point shared by the four band decks; the PFD's three decks side
 by side (pfd_tran.sp says why each is as long as it is), the delays (delays_tran.sp), the pump and taps (DC), the
 filter (AC). The model's runs: cold COLD_CYCLES = 4300 reference cycles, where calibration and lock from reset took
 22.3 to 25.59 us (2230 to 2559 cycles) over the bins and corners of the clean-clone CI of commit a0cc70e with the
@@ -73,17 +73,14 @@ bench is read by another bench.
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np
 
-import numpy as np  # noqa: E402
-
-from ustapll import linloop, modelfig, paramfile, rnm  # noqa: E402
+from ustapll import benchenv, linloop, measure, modelfig, paramfile, rnm
+from ustapll.benchenv import BenchError
 
 # The three speed bins (N + alpha = 8, 9 + 1/3, 10 + 2/3) and the jitter's bin, N + alpha = 9.3 (the registers'
 # reset values K/f/MOD = 37/200/1000 at step 1/4: the bin of the jitter budget and the transistor loop), whose
@@ -110,15 +107,8 @@ QN_RUNS = (("step1", 9, 1228, 4093, 0), ("step1/4", 37, 819, 4093, 1))
 SPUR_RUN = ("spur", 37, 200, 1000, 1)
 
 
-class BenchError(RuntimeError):
-    """A run or a figure of the bench failed; the bench exits non-zero."""
-
-
 def env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff (make model CORNER=tt)")
-    return value
+    return benchenv.env(name, "make model CORNER=tt")
 
 
 def tones_file(folder: Path, f_ref: float) -> tuple[Path, list[float]]:
@@ -224,7 +214,6 @@ def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
-    import measure
     # the VCO's other gain codes are not measured: every run keeps the logic's reset gain code (no register write
     # changes it), and model/vco_rnm.sv fails on another code with a file that holds no gain-code curves
     params = Path(measure.measure(header, netlist, folder, vdd, corner, jobs=MEASURE_JOBS, vco_gains=False))

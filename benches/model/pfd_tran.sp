@@ -1,6 +1,6 @@
 * pfd_tran: the PFD and pump slices' charge per cycle against the offset of the channel edge from the reference
 * edge, with the loop's edges and loads, at cp = 0.6, 0.9 and 1.2 V.
-* Run by benches/model/measure.py in its run folder (measure_include.sp: corner, leaves, kit cells, levels;
+* Run by python/ustapll/measure.py in its run folder (measure_include.sp: corner, leaves, kit cells, levels;
 * measure_params.sp: .csparam vd (the supply), cp0..cp2 (the pump outputs' held voltages), off0 (the first
 * requested offset at the PFD pins, channel minus reference, s), dref0 (the reference's delay in the first run),
 * tcal and tstop (the two runs' lengths); pfd_ref.sp: the reference source Vrs, a pwl written by measure.py

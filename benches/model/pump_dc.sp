@@ -1,5 +1,5 @@
 * pump_dc: the model's pump currents at the cptrim codes asked for and the preset taps' held voltages (DC).
-* Run by benches/model/measure.py in its run folder, which writes measure_include.sp (corner header, the leaf
+* Run by python/ustapll/measure.py in its run folder, which writes measure_include.sp (corner header, the leaf
 * netlist, kit cells, the levels) and measure_params.sp (.csparam vd, the supply; ncode and code0..code<ncode-1>:
 * the cptrim codes to measure, in the order given).
 *
@@ -8,14 +8,14 @@
 * alone on and gives the current sunk from out (ammeter Vmd); the two are the same circuit on identical bias
 * lines (schematic: no mismatch), so together they give one slice's UP and DN currents in one sweep. Slices 2
 * and 3 idle (both steered to their dump nodes) with out at 0.9 V. Vout sweeps out 0.3 / 0.6 / 0.9 / 1.2 V (0.3 V:
-* acquisition takes cp below the 0.6..1.2 V control window, see benches/model/measure.py PUMP_VOUT).
+* acquisition takes cp below the 0.6..1.2 V control window, see python/ustapll/measure.py PUMP_VOUT).
 * One line a point: ROW pump_up (or pump_dn) <code> <vout> <current>.
 * Part 2, preset taps: a second bias at cptrim 8 with four idle slices on cp, the loop filter and vctrl_preset;
 * each one-hot preset code in turn (from kit buffers), cp read at the operating point:
 * ROW preset <code> <v(cp)>; then the same code with a test current ihold (.csparam, amperes) sunk from cp by
 * Ihold, the way the four slices' DN pulses pull the held node while calibration counts (the channels run faster
 * than the reference at every tap): ROW preset_hold <code> <v(cp)>. The model takes the hold as a Thevenin pair
-* per tap, v(cp) at no current and (that - the loaded v(cp)) / ihold (benches/model/measure.py).
+* per tap, v(cp) at no current and (that - the loaded v(cp)) / ihold (python/ustapll/measure.py).
 * Every digital input comes from a DC level through a kit buffer (buf_2) on its own supply vddb.
 
 * ---------------------------------------------------------------- Include
@@ -84,7 +84,7 @@ C_w_vctrl vctrl 0 10f
 Ihold cp 0 0
 
 * ---------------------------------------------------------------- Measures
-* (in the control section: one ROW line a point, read by benches/model/measure.py)
+* (in the control section: one ROW line a point, read by python/ustapll/measure.py)
 
 * ---------------------------------------------------------------- Control
 .control

@@ -1,5 +1,5 @@
 * lpf_ac: transimpedance vctrl/i(cp) of analog/lpf.sp with the V2I gate load (20 fF) on vctrl,
-* compared by the run script with the transfer function that budget/loop_filter.py sizes.
+* compared by the run script with the transfer function that python/ustapll/loop_filter.py sizes.
 .include HEADER
 .include ../../analog/lpf.sp
 Iin 0 cp DC 0 AC 1

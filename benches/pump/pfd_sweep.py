@@ -2,7 +2,7 @@
 import os
 import numpy as np
 
-from ustapll import blockmeas as bm  # run_pump.py puts the repository's python/ folder on sys.path
+from ustapll import blockmeas as bm
 
 STD_REL = 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
 

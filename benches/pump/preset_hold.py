@@ -1,5 +1,5 @@
 """vctrl_preset hold and release figures (imported by run_pump.py)."""
-from ustapll import blockmeas as bm  # run_pump.py puts the repository's python/ folder on sys.path
+from ustapll import blockmeas as bm
 
 
 def run(corner, hdr, run_deck, deck, pr):

@@ -22,10 +22,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(HERE))
-import corner_header as ch  # noqa: E402
-import pumpmeas as pm  # noqa: E402
+import pumpmeas as pm  # this bench's own measurement (benches/pump/pumpmeas.py, beside this script)
+from ustapll import corner_header as ch
 
 
 def run(corner: str, temp: float | None, cell: Path, folder: Path) -> dict[str, float]:

@@ -34,18 +34,17 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pumpmeas as pm  # noqa: E402
+import pumpmeas as pm  # this bench's own measurement (benches/pump/pumpmeas.py, beside this script)
+from ustapll import benchenv
 
 DECK = Path(__file__).resolve().parent / "pump_mm.sp"
 
 
 def env(name: str) -> str:
-    v = os.environ.get(name)
-    if not v:
-        raise SystemExit(f"pump bench: ${name} is not set")
-    return v
+    try:
+        return benchenv.env(name, "make blocks CORNER=tt")
+    except benchenv.BenchError as exc:
+        raise SystemExit(f"pump bench: {exc}") from None
 
 
 def main() -> int:

@@ -14,10 +14,10 @@ Usage: python3 benches/pump/run_pump.py {dc|mm|pfd|freq|preset|lpf|all} [--corne
           width, output skews, input capacitance of ref and fb.
   freq    pfd_slice_tran.sp with fb 10 % slow and 10 % fast: average pump current (sign check).
   preset  preset_hold.sp / preset_leak.sp: cp held by each preset against +-57.6 uA, release leakage.
-  lpf     lpf_ac.sp: transimpedance of analog/lpf.sp against budget/loop_filter.py's model.
+  lpf     lpf_ac.sp: transimpedance of analog/lpf.sp against python/ustapll/loop_filter.py's model.
 
 The corner header (models, .temp, .param vdd) is read from $SIGNOFF_HEADER when set, else from
-build/pump/<corner>.spice when present, else made by benches/pump/corner_header.py (the kit's combined
+build/pump/<corner>.spice when present, else made by python/ustapll/corner_header.py (the kit's combined
 models at the corner, as signoff's headers include them).
 Every deck runs in build/pump/ with ngspice -b, one thread (.spiceinit and `set num_threads=1`),
 fixed seeds, trap integration, a 10 ps maximum step; one ngspice process at a time.
@@ -29,8 +29,7 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
 # The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
-sys.path.insert(0, os.path.join(ROOT, 'python'))
-from ustapll import blockmeas as bm  # noqa: E402
+from ustapll import blockmeas as bm
 BENCH = os.path.join(ROOT, 'benches', 'pump')
 RUN = os.path.join(ROOT, 'build', 'pump')
 VDD = {'tt': 1.8, 'ss': 1.71, 'ff': 1.89}
@@ -42,7 +41,7 @@ def header(corner, mm=False, seed=1):
     if os.path.exists(src):
         txt = open(src).read()
     else:  # the kit's combined models at the corner, as signoff's headers include them
-        import corner_header
+        from ustapll import corner_header
         txt = corner_header.header_text(corner)
     if mm:
         txt = re.sub(r'MC_MM_SWITCH\s*=\s*0', 'MC_MM_SWITCH=1', txt)
@@ -114,10 +113,9 @@ def slice_dc(corner, mm=False, seed=1, ib=10e-6):
 
 
 def lpf_check(corner):
-    """AC of analog/lpf.sp against budget/loop_filter.py's transfer function at the values that
+    """AC of analog/lpf.sp against python/ustapll/loop_filter.py's transfer function at the values that
     analog/lpf.sp's header states (nominal); at ss/ff the difference is the corners' R and C."""
-    sys.path.insert(0, os.path.join(ROOT, 'budget'))
-    import loop_filter as lf
+    from ustapll import loop_filter as lf
     hdr = header(corner)
     vals = run_deck(f'lpf_ac_{corner}', deck('lpf_ac.sp', HEADER=hdr))
     need(vals, ['z_100k', 'z_1m', 'z_3m', 'z_10m', 'p_1m', 'p_3m'], 'lpf_ac')
@@ -185,5 +183,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.path.insert(0, BENCH)
     main()

@@ -22,7 +22,7 @@ xb vdd 0 en cptrim0 cptrim1 cptrim2 cptrim3 ib_v2i cp0 cp1 cp2 cp3 bias
 * pump-slice stand-ins: diode-connected PMOS to vdd (bench only)
 @PUMPS@
 xvco vdd 0 vctrl ib_v2i kvco0 kvco1 band0 band1 band2 band3 fbyp ck ckb vco
-* loads: the vco bench's (benches/vco/curves.py CK_LOAD + CK_WIRE, CKB_LOAD + CKB_WIRE): ck 80 fF of clock pins with
+* loads: the vco bench's (python/ustapll/curves.py CK_LOAD + CK_WIRE, CKB_LOAD + CKB_WIRE): ck 80 fF of clock pins with
 * phase_sel's extracted wiring + 20 fF of wire, ckb 45 fF + 15 fF + clk_buf into 100 fF (benches/vco/ck_load.py, tt)
 cck ck 0 100f
 cckb ckb 0 60f

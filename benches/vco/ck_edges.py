@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """ck edge bench: ck's 10..90 % rise and 90..10 % fall times with the vco bench's loads, at a few VCO points.
 
-The deck is the vco bench's (benches/vco/curves.py, `vco_points`: bias + vco + clk_buf into 100 fF, ck loaded by
+The deck is the vco bench's (python/ustapll/curves.py, `vco_points`: bias + vco + clk_buf into 100 fF, ck loaded by
 CK_LOAD + CK_WIRE, ckb by CKB_LOAD + CKB_WIRE and clk_buf, codes at DC levels through 1 kOhm, vctrl through 5 kOhm /
 2 pF), run at each point of --points (default band 15 at vctrl 1.2 V and band 0 at 0.6 V, the fastest and the
 slowest).
@@ -15,7 +15,7 @@ It prints `name = number` lines (ps, GHz) and exits non-zero when a run or a mea
 
 usage: build/venv/bin/python benches/vco/ck_edges.py --corner ss [--temp -40] [--header H] [--ring FILE]
                                                     [--points 15:1.2,0:0.6] [--dir D]
-  H: a corner header (default $SIGNOFF_HEADER, else benches/pump/corner_header.py's at --corner and --temp;
+  H: a corner header (default $SIGNOFF_HEADER, else python/ustapll/corner_header.py's at --corner and --temp;
   $PDK_ROOT must be set); D: the run folder (default build/vco/ck_edges_CORNER[_tT]).
 """
 
@@ -31,8 +31,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(HERE))
-import curves  # noqa: E402
+from ustapll import corner_header, curves
 
 NEDGES = 6
 KVCO = 2
@@ -118,8 +117,6 @@ def main(argv=None) -> int:
         tag = a.corner + ("" if a.temp is None else f"_t{a.temp:g}")
         folder = Path(a.dir or ROOT / "build" / "vco" / f"ck_edges_{tag}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        sys.path.insert(0, str(ROOT / "benches" / "pump"))
-        import corner_header  # noqa: E402
         src = Path(a.header).read_text() if a.header else corner_header.header_text(a.corner, a.temp)
         if a.header and a.temp is not None:
             src = re.sub(r"^\.temp .*$", f".temp {a.temp:g}", src, flags=re.M)

@@ -31,7 +31,7 @@ is missing, a run fails or a measurement fails.
 
 usage: build/venv/bin/python benches/vco/ck_load.py [--corner tt] [--header H] [--extracted F] [--freq 1.0667e9]
                                                    [--ratios 9,10] [--sel 5] [--dir D]
-  H: a corner header (default $SIGNOFF_HEADER, else benches/pump/corner_header.py's at --corner; $PDK_ROOT must be
+  H: a corner header (default $SIGNOFF_HEADER, else python/ustapll/corner_header.py's at --corner; $PDK_ROOT must be
      set); F: phase_sel's extracted netlist (default build/extracted/phase_sel.spice, from
      `make layout-cell` and `signoff extract signoff/ustapll.toml phase_sel`); D: the run folder (default
      build/vco/ck_load_CORNER).
@@ -50,8 +50,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(HERE))
-import curves  # noqa: E402
+from ustapll import corner_header, curves
 
 NSETTLE = 12          # cycles left for the divider and the phase selector to settle into their pattern
 NCOUNT_PERIODS = 3    # division periods counted
@@ -286,8 +285,6 @@ def main(argv=None) -> int:
         folder = Path(a.dir or ROOT / "build" / "vco" / f"ck_load_{a.corner}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\n")
-        sys.path.insert(0, str(ROOT / "benches" / "pump"))
-        import corner_header  # noqa: E402
         src = Path(a.header).read_text() if a.header else corner_header.header_text(a.corner)
         m = re.search(r"^\.param vdd=([0-9.]+)", src, re.M)
         if not m:

@@ -3,7 +3,7 @@
 
 For each output frequency of the specification's speed bins (0.800, 0.9333, 1.0667 GHz) the calibration picks,
 at the calibration temperature, the band whose curve puts that frequency nearest vctrl = 0.9 V (the band table
-at 0.6 / 0.9 / 1.2 V from benches/vco/curves.py, default gain code, cptrim 8). The curve of that band is then
+at 0.6 / 0.9 / 1.2 V from python/ustapll/curves.py, default gain code, cptrim 8). The curve of that band is then
 measured at each temperature of --temps (the corner header with .temp changed); the loop keeps lock while the
 frequency stays between the band's 0.6 V and 1.2 V points, i.e. while vctrl stays within 0.6..1.2 V. Printed:
 the band, the vctrl it needs at each temperature (piecewise linear through the three points; `out` beyond the
@@ -24,8 +24,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-import curves  # noqa: E402
+from ustapll import curves
 
 VC = (0.6, 0.9, 1.2)
 KVCO = 2

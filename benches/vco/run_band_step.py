@@ -15,15 +15,15 @@ usage: python3 benches/vco/run_band_step.py CORNER [--temp T] [--header FILE] [-
        [--vc 0.9] [--kvco 2] [--codes 0,8,5] [--steps 2e-9,40e-9] [--tstop 100e-9] [--tmax 5e-12]
        [--window 20e-9] [--tol 0.005] [--tag T]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER
-(benches/pump/corner_header.py); --temp
+(python/ustapll/corner_header.py); --temp
 writes a copy with .temp changed. Each run gets its own folder build/vco/step_TAG/.
 """
 import argparse, os, re, subprocess, sys
 
 # The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'python'))
-from ustapll import blockmeas as bm  # noqa: E402
-from ustapll import wave  # noqa: E402
+from ustapll import blockmeas as bm
+from ustapll import corner_header  # the corner's header when no --header or $SIGNOFF_HEADER is given
+from ustapll import wave
 
 ap = argparse.ArgumentParser()
 ap.add_argument('corner')
@@ -55,8 +55,6 @@ tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + a.tag
 run = os.path.join(root, 'build', 'vco', f'step_{tag}')
 os.makedirs(run, exist_ok=True)
 open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
-sys.path.insert(0, os.path.join(root, 'benches', 'pump'))
-import corner_header  # noqa: E402  (the corner's header when no --header or $SIGNOFF_HEADER is given)
 src = corner_header.bench_header(a.header, a.corner, a.temp, 'run_band_step')
 if a.temp is not None:
     src = re.sub(r'^\.temp .*$', f'.temp {a.temp:g}', src, flags=re.M)

@@ -22,14 +22,14 @@ usage: python3 benches/vco/run_bypass.py CORNER [--temp T] [--header FILE] [--ba
        [--topen 1.2e-6] [--window 150e-9] [--guard 20e-9] [--vring 1.0] [--tol 1e-3] [--tmax 5e-12] [--skip-step]
        [--tag T]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER
-(benches/pump/corner_header.py); --temp writes a copy with .temp changed. Run folder build/vco/bypass_TAG/.
+(python/ustapll/corner_header.py); --temp writes a copy with .temp changed. Run folder build/vco/bypass_TAG/.
 """
 import argparse, os, re, subprocess, sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'python'))
-from ustapll import blockmeas as bm  # noqa: E402
-from ustapll import bypassmeas as pm  # noqa: E402
-from ustapll import wave  # noqa: E402
+from ustapll import blockmeas as bm
+from ustapll import bypassmeas as pm
+from ustapll import corner_header
+from ustapll import wave
 
 ap = argparse.ArgumentParser()
 ap.add_argument('corner')
@@ -57,8 +57,6 @@ tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + a.tag
 run = os.path.join(root, 'build', 'vco', f'bypass_{tag}')
 os.makedirs(run, exist_ok=True)
 open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
-sys.path.insert(0, os.path.join(root, 'benches', 'pump'))
-import corner_header  # noqa: E402
 src = corner_header.bench_header(a.header, a.corner, a.temp, 'run_bypass')
 if a.temp is not None:
     src = re.sub(r'^\.temp .*$', f'.temp {a.temp:g}', src, flags=re.M)

@@ -13,14 +13,14 @@ lines (uA, mV, nA, uV) and exits non-zero if a value is missing.
 usage: python3 benches/vco/run_v2i_dc.py CORNER [--temp T] [--header FILE] [--band 15] [--kvco 3]
        [--vc 1.2] [--vrings 0.8,1.0,1.2,1.3] [--fbyp 1] [--tag T]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER
-(benches/pump/corner_header.py); --temp writes a
+(python/ustapll/corner_header.py); --temp writes a
 copy with .temp changed. Each run gets its own folder build/vco/v2idc_TAG/.
 """
 import argparse, os, re, subprocess, sys
 
 # The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'python'))
-from ustapll import blockmeas as bm  # noqa: E402
+from ustapll import blockmeas as bm
+from ustapll import corner_header  # the corner's header when no --header or $SIGNOFF_HEADER is given
 
 ap = argparse.ArgumentParser()
 ap.add_argument('corner')
@@ -44,8 +44,6 @@ tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + f'_b{a.band}_k
 run = os.path.join(root, 'build', 'vco', f'v2idc_{tag}')
 os.makedirs(run, exist_ok=True)
 open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\n')
-sys.path.insert(0, os.path.join(root, 'benches', 'pump'))
-import corner_header  # noqa: E402  (the corner's header when no --header or $SIGNOFF_HEADER is given)
 src = corner_header.bench_header(a.header, a.corner, a.temp, 'run_v2i_dc')
 if a.temp is not None:
     src = re.sub(r'^\.temp .*$', f'.temp {a.temp:g}', src, flags=re.M)

@@ -10,7 +10,7 @@ band reaches 930 MHz.
 
 usage: python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE] [--bands 0-15] [--jobs 2] [--drops]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER (tt, ss or ff), as
-signoff's headers include them, written by benches/pump/corner_header.py; --temp writes a copy with .temp
+signoff's headers include them, written by python/ustapll/corner_header.py; --temp writes a copy with .temp
 changed. Each run gets its own folder, build/vco/tune_TAG/ (build/vco/bias_TAG/ with --bias), TAG =
 CORNER[_tT][--tag]; the header the decks include is that folder's hdr_TAG.spice.
 """
@@ -18,8 +18,8 @@ import argparse, os, re, subprocess, sys
 from concurrent.futures import ThreadPoolExecutor
 
 # The measurement functions are in python/ustapll/blockmeas.py (tested in tests/test_block_benches.py).
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'python'))
-from ustapll import blockmeas as bm  # noqa: E402
+from ustapll import blockmeas as bm
+from ustapll import corner_header  # the corner's header when no --header or $SIGNOFF_HEADER is given
 
 ap = argparse.ArgumentParser()
 ap.add_argument('corner')
@@ -39,8 +39,6 @@ if not os.environ.get('PDK_ROOT'):
 here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.abspath(os.path.join(here, '..', '..'))
 assert os.path.isdir(os.path.join(root, 'analog')), 'run from the project tree'
-sys.path.insert(0, os.path.join(root, 'benches', 'pump'))
-import corner_header  # noqa: E402  (the corner's header when no --header or $SIGNOFF_HEADER is given)
 src = corner_header.bench_header(a.header, a.corner, a.temp, 'run_vco')
 tag = a.corner + ('' if a.temp is None else f'_t{int(a.temp)}') + a.tag
 # each run in its own folder (runs of other corners or temperatures may go on at the same time)

@@ -20,7 +20,7 @@ It prints, as `name = number` (pA/rtHz at --fat, interpolated on log-log axes be
 
 usage: build/venv/bin/python benches/vco/v2i_noise.py [--corner tt] [--header H] [--band 7] [--vc 0.79]
                                                      [--vring 1.0] [--fat 1e6] [--dir D]
-  H: a corner header (default $SIGNOFF_HEADER, else benches/pump/corner_header.py's at --corner; $PDK_ROOT must be
+  H: a corner header (default $SIGNOFF_HEADER, else python/ustapll/corner_header.py's at --corner; $PDK_ROOT must be
   set); D: the run folder (default build/vco/v2i_noise_CORNER).
 """
 
@@ -38,8 +38,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT / "python"))
-from ustapll import resnoise  # noqa: E402
+from ustapll import corner_header, resnoise
 
 FILTER_OWNERS = [f"xv2i.xrf{i}" for i in range(8)]
 
@@ -133,8 +132,6 @@ def main(argv=None) -> int:
         folder = Path(a.dir or ROOT / "build" / "vco" / f"v2i_noise_{a.corner}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\n")
-        sys.path.insert(0, str(ROOT / "benches" / "pump"))
-        import corner_header  # noqa: E402
         src = Path(a.header).read_text() if a.header else corner_header.header_text(a.corner)
         m = re.search(r"^\.param vdd=([0-9.]+)", src, re.M)
         if not m:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """vco bench (signoff command bench): band range, band overlap, Kvco of each band and clk_out's duty cycle.
 
-One scout point, then two decks side by side (benches/vco/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco
+One scout point, then two decks side by side (python/ustapll/curves.py; bands 0..7 and 8..15, see DECKS): bias + vco
 (vco_v2i, vco_ring) + clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock
 pins with its extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), the static code pins at
 their levels through 1 kOhm, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at
@@ -56,16 +56,12 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-import curves  # noqa: E402
+from ustapll import curves
+from ustapll.benchenv import BenchError  # a figure of the bench cannot be computed from its table
 
 BANDS = list(range(16))
 VCTRL = (0.6, 0.9, 1.2)
 KVCO = 2          # the logic's reset gain code
-
-
-class BenchError(RuntimeError):
-    """A figure of the bench cannot be computed from its table."""
 
 
 def _check_table(table: dict, bands, vcs) -> None:

@@ -17,9 +17,9 @@ ngspice text output
     (``RESULT vc=0.9``) that a deck echoes. :func:`sweep_table` reads the table that ``print`` writes for a
     swept vector and checks it against ngspice's ``No. of Data Rows``.
 
-Waveform files without a header
-    :func:`read_wrdata_pairs` reads what ``wrdata`` writes without ``wr_singlescale`` and ``wr_vecnames``:
-    ``t v1 t v2 ...`` on each row.
+Waveform files
+    are read by :mod:`ustapll.wave`, the project's one wrdata reader (``read_wrdata`` with a header,
+    ``read_wrdata_pairs`` without one).
 
 Settling
     :func:`settling_time` is how long after a step the clock period stays within a tolerance of its final
@@ -33,22 +33,13 @@ Edges
 
 from __future__ import annotations
 
-import io
 import math
-import os
 import re
 from collections.abc import Mapping
 
 import numpy as np
 
-from ustapll.wave import (
-    WaveFileEmpty,
-    WaveFileMissing,
-    WaveFormatError,
-    WaveTimeError,
-    WaveValueError,
-    find_edges,
-)
+from ustapll.wave import find_edges
 
 _trapezoid = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
@@ -258,82 +249,6 @@ def sweep_table(text: str, column: str, where: str = "ngspice output") -> tuple[
         raise BlockMeasError(f"{where}: {len(rows)} table row(s), at least 2 needed")
     a = np.array(rows)
     return a[:, 0], a[:, 1]
-
-
-# ---------------------------------------------------------------- waveform files without a header
-
-
-def read_wrdata_pairs(path, nvec: int) -> tuple[np.ndarray, np.ndarray]:
-    """Read a ``wrdata`` file written without ``wr_singlescale``: each row holds ``t v1 t v2 ... t vN``.
-
-    Returns ``(t, values)`` with ``values[:, k]`` the k-th vector. Raises a :class:`ustapll.wave.WaveError`
-    subclass on a missing or empty file, a row with other than ``2*nvec`` fields (a truncated file), a token
-    that is not a number, NaN or infinity, time columns that disagree, fewer than two rows, or a time that
-    does not increase."""
-    path = os.fspath(path)
-    if nvec < 1:
-        raise ValueError("read_wrdata_pairs: nvec must be at least 1")
-    try:
-        with open(path, "r", encoding="ascii", errors="strict") as f:
-            text = f.read()
-    except FileNotFoundError as exc:
-        raise WaveFileMissing(f"{path}: no such waveform file") from exc
-    except UnicodeDecodeError as exc:
-        raise WaveFormatError(f"{path}: not an ASCII wrdata file ({exc})") from exc
-    except OSError as exc:
-        raise WaveFileMissing(f"{path}: cannot read the waveform file ({exc})") from exc
-    rows = [(n, ln) for n, ln in enumerate(text.splitlines(), start=1) if ln.strip()]
-    if not rows:
-        raise WaveFileEmpty(f"{path}: the waveform file is empty")
-    ncol = 2 * nvec
-    data = None
-    try:  # all rows at C speed; on any fault the row-by-row pass below says where
-        data = np.loadtxt(io.StringIO(text), dtype=float, comments=None, ndmin=2)
-    except (ValueError, IndexError):
-        data = None
-    if data is None or data.shape != (len(rows), ncol):
-        data = _rows_checked(path, rows, ncol)
-    bad = ~np.isfinite(data)
-    if bad.any():
-        r, c = np.argwhere(bad)[0]
-        raise WaveValueError(f"{path}:{rows[r][0]}: column {c + 1} holds {data[r, c]!r} (NaN or infinite)")
-    t = data[:, 0]
-    diff = np.abs(data[:, 0::2] - t[:, None]) > 1e-6 * np.maximum(np.abs(t[:, None]), 1e-15)
-    if diff.any():
-        r, c = np.argwhere(diff)[0]
-        raise WaveFormatError(f"{path}:{rows[r][0]}: time column {2 * c + 1} differs from column 1")
-    if t.size < 2:
-        raise WaveFileEmpty(f"{path}: one row only; a waveform needs at least two")
-    dt = np.diff(t)
-    if np.any(dt <= 0):
-        r = int(np.argmax(dt <= 0)) + 1
-        raise WaveTimeError(f"{path}:{rows[r][0]}: time {t[r]!r} does not increase from {t[r - 1]!r}")
-    return t, data[:, 1::2]
-
-
-def _rows_checked(path: str, rows, ncol: int) -> np.ndarray:
-    """Row by row, raising WaveFormatError at the first short, long or non-numeric row."""
-    data = np.empty((len(rows), ncol))
-    for r, (n, ln) in enumerate(rows):
-        toks = ln.split()
-        if len(toks) != ncol:
-            kind = "short" if len(toks) < ncol else "long"
-            raise WaveFormatError(f"{path}:{n}: {kind} row: {len(toks)} values, {ncol} expected"
-                                  + (" (truncated file?)" if r == len(rows) - 1 and kind == "short" else ""))
-        try:
-            data[r] = [float(x) for x in toks]
-        except ValueError as exc:
-            bad = next(x for x in toks if not _is_float(x))
-            raise WaveFormatError(f"{path}:{n}: '{bad}' is not a number") from exc
-    return data
-
-
-def _is_float(tok: str) -> bool:
-    try:
-        float(tok)
-    except ValueError:
-        return False
-    return True
 
 
 # ---------------------------------------------------------------- edges and edge arithmetic

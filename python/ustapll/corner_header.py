@@ -2,7 +2,7 @@
 """Corner headers for the block benches run outside signoff: the same sections of the kit's combined models
 that signoff's headers include (libs.tech/combined), for a process, a temperature and a supply.
 
-    python3 benches/pump/corner_header.py CORNER [--temp T] [--vdd V] [--mismatch] OUT
+    build/venv/bin/python -m ustapll.corner_header CORNER [--temp T] [--vdd V] [--mismatch] OUT
 
 CORNER is tt, ss or ff (the specification's corners: tt 1.8 V 27 C, ss 1.71 V 125 C res/cap high, ff 1.89 V
 -40 C res/cap low); --temp and --vdd move the temperature or the supply (e.g. ff at 125 C). The header sets
@@ -42,7 +42,7 @@ def header_text(corner: str, temp: float | None = None, vdd: float | None = None
             raise FileNotFoundError(f"{f}: missing from the kit")
     t = t0 if temp is None else float(temp)
     v = v0 if vdd is None else float(vdd)
-    lines = [f"* {corner} corner, {v:g} V, {t:g} C (benches/pump/corner_header.py)",
+    lines = [f"* {corner} corner, {v:g} V, {t:g} C (python/ustapll/corner_header.py)",
              f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {f}" for f in inc]

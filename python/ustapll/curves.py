@@ -1,8 +1,8 @@
 """VCO frequency and clk_out duty cycle at a list of (band, kvco, vctrl) points, from one ngspice deck.
 
-Used by the vco bench (benches/vco/vco_bench.py), the loop bench and the model's measurement:
+Used by the vco bench (benches/vco/vco_bench.py), the loop bench, the jitter budget and the model's measurement:
 
-    sys.path.insert(0, str(ROOT / "benches/vco")); import curves
+    from ustapll import curves
     res = curves.vco_points(header, netlist, folder, vdd, [(5, 2, 0.9), ...], "vco_tt")
     res[(5, 2, 0.9)] -> {"f_hz": ..., "duty_pct": ...}
 
@@ -23,7 +23,7 @@ turn: `alter` of the band, kvco and vctrl sources, then one transient (trap, max
 period at the point's highest guessed frequency, started from the operating point with one ring node pulled
 low), and `wrdata` of ck and clk_out.
 
-How the deck is run (_run): one ngspice process in pipe mode on the circuit and the section's settings
+How the deck is run (_run): one ngspice process in pipe mode (python/ustapll/ngpipe.py) on the circuit and the section's settings
 (`name`_steered.sp), sent each point's lines of the deck in turn, with the same maximum step and stop time, and
 halted after a count of time points (`stop after N`, stop_rows: the count at which the point should hold the
 edges that its measurement reads, predicted from the deck's points before it, STOP_MARGIN above; a deck's first
@@ -40,7 +40,7 @@ one after the other on the shared machine): the vco bench's waveforms held 89230
 it took 267 s of CPU against 318 s; the jitter budget's three VCO decks 14912 against 17909 points and 58 s of
 ngspice CPU against 90 s; every figure of both benches the same in every digit (their headers).
 
-Measurement (functions below, tested in tests/test_vco_curves.py): the frequency is NCOUNT over the time from
+Measurement (functions below, tested in tests/test_curves.py): the frequency is NCOUNT over the time from
 rising edge NSETTLE to rising edge NSETTLE + NCOUNT of ck (edges at vdd/2 with 10 % of vdd hysteresis); the duty
 cycle is the time clk_out spends above vdd/2 over the same count of whole clk_out periods that start at or after
 ck's edge NSETTLE, as a share of their length. Every step inside the counted window must be at most a fiftieth
@@ -57,13 +57,14 @@ from __future__ import annotations
 
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
+from ustapll.ngpipe import Pipe
+from ustapll.wave import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[2]     # the project's root (the package is installed from python/ in place)
 
 NSETTLE = 4          # ck cycles left for the ring to start and settle
 NCOUNT = 8           # ck cycles counted
@@ -229,30 +230,18 @@ def rail_means(t, ck, waves: dict, vdd: float, nsettle: int = NSETTLE, ncount: i
 
 
 def read_wave(path: Path, columns: list[str]) -> dict:
-    """The columns of an ngspice wrdata file (wr_singlescale, wr_vecnames): {"time": array, name: array}."""
+    """The columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), read by the project's one wrdata reader
+    (ustapll.wave.read_wrdata): {"time": array, name: array}. CurvesError on a file that reader rejects, on fewer
+    than two rows or on a missing column."""
     try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as exc:
-        raise CurvesError(f"waveform {path} cannot be read: {exc}") from exc
-    lines = [ln for ln in lines if ln.strip()]
-    if len(lines) < 3:
+        w = read_wrdata(path, columns)
+    except WaveError as exc:
+        raise CurvesError(f"waveform {path}: {exc}") from exc
+    if len(w) < 2:
         raise CurvesError(f"waveform {path} holds no data")
-    names = lines[0].split()
-    if len(set(names)) != len(names) or names[:1] != ["time"]:
-        raise CurvesError(f"waveform {path}: bad header {names[:6]}")
-    try:
-        rows = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
-    except ValueError as exc:
-        raise CurvesError(f"waveform {path}: a value is not a number ({exc})") from exc
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise CurvesError(f"waveform {path}: rows do not have {len(names)} columns")
-    if not np.all(np.isfinite(rows)):
-        raise CurvesError(f"waveform {path}: a value is not finite")
-    out = {"time": rows[:, 0]}
+    out = {"time": w.time}
     for c in columns:
-        if c not in names:
-            raise CurvesError(f"waveform {path}: no column {c} (has {names})")
-        out[c] = rows[:, names.index(c)]
+        out[c] = w[c]
     return out
 
 
@@ -284,7 +273,7 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
     codes.update({f"band{i}": 0 for i in range(4)})
     codes["fbyp"] = 1  # the V2I filter bypassed: the view of calibration (band search, gain measurement)
     lines = [
-        f"* VCO points {name}: written by benches/vco/curves.py (generated; do not edit)",
+        f"* VCO points {name}: written by python/ustapll/curves.py (generated; do not edit)",
         "* Include",
         f".include {header}",
         f".include {netlist}",
@@ -319,7 +308,7 @@ def _deck(header: Path, netlist: Path, folder: Path, vdd: float, points, name: s
         "xbuf vddb 0 ckb clk_out clk_buf",
         f"c_out clk_out 0 {CLK_OUT_LOAD}",
         f".ic v(xvco.xring.a0)=0 v(xvco.xring.b0)={vdd:g}",
-        "* Measures: in Python (benches/vco/curves.py) from the wrdata files",
+        "* Measures: in Python (python/ustapll/curves.py) from the wrdata files",
         "* Control",
         ".control",
         "set num_threads=1",
@@ -434,46 +423,6 @@ def stop_rows(prev: dict | None, same: dict | None, tmax: float, tstop: float) -
     return int(math.ceil(density * t_pred / tmax * (1 + STOP_MARGIN))) + STOP_EXTRA_ROWS
 
 
-class _Pipe:
-    """One ngspice process in pipe mode (ngspice -p) on a deck, in its folder: command(text) sends the lines and
-    returns what ngspice printed for them (up to an echoed mark of its own); all of it goes to the log text."""
-
-    def __init__(self, deck: Path):
-        self.deck, self.count, self.out = deck, 0, []
-        self.proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("")
-
-    def command(self, text: str) -> str:
-        self.count += 1
-        mark = f"vco_points_mark_{self.count}"
-        try:
-            self.proc.stdin.write(f"{text}\necho {mark}\n")
-            self.proc.stdin.flush()
-        except (BrokenPipeError, OSError) as exc:
-            raise CurvesError(f"ngspice on {self.deck.name} no longer reads commands ({exc})") from exc
-        lines = []
-        for line in self.proc.stdout:
-            self.out.append(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        else:
-            raise CurvesError(f"ngspice on {self.deck.name} ended (exit {self.proc.wait()}) before the end of "
-                              f"{text.splitlines()[0] if text else 'its loading'!r}")
-        return "".join(lines)
-
-    def close(self) -> int:
-        if self.proc.poll() is None:
-            try:
-                self.proc.stdin.write("quit\n")
-                self.proc.stdin.close()
-            except (BrokenPipeError, OSError):
-                pass
-        self.out.append(self.proc.stdout.read())
-        return self.proc.wait()
-
-
 def _point_blocks(text: str) -> tuple[str, list[str], list[list[str]]]:
     """(circuit, settings, points) of a deck that _deck wrote: the text before .control, the .control lines
     before the first point, and each point's lines (echo POINT .. destroy all)."""
@@ -512,7 +461,7 @@ def _run(deck: Path, vdd: float, rails: bool = False) -> str:
     steered = deck.with_name(deck.stem + "_steered.sp")
     steered.write_text(head + "\n.control\n" + "\n".join(settings) + "\n.endc\n.end\n")
     log = deck.with_suffix(".log")
-    pipe = _Pipe(steered)
+    pipe = Pipe(steered, mark="vco_points_mark", error=CurvesError)
     saved_cols = None
     try:
         prev, by_vctrl, halts, again = None, {}, 0, 0

@@ -40,7 +40,7 @@ Functions (known-answer tests: tests/test_linloop.py):
   pfd_slope(values)                the PFD + pump slice's measured dQ/de over +-PFD_SLOPE_SPAN_S at cp 0.9 V
   pfd_charge_at(values, o, v)      one slice's charge per cycle at offsets o from the charge tables at cp v
   pfd_gain_at_offsets(values, o, v)  the slices' small-signal gain at their operating offsets o and its static point
-  from_values(values, ...)         LoopParams from the names benches/model/measure.py writes (model_params.txt)
+  from_values(values, ...)         LoopParams from the names python/ustapll/measure.py writes (model_params.txt)
 A missing, garbled, non-finite or non-positive input raises LoopError.
 """
 from __future__ import annotations
@@ -55,7 +55,7 @@ from ustapll import paramfile
 N_SLICES = 4
 CPTRIM_TABLE = 8            # the pump code of the PFD table (benches/model/pfd_tran.sp)
 # The PFD slope's span: the offsets requested within +-0.5 ns, each measured within 5 ps of its request
-# (benches/model/measure.py, PFD_PIN_TOL), so the span takes a slack at its ends: both -0.5 and +0.5 ns count. (With a
+# (python/ustapll/measure.py, PFD_PIN_TOL), so the span takes a slack at its ends: both -0.5 and +0.5 ns count. (With a
 # slack of 1 fs the span took the -0.5 ns point or the +0.5 ns one as each happened to land: the slope read 11.04 fC/ns
 # (tt, a former PFD deck, +0.5 ns in) and 10.57 fC/ns (tt, the present deck, -0.5 ns in), against 10.74 and 10.75
 # fC/ns with both.)
@@ -456,7 +456,7 @@ def pfd_gain_at_offsets(values: dict, offsets_s, v_cp: float, step_s: float = 5e
 
 def from_values(values: dict, *, n_div: float, kvco_hz_per_v: float, cptrim: int, v_cp: float,
                 pfd_offsets_s=None) -> LoopParams:
-    """LoopParams from the measured values (the names benches/model/measure.py writes: f_ref_hz, lpf_r1_ohm,
+    """LoopParams from the measured values (the names python/ustapll/measure.py writes: f_ref_hz, lpf_r1_ohm,
     lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f with their loads, pump_nv, pump_vout_v_<j>,
     pump_i_up_a_c<code>_<j>, pump_i_dn_a_c<code>_<j>, pfd_noff, pfd_offset_s_<i>, pfd_charge_c_<i>), the ratio
     n_div = N + alpha, the VCO's local slope at the lock voltage, the trim code and the lock's cp voltage:

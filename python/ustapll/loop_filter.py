@@ -38,19 +38,17 @@ Geometry (kit model files, sky130A combined models):
   res_high_po (w in um, l in um): R = Rs * (l + 0.247) / (w - 0.001) + Rh / (w - 0.001 + 0.1558)
     with Rs = 325 ohm/sq (body) and Rh = 345.83 ohm (one head), nominal.
 
-Usage: python3 budget/loop_filter.py --kvco-mhz-per-v K --icp-ua I --n 9.3 --bw-mhz 2 [--zero-mhz Z]
-       python3 budget/loop_filter.py --self-test     (known-answer checks, prints self_test_failures)
+Usage: build/venv/bin/python -m ustapll.loop_filter --kvco-mhz-per-v K --icp-ua I --n 9.3 --bw-mhz 2 [--zero-mhz Z]
+       build/venv/bin/python -m ustapll.loop_filter --self-test     (known-answer checks, prints self_test_failures)
 Prints `name = number` lines. Exits non-zero on bad input or when the search does not converge.
 """
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from ustapll import linloop  # noqa: E402  (the one linear loop of the project)
+from ustapll import linloop  # the one linear loop of the project
 
 MIM_CA = 2.0e-15      # F/um^2, cap_mim_m3_1 nominal area capacitance
 MIM_DW = 0.15         # um, cap_mim_m3_1 nominal width/length growth

@@ -44,7 +44,7 @@ deck is one ngspice run with its sweep in its own .control section; the deck fil
                  10 kHz .. 10 MHz; a misfit above 1 % fails.
   delays_tran.sp transient: mmd (ratio 9) and phase_sel, ck and ckb at 930 MHz from kit inverters, each output
                  into its next stage: ck rising -> lead rising and ck rising -> channel rising (delays_after).
-  VCO curves     benches/vco/curves.py (vco_points): every band at the reset gain code at VCTRL_POINTS (one
+  VCO curves     python/ustapll/curves.py (vco_points): every band at the reset gain code at VCTRL_POINTS (one
                  deck, or with jobs 2..3 two decks of eight bands, with jobs >= 4 four of four: vco_band_decks,
                  each deck with its own scout point), then with vco_gains the other gain codes at the band nearest
                  930 MHz at 0.9 V (the gain band). vco_gains=False (the model bench) measures no other gain code
@@ -79,11 +79,11 @@ of the five-point bench with the machine near idle took 323 s (four band decks) 
 gain codes); the subset "all" with jobs 1, 894 s of ngspice in its decks. The model bench with MEASURE_JOBS set to
 2 for the count (`/usr/bin/time -v signoff sim signoff/ustapll.toml model --corner tt`, 2026-12-21 from 23:06 and
 23:22 UTC, the machine shared with other work at a load of 12 to 14): 1396 s of CPU (user + system) before the cuts
-of the module texts here and of benches/vco/curves.py (kit buffers on the VCO decks' code pins, a scout in each
+of the module texts here and of python/ustapll/curves.py (kit buffers on the VCO decks' code pins, a scout in each
 band deck, Sparse and every vector saved in the PFD and delay decks), 1088 s after them; the measurement's decks
 took 738 / 804 s (two band decks of eight bands), 92 s a PFD deck, delays 42, pump 46, filter 7 s of wall time
 before, 507 / 517, 87 to 124, 95, 47 and 7 s after, and the rows' figures moved in their last printed digit at most.
-With each VCO point after a deck's first halted once it holds what is read (benches/vco/curves.py; the same command
+With each VCO point after a deck's first halted once it holds what is read (python/ustapll/curves.py; the same command
 with MEASURE_JOBS 2, 2026-12-22, before and after, one after the other): the two band decks and their repeat deck
 wrote 125213 time points against 159133 (-21.3 %), and the parameter file was the same in every digit. Their CPU
 is not comparable: 422 s before (scout 7.6 s, the three PFD decks 184 s, delays 36, pump 42, filter 6 s), 431 s and
@@ -99,10 +99,9 @@ C3 1.890 pF (with the V2I's gate and wire); preset taps 0.7450 / 0.8943 / 1.0436
 43.50 ohm, measured later: the model bench's tt run with the hold's sink in pump_dc.sp); ck -> lead 178.8 ps, ck ->
 channel 111.3 ps; band 0 / 15 at 0.9 V 410.9 / 1414.9 MHz; band 7 911.9 / 931.1 / 953.3 MHz at 0.7 / 0.8 / 0.9 V.
 
-Command use (a signoff command bench): `build/venv/bin/python benches/model/measure.py [--subset loop [--codes C
-...]]` reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, writes
+Command use (a signoff command bench): `build/venv/bin/python -m ustapll.measure [--subset loop [--codes C ...]]` reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, writes
 model_params.txt there and prints its scalar parameters and the linear loop's bandwidth with the filter's design
-product as `name = number`; it exits non-zero when a simulation or a measurement fails. `... measure.py --linear
+product as `name = number`; it exits non-zero when a simulation or a measurement fails. `... -m ustapll.measure --linear
 FILE...` measures nothing and prints the linear loop's bandwidth and peaking for each parameter file (linear_loop).
 """
 from __future__ import annotations
@@ -118,11 +117,10 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "python"))
-from ustapll import linloop, paramfile, wave  # noqa: E402
+from ustapll import curves, linloop, paramfile, wave
 
-BENCH = Path(__file__).resolve().parent
+ROOT = Path(__file__).resolve().parents[2]     # the project's root (the package is installed from python/ in place)
+BENCH = ROOT / "benches" / "model"             # the model bench's block decks
 KIT_CELLS_IN_KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["mmd.sp", "vco.sp"]
 F_REF = 100e6
@@ -190,7 +188,7 @@ def kit_cells() -> Path:
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Measurement functions (known-answer tests: tests/test_measure_functions.py)
+# Measurement functions (known-answer tests: tests/test_measure.py)
 # ---------------------------------------------------------------------------------------------------------------
 
 def rows(text: str, tag: str) -> list[list[float]]:
@@ -497,7 +495,7 @@ class Runner:
         self.temp = float(m.group(1))
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        inc = ["* written by benches/model/measure.py: the corner, the leaves, kit cells and the levels",
+        inc = ["* written by python/ustapll/measure.py: the corner, the leaves, kit cells and the levels",
                f".include {self.header.resolve()}", f".include {self.netlist.resolve()}",
                f".include {self.kit_cells}"] + [f".include {ROOT / 'analog' / n}" for n in LEVELS]
         (self.folder / "measure_include.sp").write_text("\n".join(inc) + "\n")
@@ -517,7 +515,7 @@ class Runner:
         shutil.copy(src, work / deck)
         shutil.copy(self.folder / ".spiceinit", work / ".spiceinit")
         shutil.copy(self.folder / "measure_include.sp", work / "measure_include.sp")
-        lines = ["* written by benches/model/measure.py: this run's values for the deck's control section"]
+        lines = ["* written by python/ustapll/measure.py: this run's values for the deck's control section"]
         lines += [f".csparam {k}={v}" for k, v in csparams.items()]
         (work / "measure_params.sp").write_text("\n".join(lines) + "\n")
         for fname, body in (files or {}).items():
@@ -671,7 +669,7 @@ def pfd_deck(run: Runner, idx, work: str = "pfd_tran") -> dict:
     params = {"vd": run.vdd, "off0": f"{offs[0]:.6g}", "dref0": f"{PFD_DREF0:.6g}", "tcal": f"{t_cal:.6g}",
               "tstop": f"{t_stop:.6g}"}
     params.update({f"cp{j}": v for j, v in enumerate(PFD_CP_V)})
-    ref = "* written by benches/model/measure.py (pfd_reference): the reference source\n" + \
+    ref = "* written by python/ustapll/measure.py (pfd_reference): the reference source\n" + \
           f"Vrs rsrc 0 {pfd_reference(run.vdd, edges, PFD_PERIOD)}\n"
     text = run.run("pfd_tran.sp", params, files={"pfd_ref.sp": ref}, work=work)
     cp = rows(text, "cp")
@@ -819,9 +817,7 @@ def vco_band_decks(n_decks: int) -> list[tuple[list[int], str]]:
 
 
 def _curves():
-    sys.path.insert(0, str(ROOT / "benches" / "vco"))
-    import curves  # noqa: E402  (benches/vco/curves.py: the VCO at (band, kvco, vctrl) points)
-    return curves
+    return curves  # python/ustapll/curves.py: the VCO at (band, kvco, vctrl) points
 
 
 def vco_scout(run: Runner) -> tuple[float, tuple, dict | None]:
@@ -886,7 +882,7 @@ def vco_values(res: dict, gain_band: int | None) -> dict:
 
 
 def measure_vco(run: Runner, jobs: int = 1, gains: bool = True) -> dict:
-    """VCO curves through benches/vco/curves.py: every band at the reset gain code at VCTRL_POINTS, then (gains)
+    """VCO curves through python/ustapll/curves.py: every band at the reset gain code at VCTRL_POINTS, then (gains)
     the other gain codes at the band nearest F_GAIN_BAND at 0.9 V (the reset code's curve there is the band's).
     The bands go in deck_counts(jobs)[0] decks (vco_band_decks), side by side when more than one, each in a folder
     of its own, one ngspice thread each."""
@@ -997,7 +993,7 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     path = Path(folder) / "model_params.txt"
-    comments = [f"Generated by benches/model/measure.py (subset {subset}, jobs {jobs}"
+    comments = [f"Generated by python/ustapll/measure.py (subset {subset}, jobs {jobs}"
                 + ("" if subset != "all" or vco_gains else ", no gain-code curves")
                 + f") at corner {corner}: block decks of the", "schematic at the corner; not to be edited.",
                 "ngspice seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in run.seconds.items())]

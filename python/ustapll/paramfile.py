@@ -1,5 +1,5 @@
 """The model's parameter file: one `key = value` a line, written by the model's measurement
-(benches/model/measure.py) from block simulations at one corner, read by the real-number model.
+(python/ustapll/measure.py) from block simulations at one corner, read by the real-number model.
 
 Format: plain text; `#` starts a comment (a whole line or the rest of one); every other non-blank line is
 `key = value`. Values are numbers in SI units (the unit is in the key's name), except `corner` and `source`,
@@ -31,7 +31,7 @@ which are words. Keys (N, M, P, K are counts written in the file itself):
 
 Gain-code curves: a file of subset "all" with vco_gain_band holds the four gain codes' curves vco_f_hz_k<K>_<i>; one
 without vco_gain_band holds none of them (no vco_f_hz_k* key), only the bands at vco_kvco_code, and the model then
-runs at that gain code alone (model/vco_rnm.sv stops on another). benches/model/measure.py writes the form without
+runs at that gain code alone (model/vco_rnm.sv stops on another). python/ustapll/measure.py writes the form without
 them with vco_gains=False (the model bench, and so the logic bench's files benches/logic/model_params_*.txt,
 copied from its run), the form with them by default (benches/sweeps/run.py). A gain-code curve without vco_gain_band, or
 vco_gain_band without every curve, fails.
@@ -40,11 +40,11 @@ loop's comparison needs) holds every key but the VCO curves (vco_*), with the pu
 codes 0..15 of which it holds a pump key (the trim code that calibration picks at the corner), each complete.
 Hold: a file with preset_r_hold_ohm_c<C> holds all three (one or two of them fail); the model then holds cp at
 each tap through that resistance. A file without them is of the form written before the hold was measured: the
-model takes its former bound, 520 ohm, for every tap (model/vctrl_preset_rnm.sv). benches/model/measure.py
+model takes its former bound, 520 ohm, for every tap (model/vctrl_preset_rnm.sv). python/ustapll/measure.py
 always writes them.
 PFD tables: a file without pfd_ncp is of the form written before the tables at three pump voltages: it holds
 one table (pfd_offset_s_<i>, pfd_charge_c_<i>, taken with cp at 0.9 V) and no pfd_cp_v_* or pfd_*_v<j>_* key; the
-model then uses that table at every cp (model/pfd_rnm.sv). benches/model/measure.py always writes pfd_ncp and
+model then uses that table at every cp (model/pfd_rnm.sv). python/ustapll/measure.py always writes pfd_ncp and
 every table.
 `read` fails (ParamFileError) on a missing key, a value that is not a number (or not a whole number where a
 count or code is meant), a non-rising or short axis, a duplicate key, an unknown key, an unparsed line, and a

@@ -17,8 +17,8 @@ Lock criterion, as in benches/loop/loop.py: over a window of 20 reference cycles
 
 The default filter is analog/lpf.sp's design (LPF, CLOAD_F; the test checks them against its drawn geometry).
 
-Usage: python3 budget/phase_step.py --kvco-mhz-per-v K --icp-ua I --n 9.3 --step-ns E0 --df-mhz DF
-                                     [--lpf R1,C1,C2,R3,C3] [--cload-ff 36] [--t-us 3]
+Usage: build/venv/bin/python -m ustapll.phase_step --kvco-mhz-per-v K --icp-ua I --n 9.3 --step-ns E0 --df-mhz DF
+                                                 [--lpf R1,C1,C2,R3,C3] [--cload-ff 36] [--t-us 3]
 Prints `name = number` lines; exits non-zero on bad input. A linear model: no quantization noise, no pump or PFD
 non-linearity, no band or cycle slips.
 """

@@ -1,8 +1,11 @@
 """Waveform files written by ngspice, and edge times found in them.
 
-File format read here: the ASCII file that ngspice's ``wrdata`` writes after ``set wr_singlescale`` and
-``set wr_vecnames``: a first line of vector names, ``time`` first (for example
-``time v(ref) v(ch0) ... i(vmeas)``), then one row of numbers per time point, one column per name.
+The project's one reader of ngspice's ``wrdata`` files. :func:`read_wrdata` reads the ASCII file that ``wrdata``
+writes after ``set wr_singlescale`` and ``set wr_vecnames``: a first line of vector names, ``time`` first (for
+example ``time v(ref) v(ch0) ... i(vmeas)``), then one row of numbers per time point, one column per name.
+:func:`read_wrdata_pairs` reads what ``wrdata`` writes without either setting: ``t v1 t v2 ... t vN`` on each row
+(the divider's benches); it fails as :func:`read_wrdata` does, and also on time columns that disagree or fewer than
+two rows.
 
 The reader fails loudly (a :class:`WaveError` subclass) on a missing file, an empty file, a file with no
 header line, a repeated column name (the file was written without ``wr_singlescale``), a short or long row,
@@ -33,6 +36,7 @@ __all__ = [
     "WaveValueError",
     "Wave",
     "read_wrdata",
+    "read_wrdata_pairs",
     "find_edges",
 ]
 
@@ -144,6 +148,19 @@ def _parse_rows_checked(path: str, rows, ncol: int) -> np.ndarray:
     return np.array(split, dtype=float)
 
 
+def _read_ascii(path: str) -> str:
+    """The text of a waveform file: WaveFileMissing when it cannot be read, WaveFormatError when not ASCII."""
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as f:
+            return f.read()
+    except FileNotFoundError as exc:
+        raise WaveFileMissing(f"{path}: no such waveform file") from exc
+    except UnicodeDecodeError as exc:
+        raise WaveFormatError(f"{path}: not an ASCII wrdata file ({exc})") from exc
+    except OSError as exc:
+        raise WaveFileMissing(f"{path}: cannot read the waveform file ({exc})") from exc
+
+
 def read_wrdata(path: str | os.PathLike, columns: list[str] | None = None) -> Wave:
     """Read an ngspice ``wrdata`` file (``wr_singlescale``, ``wr_vecnames``) into a :class:`Wave`.
 
@@ -151,15 +168,7 @@ def read_wrdata(path: str | os.PathLike, columns: list[str] | None = None) -> Wa
     measurement starts). Raises a :class:`WaveError` subclass on every fault listed in the module text.
     """
     path = os.fspath(path)
-    try:
-        with open(path, "r", encoding="ascii", errors="strict") as f:
-            text = f.read()
-    except FileNotFoundError as exc:
-        raise WaveFileMissing(f"{path}: no such waveform file") from exc
-    except UnicodeDecodeError as exc:
-        raise WaveFormatError(f"{path}: not an ASCII wrdata file ({exc})") from exc
-    except OSError as exc:
-        raise WaveFileMissing(f"{path}: cannot read the waveform file ({exc})") from exc
+    text = _read_ascii(path)
 
     # The header is the first non-blank line; the rows are split into lines only where needed.
     hline, header, pos = 0, "", 0
@@ -222,6 +231,63 @@ def read_wrdata(path: str | os.PathLike, columns: list[str] | None = None) -> Wa
     for name in columns or []:
         wave[name]  # raises WaveColumnMissing
     return wave
+
+
+def read_wrdata_pairs(path, nvec: int) -> tuple[np.ndarray, np.ndarray]:
+    """Read a ``wrdata`` file written without ``wr_singlescale``: each row holds ``t v1 t v2 ... t vN``.
+
+    Returns ``(t, values)`` with ``values[:, k]`` the k-th vector. Raises a :class:`WaveError`
+    subclass on a missing or empty file, a row with other than ``2*nvec`` fields (a truncated file), a token
+    that is not a number, NaN or infinity, time columns that disagree, fewer than two rows, or a time that
+    does not increase."""
+    path = os.fspath(path)
+    if nvec < 1:
+        raise ValueError("read_wrdata_pairs: nvec must be at least 1")
+    text = _read_ascii(path)
+    rows = [(n, ln) for n, ln in enumerate(text.splitlines(), start=1) if ln.strip()]
+    if not rows:
+        raise WaveFileEmpty(f"{path}: the waveform file is empty")
+    ncol = 2 * nvec
+    data = None
+    try:  # all rows at C speed; on any fault the row-by-row pass below says where
+        data = np.loadtxt(io.StringIO(text), dtype=float, comments=None, ndmin=2)
+    except (ValueError, IndexError):
+        data = None
+    if data is None or data.shape != (len(rows), ncol):
+        data = _pair_rows_checked(path, rows, ncol)
+    bad = ~np.isfinite(data)
+    if bad.any():
+        r, c = np.argwhere(bad)[0]
+        raise WaveValueError(f"{path}:{rows[r][0]}: column {c + 1} holds {data[r, c]!r} (NaN or infinite)")
+    t = data[:, 0]
+    diff = np.abs(data[:, 0::2] - t[:, None]) > 1e-6 * np.maximum(np.abs(t[:, None]), 1e-15)
+    if diff.any():
+        r, c = np.argwhere(diff)[0]
+        raise WaveFormatError(f"{path}:{rows[r][0]}: time column {2 * c + 1} differs from column 1")
+    if t.size < 2:
+        raise WaveFileEmpty(f"{path}: one row only; a waveform needs at least two")
+    dt = np.diff(t)
+    if np.any(dt <= 0):
+        r = int(np.argmax(dt <= 0)) + 1
+        raise WaveTimeError(f"{path}:{rows[r][0]}: time {t[r]!r} does not increase from {t[r - 1]!r}")
+    return t, data[:, 1::2]
+
+
+def _pair_rows_checked(path: str, rows, ncol: int) -> np.ndarray:
+    """Row by row, raising WaveFormatError at the first short, long or non-numeric row."""
+    data = np.empty((len(rows), ncol))
+    for r, (n, ln) in enumerate(rows):
+        toks = ln.split()
+        if len(toks) != ncol:
+            kind = "short" if len(toks) < ncol else "long"
+            raise WaveFormatError(f"{path}:{n}: {kind} row: {len(toks)} values, {ncol} expected"
+                                  + (" (truncated file?)" if r == len(rows) - 1 and kind == "short" else ""))
+        try:
+            data[r] = [float(x) for x in toks]
+        except ValueError as exc:
+            bad = next(x for x in toks if not _is_number(x))
+            raise WaveFormatError(f"{path}:{n}: '{bad}' is not a number") from exc
+    return data
 
 
 def find_edges(

@@ -120,7 +120,7 @@ In the CI above the loop bench at tt took 16 min and `make test` 303 s (from its
 line in CI's log; its pytest 113 s), both beside the rest of the sign-off on a loaded machine (alone they run faster).
 Every target builds what it needs first: `make loop` draws phase_sel (Magic, into build/layout/), builds the logic's
 co-simulation library (Verilator through ngspice's vlnggen) and the Python environment (build/venv, from
-requirements.txt), then runs the loop bench through `signoff sim` (at tt it copies its lock transient to docs/plots/);
+requirements.txt, with the project's package python/ustapll installed from the tree), then runs the loop bench through `signoff sim` (at tt it copies its lock transient to docs/plots/);
 `make test` makes the Python environment first.
 
 The environment must name three folders or programs of the machine; no default stands in for them, and the Makefile,
@@ -174,7 +174,8 @@ time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 - OpenROAD, Yosys and the stock OpenROAD flow scripts at `$FLOW_HOME` with their sky130hd platform (the logic's flow).
 - The SKY130 kit at `$PDK_ROOT/sky130A` (devices sky130_fd_pr, standard cells sky130_fd_sc_hd).
 - Python 3 with the packages of `requirements.txt` (numpy, scipy, matplotlib, control, pytest), installed by
-  `make setup` into `build/venv`.
+  `make setup` into `build/venv`, which also installs the project's own package (python/ustapll, python/pyproject.toml)
+  from the tree in place, asking no registry for it.
 
 ## Layout of the project
 
@@ -184,9 +185,8 @@ time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 | layout/ | the drawn block: phase_sel.tcl (Magic) and render.py (its PNG) |
 | rtl/ | the logic, one SystemVerilog module a file (ustapll_cg.sv the kit's clock gate of the sequencer and the register block); rtl/cosim/ the d_cosim wrapper |
 | model/ | the real-number model, one SystemVerilog module a block (NAME_rnm), pll_rnm around the logic, tb_rnm's scenarios |
-| benches/ | ngspice benches and their drivers: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model's parameter measurement and the model bench), logic/ (the logic bench), phase_sel/ (the drawn block's step deck), budget/ (the jitter budget), sweeps/ (the long sweeps and their record) |
-| python/ustapll/ | measurements (loopmeas: edges, phase error, lock, spur, power, step response, settling, the gain fit; blockmeas; wave), the one linear loop of every bench (linloop: open and closed loop, bandwidth, peaking, phase margin, step response), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile), the flow's report reader (flowreport), the noise budget's combination (noisebudget) and the resistors' noise (resnoise) |
-| budget/ | the loop filter's sizing (loop_filter.py) and the phase-step estimate (phase_step.py), both on python/ustapll/linloop.py |
+| benches/ | ngspice benches, their drivers and their decks: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model bench and the decks of the model's parameter measurement), logic/ (the logic bench), phase_sel/ (the drawn block's step deck), budget/ (the jitter budget), sweeps/ (the long sweeps and their record) |
+| python/ustapll/ | the package that the benches share (`from ustapll import ...`, installed by `make setup`): the bench environment and its error (benchenv), the corner headers of block benches run by hand (corner_header), ngspice in pipe mode (ngpipe), the one wrdata reader (wave), measurements (loopmeas: edges, phase error, lock, spur, power, step response, settling, the gain fit; blockmeas; bypassmeas), the VCO's points (curves), the model's parameter measurement (measure), the one linear loop of every bench (linloop: open and closed loop, bandwidth, peaking, phase margin, step response), the loop filter's sizing (loop_filter) and the phase-step estimate (phase_step), the loop's start rules (startpoint), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile), the flow's report reader (flowreport), the noise budget's combination (noisebudget) and the resistors' noise (resnoise) |
 | flow/ | the logic's OpenROAD flow: run.sh, config.mk, constraint.sdc, io.tcl (the untreed pins and sel's outputs on the top edge), cts_pre.tcl (the untreed pins), dp_pre.tcl (their loads moved under them before detailed placement), corners.tcl (each corner's timing), power.tcl, activity/ (the routed netlist's locked activity) |
 | tests/ | tests of the measurements, the logic's known answers, its reset test and its comparison bench (tests/rtl/), and the Makefile's guards; tests/faults/ the planted faults |
 | signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |

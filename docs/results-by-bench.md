@@ -143,7 +143,7 @@ bench's loads are the measured ones rounded up: 100 fF on ck (80 fF of the divid
 clock pins with phase_sel's extracted wiring, plus 20 fF of wire between the blocks) and 60 fF plus clk_buf on ckb (45 +
 15 fF), clk_buf into 100 fF (analog/vco_ring.sp). It runs with the V2I filter's bypass closed (fbyp = 1, as band
 search), and each point starts the ring stopped (docs/failures/v2i-filter-bypass.md). Its static code pins are held at
-their levels through 1 kOhm (benches/vco/curves.py). Tuning curves at tt: docs/plots/tuning-tt-m40c.png and
+their levels through 1 kOhm (python/ustapll/curves.py). Tuning curves at tt: docs/plots/tuning-tt-m40c.png and
 tuning-tt-125c.png (the same run, tt at -40 and 125 C).
 
 The band mirror's gates sit behind a low-pass filter against the bias's noise (about 10 MOhm into a 15.6 pF MOS
@@ -158,11 +158,11 @@ schematic):
 - Pump slice (the pump bench in the run, `signoff sim signoff/ustapll.toml pump --corner C`, 30 kit mismatch samples
   at vctrl 0.6 / 0.9 / 1.2 V): UP-DN mismatch, mean +- 3 sigma, -1.764 % (ff, 1.2 V) .. +1.665 % (ff, 0.6 V) over the
   three corners.
-- Model parameters at tt (benches/model/measure.py in the model bench of the run; phase_sel extracted in the delay
+- Model parameters at tt (python/ustapll/measure.py in the model bench of the run; phase_sel extracted in the delay
   deck): R1 11.224 kOhm, C1 111.54 pF, C2 1.278 pF on cp (the drawn C2 with the idle pumps' load), R3 12.480 kOhm, C3
   1.336 pF on vctrl; PFD reset delay 188.0 ps; preset taps 0.745 / 0.894 / 1.044 V held through 39.75 / 41.88 / 43.50
   ohm; ck -> lead 178.8 ps, ck -> channel 111.3 ps.
-- Loop filter (analog/lpf.sp's header; design arithmetic of budget/loop_filter.py on the one linear loop, for the
+- Loop filter (analog/lpf.sp's header; design arithmetic of python/ustapll/loop_filter.py on the one linear loop, for the
   trim's design point Kvco0 163.7 MHz/V with 40.24 uA at N0 = 9.3): R1 11.24 kOhm, C1 111.6 pF, C2 1.276 pF on cp
   (0.781 pF drawn besides the 495 fF that cp carries), R3 12.50 kOhm, C3 1.276 pF (58 fF of V2I gate and wire besides
   the drawn one); 65 deg of phase margin at 1.885 MHz. The pump trim's DAC is 10 uA (4 + c)/12 a slice
@@ -190,7 +190,7 @@ cal_done. Failures 0 over the nine cases, and 0 outputs unknown after reset in I
 
 A loop calibrated at 27 C on the present oscillator keeps vctrl within 0.6..1.2 V from -40 to 125 C at every speed bin
 at tt, ss and ff (`build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd V`, H from
-benches/pump/corner_header.py, schematic, development runs, not in CI); the narrowest margins are 0.933 GHz at -40 C
+python/ustapll/corner_header.py, schematic, development runs, not in CI); the narrowest margins are 0.933 GHz at -40 C
 at ss and ff, 13 and 10 mV below 1.2 V, and 0.933 GHz at 125 C at tt, 49 mV above 0.6 V. The recorded sweeps
 (`make sweeps`) are of an earlier tree (below).
 

@@ -20,7 +20,7 @@ folder per run under `build/div/`):
 All runs: `.option method=trap`, max step T/50 (16 ps at 1.25 GHz, 21.5 ps at
 930 MHz), `set num_threads=1`, no random sources. Corner header:
 `$SIGNOFF_HEADER`, else `--header`, else the kit's combined models at the corner
-written by `benches/pump/corner_header.py` (`--temp T` moves the temperature).
+written by `python/ustapll/corner_header.py` (`--temp T` moves the temperature).
 
 Commands (from the repository root):
 

@@ -7,7 +7,7 @@ ff (1.89 V, -40 C, res/cap low), and where named at another temperature. ck: pul
 
 ## mmd, every ratio: `python3 benches/div/run_div.py ratios --corner C`
 
-With the keepers in div23 (current cell; corner headers from benches/pump/corner_header.py):
+With the keepers in div23 (current cell; corner headers from python/ustapll/corner_header.py):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -73,7 +73,7 @@ move of cell 3's qb / mb over the frozen windows.
 | without (`--freeze-ns 200 --analog` a copy of the earlier cells) | ff, 125 C | 176 | 895 | 6 of 72 (8 cycles in place of 12 after the stay at 4) | 194 |
 
 The ss 125 C and ff -40 C rows: `python3 benches/div/run_div.py hold --corner ss --temp 125` and `--corner ff
---temp -40` (headers from benches/pump/corner_header.py), each run alone on one core of a machine whose other
+--temp -40` (headers from python/ustapll/corner_header.py), each run alone on one core of a machine whose other
 cores were busy, hence the longer run times.
 
 

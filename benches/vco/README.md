@@ -6,7 +6,7 @@
 (signoff/parts/vco.toml) at the corner and at both temperature ends of the rows band_low, band_high and
 band_overlap. It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST (bias, vco_v2i, vco_ring, clk_buf), $SIGNOFF_VDD and
 works in $SIGNOFF_DIR; by hand: `vco_bench.py --header H --netlist N --dir D --vdd V`. One scout point, then
-two decks (benches/vco/curves.py, `scout` and `vco_points`): every band at vctrl 0.6, 0.9 and 1.2 V at the default
+two decks (python/ustapll/curves.py, `scout` and `vco_points`): every band at vctrl 0.6, 0.9 and 1.2 V at the default
 gain code. It
 prints `band_fmin_ghz` (band 0 at 0.6 V), `band_fmax_ghz` (band 15 at 1.2 V), `band_overlap_pct` (worst
 adjacent pair, overlap over 0.6..1.2 V as a share of the lower band's span), `kvco_b<B>_mhz_per_v`,
@@ -39,20 +39,20 @@ of time points that should hold what its measurement reads, never resumed, and r
 whose run was sized wrongly is run again in a second deck, and a run of more than eight points starts with one
 scout point that scales the guesses unless the caller gives the scale (`scale`: a bench's one scout for several
 decks, or a frequency it has measured) and the points it has already simulated (`known`). Tests:
-tests/test_vco_curves.py, tests/test_vco_bench.py.
+tests/test_curves.py, tests/test_vco_bench.py.
 
 `build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd V [--cal 27]
 [--temps ...]`: the band table at the calibration temperature, the band that puts each speed bin (0.800,
 0.9333, 1.0667 GHz) nearest vctrl 0.9 V, that band's curve at each temperature, the vctrl it needs there and
 the temperature range over which vctrl stays inside 0.6..1.2 V (tests/test_vco_lock_range.py). One run at tt
-(schematic, commit 07e5dda; H from `benches/pump/corner_header.py tt`, N the files bias, vco_v2i, vco_ring and
+(schematic, commit 07e5dda; H from `python/ustapll/corner_header.py tt`, N the files bias, vco_v2i, vco_ring and
 clk_buf of analog/, `--vdd 1.8`, the default temperatures) took 889 s of one core (14 min 49 s; 21 min 46 s of
 wall time on a shared machine); it gave bands 5 / 7 / 9 and vctrl 1.0645 / 0.8186 / 0.6652 V (0.800 GHz),
 1.0440 / 0.7898 / 0.6397 V (0.9333 GHz) and 1.0576 / 0.8200 / 0.6868 V (1.0667 GHz) at -40 / 27 / 125 C, lock
 range -40 .. 125 C for all three. On the oscillator scaled by three with its core devices three times as wide
 (91 + 26 B band units; commit 351bb97's blocks) the same run at tt held 0.9333 GHz only up to 110.6 C (failure note
 "vco: the scaled oscillator's vctrl drifts out of its window at 125 C"). On the present blocks (the core devices
-three in parallel of the earlier widths, 72 + 27 B; commit 681ee9b), H from `benches/pump/corner_header.py C` and
+three in parallel of the earlier widths, 72 + 27 B; commit 681ee9b), H from `python/ustapll/corner_header.py C` and
 `--vdd 1.8 / 1.71 / 1.89`: 522 / 535 / 659 s of one core at tt / ss / ff (8 min 46 s / 9 min 2 s / 11 min 40 s of
 wall time), lock range -40 .. 125 C for all three bins at all three corners; tt bands 5 / 7 / 9 at vctrl 1.0807 /
 0.8297 / 0.6728 V (0.800 GHz), 1.0600 / 0.8015 / 0.6487 V (0.9333 GHz), 1.0751 / 0.8340 / 0.6990 V (1.0667 GHz) at
@@ -82,7 +82,7 @@ the least-squares slope of f against Vctrl over the three points; the parsing an
 functions in python/ustapll/blockmeas.py, tested by `make test` (tests/test_block_benches.py).
 `--bias` runs the bias DC bench instead (bias_dc.tpl: slice current at cptrim 0, 8, 15,
 linearity, compliance 0.6..1.3 V, power-down). The corner header is FILE, else
-$SIGNOFF_HEADER, else the kit's combined models at CORNER (benches/pump/corner_header.py); `--temp` writes a copy with .temp changed.
+$SIGNOFF_HEADER, else the kit's combined models at CORNER (python/ustapll/corner_header.py); `--temp` writes a copy with .temp changed.
 `--drops` also prints, per band and Vctrl point, vring and the mean drop across the series switch of
 each vco_v2i group that is on (nodes db0..db3, dk0, dk1 to vring, over the count window).
 `--jobs N` runs N bands at a time (one ngspice, one thread each).

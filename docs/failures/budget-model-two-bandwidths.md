@@ -5,15 +5,15 @@ loop_bw_mhz) read 1.767 / 2.195 / 1.823 MHz at tt / ss / ff, the model bench's m
 (benches/model/model.py, bw_mhz at N + alpha = 9 + 1/3) 2.099 / 2.107 / 1.724 MHz: 16 % apart at tt, the budget
 lower, 4 % and 6 % at ss and ff, the budget higher. The model bench's own linear loop (bw_linear_mhz) differed
 from its bw_mhz by up to 3.8 %. Both benches take their parameters from the same block decks (the pump, the filter
-with its loads, the PFD table), yet there were four linear loops in the code (benches/model/measure.py,
-benches/model/model.py, python/ustapll/noisebudget.py, budget/loop_filter.py) and two ways of taking Kvco.
+with its loads, the PFD table), yet there were four linear loops in the code (python/ustapll/measure.py,
+benches/model/model.py, python/ustapll/noisebudget.py, python/ustapll/loop_filter.py) and two ways of taking Kvco.
 
 Cause: the VCO's gain at lock, taken two different wrong ways.
 
-- The model's VCO (model/vco_rnm.sv) is a pchip through the curves that benches/model/measure.py measured at
+- The model's VCO (model/vco_rnm.sv) is a pchip through the curves that python/ustapll/measure.py measured at
   0.3 / 0.6 / 0.9 / 1.2 / 1.5 V. The transistors' curve bends between 0.6 and 0.9 V, where the V2I's control
   path turns on, and the cubic through 0.3 V steps puts the local gain at lock too high. A 13-point curve of the
-  lock bands (benches/vco/curves.py vco_points, the header and netlist of the model bench's tt run of commit 8bfb70f below,
+  lock bands (python/ustapll/curves.py vco_points, the header and netlist of the model bench's tt run of commit 8bfb70f below,
   schematic, 0.3..1.5 V with 0.05 V steps over 0.6..0.9 V) against the 5-point pchip of that run's parameter file:
 
   | band, lock frequency | transistors, local slope at lock | 5-point pchip (the model) | budget's secant |
@@ -58,10 +58,10 @@ Fix:
 
 - One linear loop, python/ustapll/linloop.py (LoopParams, open_loop, closed_loop, error_loop, bandwidth_peaking,
   step_response, with_gain, and one builder from the measured values, from_values). The model bench's linear
-  check, the jitter budget (every transfer function and loop_bw_mhz), benches/model/measure.py's --linear figure
-  and budget/loop_filter.py's sizing all use it; the duplicates in measure.py, model.py and noisebudget.py are
+  check, the jitter budget (every transfer function and loop_bw_mhz), python/ustapll/measure.py's --linear figure
+  and python/ustapll/loop_filter.py's sizing all use it; the duplicates in measure.py, model.py and noisebudget.py are
   gone.
-- The model's VCO curves at 0.3, 0.6, 0.7 .. 1.2 (0.1 V steps), 1.5 V (benches/model/measure.py VCTRL_POINTS):
+- The model's VCO curves at 0.3, 0.6, 0.7 .. 1.2 (0.1 V steps), 1.5 V (python/ustapll/measure.py VCTRL_POINTS):
   through them the pchip's local slope at lock is within 1 % of the 13-point curve's (206.6 against 208.6 MHz/V on
   band 7, 238.7 against 238.9 on band 5, 203.6 against 203.3 on band 9).
 - The budget's lock band curve at the same control voltages, and the lock voltage and Kvco on the model's own
@@ -156,7 +156,7 @@ over the codes reached, 11.42 / 10.71 / 12.69 ps (before, on the slope's gain: 1
 
 
 The budget's PFD table was measured in one deck, the model bench's in three (the offsets split for speed; the two
-tables up to 0.0034 fC apart, benches/model/measure.py's header). From commit 321a5f9 to a0cc70e every bench measured the PFD
+tables up to 0.0034 fC apart, python/ustapll/measure.py's header). From commit 321a5f9 to a0cc70e every bench measured the PFD
 in the model bench's three decks, which a store of ngspice runs (since removed: failure note "Benches shared their
 ngspice runs through a store") served to the bench that asked second, so the budget, the model and the loop bench's model read the same table. In that commit's
 clean-clone CI: the PFD gain at the offsets 1.0469 / 1.0701 / 1.0321, the budget's loop at the model's codes

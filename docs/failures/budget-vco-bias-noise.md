@@ -1,7 +1,7 @@
 # budget: the bias's noise, copied into the ring's current, puts the jitter far over 10 ps
 
 What failed: the first jitter budget (benches/budget/budget.py, an estimate, schematic; run directly with a corner
-header of benches/pump/corner_header.py and the bench's leaf netlists) gives 77.7 / 82.0 / 68.5 ps at tt / ss / ff
+header of python/ustapll/corner_header.py and the bench's leaf netlists) gives 77.7 / 82.0 / 68.5 ps at tt / ss / ff
 integrated over 10 kHz..50 MHz at N + alpha = 9.3, against the row's 10 ps. The VCO's own phase noise reads
 -72.8 dBc/Hz at 1 MHz (tt, open loop), and with the loop's 1.86 MHz (tt) that noise is the budget: the bias
 88.6 / 89.3 / 86.2 %, the V2I 10.0 / 9.2 / 11.5 %, the ring 1.3 / 1.5 / 2.2 % (tt / ss / ff); the pump, the filter,

@@ -40,7 +40,7 @@ other (`/usr/bin/time -v signoff sim -j 1 signoff/ustapll.toml BENCH --corner tt
 moved the CPU of unchanged decks by 10 to 70 % between such runs, so the counts of time points and the simulated
 times are the cuts' own measure):
 - every VCO point of the vco, model, loop and budget benches halts once it holds the edges that its measurement
-  reads (benches/vco/curves.py, failure note "A VCO point halted and resumed by time gave other figures"): the vco
+  reads (python/ustapll/curves.py, failure note "A VCO point halted and resumed by time gave other figures"): the vco
   bench 318 s before and 267 s after, 18.6 % fewer time points, its 69 figures at each temperature the same in
   every digit; the budget's VCO decks 17909 and 14912 time points (90 and 58 s of ngspice), every figure the same;
   the model bench's VCO decks 159133 and 125213 time points (21.3 % fewer), its parameter file, its model runs'

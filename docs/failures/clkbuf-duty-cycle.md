@@ -1,7 +1,7 @@
 # clkbuf: clk_out's duty cycle follows the starved ring's slow edge
 
 What failed: no bench measured clk_out's duty cycle until the vco bench (benches/vco/vco_bench.py, through
-benches/vco/curves.py: vdd/2 crossings of clk_out into 100 fF, every band at vctrl 0.6 / 0.9 / 1.2 V). On the
+python/ustapll/curves.py: vdd/2 crossings of clk_out into 100 fF, every band at vctrl 0.6 / 0.9 / 1.2 V). On the
 schematic before the fix, `signoff sim signoff/ustapll.toml vco --corner C` gave duty_min_pct / duty_max_pct
 35.1 / 45.3 % (tt, -40 C), 26.2 / 49.7 % (tt, 125 C), 36.5 / 46.3 % (ss, -40 C), 34.1 / 52.1 % (ss, 125 C),
 32.7 / 44.2 % (ff, -40 C), 18.3 / 46.4 % (ff, 125 C); a DDR3 clock needs 47 to 53 %. At tt/27 C (the same

@@ -12,7 +12,7 @@ against the transistors' 18 / 21 / 12 (tt / ss / ff), with overshoots of 0.6 to 
    had no parameter for.
 2. The "final value" was the mean of the run's last 20 cycles, which lies on the tail that the filter's 0.16 MHz
    zero leaves: the loop's phase error crosses zero after about 25 cycles and comes back from 13 to 14 % of the
-   step past it over about 100 cycles (the linear loop of budget/phase_step.py). The model read -52 / -56 / -41 ps
+   step past it over about 100 cycles (the linear loop of python/ustapll/phase_step.py). The model read -52 / -56 / -41 ps
    there against its settled +4 / -6 / +9 ps: an overshoot figure of 1 to 4 ps, whose 20 % no run could hold.
 
 **Fix.** Made in benches/loop/loop.py:

@@ -8,7 +8,7 @@ by about 1 MHz in 400 ns: locked = 0.
 so the part of the response that the integrating capacitor carries decays with about 1 us. The bench chose the
 start error's sign against the frequency error (channels late for a fast VCO), which makes the loop first drive
 vctrl the wrong way and leaves the most charge for that slow part. The linear loop
-(`python3 budget/phase_step.py --kvco-mhz-per-v 284.3 --icp-ua 40.33 --n 9.3 --df-mhz 0.9 --step-ns S`) meets the
+(`build/venv/bin/python -m ustapll.phase_step --kvco-mhz-per-v 284.3 --icp-ua 40.33 --n 9.3 --df-mhz 0.9 --step-ns S`) meets the
 lock criterion 1093 ns after the release for S = +1.6 and 489 ns for S = -1.3.
 
 **Fix.** The bench starts the VCO nearer 930 MHz (it picks the band and the preset tap together), starts with the

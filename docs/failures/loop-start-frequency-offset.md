@@ -4,7 +4,7 @@
 curve (0.9019 V at band 5, tt, schematic) and a +1.12 ns reference phase error, the loop had not locked after 69
 reference cycles (development run of benches/loop/loop.py at tt): the phase error, averaged over 10 cycles, fell
 from 570 ps to 190 ps and was still falling; vctrl ended 10 mV above its start, with the VCO at 930.27 MHz. The
-linear loop (budget/phase_step.py) gives the same slow tail for a start 2.6 MHz below 930 MHz.
+linear loop (python/ustapll/phase_step.py) gives the same slow tail for a start 2.6 MHz below 930 MHz.
 
 **Cause.** Two things made the VCO slower at the start than the scan said.
 1. The start itself: d_cosim gives no output before its first input event, so the logic's outputs, and through

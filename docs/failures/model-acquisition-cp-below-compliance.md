@@ -16,7 +16,7 @@ Fix: none yet. Either measure the pump slices down to the lowest cp that acquisi
 bracket covers it, or start the acquisition nearer its end point (the preset tap nearest the found band's
 control voltage).
 
-Met again at ss on the model's nine-point VCO curves (benches/model/measure.py VCTRL_POINTS, the fix of
+Met again at ss on the model's nine-point VCO curves (python/ustapll/measure.py VCTRL_POINTS, the fix of
 docs/failures/budget-model-two-bandwidths.md; `signoff sim signoff/ustapll.toml model --corner ss`, commit
 94e4953, schematic): the bracket assertion fired 1560 times over the runs ("out at 0.5898 V" at N + alpha =
 9 + 1/3, "out at 0.5994 V" at 8; band 9 / 7, cptrim 15 / 12), the row model_assertions missed; calibration and lock

@@ -16,7 +16,7 @@ It stayed when the block became an amplifier, and the model's measurement did no
 model's calibration ran on a hold about 12 times weaker than the block's.
 
 Fix: benches/model/pump_dc.sp sinks 40 uA (the order of the four slices' DN current at cptrim 8) from cp held
-at each tap; benches/model/measure.py writes the fall over the current as preset_r_hold_ohm_c1 / _c2 / _c4
+at each tap; python/ustapll/measure.py writes the fall over the current as preset_r_hold_ohm_c1 / _c2 / _c4
 (python/ustapll/paramfile.py: all three or none; a file without them is of the earlier form and keeps 520 ohm),
 and the model holds each tap through its own. Measured (schematic, pump_dc.sp with the corners' headers of
 that CI): 39.75 / 41.88 / 43.50 ohm at tt, 53.28 / 55.20 / 57.53 at ss, 30.45 / 31.90 / 33.25 at ff. The jitter

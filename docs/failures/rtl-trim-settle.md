@@ -12,5 +12,5 @@ counts saw a smaller voltage step than the taps' 0.291 V and the gain read low.
 **Fix.** The gain measurements settle 224 cycles (two time constants), and the bias wait before the
 band search is 256 cycles, so C1 has charged from a cold start (rtl/ustapll_seq.sv). The bench then gave
 cptrim 14 against 13 at 10.67 (hand-made file), and 12 against 12 at 10.67 and 8 against 8 at 9.33 with
-the parameter file of a tt run of the model's measurement (benches/model/measure.py, schematic); the
+the parameter file of a tt run of the model's measurement (python/ustapll/measure.py, schematic); the
 bench allows one code.

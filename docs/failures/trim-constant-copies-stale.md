@@ -6,7 +6,7 @@ tests/faults/circuit_lpf_r1_width.patch still held its hunk for the earlier anal
 "patch failed: analog/lpf.sp:51"), so sign-off's faults check could not have applied it; that CI was stopped after
 25 minutes, before its sign-off ended. The same review found three copies of the trim's design constants that the
 resize had not followed: benches/logic/tb_logic.sv and tests/rtl/tb_ustapll_logic.sv computed the expected trim
-code with TrimNum 340 (both passed, the first only because it allows one code), and benches/model/measure.py's
+code with TrimNum 340 (both passed, the first only because it allows one code), and python/ustapll/measure.py's
 design gain for its `--linear` figures was still 172.4 MHz/V, its test pinning the earlier filter.
 
 Why: the sequencer's TrimNum, the filter's values and the fault's hunk live in four files besides their own, and

@@ -198,7 +198,7 @@ What was built (commits after the merge of the restored oscillator):
   code 4 (code 3, which 326 and below can give, is 1.38 MHz). The codes at 324, 325 and 327 were checked by
   scratch runs of the model's calibration alone on the model bench's parameter files (design arithmetic, not a
   bench, not quoted as a result).
-- analog/lpf.sp: sized by budget/loop_filter.py for 1.885 MHz and 65 deg at the design point (163.7 MHz/V, 40.24
+- analog/lpf.sp: sized by python/ustapll/loop_filter.py for 1.885 MHz and 65 deg at the design point (163.7 MHz/V, 40.24
   uA at cptrim 8, N0 9.3, p3 8, C3 = C2, the measured loads on cp and vctrl): R1 11.24 kOhm, C1 111.6 pF, C2 1.276
   pF (0.781 pF drawn), R3 12.50 kOhm, C3 1.276 pF. 1.885 MHz puts ss 9 + 1/3 at 2.29 MHz and ff 10 + 2/3 at 1.59 MHz;
   65 deg (not 64) keeps 56.6 deg at ss at every code the counts reach.

@@ -47,7 +47,7 @@ with a 5-bit code (c = 0..31: 8.5 to 38.5, 4.5 : 1). The same estimate gives cod
 its coarse low codes leave ff at 1.30 to 1.45 MHz. The ff peaking calls for a filter with more phase margin at
 the design point (the corner's zero moves up by 1.35 x). Or a smaller gain spread at the VCO.
 
-Found on the way (design figures of `python3 budget/loop_filter.py --kvco-mhz-per-v 284.3 --icp-ua 40.33 --n 9.3
+Found on the way (design figures of `build/venv/bin/python -m ustapll.loop_filter --kvco-mhz-per-v 284.3 --icp-ua 40.33 --n 9.3
 --bw-mhz 2` with the options named, the built filter's design point): R3's thermal noise is not small against the
 10 ps row: 1.35 ps rms over 10 kHz..50 MHz as built (30.35 kOhm, 0.96 pF; R1 0.59 ps); with `--p3 8 --c3-ratio 1`
 R3 falls to 5.8 kOhm with 2.8 pF and its jitter to 0.56 ps at the same 60 deg and 1.04 dB. Moving the zero towards the crossover does not lower the VCO's noise under a phase margin of at least 55 deg and
@@ -61,7 +61,7 @@ saves.
 What was built: the trim's law left as it is (4-bit code, 10 uA (8 + c)/16) and its design point moved to
 Kvco0 = 245.7 MHz/V (TrimNum 630 = 630/729 of the first design point, 0.864 times its product; 630 in place of
 the estimate's 660 so that the tt codes stay off 15: 5..13 by the rule above), the filter sized for that product
-with more phase margin at the design point and a far third pole: `python3 budget/loop_filter.py
+with more phase margin at the design point and a far third pole: `build/venv/bin/python -m ustapll.loop_filter
 --kvco-mhz-per-v 245.7 --icp-ua 40.33 --n 9.3 --bw-mhz 2 --pm-deg 64 --p3 8 --c3-ratio 1`: R1 7.877 kOhm,
 C1 142.0 pF, C2 1.857 pF, R3 8.418 kOhm, C3 1.857 pF; 64.0 deg, 0.81 dB, zero 0.142 MHz, R1*C1 1.12 us (1.01 us
 before); R3's thermal jitter 0.57 ps (1.35 ps before), R1's 0.54 ps. Why 64 deg and not 60: the linear estimate

@@ -42,4 +42,4 @@ start settle within 0.1 % in 4.96 and 2.82 ns, and the band-7 period then differ
 value (vco_v2i header). A larger C (more noise
 filtering) makes this worse and the start-up slower; a bypass that also took C off gb would leave C uncharged
 when the bypass opens. The curves the vco bench reports at the top bands carry this start-up error of up to
-0.9 %; the model's VCO table (benches/model/measure.py, same curves.py) carries it too.
+0.9 %; the model's VCO table (python/ustapll/measure.py, same curves.py) carries it too.

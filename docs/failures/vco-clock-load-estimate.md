@@ -1,6 +1,6 @@
 # vco: the clock-load estimate below the extracted load
 
-**What failed.** The ring's output stages (analog/vco_ring.sp) and the vco bench (benches/vco/curves.py:
+**What failed.** The ring's output stages (analog/vco_ring.sp) and the vco bench (python/ustapll/curves.py:
 CK_LOAD, CK_WIRE, CKB_LOAD, CKB_WIRE, which the jitter budget's kick deck reuses) took ck's load as 50 fF (30 fF of
 divider and phase-selector clock pins, measured in those blocks' own benches before phase_sel was drawn, plus
 20 fF of wire) and ckb's as clk_buf's input plus 25 fF (10 fF of phase selector plus 15 fF of wire). Once

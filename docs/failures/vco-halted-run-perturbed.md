@@ -1,6 +1,6 @@
 # A VCO point halted and resumed by time gave other figures
 
-What failed: the first form of the VCO points' early stop (benches/vco/curves.py, a scratch version run on two
+What failed: the first form of the VCO points' early stop (python/ustapll/curves.py, a scratch version run on two
 points of a model bench deck of the clean-clone CI of commit e8b5982, band 4 at vctrl 0.3 and 0.6 V, tt) halted
 each point's transient with `stop when time > T` in ngspice's pipe mode, read the waveform so far, and resumed
 by half a nanosecond until the edges that the measurement reads were there. Its frequencies came out 15.6 and

@@ -11,5 +11,5 @@ inverter still switched on that (its threshold is higher; it gave the 18 % duty 
 but the NAND2's input threshold, with two NMOS in series, is lower, so the latch never saw x1 low.
 
 Fix: restorer NMOS 3.0 um (and the dummy loads on a0, a1, b0, b1 with it): x1 now reaches 0.15 V at ff/125 C,
-band 0, vctrl 0.6 and 0.3 V (benches/vco/curves.py on an edited copy, schematic). The heavier ring node lowers
+band 0, vctrl 0.6 and 0.3 V (python/ustapll/curves.py on an edited copy, schematic). The heavier ring node lowers
 the frequency by about 10 % at a fixed code (band 15 at 1.2 V, ff/125 C: 1.77 GHz).

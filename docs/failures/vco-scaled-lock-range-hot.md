@@ -7,7 +7,7 @@ curve measured from -40 to 125 C) no longer spans -40..125 C: 0.9333 GHz in band
 0.618 V at -40 / 27 / 100 C and below 0.6 V at 125 C (inside the 0.6..1.2 V window up to 110.6 C only); 1.0667
 GHz in band 8 up to 120.3 C; 0.800 GHz in band 4 stays inside (1.179 / 0.875 / 0.627 V). On the earlier blocks
 all three bins stayed inside over -40..125 C (vctrl +0.24..+0.25 V from 27 to -40 C, -0.13..-0.15 V from 27 to
-125 C); now +0.32 V and -0.25 V or more. A second run of the same command (H from benches/pump/corner_header.py
+125 C); now +0.32 V and -0.25 V or more. A second run of the same command (H from python/ustapll/corner_header.py
 tt, N the four present leaf netlists; 540 s of one core, 9 min 6 s of wall time on a loaded machine) gave the
 same figures to the digit.
 
@@ -28,8 +28,8 @@ Vgs 0.8 V. The scaled ring was meant to be three earlier rings side by side; wit
 ring, faster per unit of current and faster when hot.
 
 How it was isolated (all tt, schematic, kvco code 2, cptrim 8, fbyp 1; curves of band 6 and 7 at vctrl 0.6 / 0.9 /
-1.2 V at -40 / 27 / 125 C, run with benches/vco/curves.py's vco_points, the vco bench's deck and loads, on
-scratch copies of the netlists with headers from benches/pump/corner_header.py; about 75 s of one core a
+1.2 V at -40 / 27 / 125 C, run with python/ustapll/curves.py's vco_points, the vco bench's deck and loads, on
+scratch copies of the netlists with headers from python/ustapll/corner_header.py; about 75 s of one core a
 variant). Frequency change from -40 to 125 C at vctrl 0.9 V, one change at a time on the scaled blocks:
 
     blocks                                                    band 7     band 6
@@ -119,7 +119,7 @@ dummies; each instance carries one device's junction areas, which m multiplies),
 it was (the series switches, the filter, its 270-unit capacitor). In layout each core device is three devices or
 three fingers of the earlier width. Measured on the schematic:
 
-- Lock range, the command of the first section with H from `benches/pump/corner_header.py C` and `--vdd 1.8 /
+- Lock range, the command of the first section with H from `python/ustapll/corner_header.py C` and `--vdd 1.8 /
   1.71 / 1.89` (N the four leaf netlists, calibration at 27 C; 522 / 535 / 659 s of one core, 8 min 46 s /
   9 min 2 s / 11 min 40 s of wall time at tt / ss / ff): every bin inside 0.6..1.2 V over -40..125 C at tt, ss and
   ff. vctrl at -40 / 27 / 125 C:

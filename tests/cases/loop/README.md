@@ -10,7 +10,7 @@ tests/test_loop_bench.py.
 | pfd_no_dn3.txt | the same without the dn3 column | fails: column missing |
 | pfd_garbled.txt | the same with `1.8O000000e+00` (a letter O) in row 5 | fails: not a number |
 
-Cuts of a sequencer's parameter list, read by tests/test_loop_start.py (startpoint.read_trim_num):
+Cuts of a sequencer's parameter list, read by tests/test_startpoint.py (startpoint.read_trim_num):
 
 | file | content | expected |
 |---|---|---|
