@@ -91,7 +91,7 @@ def loop_section(data: dict) -> list[str]:
     headers = data.get("headers") or {}
     for name, h in headers.items():
         need(h, "header", "checked")
-        out.append(f"- header of {name}: `{h['header']}` (benches/pump/corner_header.py), the same lines but the "
+        out.append(f"- header of {name}: `{h['header']}` (python/ustapll/corner_header.py), the same lines but the "
                    "title comment as the header that signoff wrote for " + "; and for ".join(
                        f"`{c}` (less that point's `.param vctrl`)" if c.startswith("signoff ") else c
                        for c in h["checked"]))
@@ -147,7 +147,7 @@ def render(data: dict, results_path: str) -> str:
         "",
         "At each point: a header from the kit's sections (the process's fet section; resistors and capacitors "
         "nominal at tt, high at ss, low at ff, as the specification's corners take them; the point's supply and "
-        "temperature), the blocks measured as transistors (benches/model/measure.py, every parameter), then the "
+        "temperature), the blocks measured as transistors (python/ustapll/measure.py, every parameter), then the "
         "model's cold scenario from reset at each speed bin (band search, pump trim, release, lock; 4000 "
         "reference cycles). locked: the lock criterion over the last 60 cycles, the logic's lock, cal_done = 1 and "
         "cal_fail = 0; vctrl: the mean over those cycles; lock time: from the reset release to the end of the first "

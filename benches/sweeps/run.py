@@ -18,7 +18,7 @@ names one: it never reads a run left by another command.
 1. Model sweeps. Points: process tt / ss / ff (the kit's fet section, with the resistor and capacitor sections
    that the specification's corner of that process uses: nominal, high, low) x supply 1.71 / 1.80 / 1.89 V x
    temperature -40 / 27 / 125 C. At each point the header is written from the kit's sections as signoff's
-   headers are (benches/pump/corner_header.py), and benches/model/measure.py (measure(), subset all: pump, PFD,
+   headers are (python/ustapll/corner_header.py), and python/ustapll/measure.py (measure(), subset all: pump, PFD,
    filter, preset taps, delays, every VCO band and gain code) measures the blocks as transistors with it and the
    netlist that the driver made at its start; then the model around the logic (python/ustapll/rnm.py, the product's
    reset values) runs the cold scenario (COLD_CYCLES reference cycles from reset: band search, pump trim, release,
@@ -42,7 +42,7 @@ names one: it never reads a run left by another command.
    calibration picks them, itself. Order (loop_runs): at +1.25 ns each corner's outer bins that CI does not run
    (ss 8, ff 10 + 2/3, then tt's 8 and 10 + 2/3), then 9 + 1/3, then 9.3; then -1.25 ns, the CI's bin of each
    corner first and then the same order. Each run has its own folder, build/sweeps/loop/NAME/, with a copy of the
-   netlist and of its corner's header. The header: benches/pump/corner_header.py's text for the corner's process,
+   netlist and of its corner's header. The header: python/ustapll/corner_header.py's text for the corner's process,
    supply, temperature and resistor and capacitor sections, checked at the driver's start against the header that
    signoff writes at that corner (corner_headers): the same lines but the title comment, or the driver stops.
    signoff's header comes from its pump bench at vctrl 0.9 V with no mismatch samples (`signoff sim
@@ -75,11 +75,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches" / "model"))
-sys.path.insert(0, str(ROOT / "benches" / "pump"))
 
-from ustapll import rnm  # noqa: E402
+from ustapll import corner_header, measure, rnm
 
 PY = ROOT / "build" / "venv" / "bin" / "python"
 OUT = ROOT / "build" / "sweeps"
@@ -244,7 +241,6 @@ def build_inputs(out: Path = INPUTS_OUT) -> Path:
 
 
 def write_header(path: Path, process: str, vdd: float, temp: float) -> Path:
-    import corner_header  # benches/pump/corner_header.py: the kit's sections in signoff's form
     text = corner_header.header_text(process, temp=temp, vdd=vdd)
     if f".param vdd={vdd:g}" not in text or f".temp {temp:g}" not in text:
         raise SweepError(f"the header for {process} {vdd} V {temp} C does not set its supply and temperature")
@@ -331,7 +327,6 @@ def point_index(params: dict, name: str, volts: float) -> int:
 
 
 def run_point(process: str, vdd: float, temp: float, netlist: Path, folder: Path, exe: Path) -> dict:
-    import measure
     folder.mkdir(parents=True, exist_ok=True)
     out = {"process": process, "vdd": vdd, "temp": temp, "name": point_name(process, vdd, temp)}
     header = write_header(folder / "header.spice", process, vdd, temp)
@@ -573,9 +568,8 @@ def parse_loop_output(text: str, bin_name: str, sign: int, rows: list[str] | Non
 
 
 def corner_header_text(corner: dict) -> str:
-    """benches/pump/corner_header.py's header for the corner's process, supply and temperature, its resistor and
+    """python/ustapll/corner_header.py's header for the corner's process, supply and temperature, its resistor and
     capacitor sections being the corner's (corner_header's sections of that process must be the same)."""
-    import corner_header
     if corner["process"] not in corner_header.CORNERS:
         raise SweepError(f"corner_header has no process {corner['process']!r}")
     _, rc, rescap, _, _ = corner_header.CORNERS[corner["process"]]
