@@ -157,7 +157,7 @@ def test_measure_merges_the_decks_in_their_own_folders_after_one_scout(tmp_path,
     known = {(8, vb.KVCO, 0.9): scout_result} if scout_result else {}
     assert sorted(seen[1:]) == [("vco_b0_7", list(range(8)), "vco_bands", 0.9, {}),
                                 ("vco_b8_15", list(range(8, 16)), "vco_bands", 0.9, known)]
-    assert set(res) == {(b, vb.KVCO, v) for b in range(16) for v in vb.VCTRL}
+    assert set(res) == {(b, vb.KVCO, v) for b in range(16) for v in vb.VCTRL + vb.VCTRL_PLOT}
     if scout_result:
         assert res[(8, vb.KVCO, 0.9)] == scout_result
     assert (tmp_path / "vco_b0_7").is_dir() and (tmp_path / "vco_b8_15").is_dir()
@@ -171,3 +171,41 @@ def test_measure_fails_when_a_deck_fails(tmp_path):
 
     with pytest.raises(vb.curves.CurvesError):
         vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake, scout_of=fake_scout([]))
+
+
+def test_each_deck_runs_the_rows_points_first_in_their_order_then_the_plots(tmp_path):
+    """The rows' points (VCTRL) lead each deck in the order they had before the plot's points were added, so
+    each of them runs as before; the plot's points (VCTRL_PLOT) follow, and no figure reads them."""
+    decks = {}
+
+    def fake(header, netlist, folder, vdd, pts, name, scale=None, known=None):
+        decks[folder.name] = list(pts)
+        return {p: {"f_hz": 1e9 * (1 + p[0] / 10 + p[2] / 10), "duty_pct": 50.0} for p in pts}
+
+    vb.measure(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, points_of=fake, scout_of=fake_scout([]))
+    for name, bands in (("vco_b0_7", range(8)), ("vco_b8_15", range(8, 16))):
+        rows = [(b, vb.KVCO, v) for b in bands for v in (0.6, 0.9, 1.2)]
+        extra = [(b, vb.KVCO, v) for b in bands for v in (0.75, 1.05)]
+        assert decks[name] == rows + extra
+
+
+def test_figures_do_not_read_the_plots_points():
+    res = {(b, vb.KVCO, v): {"f_hz": 1e9 * (1 + b / 10 + v / 10), "duty_pct": 50.0}
+           for b in range(16) for v in vb.VCTRL}
+    base = vb.figures(res)
+    more = dict(res)
+    more.update({(b, vb.KVCO, v): {"f_hz": 9e9, "duty_pct": 5.0} for b in range(16) for v in vb.VCTRL_PLOT})
+    assert vb.figures(more) == base
+
+
+def test_tuning_plot_writes_a_picture_and_fails_on_a_missing_point(tmp_path):
+    vcs = tuple(sorted(vb.VCTRL + vb.VCTRL_PLOT))
+    assert vcs == (0.6, 0.75, 0.9, 1.05, 1.2)
+    res = {(b, vb.KVCO, v): {"f_hz": 1e9 * (0.3 + b / 12 + v / 5), "duty_pct": 50.0}
+           for b in range(16) for v in vcs}
+    png = tmp_path / "tuning.png"
+    vb.plot_tuning(res, png, "tt, -40 C", "label")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    del res[(5, vb.KVCO, 1.05)]
+    with pytest.raises(vb.BenchError):
+        vb.plot_tuning(res, tmp_path / "t2.png", "tt, -40 C", "label")

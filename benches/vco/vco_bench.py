@@ -59,8 +59,14 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import curves  # noqa: E402
 
+sys.path.insert(0, str(HERE.parents[1] / "python"))
+from ustapll import runlabel  # noqa: E402  (the plot's run label)
+
 BANDS = list(range(16))
 VCTRL = (0.6, 0.9, 1.2)
+# Points for the tuning plot alone (plot_tuning): no printed figure reads them. They run after every point of
+# VCTRL in each deck, so each of those runs as before (module text: the cost).
+VCTRL_PLOT = (0.75, 1.05)
 KVCO = 2          # the logic's reset gain code
 
 
@@ -187,7 +193,7 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, decks: int = 
     known = {sp: r} if r is not None else {}
 
     def one(group):
-        pts = [(b, KVCO, v) for b in group for v in VCTRL]
+        pts = [(b, KVCO, v) for b in group for v in VCTRL] + [(b, KVCO, v) for b in group for v in VCTRL_PLOT]
         sub = Path(folder) / f"vco_b{group[0]}_{group[-1]}"
         sub.mkdir(parents=True, exist_ok=True)
         return run(header, netlist, sub, vdd, pts, "vco_bands", scale=scale,
@@ -221,25 +227,50 @@ def main(argv=None) -> int:
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
-    plot_tuning(res, Path(a.dir) / "tuning.png", os.environ.get("SIGNOFF_CORNER", "?"),
-                os.environ.get("SIGNOFF_TEMP", "?"))
+    corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+    if corner:
+        made_by = runlabel.bench("signoff/ustapll.toml", "vco", "benches/vco/vco_bench.py")
+        where = f"{corner}, {temp} C" if temp else corner
+    else:
+        made_by, where = "benches/vco/vco_bench.py by hand", f"of {Path(a.header).name}"
+    try:
+        plot_tuning(res, Path(a.dir) / "tuning.png", where, runlabel.label(made_by, where, "schematic"))
+    except BenchError as exc:
+        sys.stderr.write(f"vco_bench: {exc}\n")
+        return 1
     return 0
 
 
-def plot_tuning(res: dict, path: Path, corner: str, temp: str, bands=BANDS, vcs=VCTRL, kvco: int = KVCO) -> None:
-    """The tuning curves of the table (every band at the three control voltages) as a small PNG."""
+def plot_tuning(res: dict, path: Path, where: str, run_label: str, bands=BANDS,
+                vcs=tuple(sorted(VCTRL + VCTRL_PLOT)), kvco: int = KVCO) -> None:
+    """The tuning curves (every band at the points `vcs`, the rows' 0.6, 0.9 and 1.2 V and the plot's own 0.75 and
+    1.05 V) as a PNG: each band in its own colour of one sequential map (band 0 dark, band 15 light; no colour
+    twice), its number at the line's right end, the output range shaded, the run label (ustapll.runlabel) under
+    the axes. Fails (BenchError) when a point is missing from `res`."""
+    missing = [(b, v) for b in bands for v in vcs if (b, kvco, v) not in res]
+    if missing:
+        raise BenchError(f"tuning plot: no result for (band, vctrl) {missing[:4]}")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.6, 4.0), dpi=90)
-    for b in bands:
-        ax.plot(vcs, [res[(b, kvco, v)]["f_hz"] / 1e9 for v in vcs], marker=".", lw=0.8)
+    fig, ax = plt.subplots(figsize=(6.4, 5.0), dpi=110)
+    cmap = plt.get_cmap("viridis")
     ax.axhspan(0.800, 1.067, color="grey", alpha=0.15, lw=0)
-    ax.set_xlabel("vctrl (V)")
+    for i, b in enumerate(bands):
+        f = [res[(b, kvco, v)]["f_hz"] / 1e9 for v in vcs]
+        colour = cmap(0.88 * i / max(1, len(bands) - 1))
+        ax.plot(vcs, f, marker="o", ms=2.5, lw=1.0, color=colour)
+        ax.annotate(str(b), (vcs[-1], f[-1]), xytext=(4, 0), textcoords="offset points", va="center",
+                    fontsize=7, color=colour)
+    ax.set_xlim(vcs[0] - 0.03, vcs[-1] + 0.07)
+    ax.set_xticks(vcs)
+    ax.set_xlabel("vctrl (V); the rows read 0.6, 0.9 and 1.2 V")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"ustapll VCO, bands 0..15, gain code {kvco}, {corner} {temp} C (schematic; shaded: "
-                 "0.800..1.067 GHz)", fontsize=7)
-    fig.tight_layout()
+    ax.set_title(f"ustapll VCO tuning, bands 0..15 (number at the right end), gain code {kvco}, {where}\n"
+                 "schematic; shaded: the output range 0.800..1.067 GHz", fontsize=8)
+    ax.grid(True, lw=0.3)
+    fig.text(0.01, 0.005, run_label, fontsize=6.5, ha="left", va="bottom", wrap=True)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
