@@ -76,3 +76,14 @@ def test_label_joins_every_part_and_refuses_an_empty_one(repo):
             runlabel.label(*args, root=repo)
     assert runlabel.bench("signoff/ustapll.toml", "vco", "benches/vco/vco_bench.py") == \
         "signoff/ustapll.toml bench vco (benches/vco/vco_bench.py, under signoff)"
+
+
+def test_wrap_breaks_after_the_parts_and_keeps_every_word():
+    text = "aaaa bbbb; corner tt; schematic; commit 1234567 + local changes"
+    assert runlabel.wrap(text, 200) == text
+    out = runlabel.wrap(text, 22)
+    assert out == "aaaa bbbb; corner tt;\nschematic;\ncommit 1234567 + local changes"
+    assert out.replace("\n", " ") == text
+    assert runlabel.wrap("one part only", 3) == "one part only"
+    with pytest.raises(ValueError):
+        runlabel.wrap(text, 0)

@@ -204,8 +204,10 @@ def test_tuning_plot_writes_a_picture_and_fails_on_a_missing_point(tmp_path):
     res = {(b, vb.KVCO, v): {"f_hz": 1e9 * (0.3 + b / 12 + v / 5), "duty_pct": 50.0}
            for b in range(16) for v in vcs}
     png = tmp_path / "tuning.png"
-    vb.plot_tuning(res, png, "tt, -40 C", "label")
+    vb.plot_tuning(res, png, "tt", "-40")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    vb.plot_tuning(res, png, "?", "?", run_label="a label")
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     del res[(5, vb.KVCO, 1.05)]
     with pytest.raises(vb.BenchError):
-        vb.plot_tuning(res, tmp_path / "t2.png", "tt, -40 C", "label")
+        vb.plot_tuning(res, tmp_path / "t2.png", "tt", "-40")

@@ -870,32 +870,74 @@ def sampled_source(name: str, f, s_in, loop: linloop.LoopParams) -> nb.Source:
     return nb.Source(name, f, np.asarray(s_in) * np.abs(linloop.closed_loop(loop, f)) ** 2, sampled=True)
 
 
-def plot(path: Path, sources: list[nb.Source], f0: float, corner: str, title_extra: str) -> None:
+# The plot's bins for the sampled sources (quant, mismatch, refbuf): their spectra are sequences' PSDs, the
+# averaged quantization and the mismatch of a periodic pattern (f/MOD = 200/1000) lines at multiples of 20 MHz and
+# the bins' leakage; each is drawn as its power in bins of a twentieth of a decade over the bin's width, over the
+# band where the budget counts it (BAND: the jitter from BAND[0] to BAND[1] = f_ref / 2, the period and
+# cycle-to-cycle jitter of a sampled source to the end of its grid, f_ref / 2 as well).
+PLOT_BINS_PER_DECADE = 20
+
+
+def band_average(f, s_x, band=BAND, per_decade: int = PLOT_BINS_PER_DECADE) -> tuple[np.ndarray, np.ndarray]:
+    """(edges, density) of a spectrum averaged over log-spaced bins across `band` (clipped to the spectrum's grid):
+    each bin's integral (noisebudget.integrate) over its width, so that the bins' density times their widths adds
+    up to the integral over the band. Fails on a garbled spectrum or a band that misses the grid."""
+    f, s_x = nb.spectrum("band average", f, s_x)
+    lo, hi = max(band[0], f[0]), min(band[1], f[-1])
+    if not lo < hi:
+        raise BenchError(f"band average: the grid {f[0]:g}..{f[-1]:g} Hz misses {band[0]:g}..{band[1]:g} Hz")
+    n = max(1, int(math.ceil(per_decade * math.log10(hi / lo) - 1e-9)))
+    edges = np.geomspace(lo, hi, n + 1)
+    dens = np.array([nb.integrate(f, s_x, a, b, cover=False) / (b - a) for a, b in zip(edges[:-1], edges[1:])])
+    return edges, dens
+
+
+def plot(path: Path, sources: list[nb.Source], f0: float, corner: str, title_extra: str,
+         run_label: str | None = None) -> None:
+    """The phase noise by source at the output: the continuous sources as computed on their grids, the sampled
+    ones (quant, mismatch, refbuf) as band_average over the band where they are counted; the total is the sum of
+    what is drawn. The run label (ustapll.runlabel) under the axes, the bench's under signoff at `corner` when not
+    given."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(8, 5.2))
+    from ustapll import runlabel
+    if run_label is None:
+        run_label = runlabel.label(runlabel.bench("signoff/ustapll.toml", "budget", "benches/budget/budget.py"),
+                                   corner, "schematic, phase_sel extracted in the PFD deck; quant and mismatch "
+                                   "from the model's equations")
+    fig, ax = plt.subplots(figsize=(8, 5.6))
+    ax.axvspan(BAND[0], BAND[1], color="0.93", zorder=0)
+    ax.text(math.sqrt(BAND[0] * BAND[1]), -43, f"integration band {BAND[0] / 1e3:g} kHz..{BAND[1] / 1e6:g} MHz",
+            ha="center", va="top", fontsize=8, color="0.3")
     total = np.zeros_like(GRID)
-    top = GRID <= F_REF / 2
     for s in sources:
         if s.sampled:
-            y = np.interp(GRID[top], s.f, s.s_x)
-            total[top] += y
+            edges, dens = band_average(s.f, s.s_x)
+            i = np.searchsorted(edges, GRID, side="right") - 1
+            inside = (i >= 0) & (i < dens.size)
+            total[inside] += dens[i[inside]]
+            with np.errstate(divide="ignore"):
+                ax.stairs(nb.phase_noise_dbc(f0, dens), edges, lw=1.0, baseline=None,
+                          label=f"{s.name} (1/{PLOT_BINS_PER_DECADE} decade bins)")
         else:
             total += nb.interp_loglog(GRID, s.f, s.s_x)
-        with np.errstate(divide="ignore"):
-            ax.semilogx(s.f, nb.phase_noise_dbc(f0, s.s_x), lw=1.0, label=s.name)
-    ax.semilogx(GRID, nb.phase_noise_dbc(f0, total), "k", lw=2.0, label="total")
-    ax.axvspan(BAND[0], BAND[1], color="0.93", zorder=0)
+            with np.errstate(divide="ignore"):
+                ax.semilogx(s.f, nb.phase_noise_dbc(f0, s.s_x), lw=1.0, label=s.name)
+    with np.errstate(divide="ignore"):
+        ax.semilogx(GRID, nb.phase_noise_dbc(f0, total), "k", lw=2.0, label="total (of the curves drawn)")
+    ax.set_xscale("log")
     ax.set_xlim(1e3, 1e9)
     ax.set_ylim(-200, -40)
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f) at the output (dBc/Hz)")
-    ax.set_title(f"ustapll phase noise by source, {corner}, N + alpha = 9.3 (estimate: .noise and impulse "
+    ax.set_title(f"ustapll phase noise by source, {corner}, N + alpha = {N_ALPHA:g} (estimate: .noise and impulse "
                  f"sensitivity)\n{title_extra}", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=8, ncol=3, loc="lower left")
-    fig.tight_layout()
+    ax.legend(fontsize=7, ncol=3, loc="lower left")
+    text = runlabel.wrap(run_label, 130)
+    fig.text(0.01, 0.005, text, fontsize=6.5, ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.022 * (text.count("\n") + 1) + 0.005, 1, 1))
     fig.savefig(path, dpi=110)
     plt.close(fig)
 

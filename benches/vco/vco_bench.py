@@ -5,9 +5,16 @@ One scout point, then two decks side by side (benches/vco/curves.py; bands 0..7 
 (vco_v2i, vco_ring) + clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock
 pins with its extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), the static code pins at
 their levels through 1 kOhm, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at
-the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C). The 48 points are what
-the figures read: the rows band_low, band_high and band_overlap read 0.6 and 1.2 V of every band, kvco_b<B> and the
-table the three voltages, the duty cycle every point.
+the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C). These 48 points are
+what the figures read: the rows band_low, band_high and band_overlap read 0.6 and 1.2 V of every band, kvco_b<B>
+and the table the three voltages, the duty cycle these 48 points. The tuning plot (plot_tuning) reads 32 more,
+every band at 0.75 and 1.05 V (VCTRL_PLOT), so that it shows each band's curve (five points a band); no printed
+figure reads them. They run in each deck after every point of the rows, so the rows' points run as before: in the
+bench at tt (`nice -n 5 signoff sim signoff/ustapll.toml vco --corner tt --out DIR`, schematic, both temperatures,
+the code before and after, 2026-12-22, one after the other), every printed figure at both temperatures the same
+in every digit and each of the rows' points' waveform files byte for byte the same; the cost of the 32 points a
+temperature: user + system CPU 157.7 s before and 261.6 s after (+66 %), wall 52.6 s and 86.2 s, the waveforms'
+time points 86715 and 142053 (3 of the 64 new points fell short of their halt and were run again whole).
 
 Why each run is as long as it is (curves.py): each point is its own transient from its operating point with one
 ring node pulled low, 1 ns for the ring to start plus NSETTLE + NCOUNT + 2 = 14 cycles at GUESS_LOW = 0.85 of the
@@ -58,9 +65,6 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import curves  # noqa: E402
-
-sys.path.insert(0, str(HERE.parents[1] / "python"))
-from ustapll import runlabel  # noqa: E402  (the plot's run label)
 
 BANDS = list(range(16))
 VCTRL = (0.6, 0.9, 1.2)
@@ -227,26 +231,25 @@ def main(argv=None) -> int:
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
-    corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
-    if corner:
-        made_by = runlabel.bench("signoff/ustapll.toml", "vco", "benches/vco/vco_bench.py")
-        where = f"{corner}, {temp} C" if temp else corner
-    else:
-        made_by, where = "benches/vco/vco_bench.py by hand", f"of {Path(a.header).name}"
-    try:
-        plot_tuning(res, Path(a.dir) / "tuning.png", where, runlabel.label(made_by, where, "schematic"))
-    except BenchError as exc:
-        sys.stderr.write(f"vco_bench: {exc}\n")
-        return 1
+    plot_tuning(res, Path(a.dir) / "tuning.png", os.environ.get("SIGNOFF_CORNER", "?"),
+                os.environ.get("SIGNOFF_TEMP", "?"))
     return 0
 
 
-def plot_tuning(res: dict, path: Path, where: str, run_label: str, bands=BANDS,
-                vcs=tuple(sorted(VCTRL + VCTRL_PLOT)), kvco: int = KVCO) -> None:
+def plot_tuning(res: dict, path: Path, corner: str, temp: str, bands=BANDS,
+                vcs=tuple(sorted(VCTRL + VCTRL_PLOT)), kvco: int = KVCO, run_label: str | None = None) -> None:
     """The tuning curves (every band at the points `vcs`, the rows' 0.6, 0.9 and 1.2 V and the plot's own 0.75 and
     1.05 V) as a PNG: each band in its own colour of one sequential map (band 0 dark, band 15 light; no colour
-    twice), its number at the line's right end, the output range shaded, the run label (ustapll.runlabel) under
+    twice), its number at the line's right end, the output range shaded, the run label (ustapll.runlabel; the
+    bench's under signoff at `corner` and `temp` when not given, "?" for a corner that signoff did not set) under
     the axes. Fails (BenchError) when a point is missing from `res`."""
+    sys.path.insert(0, str(HERE.parents[1] / "python"))
+    from ustapll import runlabel
+    where = (f"{corner}, {temp} C" if temp != "?" else corner) if corner != "?" else "not given"
+    if run_label is None:
+        made_by = (runlabel.bench("signoff/ustapll.toml", "vco", "benches/vco/vco_bench.py") if corner != "?"
+                   else "benches/vco/vco_bench.py by hand (no $SIGNOFF_CORNER)")
+        run_label = runlabel.label(made_by, where, "schematic")
     missing = [(b, v) for b in bands for v in vcs if (b, kvco, v) not in res]
     if missing:
         raise BenchError(f"tuning plot: no result for (band, vctrl) {missing[:4]}")
@@ -269,8 +272,9 @@ def plot_tuning(res: dict, path: Path, where: str, run_label: str, bands=BANDS,
     ax.set_title(f"ustapll VCO tuning, bands 0..15 (number at the right end), gain code {kvco}, {where}\n"
                  "schematic; shaded: the output range 0.800..1.067 GHz", fontsize=8)
     ax.grid(True, lw=0.3)
-    fig.text(0.01, 0.005, run_label, fontsize=6.5, ha="left", va="bottom", wrap=True)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    text = runlabel.wrap(run_label, 105)
+    fig.text(0.01, 0.005, text, fontsize=6.5, ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.025 * (text.count("\n") + 1) + 0.005, 1, 1))
     fig.savefig(path)
     plt.close(fig)
 

@@ -68,3 +68,21 @@ def bench(config: str, name: str, script: str) -> str:
     """What made a bench's plot under signoff: the bench of the configuration and the script it runs (signoff sim
     and signoff run both run it so; the bench cannot tell which)."""
     return f"{config} bench {name} ({script}, under signoff)"
+
+
+def wrap(text: str, width: int = 100) -> str:
+    """`text` in lines of at most `width` characters where it can be, broken after "; " (a part longer than
+    `width` stays whole on its line)."""
+    if width < 1:
+        raise ValueError("run label: the width must be positive")
+    parts = text.split("; ")
+    lines, cur = [], ""
+    for i, part in enumerate(parts):
+        piece = part + (";" if i < len(parts) - 1 else "")
+        if cur and len(cur) + 1 + len(piece) > width:
+            lines.append(cur)
+            cur = piece
+        else:
+            cur = f"{cur} {piece}" if cur else piece
+    lines.append(cur)
+    return "\n".join(lines)

@@ -7,7 +7,8 @@
 band_overlap. It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST (bias, vco_v2i, vco_ring, clk_buf), $SIGNOFF_VDD and
 works in $SIGNOFF_DIR; by hand: `vco_bench.py --header H --netlist N --dir D --vdd V`. One scout point, then
 two decks (benches/vco/curves.py, `scout` and `vco_points`): every band at vctrl 0.6, 0.9 and 1.2 V at the default
-gain code. It
+gain code, which the figures read, and after them every band at 0.75 and 1.05 V for the tuning plot alone
+(tuning.png in $SIGNOFF_DIR: five points a band, each band's number at its line's end, the run label). It
 prints `band_fmin_ghz` (band 0 at 0.6 V), `band_fmax_ghz` (band 15 at 1.2 V), `band_overlap_pct` (worst
 adjacent pair, overlap over 0.6..1.2 V as a share of the lower band's span), `kvco_b<B>_mhz_per_v`,
 `duty_min_pct` / `duty_max_pct` (clk_out, worst over bands and the three points) and the table
@@ -18,7 +19,10 @@ time at tt, both temperatures (`/usr/bin/time -v signoff sim -j 1 signoff/ustapl
 shared machine): 759 s with kit buffers on the code pins and a scout in each deck (the code before the cuts of
 vco_bench.py's header), 327 s with the pins at their DC levels, one scout and only the written vectors saved
 (3 min 18 s of wall time against 12 min 31 s), and 267 s against 318 s with each point after a deck's first
-halted once it holds what its measurement reads (curves.py, every figure the same in every digit); every figure
+halted once it holds what its measurement reads (curves.py, every figure the same in every digit); the tuning
+plot's 32 points a temperature took it from 157.7 s to 261.6 s (`nice -n 5 signoff sim signoff/ustapll.toml vco
+--corner tt --out DIR`, 52.6 s and 86.2 s of wall time, every figure the same in every digit: vco_bench.py's
+header); every figure
 of the first two runs within the points' own numerical
 scatter (a frequency at most 0.0001 GHz apart in the printed table, Kvco at most 0.05 %, band_overlap_pct at
 125 C 43.2442 / 43.2666).
