@@ -140,7 +140,9 @@ flow: setup
 
 # The datasheet from the last full sign-off run (signoff run of both configurations, as .ci/run makes them): every
 # row with its limit, figure, corner, source and run, and the pins, modes, register map and sequence quoted from
-# the sources' headers (docs/datasheet.py). RUN names the run; DATASHEET_BUILD is the build folder that holds it.
+# the sources' headers, and the integrator's tables (pins, power, start-up order, write timing, frequency plan, jitter
+# and duty cycle, corners not covered) from the benches' printed figures of the same run (docs/datasheet.py). RUN
+# names the run; DATASHEET_BUILD is the build folder that holds it.
 DATASHEET_BUILD ?= $(BUILD)
 datasheet: setup
 	@test -n "$(RUN)" || { echo "error: RUN is not set: name the sign-off run, e.g. make datasheet RUN=\"clean-clone CI of commit abc1234\"" >&2; exit 2; }

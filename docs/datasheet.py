@@ -9,11 +9,20 @@ Reads, and fails (exit 1, naming the sign-off run that writes it) when any of th
   signoff/ustapll.limits.toml (the corners), signoff/pending (what is open)
   the headers of analog/pll_core.sp (pins), rtl/ustapll_logic.sv (the logic's ports), rtl/ustapll_regs.sv
   (register map) and rtl/ustapll_seq.sv (modes and start-up sequence), quoted as they stand.
+For the integrator's tables (integrator_sections) it reads as well, from the same run, the figures that the benches
+printed (build/signoff/ustapll/spec/<bench>/<corner>/command.log: the loop's power, the flow's logic power, the
+budget's jitter, the vco bench's duty cycle, the model bench's calibration at each speed bin), the speed bins' K, f
+and MOD from the model bench (benches/model/model.py, BINS), the wire loads and the clk_out load from
+analog/pll_core.sp's header, the bias's power-down figures from analog/bias.sp's header and the kit's process
+corners from $PDK_ROOT (for the corners not covered). A figure that the run did not print is written "not in the
+run" in its table; a garbled one fails.
 --run names the run that made the figures (for instance "clean-clone CI of commit abc1234"); every figure
-in the datasheet is that run's. No figure is typed in here.
+in the datasheet is that run's or a named source's. No figure is typed in here.
 """
 import argparse
+import ast
 import csv
+import os
 import json
 import re
 import sys
@@ -96,6 +105,277 @@ def attach_names(rows, vals, limits):
     return rows
 
 
+# ---------------------------------------------------------------------------------------------- the integrator's
+NOT_IN_RUN = "not in the run"
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def bench_logs(spec_dir, bench):
+    """{run folder: {name: value}} of every `name = number` line that the bench printed in the run
+    (spec/<bench>/<folder>/command.log); {} when the bench has no folder in the run. A figure line whose value is
+    not a number fails."""
+    out = {}
+    d = Path(spec_dir) / bench
+    if not d.is_dir():
+        return out
+    for log in sorted(d.glob("*/command.log")):
+        figs = {}
+        for ln in log.read_text().splitlines():
+            m = FIGURE_LINE.match(ln)
+            if not m:
+                continue
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise DatasheetError("%s: the figure line %r is not a number" % (log, ln)) from None
+        out[log.parent.name] = figs
+    return out
+
+
+BIN_NOTE = re.compile(r"^note: speed bin N \+ alpha = (\S+) \(([0-9.]+) MHz\): band (\d+), cptrim (\d+), "
+                      r"cal_done (\d), cal_fail (\d)")
+
+
+def model_bins(text, path="model log"):
+    """The model bench's speed bins in its printed order: [{"name", "mhz", "band", "cptrim", "cal_done",
+    "cal_fail", and each `name = number` printed after the bin's note up to the next}]."""
+    bins = []
+    for ln in text.splitlines():
+        m = BIN_NOTE.match(ln)
+        if m:
+            bins.append({"name": m.group(1), "mhz": float(m.group(2)), "band": int(m.group(3)),
+                         "cptrim": int(m.group(4)), "cal_done": int(m.group(5)), "cal_fail": int(m.group(6))})
+            continue
+        f = FIGURE_LINE.match(ln)
+        if f and bins:
+            try:
+                bins[-1].setdefault(f.group(1), float(f.group(2)))
+            except ValueError:
+                raise DatasheetError("%s: the figure line %r is not a number" % (path, ln)) from None
+    return bins
+
+
+def speed_bins(path):
+    """The model bench's BINS (name, K, f, MOD) from its source text, without running it."""
+    tree = ast.parse(need(path))
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(isinstance(t, ast.Name) and t.id == "BINS" for t in node.targets):
+            bins = ast.literal_eval(node.value)
+            if not bins or any(len(b) != 4 or not all(isinstance(x, int) for x in b[1:]) for b in bins):
+                raise DatasheetError("%s: BINS is not a list of (name, K, f, MOD)" % path)
+            return [tuple(b) for b in bins]
+    raise DatasheetError("%s has no BINS" % path)
+
+
+def header_figure(text, pattern, path):
+    """The first group of `pattern` in a header's text; fails when it is not there."""
+    m = re.search(pattern, text, re.S)
+    if not m:
+        raise DatasheetError("%s: no match for %r" % (path, pattern))
+    return m.group(1)
+
+
+def fmt(value, spec="%.4g"):
+    return NOT_IN_RUN if value is None else spec % value
+
+
+def pick(figs, *keys):
+    """The first of `keys` in figs, or None."""
+    for k in keys:
+        if k in figs:
+            return figs[k]
+    return None
+
+
+def corner_folders(logs, corner):
+    """The run folders of one corner (tt, tt_temp_-40, ...), in order."""
+    return [k for k in logs if k == corner or k.startswith(corner + "_")]
+
+
+def integrator_sections(b, lim, run, pdk_root=None):
+    """The datasheet's sections for the integrator of the hard IP, from the run in build folder `b` and the
+    named sources (module text)."""
+    spec = Path(b) / "signoff/ustapll/spec"
+    corners = lim.get("corner", [])
+    if not corners:
+        raise DatasheetError("the limits name no corner")
+    names = [c["name"] for c in corners]
+    loop, flow, budget = bench_logs(spec, "loop"), bench_logs(spec, "flow"), bench_logs(spec, "budget")
+    vco, model = bench_logs(spec, "vco"), bench_logs(spec, "model")
+    core = need(ROOT / "analog/pll_core.sp")
+    bias = need(ROOT / "analog/bias.sp")
+    regs = need(ROOT / "rtl/ustapll_regs.sv")
+    ref_w = header_figure(core, r"ref (\d+(?:\.\d+)?) fF \(spread to four PFD slices\)", "analog/pll_core.sp")
+    out_w = header_figure(core, r"clk_out (\d+(?:\.\d+)?) fF \(buffer to the pin", "analog/pll_core.sp")
+    phy = header_figure(core, r"the PHY's (\d+(?:\.\d+)?) fF", "analog/pll_core.sp")
+    vmin, vmax = min(c["vdd"] for c in corners), max(c["vdd"] for c in corners)
+    tmin, tmax = min(c["temp"] for c in corners), max(c["temp"] for c in corners)
+    t = []
+    t += ["## For the integrator", "",
+          "What a PHY integrator needs beyond the rows above, from the same run (%s) where it printed the figure, "
+          "else from the source named in the table; \"%s\" where neither gives it." % (run, NOT_IN_RUN), "",
+          "### Pins of the hard IP", "",
+          "The logic (rtl/ustapll_logic.sv) and the analog core (analog/pll_core.sp) joined as the loop bench joins "
+          "them: ratio, sel, band, kvco, cptrim, preset, en and fbyp go from the logic's kit buffers to the core, "
+          "lead back to clk_div and clk_div_b. The pins below are the rest. Digital levels are full-swing CMOS, "
+          "0 to vdd.", "",
+          "| Pin | Direction | Level and timing | Load or drive | Source |", "|---|---|---|---|---|",
+          "| vdd, vss | supply | %.2f to %.2f V (the corners' supplies) | the power table below | "
+          "signoff/ustapll.limits.toml |" % (vmin, vmax),
+          "| ref: clk_ref, clk_ref_b, clk_ref_p and the four PFD slices' ref | in | the reference (the "
+          "specification's frequency plan), full-swing CMOS; the chip brings it to all of them at the same time | "
+          "four PFD inputs and %s fF of wire in the core; the logic's three pins: %s | analog/pll_core.sp, "
+          "rtl/ustapll_logic.sv |" % (ref_w, NOT_IN_RUN),
+          "| rst_n | in | asynchronous, active low (start-up order below) | %s (a pin of the routed logic) | "
+          "rtl/ustapll_logic.sv |" % NOT_IN_RUN,
+          "| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | sampled at the falling edge of clk_ref (write timing "
+          "below) | %s | rtl/ustapll_regs.sv |" % NOT_IN_RUN,
+          "| clk_out | out | full-swing CMOS from clk_buf, the output range of the specification's frequency plan "
+          "(the speed bins below); duty cycle below | drives the PHY's %s fF, as every bench loads it, through %s fF "
+          "of wire | analog/pll_core.sp |" % (phy, out_w),
+          "| lock, lol, cal_done, cal_fail, ratio_sat | out | CMOS, flops on the rising edge of clk_ref (each pin "
+          "changes half a reference cycle after its domain's falling edge) | drive: the routed logic's kit cells, "
+          "%s | rtl/ustapll_logic.sv |" % NOT_IN_RUN,
+          "| vctrl | out, observation only | analog, the loop filter's output; at lock within the window of the "
+          "row Control voltage at lock (above) | any load adds to the filter's: %s | analog/pll_core.sp |"
+          % NOT_IN_RUN, ""]
+
+    # power
+    t += ["### Power", "",
+          "The core's supply at lock is the loop bench's power_mw (every analog block of pll_core and clk_buf into "
+          "the PHY's load, at the loop bench's speed bin and start codes at that corner (its header); transistors, "
+          "schematic, phase_sel extracted). The logic's is its flow bench's power_locked_<corner>_mw (the routed "
+          "logic locked at the top speed bin, every pin's activity from its simulation) and power_cal_<corner>_mw "
+          "(calibrating, the tool's default activity) at the kit's Liberty corners, which are not the analog "
+          "corners: the logic's share is design arithmetic on the nearest pair, locked logic / (core + locked "
+          "logic), and is not given where no Liberty corner is near.", "",
+          "| Corner | Core at lock (mW) | Logic, locked (mW) | Logic, calibrating (mW) | Logic's share at lock (%) |",
+          "|---|---|---|---|---|"]
+    fl = flow.get("tt", {}) if flow else {}
+    lib = sorted({k[len("power_locked_"):-len("_mw")] for k in fl if k.startswith("power_locked_")
+                  and not k.startswith("power_locked_default_")})
+    near = {"ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+    for c in corners:
+        p_core = loop.get(c["name"], {}).get("power_mw")
+        lc = near.get(c["name"]) if near.get(c["name"]) in lib else None
+        p_log = fl.get("power_locked_%s_mw" % lc) if lc else None
+        p_cal = fl.get("power_cal_%s_mw" % lc) if lc else None
+        share = ("%.1f (design arithmetic, %s with %s)" % (100 * p_log / (p_core + p_log), c["name"], lc)
+                 if p_core is not None and p_log is not None else NOT_IN_RUN)
+        t.append("| %s (%s, %.2f V, %g C) | %s | %s | %s | %s |" % (
+            c["name"], c["process"], c["vdd"], c["temp"], fmt(p_core), "%s at %s" % (fmt(p_log), lc) if lc
+            else NOT_IN_RUN, "%s at %s" % (fmt(p_cal), lc) if lc else NOT_IN_RUN, share))
+    for lc in lib:
+        if lc not in near.values():
+            t.append("| (Liberty corner %s alone) | %s | %s | %s | no analog corner near |" % (
+                lc, NOT_IN_RUN, fmt(fl.get("power_locked_%s_mw" % lc)), fmt(fl.get("power_cal_%s_mw" % lc))))
+    pd = header_figure(bias, r"\*   en = 0 \(27 C\): (.*?\(ff\)\.)", "analog/bias.sp")
+    t += ["", "Power-down (en = 0: ctrl bit 3, Register map above): the whole IP's current is %s (no bench runs it with en = 0). The bias "
+          "alone, from its own bench (analog/bias.sp's header, schematic, 27 C): %s" % (
+              NOT_IN_RUN, " ".join(pd.replace("*", " ").split())), ""]
+
+    # start-up and write timing
+    reset = header_block(ROOT / "rtl/ustapll_logic.sv", r"^// Reset \(asynchronous", r"^//\s*Manual mode")
+    port = header_block(ROOT / "rtl/ustapll_regs.sv", r"^// Port:", r"^// The look-ahead")
+    t += ["### Start-up order and the register port's write timing", "",
+          "1. vdd at its level. No source states a ramp or an order against the reference, and no bench ramps the "
+          "supply (every bench starts with vdd at its value): the ramp is %s." % NOT_IN_RUN,
+          "2. ref running, with rst_n held low: rst_n's release is synchronised to clk_ref (quoted below), so the "
+          "reference must run for the logic to leave reset.",
+          "3. rst_n high: the calibration (modes 1 to 3) runs its counts from the synchronised release (Start-up "
+          "sequence above) and the loop then acquires; the lock time of each speed bin is in the frequency plan "
+          "below.", "", "```", reset, port, "```", ""]
+
+    # registers
+    if "There is no read port" not in regs:
+        raise DatasheetError("rtl/ustapll_regs.sv no longer says 'There is no read port': say which registers "
+                             "are read-only in docs/datasheet.py")
+    t += ["### Read-only registers", "",
+          "None: the register block has no read port (rtl/ustapll_regs.sv: \"There is no read port.\"); every "
+          "register of the map is write-only. What the chip can read is on pins: lock, lol, cal_done, cal_fail "
+          "and ratio_sat (read-only outputs).", ""]
+
+    # frequency plan
+    bins = speed_bins(ROOT / "benches/model/model.py")
+    mlog = {}
+    for c in names:
+        f = spec / "model" / c / "command.log"
+        mlog[c] = {x["name"]: x for x in model_bins(f.read_text(), f)} if f.is_file() else {}
+    t += ["### Frequency plan", "",
+          "At step 1/4 (ctrl bit 0 = 1) N + alpha = (K + f/MOD)/4 (Register map above; design arithmetic). K, f "
+          "and MOD of each bin are the model bench's (benches/model/model.py, BINS); the output frequency, the "
+          "band, the trim code, the control voltage, the bandwidth and the lock time from reset are its run's at "
+          "each corner (model around the logic, schematic parameters).", "",
+          "| Bin | K (0x0) | f (0x1, 0x2) | MOD (0x3, 0x4) | N + alpha | f_out (MHz) | "
+          + " | ".join("%s: band, cptrim, vctrl (V), bandwidth (MHz), lock (us)" % c for c in names) + " |",
+          "|" + "---|" * (6 + len(names))]
+    for name, k, f, mod in bins:
+        na = (k + f / mod) / 4
+        cells = []
+        for c in names:
+            x = mlog[c].get(name)
+            cells.append(NOT_IN_RUN if x is None else "%d, %d, %s, %s, %s" % (
+                x["band"], x["cptrim"], fmt(x.get("cal_vctrl_v")), fmt(x.get("bw_mhz")), fmt(x.get("lock_time_us"))))
+        mhz = next((mlog[c][name]["mhz"] for c in names if name in mlog[c]), None)
+        t.append("| %s | %d | %d | %d | %.4f | %s | %s |" % (name, k, f, mod, na, fmt(mhz, "%.1f"),
+                                                           " | ".join(cells)))
+    t.append("")
+
+    # jitter and duty
+    t += ["### Jitter and duty cycle", "",
+          "Jitter: the jitter budget's estimate at the specification's jitter condition (N + alpha = 9.3, "
+          "signoff/ustapll.limits.toml; .noise and impulse sensitivities through the model's loop, not a "
+          "simulation of a noisy loop), at the trim code with the largest jitter. Duty cycle: the vco bench's "
+          "clk_out into the PHY's load, the least and greatest over every band at the points that its rows read "
+          "(benches/vco/vco_bench.py), at both temperature ends of the corner (schematic); at lock it is %s."
+          % NOT_IN_RUN, "",
+          "| Corner | Integrated 10 kHz..50 MHz (ps rms) | Period (ps rms) | Cycle-to-cycle (ps rms) | "
+          "Duty cycle (%) |", "|---|---|---|---|---|"]
+    for c in names:
+        bj = budget.get(c, {})
+        duty = []
+        for folder in corner_folders(vco, c):
+            v = vco[folder]
+            if "duty_min_pct" in v and "duty_max_pct" in v:
+                duty.append("%.2f..%.2f at %s" % (v["duty_min_pct"], v["duty_max_pct"],
+                                                  folder[len(c) + 1:].replace("temp_", "") + " C"))
+        t.append("| %s | %s | %s | %s | %s |" % (c, fmt(bj.get("jitter_ps")), fmt(bj.get("period_jitter_ps")),
+                                               fmt(bj.get("cc_jitter_ps")), "; ".join(duty) or NOT_IN_RUN))
+    t.append("")
+
+    # corners not covered
+    procs = []
+    pdk = pdk_root or os.environ.get("PDK_ROOT")
+    if pdk and (Path(pdk) / "sky130A/libs.tech/ngspice/corners").is_dir():
+        procs = sorted(p.stem for p in (Path(pdk) / "sky130A/libs.tech/ngspice/corners").glob("*.spice"))
+    ran = {}
+    for bench in ("vco", "pump", "model", "loop", "budget"):
+        folders = sorted({f.split("_")[0] + (" at " + f.split("temp_")[1] + " C" if "temp_" in f else "")
+                          for f in bench_logs(spec, bench)})
+        ran[bench] = ", ".join(folders) or "none"
+    nums = [int(m.group(1)) for m in (re.search(r"_sample_(\d+)$", f) for f in bench_logs(spec, "pump")) if m]
+    samples = max(nums) if nums else NOT_IN_RUN
+    used = {c["process"] for c in corners}
+    other = [p for p in procs if p in ("tt", "ss", "ff", "sf", "fs") and p not in used]
+    t += ["### Corners not covered", "",
+          "The run covers the specification's corners, %s, and nothing between or beside them:" % "; ".join(
+              "%s (%s, %.2f V, %g C)" % (c["name"], c["process"], c["vdd"], c["temp"]) for c in corners), "",
+          "- Process: %s of the kit's corners (%s) are run by no bench." % (
+              " and ".join(other) if other else "none", "$PDK_ROOT/sky130A/libs.tech/ngspice/corners" if procs
+              else "the kit's corners could not be listed: PDK_ROOT is not set"),
+          "- Supply and temperature: every bench but the vco bench runs each process corner at its one supply and "
+          "temperature; the vco bench runs each at both ends, %g and %g C, at the corner's supply. No bench runs "
+          "the loop, the model, the pump or the budget at ss %g C or ff %g C, and none runs any block at tt %.2f or "
+          "%.2f V." % (tmin, tmax, tmin, tmax, vmin, vmax),
+          "- What each bench ran in this run: " + "; ".join("%s: %s" % kv for kv in ran.items()) + ".",
+          "- The logic is timed and its power taken at the kit's Liberty corners (%s), not at the analog "
+          "corners." % (", ".join(lib) or NOT_IN_RUN),
+          "- Layout: only phase_sel is drawn and simulated extracted (C only); every other block is its "
+          "schematic with estimated wire loads. Mismatch: the pump bench's %s samples at each corner and vctrl, "
+          "the budget's sets (its notes); every other figure is of nominal devices." % samples, ""]
+    return t
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", required=True, help="the run that made the figures")
@@ -116,13 +396,14 @@ def main(argv=None):
                                      "configurations) first" % (e, cfg)) from None
             lim = tomllib.loads(need(ROOT / "signoff" / ("%s.limits.toml" % cfg)))
             parts[cfg] = (attach_names(rows, vals, lim), vals, rep, lim)
+        integ = integrator_sections(b, parts["ustapll"][3], a.run)
         pending = need(ROOT / "signoff/pending")
         pins = header_block(ROOT / "analog/pll_core.sp", r"^\* Pins:", r"^\* Wire loads")
         ports = header_block(ROOT / "rtl/ustapll_logic.sv", r"^module ustapll_logic", r"^\);")
         regmap = header_block(ROOT / "rtl/ustapll_regs.sv", r"Register map", r"^`timescale")
         modes = header_block(ROOT / "rtl/ustapll_seq.sv", r"^// Modes", r"^// Counting")
         seq = header_block(ROOT / "rtl/ustapll_seq.sv", r"^// Sequence", r"^`timescale|^module")
-    except (DatasheetError, ValueError, tomllib.TOMLDecodeError) as e:
+    except (DatasheetError, ValueError, SyntaxError, OSError, tomllib.TOMLDecodeError) as e:
         print("datasheet: %s" % e, file=sys.stderr)
         return 1
 
@@ -177,6 +458,7 @@ def main(argv=None):
         "",
     ] + ["- %s = %s" % (k, v) for k, v in sorted(rep_u.get("figures", {}).items())] + [
         "",
+    ] + integ + [
         "## The drawn block phase_sel (signoff/phase_sel.toml)",
         "",
         "Area %s um^2, wiring capacitance %s fF (extracted, C only)." % (

@@ -76,3 +76,97 @@ def test_missing_run_files_fail(tmp_path, capsys):
     err = capsys.readouterr().err
     assert "phase_sel" in err and "run `signoff run signoff/phase_sel.toml`" in err
     assert not (tmp_path / "d.md").exists()
+
+
+# ------------------------------------------------------------------------------ the integrator's sections
+
+def write_run(root, logs):
+    """A build folder's spec/<bench>/<folder>/command.log from {(bench, folder): text}."""
+    for (bench, folder), text in logs.items():
+        d = root / "signoff/ustapll/spec" / bench / folder
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "command.log").write_text(text)
+
+
+def test_bench_logs_read_figure_lines_and_fail_on_a_garbled_one(tmp_path):
+    write_run(tmp_path, {("loop", "tt"): "note: x = 3\npower_mw = 4.059\nlocked = 1\n",
+                         ("loop", "ss"): "power_mw = 3.774\n"})
+    logs = ds.bench_logs(tmp_path / "signoff/ustapll/spec", "loop")
+    assert logs == {"ss": {"power_mw": 3.774}, "tt": {"power_mw": 4.059, "locked": 1.0}}
+    assert ds.bench_logs(tmp_path / "signoff/ustapll/spec", "budget") == {}
+    write_run(tmp_path, {("loop", "ff"): "power_mw = 4.4x\n"})
+    with pytest.raises(ds.DatasheetError):
+        ds.bench_logs(tmp_path / "signoff/ustapll/spec", "loop")
+
+
+MODEL_LOG = """note: model parameters x
+note: speed bin N + alpha = 8 (800.0 MHz): band 5, cptrim 3, cal_done 1, cal_fail 0
+cal_vctrl_v = 0.8431
+lock_time_us = 26.970
+bw_mhz = 2.0542
+note: speed bin N + alpha = 10+2/3 (1066.7 MHz): band 9, cptrim 7, cal_done 1, cal_fail 0
+cal_vctrl_v = 0.8467
+bw_mhz = 1.9267
+assertion_failures = 0
+"""
+
+
+def test_model_bins_give_each_bin_its_own_figures():
+    bins = ds.model_bins(MODEL_LOG)
+    assert [b["name"] for b in bins] == ["8", "10+2/3"]
+    assert bins[0]["band"] == 5 and bins[0]["cptrim"] == 3 and bins[0]["mhz"] == 800.0
+    assert bins[0]["bw_mhz"] == 2.0542 and bins[1]["bw_mhz"] == 1.9267       # not swapped
+    assert bins[0]["lock_time_us"] == 26.97 and "lock_time_us" not in bins[1]
+    with pytest.raises(ds.DatasheetError):
+        ds.model_bins(MODEL_LOG.replace("bw_mhz = 1.9267", "bw_mhz = nope"))
+
+
+def test_speed_bins_from_the_model_bench_and_refusal(tmp_path):
+    bins = ds.speed_bins(ROOT / "benches/model/model.py")
+    assert ("9.3", 37, 200, 1000) in bins and ("8", 32, 0, 1) in bins
+    f = tmp_path / "m.py"
+    f.write_text("X = 1\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.speed_bins(f)
+    f.write_text("BINS = ((\"8\", 32, 0),)\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.speed_bins(f)
+
+
+LIMITS = {"corner": [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
+                     {"name": "ss", "process": "ss", "vdd": 1.71, "temp": 125},
+                     {"name": "ff", "process": "ff", "vdd": 1.89, "temp": -40}]}
+
+
+def test_integrator_sections_figures_and_what_is_not_in_the_run(tmp_path):
+    write_run(tmp_path, {
+        ("loop", "tt"): "power_mw = 4.0\n", ("loop", "ss"): "power_mw = 3.0\n",
+        ("flow", "tt"): "power_locked_ss_100C_1v60_mw = 1.5\npower_cal_ss_100C_1v60_mw = 5.0\n"
+                        "power_locked_ff_n40C_1v95_mw = 2.5\npower_locked_ss_n40C_1v60_mw = 1.4\n",
+        ("budget", "tt"): "jitter_ps = 6.5\nperiod_jitter_ps = 0.47\ncc_jitter_ps = 0.64\n",
+        ("vco", "tt_temp_-40"): "duty_min_pct = 48.1\nduty_max_pct = 49.6\n",
+        ("vco", "tt_temp_125"): "duty_min_pct = 49.5\nduty_max_pct = 49.7\n",
+        ("model", "tt"): MODEL_LOG,
+        ("pump", "tt_vctrl_0.6_sample_1"): "i_up_ua = 1\n", ("pump", "tt_vctrl_0.6_sample_7"): "i_up_ua = 1\n"})
+    pdk = tmp_path / "pdk/sky130A/libs.tech/ngspice/corners"
+    pdk.mkdir(parents=True)
+    for c in ("tt", "ss", "ff", "sf", "fs", "leak"):
+        (pdk / (c + ".spice")).write_text("")
+    text = "\n".join(ds.integrator_sections(tmp_path, LIMITS, "a test run", pdk_root=tmp_path / "pdk"))
+    rows = {ln.split("|")[1].strip(): ln for ln in text.splitlines() if ln.startswith("| ")}
+    # power: the core's at each corner, the logic's share as design arithmetic on the nearest Liberty corner
+    assert "| 3 | 1.5 at ss_100C_1v60 | 5 at ss_100C_1v60 | 33.3 (design arithmetic" in rows["ss (ss, 1.71 V, 125 C)"]
+    assert rows["tt (tt, 1.80 V, 27 C)"].count("not in the run") == 3 and "| 4 |" in rows["tt (tt, 1.80 V, 27 C)"]
+    assert "| not in the run | 2.5 at ff_n40C_1v95 |" in rows["ff (ff, 1.89 V, -40 C)"]   # no loop power at ff
+    assert "1.4" in rows["(Liberty corner ss_n40C_1v60 alone)"]
+    # jitter and duty per corner, missing corners said so
+    assert "| tt | 6.5 | 0.47 | 0.64 | 48.10..49.60 at -40 C; 49.50..49.70 at 125 C |" in text
+    assert "| ss | not in the run | not in the run | not in the run | not in the run |" in text
+    # the frequency plan: K, f, MOD from the model bench, the run's figures where it printed them
+    assert "| 8 | 32 | 0 | 1 | 8.0000 | 800.0 | 5, 3, 0.8431, 2.054, 26.97 | not in the run | not in the run |" in text
+    assert "| 9.3 | 37 | 200 | 1000 | 9.3000 | not in the run |" in text
+    assert "| 10+2/3 | 42 | 2 | 3 | 10.6667 | 1066.7 | 9, 7, 0.8467, 1.927, not in the run |" in text
+    # read-only registers, power-down, corners not covered
+    assert "no read port" in text and "write-only" in text
+    assert "supply 58 pA (tt)" in text
+    assert "fs and sf of the kit's corners" in text and "pump bench's 7 samples" in text
