@@ -49,7 +49,10 @@ to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash 
 took 1515 s of wall time and 11152 s (user 10870 s, system 282 s) of CPU time, as CI's last line printed them. The
 commits after 3fd2a9c change only the README (and docs/results-by-bench.md, its figures by bench), the datasheet, the
 plots, signoff/pending's wording and a comment of flow/config.mk (the pins that flow/io.tcl and flow/dp_pre.tcl
-place).
+place), and then the plots' code (each plot's run label, python/ustapll/runlabel.py; the vco bench's two more points
+a band for its tuning plot, which no printed figure reads: in the bench's run at tt every printed figure stayed the
+same in every digit, its header) and the datasheet generator's tables for the integrator (docs/datasheet.py); the
+plots of docs/plots/ and the run of each are listed in docs/plots/README.md.
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 
@@ -191,5 +194,5 @@ time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 | tests/ | tests of the measurements, the logic's known answers, its reset test and its comparison bench (tests/rtl/), and the Makefile's guards; tests/faults/ the planted faults |
 | signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |
 | docs/failures/ | one short note for each design failure met: what failed, its cause, the fix |
-| docs/plots/ | the few committed plots, each with the command that made it |
+| docs/plots/ | the few committed plots, each naming its run in the picture and in docs/plots/README.md |
 | docs/ | datasheet.py and the datasheet it writes (datasheet.md), the figures of every bench of the README's run (results-by-bench.md), the sweeps' record (sweeps.md) |
