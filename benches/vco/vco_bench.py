@@ -5,9 +5,16 @@ One scout point, then two decks side by side (python/ustapll/curves.py; bands 0.
 (vco_v2i, vco_ring) + clk_buf into 100 fF, ck and ckb loaded by the divider's and the drawn phase selector's clock
 pins with its extracted wiring plus the wire between the blocks (curves.CK_LOAD etc.), the static code pins at
 their levels through 1 kOhm, every band 0..15 at the default gain code (kvco 2) and vctrl 0.6, 0.9 and 1.2 V, at
-the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C). The 48 points are what
-the figures read: the rows band_low, band_high and band_overlap read 0.6 and 1.2 V of every band, kvco_b<B> and the
-table the three voltages, the duty cycle every point.
+the corner and temperature of $SIGNOFF_HEADER (signoff runs the band rows at -40 and 125 C). These 48 points are
+what the figures read: the rows band_low, band_high and band_overlap read 0.6 and 1.2 V of every band, kvco_b<B>
+and the table the three voltages, the duty cycle these 48 points. The tuning plot (plot_tuning) reads 32 more,
+every band at 0.75 and 1.05 V (VCTRL_PLOT), so that it shows each band's curve (five points a band); no printed
+figure reads them. They run in each deck after every point of the rows, so the rows' points run as before: in the
+bench at tt (`nice -n 5 signoff sim signoff/ustapll.toml vco --corner tt --out DIR`, schematic, both temperatures,
+the code before and after, 2026-12-22, one after the other), every printed figure at both temperatures the same
+in every digit and each of the rows' points' waveform files byte for byte the same; the cost of the 32 points a
+temperature: user + system CPU 157.7 s before and 261.6 s after (+66 %), wall 52.6 s and 86.2 s, the waveforms'
+time points 86715 and 142053 (3 of the 64 new points fell short of their halt and were run again whole).
 
 Why each run is as long as it is (curves.py): each point is its own transient from its operating point with one
 ring node pulled low, 1 ns for the ring to start plus NSETTLE + NCOUNT + 2 = 14 cycles at GUESS_LOW = 0.85 of the
@@ -61,6 +68,9 @@ from ustapll.benchenv import BenchError  # a figure of the bench cannot be compu
 
 BANDS = list(range(16))
 VCTRL = (0.6, 0.9, 1.2)
+# Points for the tuning plot alone (plot_tuning): no printed figure reads them. They run after every point of
+# VCTRL in each deck, so each of those runs as before (module text: the cost).
+VCTRL_PLOT = (0.75, 1.05)
 KVCO = 2          # the logic's reset gain code
 
 
@@ -183,7 +193,7 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, decks: int = 
     known = {sp: r} if r is not None else {}
 
     def one(group):
-        pts = [(b, KVCO, v) for b in group for v in VCTRL]
+        pts = [(b, KVCO, v) for b in group for v in VCTRL] + [(b, KVCO, v) for b in group for v in VCTRL_PLOT]
         sub = Path(folder) / f"vco_b{group[0]}_{group[-1]}"
         sub.mkdir(parents=True, exist_ok=True)
         return run(header, netlist, sub, vdd, pts, "vco_bands", scale=scale,
@@ -222,20 +232,45 @@ def main(argv=None) -> int:
     return 0
 
 
-def plot_tuning(res: dict, path: Path, corner: str, temp: str, bands=BANDS, vcs=VCTRL, kvco: int = KVCO) -> None:
-    """The tuning curves of the table (every band at the three control voltages) as a small PNG."""
+def plot_tuning(res: dict, path: Path, corner: str, temp: str, bands=BANDS,
+                vcs=tuple(sorted(VCTRL + VCTRL_PLOT)), kvco: int = KVCO, run_label: str | None = None) -> None:
+    """The tuning curves (every band at the points `vcs`, the rows' 0.6, 0.9 and 1.2 V and the plot's own 0.75 and
+    1.05 V) as a PNG: each band in its own colour of one sequential map (band 0 dark, band 15 light; no colour
+    twice), its number at the line's right end, the output range shaded, the run label (ustapll.runlabel; the
+    bench's under signoff at `corner` and `temp` when not given, "?" for a corner that signoff did not set) under
+    the axes. Fails (BenchError) when a point is missing from `res`."""
+    sys.path.insert(0, str(HERE.parents[1] / "python"))
+    from ustapll import runlabel
+    where = (f"{corner}, {temp} C" if temp != "?" else corner) if corner != "?" else "not given"
+    if run_label is None:
+        made_by = (runlabel.bench("signoff/ustapll.toml", "vco", "benches/vco/vco_bench.py") if corner != "?"
+                   else "benches/vco/vco_bench.py by hand (no $SIGNOFF_CORNER)")
+        run_label = runlabel.label(made_by, where, "schematic")
+    missing = [(b, v) for b in bands for v in vcs if (b, kvco, v) not in res]
+    if missing:
+        raise BenchError(f"tuning plot: no result for (band, vctrl) {missing[:4]}")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.6, 4.0), dpi=90)
-    for b in bands:
-        ax.plot(vcs, [res[(b, kvco, v)]["f_hz"] / 1e9 for v in vcs], marker=".", lw=0.8)
+    fig, ax = plt.subplots(figsize=(6.4, 5.0), dpi=110)
+    cmap = plt.get_cmap("viridis")
     ax.axhspan(0.800, 1.067, color="grey", alpha=0.15, lw=0)
-    ax.set_xlabel("vctrl (V)")
+    for i, b in enumerate(bands):
+        f = [res[(b, kvco, v)]["f_hz"] / 1e9 for v in vcs]
+        colour = cmap(0.88 * i / max(1, len(bands) - 1))
+        ax.plot(vcs, f, marker="o", ms=2.5, lw=1.0, color=colour)
+        ax.annotate(str(b), (vcs[-1], f[-1]), xytext=(4, 0), textcoords="offset points", va="center",
+                    fontsize=7, color=colour)
+    ax.set_xlim(vcs[0] - 0.03, vcs[-1] + 0.07)
+    ax.set_xticks(vcs)
+    ax.set_xlabel("vctrl (V); the rows read 0.6, 0.9 and 1.2 V")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"ustapll VCO, bands 0..15, gain code {kvco}, {corner} {temp} C (schematic; shaded: "
-                 "0.800..1.067 GHz)", fontsize=7)
-    fig.tight_layout()
+    ax.set_title(f"ustapll VCO tuning, bands 0..15 (number at the right end), gain code {kvco}, {where}\n"
+                 "schematic; shaded: the output range 0.800..1.067 GHz", fontsize=8)
+    ax.grid(True, lw=0.3)
+    text = runlabel.wrap(run_label, 105)
+    fig.text(0.01, 0.005, text, fontsize=6.5, ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.025 * (text.count("\n") + 1) + 0.005, 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
