@@ -239,7 +239,6 @@ def plot_tuning(res: dict, path: Path, corner: str, temp: str, bands=BANDS,
     twice), its number at the line's right end, the output range shaded, the run label (ustapll.runlabel; the
     bench's under signoff at `corner` and `temp` when not given, "?" for a corner that signoff did not set) under
     the axes. Fails (BenchError) when a point is missing from `res`."""
-    sys.path.insert(0, str(HERE.parents[1] / "python"))
     from ustapll import runlabel
     where = (f"{corner}, {temp} C" if temp != "?" else corner) if corner != "?" else "not given"
     if run_label is None:
