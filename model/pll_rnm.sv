@@ -18,14 +18,17 @@
 // (benches/logic/tb_logic.sv drives it open-loop with a set frequency error or static phase to check
 // the lock detector), instead of the model's lead; the loop itself runs on unchanged (its channels
 // into the PFDs). 0 by default: clk_div = lead, as in analog/pll_core.sp.
-// Parameters: the logic's reset values (BandRst, KvcoRst, CptrimRst, PresetCodeRst, PresetCyclesRst,
-// ModeRst) pass to ustapll_logic unchanged; SliceUpRel<i> / SliceDnRel<i> are the pump slices'
+// Parameters: the logic's reset values (KRst, FracRst, ModRst, BandRst, KvcoRst, CptrimRst, PresetCodeRst,
+// PresetCyclesRst, ModeRst) pass to ustapll_logic unchanged; SliceUpRel<i> / SliceDnRel<i> are the pump slices'
 // relative mismatch (0: every slice as measured).
 // Assertions here: vctrl within the specification's 0.6..1.2 V window while the logic reports lock
 // (checked at every reference edge); block assertions are in the blocks. Checks run while rst_n = 1.
 `timescale 1ns / 1fs
 
 module pll_rnm #(
+    parameter logic [7:0]  KRst           = 8'd37,
+    parameter logic [11:0] FracRst        = 12'd200,
+    parameter logic [11:0] ModRst         = 12'd1000,
     parameter logic [3:0] BandRst         = 4'd8,
     parameter logic [1:0] KvcoRst         = 2'd2,
     parameter logic [3:0] CptrimRst       = 4'd8,
@@ -75,7 +78,7 @@ module pll_rnm #(
   assign clk_div_logic = lead_ext_on ? lead_ext : lead;
 
   ustapll_logic #(
-      .BandRst(BandRst), .KvcoRst(KvcoRst), .CptrimRst(CptrimRst), .PresetCodeRst(PresetCodeRst),
+      .KRst(KRst), .FracRst(FracRst), .ModRst(ModRst), .BandRst(BandRst), .KvcoRst(KvcoRst), .CptrimRst(CptrimRst), .PresetCodeRst(PresetCodeRst),
       .PresetCyclesRst(PresetCyclesRst), .ModeRst(ModeRst)
   ) u_logic (
       .clk_ref(ref_in), .clk_ref_b(ref_in), .clk_ref_p(ref_in), .clk_div(clk_div_logic), .clk_div_b(clk_div_logic), .rst_n, .reg_we, .reg_addr, .reg_wdata,

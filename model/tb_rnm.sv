@@ -15,7 +15,8 @@
 //         current), start_error_s (first channel rising edge minus first reference rising edge),
 //         t_ref0_s, t_rst_s (before the first falling reference edge), cycles. The oscillator runs from
 //         the reset edge at f(vctrl0_v) with its phase set so that the divider's first period ends with
-//         the first channel edge start_error_s after the first reference edge; ratio 9 and sel 0 come
+//         the first channel edge start_error_s after the first reference edge; the reset ratio
+//         (floor(KRst / 4), 9 for the default 37) and sel 0 come
 //         from the logic's reset until its first update. With ref_step_cycle = L (>= 1) and ref_step_s = S,
 //         the reference rising edges k >= L come S earlier (t_ref0_s + k T - S): a reference phase step
 //         that makes the error (channel minus reference) S larger; plusargs vco_start_df_hz and
@@ -41,6 +42,11 @@
 `timescale 1ns / 1fs
 
 module tb_rnm #(
+    // the logic's reset words K, f, MOD (reset step 1/4): the step scenario's bin (the cold and resp scenarios
+    // write their own); the reset ratio floor(KRst / 4), saturated to 4..15, is the logic's RatioRst
+    parameter logic [7:0]  KRst           = 8'd37,
+    parameter logic [11:0] FracRst        = 12'd200,
+    parameter logic [11:0] ModRst         = 12'd1000,
     parameter logic [3:0] BandRst         = 4'd8,
     parameter logic [1:0] KvcoRst         = 2'd2,
     parameter logic [3:0] CptrimRst       = 4'd8,
@@ -53,6 +59,7 @@ module tb_rnm #(
 );
   import rnm_pkg::*;
 
+  localparam int RatioRst = (int'(KRst) / 4 < 4) ? 4 : (int'(KRst) / 4 > 15) ? 15 : int'(KRst) / 4;
   logic       ref_clk = RefStartsHigh;
   logic       rst_n = 1'b1;
   logic       reg_we = 1'b0;
@@ -65,7 +72,7 @@ module tb_rnm #(
   real        vctrl_v, v_cp_v;
 
   pll_rnm #(
-      .BandRst(BandRst), .KvcoRst(KvcoRst), .CptrimRst(CptrimRst), .PresetCodeRst(PresetCodeRst),
+      .KRst(KRst), .FracRst(FracRst), .ModRst(ModRst), .BandRst(BandRst), .KvcoRst(KvcoRst), .CptrimRst(CptrimRst), .PresetCodeRst(PresetCodeRst),
       .PresetCyclesRst(PresetCyclesRst), .ModeRst(ModeRst)
   ) u_pll (
       .ref_in(ref_clk), .rst_n, .reg_we, .reg_addr, .reg_wdata, .ck, .lead, .ch, .ratio, .sel, .band,
@@ -146,7 +153,7 @@ module tb_rnm #(
       k0 = int'($floor((t_ck - TEn) * f0 + u_pll.u_vco.start_phase(t_ck - TEn))) + 1;   // rising edges up to and including t_ck, the start transient's phase in
       m0 = k0 - 2;                                // div rises there, lead one edge later
       if (m0 < 1) $fatal(1, "tb_rnm: the first channel edge (%.3f ns) is too early for the divider to reach it", t_ch0 * 1e9);
-      u_pll.u_mmd.set_first_rise(m0, 9);
+      u_pll.u_mmd.set_first_rise(m0, RatioRst);
     end else if (scenario == "cold" || scenario == "resp") begin
       t_ref0_s = plus_real("t_ref0_s", 5e-9);
       t_rst_s = plus_real("t_rst_s", 25e-9);

@@ -238,11 +238,24 @@ def test_code_bits_lsb_first():
 
 
 def test_cosim_params_carry_the_band_and_the_reset_codes():
-    assert loop.cosim_params(5) == ("-GBandRst=5 -GKvcoRst=2 -GCptrimRst=8 -GModeRst=0 -GPresetCodeRst=0")
+    assert loop.cosim_params(5) == ("-GKRst=37 -GFracRst=200 -GModRst=1000 -GBandRst=5 -GKvcoRst=2 -GCptrimRst=8 "
+                                    "-GModeRst=0 -GPresetCodeRst=0")
     assert "-GBandRst=15 " in loop.cosim_params(15)
     for bad in (-1, 16):
         with pytest.raises(loop.BenchError):
             loop.cosim_params(bad)
+
+
+def test_cosim_params_carry_the_bins_words_and_the_calibrated_codes():
+    got = loop.cosim_params(11, 13, 1, (42, 2, 3))
+    assert got == ("-GKRst=42 -GFracRst=2 -GModRst=3 -GBandRst=11 -GKvcoRst=1 -GCptrimRst=13 -GModeRst=0 "
+                   "-GPresetCodeRst=0")
+    with pytest.raises(loop.BenchError):
+        loop.cosim_params(5, 8, 4)                       # a gain code 0..3
+    with pytest.raises(loop.BenchError):
+        loop.cosim_params(5, 16)
+    with pytest.raises(sp.StartError):
+        loop.cosim_params(5, 8, 2, (42, 3, 3))           # f < MOD
 
 
 @pytest.mark.parametrize("node, kept", [("xcore.xbias.n3", True), ("xcore.xcp2.x1.g", True),

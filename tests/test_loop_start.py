@@ -216,10 +216,14 @@ def test_first_reference_edge_channels_late_puts_the_reference_earlier():
     # start error = channel edge - reference edge: +1.25 ns (channels late) puts the reference 1.25 ns before
     assert sp.first_reference_edge(10.0 * NS, 1.25 * NS) == pytest.approx(8.75 * NS, abs=1e-15)
     assert sp.first_reference_edge(10.0 * NS, -1.25 * NS) == pytest.approx(11.25 * NS, abs=1e-15)
-    assert sp.first_reference_edge(4.0 * NS, 1.5 * NS) == pytest.approx(2.5 * NS, abs=1e-15)   # the earliest
+    assert sp.EARLIEST_REF == pytest.approx(2.1 * NS, abs=1e-15)
+    assert sp.first_reference_edge(3.6 * NS, 1.5 * NS) == pytest.approx(2.1 * NS, abs=1e-15)   # the earliest
+    # the slow corner's planned start (2.06 ns) before its first channel edge (4.52 ns, 0.144 ns path): in time
+    assert sp.first_reference_edge(4.5245 * NS, 2.0598 * NS, 144.3e-12) == pytest.approx(2.3204 * NS, abs=1e-13)
 
 
 @pytest.mark.parametrize("t_ch, err", [(10.0 * NS, 5.0 * NS), (12.0 * NS, -5.2 * NS), (3.0 * NS, 1.25 * NS),
+                                       (3.5 * NS, 1.5 * NS),
                                        (10.0 * NS, float("nan"))])
 def test_first_reference_edge_fails(t_ch, err):
     with pytest.raises(sp.StartError):
@@ -274,7 +278,7 @@ def test_reference_pwl_first_low_time_after_the_reset_release():
 
 
 
-@pytest.mark.parametrize("t_ref0, cycles", [(8.75 * NS, 0), (2.4 * NS, 10), (float("nan"), 10)])
+@pytest.mark.parametrize("t_ref0, cycles", [(8.75 * NS, 0), (2.0 * NS, 10), (float("nan"), 10)])
 def test_reference_pwl_fails(t_ref0, cycles):
     with pytest.raises(sp.StartError):
         sp.reference_pwl(VDD, t_ref0, cycles)

@@ -5,58 +5,84 @@ Run by signoff as a command bench (`signoff sim signoff/ustapll.toml loop --corn
 It reads $SIGNOFF_HEADER (models, temperature, vdd of the corner) and $SIGNOFF_NETLIST (every leaf block), works in
 $SIGNOFF_DIR, prints its figures as `name = number`, and exits non-zero when a simulation or a measurement fails.
 
-What it shows: phase-error settling from a preset state at N + alpha = 9.3, step 1/4. The loop starts with the
-codes that calibration would leave for band search (the band that band search picks at the middle preset tap, the
-reset gain and trim codes 2 and 8; the trim that the sequencer's rule would pick is printed, calibration_cptrim),
-the filter charged to the control voltage of 930 MHz in the running loop, and the reference's first edge
-START_ERROR = 1.25 ns before the first channel edge, the same at every corner; the logic's two reset periods at
-ratio 9 then bring the channels about 0.65 ns earlier, so the loop sees about 0.5 ns (printed,
-start_error_after_reset_periods_ps). Acquisition from reset (bias start-up, band search by counting, pump trim,
+What it shows: phase-error settling at each corner's hardest speed bin, from the codes that calibration picks
+there. The bins (startpoint.CORNER_BINS; the registers' words K/f/MOD at step 1/4):
+- tt at N + alpha = 9.3 (37/200/1000, 930 MHz): the jitter's bin (the jitter budget's and the model bench's
+  bandwidth comparison);
+- ss at 10 + 2/3 (42/2/3, 1066.67 MHz): the top of the output range on the slowest VCO, where calibration takes the
+  highest band and gives the highest trim (the VCO's gain there is the lowest);
+- ff at 8 (32/0/1, 800 MHz): the bottom of the range on the fastest VCO, the lowest trim (the highest gain).
+Printed first: bin_n_alpha (e.g. 10.6667), bin_target_mhz, bin_reset_ratio, bin_modulator_period, hold_cycles.
+Each bin sets the target 100 MHz x (N + alpha), the logic's reset words (KRst, FracRst, ModRst) and so its reset
+ratio floor(K / 4) (9 / 10 / 8), the modulator's pattern period (startpoint.modulator_period: 5 / 9 / 1 cycles)
+and with it the lock criterion's hold (startpoint.hold_cycles: 40 / 54 / 40 cycles, whole periods in each half),
+the lock criterion's frequency, the time step (50 a VCO cycle) and the model's and the linear loop's N. LOOP_BIN
+(below) runs another bin. The codes (band, gain, trim) are those that the real-number model's cold start at the
+bin, on the parameters measured in this run, leaves at the end of calibration (steps 1 and 2): the loop starts from
+the state that the product is in once calibration has released it, with the filter charged to the control voltage
+of the target in the running loop, and the reference's first edge START_ERROR before the first channel edge. The
+logic's two reset periods at its reset ratio and the modulator's delayed start (its first two updates give no
+share of f/MOD) then move the channels earlier by 2 (N + alpha - ratio) + 2 (f/MOD) / 4 VCO cycles
+(startpoint.start_shift: 0.753 ns at 9.3, 1.5625 ns at 10 + 2/3, none at 8; design arithmetic, and the ss pre-run's
+placement of the channels read -1562.4 ps), so START_ERROR is set for each bin so that the same start error is
+left after them (startpoint.planned_start_error: 1.25 / 2.060 / 0.497 ns planned, 0.497 ns left); the error that
+the loop sees, from the pre-run's placement of the channels, is printed (start_error_after_reset_periods_ps). Acquisition from reset (bias start-up, band search by counting, pump trim,
 lock) is the real-number model's cold-start row, not this bench's.
 
 Steps:
-1. The codes: the preset ladder's taps (benches/model/measure.py's pump and preset deck at cptrim 8); the bands at
-   the middle tap, where the ladder holds vctrl during band search, as many as it takes to bracket 930 MHz
-   (startpoint.band_scan; the VCO with its bias, the divider's clock load and clk_buf into 100 fF:
-   benches/vco/curves.py), and the band nearest 930 MHz (startpoint.pick_band); that band at the outer taps,
-   whose frequencies give the sequencer's trim (startpoint.trim_code, printed) and, with the middle tap, a first
-   estimate of the control voltage of 930 MHz (startpoint.vctrl_estimate).
-2. The logic's d_cosim library, built from rtl/ with the start's codes as its reset values (ModeRst = 0, manual:
-   no calibration; PresetCodeRst = 0: no ladder tap; BandRst = the band of step 1). Its output fbyp (the bypass of
-   the V2I's bias-noise filter; 1 at the reset, 0 from the logic's update 1 on) goes through its kit buffer to a net
-   of its own; the core's fbyp pin is held at 0 V from the start (loop.sp), the filter in as in the product after
-   calibration (the sequencer opens the bypass at FINAL, 2.56 us before the release): a bypass closed at the start
-   would carry the ring's start-up charge on gb into the first cycles and freeze it at update 1.
-3. The operating point of the bias, the V2I and the four pump slices at en = 1 with the start's codes (a DC run),
-   and one slice's UP and DN currents there (printed: the pump's current at the start).
+1. The model's parameters at the corner, measured as the model bench measures them (benches/model/measure.py,
+   subset all: every VCO band at the logic's reset gain code at the curve's nine control voltages, vco_gains=False;
+   the pump at every trim code and the preset taps; the PFD with the loop's edges and loads; the filter; the
+   delays), MEASURE_JOBS = 2 decks side by side, in the folder model/; the band decks also record the ring's rail
+   and the V2I's group drains at each point (measure.rails_of), for the start's .ic. Beside it the real-number
+   model is built with the product's reset values.
+2. The codes: the model's cold start at the bin (ustapll.rnm, scenario cold, as the model bench and the sweeps
+   driver run it: +k +frac +mod +quarter=1, COLD_CYCLES of benches/model/model.py, whose header says why that many:
+   band search, trim, release and the logic's lock after the slowest of its corners and bins), on this run's
+   parameter file; the band, gain (kvco) and trim (cptrim) codes at its end (startpoint.codes_from_cold), the
+   logic's lock risen and held to the end (no recalibration after calibration's end: model.lock_held). The bench
+   fails when calibration failed (cal_fail), did not end, or the model did not lock (cold_start_locked). Printed:
+   start_band, start_kvco, start_cptrim and the cold start's cold_cal_done, cold_cal_fail, cold_start_locked,
+   cold_cal_vctrl_v (the model's control voltage at its end), cold_logic_lock_edge and cold_lock_time_us. The first
+   estimate of the control voltage of the target is on the band's curve of the parameter file (curve_estimate;
+   startpoint.vctrl_at, linear between the curve's points, 0.1 V apart over the control window), its slope the
+   correction's gain after the pre-run; the ring's rail at the estimate is linear between the curve's points
+   (startpoint.rail_at).
+3. The logic's d_cosim library, built from rtl/ with the start's codes and the bin's words as its reset values
+   (KRst, FracRst, ModRst of the bin; BandRst, KvcoRst, CptrimRst of step 2; ModeRst = 0, manual: no calibration;
+   PresetCodeRst = 0: no ladder tap). Its output fbyp (the bypass of the V2I's bias-noise filter; 1 at the reset,
+   0 from the logic's update 1 on) goes through its kit buffer to a net of its own; the core's fbyp pin is held at
+   0 V from the start (loop.sp), the filter in as in the product after calibration (the sequencer opens the bypass
+   at FINAL, 2.56 us before the release): a bypass closed at the start would carry the ring's start-up charge on
+   gb into the first cycles and freeze it at update 1. Then the operating point of the bias, the V2I and the four
+   pump slices at en = 1 with the start's codes (a DC run), and one slice's UP and DN currents there (printed: the
+   pump's current at the start). Beside them, the model for step 7 is built with the same reset values.
 4. The pre-run: the loop deck with vctrl held by a source at the estimate (start.inc), from a defined state (.ic on
-   every flop's output and the divider cells' storage nodes, the logic's outputs on both sides of their kit
-   buffers: startpoint.state_ic, startpoint.code_ic), for PRE_CYCLES = 7 reference cycles. It gives the VCO's
-   frequency in the running loop (its real loads, the PFDs and the pump at work), which corrects the control
-   voltage to 930 MHz; the reference path's delay (the kit inverter); the first channel edge; the ring's start
-   transient as it leaves its .ic state (startpoint.start_transient, for the model); and the channels' positions
-   in VCO cycles, whose mean offset against the reference grid once the reset periods are over is printed
-   (startpoint.placement, channel_static_offset_ps). Beside it, in a folder of its own, the model's parameters are
-   measured at the corner (benches/model/measure.py's loop subset: the pump at cptrim 8 and the preset taps, taken
-   from step 1's deck, which is the same deck at the same code, not run twice; the PFD and pump's charge table with
-   the loop's edges and loads at cp 0.6 / 0.9 / 1.2 V in one deck; the filter and the delays) and the model is
-   built with the start's codes.
+   every flop's output and the divider cells' storage nodes, the divider's ratio register at the reset ratio, the
+   logic's outputs on both sides of their kit buffers: startpoint.state_ic, startpoint.code_ic), for PRE_CYCLES =
+   7 reference cycles. It gives the VCO's frequency in the running loop (its real loads, the PFDs and the pump at
+   work), which corrects the control voltage to the target; the reference path's delay (the kit inverter); the
+   first channel edge; the ring's start transient as it leaves its .ic state (startpoint.start_transient, for the
+   model); and the channels' positions in VCO cycles, whose mean offset against the reference grid once the reset
+   periods are over is printed (startpoint.placement, channel_static_offset_ps).
 5. The main run: the same deck from the same state at the corrected control voltage, the reference's first rising
    edge START_ERROR before the first channel edge, run until the lock criterion of step 6 holds (main_run): ngspice
-   in pipe mode (SteeredRun) halts 0.3 of a period after each reference edge from the CYCLES_MIN-th on (52: the
-   reset periods, the hold and the 10 cycles of the comparison's centred mean), the bench reads the edges so far
-   and judges the criterion over the last HOLD_CYCLES (lock_so_far), and the run resumes until a check passes or
-   CYCLES_MAX = 110 cycles have run (stop_here). The hold of the verdict is then the first one that meets the
-   criterion, and the figures at lock are of it. (The run's length came from a linear loop of the taps' Kvco
-   before: 73 / 93 / 60 cycles at tt / ss / ff in the clean-clone CI of commit e0fd1ec, whose transistors met the
-   criterion first after 58 / 62 / 49, read from that run's waveforms; docs/failures/ci-loop-bench-length.md.)
+   in pipe mode (SteeredRun) halts 0.3 of a period after each reference edge from the CYCLES_MIN-th on (the reset
+   periods, the hold and the 10 cycles of the comparison's centred mean: 52 with the 40-cycle hold, 66 with the
+   54-cycle one), the bench reads the edges so far and judges the criterion over the last HOLD_CYCLES
+   (lock_so_far), and the run resumes until a check passes or CYCLES_MAX = 110 cycles have run (stop_here). The
+   hold of the verdict is then the first one that meets the criterion, and the figures at lock are of it. (The
+   run's length came from a linear loop of the taps' Kvco before: 73 / 93 / 60 cycles at tt / ss / ff in the
+   clean-clone CI of commit e0fd1ec, whose transistors met the criterion first after 58 / 62 / 49, read from that
+   run's waveforms, all at 9.3 from the reset trim code; docs/failures/ci-loop-bench-length.md.)
 6. The measurements (ustapll.loopmeas) and the verdict (loopmeas.lock_decision):
-   - over the last HOLD_CYCLES = 40 reference cycles the mean phase error (mean of the four channel edges minus the
-     reference edge) is within 150 ps, the means of the two halves differ by at most 30 ps, and the VCO's mean
-     frequency over the hold (least squares through the clk_out edges of the hold only) is within 0.1 % of
-     930 MHz;
+   - over the last HOLD_CYCLES reference cycles (the bin's hold: 40 at 9.3 and 8, 54 at 10 + 2/3) the mean phase
+     error (mean of the four channel edges minus the reference edge) is within 150 ps, the means of the two halves
+     differ by at most 30 ps, and the VCO's mean frequency over the hold (least squares through the clk_out edges
+     of the hold only) is within 0.1 % of the bin's target;
    - the start error at the first reference edge, from the PFDs (UP width minus DN width) and from the channels,
-     is at least 1 ns in both and the two agree within 150 ps;
+     is at least the planned one less 0.25 ns in both (min_start_error: 1 ns at the planned 1.25 ns) and the two
+     agree within 150 ps;
    - every pump slice fired both UP and DN in every hold cycle (no dead zone).
    Figures at lock (static_phase_error_ps, ref_spur_dbc, power_mw) are printed only when locked = 1.
    static_phase_error_ps is the magnitude of the transistors' settled static error, settled_error_transistors_ps
@@ -68,17 +94,19 @@ Steps:
    core's supply (vcore: every analog block of pll_core, clk_buf into the PHY's 100 fF included) over the hold;
    the logic (co-simulated, no supply in ngspice), the reference's kit inverter and the logic's kit buffers (on the
    bench's supply vbench) are not in it.
-7. The model from the same start (ustapll.rnm, scenario step, the parameters and build of step 4): the VCO as the
+7. The model from the same start (ustapll.rnm, scenario step; the parameter file of step 1 without its VCO curves,
+   loop_params, and the build of step 3, whose divider starts at the reset ratio, model/tb_rnm.sv): the VCO as the
    line of its gain in the running loop (startpoint.loop_kvco: each reference cycle's mean frequency against its
    mean vctrl over the main run from its fourth edge on) with the pre-run's start transient, the first channel
    error as the main run's, run for MODEL_CYCLES = 1000 cycles. The comparison (compare_from_start), per
    loopmeas.step_response with the final value given, from the third cycle on (the reset periods over):
    - the settled static error: the model's is the mean of its last 20 cycles; the transistors' is the mean of
-     their 40-cycle hold, less the share of the filter's slow tail that the model still shows over the same cycles
+     their hold, less the share of the filter's slow tail that the model still shows over the same cycles
      (the model's mean there minus its settled value);
    - the step that the loop sees: the error at that cycle minus the settled value, each its own;
    - settling: the first cycle from which the 10-cycle centred mean stays within 10 % of the step of the settled
-     value to the end of the transistors' run; overshoot: the largest excursion of that mean past the settled
+     value to the end of the transistors' run (the mean takes out the modulator's pattern where its period divides
+     10, at 9.3 and 8; at 10 + 2/3, period 9, a tenth of one cycle's pattern stays in it, the same on both sides); overshoot: the largest excursion of that mean past the settled
      value on the other side from the step, in % of the step; where the transistors' mean has not settled by the
      end of their run (the filter's zero leaves a tail of about 13 % of the step, about 100 cycles long) neither
      figure is given, and both rows fail;
@@ -95,7 +123,8 @@ Steps:
    A comparison that cannot be made (the model's measurement or run failing) gives a note and no figure for its
    two rows; the verdict and the figures at lock but static_phase_error_ps stand.
 8. The transistors' bandwidth (bandwidth_fit, printed alone, no row): the linear loop (ustapll.linloop) of the
-   model's parameters at the corner (the pump at cptrim 8, the PFD's charge slope at cp 0.9 V, the filter as
+   model's parameters at the corner (the pump at the start's trim code, N the bin's N + alpha, the PFD's charge
+   slope at cp 0.9 V, the filter as
    measured; linloop.from_values at the hold's mean cp voltage, printed as hold_cp_v) with the running loop's
    Kvco, its gain scaled by k so that its reference-cycle step response fits
    the transistors' error of every cycle from the third on, least squares on the 10-cycle means with the settled
@@ -108,7 +137,8 @@ Steps:
    linear loop's): what the step shows is the ratio, bw_fit_k_transistors / bw_fit_k_model (0.991 there), the
    transistors' loop gain over the model's; docs/failures/loop-step-fit-bandwidth.md.
 
-The settled loop, from one development run of 280 reference cycles (LOOP_CYCLES=280: `SIGNOFF_HEADER=H
+The settled loop, from one development run of 280 reference cycles before the start from calibrated codes (at
+9.3 from band search's band and the reset gain and trim codes 2 and 8; LOOP_CYCLES=280: `SIGNOFF_HEADER=H
 SIGNOFF_NETLIST=N SIGNOFF_DIR=D SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 LOOP_CYCLES=280 build/venv/bin/python
 benches/loop/loop.py`, H and N signoff's tt header and cells of this bench, run directly so that signoff's
 time-out does not cut it; tt, schematic with phase_sel extracted, the filter of analog/lpf.sp with the measured
@@ -123,19 +153,24 @@ constants later, and 2.8 to 3.6 ps above the model's. At 280 cycles: settling 14
 (0.78 %), overshoot 8.54 / 8.30 % (2.80 %); on each side's own hold 14.73 / 14.63 cycles (0.70 %) and 7.57 /
 7.33 % (3.20 %); spur -78.94 dBc (floor -91.74 dBc), power 3.262 mW at cptrim 8.
 
-Why each deck is as long as it is (every deck is this bench's own, at its corner, from the sources): the taps deck
-is DC (it also gives the model's pump values: one pump deck, not two); the VCO decks are the vco bench's points
-(benches/vco/vco_bench.py's header), as few as bracket 930 MHz at the middle tap plus the band at the outer taps,
-with the rails recorded, each point after a deck's first halted once it holds what is read (benches/vco/curves.py);
-the operating point is DC; the model's measurement runs the PFD in one deck, the filter
-and the delays (their decks' headers) beside the pre-run; the pre-run holds PRE_CYCLES = 7 reference cycles (the
-reference path, the first channel edge and the VCO's frequency over its window startpoint.PRE_WINDOW); the main
-run stops at the first lock (step 5: CYCLES_MIN = 52, the reset periods, the 40-cycle hold and the 10 cycles of the
-centred mean, up to CYCLES_MAX = 110); the model's run MODEL_CYCLES = 1000 cycles for its settled static error.
+Why each deck is as long as it is (every deck is this bench's own, at its corner, from the sources): the
+measurement's decks are the model bench's (benches/model/measure.py's header says why each is as long as it is),
+two at a time (MEASURE_JOBS); it replaces what the bench measured before to find its start (the preset taps' DC
+deck, a band scan of up to nine VCO points at the middle tap and the band at the outer taps) and the loop subset
+that the comparison measured beside the pre-run: one measurement in the run, read by the cold start, the start's
+estimate and rails, the step run and the linear loop. The cold start runs COLD_CYCLES = 4300 cycles of the model
+(benches/model/model.py's header); the operating point is DC; the pre-run holds PRE_CYCLES = 7 reference cycles
+(the reference path, the first channel edge and the VCO's frequency over its window startpoint.PRE_WINDOW); the main
+run stops at the first lock (step 5: CYCLES_MIN, the reset periods, the hold and the 10 cycles of the centred mean,
+up to CYCLES_MAX = 110); the model's step run MODEL_CYCLES = 1000 cycles for its settled static error.
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
-noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle, KLU, one thread.
-The environment variable LOOP_START_ERROR_S (seconds) sets another start error for a development run (`make
-sweeps`, benches/sweeps/run.py, runs -1.25 ns); unset, the bench runs +1.25 ns.
+noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle at the bin's target,
+KLU, one thread.
+The environment variable LOOP_BIN (one of "8", "9+1/3", "9.3", "10+2/3") runs that bin instead of the corner's
+(a development run: `make sweeps`, benches/sweeps/run.py, runs the bins over it); unset or empty, the corner's bin;
+any other value stops the bench with a message, and so does a corner with no bin of its own without it.
+The environment variable LOOP_START_ERROR_S (seconds) sets another start error at the first reference edge for a
+development run (`make sweeps` runs -1.25 ns); unset, the bench runs the bin's planned start error.
 The environment variable LOOP_CYCLES (a whole number, CYCLES_MIN or more) is a development option: the main run
 then goes to exactly that many reference cycles with no stop at the first lock, and the hold of the verdict and of
 every figure at lock is its last HOLD_CYCLES cycles (used to see where the settled loop really goes, e.g.
@@ -161,23 +196,42 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches/model"))
 import curves  # noqa: E402  (the VCO's frequency at (band, kvco, vctrl) points)
-import measure  # noqa: E402  (the model's parameters at the corner; the preset taps)
-import startpoint  # noqa: E402  (band pick, control voltage, initial state, reference, cycle count)
+import measure  # noqa: E402  (the model's parameters at the corner, as the model bench measures them)
+import model as model_bench  # noqa: E402  (benches/model/model.py: the cold start's length, the lock's hold)
+import startpoint  # noqa: E402  (the bin, the codes, control voltage, initial state, reference, cycle count)
 from ustapll import loopmeas, paramfile, rnm, wave  # noqa: E402
 
 F_REF = startpoint.F_REF
-RATIO = startpoint.RATIO
-F_TARGET = startpoint.F_TARGET
 T_REF = startpoint.T_REF
-HOLD_CYCLES = 40
+# The bin's figures (configure sets them from the bin that main picks; these are the jitter's bin 9.3's).
+BIN = startpoint.speed_bin("9.3")
+RATIO = BIN.n_alpha
+F_TARGET = BIN.f_target
+HOLD_CYCLES = BIN.hold
+MAX_STEP = BIN.max_step
+# The measurement's decks side by side (benches/model/measure.py's jobs): two, not the model bench's four: CI runs
+# this bench at its three corners at once beside the other benches on 8 cores, so three loop benches take six
+# cores while they measure, and each then runs one ngspice process (the main run) for most of its time.
+MEASURE_JOBS = 2
 
 
-def start_error(text: str | None) -> float:
-    """LOOP_START_ERROR_S's value (seconds), when set, replaces the start error for a development run (the other
-    sign, make sweeps: benches/sweeps/run.py); unset or empty, the bench runs startpoint.START_ERROR. A value that
-    is not a finite, non-zero number stops the bench with a message (SystemExit: it is read as the bench starts)."""
+def loop_bin(corner: str, text: str | None) -> startpoint.SpeedBin:
+    """The bench's bin: LOOP_BIN's value `text` (one of startpoint.BINS' names: "8", "9+1/3", "9.3", "10+2/3")
+    when set, a development run's (make sweeps); unset or empty, the corner's (startpoint.CORNER_BINS). Any other
+    value, or a corner with no bin of its own and no LOOP_BIN, stops the bench with a message (SystemExit)."""
+    try:
+        return startpoint.bin_for(corner, text)
+    except startpoint.StartError as error:
+        raise SystemExit(f"loop bench: LOOP_BIN = {text!r}: {error}") from None
+
+
+def start_error(text: str | None, default: float = startpoint.START_ERROR) -> float:
+    """LOOP_START_ERROR_S's value (seconds), when set, replaces the start error at the first reference edge for a
+    development run (the other sign, make sweeps: benches/sweeps/run.py); unset or empty, the bench runs `default`
+    (the bin's planned_start_error). A value that is not a finite, non-zero number stops the bench with a message
+    (SystemExit: it is read as the bench starts)."""
     if text is None or text.strip() == "":
-        return startpoint.START_ERROR
+        return default
     try:
         value = float(text)
     except ValueError:
@@ -189,7 +243,8 @@ def start_error(text: str | None) -> float:
 
 
 START_ERROR = start_error(os.environ.get("LOOP_START_ERROR_S"))
-MIN_START_ERROR = 1.0e-9          # the start error at the first edge, from the channels and from the PFDs
+START_MARGIN = 0.25e-9            # the start error at the first edge, from the channels and from the PFDs, is at
+MIN_START_ERROR = START_ERROR - START_MARGIN      # least the planned one less this (min_start_error)
 START_AGREE = 150e-12
 LOCK_WINDOW = 150e-12
 DRIFT = 30e-12
@@ -218,6 +273,27 @@ CHECK = "v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out)"
 CYCLES_MIN = startpoint.RESET_PERIODS + HOLD_CYCLES + 10
 CYCLES_MAX = 110
 CHECK_AFTER = 0.3
+
+
+def min_start_error(planned: float, margin: float = START_MARGIN) -> float:
+    """The least start error (magnitude, s) that the verdict accepts at the first reference edge: the planned
+    one's magnitude less `margin`, and no less than half of it (1.0 ns at the planned 1.25 ns). Fails on a planned
+    error of zero or not finite."""
+    if not (math.isfinite(planned) and planned != 0.0 and margin >= 0):
+        raise BenchError(f"bad planned start error {planned!r} or margin {margin!r}")
+    return max(abs(planned) - margin, 0.5 * abs(planned))
+
+
+def configure(b: startpoint.SpeedBin, start: float) -> None:
+    """Set the module's bin figures (the bin `b`'s N + alpha, target, hold, cycle bounds, time step) and the
+    planned start error `start` with its least accepted value; main calls it once, before any run."""
+    global BIN, RATIO, F_TARGET, HOLD_CYCLES, MAX_STEP, CYCLES_MIN, START_ERROR, MIN_START_ERROR
+    BIN, RATIO, F_TARGET, HOLD_CYCLES, MAX_STEP = b, b.n_alpha, b.f_target, b.hold, b.max_step
+    CYCLES_MIN = startpoint.RESET_PERIODS + HOLD_CYCLES + 10
+    if CYCLES_MIN > CYCLES_MAX:
+        raise BenchError(f"the bin's hold of {HOLD_CYCLES} cycles leaves no room within {CYCLES_MAX} cycles")
+    START_ERROR = start
+    MIN_START_ERROR = min_start_error(start)
 
 
 def fixed_cycles(text: str | None) -> int | None:
@@ -365,20 +441,26 @@ def code_bits(value: int, width: int) -> list[int]:
 # 2. the logic's library with the start's reset codes
 # ---------------------------------------------------------------------------------------------------------------
 
-def cosim_params(band: int, cptrim: int = startpoint.CPTRIM) -> str:
-    """Verilator -G overrides of ustapll_logic's reset values for the start (rtl/ustapll_logic.sv)."""
+def cosim_params(band: int, cptrim: int = startpoint.CPTRIM, kvco: int = startpoint.KVCO,
+                 words: tuple[int, int, int] = startpoint.BINS["9.3"]) -> str:
+    """Verilator -G overrides of ustapll_logic's reset values for the start (rtl/ustapll_logic.sv): the codes,
+    manual mode with no ladder tap, and the bin's register words (K, f, MOD) as KRst, FracRst, ModRst."""
     if not 0 <= band <= 15:
         raise BenchError(f"band {band} is not a code 0..15")
     if not 0 <= cptrim <= 15:
         raise BenchError(f"trim code {cptrim} is not a code 0..15")
-    return (f"-GBandRst={band} -GKvcoRst={startpoint.KVCO} -GCptrimRst={cptrim} -GModeRst=0 "
-            "-GPresetCodeRst=0")
+    if not 0 <= kvco <= 3:
+        raise BenchError(f"gain code {kvco} is not a code 0..3")
+    k, fr, md = words
+    startpoint.n_alpha(k, fr, md)                   # the words' ranges (StartError)
+    return (f"-GKRst={k} -GFracRst={fr} -GModRst={md} -GBandRst={band} -GKvcoRst={kvco} -GCptrimRst={cptrim} "
+            "-GModeRst=0 -GPresetCodeRst=0")
 
 
-def build_cosim(folder: Path, band: int, cptrim: int = startpoint.CPTRIM) -> Path:
+def build_cosim(folder: Path, band: int, cptrim: int, kvco: int, words: tuple[int, int, int]) -> Path:
     build = folder / "build"
     proc = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "cosim", f"BUILD={build}",
-                           f"COSIM_PARAMS={cosim_params(band, cptrim)}"],
+                           f"COSIM_PARAMS={cosim_params(band, cptrim, kvco, words)}"],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "cosim.log").write_text(proc.stdout)
     lib = build / "cosim" / "ustapll_cosim.so"
@@ -397,7 +479,8 @@ OP_NODE = re.compile(r"^(xcore\.(?:xbias|xcp[0-3]|xvco\.xv2i)\.[A-Za-z0-9_.]+|xc
 
 
 def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band: int,
-                    vctrl: float, cptrim: int = startpoint.CPTRIM) -> tuple[dict, float, float, float]:
+                    vctrl: float, cptrim: int = startpoint.CPTRIM,
+                    kvco: int = startpoint.KVCO) -> tuple[dict, float, float, float]:
     """Node voltages of the bias, the V2I's reference input and the four pump slices at en = 1 with the start's
     codes and fbyp = 0 (the V2I's filter in, as the loop deck holds the core's pin; the filter carries no DC
     current, so fbyp does not move the point), the pump idle (up and dn low) and its output at the start's control voltage, under the loop deck's
@@ -406,7 +489,7 @@ def operating_point(folder: Path, header: Path, netlist: Path, vdd: float, band:
     the ring's rail (vring) at the operating point, the first start run's initial value for it."""
     name = "start_op"
     lvl = {1: "hi", 0: "lo"}
-    bits = ([lvl[b] for b in code_bits(band, 4)] + [lvl[b] for b in code_bits(startpoint.KVCO, 2)] +
+    bits = ([lvl[b] for b in code_bits(band, 4)] + [lvl[b] for b in code_bits(kvco, 2)] +
             [lvl[b] for b in code_bits(cptrim, 4)])
     body = [
         "* ustapll loop bench, step 3: the operating point of the start (written by benches/loop/loop.py)",
@@ -482,7 +565,7 @@ def write_start(folder: Path, header: Path, netlist: Path, lib: Path, vdd: float
         f'.model ulogic d_cosim simulation="{lib}" delay=1e-12',
         f"vrefsrc refsrc 0 {ref_source}",
         ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(ic.items())),
-        f".tran {startpoint.MAX_STEP:.4g} {t_stop:.6g}",
+        f".tran {MAX_STEP:.4g} {t_stop:.6g}",
     ]
     if hold_vctrl is not None:
         lines.append(f"vhold vctrl 0 dc {hold_vctrl:.6g}")
@@ -600,7 +683,7 @@ def compare_from_start(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD
                        first: int = startpoint.RESET_PERIODS, nfinal: int = MODEL_FINAL) -> dict:
     """The comparison of the two responses to the start error (the module text, step 7). `e_tran`: the
     transistors' error of every cycle of the main run; `e_model`: the model's from the same start, MODEL_CYCLES
-    long. Both are compared from cycle `first` on (the divider's reset periods at ratio 9 are over), each against
+    long. Both are compared from cycle `first` on (the divider's reset periods at the reset ratio are over), each against
     its own settled static error (settled_values). Returns the figures (s, cycles and %), the settling both in
     whole cycles (the rows') and interpolated to a fraction of a cycle (loopmeas.settling_interpolated); a
     response that has not settled by the end of the transistors' run raises loopmeas.NotSettled."""
@@ -652,23 +735,31 @@ def compare_own_hold(e_tran: np.ndarray, e_model: np.ndarray, hold: int = HOLD_C
     return out
 
 
-def prepare_model(folder: Path, header: Path, netlist: Path, vdd: float, corner: str, band: int,
-                  cptrim: int, pump: dict | None = None) -> tuple[Path, Path]:
-    """The model's parameters at the corner (benches/model/measure.py, the loop's subset: pump at cptrim 8 and
-    `cptrim`, PFD, filter, preset and delays) and the model built with the start's codes as the logic's reset
-    values: (parameter file, executable). It needs nothing from the main run, so the bench runs it beside it (its
-    decks one at a time, one thread each, in their own folder). `pump`: the pump and preset values of this bench's
-    own taps deck (step 1, the same deck at the same codes), which the measurement takes instead of running that
-    deck a second time."""
+def loop_params(params: Path, out: Path) -> Path:
+    """The step run's parameter file: the measured file `params` (subset all) without its VCO curves, written as
+    subset "loop" to `out` (every pump code kept), so that the model's VCO is the running loop's line (the step
+    run's plusargs, model/vco_rnm.sv). Nothing is measured again: the same values, one measurement in the run."""
+    values = paramfile.read(params)
+    kept = {k: v for k, v in values.items() if not k.startswith("vco_")}
+    paramfile.write(out, kept, "loop", [f"The VCO-less copy, for the loop bench's step run, of {Path(params).name}",
+                                        "(benches/loop/loop.py, loop_params); not to be edited."])
+    return out
+
+
+def prepare_model(folder: Path, params: Path, band: int, cptrim: int, kvco: int,
+                  words: tuple[int, int, int]) -> tuple[Path, Path]:
+    """The step run's parameter file (loop_params, from this run's measurement `params`) and the model built with
+    the start's codes and the bin's register words as the logic's reset values: (parameter file, executable). It
+    needs nothing from the pre-run or the main run, so the bench builds it beside them."""
     work = folder / "model"
     work.mkdir(exist_ok=True)
-    if pump is not None and measure.pump_codes_in(pump) != measure.trim_codes("loop", [cptrim]):
-        pump = None                 # the taps deck holds other codes: the measurement runs its own pump deck
-    params = measure.measure(header, netlist, work, vdd, corner, subset="loop", codes=[cptrim], pump=pump)
-    exe = rnm.build(work / "build", {"BandRst": str(band), "KvcoRst": str(startpoint.KVCO),
+    step_params = loop_params(params, work / "model_params_loop.txt")
+    k, fr, md = words
+    exe = rnm.build(work / "build", {"KRst": str(k), "FracRst": str(fr), "ModRst": str(md),
+                                     "BandRst": str(band), "KvcoRst": str(kvco),
                                      "CptrimRst": str(cptrim), "ModeRst": "0", "PresetCodeRst": "0",
                                      "RefStartsHigh": "1"})
-    return params, exe
+    return step_params, exe
 
 
 def run_model_step(folder: Path, model: tuple, tag: str, vctrl: float, vco_line: tuple, transient: tuple,
@@ -710,13 +801,13 @@ def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, 
     figures = {"model_assertion_failures": figs["assertion_failures"],
                "model_start_phase_error_ps": e_model[0] * 1e12}
     notes = []
-    settled = settled_values(e_tran, e_model)
+    settled = settled_values(e_tran, e_model, HOLD_CYCLES)
     figures.update({"settled_error_model_ps": settled["settled_model_s"] * 1e12,
                     "settled_error_transistors_ps": settled["settled_transistors_s"] * 1e12,
                     "hold_mean_model_ps": settled["hold_model_s"] * 1e12,
                     "model_tail_in_hold_ps": (settled["hold_model_s"] - settled["settled_model_s"]) * 1e12})
     try:
-        own = compare_own_hold(e_tran, e_model)
+        own = compare_own_hold(e_tran, e_model, HOLD_CYCLES)
         figures.update({"own_hold_final_model_ps": own["own_hold_final_model_s"] * 1e12,
                         "settling_own_hold_cycles_transistors": own["settling_own_hold_cycles_transistors"],
                         "settling_own_hold_cycles_model": own["settling_own_hold_cycles_model"],
@@ -731,7 +822,7 @@ def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, 
     except loopmeas.MeasError as error:
         notes.append(f"the comparison on each side's own hold is not given: {error}")
     try:
-        c = compare_from_start(e_tran, e_model)
+        c = compare_from_start(e_tran, e_model, HOLD_CYCLES)
     except loopmeas.NotSettled as error:
         notes.append(f"settle_mismatch_pct and overshoot_mismatch_pct are not given: {error}")
         return figures, notes, curve, e_model
@@ -759,13 +850,15 @@ def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, 
 BW_FIT_K = (0.25, 4.0)
 
 
-def linear_loop_params(values: dict, kvco: float, v_cp: float):
+def linear_loop_params(values: dict, kvco: float, v_cp: float, cptrim: int = startpoint.CPTRIM,
+                       n_div: float | None = None):
     """The linear loop (ustapll.linloop.from_values) of the model's parameters at the corner (`values`, the
-    parameter file of prepare_model): the pump's four slices at the start's cptrim 8 and the lock's cp voltage
-    `v_cp`, the PFD's measured charge slope over the ideal, the filter as measured (loads included), the VCO gain
-    `kvco` of the running loop, N = 9.3."""
+    parameter file of prepare_model): the pump's four slices at the start's trim code `cptrim` and the lock's cp
+    voltage `v_cp`, the PFD's measured charge slope over the ideal, the filter as measured (loads included), the
+    VCO gain `kvco` of the running loop, N = the bin's N + alpha (`n_div`, RATIO unless given)."""
     from ustapll import linloop
-    return linloop.from_values(values, n_div=RATIO, kvco_hz_per_v=kvco, cptrim=startpoint.CPTRIM, v_cp=v_cp)
+    return linloop.from_values(values, n_div=RATIO if n_div is None else n_div, kvco_hz_per_v=kvco, cptrim=cptrim,
+                               v_cp=v_cp)
 
 
 def bandwidth_fit(p, e_tran: np.ndarray, e_model: np.ndarray, sign: float,
@@ -799,13 +892,16 @@ def bandwidth_fit(p, e_tran: np.ndarray, e_model: np.ndarray, sign: float,
     return out
 
 
-def bandwidth_lines(params: Path, kvco: float, v_cp: float, e_tran: np.ndarray, e_model: np.ndarray) -> list[str]:
-    """The printed lines of bandwidth_fit (the module text, step 8) with the linear loop of linear_loop_params; a
-    note and no figure when it cannot be made."""
+def bandwidth_lines(params: Path, kvco: float, v_cp: float, e_tran: np.ndarray, e_model: np.ndarray,
+                    cptrim: int = startpoint.CPTRIM, sign: float | None = None) -> list[str]:
+    """The printed lines of bandwidth_fit (the module text, step 8) with the linear loop of linear_loop_params at
+    the start's trim code; `sign` the step's (the start error's after the reset periods; START_ERROR's unless
+    given); a note and no figure when it cannot be made."""
     from ustapll import linloop
     try:
         values = paramfile.read(params, subset="loop")
-        b = bandwidth_fit(linear_loop_params(values, kvco, v_cp), e_tran, e_model, float(np.sign(START_ERROR)))
+        b = bandwidth_fit(linear_loop_params(values, kvco, v_cp, cptrim), e_tran, e_model,
+                          float(np.sign(START_ERROR)) if sign is None else float(sign))
     except (BenchError, loopmeas.MeasError, paramfile.ParamFileError, linloop.LoopError) as error:
         return [f"note: bw_transistors_mhz is not given: {error}"]
     return [f"bw_linear_model_params_mhz = {b['bw_linear_model_params_hz'] / 1e6:.4f}",
@@ -863,6 +959,63 @@ def static_error_lines(locked: bool, settled_transistors_ps: float | None) -> li
 
 
 # ---------------------------------------------------------------------------------------------------------------
+# 1-2. the codes from the model's cold start, the first estimate of the control voltage
+# ---------------------------------------------------------------------------------------------------------------
+
+def cold_plusargs(b: startpoint.SpeedBin, cycles: int | None = None) -> dict:
+    """The cold scenario's plusargs at the bin, as the sweeps driver and the model bench give them: the register
+    words K, f, MOD at step 1/4 (+quarter=1) and the run's length, model_bench.COLD_CYCLES unless given (the
+    slowest calibration and lock of the model bench's corners and bins fit in it, with the logic's lock: its
+    header)."""
+    n = model_bench.COLD_CYCLES if cycles is None else cycles
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise BenchError(f"bad cold-start length {n!r}")
+    return {"k": b.k, "frac": b.frac, "mod": b.mod, "quarter": 1, "cycles": n}
+
+
+def cold_start(exe: Path, params: Path, work: Path, b: startpoint.SpeedBin) -> tuple[int, int, int, list[str]]:
+    """The model's cold start at the bin (scenario cold, cold_plusargs) with this run's parameter file: (band,
+    kvco, cptrim) that its calibration left (startpoint.codes_from_cold: the run fails when calibration failed or
+    the model did not lock) and the lines to print. The logic's lock must rise in the run and hold to its end
+    (model_bench.lock_held), so that no recalibration changed the codes after calibration's end."""
+    csv = work / "cold.csv"
+    figs = rnm.run(exe, params, "cold", csv, cold_plusargs(b))
+    band, kvco, cptrim = startpoint.codes_from_cold(figs)
+    if int(figs["assertion_failures"]) != 0:
+        raise BenchError(f"the model's cold start had {int(figs['assertion_failures'])} assertion failures; see "
+                         f"{csv.with_suffix('.log')}")
+    try:
+        k_lock = model_bench.lock_held(rnm.record(csv), model_bench.COLD_CYCLES, "the model's cold start")
+    except model_bench.BenchError as error:
+        raise BenchError(str(error)) from None
+    lines = [f"cold_cal_done = {int(figs['cal_done'])}", f"cold_cal_fail = {int(figs['cal_fail'])}",
+             f"cold_start_locked = {int(figs['cold_start_locked'])}",
+             f"cold_cal_vctrl_v = {figs['cal_vctrl_v']:.4f}",
+             f"cold_logic_lock_edge = {k_lock}"]
+    if "lock_time_us" in figs:
+        lines.append(f"cold_lock_time_us = {figs['lock_time_us']:.3f}")
+    return band, kvco, cptrim, lines
+
+
+def curve_estimate(values: dict, band: int, kvco: int, target: float) -> tuple[float, float, list[float]]:
+    """(vctrl, Kvco, the curve's control voltages): the first estimate of the control voltage of `target` on the
+    band's curve of the parameter file (startpoint.vctrl_at, linear between its points around the target) and the
+    curve's slope there. The file holds the bands at its gain code vco_kvco_code only; BenchError when the start's
+    gain code `kvco` is another (the curve would be another gain's)."""
+    try:
+        code = int(values["vco_kvco_code"])
+        nv = int(values["vco_nv"])
+        v = [float(values[f"vco_vctrl_v_{i}"]) for i in range(nv)]
+        f = [float(values[f"vco_f_hz_b{band}_{i}"]) for i in range(nv)]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the parameter file holds no curve of band {band}: {error}") from None
+    if kvco != code:
+        raise BenchError(f"the start's gain code {kvco} is not the parameter file's {code}: no curve at that code")
+    vc, slope = startpoint.vctrl_at(v, f, target)
+    return vc, slope, v
+
+
+# ---------------------------------------------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------------------------------------------
 
@@ -872,75 +1025,81 @@ def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
+    b = loop_bin(corner, os.environ.get("LOOP_BIN"))             # a bad value stops here, before any run
+    configure(b, start_error(os.environ.get("LOOP_START_ERROR_S"), startpoint.planned_start_error(b)))
     fixed = fixed_cycles(os.environ.get("LOOP_CYCLES"))       # a bad value stops here, before any run
     if fixed:
         print(f"note: development run (LOOP_CYCLES): the main run goes to {fixed} reference cycles and the hold "
               f"is its last {HOLD_CYCLES}")
     spiceinit(folder)
+    words = (b.k, b.frac, b.mod)
+    print(f"note: speed bin N + alpha = {b.name} (K/f/MOD = {b.k}/{b.frac}/{b.mod}, step 1/4"
+          + (", LOOP_BIN" if (os.environ.get("LOOP_BIN") or "").strip() else f", the corner {corner}'s") + ")")
+    print(f"bin_n_alpha = {RATIO:.4f}")
+    print(f"bin_target_mhz = {F_TARGET / 1e6:.4f}")
+    print(f"bin_reset_ratio = {b.reset_ratio}")
+    print(f"bin_modulator_period = {b.modulator_period}")
+    print(f"hold_cycles = {HOLD_CYCLES}")
 
-    # 1. the codes as calibration leaves them: the taps, band search at the middle tap, the trim from the outer taps
-    taps_run = measure.Runner(header, netlist, folder / "taps", vdd)
-    pp = measure.measure_pump_preset(taps_run, [startpoint.CPTRIM])
-    taps = (pp["preset_v_c1"], pp["preset_v_c2"], pp["preset_v_c4"])
+    # 1. the model's parameters at the corner, as the model bench measures them (every band at the reset gain
+    # code, the pump at every trim code, the PFD, the filter, the delays, the taps), the band decks with the ring's
+    # rail; beside them the model's build with the product's reset values, for the cold start
+    from concurrent.futures import ThreadPoolExecutor
+    pool = ThreadPoolExecutor(max_workers=1)
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    cold_build = pool.submit(rnm.build, work / "build_cold")
+    rails: dict = {}
+    params = measure.measure(header, netlist, work, vdd, corner, subset="all", jobs=MEASURE_JOBS,
+                             vco_gains=False, vco_rails=rails)
+    values = paramfile.read(params)
+    print(f"preset_tap_lo_v = {values['preset_v_c1']:.4f}")
+    print(f"preset_tap_mid_v = {values['preset_v_c2']:.4f}")
+    print(f"preset_tap_hi_v = {values['preset_v_c4']:.4f}")
 
-    rails = {}      # (band, vctrl) -> the running ring's rail and group drains in the VCO decks (curves.RAIL_NODES)
-
-    def at_mid(bands, tag):
-        res = curves.vco_points(header, netlist, folder, vdd, [(b, startpoint.KVCO, taps[1]) for b in bands],
-                                f"vco_{tag}", cptrim=startpoint.CPTRIM, rails=True)
-        rails.update({(b, taps[1]): res[(b, startpoint.KVCO, taps[1])]["rail"] for b in bands})
-        return {b: res[(b, startpoint.KVCO, taps[1])]["f_hz"] for b in bands}
-
-    scan = startpoint.band_scan(at_mid)
-    band = startpoint.pick_band(scan, F_TARGET)
-    outer = curves.vco_points(header, netlist, folder, vdd, [(band, startpoint.KVCO, v) for v in (taps[0], taps[2])],
-                              "vco_taps", cptrim=startpoint.CPTRIM, rails=True)
-    rails.update({(band, v): outer[(band, startpoint.KVCO, v)]["rail"] for v in (taps[0], taps[2])})
-    f_taps = (outer[(band, startpoint.KVCO, taps[0])]["f_hz"], scan[band], outer[(band, startpoint.KVCO, taps[2])]["f_hz"])
-    cal_trim = startpoint.trim_code(f_taps[0], f_taps[2], RATIO, F_REF)
-    cptrim = startpoint.CPTRIM
-    v_est, kvco_taps = startpoint.vctrl_estimate(taps, f_taps, F_TARGET)
-    for b in sorted(scan):
-        print(f"vco_band{b}_mid_mhz = {scan[b] / 1e6:.2f}")
-    print(f"preset_tap_lo_v = {taps[0]:.4f}")
-    print(f"preset_tap_mid_v = {taps[1]:.4f}")
-    print(f"preset_tap_hi_v = {taps[2]:.4f}")
+    # 2. the model's cold start at the bin (the product's reset values, the bin's words written as the sweeps
+    # driver writes them), and the codes that its calibration left
+    cold_exe = cold_build.result()
+    band, kvco, cptrim, cold_lines = cold_start(cold_exe, params, work, b)
+    for line in cold_lines:
+        print(line)
     print(f"start_band = {band}")
-    print(f"start_band_lo_tap_mhz = {f_taps[0] / 1e6:.2f}")
-    print(f"start_band_mid_tap_mhz = {f_taps[1] / 1e6:.2f}")
-    print(f"start_band_hi_tap_mhz = {f_taps[2] / 1e6:.2f}")
+    print(f"start_kvco = {kvco}")
     print(f"start_cptrim = {cptrim}")
-    print(f"calibration_cptrim = {cal_trim}")
+
+    # the control voltage of the target on the band's curve at the reset gain code (the first estimate, which
+    # the pre-run corrects) and the ring's rail there
+    v_est, kvco_curve, curve_v = curve_estimate(values, band, kvco, F_TARGET)
+    print(f"start_band_curve_kvco_mhz_per_v = {kvco_curve / 1e6:.1f}")
     print(f"start_vctrl_estimate_v = {v_est:.4f}")
-    print(f"start_kvco_taps_mhz_per_v = {kvco_taps / 1e6:.1f}")
 
-    # 2. the logic with the start's codes as its reset values
-    lib = build_cosim(folder, band, cptrim)
+    # 3. the logic with the start's codes and the bin's words as its reset values; beside it, the model's build
+    # for the step run
+    model_job = pool.submit(prepare_model, folder, params, band, cptrim, kvco, words)
+    lib = build_cosim(folder, band, cptrim, kvco, words)
 
-    # 3. the bias, V2I and pump at their operating point; the filter at the estimate
-    ic, i_up, i_dn, op_vring = operating_point(folder, header, netlist, vdd, band, v_est, cptrim)
+    # the bias, V2I and pump at their operating point; the filter at the estimate
+    ic, i_up, i_dn, op_vring = operating_point(folder, header, netlist, vdd, band, v_est, cptrim, kvco)
     print(f"start_pump_up_ua = {i_up * 1e6:.3f}")
     print(f"start_pump_dn_ua = {i_dn * 1e6:.3f}")
-    ic.update(startpoint.state_ic(vdd, v_est))
-    ic.update(startpoint.code_ic(vdd, band, cptrim))
-    # the ring's rail and the V2I's group drains at their running values (the VCO decks' means at the three taps,
-    # linear in vctrl at the estimate), not at the operating point's (the ring stopped: vring op_vring): started
-    # there, the ring's rail falls by about 0.48 V when it starts (start_op_vring_v 1.6135 V against start_vring_v
-    # 1.1363 V, printed by the development run LOOP_CYCLES=280 at tt, schematic with phase_sel extracted), and that
-    # step couples through the band groups' gate-drain capacitance into the V2I's filtered gate node gb, which the
-    # filter (bypass open) holds and then lets drift into its resistor's own capacitance for microseconds, a
-    # frequency drift that the product, whose ring runs from BIAS on, never has (failure note "loop bench: the
-    # ring's rail started from the stopped operating point drifted the VCO")
-    rail_start = startpoint.rail_at(v_est, [(v, rails[(band, v)]) for v in taps])
+    ic.update(startpoint.state_ic(vdd, v_est, b.reset_ratio))
+    ic.update(startpoint.code_ic(vdd, band, cptrim, kvco, b.reset_ratio))
+    # the ring's rail and the V2I's group drains at their running values (the band deck's means at the curve's
+    # control voltages, linear in vctrl at the estimate), not at the operating point's (the ring stopped: vring
+    # op_vring): started there, the ring's rail falls by about 0.48 V when it starts (start_op_vring_v 1.6135 V
+    # against start_vring_v 1.1363 V, printed by the development run LOOP_CYCLES=280 at tt, schematic with
+    # phase_sel extracted), and that step couples through the band groups' gate-drain capacitance into the V2I's
+    # filtered gate node gb, which the filter (bypass open) holds and then lets drift into its resistor's own
+    # capacitance for microseconds, a frequency drift that the product, whose ring runs from BIAS on, never has
+    # (failure note "loop bench: the ring's rail started from the stopped operating point drifted the VCO")
+    missing = [v for v in curve_v if (band, v) not in rails]
+    if missing:
+        raise BenchError(f"the measurement holds no rail means of band {band} at {missing} V")
+    rail_start = startpoint.rail_at(v_est, [(v, rails[(band, v)]) for v in curve_v])
     for node, value in rail_start.items():
         ic["xcore." + node[2:-1]] = value
     print(f"start_op_vring_v = {op_vring:.4f}")
     print(f"start_vring_v = {rail_start['v(xvco.vring)']:.4f}")
-
-    # 5 (first part, beside the pre-run, which it does not depend on): the model's parameters and its build
-    from concurrent.futures import ThreadPoolExecutor
-    pool = ThreadPoolExecutor(max_workers=1)
-    model_job = pool.submit(prepare_model, folder, header, netlist, vdd, corner, band, cptrim, pp)
 
     # 4. the pre-run: vctrl held at the estimate
     pre, _ = run_deck(folder, header=header, netlist=netlist, lib=lib, vdd=vdd, ic=ic, hold_vctrl=v_est,
@@ -960,8 +1119,8 @@ def main() -> int:
     t_ch1 = startpoint.first_channel_edge(ch_pre)
     pos = startpoint.channel_positions(ch_pre, t_out_pre, startpoint.PRE_CYCLES)
     df0, tau = startpoint.start_transient(t_out_pre, f_pre)
-    v_main = startpoint.corrected_vctrl(v_est, f_pre, kvco_taps)
-    # the first channel edge at 930 MHz: the pre-run's, its count of VCO cycles taken at the main run's frequency
+    v_main = startpoint.corrected_vctrl(v_est, f_pre, kvco_curve, F_TARGET)
+    # the first channel edge at the target: the pre-run's, its count of VCO cycles taken at the main run's frequency
     p0 = float(startpoint.edge_positions([t_ch1], t_out_pre)[0])
     t_ch1_main = t_ch1 + p0 * (1.0 / F_TARGET - 1.0 / f_pre)
     offset = startpoint.placement(pos, F_TARGET)
@@ -977,7 +1136,7 @@ def main() -> int:
     # the same start as the pre-run's but for the control voltage: the ring's rail and the group drains again at
     # the running estimate, so that the ring leaves its .ic state as it did there (the start transient and the first
     # channel edge)
-    ic.update(startpoint.state_ic(vdd, v_main))
+    ic.update(startpoint.state_ic(vdd, v_main, b.reset_ratio))
 
     # 5. the main run, until the lock criterion holds (main_run)
     print(f"start_error_planned_ps = {START_ERROR * 1e12:.1f}")
@@ -1039,7 +1198,8 @@ def main() -> int:
     if e_model is not None:
         v_cp = startpoint.window_mean(data.time, data["v(xcore.cp)"], t0, t1)       # cp over the hold
         print(f"hold_cp_v = {v_cp:.4f}")
-        for line in bandwidth_lines(model[0], kvco_loop, v_cp, cyc.e, e_model):
+        for line in bandwidth_lines(model[0], kvco_loop, v_cp, cyc.e, e_model, cptrim,
+                                    float(np.sign(START_ERROR + offset))):
             print(line)
     else:
         print("note: bw_transistors_mhz is not given: the model's parameters and run are missing")
@@ -1054,6 +1214,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, startpoint.StartError, curves.CurvesError, wave.WaveError, loopmeas.MeasError,
-            measure.MeasureError, rnm.RnmError) as error:
+            measure.MeasureError, rnm.RnmError, paramfile.ParamFileError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,9 @@ from __future__ import annotations
 
 import math
 import re
+from fractions import Fraction
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -16,11 +18,13 @@ SEQ_RTL = ROOT / "rtl" / "ustapll_seq.sv"      # the sequencer: its TrimNum para
 F_REF = 100e6
 RATIO = 9.3                                  # N + alpha, step 1/4: K = 37, f = 200, MOD = 1000 (registers' reset)
 F_TARGET = float(round(F_REF * RATIO))       # 930 MHz exactly (9.3 has no exact binary form)
+# RATIO, F_TARGET, MAX_STEP, RESET_RATIO, START_ERROR and MODULATOR_PERIOD are the jitter's bin 9.3 (the registers'
+# reset; the jitter budget's band pick reads them); the loop bench takes its bin's own from SpeedBin (below).
 T_REF = 1 / F_REF
 MAX_STEP = 1 / (F_TARGET * 50)               # 50 steps a VCO cycle
 KVCO = 2                                     # the logic's reset gain code (rtl/ustapll_regs.sv)
 CPTRIM = 8                                   # the logic's reset pump trim (rtl/ustapll_regs.sv), band search's
-RESET_RATIO = 9                              # the divider ratio that the logic gives before its first update
+RESET_RATIO = 9                              # the divider ratio that the logic gives before its first update (9.3)
 RESET_PERIODS = 2                            # division periods at RESET_RATIO after the first channel edge
 # The pre-run holds vctrl by a source (start.inc) and runs the loop deck for PRE_CYCLES reference cycles with the
 # reference's first rising edge at PRE_REF (its source edge). The VCO is measured over reference edges PRE_WINDOW,
@@ -35,21 +39,207 @@ TRANSIENT_FIT_END = 30e-9
 STEADY_FROM = RESET_PERIODS
 # The reference starts high and first falls at EARLIEST_FALL (after the reset release at 1.08 ns, loop.sp), the
 # logic's first falling clk_ref edge, in the pre-run and in the main run alike; it then stays low for at least
-# MIN_LOW before its first rising edge, and runs at 100 MHz from that edge on.
+# MIN_LOW before its first rising edge, and runs at 100 MHz from that edge on. MIN_LOW = 0.6 ns leaves room for the
+# largest planned start error, 2.06 ns at 10 + 2/3 (planned_start_error), before the slow corner's first channel
+# edge at 4.52 ns less the reference path's 0.14 ns (the pre-run of `signoff sim signoff/ustapll.toml loop --corner
+# ss`, schematic with phase_sel extracted): the reference then rises at about 2.32 ns (1.0 ns, as before, put the
+# earliest at 2.5 ns). The PFDs' reference halves re-arm at the falling edge within their reset delay (about
+# 0.19 ns); the logic acts on the falling edges only, so a shorter low time does not move its updates.
 EARLIEST_FALL = 1.5e-9
-MIN_LOW = 1.0e-9
+MIN_LOW = 0.6e-9
 EARLIEST_REF = EARLIEST_FALL + MIN_LOW
 VCTRL_WINDOW = (0.6, 1.2)
-# The main run: the reference's first rising edge START_ERROR before the first channel edge (the channels late), the
-# same at every corner; the logic's two reset periods at ratio 9 then bring the channels about 0.65 ns earlier.
+# The main run at 9.3: the reference's first rising edge START_ERROR before the first channel edge (the channels
+# late); the logic's two reset periods at ratio 9 and the modulator's delayed start then bring the channels about
+# 0.75 ns earlier (start_shift). Another bin plans its own (planned_start_error), for the same error after them.
 START_ERROR = 1.25e-9
-MODULATOR_PERIOD = 5                         # the modulator's pattern at N + alpha = 9.3 repeats every 5 cycles
+MODULATOR_PERIOD = 5                         # the modulator's pattern at 9.3 repeats every 5 cycles (modulator_period)
 # Band search's coarse bands (band_scan): a quadratic through them guesses the band nearest the target.
 COARSE_BANDS = (3, 8, 13)
 
 
 class StartError(ValueError):
     """The start cannot be set up from the given measurements."""
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The speed bin that the bench runs (benches/loop/loop.py's header says which at each corner, and why)
+# ---------------------------------------------------------------------------------------------------------------
+
+# The bins by name: the register words K, f, MOD at step 1/4, N + alpha = (K + f / MOD) / 4. The names are those of
+# LOOP_BIN and of the model bench (benches/model/model.py, BINS).
+BINS = {"8": (32, 0, 1), "9+1/3": (37, 1, 3), "9.3": (37, 200, 1000), "10+2/3": (42, 2, 3)}
+# Each corner's bin: the typical corner at the jitter's bin, the slow one at the top of the range (the slowest VCO at
+# its highest frequency, the highest trim), the fast one at the bottom (the fastest VCO at its lowest frequency, the
+# lowest trim).
+CORNER_BINS = {"tt": "9.3", "ss": "10+2/3", "ff": "8"}
+# The modulator's delayed start: the MASH 1-1-1's output is c = z^-2 f/MOD - (1 - z^-1)^3 e3/MOD
+# (rtl/ustapll_mash111.sv), so its first MODULATOR_DELAY updates after the clear give no share of f/MOD, and the
+# channels' mean error settles MODULATOR_DELAY (f/MOD) / Q VCO cycles earlier than the words' mean ratio gives (the
+# rest, a second difference of a periodic sequence, has no mean over a period).
+MODULATOR_DELAY = 2
+# The start error that the loop sees once the logic's two reset periods and the modulator's delayed start are
+# over, the same at every bin: the typical corner's planned 1.25 ns less what they take off at 9.3, (2 x 0.3 +
+# 2 x 0.2 / 4) / 930 MHz = 0.753 ns, so 0.497 ns (design arithmetic; bin 9.3 keeps its planned START_ERROR);
+# planned_start_error gives each bin's first-edge error from it.
+START_ERROR_SEEN = START_ERROR - (RESET_PERIODS * (RATIO - RESET_RATIO) + MODULATOR_DELAY * 0.2 / 4) / F_TARGET
+# The hold of the lock criterion: at least HOLD_MIN reference cycles, a whole number of the modulator's periods in
+# each half (hold_cycles).
+HOLD_MIN = 40
+# The longest modulator period that the hold is fitted to (hold_cycles); a longer one leaves the hold at HOLD_MIN.
+HOLD_PERIOD_MAX = 30
+
+
+def n_alpha(k: int, frac: int, mod: int, quarter: int = 4) -> Fraction:
+    """N + alpha of the register words K, f, MOD at step 1 / `quarter` (4: step 1/4), exactly: (K + f / MOD) /
+    quarter. Fails on words outside the registers' ranges (K 0..255, 0 <= f < MOD <= 4095) or a step not 1 or 4."""
+    for name, v in (("K", k), ("f", frac), ("MOD", mod), ("step", quarter)):
+        if isinstance(v, bool) or not isinstance(v, int):
+            raise StartError(f"{name} = {v!r} is not a whole number")
+    if not (0 <= k <= 255 and 0 <= frac < mod <= 4095 and quarter in (1, 4)):
+        raise StartError(f"K/f/MOD = {k}/{frac}/{mod} at step 1/{quarter} are not register words")
+    return (Fraction(k) + Fraction(frac, mod)) / quarter
+
+
+def reset_ratio(k: int) -> int:
+    """The divider ratio that the logic gives from its reset to its first update: floor(KRst / 4) at the reset step
+    1/4, saturated to the divider's 4..15 (rtl/ustapll_logic.sv, RatioRst)."""
+    if isinstance(k, bool) or not isinstance(k, int) or not 0 <= k <= 255:
+        raise StartError(f"K = {k!r} is not a register word 0..255")
+    return min(max(k // 4, 4), 15)
+
+
+def modulator_period(frac: int, mod: int, limit: int = 100000) -> int:
+    """The period, in reference cycles, of the MASH 1-1-1's output c (rtl/ustapll_mash111.sv) at f / MOD, and so
+    of the channels' mean phase error pattern (the cumulative sum of c - f / MOD): the period of the accumulators'
+    state (acc1, acc2, acc3) from the all-zero start, stage g adding the registered residue of stage g - 1 (an
+    invertible map, so the state comes back to zero). 1 for f = 0; 5 at 200/1000; 9 at 1/3 and 2/3. Fails on
+    words that are not f < MOD <= 4095, or a period longer than `limit`."""
+    for name, v in (("f", frac), ("MOD", mod)):
+        if isinstance(v, bool) or not isinstance(v, int):
+            raise StartError(f"{name} = {v!r} is not a whole number")
+    if not 0 <= frac < mod <= 4095:
+        raise StartError(f"f/MOD = {frac}/{mod} are not register words (0 <= f < MOD <= 4095)")
+    a1 = a2 = a3 = 0
+    for n in range(1, limit + 1):
+        a1, a2, a3 = (a1 + frac) % mod, (a2 + a1) % mod, (a3 + a2) % mod
+        if a1 == a2 == a3 == 0:
+            return n
+    raise StartError(f"the modulator's period at {frac}/{mod} is longer than {limit} cycles")
+
+
+def hold_cycles(period: int, minimum: int = HOLD_MIN, longest: int = HOLD_PERIOD_MAX) -> int:
+    """The lock criterion's hold for a modulator pattern of `period` cycles: the smallest multiple of 2 x period
+    that is at least `minimum`, so that each half holds whole periods (the halves' means then differ by no share of
+    the pattern, and the hold's own mean holds none) and the hold an even number of them (the pattern's lines fall
+    at even multiples of the spur fit's resolution, away from its floor's odd ones: ustapll.loopmeas.spur_floor);
+    `minimum` when the period is longer than `longest`. Fails on a period or minimum below 1."""
+    if isinstance(period, bool) or not isinstance(period, int) or period < 1 or minimum < 1:
+        raise StartError(f"bad modulator period {period!r} or minimum hold {minimum!r}")
+    if period > longest:
+        return int(minimum)
+    step = 2 * period
+    return int(-(-minimum // step) * step)
+
+
+class SpeedBin(NamedTuple):
+    """One bin of the bench: its name, the register words (step 1/4) and what follows from them."""
+    name: str
+    k: int
+    frac: int
+    mod: int
+
+    @property
+    def n_alpha(self) -> float:
+        return float(n_alpha(self.k, self.frac, self.mod))
+
+    @property
+    def f_target(self) -> float:
+        """100 MHz x (N + alpha), Hz (exact to the float's rounding: 930e6, 1066.67e6, 800e6)."""
+        return float(Fraction(F_REF) * n_alpha(self.k, self.frac, self.mod))
+
+    @property
+    def reset_ratio(self) -> int:
+        return reset_ratio(self.k)
+
+    @property
+    def modulator_period(self) -> int:
+        return modulator_period(self.frac, self.mod)
+
+    @property
+    def hold(self) -> int:
+        return hold_cycles(self.modulator_period)
+
+    @property
+    def max_step(self) -> float:
+        """The transient's largest step: 50 a VCO cycle at the bin's frequency."""
+        return 1.0 / (self.f_target * 50)
+
+
+def speed_bin(name: str) -> SpeedBin:
+    """The bin of that name (BINS); StartError on another."""
+    if name not in BINS:
+        raise StartError(f"unknown speed bin {name!r} (one of {', '.join(BINS)})")
+    k, fr, md = BINS[name]
+    return SpeedBin(name, k, fr, md)
+
+
+def bin_for(corner: str, text: str | None) -> SpeedBin:
+    """The bench's bin: LOOP_BIN's value `text` when set (one of BINS' names, spaces around it aside), else the
+    corner's (CORNER_BINS). StartError on an unknown name, or no LOOP_BIN at a corner with no bin."""
+    if text is not None and text.strip() != "":
+        return speed_bin(text.strip())
+    if corner not in CORNER_BINS:
+        raise StartError(f"corner {corner!r} has no speed bin of its own (one of {', '.join(CORNER_BINS)}); set "
+                         "LOOP_BIN")
+    return speed_bin(CORNER_BINS[corner])
+
+
+def start_shift(b: SpeedBin) -> float:
+    """What the logic's start takes off the start error (s; positive: the channels come earlier), design
+    arithmetic: its RESET_PERIODS division periods at the bin's reset ratio, each N + alpha - ratio VCO cycles
+    short of the bin's, and the modulator's delayed start, MODULATOR_DELAY (f/MOD) / 4 VCO cycles at step 1/4;
+    (RESET_PERIODS (N + alpha - ratio) + MODULATOR_DELAY f / (4 MOD)) / f_target. 0.753 ns at 9.3, 1.5625 ns at
+    10 + 2/3, 0 at 8."""
+    cycles = (RESET_PERIODS * (n_alpha(b.k, b.frac, b.mod) - b.reset_ratio)
+              + MODULATOR_DELAY * Fraction(b.frac, b.mod) / 4)
+    return float(cycles) / b.f_target
+
+
+def planned_start_error(b: SpeedBin, seen: float = START_ERROR_SEEN) -> float:
+    """The first reference edge's start error (s, channel minus reference) that leaves `seen` once the logic's
+    reset periods and the modulator's delayed start are over (start_shift): seen + start_shift. 1.25 ns at 9.3,
+    2.060 ns at 10 + 2/3, 0.497 ns at 8 with the default `seen` (design arithmetic)."""
+    if not math.isfinite(seen):
+        raise StartError(f"bad start error {seen!r}")
+    return round(float(seen + start_shift(b)), 15)        # to 1 fs: 1.25 ns exactly at 9.3
+
+
+def codes_from_cold(figures: dict) -> tuple[int, int, int]:
+    """(band, kvco, cptrim): the codes that calibration left, from the figures of the model's cold start
+    (ustapll.rnm.run, scenario cold: band, kvco, cptrim at the end of the run, cal_done, cal_fail,
+    cold_start_locked). StartError when calibration failed (cal_fail = 1, or cal_done not 1), the model did not
+    lock (cold_start_locked not 1), or a code is missing, not a whole number or out of its range."""
+    need = ("band", "kvco", "cptrim", "cal_done", "cal_fail", "cold_start_locked")
+    missing = [k for k in need if k not in figures]
+    if missing:
+        raise StartError(f"the model's cold start printed no {', '.join(missing)}")
+    vals = {}
+    for k in need:
+        v = figures[k]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v != int(v):
+            raise StartError(f"the model's cold start gave {k} = {v!r}, not a whole number")
+        vals[k] = int(v)
+    if vals["cal_fail"] != 0:
+        raise StartError("the model's calibration failed (cal_fail = 1)")
+    if vals["cal_done"] != 1:
+        raise StartError("the model's calibration did not end (cal_done = 0)")
+    if vals["cold_start_locked"] != 1:
+        raise StartError("the model's cold start did not lock (cold_start_locked = 0)")
+    for k, top in (("band", 15), ("kvco", 3), ("cptrim", 15)):
+        if not 0 <= vals[k] <= top:
+            raise StartError(f"the model's {k} code {vals[k]} is outside 0..{top}")
+    return vals["band"], vals["kvco"], vals["cptrim"]
 
 
 def pick_band(f_mid: dict[int, float], target: float) -> int:
@@ -88,21 +278,21 @@ def vctrl_at(v, f, target: float) -> tuple[float, float]:
     slope = (f[k + 1] - f[k]) / (v[k + 1] - v[k])
     vc = float(v[k] + (target - f[k]) / slope)
     if not VCTRL_WINDOW[0] <= vc <= VCTRL_WINDOW[1]:
-        raise StartError(f"930 MHz needs vctrl = {vc:.3f} V on the picked band, outside the control window")
+        raise StartError(f"{target / 1e6:.2f} MHz needs vctrl = {vc:.3f} V on the band, outside the control window")
     return vc, float(slope)
 
 
-def state_ic(vdd: float, vctrl: float) -> dict[str, float]:
+def state_ic(vdd: float, vctrl: float, ratio: int = RESET_RATIO) -> dict[str, float]:
     """The defined initial state of the loop deck (instance names of loop.sp and pll_core):
     - the filter (C1's node n1, cp, vctrl) at the start's control voltage, no current in it;
     - one ring node low, which starts the ring;
     - the divider: its output div and every div23 cell's outputs low (storage nodes qb and mb high), the ratio
-      register at the reset ratio 9 (p0 = 1, p1 = p2 = 0, r3 = 1);
+      register at the logic's reset ratio `ratio` (9: p0 = 1, p1 = p2 = 0, r3 = 1);
     - the phase selector: lead, lag and the four channels low (stage-3 nodes leadb and chb_i high);
     - each PFD slice idle: up and dn low, their complements high, the reset line low, the reference half
       disarmed (the reference starts high) and the feedback half armed."""
-    if not (vdd > 0 and 0 < vctrl < vdd):
-        raise StartError(f"bad vdd {vdd} or vctrl {vctrl}")
+    if not (vdd > 0 and 0 < vctrl < vdd) or isinstance(ratio, bool) or ratio not in range(4, 16):
+        raise StartError(f"bad vdd {vdd}, vctrl {vctrl} or ratio {ratio!r}")
     ic = {"xcore.cp": vctrl, "xcore.xlpf.n1": vctrl, "vctrl": vctrl, "xcore.xvco.xring.a0": 0.0}
     ic.update({"xcore.div": 0.0})
     for cell, fout, mout in (("xc1", "f1", "mo1"), ("xc2", "f2", "div"), ("xc3", "f3", "mo3")):
@@ -111,7 +301,7 @@ def state_ic(vdd: float, vctrl: float) -> dict[str, float]:
         ic[f"xcore.xmmd.{fout}"] = 0.0
         if mout != "div":
             ic[f"xcore.xmmd.{mout}"] = 0.0
-    ratio_bits = [(RESET_RATIO >> i) & 1 for i in range(4)]
+    ratio_bits = [(ratio >> i) & 1 for i in range(4)]
     for i, node in enumerate(("p0", "p1", "p2", "r3q")):
         ic[f"xcore.xmmd.{node}"] = vdd * ratio_bits[i]
     ic["xcore.xmmd.r3n"] = vdd * (1 - ratio_bits[3])
@@ -133,16 +323,16 @@ def state_ic(vdd: float, vctrl: float) -> dict[str, float]:
     return ic
 
 
-def code_ic(vdd: float, band: int, cptrim: int = CPTRIM) -> dict[str, float]:
+def code_ic(vdd: float, band: int, cptrim: int = CPTRIM, kvco: int = KVCO, ratio: int = RESET_RATIO) -> dict[str, float]:
     """The logic's outputs at the start codes, on both sides of their kit buffers (loop.sp: the bridges' outputs
-    l_NAME and the core's pins NAME): ratio 9, sel 0, the band, KVCO, the trim code, preset 000, en 1, and the logic's
+    l_NAME and the core's pins NAME): the reset ratio, sel 0, the band, the gain code, the trim code, preset 000, en 1, and the logic's
     fbyp at 1 (its reset value) on l_fbyp and on its buffer's output fbyp_logic, which reaches no core pin (the
     deck holds the core's fbyp at 0 V by a source: the V2I's filter in, as after calibration). d_cosim gives no output before its
     first input event (the reset edge at 0.1 ps), so without these the core's codes would start at 0 and the bias
     would see en low at its start."""
-    if not (vdd > 0 and 0 <= band <= 15 and 0 <= cptrim <= 15):
-        raise StartError(f"bad vdd {vdd}, band {band} or trim code {cptrim}")
-    codes = {"ratio": (RESET_RATIO, 4), "sel": (0, 4), "band": (band, 4), "kvco": (KVCO, 2),
+    if not (vdd > 0 and 0 <= band <= 15 and 0 <= cptrim <= 15 and 0 <= kvco <= 3 and 4 <= ratio <= 15):
+        raise StartError(f"bad vdd {vdd}, band {band}, trim code {cptrim}, gain code {kvco} or ratio {ratio}")
+    codes = {"ratio": (ratio, 4), "sel": (0, 4), "band": (band, 4), "kvco": (kvco, 2),
              "cptrim": (cptrim, 4), "preset": (0, 3)}
     ic = {}
     for name, (value, width) in codes.items():

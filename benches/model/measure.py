@@ -835,19 +835,20 @@ def vco_scout(run: Runner) -> tuple[float, tuple, dict | None]:
     return out
 
 
-def vco_band_deck(run: Runner, bands, work: str = "vco", scout=None) -> dict:
+def vco_band_deck(run: Runner, bands, work: str = "vco", scout=None, rails: bool = False) -> dict:
     """The bands `bands` at the reset gain code at VCTRL_POINTS: one curves.vco_points deck (vco_bands.sp, with its
     repeat decks) in the run folder `work`; with `scout` (vco_scout's result) its scale and, when the deck holds the
-    scout's point, its result (that point is not run again), else the deck's own scout first. Returns vco_points'
-    {(band, kvco, vctrl): {"f_hz", ...}}."""
+    scout's point and no rails are asked for, its result (that point is not run again), else the deck's own scout
+    first. `rails`: every point records the ring's rail and the V2I's group drains (curves.RAIL_NODES). Returns
+    vco_points' {(band, kvco, vctrl): {"f_hz", ...}} (with "rail" when `rails`)."""
     t0 = time.monotonic()
     pts = [(b, KVCO_RESET, v) for b in bands for v in VCTRL_POINTS]
     kw = {}
     if scout is not None:
         scale, sp, r = scout
-        kw = {"scale": scale, "known": {sp: r} if r is not None and sp in pts else None}
+        kw = {"scale": scale, "known": {sp: r} if r is not None and sp in pts and not rails else None}
     res = _curves().vco_points(run.header, run.netlist, run.folder / work, run.vdd, pts, "vco_bands",
-                               cptrim=CPTRIM_LOOP, **kw)
+                               cptrim=CPTRIM_LOOP, rails=rails, **kw)
     run.seconds["vco_bands" if work == "vco" else f"vco_bands_{work[4:]}"] = time.monotonic() - t0
     return res
 
@@ -885,24 +886,42 @@ def vco_values(res: dict, gain_band: int | None) -> dict:
     return out
 
 
-def measure_vco(run: Runner, jobs: int = 1, gains: bool = True) -> dict:
+def measure_vco(run: Runner, jobs: int = 1, gains: bool = True, rails: dict | None = None) -> dict:
     """VCO curves through benches/vco/curves.py: every band at the reset gain code at VCTRL_POINTS, then (gains)
     the other gain codes at the band nearest F_GAIN_BAND at 0.9 V (the reset code's curve there is the band's).
     The bands go in deck_counts(jobs)[0] decks (vco_band_decks), side by side when more than one, each in a folder
-    of its own, one ngspice thread each."""
+    of its own, one ngspice thread each. `rails` (a dict): the points record the rails too (vco_band_deck), and
+    the dict receives them (rails_of)."""
     decks = vco_band_decks(deck_counts(jobs)[0])
     res: dict = {}
+    with_rails = rails is not None
+    kw = {"rails": True} if with_rails else {}
     if len(decks) == 1:
-        res.update(vco_band_deck(run, *decks[0]))
+        res.update(vco_band_deck(run, *decks[0], **kw))
     else:
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            for part in pool.map(lambda d: vco_band_deck(run, *d), decks):
+            for part in pool.map(lambda d: vco_band_deck(run, *d, **kw), decks):
                 res.update(part)
+    if with_rails:
+        rails.update(rails_of(res))
     gb = gain_band_of(res) if gains else None
     if gains:
         res.update(vco_gain_deck(run, gb))
     return vco_values(res, gb)
+
+
+def rails_of(res: dict) -> dict:
+    """{(band, vctrl): {node: mean}} of the band decks' results at the reset gain code (vco_points' "rail");
+    MeasureError when a point holds no rail means."""
+    out = {}
+    for (b, k, v), r in res.items():
+        if k != KVCO_RESET:
+            continue
+        if "rail" not in r:
+            raise MeasureError(f"the VCO point band {b} at {v} V holds no rail means")
+        out[(b, v)] = dict(r["rail"])
+    return out
 
 
 def pump_codes_in(values: dict) -> list[int]:
@@ -911,7 +930,8 @@ def pump_codes_in(values: dict) -> list[int]:
 
 
 def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, subset: str = "all",
-            codes=None, jobs: int = 1, vco_gains: bool = True, pump: dict | None = None) -> Path:
+            codes=None, jobs: int = 1, vco_gains: bool = True, pump: dict | None = None,
+            vco_rails: dict | None = None) -> Path:
     """Measure the model's parameters at the corner and write `folder`/model_params.txt; return its path.
     `codes`: cptrim codes at which the pump is measured beside CPTRIM_LOOP in subset "loop" (trim_codes). `jobs`:
     how many decks run side by side (1..8; each deck in a folder of its own, one ngspice thread each; 1: one at a
@@ -919,8 +939,9 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
     False measures no gain code but the reset code and writes the file without gain-code curves. `pump`: the
     values of measure_pump_preset that the calling bench has already taken with the same header, netlist and supply
     at exactly the codes that this measurement needs (the loop bench's taps deck): the pump deck is then not run
-    again (MeasureError when the codes differ). The decks do not depend on one another; the VCO's gain codes follow
-    its bands."""
+    again (MeasureError when the codes differ). `vco_rails` (a dict, subset "all"): the band decks' points also
+    record the ring's rail and the V2I's group drains, and the dict receives {(band, vctrl): {node: mean}} (the
+    loop bench's start). The decks do not depend on one another; the VCO's gain codes follow its bands."""
     pump_codes = trim_codes(subset, codes)
     if pump is not None and pump_codes_in(pump) != pump_codes:
         raise MeasureError(f"the pump values given hold codes {pump_codes_in(pump)}, {pump_codes} needed")
@@ -939,7 +960,8 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
         tasks = [("pump", pump_task, (run, pump_codes)), ("pfd", measure_pfd, (run, n_pfd)),
                  ("other", measure_lpf, (run,)), ("other", measure_delays, (run,))]
         if subset == "all":
-            tasks.insert(0, ("vco_all", measure_vco, (run, 1, vco_gains)))
+            tasks.insert(0, ("vco_all", measure_vco, (run, 1, vco_gains)
+                             + ((vco_rails,) if vco_rails is not None else ())))
     else:
         # with the VCO: its one scout beside the PFD decks first; the band decks (the longest) as soon as the scout
         # has ended, then the delays, the pump and the filter (held back until then: the pool starts its tasks in
@@ -965,7 +987,8 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
                 results[f] = f.result()         # the first failure stops the measurement (queued decks cancelled)
                 if kinds[f] == "scout":
                     # the band decks, sized by the scout, then the tasks held back
-                    for kind, fn, args in [("vco", vco_band_deck, (run, bands, work, results[f]))
+                    for kind, fn, args in [("vco", vco_band_deck, (run, bands, work, results[f])
+                                            + ((True,) if vco_rails is not None else ()))
                                            for bands, work in vco_band_decks(n_vco)] + later:
                         g = pool.submit(fn, *args)
                         kinds[g] = kind
@@ -990,6 +1013,8 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
                 values.update(results[f])
         if vco_res:
             values.update(vco_values(vco_res, gb))
+            if vco_rails is not None and jobs > 1:
+                vco_rails.update(rails_of(vco_res))
         if pfd_parts:
             values.update(pfd_parts_done(run, pfd_parts))
     except (wave.WaveError, ValueError) as e:       # a missing or garbled waveform, a bad number

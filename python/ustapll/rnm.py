@@ -2,8 +2,9 @@
 
     build(build_dir, params=None, opt=OPT_BUILD) -> Path
         Verilator build (--binary --timing) of model/*.sv with rtl/*.sv, top tb_rnm (model/tb_rnm.sv, which
-        holds pll_rnm); `params` are -G overrides of the top's parameters, whose logic names (BandRst, KvcoRst,
-        CptrimRst, PresetCodeRst, PresetCyclesRst, ModeRst) pass through pll_rnm to ustapll_logic; `opt` is the
+        holds pll_rnm); `params` are -G overrides of the top's parameters, whose logic names (KRst, FracRst, ModRst,
+        BandRst, KvcoRst, CptrimRst, PresetCodeRst, PresetCyclesRst, ModeRst) pass through pll_rnm to
+        ustapll_logic; `opt` is the
         C++ compiler's optimisation of the model's code (Verilator's OPT_FAST and OPT_GLOBAL, see OPT_BUILD).
         Returns the executable. Raises RnmError on failure.
     run(exe, param_file, scenario, out_csv, plusargs) -> dict

@@ -49,7 +49,11 @@ to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash 
 took 1515 s of wall time and 11152 s (user 10870 s, system 282 s) of CPU time, as CI's last line printed them. The
 commits after 3fd2a9c change only the README (and docs/results-by-bench.md, its figures by bench), the datasheet, the
 plots, signoff/pending's wording and a comment of flow/config.mk (the pins that flow/io.tcl and flow/dp_pre.tcl
-place).
+place), and then the loop bench: it now runs each corner at its hardest speed bin (tt 9.3, ss 10 + 2/3, ff 8) from
+the band, gain and trim codes that the real-number model's cold start at that bin leaves after calibration, on the
+model's parameters measured in the same run (benches/loop/loop.py's header). The loop rows, the loop bench's figures
+and its times below are still those of that CI (every corner at 9.3 from the reset gain and trim codes) until the
+next one.
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 

@@ -1,10 +1,16 @@
 # The loop bench: record of runs outside the configuration
 
 The bench that signoff runs (benches/loop/loop.py, deck benches/loop/loop.sp, start rules benches/loop/startpoint.py)
-starts every corner with the reference +1.25 ns ahead of the first channel edge (the channels late). Its header
-says why one sign is fixed and what the logic's reset periods do to it. The other sign was run once at tt, by the
-same code with the start error set to -1.25 ns (a development run: benches/loop/loop.py with signoff's tt header
-and netlist, schematic, the committed circuits of this record's commit); it is not in the configuration.
+runs each corner at its hardest speed bin (tt 9.3, ss 10 + 2/3, ff 8; LOOP_BIN runs another) from the band, gain
+and trim codes that the real-number model's cold start at that bin leaves after calibration, on the parameters
+that the same run measures at the corner. The reference starts ahead of the first channel edge (the channels late)
+by the bin's planned start error, 1.25 / 2.060 / 0.497 ns at 9.3 / 10 + 2/3 / 8, so that the loop sees about
+0.5 ns once the logic's two reset periods at its reset ratio 9 / 10 / 8 and the modulator's delayed start are over
+(design arithmetic; the bench prints the error it sees, start_error_after_reset_periods_ps). Its header says why one sign is fixed and what the
+reset periods do to it. The other sign was run once at tt, before the bins and the calibrated codes (at 9.3 from
+band search's band and the reset codes), by the same code with the start error set to -1.25 ns (a development
+run: benches/loop/loop.py with signoff's tt header and netlist, schematic, the committed circuits of this record's
+commit); it is not in the configuration.
 
 | start error (first reference edge) | corner | cycles run | locked | hold mean error | hold halves differ | VCO over the hold |
 |---|---|---|---|---|---|---|
