@@ -153,6 +153,21 @@ constants later, and 2.8 to 3.6 ps above the model's. At 280 cycles: settling 14
 (0.78 %), overshoot 8.54 / 8.30 % (2.80 %); on each side's own hold 14.73 / 14.63 cycles (0.70 %) and 7.57 /
 7.33 % (3.20 %); spur -78.94 dBc (floor -91.74 dBc), power 3.262 mW at cptrim 8.
 
+At the bins from calibrated codes (this bench, `nice -n 5 signoff sim signoff/ustapll.toml loop --corner C --out
+build/runs/...` at ss and then ff, 2026-12-22, schematic with phase_sel extracted, the machine shared with other
+work): ss at 10 + 2/3 calibrated to band 12, kvco 2, cptrim 13 (the model's cold start: locked, lock time
+26.18 us), the first estimate 0.8275 V, corrected to 0.8420 V (the pre-run ran 1064.59 MHz); the channels placed
+at -1562.4 ps by the reset periods and the modulator's start (design -1562.5 ps), start errors 2059.8 ps planned,
+497.4 ps left; lock after 79 cycles (hold mean -2.97 ps, halves 27.65 ps apart), static error 23.00 ps, spur
+-63.25 dBc (the floor; measured -65.34), power 4.483 mW, settling 28 / 28 cycles (0 %), overshoot 18.89 / 19.59 %
+(3.667 %); 16.2 min wall, 1203 s of CPU (user and system; the measurement 3.0 min wall, 342 s of ngspice; the main
+run 684.8 s of ngspice). ff at 8 calibrated to band 3, kvco 2, cptrim 1 (locked, 27.86 us), 1.0677 V corrected to
+1.0777 V; no placement offset (ratio 8 is the bin), 497.3 ps planned and left; lock after 55 cycles (hold mean
+-10.49 ps, halves -29.27 ps), static error 11.33 ps, spur -57.82 dBc (the floor; measured -59.42), power
+3.587 mW, settling 17 / 17 cycles (0 %), overshoot 9.028 / 9.458 % (4.761 %); 16.3 min wall, 1253 s of CPU (the
+measurement 3.5 min wall, 405 s of ngspice; the main run 618.7 s). At ss the step fit's rms residual is 32 ps on
+both sides (the 10-cycle means keep a share of the 9-cycle pattern; 1.4 ps at ff).
+
 Why each deck is as long as it is (every deck is this bench's own, at its corner, from the sources): the
 measurement's decks are the model bench's (benches/model/measure.py's header says why each is as long as it is),
 two at a time (MEASURE_JOBS); it replaces what the bench measured before to find its start (the preset taps' DC

@@ -50,13 +50,15 @@ deck is one ngspice run with its sweep in its own .control section; the deck fil
                  930 MHz at 0.9 V (the gain band). vco_gains=False (the model bench) measures no other gain code
                  and writes the file without gain-code curves and without vco_gain_band.
 
-subset = "loop" measures what the loop bench's comparison needs: no VCO curves, the pump at cptrim 8 and at each
-code of `codes` (the trim code that calibration picks at the corner; trim_codes). subset "all" takes every code.
+subset = "loop" measures what the loop bench's comparison needed before it measured subset "all": no VCO curves,
+the pump at cptrim 8 and at each code of `codes` (the trim code that calibration picks at the corner; trim_codes).
+subset "all" takes every code.
 Every figure is from the schematic. Integration trap (the transients at most 10 ps a step, the delays deck 50 steps
 a 930 MHz cycle); one thread an ngspice process, and with jobs > 1 (the model bench: 4) up to that many decks
 side by side, each in a folder of its own (deck_counts: the VCO bands and, with jobs >= 4, the PFD's three decks
-side by side). The loop bench (subset "loop") and the budget bench (measure_pfd and the others directly) run one
-deck at a time unless they ask for more. Every deck is simulated by the bench that asks for it, in its own run
+side by side). The loop bench (subset "all", vco_gains=False as the model bench, its band decks with the ring's
+rail, jobs 2: benches/loop/loop.py, MEASURE_JOBS) and the budget bench (measure_pfd and the others directly) run
+as many decks at a time as they ask for (the budget bench one). Every deck is simulated by the bench that asks for it, in its own run
 folder, from the sources and the bench's own corner: no bench reads another bench's or an earlier run's outputs.
 
 What reads what (model/*.sv through rnm_pkg, benches/model/model.py): every key that subset "all" writes is read by
@@ -626,7 +628,7 @@ def consecutive_groups(n: int, groups: int) -> list[list[int]]:
 
 # Decks side by side (measure() with `jobs`): with jobs >= 4 the VCO bands in four decks of four bands (after one
 # scout) and the PFD offsets in three decks of three; with 2 or 3 the bands in two decks of eight and the PFD in
-# three; with 1 one VCO deck and one PFD deck, one after another (the loop bench's model and the jitter budget).
+# three (the loop bench); with 1 one VCO deck and one PFD deck, one after another (the jitter budget).
 # Split, the PFD costs more ngspice time than in one deck: each deck has its own first run and settling cycle
 # (21 reference periods and three first runs against 19 and one), which buys the bench's wall time only when the
 # decks run side by side.
@@ -938,7 +940,7 @@ def measure(header: Path, netlist: Path, folder: Path, vdd: float, corner: str, 
     time; the split of the VCO bands and the PFD offsets into decks: deck_counts). `vco_gains` (subset "all"):
     False measures no gain code but the reset code and writes the file without gain-code curves. `pump`: the
     values of measure_pump_preset that the calling bench has already taken with the same header, netlist and supply
-    at exactly the codes that this measurement needs (the loop bench's taps deck): the pump deck is then not run
+    at exactly the codes that this measurement needs (a bench's own pump deck): the pump deck is then not run
     again (MeasureError when the codes differ). `vco_rails` (a dict, subset "all"): the band decks' points also
     record the ring's rail and the V2I's group drains, and the dict receives {(band, vctrl): {node: mean}} (the
     loop bench's start). The decks do not depend on one another; the VCO's gain codes follow its bands."""
