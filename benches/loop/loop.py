@@ -154,8 +154,13 @@ constants later, and 2.8 to 3.6 ps above the model's. At 280 cycles: settling 14
 7.33 % (3.20 %); spur -78.94 dBc (floor -91.74 dBc), power 3.262 mW at cptrim 8.
 
 At the bins from calibrated codes (this bench, `nice -n 5 signoff sim signoff/ustapll.toml loop --corner C --out
-build/runs/...` at ss and then ff, 2026-12-22, schematic with phase_sel extracted, the machine shared with other
-work): ss at 10 + 2/3 calibrated to band 12, kvco 2, cptrim 13 (the model's cold start: locked, lock time
+build/runs/...` at ss, ff and then tt, one at a time, 2026-12-22, schematic with phase_sel extracted, the machine
+shared with other work): tt at 9.3 calibrated to band 7, kvco 2, cptrim 5 (the model's cold start: locked, lock
+time 27.24 us), 0.8033 V corrected to 0.8122 V; the channels placed at -752.5 ps (design -752.7 ps), 1250.0 ps
+planned, 497.5 ps left; lock after 54 cycles (hold mean 13.73 ps, halves -26.73 ps), static error 32.16 ps, spur
+-60.20 dBc (the floor; measured -62.21), power 3.889 mW, settling 14 / 14 cycles (0 %), overshoot 6.271 / 6.235 %
+(0.5823 %); 13.9 min wall, 1076 s of CPU (the measurement 2.8 min wall, 332 s of ngspice; the main run 569.5 s).
+ss at 10 + 2/3 calibrated to band 12, kvco 2, cptrim 13 (the model's cold start: locked, lock time
 26.18 us), the first estimate 0.8275 V, corrected to 0.8420 V (the pre-run ran 1064.59 MHz); the channels placed
 at -1562.4 ps by the reset periods and the modulator's start (design -1562.5 ps), start errors 2059.8 ps planned,
 497.4 ps left; lock after 79 cycles (hold mean -2.97 ps, halves 27.65 ps apart), static error 23.00 ps, spur
