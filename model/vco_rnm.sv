@@ -27,7 +27,7 @@
 // default 0): the transistor ring leaves its `.ic` state running fast, and the frequency carries
 //     f_start(t) = vco_start_df_hz * exp(-t / vco_start_tau_s)      (t from time 0, the deck's start)
 // on top of f(v), with the two figures fitted to the ring's first periods in the loop bench's pre-run
-// (benches/loop/startpoint.start_transient).
+// (ustapll.startpoint.start_transient).
 // Phase (cycles): phase += f(vctrl) dt, integrated over steps of at most StepS with the control
 // voltage and the codes read at each step (the start transient at the middle of the step); an edge is placed where the phase crosses 0.5 (ck falls)
 // or 1 (ck rises) at the present frequency, so edge times carry no step error. A stopped ring (bias

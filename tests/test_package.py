@@ -16,9 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 import ustapll  # noqa: E402
 from ustapll import benchenv  # noqa: E402
 
-# the benches that other work changes now: their imports are changed where they are merged
-OTHERS = ("benches/loop/", "benches/sweeps/")
-
 
 def test_package_is_this_trees():
     assert Path(ustapll.__file__).resolve().parent == (ROOT / "python" / "ustapll").resolve()
@@ -48,57 +45,20 @@ def test_a_copy_imports_its_own_package(tmp_path):
     assert Path(out.stdout.strip()).resolve() == (tmp_path / "python" / "ustapll" / "__init__.py").resolve()
 
 
-@pytest.mark.parametrize("old, new", [("benches/vco/curves.py", "ustapll.curves"),
-                                      ("benches/model/measure.py", "ustapll.measure"),
-                                      ("benches/pump/corner_header.py", "ustapll.corner_header")])
-def test_former_places_are_one_line_re_exports(old, new):
-    # kept for benches/loop and benches/sweeps until they import the package, then removed: absent is right too
-    if not (ROOT / old).exists():
-        stale = [p.relative_to(ROOT).as_posix() for p in (ROOT / "benches").rglob("*.py")
-                 if re.search(rf"^\s*import {Path(old).stem}\b", p.read_text(), re.M)]
-        assert not stale, f"{old} is gone but these still import it from there: {stale}"
-        return
-    text = (ROOT / old).read_text()
-    assert len([ln for ln in text.splitlines() if ln.strip()]) == 1
-    code = (f"import sys; sys.path.insert(0, {str((ROOT / old).parent)!r}); import {Path(old).stem} as m, {new} as n;"
-            f" print(m is n)")
-    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
-    assert out.returncode == 0 and out.stdout.strip() == "True", out.stderr
-
-
-def _code(path: Path) -> str:
-    """The module's code without its docstring (the package's names its own tests and users)."""
-    tree = ast.parse(path.read_text())
-    body = tree.body[1:] if tree.body and isinstance(tree.body[0], ast.Expr) \
-        and isinstance(tree.body[0].value, ast.Constant) and isinstance(tree.body[0].value.value, str) else tree.body
-    return ast.dump(ast.Module(body=body, type_ignores=[]))
-
-
-def test_loop_benchs_start_rules_are_the_packages():
-    # benches/loop/startpoint.py stays until the loop bench imports ustapll.startpoint: until then the two are one
-    old = ROOT / "benches" / "loop" / "startpoint.py"
-    if old.exists():
-        text = old.read_text()
-        one_line = len([ln for ln in text.splitlines() if ln.strip()]) == 1 and "ustapll.startpoint" in text
-        assert one_line or _code(old) == _code(ROOT / "python" / "ustapll" / "startpoint.py"), \
-            "benches/loop/startpoint.py and python/ustapll/startpoint.py differ: bring the change into the package"
-
-
-def test_the_start_rules_comparison_sees_a_change(tmp_path):
-    # a copy with one constant changed must not compare equal (the check above is not blind)
-    src = (ROOT / "python" / "ustapll" / "startpoint.py").read_text()
-    changed = tmp_path / "startpoint.py"
-    changed.write_text(src.replace("RATIO = 9.3", "RATIO = 9.4", 1))
-    assert changed.read_text() != src
-    assert _code(changed) != _code(ROOT / "python" / "ustapll" / "startpoint.py")
+@pytest.mark.parametrize("old", ["benches/vco/curves.py", "benches/model/measure.py", "benches/pump/corner_header.py",
+                                 "benches/loop/startpoint.py"])
+def test_former_places_are_gone_and_unused(old):
+    # the modules live in python/ustapll; no copy or re-export stays at the bench's folder, and no bench imports one
+    assert not (ROOT / old).exists(), f"{old} is back: the package's module is the one copy"
+    stale = [p.relative_to(ROOT).as_posix() for p in (ROOT / "benches").rglob("*.py")
+             if re.search(rf"^\s*import {Path(old).stem}\b", p.read_text(), re.M)]
+    assert not stale, f"{old} is gone but these still import it from there: {stale}"
 
 
 def test_no_bench_reaches_into_another_benchs_folder():
     bad = []
     for p in sorted((ROOT / "benches").rglob("*.py")):
         rel = p.relative_to(ROOT).as_posix()
-        if rel.startswith(OTHERS):
-            continue
         for n, line in enumerate(p.read_text().splitlines(), 1):
             if re.search(r"sys\.path\.(insert|append)", line):
                 bad.append(f"{rel}:{n}: {line.strip()}")
@@ -142,7 +102,7 @@ def _defines(path: Path, name: str) -> bool:
 
 
 @pytest.mark.parametrize("bench", ["benches/budget/budget.py", "benches/model/model.py", "benches/logic/run.py",
-                                   "benches/vco/vco_bench.py"])
+                                   "benches/loop/loop.py", "benches/vco/vco_bench.py"])
 def test_benches_use_the_one_bench_error(bench):
     assert not _defines(ROOT / bench, "BenchError"), f"{bench} defines a BenchError of its own"
     assert "from ustapll.benchenv import BenchError" in (ROOT / bench).read_text()

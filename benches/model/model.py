@@ -86,7 +86,7 @@ from ustapll.benchenv import BenchError
 # reset values K/f/MOD = 37/200/1000 at step 1/4: the bin of the jitter budget and the transistor loop), whose
 # calibration and bandwidth are the ones those benches' loops are compared with.
 BINS = (("8", 32, 0, 1), ("9+1/3", 37, 1, 3), ("9.3", 37, 200, 1000), ("10+2/3", 42, 2, 3))
-COLD_CYCLES = 4300
+COLD_CYCLES = rnm.COLD_CYCLES   # 4300 (python/ustapll/rnm.py), why that many: above
 TONE_START = 3900
 TONE_AMP_S = 200e-12
 SETTLE = 200
@@ -171,26 +171,12 @@ def linear_params(p: dict, resp: dict, n_div: float) -> linloop.LoopParams:
 
 
 def lock_held(rec: rnm.Record, before: int, what: str) -> int:
-    """The reference edge at which the logic's lock first reads 1 in the record (its lock column, one value a reference
-    edge), which must come before edge `before` (the tones' or the record's start) and be followed by lock = 1 at every
-    later edge of the run: the lock detector (rtl/ustapll_lock.sv) locked before the run's measurement and nothing in
-    it (a reference tone, the modulator's excursions) tripped its count or phase criterion, so the sequencer never
-    recalibrated during it. BenchError otherwise (`what` names the run)."""
-    lock = np.asarray(rec.lock)
-    k = np.asarray(rec.k)
-    if lock.size == 0 or lock.size != k.size:
-        raise BenchError(f"{what}: the record holds no lock column")
-    on = np.flatnonzero(lock == 1)
-    if on.size == 0:
-        raise BenchError(f"{what}: the logic never showed lock")
-    first = int(on[0])
-    if not int(k[first]) < before:
-        raise BenchError(f"{what}: the logic's lock rose at reference edge {int(k[first])}, not before edge {before}")
-    off = np.flatnonzero(lock[first:] != 1)
-    if off.size:
-        raise BenchError(f"{what}: the logic's lock fell at reference edge {int(k[first + off[0]])} after rising at "
-                         f"{int(k[first])}")
-    return int(k[first])
+    """rnm.lock_held (the edge at which the logic's lock rose before `before` and held to the run's end), its
+    failure a BenchError of this bench."""
+    try:
+        return rnm.lock_held(rec, before, what)
+    except rnm.RnmError as error:
+        raise BenchError(str(error)) from None
 
 
 def vco_phase_rad(rec: rnm.Record, k0: int, n: int, ratio: float) -> np.ndarray:

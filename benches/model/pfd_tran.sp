@@ -17,7 +17,7 @@
 *   analog/phase_sel.sp header). lead carries its 10 fF and the logic's kit input buffer (buf_1). sel = 0, 0, 0, 1:
 *   channels 0, 1, 2 take the lead phase (one ck edge, the three measured slices), channel 3 the lag (the loop
 *   mixes both). Each channel has its 5 fF of wire and its PFD slice.
-* - The reference: a pwl source with 100 ps linear edges (as the loop's, benches/loop/startpoint.py
+* - The reference: a pwl source with 100 ps linear edges (as the loop's, python/ustapll/startpoint.py
 *   reference_pwl: it starts high, so the pin starts low) through 50 ohm into a kit inv_2, loaded as in the loop:
 *   the four PFD slices' reference inputs, the ref wire (15 fF) and the logic's kit input buffer (buf_1, its
 *   output open: in the loop it drives the co-simulation's bridge). Its rising edges follow the channels' period
@@ -27,7 +27,7 @@
 *   reference inputs a diode-connected PMOS each, as the slices present them). Pump slice j = 0, 1, 2 has its
 *   output held at cp<j> by Vout<j>, so i(vout<j>) is its current into cp at that voltage. Slice 3's PFD drives
 *   its outputs' wire loads only (its pump is not measured).
-* Start: the phase selector and the PFDs from a defined state (.ic, as benches/loop/startpoint.py state_ic gives
+* Start: the phase selector and the PFDs from a defined state (.ic, as python/ustapll/startpoint.py state_ic gives
 *   the loop's: lead, lag and the channels low; every PFD idle, both halves armed, the reference starting low).
 * Runs: first, to tcal, with the reference at dref = dref0: the offset at the pins at the first edges (channel
 *   1 minus the reference, the 0.9 V slice) less off0 is the error of the pwl's nominal edge times (the corner's

@@ -2,8 +2,9 @@
 
     build(build_dir, params=None, opt=OPT_BUILD) -> Path
         Verilator build (--binary --timing) of model/*.sv with rtl/*.sv, top tb_rnm (model/tb_rnm.sv, which
-        holds pll_rnm); `params` are -G overrides of the top's parameters, whose logic names (BandRst, KvcoRst,
-        CptrimRst, PresetCodeRst, PresetCyclesRst, ModeRst) pass through pll_rnm to ustapll_logic; `opt` is the
+        holds pll_rnm); `params` are -G overrides of the top's parameters, whose logic names (KRst, FracRst, ModRst,
+        BandRst, KvcoRst, CptrimRst, PresetCodeRst, PresetCyclesRst, ModeRst) pass through pll_rnm to
+        ustapll_logic; `opt` is the
         C++ compiler's optimisation of the model's code (Verilator's OPT_FAST and OPT_GLOBAL, see OPT_BUILD).
         Returns the executable. Raises RnmError on failure.
     run(exe, param_file, scenario, out_csv, plusargs) -> dict
@@ -56,6 +57,10 @@ STEP_FIGURES = ("assertion_failures", "band", "cptrim", "f_start_hz", "vctrl_end
 COLD_FIGURES = ("assertion_failures", "band", "kvco", "cptrim", "cal_done", "cal_fail", "lock", "lol",
                 "vctrl_end_v", "cycles_run")
 SCENARIOS = ("step", "cold", "resp")
+# The cold scenario's length in reference cycles for the model bench and the loop bench's codes
+# (benches/model/model.py's header says why that many: the slowest calibration and lock over its corners and bins,
+# and the logic's own lock after it, fit in it).
+COLD_CYCLES = 4300
 # The C++ compiler's optimisation of the model's code (Verilator's OPT_FAST and OPT_GLOBAL; its default is -Os). The
 # same model at -O0, -Os, -O1 and -O2 wrote byte for byte the same edge record and log (scenario resp at N + alpha =
 # 9.3 with the tt parameter file of the clean-clone CI of commit e8b5982: no option here changes floating-point
@@ -233,6 +238,29 @@ def lock_figures(rec: Record, err: np.ndarray, f_target: float, figures: dict) -
     if t_lock is not None:
         out["lock_time_us"] = float((t_lock - rec.release) * 1e6)
     return out
+
+
+def lock_held(rec: "Record", before: int, what: str) -> int:
+    """The reference edge at which the logic's lock first reads 1 in the record (its lock column, one value a reference
+    edge), which must come before edge `before` (the tones' or the record's start) and be followed by lock = 1 at every
+    later edge of the run: the lock detector (rtl/ustapll_lock.sv) locked before the run's measurement and nothing in
+    it (a reference tone, the modulator's excursions) tripped its count or phase criterion, so the sequencer never
+    recalibrated during it. RnmError otherwise (`what` names the run)."""
+    lock = np.asarray(rec.lock)
+    k = np.asarray(rec.k)
+    if lock.size == 0 or lock.size != k.size:
+        raise RnmError(f"{what}: the record holds no lock column")
+    on = np.flatnonzero(lock == 1)
+    if on.size == 0:
+        raise RnmError(f"{what}: the logic never showed lock")
+    first = int(on[0])
+    if not int(k[first]) < before:
+        raise RnmError(f"{what}: the logic's lock rose at reference edge {int(k[first])}, not before edge {before}")
+    off = np.flatnonzero(lock[first:] != 1)
+    if off.size:
+        raise RnmError(f"{what}: the logic's lock fell at reference edge {int(k[first + off[0]])} after rising at "
+                       f"{int(k[first])}")
+    return int(k[first])
 
 
 def read_f_ref(param_file: Path) -> float:

@@ -52,7 +52,11 @@ plots, signoff/pending's wording and a comment of flow/config.mk (the pins that 
 place), and then the plots' code (each plot's run label, python/ustapll/runlabel.py; the vco bench's two more points
 a band for its tuning plot, which no printed figure reads: in the bench's run at tt every printed figure stayed the
 same in every digit, its header) and the datasheet generator's tables for the integrator (docs/datasheet.py); the
-plots of docs/plots/ and the run of each are listed in docs/plots/README.md.
+plots of docs/plots/ and the run of each are listed in docs/plots/README.md; and the loop bench: it now runs each corner at its hardest speed bin (tt 9.3, ss 10 + 2/3, ff 8) from
+the band, gain and trim codes that the real-number model's cold start at that bin leaves after calibration, on the
+model's parameters measured in the same run (benches/loop/loop.py's header). The loop rows, the loop bench's figures
+and its times below are still those of that CI (every corner at 9.3 from the reset gain and trim codes) until the
+next one.
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 

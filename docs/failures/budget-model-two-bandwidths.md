@@ -24,7 +24,7 @@ Cause: the VCO's gain at lock, taken two different wrong ways.
 
   The model bench's resp run at 9 + 1/3 printed kvco_end 232.29 MHz/V at vctrl 0.8108 V.
 - The budget took Kvco as the secant between the two points of its 0.1 V curve around the lock
-  (benches/loop/startpoint.py vctrl_at): on band 7 at tt (931.10 - 911.86) MHz / 0.1 V = 192.4 MHz/V, 7.8 % below
+  (python/ustapll/startpoint.py vctrl_at): on band 7 at tt (931.10 - 911.86) MHz / 0.1 V = 192.4 MHz/V, 7.8 % below
   the local slope (the curve steepens with vctrl there). An earlier budget run printed 193.4 MHz/V
   (docs/failures/budget-vco-bias-noise.md). 232.3 against 192.4 MHz/V is a factor 1.21 in loop gain: the 16 % at
   tt. At ss and ff the lock sits higher (0.889 V and 0.916 V at 9 + 1/3), where the five-point cubic read low:
@@ -81,7 +81,7 @@ commit dd1d454, the same code):
 
 At tt and ss the two agree within 3 %. At ff they do not, and the loop is not the cause: the budget's pump trim is 3
 where the model's sequencer picks 4 (at 9 + 1/3, and at 9.3 exactly in its spur run). The budget takes the trim by
-benches/loop/startpoint.py trim_code, the sequencer's rule without its counts' quantization: from the taps'
+python/ustapll/startpoint.py trim_code, the sequencer's rule without its counts' quantization: from the taps'
 frequencies on band 5 (893.7 and 993.3 MHz at 0.782 and 1.096 V, the model's curve) the code steps while 8.5 + c <
 x, and x is 11.490 at 9.3 (code 3) and 11.531 at 9 + 1/3 (code 4), 0.1 % from the step; the model's sequencer,
 whose counts resolve A within 1/(cnt_hi - cnt_lo), about 2 % (rtl/ustapll_seq.sv), picked 4. The same linear loop with the model's parameter file at ff gives 1.7315

@@ -15,7 +15,7 @@ linear loop (python/ustapll/phase_step.py) gives the same slow tail for a start 
    divider's and phase selector's clock load as capacitors) gave 930.0 MHz. The pumps' and PFDs' switching slows
    the VCO by about 0.3 %; the path (through the shared bias lines or the supply of the ring's V2I) was not traced.
 
-**Fix.** The bench (benches/loop/startpoint.py, loop.py) holds the bridges' outputs and the core's code pins at
+**Fix.** The bench (python/ustapll/startpoint.py, loop.py) holds the bridges' outputs and the core's code pins at
 the start codes by .ic, brings the reset edge at 0.1 ps with a 1 ps d_cosim delay and 5 ps bridge edges (the
 codes dip for a few ps only), starts the ring's rail at its running value, and measures the VCO in a short start
 run of the running loop with vctrl held (run A), moving the start's control voltage along the band's slope to

@@ -10,7 +10,7 @@ operating point, the reference half's arm node xu was left to the solver, which 
 high as well, MN2 and MN3 pulled the state node yu low as soon as the `.ic` let go, which is the PFD's response to
 a reference edge.
 
-**Fix.** benches/loop/startpoint.py (`state_ic`) also sets the state elements: the reference half disarmed (xu low,
+**Fix.** python/ustapll/startpoint.py (`state_ic`) also sets the state elements: the reference half disarmed (xu low,
 as after a reset while its clock is high) with yu high, the feedback half armed (xd high, fb low) with yd high,
 q low, the transmission-gate nodes high and the reset line low. The next run had no pulse before the first
 reference edge and PFDs' and channels' start errors of 1093 and 1122 ps.

@@ -20,7 +20,7 @@ at each tap; python/ustapll/measure.py writes the fall over the current as prese
 (python/ustapll/paramfile.py: all three or none; a file without them is of the earlier form and keeps 520 ohm),
 and the model holds each tap through its own. Measured (schematic, pump_dc.sp with the corners' headers of
 that CI): 39.75 / 41.88 / 43.50 ohm at tt, 53.28 / 55.20 / 57.53 at ss, 30.45 / 31.90 / 33.25 at ff. The jitter
-budget takes the gain taps as calibration holds them too (benches/loop/startpoint.py held_tap: each tap less its
+budget takes the gain taps as calibration holds them too (python/ustapll/startpoint.py held_tap: each tap less its
 hold resistance times the four slices' DN current at cptrim 8, the bound of DN on for the whole cycle).
 
 Results (the model bench with the measured hold, `make model CORNER=C`, schematic, phase_sel extracted; codes at

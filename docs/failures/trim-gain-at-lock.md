@@ -22,7 +22,7 @@ from the schematic at the corner):
    at 9 + 1/3; ff 1.6814..1.9155 MHz (9.3: 1.9155), codes 1/2/2/3;
 4. the built design (below), at tt, ss, ff: the table below.
 Between the runs the trim's codes and the linear loop's bandwidth were worked out with the sequencer's rule
-(benches/loop/startpoint.py's trim_code and trim_code_range, the ones the jitter budget uses) and
+(python/ustapll/startpoint.py's trim_code and trim_code_range, the ones the jitter budget uses) and
 python/ustapll/linloop.py on the runs' parameter files, each filter element scaled from the run's measured value
 by the ratio of the design values, the slice currents by the DAC's law (scratch scripts, not committed); the
 model bench's own runs are the figures quoted as results.
@@ -114,7 +114,7 @@ On the earlier oscillator's parameter files (those of the table above); not repe
 Design arithmetic only: no simulation was run for this section, and the design was not changed. Inputs: the model
 bench's parameter files of the clean-clone CI of commit e8b5982 (`signoff sim signoff/ustapll.toml model --corner
 C` inside that CI, tt / ss / ff, schematic parameters; the design of the table above), the bands that those runs
-calibrated, the sequencer's rule (benches/loop/startpoint.py's trim_code and trim_code_range, TrimBase 4,
+calibrated, the sequencer's rule (python/ustapll/startpoint.py's trim_code and trim_code_range, TrimBase 4,
 GainCycles 256, CountRatio 4) and python/ustapll/linloop.py. Method (scratch scripts, not committed): per corner
 and bin, the lock voltage and the local gain on the model's interpolant (linloop.lock_on_curve), the held taps as
 the budget takes them (tap less the hold's resistance times the four slices' DN current at code 8), the rule's x
