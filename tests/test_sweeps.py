@@ -151,9 +151,9 @@ def _results():
                        "codes": {"band": 5, "kvco": 2, "cptrim": 8}, "cal_vctrl_v": 0.8281, "locked": 1,
                        "vctrl_v": 0.9512, "in_window": 1, "assertion_failures": 0, "ok": 1, "lock_time_us": 7.1,
                        "command": "Vtb_rnm +scenario=cold"}],
-            "loop_rows": ["locked", "power_mw"], "loop_ci": [{"corner": "tt", "bin": "9.3", "start_error_s": 1.25e-9}],
-            "loop": [{"name": "tt_9d3_m1p25ns", "label": "tt, N + alpha = 9.3, start error -1.25 ns", "corner": "tt",
-                      "bin": "9.3", "start_error_s": -1.25e-9, "status": "not run",
+            "loop_rows": ["locked", "power_mw"], "loop_ci": [{"corner": "tt", "bin": "9.3", "sign": 1, "start_error_s": 1.25e-9}],
+            "loop": [{"name": "tt_9d3_mstep", "label": "tt, N + alpha = 9.3, step -0.50 ns (first edge +0.255 ns)", "corner": "tt",
+                      "bin": "9.3", "sign": -1, "start_error_s": 0.255376e-9, "status": "not run",
                       "reason": "its estimated 55 minutes would pass the deadline"}]}
 
 
@@ -167,7 +167,7 @@ def test_record_known_page():
     assert "| tt 1.80 V 27 C | 6.388 | 157.87 | 3.378 | 10.040 | 300.0 | 1500.0 | 7 |" in text
     assert "- ss 1.71 V -40 C: not run: its estimated 11 minutes would pass the deadline" in text
     assert "| tt 1.80 V | 8 | 5 / 2 / 8 | 0.8281 | 125 C | done | 1 | 0.9512 | 1 | 0 | 7.10 | 1 |" in text
-    assert ("- tt, N + alpha = 9.3, start error -1.25 ns: not run: its estimated 55 minutes would pass the deadline"
+    assert ("- tt, N + alpha = 9.3, step -0.50 ns (first edge +0.255 ns): not run: its estimated 55 minutes would pass the deadline"
             in text)
 
 
@@ -259,11 +259,11 @@ def test_a_failed_input_run_stops_the_driver(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------------------------------------------
 
 CASES = ROOT / "tests" / "cases" / "sweeps"
-ALL_RUNS = ["ss_8_p1p25ns", "ff_10p2_3_p1p25ns", "tt_8_p1p25ns", "tt_10p2_3_p1p25ns",
-            "ss_9p1_3_p1p25ns", "ff_9p1_3_p1p25ns", "tt_9p1_3_p1p25ns", "ss_9d3_p1p25ns", "ff_9d3_p1p25ns",
-            "ss_10p2_3_m1p25ns", "ff_8_m1p25ns", "tt_9d3_m1p25ns",
-            "ss_8_m1p25ns", "ff_10p2_3_m1p25ns", "tt_8_m1p25ns", "tt_10p2_3_m1p25ns",
-            "ss_9p1_3_m1p25ns", "ff_9p1_3_m1p25ns", "tt_9p1_3_m1p25ns", "ss_9d3_m1p25ns", "ff_9d3_m1p25ns"]
+ALL_RUNS = ["ss_8_pstep", "ff_10p2_3_pstep", "tt_8_pstep", "tt_10p2_3_pstep",
+            "ss_9p1_3_pstep", "ff_9p1_3_pstep", "tt_9p1_3_pstep", "ss_9d3_pstep", "ff_9d3_pstep",
+            "ss_10p2_3_mstep", "ff_8_mstep", "tt_9d3_mstep",
+            "ss_8_mstep", "ff_10p2_3_mstep", "tt_8_mstep", "tt_10p2_3_mstep",
+            "ss_9p1_3_mstep", "ff_9p1_3_mstep", "tt_9p1_3_mstep", "ss_9d3_mstep", "ff_9d3_mstep"]
 
 
 def test_spec_corners_from_the_limits(tmp_path):
@@ -286,22 +286,23 @@ def test_loop_runs_leave_out_the_ci_run_in_order():
     runs = sweeps.loop_runs(sweeps.spec_corners())
     assert [r["name"] for r in runs] == ALL_RUNS
     for corner, own in (("tt", "9.3"), ("ss", "10+2/3"), ("ff", "8")):
-        mine = [(r["bin"], r["start_error_s"]) for r in runs if r["corner"] == corner]
-        assert len(mine) == 7 and (own, 1.25e-9) not in mine and (own, -1.25e-9) in mine
+        mine = [(r["bin"], r["sign"]) for r in runs if r["corner"] == corner]
+        assert len(mine) == 7 and (own, 1) not in mine and (own, -1) in mine
         assert {b for b, s in mine if s > 0} == set(sweeps.LOOP_BINS) - {own}
-        # at each corner: its other bins at +1.25 ns first, then its own and the rest at -1.25 ns
+        # at each corner: its other bins at the + step first, then its own and the rest at the - step
         signs = [s for _, s in mine]
         assert signs == sorted(signs, reverse=True)
-        assert mine[3] == (own, -1.25e-9)
+        assert mine[3] == (own, -1)
     r = runs[0]
     assert (r["corner"], r["bin"], r["vdd"], r["temp"], r["label"]) == (
-        "ss", "8", 1.71, 125.0, "ss, N + alpha = 8, start error +1.25 ns")
-    assert runs[-1]["label"] == "ff, N + alpha = 9.3, start error -1.25 ns"
+        "ss", "8", 1.71, 125.0, "ss, N + alpha = 8, step +0.50 ns (first edge +0.497 ns)")
+    assert runs[-1]["label"] == "ff, N + alpha = 9.3, step -0.50 ns (first edge +0.255 ns)"
+    assert r["start_error_s"] == pytest.approx(0.497312e-9) and runs[-1]["start_error_s"] == pytest.approx(0.255376e-9)
     assert runs[-1]["n_alpha"] == pytest.approx(9.3) and runs[6]["n_alpha"] == pytest.approx(28 / 3)
     # a development choice keeps the order and still leaves the CI's run out
     tt = [c for c in sweeps.spec_corners() if c["name"] == "tt"]
-    assert [r["name"] for r in sweeps.loop_runs(tt, ("8", "9.3"))] == ["tt_8_p1p25ns", "tt_9d3_m1p25ns",
-                                                                       "tt_8_m1p25ns"]
+    assert [r["name"] for r in sweeps.loop_runs(tt, ("8", "9.3"))] == ["tt_8_pstep", "tt_9d3_mstep",
+                                                                       "tt_8_mstep"]
     assert [r["name"] for r in sweeps.loop_runs(tt, ("9.3",), (1,))] == []
     with pytest.raises(sweeps.SweepError, match="no bin"):
         sweeps.loop_runs([dict(tt[0], name="hot")])
@@ -335,7 +336,7 @@ start_band = 6
 start_kvco = 2
 start_cptrim = 9
 bin_n_alpha = 9.333333
-start_error_planned_ps = -1250.0
+start_error_planned_ps = 395.5
 run_cycles = 74
 locked = 1
 hold_mean_error_ps = -3.75
@@ -380,8 +381,13 @@ def test_parse_loop_output_missing_garbled_or_other_run_fails():
     with pytest.raises(sweeps.SweepError, match="not 9 \\+ 1/3"):
         sweeps.parse_loop_output(LOOP_TEXT.replace("9.333333", "9.300000"), "9+1/3", -1, ROWS)
     # the other sign than asked
-    with pytest.raises(sweeps.SweepError, match="not \\+1250.0 ps"):
+    with pytest.raises(sweeps.SweepError, match="not \\+1390.2 ps"):
         sweeps.parse_loop_output(LOOP_TEXT, "9+1/3", 1, ROWS)
+    # the + step's planned error at 9 + 1/3 is accepted for +1 and refused for -1
+    plus = LOOP_TEXT.replace("start_error_planned_ps = 395.5", "start_error_planned_ps = 1390.2")
+    assert sweeps.parse_loop_output(plus, "9+1/3", 1, ROWS)["locked"] == 1
+    with pytest.raises(sweeps.SweepError, match="not \\+395.5 ps"):
+        sweeps.parse_loop_output(plus, "9+1/3", -1, ROWS)
     with pytest.raises(sweeps.SweepError, match="start_cptrim"):
         sweeps.parse_loop_output(LOOP_TEXT.replace("start_cptrim = 9", "start_cptrim = 9.5"), "9+1/3", -1, ROWS)
     with pytest.raises(sweeps.SweepError, match="start_band"):
@@ -457,28 +463,28 @@ def test_loop_command_sets_the_bin_and_only_the_other_sign(tmp_path, monkeypatch
     monkeypatch.setenv("LOOP_CYCLES", "280")
     monkeypatch.setenv("SIGNOFF_SEED", "7")
     runs = {r["name"]: r for r in sweeps.loop_runs(sweeps.spec_corners())}
-    argv, env = sweeps.loop_command(tmp_path, runs["ss_8_p1p25ns"])
+    argv, env = sweeps.loop_command(tmp_path, runs["ss_8_pstep"])
     assert argv[-1].endswith("benches/loop/loop.py")
     assert env["LOOP_BIN"] == "8" and env["SIGNOFF_CORNER"] == "ss" and env["SIGNOFF_VDD"] == "1.71"
     assert env["SIGNOFF_HEADER"] == str(tmp_path / "header.spice") and env["SIGNOFF_DIR"] == str(tmp_path)
     assert "LOOP_START_ERROR_S" not in env and "LOOP_CYCLES" not in env and "SIGNOFF_SEED" not in env
-    argv, env = sweeps.loop_command(tmp_path, runs["tt_9p1_3_m1p25ns"], CASES / "fake_loop.py")
-    assert env["LOOP_START_ERROR_S"] == "-1.25e-09" and env["LOOP_BIN"] == "9+1/3" and env["SIGNOFF_VDD"] == "1.8"
+    argv, env = sweeps.loop_command(tmp_path, runs["tt_9p1_3_mstep"], CASES / "fake_loop.py")
+    assert env["LOOP_START_ERROR_S"] == "3.95545e-10" and env["LOOP_BIN"] == "9+1/3" and env["SIGNOFF_VDD"] == "1.8"
     assert argv[-1] == str(CASES / "fake_loop.py")
 
 
 def test_record_loop_section_from_a_results_file():
     data = json.loads((CASES / "results.json").read_text())
     text = record.render(data, "tests/cases/sweeps/results.json")
-    assert ("| ss, N + alpha = 8, start error +1.25 ns | done | 41.0 | 3 / 2 / 9 | 1 | 71 | -6.25 | -71.25 | 31.50 | "
+    assert ("| ss, N + alpha = 8, step +0.50 ns (first edge +0.497 ns) | done | 41.0 | 3 / 2 / 9 | 1 | 71 | -6.25 | -71.25 | 31.50 | "
             "2.875 | 3.50 | 12.75 |") in text
-    assert ("| tt, N + alpha = 8, start error +1.25 ns | done | 110.0 | 4 / 2 / 8 | 0 | 110 | 212.50 | - | - | - | - "
+    assert ("| tt, N + alpha = 8, step +0.50 ns (first edge +0.497 ns) | done | 110.0 | 4 / 2 / 8 | 0 | 110 | 212.50 | - | - | - | - "
             "| - |") in text
-    assert "| ss, N + alpha = 9.3, start error +1.25 ns | failed | 5.0 | - | - | - | - | - | - | - | - | - |" in text
-    assert "- tt, N + alpha = 9.3, start error -1.25 ns: not run: its estimated 100 minutes would pass the deadline" \
+    assert "| ss, N + alpha = 9.3, step +0.50 ns (first edge +1.250 ns) | failed | 5.0 | - | - | - | - | - | - | - | - | - |" in text
+    assert "- tt, N + alpha = 9.3, step -0.50 ns (first edge +0.255 ns): not run: its estimated 100 minutes would pass the deadline" \
         in text
-    assert "- ss, N + alpha = 9.3, start error +1.25 ns: failed: exit 1: the bench printed no start_band" in text
-    assert "Left out: the runs of sign-off's loop bench, tt at 9.3, ss at 10 + 2/3, each at +1.25 ns" in text
+    assert "- ss, N + alpha = 9.3, step +0.50 ns (first edge +1.250 ns): failed: exit 1: the bench printed no start_band" in text
+    assert "Left out: the runs of sign-off's loop bench, tt at 9.3, ss at 10 + 2/3, each at the + step" in text
     assert "header of ss: `build/sweeps/headers/ss/header.spice`" in text
     assert "- every point: not run in this record: not asked (--loop-only)" in text
     assert "- every held run: not run in this record: not asked (--loop-only)" in text
@@ -528,10 +534,10 @@ def _drive(tmp_path, monkeypatch, args, fake=""):
 
 def test_driver_end_to_end_with_a_stand_in(tmp_path, monkeypatch):
     # an output of an earlier run in the folders that the driver writes is removed first
-    old = tmp_path / "out" / "loop" / "tt_8_p1p25ns" / "stale.txt"
+    old = tmp_path / "out" / "loop" / "tt_8_pstep" / "stale.txt"
     old.parent.mkdir(parents=True)
     old.write_text("locked = 1\n")
-    stale = tmp_path / "out" / "loop" / "ff_8_p1p25ns"       # a run that this one does not make
+    stale = tmp_path / "out" / "loop" / "ff_8_pstep"       # a run that this one does not make
     stale.mkdir()
     rc, data, out = _drive(tmp_path, monkeypatch, ["--corners", "tt,ss", "--bins", "8,9.3,10+2/3", "--jobs", "3"],
                            fake="ss:8:fail,tt:10+2/3:garble,ss:9.3:wrongbin,tt:8:unlocked")
@@ -546,23 +552,23 @@ def test_driver_end_to_end_with_a_stand_in(tmp_path, monkeypatch):
         assert got[n]["status"] == ("not run" if n not in asked else got[n]["status"])
         if n not in asked:
             assert got[n]["reason"] == "not asked (--corners tt,ss --bins 8,9.3,10+2/3)"
-    ok = got["tt_9d3_m1p25ns"]
+    ok = got["tt_9d3_mstep"]
     assert ok["status"] == "done" and ok["start_codes"] == {"band": 6, "kvco": 2, "cptrim": 8}
     assert ok["locked"] == 1 and ok["cycles"] == 66 and ok["rows"]["static_phase_error_ps"] == 26.0
-    assert "LOOP_START_ERROR_S=-1.25e-09" in ok["command"] and "LOOP_BIN=9.3" in ok["command"]
+    assert "LOOP_START_ERROR_S=2.55376e-10" in ok["command"] and "LOOP_BIN=9.3" in ok["command"]
     assert ok["seconds"] > 0 and Path(ok["header"]).read_text() == Path(data["headers"]["tt"]["header"]).read_text()
-    assert got["ss_10p2_3_m1p25ns"]["status"] == "done"
-    assert "LOOP_START_ERROR_S" not in got["ss_9d3_p1p25ns"]["command"]
-    assert got["ss_8_p1p25ns"]["status"] == "failed" and "exit 1" in got["ss_8_p1p25ns"]["reason"]
-    assert got["tt_10p2_3_p1p25ns"]["status"] == "failed" and "not a number" in got["tt_10p2_3_p1p25ns"]["reason"]
-    assert got["ss_9d3_p1p25ns"]["status"] == "failed" and "not 9.3" in got["ss_9d3_p1p25ns"]["reason"]
-    assert got["tt_8_p1p25ns"]["status"] == "done" and got["tt_8_p1p25ns"]["locked"] == 0
-    assert not old.exists() and not stale.exists() and (out / "loop" / "tt_8_p1p25ns" / "loop.stdout").is_file()
+    assert got["ss_10p2_3_mstep"]["status"] == "done"
+    assert "LOOP_START_ERROR_S" not in got["ss_9d3_pstep"]["command"]
+    assert got["ss_8_pstep"]["status"] == "failed" and "exit 1" in got["ss_8_pstep"]["reason"]
+    assert got["tt_10p2_3_pstep"]["status"] == "failed" and "not a number" in got["tt_10p2_3_pstep"]["reason"]
+    assert got["ss_9d3_pstep"]["status"] == "failed" and "not 9.3" in got["ss_9d3_pstep"]["reason"]
+    assert got["tt_8_pstep"]["status"] == "done" and got["tt_8_pstep"]["locked"] == 0
+    assert not old.exists() and not stale.exists() and (out / "loop" / "tt_8_pstep" / "loop.stdout").is_file()
     assert data["not_asked"] == {"points": "not asked (--loop-only)", "holds": "not asked (--loop-only)"}
     assert data["points"] == [] and data["holds"] == []
     page = (tmp_path / "page.md").read_text()
-    assert "| tt, N + alpha = 9.3, start error -1.25 ns | done |" in page
-    assert "| ss, N + alpha = 8, start error +1.25 ns | failed |" in page
+    assert "| tt, N + alpha = 9.3, step -0.50 ns (first edge +0.255 ns) | done |" in page
+    assert "| ss, N + alpha = 8, step +0.50 ns (first edge +0.497 ns) | failed |" in page
 
 
 def test_driver_deadline_stops_and_skips(tmp_path, monkeypatch):
@@ -572,9 +578,9 @@ def test_driver_deadline_stops_and_skips(tmp_path, monkeypatch):
                                                    "--deadline", end, "--loop-minutes", "0.01"], fake="tt:8:sleep")
     got = {r["name"]: r for r in data["loop"]}
     # the first run sleeps past the deadline: stopped there; the next would pass it: not started
-    assert got["tt_8_p1p25ns"]["status"] == "not run"
-    assert got["tt_8_p1p25ns"]["reason"].startswith("not finished by the deadline")
-    for n in ("tt_9d3_m1p25ns", "tt_8_m1p25ns"):
+    assert got["tt_8_pstep"]["status"] == "not run"
+    assert got["tt_8_pstep"]["reason"].startswith("not finished by the deadline")
+    for n in ("tt_9d3_mstep", "tt_8_mstep"):
         assert got[n]["status"] == "not run" and "would pass the deadline" in got[n]["reason"]
         assert "command" not in got[n]
     assert rc == 0
@@ -582,12 +588,12 @@ def test_driver_deadline_stops_and_skips(tmp_path, monkeypatch):
 
 def test_close_adds_the_planned_loop_runs(tmp_path, monkeypatch):
     rc, data, out = _drive(tmp_path, monkeypatch, ["--corners", "ff", "--bins", "8", "--signs", "-"])
-    assert [r["name"] for r in data["loop"] if r["status"] == "done"] == ["ff_8_m1p25ns"]
-    data["loop"] = [r for r in data["loop"] if r["name"] != "ff_8_m1p25ns"]
+    assert [r["name"] for r in data["loop"] if r["status"] == "done"] == ["ff_8_mstep"]
+    data["loop"] = [r for r in data["loop"] if r["name"] != "ff_8_mstep"]
     (out / "results.json").write_text(json.dumps(data))
     assert sweeps.main(["--out", str(out), "--page", str(tmp_path / "p2.md"), "close", "--reason",
                         "stopped by hand"]) == 0
     closed = {r["name"]: r for r in json.loads((out / "results.json").read_text())["loop"]}
-    assert closed["ff_8_m1p25ns"]["status"] == "not run"
-    assert closed["ff_8_m1p25ns"]["reason"].startswith("stopped by hand")
+    assert closed["ff_8_mstep"]["status"] == "not run"
+    assert closed["ff_8_mstep"]["reason"].startswith("stopped by hand")
     assert len(closed) == len(ALL_RUNS)

@@ -190,7 +190,8 @@ The environment variable LOOP_BIN (one of "8", "9+1/3", "9.3", "10+2/3") runs th
 (a development run: `make sweeps`, benches/sweeps/run.py, runs the bins over it); unset or empty, the corner's bin;
 any other value stops the bench with a message, and so does a corner with no bin of its own without it.
 The environment variable LOOP_START_ERROR_S (seconds) sets another start error at the first reference edge for a
-development run (`make sweeps` runs -1.25 ns); unset, the bench runs the bin's planned start error.
+development run (`make sweeps` runs the bin's start error whose step after the reset periods is -0.497 ns, the
+bench's own step mirrored: benches/sweeps/run.py planned_error); unset, the bench runs the bin's planned start error.
 The environment variable LOOP_CYCLES (a whole number, CYCLES_MIN or more) is a development option: the main run
 then goes to exactly that many reference cycles with no stop at the first lock, and the hold of the verdict and of
 every figure at lock is its last HOLD_CYCLES cycles (used to see where the settled loop really goes, e.g.

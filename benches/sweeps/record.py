@@ -81,9 +81,11 @@ def loop_section(data: dict) -> list[str]:
         raise RecordError("the results list no row figure of the loop bench (loop_rows)")
     ci_words = ", ".join(f"{c['corner']} at {bin_words(c['bin'])}" for c in ci)
     out += [f"`{data.get('loop_bench')}` at each corner of the specification, at the speed bins N + alpha = 8, "
-            "9 + 1/3, 9.3 and 10 + 2/3 (LOOP_BIN) and both signs of the start error (+1.25 ns, the bench's own; "
-            "-1.25 ns by LOOP_START_ERROR_S); the bench picks its start codes by the model's cold start at the "
-            f"corner. Left out: the runs of sign-off's loop bench, {ci_words or 'none'}, each at +1.25 ns. Each run "
+            "9 + 1/3, 9.3 and 10 + 2/3 (LOOP_BIN) and both signs of the step that the loop sees after the logic's reset "
+            "periods (+0.497 ns, the bench's own, from the first edge's start error that it plans for the bin; "
+            "-0.497 ns, the first edge's error given by LOOP_START_ERROR_S); the bench picks its start codes by the "
+            f"model's cold start at the corner. Left out: the runs of sign-off's loop bench, {ci_words or 'none'}, "
+            "each at the + step. Each run "
             "has its own folder with a copy of the netlist and of its corner's header. Figures as the bench prints "
             "them (schematic, phase_sel extracted); the columns after the cycles are the bench's figures that the "
             "specification's rows take, recorded here, not judged; '-' where the bench gave none (the figures at lock "

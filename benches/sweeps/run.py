@@ -36,12 +36,13 @@ names one: it never reads a run left by another command.
    lock output, vctrl (mean over that window) within 0.6..1.2 V, and no model assertion.
 3. The transistor loop (benches/loop/loop.py) at each corner of the specification (signoff/ustapll.limits.toml:
    tt, ss, ff) at every speed bin of LOOP_BINS (N + alpha = 8, 9 + 1/3, 9.3, 10 + 2/3; the environment's LOOP_BIN)
-   and both signs of the start error (+1.25 ns, the bench's own, and -1.25 ns through LOOP_START_ERROR_S), but for
-   the run that sign-off's loop bench makes at that corner (its own bin, CI_BIN: tt 9.3, ss 10 + 2/3, ff 8, at
-   +1.25 ns): 7 runs a corner, 21 in all. The bench takes its start codes from the model's cold start, as
-   calibration picks them, itself. Order (loop_runs): at +1.25 ns each corner's outer bins that CI does not run
-   (ss 8, ff 10 + 2/3, then tt's 8 and 10 + 2/3), then 9 + 1/3, then 9.3; then -1.25 ns, the CI's bin of each
-   corner first and then the same order. Each run has its own folder, build/sweeps/loop/NAME/, with a copy of the
+   and both signs of the step that the loop sees once the logic's reset periods are over (+0.497 ns, the bench's
+   own: its first edge's start error planned for the bin, 1.25 ns at 9.3; and -0.497 ns, the first edge's error
+   through LOOP_START_ERROR_S: planned_error), but for the run that sign-off's loop bench makes at that corner (its
+   own bin, CI_BIN: tt 9.3, ss 10 + 2/3, ff 8, at the + step): 7 runs a corner, 21 in all. The bench takes its
+   start codes from the model's cold start, as calibration picks them, itself. Order (loop_runs): at the + step
+   each corner's outer bins that CI does not run (ss 8, ff 10 + 2/3, then tt's 8 and 10 + 2/3), then 9 + 1/3, then
+   9.3; then the - step, the CI's bin of each corner first and then the same order. Each run has its own folder, build/sweeps/loop/NAME/, with a copy of the
    netlist and of its corner's header. The header: python/ustapll/corner_header.py's text for the corner's process,
    supply, temperature and resistor and capacitor sections, checked at the driver's start against the header that
    signoff writes at that corner (corner_headers): the same lines but the title comment, or the driver stops.
@@ -76,7 +77,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
-from ustapll import corner_header, measure, rnm
+from ustapll import corner_header, measure, rnm, startpoint
 
 PY = ROOT / "build" / "venv" / "bin" / "python"
 OUT = ROOT / "build" / "sweeps"
@@ -99,8 +100,8 @@ COMPLETE_EXTREMES = (("ss", 1.71, 27.0), ("ff", 1.89, 27.0), ("ss", 1.71, -40.0)
 CELLS = ("bias", "vco_v2i", "vco_ring", "clk_buf", "div23", "phase_sel", "pfd", "cp_slice", "lpf", "vctrl_preset")
 # Time estimates (s of one core) before a run of the kind has been seen; then the longest seen, times MARGIN.
 EST_POINT_S = 660.0
-# A loop run, before one of its sign has been seen: +1.25 ns as sign-off's loop bench, whose three runs take 40 to 50
-# minutes each in CI (signoff/ustapll.toml's comment); -1.25 ns as the run at tt from -1.25 ns of make sweeps on
+# A loop run, before one of its sign has been seen: the + step as sign-off's loop bench, whose three runs take 40 to
+# 50 minutes each in CI (signoff/ustapll.toml's comment); the - step as the run at tt from -1.25 ns of make sweeps on
 # commit dc6d5d9 (97.9 minutes, the bench's cap of 110 reference cycles; docs/results-by-bench.md, Sweeps).
 EST_LOOP_S = {1: 3000.0, -1: 6000.0}
 EST_HOLD_S = 90.0
@@ -111,7 +112,10 @@ BIN_VALUE = {"8": 8.0, "9+1/3": 28.0 / 3.0, "9.3": 9.3, "10+2/3": 32.0 / 3.0}
 OUTER_BINS = ("8", "10+2/3")
 # The bin that sign-off's loop bench runs at each corner, at +1.25 ns (benches/loop/loop.py's header): not repeated.
 CI_BIN = {"tt": "9.3", "ss": "10+2/3", "ff": "8"}
-START_ERROR_S = 1.25e-9         # the loop bench's own start error; the sweeps add -START_ERROR_S
+# The step that the loop sees once the logic's reset periods and the modulator's delayed start are over: the loop
+# bench's own, about +0.5 ns (startpoint.START_ERROR_SEEN), and the sweeps add the other sign, the same magnitude;
+# the first reference edge's start error that gives it at each bin is startpoint.planned_start_error (planned_error).
+SEEN_S = startpoint.START_ERROR_SEEN
 SIGNS = (1, -1)
 LOOP_BENCH = ROOT / "benches" / "loop" / "loop.py"
 LIMITS = ROOT / "signoff" / "ustapll.limits.toml"
@@ -462,19 +466,33 @@ def bin_words(name: str) -> str:
     return name.replace("+", " + ")
 
 
-def loop_run_name(corner: str, bin_name: str, sign: int) -> str:
-    """ss_8_p1p25ns, tt_9p1_3_m1p25ns."""
+def planned_error(bin_name: str, sign: int) -> float:
+    """The first reference edge's start error (s) of a run at the bin whose loop sees sign x SEEN_S after the reset
+    periods (startpoint.planned_start_error): the bench's own at sign +1 (1.25 ns at 9.3, 2.060 ns at 10 + 2/3,
+    0.497 ns at 8), LOOP_START_ERROR_S at -1 (0.255 ns at 9.3, 1.065 ns at 10 + 2/3, -0.497 ns at 8)."""
     if sign not in SIGNS:
         raise SweepError(f"sign {sign!r} is not +1 or -1")
-    return f"{corner}_{bin_tag(bin_name)}_{'p' if sign > 0 else 'm'}1p25ns"
+    try:
+        b = startpoint.speed_bin(bin_name)
+    except (startpoint.StartError, KeyError, ValueError) as e:
+        raise SweepError(f"bin {bin_name!r}: {e}") from None
+    return startpoint.planned_start_error(b, seen=sign * SEEN_S)
+
+
+def loop_run_name(corner: str, bin_name: str, sign: int) -> str:
+    """ss_8_pstep, tt_9p1_3_mstep."""
+    if sign not in SIGNS:
+        raise SweepError(f"sign {sign!r} is not +1 or -1")
+    return f"{corner}_{bin_tag(bin_name)}_{'p' if sign > 0 else 'm'}step"
 
 
 def loop_label(corner: str, bin_name: str, sign: int) -> str:
-    return f"{corner}, N + alpha = {bin_words(bin_name)}, start error {sign * START_ERROR_S * 1e9:+.2f} ns"
+    return (f"{corner}, N + alpha = {bin_words(bin_name)}, step {sign * SEEN_S * 1e9:+.2f} ns (first edge "
+            f"{planned_error(bin_name, sign) * 1e9:+.3f} ns)")
 
 
 def _tier(corner: str, bin_name: str, sign: int) -> int:
-    """0: the CI's bin at -1.25 ns; 1: an outer bin; 2: 9 + 1/3; 3: 9.3."""
+    """0: the CI's bin at the - step; 1: an outer bin; 2: 9 + 1/3; 3: 9.3."""
     if sign < 0 and bin_name == CI_BIN[corner]:
         return 0
     return 1 if bin_name in OUTER_BINS else 2 if bin_name == "9+1/3" else 3
@@ -482,10 +500,11 @@ def _tier(corner: str, bin_name: str, sign: int) -> int:
 
 def loop_runs(corners: list[dict], bins=LOOP_BINS, signs=SIGNS) -> list[dict]:
     """The loop runs, most informative first: every (corner, bin, sign) of the arguments but the one that sign-off's
-    loop bench makes at the corner (CI_BIN at +1.25 ns); at +1.25 ns the outer bins (8, 10 + 2/3), then 9 + 1/3,
-    then 9.3; then -1.25 ns with the CI's bin first and then the same order; within a step the corners whose CI bin
-    is an outer one first (ss 8, ff 10 + 2/3 before tt's two), then by the corners' order and by N + alpha. Each:
-    {'name', 'label', 'corner', 'process', 'vdd', 'temp', 'bin', 'n_alpha', 'start_error_s'}. A corner without a CI
+    loop bench makes at the corner (CI_BIN at the + step); at the + step the outer bins (8, 10 + 2/3), then 9 + 1/3,
+    then 9.3; then the - step with the CI's bin first and then the same order; within a step the corners whose CI
+    bin is an outer one first (ss 8, ff 10 + 2/3 before tt's two), then by the corners' order and by N + alpha.
+    Each: {'name', 'label', 'corner', 'process', 'vdd', 'temp', 'bin', 'n_alpha', 'sign', 'start_error_s'}, the
+    last the first edge's planned error (planned_error). A corner without a CI
     bin, an unknown bin or sign fails."""
     order = [c["name"] for c in corners]
     runs = []
@@ -502,17 +521,18 @@ def loop_runs(corners: list[dict], bins=LOOP_BINS, signs=SIGNS) -> list[dict]:
                     continue
                 runs.append({"name": loop_run_name(c["name"], b, s), "label": loop_label(c["name"], b, s),
                              "corner": c["name"], "process": c["process"], "vdd": c["vdd"], "temp": c["temp"],
-                             "bin": b, "n_alpha": BIN_VALUE[b], "start_error_s": s * START_ERROR_S})
+                             "bin": b, "n_alpha": BIN_VALUE[b], "sign": s, "start_error_s": planned_error(b, s)})
     # within a step the corners whose CI bin is an outer one first (ss, ff: the other outer bin is theirs alone)
     rank = {n: (CI_BIN[n] not in OUTER_BINS, i) for i, n in enumerate(order)}
-    runs.sort(key=lambda r: (r["start_error_s"] < 0, _tier(r["corner"], r["bin"], 1 if r["start_error_s"] > 0 else -1),
+    runs.sort(key=lambda r: (r["sign"] < 0, _tier(r["corner"], r["bin"], r["sign"]),
                              rank[r["corner"]], r["n_alpha"]))
     return runs
 
 
 def ci_runs(corners: list[dict]) -> list[dict]:
     """The runs of sign-off's loop bench, which the sweeps leave out: each corner's CI_BIN at +1.25 ns."""
-    return [{"corner": c["name"], "bin": CI_BIN[c["name"]], "start_error_s": START_ERROR_S} for c in corners
+    return [{"corner": c["name"], "bin": CI_BIN[c["name"]], "sign": 1, "start_error_s": planned_error(CI_BIN[c["name"]], 1)}
+            for c in corners
             if c["name"] in CI_BIN]
 
 
@@ -551,7 +571,7 @@ def parse_loop_output(text: str, bin_name: str, sign: int, rows: list[str] | Non
             raise SweepError(f"the bench is locked but printed no {', '.join(missing)}")
     if abs(figs["bin_n_alpha"] - BIN_VALUE[bin_name]) > 1e-3:
         raise SweepError(f"the bench ran N + alpha = {figs['bin_n_alpha']:g}, not {bin_words(bin_name)}")
-    want_ps = sign * START_ERROR_S * 1e12
+    want_ps = planned_error(bin_name, sign) * 1e12
     if abs(figs["start_error_planned_ps"] - want_ps) > 1.0:
         raise SweepError(f"the bench started from {figs['start_error_planned_ps']:g} ps, not {want_ps:+.1f} ps")
     codes = {}
@@ -661,13 +681,13 @@ def loop_inputs(folder: Path, header: Path, netlist: Path) -> tuple[Path, Path]:
 
 def loop_command(folder: Path, run: dict, bench: Path = LOOP_BENCH) -> tuple[list[str], dict]:
     """The bench's argv and environment for one run: signoff's variables for the run's corner, LOOP_BIN, and
-    LOOP_START_ERROR_S only for -1.25 ns (unset, the bench runs its own +1.25 ns); every other LOOP_* and SIGNOFF_*
+    LOOP_START_ERROR_S (the run's planned_error) only for the - step (unset, the bench plans its own + step); every other LOOP_* and SIGNOFF_*
     variable of the driver's environment is left out (LOOP_CYCLES among them)."""
     env = {k: v for k, v in os.environ.items() if not k.startswith(("LOOP_", "SIGNOFF_"))}
     env.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=run["corner"], SIGNOFF_VDD=f"{run['vdd']:g}",
                LOOP_BIN=run["bin"])
-    if run["start_error_s"] < 0:
+    if run["sign"] < 0:
         env["LOOP_START_ERROR_S"] = f"{run['start_error_s']:.6g}"
     return [str(PY), str(bench)], env
 
@@ -801,7 +821,7 @@ def drive(a) -> int:
     done_points: dict[str, dict] = {}
 
     def est_key(kind, item):
-        return kind if kind == "point" else ("loop+" if item["start_error_s"] > 0 else "loop-")
+        return kind if kind == "point" else ("loop+" if item["sign"] > 0 else "loop-")
 
     def start(kind, item, argv, env, folder):
         folder.mkdir(parents=True, exist_ok=True)
@@ -846,7 +866,7 @@ def drive(a) -> int:
         else:
             text = (folder / "loop.stdout").read_text()
             try:
-                item.update(parse_loop_output(text, item["bin"], 1 if item["start_error_s"] > 0 else -1, rows))
+                item.update(parse_loop_output(text, item["bin"], item["sign"], rows))
                 item["status"] = "done" if p.returncode == 0 else "failed"
                 if p.returncode != 0:
                     item["reason"] = f"exit {p.returncode}; see {folder / 'loop.stderr'}"
@@ -1044,8 +1064,8 @@ def main(argv=None) -> int:
     ap.add_argument("--loop-bench", help="the script run in the loop bench's place, with the same environment "
                                          "(default benches/loop/loop.py; the tests' stand-in)")
     ap.add_argument("--loop-minutes", type=float,
-                    help="estimate of one loop run before one has been seen, minutes (default 50 at +1.25 ns, "
-                         "100 at -1.25 ns)")
+                    help="estimate of one loop run before one has been seen, minutes (default 50 at the + step, "
+                         "100 at the - step)")
     ap.add_argument("--out", default=str(OUT), help="the folder of the runs and results.json (default build/sweeps)")
     ap.add_argument("--page", default=str(ROOT / "docs" / "sweeps.md"),
                     help="the page that record.py writes at the end (default docs/sweeps.md)")

@@ -9,13 +9,16 @@ import sys
 import time
 from pathlib import Path
 
+from ustapll import startpoint
+
 VALUE = {"8": 8.0, "9+1/3": 28.0 / 3.0, "9.3": 9.3, "10+2/3": 32.0 / 3.0}
 OWN = {"tt": "9.3", "ss": "10+2/3", "ff": "8"}
 CODES = {"8": 3, "9+1/3": 5, "9.3": 6, "10+2/3": 9}
 
 corner = os.environ["SIGNOFF_CORNER"]
 b = os.environ.get("LOOP_BIN") or OWN[corner]
-err = float(os.environ.get("LOOP_START_ERROR_S") or 1.25e-9)
+err = float(os.environ.get("LOOP_START_ERROR_S")
+            or startpoint.planned_start_error(startpoint.speed_bin(b)))     # the bench's own plan at the bin
 header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 if f".param vdd={os.environ['SIGNOFF_VDD']}" not in header:
     sys.exit("fake loop: the header does not set the corner's supply")
@@ -29,11 +32,12 @@ locked = 0 if mode == "unlocked" else 1
 print(f"bin_n_alpha = {VALUE[b] + (1.0 if mode == 'wrongbin' else 0.0):.6f}")
 print(f"start_band = {CODES[b]}")
 print("start_kvco = 2")
-print(f"start_cptrim = {7 + (err < 0)}")
+minus = "LOOP_START_ERROR_S" in os.environ
+print(f"start_cptrim = {7 + minus}")
 print(f"start_error_planned_ps = {err * 1e12:.1f}")
 print(f"run_cycles = {60 + CODES[b]}")
 print(f"locked = {locked}")
-print(f"hold_mean_error_ps = {-5.5 if err > 0 else 12.25}")
+print(f"hold_mean_error_ps = {12.25 if minus else -5.5}")
 if mode == "fail":
     print("loop bench failed: the main run", file=sys.stderr)
     sys.exit(1)

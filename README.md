@@ -155,7 +155,7 @@ nice 10, so these are times on a loaded machine.
 | `make flow` | the logic through the stock OpenROAD flow (four threads), timed at three of the kit's views, and its power | 5.3 min |
 | `make layout CORNER=C` | phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml` (DRC, LVS, extraction, the step bench at six corner points, the layout fault), then the loop bench with the extracted block | phase_sel's sign-off 17 min (its spec check, the step bench, 1014 s; DRC 40 s) |
 | `make layout-cell`, `make layout-png` | only draws phase_sel (build/layout/); draws it and renders docs/plots/layout-phase_sel.png | CI draws phase_sel in its build step and renders no PNG |
-| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs, --deadline, --points, --loop-only, --no-loop, --corners, --bins, --signs), written to docs/sweeps.md: the model over process, supply and temperature, and the transistor loop at tt, ss and ff at N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3 from +1.25 and -1.25 ns, less sign-off's own run at each corner | not in CI |
+| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs, --deadline, --points, --loop-only, --no-loop, --corners, --bins, --signs), written to docs/sweeps.md: the model over process, supply and temperature, and the transistor loop at tt, ss and ff at N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3 with a step of +0.5 and of -0.5 ns after the logic's reset periods, less sign-off's own run at each corner | not in CI |
 | `make datasheet RUN="..."` | docs/datasheet.md from the last full sign-off run of both configurations (DATASHEET_BUILD names another build folder) | seconds |
 | `make cosim`, `make setup` | the logic's d_cosim library; the Python environment | |
 

@@ -314,9 +314,10 @@ that image is of commit 3364760, see docs/plots/README.md).
 `make sweeps` (benches/sweeps/run.py; benches/sweeps/record.py writes docs/sweeps.md, generated, with its command and
 dates): the model around the logic at every speed bin over tt / ss / ff, 1.71 / 1.80 / 1.89 V and -40 / 27 / 125 C,
 each point's blocks measured as transistors first; the codes calibrated at 27 C held at -40 and 125 C; the transistor
-loop (benches/loop/loop.py) at tt, ss and ff at every speed bin, N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3, from +1.25
-and -1.25 ns, but for the run that sign-off's loop bench makes at each corner (tt 9.3, ss 10 + 2/3, ff 8, at
-+1.25 ns): 21 runs, the other outer bins first and the other sign last, each with its corner's header from the kit
+loop (benches/loop/loop.py) at tt, ss and ff at every speed bin, N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3,
+with the step that the loop sees after the logic's reset periods at +0.497 ns (the bench's own) and at -0.497 ns,
+but for the run that sign-off's loop bench makes at each corner (tt 9.3, ss 10 + 2/3, ff 8, at the + step): 21 runs, the other outer
+bins first and the other sign last, each with its corner's header from the kit
 (checked against the header that signoff writes at that corner) and the start codes that the bench takes from the
 model's cold start. `--loop-only` runs the loop part alone, and `--corners`, `--bins` and `--signs` choose runs for a
 development run. The record lists every point and run with its result, failures and runs not made included.
