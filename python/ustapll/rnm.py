@@ -28,9 +28,10 @@ Lock figures (cold, resp), the transistor loop bench's criterion applied to the 
 window of HOLD = 60 reference cycles after the reset release meets it when |mean err| <= 150 ps, the means of its
 two halves differ by at most 30 ps, and the oscillator's mean frequency over it (its phase at the window's first
 and last edge) is within 0.1 % of (K + f/MOD)/Q * f_ref. The transistor bench's 20 cycles hold whole periods of
-the modulator's sequence at its N + alpha = 9.3 (5 cycles); the speed bins 9 + 1/3 and 10 + 2/3 repeat every
-3 cycles, so halves of 10 cycles differ by up to 31 ps at lock (model, tt), halves of 30 by 0.1 ps. lock_time_us is the end of the first such window from the reset
-release; cold_start_locked is 1 when the last window of the run meets it, the logic shows lock, cal_done = 1
+the modulator's sequence at its N + alpha = 9.3 (5 cycles); at the speed bins 9 + 1/3 and 10 + 2/3 the MASH
+1-1-1's state repeats every 9 cycles (python/ustapll/startpoint.py modulator_period: f/MOD = 1/3 or 2/3), so halves
+of 10 cycles differ by up to 31 ps at lock (model, tt), halves of 30 by 0.1 ps. lock_time_us is the end of the first
+such window from the reset release; cold_start_locked is 1 when the last window of the run meets it, the logic shows lock, cal_done = 1
 and cal_fail = 0; cal_vctrl_v is the mean control voltage over that last window.
 A step scenario's parameter file of the loop's subset (no VCO curves) needs the plusargs vco_f0_hz, vco_v0_v
 and vco_kvco_hz_per_v (model/vco_rnm.sv).
