@@ -12,7 +12,6 @@ run_bias.py; pump_slice_dc_tt.log, pump_preset_hold_tt.log, pump_lpf_ac_tt.log, 
 run_pump.py. Figures marked "printed" are what the benches printed from those runs.
 """
 
-import importlib.util
 import math
 import subprocess
 import sys
@@ -30,11 +29,7 @@ CASES = ROOT / "tests" / "cases" / "blocks"
 PS, NS = 1e-12, 1e-9
 
 
-def _load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+from benchload import load as _load  # noqa: E402
 
 
 def text(name):

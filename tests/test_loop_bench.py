@@ -2,7 +2,6 @@
 lock (report), the lock criterion's constants as the bench passes them to ustapll.loopmeas, the PFD error read from
 a waveform (rising, falling, pfd_error_at), the logic's reset codes (cosim_params, code_bits), the operating
 point's node filter (OP_NODE) and the deck's start include (write_start). Pure Python: no simulation is run."""
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -16,11 +15,7 @@ from ustapll import loopmeas as lm  # noqa: E402
 from ustapll import wave  # noqa: E402
 
 
-def _load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from benchload import load as _load  # noqa: E402
 
 
 loop = _load("loop_bench", ROOT / "benches" / "loop" / "loop.py")

@@ -2,7 +2,6 @@
 ratio, modulator period, hold and planned start error, the codes from the model's cold start; benches/loop/loop.py:
 LOOP_BIN, the least start error, the cold start's plusargs, the first estimate on the band's curve, the step run's
 parameter file; python/ustapll/measure.py: the rail means of the band decks). Pure Python: no simulation is run."""
-import importlib.util
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -15,11 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from ustapll import paramfile  # noqa: E402
 
 
-def _load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from benchload import load as _load  # noqa: E402
 
 
 loop = _load("loop_bench_bins", ROOT / "benches" / "loop" / "loop.py")

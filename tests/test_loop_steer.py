@@ -2,7 +2,6 @@
 deck of tests/cases/loop/steer_rc.sp, against the same deck in batch mode), the main run's stop rule (stop_here)
 and the lock criterion on a check's waveform file (lock_so_far, on waveforms written here). The RC runs take about
 a second of ngspice; nothing of the loop deck is simulated."""
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -17,11 +16,7 @@ from ustapll import wave  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "loop"
 
 
-def _load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from benchload import load as _load  # noqa: E402
 
 
 loop = _load("loop_bench_steer", ROOT / "benches" / "loop" / "loop.py")
