@@ -38,25 +38,19 @@ are drawn in Magic and simulated from their extracted layout wherever they are u
 
 The logic has three pins for the reference and two for the lead: clk_ref, clk_ref_b and clk_ref_p all take the
 reference, clk_div and clk_div_b both the lead (every instance ties them so). clk_ref_b clocks only the four sel
-flops, clk_ref_p is only the D of the lock detector's phase sample and clk_div_b only that flop's clock. The flow builds no
-clock tree on any of the three (flow/cts_pre.tcl, flow/constraint.sdc), puts their pins and sel's outputs side by
-side on the top edge (flow/io.tcl) and moves their five loads under them before detailed placement (flow/dp_pre.tcl).
+flops, clk_ref_p is only the D of the lock detector's phase sample and clk_div_b only that flop's clock; the flow
+builds no clock tree on any of the three (docs/results-by-bench.md, the flow).
 
 ## Results
 
-Every measured figure of this README is from one run: the clean-clone CI of commit 3fd2a9c (`git clone` of the project
-to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine), which
-took 1515 s of wall time and 11152 s (user 10870 s, system 282 s) of CPU time, as CI's last line printed them. The
-commits after 3fd2a9c change only the README (and docs/results-by-bench.md, its figures by bench), the datasheet, the
-plots, signoff/pending's wording and a comment of flow/config.mk (the pins that flow/io.tcl and flow/dp_pre.tcl
-place), and then the plots' code (each plot's run label, python/ustapll/runlabel.py; the vco bench's two more points
-a band for its tuning plot, which no printed figure reads: in the bench's run at tt every printed figure stayed the
-same in every digit, its header) and the datasheet generator's tables for the integrator (docs/datasheet.py); the
-plots of docs/plots/ and the run of each are listed in docs/plots/README.md; and the loop bench: it now runs each corner at its hardest speed bin (tt 9.3, ss 10 + 2/3, ff 8) from
-the band, gain and trim codes that the real-number model's cold start at that bin leaves after calibration, on the
-model's parameters measured in the same run (benches/loop/loop.py's header). The loop rows, the loop bench's figures
-and its times below are still those of that CI (every corner at 9.3 from the reset gain and trim codes) until the
-next one.
+Every measured figure of this README is from one run: the clean-clone CI of commit 0c1a372 (`git clone` of the project
+to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine that
+ran `make sweeps`' transistor loop runs, seven at a time at nice 5, through the whole of it), which took 3431 s of
+wall time and 13659 s (user 13326 s, system 333 s) of CPU time, as CI's last line printed them. The commits
+after 0c1a372 change only docs (this README, docs/, the plots of docs/plots/, signoff/pending's wording), the tests'
+loading of the bench scripts (one helper, tests/benchload.py, in tests/test_block_benches.py, test_loop_bench.py,
+test_loop_bin.py and test_loop_steer.py) and text: python/ustapll/rnm.py's header (the modulator's period at
+9 + 1/3 and 10 + 2/3) and benches/loop/README.md (the runs of `make sweeps`).
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 
@@ -69,23 +63,26 @@ The first is `signoff run signoff/phase_sel.toml` (the drawn block), the second
 `signoff run -j 24 signoff/ustapll.toml` (the whole IP). Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every item that failed is on signoff/pending, with its reasons and attempts. In that run ustapll's spec check passed
 (22 of 22 items) and its faults check passed (3 of 3 planted faults caught); phase_sel's DRC, LVS, extraction, spec
-check (its step bench) and layout fault passed. `make test` passed: the Makefile's guards 16 of 16, the logic's
+check (its step bench) and layout fault passed. `make test` passed: the Makefile's guards 18 of 18, the logic's
 Verilator lint and known-answer bench (28 of 28), its Icarus reset test (20 of 20), the comparison bench of today's
-RTL against the former (67 of 67) and pytest (1007 tests passed). signoff/pending still holds two of the project's own
+RTL against the former (67 of 67) and pytest (1114 tests passed). signoff/pending holds four of the project's own
 open items, which no row of the locked limits judges: loop-design-point (the bandwidth at N + alpha = 9.3 is not
-within 5 % of 2 MHz at every corner; docs/results-by-bench.md, the model bench) and sweeps-loop-bins (the transistor
-loop at every speed bin and both signs of the start error at tt, ss and ff in `make sweeps`: the driver runs them
-now, 21 runs beside sign-off's three, and they are not yet recorded in docs/sweeps.md).
+within 5 % of 2 MHz at every corner; docs/results-by-bench.md, the model bench), logic-timing-margin (the routed
+logic meets setup and hold, but not with the design's +0.3 ns margin), logic-cells (2743 synthesised cells against
+the design's target of at most 2500) and sweeps-loop-bins (the transistor loop at the other speed bins and both signs
+of the step in `make sweeps`, 21 runs beside sign-off's three, not yet recorded).
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the schematic
 and model figures from parameters measured from the schematic at the same corner; phase_sel is simulated from its
 extracted layout (C only) in every bench that holds it (the loop bench, the model bench's delay deck, the jitter
 budget's PFD deck). The loop rows (reference spur, static phase error, power, lock, settling and overshoot) are the
-loop bench's: the transistor loop at N + alpha = 9.3 from the reset gain and trim codes (kvco 2, cptrim 8), one speed
-bin only. The routed logic's three rows are its flow bench's (routed and extracted logic, the worst over the kit's
-ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 views). The figures of each bench at each corner, from the same run, are
-in docs/results-by-bench.md; the datasheet (docs/datasheet.md) is generated from the same run.
+loop bench's: the transistor loop at each corner's hardest speed bin, N + alpha = 9.3 at tt, 10 + 2/3 at ss and 8 at
+ff, from the codes that the real-number model's cold start at that bin calibrates on the parameters that the same
+bench measures (band 7 / 12 / 3, kvco 2 / 2 / 2, cptrim 5 / 13 / 1 at tt / ss / ff). The routed logic's three rows
+are its flow bench's (routed and extracted logic, the worst over the kit's ss_n40C_1v60, ss_100C_1v60 and
+ff_n40C_1v95 views). The figures of each bench at each corner, from the same run, are in docs/results-by-bench.md;
+the datasheet (docs/datasheet.md) is generated from the same run, and docs/plots/README.md lists its plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -98,14 +95,14 @@ in docs/results-by-bench.md; the datasheet (docs/datasheet.md) is generated from
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 7.304 | ps | ff | 6.2191 | 7.304 | met on the schematic |
-| Reference spur at lock (transistors) | at most -32 | -54.53 | dBc | ss | -63.37 | -54.53 | met on the schematic |
-| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 26.68 | ps | tt | 14.43 | 26.68 | met on the schematic |
+| Reference spur at lock (transistors) | at most -32 | -57.82 | dBc | ff | -63.25 | -57.82 | met on the schematic |
+| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 32.16 | ps | tt | 11.33 | 32.16 | met on the schematic |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7641 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7641 | 1.665 | met on the schematic |
-| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 4.059 | mW | tt | 4.059 | 4.059 | met on the schematic |
+| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.889 | mW | tt | 3.889 | 3.889 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 5.714 | % | ss | 0 | 5.714 | met on the schematic |
-| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 4.096 | % | ff | 0.7959 | 4.096 | met on the schematic |
+| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 4.761 | % | ff | 0.5823 | 4.761 | met on the schematic |
 | Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.0532 | ns | tt | 0.0532 | 0.0532 | met |
@@ -124,12 +121,14 @@ make loop CORNER=tt     # the main job: the whole transistor loop at the typical
 make test               # the project's tests; they pass
 ```
 
-In the CI above the loop bench at tt took 16 min and `make test` 303 s (from its start beside the sign-off to its last
-line in CI's log; its pytest 113 s), both beside the rest of the sign-off on a loaded machine (alone they run faster).
-Every target builds what it needs first: `make loop` draws phase_sel (Magic, into build/layout/), builds the logic's
-co-simulation library (Verilator through ngspice's vlnggen) and the Python environment (build/venv, from
-requirements.txt, with the project's package python/ustapll installed from the tree), then runs the loop bench through `signoff sim` (at tt it copies its lock transient to docs/plots/);
-`make test` makes the Python environment first.
+In the CI above the loop bench at tt took 19 min (from the first to the last file of its folder) and `make test`
+351 s (from its start beside the sign-off to its last line in CI's log; its pytest 154 s), both beside the rest of
+the sign-off and the sweeps' loop runs (alone they run faster). Every target builds what it needs first: `make loop`
+draws phase_sel (Magic, into build/layout/), builds the logic's co-simulation library (Verilator through ngspice's
+vlnggen) and the Python environment (build/venv, from requirements.txt, with the project's package python/ustapll
+installed from the tree), then runs the loop bench through `signoff sim` (at tt it copies its lock transient to
+docs/plots/); `make test` makes the Python environment first. Every other target, its time in the same CI, what CI
+runs and the layout of the project: docs/project.md.
 
 The environment must name three folders or programs of the machine; no default stands in for them, and the Makefile,
 the benches, the flow script and CI stop with a message naming the variable when one is unset:
@@ -137,39 +136,6 @@ the benches, the flow script and CI stop with a message naming the variable when
 - `PDK_ROOT`: the folder that holds the SKY130 kit, sky130A (every bench, the layout);
 - `FLOW_HOME`: the stock OpenROAD flow scripts (`make flow` and CI);
 - `PYTHON_EXE`: a Python with the klayout module (the layout's PNG: `make layout-png`, `make layout`).
-
-## Targets
-
-`make help` lists every target. Each bench's time in the CI above runs from the first to the last file of its folder
-build/signoff/ustapll/spec/<bench>/<corner>/ (phase_sel's sign-off: of build/signoff/phase_sel/); the benches ran side
-by side at `signoff run -j 24`, every bench but the loop and the flow at nice 10, phase_sel's sign-off beside them at
-nice 10, so these are times on a loaded machine.
-
-| target | what it runs | time in the CI |
-|---|---|---|
-| `make loop CORNER=C` | the loop bench: the whole transistor loop at the corner, the logic co-simulated (d_cosim), then the model from the same start | 16 min / 14 min / 19 min at tt / ss / ff |
-| `make blocks CORNER=C` | the vco bench (every band at -40 and 125 C, side by side) and the pump bench (90 runs: 30 mismatch samples at three control voltages) | vco 9.9 min / 9.1 min / 9.9 min, pump 3.6 min / 2.8 min / 2.2 min at tt / ss / ff |
-| `make model CORNER=C` | the blocks measured at the corner, then the real-number model around the logic in Verilator at the three speed bins and the jitter's bin, 9.3 | 17 min / 17 min / 17 min at tt / ss / ff |
-| `make budget CORNER=C` | the jitter budget, an estimate from `.noise` and impulse sensitivities (at tt it renews docs/plots/phase-noise-tt.png) | 18 min / 18 min / 19 min at tt / ss / ff |
-| `signoff sim signoff/ustapll.toml logic` | the logic bench: the RTL around the real-number model, and the reset test in Icarus | 6.3 min |
-| `make flow` | the logic through the stock OpenROAD flow (four threads), timed at three of the kit's views, and its power | 5.3 min |
-| `make layout CORNER=C` | phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml` (DRC, LVS, extraction, the step bench at six corner points, the layout fault), then the loop bench with the extracted block | phase_sel's sign-off 17 min (its spec check, the step bench, 1014 s; DRC 40 s) |
-| `make layout-cell`, `make layout-png` | only draws phase_sel (build/layout/); draws it and renders docs/plots/layout-phase_sel.png | CI draws phase_sel in its build step and renders no PNG |
-| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs, --deadline, --points, --loop-only, --no-loop, --corners, --bins, --signs), written to docs/sweeps.md: the model over process, supply and temperature, and the transistor loop at tt, ss and ff at N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3 with a step of +0.5 and of -0.5 ns after the logic's reset periods, less sign-off's own run at each corner | not in CI |
-| `make datasheet RUN="..."` | docs/datasheet.md from the last full sign-off run of both configurations (DATASHEET_BUILD names another build folder) | seconds |
-| `make cosim`, `make setup` | the logic's d_cosim library; the Python environment | |
-
-The sign-off's own counts in the same run: ustapll's spec check 1124 s and its faults check 362 s (the three planted
-faults side by side: the R1 fault's model bench at three corners, the V2I fault's vco bench at six points, the logic
-fault). The CI's CPU time (Results) is 64.7 % below the goal of at most 31611 s (failure note "CI's CPU time above its
-goal"); its wall time is within the specification's aim of 30 minutes for CI.
-
-CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws phase_sel,
-starts `signoff run signoff/phase_sel.toml` in the background at nice 10, then
-`signoff run -j 24 signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the
-loop and the flow at nice 10, so that the loop bench's three long runs keep their cores) beside `make test` (a failed
-test ends CI at once, and both sign-offs with it), prints both sign-offs' logs, `signoff/pending` and its wall and CPU
-time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Tools
 
@@ -184,20 +150,3 @@ time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 - Python 3 with the packages of `requirements.txt` (numpy, scipy, matplotlib, control, pytest), installed by
   `make setup` into `build/venv`, which also installs the project's own package (python/ustapll, python/pyproject.toml)
   from the tree in place, asking no registry for it.
-
-## Layout of the project
-
-| path | what |
-|---|---|
-| analog/ | one SPICE subcircuit a block; the levels mmd, vco and pll_core instantiate the leaves |
-| layout/ | the drawn block: phase_sel.tcl (Magic) and render.py (its PNG) |
-| rtl/ | the logic, one SystemVerilog module a file (ustapll_cg.sv the kit's clock gate of the sequencer and the register block); rtl/cosim/ the d_cosim wrapper |
-| model/ | the real-number model, one SystemVerilog module a block (NAME_rnm), pll_rnm around the logic, tb_rnm's scenarios |
-| benches/ | ngspice benches, their drivers and their decks: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model bench and the decks of the model's parameter measurement), logic/ (the logic bench), phase_sel/ (the drawn block's step deck), budget/ (the jitter budget), sweeps/ (the long sweeps and their record) |
-| python/ustapll/ | the package that the benches share (`from ustapll import ...`, installed by `make setup`): the bench environment and its error (benchenv), the corner headers of block benches run by hand (corner_header), ngspice in pipe mode (ngpipe), the one wrdata reader (wave), measurements (loopmeas: edges, phase error, lock, spur, power, step response, settling, the gain fit; blockmeas; bypassmeas), the VCO's points (curves), the model's parameter measurement (measure), the one linear loop of every bench (linloop: open and closed loop, bandwidth, peaking, phase margin, step response), the loop filter's sizing (loop_filter) and the phase-step estimate (phase_step), the loop's start rules (startpoint), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile), the flow's report reader (flowreport), the noise budget's combination (noisebudget) and the resistors' noise (resnoise) |
-| flow/ | the logic's OpenROAD flow: run.sh, config.mk, constraint.sdc, io.tcl (the untreed pins and sel's outputs on the top edge), cts_pre.tcl (the untreed pins), dp_pre.tcl (their loads moved under them before detailed placement), corners.tcl (each corner's timing), power.tcl, activity/ (the routed netlist's locked activity) |
-| tests/ | tests of the measurements, the logic's known answers, its reset test and its comparison bench (tests/rtl/), and the Makefile's guards; tests/faults/ the planted faults |
-| signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |
-| docs/failures/ | one short note for each design failure met: what failed, its cause, the fix |
-| docs/plots/ | the few committed plots, each naming its run in the picture and in docs/plots/README.md |
-| docs/ | datasheet.py and the datasheet it writes (datasheet.md), the figures of every bench of the README's run (results-by-bench.md), the sweeps' record (sweeps.md) |

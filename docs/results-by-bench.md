@@ -1,91 +1,110 @@
 # Results by bench
 
-The figures of every bench of one run, the clean-clone CI of commit 3fd2a9c (`git clone` of the project to a folder
+The figures of every bench of one run, the clean-clone CI of commit 0c1a372 (`git clone` of the project to a folder
 with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine), the run whose
 verdicts and results table open the README; "the run" below is that run. Each figure is read from the bench's own log
 in that run's build folder (build/signoff/ustapll/spec/<bench>/<corner>/command.log, and build/signoff/phase_sel/ for
 the drawn block), and says whether it is from the model, the schematic or an extracted layout. Figures of other runs
-name their run beside them. A figure that changes is changed here and in every copy (`git grep`).
+name their run beside them. A figure that changes is changed here and in every copy (`git grep`). Against the
+clean-clone CI of commit 3fd2a9c, the run before it: only the loop bench's figures moved (it now runs each corner at
+its own speed bin from calibrated codes, below); every figure that the vco, pump, model, budget, logic and flow
+benches and phase_sel's sign-off printed is the same in every digit (their logs compared line by line: only their
+paths and times differ), and so are the faults check's figures (the filter fault's peaking, the V2I fault's band
+overlaps and the logic fault's failed checks; below).
 
 ## How the benches run
 
 Every bench simulates its own decks, at its own corner, from the sources: no bench reads another bench's outputs or an
-earlier run's, and none writes a cache. At a corner the model bench, the loop bench's model and the jitter budget each
-run their own pump, PFD, filter and delay decks, and sign-off's faults check reruns the model bench whole on its copy
-of the project with the loop filter's R1 changed. To keep that affordable the decks hold only what a figure reads
-(each bench's header says what it measures and why each deck is as long as it is, with its measured CPU time): the VCO
+earlier run's, and none writes a cache. At a corner the model bench, the loop bench and the jitter budget each run
+their own pump, PFD, filter and delay decks, and sign-off's faults check reruns the model bench whole on its copy of
+the project with the loop filter's R1 changed. To keep that affordable the decks hold only what a figure reads (each
+bench's header says what it measures and why each deck is as long as it is, with its measured CPU time): the VCO
 decks' static code pins are held at their levels through 1 kOhm without kit buffers, a bench that splits its VCO
 points over several decks runs the scout point once, the PFD runs in one deck where its decks run one after another,
-the loop bench's model takes the pump deck that the bench has already run at the same code, the PFD and phase_sel's
-step decks use KLU and save only the nets they measure (failure note "Benches shared their ngspice runs through a
-store"), each VCO point halts once it holds the edges that its measurement reads, the step deck stops 4 cycles after
-the last lead edge that it reads, and the real-number model and the logic bench are compiled at -O2 / -O1 (failure
-note "CI's CPU time above its goal").
+the loop bench measures the model's parameters once (the model bench's decks) and reads them for its cold start, its
+start, its model run and its linear loop, the PFD and phase_sel's step decks use KLU and save only the nets they
+measure (failure note "Benches shared their ngspice runs through a store"), each VCO point halts once it holds the
+edges that its measurement reads, the step deck stops 4 cycles after the last lead edge that it reads, and the
+real-number model and the logic bench are compiled at -O2 / -O1 (failure note "CI's CPU time above its goal").
 
 ## The loop bench
 
-The loop bench in the run (`signoff sim signoff/ustapll.toml loop --corner C` is the same bench alone; the transistor
-loop at N + alpha = 9.3 from the reset gain and trim codes, kvco 2 and cptrim 8; every block as transistors from its
-schematic except phase_sel, whose extracted layout is simulated; tt / ss / ff): start band 7 / 9 / 5, the middle
-preset tap at 0.8943 / 0.8491 / 0.9392 V; the pump trim that the sequencer's rule would pick there 5 / 9 / 2 (printed,
-not used: the loop runs at the reset code 8, so its pump current is 1.33 / 0.92 / 2.00 times the trimmed one, design
-arithmetic of the DAC's (4 + c)/12, and its bandwidth above the model bench's; a run from the calibrated codes is not
-built yet); the ring's rail started at its running value 1.1372 / 1.1530 / 1.1274 V (the operating point with the ring
-stopped has 1.6136 / 1.5250 / 1.6429 V), the V2I's filter in (fbyp held at 0). The pre-run (vctrl held) ran the VCO at
-927.666 / 929.040 / 927.786 MHz with a start transient (f_steady + df0 exp(-t/tau), fitted to its first edges) of
--96.23 MHz and 0.796 ns at ss and none that the fit could see at tt and ff, and a reference path of 127.9 / 144.2 /
-119.5 ps; the main run's filter started at 0.8126 / 0.8958 / 0.9322 V and its start error, once the logic's reset
-periods are over, was 497.6 / 497.4 / 497.6 ps. The lock criterion first held after 52 / 52 / 54 reference cycles,
-where the main runs stopped (722.0 / 640.1 / 815.2 s of ngspice time beside the rest of the sign-off); locked 1 / 1 /
-1, the VCO at 929.9444 / 930.1546 / 929.8530 MHz over the 40-cycle hold, whose halves were 16.85 / -28.98 / 29.61 ps
-apart (the limit 30).
+The loop bench in the run (`signoff sim signoff/ustapll.toml loop --corner C` is the same bench alone): the transistor
+loop at each corner's hardest speed bin, tt at N + alpha = 9.3 (930 MHz), ss at 10 + 2/3 (1066.67 MHz, the top of the
+range on the slowest VCO) and ff at 8 (800 MHz, the bottom on the fastest), from the codes that the real-number model's
+cold start at that bin calibrates on the model's parameters measured in the same bench; every block as transistors
+from its schematic except phase_sel, whose extracted layout is simulated; tt / ss / ff. The logic's reset ratio is
+9 / 10 / 8, the modulator's pattern repeats every 5 / 9 / 1 cycles and the lock criterion's hold is 40 / 54 / 40
+cycles (whole periods in each half).
 
-- Static phase error, the row's figure (the magnitude of the transistors' settled static error): 26.68 / 14.43 / 15.12
-  ps; the hold's own mean is -13.38 / -17.22 / -20.97 ps, of which the filter's slow tail, as the model from the same
-  start shows it over the same cycles, is -40.06 / -31.65 / -36.09 ps; the model's settled static error 25.37 / 16.78
-  / 19.95 ps.
-- Reference spur -55.37 / -54.53 / -63.37 dBc (the spur read -56.92 / -55.33 / -63.37 dBc, the method's floor on the
-  same edges -55.37 / -54.53 / -71.75 dBc: the figure is never below the floor); power 4.059 / 3.774 / 4.448 mW at
-  cptrim 8. The VCO's gain in the running loop 213.3 / 165.5 / 316.4 MHz/V.
+- The codes: the model's cold start calibrated and locked at every corner (cal_done 1, cal_fail 0, lock 27.24 /
+  26.18 / 27.86 us after the reset's release, vctrl at its end 0.8035 / 0.8285 / 1.0679 V) and left band 7 / 12 / 3,
+  kvco 2 / 2 / 2 and cptrim 5 / 13 / 1, at which one pump slice's UP current is 7.552 / 12.294 / 4.999 uA.
+- The start: the control voltage of the target on the band's curve 0.8033 / 0.8275 / 1.0677 V (the curve's slope
+  214.3 / 142.8 / 352.8 MHz/V), corrected after the pre-run to 0.8122 / 0.8420 / 1.0777 V; the ring's rail started at
+  its running value 1.1371 / 1.2069 / 1.0957 V (the operating point with the ring stopped has 1.6137 / 1.5587 / 1.6186
+  V), the V2I's filter in (fbyp held at 0). The pre-run (vctrl held) ran the VCO at 928.102 / 1064.594 / 796.449 MHz,
+  with a start transient (f_steady + df0 exp(-t/tau), fitted to its first edges) of -103.37 MHz and 0.827 ns at ss and
+  none that the fit could see at tt and ff, and a reference path of 128.0 / 144.3 / 119.1 ps. The logic's reset
+  periods and the modulator's delayed start placed the channels at -752.5 / -1562.4 / 0.0 ps, so that the start error
+  planned at the first reference edge, 1250.0 / 2059.8 / 497.3 ps, left 497.5 / 497.4 / 497.3 ps.
+- The main run: the lock criterion first held after 54 / 79 / 55 reference cycles, where the main runs stopped (711.4
+  / 1447.7 / 1261.8 s of ngspice time beside the rest of the sign-off); locked 1 / 1 / 1, the VCO at 930.1311 /
+  1066.5466 / 800.1306 MHz over the hold, whose halves were -26.73 / 27.65 / -29.27 ps apart (the limit 30).
+- Static phase error, the row's figure (the magnitude of the transistors' settled static error): 32.16 / 23.00 / 11.33
+  ps; the hold's own mean is 13.73 / -2.97 / -10.49 ps, of which the filter's slow tail, as the model from the same
+  start shows it over the same cycles, is -18.43 / -25.97 / -21.82 ps; the model's settled static error 25.63 / 26.97
+  / 17.05 ps.
+- Reference spur -60.20 / -63.25 / -57.82 dBc (the spur read -62.21 / -65.34 / -59.42 dBc, below the method's floor on
+  the same edges at every corner, so the figure is the floor); power 3.889 / 4.483 / 3.587 mW at cptrim 5 / 13 / 1 (the
+  row judges tt). The VCO's gain in the running loop 212.2 / 146.2 / 358.3 MHz/V.
 - The step response against the model from the same start (the rows' comparison, each side against its settled value):
-  the step seen 539.6 / 568.9 / 500.5 ps (transistors) and 533 / 559.7 / 488.1 ps (model); settling 28 / 35 / 22 and
-  27 / 33 / 22 cycles (3.571 / 5.714 / 0 %), interpolated 27.29 / 34.31 / 21.2 and 26.93 / 33 / 21.18 cycles (1.326 /
-  3.837 / 0.1319 %); overshoot 11.54 / 11.02 / 16.64 % and 11.45 / 10.72 / 17.32 % (0.7959 / 2.752 / 4.096 %); rms
-  difference of the two 10-cycle means 2.364 / 5.552 / 2.9 ps. With each side's own 40-cycle hold mean as its final
-  value (printed, no row): settling 10.97 / 14.75 / 7.185 and 10.84 / 14.44 / 7.071 cycles (1.124 / 2.105 / 1.59 %),
-  overshoot 3.83 / 5.171 / 8.792 % and 3.655 / 4.792 / 9.24 % (4.568 / 7.32 / 5.099 %).
-- The transistors' bandwidth by the step fit (printed, no row; the linear loop of the model's parameters at cptrim 8
-  with the running loop's Kvco, its gain scaled to fit the step): 3.9008 / 2.8757 / 6.5909 MHz, against the same fit
-  to the model's run 3.9268 / 2.9180 / 6.7449 MHz and the unscaled linear loop 2.6690 / 2.2012 / 3.7901 MHz. The fit
-  does not measure the small-signal loop (docs/failures/loop-step-fit-bandwidth.md); these figures compare the
-  transistors with the model, and the loop's -3 dB bandwidth is the model bench's (below).
+  the step seen 546.3 / 753.1 / 454.3 ps (transistors) and 547 / 736.9 / 453.8 ps (model); settling 14 / 28 / 17 and
+  14 / 28 / 17 cycles (0 / 0 / 0 %), interpolated 13.82 / 27.58 / 16.36 and 13.82 / 27.49 / 16.8 cycles (0.02291 /
+  0.362 / 2.717 %); overshoot 6.271 / 18.89 / 9.028 % and 6.235 / 19.59 / 9.458 % (0.5823 / 3.667 / 4.761 %); rms
+  difference of the two 10-cycle means 0.27 / 6.721 / 4.623 ps. With each side's own hold mean as its final value
+  (printed, no row): settling 15.14 / 23.22 / 17.79 and 15.15 / 23.08 / 18.31 cycles (0.05757 / 0.6257 / 2.92 %),
+  overshoot 2.803 / 14.93 / 4.031 % and 2.772 / 15.52 / 4.435 % (1.115 / 3.92 / 10.03 %).
+- The transistors' bandwidth by the step fit (printed, no row; the linear loop of the model's parameters at the start's
+  trim code with the running loop's Kvco, its gain scaled to fit the step): 2.6632 / 4.8065 / 2.4713 MHz (gain factor
+  1.3324 / 2.5510 / 1.1926, rms residual 9.151 / 32.052 / 1.363 ps), against the same fit to the model's run 2.6547 /
+  5.0028 / 2.3561 MHz (1.3282 / 2.7226 / 1.1426, 9.235 / 32.419 / 1.122 ps) and the unscaled linear loop 1.9651 /
+  2.3786 / 2.0296 MHz. At ss the 10-cycle means keep a share of the modulator's 9-cycle pattern, and the fit's
+  residual is 32 ps on both sides. The fit does not measure the small-signal loop
+  (docs/failures/loop-step-fit-bandwidth.md); these figures compare the transistors with the model, and the loop's
+  -3 dB bandwidth is the model bench's (below).
 
-Lock transient at tt with the model from the same start: docs/plots/lock-transient-tt.png (drawn by
-benches/loop/plot_lock.py from the same run's tt waveforms and model record; schematic, phase_sel extracted).
+Lock transients with the model from the same start: docs/plots/lock-transient-tt.png, lock-transient-ss.png and
+lock-transient-ff.png (drawn by benches/loop/plot_lock.py from the same run's waveforms and model record at each
+corner, its bin and start codes in the title; schematic, phase_sel extracted).
 
-What the loop bench does (benches/loop/loop.py's header has every step): it starts from a preset state (the band that
-band search picks at the middle preset tap, the reset gain and trim codes, the filter charged by `.ic` to the control
-voltage that gives 930 MHz in the running loop, the ring's rail and the V2I's group drains at their running values,
-the V2I's filter in: the core's fbyp held at 0, as after calibration, where the sequencer opens the bypass 2.56 us
-before the release; docs/failures/loop-bypass-at-start.md and loop-rail-start-drift.md) with a reference phase error
-of +1.25 ns at the first edge, the same at every corner, which the logic's two reset periods at ratio 9 bring to about
-+0.5 ns; the logic runs co-simulated, in manual mode, its fbyp output on its kit buffer only. One pre-run with vctrl
-held measures the VCO in the running loop, the reference path's delay, the first channel edge and the ring's start
-transient; beside it the model's parameters are measured at the corner. The main run stops at the first reference
-cycle, from the 52nd on (the reset periods, the hold and the comparison's 10-cycle mean), at which the lock criterion
-holds over its last 40 cycles, or at the 110th: the hold of the verdict and the figures at lock are those of that
-first hold. The model runs from the same start (the VCO as its gain in the running loop, read from the main run, with
-the ring's start transient) for 1000 cycles. Settled static errors: the model's is the mean of its last 20 cycles; the
-transistors' is their hold's mean less the share of the filter's slow tail that the model still shows over the same
-cycles, and its magnitude is static_phase_error_ps. Settling (to within 10 % of the step, the first cycle from which
-the 10-cycle mean stays there, and the same interpolated to a fraction of a cycle) and overshoot of the 10-cycle mean
-are measured against each side's settled value and divided by the step that each side sees after the reset periods;
-the same with each side's own hold mean as its final value is printed beside. The transistors' bandwidth is the linear
-loop of the model's parameters at the corner (python/ustapll/linloop.py) with the running loop's Kvco, its gain scaled
-to fit the transistors' 10-cycle means from the third cycle on; the same fit to the model's run checks it. Acquisition
-from reset is the model's cold-start row. power_mw is the core's supply (every analog block of pll_core, clk_buf into
-the PHY's 100 fF included) over the 40-cycle hold; the logic, the reference's kit inverter and the logic's kit buffers
-are not in it. The run is noiseless: no jitter figure comes from it.
+What the loop bench does (benches/loop/loop.py's header has every step): it measures the model's parameters at the
+corner as the model bench does (python/ustapll/measure.py), runs the model's cold start at the corner's bin on them
+(ustapll.rnm) and takes the band, gain and trim codes at its end; it builds the co-simulated logic with those codes and
+the bin's K, f and MOD as its reset values, in manual mode, its fbyp output on its kit buffer only, and starts the
+loop from the state that the product is in once calibration has released it: the filter charged by `.ic` to the
+control voltage of the target in the running loop, the ring's rail and the V2I's group drains at their running values,
+the V2I's filter in (docs/failures/loop-bypass-at-start.md and loop-rail-start-drift.md), and the reference's first
+edge ahead of the first channel edge by the bin's planned start error, which the logic's two reset periods at its
+reset ratio and the modulator's delayed start bring to about +0.5 ns at every bin (design arithmetic of
+python/ustapll/startpoint.py; docs/failures/loop-bins-start-and-hold.md). One pre-run with vctrl held measures the VCO
+in the running loop, the reference path's delay, the first channel edge, the channels' placement and the ring's start
+transient. The main run stops at the first reference cycle, from the 52nd on with the 40-cycle hold and the 66th with
+the 54-cycle one (the reset periods, the hold and the comparison's 10-cycle mean), at which the lock criterion holds
+over its hold, or at the 110th: the hold of the verdict and the figures at lock are those of that first hold. The
+model runs from the same start (the VCO as its gain in the running loop, read from the main run, with the ring's start
+transient) for 1000 cycles. Settled static errors: the model's is the mean of its last 20 cycles; the transistors' is
+their hold's mean less the share of the filter's slow tail that the model still shows over the same cycles, and its
+magnitude is static_phase_error_ps. Settling (to within 10 % of the step, the first cycle from which the 10-cycle mean
+stays there, and the same interpolated to a fraction of a cycle) and overshoot of the 10-cycle mean are measured
+against each side's settled value and divided by the step that each side sees after the reset periods; the same with
+each side's own hold mean as its final value is printed beside. The transistors' bandwidth is the linear loop of the
+model's parameters at the corner (python/ustapll/linloop.py) with the running loop's Kvco, its gain scaled to fit the
+transistors' 10-cycle means from the third cycle on; the same fit to the model's run checks it. Acquisition from reset
+is the model's cold-start row. power_mw is the core's supply (every analog block of pll_core, clk_buf into the PHY's
+100 fF included) over the hold; the logic, the reference's kit inverter and the logic's kit buffers are not in it. The
+run is noiseless: no jitter figure comes from it. `make sweeps` runs the loop at the other bins and with the step's
+other sign (benches/loop/README.md).
 
 ## The model bench
 
@@ -307,7 +326,7 @@ ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each channel output 1.68 fF);
 104.6 / 102.8, ss 140.4 / 132.0, ff 83.4 / 85.2 ps. The failure notes of its drawing:
 docs/failures/phase_sel-lead-late.md, phase_sel-clock-load-pattern.md and layout-ckb-via-enclosure.md. Layout:
 docs/plots/layout-phase_sel.png (`make layout-png`, rendered from the GDS that Magic writes, which is not committed;
-that image is of commit 3364760, see docs/plots/README.md).
+that image is of commit a47b93e, whose layout/ is that of 0c1a372: docs/plots/README.md).
 
 ## Sweeps (not in CI; a record of an earlier tree)
 

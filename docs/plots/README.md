@@ -5,26 +5,19 @@ signoff, or the make target), the corner, whether it is model, schematic or extr
 bench that holds it simulates its extracted netlist) and the commit of the tree that made it (`git rev-parse --short
 HEAD`, with "+ local changes" when a tracked file was changed, "commit unknown" outside a git tree).
 
-The committed copies of lock-transient-tt.png, tuning-tt-m40c.png, tuning-tt-125c.png and phase-noise-tt.png are
-from runs at corner tt of commit 93fb3bb in a `git clone` of it, one bench at a time under signoff: `signoff sim
-signoff/ustapll.toml loop --corner tt --out DIR` (likewise vco and budget; their labels say commit 93fb3bb), copied
-from DIR/spec/loop/tt/lock-transient.png, DIR/spec/vco/tt_temp_-40/tuning.png, DIR/spec/vco/tt_temp_125/tuning.png
-and DIR/spec/budget/tt/phase-noise.png. The circuits, logic and benches of 93fb3bb are those of commit 3fd2a9c but
-for the plotting code and the vco bench's two points a band for its plot: every figure that the three benches
-printed is the same as in the clean-clone CI of 3fd2a9c (for instance jitter 6.3613 ps, period jitter 0.4743 ps and
-cycle-to-cycle 0.6379 ps at tt), but the loop's own ngspice time, loop_sim_seconds. The loop bench ran at its one
-speed bin, N + alpha = 9.3, from the start codes that its header gives, and does not yet pass the plot its bin,
-codes or label (the title's 9.3 is plot_lock's default, and the label is plot_lock's own for the loop bench).
-
-The design of 3fd2a9c: the ring's core devices each three devices of the earlier widths in parallel (m = 3), the
-V2I's band plan at 72 + 27 B units, the loop filter and the trim's TrimNum 323 sized for that oscillator, and the
-logic that meets setup at the flow's slow corners (the sequencer's serial stores and ALU, the lock detector's
-1024-cycle window and phase criterion), with the sequencer's and the register block's clock gates and the phase
-sample's own reference pin, clk_ref_p.
+The committed copies of lock-transient-tt.png, lock-transient-ss.png, lock-transient-ff.png, tuning-tt-m40c.png,
+tuning-tt-125c.png and phase-noise-tt.png are from the README's run, the clean-clone CI of commit 0c1a372 (their labels
+say commit 0c1a372), copied from its build folder build/signoff/ustapll/spec/: loop/tt/, loop/ss/ and
+loop/ff/lock-transient.png, vco/tt_temp_-40/ and vco/tt_temp_125/tuning.png, budget/tt/phase-noise.png. The loop
+bench runs each corner at its own speed bin from the codes that the model's cold start calibrates there (tt at
+N + alpha = 9.3, band 7, kvco 2, cptrim 5; ss at 10 + 2/3, band 12, kvco 2, cptrim 13; ff at 8, band 3, kvco 2,
+cptrim 1), and each lock transient's title names its bin and start codes; hence one plot a corner. The layout picture
+is not from that run (CI draws the layout but renders no PNG).
 
 | file | what | made by |
 |---|---|---|
-| lock-transient-tt.png | the loop at tt, every block as transistors (schematic, phase_sel from its extracted layout; the plot's title says "transistors (phase_sel extracted)"): vctrl, and the phase error (mean channel edge minus reference edge) of each reference cycle from the first reference edge, with the 10-cycle means of the transistors (wide, light) and of the real-number model from the same start (narrow, dashed, on top); the title names the speed bin and, when the bench gives them, the start codes | the loop bench (benches/loop/plot_lock.py) at corner tt, `signoff sim signoff/ustapll.toml loop --corner tt`; `make loop CORNER=tt` runs it and copies the file here (from spec/loop/tt/lock-transient.png) |
+| lock-transient-tt.png | the loop at tt (N + alpha = 9.3), every block as transistors (schematic, phase_sel from its extracted layout; the plot's title says "transistors (schematic, phase_sel extracted)"): vctrl, and the phase error (mean channel edge minus reference edge) of each reference cycle from the first reference edge, with the 10-cycle means of the transistors (wide, light) and of the real-number model from the same start (narrow, dashed, on top); the title names the speed bin and the start codes | the loop bench (benches/loop/plot_lock.py) at corner tt, `signoff sim signoff/ustapll.toml loop --corner tt`; `make loop CORNER=tt` runs it and copies the file here (from spec/loop/tt/lock-transient.png) |
+| lock-transient-ss.png, lock-transient-ff.png | the same at ss (N + alpha = 10 + 2/3) and at ff (8) | the loop bench at corner ss and ff (`signoff sim signoff/ustapll.toml loop --corner ss`, likewise ff); copied by hand from spec/loop/ss/ and spec/loop/ff/lock-transient.png (`make loop` copies tt's only) |
 | tuning-tt-m40c.png, tuning-tt-125c.png | the VCO's tuning curves: every band at vctrl 0.6, 0.75, 0.9, 1.05 and 1.2 V (the rows read 0.6, 0.9 and 1.2 V; 0.75 and 1.05 V are the plot's own), each band in its own colour with its number at the line's end, gain code 2, tt at -40 and 125 C (schematic) | the vco bench (benches/vco/vco_bench.py), `signoff sim signoff/ustapll.toml vco --corner tt`; `make blocks CORNER=tt` runs it and copies both files here (from spec/vco/tt_temp_-40/ and tt_temp_125/tuning.png) |
 | phase-noise-tt.png | the jitter budget's phase noise by source at tt, N + alpha = 9.3, an estimate from .noise and impulse sensitivities (schematic, phase_sel extracted in the PFD deck); not a simulation of a noisy loop. The sampled sources (quant and mismatch from the model's equations, refbuf) are drawn as their power in bins of a twentieth of a decade over each bin's width, over the band where the budget counts them (10 kHz to 50 MHz, labelled); a line of the periodic sequence at alpha = 0.3 shows as its bin's power; the total is the sum of the curves drawn | the budget bench (benches/budget/budget.py) at corner tt, `signoff sim signoff/ustapll.toml budget --corner tt`; `make budget CORNER=tt` copies it here (from spec/budget/tt/phase-noise.png) |
-| layout-phase_sel.png | the drawn phase_sel, every layer from nwell to met3; in the picture: the title with the commit of the tree that drew and rendered it, a scale bar in um, the cell's width x height and area from the GDS's bounding box (44.40 um x 32.84 um = 1458.1 um^2) and the run label | layout/render.py from build/layout/phase_sel.gds; `make layout-cell` (drawn anew), then `make layout-png`; not from that run (CI draws the layout but does not render it): the committed copy is of commit a47b93e, whose layout/phase_sel.tcl is that of commit 433a9f6 and of 3fd2a9c |
+| layout-phase_sel.png | the drawn phase_sel, every layer from nwell to met3; in the picture: the title with the commit of the tree that drew and rendered it, a scale bar in um, the cell's width x height and area from the GDS's bounding box (44.40 um x 32.84 um = 1458.1 um^2) and the run label | layout/render.py from build/layout/phase_sel.gds; `make layout-cell` (drawn anew), then `make layout-png`; not from that run (CI draws the layout but does not render it): the committed copy is of commit a47b93e, whose layout/ (phase_sel.tcl and render.py) is that of commit 0c1a372 |

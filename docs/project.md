@@ -1,0 +1,62 @@
+# The project: targets, CI and layout
+
+How to run each part of ustapll, what CI runs, and where everything lives. The README says what the IP is, gives the
+verdicts and the results table of one run, the two set-up commands, the environment and the tools.
+
+## Targets
+
+`make help` lists every target. Each bench's time in the README's run (the clean-clone CI of commit 0c1a372) runs from
+the first to the last file of its folder build/signoff/ustapll/spec/<bench>/<corner>/ (phase_sel's sign-off: of
+build/signoff/phase_sel/); the benches ran side by side at `signoff run -j 24`, every bench but the loop and the flow
+at nice 10, phase_sel's sign-off beside them at nice 10, and the machine ran `make sweeps`' transistor loop runs,
+seven at a time at nice 5, through the whole of that CI: these are times on a loaded machine.
+
+| target | what it runs | time in the CI |
+|---|---|---|
+| `make loop CORNER=C` | the loop bench: the model's parameters measured at the corner and its cold start at the corner's hardest speed bin (tt 9.3, ss 10 + 2/3, ff 8) for the start codes, the whole transistor loop at that bin from them, the logic co-simulated (d_cosim), then the model from the same start | 19 min / 32 min / 30 min at tt / ss / ff |
+| `make blocks CORNER=C` | the vco bench (every band at -40 and 125 C, side by side) and the pump bench (90 runs: 30 mismatch samples at three control voltages) | vco 16 min / 15 min / 16 min, pump 3.8 min / 3.3 min / 2.4 min at tt / ss / ff |
+| `make model CORNER=C` | the blocks measured at the corner, then the real-number model around the logic in Verilator at the three speed bins and the jitter's bin, 9.3 | 19 min / 19 min / 28 min at tt / ss / ff |
+| `make budget CORNER=C` | the jitter budget, an estimate from `.noise` and impulse sensitivities (at tt it renews docs/plots/phase-noise-tt.png) | 35 min / 35 min / 35 min at tt / ss / ff |
+| `signoff sim signoff/ustapll.toml logic` | the logic bench: the RTL around the real-number model, and the reset test in Icarus | 7.0 min |
+| `make flow` | the logic through the stock OpenROAD flow (four threads), timed at three of the kit's views, and its power | 5.6 min |
+| `make layout CORNER=C` | phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml` (DRC, LVS, extraction, the step bench at six corner points, the layout fault), then the loop bench with the extracted block | phase_sel's sign-off 24 min (its spec check, the step bench, 1374 s; DRC 73 s) |
+| `make layout-cell`, `make layout-png` | only draws phase_sel (build/layout/); draws it and renders docs/plots/layout-phase_sel.png | CI draws phase_sel in its build step and renders no PNG |
+| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs, --deadline, --points, --loop-only, --no-loop, --corners, --bins, --signs), written to docs/sweeps.md: the model over process, supply and temperature, and the transistor loop at tt, ss and ff at N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3 with a step of +0.5 and of -0.5 ns after the logic's reset periods, less sign-off's own run at each corner | not in CI |
+| `make datasheet RUN="..."` | docs/datasheet.md from the last full sign-off run of both configurations (DATASHEET_BUILD names another build folder) | seconds |
+| `make cosim`, `make setup` | the logic's d_cosim library; the Python environment | |
+
+The sign-off's own counts in the same run: ustapll's spec check 2130 s and its faults check 1277 s (the three planted
+faults side by side: the R1 fault's model bench at three corners, the V2I fault's vco bench at six points, the logic
+fault). The CI's CPU time (README, Results) is 56.8 % below the goal of at most 31611 s (failure note "CI's CPU time
+above its goal"); it is 2507 s above that of the clean-clone CI of commit 3fd2a9c (11152 s), in which the loop bench
+ran every corner at 9.3 from the reset codes after a band scan and the loop's subset of the model's parameters (now it
+measures them all, as the model bench does, and runs the model's cold start) and its main runs at ss and ff took 640.1
+and 815.2 s of ngspice time (1447.7 and 1261.8 s at their bins in this run). Its wall time, 3431 s, is above the
+specification's aim of 30 minutes for CI: the sweeps' loop runs shared the machine's 8 cores with it, and the benches
+whose decks did not change took up to twice their time in that CI (the jitter budget 35 min against 18 min,
+phase_sel's sign-off 24 min against 17 min; that CI took 1515 s of wall time).
+
+CI (`bash .ci/run`) installs what it uses, builds the logic's co-simulation library from source and draws phase_sel,
+starts `signoff run signoff/phase_sel.toml` in the background at nice 10, then
+`signoff run -j 24 signoff/ustapll.toml` (whose benches include the flow and the jitter budget; every bench but the
+loop and the flow at nice 10, so that the loop bench's three long runs keep their cores) beside `make test` (a failed
+test ends CI at once, and both sign-offs with it), prints both sign-offs' logs, `signoff/pending` and its wall and CPU
+time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
+
+
+## Layout of the project
+
+| path | what |
+|---|---|
+| analog/ | one SPICE subcircuit a block; the levels mmd, vco and pll_core instantiate the leaves |
+| layout/ | the drawn block: phase_sel.tcl (Magic) and render.py (its PNG) |
+| rtl/ | the logic, one SystemVerilog module a file (ustapll_cg.sv the kit's clock gate of the sequencer and the register block); rtl/cosim/ the d_cosim wrapper |
+| model/ | the real-number model, one SystemVerilog module a block (NAME_rnm), pll_rnm around the logic, tb_rnm's scenarios |
+| benches/ | ngspice benches, their drivers and their decks: loop/ (the loop bench), vco/, pump/, div/, bias/, model/ (the model bench and the decks of the model's parameter measurement), logic/ (the logic bench), phase_sel/ (the drawn block's step deck), budget/ (the jitter budget), sweeps/ (the long sweeps and their record) |
+| python/ustapll/ | the package that the benches share (`from ustapll import ...`, installed by `make setup`): the bench environment and its error (benchenv), the corner headers of block benches run by hand (corner_header), ngspice in pipe mode (ngpipe), the one wrdata reader (wave), measurements (loopmeas: edges, phase error, lock, spur, power, step response, settling, the gain fit; blockmeas; bypassmeas), the VCO's points (curves), the model's parameter measurement (measure), the one linear loop of every bench (linloop: open and closed loop, bandwidth, peaking, phase margin, step response), the loop filter's sizing (loop_filter) and the phase-step estimate (phase_step), the loop's start rules (startpoint), the model's runner (rnm), its figures (modelfig) and its parameter file (paramfile), the flow's report reader (flowreport), the noise budget's combination (noisebudget) and the resistors' noise (resnoise) |
+| flow/ | the logic's OpenROAD flow: run.sh, config.mk, constraint.sdc, io.tcl (the untreed pins and sel's outputs on the top edge), cts_pre.tcl (the untreed pins), dp_pre.tcl (their loads moved under them before detailed placement), corners.tcl (each corner's timing), power.tcl, activity/ (the routed netlist's locked activity) |
+| tests/ | tests of the measurements, the logic's known answers, its reset test and its comparison bench (tests/rtl/), and the Makefile's guards; benchload.py loads a bench script for its tests; tests/faults/ the planted faults |
+| signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |
+| docs/failures/ | one short note for each design failure met: what failed, its cause, the fix |
+| docs/plots/ | the few committed plots, each naming its run in the picture and in docs/plots/README.md |
+| docs/ | datasheet.py and the datasheet it writes (datasheet.md), the figures of every bench of the README's run (results-by-bench.md), this page (project.md), the sweeps' record (sweeps.md) |
