@@ -69,8 +69,9 @@ RTL against the former (67 of 67) and pytest (1114 tests passed). signoff/pendin
 open items, which no row of the locked limits judges: loop-design-point (the bandwidth at N + alpha = 9.3 is not
 within 5 % of 2 MHz at every corner; docs/results-by-bench.md, the model bench), logic-timing-margin (the routed
 logic meets setup and hold, but not with the design's +0.3 ns margin), logic-cells (2743 synthesised cells against
-the design's target of at most 2500) and sweeps-loop-bins (the transistor loop at the other speed bins and both signs
-of the step in `make sweeps`, 21 runs beside sign-off's three, not yet recorded).
+the design's target of at most 2500) and loop-sweeps-comparison (in `make sweeps`' 21 transistor-loop runs at the
+other speed bins and both signs of the step every run locks, but the model comparison's settling reads 50 % at tt 8
+and 8 runs stop before the transistors' mean settles; docs/results-by-bench.md, Sweeps).
 
 The table holds every row of the locked limits (signoff/ustapll.limits.toml) as that run judged it: its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the schematic

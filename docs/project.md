@@ -21,7 +21,7 @@ seven at a time at nice 5, through the whole of that CI: these are times on a lo
 | `make flow` | the logic through the stock OpenROAD flow (four threads), timed at three of the kit's views, and its power | 5.6 min |
 | `make layout CORNER=C` | phase_sel drawn by Magic, its PNG, `signoff run signoff/phase_sel.toml` (DRC, LVS, extraction, the step bench at six corner points, the layout fault), then the loop bench with the extracted block | phase_sel's sign-off 24 min (its spec check, the step bench, 1374 s; DRC 73 s) |
 | `make layout-cell`, `make layout-png` | only draws phase_sel (build/layout/); draws it and renders docs/plots/layout-phase_sel.png | CI draws phase_sel in its build step and renders no PNG |
-| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs, --deadline, --points, --loop-only, --no-loop, --corners, --bins, --signs), written to docs/sweeps.md: the model over process, supply and temperature, and the transistor loop at tt, ss and ff at N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3 with a step of +0.5 and of -0.5 ns after the logic's reset periods, less sign-off's own run at each corner | not in CI |
+| `make sweeps` | the long recorded sweeps (hours; SWEEPS_ARGS passes --jobs, --deadline, --points, --loop-only, --no-loop, --corners, --bins, --signs), written to docs/sweeps.md (the model) and docs/sweeps-loop.md with docs/sweeps-loop-minus.md (the transistor loop, the two runs of this tree): the model over process, supply and temperature, and the transistor loop at tt, ss and ff at N + alpha = 8, 9 + 1/3, 9.3 and 10 + 2/3 with a step of +0.5 and of -0.5 ns after the logic's reset periods, less sign-off's own run at each corner | not in CI |
 | `make datasheet RUN="..."` | docs/datasheet.md from the last full sign-off run of both configurations (DATASHEET_BUILD names another build folder) | seconds |
 | `make cosim`, `make setup` | the logic's d_cosim library; the Python environment | |
 
@@ -59,4 +59,4 @@ time, and fails unless both sign-offs end SIGNOFF PASS or SIGNOFF OPEN.
 | signoff/ | the locked limits (copies of the shared lock), the configurations ustapll.toml (with its fragments in signoff/parts/) and phase_sel.toml, and the pending list |
 | docs/failures/ | one short note for each design failure met: what failed, its cause, the fix |
 | docs/plots/ | the few committed plots, each naming its run in the picture and in docs/plots/README.md |
-| docs/ | datasheet.py and the datasheet it writes (datasheet.md), the figures of every bench of the README's run (results-by-bench.md), this page (project.md), the sweeps' record (sweeps.md) |
+| docs/ | datasheet.py and the datasheet it writes (datasheet.md), the figures of every bench of the README's run (results-by-bench.md), this page (project.md), the sweeps' records (sweeps.md, sweeps-loop.md, sweeps-loop-minus.md) |
