@@ -50,7 +50,9 @@ wall time and 13659 s (user 13326 s, system 333 s) of CPU time, as CI's last lin
 after 0c1a372 change only docs (this README, docs/, the plots of docs/plots/, signoff/pending's wording), the tests'
 loading of the bench scripts (one helper, tests/benchload.py, in tests/test_block_benches.py, test_loop_bench.py,
 test_loop_bin.py and test_loop_steer.py) and text: python/ustapll/rnm.py's header (the modulator's period at
-9 + 1/3 and 10 + 2/3) and benches/loop/README.md (the runs of `make sweeps`).
+9 + 1/3 and 10 + 2/3) and benches/loop/README.md (the runs of `make sweeps`). A second clean-clone CI, of commit da56492 (the last
+commit that changes anything but docs and signoff/pending's text, with all the changes above), also ended rc 0 with
+the same two verdict lines and a table.md identical to the one below, byte for byte.
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 

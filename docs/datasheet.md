@@ -464,10 +464,10 @@ None of these is met. A row whose line says it is not built has no bench yet and
 other row here is run and printed with its figures.
 
 ```
-sweeps-loop-bins                  not built yet: the transistor loop at N + alpha = 8 and 10 + 2/3 in make sweeps; the logic's K, f and MOD reset values are now parameters of ustapll_logic (KRst, FracRst, ModRst), but the sweeps driver does not yet build the co-simulated logic with them nor the start codes of those bins (docs/sweeps.md)
 loop-design-point                 after trim the bandwidth at the jitter's bin (N + alpha = 9.3) is 1.796 / 2.279 / 1.737 MHz at tt / ss / ff (model bench, schematic parameters, the restored oscillator with TrimNum 323 and the filter for 1.885 MHz at 65 deg; clean-clone CI of commit 0c1a372, equal to that of 3fd2a9c), -10.2 / +13.9 / -13.2 % from 2 MHz, not within 5 % at every corner; the 1.5..2.5 MHz row is met (1.581..2.291 MHz over the twelve points), 1.7..2.3 MHz holds at eleven of them (ff 10 + 2/3 at 1.581 MHz). Cause: the trim measures the VCO's secant gain between the two gain taps, while the loop runs on its local gain where band search left it (0.863 to 1.060 of the secant on this oscillator), and the filter's R, the pump's current, the PFD gain and the taps' spacing move over corners where the trim does not see them: even a continuous trim leaves the twelve points 1.53 : 1 apart and the 9.3 bin 1.29 : 1 (failure note "pump trim: the gain between the taps is not the gain at lock", the restored oscillator). Next (its section "What 5 % at 9.3 takes"): the gain measured at lock (the middle-tap count of band search and the lock position that the reach check computes), gain taps whose spacing follows the bias current times a resistor of R1's type, and a gain window of about 1024 cycles with a 6 to 7-bit trim
 logic-timing-margin               the routed logic meets setup and hold at every corner but not with the +0.3 ns margin the design asks of it: setup +0.053 ns at ss_n40C_1v60 (ratio[3], launched at the rising edge behind the domain's 3.87 ns ungated clock tree), hold +0.054 ns at ff_n40C_1v95 (u_seq.hold_o to u_dwa.f_a_q, the gated tree against the ungated), and the phase sample's bounds leave +0.190 / +0.144 ns (its flop's setup and the uncertainty inside the 0.7 ns window); clean-clone CI of commit 0c1a372, `bash flow/run.sh`, routed and extracted. Attempts recorded in the failure note on the logic's slow corner (the repair margins at 0.40 ns, the untreed pins, the phase sample's own pin); next: ratio's flops on a pin of their own or a faster launch, the crossing after the phase sample on clk_div's falling edge, then the hold repair's margin
 logic-cells                       2743 synthesised cells against the design's target of at most 2500 (sequencer 1083, register block 587, MASH 331 with six carry-select adds of 72, DWA 416; the flow's synthesis, clean-clone CI of commit 0c1a372 and the hierarchical count of the same RTL)
+loop-sweeps-comparison            the model comparison of the transistor loop over make sweeps' 21 runs at the other bins and both steps (docs/sweeps-loop.md and docs/sweeps-loop-minus.md, commit 0c1a372, schematic, phase_sel extracted): every run locks and every figure at lock is within its row's limit, but the settling mismatch is 50 % at tt 8 from the + step (38 against 19 cycles into the 10 % band on the filter's zero tail; the two responses differ by 2.0 ps rms, and the settling on each side's own hold by 0.30 %), and 8 of the 21 runs stop at their first lock or the 110-cycle cap before the transistors' 10-cycle mean settles, so they give no settling or overshoot figure; sign-off's own three runs are met (0 / 0 / 0 % and 0.58 / 3.67 / 4.76 %). Next: the sweeps' runs long enough for the settled tail (LOOP_CYCLES), and a settling band that the zero's tail does not graze
 ```
 
 ## Plots (docs/plots/)
