@@ -43,16 +43,13 @@ builds no clock tree on any of the three (docs/results-by-bench.md, the flow).
 
 ## Results
 
-Every measured figure of this README is from one run: the clean-clone CI of commit 0c1a372 (`git clone` of the project
+Every measured figure of this README is from one run: the clean-clone CI of commit da56492 (`git clone` of the project
 to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine that
-ran `make sweeps`' transistor loop runs, seven at a time at nice 5, through the whole of it), which took 3431 s of
-wall time and 13659 s (user 13326 s, system 333 s) of CPU time, as CI's last line printed them. The commits
-after 0c1a372 change only docs (this README, docs/, the plots of docs/plots/, signoff/pending's wording), the tests'
-loading of the bench scripts (one helper, tests/benchload.py, in tests/test_block_benches.py, test_loop_bench.py,
-test_loop_bin.py and test_loop_steer.py) and text: python/ustapll/rnm.py's header (the modulator's period at
-9 + 1/3 and 10 + 2/3) and benches/loop/README.md (the runs of `make sweeps`). A second clean-clone CI, of commit da56492 (the last
-commit that changes anything but docs and signoff/pending's text, with all the changes above), also ended rc 0 with
-the same two verdict lines and a table.md identical to the one below, byte for byte.
+ran `make sweeps`' transistor loop runs at the - step, seven at a time at nice 5, for most of it), which took 4525 s
+of wall time and 16176 s (user 15799 s, system 377 s) of CPU time, as CI's last line printed them. The commits after
+da56492 change only docs (this README, docs/ with the plots of docs/plots/, benches/loop/README.md) and
+signoff/pending's wording. The earlier clean-clone CI of commit 0c1a372 gave the same table.md as this run, byte for
+byte.
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 
@@ -124,8 +121,8 @@ make loop CORNER=tt     # the main job: the whole transistor loop at the typical
 make test               # the project's tests; they pass
 ```
 
-In the CI above the loop bench at tt took 19 min (from the first to the last file of its folder) and `make test`
-351 s (from its start beside the sign-off to its last line in CI's log; its pytest 154 s), both beside the rest of
+In the CI above the loop bench at tt took 61 min (from the first to the last file of its folder) and `make test`
+2269 s (from its start beside the sign-off to its last line in CI's log; its pytest 689 s), both beside the rest of
 the sign-off and the sweeps' loop runs (alone they run faster). Every target builds what it needs first: `make loop`
 draws phase_sel (Magic, into build/layout/), builds the logic's co-simulation library (Verilator through ngspice's
 vlnggen) and the Python environment (build/venv, from requirements.txt, with the project's package python/ustapll

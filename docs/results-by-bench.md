@@ -1,12 +1,14 @@
 # Results by bench
 
-The figures of every bench of one run, the clean-clone CI of commit 0c1a372 (`git clone` of the project to a folder
+The figures of every bench of one run, the clean-clone CI of commit da56492 (`git clone` of the project to a folder
 with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine), the run whose
 verdicts and results table open the README; "the run" below is that run. Each figure is read from the bench's own log
 in that run's build folder (build/signoff/ustapll/spec/<bench>/<corner>/command.log, and build/signoff/phase_sel/ for
 the drawn block), and says whether it is from the model, the schematic or an extracted layout. Figures of other runs
 name their run beside them. A figure that changes is changed here and in every copy (`git grep`). Against the
-clean-clone CI of commit 3fd2a9c, the run before it: only the loop bench's figures moved (it now runs each corner at
+clean-clone CI of commit 0c1a372, the run before it: every bench's command.log and phase_sel's step logs are the same
+but for their times and paths (compared line by line), and so are its table.md and values.csv. Against the
+clean-clone CI of commit 3fd2a9c, the run before that: only the loop bench's figures moved (it now runs each corner at
 its own speed bin from calibrated codes, below); every figure that the vco, pump, model, budget, logic and flow
 benches and phase_sel's sign-off printed is the same in every digit (their logs compared line by line: only their
 paths and times differ), and so are the faults check's figures (the filter fault's peaking, the V2I fault's band
@@ -48,8 +50,8 @@ cycles (whole periods in each half).
   none that the fit could see at tt and ff, and a reference path of 128.0 / 144.3 / 119.1 ps. The logic's reset
   periods and the modulator's delayed start placed the channels at -752.5 / -1562.4 / 0.0 ps, so that the start error
   planned at the first reference edge, 1250.0 / 2059.8 / 497.3 ps, left 497.5 / 497.4 / 497.3 ps.
-- The main run: the lock criterion first held after 54 / 79 / 55 reference cycles, where the main runs stopped (711.4
-  / 1447.7 / 1261.8 s of ngspice time beside the rest of the sign-off); locked 1 / 1 / 1, the VCO at 930.1311 /
+- The main run: the lock criterion first held after 54 / 79 / 55 reference cycles, where the main runs stopped (1061.0
+  / 1335.1 / 1068.0 s of ngspice time beside the rest of the sign-off); locked 1 / 1 / 1, the VCO at 930.1311 /
   1066.5466 / 800.1306 MHz over the hold, whose halves were -26.73 / 27.65 / -29.27 ps apart (the limit 30).
 - Static phase error, the row's figure (the magnitude of the transistors' settled static error): 32.16 / 23.00 / 11.33
   ps; the hold's own mean is 13.73 / -2.97 / -10.49 ps, of which the filter's slow tail, as the model from the same
@@ -326,7 +328,7 @@ ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each channel output 1.68 fF);
 104.6 / 102.8, ss 140.4 / 132.0, ff 83.4 / 85.2 ps. The failure notes of its drawing:
 docs/failures/phase_sel-lead-late.md, phase_sel-clock-load-pattern.md and layout-ckb-via-enclosure.md. Layout:
 docs/plots/layout-phase_sel.png (`make layout-png`, rendered from the GDS that Magic writes, which is not committed;
-that image is of commit a47b93e, whose layout/ is that of 0c1a372: docs/plots/README.md).
+that image is of commit a47b93e, whose layout/ is that of da56492: docs/plots/README.md).
 
 ## Sweeps (not in CI)
 
