@@ -271,7 +271,9 @@ def integrator_sections(b, lim, run, pdk_root=None):
                 lc, NOT_IN_RUN, fmt(fl.get("power_locked_%s_mw" % lc)), fmt(fl.get("power_cal_%s_mw" % lc))))
     pd = header_figure(bias, r"\*   en = 0 \(27 C\): (.*?\(ff\)\.)", "analog/bias.sp")
     t += ["", "Power-down (en = 0: ctrl bit 3, Register map above): the whole IP's current is %s (no bench runs it with en = 0). The bias "
-          "alone, from its own bench (analog/bias.sp's header, schematic, 27 C): %s" % (
+          "alone, from its own bench (analog/bias.sp's header, schematic, 27 C): %s After en returns to 1, write restart "
+          "(ctrl bit 7). The sequencer does not read en. A lock lost while en = 0 starts a recalibration at once, with "
+          "the bias off, and that recalibration can end in FAIL (cal_fail = 1)." % (
               NOT_IN_RUN, " ".join(pd.replace("*", " ").split())), ""]
 
     # start-up and write timing

@@ -38,6 +38,10 @@
 //                          1 band search, 2 pump-current trim, 3 both (ustapll_seq.sv); the
 //                          sequencer reads it at reset release and at a restart
 //             [3]   en     analog enable output `en`                    1
+//                          After en returns to 1, write restart (ctrl bit 7). The sequencer
+//                          does not read en. A lock lost while en = 0 starts a recalibration at
+//                          once, with the bias off, and that recalibration can end in FAIL
+//                          (cal_fail = 1).
 //             [4]   sat_clear  write 1: clear the sticky `ratio_sat` flag (self-clearing pulse)
 //             [5]   reserved, write 0
 //             [6]   lol_clear  write 1: clear the sticky `lol` flag (self-clearing pulse)

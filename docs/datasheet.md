@@ -110,6 +110,10 @@ Register map (addr: bits = field, reset value; the parameters are those of ustap
                          1 band search, 2 pump-current trim, 3 both (ustapll_seq.sv); the
                          sequencer reads it at reset release and at a restart
             [3]   en     analog enable output `en`                    1
+                         After en returns to 1, write restart (ctrl bit 7). The sequencer
+                         does not read en. A lock lost while en = 0 starts a recalibration at
+                         once, with the bias off, and that recalibration can end in FAIL
+                         (cal_fail = 1).
             [4]   sat_clear  write 1: clear the sticky `ratio_sat` flag (self-clearing pulse)
             [5]   reserved, write 0
             [6]   lol_clear  write 1: clear the sticky `lol` flag (self-clearing pulse)
@@ -391,7 +395,7 @@ The core's supply at lock is the loop bench's power_mw (every analog block of pl
 | ff (ff, 1.89 V, -40 C) | 3.587 | 2.55 at ff_n40C_1v95 | 7.62 at ff_n40C_1v95 | 41.6 (design arithmetic, ff with ff_n40C_1v95) |
 | (Liberty corner ss_n40C_1v60 alone) | not in the run | 1.71 | 5.1 | no analog corner near |
 
-Power-down (en = 0: ctrl bit 3, Register map above): the whole IP's current is not in the run (no bench runs it with en = 0). The bias alone, from its own bench (analog/bias.sp's header, schematic, 27 C): ib_cp 1.3 pA, ib_v2i 0.9 pA, supply 58 pA (tt); 1.2 / 0.8 / 32 pA (ss); 1.4 / 1.0 / 279 pA (ff).
+Power-down (en = 0: ctrl bit 3, Register map above): the whole IP's current is not in the run (no bench runs it with en = 0). The bias alone, from its own bench (analog/bias.sp's header, schematic, 27 C): ib_cp 1.3 pA, ib_v2i 0.9 pA, supply 58 pA (tt); 1.2 / 0.8 / 32 pA (ss); 1.4 / 1.0 / 279 pA (ff). After en returns to 1, write restart (ctrl bit 7). The sequencer does not read en. A lock lost while en = 0 starts a recalibration at once, with the bias off, and that recalibration can end in FAIL (cal_fail = 1).
 
 ### Start-up order and the register port's write timing
 
