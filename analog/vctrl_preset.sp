@@ -3,13 +3,14 @@
 *
 * Ports: vdd vss preset0 preset1 preset2 cp
 *   preset0..2  one-hot, full-swing CMOS (through kit buffers from the logic): preset0 holds cp at
-*               5/12 of vdd, preset1 at 6/12, preset2 at 7/12. All low releases cp: the ladder, the
+*               21/48 of vdd, preset1 at 25/48, preset2 at 29/48. All low releases cp: the ladder, the
 *               bias and the amplifier are switched off, the switches on cp are open.
 *   cp          the pump node (loop filter, four pump slices).
 *
 * Topology. en = OR(preset0..2) (NOR3 + inverter). en switches on the ladder (PMOS switch at the top,
-* NMOS at the bottom): 12 equal res_high_po_0p69 units (about 10 kohm each, 120 kohm), taps t1 = 5/12,
-* t2 = 6/12, t3 = 7/12 of vdd. A small transmission gate per preset picks its tap onto vref (ladder
+* NMOS at the bottom): 12 res_high_po_0p69 units in series (about 10 kohm each, 120 kohm), the bottom one
+* 1.25 units long and the top one 0.75, so that the taps sit at t1 = 21/48, t2 = 25/48, t3 = 29/48 of vdd
+* (1/12 of vdd apart). A small transmission gate per preset picks its tap onto vref (ladder
 * side only). A two-stage Miller amplifier makes cp follow vref: LVT NMOS input pair (vref on XM2,
 * the sensed cp on XM1) with an LVT PMOS mirror; LVT PMOS common-source second stage XP6 (behind a
 * header switch XMPH) with the NMOS sink XN7 onto node ho; Miller capacitor XCC (about 3 pF) from ho
@@ -27,7 +28,7 @@
 *     (two stages, about 10^4 by estimate) holds cp within a few mV; the output stage carries 57.6 uA either way:
 *     XN7 sinks about 100 uA (4 x 16/1 diode, vbn), XP6 sources up to several hundred uA (64/1 LVT).
 *   Input pair LVT NMOS 10/0.5 at about 12 uA each: LVT so the pair's tail stays saturated at the
-*     lowest tap (0.71 V at ss); 10/0.5 keeps XM1's gate small behind the sense gate.
+*     lowest tap (0.74 V at ss); 10/0.5 keeps XM1's gate small behind the sense gate.
 *   First-stage mirror LVT PMOS 20/1: the regular pfet_01v8 needs |Vgs| about 1.1 V at this current
 *     (1.3 V at 4/1), which left the input pair in triode at the top tap (a first cut); the LVT mirror
 *     sits at about vdd - 0.6 V. XP6 is LVT too, so that its gate matches the mirror's.
@@ -45,6 +46,17 @@
 *   Ladder switches PMOS 24/0.15, NMOS 8/0.15 (about 0.3 and 0.1 kohm by estimate, against 120 kohm: the
 *     taps move by a few mV); tap gates NMOS 1/0.15 + PMOS 1/0.15 (drive a gate only).
 *   Resistors: ladder units res_high_po_0p69 l = 20.09 um (about 10 kohm, 0.69 um wide for matching);
+*     the bottom unit XRL00 l = 25.39 um (1.25 units) and the top unit XRL11 l = 14.79 um (0.75 units):
+*     the cell reads 525.7 ohm + 470.98 ohm/um x l at tt (9.988 kohm at 20.09 um, 2.881 kohm at 5 um: a
+*     scratch ngspice .op of the kit cell alone at the tt corner of libs.tech/combined), so 1.25 and 0.75
+*     units are 12.48 and 7.49 kohm there. Why the taps sit 1/48 of vdd above 5/12, 6/12 and 7/12: band
+*     search counts at the middle tap and leaves the lock anywhere within about half a band's step of it
+*     (0.15 to 0.17 V either way); a band that locks that far below the former middle tap (0.89 V at tt)
+*     sat on the knee of the VCO's curve near 0.7 V, where its local gain falls well below the gain that
+*     the trim measures between the outer taps (failure note "band search near a tie: the lower lock on
+*     the VCO's knee"). At 1/24 of vdd higher, band search at ss's bin 8 takes the band that locks above
+*     the middle tap, where the bandwidth comes out about 2.6 MHz, above the row's 2.5 MHz (design
+*     arithmetic: the linear loop on the model bench's parameter files, tt, ss, ff, schematic).
 *     XRB res_high_po_0p35 l = 44.1 um (about 42 kohm).
 * Device count: 38 MOSFETs, 13 res_high_po, 1 MIM capacitor.
 * Wire-load estimates: 10 fF on cp (the wire), 3 fF on vref, ho, lt, lb, 2 fF on the other inner
@@ -54,11 +66,12 @@
 *   `python3 benches/pump/run_pump.py preset --corner C` (preset_hold deck, DC; hold = largest move of
 *   cp for +-57.6 uA; supply current with a preset on):
 *     corner  cp held at preset0/1/2 (V)      fraction of vdd        hold shift (mV)    block I
-*     tt      0.745 / 0.894 / 1.044            0.414 / 0.497 / 0.580  2.8 / 2.9 / 3.0    164 uA
-*     ss      0.707 / 0.849 / 0.991            0.414 / 0.497 / 0.579  4.1 / 4.2 / 4.3    134 uA
-*     ff      0.782 / 0.939 / 1.096            0.414 / 0.497 / 0.580  2.1 / 2.1 / 2.2    201 uA
-*     (the taps sit about 0.003 x vdd below 5/12, 6/12, 7/12: the amplifier's systematic offset and the
-*     ladder switches' drops.) Step response: see XCC above.
+*     tt      0.782 / 0.932 / 1.081            0.435 / 0.518 / 0.600  2.8 / 2.9 / 3.0    164 uA
+*     ss      0.743 / 0.885 / 1.026            0.434 / 0.517 / 0.600  4.1 / 4.2 / 4.3    135 uA
+*     ff      0.822 / 0.978 / 1.135            0.435 / 0.518 / 0.601  2.1 / 2.1 / 2.2    201 uA
+*     (the taps sit about 0.003 x vdd below 21/48, 25/48, 29/48: the amplifier's systematic offset and
+*     the ladder switches' drops.) Step response: see XCC above (a scratch run with the taps 1/48 of vdd
+*     lower; not rerun).
 *   `python3 benches/pump/preset_release.py C --temp T` (released; cp held at 0.6 / 0.9 / 1.2 V; leakage
 *   out of cp, capacitance from AC at 1 MHz, 10 fF of it the wire estimate):
 *     ff, 125 C: leakage <= 0.29 nA, 16.1 fF    ff, -40 C: <= 0.0014 nA, 15.9 fF
@@ -80,8 +93,9 @@ XMPEI en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4
 * ---- ladder power switches (off when all presets are low)
 XMPLT lt enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMNLB lb en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ---- ladder: 12 equal units of res_high_po_0p69 (about 10 kohm each), taps t1 = 5/12, t2 = 6/12, t3 = 7/12
-XRL00 b1 lb vss sky130_fd_pr__res_high_po_0p69 l=20.09
+* ---- ladder: 12 units of res_high_po_0p69 (about 10 kohm each; the bottom one 1.25 units, the top one 0.75),
+* taps t1 = 21/48, t2 = 25/48, t3 = 29/48
+XRL00 b1 lb vss sky130_fd_pr__res_high_po_0p69 l=25.39
 XRL01 b2 b1 vss sky130_fd_pr__res_high_po_0p69 l=20.09
 XRL02 b3 b2 vss sky130_fd_pr__res_high_po_0p69 l=20.09
 XRL03 b4 b3 vss sky130_fd_pr__res_high_po_0p69 l=20.09
@@ -92,7 +106,7 @@ XRL07 u1 t3 vss sky130_fd_pr__res_high_po_0p69 l=20.09
 XRL08 u2 u1 vss sky130_fd_pr__res_high_po_0p69 l=20.09
 XRL09 u3 u2 vss sky130_fd_pr__res_high_po_0p69 l=20.09
 XRL10 u4 u3 vss sky130_fd_pr__res_high_po_0p69 l=20.09
-XRL11 lt u4 vss sky130_fd_pr__res_high_po_0p69 l=20.09
+XRL11 lt u4 vss sky130_fd_pr__res_high_po_0p69 l=14.79
 * ---- tap selection: one small transmission gate per preset from its tap to vref (ladder side only)
 XMNI0 pb0 preset0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI0 pb0 preset0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

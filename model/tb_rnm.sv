@@ -24,8 +24,11 @@
 //   cold  from reset with the product's calibration: the filter discharged (0 V), plusargs k, frac, mod
 //         (register values of K, f and MOD), quarter (1: step 1/4, 0: step 1; default 1), t_rst_s
 //         (default 25 ns), t_ref0_s (default 5 ns), cycles. From the fourth reference cycle after the
-//         reset release the bench writes K, f, MOD (the MOD high write commits f and MOD) and then the
-//         control register with the logic's ModeRst, en = 1 and a restart, one write a reference cycle.
+//         reset release the bench writes K, f, MOD (the MOD high write commits f and MOD), with
+//         +band=B (0..15) the band register (0x6: band B, the gain code KvcoRst), and then the control
+//         register with the mode of +mode=M (0..3; the logic's ModeRst without it), en = 1 and a restart,
+//         one write a reference cycle. Mode 2 (pump trim only) takes the band from its register: the
+//         model bench's tie runs.
 //   resp  cold, then from cycle tone_start the reference is phase-modulated by the tones of
 //         +tones=FILE, one line `f_hz amp_s cycles` each, applied one after the other (phi = amp sin(2 pi
 //         f (t - t_tone)), t_tone the segment's first edge); the record marks each segment (line S).
@@ -100,6 +103,22 @@ module tb_rnm #(
     string fmt = {name, "=%d"};
     if ($value$plusargs(fmt, v)) return v;
     return dflt;
+  endfunction
+
+  // A plusarg that must be a whole number 0..hi when given (its text all decimal digits), else dflt; fatal otherwise.
+  function automatic int plus_code(string name, int hi, int dflt);
+    string t;
+    int v;
+    string fmt = {name, "=%s"};
+    if (!$value$plusargs(fmt, t)) return dflt;
+    if (t.len() == 0 || t.len() > 2) $fatal(1, "tb_rnm: +%s=%s must be a whole number 0..%0d", name, t, hi);
+    v = 0;
+    for (int i = 0; i < t.len(); i++) begin
+      if (t[i] < "0" || t[i] > "9") $fatal(1, "tb_rnm: +%s=%s must be a whole number 0..%0d", name, t, hi);
+      v = 10 * v + int'(t[i] - "0");
+    end
+    if (v > hi) $fatal(1, "tb_rnm: +%s=%s must be a whole number 0..%0d", name, t, hi);
+    return v;
   endfunction
 
   function automatic real need_real(string name);
@@ -232,13 +251,15 @@ module tb_rnm #(
 
   // ---- cold and resp: the register writes after the reset release
   initial begin
-    int k, fr, md, q4;
+    int k, fr, md, q4, mode, bd;
     #(2e-6);
     if (scenario == "cold" || scenario == "resp") begin
       k = plus_int("k", -1);
       fr = plus_int("frac", -1);
       md = plus_int("mod", -1);
       q4 = plus_int("quarter", 1);
+      mode = plus_code("mode", 3, int'(ModeRst));
+      bd = plus_code("band", 15, -1);
       if (k < 0 || k > 255 || fr < 0 || md < 1 || md > 4095 || fr >= md)
         $fatal(1, "tb_rnm: cold needs +k= (0..255), +frac= and +mod= (0 <= frac < mod <= 4095)");
       wait (rst_n === 1'b1);
@@ -248,7 +269,8 @@ module tb_rnm #(
       write_reg(4'h2, {4'h0, fr[11:8]});
       write_reg(4'h3, md[7:0]);
       write_reg(4'h4, {4'h0, md[11:8]});
-      write_reg(4'h5, {1'b1, 2'b00, 1'b1, 1'b1, ModeRst, q4[0]} & 8'b1000_1111);
+      if (bd >= 0) write_reg(4'h6, {2'b00, KvcoRst, 4'(bd)});
+      write_reg(4'h5, {1'b1, 2'b00, 1'b1, 1'b1, 2'(mode), q4[0]} & 8'b1000_1111);
     end
   end
 

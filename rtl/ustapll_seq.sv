@@ -106,18 +106,18 @@
 //     the same codes;
 //   - band_o is one register (before: found | trial, two registers and an OR).
 // Sequence (all counts in reference cycles, falling edges of clk_ref; 100 MHz reference)
-//   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 6/12 of vdd, 0.9 V,
-//           the middle of the 0.6..1.2 V window), BiasCycles = 256 (2.56 us): from a cold start the
+//   BIAS    en = 1 (ctrl bit 3), preset = 3'b010 (the ladder holds vctrl at 25/48 of vdd, 0.93 V at
+//           tt, 1/48 of vdd above the middle of 0.6..1.2 V: analog/vctrl_preset.sp says why), BiasCycles = 256 (2.56 us): from a cold start the
 //           pump slices' ib pins come within 10 mV of their final voltage by 558 ns at tt, 27 C, 584 ns
 //           at ss, -40 C and 455 ns at ff, -40 C (analog/bias.sp's cold-start bench, en rising at 7 ns,
 //           schematic; the bias before its DAC was widened, not rerun), and the filter's C1
-//           (111.6 pF through R1 = 11.24 kohm, analog/lpf.sp: time constant 1.258 us with the 58 ohm
+//           (111.6 pF through R1 = 11.24 kohm, analog/lpf.sp: time constant 1.258 us with the 59 ohm
 //           hold, 1.68 us at ss, where the model bench read R1 13.44 kohm and C1 124.5 pF) charges from
 //           0 V through the preset's hold; while it charges, its current through the hold's
-//           resistance (30 to 58 ohm: benches/model/pump_dc.sp at tt, ss and ff, schematic, the
+//           resistance (31 to 59 ohm: benches/model/pump_dc.sp at tt, ss and ff, schematic, the
 //           amplifier of analog/vctrl_preset.sp) pulls the held node off the tap by
-//           (tap - v_C1)*Rh/(R1 + Rh), about 3.7 mV at a cold start (ss, 58 ohm, the middle tap
-//           0.85 V) and 0.8 mV after these 2.56 us (design arithmetic).
+//           (tap - v_C1)*Rh/(R1 + Rh), about 3.7 mV at a cold start (ss, 56 ohm, the middle tap
+//           0.885 V) and 0.8 mV after these 2.56 us (design arithmetic).
 //   BAND    (modes 1, 3) successive approximation over the 4-bit band, MSB first, preset 010:
 //           trial band = found | bit; one band measurement (32 + 128); err > 0 clears the bit
 //           again. The result b is the highest band with err <= 0 (bands rise monotonically at a
@@ -133,15 +133,15 @@
 //           the next trial's band change. After the last trial, 18 cycles add err_fail and err_ok
 //           bit by bit and the chosen band is set 19 cycles after the last decision.
 //           3 x 168 + 168 + 19 = 691 cycles (6.91 us; 640 before the carries were registered).
-//   GAIN    at the chosen band: one gain measurement at preset 3'b100 (7/12 of vdd, 1.05 V) and
-//           one at 3'b001 (5/12, 0.75 V): cnt_hi, sy_hi, cnt_lo, sy_lo, each after 224 cycles of
+//   GAIN    at the chosen band: one gain measurement at preset 3'b100 (29/48 of vdd, 1.08 V at tt)
+//           and one at 3'b001 (21/48, 0.78 V): cnt_hi, sy_hi, cnt_lo, sy_lo, each after 224 cycles of
 //           settling (the node moves by 0.15 and 0.30 V, 1/12 and 2/12 of vdd, and C1's charging
-//           current through the hold would pull it back by at most 0.77 and 1.54 mV at first, the
-//           step times Rh/(R1 + Rh) with Rh at most 58 ohm, decaying with (R1 + Rh)*C1 = 1.258 us;
+//           current through the hold would pull it back by at most 0.78 and 1.57 mV at first, the
+//           step times Rh/(R1 + Rh) with Rh at most 59 ohm, decaying with (R1 + Rh)*C1 = 1.258 us;
 //           after 2.24 us at most 0.13 and 0.26 mV; at ss (R1 and C1 as in BIAS, time constant
-//           1.68 us) 0.64 and 1.29 mV at first and 0.17 and 0.34 mV after: design arithmetic on
+//           1.68 us) 0.65 and 1.30 mV at first and 0.17 and 0.34 mV after: design arithmetic on
 //           analog/lpf.sp's R1 and C1, as in BIAS above). The four slices' DN current (the channels run faster than the
-//           reference) pulls the held node by at most 4 x 12 uA x 58 ohm = 2.8 mV more, nearly the
+//           reference) pulls the held node by at most 4 x 12 uA x 59 ohm = 2.8 mV more, nearly the
 //           same at both taps.
 //           2 x 480 = 960 cycles (9.6 us): the high window's sums go from E and Y to H and G in
 //           cycles 8..25 of the low measurement's settling, so no cycle is added. A first version
@@ -149,12 +149,16 @@
 //           bench around the model).
 //   TRIM    (199 cycles: 7 for the last sums to complete, then six serial passes of 32; below:
 //           Topology) the pump trim and the reach check, preset 010:
-//           Reach: with e_lo = err at 0.75 V, e_hi = err at 1.05 V and de = e_hi - e_lo, the loop
-//           locks where err = 0, at vctrl = 0.75 V - 0.3 V * e_lo/de (linear between the taps).
-//           The chosen band reaches the target when de > 0 and that point lies within the
-//           window 0.6..1.2 V, i.e. -0.5 <= -e_lo/de <= 1.5: 2*e_lo <= de and -2*e_lo <= 3*de.
-//           Otherwise (no band reaches the target: the nearest band at 0.9 V cannot put vctrl at
-//           lock within the window, or the VCO does not respond to vctrl) the calibration FAILS.
+//           Reach: with e_lo = err at the low tap t1, e_hi = err at the high tap t3 and de = e_hi -
+//           e_lo, the loop locks where err = 0, at vctrl = t1 - (t3 - t1) * e_lo/de (linear between
+//           the taps). The chosen band reaches the target when de > 0 and that point lies within
+//           half the taps' span beyond either tap, i.e. -0.5 <= -e_lo/de <= 1.5: 2*e_lo <= de and
+//           -2*e_lo <= 3*de. With the taps at 21/48 and 29/48 of vdd that is 17/48..33/48 of vdd, the
+//           0.6..1.2 V window raised with the taps by 1/48 of vdd: 0.633..1.230 V at tt, 0.601..1.168 V
+//           at ss and 0.665..1.292 V at ff on the taps that benches/pump/run_pump.py preset measures
+//           (design arithmetic). Otherwise (no band reaches the target: the nearest band at the middle
+//           tap cannot put vctrl at lock within that window, or the VCO does not respond to vctrl) the
+//           calibration FAILS.
 //           Trim: the loop's bandwidth goes with Icp*Kvco/N. The pump slice current is
 //           I(8)*(TrimBase + cptrim)/(TrimBase + 8) = 10 uA*(4 + cptrim)/12 (analog/bias.sp: 4 always-on
 //           units and 1, 2, 4, 8 switched over a 12-unit reference) and the filter (analog/lpf.sp) was
@@ -162,11 +166,11 @@
 //           (4 + cptrim)*Kvco/(N+alpha) = 12*Kvco0/N0. With the counts, Kvco/(N+alpha) =
 //           Q*Dc/(sy*T_ref*dV) where Dc = CountRatio*(cnt_hi - cnt_lo) is the VCO-cycle
 //           difference of one gain window, sy that window's sum of y and dV the ladder's tap
-//           difference (0.2986 V, taps 0.7450 and 1.0436 V at tt, schematic, benches/model/pump_dc.sp,
-//           each held about 1.7 mV lower while the slices' DN current pulls it; it follows vdd: 0.2835 V
+//           difference (0.2985 V, taps 0.7823 and 1.0809 V at tt, schematic, benches/model/pump_dc.sp,
+//           each held about 1.6 mV lower while the slices' DN current pulls it; it follows vdd: 0.2834 V
 //           at ss, 0.3134 V at ff, held). So the trim is the code c whose (TrimBase + c)*1024*A is
 //           nearest TrimNum*(sy_hi + sy_lo), with A = Q*CountRatio*(cnt_hi - cnt_lo) and TrimNum/512 =
-//           323/512 = 12*Kvco0*dV/(N0*f_ref) (Kvco0 = 163.7 MHz/V at dV = 0.2986 V; design arithmetic).
+//           323/512 = 12*Kvco0*dV/(N0*f_ref) (Kvco0 = 163.7 MHz/V at dV = 0.2985 V; design arithmetic).
 //           The rule: c steps up from 0 (to at most 15) while
 //           (TrimBase + c + 1/2)*1024*A < TrimNum*(sy_hi + sy_lo), with A taken as 0 when A <= 0.
 //           Its closed form, which the sequencer computes (design arithmetic): with A' = max(A, 0),
@@ -184,23 +188,24 @@
 //           Span: with the VCO frequency differences D = (f_hi - f_lo)/(N+alpha) between the held gain
 //           taps on the model bench (`signoff sim signoff/ustapll.toml model --corner C`, schematic
 //           parameters at the corner, this filter and bias, the oscillator of three earlier-width
-//           devices a core device and the 72 + 27 B band plan: tt 8.87 / 6.99 / 7.02 / 5.67 MHz, ss 6.01 /
-//           4.76 / 4.77 / 3.73, ff 13.10 / 10.29 / 10.32 / 8.26 at N+alpha 8 / 9 + 1/3 / 9.3 / 10 + 2/3) the
+//           devices a core device and the 72 + 27 B band plan, the taps at 21/48 and 29/48 of vdd: tt 9.07 /
+//           7.16 / 7.18 / 5.82 MHz, ss 6.18 / 4.89 / 4.91 / 3.84, ff 13.41 / 10.53 / 10.57 / 8.82 at
+//           N+alpha 8 / 9 + 1/3 / 9.3 / 10 + 2/3, development runs of this design) the
 //           rule's ratio x = 2*TrimNum*f_ref/(1024*D) must stay within 4.5..18.5 for codes 1..14: D
 //           spreads 3.5 : 1 and, with the counts' 2 edges (below), 3.9 : 1, which the former law
 //           (8 + c)/16 could not hold (codes 1..14 span 22.5/8.5 = 2.65 : 1) and (4 + c)/12 does
-//           (18.5/4.5 = 4.1 : 1). TrimNum 323 puts ff 8 at x = 4.81 (code 1; 4.67 with the counts) and
-//           ss 10 + 2/3 at 16.91 (code 13; 12..14 within the counts, 18.35 at the top). Within that span
-//           323 is where every point's x clears the rule's steps by 0.3 % or more with the counts the
-//           model reaches, with ss 9 + 1/3 and 9.3 on code 9 (code 10 puts ss above 2.4 MHz) and ff
-//           10 + 2/3 on code 4 (code 3 gives 1.38 MHz, below the bandwidth row): scratch runs of the
-//           model's calibration at 324, 325 and 327 on the model bench's parameter files (design
-//           arithmetic, not a bench). A wider span costs resolution at the low codes: one code is
+//           (18.5/4.5 = 4.1 : 1). TrimNum 323 puts ff 8 at x = 4.70 (code 1; 4.57 with the counts) and
+//           ss 10 + 2/3 at 16.43 (code 12 at the expected counts, 13 in the model bench's run; 11..14
+//           within the counts, 17.79 at the top). TrimNum 323 was set on the ladder's former taps, 1/48 of
+//           vdd lower (the failure note named below); on the present taps every point's x clears the
+//           rule's steps by 0.4 % or more at the expected counts (ss 10 + 2/3 the nearest, 16.43 against
+//           16.5), with ss 9 + 1/3 and 9.3 on code 9 (design arithmetic on the model bench's parameter
+//           files: the rule, python/ustapll/startpoint.py's trim_code and trim_code_range). A wider span costs resolution at the low codes: one code is
 //           1/(4 + c) of the current (25 % at code 0, 11 % at 5, 5.3 % at 15).
 //           Counts: each window counts whole clk_div edges in a fixed time (its expected count less a
 //           fraction, or that plus one), so cnt_hi - cnt_lo lies within 2 edges of its expected value
-//           and gives Kvco within 2/(cnt_hi - cnt_lo) (41.8 edges at tt 9.3, 4.8 %; 28.4 at ss, 7.0 %;
-//           61.4, 3.3 % at ff): where the rule's ratio lies that near a code's step, the trim lands on
+//           and gives Kvco within 2/(cnt_hi - cnt_lo) (42.8 edges at tt 9.3, 4.7 %; 29.2 at ss, 6.8 %;
+//           62.9, 3.2 % at ff): where the rule's ratio lies that near a code's step, the trim lands on
 //           either code (the jitter budget prints the codes reached, pump_trim_low and pump_trim_high).
 //           A SATURATED trim (the code wanted is below 0 or above 15: Kvco/(N+alpha) more than 3.4
 //           times or less than 0.62 times the design's, 12/3.5 and 12/19.5) is clamped to 0 or 15 and does NOT
@@ -208,18 +213,20 @@
 //           bandwidth row judges.
 //           What the trim does not see (the design failure note "pump trim: the gain between the taps
 //           is not the gain at lock"): the VCO's local gain at lock against the secant between the taps
-//           (0.863..1.060 on the model bench: ff locks at 0.798 V in bin 10 + 2/3, tt at 0.80 V in 9.3),
-//           and the corner's R1, pump current, PFD gain and tap spacing (ss about 15 % above tt, ff about
-//           12 % below, from the earlier oscillator's runs).
+//           (0.880..1.047 at the bins on the model bench: ss locks at 0.739 V in bin 8, tt at 0.80 V in
+//           9.3; further apart at a near tie of two bands, where band search can take either and the
+//           lower band locks about half a band's step above the middle tap, the upper one as far below:
+//           the model bench's tie runs, benches/model/model.py step 5), and the corner's R1, pump
+//           current, PFD gain and tap spacing (ss about 15 % above tt, ff about 12 % below, from the
+//           earlier oscillator's runs).
 //           The model bench (`signoff sim signoff/ustapll.toml model --corner C`, this TrimNum and
-//           TrimBase, this filter and bias; schematic parameters; the clean-clone CI of commit b9e0184)
-//           calibrates codes 3 / 5 / 5 / 7 at tt, 7 / 9 / 9 / 13 at ss and 1 / 2 / 2 / 4 at ff (N+alpha
-//           8 / 9 + 1/3 / 9.3 / 10 + 2/3) and gives 1.796 / 2.279 / 1.737 MHz at 9.3 and 1.581..2.291
-//           MHz over the twelve points. The sequencer before its carries were registered gave the same
-//           codes but 6 at ss 8 (development runs): there the gain windows' whole-edge counts came out
-//           one edge apart (Differences, above); a development run of this sequencer with the earlier
-//           loop side (ratio at the falling edge) gave 7 / 10 / 10 / 13 at ss, the counts moving with
-//           the modulator's phase at the windows' starts in the same way. With the VCO of the
+//           TrimBase, this filter and bias; schematic parameters; development runs of this design)
+//           calibrates codes 3 / 5 / 5 / 7 at tt, 6 / 9 / 9 / 13 at ss and 1 / 2 / 2 / 3 at ff (N+alpha
+//           8 / 9 + 1/3 / 9.3 / 10 + 2/3; ff's 10 + 2/3 on band 6) and gives 1.796 / 2.279 / 1.737 MHz
+//           at 9.3 and 1.737..2.291 MHz over the twelve points, and 1.589..2.405 MHz at the two bands of
+//           each tie (1.589 MHz at ff, band 4 of the tie near 8; 2.405 MHz at ss, band 11 of the tie
+//           near 10 + 2/3). The code at ss 8 moves between 6 and 7 with the gain windows' whole-edge
+//           counts, which move with the modulator's phase at the windows' starts (Differences, above). With the VCO of the
 //           logic bench's tt parameter file (benches/logic/model_params_tt.txt, copied from a model
 //           bench run at tt on these blocks and this filter, the file's first lines name it) the logic
 //           bench (`signoff sim signoff/ustapll.toml logic`, development run) checks the codes against
@@ -229,7 +236,7 @@
 //   FAIL    cal_fail = 1, cal_done = 0, preset 010 held, divider at CountRatio, the found band on
 //           the output; it stays so until a restart (ctrl bit 7) or a reset.
 //   FINAL   preset 010 for FinalCycles = 256 (2.56 us): the filter's big capacitor (112 pF
-//           through 11.2 kohm, time constant 1.258 us with the 58 ohm hold, 1.68 us at ss, as in BIAS)
+//           through 11.2 kohm, time constant 1.258 us with the 59 ohm hold, 1.68 us at ss, as in BIAS)
 //           comes back to the middle tap after the
 //           gain measurement, so the loop starts near its operating point. fbyp = 0 from the
 //           first cycle of FINAL (the edge that enters it): the V2I's bias-noise filter goes in

@@ -142,3 +142,28 @@ def test_runs_side_by_side_in_one_folder_match_the_runs_one_at_a_time(step_exe, 
             assert (tmp_path / "beside" / f"s{i}{ext}").read_bytes() == (tmp_path / "apart" / f"s{i}{ext}").read_bytes()
     assert sorted(p.name for p in (tmp_path / "beside").iterdir()) == sorted(
         f"s{i}{ext}" for i in range(3) for ext in (".csv", ".events", ".log"))
+
+
+@pytest.fixture(scope="module")
+def product_exe(tmp_path_factory):
+    return rnm.build(tmp_path_factory.mktemp("rnm_product"))
+
+
+def test_cold_run_takes_the_mode_and_band_asked(product_exe, tmp_path):
+    # mode 2 (pump trim only) takes the band from its register: two unequal bands in both orders come out as
+    # written; mode 3 (the product's default, no +mode) searches and need not land on either
+    got = {}
+    for band in (9, 4):
+        figs = rnm.run(product_exe, CASES / "typed_tt.txt", "cold", tmp_path / f"m2_b{band}.csv",
+                       {"k": 37, "frac": 200, "mod": 1000, "mode": 2, "band": band, "cycles": 400})
+        got[band] = figs["band"]
+        assert figs["assertion_failures"] == 0
+    assert got == {9: 9, 4: 4}
+
+
+@pytest.mark.parametrize("extra", [{"mode": 4}, {"mode": -1}, {"band": 16}, {"band": -1}, {"band": "x"},
+                                   {"band": "5x"}, {"mode": ""}])
+def test_cold_run_refuses_a_bad_mode_or_band(product_exe, tmp_path, extra):
+    with pytest.raises(rnm.RnmError, match="must be a whole number"):
+        rnm.run(product_exe, CASES / "typed_tt.txt", "cold", tmp_path / "bad.csv",
+                dict({"k": 37, "frac": 200, "mod": 1000, "cycles": 400}, **extra))

@@ -36,7 +36,19 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
    QN_CYCLES cycles; power of its spectrum in (QN_F_LO, QN_F_HI] at step 1 over that at step 1/4, dB),
    frac_spur_dbc (the largest spur above SPUR_F_MIN of the same record at N + alpha = 9.3 exactly, step 1/4,
    python/ustapll/modelfig.py).
-The eleven model runs (3a and 3b at each of the four bins, the three of step 4) go side by side, RUN_JOBS = 4 at a time
+5. The ties (tie_points, bench_runs): band search takes, of the two bands whose frequencies at the middle tap lie on
+   either side of the target, the nearer one, and where the two are nearly equally near, either one can come out
+   (the counts' whole edges, the oscillator's settling after a band change, a little temperature or supply). At each
+   speed bin the bench takes the two adjacent bands that tie at the held middle tap nearest the bin's target
+   within the frequency plan (their frequency half way between the two bands' there), and runs scenario resp at
+   that frequency once with each band, in mode 2 (the band from its register, then the pump trim, release and
+   lock: the calibration that the product's mode 3 makes after a band search that took that band). Both lock at
+   the ends of the range that band search can leave, the lower band above the middle tap and the upper one below
+   it, where the VCO's local gain is furthest from the one that the trim measures. Figure bw_tie_mhz (-3 dB, by the
+   tones, after the trim) of each run, checked against the linear loop as in 3c; the bench fails when a tie run
+   does not calibrate at its band or its logic's lock does not hold. The bins 9 + 1/3 and 9.3 share their tie at
+   every corner so far; a tie shared by two bins runs once.
+The eleven model runs (3a and 3b at each of the four bins, the three of step 4) and the tie runs go side by side, RUN_JOBS = 4 at a time
 (run_side_by_side), each with its own csv, edge record and log; their inputs are the same as one at a time, and
 their figures are taken in the order above. (At tt, the baseline parameter file of a bench run: the nine runs 4 at
 a time gave csv and record files byte for byte those of the bench's runs one after another, with the model/*.sv
@@ -105,6 +117,14 @@ SPUR_F_MIN = 200e3
 # alpha = 0.3 exactly (the reset registers, f = 200, MOD = 1000, step 1/4).
 QN_RUNS = (("step1", 9, 1228, 4093, 0), ("step1/4", 37, 819, 4093, 1))
 SPUR_RUN = ("spur", 37, 200, 1000, 1)
+# The tie runs (step 5 of the module text): at each speed bin the two adjacent bands whose frequencies at the held
+# middle tap lie on either side of the frequency half way between them, nearest the bin's target within the frequency
+# plan (N + alpha 8.0 to 10 + 2/3), each calibrated in mode 2 (pump trim only, the band from its register) at that
+# frequency: register words at step 1/4 with TIE_MOD (f/MOD within 1/(2 TIE_MOD) of the tie's quarter-step remainder).
+TIE_MOD = 4095
+N_RANGE = (8.0, 32.0 / 3.0)
+TRIM_ONLY_MODE = 2
+BAND_SEARCH_CPTRIM = 8          # the trim code while band search counts (the register's reset value, CptrimRst)
 
 
 def env(name: str) -> str:
@@ -187,6 +207,59 @@ def vco_phase_rad(rec: rnm.Record, k0: int, n: int, ratio: float) -> np.ndarray:
     return 2 * np.pi * (ph - ratio * np.arange(n))
 
 
+def held_middle(p: dict) -> float:
+    """The control voltage that band search counts at: the middle tap (preset code 010) less its hold resistance
+    times the four slices' DN current at the band search's trim code there (the channels run faster than the
+    reference while the divider counts), as the model holds cp (model/vctrl_preset_rnm.sv)."""
+    try:
+        v_tap = float(p["preset_v_c2"])
+        _, i_dn = linloop.pump_slice_at(p, BAND_SEARCH_CPTRIM, v_tap)
+        return v_tap - float(p["preset_r_hold_ohm_c2"]) * linloop.N_SLICES * i_dn
+    except (KeyError, TypeError, ValueError, linloop.LoopError) as e:
+        raise BenchError(f"the held middle tap needs preset_v_c2, its hold and the pump's DN current: {e}") from None
+
+
+def tie_words(n_alpha: float, mod: int = TIE_MOD) -> tuple[int, int, int]:
+    """(K, f, MOD) at step 1/4 nearest N + alpha = (K + f/MOD)/4, MOD = `mod`. BenchError outside the frequency plan."""
+    if not (isinstance(n_alpha, float) and N_RANGE[0] <= n_alpha <= N_RANGE[1]):
+        raise BenchError(f"N + alpha {n_alpha!r} is outside the frequency plan {N_RANGE[0]:g}..{N_RANGE[1]:.4f}")
+    q = 4.0 * n_alpha
+    k = int(math.floor(q))
+    fr = int(round((q - k) * mod))
+    if fr >= mod:
+        k, fr = k + 1, 0
+    return k, fr, mod
+
+
+def tie_points(p: dict, bins=BINS) -> list[tuple[str, int, float]]:
+    """For each (name, K, f, MOD) of `bins`: (name, b, N + alpha of the tie) where bands b and b + 1 tie at the held
+    middle tap (held_middle): the frequency half way between the two bands' frequencies there, the one nearest the
+    bin's N + alpha f_ref among the adjacent pairs whose tie lies within the frequency plan (N_RANGE). On the
+    model's curves (linloop.pchip_at, the model's interpolant). BenchError when the curves are missing or do not rise
+    from band to band at the tap, or no tie lies within the plan."""
+    try:
+        nv = int(p["vco_nv"])
+        vv = [float(p[f"vco_vctrl_v_{i}"]) for i in range(nv)]
+        curves = [[float(p[f"vco_f_hz_b{b}_{i}"]) for i in range(nv)] for b in range(16)]
+        f_ref = float(p["f_ref_hz"])
+        v_mid = held_middle(p)
+        f_mid = [linloop.pchip_at(vv, curves[b], v_mid)[0] for b in range(16)]
+    except (KeyError, TypeError, ValueError, linloop.LoopError) as e:
+        raise BenchError(f"the tie points need the VCO's band curves and the middle tap: {e}") from None
+    if not all(b > a for a, b in zip(f_mid, f_mid[1:])):
+        raise BenchError("the bands' frequencies at the middle tap do not rise from band to band")
+    ties = [(b, 0.5 * (f_mid[b] + f_mid[b + 1]) / f_ref) for b in range(15)]
+    ties = [(b, n) for b, n in ties if N_RANGE[0] <= n <= N_RANGE[1]]
+    if not ties:
+        raise BenchError("no two adjacent bands tie at the middle tap within the frequency plan")
+    out = []
+    for name, k, fr, md in bins:
+        target = (k + fr / md) / 4
+        b, n = min(ties, key=lambda t: (abs(t[1] - target), t[0]))
+        out.append((name, b, float(n)))
+    return out
+
+
 # Processes at a time: the measurement's decks (one ngspice thread each, each deck in its own folder) and then the
 # model's runs (one Verilator process each, each with its own csv, record and log). The bench runs at every corner
 # in the sign-off and again for the filter fault, where it is most of the faults check's time.
@@ -206,16 +279,29 @@ def main() -> int:
     return figures(params, folder)
 
 
-def bench_runs(folder: Path, tones: Path) -> list[tuple[tuple[str, str], str, Path, dict]]:
-    """Every model run of the bench as (key, scenario, out_csv, plusargs), the longest first (resp, then the
-    quantization-noise and spur runs, then cold): the keys are ("cold", bin), ("resp", bin) and ("qn", name)."""
+def bench_runs(folder: Path, tones: Path, ties=()) -> list[tuple[tuple[str, str], str, Path, dict]]:
+    """Every model run of the bench as (key, scenario, out_csv, plusargs), the longest first (resp, then the tie
+    runs, then the quantization-noise and spur runs, then cold): the keys are ("cold", bin), ("resp", bin), ("qn",
+    name) and ("tie", "b/K/f/MOD") for each band b of each distinct tie of `ties` (tie_points: (bin, b, N + alpha)), run in
+    mode 2 with the band register set to b and to b + 1 at the tie's register words (tie_words)."""
     out = []
+    cycles = TONE_START + len(TONES_MHZ) * (SETTLE + MEASURE) + 10
     for name, k, fr, md in BINS:
         tag = name.replace("+", "p").replace("/", "_").replace(".", "p")
         args = {"k": k, "frac": fr, "mod": md, "quarter": 1}
-        cycles = TONE_START + len(TONES_MHZ) * (SETTLE + MEASURE) + 10
         out.append((("resp", name), "resp", folder / f"resp_{tag}.csv",
                     dict(args, cycles=cycles, tones=tones, tone_start=TONE_START)))
+    seen = set()
+    for _, b, n in ties:
+        k, fr, md = tie_words(n)
+        for band in (b, b + 1):
+            key = ("tie", f"{band}/{k}/{fr}/{md}")
+            if key in seen:
+                continue
+            seen.add(key)
+            out.append((key, "resp", folder / f"tie_b{band}_k{k}_f{fr}.csv",
+                        {"k": k, "frac": fr, "mod": md, "quarter": 1, "mode": TRIM_ONLY_MODE, "band": band,
+                         "cycles": cycles, "tones": tones, "tone_start": TONE_START}))
     for name, k, fr, md, q4 in QN_RUNS + (SPUR_RUN,):
         out.append((("qn", name), "cold", folder / f"qn_{name.replace('/', '_')}.csv",
                     {"k": k, "frac": fr, "mod": md, "quarter": q4, "cycles": QN_START + QN_CYCLES + 2}))
@@ -264,7 +350,8 @@ def figures(params: Path, folder: Path, jobs: int = RUN_JOBS) -> int:
     print(f"note: model parameters {params} (corner {p['corner']}, source {p['source']})")
     exe = rnm.build(folder / "rnm", opt=rnm.OPT_LONG_RUNS)     # eleven runs of 4000 to 20610 cycles
     tones, _ = tones_file(folder, f_ref)
-    runs = bench_runs(folder, tones)
+    ties = tie_points(p)
+    runs = bench_runs(folder, tones, ties)
     outs = {r[0]: r[2] for r in runs}
     got = run_side_by_side(exe, params, runs, jobs)
     failures = 0
@@ -304,6 +391,32 @@ def figures(params: Path, folder: Path, jobs: int = RUN_JOBS) -> int:
         print(f"kvco_mhz_per_v = {resp['kvco_end_hz_per_v'] / 1e6:.2f}")
         if abs(diff) > BW_TOL_PCT or abs(pk - pk_lin) > PEAK_TOL_DB:
             bad_cross.append(name)
+    for name, b, n in ties:
+        k, fr, md = tie_words(n)
+        ratio = (k + fr / md) / 4
+        print(f"note: the tie nearest N + alpha = {name}: bands {b} and {b + 1} at N + alpha = {ratio:.6f} "
+              f"(K/f/MOD {k}/{fr}/{md}, {ratio * f_ref / 1e6:.3f} MHz), each calibrated in mode {TRIM_ONLY_MODE}")
+    for key in [r[0] for r in runs if r[0][0] == "tie"]:
+        band, k, fr, md = (int(x) for x in key[1].split("/"))
+        ratio = (k + fr / md) / 4
+        resp = got[key]
+        failures += int(resp["assertion_failures"])
+        what = f"the tie run at band {band}, N + alpha = {ratio:.6f}"
+        if int(resp["cal_fail"]) != 0 or int(resp["cal_done"]) != 1 or int(resp["band"]) != band:
+            raise BenchError(f"{what}: calibration did not end at its band (band {int(resp['band'])}, cal_done "
+                             f"{int(resp['cal_done'])}, cal_fail {int(resp['cal_fail'])})")
+        rec = rnm.record(outs[key])
+        lock_held(rec, TONE_START, what)
+        f, mag = response(rec, rec.errors(f_ref, strict=False), f_ref)
+        bw, pk = modelfig.bandwidth_peaking(f, mag)
+        bw_lin, pk_lin = linloop.bandwidth_peaking(linear_params(p, resp, ratio))
+        diff = 100 * (bw - bw_lin) / bw_lin
+        print(f"note: {what}: cptrim {int(resp['cptrim'])}, vctrl at the end {resp['vctrl_end_v']:.4f} V, Kvco there "
+              f"{resp['kvco_end_hz_per_v'] / 1e6:.2f} MHz/V, bandwidth {bw / 1e6:.4f} MHz (linear loop "
+              f"{bw_lin / 1e6:.4f}, {diff:+.2f} %), peaking {pk:.3f} dB")
+        print(f"bw_tie_mhz = {bw / 1e6:.4f}")
+        if abs(diff) > BW_TOL_PCT or abs(pk - pk_lin) > PEAK_TOL_DB:
+            bad_cross.append(f"{ratio:.6f} (band {band})")
     qn = {}
     for name, k, fr, md, q4 in QN_RUNS + (SPUR_RUN,):
         ratio = (k + fr / md) / (4 if q4 else 1)

@@ -342,7 +342,8 @@ module tb_ustapll_logic;
   // ---------------------------------------------------------------- calibrating DUT (product default)
   // dut_cal has the product's reset values (ModeRst = 3: band search and pump trim). Its clk_div
   // comes from a behavioural VCO: f = vco_f0 + vco_step*band + vco_kvco*(v - 0.906 V), with v the
-  // ladder tap of the preset (0.761, 0.906, 1.052 V: the taps of analog/vctrl_preset.sp at tt),
+  // ladder tap of the preset (0.761, 0.906, 1.052 V: a stand-in ladder about 0.15 V apart, as analog/vctrl_preset.sp's
+  // taps are; the sequencer sees only the counts),
   // divided by the ratio output. When the preset is released the bench stands in for a locked loop:
   // one clk_div edge a reference period (times 1 + lock_err), the first 1.5 ns before the
   // reference's rising edge, as at lock (the lead 1 to 1.75 VCO periods before it).
