@@ -1,18 +1,29 @@
 # Results by bench
 
-The figures of every bench of one run, the clean-clone CI of commit da56492 (`git clone` of the project to a folder
-with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine), the run whose
-verdicts and results table open the README; "the run" below is that run. Each figure is read from the bench's own log
-in that run's build folder (build/signoff/ustapll/spec/<bench>/<corner>/command.log, and build/signoff/phase_sel/ for
-the drawn block), and says whether it is from the model, the schematic or an extracted layout. Figures of other runs
-name their run beside them. A figure that changes is changed here and in every copy (`git grep`). Against the
-clean-clone CI of commit 0c1a372, the run before it: every bench's command.log and phase_sel's step logs are the same
-but for their times and paths (compared line by line), and so are its table.md and values.csv. Against the
-clean-clone CI of commit 3fd2a9c, the run before that: only the loop bench's figures moved (it now runs each corner at
-its own speed bin from calibrated codes, below); every figure that the vco, pump, model, budget, logic and flow
-benches and phase_sel's sign-off printed is the same in every digit (their logs compared line by line: only their
-paths and times differ), and so are the faults check's figures (the filter fault's peaking, the V2I fault's band
-overlaps and the logic fault's failed checks; below).
+The figures of every bench of one run, the clean-clone CI of commit 738f8e4 (`git clone` of the project to a folder with
+../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine that ran nothing else but
+a few short development jobs; CI's last line: 2081 s of wall time and 14797 s (user 14450 s, system 347 s) of CPU time),
+the run whose verdicts and results table open the README; "the run" below is that run. Each figure is read from the
+bench's own log in that run's build folder (build/signoff/ustapll/spec/<bench>/<corner>/command.log, and
+build/signoff/phase_sel/ for the drawn block), and says whether it is from the model, the schematic or an extracted
+layout. Figures of other runs name their run beside them. A figure that changes is changed here and in every copy
+(`git grep`). The run before it is the clean-clone CI of commit da56492 (whose logs were those of the clean-clone CI of
+commit 0c1a372 but for their times and paths); its build folder is not kept, so the run is compared against the figures
+this page gave for it, not log against log. The commits between move the preset ladder's taps (analog/vctrl_preset.sp)
+up by 1/48 of vdd, to 21/48, 25/48 and 29/48 of vdd, and add the model bench's tie runs (its step 5 and the project's
+row bandwidth_tie: sign-off's spec now passes 23 of 23 items). Against the figures this page gave for the clean-clone CI
+of commit da56492: the model bench's figures moved at two of its twelve cold starts (ss at 8, cptrim 6 where it was 7;
+ff at 10 + 2/3, band 6 and cptrim 3 where they were 7 and 4) and in the lock time of every one, and so did its measured
+preset taps and their hold resistances; the loop bench's figures at lock and of its step comparison moved slightly (the
+static phase error 32.50 / 22.98 / 11.11 ps where it was 32.16 / 23.00 / 11.33 ps, the overshoot mismatch 0.5286 / 3.673
+/ 5.588 % where it was 0.5823 / 3.667 / 4.761 %; its codes, its start but for ff's pre-run frequency in the last digit,
+its cycle counts, its power and the model's settled static errors are the same), and so did its cold starts' lock times
+and its main runs' ngspice times; the jitter budget's moved at tt, where the trim now reaches codes 4..5 and the row's
+figure is at code 4 (6.7936 ps where it was 6.36 ps at code 5), and slightly at ss and ff; the logic bench's lock counts
+moved by 1 to 6 cycles, and the filter fault's lowest peaking moved at ss (3.970 dB where it was 4.518 dB) and at ff
+(1.466 dB where it was 1.230 dB). Every figure that this page gives of the vco, pump and flow benches and of phase_sel's
+sign-off is the same in every digit, and so are the model bench's quantization noise and fractional spur, the budget's
+impulse sensitivity and open-loop phase noise, the V2I fault's band overlaps and the logic fault's failed checks.
 
 ## How the benches run
 
@@ -39,39 +50,39 @@ from its schematic except phase_sel, whose extracted layout is simulated; tt / s
 9 / 10 / 8, the modulator's pattern repeats every 5 / 9 / 1 cycles and the lock criterion's hold is 40 / 54 / 40
 cycles (whole periods in each half).
 
-- The codes: the model's cold start calibrated and locked at every corner (cal_done 1, cal_fail 0, lock 27.24 /
-  26.18 / 27.86 us after the reset's release, vctrl at its end 0.8035 / 0.8285 / 1.0679 V) and left band 7 / 12 / 3,
+- The codes: the model's cold start calibrated and locked at every corner (cal_done 1, cal_fail 0, lock 27.720 /
+  24.810 / 27.550 us after the reset's release, vctrl at its end 0.8035 / 0.8285 / 1.0679 V) and left band 7 / 12 / 3,
   kvco 2 / 2 / 2 and cptrim 5 / 13 / 1, at which one pump slice's UP current is 7.552 / 12.294 / 4.999 uA.
 - The start: the control voltage of the target on the band's curve 0.8033 / 0.8275 / 1.0677 V (the curve's slope
   214.3 / 142.8 / 352.8 MHz/V), corrected after the pre-run to 0.8122 / 0.8420 / 1.0777 V; the ring's rail started at
   its running value 1.1371 / 1.2069 / 1.0957 V (the operating point with the ring stopped has 1.6137 / 1.5587 / 1.6186
-  V), the V2I's filter in (fbyp held at 0). The pre-run (vctrl held) ran the VCO at 928.102 / 1064.594 / 796.449 MHz,
+  V), the V2I's filter in (fbyp held at 0). The pre-run (vctrl held) ran the VCO at 928.102 / 1064.594 / 796.447 MHz,
   with a start transient (f_steady + df0 exp(-t/tau), fitted to its first edges) of -103.37 MHz and 0.827 ns at ss and
   none that the fit could see at tt and ff, and a reference path of 128.0 / 144.3 / 119.1 ps. The logic's reset
   periods and the modulator's delayed start placed the channels at -752.5 / -1562.4 / 0.0 ps, so that the start error
   planned at the first reference edge, 1250.0 / 2059.8 / 497.3 ps, left 497.5 / 497.4 / 497.3 ps.
-- The main run: the lock criterion first held after 54 / 79 / 55 reference cycles, where the main runs stopped (1061.0
-  / 1335.1 / 1068.0 s of ngspice time beside the rest of the sign-off); locked 1 / 1 / 1, the VCO at 930.1311 /
-  1066.5466 / 800.1306 MHz over the hold, whose halves were -26.73 / 27.65 / -29.27 ps apart (the limit 30).
-- Static phase error, the row's figure (the magnitude of the transistors' settled static error): 32.16 / 23.00 / 11.33
-  ps; the hold's own mean is 13.73 / -2.97 / -10.49 ps, of which the filter's slow tail, as the model from the same
-  start shows it over the same cycles, is -18.43 / -25.97 / -21.82 ps; the model's settled static error 25.63 / 26.97
+- The main run: the lock criterion first held after 54 / 79 / 55 reference cycles, where the main runs stopped (864.8
+  / 1075.1 / 887.5 s of ngspice time beside the rest of the sign-off); locked 1 / 1 / 1, the VCO at 930.1324 /
+  1066.5463 / 800.1299 MHz over the hold, whose halves were -27.00 / 27.72 / -29.24 ps apart (the limit 30).
+- Static phase error, the row's figure (the magnitude of the transistors' settled static error): 32.50 / 22.98 / 11.11
+  ps; the hold's own mean is 14.42 / -2.98 / -10.69 ps, of which the filter's slow tail, as the model from the same
+  start shows it over the same cycles, is -18.08 / -25.96 / -21.8 ps; the model's settled static error 25.63 / 26.97
   / 17.05 ps.
-- Reference spur -60.20 / -63.25 / -57.82 dBc (the spur read -62.21 / -65.34 / -59.42 dBc, below the method's floor on
+- Reference spur -59.38 / -63.25 / -58.05 dBc (the spur read -61.97 / -65.38 / -59.61 dBc, below the method's floor on
   the same edges at every corner, so the figure is the floor); power 3.889 / 4.483 / 3.587 mW at cptrim 5 / 13 / 1 (the
-  row judges tt). The VCO's gain in the running loop 212.2 / 146.2 / 358.3 MHz/V.
+  row judges tt). The VCO's gain in the running loop 211.8 / 146.2 / 358.6 MHz/V.
 - The step response against the model from the same start (the rows' comparison, each side against its settled value):
-  the step seen 546.3 / 753.1 / 454.3 ps (transistors) and 547 / 736.9 / 453.8 ps (model); settling 14 / 28 / 17 and
-  14 / 28 / 17 cycles (0 / 0 / 0 %), interpolated 13.82 / 27.58 / 16.36 and 13.82 / 27.49 / 16.8 cycles (0.02291 /
-  0.362 / 2.717 %); overshoot 6.271 / 18.89 / 9.028 % and 6.235 / 19.59 / 9.458 % (0.5823 / 3.667 / 4.761 %); rms
-  difference of the two 10-cycle means 0.27 / 6.721 / 4.623 ps. With each side's own hold mean as its final value
-  (printed, no row): settling 15.14 / 23.22 / 17.79 and 15.15 / 23.08 / 18.31 cycles (0.05757 / 0.6257 / 2.92 %),
-  overshoot 2.803 / 14.93 / 4.031 % and 2.772 / 15.52 / 4.435 % (1.115 / 3.92 / 10.03 %).
+  the step seen 546 / 753.1 / 455 ps (transistors) and 547.1 / 736.9 / 453.6 ps (model); settling 14 / 28 / 17 and
+  14 / 28 / 17 cycles (0 / 0 / 0 %), interpolated 13.86 / 27.58 / 16.33 and 13.87 / 27.48 / 16.8 cycles (0.02608 /
+  0.3608 / 2.83 %); overshoot 6.218 / 18.89 / 8.947 % and 6.185 / 19.59 / 9.447 % (0.5286 / 3.673 / 5.588 %); rms
+  difference of the two 10-cycle means 0.2567 / 6.725 / 4.614 ps. With each side's own hold mean as its final value
+  (printed, no row): settling 15.17 / 23.22 / 17.77 and 15.17 / 23.08 / 18.3 cycles (0.06066 / 0.6226 / 3.004 %),
+  overshoot 2.814 / 14.93 / 3.965 % and 2.788 / 15.52 / 4.427 % (0.9136 / 3.927 / 11.64 %).
 - The transistors' bandwidth by the step fit (printed, no row; the linear loop of the model's parameters at the start's
-  trim code with the running loop's Kvco, its gain scaled to fit the step): 2.6632 / 4.8065 / 2.4713 MHz (gain factor
-  1.3324 / 2.5510 / 1.1926, rms residual 9.151 / 32.052 / 1.363 ps), against the same fit to the model's run 2.6547 /
-  5.0028 / 2.3561 MHz (1.3282 / 2.7226 / 1.1426, 9.235 / 32.419 / 1.122 ps) and the unscaled linear loop 1.9651 /
-  2.3786 / 2.0296 MHz. At ss the 10-cycle means keep a share of the modulator's 9-cycle pattern, and the fit's
+  trim code with the running loop's Kvco, its gain scaled to fit the step): 2.6568 / 4.8067 / 2.4748 MHz (gain factor
+  1.3313 / 2.5512 / 1.1933, rms residual 9.142 / 32.041 / 1.302 ps), against the same fit to the model's run 2.6488 /
+  5.0028 / 2.3581 MHz (1.3273 / 2.7226 / 1.1426, 9.235 / 32.418 / 1.122 ps) and the unscaled linear loop 1.9617 /
+  2.3785 / 2.0313 MHz. At ss the 10-cycle means keep a share of the modulator's 9-cycle pattern, and the fit's
   residual is 32 ps on both sides. The fit does not measure the small-signal loop
   (docs/failures/loop-step-fit-bandwidth.md); these figures compare the transistors with the model, and the loop's
   -3 dB bandwidth is the model bench's (below).
@@ -118,25 +129,56 @@ measured by tones after the calibration (the bandwidth and peaking rows), beside
 
 | corner | N + alpha | band | cptrim | bandwidth (MHz) | peaking (dB) | its linear loop (MHz), measured against it | vctrl at lock (V) | lock after reset (us) | Kvco at the end (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 5 | 3 | 2.0542 | 0.659 | 1.9617, +4.72 % | 0.8431 | 26.970 | 233.58 |
-| tt | 9 + 1/3 | 7 | 5 | 1.8520 | 0.745 | 1.9081, -2.94 % | 0.8199 | 26.310 | 207.31 |
-| tt | 9.3 | 7 | 5 | 1.7959 | 0.761 | 1.8465, -2.74 % | 0.8035 | 27.170 | 200.58 |
-| tt | 10 + 2/3 | 9 | 7 | 1.9267 | 0.742 | 1.9577, -1.58 % | 0.8467 | 25.200 | 198.90 |
-| ss | 8 | 7 | 7 | 2.2407 | 0.678 | 2.1756, +2.99 % | 0.7385 | 28.220 | 153.40 |
-| ss | 9 + 1/3 | 9 | 9 | 2.2905 | 0.640 | 2.3478, -2.44 % | 0.9043 | 28.050 | 164.23 |
-| ss | 9.3 | 9 | 9 | 2.2788 | 0.651 | 2.3415, -2.68 % | 0.8839 | 27.650 | 163.19 |
-| ss | 10 + 2/3 | 12 | 13 | 2.2632 | 0.628 | 2.2927, -1.28 % | 0.8285 | 26.860 | 140.56 |
-| ff | 8 | 3 | 1 | 2.1175 | 0.771 | 2.0060, +5.56 % | 1.0679 | 27.800 | 354.63 |
-| ff | 9 + 1/3 | 5 | 2 | 1.7458 | 0.888 | 1.7708, -1.41 % | 0.9265 | 25.710 | 309.18 |
-| ff | 9.3 | 5 | 2 | 1.7366 | 0.879 | 1.7587, -1.26 % | 0.9156 | 24.780 | 306.18 |
-| ff | 10 + 2/3 | 7 | 4 | 1.5813 | 0.970 | 1.5979, -1.04 % | 0.7981 | 27.000 | 242.78 |
+| tt | 8 | 5 | 3 | 2.0542 | 0.659 | 1.9617, +4.72 % | 0.8431 | 27.620 | 233.58 |
+| tt | 9 + 1/3 | 7 | 5 | 1.8520 | 0.745 | 1.9081, -2.94 % | 0.8199 | 27.210 | 207.31 |
+| tt | 9.3 | 7 | 5 | 1.7959 | 0.761 | 1.8465, -2.74 % | 0.8035 | 27.850 | 200.58 |
+| tt | 10 + 2/3 | 9 | 7 | 1.9267 | 0.742 | 1.9577, -1.58 % | 0.8467 | 26.130 | 198.90 |
+| ss | 8 | 7 | 6 | 2.0439 | 0.614 | 1.9816, +3.14 % | 0.7385 | 28.690 | 153.44 |
+| ss | 9 + 1/3 | 9 | 9 | 2.2905 | 0.640 | 2.3478, -2.44 % | 0.9043 | 27.510 | 164.23 |
+| ss | 9.3 | 9 | 9 | 2.2788 | 0.651 | 2.3415, -2.68 % | 0.8839 | 26.930 | 163.19 |
+| ss | 10 + 2/3 | 12 | 13 | 2.2632 | 0.628 | 2.2927, -1.28 % | 0.8285 | 24.790 | 140.56 |
+| ff | 8 | 3 | 1 | 2.1175 | 0.771 | 2.0060, +5.56 % | 1.0679 | 27.560 | 354.63 |
+| ff | 9 + 1/3 | 5 | 2 | 1.7458 | 0.888 | 1.7708, -1.41 % | 0.9265 | 26.220 | 309.18 |
+| ff | 9.3 | 5 | 2 | 1.7366 | 0.879 | 1.7587, -1.26 % | 0.9156 | 26.750 | 306.18 |
+| ff | 10 + 2/3 | 6 | 3 | 1.8257 | 0.869 | 1.8399, -0.77 % | 1.0823 | 27.240 | 314.18 |
 
-After trim the bandwidth lies within 1.58..2.29 MHz at every corner and speed bin (11 of the 12 points within 1.7..2.3
-MHz; ff 10 + 2/3 at 1.5813 MHz is not) and no code is 0 or 15; at the jitter's bin it is 1.796 / 2.279 / 1.737 MHz
+After trim the bandwidth lies within 1.74..2.29 MHz at every corner and speed bin (all 12 points within 1.7..2.3 MHz)
+and no code is 0 or 15; at the jitter's bin it is 1.796 / 2.279 / 1.737 MHz
 (-10.2 / +13.9 / -13.2 % from 2 MHz), not within 5 % of 2 MHz at every corner (signoff/pending, loop-design-point;
 failure note "pump trim: the gain between the taps is not the gain at lock"). The in-band quantization noise at step 1
 over step 1/4 14.76 / 14.68 / 15.09 dB and the largest fractional spur -48.85 / -50.23 / -45.76 dBc (at 19.995 /
 19.995 / 19.995 MHz; N + alpha = 9.3, step 1/4) at tt / ss / ff.
+
+The ties (the bench's step 5, the project's row bandwidth_tie): at each speed bin the two adjacent bands that tie at
+the held middle tap nearest the bin within the frequency plan (their frequencies there half way apart from the
+target), each calibrated in mode 2 at that frequency (the band from its register, then the trim, release and lock),
+then the same tones; the bins 9 + 1/3 and 9.3 share their tie at every corner. The lower band of each tie locks above
+the middle tap and the upper one below it, at the two ends of the range that band search can leave:
+
+| corner | nearest the bins | N + alpha of the tie | band | cptrim | bandwidth (MHz) | peaking (dB) | its linear loop (MHz), measured against it | vctrl at the end (V) | Kvco at the end (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 8.556532 | 5 | 4 | 2.2621 | 0.659 | 2.3454, -3.55 % | 1.0669 | 258.14 |
+| tt | 8 | 8.556532 | 6 | 4 | 1.7907 | 0.770 | 1.8476, -3.08 % | 0.7727 | 207.49 |
+| tt | 9 + 1/3 and 9.3 | 9.239499 | 6 | 4 | 1.9836 | 0.694 | 2.0657, -3.97 % | 1.0678 | 247.67 |
+| tt | 9 + 1/3 and 9.3 | 9.239499 | 7 | 5 | 1.7796 | 0.757 | 1.8390, -3.23 % | 0.7734 | 198.58 |
+| tt | 10 + 2/3 | 10.530769 | 8 | 6 | 2.0425 | 0.686 | 2.0991, -2.70 % | 1.0694 | 229.82 |
+| tt | 10 + 2/3 | 10.530769 | 9 | 6 | 1.5924 | 0.828 | 1.6383, -2.80 % | 0.7745 | 183.93 |
+| ss | 8 | 8.513309 | 7 | 7 | 2.3614 | 0.674 | 2.4714, -4.45 % | 1.0325 | 186.88 |
+| ss | 8 | 8.513309 | 8 | 7 | 1.7300 | 0.655 | 1.8090, -4.37 % | 0.7138 | 136.02 |
+| ss | 9 + 1/3 and 9.3 | 9.547985 | 9 | 9 | 2.3161 | 0.657 | 2.4125, -3.99 % | 1.0310 | 173.05 |
+| ss | 9 + 1/3 and 9.3 | 9.547985 | 10 | 10 | 1.8153 | 0.639 | 1.8915, -4.03 % | 0.7111 | 125.45 |
+| ss | 10 + 2/3 | 10.512210 | 11 | 12 | 2.4045 | 0.704 | 2.4900, -3.43 % | 1.0306 | 160.75 |
+| ss | 10 + 2/3 | 10.512210 | 12 | 13 | 1.8760 | 0.624 | 1.9265, -2.62 % | 0.7101 | 116.15 |
+| ff | 8 | 8.142125 | 3 | 1 | 1.9486 | 0.838 | 1.9868, -1.92 % | 1.1080 | 357.79 |
+| ff | 8 | 8.142125 | 4 | 1 | 1.5889 | 0.938 | 1.6179, -1.79 % | 0.8314 | 297.63 |
+| ff | 9 + 1/3 and 9.3 | 9.047558 | 4 | 2 | 2.0334 | 0.827 | 2.0641, -1.49 % | 1.1070 | 343.73 |
+| ff | 9 + 1/3 and 9.3 | 9.047558 | 5 | 2 | 1.6483 | 0.909 | 1.6770, -1.71 % | 0.8301 | 285.49 |
+| ff | 10 + 2/3 | 9.915629 | 5 | 2 | 1.7561 | 0.869 | 1.7690, -0.73 % | 1.1070 | 328.02 |
+| ff | 10 + 2/3 | 9.915629 | 6 | 3 | 1.6723 | 0.903 | 1.6891, -0.99 % | 0.8294 | 270.61 |
+
+At the ties the bandwidth lies within 1.589..2.405 MHz (ff's band 4 near 8 the lowest, 5.9 % above the row's 1.5 MHz;
+ss's band 11 near 10 + 2/3 the highest, 3.8 % below 2.5 MHz); the lower locks sit at 0.71..0.83 V, above the VCO's knee
+(failure note "band search near a tie: the lower lock on the VCO's knee").
 
 ## The blocks
 
@@ -181,7 +223,7 @@ schematic):
   three corners.
 - Model parameters at tt (python/ustapll/measure.py in the model bench of the run; phase_sel extracted in the delay
   deck): R1 11.224 kOhm, C1 111.54 pF, C2 1.278 pF on cp (the drawn C2 with the idle pumps' load), R3 12.480 kOhm, C3
-  1.336 pF on vctrl; PFD reset delay 188.0 ps; preset taps 0.745 / 0.894 / 1.044 V held through 39.75 / 41.88 / 43.50
+  1.336 pF on vctrl; PFD reset delay 188.0 ps; preset taps 0.782 / 0.932 / 1.081 V held through 40.1 / 42.3 / 44
   ohm; ck -> lead 178.8 ps, ck -> channel 111.3 ps.
 - Loop filter (analog/lpf.sp's header; design arithmetic of python/ustapll/loop_filter.py on the one linear loop, for the
   trim's design point Kvco0 163.7 MHz/V with 40.24 uA at N0 = 9.3): R1 11.24 kOhm, C1 111.6 pF, C2 1.276 pF on cp
@@ -198,13 +240,13 @@ schematic):
 `signoff sim signoff/ustapll.toml logic` in the run (benches/logic/run.py; the logic's RTL around the real-number
 model, whose parameters are the committed tt file of benches/logic/, copied from a model bench run at tt on these
 blocks, the file's first lines name it; model): from a cold start at N + alpha = 8 / 9 + 1/3 / 10 + 2/3, band 5 / 7 /
-9 and cptrim 3 / 5 / 7, cal_done 2366 / 2366 / 2366 reference cycles after the restart, lock 1044 / 1044 / 1044 cycles
+9 and cptrim 3 / 5 / 7, cal_done 2366 / 2366 / 2366 reference cycles after the restart, lock 1043 / 1050 / 1045 cycles
 after cal_done (the lock detector's 1024-cycle window), vctrl over the first hold 0.8431 / 0.8198 / 0.8467 V. The case
 that cannot succeed ended in cal_fail as it must, 1950 cycles after the restart (band 15). On the bench's own lead at
-9 + 1/3 from cal_done: 4.0 ns before the reference's rising edge it locked 1031 cycles after cal_done and held lock on
-1118 reference edges; 1000 ppm fast, 1000 ppm slow, 0.5 ns after the edge and 5.5 ns before it, it never locked (0 / 0
+9 + 1/3 from cal_done: 4.0 ns before the reference's rising edge it locked 1030 cycles after cal_done and held lock on
+1119 reference edges; 1000 ppm fast, 1000 ppm slow, 0.5 ns after the edge and 5.5 ns before it, it never locked (0 / 0
 / 0 / 0 edges with lock), cal_done fell 2048 / 2048 / 2048 / 2048 cycles after it (the sequencer's recalibration from
-ACQ), and on the model's lead the loop locked again 1050 / 1050 / 1050 / 1050 cycles after the recalibration's
+ACQ), and on the model's lead the loop locked again 1053 / 1053 / 1053 / 1053 cycles after the recalibration's
 cal_done. Failures 0 over the nine cases, and 0 outputs unknown after reset in Icarus.
 
 ## Temperature (development runs, not in CI)
@@ -212,7 +254,9 @@ cal_done. Failures 0 over the nine cases, and 0 outputs unknown after reset in I
 A loop calibrated at 27 C on the present oscillator keeps vctrl within 0.6..1.2 V from -40 to 125 C at every speed bin
 at tt, ss and ff (`build/venv/bin/python benches/vco/lock_range.py --header H --netlist N --dir D --vdd V`, H from
 python/ustapll/corner_header.py, schematic, development runs, not in CI); the narrowest margins are 0.933 GHz at -40 C
-at ss and ff, 13 and 10 mV below 1.2 V, and 0.933 GHz at 125 C at tt, 49 mV above 0.6 V. The recorded sweeps
+at ss and ff, 13 and 10 mV below 1.2 V, and 0.933 GHz at 125 C at tt, 49 mV above 0.6 V. The script takes as the
+calibrated band the one whose curve puts the frequency nearest 0.9 V, not the band that the search at the ladder's
+middle tap takes (0.93 V at tt since the taps moved up by 1/48 of vdd); it was not rerun after that. The recorded sweeps
 (`make sweeps`) are of an earlier tree (below).
 
 ## Jitter budget (an estimate)
@@ -228,39 +272,39 @@ generator from the model's equations, all through the one linear loop of the pro
 the model bench, the filter's sizing and the phase-step estimate use too; its phase margin by python-control). It is
 an estimate: ngspice has no periodic noise analysis, and no noisy loop is simulated.
 
-Figures (the bench budget in the run, schematic, phase_sel extracted in the PFD deck; tt / ss / ff): the lock on band
-7 / 9 / 5 at vctrl 0.8035 / 0.8839 / 0.9158 V with Kvco 200.7 / 163.8 / 306.6 MHz/V; the PFD gain at the slices'
-offsets 1.0483 / 1.0715 / 1.0329. The pump trim: the rule's code 5 / 9 / 2, and within 2 edges of the counts the codes
-5 / 8..10 / 2. The jitter at each code reached: tt 6.3613 ps at code 5 (loop 1.8059 MHz); ss 6.2191 / 5.9735 / 5.7644
-ps at codes 8 / 9 / 10 (loop 2.1318 / 2.3003 / 2.4617 MHz); ff 7.3040 ps at code 2 (loop 1.7466 MHz); the row's figure
-is the largest, at code 5 / 8 / 2: integrated jitter 6.36 / 6.22 / 7.30 ps against the 10 ps maximum. At the rule's
-code the loop has 0.775 / 0.642 / 0.955 dB of peaking and a phase margin of 65.4 / 58.4 / 67.5 deg. The VCO's
-open-loop phase noise -67.59 / -67.44 / -65.96 dBc/Hz at 100 kHz, -94.79 / -94.80 / -93.22 dBc/Hz at 1 MHz and -117.18
-/ -117.29 / -116.12 dBc/Hz at 10 MHz (its 1/f^3 corner near 0.9 / 1.0 / 1.0 MHz: design arithmetic, A/f^2 + B/f^3
-through these three points). By source at the row's code (rms, ps, and its share of the band's variance): the ring
-4.35 / 4.41 / 5.33 (46.7 / 50.4 / 53.2 %); the V2I 4.48 / 4.24 / 4.73 (49.6 / 46.5 / 42.0 %; of it the resistors 1.80
-/ 1.92 / 1.54 ps, the filter's body and the Vctrl path's degeneration); the loop filter 0.81 / 0.79 / 1.00 (1.6 / 1.6
-/ 1.9 %); the quantization noise after averaging 0.82 / 0.67 / 1.19 (1.7 / 1.1 / 2.6 %); the pump 0.32 / 0.35 / 0.35;
-the bias 0.22 / 0.21 / 0.19; the reference's buffer 0.015 / 0.022 / 0.010 and the slices' mismatch 0.017 / 0.006 /
-0.063. The ring's impulse sensitivity has an rms of 1.64 / 1.54 / 1.78 ps/fC and a mean of -1.00 / -0.93 / -1.00 ps/fC
-(its flicker is up-converted through that mean; not balanced yet). Every resistor of the .noise decks is counted
+Figures (the bench budget in the run, schematic, phase_sel extracted in the PFD deck; tt / ss / ff): the lock on band 7
+/ 9 / 5 at vctrl 0.8035 / 0.8838 / 0.9157 V with Kvco 200.6 / 163.4 / 306.8 MHz/V; the PFD gain at the slices' offsets
+1.0483 / 1.0715 / 1.0329. The pump trim: the rule's code 5 / 9 / 2, and within 2 edges of the counts the codes 4..5 /
+8..10 / 2. The jitter at each code reached: tt 6.7936 / 6.3629 ps at codes 4 / 5 (loop 1.5846 / 1.8051 MHz); ss 6.2278 /
+5.9816 / 5.7719 ps at codes 8 / 9 / 10 (loop 2.1263 / 2.2947 / 2.4559 MHz); ff 7.3049 ps at code 2 (loop 1.7478 MHz);
+the row's figure is the largest, at code 4 / 8 / 2: integrated jitter 6.7936 / 6.2278 / 7.3049 ps against the 10 ps
+maximum. At the rule's code the loop has 0.775 / 0.641 / 0.955 dB of peaking and a phase margin of 65.4 / 58.4 / 67.5
+deg. The VCO's open-loop phase noise -67.59 / -67.44 / -65.96 dBc/Hz at 100 kHz, -94.79 / -94.80 / -93.22 dBc/Hz at 1
+MHz and -117.18 / -117.29 / -116.12 dBc/Hz at 10 MHz (its 1/f^3 corner near 0.9 / 1.0 / 1.0 MHz: design arithmetic,
+A/f^2 + B/f^3 through these three points). By source at the row's code (rms, ps, and its share of the band's variance):
+the ring 4.69 / 4.42 / 5.33 (47.6 / 50.3 / 53.2 %); the V2I 4.77 / 4.25 / 4.73 (49.3 / 46.5 / 42.0 %; of it the
+resistors 2.00 / 1.92 / 1.54 ps, the filter's body and the Vctrl path's degeneration); the loop filter 0.86 / 0.79 /
+1.00 (1.6 / 1.6 / 1.9 %); the quantization noise after averaging 0.73 / 0.66 / 1.19 (1.2 / 1.1 / 2.6 %); the pump 0.34 /
+0.35 / 0.35; the bias 0.25 / 0.21 / 0.19; the reference's buffer 0.014 / 0.022 / 0.010 and the slices' mismatch 0.015 /
+0.006 / 0.063. The ring's impulse sensitivity has an rms of 1.64 / 1.54 / 1.78 ps/fC and a mean of -1.00 / -0.93 / -1.00
+ps/fC (its flicker is up-converted through that mean; not balanced yet). Every resistor of the .noise decks is counted
 (res_xhigh_po's body, which ngspice makes a noiseless behavioural source, through a noise-only copy:
-python/ustapll/resnoise.py), and the bench stops when one has no noise. The ring's output stage and clk_buf are the
-VCO deck's loads, not read (failure note "jitter budget at ff: ngspice's .noise gives a non-finite channel noise for
-the resized output stage"). Phase noise by source at tt: docs/plots/phase-noise-tt.png (the same run).
+python/ustapll/resnoise.py), and the bench stops when one has no noise. The ring's output stage and clk_buf are the VCO
+deck's loads, not read (failure note "jitter budget at ff: ngspice's .noise gives a non-finite channel noise for the
+resized output stage"). Phase noise by source at tt: docs/plots/phase-noise-tt.png (the same run).
 
-Period and cycle-to-cycle jitter (the same budget, rms, at the row's code): 0.47 / 0.46 / 0.54 ps and 0.64 / 0.63 /
-0.70 ps at tt / ss / ff. The DDR3 SDRAM standard (its table of clock timing) bounds a DDR3-2133 clock (1.067 GHz) to
-tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures, so an
-rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period jitter is
-7.5 ps and the cycle-to-cycle jitter 9.7 ps at ff, the worst corner, inside both bounds. These are estimates of random
-device noise, not a simulation of a noisy loop.
+Period and cycle-to-cycle jitter (the same budget, rms, at the row's code): 0.4706 / 0.4617 / 0.5376 ps and 0.6377 /
+0.6351 / 0.6959 ps at tt / ss / ff. The DDR3 SDRAM standard (its table of clock timing) bounds a DDR3-2133 clock (1.067
+GHz) to tJIT(per) within +-50 ps and tJIT(cc) at most 100 ps, DDR3-1600 (0.800 GHz) to +-70 ps and 140 ps: peak figures,
+so an rms figure must be multiplied by its crest factor; at 14 times its rms (+-7 sigma of a Gaussian) the period jitter
+is 7.5 ps and the cycle-to-cycle jitter 9.7 ps at ff, the worst corner, inside both bounds. These are estimates of
+random device noise, not a simulation of a noisy loop.
 
 The jitter budget's loop and the model bench's loop at the jitter's speed bin, N + alpha = 9.3, are compared in
 docs/failures/budget-model-two-bandwidths.md. In the run (schematic), at the code that the model's sequencer picks
-there (cptrim 5 / 9 / 2 at tt / ss / ff; the budget's rule 5 / 9 / 2): the budget's loop 1.8059 / 2.3003 / 1.7466 MHz
+there (cptrim 5 / 9 / 2 at tt / ss / ff; the budget's rule 5 / 9 / 2): the budget's loop 1.8051 / 2.2947 / 1.7478 MHz
 (its PFD gain at the slices' offsets 1.0483 / 1.0715 / 1.0329), the model bench's measured bw_mhz 1.7959 / 2.2788 /
-1.7366 MHz (the budget +0.6 / +0.9 / +0.6 % from it) and its own linear loop 1.8465 / 2.3415 / 1.7587 MHz.
+1.7366 MHz (the budget +0.5 / +0.7 / +0.6 % from it) and its own linear loop 1.8465 / 2.3415 / 1.7587 MHz.
 
 ## The logic through the OpenROAD flow
 
@@ -300,7 +344,7 @@ enable half a cycle early".
 ## Planted faults
 
 Each a patch that signoff applies to a copy of the project; its row must fail there (the faults check of the run:
-PASS, 3 of 3 caught; the filter fault's peaking 2.416..2.917 / 4.518..4.670 / 1.230..2.088 dB at tt / ss / ff over the
+PASS, 3 of 3 caught; the filter fault's peaking 2.416..2.917 / 3.970..4.670 / 1.466..2.088 dB at tt / ss / ff over the
 four bins of its model bench, the V2I fault's band overlap -56.6 / -75.6, -54.5 / -66.8 and -62.5 / -92.1 % at tt, ss
 and ff, -40 / 125 C, the logic fault's bench 49 failed checks): the logic's band-search compare with the wrong sign
 (tests/faults/logic_band_sign.patch, row logic_bench); the filter's R1 drawn with the 0.69 um poly cell
@@ -328,7 +372,7 @@ ck 28.1 fF, ckb 4.6 fF, lead 26.5 fF, lag 22.4 fF, each channel output 1.68 fF);
 104.6 / 102.8, ss 140.4 / 132.0, ff 83.4 / 85.2 ps. The failure notes of its drawing:
 docs/failures/phase_sel-lead-late.md, phase_sel-clock-load-pattern.md and layout-ckb-via-enclosure.md. Layout:
 docs/plots/layout-phase_sel.png (`make layout-png`, rendered from the GDS that Magic writes, which is not committed;
-that image is of commit a47b93e, whose layout/ is that of da56492: docs/plots/README.md).
+that image is of commit a47b93e, whose layout/ is that of 738f8e4: docs/plots/README.md).
 
 ## Sweeps (not in CI)
 
@@ -343,8 +387,9 @@ bins first and the other sign last, each with its corner's header from the kit
 model's cold start. `--loop-only` runs the loop part alone, and `--corners`, `--bins` and `--signs` choose runs for a
 development run. The record lists every point and run with its result, failures and runs not made included.
 
-**The transistor loop at the other bins and both steps** (two records of this tree's code, commit 0c1a372, each
-generated by benches/sweeps/record.py from its driver's results: docs/sweeps-loop.md, `benches/sweeps/run.py
+**The transistor loop at the other bins and both steps** (two records of an earlier tree, commit 0c1a372, whose code
+is that of da56492, before the preset ladder's taps moved up by 1/48 of vdd; each generated by
+benches/sweeps/record.py from its driver's results: docs/sweeps-loop.md, `benches/sweeps/run.py
 --loop-only --jobs 7 --deadline 2026-12-22T16:40Z`, the nine runs at the + step, 14:50 to 15:36 UTC; and
 docs/sweeps-loop-minus.md, `--loop-only --signs=- --jobs 7 --loop-minutes 35 --deadline 2026-12-22T17:30Z`, the twelve
 runs at the - step, 15:38 to 16:35 UTC; the first driver's estimate of a - run, 100 minutes from the former -1.25 ns
