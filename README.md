@@ -63,10 +63,11 @@ every item that failed is on signoff/pending, with its reasons and attempts. In 
 planted faults caught); phase_sel's DRC, LVS, extraction, spec check (its step bench) and layout fault passed.
 `make test` passed: the Makefile's guards 18 of 18, the logic's Verilator lint and known-answer bench (28 of 28), its
 Icarus reset test (20 of 20), the comparison bench of today's RTL against the former (67 of 67) and pytest (1137 tests
-passed). signoff/pending holds five of the project's own open items, which no row of the locked limits judges: loop-design-point (the bandwidth at N + alpha = 9.3 is not
-within 5 % of 2 MHz at every corner; docs/results-by-bench.md, the model bench), logic-timing-margin (the routed
-logic meets setup and hold, but not with the design's +0.3 ns margin), logic-cells (2743 synthesised cells against
-the design's target of at most 2500) and loop-sweeps-comparison (in `make sweeps`' 21 transistor-loop runs at the
+passed). signoff/pending holds five of the project's own open items, which no row of the locked limits judges:
+loop-design-point (the bandwidth at N + alpha = 9.3 is not within 5 % of 2 MHz at every corner;
+docs/results-by-bench.md, the model bench), logic-timing-margin (the routed logic meets setup and hold, but not with
+the design's +0.3 ns margin), logic-cells (2743 synthesised cells against the design's target of at most 2500),
+loop-sweeps-comparison (in `make sweeps`' 21 transistor-loop runs at the
 other speed bins and both signs of the step every run locks, but the model comparison's settling reads 50 % at tt 8
 and 8 runs stop before the transistors' mean settles; docs/results-by-bench.md, Sweeps) and vco_ring-layout (the ring
 oscillator is not drawn yet, so the locked row of the drawn ring, signoff/vco_ring.limits.toml's ring_speed, is not

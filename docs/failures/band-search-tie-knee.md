@@ -43,7 +43,8 @@ What was run (development runs, each in its own --out folder):
    bandwidths 1.7959 .. 2.0542 / 2.0439 .. 2.2905 / 1.7366 .. 2.1175 MHz, ff's 10 + 2/3 on band 6 (1.8257 MHz) where
    it took band 7 at 0.798 V before (1.5813 MHz); cal_vctrl 0.7385 .. 1.0823 V. `signoff sim signoff/ustapll.toml
    logic` on the logic bench's parameter file made anew from that tt run (benches/logic/make_params.py): failures 0,
-   bands 5 / 7 / 9 and codes 3 / 5 / 7 at 8, 9 + 1/3 and 10 + 2/3.
+   bands 5 / 7 / 9 and codes 3 / 5 / 7 at 8, 9 + 1/3 and 10 + 2/3. The clean-clone CI of commit 738f8e4 gave the
+   same model bench figures at the three corners, every row of both sign-offs met (README, Results).
 
 Cause: the middle tap (the search's point) sat at 0.497 of vdd, so the range that band search leaves the lock in
 (the middle tap within about half a band's step, 0.15 to 0.17 V) reached down into the knee below about 0.75 V.
