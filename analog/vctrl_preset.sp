@@ -63,7 +63,7 @@
 * nodes, 1 fF on the ladder's inner nodes (C_w_* below).
 *
 * Figures (schematic; cp also carries analog/lpf.sp where held):
-*   `python3 benches/pump/run_pump.py preset --corner C` (preset_hold deck, DC; hold = largest move of
+*   `build/venv/bin/python benches/pump/run_pump.py preset --corner C` (preset_hold deck, DC; hold = largest move of
 *   cp for +-57.6 uA; supply current with a preset on):
 *     corner  cp held at preset0/1/2 (V)      fraction of vdd        hold shift (mV)    block I
 *     tt      0.782 / 0.932 / 1.081            0.435 / 0.518 / 0.600  2.8 / 2.9 / 3.0    164 uA
@@ -72,7 +72,7 @@
 *     (the taps sit about 0.003 x vdd below 21/48, 25/48, 29/48: the amplifier's systematic offset and
 *     the ladder switches' drops.) Step response: see XCC above (a scratch run with the taps 1/48 of vdd
 *     lower; not rerun).
-*   `python3 benches/pump/preset_release.py C --temp T` (released; cp held at 0.6 / 0.9 / 1.2 V; leakage
+*   `build/venv/bin/python benches/pump/preset_release.py C --temp T` (released; cp held at 0.6 / 0.9 / 1.2 V; leakage
 *   out of cp, capacitance from AC at 1 MHz, 10 fF of it the wire estimate):
 *     ff, 125 C: leakage <= 0.29 nA, 16.1 fF    ff, -40 C: <= 0.0014 nA, 15.9 fF
 *     ss, 125 C: <= 0.015 nA, 17.3 fF           ss, -40 C: <= 0.0014 nA, 17.0 fF

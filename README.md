@@ -46,8 +46,9 @@ builds no clock tree on any of the three (docs/results-by-bench.md, the flow).
 Every measured figure of this README is from one run: the clean-clone CI of commit 738f8e4 (`git clone` of the project
 to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine that ran
 nothing else but a few short development jobs), which took 2081 s of wall time and 14797 s (user 14450 s, system
-347 s) of CPU time, as CI's last line printed them. The commits after 738f8e4 change only docs (this README, docs/)
-and signoff/pending's wording; the clean-clone CI of commit 388d4b1, one of them, passed the same way (rc 0, both
+347 s) of CPU time, as CI's last line printed them. The commits after 738f8e4 change only docs (this README, docs/),
+signoff/pending's wording and comment lines (two command lines of analog/vctrl_preset.sp's header, the source named in
+the first lines of the logic bench's parameter files, whose values are unchanged); the clean-clone CI of commit 388d4b1, one of them, passed the same way (rc 0, both
 sign-offs SIGNOFF PASS, its table.md identical to this run's byte for byte; 1868 s of wall time, 13258 s of CPU).
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:

@@ -50,7 +50,7 @@ Cause: the middle tap (the search's point) sat at 0.497 of vdd, so the range tha
 (the middle tap within about half a band's step, 0.15 to 0.17 V) reached down into the knee below about 0.75 V.
 
 Fix: analog/vctrl_preset.sp's ladder keeps its 12 units but the bottom one is 1.25 units long and the top one 0.75, so
-that the taps sit at 21/48, 25/48 and 29/48 of vdd (0.782 / 0.932 / 1.081 V held at tt, `python3
+that the taps sit at 21/48, 25/48 and 29/48 of vdd (0.782 / 0.932 / 1.081 V held at tt, `build/venv/bin/python
 benches/pump/run_pump.py preset --corner tt`), 1/48 of vdd (37.5 mV at tt) above 5/12, 6/12 and 7/12, 1/12 of vdd
 apart as before. The trim's span (the tap difference, 0.2985 V at tt) and TrimNum are unchanged. The reach check's
 window (half the span beyond either tap) moves up with the taps, to 17/48..33/48 of vdd (rtl/ustapll_seq.sv, TRIM).
