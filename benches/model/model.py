@@ -91,7 +91,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 import numpy as np
 
-from ustapll import benchenv, linloop, measure, modelfig, paramfile, rnm
+from ustapll import benchenv, linloop, measure, modelfig, paramfile, rnm, startpoint
 from ustapll.benchenv import BenchError
 
 # The three speed bins (N + alpha = 8, 9 + 1/3, 10 + 2/3) and the jitter's bin, N + alpha = 9.3 (the registers'
@@ -214,8 +214,8 @@ def held_middle(p: dict) -> float:
     try:
         v_tap = float(p["preset_v_c2"])
         _, i_dn = linloop.pump_slice_at(p, BAND_SEARCH_CPTRIM, v_tap)
-        return v_tap - float(p["preset_r_hold_ohm_c2"]) * linloop.N_SLICES * i_dn
-    except (KeyError, TypeError, ValueError, linloop.LoopError) as e:
+        return startpoint.held_tap(v_tap, float(p["preset_r_hold_ohm_c2"]), linloop.N_SLICES * i_dn)
+    except (KeyError, TypeError, ValueError, linloop.LoopError, startpoint.StartError) as e:
         raise BenchError(f"the held middle tap needs preset_v_c2, its hold and the pump's DN current: {e}") from None
 
 
