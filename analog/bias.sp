@@ -77,7 +77,7 @@
 * Wire loads (estimates until drawn): 2 fF on vbn1, vbp, vbn, vbc, rs, sg, xr, dc, gc, ec; 1 fF on each slice's
 *   cascode source; 5 fF on each output pin.
 *
-* Figures (schematic), from python3 benches/vco/run_vco.py CORNER --bias --header H --temp T (DC; pump pins
+* Figures (schematic), from build/venv/bin/python benches/vco/run_vco.py CORNER --bias --header H --temp T (DC; pump pins
 * at 1.0 V, ib_v2i pin at 0.7 V; H from python/ustapll/corner_header.py CORNER --temp T, vdd 1.8 / 1.71 / 1.89 V at
 * tt / ss / ff; this version, each about 3 s):
 *   ib_cp at cptrim 0 / 8 / 15 and ib_v2i [uA]; supply current of the block:
@@ -100,7 +100,7 @@
 *   ff -40 C +1.38 / -1.38 %, tt -40 C +1.61 / -1.60 % (the figures above).
 *   en = 0 (27 C): ib_cp 1.3 pA, ib_v2i 0.9 pA, supply 58 pA (tt); 1.2 / 0.8 / 32 pA (ss); 1.4 / 1.0 / 279 pA
 *   (ff).
-*   Cold start (`python3 benches/bias/run_bias.py CORNER cold --header H`: en rising at 7 ns; loads = the four
+*   Cold start (`build/venv/bin/python benches/bias/run_bias.py CORNER cold --header H`: en rising at 7 ns; loads = the four
 *     cp_slice ib pins with the pump idle and out at 0.9 V, and a 4/1 um PMOS diode on ib_v2i; cptrim 8; run on
 *     the 16-unit reference with 8 always-on units, not rerun on this one):
 *     tt/27 C: ib_v2i within 2 % of final at 181 ns (61 ns without the temperature branch), the pump slices'
@@ -111,7 +111,7 @@
 *     0.35 V the sink is 0.36 % under its 1.0 V current there, below; 0.26 % with the 16-unit reference).
 *     ff/-40 C (same command, this version; 24 s): ib_v2i within 2 % at 157 ns, the pump slices' ib within
 *     10 mV of final (0.472 V) at 455 ns.
-*   Compliance (`python3 benches/bias/run_bias.py CORNER compliance --header H`: DC sweep of ib_cp0 from 0.35
+*   Compliance (`build/venv/bin/python benches/bias/run_bias.py CORNER compliance --header H`: DC sweep of ib_cp0 from 0.35
 *     to 1.3 V in 50 mV steps, cptrim 8, the other pump pins at 1.0 V, ib_v2i at 0.7 V; this version, H from
 *     python/ustapll/corner_header.py CORNER --temp T; about 2 s a run): the sink's current against its value at
 *     1.0 V (10.059 / 8.739 / 11.857 / 8.445 / 12.962 uA):

@@ -65,7 +65,7 @@
 *     0.43 / 0.39 / 0.47 % (tt / ss / ff, 0.9 V); the slice current with the bias 9.6..10.5 uA (tt),
 *     8.4..9.1 uA (ss), 11.3..12.4 uA (ff) over the samples. With the bias before its temperature
 *     change (same command): worst 2.11 / 1.83 / 2.43 %, dump node within 39.4 mV.
-*   `python3 benches/pump/run_pump.py dc --corner C` (slice_dc deck: 10 uA bench sink on ib, out
+*   `build/venv/bin/python benches/pump/run_pump.py dc --corner C` (slice_dc deck: 10 uA bench sink on ib, out
 *   held by a source, UP alone then DN alone):
 *     corner  I_up (uA) at out 0.6/0.9/1.2 V   I_dn (uA) at 0.6/0.9/1.2 V   (UP-DN)/mean (%)
 *     tt      9.987 / 9.985 / 9.977            9.952 / 9.987 / 9.993        +0.35 / -0.02 / -0.16
@@ -76,7 +76,7 @@
 *     dump-node tracking (both dumped, dmp - out): +2.0 mV at 0.6 V, -3.2 mV at 0.9 V, -8.4 mV at 1.2 V
 *     (tt; ss and ff within 0.5 mV of these). The currents above are unchanged from the first follower
 *     (same run before and after the follower change).
-*   `python3 benches/pump/run_pump.py mm --corner C --seeds 30` (slice_dc deck with the kit mismatch
+*   `build/venv/bin/python benches/pump/run_pump.py mm --corner C --seeds 30` (slice_dc deck with the kit mismatch
 *   models, MC_MM_SWITCH=1, seeds 1..30, 10 uA bench sink; rerun with this follower, 26 to 27 s a corner,
 *   the same figures as with the first follower to the digits given): sigma of (UP-DN)/mean 0.54 / 0.45 /
 *     0.64 % (tt/ss/ff, 0.9 V); worst |mean +- 3 sigma| over 0.6/0.9/1.2 V: 1.99 % (tt), 1.76 % (ss),
@@ -89,7 +89,7 @@
 *     pump_mismatch judges the signoff bench's. Pelgrom cross-check: sigma = sqrt(2) * (gm/Id) *
 *     sqrt(0.38^2 + 0.42^2) mV matches 0.54 % for gm/Id of about 7 /V (strong inversion of the long rail
 *     devices).
-*   `python3 benches/pump/run_pump.py pfd --corner C` (with analog/pfd.sp): charge per cycle
+*   `build/venv/bin/python benches/pump/run_pump.py pfd --corner C` (with analog/pfd.sp): charge per cycle
 *     versus phase offset, see the pfd header; with this follower (tt): static offset +23.6 / +9.6 /
 *     +8.1 ps at out 0.6 / 0.9 / 1.2 V (the first follower: +21.6 / +9.2 / +6.6 ps), gain
 *     0.0107 fC/ps, dump node at lock 3.1 mV below out on average (the first: 2.4 mV). ss and ff with this

@@ -35,7 +35,7 @@
 *   its output inverter. Without them qb and mb float while fin is low, which is
 *   how mmd freezes cell 3 (ratios 4..7, and the calibration's ratio 4 for its
 *   whole length): at ff, 125 C mb leaked 895 mV in a 180 ns freeze and cell 3
-*   resumed one period wrong (`python3 benches/div/run_div.py hold --corner ff
+*   resumed one period wrong (`build/venv/bin/python benches/div/run_div.py hold --corner ff
 *   --temp 125 --freeze-ns 200`, the cell without keepers, schematic).
 *   Devices: 34 (2 p inverter, 13 q flop, 2 fout inverter, 2 q keeper,
 *   11 m flop, 2 modout inverter, 2 m keeper). fin loads 8 gates (4 per flop).

@@ -10,7 +10,7 @@
 *   not for one corner's VCO. Kvco0 = 2*TrimNum*f_ref*N0/(1024*dV*12) with dV = 0.2986 V (the ladder's outer taps
 *   at the sizing, tt, schematic, benches/model/pump_dc.sp; 0.2985 V with the taps raised by 1/48 of vdd, the same
 *   Kvco0 to its four digits) is the secant gain between the gain taps at which the trim picks code
-*   8 (design arithmetic); 40.24 uA is four slices of 10.06 uA at cptrim 8 (tt, `python3 benches/vco/run_vco.py tt
+*   8 (design arithmetic); 40.24 uA is four slices of 10.06 uA at cptrim 8 (tt, `build/venv/bin/python benches/vco/run_vco.py tt
 *   --bias`, this bias; the model bench at tt below read 10.03 uA at cp 0.9 V). `build/venv/bin/python -m ustapll.loop_filter
 *   --kvco-mhz-per-v 163.7 --icp-ua 40.24 --n 9.3 --bw-mhz 1.885 --pm-deg 65 --p3 8 --c3-ratio 1 --cp-load-ff 495
 *   --cload-ff 58` (numpy open-loop transfer function). Why each value, from the gain that the model measures: the

@@ -43,13 +43,13 @@
 * f3g), 1 fF on the modulus nets (mi2 mo3) and the register outputs, 3 fF on
 * div (inside mmd; the wire to phase_sel is the parent's).
 *
-* Timing (schematic; `python3 benches/div/run_div.py ratios|sequence --corner
+* Timing (schematic; `build/venv/bin/python benches/div/run_div.py ratios|sequence --corner
 * tt|ss|ff`, 1.25 GHz unless named; ck through 200 Ohm, div loaded by phase_sel):
 *   every ratio 4..15 divides correctly at tt, ss and ff at 1.25 GHz (with the
 *   keepers in div23; before them also at ss at 0.8 GHz)
 *   ck (mmd pin) -> div rising: 404 ps tt, 525 ps ss, 322 ps ff (the keepers
 *   added 90 / 120 / 70 ps: their gates load fout and modout)
-*   cell 3 frozen (`python3 benches/div/run_div.py hold --corner C [--temp T]`,
+*   cell 3 frozen (`build/venv/bin/python benches/div/run_div.py hold --corner C [--temp T]`,
 *   0.8 GHz, ratio 4 for 400 ns then 5, 6, 7 for 100 ns each): qb and mb move
 *   by at most 0.07 mV, 0 period errors of 131 at ff 125 C, ss -40 C and tt;
 *   without the keepers 895 mV and 6 period errors of 72 at ff 125 C

@@ -32,7 +32,7 @@
 * Wire-load estimates: 0.5 fF on each internal node (0.2 fF on stack-internal nodes), 1 fF on rst,
 * 3 fF on each output (to the pump).
 *
-* Figures (schematic; `python3 benches/pump/run_pump.py pfd --corner C`, with one cp_slice at
+* Figures (schematic; `build/venv/bin/python benches/pump/run_pump.py pfd --corner C`, with one cp_slice at
 * 10 uA and out held at 0.9 V; offsets at the pfd pins, ref earlier positive):
 *     corner  overlap (UP / DN width at 0 ps)  static offset at out 0.6 / 0.9 / 1.2 V   gain fC/ps
 *     tt      193 / 211 ps                     +21.6 / +9.2 / +6.6 ps                  0.01066
@@ -42,7 +42,7 @@
 *     +-300 ps, ideal 0.0100 fC/ps for 10 uA; slope within +-20 ps 0.0110 / 0.0118 / 0.0111, so no
 *     dead zone; deviation from a straight line within 0.10 / 0.11 / 0.10 fC over +-300 ps and
 *     monotonic over +-1000 ps.) up/upb skew 10.7 / 6.2 / 11.2 ps, dn/dnb 12.8 / 10.0 / 12.5 ps.
-*   `python3 benches/pump/run_pump.py freq --corner C` (fb 10 % slow / 10 % fast): average pump
+*   `build/venv/bin/python benches/pump/run_pump.py freq --corner C` (fb 10 % slow / 10 % fast): average pump
 *     current +5.28 / -4.93 uA (tt), +5.27 / -4.88 uA (ss), +5.26 / -4.96 uA (ff).
 .subckt pfd vdd vss ref fb up upb dn dnb
 * ---- up state element on ref: arm stage xu, state node yu (= upb before buffering)

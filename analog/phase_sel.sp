@@ -86,7 +86,7 @@
 *   still balances only the gate charge (a difference left as it is).
 * Figures (schematic with the wire-load estimates above, before the block was
 * drawn, and before the lead flop's stage 3, the lead inverter and the channels'
-* stage 3 were widened; `python3 benches/div/run_div.py phase_sel --corner
+* stage 3 were widened; `build/venv/bin/python benches/div/run_div.py phase_sel --corner
 * tt|ss|ff`, 1.25 GHz, ck through 200 Ohm, loads as above; benches/div/RESULTS.md):
 *   ck -> lead rising 157 ps tt, 207 ps ss, 123 ps ff
 *   ck -> ch_i rising 105 ps tt, 136 ps ss, 84 ps ff (falling 112 / 149 / 88 ps)

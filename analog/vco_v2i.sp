@@ -182,7 +182,7 @@
 * Figures (schematic) of this design (the scaled output units, 72 + 27 B band units, the 270-unit capacitor,
 * vco_ring's core as three earlier-width devices in parallel); the lock-like point is band 7 at vctrl 0.80 V,
 * where 933 MHz lies at tt/27 C (0.8017 V, the vco bench's script at 27 C, vco.sp header):
-*   Bypass bench, V2I deck, `python3 benches/vco/run_bypass.py CORNER [--temp T] --band 7 --vc 0.80 --skip-step
+*   Bypass bench, V2I deck, `build/venv/bin/python benches/vco/run_bypass.py CORNER [--temp T] --band 7 --vc 0.80 --skip-step
 *   --tag _m3` (bias + vco_v2i, band 7 and vctrl 0.80 V; kvco 2, cptrim 8, vring held at 1.0 V; 2 to 5 s of wall
 *   time each):
 *     corner / tau of the filter (ac current into ib_v2i, v(gb)/v(ib_v2i), fbyp 0): tt 1.013 kHz / 157 us;
@@ -200,7 +200,7 @@
 *       (fbyp 1) view, at most 0.13 % of frequency (ss/125 C): about 1.2 MHz at 933 MHz, 8 mV of vctrl at the
 *       155 MHz/V of band 9 there (design arithmetic). Gate tunnelling of the MOS capacitor is not in the kit's
 *       models (above).
-*   DC bench, `python3 benches/vco/run_v2i_dc.py CORNER [--temp T] --tag _m3` (band 15, kvco 3, Vctrl 1.2 V, vring
+*   DC bench, `build/venv/bin/python benches/vco/run_v2i_dc.py CORNER [--temp T] --tag _m3` (band 15, kvco 3, Vctrl 1.2 V, vring
 *   held at 0.8 / 1.0 / 1.2 / 1.3 V; bias cptrim 8; fbyp 1; ss at 125 C and ff at -40 C, the corner header's
 *   temperatures; 2 to 3 s each): drop of every band group at vring = 1.2 V, with the b3 group's current and the
 *   whole current into vring: tt 20.9 mV (260.9 uA; 657.3 uA); ss 17.0 mV (227.8 uA; 575.0 uA); ff 26.0 mV
@@ -211,7 +211,7 @@
 *   Off-state leakage, `run_v2i_dc.py CORNER [--temp T] --band 0 --kvco 2 --vc 0.6 --vrings 0.9 --tag _m3off`
 *   (all band switches and k0 off): 4600 nA in all (b3 2314 nA, k0 262 nA) into 130.4 uA at ff/125 C (3.5 %);
 *   114 nA into 83.3 uA at ss (0.14 %); 1.9 nA at tt.
-*   Bypass bench, step deck, `python3 benches/vco/run_bypass.py tt --band 7 --vc 0.80 --tag _m3step` (bias + vco +
+*   Bypass bench, step deck, `build/venv/bin/python benches/vco/run_bypass.py tt --band 7 --vc 0.80 --tag _m3step` (bias + vco +
 *   clk_buf, band 7, kvco 2, cptrim 8, vctrl 0.80 V through 5 kOhm / 2 pF, fbyp 1 -> 0 at 1.2 us; mean ck period
 *   over 150 ns before the opening and over 150 ns from 20 ns after it; 1310 s of CPU, 22 min 3 s of wall time):
 *   1077.3010 ps before (0.928246 GHz, vring 1.136 V), 1076.4726 ps after: +769.6 ppm (faster); gb moves by
@@ -220,7 +220,7 @@
 *   tt, from the ac corner, not simulated through); the preset holds vctrl for 2.56 us after the opening, and the
 *   loop then takes up the 0.077 % (about 0.7 MHz, about 3.5 mV of vctrl at 206 MHz/V, design arithmetic) and
 *   follows its slow decay. Not run at ss and ff (about 22 min of one core each).
-*   Band step with fbyp 1, `python3 benches/vco/run_band_step.py tt --codes 7,8,7 --steps 1.0e-6,1.4e-6 --tstop
+*   Band step with fbyp 1, `build/venv/bin/python benches/vco/run_band_step.py tt --codes 7,8,7 --steps 1.0e-6,1.4e-6 --tstop
 *   1.8e-6 --window 40e-9 --tol 0.001 --vc 0.80 --tag _m3` (the steps after the ring's start has settled; 7 <-> 8
 *   toggles all four band bits; settling = time until every ck period stays within 0.1 % of the mean over the
 *   segment's last 40 ns; 1694 s of CPU, 28 min 26 s of wall time): tt 7 -> 8 116.4 ns, 8 -> 7 113.1 ns; ib_v2i
@@ -265,16 +265,16 @@
 *   pA/rtHz (the whole / the filter bodies), ss 9.29 / 2.59, ff 9.75 / 2.34.
 * Figures of the earlier design (24 + 9 B band units, a 4-unit dv diode, mnv 4/1 um over 60 um, 250 capacitor
 *   units; not rerun on this one, kept as the record of the choices above):
-*   DC bench, `python3 benches/vco/run_v2i_dc.py CORNER` (band 15, kvco 3, Vctrl 1.2 V, vring held at
+*   DC bench, `build/venv/bin/python benches/vco/run_v2i_dc.py CORNER` (band 15, kvco 3, Vctrl 1.2 V, vring held at
 *     0.8 / 1.0 / 1.2 / 1.3 V; fbyp 1): drop of every band group at vring = 1.2 V / 1.3 V with the b3 current:
 *     tt 20.9 / 15.7 mV (87.1 uA); ss 17.0 / 13.6 mV (76.0 uA); ff 26.0 / 18.1 mV (102.4 uA); ss/-40 C 29.7 /
 *     18.0 mV (71.4 uA); ff/125 C 18.8 / 15.8 mV (114.8 uA); leakage with every switch off 1534 nA into 43.5 uA
 *     at ff/125 C.
-*   VCO bench with drops, `python3 benches/vco/run_vco.py CORNER --jobs 2 --drops`: band 15 at Vctrl 1.2 V:
+*   VCO bench with drops, `build/venv/bin/python benches/vco/run_vco.py CORNER --jobs 2 --drops`: band 15 at Vctrl 1.2 V:
 *     drop 15.5 mV at vring 1.308 V (tt), 15.1 mV at 1.340 V (ss), 16.5 mV at 1.289 V (ff), 13.8 mV at 1.312 V
 *     (ss/-40 C), 18.3 mV at 1.370 V (ff/125 C): the rail at band 15 is set by the ring's current-voltage
 *     curve, which the scale keeps (three times the current into three times the width).
-*   Band-step settling before the filter (`python3 benches/vco/run_band_step.py CORNER`, 0 -> 8 at 2 ns, 8 -> 5
+*   Band-step settling before the filter (`build/venv/bin/python benches/vco/run_band_step.py CORNER`, 0 -> 8 at 2 ns, 8 -> 5
 *     at 40 ns, 0.5 %): tt 16.0 / 14.5 ns, ss 17.0 / 15.0 ns; the gate-switched first cut (commit 925e83b) did
 *     not settle within its segments (failure note "vco: a band or gain change stalls the VCO for tens of ns").
 *   Bypass bench at band 7, vctrl 0.79 V: filter corner 1.161 kHz (tau 137 us) at tt, start-up 1.575 us at tt

@@ -74,7 +74,7 @@ set_input_delay -clock clk_ref -min 0.0 $reg_in
 # Times from t_ref, the rising edge of clk_ref (design arithmetic on the measured delays named here):
 #   d_ch   ck -> ch_i rising of the drawn phase_sel, extracted: 101.0 .. 104.6 ps tt, 125.7 .. 140.4 ps ss,
 #          83.4 .. 86.2 ps ff over -40 and 125 C (the phase_sel step bench, `signoff run signoff/phase_sel.toml`,
-#          and `python3 benches/div/run_div.py phase_sel --corner C [--temp T]` with the extracted block);
+#          and `build/venv/bin/python benches/div/run_div.py phase_sel --corner C [--temp T]` with the extracted block);
 #   d_div  ck -> div rising of the divider, 404 / 525 / 322 ps tt / ss / ff (`run_div.py ratios`, schematic: the
 #          divider is not drawn);
 #   sel may change from 0.15 ns after the ck edge at which lag falls to 0.20 ns before the ck edge at which the

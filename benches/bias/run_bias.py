@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bias block benches: the pump sink's compliance (DC) and the cold start into the real loads (transient).
 
-usage: python3 benches/bias/run_bias.py CORNER {compliance,cold} [--header FILE] [--out DIR]
+usage: build/venv/bin/python benches/bias/run_bias.py CORNER {compliance,cold} [--header FILE] [--out DIR]
 The corner header is FILE, else $SIGNOFF_HEADER. Each run writes its deck in DIR (default build/bias/CORNER/),
 runs ngspice there with one thread, and prints ngspice's own results (the .meas values or the swept current).
 Exits non-zero when ngspice fails, prints no result, or prints a result that is incomplete: for cold, each of

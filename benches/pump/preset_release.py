@@ -2,7 +2,7 @@
 """vctrl_preset released (all presets low): leakage out of cp and the capacitance on cp, at cp = 0.6 / 0.9 /
 1.2 V (deck benches/pump/preset_release.sp, schematic).
 
-    python3 benches/pump/preset_release.py CORNER [--temp T ...] [--cell analog/vctrl_preset.sp]
+    build/venv/bin/python benches/pump/preset_release.py CORNER [--temp T ...] [--cell analog/vctrl_preset.sp]
 
 CORNER is tt, ss or ff; each --temp runs the corner's models at that temperature (default: the corner's own;
 e.g. `ff --temp 125 --temp -40` for both ends). Runs one ngspice at a time in build/pump/release/, one thread.

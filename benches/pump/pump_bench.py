@@ -24,7 +24,7 @@ user, 18 s system, the machine shared with other work), about 2.8 s a run, most 
 models with their mismatch.
 Exits non-zero when ngspice fails, a value is missing or garbled, a current has the wrong sign, or the output
 was not held at vctrl. Usage: signoff runs it from the project's root; by hand,
-    SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D SIGNOFF_VCTRL=0.9 SIGNOFF_VDD=1.8 python3 benches/pump/pump_bench.py
+    SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D SIGNOFF_VCTRL=0.9 SIGNOFF_VDD=1.8 build/venv/bin/python benches/pump/pump_bench.py
 """
 from __future__ import annotations
 

@@ -3,7 +3,7 @@
 transfer versus phase offset, the PFD's frequency detection, the vctrl_preset hold test and an AC
 check of the loop filter (all schematic).
 
-Usage: python3 benches/pump/run_pump.py {dc|mm|pfd|freq|preset|lpf|all} [--corner tt|ss|ff] [--seeds N]
+Usage: build/venv/bin/python benches/pump/run_pump.py {dc|mm|pfd|freq|preset|lpf|all} [--corner tt|ss|ff] [--seeds N]
   dc      slice_dc.sp: 10 uA (and 5, 14.4 uA) bench sink on ib, out held at 0.6/0.9/1.2 V, UP alone
           and DN alone: I_up, I_dn, (UP-DN)/mean, output resistance, dump-node tracking.
   mm      slice_dc.sp with the kit's mismatch models (MC_MM_SWITCH=1), seeds 1..N (default 8):

@@ -11,7 +11,7 @@ Prints `name = number` lines (ns, ps, GHz, percent, mV, V) and exits non-zero if
 a measurement fails; a segment whose period still moves by more than 0.5 % within its final 20 ns
 prints `stepN_settled = 0` with the deviation found there, and no settling time.
 
-usage: python3 benches/vco/run_band_step.py CORNER [--temp T] [--header FILE] [--files V2I=path]
+usage: build/venv/bin/python benches/vco/run_band_step.py CORNER [--temp T] [--header FILE] [--files V2I=path]
        [--vc 0.9] [--kvco 2] [--codes 0,8,5] [--steps 2e-9,40e-9] [--tstop 100e-9] [--tmax 5e-12]
        [--window 20e-9] [--tol 0.005] [--tag T]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER

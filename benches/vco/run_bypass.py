@@ -18,7 +18,7 @@ bench prints it from the ac corner rather than simulating tens of us. Prints `na
 us, kHz, percent) and exits non-zero when a simulation or a measure fails (python/ustapll/bypassmeas.py,
 tests/test_bypassmeas.py).
 
-usage: python3 benches/vco/run_bypass.py CORNER [--temp T] [--header FILE] [--band 7] [--kvco 2] [--vc 0.79]
+usage: build/venv/bin/python benches/vco/run_bypass.py CORNER [--temp T] [--header FILE] [--band 7] [--kvco 2] [--vc 0.79]
        [--topen 1.2e-6] [--window 150e-9] [--guard 20e-9] [--vring 1.0] [--tol 1e-3] [--tmax 5e-12] [--skip-step]
        [--tag T]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER

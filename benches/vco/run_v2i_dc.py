@@ -10,7 +10,7 @@ off-state leakage into vring; and the DC offset of the band gates' filtered node
 ib_v2i (gb - ib_v2i, uV: leakage on gb times the filter's resistor with --fbyp 0). Prints `name = number`
 lines (uA, mV, nA, uV) and exits non-zero if a value is missing.
 
-usage: python3 benches/vco/run_v2i_dc.py CORNER [--temp T] [--header FILE] [--band 15] [--kvco 3]
+usage: build/venv/bin/python benches/vco/run_v2i_dc.py CORNER [--temp T] [--header FILE] [--band 15] [--kvco 3]
        [--vc 1.2] [--vrings 0.8,1.0,1.2,1.3] [--fbyp 1] [--tag T]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER
 (python/ustapll/corner_header.py); --temp writes a

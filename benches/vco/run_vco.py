@@ -8,7 +8,7 @@ Frequency is counted over NCYC ck cycles after NSTART start-up cycles. Prints `n
 lines (GHz, MHz/V, percent, uA, mW, ps) and exits non-zero if any measurement is missing or no
 band reaches 930 MHz.
 
-usage: python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE] [--bands 0-15] [--jobs 2] [--drops]
+usage: build/venv/bin/python benches/vco/run_vco.py CORNER [--temp T] [--header FILE] [--bands 0-15] [--jobs 2] [--drops]
 The corner header is FILE, else $SIGNOFF_HEADER, else the kit's combined models at CORNER (tt, ss or ff), as
 signoff's headers include them, written by python/ustapll/corner_header.py; --temp writes a copy with .temp
 changed. Each run gets its own folder, build/vco/tune_TAG/ (build/vco/bias_TAG/ with --bias), TAG =

@@ -25,12 +25,12 @@ written by `python/ustapll/corner_header.py` (`--temp T` moves the temperature).
 Commands (from the repository root):
 
 ```
-python3 benches/div/run_div.py selftest              # measurement functions, known answers
-python3 benches/div/run_div.py chain_model           # cycle model of the chain, no simulator
-python3 benches/div/run_div.py ratios    --corner tt|ss|ff
-python3 benches/div/run_div.py sequence  --corner tt|ss|ff
-python3 benches/div/run_div.py phase_sel --corner tt|ss|ff
-python3 benches/div/run_div.py hold      --corner tt|ss|ff [--temp T] [--freeze-ns F]
+build/venv/bin/python benches/div/run_div.py selftest              # measurement functions, known answers
+build/venv/bin/python benches/div/run_div.py chain_model           # cycle model of the chain, no simulator
+build/venv/bin/python benches/div/run_div.py ratios    --corner tt|ss|ff
+build/venv/bin/python benches/div/run_div.py sequence  --corner tt|ss|ff
+build/venv/bin/python benches/div/run_div.py phase_sel --corner tt|ss|ff
+build/venv/bin/python benches/div/run_div.py hold      --corner tt|ss|ff [--temp T] [--freeze-ns F]
 ```
 
 Each prints `name = number` lines and exits non-zero when a simulation or a check

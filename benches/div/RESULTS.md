@@ -5,7 +5,7 @@ extraction) and comes from the command named with it, run from the repository
 root on the corner headers tt (1.8 V, 27 C), ss (1.71 V, 125 C, res/cap high),
 ff (1.89 V, -40 C, res/cap low), and where named at another temperature. ck: pulse source, 50 ps edges, 200 Ohm.
 
-## mmd, every ratio: `python3 benches/div/run_div.py ratios --corner C`
+## mmd, every ratio: `build/venv/bin/python benches/div/run_div.py ratios --corner C`
 
 With the keepers in div23 (current cell; corner headers from python/ustapll/corner_header.py):
 
@@ -33,7 +33,7 @@ The keepers' gates load fout and modout (about 8 fF each, estimate) and slow ck 
 | mmd ck input (fF; 200 Ohm x C in ps) | 9.5; 1.9 | 9.5; 1.9 | 9.7; 1.9 | 9.4; 1.9 |
 | run time (s) | 300 | 293 | 352 | 295 |
 
-## mmd, ratio sequences: `python3 benches/div/run_div.py sequence --corner C`
+## mmd, ratio sequences: `build/venv/bin/python benches/div/run_div.py sequence --corner C`
 
 The table is from before the keepers were added to div23. With the keepers (the current cell), every corner:
 
@@ -53,11 +53,11 @@ The table is from before the keepers were added to div23. With the keepers (the 
 | lead rise after div rise, 930 MHz / 1.25 GHz (ps) | 924 / 649 | 884 / 607 | 950 / 675 |
 | run time, both cases with their first passes (s) | 408 | 339 | 331 |
 
-`python3 benches/div/run_div.py sequence --corner ss --cases hold` (1.25 GHz,
+`build/venv/bin/python benches/div/run_div.py sequence --corner ss --cases hold` (1.25 GHz,
 ratio 6 for 40 periods = 192 ns with cell 3 frozen at 125 C, then 12 12 9 13):
 0 period errors of 47 (run time 224 s; before the keepers).
 
-## mmd, cell 3 frozen: `python3 benches/div/run_div.py hold --corner C [--temp T]`
+## mmd, cell 3 frozen: `build/venv/bin/python benches/div/run_div.py hold --corner C [--temp T]`
 
 0.8 GHz; ratio 4 for 400 ns, then 5, 6, 7 for 100 ns each, each stay followed by
 two periods of 12..15 (frozen windows: 380 / 75 / 67.5 / 61.3 ns). Drift = largest
@@ -72,7 +72,7 @@ move of cell 3's qb / mb over the frozen windows.
 | with keepers | ff, -40 C | 0.03 | 0.02 | 0 of 131 | 624 |
 | without (`--freeze-ns 200 --analog` a copy of the earlier cells) | ff, 125 C | 176 | 895 | 6 of 72 (8 cycles in place of 12 after the stay at 4) | 194 |
 
-The ss 125 C and ff -40 C rows: `python3 benches/div/run_div.py hold --corner ss --temp 125` and `--corner ff
+The ss 125 C and ff -40 C rows: `build/venv/bin/python benches/div/run_div.py hold --corner ss --temp 125` and `--corner ff
 --temp -40` (headers from python/ustapll/corner_header.py), each run alone on one core of a machine whose other
 cores were busy, hence the longer run times.
 
@@ -83,7 +83,7 @@ Safe window for a ratio change at the pins, from the lead rising edge: 0 to
 changed 0.3 ns before the next div rise, i.e. (N - 1) T - 0.1 to - 0.17 ns after
 lead, and just after lag fell, without an error at any corner.
 
-## phase_sel: `python3 benches/div/run_div.py phase_sel --corner C`
+## phase_sel: `build/venv/bin/python benches/div/run_div.py phase_sel --corner C`
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -65,7 +65,7 @@ every figure).
 
 ## run_vco.py (first tuning bench)
 
-`python3 benches/vco/run_vco.py CORNER [--temp T] [--header FILE]` simulates bias + vco + clk_buf
+`build/venv/bin/python benches/vco/run_vco.py CORNER [--temp T] [--header FILE]` simulates bias + vco + clk_buf
 (analog/bias.sp, vco_v2i.sp, vco_ring.sp, vco.sp, clk_buf.sp) at one corner, each run in its own
 folder build/vco/tune_TAG/ (TAG = CORNER, then _tT with --temp, then --tag):
 
@@ -94,7 +94,7 @@ One band (three Vctrl points) takes about 25..40 s of one core; a whole corner a
 
 ## band-step settling
 
-`python3 benches/vco/run_band_step.py CORNER [--temp T] [--header FILE] [--files V2I=path]` runs
+`build/venv/bin/python benches/vco/run_band_step.py CORNER [--temp T] [--header FILE] [--files V2I=path]` runs
 band_step.tpl in build/vco/step_TAG/: the same bias + vco + clk_buf and loads as above, Vctrl held at
 0.9 V (`--vc`) through 5 kOhm with 2 pF, default kvco code, and the band code stepped 0 -> 8 at 2 ns
 and 8 -> 5 at 40 ns (`--codes`, `--steps`) through kit buf_2 cells (50 ps source edges), 100 ns
@@ -122,7 +122,7 @@ gain change stalls the VCO for tens of ns".
 
 ## vco_v2i DC: series-switch drop and leakage
 
-`python3 benches/vco/run_v2i_dc.py CORNER [--temp T] [--band 15] [--kvco 3] [--vc 1.2]
+`build/venv/bin/python benches/vco/run_v2i_dc.py CORNER [--temp T] [--band 15] [--kvco 3] [--vc 1.2]
 [--vrings 0.8,1.0,1.2,1.3]` runs v2i_dc.tpl in build/vco/v2idc_TAG/: bias (en = 1, cptrim 8, pump pins
 at 1.0 V) + vco_v2i with the code pins at DC levels, Vctrl from a source and vring held by a source at
 each of `--vrings` (one op each). It prints the current delivered into vring, and for every switched
@@ -133,7 +133,7 @@ drain-switched vco_v2i, so it does not run on other versions of that block.
 
 ## run_bypass.py (the V2I filter's bypass)
 
-`python3 benches/vco/run_bypass.py CORNER [--temp T] [--band 7] [--kvco 2] [--vc 0.79] [--topen 1.2e-6]
+`build/venv/bin/python benches/vco/run_bypass.py CORNER [--temp T] [--band 7] [--kvco 2] [--vc 0.79] [--topen 1.2e-6]
 [--window 150e-9] [--skip-step]` runs two decks in build/vco/bypass_TAG/:
 
 - bypass_v2i.tpl: bias + vco_v2i with vring held (1.0 V): the ring current and gb - ib_v2i at fbyp 0 and 1

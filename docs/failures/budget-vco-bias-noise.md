@@ -35,7 +35,7 @@ The Vctrl path (dv) is not filtered. The output units keep their size (see Outpu
   signoff/ustapll.toml with signoff/parts/budget.toml included, before the configuration included it; the bench,
   its cells and the limits are the project's);
 - the vco bench, `signoff sim signoff/ustapll.toml vco --corner tt` (its rows run at -40 and 125 C), before and after;
-- the band-step bench, `python3 benches/vco/run_band_step.py tt --header <tt header at 27 C> --codes 7,8,7
+- the band-step bench, `build/venv/bin/python benches/vco/run_band_step.py tt --header <tt header at 27 C> --codes 7,8,7
   --tol 0.001 --window 40e-9` with `--files V2I=<file>`: steps at 2 / 102 ns, 202 ns (unfiltered) and 2 / 402 ns,
   802 ns (filtered); and a copy of its filtered deck with gb recorded (steps at 40 / 140 ns, 240 ns);
 - a start-up deck (bias + vco_v2i, vring held at 1.0 V by a source, band 7, kvco 2, vctrl 0.9 V, cptrim 8, en from

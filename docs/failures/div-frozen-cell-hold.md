@@ -2,7 +2,7 @@
 
 **What failed.** For ratios 4 to 7 mmd stops cell 3's clock (low), and cell 3 must resume in the state it
 stopped in. At ff, 125 C its mb node moved 895 mV (and qb 176 mV) within a 180 ns stay at ratio 4, and the
-first period after the stay was 8 ck cycles instead of 12 (`python3 benches/div/run_div.py hold --corner ff
+first period after the stay was 8 ck cycles instead of 12 (`build/venv/bin/python benches/div/run_div.py hold --corner ff
 --temp 125 --freeze-ns 200`, 0.8 GHz, the div23 without keepers run through `--analog`, schematic;
 6 period errors of 72). The calibration holds the divider at ratio 4 for its whole length, so this freeze is
 not short in use.
@@ -16,5 +16,5 @@ moves them across the next inverter's threshold within tens of ns.
 mb makes each stage-3 output a static latch with its output inverter while the clock is low; stage 3
 overrides the keeper when it evaluates. With the keepers, in 380 ns at ratio 4 and 61 to 75 ns at each of
 5, 6, 7, qb and mb move by at most 0.07 mV and every period is right (0 errors of 131) at ff, 125 C, at
-ss, -40 C and at tt (`python3 benches/div/run_div.py hold --corner C [--temp T]`, schematic), so a stay of
+ss, -40 C and at tt (`build/venv/bin/python benches/div/run_div.py hold --corner C [--temp T]`, schematic), so a stay of
 any length holds.

@@ -16,8 +16,8 @@ The probe run therefore saw a phase error of many VCO cycles at the release.
 **Fix.**
 - bias: mst 2/0.5 um (ib_v2i within 2 % at 61 ns, tt); the power-down clamps 0.42/2 um (the same window now moves
   vbn1 by 13 mV). Steady-state currents and the off-state leakage are unchanged
-  (`python3 benches/vco/run_vco.py tt --bias`).
+  (`build/venv/bin/python benches/vco/run_vco.py tt --bias`).
 - The loop bench starts near lock, as the specification has it: a DC run finds the operating point of the bias,
   the V2I and the pump slices with en = 1 and the start codes, and the loop deck starts those nodes there; rst_n
   falls at time 0, so en and the reset codes reach the core within about 50 ps. Cold start, with the measured
-  times (`python3 benches/bias/run_bias.py CORNER cold`), belongs to the model.
+  times (`build/venv/bin/python benches/bias/run_bias.py CORNER cold`), belongs to the model.

@@ -1,7 +1,7 @@
 # pfd: phase sweep point at +1000 ps came out as -88 fC per cycle
 
 **What failed.** After the state node lost its clocked precharge, the phase sweep
-(`python3 benches/pump/run_pump.py pfd --corner tt`, schematic) gave -88.6 fC per cycle at a
+(`build/venv/bin/python benches/pump/run_pump.py pfd --corner tt`, schematic) gave -88.6 fC per cycle at a
 +1000 ps offset, i.e. DN on for 8.9 ns of every 10 ns, and the zero-crossing search found two
 crossings.
 

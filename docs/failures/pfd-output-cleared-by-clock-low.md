@@ -1,7 +1,7 @@
 # pfd: output cleared whenever its clock went low (no frequency detection)
 
 **What failed.** With fb 10 % slower than ref the first `analog/pfd.sp` gave -0.18 uA of average
-pump current, with fb 10 % faster -0.90 uA (`python3 benches/pump/run_pump.py freq --corner tt`,
+pump current, with fb 10 % faster -0.90 uA (`build/venv/bin/python benches/pump/run_pump.py freq --corner tt`,
 schematic); a tri-state PFD gives about +5 and -5 uA. Phase offsets within +-500 ps looked right,
 so the phase sweep alone did not show it.
 

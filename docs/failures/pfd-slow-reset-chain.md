@@ -1,7 +1,7 @@
 # pfd: reset pulse far too long (640 ps)
 
 **What failed.** The first cut of `analog/pfd.sp` produced a 640 ps UP/DN overlap pulse at tt
-(`python3 benches/pump/run_pump.py pfd --corner tt`, schematic), more than twice the 150-300 ps
+(`build/venv/bin/python benches/pump/run_pump.py pfd --corner tt`, schematic), more than twice the 150-300 ps
 wanted: the pump's both-on time, and with it the reference spur and the mismatch's effect, grew.
 
 **Cause.** The reset went NAND -> three inverters of L = 0.5 um (about 170 ps each) -> rst, and the

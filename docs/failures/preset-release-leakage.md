@@ -2,7 +2,7 @@
 
 **What failed.** Released (all presets low), `analog/vctrl_preset.sp` let 313 to 387 nA flow into cp at ff,
 125 C and put 228 fF on cp (10 fF of it the wire estimate); 10.3 to 12.3 nA at ss, 125 C
-(`python3 benches/pump/preset_release.py ff --temp 125` and `ss --temp 125` on the earlier cell, schematic).
+(`build/venv/bin/python benches/pump/preset_release.py ff --temp 125` and `ss --temp 125` on the earlier cell, schematic).
 Into the loop filter that is about 90 ps of static phase error at ff, 125 C, and the 228 fF were not in the
 filter's design.
 
@@ -22,5 +22,5 @@ left the input pair in triode at the top tap (the regular pfet_01v8 needs |Vgs| 
 current); the mirror is LVT. Now, released: at most 0.29 nA at ff, 125 C, 0.015 nA at ss, 125 C, 0.0014 nA
 at ff and ss at -40 C, 16 to 17 fF on cp (10 fF of it the wire estimate); held: cp moves 2.1 to 4.3 mV for
 +-57.6 uA (was 9.7 to 24 mV) and the block draws 134 to 201 uA while a preset is on (was 2.1 to 3.4 mA)
-(`python3 benches/pump/preset_release.py C --temp T`, `python3 benches/pump/run_pump.py preset --corner C`,
+(`build/venv/bin/python benches/pump/preset_release.py C --temp T`, `build/venv/bin/python benches/pump/run_pump.py preset --corner C`,
 schematic).

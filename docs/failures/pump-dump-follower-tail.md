@@ -11,4 +11,4 @@ current.
 **Fix.** The tail is a self-cascoded copy of the NMOS reference at 1.5 times the slice current
 (15 uA), and a 230 fF MIM capacitor holds the dump node during short pulses. With UP on out the
 dump node now sits 90 mV below out (DC); in the PFD bench it stays within 3 mV of out at lock and
-within 20 mV at +-500 ps offsets (`python3 benches/pump/run_pump.py pfd --corner tt`, schematic).
+within 20 mV at +-500 ps offsets (`build/venv/bin/python benches/pump/run_pump.py pfd --corner tt`, schematic).

@@ -2,7 +2,7 @@
 
 **What failed.** The first `analog/vctrl_preset.sp` (ladder of 12 x 110 ohm, transmission gates of
 NMOS 20 um / PMOS 40 um) let 4 x 14.4 uA move cp by 27, 40 and 49 mV at the three presets
-(`python3 benches/pump/run_pump.py preset --corner tt`, schematic); the limit set for it is 30 mV.
+(`build/venv/bin/python benches/pump/run_pump.py preset --corner tt`, schematic); the limit set for it is 30 mV.
 
 **Cause.** The ladder's Thevenin resistance (about 300 ohm) plus the gates' on-resistance (the
 PMOS has little overdrive at 1.05 V with its well at vdd, the NMOS little at 1.05 V) gave 460 to

@@ -16,7 +16,7 @@ little overdrive (source at gb, about 0.86 V, with body effect), and 1 um of wid
 the diode's 8 kOhm: gb lagged ib_v2i by 24 mV 1 us after en, tau about 0.3 us.
 
 Fix: 4/0.15 um nfet and pfet. Same circuit: 1.42 us (tt), 1.87 us (ss/125 C), 1.56 us (ss/-40 C) in the
-exploration copy. The product netlist (8 segments, 10.1 MOhm; `python3 benches/vco/run_bypass.py CORNER
+exploration copy. The product netlist (8 segments, 10.1 MOhm; `build/venv/bin/python benches/vco/run_bypass.py CORNER
 --skip-step`): 1.575 us (tt), 2.110 us (ss/125 C), 1.906 us (ss/-40 C), 1.194 us (ff/-40 C), 1.313 us
 (ff/125 C), all inside the 2.56 us BIAS phase; ss/125 C keeps 0.45 us of margin, so C is not made larger.
 

@@ -16,4 +16,4 @@ instead; in the bias DC deck it settled in its degenerate state at tt/-40 C, ss/
 (its PMOS diode plus Vgs stack leaves almost no headroom at 1.71..1.8 V), so it was dropped.
 
 Later: with the band groups switched in their drain paths (docs/failures/vco-band-switch-glitch.md) the minimum
-overlap reads 47.1 / 36.0 / 53.6 % (tt / ss / ff, `python3 benches/vco/run_vco.py CORNER`, schematic).
+overlap reads 47.1 / 36.0 / 53.6 % (tt / ss / ff, `build/venv/bin/python benches/vco/run_vco.py CORNER`, schematic).

@@ -9,7 +9,7 @@ reason. analog/vco_v2i.sp has changed since, in two later commits: 390948b added
 bypass (port fbyp) and a86402f edited its text; both keep every group switched in its drain path as below. Every
 loop bench run since holds the fix, e.g. those of the clean-clone CI of commit 4acac2d.)
 
-The band-step bench made for this, `python3 benches/vco/run_band_step.py CORNER` (bias + vco + clk_buf as in the
+The band-step bench made for this, `build/venv/bin/python benches/vco/run_band_step.py CORNER` (bias + vco + clk_buf as in the
 vco bench, Vctrl held at 0.9 V through 5 kOhm / 2 pF, band code 0 -> 8 at 2 ns and 8 -> 5 at 40 ns through
 sky130_fd_sc_hd__buf_2, 100 ns; settling = time until every ck period stays within 0.5 % of the mean period over
 the segment's last 20 ns), shows it on the gate-switched first cut of vco_v2i (commit 925e83b, run with
@@ -45,11 +45,11 @@ group's drain (vdd <-> vring) and its channel between triode at zero current and
 ib_v2i, but down (toward more current), and the diode's own gm restores it.
 
 Series-switch drop (schematic): computed 19 mV (tt) and 21 mV (ss/-40 C) for band3 at vring = 1.2 V; measured
-20..24 mV at vring = 1.2 V over tt, ss, ff, ss/-40 C, ff/125 C (`python3 benches/vco/run_v2i_dc.py CORNER`) and
-14..18 mV at band 15, Vctrl 1.2 V in the VCO (`python3 benches/vco/run_vco.py CORNER --drops`), against
+20..24 mV at vring = 1.2 V over tt, ss, ff, ss/-40 C, ff/125 C (`build/venv/bin/python benches/vco/run_v2i_dc.py CORNER`) and
+14..18 mV at band 15, Vctrl 1.2 V in the VCO (`build/venv/bin/python benches/vco/run_vco.py CORNER --drops`), against
 0.37..0.60 V of headroom there.
 
-Band-step settling after the fix (`python3 benches/vco/run_band_step.py CORNER`, schematic):
+Band-step settling after the fix (`build/venv/bin/python benches/vco/run_band_step.py CORNER`, schematic):
 
 | corner | step   | settling | ib_v2i move | ck period                    |
 |--------|--------|----------|-------------|------------------------------|
@@ -70,7 +70,7 @@ and at the temperature extremes; the fix's commit gives no reason, and that desi
 band-gate filter came after it). The present blocks were run instead, at every corner and temperature end below.
 
 Band step on the present blocks (band-gate filter bypassed, fbyp 1; the steps made after the bypassed filter node
-has settled from the start), `python3 benches/vco/run_band_step.py CORNER [--temp T] --codes 7,8,7 --steps
+has settled from the start), `build/venv/bin/python benches/vco/run_band_step.py CORNER [--temp T] --codes 7,8,7 --steps
 1.0e-6,1.4e-6 --tstop 1.8e-6 --window 40e-9 --tol 0.001 --vc 0.79` (schematic; settling = time until every ck
 period stays within 0.1 % of the mean over the segment's last 40 ns; ss is 125 C and ff -40 C unless a temperature
 is given). tt is the run in the vco_v2i header (commit c6a4b18; the block netlists' devices unchanged since, only

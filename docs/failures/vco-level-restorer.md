@@ -1,7 +1,7 @@
 # vco: latch-only level restorer stalls at the slow corner
 
 What failed: the first vco_ring output stage was a latch level shifter (NMOS inputs on ring nodes
-a2/b2, cross-coupled PMOS pull-ups to vdd). In `python3 benches/vco/run_vco.py ss --bands 0,15`
+a2/b2, cross-coupled PMOS pull-ups to vdd). In `build/venv/bin/python benches/vco/run_vco.py ss --bands 0,15`
 (schematic, ss/1.71 V/125 C) band 0 at Vctrl = 0.6 V gave no ck edges: the ring ran (a2 swung
 0..0.98 V at vring = 0.95 V) but the restorer node x1 only reached 0.58 V.
 
