@@ -46,10 +46,13 @@ builds no clock tree on any of the three (docs/results-by-bench.md, the flow).
 Every measured figure of this README is from one run: the clean-clone CI of commit 738f8e4 (`git clone` of the project
 to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine that ran
 nothing else but a few short development jobs), which took 2081 s of wall time and 14797 s (user 14450 s, system
-347 s) of CPU time, as CI's last line printed them. The commits after 738f8e4 change only docs (this README, docs/),
-signoff/pending's wording and comment lines (two command lines of analog/vctrl_preset.sp's header, the source named in
-the first lines of the logic bench's parameter files, whose values are unchanged); the clean-clone CI of commit 388d4b1, one of them, passed the same way (rc 0, both
-sign-offs SIGNOFF PASS, its table.md identical to this run's byte for byte; 1868 s of wall time, 13258 s of CPU).
+347 s) of CPU time, as CI's last line printed them. The commits after 738f8e4 change docs (this README, docs/),
+signoff/pending's wording, comment lines and usage texts (every documented bench command now under
+build/venv/bin/python), the command that benches/logic/make_params.py writes into the logic bench's parameter files
+(their values unchanged), and the model bench's held middle tap, now taken from python/ustapll/startpoint.py's
+held_tap (the same figures); the clean-clone CI of commit 76a9fde, the last of the commits that change a file other
+than docs, passed the same way (rc 0, both sign-offs SIGNOFF PASS, its table.md identical to this run's byte for byte;
+2123 s of wall time, 15313 s of CPU).
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 
