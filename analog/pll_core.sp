@@ -3,7 +3,8 @@
 * Assembly (the blocks page): the reference `ref` goes to four PFD slices; the VCO (vco_v2i + vco_ring) makes ck/ckb;
 * ck clocks the multi-modulus divider (mmd, ratio 4..15) and the phase selector, which makes the lead edge and,
 * one VCO cycle later, the lag edge, and per channel i retimes the edge that sel_i picks (0 lead, 1 lag) into ch_i;
-* channel i's PFD slice drives pump slice i (a quarter of the total current, its reference ib_cp_i from the bias);
+* channel i's PFD slice drives pump slice i (the four slices share one reset, pfd_reset: every slice's outputs fall
+* together once the reference and all four channels have come) (a quarter of the total current, its reference ib_cp_i from the bias);
 * the four pump slices sum into `cp`, the third-order filter makes `vctrl`, and vctrl_preset can hold `cp` at a ladder
 * voltage (one-hot `preset`) for start-up and calibration. ckb drives clk_buf, which drives `clk_out` (100 fF in the PHY).
 *
@@ -22,6 +23,8 @@
 *   ck 20 fF (VCO to divider and phase selector), ckb 15 fF (VCO to phase selector and clk_buf),
 *   ref 15 fF (spread to four PFD slices), div 5 fF, lead 10 fF (to the logic's input buffer),
 *   ch0..3 5 fF each (equal lengths, phase selector to PFD slice), up/upb/dn/dnb 3 fF each (PFD to its pump slice),
+*   rdyn0..3 2 fF each (slice to the shared reset, about 15 um), rn and rst 6 fF each (the shared reset to all four
+*   slices side by side, about 45 um),
 *   cp 20 fF (four pump outputs, filter, preset switches), vctrl 10 fF (filter to V2I), ib_cp0..3 and ib_v2i 10 fF each
 *   (bias lines), clk_out 10 fF (buffer to the pin; the PHY's 100 fF is the bench's).
 * This file holds instances and wire loads only; the leaves and the levels mmd and vco are included by the deck.
@@ -40,11 +43,12 @@ xbuf vdd vss ckb clk_out clk_buf
 xmmd vdd vss ck ratio0 ratio1 ratio2 ratio3 div mmd
 xsel vdd vss ck ckb div sel0 sel1 sel2 sel3 lead ch0 ch1 ch2 ch3 phase_sel
 
-* vector PFD and pump: one slice a channel
-xpfd0 vdd vss ref ch0 up0 upb0 dn0 dnb0 pfd
-xpfd1 vdd vss ref ch1 up1 upb1 dn1 dnb1 pfd
-xpfd2 vdd vss ref ch2 up2 upb2 dn2 dnb2 pfd
-xpfd3 vdd vss ref ch3 up3 upb3 dn3 dnb3 pfd
+* vector PFD and pump: one slice a channel; the PFD's four slices share one reset (pfd_reset)
+xpfd0 vdd vss ref ch0 up0 upb0 dn0 dnb0 rdyn0 rn rst pfd
+xpfd1 vdd vss ref ch1 up1 upb1 dn1 dnb1 rdyn1 rn rst pfd
+xpfd2 vdd vss ref ch2 up2 upb2 dn2 dnb2 rdyn2 rn rst pfd
+xpfd3 vdd vss ref ch3 up3 upb3 dn3 dnb3 rdyn3 rn rst pfd
+xpfdr vdd vss rdyn0 rdyn1 rdyn2 rdyn3 rn rst pfd_reset
 xcp0 vdd vss ib_cp0 up0 upb0 dn0 dnb0 cp cp_slice
 xcp1 vdd vss ib_cp1 up1 upb1 dn1 dnb1 cp cp_slice
 xcp2 vdd vss ib_cp2 up2 upb2 dn2 dnb2 cp cp_slice
@@ -80,6 +84,12 @@ c_w_up3 up3 vss 3f
 c_w_upb3 upb3 vss 3f
 c_w_dn3 dn3 vss 3f
 c_w_dnb3 dnb3 vss 3f
+c_w_rdyn0 rdyn0 vss 2f
+c_w_rdyn1 rdyn1 vss 2f
+c_w_rdyn2 rdyn2 vss 2f
+c_w_rdyn3 rdyn3 vss 2f
+c_w_rn rn vss 6f
+c_w_rst rst vss 6f
 c_w_cp cp vss 20f
 c_w_vctrl vctrl vss 10f
 c_w_ibv ib_v2i vss 10f

@@ -97,11 +97,17 @@ def test_state_ic_every_slice_idle_and_every_channel_low(i):
     assert (ic[f"xcore.up{i}"], ic[f"xcore.upb{i}"]) == (0.0, VDD)
     assert (ic[f"xcore.dn{i}"], ic[f"xcore.dnb{i}"]) == (0.0, VDD)
     # the PFD's state: the reference half disarmed (xu low, yu high: the reference starts high), the feedback half
-    # armed (xd high, yd high); q = inv(y) low, t follows y, the reset NAND's output high and its inverse low
-    pfd = {n: ic[f"xcore.xpfd{i}.{n}"] for n in ("xu", "yu", "qu", "tu", "xd", "yd", "qd", "td", "rn", "rst")}
-    assert pfd == {"xu": 0.0, "yu": VDD, "qu": 0.0, "tu": VDD, "xd": VDD, "yd": VDD, "qd": 0.0, "td": VDD,
-                   "rn": VDD, "rst": 0.0}
+    # armed (xd high, yd high); q = inv(y) low, t follows y, the slice's ready line (its NAND of the two q) high
+    pfd = {n: ic[f"xcore.xpfd{i}.{n}"] for n in ("xu", "yu", "qu", "tu", "xd", "yd", "qd", "td")}
+    assert pfd == {"xu": 0.0, "yu": VDD, "qu": 0.0, "tu": VDD, "xd": VDD, "yd": VDD, "qd": 0.0, "td": VDD}
+    assert ic[f"xcore.rdyn{i}"] == VDD
     assert (ic[f"xcore.ch{i}"], ic[f"xcore.xsel.chb{i}"]) == (0.0, VDD)
+
+
+def test_state_ic_shared_pfd_reset_released():
+    # the slices' shared reset (analog/pfd_reset.sp): both NOR outputs low, so rn high and rst low
+    ic = sp.state_ic(VDD, 0.93)
+    assert (ic["xcore.xpfdr.a"], ic["xcore.xpfdr.b"], ic["xcore.rn"], ic["xcore.rst"]) == (0.0, 0.0, VDD, 0.0)
 
 
 def test_state_ic_reads_vdd_and_vctrl():

@@ -7,7 +7,8 @@
 * loads (ck 20 fF, ckb 15 fF); the pins rise on the sources' falling edges. The divider at
 * ratio 9 (ratio pins from kit buffers); sel = 0, 1, 0, 1 (channels 0 and 2 take the lead phase, 1 and 3 the lag),
 * so both kinds of channel edge are measured. Loads as in pll_core: div 5 fF; lead 10 fF and the logic's kit
-* input buffer (buf_1); each channel 5 fF and its PFD slice (the reference input held low).
+* input buffer (buf_1); each channel 5 fF and its PFD slice (the reference input held low; the four slices with their
+* shared reset, which never fires with the reference low).
 * Waveforms from 15 ns on (the divider's start-up state is arbitrary) go to delays.txt for measure.py.
 * Why the run is as long as it is: 15 ns (one and a half periods of the divider at ratio 9) for the divider's
 * arbitrary start to leave, then 30 ns: 28 ck cycles and 3 lead periods, where measure.measure_delays needs at least
@@ -52,10 +53,11 @@ C_w_ch0 ch0 0 5f
 C_w_ch1 ch1 0 5f
 C_w_ch2 ch2 0 5f
 C_w_ch3 ch3 0 5f
-Xp0 vdd 0 lo ch0 u0 ub0 d0 db0 pfd
-Xp1 vdd 0 lo ch1 u1 ub1 d1 db1 pfd
-Xp2 vdd 0 lo ch2 u2 ub2 d2 db2 pfd
-Xp3 vdd 0 lo ch3 u3 ub3 d3 db3 pfd
+Xp0 vdd 0 lo ch0 u0 ub0 d0 db0 rdy0 rn rst pfd
+Xp1 vdd 0 lo ch1 u1 ub1 d1 db1 rdy1 rn rst pfd
+Xp2 vdd 0 lo ch2 u2 ub2 d2 db2 rdy2 rn rst pfd
+Xp3 vdd 0 lo ch3 u3 ub3 d3 db3 rdy3 rn rst pfd
+Xpr vdd 0 rdy0 rdy1 rdy2 rdy3 rn rst pfd_reset
 
 * ---------------------------------------------------------------- Measures
 * (measure.py: edges of ck, lead and ch0..3 in delays.txt)

@@ -14,9 +14,11 @@
 *   output pulse at ratio 9 (high 3 ck cycles, rising about 0.45 ns after a ck rising edge, as mmd's div at tt):
 *   a pulse source through 200 ohm into a kit inv_1, with the 5 fF div wire; div only has to meet the lead flop's
 *   setup, and the channel edge comes from ck through the channel flop's stage 3 and output inverter (the
-*   analog/phase_sel.sp header). lead carries its 10 fF and the logic's kit input buffer (buf_1). sel = 0, 0, 0, 1:
-*   channels 0, 1, 2 take the lead phase (one ck edge, the three measured slices), channel 3 the lag (the loop
-*   mixes both). Each channel has its 5 fF of wire and its PFD slice.
+*   analog/phase_sel.sp header). lead carries its 10 fF and the logic's kit input buffer (buf_1). sel = 0, 0, 0, 0:
+*   every channel takes the lead phase (one ck edge), so the four slices, which share one reset (pfd_reset: every
+*   slice's outputs fall together once the reference and all four channels have come), see the same offset and the
+*   reset follows the later of each slice's own two edges, as the model's table means it (model/pfd_rnm.sv); the
+*   lag flop still runs on ck. Each channel has its 5 fF of wire and its PFD slice.
 * - The reference: a pwl source with 100 ps linear edges (as the loop's, python/ustapll/startpoint.py
 *   reference_pwl: it starts high, so the pin starts low) through 50 ohm into a kit inv_2, loaded as in the loop:
 *   the four PFD slices' reference inputs, the ref wire (15 fF) and the logic's kit input buffer (buf_1, its
@@ -50,10 +52,11 @@
 *   measure.settled_mean: the check that the charge has settled) after one settling cycle at a deck's first offset
 *   (PFD_SETTLE; each later offset follows the counted cycles of the one before), the first run only reaches the
 *   first channel edge and 1 ns (the reference path's error at the pins), and the step bound is what the pulses
-*   need (a pulse lasts the offset, up to 1.5 ns, plus the 0.19 ns reset delay). Time at tt before KLU (one core
-*   each, schematic): every offset in one deck 259 s (the model bench, `signoff sim signoff/ustapll.toml model
-*   --corner tt`, beside two other benches); three offsets a deck, three decks side by side, 103 to 113 s each (by
-*   measure.pfd_deck with that run's header and netlist, beside two ngspice runs of the loop bench).
+*   need (a pulse lasts the offset, up to 1.5 ns, plus the reset delay of analog/pfd_reset.sp). Time at tt before
+*   KLU (one core each, schematic): every offset in one deck 259 s (the model bench, `signoff sim
+*   signoff/ustapll.toml model --corner tt`, beside two other benches); three offsets a deck, three decks side by
+*   side, 103 to 113 s each (by measure.pfd_deck with that run's header and netlist, beside two ngspice runs of the
+*   loop bench).
 
 * ---------------------------------------------------------------- Include
 .include measure_include.sp
@@ -105,19 +108,26 @@ Vout2 out2 0 1.2
 Xc1 vdd 0 ck lo lo f1 mo1 div23
 C_w_f1 f1 0 2f
 C_w_mo1 mo1 0 0.5f
-* the phase selector (sel0..3 = 0, 0, 0, 1)
-Xsel vdd 0 ck ckb div lo lo lo hi lead ch0 ch1 ch2 ch3 phase_sel
+* the phase selector (sel0..3 = 0, 0, 0, 0)
+Xsel vdd 0 ck ckb div lo lo lo lo lead ch0 ch1 ch2 ch3 phase_sel
 C_w_lead lead 0 10f
 Xlbuf lead 0 0 vddb vddb lead_logic sky130_fd_sc_hd__buf_1
 C_w_ch0 ch0 0 5f
 C_w_ch1 ch1 0 5f
 C_w_ch2 ch2 0 5f
 C_w_ch3 ch3 0 5f
-* four PFD slices on the reference, each on its channel
-Xp0 vdd 0 ref ch0 up0 upb0 dn0 dnb0 pfd
-Xp1 vdd 0 ref ch1 up1 upb1 dn1 dnb1 pfd
-Xp2 vdd 0 ref ch2 up2 upb2 dn2 dnb2 pfd
-Xp3 vdd 0 ref ch3 up3 upb3 dn3 dnb3 pfd
+* four PFD slices on the reference, each on its channel, and their shared reset (pll_core's wire loads)
+Xp0 vdd 0 ref ch0 up0 upb0 dn0 dnb0 rdyn0 rn rst pfd
+Xp1 vdd 0 ref ch1 up1 upb1 dn1 dnb1 rdyn1 rn rst pfd
+Xp2 vdd 0 ref ch2 up2 upb2 dn2 dnb2 rdyn2 rn rst pfd
+Xp3 vdd 0 ref ch3 up3 upb3 dn3 dnb3 rdyn3 rn rst pfd
+Xpr vdd 0 rdyn0 rdyn1 rdyn2 rdyn3 rn rst pfd_reset
+C_w_rdyn0 rdyn0 0 2f
+C_w_rdyn1 rdyn1 0 2f
+C_w_rdyn2 rdyn2 0 2f
+C_w_rdyn3 rdyn3 0 2f
+C_w_rn rn 0 6f
+C_w_rst rst 0 6f
 C_w_up0 up0 0 3f
 C_w_upb0 upb0 0 3f
 C_w_dn0 dn0 0 3f
@@ -154,6 +164,7 @@ Xcp2 vdd 0 ib2 up2 upb2 dn2 dnb2 out2 cp_slice
 + v(up1)=0 v(dn1)=0 v(upb1)={vdd} v(dnb1)={vdd} v(xp1.xu)={vdd} v(xp1.yu)={vdd} v(xp1.xd)={vdd} v(xp1.yd)={vdd}
 + v(up2)=0 v(dn2)=0 v(upb2)={vdd} v(dnb2)={vdd} v(xp2.xu)={vdd} v(xp2.yu)={vdd} v(xp2.xd)={vdd} v(xp2.yd)={vdd}
 + v(up3)=0 v(dn3)=0 v(upb3)={vdd} v(dnb3)={vdd} v(xp3.xu)={vdd} v(xp3.yu)={vdd} v(xp3.xd)={vdd} v(xp3.yd)={vdd}
++ v(rdyn0)={vdd} v(rdyn1)={vdd} v(rdyn2)={vdd} v(rdyn3)={vdd} v(xpr.a)=0 v(xpr.b)=0 v(rn)={vdd} v(rst)=0
 
 * ---------------------------------------------------------------- Measures
 * (in the control section: the reference path's error from the first run; the second run's waveforms to

@@ -32,8 +32,10 @@
 *     lead (the logic launches sel on the reference's falling edge, half a 100 MHz period after the reference's
 *     rising edge, near which lead rises in lock); that is inside the window (lag low, before the next lead).
 *   loads: lead 10 fF and the logic's input buffer (buf_1); each ch_i 5 fF and one PFD slice's fb input (the
-*     reference input held low, as in the model's delay deck).
-* The cells (phase_sel, schematic or extracted; pfd; the kit's standard cells) come from signoff/phase_sel.toml.
+*     reference input held low, as in the model's delay deck; the four slices with their shared reset, which
+*     never fires with the reference low).
+* The cells (phase_sel, schematic or extracted; pfd and pfd_reset; the kit's standard cells) come from
+*   signoff/phase_sel.toml.
 * Run: signoff sim signoff/phase_sel.toml step --corner tt   (in signoff run at tt, ss, ff, -40 and 125 C)
 * Why the runs are as long as they are: each ratio's run is m0 + 1 = 7 ck cycles before the first lead (the
 *   launching flop and phase_sel leave their operating point), then 16 divider periods and the start of a 17th
@@ -115,10 +117,11 @@ C_w_ch0 ch0 0 5f
 C_w_ch1 ch1 0 5f
 C_w_ch2 ch2 0 5f
 C_w_ch3 ch3 0 5f
-Xp0 vdd 0 lo ch0 u0 ub0 d0 db0 pfd
-Xp1 vdd 0 lo ch1 u1 ub1 d1 db1 pfd
-Xp2 vdd 0 lo ch2 u2 ub2 d2 db2 pfd
-Xp3 vdd 0 lo ch3 u3 ub3 d3 db3 pfd
+Xp0 vdd 0 lo ch0 u0 ub0 d0 db0 rdy0 rn rst pfd
+Xp1 vdd 0 lo ch1 u1 ub1 d1 db1 rdy1 rn rst pfd
+Xp2 vdd 0 lo ch2 u2 ub2 d2 db2 rdy2 rn rst pfd
+Xp3 vdd 0 lo ch3 u3 ub3 d3 db3 rdy3 rn rst pfd
+Xpr vdd 0 rdy0 rdy1 rdy2 rdy3 rn rst pfd_reset
 
 * ---------------------------------------------------------------- Analysis
 .tran 5p {tstop} 0 5p

@@ -10,7 +10,7 @@ its own wire estimates (c_w_ck, c_w_ckb). This bench drives each of those four p
     mmd (analog/mmd.sp, div23.sp, kit flops) at a static ratio, div loaded by pll_core's 5 fF;
     phase_sel as drawn: its extracted netlist (signoff extract; devices and C-only wiring), sel code static,
       lead loaded by pll_core's 10 fF, each channel by pll_core's 5 fF and one PFD slice (analog/pfd.sp; ref held
-      at vss);
+      at vss; the four slices with their shared reset, analog/pfd_reset.sp, which never fires with ref low);
     clk_buf (analog/clk_buf.sp) into 100 fF (the PHY) plus pll_core's 10 fF on clk_out.
 
 Each source's current is written with wrdata, and every cycle after NSETTLE cycles is measured (functions below,
@@ -193,7 +193,8 @@ def deck(header: Path, extracted: Path, cells: Path, folder: Path, vdd: float, f
     a = lambda p: ROOT / "analog" / p  # noqa: E731
     lines = [f"* ck/ckb loads at ratio {ratio}, sel {sel}: written by benches/vco/ck_load.py (generated; do not edit)",
              f".include {header}", f".include {cells}", f".include {a('div23.sp')}", f".include {a('mmd.sp')}",
-             f".include {extracted}", f".include {a('pfd.sp')}", f".include {a('clk_buf.sp')}",
+             f".include {extracted}", f".include {a('pfd.sp')}", f".include {a('pfd_reset.sp')}",
+             f".include {a('clk_buf.sp')}",
              ".option method=trap", f"vdd vdd 0 {vdd:g}"]
     lines += [f"vr{b} ratio{b} 0 {vdd * (ratio >> b & 1):g}" for b in range(4)]
     lines += [f"vs{b} sel{b} 0 {vdd * (sel >> b & 1):g}" for b in range(4)]
@@ -204,7 +205,9 @@ def deck(header: Path, extracted: Path, cells: Path, folder: Path, vdd: float, f
               f"c_w_out clk_out 0 {c_w['c_w_out']:g}f", f"c_w_div div 0 {c_w['c_w_div']:g}f",
               f"c_w_lead lead 0 {c_w['c_w_lead']:g}f"]
     for c in range(4):
-        lines += [f"c_w_ch{c} ch{c} 0 {c_w[f'c_w_ch{c}']:g}f", f"xpfd{c} vdd 0 0 ch{c} up{c} upb{c} dn{c} dnb{c} pfd"]
+        lines += [f"c_w_ch{c} ch{c} 0 {c_w[f'c_w_ch{c}']:g}f",
+                  f"xpfd{c} vdd 0 0 ch{c} up{c} upb{c} dn{c} dnb{c} rdyn{c} rn rst pfd"]
+    lines += ["xpfdr vdd 0 rdyn0 rdyn1 rdyn2 rdyn3 rn rst pfd_reset"]
     wave = f"ck_load_r{ratio}.txt"
     cur = " ".join(f"i({s})" for s in SOURCES.values())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",

@@ -289,8 +289,9 @@ def state_ic(vdd: float, vctrl: float, ratio: int = RESET_RATIO) -> dict[str, fl
     - the divider: its output div and every div23 cell's outputs low (storage nodes qb and mb high), the ratio
       register at the logic's reset ratio `ratio` (9: p0 = 1, p1 = p2 = 0, r3 = 1);
     - the phase selector: lead, lag and the four channels low (stage-3 nodes leadb and chb_i high);
-    - each PFD slice idle: up and dn low, their complements high, the reset line low, the reference half
-      disarmed (the reference starts high) and the feedback half armed."""
+    - each PFD slice idle: up and dn low, their complements high, its ready line high, the reference half
+      disarmed (the reference starts high) and the feedback half armed; the slices' shared reset released (rn
+      high, rst low)."""
     if not (vdd > 0 and 0 < vctrl < vdd) or isinstance(ratio, bool) or ratio not in range(4, 16):
         raise StartError(f"bad vdd {vdd}, vctrl {vctrl} or ratio {ratio!r}")
     ic = {"xcore.cp": vctrl, "xcore.xlpf.n1": vctrl, "vctrl": vctrl, "xcore.xvco.xring.a0": 0.0}
@@ -315,11 +316,14 @@ def state_ic(vdd: float, vctrl: float, ratio: int = RESET_RATIO) -> dict[str, fl
         ic[f"xcore.dnb{i}"] = vdd
         # the PFD's state elements (analog/pfd.sp): the reference starts high, so the ref half's arm node xu is
         # cleared (as after a reset while its clock is high) and its state node yu high (output low); the
-        # feedback half is armed (xd high, fb low) with yd high; q = inv(y) low, the gate node t high, rn high
+        # feedback half is armed (xd high, fb low) with yd high; q = inv(y) low, the gate node t high, the
+        # slice's ready line rdyn high (not ready)
         pfd = f"xcore.xpfd{i}"
         ic.update({f"{pfd}.xu": 0.0, f"{pfd}.yu": vdd, f"{pfd}.qu": 0.0, f"{pfd}.tu": vdd,
                    f"{pfd}.xd": vdd, f"{pfd}.yd": vdd, f"{pfd}.qd": 0.0, f"{pfd}.td": vdd,
-                   f"{pfd}.rn": vdd, f"{pfd}.rst": 0.0})
+                   f"xcore.rdyn{i}": vdd})
+    # the slices' shared reset (analog/pfd_reset.sp) released: its NOR outputs low, rn high, rst low
+    ic.update({"xcore.xpfdr.a": 0.0, "xcore.xpfdr.b": 0.0, "xcore.rn": vdd, "xcore.rst": 0.0})
     return ic
 
 
