@@ -93,7 +93,8 @@ test: setup
 	$(MAKE) --no-print-directory test-compare
 	$(PY) -m pytest -q tests
 
-# The block benches at one corner: VCO band and gain (both temperature ends), one pump slice (30 mismatch samples).
+# The block benches at one corner: VCO band and gain (both temperature ends), one pump slice (30 mismatch samples),
+# and the four PFD and pump slices started with one slice a reference edge apart (the pairing bench).
 blocks: check-corner tools setup
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 	@if [ "$(CORNER)" = tt ]; then mkdir -p docs/plots && \
@@ -101,6 +102,7 @@ blocks: check-corner tools setup
 	  cp $(BUILD)/signoff/ustapll.sim.vco/spec/vco/tt_temp_125/tuning.png docs/plots/tuning-tt-125c.png && \
 	  echo "wrote docs/plots/tuning-tt-m40c.png and docs/plots/tuning-tt-125c.png"; fi
 	signoff sim $(CONFIG) pump --corner $(CORNER)
+	signoff sim $(CONFIG) pairing --corner $(CORNER)
 
 # The real-number model, with its parameters measured at the corner by the model bench's own block decks (its delay
 # deck holds the drawn phase_sel, extracted).

@@ -7,15 +7,22 @@
 *
 * Function. rn falls, and rst rises, only when all four slices are ready: every slice's UP and DN stay high until
 *   the last of the five edges (the reference and the four channels) has come, and then all eight outputs fall
-*   together. So the four slices always pair the same reference edge with their channel edges: after any cycle
-*   slip, the next shared reset leaves every slice idle at once, and no slice can stay a reference edge apart from
-*   the others (with a reset of its own, one slice could pair reference edge k with its channel's edge k + 1 while
-*   the other three paired it with edge k: three slices pumping DN for a quarter period and one UP for three
-*   quarters is a restoring balance a quarter period off, which a loop holds as lock). Each slice still makes its
+*   together. So the four slices take every reference edge together, and a slice left a reference edge apart from
+*   the others by a cycle slip does not stay so: its pulse ends at its channel's next edge, the reset follows that
+*   edge by the reset delay, and the other slices, ready and waiting for it, lose their own channel edges that come
+*   before it, so that they take the next reference edge with the same channel edges as the odd slice (with a reset
+*   of its own, one slice could pair reference edge k with its channel's edge k + 1 while the other three paired it
+*   with edge k: three slices pumping DN for a quarter period and one UP for three quarters is a restoring balance
+*   a quarter period off, which a loop holds as lock). A channel edge that comes more than the reset delay after the
+*   odd slice's keeps its slice's pairing for that cycle; in the loop the averaging generator moves the lag edge,
+*   one VCO period after the lead, from channel to channel every cycle, and with every channel on the lead edge
+*   the four come within the multiplexers' skew, so the odd slice's edge is not the first of its group by more
+*   than the reset delay cycle after cycle and the four end paired alike. Each slice still makes its
 *   own tri-state pulse: its charge per cycle is I_up (t_rst - t_ref) - I_dn (t_rst - t_ch), the difference of its
 *   two edges times the slice current plus the UP/DN mismatch times the time from its own later edge to the reset.
-*   The reset is self-timed as before: rn releases once the first slice's state has fallen (rdyn high again), by
-*   then every slice's state node has been pulled high for three gate delays and its keeper holds it.
+*   The reset is self-timed: rn releases two gate delays after the first slice's ready line rises again (its state
+*   has fallen); every slice's state node has then been pulled past its inverter's threshold, and its keeper (MPK)
+*   holds it high.
 *
 * Topology: a = NOR2(rdyn0, rdyn1), b = NOR2(rdyn2, rdyn3), rn = NAND2(a, b), rst = INV(rn). Two levels of
 *   two-input gates rather than a four-input NOR (four PMOS in series) or an eight-input AND of the states.

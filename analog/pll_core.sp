@@ -3,8 +3,9 @@
 * Assembly (the blocks page): the reference `ref` goes to four PFD slices; the VCO (vco_v2i + vco_ring) makes ck/ckb;
 * ck clocks the multi-modulus divider (mmd, ratio 4..15) and the phase selector, which makes the lead edge and,
 * one VCO cycle later, the lag edge, and per channel i retimes the edge that sel_i picks (0 lead, 1 lag) into ch_i;
-* channel i's PFD slice drives pump slice i (the four slices share one reset, pfd_reset: every slice's outputs fall
-* together once the reference and all four channels have come) (a quarter of the total current, its reference ib_cp_i from the bias);
+* channel i's PFD slice drives pump slice i (a quarter of the total current, its reference ib_cp_i from the bias), and
+* the four PFD slices share one reset (pfd_reset: every slice's outputs fall together once the reference and all four
+* channels have come);
 * the four pump slices sum into `cp`, the third-order filter makes `vctrl`, and vctrl_preset can hold `cp` at a ladder
 * voltage (one-hot `preset`) for start-up and calibration. ckb drives clk_buf, which drives `clk_out` (100 fF in the PHY).
 *

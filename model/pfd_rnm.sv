@@ -1,38 +1,54 @@
-// pfd_rnm -- real-number model of analog/pfd.sp, one tri-state PFD slice.
+// pfd_rnm -- real-number model of analog/pfd.sp, one tri-state PFD slice of the vector PFD, whose four slices
+// share one reset (model/pfd_reset_rnm.sv).
 //
-// Ports (analog/pfd.sp: vdd vss ref fb up upb dn dnb; `ref` is a SystemVerilog keyword, hence ref_in);
-// v_cp_v the pump node's voltage (pll_rnm's v_cp_v, read as cp_slice_rnm reads it: at the instant it acts).
-// Function: a rising edge of ref_in sets up, a rising edge of fb sets dn (an edge while the output is
-// already high does nothing); once both are high they are reset together after the measured reset
-// delay td (pfd_reset_delay_s). An ideal slice with the pump's measured currents would put
+// Ports (analog/pfd.sp: vdd vss ref fb up upb dn dnb rdyn rn rst; `ref` is a SystemVerilog keyword, hence
+// ref_in): rdyn (output) low while both halves are high (the NAND of the slice's two states); rn (input, the
+// active-low shared reset) and rst (input, its complement); v_cp_v the pump node's voltage (pll_rnm's v_cp_v,
+// read as cp_slice_rnm reads it: at the instant it acts).
+// Function: a rising edge of ref_in sets up, a rising edge of fb sets dn; an edge while its half is already
+// high, or while the reset is on (rn low or rst high), is lost. rdyn falls once both are high. The shared
+// reset (pfd_reset_rnm) comes once all four slices' rdyn are low, the measured reset delay td
+// (pfd_reset_delay_s, the time from the last edge to the outputs falling) after the last of the five edges
+// (the reference and the four channels); the whole delay sits in pfd_reset_rnm, and the slice clears its
+// outputs at the reset's start (plus the stretch below). So every slice's up and dn stay high until the
+// shared reset, and slice i puts
+//     Q_i = I_up,i (t_rst - t_ref) - I_dn,i (t_rst - t_ch,i),   t_rst = (last of the five edges) + td,
+// on cp per cycle (plus its stretch's charge): its overlap depends on the other channels' edges.
+// Stretch (the measured charge table): an ideal slice with its own reset and the pump's measured currents
+// would put
 //     Q_ideal(off, v) = I_up(v) (td + max(off, 0)) - I_dn(v) (td + max(-off, 0))
 // on cp per cycle, off = fb edge - ref edge, v the pump node's voltage. The parameter file holds the
-// charge that one PFD + pump slice really put on cp against off at each of the pump voltages
-// pfd_cp_v_j (cptrim 8; benches/model/pfd_tran.sp, with the loop's edges and loads), so the slice
-// stretches the winning pulse by
+// charge that one PFD + pump slice really put on cp against off at each of the pump voltages pfd_cp_v_j
+// (cptrim 8; benches/model/pfd_tran.sp, with the loop's edges and loads), and the slice's correction is
 //     t_corr_j(off) = (Q_meas_j(off) - Q_ideal(off, v_j)) / I_up(v_j)   (t_corr > 0: UP longer)
 //                   or the DN pulse by -(...) / I_dn(v_j)                (t_corr < 0),
-// with I_up(v), I_dn(v) the slice currents at cptrim 8, linear in v between the pump's measured
-// voltages. At the reset the stretch is t_corr_j(off) interpolated linearly in v between the tables'
-// voltages (held at the end tables' values outside them): at cptrim 8 and cp = v_j, charge against
-// offset comes out as measured, static offset and gain included. Outside the measured offsets each
-// t_corr_j keeps its end value.
-// The former behaviour (a parameter file without pfd_ncp, which holds one table, taken with cp at
-// 0.9 V from the earlier PFD deck: pulse sources through 100 ohm and kit inverters): that table's
-// t_corr, with the currents at the pump's middle voltage, at every cp; a note says so at time 0.
-// Assertions: up and dn are never both high for longer than the reset delay plus the stretch and
-// 100 ps (both stuck); the reset delay is positive and below half a reference period; at most MaxCp
-// tables.
+// with I_up(v), I_dn(v) the slice currents at cptrim 8, linear in v between the pump's measured voltages.
+// At the shared reset each slice stretches its winning pulse by t_corr_j of its own offset (t_ch,i - t_ref)
+// interpolated linearly in v between the tables' voltages at the present cp (held at the end tables' values
+// outside them; outside the measured offsets each t_corr_j keeps its end value): at cptrim 8, cp = v_j and
+// the slice's own edge the last of the five, charge against offset comes out as measured, static offset and
+// gain included. Q_ideal resets the slice td after the later of its own two edges, as the table's deck does (its
+// four slices fed alike); a table from a deck whose measured slices were reset at another, later edge (another
+// channel's) would carry that overlap's charge into t_corr.
+// The former behaviour (a parameter file without pfd_ncp, which holds one table, taken with cp at 0.9 V from
+// the earlier PFD deck: pulse sources through 100 ohm and kit inverters): that table's t_corr, with the
+// currents at the pump's middle voltage, at every cp; a note says so at time 0.
+// Assertions: the shared reset finds both halves of the slice high; after the reset's start, up and dn are
+// both low within the slice's stretch plus 100 ps (but for a half set again by a new edge since); at most
+// MaxCp tables. The reset delay's range is checked where it acts (pfd_reset_rnm).
 `timescale 1ns / 1fs
 
 module pfd_rnm (
     input  logic ref_in,
     input  logic fb,
-    input  real  v_cp_v,
     output logic up,
     output logic upb,
     output logic dn,
-    output logic dnb
+    output logic dnb,
+    output logic rdyn,
+    input  logic rn,
+    input  logic rst,
+    input  real  v_cp_v
 );
   import rnm_pkg::*;
 
@@ -43,7 +59,11 @@ module pfd_rnm (
   real cp_v[];                        // the tables' pump voltages (one table: its voltage only)
   real off_s[MaxCp][], corr_s[MaxCp][];  // t_corr_j(off), > 0 stretches UP
   real t_up_s, t_dn_s;
-  bit  resetting;
+  int unsigned n_up, n_dn;            // edges taken by each half (the assertion's "set again since")
+  logic in_reset;
+
+  assign rdyn = !(up && dn);
+  assign in_reset = !rn || rst;
 
   function automatic real stretch(real off, real v);
     real c[];
@@ -58,7 +78,6 @@ module pfd_rnm (
     real q_tab[], vout[], iup8[], idn8[];
     string stem;
     td_s = get("pfd_reset_delay_s");
-    if (!(td_s > 0.0 && td_s < 0.5 / get("f_ref_hz"))) $fatal(1, "pfd_rnm: reset delay %g s out of range", td_s);
     n = get_int("pfd_noff");
     npv = get_int("pump_nv");
     jm = npv / 2;                                 // the middle output voltage (0.9 V of 0.6 / 0.9 / 1.2)
@@ -93,37 +112,51 @@ module pfd_rnm (
       end
     end
     up = 1'b0; dn = 1'b0; upb = 1'b1; dnb = 1'b1;
-    resetting = 1'b0;
+    n_up = 0; n_dn = 0;
   end
 
-  always @(posedge ref_in) if (!up) begin
+  always @(posedge ref_in) if (!up && !in_reset) begin
     up = 1'b1; upb = 1'b0;
     t_up_s = `RNM_NOW_S;
+    n_up++;
   end
 
-  always @(posedge fb) if (!dn) begin
+  always @(posedge fb) if (!dn && !in_reset) begin
     dn = 1'b1; dnb = 1'b0;
     t_dn_s = `RNM_NOW_S;
+    n_dn++;
   end
 
-  // Reset: both high -> both low after td, the winner stretched by t_corr at the present cp.
-  always @(posedge up or posedge dn) if (up && dn && !resetting) begin
+  // The stretched half's fall, and the check after the reset (spawned, so that the reset block is ready for the next
+  // reset at once).
+  task automatic fall_after(input bit is_up, input real d_s);
+    #(d_s * 1e9);
+    if (is_up) begin up = 1'b0; upb = 1'b1; end
+    else begin dn = 1'b0; dnb = 1'b1; end
+  endtask
+
+  task automatic check_after(input real d_s, input int unsigned k_up, input int unsigned k_dn);
+    #((d_s + 100e-12) * 1e9);
+    if (bad(!(up && n_up == k_up) && !(dn && n_dn == k_dn)))
+      fail("pfd", "up or dn still high 100 ps after the shared reset and the stretch");
+  endtask
+
+  // The shared reset: both outputs low at its start, the winner stretched by t_corr of the slice's own
+  // offset at the present cp.
+  always @(posedge in_reset) begin
     real c, d_up, d_dn;
-    resetting = 1'b1;
-    c = stretch(t_dn_s - t_up_s, v_cp_v);
-    d_up = td_s + ((c > 0.0) ? c : 0.0);
-    d_dn = td_s + ((c < 0.0) ? -c : 0.0);
-    if (d_up < 0.0) d_up = 0.0;
-    if (d_dn < 0.0) d_dn = 0.0;
+    if (bad(up && dn)) fail("pfd", "the shared reset came while a half of the slice was low");
+    c = (up && dn) ? stretch(t_dn_s - t_up_s, v_cp_v) : 0.0;
+    if (fabs(c) < 1e-15) c = 0.0;                 // below the time precision (1 fs): no stretch
+    d_up = (c > 0.0) ? c : 0.0;
+    d_dn = (c < 0.0) ? -c : 0.0;
+    if (d_up == 0.0) begin up = 1'b0; upb = 1'b1; end
+    if (d_dn == 0.0) begin dn = 1'b0; dnb = 1'b1; end
     fork
-      begin #(d_up * 1e9); up = 1'b0; upb = 1'b1; end
-      begin #(d_dn * 1e9); dn = 1'b0; dnb = 1'b1; end
-      begin
-        #((((d_up > d_dn) ? d_up : d_dn) + 100e-12) * 1e9);
-        if (bad(!(up && dn))) fail("pfd", "up and dn both stuck high");
-      end
-    join
-    resetting = 1'b0;
+      if (d_up > 0.0) fall_after(1'b1, d_up);
+      if (d_dn > 0.0) fall_after(1'b0, d_dn);
+      check_after((d_up > d_dn) ? d_up : d_dn, n_up, n_dn);
+    join_none
   end
 
 endmodule

@@ -2,15 +2,15 @@
 // analog/pll_core.sp assembles the transistor blocks, around the logic ustapll_logic (rtl/, the same
 // RTL that the transistor loop co-simulates).
 //
-// Assembly (the blocks page): ref_in goes to four pfd_rnm slices; vco_rnm makes ck/ckb from vctrl with
-// the band and gain codes and the bias's V2I reference; ck clocks mmd_rnm (ratio 4..15) and
-// phase_sel_rnm, which makes lead and the four channels (sel picks lead or lag per channel); channel
-// i's PFD drives pump slice i (a quarter of the current; the PFD reads cp's voltage for its measured
-// charge table, the slice for its current); the four slice currents sum into cp, where
-// lpf_rnm and the preset switches (vctrl_preset_rnm) act; bias_rnm gives the slices' reference from
-// cptrim and turns everything off with en = 0; the logic's fbyp reaches vco_rnm, where it does not
-// move the frequency (model/vco_rnm.sv). The logic takes clk_ref = clk_ref_b = ref_in and
-// clk_div = clk_div_b = lead (but for the bench hook below).
+// Assembly (the blocks page): ref_in goes to four pfd_rnm slices, which share one reset (pfd_reset_rnm: rn and rst
+// from the four slices' rdyn, as pll_core's xpfd<i> ... rdyn<i> rn rst and xpfdr rdyn0..3 rn rst); vco_rnm makes
+// ck/ckb from vctrl with the band and gain codes and the bias's V2I reference; ck clocks mmd_rnm (ratio 4..15) and
+// phase_sel_rnm, which makes lead and the four channels (sel picks lead or lag per channel); channel i's PFD
+// drives pump slice i (a quarter of the current; the PFD reads cp's voltage for its measured charge table, the
+// slice for its current); the four slice currents sum into cp, where lpf_rnm and the preset switches
+// (vctrl_preset_rnm) act; bias_rnm gives the slices' reference from cptrim and turns everything off with en = 0;
+// the logic's fbyp reaches vco_rnm, where it does not move the frequency (model/vco_rnm.sv). The logic takes
+// clk_ref = clk_ref_b = ref_in and clk_div = clk_div_b = lead (but for the bench hook below).
 // clk_buf (an inverter chain to the PHY) carries no loop function and is not modelled; ck is the
 // output clock.
 //
@@ -67,7 +67,8 @@ module pll_rnm #(
   import rnm_pkg::*;
 
   logic ckb, div;
-  logic [3:0] up, upb, dn, dnb;
+  logic [3:0] up, upb, dn, dnb, rdyn;
+  logic rn, rst;                // the PFD slices' shared reset (active low) and its complement
   real ib_v2i_rel, ib_cp0_a, ib_cp1_a, ib_cp2_a, ib_cp3_a;
   real i_cp0_a, i_cp1_a, i_cp2_a, i_cp3_a, i_cp_a;
   real g_hold_s, v_hold_v;
@@ -97,10 +98,15 @@ module pll_rnm #(
 
   phase_sel_rnm u_sel (.ck, .ckb, .div, .sel, .lead, .ch);
 
-  pfd_rnm u_pfd0 (.ref_in, .fb(ch[0]), .v_cp_v, .up(up[0]), .upb(upb[0]), .dn(dn[0]), .dnb(dnb[0]));
-  pfd_rnm u_pfd1 (.ref_in, .fb(ch[1]), .v_cp_v, .up(up[1]), .upb(upb[1]), .dn(dn[1]), .dnb(dnb[1]));
-  pfd_rnm u_pfd2 (.ref_in, .fb(ch[2]), .v_cp_v, .up(up[2]), .upb(upb[2]), .dn(dn[2]), .dnb(dnb[2]));
-  pfd_rnm u_pfd3 (.ref_in, .fb(ch[3]), .v_cp_v, .up(up[3]), .upb(upb[3]), .dn(dn[3]), .dnb(dnb[3]));
+  pfd_rnm u_pfd0 (.ref_in, .fb(ch[0]), .up(up[0]), .upb(upb[0]), .dn(dn[0]), .dnb(dnb[0]), .rdyn(rdyn[0]), .rn, .rst,
+                  .v_cp_v);
+  pfd_rnm u_pfd1 (.ref_in, .fb(ch[1]), .up(up[1]), .upb(upb[1]), .dn(dn[1]), .dnb(dnb[1]), .rdyn(rdyn[1]), .rn, .rst,
+                  .v_cp_v);
+  pfd_rnm u_pfd2 (.ref_in, .fb(ch[2]), .up(up[2]), .upb(upb[2]), .dn(dn[2]), .dnb(dnb[2]), .rdyn(rdyn[2]), .rn, .rst,
+                  .v_cp_v);
+  pfd_rnm u_pfd3 (.ref_in, .fb(ch[3]), .up(up[3]), .upb(upb[3]), .dn(dn[3]), .dnb(dnb[3]), .rdyn(rdyn[3]), .rn, .rst,
+                  .v_cp_v);
+  pfd_reset_rnm u_pfdr (.rdyn0(rdyn[0]), .rdyn1(rdyn[1]), .rdyn2(rdyn[2]), .rdyn3(rdyn[3]), .rn, .rst);
 
   cp_slice_rnm #(.MismatchUpRel(SliceUpRel0), .MismatchDnRel(SliceDnRel0)) u_cp0 (
       .ib_a(ib_cp0_a), .up(up[0]), .upb(upb[0]), .dn(dn[0]), .dnb(dnb[0]), .v_out_v(v_cp_v), .i_out_a(i_cp0_a));

@@ -28,7 +28,9 @@
 //         +band=B (0..15) the band register (0x6: band B, the gain code KvcoRst), and then the control
 //         register with the mode of +mode=M (0..3; the logic's ModeRst without it), en = 1 and a restart,
 //         one write a reference cycle. Mode 2 (pump trim only) takes the band from its register: the
-//         model bench's tie runs.
+//         model bench's tie runs. +vco_delay_s=D (0 <= D < 100 ns; model/vco_rnm.sv) starts the oscillator
+//         D later, which moves the channels' phase against the reference (cold and resp; the model bench's
+//         release-phase sweep runs cold). The step scenario places the oscillator's phase itself and refuses it.
 //   resp  cold, then from cycle tone_start the reference is phase-modulated by the tones of
 //         +tones=FILE, one line `f_hz amp_s cycles` each, applied one after the other (phi = amp sin(2 pi
 //         f (t - t_tone)), t_tone the segment's first edge); the record marks each segment (line S).
@@ -154,6 +156,7 @@ module tb_rnm #(
       $fatal(1, "tb_rnm: ref_step_cycle must lie in 1..cycles-1 and ref_step_s within half a reference period");
     #(1e-6);
     if (scenario == "step") begin
+      if (plus_given("vco_delay_s")) $fatal(1, "tb_rnm: the step scenario places the oscillator's phase: no +vco_delay_s=");
       vctrl0 = need_real("vctrl0_v");
       t_ref0_s = need_real("t_ref0_s");
       t_rst_s = need_real("t_rst_s");

@@ -28,6 +28,10 @@
 //     f_start(t) = vco_start_df_hz * exp(-t / vco_start_tau_s)      (t from time 0, the deck's start)
 // on top of f(v), with the two figures fitted to the ring's first periods in the loop bench's pre-run
 // (ustapll.startpoint.start_transient).
+// Start delay (plusarg vco_delay_s = D, 0 <= D < 100 ns, default 0, fatal outside; the model bench's release-phase
+// sweep): the ring's phase starts D after time 0 instead of at once (a ring whose bias is still off then starts when
+// it comes on), so the ring's edges, and the divider's and the channels' after them, start D later against the
+// reference; D over one reference period moves the channels' phase against the reference at the preset's release.
 // Phase (cycles): phase += f(vctrl) dt, integrated over steps of at most StepS with the control
 // voltage and the codes read at each step (the start transient at the middle of the step); an edge is placed where the phase crosses 0.5 (ck falls)
 // or 1 (ck rises) at the present frequency, so edge times carry no step error. A stopped ring (bias
@@ -57,6 +61,7 @@ module vco_rnm #(
   int  kvco_code, gain_band;
   real f0_hz, v0_v, kvco_hz_per_v;
   real start_df_hz, start_tau_s;   // start transient (0: none)
+  real delay_s;                    // the ring's start after time 0 (0: none)
 
   real phase_cyc;              // phase within the cycle, 0..1 (ck rises at 1)
   real t_phase_s;              // time of phase_cyc
@@ -148,6 +153,8 @@ module vco_rnm #(
     start_tau_s = plus_real("vco_start_tau_s", 0.0);
     if (start_df_hz != 0.0 && !(start_tau_s > 0.0 && start_tau_s < 100e-9))
       $fatal(1, "vco_rnm: vco_start_tau_s must lie between 0 and 100 ns with a start transient");
+    delay_s = plus_real("vco_delay_s", 0.0);
+    if (!(delay_s >= 0.0 && delay_s < 100e-9)) $fatal(1, "vco_rnm: vco_delay_s must lie in 0 .. 100 ns");
     phase_cyc = 0.0;
     t_phase_s = 0.0;
     f_now_hz = 0.0;
@@ -162,6 +169,7 @@ module vco_rnm #(
   initial begin
     real f, target, dt_edge, elapsed;
     #(2e-6);
+    if (delay_s > 0.0) #(delay_s * 1e9);
     t_phase_s = `RNM_NOW_S;
     forever begin
       f = present_freq();

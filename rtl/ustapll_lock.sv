@@ -55,6 +55,10 @@
 //   outside it at 0.933 GHz (by the sel pattern), and inside it at 1.067 GHz (by 0.36 to 1.06
 //   ns). Lock says that no lead edge of the last W cycles rose in the reference's high half and
 //   that no cycle slipped.
+//   The early side admits a mean channel offset of a quarter reference period (-2.5 ns), where
+//   PFD slices paired with different reference edges (three against one) would balance; the loop
+//   does not hold such a pairing, as the four slices share one reset (analog/pfd_reset.sp, the
+//   pairing bench benches/pump/pairing.py), and the criterion keeps its width.
 //   Other criteria with the two clocks: the lead's FALLING edge (2 or 3 VCO periods after its
 //   rising edge, by the ratio's parity) sampling clk_ref as well, a 1 required there, would bound
 //   the early side at -(2 - d) T_vco, -0.27 ns at 9.3 for an even ratio with three lagging

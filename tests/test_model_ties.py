@@ -111,7 +111,7 @@ def test_tie_words_outside_the_plan_or_not_a_float_fail(bad):
 def test_bench_runs_with_ties(tmp_path):
     tones = tmp_path / "tones.txt"
     before = bench.bench_runs(tmp_path, tones)
-    assert bench.bench_runs(tmp_path, tones, ()) == before and len(before) == 11
+    assert bench.bench_runs(tmp_path, tones, ()) == before and len(before) == 43
     runs = bench.bench_runs(tmp_path, tones, bench.tie_points(params()))
     words = {2: (33, 491), 5: (37, 3767), 7: (41, 491)}      # 8.28, 9.48, 10.28 at MOD 4095
     want = [f"{band}/{k}/{f}/4095" for b, (k, f) in words.items() for band in (b, b + 1)]
@@ -124,7 +124,7 @@ def test_bench_runs_with_ties(tmp_path):
         assert scenario == "resp" and out.parent == tmp_path
         assert args == {"k": k, "frac": f, "mod": mod, "quarter": 1, "mode": 2, "band": band,
                         "cycles": resp["cycles"], "tones": tones, "tone_start": bench.TONE_START}
-    assert len({r[2].with_suffix("") for r in runs}) == len(runs) == 17
+    assert len({r[2].with_suffix("") for r in runs}) == len(runs) == 49
     # two bins on one tie: its two runs once
     shared = bench.bench_runs(tmp_path, tones, [("a", 5, 9.48), ("b", 5, 9.48)])
     assert [r[0] for r in shared if r[0][0] == "tie"] == [("tie", "5/37/3767/4095"), ("tie", "6/37/3767/4095")]

@@ -161,8 +161,40 @@ def test_mismatch_time_error_known_answer():
     x = 0.0075 * t / 4.005
     assert np.allclose(e, [x / 2, -x / 2], rtol=1e-9, atol=0)
     assert np.allclose(nb.mismatch_time_error(e_q, flags, t, np.full(4, 1e-5), np.full(4, 1e-5)), 0.0)
+    # the same with the flagged slice last in the vector: the last edge is the same, and so is the error
+    e_last = nb.mismatch_time_error(e_q, flags[:, ::-1], t, iu[::-1], idn)
+    assert np.allclose(e_last, [x / 2, -x / 2], rtol=1e-9, atol=0)
     with pytest.raises(nb.BudgetError):
         nb.mismatch_time_error(e_q, flags, t, iu, -idn)
+    with pytest.raises(nb.BudgetError):
+        nb.mismatch_time_error(e_q, flags[:, :3], t, iu, idn)
+    with pytest.raises(nb.BudgetError):
+        nb.mismatch_time_error(np.array([0.0, np.nan]), flags, t, iu, idn)
+
+
+def test_mismatch_time_error_common_mode_times_the_shared_overlap():
+    # every slice's UP 1 % above its DN (common-mode mismatch): the shared reset's overlap L, the last channel's offset
+    # after the reference, carries sum (I_up - I_dn) L = 0.04 I L; L = 0.75 T, 0.5 T, 0 in the three cycles (one, two,
+    # no channel flagged); slope 4.02 I. (Each slice with its own reset would give 0.005 I sum |off_i|: 1.5 T, 2 T, 0,
+    # the first two the other way round.)
+    t = 1e-9
+    i = 1e-5
+    flags = np.array([[1, 0, 0, 0], [1, 1, 0, 0], [0, 0, 0, 0]])
+    e = nb.mismatch_time_error(np.zeros(3), flags, t, np.full(4, 1.01 * i), np.full(4, i))
+    raw = np.array([0.03, 0.02, 0.0]) * t / 4.02
+    assert np.allclose(e, raw - raw.mean(), rtol=1e-9, atol=0)
+    assert e[0] > e[1] > e[2]
+    # the averaged error moves every offset: at -0.5 T the flagged channel is 0.25 T after the reference (L = 0.25 T),
+    # at -0.9 T every channel is before it (L = 0, the reference the last edge); sum off_i = 4 e_q enters through the
+    # DN mismatch, which is equal here, so only L differs
+    e_q = np.array([-0.5 * t, -0.9 * t])
+    fl = np.array([[1, 0, 0, 0], [1, 0, 0, 0]])
+    e = nb.mismatch_time_error(e_q, fl, t, np.full(4, 1.01 * i), np.full(4, i))
+    im = 0.5 * (1.01 * i + i)
+    q = [4 * (1.01 * i - im) * last - 4 * (i - im) * (last - eq)
+         for last, eq in ((0.25 * t, -0.5 * t), (0.0, -0.9 * t))]
+    raw = np.array(q) / (4.02 * i)
+    assert np.allclose(e, raw - raw.mean(), rtol=1e-9, atol=0)
 
 
 def test_sequence_psd_of_white_noise():
@@ -220,3 +252,23 @@ def test_slice_offsets_known_answer_and_bad_input():
         nb.slice_offsets(e, fl[:1], t)                       # rows do not match e_q
     with pytest.raises(nb.BudgetError):
         nb.slice_offsets(e, fl, 0.0)
+
+
+def test_pump_share_known_answer():
+    # one cycle: three slices 0.25 ns early, one 0.75 ns late (the last edge, L = 0.75 ns), td 0.3 ns, 100 MHz:
+    # UP on L + td = 1.05 ns in every slice; DN on 1.30 ns in the three early ones and 0.30 ns in the late one;
+    # the mean of UP and DN over the slices 1.05 - 0.5 * mean(off) = 1.05 ns (mean off 0), share 0.105
+    off = np.array([[-0.25e-9, -0.25e-9, -0.25e-9, 0.75e-9]])
+    assert nb.pump_share(off, 0.3e-9, 1e8) == pytest.approx(0.105, rel=1e-12)
+    # every channel 0.4 ns early: L = 0 (the reference is last), UP td, DN td + 0.4 ns: share f (td + 0.2 ns)
+    assert nb.pump_share(np.full((2, 4), -0.4e-9), 0.3e-9, 1e8) == pytest.approx(0.05, rel=1e-12)
+    # every channel 0.4 ns late: L = 0.4 ns, UP td + 0.4 ns, DN td: the same share (a swapped sign gives 0.03 or 0.07)
+    assert nb.pump_share(np.full((2, 4), 0.4e-9), 0.3e-9, 1e8) == pytest.approx(0.05, rel=1e-12)
+
+
+@pytest.mark.parametrize("off, td, f", [(np.zeros(4), 0.3e-9, 1e8), (np.full((1, 4), np.nan), 0.3e-9, 1e8),
+                                        (np.zeros((1, 4)), 0.0, 1e8), (np.zeros((1, 4)), 0.3e-9, -1e8),
+                                        (np.full((1, 4), 20e-9), 0.3e-9, 1e8)])
+def test_pump_share_refuses_bad_input(off, td, f):
+    with pytest.raises(nb.BudgetError):
+        nb.pump_share(off, td, f)

@@ -1,9 +1,9 @@
 """Known answers for the pairing bench's measurement (python/ustapll/pairing.py) and its driver's failures
 (benches/pump/pairing.py).
 
-tests/cases/pairing/points_tt.txt is the table of points that benches/pump/pairing.py wrote in
-`signoff sim signoff/ustapll.toml pairing --corner tt` (schematic, four independent PFD slices): the grid of each start
-and the two points of each bracket after bisection.
+tests/cases/pairing/points_tt.txt, points_ss.txt and points_ff.txt are the tables of points that benches/pump/pairing.py
+wrote in `USTAPLL_NGSPICE_STORE=off signoff sim signoff/ustapll.toml pairing --corner C` (schematic, the four PFD slices
+with their shared reset): the grid of each start and the two points of each bracket after refinement.
 """
 import os
 import stat
@@ -145,14 +145,14 @@ def synthetic(start, off, d_ref=130 * PS, d_ch=130 * PS, vdd=1.8, i_slice=I_SLIC
 
 
 def slipped_3_1(off):
-    """Start 3-1 with channels early: slice 3 pairs reference edge k with its channel edge k (the reference's next
-    but one), its last UP running to the end."""
+    """Start 3-1 with channels early, slice 3 held a reference edge behind (the pairing the bench must detect): slice 3
+    pairs reference edge k with its channel edge k (the reference's next but one), its last UP running to the end."""
     return {3: [(0, 0), (1, 1), (2, 2), (3, None)]}
 
 
 def slipped_1_3(off):
-    """Start 1-3 with channels late: slice 3's DN from its channel edge m to reference edge m, its last DN running
-    to the end."""
+    """Start 1-3 with channels late, slice 3 held a reference edge ahead: slice 3's DN from its channel edge m to
+    reference edge m, its last DN running to the end."""
     return {3: [(k, k) for k in range(4)] + [(None, 4)]}
 
 
@@ -249,8 +249,9 @@ def test_point_fails_on_garbled_waveforms():
 # ---- zeros --------------------------------------------------------------------------------------------------
 
 def three_against_one(x):
-    """The analytic charge of start 3-1 (channels early: slice 3 a reference edge behind, I/4 (4 off + T) with
-    I = 4 x 10 uA) below -0.2 ns and the common pairing, 4 x 10 uA x off, above."""
+    """The analytic charge of a start 3-1 whose slice 3 stayed a reference edge behind (channels early: I/4 (4 off + T)
+    with I = 4 x 10 uA, the zero at -T/4 that the bench must find if the slices held it) below -0.2 ns and the common
+    pairing, 4 x 10 uA x off, above."""
     return I_SLICE * (4 * x + T) if x < -0.2 * NS else 4 * I_SLICE * x
 
 
@@ -270,30 +271,83 @@ def test_zero_of_the_three_against_one_line_is_minus_a_quarter_period():
     assert pa.crossing(*br[0]) == pytest.approx(-T / 4, abs=1e-18)
 
 
-def test_bisect_to_the_zero_of_the_line():
+def test_refine_stops_on_a_straight_line_after_one_run():
     lo, hi = pt(-3.5 * NS), pt(-1.5 * NS)
-    lo2, hi2, n = pa.bisect(lambda x: pt(x), lo, hi)
-    assert n == 8 and hi2.request - lo2.request <= pa.BISECT_TOL       # 2 ns / 2^8 = 7.8 ps
+    lo2, hi2, n = pa.refine(lambda x: pt(x), lo, hi)
+    assert n == 1                                                   # the middle run lies on the chord
+    assert (lo2.request, hi2.request) == (-3.5 * NS, -2.5 * NS)    # the half that holds the zero
     assert lo2.charge < 0 <= hi2.charge
     assert pa.crossing(lo2, hi2) == pytest.approx(-T / 4, abs=1e-18)
 
 
-def test_a_jump_through_zero_is_not_a_zero():
-    # the charge steps from -30 fC to +30 fC at 1.0 ns (a change of pairing) on the PFD's slope
-    def jump(x):
-        return 4 * I_SLICE * (x - 1 * NS) + (-30 * FC if x < 1 * NS else 30 * FC)
+def test_refine_halves_a_curve_until_it_is_straight():
+    # a zero at +20 ps on a curve, 0.04 fC/ps x (x - 20 ps) + 20 fC/ns^2 x (x - 20 ps)^2: a middle run lies
+    # 20 fC/ns^2 x w^2 / 4 off the chord of a bracket w wide, 7.2 fC for 1.2 ns, 0.45 fC for 0.3 ns, 0.11 fC for
+    # 0.15 ns: four runs, then the zero interpolated on a 75 ps half within 1 ps
+    z = 20 * PS
 
-    grid = [pt(x * NS, fn=jump) for x in (-0.5, 0.5, 1.5, 2.5)]
-    br = pa.restoring_brackets(grid)
-    assert len(br) == 1
-    # over the coarse 1 ns bracket the step looks like a slope of 0.10 fC/ps, and would pass for a zero at 1 ns;
-    # halved to 7.8 ps it is 7.7 fC/ps, a step
-    assert pa.slope(*br[0]) == pytest.approx(0.10 * FC / PS)
-    assert pa.crossing(*br[0]) == pytest.approx(1 * NS)
-    lo, hi, n = pa.bisect(lambda x: pt(x, fn=jump), *br[0])
-    assert n == 7
-    assert pa.slope(lo, hi) > 100 * pa.GAIN_IDEAL
+    def curve(x):
+        return pa.Point(x, x, 4 * I_SLICE * (x - z) + 20 * FC / NS ** 2 * (x - z) ** 2)
+
+    lo, hi = curve(-0.6 * NS), curve(0.6 * NS)
+    lo2, hi2, n = pa.refine(curve, lo, hi)
+    assert n == 4                                                  # not the 7 halvings to 10 ps
+    assert abs(curve(0.5 * (lo2.request + hi2.request)).charge
+               - pa._chord(lo2, hi2, 0.5 * (lo2.offset + hi2.offset))) < pa.LINE_TOL
+    assert pa.crossing(lo2, hi2) == pytest.approx(z, abs=1 * PS)
+    # with a tolerance 10 x tighter (0.025 fC) it takes 0.0375 ns: six runs
+    assert pa.refine(curve, lo, hi, line_tol=pa.LINE_TOL / 10)[2] == 6
+
+
+def test_refine_does_not_take_a_steep_line_for_a_zero():
+    # a straight line 5 x the ideal gain (no pairing is that steep): halved down to 10 ps, then a step
+    g5 = 5 * pa.GAIN_IDEAL
+
+    def steep(x):
+        return pa.Point(x, x, g5 * (x - 0.1 * NS))
+
+    lo, hi, n = pa.refine(steep, steep(-0.5 * NS), steep(0.5 * NS))
+    assert n == 7 and hi.request - lo.request <= pa.BISECT_TOL
     assert pa.crossing(lo, hi) is None
+
+
+SKEW = -39 * PS          # the pins' skew: the channel pins this much earlier than the request (the bench's paths)
+
+
+def shared_3_1(x):
+    """Start 3-1 on the shared reset at pin offset x: where the channels lead by more than 0.3 ns (the reset's
+    overlap) every slice pairs reference edge k with channel edge k + 1, 4 x 10 uA x (T + x); closer, the common
+    pairing, 4 x 10 uA x (x - 16 ps), whose restoring zero at +16 ps lies 0.316 ns right of the step down."""
+    return 4 * I_SLICE * (T + x) if x < -0.3 * NS else 4 * I_SLICE * (x - 16 * PS)
+
+
+def at(request):
+    return pa.Point(request, request + SKEW, shared_3_1(request + SKEW))
+
+
+def test_the_old_grid_misses_the_short_stretch_and_the_new_one_finds_it():
+    # the 1 ns grid -4.5 .. +4.5 ns: -0.5 ns (slipped, +381 fC) and +0.5 ns (common, +18 fC) lie around the stretch:
+    # no bracket, and the start has no restoring zero (the check cannot decide)
+    old = [at((-4.5 + k) * NS) for k in range(10)]
+    assert old[4].charge == pytest.approx(4 * I_SLICE * (T - 539 * PS), abs=1e-20)
+    assert old[5].charge == pytest.approx(4 * I_SLICE * 445 * PS, abs=1e-20)
+    assert pa.restoring_brackets(old) == []
+    with pytest.raises(pa.PairingError, match="no restoring zero"):
+        pa.worst({"3-1": []})
+    # the grid: -0.3 ns requested is slipped (+386 fC), -0.15 ns common (-8.2 fC, the step down is no bracket),
+    # then 0 (-2.2 fC) and +0.15 ns (+3.8 fC) bracket the zero
+    new = [at(x) for x in pa.grid()]
+    q = {round(p.request / PS): p.charge for p in new}
+    assert q[-300] == pytest.approx(4 * I_SLICE * (T - 339 * PS), abs=1e-20)
+    assert q[-150] == pytest.approx(-4 * I_SLICE * 205 * PS, abs=1e-20)
+    br = pa.restoring_brackets(new)
+    assert [(round(a.request / PS), round(b.request / PS)) for a, b in br] == [(0, 150)]
+    runs = []
+    lo, hi, n = pa.refine(lambda x: runs.append(x) or at(x), *br[0])
+    assert n == 1 and runs == [pytest.approx(75 * PS, abs=1e-18)]   # the middle run is on the chord
+    z = pa.crossing(lo, hi)
+    assert z == pytest.approx(16 * PS, abs=1e-18)                   # a pin offset, not the request (+55 ps)
+    assert pa.worst({"3-1": [z]}) == pytest.approx(16 * PS, abs=1e-18)
 
 
 def test_the_jump_rule_at_three_times_the_ideal_gain():
@@ -329,18 +383,23 @@ def test_bad_points_fail(points):
         pa.restoring_brackets(points)
 
 
-def test_bisect_fails_on_a_bad_middle_run_or_too_many_steps():
+def test_refine_fails_on_a_bad_middle_run_or_too_many_steps():
     lo, hi = pt(-3.5 * NS), pt(-1.5 * NS)
     with pytest.raises(pa.PairingError, match="middle run"):
-        pa.bisect(lambda x: pa.Point(x, -4 * NS, 0.0), lo, hi)           # pin offset outside the bracket
+        pa.refine(lambda x: pa.Point(x, -4 * NS, 0.0), lo, hi)           # pin offset outside the bracket
     with pytest.raises(pa.PairingError, match="middle"):
-        pa.bisect(lambda x: pa.Point(x, x, float("nan")), lo, hi)
+        pa.refine(lambda x: pa.Point(x, x, float("nan")), lo, hi)
+    def steep(x):                                                       # 5 x the gain: never straight
+        return pa.Point(x, x, 5 * pa.GAIN_IDEAL * (x + 2.5 * NS))
     with pytest.raises(pa.PairingError, match="still wider"):
-        pa.bisect(lambda x: pt(x), lo, hi, max_steps=3)
+        pa.refine(steep, steep(-3.5 * NS), steep(-1.5 * NS), max_steps=3)
     with pytest.raises(pa.PairingError, match="rising order"):
-        pa.bisect(lambda x: pt(x), hi, lo)
+        pa.refine(lambda x: pt(x), hi, lo)
     with pytest.raises(pa.PairingError, match="restoring"):
-        pa.bisect(lambda x: pt(x), pt(-4.5 * NS), pt(-3.5 * NS))
+        pa.refine(lambda x: pt(x), pt(-4.5 * NS), pt(-3.5 * NS))
+    for bad in ({"tol": 0.0}, {"line_tol": -1e-15}, {"line_tol": float("nan")}, {"gain": 0.0}, {"factor": "x"}):
+        with pytest.raises(pa.PairingError):
+            pa.refine(lambda x: pt(x), lo, hi, **bad)
 
 
 def test_worst_both_orders():
@@ -359,11 +418,14 @@ def test_worst_fails_without_a_zero(zeros):
         pa.worst(zeros)
 
 
-# ---- the tt run's table (tests/cases/pairing/points_tt.txt) ---------------------------------------------------
+# ---- the three corners' tables (tests/cases/pairing/points_<corner>.txt) ------------------------------------------
 
-def table(kind):
+CORNERS = ("tt", "ss", "ff")
+
+
+def table(corner, kind):
     out = []
-    for line in (CASES / "points_tt.txt").read_text().splitlines():
+    for line in (CASES / f"points_{corner}.txt").read_text().splitlines():
         f = line.split()
         if not f or f[0] != kind:
             continue
@@ -377,24 +439,62 @@ def table(kind):
     return out
 
 
-def test_tt_grid_brackets():
-    grid = table("grid")
-    found = {s: [(round(a.request / PS), round(b.request / PS)) for a, b in
-                 pa.restoring_brackets([p for s2, p in grid if s2 == s])] for s in pa.STARTS}
-    # 3-1: the three-against-one stretch only (its step from +78 to +20 fC near 0 ps falls, no bracket);
-    # 1-3: the common pairing's zero near 0 ps, then the one-against-three stretch
-    assert found == {"3-1": [(-2500, -1500)], "1-3": [(-500, 500), (2500, 3500)]}
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tables_hold_the_grid(corner):
+    grid = table(corner, "grid")
+    for s in pa.STARTS:
+        assert [round(p.request / PS) for s2, p in grid if s2 == s] == [round(x / PS) for x in pa.grid()]
 
 
-def test_tt_brackets_give_the_printed_zeros():
+@pytest.mark.parametrize("corner, step", [("tt", (-1500, -600)), ("ss", (-1500, -600)), ("ff", (-600, -450))])
+def test_tables_one_bracket_a_start_and_start_3_1_steps_down(corner, step):
+    grid = table(corner, "grid")
+    for s in pa.STARTS:
+        pts = [p for s2, p in grid if s2 == s]
+        br = pa.restoring_brackets(pts)
+        assert [(round(a.request / PS), round(b.request / PS)) for a, b in br] == [(0, 150)]
+    # start 3-1: the slipped pairing (every slice UP for T + off, over +200 fC) while the channels lead far enough,
+    # then a step down to the common pairing's small negative charge, which is no bracket
+    pts = [p for s2, p in grid if s2 == "3-1"]
+    downs = [(round(a.request / PS), round(b.request / PS)) for a, b in zip(pts, pts[1:]) if b.charge < a.charge]
+    assert downs == [step]
+    a = next(p for p in pts if round(p.request / PS) == step[0])
+    b = next(p for p in pts if round(p.request / PS) == step[1])
+    assert a.charge > 200 * FC and -40 * FC < b.charge < 0
+    # start 1-3 stays in the common pairing: its charge rises at every step
+    pts = [p for s2, p in grid if s2 == "1-3"]
+    assert all(b.charge > a.charge for a, b in zip(pts, pts[1:]))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tables_replay_the_refinement(corner):
+    # the grid's bracket (0, +150 ps) and its middle run (+75 ps, the bracket's high end in the table): one run, on
+    # the chord within LINE_TOL (tt 3-1: the chord gives 1.4186 fC at 36.108 ps, the run 1.33392 fC, 0.085 apart)
+    grid = table(corner, "grid")
+    for s, lo, hi in table(corner, "bracket"):
+        pts = {round(p.request / PS): p for s2, p in grid if s2 == s}
+        assert lo == pts[0] and round(hi.request / PS) == 75
+        runs = []
+        lo2, hi2, n = pa.refine(lambda x: runs.append(x) or hi, pts[0], pts[150])
+        assert n == 1 and (lo2, hi2) == (lo, hi) and runs == [pytest.approx(75 * PS, abs=1e-18)]
+        assert abs(hi.charge - pa._chord(pts[0], pts[150], hi.offset)) < pa.LINE_TOL
+    lo, hi = table("tt", "bracket")[0][1:]
+    assert pa._chord(*[p for s2, p in table("tt", "grid") if s2 == "3-1" and round(p.request / PS) in (0, 150)],
+                     hi.offset) == pytest.approx(1.4186 * FC, abs=0.0005 * FC)
+
+
+@pytest.mark.parametrize("corner, z31, z13, worst", [("tt", 4.279, 4.473, 4.473), ("ss", -0.623, -0.367, 0.623),
+                                                     ("ff", 2.190, 2.349, 2.349)])
+def test_tables_give_the_printed_zeros(corner, z31, z13, worst):
+    # by hand from the table's rounded figures, e.g. tt 3-1: -38.961 + 1.81213 x (36.108 + 38.961) / (1.33392 +
+    # 1.81213) = +4.279 ps (the bench printed +4.3 / +4.5 ps at tt, -0.6 / -0.4 at ss, +2.2 / +2.3 at ff, and
+    # pairing_offset_ps = 4.473, 0.6229 and 2.349 from its full values)
     zs = {s: [] for s in pa.STARTS}
-    for s, lo, hi in table("bracket"):
+    for s, lo, hi in table(corner, "bracket"):
         zs[s].append(pa.crossing(lo, hi))
-    # by hand from the table's rounded figures, e.g. 3-1: -2484.253 + 0.22952 / ((0.08409 + 0.22952) /
-    # (2484.253 - 2476.446)) = -2478.539 ps (the bench printed -2478.5, +16.2 and +2488.3 ps from its full values)
-    assert zs["3-1"] == [pytest.approx(-2478.539 * PS, abs=0.005 * PS)]
-    assert zs["1-3"] == [pytest.approx(16.239 * PS, abs=0.005 * PS), pytest.approx(2488.273 * PS, abs=0.005 * PS)]
-    assert pa.worst(zs) == pytest.approx(2488.273 * PS, abs=0.005 * PS)
+    assert zs["3-1"] == [pytest.approx(z31 * PS, abs=0.001 * PS)]
+    assert zs["1-3"] == [pytest.approx(z13 * PS, abs=0.001 * PS)]
+    assert pa.worst(zs) == pytest.approx(worst * PS, abs=0.001 * PS)
 
 
 # ---- the driver: a run that cannot run fails ------------------------------------------------------------------
@@ -469,7 +569,23 @@ def test_pool_map_runs_everything_then_raises():
 
 
 def test_the_grid():
+    g = np.array(pa.grid())
+    assert g.size == 17 and np.all(np.diff(g) > 0)
+    assert g[0] == pytest.approx(-4.5 * NS, abs=1e-18) and g[-1] == pytest.approx(4.5 * NS, abs=1e-18)
+    dense = g[np.abs(g) <= pa.DENSE_HALF + 1e-15]
+    assert dense.size == 9 and np.diff(dense) == pytest.approx([0.15 * NS] * 8, abs=1e-18)
+    assert 0.0 in dense and dense[0] == pytest.approx(-0.6 * NS, abs=1e-18)
+    # no gap wider than 1 ns, every step within 0.6 ns of the reference edge under the shortest reset overlap (0.26 ns)
+    assert np.max(np.diff(g)) <= 1 * NS + 1e-18
+    assert pa.DENSE_STEP < 0.26 * NS
     mod = load("pairing_bench_grid", SCRIPT)
-    assert len(mod.GRID_NS) == 10 and mod.GRID_NS[0] == -4.5 and mod.GRID_NS[-1] == 4.5
-    assert np.diff(mod.GRID_NS) == pytest.approx([1.0] * 9)
+    assert mod.GRID == pa.grid()
     assert mod.MAXJOBS <= 3
+
+
+@pytest.mark.parametrize("kw", [{"dense_step": 0.0}, {"dense_step": -0.15e-9}, {"dense_half": 0.1e-9},
+                                {"dense_half": 0.5e-9}, {"coarse_ns": (-0.5, 1.5)}, {"coarse_ns": (5.0,)},
+                                {"coarse_ns": ("x",)}, {"dense_step": float("nan")}, {"period": 1e-9}])
+def test_bad_grids_fail(kw):
+    with pytest.raises(pa.PairingError):
+        pa.grid(**kw)

@@ -13,13 +13,13 @@ F_REF = 1e8
 T = 1 / F_REF
 
 
-def write_record(path, offsets, n=30, f_vco=9.3e8, drop=None, release=2e-8):
+def write_record(path, offsets, n=30, f_vco=9.3e8, drop=None, release=2e-8, lock=lambda k: 1):
     """A record with reference edges at 5 ns + k T and channel c at offsets[c] (s, a callable of k or a
-    number) after them; `drop` = (channel, k) leaves one edge out."""
+    number) after them; `drop` = (channel, k) leaves one edge out; lock(k) the logic's lock at edge k."""
     lines = [f"X {release:.16e}"]
     for k in range(n + 1):
         t = 5e-9 + k * T
-        lines.append(f"R {k} {t:.16e} 0.9 {f_vco * t:.15e} 1")
+        lines.append(f"R {k} {t:.16e} 0.9 {f_vco * t:.15e} {lock(k)}")
         for c in range(4):
             if drop == (c, k):
                 continue
@@ -79,6 +79,59 @@ def test_drift_breaks_the_lock_criterion_in_both_orders(tmp_path):
         err = rec.errors(F_REF, strict=False)
         assert not rnm.lock_window_ok(err[h:2 * h], rec.phase[h:2 * h + 1], rec.t_ref[h:2 * h + 1], 9.3e8)
         assert rnm.lock_window_ok(np.full(h, first), rec.phase[h:2 * h + 1], rec.t_ref[h:2 * h + 1], 9.3e8)
+
+
+def test_lock_window_offset_takes_only_windows_held_locked(tmp_path):
+    h = rnm.HOLD
+    # 2 ns off the reference while the logic shows no lock, then 50 ps from edge 40 with lock: 50 ps, from edge 40
+    rec = rnm.Record(write_record(tmp_path / "l.events", [lambda k: 2e-9 if k < 40 else 50e-12] * 4, n=200,
+                                  lock=lambda k: int(k >= 40)))
+    off, k0, count = rnm.lock_window_offset(rec, rec.errors(F_REF, strict=False))
+    assert off == pytest.approx(50e-12, abs=1e-18) and k0 == 40 and count == 200 - 40 - h + 1
+    # one cycle 2 ns off at edge 150 while the lock drops there: no window holds it (with it, 43 ps)
+    rec = rnm.Record(write_record(tmp_path / "m.events", [lambda k: 2e-9 if k == 150 else 10e-12] * 4, n=300,
+                                  lock=lambda k: int(k != 150)))
+    off, _, _ = rnm.lock_window_offset(rec, rec.errors(F_REF, strict=False))
+    assert off == pytest.approx(10e-12, abs=1e-18)
+
+
+def test_lock_window_offset_is_the_largest_magnitude_in_both_orders(tmp_path):
+    # -300 ps then +100 ps, and the other way round, both under lock: 300 ps either way (a magnitude), where it is
+    h = rnm.HOLD
+    for first, second, k_want in ((-300e-12, 100e-12, range(20, 110 - h + 1)),
+                                  (100e-12, -300e-12, range(110, 200 - h + 1))):
+        rec = rnm.Record(write_record(tmp_path / "o.events",
+                                      [lambda k, a=first, b=second: a if k < 110 else b] * 4, n=200,
+                                      lock=lambda k: int(k >= 20)))
+        off, k0, _ = rnm.lock_window_offset(rec, rec.errors(F_REF, strict=False))
+        assert off == pytest.approx(300e-12, abs=1e-18) and k0 in k_want     # a window wholly in the -300 ps part
+
+
+def test_lock_window_offset_without_a_held_window_and_with_bad_input(tmp_path):
+    h = rnm.HOLD
+    # lock for HOLD - 1 edges at a time: no window
+    rec = rnm.Record(write_record(tmp_path / "p.events", [0.0] * 4, n=200, lock=lambda k: int(k % h != 0)))
+    assert rnm.lock_window_offset(rec, rec.errors(F_REF, strict=False)) == (None, None, 0)
+    # a cycle with no defined error inside a window held locked; errors of the wrong length
+    rec = rnm.Record(write_record(tmp_path / "q.events", [0.0] * 4, n=200, drop=(1, 90)))
+    with pytest.raises(rnm.RnmError, match="no defined mean channel offset"):
+        rnm.lock_window_offset(rec, rec.errors(F_REF, strict=False))
+    rec = rnm.Record(write_record(tmp_path / "r.events", [0.0] * 4, n=200))
+    err = rec.errors(F_REF, strict=False)
+    for bad in (err[:-1], np.concatenate((err, [0.0]))):
+        with pytest.raises(rnm.RnmError, match="one fewer"):
+            rnm.lock_window_offset(rec, bad)
+    # a lock column that is not 0 or 1
+    rec = rnm.Record(write_record(tmp_path / "s.events", [0.0] * 4, n=200, lock=lambda k: 2 if k == 7 else 1))
+    with pytest.raises(rnm.RnmError, match="other than 0 and 1"):
+        rnm.lock_window_offset(rec, rec.errors(F_REF, strict=False))
+
+
+def test_sources_hold_every_model_block_and_the_shared_pfd_reset():
+    names = [p.name for p in rnm.sources()]
+    assert names[0] == "rnm_pkg.sv"
+    assert "pfd_reset_rnm.sv" in names and "pfd_rnm.sv" in names and "pll_rnm.sv" in names
+    assert set(p.name for p in rnm.MODEL.glob("*.sv")) <= set(names)
 
 
 def test_figures_parse_and_bad_plusargs_fail(tmp_path):
@@ -167,3 +220,29 @@ def test_cold_run_refuses_a_bad_mode_or_band(product_exe, tmp_path, extra):
     with pytest.raises(rnm.RnmError, match="must be a whole number"):
         rnm.run(product_exe, CASES / "typed_tt.txt", "cold", tmp_path / "bad.csv",
                 dict({"k": 37, "frac": 200, "mod": 1000, "cycles": 400}, **extra))
+
+
+def test_vco_delay_moves_the_channels_by_the_delay(product_exe, tmp_path):
+    # +vco_delay_s=D starts the ring D later: the first edge of each channel comes D later (within the few ps that the
+    # filter's start, read at a later instant, moves the ring's first cycles)
+    first = {}
+    for d in (0.0, 3e-9, 7.5e-9):
+        rnm.run(product_exe, CASES / "typed_tt.txt", "cold", tmp_path / f"d{d:g}.csv",
+                {"k": 37, "frac": 200, "mod": 1000, "cycles": 100, "vco_delay_s": d})
+        first[d] = np.array([c[0] for c in rnm.record(tmp_path / f"d{d:g}.csv").ch])
+    for d in (3e-9, 7.5e-9):
+        assert np.allclose(first[d] - first[0.0], d, atol=20e-12)
+
+
+@pytest.mark.parametrize("d", [-1e-9, 100e-9, 2e-7])
+def test_vco_delay_out_of_range_fails(product_exe, tmp_path, d):
+    with pytest.raises(rnm.RnmError):
+        rnm.run(product_exe, CASES / "typed_tt.txt", "cold", tmp_path / "bad.csv",
+                {"k": 37, "frac": 200, "mod": 1000, "cycles": 100, "vco_delay_s": d})
+
+
+def test_step_run_refuses_a_vco_delay(step_exe, tmp_path):
+    with pytest.raises(rnm.RnmError, match="vco_delay_s"):
+        rnm.run(step_exe, CASES / "typed_tt.txt", "step", tmp_path / "s.csv",
+                {"vctrl0_v": 0.9, "start_error_s": 0.0, "t_ref0_s": 6e-9, "t_rst_s": 8e-9, "cycles": 40,
+                 "vco_delay_s": 1e-9})

@@ -64,7 +64,8 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
    noise at the carrier standing for the harmonics); S_x = S(dx/dt) / (2 pi f)^2, and the loop takes 1 - H of it.
 4. The pump: `.noise` of the bias (trim code) and four slices with UP and DN both steered to cp (the reset
    overlap), cp held at the lock's voltage through 1 ohm; the slices reach cp only while a pulse is on, a share
-   D = f_ref (t_overlap + mean channel offset / 2) of the cycle (the offsets from the averaging generator's flags):
+   D of the cycle (noisebudget.pump_share: each slice's UP and DN run to the four slices' shared reset, the reset
+   delay after the last channel edge; the offsets from the averaging generator's flags):
    the noise above its level at 10 MHz scaled by D^2, that level by D (noisebudget.gated_psd). Referred to the
    PFD input by Kpd; the loop takes H of it.
    The filter: `.noise` of lpf with its released preset switches, cp through 10 Mohm to the lock's voltage, vctrl
@@ -82,10 +83,12 @@ Steps (transistors, schematic, at the corner; one ngspice run at a time, one thr
    reset values: a periodic sequence, tones) and with 819/4093 (the model bench's prime modulus: noise); the larger
    of the two in the band is the budget's. The slices' mismatch shaped by the averaging generator, FROM THE MODEL'S
    EQUATIONS (noisebudget.mismatch_time_error: the PFD and pump slices' charge of model/pfd_rnm.sv and
-   model/cp_slice_rnm.sv with one current a slice and direction, the flags of the same sequence) with the slices'
-   currents from the kit's mismatch models: MM_SETS sets of the bias and four slices in one DC deck (fixed seed,
-   the header's MC_MM_SWITCH set to 1 in a copy), UP and DN currents into cp held at the lock's voltage; the worst
-   set's contribution is the budget's. Both are time errors at the PFD input, through H.
+   model/cp_slice_rnm.sv with one current a slice and direction, the four slices' shared reset of
+   model/pfd_reset_rnm.sv, so the common-mode mismatch times the overlap after the last channel edge counts, the
+   flags of the same sequence) with the slices' currents from the kit's mismatch models: MM_SETS sets of the bias
+   and four slices in one DC deck (fixed seed, the header's MC_MM_SWITCH set to 1 in a copy), UP and DN currents
+   into cp held at the lock's voltage; the worst set's contribution is the budget's. Both are time errors at the
+   PFD input, through H.
 6. The budget (noisebudget.combine), through the loop of every code that the trim reaches (budget_sources; the
    device noise of steps 3 and 4 is taken once, at the expected code: the code moves the pump's and the bias's
    pump-line currents, whose shares are below 0.1 %), jitter_trim<C>_ps each; the figures below are those of the
@@ -787,7 +790,8 @@ def refbuf(decks: Decks, vdd: float) -> dict:
     # state at the crossing: the held output needs no load)
     lines += [f"vinv vinv 0 {vdd:g}", f"vrs rsrc 0 pulse({vdd:g} 0 3n 80p 80p 4.92n 10n)", "rrs rsrc rin 100",
               "xrefa rin 0 0 vinv vinv refa sky130_fd_sc_hd__inv_2", "c_w_refa refa 0 15f"]
-    lines += [f"xpa{i} vdd 0 refa lo ua{i} uba{i} da{i} dba{i} pfd" for i in range(4)]
+    lines += [f"xpa{i} vdd 0 refa lo ua{i} uba{i} da{i} dba{i} rdya{i} rna rsta pfd" for i in range(4)]
+    lines += ["xpra vdd 0 rdya0 rdya1 rdya2 rdya3 rna rsta pfd_reset"]
     lines += [f"vinb vinb 0 {vdd:g}", "vinlow rinb 0 dc 0 ac 1",
               "xrefb rinb 0 0 vinb vinb refb sky130_fd_sc_hd__inv_2", "c_w_refb refb 0 15f",
               f"vhb hsb 0 {vdd / 2:g}", f"rhb hsb refb {R_HOLD:g}"]
@@ -1092,12 +1096,11 @@ def main() -> int:
     # 4. pump, filter, reference buffer (their spectra; the loop takes them in budget_sources)
     e_q, flags = nb.averaged_time_error(K_INT, FRAC, MOD, QN_CYCLES, 1.0 / f0)
     td = v["pfd_reset_delay_s"]
-    off = nb.slice_offsets(e_q, flags, 1.0 / f0)
-    duty = F_REF * (td + 0.5 * float(np.mean(np.abs(off))))
+    duty = nb.pump_share(nb.slice_offsets(e_q, flags, 1.0 / f0), td, F_REF)
     fp, sp, sp_res = pump_noise(decks, vdd, lp["code"], lp["vlock"])
     ff, sf, sf_res = filter_noise(decks, vdd, lp["band"], lp["code"], lp["vlock"], isf["vring_mean"])
     rb = refbuf(decks, vdd)
-    print(f"note: pump share of the cycle {duty:.4f} (overlap {td * 1e12:.1f} ps); reference buffer slew "
+    print(f"note: pump share of the cycle {duty:.4f} (reset delay {td * 1e12:.1f} ps); reference buffer slew "
           f"{rb['slew'] * 1e-9:.2f} V/ns, charging current {rb['i'] * 1e6:.1f} uA, window {rb['t_w'] * 1e12:.1f} ps")
     # 5. quantization and mismatch (their sequences)
     fq, sq = nb.sequence_psd(e_q, F_REF)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The model bench: ustapll's blocks measured as transistors at one corner, then the real-number model around
-the logic in Verilator, at the three speed bins and the jitter's bin.
+the logic in Verilator, at the three speed bins and the jitter's bin, and from eight release phases at each.
 
 Run by signoff as a command bench (`signoff sim signoff/ustapll.toml model --corner tt`, or `make model
 CORNER=tt`). It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, and exits
@@ -12,8 +12,8 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
    the logic's reset gain code only (vco_gains=False): every run below keeps that code (no scenario writes the
    gain register), the file holds no gain-code curves, and model/vco_rnm.sv stops the run on another code.
 2. The model: python/ustapll/rnm.py builds model/*.sv with rtl/*.sv (product reset values: the logic calibrates),
-   its C++ at -O2 (rnm.OPT_LONG_RUNS: the same records as at Verilator's default -Os, the eleven runs in less than
-   half their CPU time; python/ustapll/rnm.py says what was measured).
+   its C++ at -O2 (rnm.OPT_LONG_RUNS: the same records as at Verilator's default -Os in less than half the CPU
+   time; python/ustapll/rnm.py says what was measured).
 3. At each speed bin (N + alpha = 8, 9 + 1/3, 10 + 2/3 at step 1/4: K/f/MOD = 32/0/1, 37/1/3, 42/2/3) and at the
    jitter's bin (9.3: 37/200/1000, the registers' reset values; the bin of the jitter budget and the loop bench):
    a. scenario cold, COLD_CYCLES reference cycles from reset: band search, pump trim, release, lock. Figures
@@ -48,11 +48,22 @@ non-zero when a simulation, a build, a run or a figure fails. In order:
    tones, after the trim) of each run, checked against the linear loop as in 3c; the bench fails when a tie run
    does not calibrate at its band or its logic's lock does not hold. The bins 9 + 1/3 and 9.3 share their tie at
    every corner so far; a tie shared by two bins runs once.
-The eleven model runs (3a and 3b at each of the four bins, the three of step 4) and the tie runs go side by side, RUN_JOBS = 4 at a time
-(run_side_by_side), each with its own csv, edge record and log; their inputs are the same as one at a time, and
-their figures are taken in the order above. (At tt, the baseline parameter file of a bench run: the nine runs 4 at
-a time gave csv and record files byte for byte those of the bench's runs one after another, with the model/*.sv
-before and after the gain-code change, and with that file's gain-code curves taken out.)
+6. The release-phase sweep (release_figures): at each of the four bins, scenario cold as in 3a with the oscillator's
+   start delayed by each of RELEASE_PHASES = 8 delays D = 0, 1.25, ..., 8.75 ns, spread over one reference period
+   (model/vco_rnm.sv, +vco_delay_s), so that the phase of the channels against the reference when the preset
+   releases the filter moves with D. Figures of each run, a note naming its bin and delay: release_locked (its
+   cold_start_locked, python/ustapll/rnm.py: the last 60-cycle window within 150 ps and frequency, the logic's lock,
+   cal_done, no cal_fail) and release_lock_offset_ps (rnm.lock_window_offset: the largest magnitude of the mean
+   channel offset over any rnm.HOLD = 60-cycle window in which the logic's lock reads 1 throughout: the loop must
+   not flag lock away from the reference; not printed, and a note says so, for a run whose logic never holds lock
+   that long). D = 0 is the cold run's start (the same inputs as 3a, the same record byte for byte in the
+   development run below), run again under its own key.
+The 43 model runs (3a and 3b at each of the four bins, the three of step 4, the 32 of step 6) and the tie runs go
+side by side, RUN_JOBS = 4 at a time (run_side_by_side), each with its own csv, edge record and log; their inputs
+are the same as one at a time, and their figures are taken in the order above. (At tt, the baseline parameter file
+of a bench run: the nine runs 4 at a time gave csv and record files byte for byte those of the bench's runs one
+after another, with the model/*.sv before and after the gain-code change, and with that file's gain-code curves
+taken out.)
 Every figure is from the model (parameters from the schematic at this corner). The model is noiseless: the phase
 spectra hold quantization noise only.
 
@@ -79,8 +90,12 @@ spoil its response), and gives each of the 17 tones SETTLE + MEASURE = 1000 cycl
 holds a whole number of periods of every tone, all multiples of 125 kHz); the quantization-noise and spur runs
 take QN_CYCLES = 8192 cycles from QN_START = 3900 (3500 before, as TONE_START; 12.2 kHz bins, 160 of them in the band (50 kHz, 2 MHz]), the
 logic locked before it and held to the end in the same way (at step 1 the detector judges the count only: the
-lead's excursions of the unshaped step cross the reference's edge, rtl/ustapll_lock.sv). No run or deck of the
-bench is read by another bench.
+lead's excursions of the unshaped step cross the reference's edge, rtl/ustapll_lock.sv). The release-phase runs
+take COLD_CYCLES as 3a: the same calibration from reset, the ring later by less than a reference period, so the
+same bound on the logic's lock holds, and their windows held locked run from the logic's lock to the end (at tt each
+took 1.2 to 1.9 s of CPU at -O2, 3a's 1.3 to 1.7 s, resp's 6.1 to 8.3 s: a development run of this bench's figures()
+on the tt parameter file of `signoff sim signoff/ustapll.toml model --corner tt`, model, three runs at a time). No
+run or deck of the bench is read by another bench.
 """
 from __future__ import annotations
 
@@ -125,6 +140,12 @@ TIE_MOD = 4095
 N_RANGE = (8.0, 32.0 / 3.0)
 TRIM_ONLY_MODE = 2
 BAND_SEARCH_CPTRIM = 8          # the trim code while band search counts (the register's reset value, CptrimRst)
+# The release-phase sweep (step 6 of the module text): at each bin, scenario cold with the oscillator's start
+# delayed by each of RELEASE_PHASES delays spread evenly over one reference period (model/vco_rnm.sv, +vco_delay_s),
+# which moves the channels' phase against the reference at the preset's release.
+RELEASE_PHASES = 8
+RELEASE_STEP_S = 1.25e-9        # RELEASE_PHASES steps make one reference period (checked against f_ref_hz)
+RELEASE_DELAYS_S = tuple(i * RELEASE_STEP_S for i in range(RELEASE_PHASES))
 
 
 def env(name: str) -> str:
@@ -281,9 +302,10 @@ def main() -> int:
 
 def bench_runs(folder: Path, tones: Path, ties=()) -> list[tuple[tuple[str, str], str, Path, dict]]:
     """Every model run of the bench as (key, scenario, out_csv, plusargs), the longest first (resp, then the tie
-    runs, then the quantization-noise and spur runs, then cold): the keys are ("cold", bin), ("resp", bin), ("qn",
-    name) and ("tie", "b/K/f/MOD") for each band b of each distinct tie of `ties` (tie_points: (bin, b, N + alpha)), run in
-    mode 2 with the band register set to b and to b + 1 at the tie's register words (tie_words)."""
+    runs, then the quantization-noise and spur runs, then cold, then the release-phase sweep's cold runs): the keys
+    are ("cold", bin), ("resp", bin), ("qn", name), ("tie", "b/K/f/MOD") for each band b of each distinct tie of
+    `ties` (tie_points: (bin, b, N + alpha)), run in mode 2 with the band register set to b and to b + 1 at the tie's
+    register words (tie_words), and ("release", "bin/D") for each delay D (ps) of RELEASE_DELAYS_S at each bin."""
     out = []
     cycles = TONE_START + len(TONES_MHZ) * (SETTLE + MEASURE) + 10
     for name, k, fr, md in BINS:
@@ -309,6 +331,13 @@ def bench_runs(folder: Path, tones: Path, ties=()) -> list[tuple[tuple[str, str]
         tag = name.replace("+", "p").replace("/", "_").replace(".", "p")
         out.append((("cold", name), "cold", folder / f"cold_{tag}.csv",
                     {"k": k, "frac": fr, "mod": md, "quarter": 1, "cycles": COLD_CYCLES}))
+    for name, k, fr, md in BINS:
+        tag = name.replace("+", "p").replace("/", "_").replace(".", "p")
+        for d in RELEASE_DELAYS_S:
+            ps = int(round(d * 1e12))
+            out.append((("release", f"{name}/{ps}"), "cold", folder / f"release_{tag}_d{ps}ps.csv",
+                        {"k": k, "frac": fr, "mod": md, "quarter": 1, "cycles": COLD_CYCLES,
+                         "vco_delay_s": f"{d:.6e}"}))
     return out
 
 
@@ -342,13 +371,49 @@ def run_side_by_side(exe: Path, params: Path, runs, jobs: int = RUN_JOBS, run=No
     return results
 
 
+def release_figures(got: dict, outs: dict, f_ref: float) -> int:
+    """Step 6 of the module docstring: for each bin and ring delay, release_locked (the run's cold_start_locked)
+    and release_lock_offset_ps (rnm.lock_window_offset: the largest magnitude of the mean channel offset over any
+    HOLD-cycle window in which the logic's lock reads 1 throughout; not printed for a run in which the logic never
+    holds lock that long, whose note says so), printed in the order of BINS and RELEASE_DELAYS_S with a note naming
+    each; BenchError when a window held locked has a cycle without a defined offset. Returns the runs' assertion
+    failures."""
+    failures = 0
+    for name, *_ in BINS:
+        for d in RELEASE_DELAYS_S:
+            key = ("release", f"{name}/{int(round(d * 1e12))}")
+            run = got[key]
+            failures += int(run["assertion_failures"])
+            rec = rnm.record(outs[key])
+            try:
+                off, k0, windows = rnm.lock_window_offset(rec, rec.errors(f_ref, strict=False))
+            except rnm.RnmError as error:
+                raise BenchError(f"the release run at N + alpha = {name}, ring delayed {d * 1e9:.2f} ns: "
+                                 f"{error}") from None
+            on = np.flatnonzero(np.asarray(rec.lock) == 1)
+            what = f"release phase at N + alpha = {name}, ring delayed {d * 1e9:.2f} ns"
+            print(f"note: {what}: band {int(run['band'])}, cptrim {int(run['cptrim'])}, cal_done "
+                  f"{int(run['cal_done'])}, cal_fail {int(run['cal_fail'])}, the logic's lock first at reference edge "
+                  f"{int(rec.k[on[0]]) if on.size else -1} (-1: never), mean offset at the end "
+                  f"{run['end_phase_error_ps']:.2f} ps, " + (f"{windows} windows of {rnm.HOLD} cycles held locked, "
+                  f"the largest mean offset {off * 1e12:.2f} ps from edge {k0}" if off is not None else
+                  f"no window of {rnm.HOLD} cycles held locked: no release_lock_offset_ps"))
+            print(f"release_locked = {int(run['cold_start_locked'])}")
+            if off is not None:
+                print(f"release_lock_offset_ps = {off * 1e12:.2f}")
+    return failures
+
+
 def figures(params: Path, folder: Path, jobs: int = RUN_JOBS) -> int:
     """Steps 2 to 4 of the module docstring with the parameter file `params`, in `folder`; the model runs up to
     `jobs` at a time (run_side_by_side), the figures taken from them in the bench's order."""
     p = paramfile.read(params)
     f_ref = p["f_ref_hz"]
     print(f"note: model parameters {params} (corner {p['corner']}, source {p['source']})")
-    exe = rnm.build(folder / "rnm", opt=rnm.OPT_LONG_RUNS)     # eleven runs of 4000 to 20610 cycles
+    if not abs(RELEASE_PHASES * RELEASE_STEP_S * f_ref - 1) <= 1e-9:
+        raise BenchError(f"the release phases ({RELEASE_PHASES} x {RELEASE_STEP_S * 1e9:g} ns) do not make one "
+                         f"reference period ({1e9 / f_ref:g} ns)")
+    exe = rnm.build(folder / "rnm", opt=rnm.OPT_LONG_RUNS)     # runs of 4300 to 20610 cycles
     tones, _ = tones_file(folder, f_ref)
     ties = tie_points(p)
     runs = bench_runs(folder, tones, ties)
@@ -417,6 +482,7 @@ def figures(params: Path, folder: Path, jobs: int = RUN_JOBS) -> int:
         print(f"bw_tie_mhz = {bw / 1e6:.4f}")
         if abs(diff) > BW_TOL_PCT or abs(pk - pk_lin) > PEAK_TOL_DB:
             bad_cross.append(f"{ratio:.6f} (band {band})")
+    failures += release_figures(got, outs, f_ref)
     qn = {}
     for name, k, fr, md, q4 in QN_RUNS + (SPUR_RUN,):
         ratio = (k + fr / md) / (4 if q4 else 1)

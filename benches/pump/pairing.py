@@ -1,22 +1,26 @@
 #!/usr/bin/env python3
-"""The signoff `pairing` bench: the static error that a slice's pairing with the wrong reference edge leaves at lock.
+"""The signoff `pairing` bench: the static error that a slice's pairing with the wrong reference edge would leave at
+lock.
 
-The vector PFD is four independent tri-state slices on one reference (analog/pfd.sp, analog/pll_core.sp). Nothing
-makes them agree on which reference edge a channel edge belongs to: after a cycle slip one slice can stay a reference
-edge apart from the other three, and the net charge per cycle then crosses zero with the restoring slope at about
--T/4 (one slice a reference edge behind: three pump DN for |off|, one UP for T + off) or +T/4 (one a reference edge
-ahead: its DN lasts T - off), where the loop holds lock. This bench holds the four PFD slices, the four pump slices
-and the bias as transistors (benches/pump/pairing.sp: the loop's edges and loads, cp held at 0.9 V) and starts them
-in such a pairing:
+The vector PFD is four tri-state slices on one reference with one shared reset (analog/pfd.sp, analog/pfd_reset.sp,
+analog/pll_core.sp): every slice's UP and DN stay high until the last of the five edges, then all fall together. A
+slice that stayed a reference edge apart from the other three would make the net charge per cycle cross zero with
+the restoring slope at about -T/4 (one slice a reference edge behind: three pump DN for |off|, one UP for T + off) or
++T/4 (one a reference edge ahead: its DN lasts T - off), where a loop would hold lock. This bench holds the four PFD
+slices, their reset, the four pump slices and the bias as transistors (benches/pump/pairing.sp: the loop's edges and
+loads, cp held at 0.9 V) and starts them in such a pairing:
   start "3-1"  channels 0..2 have their first edge in the first reference cycle at the offset, channel 3's first
                edge comes a period later (slice 3 takes the first reference edge alone);
   start "1-3"  channel 3 has one extra edge a period before the others' first (its slice pairs each channel edge
                with the next reference edge).
-For each start: a grid of GRID_NS requested offsets (channel minus reference at the sources), then each bracket where
-the net charge per cycle goes from below zero to zero or above bisected to 10 ps (python/ustapll/pairing.py bisect),
-then the zero by linear interpolation on the pin offsets (the mean channel edge minus the reference edge at the PFD
-pins); a bracket steeper than 3 x the ideal gain (4 x 10 uA = 0.040 fC/ps) is a step between pairings, not a zero
-(pairing.crossing). Prints each start's zeros as notes and
+For each start: the grid python/ustapll/pairing.py grid() of requested offsets (channel minus reference at the
+sources: 1 ns steps at +-1.5 .. +-4.5 ns, 0.15 ns steps over -0.6 .. +0.6 ns, 17 points), then each bracket where
+the net charge per cycle goes from below zero to zero or above narrowed by pairing.refine (a middle run on the
+chord of the bracket within 0.25 fC is one straight line, one pairing: its zero is interpolated on the half that
+holds it; else halved again, down to 10 ps), then the zero by linear interpolation on the pin offsets (the mean
+channel edge minus the reference edge at the PFD pins); a bracket steeper than 3 x the ideal gain
+(4 x 10 uA = 0.040 fC/ps) is a step between pairings, not a zero (pairing.crossing). Prints each start's zeros as
+notes and
 
     pairing_offset_ps = the largest magnitude over the starts and their zeros (ps)
 
@@ -25,44 +29,42 @@ error before trim. A start without a restoring zero in the range is a note and a
 simulation or measurement.
 
 Runs: one ngspice run a point, each in a folder of its own under $SIGNOFF_DIR (<start>_<offset>), at most MAXJOBS = 3
-side by side, one thread each (`set num_threads=1`, .spiceinit); the grid's 20 points (10 a start), then the
-brackets side by side, each bracket's halvings in turn (7 for a 1 ns bracket). The cost is counted by runs: 20 grid
-runs and 7 a bracket, 41 runs at tt on today's circuit (three brackets).
-Why 1 ns steps: a zero lies in a stretch of one pairing, whose charge rises at the PFD's gain (0.040 fC/ps). The
-pairing zeros at +-T/4 lie in stretches that reach from an end of the grid to within 1.5 ns of zero (at tt: start
-3-1 keeps slice 3 a reference edge behind up to a pin offset between -0.54 and +0.46 ns, start 1-3 keeps it one
-ahead from between +0.46 and +1.46 ns), each several steps long; the zero of the common pairing near 0 ps lies in one
-from -T/2 to +T/2 when every slice takes the same reference edge (as after the four slices' shared reset). A zero
-within one step of a downward step between pairings can hide (python/ustapll/pairing.py's header): at tt start 3-1
-falls back to the common pairing too close to that pairing's zero (+16 ps) for the grid to bracket it there, and at
-ff (one point by hand, below) start 1-3 still holds slice 3 ahead at +0.46 ns, so its grid does not bracket it either;
-the figure, the largest magnitude, is the same.
+side by side, one thread each (`set num_threads=1`, .spiceinit); the grid's 34 points (17 a start), then the
+brackets side by side, each bracket's runs in turn (one where the charge is straight, as at every corner below; up
+to 4 halvings for a 0.15 ns bracket that holds a step). The cost is counted by runs: 34 grid runs and one a zero.
+Why this grid: the first shared reset leaves the four slices in one consistent pairing, and a pairing changes only
+where an edge comes within the reset's window of another (from the last edge until the slices take an edge again:
+the overlap, 0.26 to 0.44 ns over the corners, and the release), so away from the reference edge a pairing holds
+over long stretches, which 1 ns steps sample several times. Near it a stretch is short: start 3-1 keeps every
+slice on reference edge k with channel edge k + 1 (UP for T + off on all four, +190 to +441 fC) while its channels
+lead by more than that window, and then steps down to the common pairing, whose restoring zero lies near 0; the
+stretch from the step to the zero is about as long as that window and at least the overlap, and the 0.15 ns steps
+within 0.6 ns of the reference edge put points on both sides of the zero inside it. In the runs below start 3-1's
+step lies between -837 and -639 ps (pin offsets) at tt (with the run by hand), between -1545 and -645 ps at ss and
+between -636 and -537 ps at ff (with the run by hand), and 4 to 5 dense points fall between it and the zero; a 1 ns
+grid (-4.5 .. +4.5 ns) has one point there, -0.5 ns requested (pin -537 ps at ff, within 0.1 ns of the step).
+Start 1-3 stays in the common pairing at every grid point of every corner, its charge within 0.02 fC of start
+3-1's where both are in it up to +2.46 ns and within 1.2 fC beyond: on this circuit it gives the same zero and
+checks that the start a reference edge ahead falls back as well; it costs half the runs.
 
 Figures (transistors, schematic):
-  `USTAPLL_NGSPICE_STORE=off signoff sim signoff/ustapll.toml pairing --corner tt --out /tmp/pairing_tt_before`
-  (tt, 1.8 V, 27 C; the circuit of four independent PFD slices; the machine shared with other work):
-    start 3-1  restoring zero at -2478.5 ps (slope 0.0402 fC/ps), each slice's UP minus DN per cycle there
-               -2.50 / -2.50 / -2.50 / +7.49 ns (three slices DN, slice 3 UP from reference edge k to channel
-               edge k + 1)
-    start 1-3  restoring zeros at +16.2 ps (the common pairing: every slice +0.00 ns; slope 0.0579 fC/ps) and at
-               +2488.3 ps (+2.47 / +2.47 / +2.47 / -7.52 ns; slope 0.0401 fC/ps)
-    pairing_offset_ps = 2488 (the row pairing_static_error, at most 150 ps: missed)
-    41 ngspice runs (20 grid points, 3 brackets of 7 halvings), 639 s of ngspice CPU (9 to 21 s a run), 223 s of
-    wall time for the bench (signoff sim: 3 min 44 s wall, 632 s user and 10 s system CPU, /usr/bin/time -v).
-    Grid (pin offset, net charge per cycle): 3-1 -4539 / -3539 / -2539 / -1539 / -539 ps: -82.7 / -42.6 / -2.4 /
-    +37.7 / +77.8 fC, then the common pairing at +461 .. +4461 ps: +19.5 .. +179.9 fC; 1-3 the common pairing at
-    -4539 .. +461 ps: -183.4 .. +19.5 fC, then +1461 / +2461 / +3461 / +4461 ps: -41.2 / -1.1 / +39.0 / +79.2 fC
-    (the tt run's table: tests/cases/pairing/points_tt.txt). The pins' skew (channel minus reference at the pins
-    less the request at the sources) -39 ps. The same command again with this code (--out /tmp/pairing_tt_final;
-    only comments, names and the run folders' .spiceinit had changed): the same table in every digit written, the
-    same notes; 585 s of ngspice CPU (11 to 21 s a run), 211 s of wall time for the bench (signoff sim: 3 min 32 s
-    wall, 580 s user and 8 s system CPU).
-  One point a run by hand (Bench.run with python/ustapll/corner_header.py's header and the three leaves, schematic):
-    ss (1.71 V, 125 C), start 3-1 at -2.5 ns requested: pin offset -2544.9 ps, -1.93 fC, slices -2.58 / -2.58 /
-    -2.58 / +7.42 ns, 15.5 s of ngspice CPU; start 1-3 at -4.5 ns: -4544.9 ps, -159.2 fC, 17.6 s. ff (1.89 V,
-    -40 C), start 3-1 at -2.5 ns: -2537.3 ps, -2.84 fC, slices -2.56 / -2.56 / -2.56 / +7.44 ns, 15.2 s; start 1-3
-    at +0.5 ns: +462.3 ps, -96.1 fC, slices +0.45 / +0.45 / +0.45 / -9.55 ns (slice 3 still a reference edge ahead),
-    16.7 s.
+  `USTAPLL_NGSPICE_STORE=off signoff sim signoff/ustapll.toml pairing --corner C --out /tmp/pairing_new_C`, one
+  corner at a time (the machine shared with other work); the tables: tests/cases/pairing/points_C.txt.
+    corner              zero 3-1   zero 1-3   slope          pairing_offset_ps   runs   ngspice CPU   a run      wall
+    tt (1.8 V, 27 C)    +4.3 ps    +4.5 ps    0.0419 fC/ps   4.473               36     522 s         10..21 s   188 s
+    ss (1.71 V, 125 C)  -0.6 ps    -0.4 ps    0.0366 fC/ps   0.6229              36     473 s         11..18 s   171 s
+    ff (1.89 V, -40 C)  +2.2 ps    +2.3 ps    0.0488 fC/ps   2.349               36     641 s         12..26 s   230 s
+  (the row pairing_static_error, at most 150 ps: met at every corner). Each zero in the common pairing (every
+  slice's UP minus DN per cycle there +0.01 / +0.00 / +0.02 ns at tt / ss / ff), one per start, from the grid's
+  bracket 0 .. +150 ps requested (pin offsets -39 .. +111 ps at tt) after one run at +75 ps, which lay 0.085 /
+  0.053 / 0.093 fC from the chord at tt / ss / ff (start 3-1). runs: 34 grid points and one a bracket; a run: each
+  run's wall time (one thread); wall: the bench's own, as its last note prints it; signoff sim took 3 min 8 s /
+  2 min 52 s / 3 min 51 s of wall time and 517 / 469 / 636 s of user, 7 / 7 / 8 s of system CPU (/usr/bin/time -v).
+  The pins' skew (channel minus reference at the pins less the request at the sources) -39 / -45 / -37 ps.
+  One point a run by hand (Bench.run with python/ustapll/corner_header.py's header and the four leaves, schematic):
+    tt, start 3-1 at -0.8 ns requested: pin offset -836.8 ps, +366.8 fC, every slice +9.11 ns (slipped); at
+    -0.6 ns: -639.0 ps, -25.73 fC, every slice -0.66 ns (common), as the grid's run.
+    ff, start 3-1 at -0.5 ns: -537.3 ps, -25.45 fC, every slice -0.55 ns (common).
 
 Environment: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER, $SIGNOFF_VDD (signoff sets them);
 $PDK_ROOT for the kit's standard cells. Usage: signoff runs it from the project's root,
@@ -84,7 +86,7 @@ from ustapll import benchenv, measure, pairing, wave
 
 DECK = Path(__file__).resolve().parent / "pairing.sp"
 MAXJOBS = 3
-GRID_NS = tuple(-4.5 + k for k in range(10))      # -4.5, -3.5, ..., +4.5 ns
+GRID = pairing.grid()                             # requested offsets (s): python/ustapll/pairing.py GRID
 CP_V = 0.9                                        # pairing.sp's Vcp
 BAD = re.compile(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too small|simulation\(s\) aborted|"
                  r"failed to load|[Cc]annot open|[Cc]ould not find|no such vector|unknown subckt")
@@ -182,7 +184,7 @@ def main() -> int:
     bench = Bench(header, netlist, folder, vdd)
     t_start = time.monotonic()
     starts = pairing.STARTS
-    jobs = [(s, x * 1e-9) for s in starts for x in GRID_NS]
+    jobs = [(s, x) for s in starts for x in GRID]
     pts = pool_map(lambda sx: bench.run(*sx), jobs)
     grid = {s: [p for (s2, _), p in zip(jobs, pts) if s2 == s] for s in starts}
     table = [f"# pairing bench, corner {corner}: start, requested offset (ps), pin offset (ps), net charge per "
@@ -193,11 +195,11 @@ def main() -> int:
                          f"{fmt_slices(p)}")
     brackets = [(s, lo, hi) for s in starts for lo, hi in pairing.restoring_brackets(grid[s])]
 
-    def halve(item):
+    def narrow(item):
         s, lo, hi = item
-        return pairing.bisect(lambda x: bench.run(s, x), lo, hi)
+        return pairing.refine(lambda x: bench.run(s, x), lo, hi)
 
-    done = pool_map(halve, brackets)
+    done = pool_map(narrow, brackets)
     zeros: dict[str, list[float]] = {s: [] for s in starts}
     notes = []
     for (s, lo0, hi0), (lo, hi, steps) in zip(brackets, done):
@@ -209,22 +211,22 @@ def main() -> int:
         if z is None:
             notes.append(f"note: start {s}: the bracket {lo0.offset * 1e12:.0f}..{hi0.offset * 1e12:.0f} ps is a step "
                          f"between pairings, not a zero (slope {slope * 1e-12 * 1e15:.3g} fC/ps over "
-                         f"{(hi.offset - lo.offset) * 1e12:.1f} ps after {steps} halvings, above "
+                         f"{(hi.offset - lo.offset) * 1e12:.1f} ps after {steps} runs, above "
                          f"{pairing.JUMP_FACTOR:g} x {pairing.GAIN_IDEAL * 1e-12 * 1e15:.3g} fC/ps)")
             continue
         zeros[s].append(z)
         notes.append(f"note: start {s}: restoring zero at {z * 1e12:+.1f} ps (pin offset, channel minus reference), "
                      f"slope {slope * 1e-12 * 1e15:.4f} fC/ps over {(hi.offset - lo.offset) * 1e12:.1f} ps after "
-                     f"{steps} halvings; each slice's UP minus DN per cycle there {fmt_slices(hi)} ns")
+                     f"{steps} runs; each slice's UP minus DN per cycle there {fmt_slices(hi)} ns")
     (folder / "pairing_points.txt").write_text("\n".join(table) + "\n")
     for s in starts:
         if not zeros[s]:
-            notes.append(f"note: start {s}: no restoring zero between {GRID_NS[0]:+g} and {GRID_NS[-1]:+g} ns: the "
-                         "check cannot decide")
+            notes.append(f"note: start {s}: no restoring zero between {GRID[0] * 1e9:+g} and {GRID[-1] * 1e9:+g} ns: "
+                         "the check cannot decide")
     cpu = sum(r[1] for r in bench.runs)
     walls = [r[2] for r in bench.runs]
     notes.append(f"note: {len(bench.runs)} ngspice runs ({len(jobs)} grid points, {len(bench.runs) - len(jobs)} "
-                 f"halvings), {cpu:.0f} s of ngspice CPU ({min(walls):.0f} to {max(walls):.0f} s a run), "
+                 f"in the brackets), {cpu:.0f} s of ngspice CPU ({min(walls):.0f} to {max(walls):.0f} s a run), "
                  f"{time.monotonic() - t_start:.0f} s wall, at most {MAXJOBS} side by side")
     print("\n".join(notes))
     sys.stdout.flush()

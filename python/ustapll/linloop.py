@@ -423,8 +423,11 @@ def pfd_gain_at_offsets(values: dict, offsets_s, v_cp: float, step_s: float = 5e
     of the mean charge over the offsets with respect to a common shift, at the shift s0 (s) where that mean is zero
     (the loop's static point), by a central difference of +-step_s, over the slice's mean current at cptrim 8 at the
     tables' middle voltage (as pfd_gain). Noise moves every channel edge together by far less than the offsets'
-    spread, so it sees this gain, not the +-0.5 ns slope. LoopError when no static point lies within +-1 ns or the
-    gain is not positive."""
+    spread, so it sees this gain, not the +-0.5 ns slope. Each slice's table holds the four slices fed alike; in the
+    loop their shared reset (analog/pfd_reset.sp) follows the last channel edge, which adds the slices' summed UP
+    less DN current times that edge's shift to the charge: the pump's UP/DN difference over their mean (within
+    +-5 %, the pump mismatch row) times at most 1, left out here (design arithmetic). LoopError when no static point
+    lies within +-1 ns or the gain is not positive."""
     o = np.asarray(offsets_s, dtype=float).ravel()
     if o.size == 0:
         raise LoopError("no PFD offsets given")

@@ -294,12 +294,37 @@ def slice_offsets(e_q, flags, t_vco: float) -> np.ndarray:
     return e_q[:, None] + t_vco * (fl - fl.mean(axis=1, keepdims=True))
 
 
+def pump_share(off, td: float, f_ref: float) -> float:
+    """The share of the cycle in which a pump slice's sources reach cp, the mean of its UP and DN times over the
+    cycles and slices times f_ref. The four slices share one reset (analog/pfd_reset.sp), td after the last of the
+    five edges: slice i's UP runs from the reference edge for L + td and its DN from its own channel edge for
+    L + td - off_i, L = max(0, max_j off_j) the last edge against the reference, so the share is
+    f_ref (td + mean(L - off_i / 2)). off: K x M channel offsets (slice_offsets), s."""
+    o = np.asarray(off, dtype=float)
+    if o.ndim != 2 or o.shape[0] < 1 or o.shape[1] < 1 or not np.isfinite(o).all():
+        raise BudgetError("pump_share: the offsets must be a finite K x M array")
+    if not (td > 0 and math.isfinite(td) and f_ref > 0 and math.isfinite(f_ref)):
+        raise BudgetError(f"pump_share: bad reset delay {td!r} or reference frequency {f_ref!r}")
+    last = np.clip(o.max(axis=1), 0.0, None)
+    d = f_ref * (td + float(np.mean(last[:, None] - 0.5 * o)))
+    if not 0 < d < 1:
+        raise BudgetError(f"pump_share: a share of {d!r} is not within the cycle")
+    return d
+
+
 def mismatch_time_error(e_q, flags, t_vco: float, i_up, i_dn) -> np.ndarray:
-    """The time error (s) that the slices' current mismatch adds to the averaged edge: each slice i puts
-    I_up,i max(off_i, 0) - I_dn,i max(-off_i, 0) on the filter a cycle (model/pfd_rnm.sv with the currents of
-    model/cp_slice_rnm.sv; the reset overlap's charge is the same every cycle and drops out with the mean), with
-    off_i = e_q + t_vco (F_i - mean_i F) the channel's offset from the reference at lock. The error is that
-    charge less what equal currents would put there, over the loop's slope sum_i (I_up,i + I_dn,i) / 2."""
+    """The time error (s) that the slices' current mismatch adds to the averaged edge. The four slices share one
+    reset (model/pfd_rnm.sv, model/pfd_reset_rnm.sv): every slice's UP runs from the reference edge and its DN from
+    its own channel edge to the reset, td after the last of the five edges, so slice i puts
+        q_i = I_up,i (L + td) - I_dn,i (L + td - off_i),   L = max(0, max_j off_j),
+    on the filter a cycle (with the currents of model/cp_slice_rnm.sv), off_i = e_q + t_vco (F_i - mean_i F) the
+    channel's offset from the reference at lock and L the last edge's time after the reference edge. The error is
+    that charge less what equal currents I_m (the mean of every slice's UP and DN) would put there, I_m off_i, over
+    the loop's slope sum_i (I_up,i + I_dn,i) / 2:
+        sum_i [(I_up,i - I_m) (L + td) - (I_dn,i - I_m) (L + td - off_i)] / (sum_i (I_up,i + I_dn,i) / 2),
+    less its mean over the record. The reset delay's share, sum_i (I_up,i - I_dn,i) td, is the same every cycle
+    and drops out with the mean (td is not an input); the common-mode mismatch sum_i (I_up,i - I_dn,i) times the
+    overlap L, which follows the channels' spread from cycle to cycle, does not."""
     e_q = np.asarray(e_q, dtype=float)
     fl = np.asarray(flags, dtype=float)
     iu = np.asarray(i_up, dtype=float)
@@ -308,9 +333,12 @@ def mismatch_time_error(e_q, flags, t_vco: float, i_up, i_dn) -> np.ndarray:
         raise BudgetError("mismatch_time_error: flags must be K x M with M slice currents of each kind")
     if not (np.all(iu > 0) and np.all(idn > 0) and np.isfinite(iu).all() and np.isfinite(idn).all()):
         raise BudgetError("mismatch_time_error: slice currents must be positive")
+    if not np.isfinite(e_q).all():
+        raise BudgetError("mismatch_time_error: a non-finite averaged error")
     i_mean = 0.5 * (iu.mean() + idn.mean())
     off = slice_offsets(e_q, fl, t_vco)
-    q = (iu - i_mean) * np.clip(off, 0, None) - (idn - i_mean) * np.clip(-off, 0, None)
+    last = np.clip(off.max(axis=1, keepdims=True), 0, None)
+    q = (iu - i_mean) * last - (idn - i_mean) * (last - off)
     e = q.sum(axis=1) / (0.5 * (iu + idn).sum())
     return e - e.mean()
 

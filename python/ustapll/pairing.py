@@ -1,17 +1,31 @@
 """The pairing bench's measurement (benches/pump/pairing.py): which reference edge each PFD slice pairs its channel
 edge with, seen as the net pump charge per reference cycle against the channel offset.
 
-The vector PFD is four tri-state slices on one reference. A slice that has slipped a reference edge against the
-other three pumps for nearly a whole period each cycle: with three slices pumping DN for |off| (channels early,
-off < 0) and one pumping UP from reference edge k to its channel edge k + 1, for T + off, the net charge per cycle is
-I/4 (3 off + T + off) = I/4 (4 off + T), zero at off = -T/4 with the PFD's restoring slope, so a loop holds lock
-there. The bench starts the slices in such pairings (schedule: start "3-1", channel 3's first edge a period late;
-start "1-3", channel 3 one extra edge a period early) and finds every offset at which the net charge crosses zero
-with a restoring slope.
+The vector PFD is four tri-state slices on one reference with one shared reset (analog/pfd_reset.sp): every slice's
+UP and DN stay high until the last of the five edges (the reference and the four channels), then all fall together.
+A slice that paired its channel edge with a reference edge apart from the other three's would pump for nearly a
+whole period each cycle: three slices DN for |off| (channels early, off < 0) and one UP from reference edge k to its
+channel edge k + 1, for T + off, give I/4 (3 off + T + off) = I/4 (4 off + T) a cycle, zero at off = -T/4 with the
+PFD's restoring slope, a lock a quarter period off. The bench starts the slices in such a pairing (schedule: start
+"3-1", channel 3's first edge a period late; start "1-3", channel 3 one extra edge a period early) and finds every
+offset at which the net charge crosses zero with a restoring slope.
+
+With the shared reset the first reset leaves all four slices in one of two consistent pairings:
+  the common one   reference edge k with channel edge k on every slice: 4 I_slice off a cycle, the restoring zero
+                   near 0 (the PFD's static offset);
+  the slipped one  reference edge k with channel edge k + 1 on every slice (channels early): UP for T + off on all
+                   four, 4 I_slice (T + off) a cycle, large and positive, no zero within -T/2..+T/2. It holds only
+                   while the channels lead by more than the time from the last channel edge until the slices take
+                   a reference edge again (the reset's overlap, 0.26 to 0.44 ns over the corners, and its release):
+                   closer, the reference edge comes during the reset and is lost, and the common pairing follows.
+Start 3-1 goes to the slipped pairing when its channels lead by more than that time, so its charge steps down from
+large positive to small negative there and then rises through zero near 0: its restoring zero lies in a stretch
+that begins at the step, as little as the overlap to the left of 0.
 
 What is here (known-answer tests: tests/test_pairing.py):
   schedule(start, request)   the source edge times of the reference and the four channels for one run (the pins
                              rise on them), and the run's length.
+  grid()                     the requested offsets of each start's first runs (GRID below).
   point(...)                 one run's waveforms to a Point: the pin offset (the mean channel edge minus the
                              reference edge over the counted cycles, each channel's edge paired with the reference
                              edge it was scheduled against), the net charge per reference cycle into the held cp
@@ -19,23 +33,35 @@ What is here (known-answer tests: tests/test_pairing.py):
                              reference edge; the counted cycles must agree, measure.settled_mean), and each slice's
                              UP minus DN high time per cycle (which slice pumps how long: the pairing itself).
   restoring_brackets(points) neighbouring points of a grid whose charge goes from below zero to zero or above.
-  bisect(measure, lo, hi)    halves a bracket (in the requested offset) down to BISECT_TOL, at most BISECT_MAX
-                             runs.
+  refine(measure, lo, hi)    narrows a bracket until its charge is one straight line (LINE rule below), else halves
+                             it (in the requested offset) down to BISECT_TOL, at most BISECT_MAX runs.
   crossing(lo, hi)           the zero by linear interpolation between the bracket's two points (their pin
                              offsets), or None when the bracket is a jump between two pairings (JUMP rule below).
   worst(zeros)               the largest magnitude over every start's zeros; a start without one fails.
 
+GRID: a pairing changes only where an edge comes within the reset's window of another (from the last edge until the
+slices take an edge again: the overlap and the release; start 3-1's step lies 0.64 to 0.84 ns from the reference
+edge at tt, benches/pump/pairing.py's header), so stretches of one pairing that reach beyond that window run on to
+the grid's ends (+-T/2), and 1 ns steps there (GRID_COARSE_NS: +-1.5 .. +-4.5 ns) sample each of them several
+times. Within DENSE_HALF = 0.6 ns of the reference edge a stretch can be as short as the reset's overlap (start
+3-1's, from the step to the zero near 0): there the grid steps by DENSE_STEP = 0.15 ns, under the shortest overlap
+(0.26 ns, ff), so that a zero that lies that far inside its stretch has a grid point on each side within the
+stretch.
+
+The LINE rule: within one pairing the charge is linear in the offset (the PFD has no dead zone: analog/pfd.sp's
+deviation from a straight line is within 0.09 fC a slice over +-300 ps). A bracket whose middle run lies within
+LINE_TOL = 0.25 fC of the chord of its two ends (6 ps of offset at the PFD's gain), and whose chord is no steeper
+than the JUMP rule allows, is one straight line: its zero is interpolated on the half that holds it (one extra run).
+Else the bracket is halved again, towards BISECT_TOL = 10 ps.
+
 The JUMP rule: within one pairing the charge rises with the offset at the PFD's gain, the whole pump current
 (each of the four slices adds its slice current times the offset): GAIN_IDEAL = 4 x 10 uA = 0.040 fC/ps at the
 bench's cptrim 8 (analog/bias.sp: 10 uA (4 + C)/12 a slice; the corners' slice currents, 8.6 to 12.3 uA, give 0.034
-to 0.049 fC/ps). Where a bracket's slope, after bisection, is above JUMP_FACTOR = 3 times GAIN_IDEAL (0.12 fC/ps),
-the charge has stepped from one pairing to another inside the bracket (a step of about a slice current times a
-period, 100 fC, over 10 ps is 10 fC/ps): no offset holds the charge at zero there, so it is not a zero.
-
-Limits of the grid: a restoring zero that lies within one grid step of a downward step between pairings can be
-missed (no sign change between the two grid points around both); the figure is the largest magnitude, and the
-pairing zeros at +-T/4 lie in stretches of one pairing several grid steps long (benches/pump/pairing.py's header),
-which a 1 ns grid cannot miss.
+to 0.049 fC/ps). Where a bracket's slope, after refinement, is above JUMP_FACTOR = 3 times GAIN_IDEAL
+(0.12 fC/ps), the charge has stepped from one pairing to another inside the bracket (a step of one to four slice
+currents times a period, 100 to 400 fC, over 10 ps is 10 to 40 fC/ps): no offset holds the charge at zero there, so
+it is not a zero. A bracket that holds such a step fails the LINE rule (its middle run lies on one side of the step,
+tens of fC off the chord, and the chord is steep), so it is halved down to BISECT_TOL.
 """
 from __future__ import annotations
 
@@ -57,8 +83,12 @@ SOURCE_EDGE = 100e-12         # the sources' linear edges (the loop's reference 
 I_SLICE_NOMINAL = 10e-6       # one pump slice at cptrim 8 (analog/bias.sp)
 GAIN_IDEAL = N_SLICES * I_SLICE_NOMINAL   # C per s of offset: 40 uA = 0.040 fC/ps
 JUMP_FACTOR = 3.0
-BISECT_TOL = 10e-12           # a bracket is halved until its requested offsets lie this close
+LINE_TOL = 0.25e-15           # a middle run this close to its bracket's chord: one straight line (refine)
+BISECT_TOL = 10e-12           # else a bracket is halved until its requested offsets lie this close
 BISECT_MAX = 12               # and never more often than this (a 1 ns bracket takes 7 halvings)
+GRID_COARSE_NS = (-4.5, -3.5, -2.5, -1.5, 1.5, 2.5, 3.5, 4.5)   # requested offsets away from the reference edge
+DENSE_HALF = 0.6e-9           # and every DENSE_STEP within this of it (grid)
+DENSE_STEP = 0.15e-9
 PIN_TOL = 100e-12             # a channel's pin offset may stray from the request by this (the paths' skew)
 PIN_MOVE = 2e-12              # and move between the counted cycles by this
 
@@ -135,6 +165,29 @@ def source_pwl(vdd: float, edges, period: float = T_REF) -> str:
         return measure.pfd_reference(vdd, edges, period, SOURCE_EDGE, delay="0")
     except measure.MeasureError as e:
         raise PairingError(str(e)) from None
+
+
+def grid(coarse_ns=GRID_COARSE_NS, dense_half: float = DENSE_HALF, dense_step: float = DENSE_STEP,
+         period: float = T_REF) -> tuple:
+    """The requested offsets (s) of each start's first runs, rising: the coarse points (ns) and every dense_step
+    from -dense_half to +dense_half (the module's GRID). Every offset within half a period; PairingError for a
+    step that is not positive, a dense half below a step, or a coarse point inside the dense range."""
+    dense_half, dense_step = _finite(dense_half, "the dense half"), _finite(dense_step, "the dense step")
+    period = _finite(period, "the period")
+    if not (dense_step > 0 and dense_half >= dense_step and period > 0):
+        raise PairingError(f"dense step {dense_step:g} s and half {dense_half:g} s: the step positive, the half "
+                           "at least one step")
+    n = int(round(dense_half / dense_step))
+    if abs(n * dense_step - dense_half) > 1e-15:
+        raise PairingError(f"the dense half {dense_half:g} s is not a whole number of steps {dense_step:g} s")
+    dense = [k * dense_step for k in range(-n, n + 1)]
+    coarse = [_finite(x, "a coarse point") * 1e-9 for x in coarse_ns]
+    if any(abs(x) <= dense_half for x in coarse):
+        raise PairingError(f"a coarse point lies within the dense range +-{dense_half:g} s")
+    pts = sorted(coarse + dense)
+    if any(not abs(x) < period / 2 for x in pts) or len(set(pts)) != len(pts):
+        raise PairingError("the grid's offsets must be distinct and within half a period")
+    return tuple(round(x, 15) for x in pts)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -270,14 +323,27 @@ def _check_bracket(lo, hi):
         raise PairingError(f"not a restoring bracket: charge {lo.charge:g} C then {hi.charge:g} C")
 
 
-def bisect(measure_at, lo: Point, hi: Point, tol: float = BISECT_TOL, max_steps: int = BISECT_MAX):
-    """Halve the restoring bracket (lo, hi) in the requested offset until its ends lie within `tol`: each step
-    runs measure_at(the middle request) -> Point and keeps the half whose ends still change sign. At most
-    `max_steps` runs (PairingError beyond). Returns (lo, hi, the number of runs)."""
+def _chord(lo: Point, hi: Point, x: float) -> float:
+    """The charge that the straight line through lo and hi gives at the pin offset x."""
+    return lo.charge + (hi.charge - lo.charge) * (x - lo.offset) / (hi.offset - lo.offset)
+
+
+def refine(measure_at, lo: Point, hi: Point, tol: float = BISECT_TOL, max_steps: int = BISECT_MAX,
+           line_tol: float = LINE_TOL, gain: float = GAIN_IDEAL, factor: float = JUMP_FACTOR):
+    """Narrow the restoring bracket (lo, hi) until the charge in it is one straight line or its ends lie within
+    `tol` (in the requested offset). Each step runs measure_at(the middle request) -> Point and keeps the half whose
+    ends still change sign; it stops on that half when the middle point lies within `line_tol` of the chord of
+    lo and hi and the chord is no steeper than factor x gain (one pairing, whose charge is linear in the offset:
+    the zero is then interpolated on the half), else it halves again, down to `tol` (a step between pairings is
+    never on its chord: crossing() then finds it steep). At most `max_steps` runs (PairingError beyond). Returns
+    (lo, hi, the number of runs)."""
     _check_bracket(lo, hi)
     tol = _finite(tol, "the tolerance")
-    if not tol > 0:
-        raise PairingError(f"the tolerance {tol:g} s")
+    line_tol = _finite(line_tol, "the line tolerance")
+    gain, factor = _finite(gain, "the gain"), _finite(factor, "the factor")
+    if not (tol > 0 and line_tol > 0 and gain > 0 and factor > 0):
+        raise PairingError(f"the tolerances ({tol:g} s, {line_tol:g} C), gain {gain:g} and factor {factor:g} "
+                           "must be positive")
     steps = 0
     while hi.request - lo.request > tol:
         if steps >= max_steps:
@@ -289,10 +355,14 @@ def bisect(measure_at, lo: Point, hi: Point, tol: float = BISECT_TOL, max_steps:
         if abs(p.request - mid) > 1e-18 or not (lo.offset < p.offset < hi.offset):
             raise PairingError(f"the middle run (request {mid:g} s) gave request {p.request:g} s and pin offset "
                                f"{p.offset:g} s, outside {lo.offset:g}..{hi.offset:g} s")
+        straight = (abs(p.charge - _chord(lo, hi, p.offset)) <= line_tol
+                    and (hi.charge - lo.charge) / (hi.offset - lo.offset) <= factor * gain)
         if p.charge < 0:
             lo = p
         else:
             hi = p
+        if straight:
+            break
     return lo, hi, steps
 
 

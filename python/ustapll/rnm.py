@@ -32,7 +32,10 @@ the modulator's sequence at its N + alpha = 9.3 (5 cycles); at the speed bins 9 
 1-1-1's state repeats every 9 cycles (python/ustapll/startpoint.py modulator_period: f/MOD = 1/3 or 2/3), so halves
 of 10 cycles differ by up to 31 ps at lock (model, tt), halves of 30 by 0.1 ps. lock_time_us is the end of the first
 such window from the reset release; cold_start_locked is 1 when the last window of the run meets it, the logic shows lock, cal_done = 1
-and cal_fail = 0; cal_vctrl_v is the mean control voltage over that last window.
+and cal_fail = 0; cal_vctrl_v is the mean control voltage over that last window. lock_window_offset (not a figure
+of run(); the model bench's release-phase sweep takes it from the record) is the largest magnitude of the mean err
+over any HOLD-cycle window in which the logic's lock column reads 1 at every edge: the offset from the reference that
+the loop holds while the logic flags lock.
 A step scenario's parameter file of the loop's subset (no VCO curves) needs the plusargs vco_f0_hz, vco_v0_v
 and vco_kvco_hz_per_v (model/vco_rnm.sv).
 """
@@ -239,6 +242,41 @@ def lock_figures(rec: Record, err: np.ndarray, f_target: float, figures: dict) -
     if t_lock is not None:
         out["lock_time_us"] = float((t_lock - rec.release) * 1e6)
     return out
+
+
+def lock_window_offset(rec: "Record", err: np.ndarray) -> tuple[float | None, int | None, int]:
+    """The largest magnitude (s) of the mean channel offset err over any window of HOLD reference cycles in which
+    the logic's lock reads 1 at every reference edge (the record's lock column; cycle k of err starts at edge k), the
+    edge that starts that window, and the number of such windows: (None, None, 0) when the lock never reads 1 for
+    HOLD edges in a row. The logic must not flag lock away from the reference: this is the offset the loop holds
+    while it does. RnmError when err is not one value a cycle of the record (one fewer than its reference edges),
+    the lock column holds a value other than 0 and 1, or a cycle of such a window has no defined err (a channel
+    with no edge, or more than one, within half a period of its reference edge while the logic shows lock)."""
+    err = np.asarray(err, dtype=float)
+    lock = np.asarray(rec.lock)
+    n = err.size
+    if err.ndim != 1 or lock.ndim != 1 or lock.size != n + 1:
+        raise RnmError(f"lock_window_offset: {err.size} errors for a record of {lock.size} reference edges "
+                       "(one fewer expected)")
+    if not np.isin(lock, (0, 1)).all():
+        raise RnmError("lock_window_offset: the record's lock column holds a value other than 0 and 1")
+    if n < HOLD:
+        return None, None, 0
+    on = np.concatenate(([0], np.cumsum(lock[:n] == 1)))
+    bad = np.concatenate(([0], np.cumsum(np.isnan(err))))
+    tot = np.concatenate(([0.0], np.cumsum(np.nan_to_num(err))))
+    starts = np.arange(n - HOLD + 1)
+    held = starts[on[starts + HOLD] - on[starts] == HOLD]
+    if held.size == 0:
+        return None, None, 0
+    undefined = held[bad[held + HOLD] - bad[held] > 0]
+    if undefined.size:
+        k = int(undefined[0])
+        raise RnmError(f"lock_window_offset: the logic shows lock from reference edge {int(rec.k[k])} for {HOLD} "
+                       "edges, but a cycle in that window has no defined mean channel offset")
+    means = np.abs(tot[held + HOLD] - tot[held]) / HOLD
+    i = int(np.argmax(means))
+    return float(means[i]), int(rec.k[held[i]]), int(held.size)
 
 
 def lock_held(rec: "Record", before: int, what: str) -> int:
