@@ -13,7 +13,9 @@
 // overlap of a slice at zero offset in benches/model/pfd_tran.sp, python/ustapll/measure.py). The whole of it
 // sits here: the slice's rdyn and its response to the reset act at once, so that the outputs fall td after
 // the last edge as measured. The reset's own width (the circuit's clearing time) is not in the parameter file:
-// an edge lost "during the reset" is, in the model, one that comes while its half is still high.
+// in the model the reset lasts until every slice's outputs are low (a stretched half falls up to its stretch
+// after the reset's start, and the slice holds its rdyn low until then), and an edge lost "during the reset" is
+// one that comes in that time or while its half is still high.
 // Assertions: the reset delay is positive and below half a reference period (at time 0, fatal); no slice
 // leaves its ready state between the last edge and the reset (a slice cannot clear without the reset).
 `timescale 1ns / 1fs

@@ -2,7 +2,8 @@
 // share one reset (model/pfd_reset_rnm.sv).
 //
 // Ports (analog/pfd.sp: vdd vss ref fb up upb dn dnb rdyn rn rst; `ref` is a SystemVerilog keyword, hence
-// ref_in): rdyn (output) low while both halves are high (the NAND of the slice's two states); rn (input, the
+// ref_in): rdyn (output) low while both halves are high (the NAND of the slice's two states), and during the
+// shared reset until both are low again (the stretched half's fall, below); rn (input, the
 // active-low shared reset) and rst (input, its complement); v_cp_v the pump node's voltage (pll_rnm's v_cp_v,
 // read as cp_slice_rnm reads it: at the instant it acts).
 // Function: a rising edge of ref_in sets up, a rising edge of fb sets dn; an edge while its half is already
@@ -62,7 +63,9 @@ module pfd_rnm (
   int unsigned n_up, n_dn;            // edges taken by each half (the assertion's "set again since")
   logic in_reset;
 
-  assign rdyn = !(up && dn);
+  // ready while both halves are high; during the shared reset also while the stretched half is still high, so that
+  // the reset holds (and an edge in it is lost) until every slice's outputs are low
+  assign rdyn = !((up && dn) || (in_reset && (up || dn)));
   assign in_reset = !rn || rst;
 
   function automatic real stretch(real off, real v);
