@@ -5,8 +5,9 @@ chip: from a 100 MHz reference it makes the 0.800 to 1.067 GHz clock of a DDR3-c
 quantization noise by space-time averaging with four channels ("A Fractional-N PLL With Space–Time Averaging for
 Quantization Noise Reduction", Sections III and IV): a MASH 1-1-1 modulator quantizes N + α in steps of 1/4, one
 multi-modulus divider makes the lead edge and one VCO-clocked flop the lag edge a VCO cycle later, a
-data-weighted-averaging generator picks which channels take the lag edge, and a vector tri-state PFD and a vector
-current-steering pump (a quarter of the current a slice) average the four channel edges in the charge domain. The
+data-weighted-averaging generator picks which channels take the lag edge, and a vector tri-state PFD (its four slices
+share one reset, so that they take every reference edge together) and a vector current-steering pump (a quarter of
+the current a slice) average the four channel edges in the charge domain. The
 oscillator is a three-stage cross-coupled ring, current-starved through a V2I, with 16 coarse bands and a gain code; a
 third-order passive filter, a resistor-referenced bias and an inverter-chain buffer into 100 fF complete the analog
 core (SPICE, analog/). The logic (SystemVerilog, rtl/) holds the modulator, the averaging generator, a start-up
@@ -26,9 +27,9 @@ are drawn in Magic and simulated from their extracted layout wherever they are u
  ref --+          v                  v                       v                       v             v           | clk_div, clk_div_b (lead)
  100MHz|   +-------------+  lead  +-----------+ ch0..3 +----------+ up/dn x4 +------------+   +-----------------+
        |   |   mmd 4..15 |------->| phase_sel |------->| pfd  x4  |--------->| cp_slice x4|-->| lpf (3rd order) |--+ vctrl
-       |   | 3 x div23   |        | lead/lag  |        +----------+          +------------+   | + vctrl_preset  |  |
-       |   +-------------+        | 4 mux+ret |             ^ ref                  ^ ib_cp     +-----------------+  |
-       |          ^ ck            +-----------+             |                      |                              |
+       |   | 3 x div23   |        | lead/lag  |        | 1 reset  |          +------------+   | + vctrl_preset  |  |
+       |   +-------------+        | 4 mux+ret |        +----------+               ^ ib_cp     +-----------------+  |
+       |          ^ ck            +-----------+             ^ ref                  |                              |
        +----------|-----------------------^-----------------+               +------+                              |
                   |                       | ck, ckb                         | bias |--ib_v2i                      |
                   +-----------+-----------+-------------+                   +------+   |                          |

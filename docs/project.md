@@ -15,8 +15,8 @@ nothing else but a few short development jobs).
 | target | what it runs | time in the CI |
 |---|---|---|
 | `make loop CORNER=C` | the loop bench: the model's parameters measured at the corner and its cold start at the corner's hardest speed bin (tt 9.3, ss 10 + 2/3, ff 8) for the start codes, the whole transistor loop at that bin from them, the logic co-simulated (d_cosim), then the model from the same start | 23.9 min / 26.9 min / 25.1 min at tt / ss / ff |
-| `make blocks CORNER=C` | the vco bench (every band at -40 and 125 C, side by side) and the pump bench (90 runs: 30 mismatch samples at three control voltages) | vco 18.2 min / 17.5 min / 18.1 min, pump 4.4 min / 4.0 min / 2.5 min at tt / ss / ff |
-| `make model CORNER=C` | the blocks measured at the corner, then the real-number model around the logic in Verilator at the three speed bins and the jitter's bin, 9.3, and at the tie of two bands nearest each bin with each of the two bands (mode 2) | 22.6 min / 21.8 min / 22.6 min at tt / ss / ff |
+| `make blocks CORNER=C` | the vco bench (every band at -40 and 125 C, side by side), the pump bench (90 runs: 30 mismatch samples at three control voltages) and the pairing bench (the four PFD and pump slices started with one slice a reference edge behind or ahead of the other three: 36 runs) | vco 18.2 min / 17.5 min / 18.1 min, pump 4.4 min / 4.0 min / 2.5 min at tt / ss / ff |
+| `make model CORNER=C` | the blocks measured at the corner, then the real-number model around the logic in Verilator at the three speed bins and the jitter's bin, 9.3, at the tie of two bands nearest each bin with each of the two bands (mode 2), and at each bin the cold start from eight release phases (the ring's start delayed) | 22.6 min / 21.8 min / 22.6 min at tt / ss / ff |
 | `make budget CORNER=C` | the jitter budget, an estimate from `.noise` and impulse sensitivities (at tt it renews docs/plots/phase-noise-tt.png) | 23.7 min / 23.6 min / 24.3 min at tt / ss / ff |
 | `signoff sim signoff/ustapll.toml logic` | the logic bench: the RTL around the real-number model, and the reset test in Icarus | 7.8 min |
 | `make flow` | the logic through the stock OpenROAD flow (four threads), timed at three of the kit's views, and its power | 6.6 min |
