@@ -135,6 +135,14 @@ package rnm_pkg;
     return p_word[key];
   endfunction
 
+  // A plusarg whole number (name=value), or the default when it is not given.
+  function automatic int plus_int(string name, int dflt);
+    int v;
+    string fmt = {name, "=%d"};
+    if ($value$plusargs(fmt, v)) return v;
+    return dflt;
+  endfunction
+
   // A plusarg real (name=value), or the default when it is not given.
   function automatic real plus_real(string name, real dflt);
     real v;

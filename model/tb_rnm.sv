@@ -100,13 +100,6 @@ module tb_rnm #(
 
   localparam real TEn = 2e-12;      // the reset edge: the logic's reset codes (en = 1) from here
 
-  function automatic int plus_int(string name, int dflt);
-    int v;
-    string fmt = {name, "=%d"};
-    if ($value$plusargs(fmt, v)) return v;
-    return dflt;
-  endfunction
-
   // A plusarg that must be a whole number 0..hi when given (its text all decimal digits), else dflt; fatal otherwise.
   function automatic int plus_code(string name, int hi, int dflt);
     string t;

@@ -87,6 +87,30 @@ def test_stop_here(n, locked, stop):
     assert loop.stop_here(n, locked, 52, 110) is stop
 
 
+@pytest.mark.parametrize("n, locked, ready, stop", [
+    (60, True, False, False),     # locked, but the comparison cannot be made yet: run on
+    (60, True, True, True),
+    (110, True, False, True),     # the most: stop, ready or not
+    (110, False, False, True),
+])
+def test_stop_here_waits_for_the_comparison(n, locked, ready, stop):
+    asked = []
+
+    def settled():
+        asked.append(n)
+        return ready
+    assert loop.stop_here(n, locked, 52, 110, settled) is stop
+    # asked only where it decides: locked, within the bounds
+    assert asked == ([n] if locked and n < 110 else [])
+
+
+def test_stop_here_asks_nothing_before_lock():
+    def settled():
+        raise AssertionError("asked before the lock criterion held")
+    assert loop.stop_here(60, False, 52, 110, settled) is False
+    assert loop.stop_here(51, True, 52, 110, settled) is False
+
+
 @pytest.mark.parametrize("lo, hi", [(0, 110), (60, 52), (-1, 5)])
 def test_stop_here_bad_bounds(lo, hi):
     with pytest.raises(loop.BenchError):
@@ -122,6 +146,7 @@ def _check_file(path, cycles, lag_of_cycle, f_out=930e6, drop=None):
         lags = np.array([lag_of_cycle(k) for k in range(cycles + 1)]) + (j - 1.5) * 1e-12
         cols[f"v(xcore.ch{j})"] = _square(t, ref_edges + lags, 2e-9)
     cols["v(clk_out)"] = _square(t, np.arange(0.2e-9, t[-1] - 1e-9, 1 / f_out), 0.5 / f_out)
+    cols["v(vctrl)"] = np.full_like(t, 0.9)     # read by the stop rule's comparison check, not by the lock criterion
     names = [n for n in loop.CHECK.split() if n != drop]
     with open(path, "w") as f:
         f.write(" ".join(["time"] + names) + "\n")
@@ -192,3 +217,52 @@ def test_an_aborted_run_fails_even_after_a_stop_condition():
     assert HALT[1] in loop.spice_errors(lines)
     # and an error line elsewhere in a halted run's output still fails it
     assert loop.spice_errors(HALT + ["Error: no such vector v(x)\n"]) == ["Error: no such vector v(x)\n"]
+
+
+# ---------------------------------------------------------------- the stop rule's comparison check
+
+def _ready(tmp_path, monkeypatch, compare):
+    """comparison_ready on a 60-cycle check file with the model's run and the VCO line replaced: `compare` stands in
+    for compare_from_start; returns (the answer, what the model run was given)."""
+    path = _check_file(tmp_path / "c.txt", 60, lambda k: 25e-12)
+    given = {}
+
+    def model_step(folder, model, tag, vctrl, line, transient, t_ref0, t_fall0, start_error):
+        given.update(tag=tag, vctrl=vctrl, line=line, start_error=start_error)
+        return np.zeros(loop.MODEL_CYCLES), np.zeros(loop.MODEL_CYCLES), {}
+    monkeypatch.setattr(loop, "run_model_step", model_step)
+    monkeypatch.setattr(loop.startpoint, "loop_kvco", lambda *a: (200e6, 930e6, 0.9))
+    monkeypatch.setattr(loop, "compare_from_start", compare)
+    return loop.comparison_ready(path, tmp_path, ("p", "exe"), VDD, T_REF0, 0.91, (0.0, 0.0), 0.0), given
+
+
+def test_comparison_ready_runs_the_model_from_the_run_so_far(tmp_path, monkeypatch):
+    seen = {}
+
+    def compare(e_tran, e_model, hold):
+        seen.update(n=e_tran.size, hold=hold)
+        return {}
+    ok, given = _ready(tmp_path, monkeypatch, compare)
+    assert ok is True
+    assert seen == {"n": 60, "hold": loop.HOLD_CYCLES}
+    assert given["tag"] == "step_check" and given["vctrl"] == 0.91 and given["line"] == (200e6, 930e6, 0.9)
+    assert given["start_error"] == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_comparison_ready_false_while_not_settled(tmp_path, monkeypatch):
+    def compare(e_tran, e_model, hold):
+        raise loop.loopmeas.NotSettled("the 10-cycle average is 50 ps from the final value")
+    ok, _ = _ready(tmp_path, monkeypatch, compare)
+    assert ok is False
+
+
+def test_comparison_ready_stops_when_the_check_fails(tmp_path, monkeypatch, capsys):
+    def compare(e_tran, e_model, hold):
+        raise loop.BenchError("the comparison needs more cycles")
+    ok, _ = _ready(tmp_path, monkeypatch, compare)
+    assert ok is True and "the stop rule's comparison check failed" in capsys.readouterr().out
+
+
+def test_comparison_ready_missing_check_file_stops(tmp_path, capsys):
+    ok = loop.comparison_ready(tmp_path / "none.txt", tmp_path, ("p", "exe"), VDD, T_REF0, 0.9, (0.0, 0.0), 0.0)
+    assert ok is True and "the stop rule's comparison check failed" in capsys.readouterr().out

@@ -96,13 +96,6 @@ module tb_logic;
     end
   endtask
 
-  function automatic int plus_int(string key, int dflt);
-    int v;
-    string fmt = {key, "=%d"};
-    if ($value$plusargs(fmt, v)) return v;
-    return dflt;
-  endfunction
-
   // ---- reference, reset, initial state
   initial begin
     #(1e-6);

@@ -70,8 +70,12 @@ Steps:
    in pipe mode (SteeredRun) halts 0.3 of a period after each reference edge from the CYCLES_MIN-th on (the reset
    periods, the hold and the 10 cycles of the comparison's centred mean: 52 with the 40-cycle hold, 66 with the
    54-cycle one), the bench reads the edges so far and judges the criterion over the last HOLD_CYCLES
-   (lock_so_far), and the run resumes until a check passes or CYCLES_MAX = 110 cycles have run (stop_here). The
-   hold of the verdict is then the first one that meets the criterion, and the figures at lock are of it. (The
+   (lock_so_far); once it holds, the model from the same start on the running loop's VCO line so far must give
+   step 7's comparison of the run so far, whose settling needs the transistors' 10-cycle mean within 10 % of the
+   step at the run's end (comparison_ready: the same comparison that step 7 then makes, about a second of the
+   model a check); the run resumes until a check passes both or CYCLES_MAX = 110 cycles have run (stop_here). The
+   hold of the verdict is then the first one that meets the criterion with the comparison ready, and the figures
+   at lock are of it. (The
    run's length came from a linear loop of the taps' Kvco before: 73 / 93 / 60 cycles at tt / ss / ff in the
    clean-clone CI of commit e0fd1ec, whose transistors met the criterion first after 58 / 62 / 49, read from that
    run's waveforms, all at 9.3 from the reset trim code; docs/failures/ci-loop-bench-length.md.)
@@ -181,8 +185,9 @@ that the comparison measured beside the pre-run: one measurement in the run, rea
 estimate and rails, the step run and the linear loop. The cold start runs COLD_CYCLES = 4300 cycles of the model
 (benches/model/model.py's header); the operating point is DC; the pre-run holds PRE_CYCLES = 7 reference cycles
 (the reference path, the first channel edge and the VCO's frequency over its window startpoint.PRE_WINDOW); the main
-run stops at the first lock (step 5: CYCLES_MIN, the reset periods, the hold and the 10 cycles of the centred mean,
-up to CYCLES_MAX = 110); the model's step run MODEL_CYCLES = 1000 cycles for its settled static error.
+run stops at the first lock with the comparison ready (step 5: from CYCLES_MIN, the reset periods, the hold and the
+10 cycles of the centred mean, up to CYCLES_MAX = 110); the model's step run MODEL_CYCLES = 1000 cycles for its
+settled static error, and as many at each check of the stop rule after the lock criterion holds.
 Every figure is from the schematic, except phase_sel's, which is drawn: its extracted netlist (C only). The run is
 noiseless: no jitter figure comes from it. Integration: trap, at least 50 steps a VCO cycle at the bin's target,
 KLU, one thread.
@@ -193,10 +198,10 @@ The environment variable LOOP_START_ERROR_S (seconds) sets another start error a
 development run (`make sweeps` runs the bin's start error whose step after the reset periods is -0.497 ns, the
 bench's own step mirrored: benches/sweeps/run.py planned_error); unset, the bench runs the bin's planned start error.
 The environment variable LOOP_CYCLES (a whole number, CYCLES_MIN or more) is a development option: the main run
-then goes to exactly that many reference cycles with no stop at the first lock, and the hold of the verdict and of
-every figure at lock is its last HOLD_CYCLES cycles (used to see where the settled loop really goes, e.g.
-LOOP_CYCLES=280). CI and signoff never set it; unset, the run stops as step 5 says; a value that is not a whole
-number of at least CYCLES_MIN stops the bench with a message.
+then goes to exactly that many reference cycles with no stop at the first lock (and no comparison check), and the
+hold of the verdict and of every figure at lock is its last HOLD_CYCLES cycles (used to see where the settled loop
+really goes, e.g. LOOP_CYCLES=280). CI and signoff never set it; unset, the run stops as step 5 says; a value that
+is not a whole number of at least CYCLES_MIN stops the bench with a message.
 """
 from __future__ import annotations
 
@@ -285,7 +290,7 @@ SPICE_ERROR = re.compile(r"(^|\s)(error|Error|ERROR)\b|doAnalyses|Timestep too s
 WRDATA = ("v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl) v(xcore.cp) v(lead) "
           "v(xcore.up0) v(xcore.dn0) v(xcore.up1) v(xcore.dn1) v(xcore.up2) v(xcore.dn2) v(xcore.up3) v(xcore.dn3) "
           "v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(xcore.xvco.vring) i(vcore)")
-CHECK = "v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out)"
+CHECK = "v(ref) v(xcore.ch0) v(xcore.ch1) v(xcore.ch2) v(xcore.ch3) v(clk_out) v(vctrl)"
 # The main run's length (main_run): at least CYCLES_MIN reference cycles, what the comparison needs (the reset
 # periods, the hold and the 10 cycles of its centred mean), at most CYCLES_MAX; each check CHECK_AFTER of a period
 # past a reference edge, once the channels' edges of that cycle are in (the count that measure_cycles gives).
@@ -546,12 +551,13 @@ def run_deck(folder: Path, what: str, **kw) -> tuple[wave.Wave, str]:
     return wave.read_wrdata(folder / "loop.txt", WRDATA.split()), text
 
 
-def stop_here(n: int, locked: bool, n_min: int, n_max: int) -> bool:
-    """The main run's stop rule after its n-th reference cycle: the lock criterion holds over the last hold and
-    at least n_min cycles have run, or n_max cycles have run (the verdict then says what failed)."""
+def stop_here(n: int, locked: bool, n_min: int, n_max: int, settled=lambda: True) -> bool:
+    """The main run's stop rule after its n-th reference cycle: the lock criterion holds over the last hold, at
+    least n_min cycles have run and `settled()` (asked only then: the model's comparison of the run so far can be
+    made, comparison_ready) is true, or n_max cycles have run (the verdict then says what failed)."""
     if not (0 < n_min <= n_max):
         raise BenchError(f"bad cycle bounds {n_min} .. {n_max}")
-    return n >= n_max or (n >= n_min and bool(locked))
+    return n >= n_max or (n >= n_min and bool(locked) and bool(settled()))
 
 
 def lock_so_far(path: Path, vdd: float, release: float):
@@ -566,11 +572,12 @@ def lock_so_far(path: Path, vdd: float, release: float):
                                       window=LOCK_WINDOW, drift=DRIFT, f_tol=FREQ_TOL)
 
 
-def main_run(folder: Path, t_ref0: float, vdd: float, **kw) -> tuple[wave.Wave, str, int]:
+def main_run(folder: Path, t_ref0: float, vdd: float, settled=None, **kw) -> tuple[wave.Wave, str, int]:
     """The main run (the module text, step 5): the deck with the reference's CYCLES_MAX cycles from t_ref0, stopped
     at CHECK_AFTER T_REF past each reference edge from the CYCLES_MIN-th on, where the lock criterion is judged on
-    the edges so far (lock_so_far); the run ends at the first check that stop_here accepts. Returns the waveforms,
-    ngspice's rusage text and the count of cycles run."""
+    the edges so far (lock_so_far) and, once it holds, `settled(check file)` (comparison_ready) on the run so far;
+    the run ends at the first check that stop_here accepts. Returns the waveforms, ngspice's rusage text and the
+    count of cycles run."""
     fixed = fixed_cycles(os.environ.get("LOOP_CYCLES"))
     n_min, n_max = (fixed, fixed) if fixed else (CYCLES_MIN, CYCLES_MAX)
     deck = write_start(folder, what=(f"the main run, {fixed} reference cycles (LOOP_CYCLES)" if fixed else
@@ -590,7 +597,8 @@ def main_run(folder: Path, t_ref0: float, vdd: float, **kw) -> tuple[wave.Wave, 
             print(f"note: main run, cycle {n}: " + ("fewer cycles than the hold" if lock is None else
                   f"hold mean {lock.mean_error * 1e12:.1f} ps, halves {lock.half_difference * 1e12:.1f} ps, "
                   f"VCO {lock.f_vco / 1e6:.3f} MHz: {'lock' if lock.locked else 'no lock yet'}"), flush=True)
-            if stop_here(n, lock is not None and lock.locked, n_min, n_max):
+            if stop_here(n, lock is not None and lock.locked, n_min, n_max,
+                         (lambda: True) if settled is None or fixed else (lambda: settled(check))):
                 break
             n += 1
             sp.command(f"delete all\nstop when time > {t_ref0 + (n + CHECK_AFTER) * T_REF:.9g}\nresume")
@@ -746,6 +754,31 @@ def run_model_step(folder: Path, model: tuple, tag: str, vctrl: float, vco_line:
     if e_model.size < MODEL_CYCLES or not np.isfinite(e_model).all():
         raise BenchError(f"the model's {tag} run gave {e_model.size} cycles, {MODEL_CYCLES} run")
     return e_model, t_model, figs
+
+
+def comparison_ready(check: Path, folder: Path, model: tuple, vdd: float, t_ref0: float, vctrl: float,
+                     transient: tuple, t_fall0: float) -> bool:
+    """The second half of the main run's stop rule (the module text, step 5), asked once the lock criterion holds:
+    the model from the same start on the running loop's VCO line so far (startpoint.loop_kvco over the check file's
+    edges and vctrl, run_model_step as model_comparison runs it) and the transistors' error so far give the rows'
+    comparison (compare_from_start) without loopmeas.NotSettled. Where the run stops, the check's edges are the
+    whole run's, so the comparison after it is this one. A check that cannot be made (a measurement or the model
+    failing) prints a note and stops the run: the comparison after it then gives its own note and no figure."""
+    try:
+        data = wave.read_wrdata(check, CHECK.split())
+        cyc = loopmeas.measure_cycles(rising(data, "v(ref)", vdd), [rising(data, c, vdd) for c in CH], F_REF,
+                                      t_ref0 - 0.25 * T_REF)
+        line = startpoint.loop_kvco(rising(data, "v(clk_out)", vdd), np.append(cyc.t, cyc.t_close), data.time,
+                                    data["v(vctrl)"])
+        e_model, _, _ = run_model_step(folder, model, "step_check", vctrl, line, transient, float(cyc.t[0]),
+                                       t_fall0, float(cyc.e[0]))
+        compare_from_start(cyc.e, e_model, HOLD_CYCLES)
+    except loopmeas.NotSettled as error:
+        print(f"note: main run, cycle {cyc.n}: the comparison cannot be made yet ({error})", flush=True)
+        return False
+    except (BenchError, startpoint.StartError, loopmeas.MeasError, rnm.RnmError, wave.WaveError) as error:
+        print(f"note: main run: the stop rule's comparison check failed ({error}); the run stops", flush=True)
+    return True
 
 
 def model_comparison(folder: Path, model: tuple, vctrl: float, vco_line: tuple, transient: tuple, t_ref0: float,
@@ -1102,7 +1135,9 @@ def main() -> int:
     # 5. the main run, until the lock criterion holds (main_run)
     print(f"start_error_planned_ps = {START_ERROR * 1e12:.1f}")
     print(f"start_error_after_reset_periods_ps = {(START_ERROR + offset) * 1e12:.1f}")
-    data, text, cycles = main_run(folder, t_ref0, vdd, header=header, netlist=netlist, lib=lib, ic=ic)
+    data, text, cycles = main_run(folder, t_ref0, vdd, header=header, netlist=netlist, lib=lib, ic=ic,
+                                  settled=lambda check: comparison_ready(check, folder, model_job.result(), vdd,
+                                                                         t_ref0, v_main, (df0, tau), t_fall0))
     print(f"run_cycles = {cycles}")
     m = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
     if m:

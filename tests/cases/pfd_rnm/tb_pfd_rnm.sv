@@ -47,13 +47,6 @@ module tb_pfd_rnm;
 
   always @(posedge rst) resets.push_back($realtime / 1e9);
 
-  function automatic int plus_int(string name, int dflt);
-    int v;
-    string fmt = {name, "=%d"};
-    if ($value$plusargs(fmt, v)) return v;
-    return dflt;
-  endfunction
-
   initial begin
     real off;
     v_cp_v = plus_real("cp_v", 0.9);
