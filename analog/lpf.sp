@@ -39,10 +39,9 @@
 *   crossover 1.194 MHz, zero 0.127 MHz, second pole 11.2 MHz, third pole 9.55 MHz (8x crossover), phase margin
 *   65.0 deg, closed-loop -3 dB bandwidth 1.885 MHz, peaking 0.75 dB (design point, the script's arithmetic).
 *   The model bench on this filter and TrimNum (`signoff sim signoff/ustapll.toml model --corner C`, tt, ss, ff,
-*   schematic parameters, the clean-clone CI of commit b9e0184): R1 11.224 / 13.441 / 9.377 kohm, C1 111.5 / 124.5 /
-*   99.2 pF; after trim 1.796 / 2.279 / 1.737 MHz at 9.3 and 1.581..2.291 MHz, peaking 0.63..0.97 dB over the
-*   twelve points (docs/results-by-bench.md has the table; the failure note above, the development runs before
-*   the logic's sequencer was rebuilt).
+*   schematic parameters, the clean-clone CI of commit c2f9f86): after trim 1.738 / 2.171 / 1.693 MHz at 9.3 and
+*   1.693..2.171 MHz over the twelve points (docs/results-by-bench.md has the table, with R1 and C1 as measured;
+*   the failure note above, the development runs before the logic's sequencer was rebuilt).
 *   R1*C1 = 1.254 us (1.244 us in the filter before): the sequencer's settle counts quote it (BIAS 2.56 us,
 *   GAIN 224 cycles = 1.8 time constants, FINAL 2.56 us); through the preset's hold (at most 58 ohm,
 *   benches/model/pump_dc.sp at ss, schematic) the 0.15 and 0.30 V tap steps pull the held node by at most

@@ -97,6 +97,19 @@ def spec_section(rows, vals):
     return "\n".join(out)
 
 
+def config_specs(cfg_path, root=None):
+    """Every [[spec]] row of a sign-off configuration: its own and those of the files it includes (paths from the
+    project's root, as signoff reads them), in that order. DatasheetError on a missing or unreadable file."""
+    root = Path(root) if root is not None else ROOT
+    cfg = tomllib.loads(need(Path(cfg_path)))
+    inc = cfg.get("include", [])
+    inc = [inc] if isinstance(inc, str) else list(inc)
+    specs = list(cfg.get("spec", []))
+    for name in inc:
+        specs += tomllib.loads(need(root / name)).get("spec", [])
+    return specs
+
+
 def attach_names(rows, vals, limits):
     """Give each table row its spec name (values.csv names rows by name, table.md by their words)."""
     about = {s["about"]: s["name"] for s in limits.get("spec", []) if "about" in s}
@@ -397,7 +410,9 @@ def main(argv=None):
                 raise DatasheetError("%s: run `signoff run signoff/%s.toml` (or bash .ci/run, which runs both "
                                      "configurations) first" % (e, cfg)) from None
             lim = tomllib.loads(need(ROOT / "signoff" / ("%s.limits.toml" % cfg)))
-            parts[cfg] = (attach_names(rows, vals, lim), vals, rep, lim)
+            # the rows' names from every [[spec]] of the configuration: the locked limits' and the project's own
+            named = {"spec": config_specs(ROOT / "signoff" / ("%s.toml" % cfg))}
+            parts[cfg] = (attach_names(rows, vals, named), vals, rep, lim)
         integ = integrator_sections(b, parts["ustapll"][3], a.run)
         pending = need(ROOT / "signoff/pending")
         pins = header_block(ROOT / "analog/pll_core.sp", r"^\* Pins:", r"^\* Wire loads")

@@ -222,13 +222,13 @@
 //           The model bench (`signoff sim signoff/ustapll.toml model --corner C`, this TrimNum and
 //           TrimBase, this filter and bias; schematic parameters; development runs of this design)
 //           calibrates codes 3 / 5 / 5 / 7 at tt, 6 / 9 / 9 / 13 at ss and 1 / 2 / 2 / 3 at ff (N+alpha
-//           8 / 9 + 1/3 / 9.3 / 10 + 2/3; ff's 10 + 2/3 on band 6) and gives 1.796 / 2.279 / 1.737 MHz
-//           at 9.3 and 1.737..2.291 MHz over the twelve points, and 1.589..2.405 MHz at the two bands of
-//           each tie (1.589 MHz at ff, band 4 of the tie near 8; 2.405 MHz at ss, band 11 of the tie
-//           near 10 + 2/3). The code at ss 8 moves between 6 and 7 with the gain windows' whole-edge
+//           8 / 9 + 1/3 / 9.3 / 10 + 2/3; ff's 10 + 2/3 on band 6) and gives 1.738 / 2.171 / 1.693 MHz
+//           at 9.3 and 1.693..2.171 MHz over the twelve points, and 1.538..2.288 MHz at the two bands of
+//           each tie (1.538 MHz at tt, band 9 of the tie near 10 + 2/3; 2.288 MHz at ss, band 11 of the
+//           tie near 10 + 2/3; the clean-clone CI of commit c2f9f86). The code at ss 8 moves between 6 and 7 with the gain windows' whole-edge
 //           counts, which move with the modulator's phase at the windows' starts (Differences, above). With the VCO of the
-//           logic bench's tt parameter file (benches/logic/model_params_tt.txt, copied from a model
-//           bench run at tt on these blocks and this filter, the file's first lines name it) the logic
+//           logic bench's tt parameter file (benches/logic/model_params_tt.txt, copied from the model
+//           bench's run at tt in the clean-clone CI of commit c2f9f86, the file's first lines name it) the logic
 //           bench (`signoff sim signoff/ustapll.toml logic`, development run) checks the codes against
 //           the rule within one code (benches/logic/tb_logic.sv, whose own copy of the rule holds
 //           TrimNum 323); it calibrates bands 5 / 7 / 9 and codes 3 / 5 / 7 at 8, 9 + 1/3 and

@@ -170,3 +170,23 @@ def test_integrator_sections_figures_and_what_is_not_in_the_run(tmp_path):
     assert "no read port" in text and "write-only" in text
     assert "supply 58 pA (tt)" in text
     assert "fs and sf of the kit's corners" in text and "pump bench's 7 samples" in text
+
+
+def test_config_specs_takes_the_rows_of_every_included_file(tmp_path):
+    # a project row of an included part gets its name, so its corners appear beside it (not "not measured")
+    (tmp_path / "signoff" / "parts").mkdir(parents=True)
+    (tmp_path / "signoff" / "x.limits.toml").write_text('[[spec]]\nname = "power"\nabout = "Supply power"\n')
+    (tmp_path / "signoff" / "parts" / "p.toml").write_text('[[spec]]\nname = "tie"\nabout = "Tie bandwidth"\n')
+    (tmp_path / "signoff" / "x.toml").write_text(
+        'include = ["signoff/x.limits.toml", "signoff/parts/p.toml"]\n[[spec]]\nname = "own"\nabout = "Own row"\n')
+    specs = ds.config_specs(tmp_path / "signoff" / "x.toml", tmp_path)
+    assert [s["name"] for s in specs] == ["own", "power", "tie"]
+    rows = [{"Row": "Tie bandwidth"}, {"Row": "Supply power"}, {"Row": "Unknown"}]
+    named = ds.attach_names(rows, {}, {"spec": specs})
+    assert [r["_name"] for r in named] == ["tie", "power", ""]
+
+
+def test_config_specs_missing_include_fails(tmp_path):
+    (tmp_path / "x.toml").write_text('include = ["nope.toml"]\n')
+    with pytest.raises(ds.DatasheetError):
+        ds.config_specs(tmp_path / "x.toml", tmp_path)

@@ -48,7 +48,7 @@ Start 1-3 stays in the common pairing at every grid point of every corner, its c
 checks that the start a reference edge ahead falls back as well; it costs half the runs.
 
 Figures (transistors, schematic):
-  `USTAPLL_NGSPICE_STORE=off signoff sim signoff/ustapll.toml pairing --corner C --out /tmp/pairing_new_C`, one
+  `USTAPLL_NGSPICE_STORE=off signoff sim signoff/ustapll.toml pairing --corner C` (development runs), one
   corner at a time (the machine shared with other work); the tables: tests/cases/pairing/points_C.txt.
     corner              zero 3-1   zero 1-3   slope          pairing_offset_ps   runs   ngspice CPU   a run      wall
     tt (1.8 V, 27 C)    +4.3 ps    +4.5 ps    0.0419 fC/ps   4.473               36     522 s         10..21 s   188 s

@@ -15,7 +15,8 @@ which are words. Keys (N, M, P, K are counts written in the file itself):
     pump_nv, pump_vout_v_0..M-1        output voltages of the pump currents, rising
     pump_i_up_a_c<C>_<j>               one slice's UP current sourced into cp (> 0), cptrim C, voltage j
     pump_i_dn_a_c<C>_<j>               one slice's DN current sunk from cp (magnitude, > 0), same
-    pfd_reset_delay_s                  UP/DN overlap of one PFD slice with its pump at zero offset (> 0)
+    pfd_reset_delay_s                  UP/DN overlap of one PFD slice with its pump at zero offset, the four slices
+                                       fed alike with their shared reset (> 0)
     pfd_noff                           the offsets of each PFD table
     pfd_ncp, pfd_cp_v_0..K-1           the pump output voltages (cp held) of the PFD tables: K >= 2, rising,
                                        covering 0.6..1.2 V

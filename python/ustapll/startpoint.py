@@ -43,8 +43,9 @@ STEADY_FROM = RESET_PERIODS
 # largest planned start error, 2.06 ns at 10 + 2/3 (planned_start_error), before the slow corner's first channel
 # edge at 4.52 ns less the reference path's 0.14 ns (the pre-run of `signoff sim signoff/ustapll.toml loop --corner
 # ss`, schematic with phase_sel extracted): the reference then rises at about 2.32 ns (1.0 ns, as before, put the
-# earliest at 2.5 ns). The PFDs' reference halves re-arm at the falling edge within their reset delay (about
-# 0.19 ns); the logic acts on the falling edges only, so a shorter low time does not move its updates.
+# earliest at 2.5 ns). The PFDs' reference halves re-arm at the falling edge within their shared reset's delay (0.26
+# to 0.41 ns, the model's parameter files of the clean-clone CI of commit c2f9f86); the logic acts on the falling
+# edges only, so a shorter low time does not move its updates.
 EARLIEST_FALL = 1.5e-9
 MIN_LOW = 0.6e-9
 EARLIEST_REF = EARLIEST_FALL + MIN_LOW

@@ -44,16 +44,16 @@ builds no clock tree on any of the three (docs/results-by-bench.md, the flow).
 
 ## Results
 
-Every measured figure of this README is from one run: the clean-clone CI of commit 738f8e4 (`git clone` of the project
+Every measured figure of this README is from one run: the clean-clone CI of commit c2f9f86 (`git clone` of the project
 to a folder with ../shared beside it, then `CI=true HOME=<an empty folder> bash .ci/run`, on an 8-core machine that ran
-nothing else but a few short development jobs), which took 2081 s of wall time and 14797 s (user 14450 s, system
-347 s) of CPU time, as CI's last line printed them. The commits after 738f8e4 change docs (this README, docs/),
-signoff/pending's wording, comment lines and usage texts (every documented bench command now under
-build/venv/bin/python), the command that benches/logic/make_params.py writes into the logic bench's parameter files
-(their values unchanged), and the model bench's held middle tap, now taken from python/ustapll/startpoint.py's
-held_tap (the same figures); the clean-clone CI of commit 76a9fde, the last of the commits that change a file other
-than docs, passed the same way (rc 0, both sign-offs SIGNOFF PASS, its table.md identical to this run's byte for byte;
-2123 s of wall time, 15313 s of CPU).
+nothing else but a few short shell commands), which took 3177 s of wall time and 22516 s (user 22185 s, system 331 s)
+of CPU time, as CI's last line printed them: 1377 s over the specification's aim of 30 minutes (docs/project.md says
+where the time goes). The commits after c2f9f86 change docs (this README, docs/, signoff/pending's wording), comment
+lines (rtl/ustapll_seq.sv's and analog/lpf.sp's figures, python/ustapll/startpoint.py's reset delay,
+python/ustapll/paramfile.py), the datasheet's generator, which now names the project's own rows too (docs/datasheet.py,
+with its test), and the logic bench's two parameter files, made anew from this run's model bench at tt
+(benches/logic/make_params.py; the logic bench on them: failures 0, its lock counts within 2 cycles of the run's,
+docs/results-by-bench.md).
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 
@@ -65,11 +65,11 @@ SIGNOFF PASS ustapll: 3 passed; not applicable: logic, liberty, arcs, reference,
 The first is `signoff run signoff/phase_sel.toml` (the drawn block), the second
 `signoff run -j 24 signoff/ustapll.toml` (the whole IP). Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every item that failed is on signoff/pending, with its reasons and attempts. In that run ustapll's spec check passed
-(23 of 23 items: the 22 locked rows and the project's own row bandwidth_tie) and its faults check passed (3 of 3
-planted faults caught); phase_sel's DRC, LVS, extraction, spec check (its step bench) and layout fault passed.
-`make test` passed: the Makefile's guards 18 of 18, the logic's Verilator lint and known-answer bench (28 of 28), its
-Icarus reset test (20 of 20), the comparison bench of today's RTL against the former (67 of 67) and pytest (1137 tests
-passed). signoff/pending holds five of the project's own open items, which no row of the locked limits judges:
+(26 of 26 items: the 22 locked rows and the project's own rows bandwidth_tie, pairing_static_error, release_locked
+and release_lock_offset) and its faults check passed (3 of 3 planted faults caught); phase_sel's DRC, LVS,
+extraction, spec check (its step bench) and layout fault passed. `make test` passed: the Makefile's guards 18 of 18,
+the logic's Verilator lint and known-answer bench (28 of 28), its Icarus reset test (20 of 20), the comparison bench of
+today's RTL against the former (67 of 67) and pytest (1252 tests passed). signoff/pending holds five of the project's own open items, which no row of the locked limits judges:
 loop-design-point (the bandwidth at N + alpha = 9.3 is not within 5 % of 2 MHz at every corner;
 docs/results-by-bench.md, the model bench), logic-timing-margin (the routed logic meets setup and hold, but not with
 the design's +0.3 ns margin), logic-cells (2743 synthesised cells against the design's target of at most 2500),
@@ -79,9 +79,13 @@ and 8 runs stop before the transistors' mean settles; docs/results-by-bench.md, 
 oscillator is not drawn yet, so the locked row of the drawn ring, signoff/vco_ring.limits.toml's ring_speed, is not
 run).
 
-The table holds every row of the locked limits (signoff/ustapll.limits.toml) and the project's own row bandwidth_tie
-(signoff/parts/model.toml: the bandwidth after trim at each of the two bands that tie at the middle tap nearest each
-speed bin, the two that band search can take either of there) as that run judged them: its
+The table holds every row of the locked limits (signoff/ustapll.limits.toml) and the project's own rows as that run
+judged them: bandwidth_tie (signoff/parts/model.toml: the bandwidth after trim at each of the two bands that tie at
+the middle tap nearest each speed bin, the two that band search can take either of there), pairing_static_error
+(signoff/parts/pump.toml: the pairing bench's four PFD and pump slices started with one slice a reference edge behind
+or ahead of the other three, the specification's static phase error for the balance they would hold), release_locked
+and release_lock_offset (signoff/parts/model.toml: the model's cold start at each speed bin from eight release
+phases, each locked, and the logic's lock never flagged more than 150 ps from the reference). The table is its
 build/signoff/ustapll/spec/table.md, copied unchanged. "On the schematic" means transistor figures from the schematic
 and model figures from parameters measured from the schematic at the same corner; phase_sel is simulated from its
 extracted layout (C only) in every bench that holds it (the loop bench, the model bench's delay deck, the jitter
@@ -98,29 +102,32 @@ the datasheet (docs/datasheet.md) is generated from the same run, and docs/plots
 | Lowest band at Vctrl 0.6 V reaches 0.800 GHz (transistors) | at most 0.8 | 0.4561 | GHz | ff temp=125 | 0.2225 | 0.4561 | met on the schematic |
 | Highest band at Vctrl 1.2 V reaches 1.067 GHz (transistors) | at least 1.067 | 1.2316 | GHz | ss temp=-40 | 1.2316 | 1.749 | met on the schematic |
 | Overlap of each pair of adjacent bands over Vctrl 0.6 to 1.2 V, as a share of the lower band's span (transistors) | at least 10 | 37.092 | % | ff temp=125 | 37.092 | 48.248 | met on the schematic |
-| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 2.2905 | MHz | ss | 1.7366 | 2.2905 | met on the schematic |
-| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 0.888 | dB | ff | 0.614 | 0.888 | met on the schematic |
+| Closed-loop -3 dB bandwidth after pump trim, 2 MHz within 25%, at each speed bin (model) | at least 1.5, at most 2.5 | 1.6931 | MHz | ff | 1.6931 | 2.1706 | met on the schematic |
+| Jitter peaking of the closed-loop response after trim, at each speed bin (model) | at most 1.5 | 0.896 | dB | ff | 0.616 | 0.896 | met on the schematic |
 | Control voltage at lock after band search by counting, at each speed bin (model) | at least 0.6, at most 1.2 | 1.0823 | V | ff | 0.7385 | 1.0823 | met on the schematic |
 | Assertions that bracket each analog block in the model (control voltage window, divider ratio 4 to 15, ...) that fired (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | From reset: start-up, band search, pump trim and lock, at each speed bin (model around the logic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 7.3049 | ps | ff | 6.2278 | 7.3049 | met on the schematic |
-| Reference spur at lock (transistors) | at most -32 | -58.05 | dBc | ff | -63.25 | -58.05 | met on the schematic |
-| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 32.5 | ps | tt | 11.11 | 32.5 | met on the schematic |
+| Integrated jitter 10 kHz to 50 MHz at alpha = 0.3, an estimate from simulated sensitivities and device noise (model plus .noise) | at most 10 | 7.4159 | ps | ff | 6.4423 | 7.4159 | met on the schematic |
+| Reference spur at lock (transistors) | at most -32 | -61.25 | dBc | tt | -67.52 | -61.25 | met on the schematic |
+| Magnitude of the mean offset between the reference edge and the mean channel edge at lock, before trim (transistors) | at most 150 | 19.04 | ps | ff | 2.69 | 19.04 | met on the schematic |
 | One pump slice's UP minus DN current over their mean, mean plus and minus 3 sigma of mismatch, at Vctrl 0.6, 0.9 and 1.2 V (transistors) | at least -5, at most 5 | -1.7641 | % | ff vctrl=1.2, 3sigma of 30 samples | -1.7641 | 1.665 | met on the schematic |
-| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.889 | mW | tt | 3.889 | 3.889 | met on the schematic |
+| Supply power of the whole loop at lock, buffer into 100 fF included (transistors) | at most 20 | 3.917 | mW | tt | 3.917 | 3.917 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at the typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Closed loop reaches and holds lock from preset codes with a phase error, at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 5.588 | % | ff | 0.5286 | 5.588 | met on the schematic |
+| Settling time after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 7.576 | % | ff | 0 | 7.576 | met on the schematic |
+| Overshoot after the reference phase step, model against transistors, magnitude of the difference over the transistors' (model and transistors) | at most 20 | 8.359 | % | ss | 1.034 | 8.359 | met on the schematic |
 | Failed checks of the logic's self-checking bench, a calibration that cannot succeed among its cases (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset, in Icarus (logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.0532 | ns | tt | 0.0532 | 0.0532 | met |
 | Worst hold slack of the routed logic at the slow and at the fast corner, 5% derate (routed logic) | at least 0 | 0.0539 | ns | tt | 0.0539 | 0.0539 | met |
 | Violations left after detailed routing of the logic (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 14.68 | dB | ss | 14.68 | 15.09 | met on the schematic (stretch) |
-| Largest fractional spur (model) | at most -40 | -45.76 | dBc | ff | -50.23 | -45.76 | met on the schematic (stretch) |
-| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 27.62 | us | tt | 24.79 | 28.69 | measured on the schematic (stretch) |
-| Closed-loop -3 dB bandwidth after pump trim at each of the two bands that tie at the middle tap nearest each speed bin, each calibrated in mode 2 (model) | at least 1.5, at most 2.5 | 1.5889 | MHz | ff | 1.5889 | 2.4045 | met on the schematic |
+| In-band quantization noise at step 1 over step 1/4 (model) | at least 10 | 12.36 | dB | ff | 12.36 | 15.31 | met on the schematic (stretch) |
+| Largest fractional spur (model) | at most -40 | -46.02 | dBc | ff | -50.77 | -46.02 | met on the schematic (stretch) |
+| From reset to lock, calibrations included, at each speed bin (model); recorded, no limit | no limit | 27.7 | us | tt | 24.58 | 28.98 | measured on the schematic (stretch) |
+| Largest magnitude of the offset between the reference edge and the mean channel edge at which the net pump charge per cycle crosses zero with the restoring slope, from starts with one PFD slice a reference edge behind or ahead of the other three, before trim (transistors) | at most 150 | 4.473 | ps | tt | 0.6229 | 4.473 | met on the schematic |
+| Closed-loop -3 dB bandwidth after pump trim at each of the two bands that tie at the middle tap nearest each speed bin, each calibrated in mode 2 (model) | at least 1.5, at most 2.5 | 1.5379 | MHz | tt | 1.5379 | 2.2881 | met on the schematic |
+| Cold start locked at each speed bin from each of eight release phases of the oscillator against the reference, spread over one reference period (model) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Largest mean channel offset from the reference over any 60-cycle window in which the logic flags lock, at each speed bin and release phase (model) | at most 150 | 19.22 | ps | ss | 5.64 | 19.22 | met on the schematic |
 
 ## Set-up and run
 
@@ -131,8 +138,8 @@ make loop CORNER=tt     # the main job: the whole transistor loop at the typical
 make test               # the project's tests; they pass
 ```
 
-In the CI above the loop bench at tt took 23.9 min (from the first to the last file of its folder) and `make test`'s
-pytest 212 s (its own last line; the whole of `make test` was not timed in that run), both beside the rest of the
+In the CI above the loop bench at tt took 35.5 min (from the first to the last file of its folder) and `make test`'s
+pytest 244 s (its own last line; the whole of `make test` was not timed in that run), both beside the rest of the
 sign-off (alone they run faster). Every target builds what it needs first: `make loop`
 draws phase_sel (Magic, into build/layout/), builds the logic's co-simulation library (Verilator through ngspice's
 vlnggen) and the Python environment (build/venv, from requirements.txt, with the project's package python/ustapll

@@ -56,6 +56,7 @@ apart as before. The trim's span (the tap difference, 0.2985 V at tt) and TrimNu
 window (half the span beyond either tap) moves up with the taps, to 17/48..33/48 of vdd (rtl/ustapll_seq.sv, TRIM).
 The model bench now runs, at each speed bin, the tie nearest it within the frequency plan with each of its two bands
 (mode 2, the band from its register), and the project's row bandwidth_tie (signoff/parts/model.toml) holds the
-bandwidth there to the specification's 1.5 to 2.5 MHz. What remains: the tie row's margin is 5.9 % at the bottom (ff)
-and 3.8 % at the top (ss), and one code of the trim is 11 to 20 % of the current at ff's codes 1 to 3, so where a
+bandwidth there to the specification's 1.5 to 2.5 MHz. What remains: the tie row's margin is 2.5 % at the bottom (tt,
+since the PFD's shared reset lowered its gain: failure note "PFD: one slice paired a reference edge apart from the
+other three") and 8.5 % at the top (ss), and one code of the trim is 11 to 20 % of the current at ff's codes 1 to 3, so where a
 tie's count difference lands a code lower than the model's the bandwidth can fall below the row.
