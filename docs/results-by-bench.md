@@ -23,9 +23,10 @@ main runs' lengths (at ff the run now goes on 14 cycles after the lock criterion
 cold starts' lock times at tt and ff, while its codes and start are the same but for the last digits of the pre-run's
 VCO, ss's start transient and ff's corrected control voltage; the jitter budget's PFD gain, its jitter at every code
 (the row's 6.7936 / 6.2278 / 7.3049 ps in that run) and its sources, while its lock, trim codes, impulse sensitivity and
-open-loop phase noise are the same; and the filter fault's peaking. Every figure that this page gives of the vco, pump,
-logic and flow benches, of phase_sel's sign-off, of the V2I and logic faults and of the model's other measured
-parameters is the same in every digit.
+open-loop phase noise are the same; and the filter fault's peaking. Every figure that this page gives of the vco, pump
+and flow benches, of phase_sel's sign-off, of the V2I and logic faults and of the model's other measured parameters is
+the same in every digit, and so were the run's logic-bench figures (this page gives the final tree's, whose parameter
+file is this run's: The logic bench, below).
 
 ## How the benches run
 
