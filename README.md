@@ -51,9 +51,14 @@ of CPU time, as CI's last line printed them: 1377 s over the specification's aim
 where the time goes). The commits after c2f9f86 change docs (this README, docs/, signoff/pending's wording), comment
 lines (rtl/ustapll_seq.sv's and analog/lpf.sp's figures, python/ustapll/startpoint.py's reset delay,
 python/ustapll/paramfile.py), the datasheet's generator, which now names the project's own rows too (docs/datasheet.py,
-with its test), and the logic bench's two parameter files, made anew from this run's model bench at tt
+with its test), the logic bench's two parameter files, made anew from this run's model bench at tt
 (benches/logic/make_params.py; the logic bench on them: failures 0, its lock counts within 2 cycles of the run's,
-docs/results-by-bench.md).
+docs/results-by-bench.md), and the pairing bench's time-out (signoff/parts/pump.toml: 25 minutes where it had 10,
+after the clean-clone CI of commit 7e46a3f, on the same machine running every bench about 1.4 times as long, stopped
+it at 30 with patience 3 and ended SIGNOFF FAIL: failure note "CI: the pairing bench past its time-out"). The
+clean-clone CI of commit e8ca3dd, the last commit before this README's, passed the same way (rc 0, both sign-offs
+SIGNOFF PASS, its table.md identical to this run's byte for byte, pytest 1254 tests; 3908 s of wall time, 27811 s of
+CPU time).
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 

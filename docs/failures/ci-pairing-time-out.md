@@ -12,4 +12,6 @@ CPU time 31882 s against 22516 s, its wall time 4697 s against 3177 s, nothing e
 project), and the bench's folders ran 28.9 to 29.9 minutes until the time-out stopped them.
 
 **Fix.** The bench's minutes from 10 to 25 (75 with patience 3, about three times its time in the slower run), as the
-other benches' minutes allow for their share of the machine (signoff/ustapll.toml).
+other benches' minutes allow for their share of the machine (signoff/ustapll.toml). The clean-clone CI of commit
+e8ca3dd, on the machine still slower than in the run of c2f9f86 (3908 s of wall time, 27811 s of CPU), passed: the
+pairing bench took 31.1 minutes at tt.
