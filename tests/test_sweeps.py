@@ -200,9 +200,9 @@ def test_record_garbled_results_fail(tmp_path):
 
 def test_record_paths_relative_to_the_root_only():
     root = str(record.ROOT)
-    text = f"cd {root} && python3 {root}/benches/sweeps/run.py --out {root}x/other kit/sky130A {root}"
+    text = f"cd {root} && build/venv/bin/python {root}/benches/sweeps/run.py --out {root}x/other kit/sky130A {root}"
     got = record.rel(text)
-    assert got == f"cd . && python3 benches/sweeps/run.py --out {root}x/other kit/sky130A ."
+    assert got == f"cd . && build/venv/bin/python benches/sweeps/run.py --out {root}x/other kit/sky130A ."
     assert record.rel("no path here") == "no path here"
 
 
