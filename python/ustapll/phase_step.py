@@ -37,12 +37,13 @@ CLOAD_F = 58e-15
 
 def phase_error(t, lpf, cl, icp, kvco, n, f_ref, e0, df):
     """e(t) in seconds at the times t (s, from the release, an even grid from 0), and the VCO's frequency error
-    (Hz). The loop as a linear state equation, solved exactly on the grid (matrix exponential):
+    (Hz). The loop as a linear state equation, solved exactly on the grid (matrix exponential of the balanced
+    matrix):
         states v1 (C1), vcp (C2, the pump node), vc (C3 with the load, vctrl), e
         pump current  i = Icp * f_ref * e            (the average over a reference cycle)
         C2 dvcp/dt = i - (vcp - v1)/R1 - (vcp - vc)/R3,   C1 dv1/dt = (vcp - v1)/R1,
         C3 dvc/dt = (vcp - vc)/R3,                       de/dt = -(Kvco vc + df) / (N f_ref)."""
-    from scipy.linalg import expm
+    from scipy.linalg import expm, matrix_balance
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 3 or t[0] != 0 or not np.all(np.diff(t) > 0):
         raise ValueError("t must be an increasing grid that starts at 0")
@@ -66,7 +67,12 @@ def phase_error(t, lpf, cl, icp, kvco, n, f_ref, e0, df):
     m = np.zeros((5, 5))
     m[:4, :4] = a
     m[:4, 4] = b
-    phi = expm(m * dt)
+    # The states mix volts and seconds, and C2 and C3 put fast poles beside the loop's slow ones: at a 0.1 ns step
+    # the matrix's entries span 16 decades with the default filter (more with a smaller C2 or C3), where scaling and
+    # squaring without balancing can lose the slow terms. Balanced first: B = T^-1 (M dt) T with T diagonal in
+    # powers of 2 (exact), and exp(M dt) = T exp(B) T^-1.
+    bal, (scale, _) = matrix_balance(m * dt, permute=False, separate=True)
+    phi = expm(bal) * scale[:, None] / scale[None, :]
     x = np.array([0.0, 0.0, 0.0, e0, 1.0])
     out = np.empty((t.size, 5))
     for k in range(t.size):
