@@ -55,10 +55,12 @@ with its test), the logic bench's two parameter files, made anew from this run's
 (benches/logic/make_params.py; the logic bench on them: failures 0, its lock counts within 2 cycles of the run's,
 docs/results-by-bench.md), and the pairing bench's time-out (signoff/parts/pump.toml: 25 minutes where it had 10,
 after the clean-clone CI of commit 7e46a3f, on the same machine running every bench about 1.4 times as long, stopped
-it at 30 with patience 3 and ended SIGNOFF FAIL: failure note "CI: the pairing bench past its time-out"). The
-clean-clone CI of commit e8ca3dd, the last commit before this README's, passed the same way (rc 0, both sign-offs
-SIGNOFF PASS, its table.md identical to this run's byte for byte, pytest 1254 tests; 3908 s of wall time, 27811 s of
-CPU time).
+it at 30 with patience 3 and ended SIGNOFF FAIL: failure note "CI: the pairing bench past its time-out"), and the
+phase-step estimate's exponential (python/ustapll/phase_step.py, which balances the state matrix first; no sign-off
+bench runs it). The clean-clone CI of commit d70e546, the last commit before this README's, passed the same way on
+another 8-core machine with the first python3 on PATH a Python 3.11, whose environment holds scipy 1.17.1 and numpy
+2.4.6 (rc 0, both sign-offs SIGNOFF PASS, its table.md identical to this run's byte for byte, pytest 1254 tests;
+3186 s of wall time, 23351 s of CPU time).
 
 The verdicts, the last lines of the two sign-off logs as CI printed them:
 
